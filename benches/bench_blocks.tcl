@@ -1,0 +1,15 @@
+# ------------------------------------------------------------------------------
+# bench_blocks.tcl : block runs, budget model and training
+# ------------------------------------------------------------------------------
+
+source [file join $bench::root benches lane.tcl]
+source [file join $bench::root benches blocks.tcl]
+source [file join $bench::root benches dac.tcl]
+source [file join $bench::root benches strobe.tcl]
+
+proc bench_blocks {} {
+    set figures [blocks::run]
+    dict for {name value} $figures {
+        bench::figure $name $value
+    }
+}

@@ -1,0 +1,107 @@
+# ------------------------------------------------------------------------------
+# bench_dac.tcl : threshold DAC levels and h1 range
+# ------------------------------------------------------------------------------
+
+namespace eval dac {
+    variable codes 256
+    variable vref_code 83
+    variable h1_codes 64
+}
+
+# ------------------------------------------------------------------------------
+# Levels
+# ------------------------------------------------------------------------------
+
+# Runs dac.sp and returns the threshold below VDDQ of every code in mV.
+# Writes dac.json in the run folder for the budget model.
+proc dac::table {} {
+    variable codes
+    set values [bench::values [bench::ngspice [bench::stage dac]]]
+
+    set vddq [bench::value $values vddq_v]
+    if {abs($vddq - [bench::vddq]) > 1e-3} {
+        error "dac.sp ran at vddq = $vddq, the corner sets [bench::vddq]"
+    }
+    set below {}
+    for {set code 0} {$code < $codes} {incr code} {
+        set level [bench::value $values below_mv_$code]
+        if {$level < -1.0 || $level > 1000.0 * $vddq} {
+            error "dac.sp: no operating point at code $code ($level mV)"
+        }
+        lappend below $level
+    }
+
+    dac::write_json $vddq $below
+    return $below
+}
+
+proc dac::write_json {vddq below} {
+    set volts {}
+    foreach level $below {
+        lappend volts [format %.7g [expr {$level / 1000.0}]]
+    }
+    set indices {}
+    for {set code 0} {$code < [llength $below]} {incr code} {
+        lappend indices $code
+    }
+    set text "\{\n"
+    append text "  \"vddq\": $vddq,\n"
+    append text "  \"codes\": \[[join $indices {, }]\],\n"
+    append text "  \"threshold_below_vddq_v\": \[[join $volts {, }]\]\n"
+    append text "\}\n"
+    bench::write_file dac.json $text
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+# LSB and DNL over the whole code range, h1 offsets on both sides of Vref.
+# A threshold is VDDQ - below, so thr(a) - thr(b) = below(b) - below(a).
+proc dac::figures {below} {
+    variable codes
+    variable vref_code
+    variable h1_codes
+
+    set last [expr {$codes - 1}]
+    set lsb [expr {([lindex $below $last] - [lindex $below 0]) / double($last)}]
+    set dnl 0.0
+    for {set code 0} {$code < $last} {incr code} {
+        set step [expr {[lindex $below [expr {$code + 1}]] - [lindex $below $code]}]
+        set dnl [expr {max($dnl, abs($step / $lsb - 1.0))}]
+    }
+
+    set centre [lindex $below $vref_code]
+    set plus {}
+    set minus {}
+    for {set k 0} {$k < $h1_codes} {incr k} {
+        lappend plus [expr {$centre - [lindex $below [expr {$vref_code - $k}]]}]
+        lappend minus [expr {[lindex $below [expr {$vref_code + $k}]] - $centre}]
+    }
+    set steps {}
+    foreach side [list $plus $minus] {
+        for {set k 1} {$k < $h1_codes} {incr k} {
+            lappend steps [expr {[lindex $side $k] - [lindex $side [expr {$k - 1}]]}]
+        }
+    }
+    set top [expr {$h1_codes - 1}]
+
+    return [dict create \
+        lsb_mv          [format %.4f $lsb] \
+        h1_max_mv       [format %.3f [expr {min([lindex $plus $top], [lindex $minus $top])}]] \
+        h1_min_mv       [format %.3f [expr {max([lindex $plus 0], [lindex $minus 0])}]] \
+        h1_step_max_mv  [format %.4f [tcl::mathfunc::max {*}$steps]] \
+        h1_step_min_mv  [format %.4f [tcl::mathfunc::min {*}$steps]] \
+        dac_dnl_max_lsb [format %.4f $dnl]]
+}
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+proc bench_dac {} {
+    set below [dac::table]
+    dict for {name value} [dac::figures $below] {
+        bench::figure $name $value
+    }
+}

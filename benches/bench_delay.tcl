@@ -1,0 +1,92 @@
+# ------------------------------------------------------------------------------
+# bench_delay.tcl : strobe delay range and steps over dly_code
+# ------------------------------------------------------------------------------
+
+namespace eval delay {
+    # strobe at the pads after the channel
+    variable pad_params [dict create pad_below 0.25 pad_swing 0.105 ramp 250e-12 start 200e-12]
+    variable period 1e-9
+    # code k is measured on DQS_T rising edge first + every * k (0-based)
+    variable first 2
+    variable every 4
+    variable lead 1.5
+    variable code_ramp 100e-12
+    # code bits stiff, as the lane ties them; a 1 kohm source moves steps by 2 ps
+    variable code_ohm 1
+}
+
+# Code sources for the sweep. Code k is set `lead` periods before the DQS_T
+# edge that measures it and held for `every` periods. The edge then crosses
+# the whole line under one code, and every loaded node has gone through a
+# low phase with the new cells on. Without that cycle, cells switched on for
+# the first time still hold the DC charge of their floating gate and the
+# 31-to-32 step reads 3 ps high.
+proc delay::code_sources {codes} {
+    variable period
+    variable first
+    variable every
+    variable code_ramp
+    variable code_ohm
+    variable lead
+    set start [dict get $delay::pad_params start]
+    set ramp [dict get $delay::pad_params ramp]
+    set text ""
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set level 0
+        set points [list 0 0]
+        for {set code 1} {$code < $codes} {incr code} {
+            set next [expr {($code >> $bit) & 1}]
+            if {$next != $level} {
+                set edge [expr {$start + $ramp / 2.0 \
+                                + ($first + $every * $code - $lead) * $period}]
+                lappend points [format %.6e $edge] [expr {$level ? "{vdd}" : 0}]
+                lappend points [format %.6e [expr {$edge + $code_ramp}]] [expr {$next ? "{vdd}" : 0}]
+                set level $next
+            }
+        }
+        append text "vcode$bit code${bit}_src vss pwl([join $points])\n"
+        append text "rcode$bit code${bit}_src c$bit $code_ohm\n"
+    }
+    return $text
+}
+
+proc bench_delay {} {
+    set codes 64
+    set vdd [bench::vdd]
+    set start [dict get $delay::pad_params start]
+
+    # sweep to 3 ns past the last measured edge, which covers code 63 at ss_hot
+    set last [expr {$delay::first + $delay::every * ($codes - 1)}]
+    set tsweep [format %.4e [expr {$start + $last * $delay::period + 3e-9}]]
+    bench::write_file codes.spice [delay::code_sources $codes]
+    bench::write_params $delay::pad_params
+    bench::ngspice [bench::stage_map delay [dict create TSWEEP $tsweep THOLD 6.3e-9 VDD $vdd]]
+
+    set sweep [bench::values [bench::python -m coeffshift.delay sweep --data sweep.dat \
+        --codes $codes --vdd $vdd --first $delay::first --every $delay::every]]
+    foreach name {range_ps step_max_ps step_min_ps step_max_code step_min_code
+                  delay_code0_ps delay_code63_ps extra_edges} {
+        bench::figure $name [bench::value $sweep $name]
+    }
+
+    # duty, skew and edges: the worse of codes 0 and 63; power at both codes
+    set worst [dict create]
+    foreach code {0 63} {
+        set clocks [bench::values [bench::python -m coeffshift.delay clocks \
+            --data clocks_$code.dat --vdd $vdd --settle 3e-9 --prefix code${code}_]]
+        foreach name {rx_duty_error_ps clk_duty_error_ps skew_ps edge_max_ps} {
+            set value [bench::value $clocks code${code}_$name]
+            if {![dict exists $worst $name] || abs($value) > abs([dict get $worst $name])} {
+                dict set worst $name $value
+            }
+        }
+        foreach block {dqs_rx dqs_delay clk_gen} {
+            bench::figure power_${block}_code${code}_mw \
+                [bench::value $clocks code${code}_power_${block}_mw]
+        }
+        bench::figure power_code${code}_mw [bench::value $clocks code${code}_power_mw]
+    }
+    dict for {name value} $worst {
+        bench::figure $name $value
+    }
+}

@@ -1,0 +1,87 @@
+# ------------------------------------------------------------------------------
+# bench_lane.tcl : transistor lane with codes trained on the model
+# ------------------------------------------------------------------------------
+
+source [file join $bench::root benches lane.tcl]
+source [file join $bench::root benches blocks.tcl]
+source [file join $bench::root benches dac.tcl]
+source [file join $bench::root benches strobe.tcl]
+
+namespace eval lane {
+    variable warmup 32
+    variable compared 160
+    variable drain 40
+    variable reset_release 8e-9
+}
+
+proc lane::codes {} {
+    set text [bench::read_file codes.json]
+    set codes [dict create]
+    foreach {name key} {ep thr_code_ep en thr_code_en op thr_code_op on thr_code_on
+                        el thr_code_el ec thr_code_ec eh thr_code_eh vc vcal_code dly dly_code} {
+        if {![regexp "\"$key\"\\s*:\\s*(\[0-9\]+)" $text -> value]} {
+            error "codes.json has no $key"
+        }
+        dict set codes $name $value
+    }
+    return $codes
+}
+
+proc lane::sent {} {
+    variable warmup
+    variable compared
+    variable drain
+    set bits [bench::prbs7 [expr {$warmup + $compared + $drain}]]
+    bench::write_file sent.txt "[join $bits {}]\n"
+    return $bits
+}
+
+proc lane::run {} {
+    variable ui
+    variable warmup
+    variable compared
+    variable drain
+    variable reset_release
+
+    set bits [lane::sent]
+    set count [llength $bits]
+
+    set stim [lane::driver dq dq_near $bits]
+    append stim [lane::strobe $count]
+    append stim "vrst rst_src 0 pwl(0 0 [expr {$reset_release - 30e-12}] 0 [expr {$reset_release + 30e-12}] {vdd})\n"
+    append stim "rrst rst_src rst_n 1k\n"
+    bench::write_file stim.spice $stim
+    bench::write_file lane_inst.spice [lane::instance [lane::codes] vss rst_n]
+
+    set signals {v(rx_clk)}
+    for {set i 0} {$i < 8} {incr i} { lappend signals v(rx_data$i) }
+    for {set i 0} {$i < 12} {incr i} { lappend signals v(rx_err$i) }
+    lappend signals v(xlane.clk_even) v($lane::probe_in) v($lane::probe_thp) v($lane::probe_thn) \
+        v(xlane.xerr.thr_c) i(vvdd) i(vvddq) i(vvtt)
+    set tstop [expr {$count * $ui}]
+    set deck [bench::stage_map lane [dict create TSTOP $tstop SIGNALS [join $signals]]]
+    bench::ngspice $deck
+
+    return [bench::values [bench::python [file join $bench::root benches lane_figures.py] \
+        --data lane.dat --sent sent.txt --warmup $warmup --ui $ui \
+        --vdd [bench::vdd] --vddq [bench::vddq] --reset [expr {$reset_release}] \
+        --pulse pulse.json --strobe strobe.json --codes codes.json \
+        --aperture-ps $lane::aperture_ps]]
+}
+
+proc bench_lane {} {
+    lane::sent
+    set model [blocks::run --bits sent.txt --warmup $lane::warmup --compared $lane::compared]
+    set figures [lane::run]
+    dict for {name value} $figures {
+        bench::figure $name $value
+    }
+    set lane_margin [dict get $figures vmargin_mv]
+    set model_margin [dict get $model model_vmargin_mv]
+    bench::figure model_vmargin_mv $model_margin
+    if {$lane_margin == 0} {
+        error "lane margin is zero, agreement undefined"
+    }
+    bench::figure margin_agreement_pct \
+        [format %.2f [expr {100.0 * abs($model_margin - $lane_margin) / abs($lane_margin)}]]
+}

@@ -1,0 +1,33 @@
+coeffshift lane, PRBS7 at 2 Gb/s through the channel
+* ------------------------------------------------------------------------------
+* lane.sp : whole transistor lane with trained codes
+* ------------------------------------------------------------------------------
+
+.include header.spice
+.include cells.spice
+.include channel.spice
+.include driver.spice
+.include rx_lane.spice
+.include stim.spice
+.include lane_inst.spice
+
+* supplies, vtt on its own source so that its current stays out of the energy
+vvdd  vdd  0 {vdd}
+vvddq vddq 0 {vddq}
+vvtt  vtt  0 {vddq}
+vvss  vss  0 0
+
+* channel copies for DQ and the strobe pair
+xch_dq   dq_near    dq    vss channel
+xch_dqst dqs_t_near dqs_t vss channel
+xch_dqsc dqs_c_near dqs_c vss channel
+
+* output loads of the logic inputs
+crx_clk rx_clk vss 5f
+
+.control
+set num_threads=1
+tran 5p @TSTOP@ 0 5p
+wrdata lane.dat @SIGNALS@
+.endc
+.end

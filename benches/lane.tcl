@@ -1,0 +1,75 @@
+# ------------------------------------------------------------------------------
+# lane.tcl : lane instance, stimulus and code wiring
+# ------------------------------------------------------------------------------
+
+namespace eval lane {
+    variable ui 500e-12
+    variable edge 60e-12
+    # even slicer input and thresholds, probed inside slicer_pair
+    variable probe_in  xlane.xeven.in_p
+    variable probe_thp xlane.xeven.thr_p
+    variable probe_thn xlane.xeven.thr_n
+    # slicer sampling instant after its clock crossing
+    variable aperture_ps 0
+}
+
+# ------------------------------------------------------------------------------
+# Lane instance with static codes
+# ------------------------------------------------------------------------------
+
+# codes: dict with ep en op on el ec eh vc (8 bits) and dly (6 bits);
+# cal_en and rst_n are node names.
+proc lane::instance {codes cal_en rst_n} {
+    set nodes [list dq dqs_t dqs_c vtt vddq vdd vss]
+    foreach name {ep en op on el ec eh vc} {
+        lappend nodes {*}[bench::code_nodes [dict get $codes $name] 8]
+    }
+    lappend nodes $cal_en
+    lappend nodes {*}[bench::code_nodes [dict get $codes dly] 6]
+    lappend nodes $rst_n rx_clk
+    for {set i 0} {$i < 8} {incr i} { lappend nodes rx_data$i }
+    for {set i 0} {$i < 12} {incr i} { lappend nodes rx_err$i }
+    set text "xlane"
+    foreach node $nodes {
+        append text " $node"
+    }
+    append text " rx_lane\n"
+    return $text
+}
+
+proc lane::parked_codes {} {
+    return [dict create ep 0 en 0 op 0 on 0 el 0 ec 0 eh 0 vc 0 dly 0]
+}
+
+# ------------------------------------------------------------------------------
+# Driver sources
+# ------------------------------------------------------------------------------
+
+# One DRAM driver: PWL between vddq and vddq - drv_swing with 60 ps edges,
+# into drv_ohm. The levels stay parameter expressions, so the corner's supply
+# and driver.spice set them.
+proc lane::driver {name node bits {start 0} {reference 0}} {
+    variable ui
+    variable edge
+    set points [bench::pwl_bits $bits $ui $edge "{vddq}" "{vddq-drv_swing}" $start]
+    set text "v${name} ${name}_src $reference pwl(\n"
+    foreach {t v} $points {
+        append text "+ $t $v\n"
+    }
+    append text "+ )\n"
+    append text "r${name}_drv ${name}_src $node {drv_ohm}\n"
+    return $text
+}
+
+# Strobe: a 1 GHz clock on both lines, DQS_T rising at the start of each even bit.
+proc lane::strobe {count {start 0}} {
+    set bits {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend bits [expr {($i + 1) % 2}]
+    }
+    set inverse {}
+    foreach bit $bits {
+        lappend inverse [expr {1 - $bit}]
+    }
+    return [lane::driver dqs_t dqs_t_near $bits $start][lane::driver dqs_c dqs_c_near $inverse $start]
+}

@@ -1,0 +1,44 @@
+* ------------------------------------------------------------------------------
+* sr_latch.spice : set-reset latch behind the StrongARM
+* ------------------------------------------------------------------------------
+* s_b low sets q, r_b low resets it, both high holds.
+
+.subckt sr_latch s_b r_b q qb vdd vss
+
+* input inverters
+* The comparator outputs see only these gates, whose load does not depend on
+* the stored state. A NAND latch on the outputs gave 3 mV of hysteresis.
+* Skewed for a fast rising edge; the switching point stays below the
+* comparator's common-mode dip.
+xps s s_b vdd vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xns s s_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpr r r_b vdd vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+xnr r r_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* pull-up gate drive, skewed for a fast falling edge
+xpsd sd s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnsd sd s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprd rd r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnrd rd r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output drivers, 10 fF and a mux gate
+xpq  q  sd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnq  q  r  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xpqb qb rd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnqb qb s  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* keepers
+xkpq  q  qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xknq  q  qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkpqb qb q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xknqb qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire estimates
+cwire_q  q  vss 2f
+cwire_qb qb vss 2f
+cwire_s  s  vss 1f
+cwire_r  r  vss 1f
+cwire_sd sd vss 1f
+cwire_rd rd vss 1f
+
+.ends sr_latch

@@ -1,0 +1,41 @@
+* ------------------------------------------------------------------------------
+* strongarm.spice : NMOS-input StrongARM comparator
+* ------------------------------------------------------------------------------
+* Precharged while clk is low. On the rising edge outn falls when inp > inn,
+* outp falls otherwise; the other output returns to vdd.
+
+.subckt strongarm inp inn clk outp outn vdd vss
+
+* tail
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* input pair, 2.4 um2 each for offset sigma near 5 mV
+xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* cross-coupled NMOS
+* Low-Vt devices start regeneration while dn and dp are still high, which
+* saves about 20 ps at ss_hot.
+xln outn outp dn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlp outp outn dp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* cross-coupled PMOS
+xpn outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* precharge
+* Outputs must be back within a millivolt of vdd by the next edge, or the
+* residue reads as input hysteresis.
+xrn  outn clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrp  outp clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrdn dn   clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdp dp   clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire estimates
+cwire_outn outn vss 2f
+cwire_outp outp vss 2f
+cwire_dn   dn   vss 1f
+cwire_dp   dp   vss 1f
+cwire_tail tail vss 1f
+
+.ends strongarm

@@ -1,0 +1,126 @@
+==============================
+coeffshift design review table
+==============================
+
+1. Review of the plan
+=====================
+
+The plan was reviewed before design work by reviewers who had no part in it and read only the
+requirements and the plan. Their distinct findings are DR-1 to DR-11. Two more cases came from a
+second reading of the plan and are numbered DR-12 and DR-13. The table gives each failing case, its
+severity, the fix now in the design, the test or run that covers it, and whether that test exists
+in the project today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 28 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1
+     - One error sample per word, captured on the load clock, lands on the wrong bit, so h1
+       settles near 0. Samples taken under the old level bias h1 after a case switch.
+     - high
+     - Error bits pass through the same dfe_mux latch and deser4 stages as the even data
+       (rx_err[11:0]). The first 8 words after a case switch are dropped.
+     - Lane bench: every rx_err centre bit is compared with the decision predicted from the
+       sampled input and the centre threshold (lane.err_alignment_errors). Logic bench with the
+       real FIFO latency.
+     - lane check built; logic bench not built
+   * - DR-2
+     - Calibration sees a data slicer through its mux, so stepping one trim never crosses one
+       half, and error-slicer codes still carry level and h1.
+     - high
+     - During calibration every code is Vref + trim. One data slicer is trimmed at a time with
+       the other half's codes parked at 0 or 255.
+     - Logic-bench offset cases (+6/-6/+3/-3 mV, +15 mV on all, +15/-15/-15/+15 mV).
+     - not built (logic)
+   * - DR-3
+     - The cal switch tied the slicer input to VCAL while the pad stayed wired, so the
+       termination pulled VCAL to VDDQ.
+     - high
+     - A 2:1 transmission-gate cal_mux at each slicer input, in every pulse-response and lane run.
+     - Calibration bench (cal): slicer input within 1 mV of VCAL with cal_en asserted, pad,
+       termination and channel attached.
+     - see section 2
+   * - DR-4
+     - The model mapped dly_code to phase from the delay line alone, so the trained code sampled
+       the lane near the eye edge.
+     - high
+     - A strobe-path run at each corner gives the sampling instant against dly_code, and the model
+       uses it. The lane prints its clk_even edge against the model's instant.
+     - Strobe-path run in the blocks and lane benches. Lane figure clk_edge_error_ps.
+     - see section 2
+   * - DR-5
+     - The terminations shared vddq with the DACs, so the energy counted 33.7 mW of termination
+       current.
+     - high
+     - rx_term has its own supply vtt, fed by its own bench source. Energy counts vdd and vddq.
+     - Energy extractor unit test with known currents on each pin. Lane at tt with all ones and
+       all zeros.
+     - extractor test built; all-ones/all-zeros lane run not built
+   * - DR-6
+     - A fixed Vref sits 36 to 39 mV off the eye midpoint at the extreme corners.
+     - high
+     - A Vref accumulator holds Vref at the midpoint of the adapted one and zero levels, VCAL
+       follows it, and the first scan uses an h1 preset.
+     - Model unit tests at 545 and 444 mV swings with a midpoint 40 mV off. vmargin_slow.
+     - model tests built
+   * - DR-7
+     - 40 h1 codes reach 120 mV only at exactly 3 mV per LSB.
+     - high
+     - h1 is a 6-bit field, the LSB stays between 2.5 and 4 mV, code sums stay within 8 bits.
+     - dac bench over the whole h1 field at every corner.
+     - built
+   * - DR-8
+     - The voltage budget broke the pulse sum rule.
+     - medium
+     - The model checks the sum rule on every pulse response it reads.
+     - Model unit test: taps of 140 and 40 mV with the others summing to 70 mV give a lone-one
+       margin of 70 mV.
+     - built
+   * - DR-9
+     - One error sample per word with 64-word case blocks sees complementary halves of the
+       PRBS7 phases, so h1 swings.
+     - high
+     - Four error samples per word. Every 64-word case block covers all 127 phases.
+     - Model learning curves at each corner (blocks bench). Logic-bench phase check.
+     - model built; logic not built
+   * - DR-10
+     - CI's CPU estimate counted only the lane.
+     - medium
+     - Each bench has a CPU budget and prints its CPU seconds (cpu_s).
+     - cpu_s figure of every command bench.
+     - built
+   * - DR-11
+     - VCAL takes the kickback of five even slicers, about 10 mV of ripple.
+     - medium
+     - VCAL's decap is sized for every slicer on it.
+     - Calibration bench prints vcal_ripple_mv with every slicer clocked.
+     - see section 2
+   * - DR-12
+     - No bench puts the extracted slicer pair into the lane, so the binding PRBS row could pass
+       on schematics.
+     - high
+     - slicer_pair gets a layout key and a configuration of kind analog, so signoff hands the
+       extracted netlist to every bench that lists it. prbs_errors stays pending until then.
+     - signoff/pending row for prbs_errors and the slicer_pair layout.
+     - not built (layout)
+   * - DR-13
+     - Releasing reset on the controller clock leaves the divide-by-4 phase, and so the word
+       boundary, unknown, and a delay scan may pick the next eye and swap even and odd.
+     - high
+     - clk_div synchronises the release of rst_n to clk_even. The packer gets a bit-slip
+       register set from a known pattern after training, repeated after each reset or training.
+     - Synchroniser in clk_div. Logic-bench bit-slip case.
+     - synchroniser built; bit-slip not built (logic)
+
+2. Status of the checks
+=======================
+
+The status column is kept true by the project. A check that is not built stands in
+signoff/pending.

@@ -1,0 +1,336 @@
+=======================
+coeffshift budget model
+=======================
+
+1. Function
+===========
+
+The budget model (``model/coeffshift``, Python with numpy and scipy) predicts every slicer
+decision of one lane from block runs made at the same corner, runs the logic's training sequence
+on those decisions and reports the lane's codes, margins and error-rate estimates. It carries the
+voltage and timing budget of the receiver. The benches call it as::
+
+    python3 -m coeffshift.train --pulse pulse.json --strobe strobe.json --dac dac.json --out codes.json
+
+Only ``name = number`` lines go to standard output. The exit status is 2 for a missing or garbled
+input (including a pulse response that breaks the sum rule) and 3 when training fails.
+
+2. Inputs
+=========
+
+The model reads the following files. A missing key, a wrong length or a value that is not a finite
+number stops it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - File
+     - Contents
+     - Use
+   * - pulse.json
+     - ``ui_s``, ``t_s``, ``v_lone_one``, ``v_zeros``, ``v_ones``, ``vddq``
+     - slicer input for a lone one starting at t = 0 at the driver, and the DC levels
+   * - strobe.json
+     - ``ui_s``, ``codes`` 0..63, ``clk_even_rise_s``, optional ``aperture_s``
+     - clk_even rising edge after DQS_T's rising edge at the driver, per dly_code
+   * - dac.json
+     - ``vddq``, ``codes`` 0..255, ``threshold_below_vddq_v``
+     - threshold of every code; no ideal LSB is assumed anywhere
+   * - slicers.json (optional)
+     - ``offset_mv`` per slicer (ep, en, op, on, el, ec, eh), ``noise_mv``
+     - input-referred offsets before trim, and slicer noise for the estimate
+
+``python3 -m coeffshift.blockrun`` turns the benches' raw results (an ngspice ``wrdata`` file of the
+lone one, ``code volts`` lines of the DAC run, ``code seconds`` lines of the strobe-path run) into
+these files and reads each one back.
+
+3. Pulse response
+=================
+
+The pulse response of one symbol of half the swing is p(t) = (v_lone_one(t) − v_zeros) / 2, and
+a bit sequence b_k = ±1 gives y(t) = mid + Σ b_k p(t − k·UI) with mid = (v_ones + v_zeros) / 2.
+Every phase of the taps must sum to half the swing, (v_ones − v_zeros) / 2. The model checks this
+at 64 phases across one UI and stops when any sum is more than 3 % of half the swing away, which
+catches a record cut before its tail has settled, a wrong DC level and a run that is far from
+linear.
+
+An even bit starting at t_n at the driver is sampled at t_n + clk_even_rise_s(code) + aperture.
+The sampled bit is the one whose pulse is largest at that instant, so an instant beyond one UI
+samples a later bit. Both halves sample at the same phase of their own bits.
+
+4. Threshold codes
+==================
+
+Code 0 is VDDQ and a larger code is a lower threshold, so raising a threshold by h1 subtracts h1
+from its code. Every code is the full-width integer sum below, clamped once to 0..255. The error
+slicers' expected level L depends on the case (section 5), and off is 8 LSB by default.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Slicer
+     - Code
+     - Threshold
+   * - ep, op
+     - vref − h1 + trim
+     - Vref + h1 (after a one)
+   * - en, on
+     - vref + h1 + trim
+     - Vref − h1 (after a zero)
+   * - el, ec, eh
+     - c + off + trim, c + trim, c − off + trim
+     - L − off, L, L + off
+   * - centre c, one level
+     - vref − one ∓ h1
+     - L = Vref + one ± h1 (after a one, after a zero)
+   * - centre c, zero level
+     - vref + zero ∓ h1
+     - L = Vref − zero ± h1 (after a one, after a zero)
+   * - VCAL
+     - vref
+     - Vref
+
+Calibration sets each trim to the code nearest the point where the slicer, fed from VCAL, flips.
+A crossing beyond ±15 codes is a calibration failure.
+
+5. Adaptation
+=============
+
+5.1 Update
+----------
+
+The update follows The Log-Log LMS Algorithm (S. S. Mahant-Shetti, S. Hosur, A. Gatherer),
+section 2, equations (3) to (6), in which datum and error are quantised to powers of two so that
+every correction is a word with a single set bit. For a kept sample with error sign σ, exponent
+bit x and previous bit s = ±1, with Δ = 2^(k+x) LSB:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Accumulator
+     - Update
+     - Converges to
+   * - h1
+     - + σ·s·Δ, every case
+     - first post-cursor
+   * - one
+     - + σ·Δ, one-level cases
+     - cursor above the midpoint
+   * - zero
+     - − σ·Δ, zero-level cases
+     - cursor below the midpoint
+   * - vref
+     - after each kept sample, one step of 2^k towards vref − (one − zero) / 2 in code, with one
+       and zero stepped alongside so that neither absolute level moves
+     - eye midpoint
+
+σ is +1 when the centre error slicer reads one. x is the high slicer's decision when σ = +1 and
+the inverse of the low slicer's when σ = −1, so x = 1 means that the error's magnitude exceeds
+off. dLev is the mean of the one
+and zero levels. The four cases (one level after a one, one level after a zero, zero level after
+a one, zero level after a zero) hold 64 words each in that order. The first 8 words after a
+switch are dropped, and a sample is kept only when its decided bit and the decided bit before it
+match the case. Codes reach the slicers two words after the word that set them.
+
+5.2 Changes from the published algorithm
+----------------------------------------
+
+The published update serves a 10-tap linear equaliser with 32-bit data and a step of 2^−11. The
+receiver has one decided bit a sample and three comparators on the error, so the following
+changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - Published
+     - Here
+     - Reason
+   * - Q(x) is the power of two nearest a multi-bit datum
+     - Q(x) is the sign of the decided bit
+     - data are one bit
+   * - Q(μe) is taken from an ADC word
+     - sign from the centre slicer and one exponent bit from slicers at L ∓ off, so Q(e) has
+       a magnitude of 2^k or 2^(k+1) LSB
+     - three comparators replace the ADC; at 3 mV and off = 24 mV the error rounds to 16 or 32 mV
+   * - error against a desired signal
+     - error against the expected level L of the case, chosen by the decisions
+     - the lane has no training sequence
+   * - every tap updated every sample
+     - one case at a time, samples kept only when bit and previous bit match, 8 words dropped at
+       each switch
+     - one set of error slicers serves four levels, and the drop covers the code latency
+   * - step 2^−11, 32-bit words
+     - k = −5, accumulators with 5 fractional bits above the code
+     - settles within 20,000 words while the dither stays below one LSB
+   * - modified form (equations (5), (6)) rounds a sum of terms
+     - not needed
+     - each update is a single real product, already one set bit
+   * - no reference adaptation
+     - Vref steps to the midpoint of the two levels
+     - the untrimmed termination moves the midpoint by up to 40 mV
+
+Nothing in the update draws a random number, so the logic can match it bit for bit on the same
+decisions. ``tests/cases/lms_vectors.json`` holds 320 words of decisions from the synthetic case
+with the accumulators after every word, and the model's tests replay it.
+
+5.3 Registers
+-------------
+
+The model's register defaults are as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Register
+     - Default
+     - Note
+   * - k (step exponent)
+     - −5
+     - an update is 2^(k+x) LSB
+   * - error offset off
+     - 8 LSB
+     - 24 mV at 3 mV
+   * - case length, words dropped
+     - 64, 8
+     -
+   * - h1 presets
+     - 12, then 24
+     - the second is used when the first scan finds no window
+   * - Vref, level presets
+     - 83, 40
+     -
+   * - trim range
+     - ±15
+     -
+
+6. Training sequence
+====================
+
+Training runs as the logic runs it: calibration, a strobe scan with h1 at its preset and Vref at
+its default, 8192 words of adaptation, a second scan, and 16384 more words. A scan holds each
+dly_code for 16 words and counts errors with the self-synchronising PRBS7 checker on the
+predicted decisions. The trained code is the centre, rounded down, of the longest error-free run
+of codes. A scan with no such run moves to the next h1 preset, and a second scan without one
+fails training.
+
+h1 has settled when the threshold offset it gives, read from the DAC table, stays within 2 LSB of
+the first post-cursor p(τ + UI) at the trained phase τ until the end of the run. The settling
+figure counts words from the start of the first adaptation, and the error figure is the largest
+deviation over the last 256 words (one cycle of the four cases).
+
+7. Margins and estimates
+========================
+
+The inner vertical margin is the least distance, over the even bits compared, from the sampled
+voltage to the threshold that the previous bit selects, negative where a decision is wrong. It is
+noiseless. The model and the lane bench compute it with the same function,
+``coeffshift.measure.inner_vertical_margin``, on the same PRBS7 bits.
+
+The peak-distortion margin at phase τ is ``p0 - abs(p1 - h1) - abs(mid - Vref) - sum(abs(others))``,
+with h1 and Vref read from the applied thresholds. The margin scan evaluates it, and the PRBS7
+margin, at every dly_code.
+
+The error rate is an estimate. Each PRBS7 bit contributes Q(margin / σ_v) at every phase, with
+σ_v = 1 mV rms at the slicer input (slicer noise is added in quadrature when given), and the rate
+against phase is convolved with Gaussian jitter of 3 ps rms at the slicer clock. The timing
+margin is the width of the region around the trained phase where the estimated rate stays at or
+below 1e−12. Error propagation after a wrong decision is left out.
+
+8. Outputs
+==========
+
+codes.json holds the codes the lane is run with (thr_code_ep, en, op, on, el, ec, eh, vcal_code,
+dly_code, h1_code, vref_code, one_code, zero_code), the trims, the sampling instant, the applied
+thresholds, the budget and the margin scan. The error slicer codes are those of the one level
+after a one. The main figures on standard output are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figure
+     - Meaning
+   * - model_h1_settle_words
+     - words until h1 stays within 2 LSB of the first post-cursor
+   * - model_h1_error_lsb
+     - largest h1 error over the last 256 words
+   * - model_vmargin_mv
+     - noiseless inner vertical margin on the lane bench's PRBS7 bits (32 warm-up, 160 compared)
+   * - model_vmargin_pd_mv
+     - peak-distortion inner margin at the trained phase
+   * - model_timing_margin_ui
+     - estimated eye width at 1e−12 with the stated noise and jitter
+   * - model_dly_code, model_sample_instant_ps
+     - trained code and its sampling instant after the even bit's start
+
+9. Results on synthetic inputs
+==============================
+
+No block run existed when this model was written, so the figures below come from the synthetic
+inputs in ``tests/cases`` (model, ``python3 -m coeffshift.train`` on each folder). The pulse has
+a 140 mV cursor, 40 mV h1 and 70 mV in the other taps at a 500 mV swing, and the three other cases
+scale the swing to 545 and 444 mV (termination at 48 and 32 Ω) or move the midpoint 40 mV below
+the default Vref. The DAC has a 3.0 mV LSB with a half-LSB bow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - synthetic
+     - term48
+     - term32
+     - mid40
+   * - dly_code
+     - 31
+     - 30
+     - 30
+     - 30
+   * - h1 settling, words
+     - 215
+     - 714
+     - 90
+     - 462
+   * - h1 error, LSB
+     - 0.76
+     - 0.88
+     - 0.51
+     - 1.04
+   * - Vref error, mV
+     - −0.3
+     - 1.2
+     - 1.8
+     - 0.6
+   * - inner margin, PRBS7, mV
+     - 77.0
+     - 83.5
+     - 68.3
+     - 76.6
+   * - inner margin, peak distortion, mV
+     - 70.6
+     - 76.2
+     - 60.1
+     - 70.7
+   * - timing margin at 1e−12 (estimate), UI
+     - 0.67
+     - 0.67
+     - 0.66
+     - 0.67
+
+The learning curves of the synthetic case are in ``doc/plots/training.png`` and its eye, bathtub
+and margin scan in ``doc/plots/eye.png`` (both model, made by ``tools/plot_training.py
+tests/cases/synthetic``). h1 settles within a few hundred words and then wanders by about one LSB
+with the slow beat between the 127-bit pattern and the 256-word case cycle.
+
+10. Limits
+==========
+
+The model superposes a pulse response, so it is exact only for a linear path. The slicers decide
+at an instant with an input-referred offset and no aperture or regeneration of their own, and the
+aperture offset is an input. The error-rate estimate assumes Gaussian noise and jitter and right
+previous decisions. These figures come from the model and are no measurement of a low error rate.

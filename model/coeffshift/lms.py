@@ -1,0 +1,157 @@
+# ------------------------------------------------------------------------------
+# lms.py : log-log LMS of h1, the data levels and Vref
+# ------------------------------------------------------------------------------
+"""Log-log LMS as the logic runs it, in integer accumulator units.
+
+The update follows The Log-Log LMS Algorithm (Mahant-Shetti, Hosur and
+Gatherer), section 2, equations (3) to (6): data and error are quantised to
+powers of two, so every correction is a word with one set bit. Here a datum
+is one bit, so Q(x) is its sign, and three error slicers at L - off, L and
+L + off give the error's sign and one exponent bit: Q(e) = sign * 2^(k+exp).
+Each product therefore has one set bit already, and the modified form of
+section 2.1 needs no extra rounding.
+
+Every accumulator holds its code in the top bits above FRACTION_BITS
+fractional bits. Nothing here draws a random number, so the logic can match
+these equations bit for bit on the same decisions.
+"""
+
+from dataclasses import dataclass, field, replace
+
+from .thresholds import data_codes, error_centre, error_codes
+
+# Case order: (level is the one level, previous bit is a one)
+CASES = ((True, True), (True, False), (False, True), (False, False))
+
+
+@dataclass(frozen=True)
+class Registers:
+    """Register defaults of the adaptation."""
+
+    fraction_bits: int = 5          # accumulator bits below the code
+    step_exponent: int = -5         # k: an update is 2^(k + exp) LSB
+    error_offset: int = 8           # off: error slicers at L -+ off, LSB
+    block_words: int = 64           # words a case holds
+    drop_words: int = 8             # words dropped after a case switch
+    h1_max: int = 63                # 6-bit field
+    level_max: int = 127            # 7-bit fields
+    vref_max: int = 255
+
+    @property
+    def unit(self):
+        """2^k in accumulator units."""
+        shift = self.fraction_bits + self.step_exponent
+        if shift < 0:
+            raise ValueError("step exponent below the accumulator's fractional bits")
+        return 1 << shift
+
+
+@dataclass
+class State:
+    """Accumulators, in units of 2^-fraction_bits LSB."""
+
+    h1: int
+    one: int
+    zero: int
+    vref: int
+    registers: Registers = field(default_factory=Registers)
+
+    @classmethod
+    def preset(cls, h1, one, zero, vref, registers=None):
+        registers = registers or Registers()
+        scale = 1 << registers.fraction_bits
+        return cls(h1 * scale, one * scale, zero * scale, vref * scale, registers)
+
+    def code(self, name):
+        return getattr(self, name) >> self.registers.fraction_bits
+
+    def copy(self):
+        return replace(self)
+
+    def codes(self, case, trims):
+        """Every slicer code for a case, as the logic drives them."""
+        level_one, previous_one = CASES[case]
+        vref, h1 = self.code("vref"), self.code("h1")
+        centre = error_centre(vref, h1, self.code("one"), self.code("zero"),
+                              level_one, previous_one)
+        codes = data_codes(vref, h1, trims)
+        codes.update(error_codes(centre, self.registers.error_offset, trims))
+        return codes
+
+
+def quantised_error(low, centre, high):
+    """(sign, exp) of e = y - L from the three error slicers.
+
+    sign is +1 when y is above L. exp is 1 when |e| exceeds off, read from
+    the high slicer above L and from the low slicer below it.
+    """
+    if centre:
+        return 1, int(high)
+    return -1, int(not low)
+
+
+def clamp(value, top_code, registers):
+    return min(max(value, 0), ((top_code + 1) << registers.fraction_bits) - 1)
+
+
+def update(state, case, previous_one, sign, exponent):
+    """One kept sample: the rows of the adaptation table, then Vref.
+
+    h1    += sign * s * 2^(k+exp), s = +1 after a one and -1 after a zero
+    one   += sign * 2^(k+exp)      in the one-level cases
+    zero  -= sign * 2^(k+exp)      in the zero-level cases
+
+    Vref then steps by 2^k towards the midpoint of the two levels whenever
+    they differ by two steps or more, and both levels step with it so that
+    neither absolute level moves: the levels are measured from Vref, so the
+    midpoint is Vref - (one - zero) / 2 in code.
+    """
+    registers = state.registers
+    level_one, _ = CASES[case]
+    step = registers.unit << exponent
+    s = 1 if previous_one else -1
+
+    state.h1 = clamp(state.h1 + sign * s * step, registers.h1_max, registers)
+    if level_one:
+        state.one = clamp(state.one + sign * step, registers.level_max, registers)
+    else:
+        state.zero = clamp(state.zero - sign * step, registers.level_max, registers)
+
+    unit = registers.unit
+    imbalance = state.one - state.zero
+    if imbalance >= 2 * unit:
+        state.vref = clamp(state.vref - unit, registers.vref_max, registers)
+        state.one -= unit
+        state.zero += unit
+    elif imbalance <= -2 * unit:
+        state.vref = clamp(state.vref + unit, registers.vref_max, registers)
+        state.one += unit
+        state.zero -= unit
+
+
+def adapt_word(state, case, word_in_block, data, errors, previous_odd):
+    """Updates from one 16-bit word.
+
+    data holds the word's decisions e0 o0 e1 o1 ... e7 o7, errors the
+    (low, centre, high) triplet of each even bit, previous_odd the last odd
+    decision of the word before. Returns the count of kept samples.
+    """
+    registers = state.registers
+    if word_in_block < registers.drop_words:
+        return 0
+    level_one, previous_wanted = CASES[case]
+    kept = 0
+    for index in range(8):
+        bit = bool(data[2 * index])
+        previous = bool(data[2 * index - 1] if index else previous_odd)
+        if bit != level_one or previous != previous_wanted:
+            continue
+        sign, exponent = quantised_error(*errors[index])
+        update(state, case, previous_wanted, sign, exponent)
+        kept += 1
+    return kept
+
+
+def case_of(word, registers):
+    """(case, word within its block) of a word counted from the start."""
+    return (word // registers.block_words) % len(CASES), word % registers.block_words

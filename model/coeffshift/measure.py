@@ -1,0 +1,337 @@
+# ------------------------------------------------------------------------------
+# measure.py : extractors shared by the model and the benches
+# ------------------------------------------------------------------------------
+"""Bit comparison, inner vertical margin, energy per bit and wrdata reading.
+
+Every extractor fails with MeasurementError rather than return a figure it
+cannot stand behind: too few bits, no clear alignment, a sign that makes the
+supply a sink, a missing or garbled file.
+"""
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    """A measurement that cannot be made from its input."""
+
+
+# ------------------------------------------------------------------------------
+# ngspice wrdata files
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path, vectors=None):
+    """Time and values from an ngspice `wrdata` file.
+
+    wrdata writes a (time, value) column pair for every vector, with an
+    optional header line of names. Returns (t, values), values a list of
+    arrays in file order. `vectors` is the count the caller expects.
+    """
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from error
+    except UnicodeDecodeError as error:
+        raise MeasurementError(f"{path}: not a text file") from error
+
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            if not rows and number == 1:
+                continue
+            raise MeasurementError(f"{path}:{number}: not a row of numbers") from None
+        if rows and len(row) != len(rows[0]):
+            raise MeasurementError(f"{path}:{number}: {len(row)} columns, {len(rows[0])} before")
+        rows.append(row)
+
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two rows of data")
+    data = np.array(rows)
+    if data.shape[1] % 2:
+        raise MeasurementError(f"{path}: odd column count {data.shape[1]}, wrdata writes pairs")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    t = data[:, 0]
+    if np.any(data[:, 0::2] != t[:, None]):
+        raise MeasurementError(f"{path}: time columns differ")
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise MeasurementError(f"{path}: time is not increasing")
+    values = [data[:, column] for column in range(1, data.shape[1], 2)]
+    if vectors is not None and len(values) != vectors:
+        raise MeasurementError(f"{path}: {len(values)} vectors, {vectors} expected")
+    return t, values
+
+
+# ------------------------------------------------------------------------------
+# Sampling
+# ------------------------------------------------------------------------------
+
+def rising_edges(t, v, level):
+    """Times where v crosses `level` upward, linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    fraction = -v[index] / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def sample_at(t, v, instants):
+    """v at each instant, linearly interpolated; instants must lie in the record."""
+    t = np.asarray(t, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < t[0] or instants.max() > t[-1]):
+        raise MeasurementError("a sampling instant lies outside the waveform")
+    return np.interp(instants, t, np.asarray(v, dtype=float))
+
+
+# ------------------------------------------------------------------------------
+# Bit comparison against PRBS7
+# ------------------------------------------------------------------------------
+
+# A lag is accepted when its error fraction is below this, and no second lag is.
+ALIGN_FRACTION = 0.2
+PRBS7_PERIOD = 127
+
+
+@dataclass(frozen=True)
+class BitCompare:
+    errors: int
+    compared: int
+    lag: int
+    swapped: bool
+
+
+def swap_pairs(bits):
+    """e0 o0 e1 o1 ... read as o0 e0 o1 e1 ...; a trailing odd bit is dropped."""
+    bits = np.asarray(bits)
+    even = bits.size - bits.size % 2
+    return bits[:even].reshape(-1, 2)[:, ::-1].reshape(-1)
+
+
+def compare_bits(received, sent, min_bits=127):
+    """Errors of `received` against `sent` at the one alignment that fits.
+
+    received[i] is compared with sent[lag + i] where both exist. The received
+    list may start anywhere in the sent one, and its even/odd pairs may come
+    in either order, so both orders and every lag are tried. Fails when fewer
+    than `min_bits` would be compared, or when no lag, or more than one, is
+    credible.
+    """
+    received = check_bits(received, "received")
+    sent = check_bits(sent, "sent")
+    if received.size < min_bits:
+        raise MeasurementError(f"{received.size} bits received, at least {min_bits} needed")
+
+    candidates = []
+    for swapped, stream in ((False, received), (True, swap_pairs(received))):
+        for lag in range(-(stream.size - min_bits), sent.size - min_bits + 1):
+            first = max(0, -lag)
+            last = min(stream.size, sent.size - lag)
+            compared = last - first
+            if compared < min_bits:
+                continue
+            errors = int(np.count_nonzero(stream[first:last] != sent[first + lag:last + lag]))
+            candidates.append((errors / compared, errors, compared, lag, swapped))
+    if not candidates:
+        raise MeasurementError(f"no alignment compares {min_bits} bits")
+
+    credible = sorted(item for item in candidates if item[0] < ALIGN_FRACTION)
+    if not credible:
+        best = min(candidates)
+        raise MeasurementError(
+            f"no alignment found: the best lag {best[3]} has {best[1]} errors in {best[2]} bits")
+
+    # Lags a whole PRBS7 period apart compare the same bits, so they agree.
+    _, errors, compared, lag, swapped = credible[0]
+    others = [item for item in credible[1:]
+              if item[4] != swapped or (item[3] - lag) % PRBS7_PERIOD]
+    if others:
+        lags = ", ".join(f"{item[3]}{' swapped' if item[4] else ''}"
+                         for item in [credible[0]] + others[:3])
+        raise MeasurementError(f"alignment ambiguous: lags {lags} all fit")
+    return BitCompare(errors, compared, lag, swapped)
+
+
+def check_bits(bits, name):
+    bits = np.asarray(list(bits) if not isinstance(bits, np.ndarray) else bits)
+    if bits.ndim != 1 or bits.size == 0:
+        raise MeasurementError(f"{name} bits are empty")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError(f"{name} bits hold a value other than 0 and 1")
+    return bits.astype(np.uint8)
+
+
+def read_bits(path):
+    """Bits from a text file of 0 and 1 characters; white space is ignored."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = "".join(handle.read().split())
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from error
+    if not text or set(text) - {"0", "1"}:
+        raise MeasurementError(f"{path}: not a string of 0 and 1")
+    return np.array([int(char) for char in text], dtype=np.uint8)
+
+
+# ------------------------------------------------------------------------------
+# Inner vertical margin
+# ------------------------------------------------------------------------------
+
+def bit_margins(samples_v, bits, previous_bits, thr_after_one_v, thr_after_zero_v):
+    """Signed distance of each sample to the threshold its previous bit selects.
+
+    Positive when the sample lies on its bit's side of that threshold. The
+    thresholds may be scalars or one value a sample.
+    """
+    samples = np.asarray(samples_v, dtype=float)
+    bits = check_bits(bits, "sent")
+    previous = check_bits(previous_bits, "previous")
+    if not (samples.ndim == 1 and samples.size == bits.size == previous.size):
+        raise MeasurementError(
+            f"{samples.size} samples, {bits.size} bits and {previous.size} previous bits differ")
+    after_one = np.broadcast_to(np.asarray(thr_after_one_v, dtype=float), samples.shape)
+    after_zero = np.broadcast_to(np.asarray(thr_after_zero_v, dtype=float), samples.shape)
+    if not (np.all(np.isfinite(samples)) and np.all(np.isfinite(after_one))
+            and np.all(np.isfinite(after_zero))):
+        raise MeasurementError("a sample or threshold is not finite")
+    threshold = np.where(previous == 1, after_one, after_zero)
+    return np.where(bits == 1, samples - threshold, threshold - samples)
+
+
+def inner_vertical_margin(samples_v, bits, previous_bits, thr_after_one_v, thr_after_zero_v):
+    """Least signed distance, over the bits compared, from the sampled voltage
+    to the threshold that the previous bit selects (negative where a decision
+    is wrong). Volts in, volts out.
+    """
+    return float(np.min(bit_margins(samples_v, bits, previous_bits,
+                                    thr_after_one_v, thr_after_zero_v)))
+
+
+# ------------------------------------------------------------------------------
+# Energy per bit
+# ------------------------------------------------------------------------------
+
+# Only these supplies count; the termination supply vtt never does.
+COUNTED_SUPPLIES = ("vdd", "vddq")
+
+
+def average_power(t, v, i, start, stop):
+    """Mean of v * i over [start, stop], trapezoidal on the record's own grid."""
+    t = np.asarray(t, dtype=float)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasurementError(
+            f"window {start}..{stop} s lies outside the record {t[0]}..{t[-1]} s")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    power = np.interp(grid, t, np.asarray(v, dtype=float) * np.asarray(i, dtype=float))
+    return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def energy_per_bit(supplies, start, stop, bit_rate):
+    """Joules a bit drawn from vdd and vddq over [start, stop].
+
+    `supplies` maps a supply name to (t, v, i), i the current that the supply
+    delivers into the circuit (-i(vsource) in ngspice). vtt is ignored even if
+    given. A supply whose mean power is negative has its sign wrong, so it fails.
+    """
+    if bit_rate <= 0:
+        raise MeasurementError("bit rate must be positive")
+    missing = [name for name in COUNTED_SUPPLIES if name not in supplies]
+    if missing:
+        raise MeasurementError(f"no waveform for {', '.join(missing)}")
+    total = 0.0
+    for name in COUNTED_SUPPLIES:
+        t, v, i = supplies[name]
+        power = average_power(t, v, i, start, stop)
+        if power < 0:
+            raise MeasurementError(
+                f"{name} delivers negative power {power:.3e} W: current sign wrong")
+        total += power
+    return total / bit_rate
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m coeffshift.measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    bits = commands.add_parser("bits", help="received bits against the sent PRBS7")
+    bits.add_argument("--sent", required=True)
+    bits.add_argument("--received", required=True)
+    bits.add_argument("--min-bits", type=int, default=127)
+
+    vmargin = commands.add_parser("vmargin", help="inner vertical margin of sampled voltages")
+    vmargin.add_argument("--samples", required=True,
+                         help="JSON: samples_v, bits, previous_bits, thr_after_one_v, "
+                              "thr_after_zero_v")
+
+    energy = commands.add_parser("energy", help="energy per bit from vdd and vddq")
+    energy.add_argument("--vdd", required=True,
+                        help="wrdata of v(vdd) and the current it delivers")
+    energy.add_argument("--vddq", required=True,
+                        help="wrdata of v(vddq) and the current it delivers")
+    energy.add_argument("--start", type=float, required=True)
+    energy.add_argument("--stop", type=float, required=True)
+    energy.add_argument("--bit-rate", type=float, default=2e9)
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "bits":
+            result = compare_bits(read_bits(args.received), read_bits(args.sent), args.min_bits)
+            print(f"bit_errors = {result.errors}")
+            print(f"bits_compared = {result.compared}")
+            print(f"bit_lag = {result.lag}")
+            print(f"bit_pairs_swapped = {int(result.swapped)}")
+        elif args.command == "vmargin":
+            record = read_samples(args.samples)
+            margin = inner_vertical_margin(*record)
+            print(f"vmargin_mv = {margin * 1e3:.3f}")
+        else:
+            supplies = {}
+            for name in COUNTED_SUPPLIES:
+                t, (v, i) = read_wrdata(getattr(args, name), vectors=2)
+                supplies[name] = (t, v, i)
+            joules = energy_per_bit(supplies, args.start, args.stop, args.bit_rate)
+            print(f"energy_pj_per_bit = {joules * 1e12:.4f}")
+    except MeasurementError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def read_samples(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            record = json.load(handle)
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from error
+    except json.JSONDecodeError as error:
+        raise MeasurementError(f"{path}: not valid JSON ({error})") from error
+    keys = ("samples_v", "bits", "previous_bits", "thr_after_one_v", "thr_after_zero_v")
+    if not isinstance(record, dict) or any(key not in record for key in keys):
+        raise MeasurementError(f"{path}: needs keys {', '.join(keys)}")
+    values = [record[key] for key in keys]
+    for key, value in zip(keys, values):
+        flat = value if isinstance(value, list) else [value]
+        if not flat or any(isinstance(item, bool) or not isinstance(item, (int, float))
+                           or not math.isfinite(item) for item in flat):
+            raise MeasurementError(f"{path}: {key} is not numeric")
+    return values
+
+
+if __name__ == "__main__":
+    sys.exit(main())

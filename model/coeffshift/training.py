@@ -1,0 +1,227 @@
+# ------------------------------------------------------------------------------
+# training.py : calibration, strobe scans and adaptation on the model
+# ------------------------------------------------------------------------------
+"""The logic's training sequence run on predicted decisions.
+
+Calibration, a strobe scan with h1 at its preset, adaptation, a second scan
+and adaptation again. Word counts of the learning curve run on across both
+adaptations.
+"""
+
+from collections import deque
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .lane import PATTERN, LaneModel
+from .lms import Registers, State, adapt_word, case_of
+from .prbs import PERIOD, self_check_errors
+from .thresholds import calibrate
+
+WORD_BITS = 16
+
+
+class TrainingError(Exception):
+    """Training that the logic would flag as failed."""
+
+
+@dataclass(frozen=True)
+class Settings:
+    h1_presets: tuple = (12, 24)
+    vref_preset: int = 83
+    level_preset: int = 40
+    trim_limit: int = 15
+    scan_words: int = 16
+    first_words: int = 8192
+    second_words: int = 16384
+    latency_words: int = 2
+    settle_lsb: float = 2.0
+    registers: Registers = field(default_factory=Registers)
+
+
+@dataclass
+class Scan:
+    errors: np.ndarray
+    window: tuple
+    centre: int
+
+
+@dataclass
+class Trace:
+    """Accumulators after each word, in accumulator units, and the samples it kept."""
+
+    h1: list = field(default_factory=list)
+    one: list = field(default_factory=list)
+    zero: list = field(default_factory=list)
+    vref: list = field(default_factory=list)
+    kept: list = field(default_factory=list)
+
+    def record(self, state, kept):
+        self.h1.append(state.h1)
+        self.one.append(state.one)
+        self.zero.append(state.zero)
+        self.vref.append(state.vref)
+        self.kept.append(kept)
+
+
+# ------------------------------------------------------------------------------
+# Strobe scan
+# ------------------------------------------------------------------------------
+
+def instant(strobe, code, aperture=None):
+    """Sampling instant after an even bit's start at the driver."""
+    return float(strobe.clk_even_rise[code]) + (strobe.aperture if aperture is None else aperture)
+
+
+def error_free_window(errors):
+    """Longest run of codes with no error, the first of equal runs."""
+    best = None
+    start = None
+    for code, count in enumerate(list(errors) + [1]):
+        if count == 0 and start is None:
+            start = code
+        elif count != 0 and start is not None:
+            if best is None or code - 1 - start > best[1] - best[0]:
+                best = (start, code - 1)
+            start = None
+    return best
+
+
+def scan(lane, strobe, codes, settings):
+    """Checker errors at every dly_code with the data codes held, and the centre."""
+    errors = np.zeros(len(strobe.clk_even_rise), dtype=int)
+    warm = PERIOD
+    count = warm + settings.scan_words * WORD_BITS
+    for code in range(len(errors)):
+        _, tau = lane.pulse.cursor(instant(strobe, code))
+        y = lane.pattern_samples(tau)
+        stream = y[np.arange(count) % PERIOD]
+        decisions = lane.data_decisions(stream, codes, previous=PATTERN[-1])
+        errors[code] = self_check_errors(decisions[warm - 7:])
+    window = error_free_window(errors)
+    if window is None:
+        return Scan(errors, None, None)
+    return Scan(errors, window, (window[0] + window[1]) // 2)
+
+
+# ------------------------------------------------------------------------------
+# Adaptation
+# ------------------------------------------------------------------------------
+
+def adapt(lane, tau, state, trims, words, settings, trace, position=0, log=None):
+    """Runs `words` words of PRBS7 through the lane and the update.
+
+    Codes reach the slicers `latency_words` words after the word that set
+    them. Returns the PRBS7 position after the last word. `log`, a list,
+    gets every word's decisions and the accumulators after it.
+    """
+    registers = state.registers
+    y = lane.pattern_samples(tau)
+    pending = deque([state.codes(0, trims)] * (settings.latency_words + 1))
+    previous = 0
+    for word in range(words):
+        codes = pending.popleft()
+        index = (position + np.arange(WORD_BITS)) % PERIOD
+        position = (position + WORD_BITS) % PERIOD
+        samples = y[index]
+        data = lane.data_decisions(samples, codes, previous)
+        errors = lane.error_decisions(samples[0::2], codes)
+        case, word_in_block = case_of(word, registers)
+        kept = adapt_word(state, case, word_in_block, data, errors, previous)
+        if log is not None:
+            log.append({"case": case, "word_in_block": word_in_block,
+                        "previous_odd": previous, "data": "".join(map(str, data)),
+                        "errors": ["".join(map(str, triplet)) for triplet in errors],
+                        "after": [state.h1, state.one, state.zero, state.vref]})
+        previous = int(data[-1])
+        trace.record(state, kept)
+        pending.append(state.codes(case_of(word + 1, registers)[0], trims))
+    return position
+
+
+# ------------------------------------------------------------------------------
+# Whole sequence
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Result:
+    state: State
+    trims: dict
+    failed: list
+    dly_code: int
+    instant: float
+    shift: int
+    tau: float
+    scans: list
+    trace: Trace
+    first_words: int
+    h1_preset: int
+    codes: dict
+
+
+def train(pulse, strobe, dac, offsets_v=None, settings=None, noise_v=0.0, seed=1):
+    """Calibration, scan, adaptation, scan, adaptation, as the logic runs them."""
+    settings = settings or Settings()
+    lane = LaneModel(pulse, dac, offsets_v, noise_v, seed)
+    trims, failed = calibrate(dac, settings.vref_preset, lane.offsets, settings.trim_limit)
+
+    scans = []
+    for preset in settings.h1_presets:
+        state = State.preset(preset, settings.level_preset, settings.level_preset,
+                             settings.vref_preset, settings.registers)
+        first = scan(lane, strobe, state.codes(0, trims), settings)
+        scans.append(first)
+        if first.window is not None:
+            break
+    else:
+        raise TrainingError(f"no error-free window at any h1 preset {settings.h1_presets}")
+
+    trace = Trace()
+    _, tau = pulse.cursor(instant(strobe, first.centre))
+    position = adapt(lane, tau, state, trims, settings.first_words, settings, trace)
+
+    second = scan(lane, strobe, state.codes(0, trims), settings)
+    scans.append(second)
+    if second.window is None:
+        raise TrainingError("no error-free window after the first adaptation")
+    code = second.centre
+    shift, tau = pulse.cursor(instant(strobe, code))
+    adapt(lane, tau, state, trims, settings.second_words, settings, trace, position)
+
+    return Result(state, trims, failed, code, instant(strobe, code), shift, tau, scans, trace,
+                  settings.first_words, preset, state.codes(0, trims))
+
+
+# ------------------------------------------------------------------------------
+# Figures of a training run
+# ------------------------------------------------------------------------------
+
+def h1_volts(dac, vref_code, h1_code):
+    """Threshold offset that an h1 code gives around Vref, from the DAC table."""
+    return dac.volts(vref_code - h1_code) - dac.volts(vref_code)
+
+
+def h1_error_lsb(result, pulse, dac):
+    """h1 error against the first post-cursor at the trained phase, per word, in LSB."""
+    fraction = result.state.registers.fraction_bits
+    target = pulse.tap(result.tau, 1)
+    h1 = np.array(result.trace.h1) >> fraction
+    vref = np.array(result.trace.vref) >> fraction
+    applied = np.array([h1_volts(dac, v, h) for v, h in zip(vref, h1)])
+    return (applied - target) / dac.lsb
+
+
+def settle_words(error_lsb, limit):
+    """Words until |error| stays within limit, or the run's length plus one."""
+    outside = np.nonzero(np.abs(error_lsb) > limit)[0]
+    if outside.size == 0:
+        return 0
+    if outside[-1] == len(error_lsb) - 1:
+        return len(error_lsb) + 1
+    return int(outside[-1]) + 1
+
+
+def final_error(error_lsb, registers):
+    """Largest |error| over the last full cycle of the four cases."""
+    cycle = registers.block_words * 4
+    return float(np.max(np.abs(error_lsb[-cycle:])))

@@ -1,0 +1,281 @@
+# ------------------------------------------------------------------------------
+# test_measure.py : extractors on signals with known answers
+# ------------------------------------------------------------------------------
+
+import json
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from coeffshift.measure import (MeasurementError, compare_bits, energy_per_bit,  # noqa: E402
+                                inner_vertical_margin, read_bits, read_wrdata,
+                                rising_edges, sample_at, swap_pairs)
+from coeffshift.prbs import prbs7  # noqa: E402
+
+SENT = prbs7(232)
+
+
+def run(*args):
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "model"))
+    return subprocess.run([sys.executable, "-m", "coeffshift.measure", *map(str, args)],
+                          capture_output=True, text=True, env=env, timeout=60)
+
+
+# ------------------------------------------------------------------------------
+# wrdata reader
+# ------------------------------------------------------------------------------
+
+def write_wrdata(path, t, *vectors, header=None):
+    lines = [header] if header else []
+    for index, time in enumerate(t):
+        lines.append(" ".join(f"{time:.6e} {vector[index]:.6e}" for vector in vectors))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_wrdata_pairs_are_read_in_order(tmp_path):
+    t = np.linspace(0, 1e-9, 11)
+    write_wrdata(tmp_path / "a.dat", t, 2 * t, -t)
+    time, (first, second) = read_wrdata(tmp_path / "a.dat", vectors=2)
+    assert np.allclose(time, t) and np.allclose(first, 2 * t) and np.allclose(second, -t)
+
+
+def test_wrdata_header_line_is_skipped(tmp_path):
+    t = np.linspace(0, 1e-9, 5)
+    write_wrdata(tmp_path / "a.dat", t, t + 1, header="time v(a)")
+    _, (value,) = read_wrdata(tmp_path / "a.dat")
+    assert value[0] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "fewer than two rows"),
+    ("0 1\n1e-9 x\n", "not a row of numbers"),
+    ("0 1\n1e-9 2\n2e-9\n", "columns"),
+    ("0 1 0\n1e-9 2 1e-9\n", "odd column count"),
+    ("0 1 0 2\n1e-9 2 2e-9 3\n", "time columns differ"),
+    ("1e-9 1\n0 2\n", "not increasing"),
+    ("0 1\n1e-9 nan\n", "not finite"),
+])
+def test_garbled_wrdata_fails(tmp_path, text, message):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        read_wrdata(path)
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="No such file"):
+        read_wrdata(tmp_path / "absent.dat")
+
+
+def test_wrong_vector_count_fails(tmp_path):
+    t = np.linspace(0, 1e-9, 5)
+    write_wrdata(tmp_path / "a.dat", t, t)
+    with pytest.raises(MeasurementError, match="1 vectors, 2 expected"):
+        read_wrdata(tmp_path / "a.dat", vectors=2)
+
+
+# ------------------------------------------------------------------------------
+# Edges and sampling
+# ------------------------------------------------------------------------------
+
+def test_rising_edges_of_a_clock():
+    t = np.linspace(0, 4e-9, 4001)
+    clock = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * (t - 0.25e-9))
+    edges = rising_edges(t, clock, 0.9)
+    assert edges == pytest.approx([0.25e-9, 1.25e-9, 2.25e-9, 3.25e-9], abs=1e-13)
+    falling = rising_edges(t, -clock, -0.9)
+    assert falling == pytest.approx([0.75e-9, 1.75e-9, 2.75e-9, 3.75e-9], abs=1e-13)
+
+
+def test_sample_at_interpolates_and_refuses_outside():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 10.0, 30.0])
+    assert sample_at(t, v, [0.5, 1.5]) == pytest.approx([5.0, 20.0])
+    with pytest.raises(MeasurementError):
+        sample_at(t, v, [2.5])
+
+
+# ------------------------------------------------------------------------------
+# Bit comparison
+# ------------------------------------------------------------------------------
+
+def test_clean_stream_mid_sequence():
+    result = compare_bits(SENT[37:197], SENT)
+    assert (result.errors, result.compared, result.lag, result.swapped) == (0, 160, 37, False)
+
+
+def test_errors_are_counted_at_the_right_lag():
+    received = SENT[50:210].copy()
+    received[[3, 80, 151]] ^= 1
+    result = compare_bits(received, SENT)
+    assert (result.errors, result.compared, result.lag) == (3, 160, 50)
+
+
+def test_even_odd_order_swapped_is_found():
+    received = swap_pairs(SENT[20:180])
+    result = compare_bits(received, SENT)
+    assert result.swapped and result.lag == 20 and result.errors == 0
+
+
+def test_received_bits_beyond_the_sent_ones_are_not_compared():
+    result = compare_bits(SENT[60:232], SENT[:200])
+    assert result.compared == 140 and result.lag == 60
+
+
+def test_too_few_bits_fail():
+    with pytest.raises(MeasurementError, match="at least 127"):
+        compare_bits(SENT[10:100], SENT)
+
+
+def test_no_alignment_fails():
+    noise = np.random.default_rng(7).integers(0, 2, 160)
+    with pytest.raises(MeasurementError, match="no alignment"):
+        compare_bits(noise, SENT)
+
+
+def test_half_wrong_stream_fails_rather_than_counts():
+    received = SENT[30:190].copy()
+    received[::3] ^= 1
+    with pytest.raises(MeasurementError, match="no alignment"):
+        compare_bits(received, SENT)
+
+
+def test_ambiguous_alignment_fails():
+    with pytest.raises(MeasurementError, match="ambiguous"):
+        compare_bits(np.ones(160, dtype=np.uint8), np.ones(232, dtype=np.uint8))
+
+
+def test_a_period_apart_is_the_same_alignment():
+    long = prbs7(600)
+    result = compare_bits(long[5:300], long)
+    assert result.errors == 0 and result.lag % 127 == 5
+
+
+def test_bits_other_than_zero_and_one_fail():
+    with pytest.raises(MeasurementError):
+        compare_bits([0, 1, 2] * 60, SENT)
+
+
+def test_bit_files(tmp_path):
+    (tmp_path / "sent.txt").write_text("".join(map(str, SENT)) + "\n")
+    (tmp_path / "rx.txt").write_text(" ".join(map(str, SENT[40:200])))
+    assert np.array_equal(read_bits(tmp_path / "sent.txt"), SENT)
+    process = run("bits", "--sent", tmp_path / "sent.txt", "--received", tmp_path / "rx.txt")
+    assert process.returncode == 0
+    assert process.stdout.splitlines()[:3] == ["bit_errors = 0", "bits_compared = 160",
+                                               "bit_lag = 40"]
+    (tmp_path / "bad.txt").write_text("0101x")
+    assert run("bits", "--sent", tmp_path / "sent.txt",
+               "--received", tmp_path / "bad.txt").returncode == 1
+
+
+# ------------------------------------------------------------------------------
+# Inner vertical margin
+# ------------------------------------------------------------------------------
+
+AFTER_ONE = 1.590
+AFTER_ZERO = 1.510
+
+
+def test_margin_uses_the_threshold_the_previous_bit_selects():
+    # One after a one: 1.600 - 1.590; zero after a zero: 1.510 - 1.470
+    margin = inner_vertical_margin([1.600, 1.470], [1, 0], [1, 0], AFTER_ONE, AFTER_ZERO)
+    assert margin == pytest.approx(0.010)
+    # Thresholds swapped by mistake give another answer
+    swapped = inner_vertical_margin([1.600, 1.470], [1, 0], [1, 0], AFTER_ZERO, AFTER_ONE)
+    assert swapped == pytest.approx(0.090)
+
+
+def test_margin_picks_the_worst_in_either_order():
+    samples = [1.620, 1.530]
+    bits = [1, 1]
+    previous = [1, 0]
+    assert inner_vertical_margin(samples, bits, previous, AFTER_ONE, AFTER_ZERO) == \
+        pytest.approx(0.020)
+    assert inner_vertical_margin(samples[::-1], bits, previous[::-1], AFTER_ONE, AFTER_ZERO) == \
+        pytest.approx(0.020)
+
+
+def test_margin_is_negative_where_a_decision_is_wrong():
+    margin = inner_vertical_margin([1.60, 1.50, 1.55], [1, 0, 0], [1, 1, 0],
+                                   AFTER_ONE, AFTER_ZERO)
+    assert margin == pytest.approx(-0.040)
+
+
+def test_margin_takes_a_threshold_per_sample():
+    margin = inner_vertical_margin([1.60, 1.60], [1, 1], [1, 1], [1.59, 1.57], AFTER_ZERO)
+    assert margin == pytest.approx(0.010)
+
+
+def test_margin_inputs_must_agree():
+    with pytest.raises(MeasurementError):
+        inner_vertical_margin([1.6, 1.5], [1], [1], AFTER_ONE, AFTER_ZERO)
+    with pytest.raises(MeasurementError):
+        inner_vertical_margin([], [], [], AFTER_ONE, AFTER_ZERO)
+    with pytest.raises(MeasurementError):
+        inner_vertical_margin([np.nan], [1], [1], AFTER_ONE, AFTER_ZERO)
+
+
+def test_margin_command(tmp_path):
+    record = {"samples_v": [1.6, 1.47], "bits": [1, 0], "previous_bits": [1, 0],
+              "thr_after_one_v": AFTER_ONE, "thr_after_zero_v": AFTER_ZERO}
+    (tmp_path / "s.json").write_text(json.dumps(record))
+    process = run("vmargin", "--samples", tmp_path / "s.json")
+    assert process.stdout.strip() == "vmargin_mv = 10.000"
+    (tmp_path / "bad.json").write_text('{"samples_v": [1.6]')
+    assert run("vmargin", "--samples", tmp_path / "bad.json").returncode == 1
+
+
+# ------------------------------------------------------------------------------
+# Energy per bit
+# ------------------------------------------------------------------------------
+
+def supply(volts, amps, t=None):
+    t = np.linspace(0, 100e-9, 1001) if t is None else t
+    return t, np.full(t.size, volts), np.broadcast_to(amps, t.shape).astype(float)
+
+
+def test_energy_counts_vdd_and_vddq_only():
+    supplies = {"vdd": supply(1.8, 3e-3), "vddq": supply(1.8, 2e-3), "vtt": supply(1.8, 20e-3)}
+    joules = energy_per_bit(supplies, 10e-9, 90e-9, 2e9)
+    assert joules == pytest.approx(1.8 * 5e-3 / 2e9)
+
+
+def test_energy_averages_over_the_window_only():
+    t = np.linspace(0, 100e-9, 1001)
+    current = np.where(t < 50e-9, 1e-3, 5e-3)
+    supplies = {"vdd": supply(1.8, current, t), "vddq": supply(1.8, 0.0, t)}
+    assert energy_per_bit(supplies, 25e-9, 75e-9, 2e9) == pytest.approx(1.8 * 3e-3 / 2e9, rel=1e-3)
+    assert energy_per_bit(supplies, 60e-9, 100e-9, 2e9) == pytest.approx(1.8 * 5e-3 / 2e9)
+
+
+def test_energy_refuses_a_swapped_current_sign():
+    supplies = {"vdd": supply(1.8, -3e-3), "vddq": supply(1.8, 2e-3)}
+    with pytest.raises(MeasurementError, match="sign"):
+        energy_per_bit(supplies, 10e-9, 90e-9, 2e9)
+
+
+def test_energy_needs_both_supplies_and_a_window_inside():
+    with pytest.raises(MeasurementError, match="vddq"):
+        energy_per_bit({"vdd": supply(1.8, 1e-3)}, 10e-9, 90e-9, 2e9)
+    supplies = {"vdd": supply(1.8, 1e-3), "vddq": supply(1.8, 1e-3)}
+    with pytest.raises(MeasurementError, match="outside"):
+        energy_per_bit(supplies, 10e-9, 120e-9, 2e9)
+
+
+def test_energy_command(tmp_path):
+    t = np.linspace(0, 100e-9, 101)
+    write_wrdata(tmp_path / "vdd.dat", t, np.full(t.size, 1.8), np.full(t.size, 4e-3))
+    write_wrdata(tmp_path / "vddq.dat", t, np.full(t.size, 1.8), np.full(t.size, 1e-3))
+    process = run("energy", "--vdd", tmp_path / "vdd.dat", "--vddq", tmp_path / "vddq.dat",
+                  "--start", 20e-9, "--stop", 80e-9)
+    assert process.stdout.strip() == "energy_pj_per_bit = 4.5000"
+    assert run("energy", "--vdd", tmp_path / "absent.dat", "--vddq", tmp_path / "vddq.dat",
+               "--start", 20e-9, "--stop", 80e-9).returncode == 1

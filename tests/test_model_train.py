@@ -1,0 +1,196 @@
+# ------------------------------------------------------------------------------
+# test_model_train.py : training sequence and the command-line entry
+# ------------------------------------------------------------------------------
+
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from coeffshift.inputs import StrobeRecord, load_dac, load_pulse, load_strobe  # noqa: E402
+from coeffshift.pulse import Pulse  # noqa: E402
+from coeffshift.synthetic import pulse_from_taps, record_json  # noqa: E402
+from coeffshift.thresholds import Dac  # noqa: E402
+from coeffshift.training import (Settings, TrainingError, error_free_window,  # noqa: E402
+                                 train)
+
+SYNTHETIC = ROOT / "tests" / "cases" / "synthetic"
+SHORT = Settings(first_words=2048, second_words=2048)
+LINE = re.compile(r"^[a-z0-9_]+ = -?[0-9]+(\.[0-9]+)?$")
+
+
+def inputs(folder=SYNTHETIC):
+    return (Pulse.from_record(load_pulse(folder / "pulse.json")),
+            load_strobe(folder / "strobe.json"),
+            Dac.from_record(load_dac(folder / "dac.json")))
+
+
+def run(*args):
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "model"))
+    return subprocess.run([sys.executable, "-m", "coeffshift.train", *map(str, args)],
+                          capture_output=True, text=True, env=env, timeout=120)
+
+
+def run_files(tmp_path, pulse=SYNTHETIC / "pulse.json", strobe=SYNTHETIC / "strobe.json",
+              dac=SYNTHETIC / "dac.json", *extra):
+    return run("--pulse", pulse, "--strobe", strobe, "--dac", dac,
+               "--out", tmp_path / "codes.json", *extra)
+
+
+# ------------------------------------------------------------------------------
+# Strobe scan
+# ------------------------------------------------------------------------------
+
+def test_window_is_the_longest_error_free_run():
+    assert error_free_window([3, 0, 0, 1, 0, 0, 0, 2]) == (4, 6)
+    assert error_free_window([0, 0, 0, 1, 0, 0, 2]) == (0, 2)
+    assert error_free_window([1, 0, 0, 1, 0, 0]) == (1, 2)
+    assert error_free_window([2, 1, 0]) == (2, 2)
+    assert error_free_window([1, 1]) is None
+
+
+def test_trained_code_sits_at_the_eye_centre():
+    pulse, strobe, dac = inputs()
+    result = train(pulse, strobe, dac, settings=SHORT)
+    window = result.scans[-1].window
+    assert result.dly_code == (window[0] + window[1]) // 2
+    assert window[1] - window[0] >= 20
+    # The synthetic strobe puts the cursor's peak near code 28 to 31
+    assert abs(result.tau - pulse.peak_phase()) < 0.1 * pulse.ui
+
+
+def test_instant_one_ui_later_samples_the_next_bit():
+    pulse, strobe, dac = inputs()
+    later = StrobeRecord(strobe.ui, strobe.clk_even_rise + strobe.ui)
+    first = train(pulse, strobe, dac, settings=SHORT)
+    second = train(pulse, later, dac, settings=SHORT)
+    assert second.dly_code == first.dly_code
+    assert (first.shift, second.shift) == (0, 1)
+    assert second.tau == pytest.approx(first.tau, abs=1e-15)
+    assert second.codes == first.codes
+
+
+def test_offsets_are_trimmed_out():
+    pulse, strobe, dac = inputs()
+    offsets = {"ep": 0.006, "en": -0.006, "op": 0.003, "on": -0.003, "ec": 0.015}
+    result = train(pulse, strobe, dac, offsets, settings=SHORT)
+    assert result.trims["ep"] == 2 and result.trims["en"] == -2 and result.trims["ec"] == 5
+    assert result.failed == []
+
+
+def test_closed_eye_fails_training():
+    # Cursor 60 mV against 190 mV of other ISI
+    taps = 1e-3 * np.array([30.0, 60.0, 40.0, 50.0, 40.0, 30.0])
+    pulse = Pulse.from_record(pulse_from_taps(taps, -1))
+    _, strobe, dac = inputs()
+    with pytest.raises(TrainingError):
+        train(pulse, strobe, dac, settings=SHORT)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def synthetic_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("train")
+    process = run_files(folder)
+    return process, json.loads((folder / "codes.json").read_text())
+
+
+def test_command_prints_only_figures(synthetic_run):
+    process, _ = synthetic_run
+    assert process.returncode == 0, process.stderr
+    lines = process.stdout.splitlines()
+    assert lines and all(LINE.match(line) for line in lines)
+    names = {line.split(" = ")[0] for line in lines}
+    for name in ("model_h1_settle_words", "model_h1_error_lsb", "model_timing_margin_ui",
+                 "model_vmargin_mv", "model_dly_code"):
+        assert name in names
+    assert "estimate" in process.stderr
+
+
+def test_command_meets_the_model_rows_on_the_synthetic_case(synthetic_run):
+    process, _ = synthetic_run
+    figures = dict(line.split(" = ") for line in process.stdout.splitlines())
+    assert int(figures["model_h1_settle_words"]) <= 20000
+    assert float(figures["model_h1_error_lsb"]) <= 2.0
+    assert float(figures["model_timing_margin_ui"]) >= 0.3
+    assert 40.0 < float(figures["model_vmargin_mv"]) < 100.0
+
+
+def test_codes_file_is_consistent(synthetic_run):
+    _, codes = synthetic_run
+    trim = codes["trim"]
+    vref, h1, one = codes["vref_code"], codes["h1_code"], codes["one_code"]
+    assert codes["thr_code_ep"] == vref - h1 + trim["ep"]
+    assert codes["thr_code_en"] == vref + h1 + trim["en"]
+    assert codes["thr_code_op"] == vref - h1 + trim["op"]
+    assert codes["thr_code_on"] == vref + h1 + trim["on"]
+    # Error slicers at the one level after a one, L = Vref + one + h1
+    centre = vref - one - h1
+    assert codes["thr_code_ec"] == centre + trim["ec"]
+    assert codes["thr_code_el"] == centre + 8 + trim["el"]
+    assert codes["thr_code_eh"] == centre - 8 + trim["eh"]
+    assert codes["vcal_code"] == vref
+    assert 0 <= codes["dly_code"] < 64
+    for name, value in codes.items():
+        if name.startswith("thr_code_"):
+            assert isinstance(value, int) and 0 <= value <= 255
+
+
+def test_missing_input_exits_non_zero(tmp_path):
+    process = run_files(tmp_path, pulse=tmp_path / "absent.json")
+    assert process.returncode == 2 and "absent.json" in process.stderr
+    assert process.stdout == ""
+
+
+def test_garbled_input_exits_non_zero(tmp_path):
+    garbled = tmp_path / "dac.json"
+    garbled.write_text((SYNTHETIC / "dac.json").read_text()[:-40])
+    assert run_files(tmp_path, dac=garbled).returncode == 2
+
+    record = json.loads((SYNTHETIC / "strobe.json").read_text())
+    record["clk_even_rise_s"] = record["clk_even_rise_s"][:-1]
+    short = tmp_path / "strobe.json"
+    short.write_text(json.dumps(record))
+    assert run_files(tmp_path, strobe=short).returncode == 2
+
+    record = json.loads((SYNTHETIC / "pulse.json").read_text())
+    record["v_lone_one"][5] = "x"
+    text = tmp_path / "pulse.json"
+    text.write_text(json.dumps(record))
+    assert run_files(tmp_path, pulse=text).returncode == 2
+
+
+def test_pulse_breaking_the_sum_rule_exits_non_zero(tmp_path):
+    record = json.loads((SYNTHETIC / "pulse.json").read_text())
+    record["v_zeros"] -= 0.05
+    broken = tmp_path / "pulse.json"
+    broken.write_text(json.dumps(record))
+    process = run_files(tmp_path, pulse=broken)
+    assert process.returncode == 2 and "sum rule" in process.stderr
+
+
+def test_closed_eye_exits_with_training_failure(tmp_path):
+    taps = 1e-3 * np.array([30.0, 60.0, 40.0, 50.0, 40.0, 30.0])
+    closed = tmp_path / "pulse.json"
+    closed.write_text(json.dumps(record_json(pulse_from_taps(taps, -1))))
+    process = run_files(tmp_path, pulse=closed)
+    assert process.returncode == 3 and "no error-free window" in process.stderr
+
+
+def test_settings_are_the_register_defaults():
+    settings = Settings()
+    assert settings.registers.error_offset == 8
+    assert settings.registers.step_exponent == -5
+    assert (settings.registers.block_words, settings.registers.drop_words) == (64, 8)
+    assert settings.first_words + settings.second_words > 20000
