@@ -4,7 +4,7 @@
 
 source [file join $bench::root benches lane.tcl]
 source [file join $bench::root benches blocks.tcl]
-source [file join $bench::root benches dac.tcl]
+source [file join $bench::root benches bench_dac.tcl]
 source [file join $bench::root benches strobe.tcl]
 
 proc bench_blocks {} {

@@ -6,6 +6,13 @@ namespace eval dac {
     variable codes 256
     variable vref_code 83
     variable h1_codes 64
+    # trip points: codes, ramp span and slope, clock edges of dac_trip.sp
+    variable trip_codes {20 83 146}
+    variable trip_span 0.010
+    variable trip_rate 0.5e6
+    variable trip_lead 6e-9
+    variable clock_first 1.015e-9
+    variable clock_period 1e-9
 }
 
 # ------------------------------------------------------------------------------
@@ -96,6 +103,58 @@ proc dac::figures {below} {
 }
 
 # ------------------------------------------------------------------------------
+# Slicer trip points
+# ------------------------------------------------------------------------------
+
+# One slicer_pair a code, both slicers at that code, each pad ramped through
+# 40 ohm from span below the DAC level to span above it. A trip point is the
+# midpoint between the last sample read as 0 and the first read as 1.
+# Returns the largest distance in mV from a trip point to its DAC level.
+proc dac::trip_error {below} {
+    variable trip_codes
+    variable trip_span
+    variable trip_rate
+    variable trip_lead
+    variable clock_first
+    variable clock_period
+
+    set ramp [expr {2.0 * $trip_span / $trip_rate}]
+    set stim ""
+    set measures ""
+    foreach code $trip_codes {
+        set level [format %.7f [expr {[lindex $below $code] / 1000.0}]]
+        append stim "vpad$code pad${code}_src vss pwl(0 {vddq-$level-$trip_span}"
+        append stim " $trip_lead {vddq-$level-$trip_span}"
+        append stim " [expr {$trip_lead + $ramp}] {vddq-$level+$trip_span})\n"
+        append stim "rpad$code pad${code}_src pad$code 40\n"
+        set bits [bench::code_nodes $code 8]
+        append stim "xpair$code pad$code vcal vss vdd clk nbias $bits $bits"
+        append stim " qp$code qn$code vdd vddq vss slicer_pair\n"
+        foreach side {p n} {
+            append measures "meas tran flip_${side}_$code when v(q$side$code)=0.9 rise=1 td=$trip_lead\n"
+        }
+    }
+    bench::write_file trip_stim.spice $stim
+    set tstop [expr {$trip_lead + $ramp + 2 * $clock_period}]
+    set deck [bench::stage_map dac_trip [dict create TSTOP $tstop MEASURES $measures]]
+    set values [bench::values [bench::ngspice $deck]]
+
+    set worst 0.0
+    foreach code $trip_codes {
+        foreach side {p n} {
+            set flip [bench::value $values flip_${side}_$code]
+            set edge [expr {$clock_first + $clock_period * floor(($flip - $clock_first) / $clock_period)}]
+            if {$edge < $trip_lead + $clock_period || $edge > $trip_lead + $ramp} {
+                error "slicer $side at code $code flipped outside the ramp (edge at $edge s)"
+            }
+            set trip [expr {-$trip_span + $trip_rate * ($edge - $trip_lead - $clock_period / 2.0)}]
+            set worst [expr {max($worst, abs(1000.0 * $trip))}]
+        }
+    }
+    return [format %.3f $worst]
+}
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
@@ -104,4 +163,5 @@ proc bench_dac {} {
     dict for {name value} [dac::figures $below] {
         bench::figure $name $value
     }
+    bench::figure trip_error_max_mv [dac::trip_error $below]
 }

@@ -8,19 +8,17 @@ namespace eval delay {
     variable period 1e-9
     # code k is measured on DQS_T rising edge first + every * k (0-based)
     variable first 2
-    variable every 4
-    variable lead 1.5
+    variable every 3
+    variable lead 0.5
     variable code_ramp 100e-12
-    # code bits stiff, as the lane ties them; a 1 kohm source moves steps by 2 ps
+    # Code bits are driven stiffly, as the lane ties them. Through 1 kohm the
+    # switch gates bounce and single steps move by up to 2 ps.
     variable code_ohm 1
 }
 
-# Code sources for the sweep. Code k is set `lead` periods before the DQS_T
-# edge that measures it and held for `every` periods. The edge then crosses
-# the whole line under one code, and every loaded node has gone through a
-# low phase with the new cells on. Without that cycle, cells switched on for
-# the first time still hold the DC charge of their floating gate and the
-# 31-to-32 step reads 3 ps high.
+# Code sources for the sweep. Code k is set half a period before the DQS_T
+# edge that measures it and held for three periods, so that edge crosses the
+# whole line under one code, with 350 ps to spare at ss_hot and code 63.
 proc delay::code_sources {codes} {
     variable period
     variable first
@@ -60,7 +58,7 @@ proc bench_delay {} {
     set tsweep [format %.4e [expr {$start + $last * $delay::period + 3e-9}]]
     bench::write_file codes.spice [delay::code_sources $codes]
     bench::write_params $delay::pad_params
-    bench::ngspice [bench::stage_map delay [dict create TSWEEP $tsweep THOLD 6.3e-9 VDD $vdd]]
+    bench::ngspice [bench::stage_map delay [dict create TSWEEP $tsweep THOLD 7.3e-9 VDD $vdd]]
 
     set sweep [bench::values [bench::python -m coeffshift.delay sweep --data sweep.dat \
         --codes $codes --vdd $vdd --first $delay::first --every $delay::every]]
@@ -73,7 +71,7 @@ proc bench_delay {} {
     set worst [dict create]
     foreach code {0 63} {
         set clocks [bench::values [bench::python -m coeffshift.delay clocks \
-            --data clocks_$code.dat --vdd $vdd --settle 3e-9 --prefix code${code}_]]
+            --data clocks_$code.dat --vdd $vdd --settle 3.5e-9 --prefix code${code}_]]
         foreach name {rx_duty_error_ps clk_duty_error_ps skew_ps edge_max_ps} {
             set value [bench::value $clocks code${code}_$name]
             if {![dict exists $worst $name] || abs($value) > abs([dict get $worst $name])} {

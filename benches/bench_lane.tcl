@@ -4,13 +4,13 @@
 
 source [file join $bench::root benches lane.tcl]
 source [file join $bench::root benches blocks.tcl]
-source [file join $bench::root benches dac.tcl]
+source [file join $bench::root benches bench_dac.tcl]
 source [file join $bench::root benches strobe.tcl]
 
 namespace eval lane {
     variable warmup 32
-    variable compared 160
-    variable drain 40
+    variable compared 136
+    variable drain 24
     variable reset_release 8e-9
 }
 

@@ -16,10 +16,10 @@ proc blocks::pulse {} {
 
     bench::write_params {}
     bench::write_file stim.spice [lane::driver dq dq_near $bits 0 dq_ref]
-    bench::write_file lane_inst.spice [lane::instance [lane::parked_codes] vss rst_n]
     set swing [bench::param_of driver.spice drv_swing]
     set tstop [expr {($lead + 1 + $tail) * $ui}]
-    set deck [bench::stage_map pulse [dict create PROBE $lane::probe_in SWING $swing TSTOP $tstop]]
+    set probe [string map {xlane. {}} $lane::probe_in]
+    set deck [bench::stage_map pulse [dict create PROBE $probe SWING $swing TSTOP $tstop]]
     set values [bench::values [bench::ngspice $deck]]
 
     bench::python -m coeffshift.blockrun pulse --data pulse.dat \

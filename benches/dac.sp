@@ -11,9 +11,8 @@ vvdd  vdd  0 {vdd}
 vvddq vddq 0 {vddq}
 vvss  vss  0 0
 
-* bias, VCAL at the Vref code as a second nbias load, DAC under test
+* bias and the DAC under test
 xbias nbias vddq vss bias_gen
-xvcal vcal vdd vdd vss vss vdd vss vdd vss nbias vdd vddq vss vcal_gen
 xdac  thr b0 b1 b2 b3 b4 b5 b6 b7 nbias vdd vddq vss thr_dac
 
 * code bits, vss or vdd through 1 kohm, set by the loop
@@ -41,15 +40,15 @@ rb7 c7 b7 1k
 set num_threads=1
 op
 let supply = v(vdd)
-let quiet = v(vddq)
+let rail = v(vddq)
 setplot const
 let vsup = 0
-let vqq = 0
+let vio = 0
 let level = 0
 let vsup = op1.supply
-let vqq = op1.quiet
+let vio = op1.rail
 destroy all
-echo "vddq_v = $&vqq"
+echo "vddq_v = $&vio"
 
 let code = 0
 while code < 256

@@ -28,14 +28,16 @@ rsrcc  srcc   padc 50
 rtrmt  padt   vterm 50
 rtrmc  padc   vterm 50
 
-* strobe path
+* strobe path, with the wire estimates of rx_lane between the blocks
 xrx  padt padc dly_in vdd_rx vss dqs_rx
 xdl  dly_in dly_out c0 c1 c2 c3 c4 c5 vdd_dl vss dqs_delay
 xcg  dly_out clk_even clk_odd vdd_cg vss clk_gen
+cwi  dly_in   vss 5f
+cwo  dly_out  vss 5f
 
 * clock loads
-cle  clk_even vss 60f
-clo  clk_odd  vss 60f
+cle  clk_even vss 180f
+clo  clk_odd  vss 180f
 
 .control
 set num_threads=1

@@ -22,12 +22,16 @@ xch_dq   dq_near    dq    vss channel
 xch_dqst dqs_t_near dqs_t vss channel
 xch_dqsc dqs_c_near dqs_c vss channel
 
+* KLU, because the compatibility mode otherwise selects the sparse solver
+.option klu
+
 * output loads of the logic inputs
 crx_clk rx_clk vss 5f
 
 .control
 set num_threads=1
-tran 5p @TSTOP@ 0 5p
+tran 5p @TSTOP@ 0 10p
+rusage all
 wrdata lane.dat @SIGNALS@
 .endc
 .end

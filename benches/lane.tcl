@@ -37,10 +37,6 @@ proc lane::instance {codes cal_en rst_n} {
     return $text
 }
 
-proc lane::parked_codes {} {
-    return [dict create ep 0 en 0 op 0 on 0 el 0 ec 0 eh 0 vc 0 dly 0]
-}
-
 # ------------------------------------------------------------------------------
 # Driver sources
 # ------------------------------------------------------------------------------

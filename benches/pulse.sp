@@ -2,17 +2,16 @@ coeffshift pulse response at the loaded receiver input
 * ------------------------------------------------------------------------------
 * pulse.sp : lone one through driver, channel and loaded input
 * ------------------------------------------------------------------------------
-* The strobe is parked, so every slicer stays in precharge and loads the pad
-* as it does between evaluations. Kickback is left to the lane run.
+* Only the blocks on the pad are instanced, with their clocks parked low, so
+* every slicer loads the pad as it does in precharge. Kickback is left to the
+* lane run.
 
 .include header.spice
 .include cells.spice
 .include channel.spice
 .include driver.spice
-.include rx_lane.spice
 .include params.spice
 .include stim.spice
-.include lane_inst.spice
 
 * supplies
 vvdd  vdd  0 {vdd}
@@ -24,23 +23,32 @@ vvss  vss  0 0
 vones dq_ref 0 0
 xch_dq dq_near dq vss channel
 
-* strobe parked
-rdqs_t dqs_t vddq 40
-rdqs_c dqs_c vss 1meg
-rrst   rst_n vss 1k
+* receiver input as in rx_lane, codes at 0, clocks low
+xterm dq vtt vss rx_term
+xbias nbias vddq vss bias_gen
+xvcal vcal vss vss vss vss vss vss vss vss nbias vdd vddq vss vcal_gen
+xeven dq vcal vss vdd vss nbias vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ qp_even qn_even vdd vddq vss slicer_pair
+xodd  dq vcal vss vdd vss nbias vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ qp_odd qn_odd vdd vddq vss slicer_pair
+xerr  dq vcal vss vdd vss nbias vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss ql qc qh vdd vddq vss err_slicers
+cwire_dq dq vss 20f
+
+.option klu
 
 .control
 set num_threads=1
 op
-print v(@PROBE@)
 let v_zeros = v(@PROBE@)
+echo "v_zeros_dc = $&v_zeros"
 alter vones dc=@SWING@
 op
 let v_ones = v(@PROBE@)
-alter vones dc=0
-echo "v_zeros_dc = $&v_zeros"
 echo "v_ones_dc = $&v_ones"
-tran 2p @TSTOP@ 0 2p
+alter vones dc=0
+tran 5p @TSTOP@ 0 5p
 wrdata pulse.dat v(@PROBE@)
+rusage all
 .endc
 .end

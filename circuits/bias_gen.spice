@@ -9,7 +9,7 @@ xrd1 vddq dv1 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrd2 dv1  vt  vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrd3 vt   vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 
-* R_B, ten thr_dac R_T segments in series (57 kohm at tt)
+* R_B, ten thr_dac R_T segments in series (114 kohm at tt)
 * The loop holds x at vt, so R_B carries 2/3 VDDQ / R_B = 20 unit currents
 * and LSB = R_T * I_LSB = VDDQ / 600 whatever the poly sheet resistance.
 xrb1  vddq rb1 vss sky130_fd_pr__res_high_po w=1 l=34

@@ -5,12 +5,15 @@
 .subckt dqs_delay in out c0 c1 c2 c3 c4 c5 vdd vss
 
 * load cell: minimum NMOS switch and a 0.7 x 0.5 um NMOS gate capacitor
-* Bit k owns 2^(k+1) cells, and one LSB of two cells adds about 9 ps at
+* Bit k owns 2^(k+1) cells, and one LSB of two cells adds 8 to 10 ps at
 * ff_cold and 10 to 14 ps at ss_hot. Every bit sits on stage pairs of both
 * polarities, so a code moves rising and falling edges alike and the duty
 * cycle holds at any code. No node has more than eight cells, which keeps its
 * 20-80 % edge near 120 ps at ss_hot and code 63, inside the half period.
 * Stage inverters 1/2 um, the same in every stage, so cells weigh alike.
+* Bit 5 loads stages 1-2, 5-6, 9-10 and 13-14, the lower bits the pairs in
+* between. A cell weighs more beside a loaded stage, so at ss_hot the step
+* from code 31 to 32 is the smallest, about 5 ps.
 
 * input buffer
 xip      n0     in   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
@@ -160,7 +163,10 @@ xs16_0   n16    c0   k16_0  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xc16_0   vss    k16_0 vss    vss  sky130_fd_pr__nfet_01v8 w=0.7  l=0.5  ad=0.203  as=0.203  pd=1.98  ps=1.98
 cw16     n16    vss    2f
 
-* output buffer
+* output buffer, sized as a stage
+* Its sensitivity to the slow n16 edge then matches that of the stages, so
+* the line keeps the duty cycle at any code. A 2/5.6 um buffer made the duty
+* cycle move by 15 ps over the code range at ss_hot.
 xop      out    n16  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xon      out    n16  vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 

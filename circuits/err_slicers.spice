@@ -14,6 +14,8 @@
 * low slicer
 xmux_l pad vcal in_l cal_en cal_en_b vdd vss cal_mux
 xdac_l thr_l lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 nbias vdd vddq vss thr_dac
+* The threshold passes a cal_mux of its own, both paths on the DAC, so the
+* comparator's kick meets the same resistance on both inputs.
 xref_l thr_l thr_l ref_l cal_en cal_en_b vdd vss cal_mux
 xsa_l  in_l ref_l clk outp_l outn_l vdd vss strongarm
 xsr_l  outn_l outp_l ql qb_l vdd vss sr_latch

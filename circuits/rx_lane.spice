@@ -87,4 +87,8 @@ cw9  dec_odd    vss 5f
 cw10 load_even  vss 10f
 cw11 load_odd   vss 5f
 
+* clk_odd carries two slicers where clk_even carries five, so a gate-cap
+* dummy of about 65 fF balances the two clock edges
+xdummy_odd vss clk_odd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 .ends rx_lane

@@ -13,6 +13,8 @@
 * +h1 slicer
 xmux_p pad vcal in_p cal_en cal_en_b vdd vss cal_mux
 xdac_p thr_p pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 nbias vdd vddq vss thr_dac
+* The threshold passes a cal_mux of its own, both paths on the DAC, so the
+* comparator's kick meets the same resistance on both inputs.
 xref_p thr_p thr_p ref_p cal_en cal_en_b vdd vss cal_mux
 xsa_p  in_p ref_p clk outp_p outn_p vdd vss strongarm
 xsr_p  outn_p outp_p qp qb_p vdd vss sr_latch

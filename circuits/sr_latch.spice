@@ -1,15 +1,14 @@
 * ------------------------------------------------------------------------------
 * sr_latch.spice : set-reset latch behind the StrongARM
 * ------------------------------------------------------------------------------
-* s_b low sets q, r_b low resets it, both high holds.
 
 .subckt sr_latch s_b r_b q qb vdd vss
 
 * input inverters
 * The comparator outputs see only these gates, whose load does not depend on
-* the stored state. A NAND latch on the outputs gave 3 mV of hysteresis.
-* Skewed for a fast rising edge; the switching point stays below the
-* comparator's common-mode dip.
+* the stored state. A latch driven straight from the outputs gave 3 mV of
+* hysteresis. Skewed for a fast rising edge, so near a tie the loser's
+* inverter rises partway and q moves by up to 0.2 V without switching.
 xps s s_b vdd vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 xns s s_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpr r r_b vdd vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58

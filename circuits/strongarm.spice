@@ -1,8 +1,6 @@
 * ------------------------------------------------------------------------------
 * strongarm.spice : NMOS-input StrongARM comparator
 * ------------------------------------------------------------------------------
-* Precharged while clk is low. On the rising edge outn falls when inp > inn,
-* outp falls otherwise; the other output returns to vdd.
 
 .subckt strongarm inp inn clk outp outn vdd vss
 
@@ -10,12 +8,13 @@
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair, 2.4 um2 each for offset sigma near 5 mV
+* outn falls when inp > inn, so outn is the latch's set input.
 xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * cross-coupled NMOS
 * Low-Vt devices start regeneration while dn and dp are still high, which
-* saves about 20 ps at ss_hot.
+* saves about 15 ps at ss_hot.
 xln outn outp dn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xlp outp outn dp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -24,7 +23,7 @@ xpn outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 xpp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * precharge
-* Outputs must be back within a millivolt of vdd by the next edge, or the
+* Both outputs must agree within a millivolt at the next edge, or the
 * residue reads as input hysteresis.
 xrn  outn clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrp  outp clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -7,13 +7,14 @@ sweep   one wrdata file (dly_in, clk_even) of a run that steps the code
         while the strobe runs: delay range and steps
 clocks  one wrdata file (padt, padc, dly_in, clk_even, clk_odd, supply
         currents): duty error, skew, 20-80 % edges and power
-strobe  one wrdata file a simulated code (dqs_t at the driver, clk_even):
+strobe  one wrdata file (DQS_T source, clk_even) of a run that steps the code:
         clk_even rising edge after the DQS_T edge, every code 0..63, as lines
         "code seconds" for coeffshift.blockrun strobe
 
-Edges are matched by count: the n-th rising edge of a clock belongs to the
-n-th rising edge of its reference, so every deck starts from a DC state in
-which the clock is low and the reference has not yet risen.
+Code 0 is paired by count, the n-th rising crossing of the clock with the
+n-th of its reference, so a deck starts from a DC state whose first
+reference crossing makes the first clock crossing. Later codes are paired by
+time.
 """
 
 import argparse
@@ -45,8 +46,8 @@ def crossings(t, v, level, direction="rise"):
         raise DelayError("time and value must be two 1-D arrays of one length, two points at least")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v)) and np.isfinite(level)):
         raise DelayError("a time, value or level is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise DelayError("time is not strictly increasing")
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise DelayError("time is not increasing")
     shifted = v - level
     if direction == "rise":
         index = np.nonzero((shifted[:-1] < 0) & (shifted[1:] >= 0))[0]
@@ -56,15 +57,6 @@ def crossings(t, v, level, direction="rise"):
         raise DelayError(f"direction must be rise or fall, not {direction!r}")
     fraction = shifted[index] / (shifted[index] - shifted[index + 1])
     return t[index] + fraction * (t[index + 1] - t[index])
-
-
-def nth_edge(edges, number, name):
-    """The edge of 1-based `number`, or DelayError when the record is short."""
-    if number < 1:
-        raise DelayError(f"edge number {number} must be 1 or more")
-    if len(edges) < number:
-        raise DelayError(f"{name}: {len(edges)} edges, edge {number} asked for")
-    return float(edges[number - 1])
 
 
 def transition_times(t, v, low, high, direction="rise"):
@@ -129,6 +121,48 @@ def code_steps_from_edges(reference, output):
         code = int(np.argmax(delays <= 0))
         raise DelayError(f"code {code}: output edge at or before its reference edge")
     return code_steps(delays)
+
+
+def sweep_delays(reference, clock, codes, first, every, period):
+    """Delay of each code in a sweep that steps the code while the strobe runs.
+
+    Code k is measured on reference rising edge first + every * k (0-based).
+    Code 0 pairs by count, from the DC start. Each later code takes the one
+    clock edge within 0.4 period of its reference edge plus the delay of the
+    code before, so an edge disturbed by a code change cannot be taken.
+    Returns (delays, extra), extra being clock rising edges beyond one for
+    each reference edge that the record should show at its output.
+    """
+    reference = np.asarray(reference, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if codes < 2 or first < 0 or every < 1:
+        raise DelayError("the sweep needs two codes, first >= 0 and every >= 1")
+    last = first + every * (codes - 1)
+    if reference.size <= last:
+        raise DelayError(f"{reference.size} reference edges, edge {last} needed")
+    delays = []
+    for code in range(codes):
+        start = reference[first + every * code]
+        if code == 0:
+            if clock.size <= first:
+                raise DelayError(f"{clock.size} clock edges, edge {first} needed for code 0")
+            end = clock[first]
+        else:
+            near = clock[np.abs(clock - (start + delays[-1])) < 0.4 * period]
+            if near.size != 1:
+                raise DelayError(f"code {code}: {near.size} clock edges where one was expected")
+            end = near[0]
+        if end <= start:
+            raise DelayError(f"code {code}: clock edge at or before its reference edge")
+        delays.append(end - start)
+
+    # every reference edge up to the last measured one, at the delay of the
+    # code measured next, must appear once at the output
+    measured = first + every * np.arange(codes)
+    owner = np.minimum(np.searchsorted(measured, np.arange(last + 1)), codes - 1)
+    expected = reference[:last + 1] + np.asarray(delays)[owner]
+    window = (clock > expected[0] - 0.4 * period) & (clock < expected[-1] + 0.4 * period)
+    return np.array(delays), int(np.count_nonzero(window)) - expected.size
 
 
 # ------------------------------------------------------------------------------
@@ -197,48 +231,6 @@ def mean_power(t, current, volts, start, stop):
 # Commands
 # ------------------------------------------------------------------------------
 
-def sweep_delays(reference, clock, codes, first, every, period):
-    """Delay of each code in a sweep that steps the code while the strobe runs.
-
-    Code k is measured on reference rising edge first + every * k (0-based).
-    Code 0 pairs by count, from the DC start. Each later code takes the one
-    clock edge within 0.4 period of its reference edge plus the delay of the
-    code before, so an edge disturbed by a code change cannot be taken.
-    Returns (delays, extra), extra being clock rising edges beyond one for
-    each reference edge that the record should show at its output.
-    """
-    reference = np.asarray(reference, dtype=float)
-    clock = np.asarray(clock, dtype=float)
-    if codes < 2 or first < 0 or every < 1:
-        raise DelayError("the sweep needs two codes, first >= 0 and every >= 1")
-    last = first + every * (codes - 1)
-    if reference.size <= last:
-        raise DelayError(f"{reference.size} reference edges, edge {last} needed")
-    delays = []
-    for code in range(codes):
-        start = reference[first + every * code]
-        if code == 0:
-            if clock.size <= first:
-                raise DelayError(f"{clock.size} clock edges, edge {first} needed for code 0")
-            end = clock[first]
-        else:
-            near = clock[np.abs(clock - (start + delays[-1])) < 0.4 * period]
-            if near.size != 1:
-                raise DelayError(f"code {code}: {near.size} clock edges where one was expected")
-            end = near[0]
-        if end <= start:
-            raise DelayError(f"code {code}: clock edge at or before its reference edge")
-        delays.append(end - start)
-
-    # every reference edge up to the last measured one, at the delay of the
-    # code measured next, must appear once at the output
-    measured = first + every * np.arange(codes)
-    owner = np.minimum(np.searchsorted(measured, np.arange(last + 1)), codes - 1)
-    expected = reference[:last + 1] + np.asarray(delays)[owner]
-    window = (clock > expected[0] - 0.4 * period) & (clock < expected[-1] + 0.4 * period)
-    return np.array(delays), int(np.count_nonzero(window)) - expected.size
-
-
 def sweep(args):
     t, (reference, clock) = read_wrdata(args.data, 2)
     half = args.vdd / 2
@@ -303,30 +295,26 @@ def clocks(args):
 def strobe(args):
     """clk_even rising edge after the DQS_T driver edge, every code.
 
-    Codes that were not simulated are interpolated linearly between their
-    simulated neighbours; code 0 and the last code must be simulated.
+    One run steps through the simulated codes as the sweep does. Codes that
+    were not simulated are interpolated linearly between their neighbours;
+    code 0 and the last code must be simulated.
     """
-    simulated = sorted(set(args.simulated))
-    if not simulated or simulated[0] != 0 or simulated[-1] != args.codes - 1:
-        raise DelayError(f"simulated codes must include 0 and {args.codes - 1}")
-    instants = []
-    for code in simulated:
-        t, (driver, clock) = read_wrdata(args.data.format(code=code), 2)
-        start = nth_edge(crossings(t, driver, args.driver_mid, "rise"), args.edge,
-                         f"code {code} dqs_t driver")
-        end = nth_edge(crossings(t, clock, args.vdd / 2, "rise"), args.edge,
-                       f"code {code} clk_even")
-        if end <= start:
-            raise DelayError(f"code {code}: clk_even edge {args.edge} precedes the driver edge")
-        instants.append(end - start)
-    every = np.interp(np.arange(args.codes), simulated, instants)
+    simulated = list(args.simulated)
+    if simulated != sorted(set(simulated)) or simulated[0] != 0 or simulated[-1] != args.codes - 1:
+        raise DelayError(f"simulated codes must rise from 0 to {args.codes - 1}")
+    t, (driver, clock) = read_wrdata(args.data, 2)
+    instants, extra = sweep_delays(crossings(t, driver, args.driver_mid),
+                                   crossings(t, clock, args.vdd / 2), len(simulated),
+                                   args.first, args.every, args.period)
+    per_code = np.interp(np.arange(args.codes), simulated, instants)
     with open(args.out, "w", encoding="utf-8") as handle:
-        for code, instant in enumerate(every):
+        for code, instant in enumerate(per_code):
             handle.write(f"{code} {instant:.6e}\n")
-    steps = code_steps(every)
-    print(f"strobe_code0_ps = {every[0] * 1e12:.2f}")
-    print(f"strobe_code{args.codes - 1}_ps = {every[-1] * 1e12:.2f}")
+    steps = code_steps(per_code)
+    print(f"strobe_code0_ps = {per_code[0] * 1e12:.2f}")
+    print(f"strobe_code{args.codes - 1}_ps = {per_code[-1] * 1e12:.2f}")
     print(f"strobe_step_min_ps = {steps.step_min * 1e12:.2f}")
+    print(f"strobe_extra_edges = {extra}")
 
 
 def main(argv=None):
@@ -352,12 +340,14 @@ def main(argv=None):
     two.add_argument("--prefix", default="", help="put before every figure name")
 
     three = commands.add_parser("strobe")
-    three.add_argument("--data", required=True, help="file name with {code}")
-    three.add_argument("--simulated", type=int, nargs="+", required=True)
+    three.add_argument("--data", required=True, help="wrdata of the DQS_T source and clk_even")
+    three.add_argument("--simulated", type=int, nargs="+", required=True, help="codes in run order")
     three.add_argument("--codes", type=int, default=64)
     three.add_argument("--vdd", type=float, required=True)
     three.add_argument("--driver-mid", type=float, required=True, help="middle of the DQS_T ramp, V")
-    three.add_argument("--edge", type=int, required=True, help="rising edge measured, 1-based")
+    three.add_argument("--first", type=int, required=True, help="driver edge of code 0, 0-based")
+    three.add_argument("--every", type=int, required=True, help="driver edges a code")
+    three.add_argument("--period", type=float, default=1e-9)
     three.add_argument("--out", required=True, help="lines 'code seconds'")
 
     args = parser.parse_args(argv)
