@@ -7,8 +7,8 @@ coeffshift back end: DFE muxes, deserialisers and divider on PRBS7
 .include params.spice
 
 * params.spice sets tdata, the slicer output delay after its clock edge, and
-* trelease, the rst_n release. The clocks start at 1 ns, so bit n is sampled at
-* 1 ns + n * 0.5 ns, even bits on clk_even.
+* trelease, the rst_n release (2 to 6 ns). The clocks start at 1 ns, so bit n
+* is sampled at 1 ns + n * 0.5 ns, even bits on clk_even.
 
 * ------------------------------------------------------------------------------
 * Supplies and clocks
@@ -37,9 +37,7 @@ vep    ep_src 0 pwl(
 + 42.975n 0 43.025n {vdd} 44.975n {vdd} 45.025n 0 47.975n 0 48.025n {vdd} 48.975n {vdd}
 + 49.025n 0 51.975n 0 52.025n {vdd} 52.975n {vdd} 53.025n 0 53.975n 0 54.025n {vdd}
 + 54.975n {vdd} 55.025n 0 61.975n 0 62.025n {vdd} 64.975n {vdd} 65.025n 0 70.975n 0
-+ 71.025n {vdd} 71.975n {vdd} 72.025n 0 76.975n 0 77.025n {vdd} 78.975n {vdd} 79.025n 0
-+ 82.975n 0 83.025n {vdd} 83.975n {vdd} 84.025n 0 84.975n 0 85.025n {vdd} 85.975n {vdd}
-+ 86.025n 0
++ 71.025n {vdd} 71.975n {vdd} 72.025n 0
 + ) td={tdata}
 rep    ep_src ep 500
 ven    en_src 0 pwl(
@@ -50,10 +48,7 @@ ven    en_src 0 pwl(
 + 33.025n 0 33.975n 0 34.025n {vdd} 34.975n {vdd} 35.025n 0 35.975n 0 36.025n {vdd}
 + 46.975n {vdd} 47.025n 0 47.975n 0 48.025n {vdd} 49.975n {vdd} 50.025n 0 50.975n 0
 + 51.025n {vdd} 64.975n {vdd} 65.025n 0 67.975n 0 68.025n {vdd} 68.975n {vdd} 69.025n 0
-+ 70.975n 0 71.025n {vdd} 71.975n {vdd} 72.025n 0 73.975n 0 74.025n {vdd} 75.975n {vdd}
-+ 76.025n 0 76.975n 0 77.025n {vdd} 78.975n {vdd} 79.025n 0 79.975n 0 80.025n {vdd}
-+ 80.975n {vdd} 81.025n 0 81.975n 0 82.025n {vdd} 83.975n {vdd} 84.025n 0 84.975n 0
-+ 85.025n {vdd}
++ 70.975n 0 71.025n {vdd} 71.975n {vdd} 72.025n 0 73.975n 0 74.025n {vdd}
 + ) td={tdata}
 ren    en_src en 500
 vop    op_src 0 pwl(
@@ -65,8 +60,7 @@ vop    op_src 0 pwl(
 + 44.475n {vdd} 44.525n 0 45.475n 0 45.525n {vdd} 46.475n {vdd} 46.525n 0 52.475n 0
 + 52.525n {vdd} 53.475n {vdd} 53.525n 0 54.475n 0 54.525n {vdd} 55.475n {vdd} 55.525n 0
 + 56.475n 0 56.525n {vdd} 57.475n {vdd} 57.525n 0 61.475n 0 61.525n {vdd} 64.475n {vdd}
-+ 64.525n 0 77.475n 0 77.525n {vdd} 78.475n {vdd} 78.525n 0 85.475n 0 85.525n {vdd}
-+ 86.475n {vdd} 86.525n 0
++ 64.525n 0
 + ) td={tdata}
 rop    op_src op 500
 von    on_src 0 pwl(
@@ -79,8 +73,7 @@ von    on_src 0 pwl(
 + 47.525n {vdd} 55.475n {vdd} 55.525n 0 56.475n 0 56.525n {vdd} 57.475n {vdd} 57.525n 0
 + 58.475n 0 58.525n {vdd} 65.475n {vdd} 65.525n 0 67.475n 0 67.525n {vdd} 68.475n {vdd}
 + 68.525n 0 70.475n 0 70.525n {vdd} 72.475n {vdd} 72.525n 0 73.475n 0 73.525n {vdd}
-+ 75.475n {vdd} 75.525n 0 76.475n 0 76.525n {vdd} 80.475n {vdd} 80.525n 0 81.475n 0
-+ 81.525n {vdd}
++ 75.475n {vdd} 75.525n 0
 + ) td={tdata}
 ron    on_src on 500
 vel    el_src 0 pwl(
@@ -95,8 +88,6 @@ vel    el_src 0 pwl(
 + 50.025n 0 51.975n 0 52.025n {vdd} 52.975n {vdd} 53.025n 0 53.975n 0 54.025n {vdd}
 + 54.975n {vdd} 55.025n 0 55.975n 0 56.025n {vdd} 56.975n {vdd} 57.025n 0 57.975n 0
 + 58.025n {vdd} 64.975n {vdd} 65.025n 0 70.975n 0 71.025n {vdd} 71.975n {vdd} 72.025n 0
-+ 76.975n 0 77.025n {vdd} 78.975n {vdd} 79.025n 0 82.975n 0 83.025n {vdd} 83.975n {vdd}
-+ 84.025n 0 84.975n 0 85.025n {vdd} 85.975n {vdd} 86.025n 0
 + ) td={tdata}
 rel    el_src el 500
 vec    ec_src 0 pwl(
@@ -111,8 +102,6 @@ vec    ec_src 0 pwl(
 + 50.025n {vdd} 51.975n {vdd} 52.025n 0 52.975n 0 53.025n {vdd} 53.975n {vdd} 54.025n 0
 + 54.975n 0 55.025n {vdd} 55.975n {vdd} 56.025n 0 56.975n 0 57.025n {vdd} 57.975n {vdd}
 + 58.025n 0 64.975n 0 65.025n {vdd} 70.975n {vdd} 71.025n 0 71.975n 0 72.025n {vdd}
-+ 76.975n {vdd} 77.025n 0 78.975n 0 79.025n {vdd} 82.975n {vdd} 83.025n 0 83.975n 0
-+ 84.025n {vdd} 84.975n {vdd} 85.025n 0 85.975n 0 86.025n {vdd}
 + ) td={tdata}
 rec    ec_src ec 500
 veh    eh_src 0 pwl(
@@ -125,9 +114,7 @@ veh    eh_src 0 pwl(
 + 47.025n {vdd} 47.975n {vdd} 48.025n 0 49.975n 0 50.025n {vdd} 54.975n {vdd} 55.025n 0
 + 55.975n 0 56.025n {vdd} 56.975n {vdd} 57.025n 0 60.975n 0 61.025n {vdd} 63.975n {vdd}
 + 64.025n 0 66.975n 0 67.025n {vdd} 67.975n {vdd} 68.025n 0 69.975n 0 70.025n {vdd}
-+ 70.975n {vdd} 71.025n 0 72.975n 0 73.025n {vdd} 74.975n {vdd} 75.025n 0 75.975n 0
-+ 76.025n {vdd} 77.975n {vdd} 78.025n 0 78.975n 0 79.025n {vdd} 79.975n {vdd} 80.025n 0
-+ 80.975n 0 81.025n {vdd} 82.975n {vdd} 83.025n 0 83.975n 0 84.025n {vdd}
++ 70.975n {vdd} 71.025n 0 72.975n 0 73.025n {vdd} 74.975n {vdd} 75.025n 0
 + ) td={tdata}
 reh    eh_src eh 500
 
@@ -171,18 +158,19 @@ clh2   h2     vss    2f
 clh3   h3     vss    2f
 clrx   rx_clk vss 20f
 
-.tran 5p 86n
+.tran 20p 74n
 
 * ------------------------------------------------------------------------------
 * Word check at rx_clk rising edges
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
+option klu
 run
 let vmid = v(vdd)[0] / 2
 
 * PRBS7 sent, bit n sampled at 1 ns + n * 0.5 ns
-compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1
+compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0
 
 meas tran t_release when v(rst_n)=$&vmid rise=1
 let errors = 0
@@ -216,102 +204,102 @@ while word <= 16
   let n7 = base + 7
   meas tran s find v(e0) at=$&t_rx
   let want = bits[$&n0]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(o0) at=$&t_rx
   let want = bits[$&n1]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(e1) at=$&t_rx
   let want = bits[$&n2]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(o1) at=$&t_rx
   let want = bits[$&n3]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(e2) at=$&t_rx
   let want = bits[$&n4]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(o2) at=$&t_rx
   let want = bits[$&n5]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(e3) at=$&t_rx
   let want = bits[$&n6]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(o3) at=$&t_rx
   let want = bits[$&n7]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(l0) at=$&t_rx
   let want = bits[$&n0]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(c0) at=$&t_rx
   let want = 1 - bits[$&n0]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(h0) at=$&t_rx
   let want = bits[$&n1]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(l1) at=$&t_rx
   let want = bits[$&n2]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(c1) at=$&t_rx
   let want = 1 - bits[$&n2]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(h1) at=$&t_rx
   let want = bits[$&n3]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(l2) at=$&t_rx
   let want = bits[$&n4]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(c2) at=$&t_rx
   let want = 1 - bits[$&n4]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(h2) at=$&t_rx
   let want = bits[$&n5]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(l3) at=$&t_rx
   let want = bits[$&n6]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(c3) at=$&t_rx
   let want = 1 - bits[$&n6]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   meas tran s find v(h3) at=$&t_rx
   let want = bits[$&n7]
-  if (s > vmid) <> want
+  if (s gt vmid) ne want
     let errors = errors + 1
   end
   let compared = compared + 20
@@ -328,18 +316,19 @@ meas tran t_co when v(clk_odd)=$&vmid rise=$&k_lo
 let k_rx = floor((t_first - 1.4e-9) / 1e-9) + 1
 meas tran t_cr when v(clk_odd)=$&vmid rise=$&k_rx
 
-* supply power over eight words, and what the clock drivers would draw
+* supply power over eight words, and what a CMOS clock driver would draw from
+* vdd to charge the clock pins (the ideal sources take back what they give)
 let t_power = t_first + 32e-9
 meas tran i_core avg i(vsup) from=$&t_first to=$&t_power
-let p_drive = -(v(ce_src) * i(vce) + v(co_src) * i(vco))
-meas tran p_clock avg p_drive from=$&t_first to=$&t_power
+let i_drive = -i(vce) * (-i(vce) gt 0) - i(vco) * (-i(vco) gt 0)
+meas tran i_clock avg i_drive from=$&t_first to=$&t_power
 
 let first_word_ns = (t_first - t_release) * 1e9
 let load_even_ps = (t_le - t_ce) * 1e12
 let load_odd_ps = (t_lo - t_co) * 1e12
 let rx_clk_ps = (t_first - t_cr) * 1e12
 let power_uw = -i_core * v(vdd)[0] * 1e6
-let clock_power_uw = p_clock * 1e6
+let clock_power_uw = i_clock * v(vdd)[0] * 1e6
 echo "backend_errors = $&errors"
 echo "backend_bits = $&compared"
 echo "backend_first_word_ns = $&first_word_ns"
