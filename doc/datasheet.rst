@@ -106,4 +106,32 @@ cal_mux, flop and latch are included by the leaves.
 4. Results
 ==========
 
-RESULTS_SECTION
+The results of the whole sign-off run of 2026-12-19 are tabled in section 1 of the README, with
+the run and the source of each figure. Every figure is from schematics or the model, because no
+block is drawn yet. The lane carries 144 compared PRBS7 bits at each corner, which shows that the
+loop-unrolled DFE closes in transistors but proves no low error rate.
+
+The supply power of the lane at the typical corner is 10.3 mW from vdd and vddq (5.14 pJ/bit), and
+the termination draws a further 34.5 mW from vtt, which the receive energy leaves out. The block
+runs give the split below at the typical corner. Each figure comes from the named block bench or
+block deck on schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Block
+     - Power, mW
+     - Run
+   * - dqs_rx, dqs_delay and clk_gen at 180 fF a clock
+     - 4.3 to 4.8
+     - delay bench, ss_hot, codes 0 and 63
+   * - seven slicers at 1 GHz
+     - about 2.9
+     - slicer decks, tt
+   * - eight DACs, VCAL and bias at typical codes
+     - 0.9 to 1.3
+     - dac decks, tt
+
+The inner margin at the fast cold corner is 63.2 mV in the lane against 90.8 mV in the model. The
+difference is not explained yet, so the agreement row stays open at that corner.

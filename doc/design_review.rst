@@ -30,7 +30,7 @@ in the project today.
      - Lane bench: every rx_err centre bit is compared with the decision predicted from the
        sampled input and the centre threshold (lane.err_alignment_errors). Logic bench with the
        real FIFO latency.
-     - lane check built; logic bench not built
+     - lane check built (0 of the checked bits wrong at tt); logic bench not built
    * - DR-2
      - Calibration sees a data slicer through its mux, so stepping one trim never crosses one
        half, and error-slicer codes still carry level and h1.
@@ -45,16 +45,17 @@ in the project today.
      - high
      - A 2:1 transmission-gate cal_mux at each slicer input, in every pulse-response and lane run.
      - Calibration bench (cal): slicer input within 1 mV of VCAL with cal_en asserted, pad,
-       termination and channel attached.
-     - see section 2
+       termination and channel attached. Project row cal_input_error.
+     - built
    * - DR-4
      - The model mapped dly_code to phase from the delay line alone, so the trained code sampled
        the lane near the eye edge.
      - high
      - A strobe-path run at each corner gives the sampling instant against dly_code, and the model
        uses it. The lane prints its clk_even edge against the model's instant.
-     - Strobe-path run in the blocks and lane benches. Lane figure clk_edge_error_ps.
-     - see section 2
+     - Strobe-path run in the blocks and lane benches. Lane figure clk_edge_error_ps. The check
+       that a slicer flips at the model's code on a known DQ edge.
+     - strobe-path run and lane figure built; flip check not built
    * - DR-5
      - The terminations shared vddq with the DACs, so the energy counted 33.7 mW of termination
        current.
@@ -68,20 +69,22 @@ in the project today.
      - high
      - A Vref accumulator holds Vref at the midpoint of the adapted one and zero levels, VCAL
        follows it, and the first scan uses an h1 preset.
-     - Model unit tests at 545 and 444 mV swings with a midpoint 40 mV off. vmargin_slow.
+     - Model unit tests at 545 and 444 mV swings with a midpoint 40 mV off
+       (tests/test_model_lms.py). vmargin_slow.
      - model tests built
    * - DR-7
      - 40 h1 codes reach 120 mV only at exactly 3 mV per LSB.
      - high
      - h1 is a 6-bit field, the LSB stays between 2.5 and 4 mV, code sums stay within 8 bits.
-     - dac bench over the whole h1 field at every corner.
+     - dac bench over the whole h1 field at every corner. Unit test of the code sums at both LSB
+       extremes (tests/test_model_codes.py).
      - built
    * - DR-8
      - The voltage budget broke the pulse sum rule.
      - medium
      - The model checks the sum rule on every pulse response it reads.
      - Model unit test: taps of 140 and 40 mV with the others summing to 70 mV give a lone-one
-       margin of 70 mV.
+       margin of 70 mV (tests/test_model_pulse.py).
      - built
    * - DR-9
      - One error sample per word with 64-word case blocks sees complementary halves of the
@@ -94,14 +97,15 @@ in the project today.
      - CI's CPU estimate counted only the lane.
      - medium
      - Each bench has a CPU budget and prints its CPU seconds (cpu_s).
-     - cpu_s figure of every command bench.
-     - built
+     - cpu_s figure of every command bench. A make target that times two trim samples at ss_hot.
+     - cpu_s built; trim timing target not built
    * - DR-11
      - VCAL takes the kickback of five even slicers, about 10 mV of ripple.
      - medium
      - VCAL's decap is sized for every slicer on it.
-     - Calibration bench prints vcal_ripple_mv with every slicer clocked.
-     - see section 2
+     - Calibration bench prints vcal_ripple_mv with every slicer clocked. Project row
+       vcal_ripple.
+     - built
    * - DR-12
      - No bench puts the extracted slicer pair into the lane, so the binding PRBS row could pass
        on schematics.
@@ -119,8 +123,4 @@ in the project today.
      - Synchroniser in clk_div. Logic-bench bit-slip case.
      - synchroniser built; bit-slip not built (logic)
 
-2. Status of the checks
-=======================
-
-The status column is kept true by the project. A check that is not built stands in
-signoff/pending.
+Every check that is not built yet stands in signoff/pending under its own key.

@@ -18,7 +18,40 @@ update adds a word with a single set bit and needs no multiplier or shifter.
 
 ## 1. Results
 
-RESULTS_TABLE
+The figures below come from one whole `signoff run signoff/coeffshift.toml` on 2026-12-19 (build
+folder build/signoff/coeffshift). Every block and the lane are schematics in ngspice with junction
+areas and estimated wire loads. No layout is drawn yet, so no figure comes from an extracted layout.
+The lane ran 192 PRBS7 bits at each corner (32 of warm-up) and compared the 144 that the
+deserialisers delivered after the pipeline filled. That proves no low error rate, and ngspice's
+devices are silent in transient. Rates from the model are estimates with 1 mV rms noise at the
+slicer and 3 ps rms random jitter on its clock.
+
+| Figure | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| PRBS7 bit errors / bits compared | 0 / ≥ 127 | 0 / 144 | 0 / 144 | 0 / 144 | lane, schematic |
+| Inner vertical margin, mV | ≥ 30 at ss_hot | 83.5 | 110.7 | 63.2 | lane, schematic |
+| Inner vertical margin predicted, mV | | 89.6 | 113.5 | 90.8 | model |
+| Model against lane on the margin, % | ≤ 20 | 7.3 | 2.6 | **43.5 (open)** | lane and model |
+| Receive energy, pJ/bit (vtt excluded) | ≤ 10 at tt | 5.14 | 4.49 | 5.65 | lane, schematic |
+| clk_even edge against the model's instant, ps | | −3.0 | −4.7 | −1.7 | lane, schematic |
+| Error bits off their even bit (DR-1 check) | | 0 | **2 (open)** | **4 (open)** | lane, schematic |
+| Channel loss at 1 GHz, dB | 10 to 10.5 | 10.24 | | | channel model |
+| h1 range, mV | ≥ 120 | 189.7 | 179.7 | 199.4 | dac, schematic |
+| h1 step, smallest to largest, mV | 0 to 4 | 3.01 to 3.01 | 2.85 to 2.85 | 3.16 to 3.17 | dac, schematic |
+| Strobe delay range, ps | ≥ 500 at ff_cold | | 736 | 588 | delay, schematic |
+| Largest strobe delay step, ps | ≤ 25 at ss_hot | | 13.7 | 10.1 | delay, schematic |
+| Slicer clock to output at 10 mV, ps | ≤ 250 | 161 | 209 | 122 | slicer, schematic |
+| Slicer input against VCAL in calibration, mV | ≤ 1 | 0.51 | 0.83 | 0.33 | cal, schematic |
+| VCAL ripple, every slicer clocked, mV | ≤ 2 | 1.34 | 1.09 | 1.69 | cal, schematic |
+| h1 settling, words | ≤ 20,000 | 8,253 | 479 | 127 | model on block runs |
+| h1 error after settling, LSB | ≤ 2 | 1.08 | 0.87 | 0.87 | model on block runs |
+| Timing margin at 1e-12 (estimate), UI | ≥ 0.3 (stretch) | 0.739 | 0.732 | 0.741 | model on block runs |
+| Residual offset after trim, mV | ≤ 12 | not built | | | |
+| Logic bench, reset test, OpenROAD flow | | not built | | | |
+
+Rows in bold are unmet, and signoff/pending lists them with every other item not built yet, such
+as the trim bench, the logic, its flow and the slicer pair's layout. The lane bench takes 790 to
+920 CPU seconds a corner against its budget of 720, which is also on that list.
 
 ## 2. Use
 
