@@ -6,17 +6,12 @@
 .subckt deser4 d clk_shift clk_load q0 q1 q2 q3 vdd vss
 
 * shift clock buffer
-* Four stages on purpose: the first flop samples a dfe_mux latch that closes
-* on the same clock edge, and the buffer delay gives that latch's output time
-* to settle before the capture. The latch holds for a further half period.
-xsap  sa    clk_shift vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsan  sa    clk_shift vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsbp  sb    sa     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsbn  sb    sa     vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xscp  sc    sb     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xscn  sc    sb     vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsdp  sclk  sc     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsdn  sclk  sc     vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Its delay also moves the first stage's capture behind the closing edge of
+* the dfe_mux latch ahead of it, which clk_shift shares.
+xsap  sb    clk_shift vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsan  sb    clk_shift vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsbp  sclk  sb     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbn  sclk  sb     vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * load clock buffer
 xlap  lb    clk_load vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -37,9 +32,7 @@ xl2   r2    lclk   q2    vdd   vss   flop
 xl3   r1    lclk   q3    vdd   vss   flop
 
 * wire estimates
-cwsa  sa    vss 0.5f
 cwsb  sb    vss 0.5f
-cwsd  sc    vss 0.5f
 cwsc  sclk  vss 4f
 cwlb  lb    vss 0.5f
 cwlc  lclk  vss 4f
