@@ -50,8 +50,8 @@ slicer and 3 ps rms random jitter on its clock.
 | Logic bench, reset test, OpenROAD flow | | not built | | | |
 
 Rows in bold are unmet, and signoff/pending lists them with every other item not built yet, such
-as the trim bench, the logic, its flow and the slicer pair's layout. The lane bench takes 790 to
-920 CPU seconds a corner against its budget of 720, which is also on that list.
+as the trim bench, the logic, its flow and the slicer pair's layout. The lane bench took 790 to
+970 CPU seconds a corner over two whole runs against its budget of 720, which is also on that list.
 
 ## 2. Use
 
