@@ -1,0 +1,97 @@
+// ------------------------------------------------------------------------------
+// coeffshift_codes.sv : saturating threshold code sums
+// ------------------------------------------------------------------------------
+
+module coeffshift_codes (
+    input  logic              clk,
+    input  logic              rst_n,
+
+    input  logic              calibrate,
+    input  logic [2:0]        cal_slicer,
+    input  logic [34:0]       trims,
+    input  logic [7:0]        vref,
+    input  logic [5:0]        h1,
+    input  logic signed [8:0] one,
+    input  logic signed [8:0] zero,
+    input  logic [1:0]        case_index,
+    input  logic [7:0]        offset,
+
+    output logic [7:0]        code_ep,
+    output logic [7:0]        code_en,
+    output logic [7:0]        code_op,
+    output logic [7:0]        code_on,
+    output logic [7:0]        code_el,
+    output logic [7:0]        code_ec,
+    output logic [7:0]        code_eh,
+    output logic [7:0]        code_vcal
+);
+
+    // Slicer order of trims and cal_slicer
+    localparam int EP = 0, EN = 1, OP = 2, ON = 3, EL = 4, EC = 5, EH = 6;
+
+    function automatic logic [7:0] saturate(input logic signed [11:0] value);
+        if (value < 0)   return 8'd0;
+        if (value > 255) return 8'd255;
+        return value[7:0];
+    endfunction
+
+    logic signed [11:0] trim [7];
+    logic signed [11:0] vref_term, h1_term, level_term, centre, offset_term;
+    logic [7:0]         next [7];
+
+    always_comb begin
+        for (int i = 0; i < 7; i++) trim[i] = 12'(signed'(trims[5 * i +: 5]));
+    end
+
+    always_comb begin
+        vref_term   = {4'd0, vref};
+        offset_term = {4'd0, offset};
+        h1_term     = case_index[0] ? -$signed({6'd0, h1}) : $signed({6'd0, h1});
+        level_term  = case_index[1] ? -12'(zero) : 12'(one);
+        centre      = vref_term - level_term - h1_term;
+
+        if (calibrate) begin
+            for (int i = 0; i < 7; i++) next[i] = saturate(vref_term + trim[i]);
+
+            // The other half's decisions select the data slicer under trim.
+            case (cal_slicer)
+                EP: begin next[OP] = 8'd255; next[ON] = 8'd255; end
+                EN: begin next[OP] = 8'd0;   next[ON] = 8'd0;   end
+                OP: begin next[EP] = 8'd255; next[EN] = 8'd255; end
+                ON: begin next[EP] = 8'd0;   next[EN] = 8'd0;   end
+                default: ;
+            endcase
+        end else begin
+            next[EP] = saturate(vref_term - $signed({6'd0, h1}) + trim[EP]);
+            next[EN] = saturate(vref_term + $signed({6'd0, h1}) + trim[EN]);
+            next[OP] = saturate(vref_term - $signed({6'd0, h1}) + trim[OP]);
+            next[ON] = saturate(vref_term + $signed({6'd0, h1}) + trim[ON]);
+            next[EL] = saturate(centre + offset_term + trim[EL]);
+            next[EC] = saturate(centre + trim[EC]);
+            next[EH] = saturate(centre - offset_term + trim[EH]);
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code_ep   <= '0;
+            code_en   <= '0;
+            code_op   <= '0;
+            code_on   <= '0;
+            code_el   <= '0;
+            code_ec   <= '0;
+            code_eh   <= '0;
+            code_vcal <= '0;
+        end else begin
+            code_ep   <= next[EP];
+            code_en   <= next[EN];
+            code_op   <= next[OP];
+            code_on   <= next[ON];
+            code_el   <= next[EL];
+            code_ec   <= next[EC];
+            code_eh   <= next[EH];
+            code_vcal <= vref;
+        end
+    end
+
+endmodule

@@ -1,0 +1,190 @@
+// ------------------------------------------------------------------------------
+// coeffshift_ctrl.sv : receiver controller top level
+// ------------------------------------------------------------------------------
+
+module coeffshift_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        rx_clk,
+    input  logic [7:0]  rx_data,
+    input  logic [11:0] rx_err,
+
+    input  logic [5:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata,
+
+    output logic [7:0]  thr_code_ep,
+    output logic [7:0]  thr_code_en,
+    output logic [7:0]  thr_code_op,
+    output logic [7:0]  thr_code_on,
+    output logic [7:0]  thr_code_el,
+    output logic [7:0]  thr_code_ec,
+    output logic [7:0]  thr_code_eh,
+    output logic [7:0]  vcal_code,
+    output logic        cal_en,
+    output logic [5:0]  dly_code,
+
+    output logic [15:0] word,
+    output logic        word_valid,
+    output logic        train_done,
+    output logic        cal_fail,
+    output logic [15:0] prbs_errors
+);
+
+    logic        rst_clk_n, rst_rx_n;
+
+    logic [15:0] packed_data;
+    logic [23:0] packed_errors;
+    logic        packed_valid;
+    logic        overflow, overflow_synced;
+
+    logic [15:0] data;
+    logic [23:0] errors;
+    logic        valid;
+
+    logic        start, clear_errors, slip_write;
+    logic [2:0]  unit_shift;
+    logic [7:0]  error_offset, vref_preset, scan_words, settle_words;
+    logic [11:0] h1_presets;
+    logic [6:0]  level_preset;
+    logic [5:0]  dly_preset;
+    logic [15:0] align_pattern, first_words, second_words, timeout_cycles, align_timeout;
+
+    logic [3:0]  phase;
+    logic        calibrate;
+    logic [2:0]  cal_slicer;
+    logic [34:0] trims;
+    logic [6:0]  cal_failed;
+    logic        preset_index, lms_preset, lms_restart, lms_enable;
+    logic        align_start, align_search, prbs_count;
+    logic        scan_failed, align_flag, timed_out;
+    logic [5:0]  window_start;
+    logic [6:0]  window_codes;
+    logic [15:0] phase_words;
+
+    logic [3:0]  slip;
+    logic        align_locked, align_failed, align_done;
+    logic [4:0]  word_errors;
+
+    logic [1:0]         case_index;
+    logic [5:0]         word_in_block;
+    logic               previous_odd;
+    logic [10:0]        h1;
+    logic signed [13:0] one, zero;
+    logic [12:0]        vref;
+
+    // ------------------------------------------------------------------------
+    // Resets
+    // ------------------------------------------------------------------------
+
+    coeffshift_reset_sync clk_reset (.clk(clk),    .rst_n(rst_n), .rst_sync_n(rst_clk_n));
+    coeffshift_reset_sync rx_reset  (.clk(rx_clk), .rst_n(rst_n), .rst_sync_n(rst_rx_n));
+
+    // ------------------------------------------------------------------------
+    // rx_clk domain and crossing
+    // ------------------------------------------------------------------------
+
+    coeffshift_packer packer (
+        .rx_clk(rx_clk), .rst_n(rst_rx_n), .rx_data(rx_data), .rx_err(rx_err),
+        .data(packed_data), .errors(packed_errors), .valid(packed_valid)
+    );
+
+    coeffshift_fifo #(.WIDTH(40), .DEPTH_LOG2(3)) fifo (
+        .write_clk(rx_clk), .write_rst_n(rst_rx_n), .write_en(packed_valid),
+        .write_data({packed_errors, packed_data}), .overflow(overflow),
+        .read_clk(clk), .read_rst_n(rst_clk_n), .read_data({errors, data}), .read_valid(valid)
+    );
+
+    coeffshift_sync overflow_sync (
+        .clk(clk), .rst_n(rst_clk_n), .in(overflow), .out(overflow_synced)
+    );
+
+    // ------------------------------------------------------------------------
+    // Words, checker and sequence
+    // ------------------------------------------------------------------------
+
+    coeffshift_align word_align (
+        .clk(clk), .rst_n(rst_clk_n), .word_valid(valid), .data(data),
+        .start(align_start), .search(align_search), .pattern(align_pattern),
+        .settle_words(settle_words), .timeout_words(align_timeout),
+        .slip_write(slip_write), .slip_value(reg_wdata[3:0]),
+        .word(word), .word_out_valid(word_valid), .slip(slip),
+        .locked(align_locked), .failed(align_failed), .done(align_done)
+    );
+
+    coeffshift_prbs prbs (
+        .clk(clk), .rst_n(rst_clk_n), .word_valid(valid), .data(data),
+        .count_enable(prbs_count), .clear(clear_errors || start),
+        .word_errors(word_errors), .total(prbs_errors)
+    );
+
+    coeffshift_train train (
+        .clk(clk), .rst_n(rst_clk_n), .word_valid(valid), .data(data), .errors(errors),
+        .word_errors(word_errors), .start(start), .h1_presets(h1_presets),
+        .dly_preset(dly_preset), .first_words(first_words), .second_words(second_words),
+        .scan_words(scan_words), .settle_words(settle_words), .timeout_cycles(timeout_cycles),
+        .align_done(align_done), .align_failed(align_failed),
+        .phase(phase), .calibrate(calibrate), .cal_slicer(cal_slicer), .trims(trims),
+        .cal_failed(cal_failed), .dly_code(dly_code), .preset_index(preset_index),
+        .lms_preset(lms_preset), .lms_restart(lms_restart), .lms_enable(lms_enable),
+        .align_start(align_start), .align_search(align_search), .prbs_count(prbs_count),
+        .train_done(train_done), .scan_failed(scan_failed), .align_flag(align_flag),
+        .timed_out(timed_out), .window_start(window_start), .window_codes(window_codes),
+        .phase_words(phase_words)
+    );
+
+    // ------------------------------------------------------------------------
+    // Adaptation and codes
+    // ------------------------------------------------------------------------
+
+    coeffshift_lms lms (
+        .clk(clk), .rst_n(rst_clk_n), .preset(lms_preset),
+        .h1_preset(preset_index ? h1_presets[11:6] : h1_presets[5:0]),
+        .level_preset(level_preset), .vref_preset(vref_preset), .restart(lms_restart),
+        .enable(lms_enable), .unit_shift(unit_shift), .word_valid(valid), .data(data),
+        .errors(errors), .case_index(case_index), .word_in_block(word_in_block),
+        .previous_odd(previous_odd), .h1(h1), .one(one), .zero(zero), .vref(vref)
+    );
+
+    coeffshift_codes codes (
+        .clk(clk), .rst_n(rst_clk_n), .calibrate(calibrate), .cal_slicer(cal_slicer),
+        .trims(trims), .vref(vref[12:5]), .h1(h1[10:5]), .one(one[13:5]), .zero(zero[13:5]),
+        .case_index(lms_enable ? case_index : 2'd0), .offset(error_offset),
+        .code_ep(thr_code_ep), .code_en(thr_code_en), .code_op(thr_code_op),
+        .code_on(thr_code_on), .code_el(thr_code_el), .code_ec(thr_code_ec),
+        .code_eh(thr_code_eh), .code_vcal(vcal_code)
+    );
+
+    // cal_en moves with the codes, one cycle after the phase.
+    always_ff @(posedge clk or negedge rst_clk_n) begin
+        if (!rst_clk_n) cal_en <= 1'b0;
+        else            cal_en <= calibrate;
+    end
+
+    assign cal_fail = |cal_failed;
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+
+    coeffshift_regs regs (
+        .clk(clk), .rst_n(rst_clk_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+        .reg_we(reg_we), .reg_rdata(reg_rdata), .start(start), .clear_errors(clear_errors),
+        .unit_shift(unit_shift), .error_offset(error_offset), .h1_presets(h1_presets),
+        .vref_preset(vref_preset), .level_preset(level_preset), .dly_preset(dly_preset),
+        .slip_write(slip_write), .align_pattern(align_pattern), .first_words(first_words),
+        .second_words(second_words), .scan_words(scan_words), .settle_words(settle_words),
+        .timeout_cycles(timeout_cycles), .align_timeout(align_timeout),
+        .status({4'd0, overflow_synced, preset_index, align_locked, timed_out, align_flag,
+                 scan_failed, cal_fail, train_done, phase}),
+        .slip(slip), .trims(trims), .cal_failed(cal_failed),
+        .codes({vcal_code, thr_code_eh, thr_code_ec, thr_code_el, thr_code_on, thr_code_op,
+                thr_code_en, thr_code_ep}),
+        .dly_code(dly_code), .h1(h1), .one(one), .zero(zero), .vref(vref),
+        .window_start(window_start), .window_codes(window_codes), .phase_words(phase_words),
+        .prbs_errors(prbs_errors)
+    );
+
+endmodule

@@ -1,0 +1,163 @@
+// ------------------------------------------------------------------------------
+// coeffshift_regs.sv : register file of coeffshift_ctrl
+// ------------------------------------------------------------------------------
+
+module coeffshift_regs (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic [5:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata,
+
+    // Settings
+    output logic        start,
+    output logic        clear_errors,
+    output logic [2:0]  unit_shift,
+    output logic [7:0]  error_offset,
+    output logic [11:0] h1_presets,
+    output logic [7:0]  vref_preset,
+    output logic [6:0]  level_preset,
+    output logic [5:0]  dly_preset,
+    output logic        slip_write,
+    output logic [15:0] align_pattern,
+    output logic [15:0] first_words,
+    output logic [15:0] second_words,
+    output logic [7:0]  scan_words,
+    output logic [7:0]  settle_words,
+    output logic [15:0] timeout_cycles,
+    output logic [15:0] align_timeout,
+
+    // Read back
+    input  logic [15:0] status,
+    input  logic [3:0]  slip,
+    input  logic [34:0] trims,
+    input  logic [6:0]  cal_failed,
+    input  logic [63:0] codes,
+    input  logic [5:0]  dly_code,
+    input  logic [10:0] h1,
+    input  logic [13:0] one,
+    input  logic [13:0] zero,
+    input  logic [12:0] vref,
+    input  logic [5:0]  window_start,
+    input  logic [6:0]  window_codes,
+    input  logic [15:0] phase_words,
+    input  logic [15:0] prbs_errors
+);
+
+    // ------------------------------------------------------------------------
+    // Address map
+    // ------------------------------------------------------------------------
+
+    localparam logic [5:0] CONTROL       = 6'h00;
+    localparam logic [5:0] STATUS        = 6'h01;
+    localparam logic [5:0] STEP          = 6'h02;
+    localparam logic [5:0] OFFSET        = 6'h03;
+    localparam logic [5:0] H1_PRESETS    = 6'h04;
+    localparam logic [5:0] VREF_PRESET   = 6'h05;
+    localparam logic [5:0] LEVEL_PRESET  = 6'h06;
+    localparam logic [5:0] DLY_PRESET    = 6'h07;
+    localparam logic [5:0] SLIP          = 6'h08;
+    localparam logic [5:0] PATTERN       = 6'h09;
+    localparam logic [5:0] FIRST_WORDS   = 6'h0a;
+    localparam logic [5:0] SECOND_WORDS  = 6'h0b;
+    localparam logic [5:0] SCAN          = 6'h0c;
+    localparam logic [5:0] WORD_TIMEOUT  = 6'h0d;
+    localparam logic [5:0] ALIGN_TIMEOUT = 6'h0e;
+    localparam logic [5:0] TRIM_FIRST    = 6'h10;
+    localparam logic [5:0] CAL_FAILED    = 6'h17;
+    localparam logic [5:0] CODE_FIRST    = 6'h18;
+    localparam logic [5:0] DLY_CODE      = 6'h20;
+    localparam logic [5:0] H1            = 6'h21;
+    localparam logic [5:0] ONE           = 6'h22;
+    localparam logic [5:0] ZERO          = 6'h23;
+    localparam logic [5:0] VREF          = 6'h24;
+    localparam logic [5:0] WINDOW        = 6'h25;
+    localparam logic [5:0] PHASE_WORDS   = 6'h26;
+    localparam logic [5:0] PRBS_ERRORS   = 6'h27;
+
+    // k is held as 5 + k, so 0 is the smallest step (k = -5).
+    logic [2:0] step_field;
+
+    assign unit_shift = step_field;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step_field     <= 3'd0;
+            error_offset   <= 8'd8;
+            h1_presets     <= {6'd24, 6'd12};
+            vref_preset    <= 8'd83;
+            level_preset   <= 7'd40;
+            dly_preset     <= 6'd32;
+            align_pattern  <= 16'h00ff;
+            first_words    <= 16'd8192;
+            second_words   <= 16'd16384;
+            scan_words     <= 8'd16;
+            settle_words   <= 8'd8;
+            timeout_cycles <= 16'd256;
+            align_timeout  <= 16'd1024;
+        end else if (reg_we) begin
+            case (reg_addr)
+                STEP:          step_field     <= (reg_wdata[2:0] > 3'd5) ? 3'd5 : reg_wdata[2:0];
+                OFFSET:        error_offset   <= reg_wdata[7:0];
+                H1_PRESETS:    h1_presets     <= {reg_wdata[13:8], reg_wdata[5:0]};
+                VREF_PRESET:   vref_preset    <= reg_wdata[7:0];
+                LEVEL_PRESET:  level_preset   <= reg_wdata[6:0];
+                DLY_PRESET:    dly_preset     <= reg_wdata[5:0];
+                PATTERN:       align_pattern  <= reg_wdata;
+                FIRST_WORDS:   first_words    <= reg_wdata;
+                SECOND_WORDS:  second_words   <= reg_wdata;
+                SCAN:          {settle_words, scan_words} <= reg_wdata;
+                WORD_TIMEOUT:  timeout_cycles <= reg_wdata;
+                ALIGN_TIMEOUT: align_timeout  <= reg_wdata;
+                default: ;
+            endcase
+        end
+    end
+
+    // Command strobes
+    assign start        = reg_we && reg_addr == CONTROL && reg_wdata[0];
+    assign clear_errors = reg_we && reg_addr == CONTROL && reg_wdata[1];
+    assign slip_write   = reg_we && reg_addr == SLIP;
+
+    // ------------------------------------------------------------------------
+    // Read back
+    // ------------------------------------------------------------------------
+
+    always_comb begin
+        reg_rdata = '0;
+        case (reg_addr)
+            STATUS:        reg_rdata = status;
+            STEP:          reg_rdata = {13'd0, step_field};
+            OFFSET:        reg_rdata = {8'd0, error_offset};
+            H1_PRESETS:    reg_rdata = {2'd0, h1_presets[11:6], 2'd0, h1_presets[5:0]};
+            VREF_PRESET:   reg_rdata = {8'd0, vref_preset};
+            LEVEL_PRESET:  reg_rdata = {9'd0, level_preset};
+            DLY_PRESET:    reg_rdata = {10'd0, dly_preset};
+            SLIP:          reg_rdata = {12'd0, slip};
+            PATTERN:       reg_rdata = align_pattern;
+            FIRST_WORDS:   reg_rdata = first_words;
+            SECOND_WORDS:  reg_rdata = second_words;
+            SCAN:          reg_rdata = {settle_words, scan_words};
+            WORD_TIMEOUT:  reg_rdata = timeout_cycles;
+            ALIGN_TIMEOUT: reg_rdata = align_timeout;
+            CAL_FAILED:    reg_rdata = {9'd0, cal_failed};
+            DLY_CODE:      reg_rdata = {10'd0, dly_code};
+            H1:            reg_rdata = {5'd0, h1};
+            ONE:           reg_rdata = {{2{one[13]}}, one};
+            ZERO:          reg_rdata = {{2{zero[13]}}, zero};
+            VREF:          reg_rdata = {3'd0, vref};
+            WINDOW:        reg_rdata = {1'b0, window_codes, 2'd0, window_start};
+            PHASE_WORDS:   reg_rdata = phase_words;
+            PRBS_ERRORS:   reg_rdata = prbs_errors;
+            default: begin
+                if (reg_addr >= TRIM_FIRST && reg_addr < TRIM_FIRST + 6'd7)
+                    reg_rdata = 16'(signed'(trims[5 * (reg_addr - TRIM_FIRST) +: 5]));
+                else if (reg_addr >= CODE_FIRST && reg_addr < CODE_FIRST + 6'd8)
+                    reg_rdata = {8'd0, codes[8 * (reg_addr - CODE_FIRST) +: 8]};
+            end
+        endcase
+    end
+
+endmodule

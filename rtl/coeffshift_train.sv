@@ -1,0 +1,327 @@
+// ------------------------------------------------------------------------------
+// coeffshift_train.sv : calibration, strobe scans and adaptation sequence
+// ------------------------------------------------------------------------------
+
+module coeffshift_train (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        word_valid,
+    input  logic [15:0] data,
+    input  logic [23:0] errors,
+    input  logic [4:0]  word_errors,
+
+    input  logic        start,
+    input  logic [11:0] h1_presets,
+    input  logic [5:0]  dly_preset,
+    input  logic [15:0] first_words,
+    input  logic [15:0] second_words,
+    input  logic [7:0]  scan_words,
+    input  logic [7:0]  settle_words,
+    input  logic [15:0] timeout_cycles,
+    input  logic        align_done,
+    input  logic        align_failed,
+
+    output logic [3:0]  phase,
+    output logic        calibrate,
+    output logic [2:0]  cal_slicer,
+    output logic [34:0] trims,
+    output logic [6:0]  cal_failed,
+    output logic [5:0]  dly_code,
+    output logic        preset_index,
+    output logic        lms_preset,
+    output logic        lms_restart,
+    output logic        lms_enable,
+    output logic        align_start,
+    output logic        align_search,
+    output logic        prbs_count,
+    output logic        train_done,
+    output logic        scan_failed,
+    output logic        align_flag,
+    output logic        timed_out,
+    output logic [5:0]  window_start,
+    output logic [6:0]  window_codes,
+    output logic [15:0] phase_words
+);
+
+    typedef enum logic [3:0] {
+        IDLE          = 4'd0,
+        ALIGN_RESET   = 4'd1,
+        CALIBRATE     = 4'd2,
+        SCAN_PRESET   = 4'd3,
+        ADAPT_FIRST   = 4'd4,
+        SCAN_ADAPTED  = 4'd5,
+        ADAPT_SECOND  = 4'd6,
+        ALIGN_TRAINED = 4'd7,
+        RUN           = 4'd8,
+        FAILED        = 4'd9
+    } phase_t;
+
+    localparam int           CAL_WORDS = 4;
+    localparam int           TRIM_LIMIT = 15;
+    localparam logic [1:0]   DIRECTION_NONE = 2'd0, DIRECTION_UP = 2'd1, DIRECTION_DOWN = 2'd2;
+
+    phase_t             state;
+    logic               entering;
+    logic               settling;
+    logic [7:0]         count;
+    logic [5:0]         ones;
+    logic [1:0]         direction;
+    logic               code_bad;
+    logic [5:0]         run_start;
+    logic [6:0]         run_codes;
+    logic [15:0]        idle_cycles;
+    logic signed [4:0]  trim [7];
+    logic [3:0]         sample_ones;
+    logic [7:0]         selected;
+    logic               high;
+    logic               active;
+
+    assign phase = state;
+
+    always_comb begin
+        for (int i = 0; i < 7; i++) trims[5 * i +: 5] = trim[i];
+    end
+
+    // ------------------------------------------------------------------------
+    // Decisions of the slicer under trim
+    // ------------------------------------------------------------------------
+
+    always_comb begin
+        for (int i = 0; i < 8; i++) begin
+            case (cal_slicer)
+                3'd0, 3'd1: selected[i] = data[2 * i];
+                3'd2, 3'd3: selected[i] = data[2 * i + 1];
+                3'd4:       selected[i] = errors[3 * i];
+                3'd5:       selected[i] = errors[3 * i + 1];
+                default:    selected[i] = errors[3 * i + 2];
+            endcase
+        end
+        sample_ones = '0;
+        for (int i = 0; i < 8; i++) sample_ones = sample_ones + 4'(selected[i]);
+    end
+
+    // Ones density of the last count, against one half
+    assign high = (ones + sample_ones) >= 6'(CAL_WORDS * 4);
+
+    // ------------------------------------------------------------------------
+    // Controls that follow the phase
+    // ------------------------------------------------------------------------
+
+    assign calibrate    = state == CALIBRATE;
+    assign lms_enable   = (state == ADAPT_FIRST || state == ADAPT_SECOND) && !entering;
+    assign align_search = (state == ALIGN_RESET || state == ALIGN_TRAINED) && !entering;
+    assign prbs_count   = state == RUN;
+    assign train_done   = state == RUN;
+    assign active       = state != IDLE && state != FAILED;
+
+    always_comb begin
+        lms_preset  = 1'b0;
+        lms_restart = 1'b0;
+        align_start = 1'b0;
+        if (entering) begin
+            lms_preset  = state == ALIGN_RESET || state == CALIBRATE || state == SCAN_PRESET;
+            lms_restart = state == ADAPT_FIRST || state == ADAPT_SECOND;
+            align_start = state == ALIGN_RESET || state == ALIGN_TRAINED;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= ALIGN_RESET;
+            entering     <= 1'b1;
+            settling     <= 1'b1;
+            count        <= '0;
+            ones         <= '0;
+            direction    <= DIRECTION_NONE;
+            code_bad     <= 1'b0;
+            run_start    <= '0;
+            run_codes    <= '0;
+            cal_slicer   <= '0;
+            cal_failed   <= '0;
+            dly_code     <= '0;
+            preset_index <= 1'b0;
+            scan_failed  <= 1'b0;
+            align_flag   <= 1'b0;
+            timed_out    <= 1'b0;
+            window_start <= '0;
+            window_codes <= '0;
+            phase_words  <= '0;
+            idle_cycles  <= '0;
+            for (int i = 0; i < 7; i++) trim[i] <= '0;
+        end else if (start) begin
+            state        <= CALIBRATE;
+            entering     <= 1'b1;
+            dly_code     <= dly_preset;
+            cal_failed   <= '0;
+            preset_index <= 1'b0;
+            scan_failed  <= 1'b0;
+            align_flag   <= 1'b0;
+            timed_out    <= 1'b0;
+            idle_cycles  <= '0;
+        end else if (entering) begin
+            // Every phase starts with a settle of settle_words words.
+            entering    <= 1'b0;
+            settling    <= 1'b1;
+            count       <= '0;
+            ones        <= '0;
+            code_bad    <= 1'b0;
+            phase_words <= '0;
+            case (state)
+                ALIGN_RESET: dly_code <= dly_preset;
+                CALIBRATE: begin
+                    cal_slicer <= '0;
+                    direction  <= DIRECTION_NONE;
+                    for (int i = 0; i < 7; i++) trim[i] <= '0;
+                end
+                SCAN_PRESET, SCAN_ADAPTED: begin
+                    dly_code     <= '0;
+                    run_start    <= '0;
+                    run_codes    <= '0;
+                    window_start <= '0;
+                    window_codes <= '0;
+                end
+                default: ;
+            endcase
+        end else begin
+            // Word time-out
+            if (word_valid || !active) begin
+                idle_cycles <= '0;
+            end else if (idle_cycles >= timeout_cycles) begin
+                timed_out <= 1'b1;
+                if (state != RUN) state <= FAILED;
+            end else begin
+                idle_cycles <= idle_cycles + 1'b1;
+            end
+
+            if (word_valid && active) phase_words <= phase_words + 1'b1;
+
+            case (state)
+                ALIGN_RESET, ALIGN_TRAINED: begin
+                    if (align_done) begin
+                        if (align_failed) align_flag <= 1'b1;
+                        state    <= phase_t'((state == ALIGN_RESET) ? CALIBRATE : RUN);
+                        entering <= 1'b1;
+                    end
+                end
+
+                CALIBRATE: if (word_valid) begin
+                    if (settling) begin
+                        count <= count + 1'b1;
+                        if (count + 1'b1 >= settle_words) begin
+                            settling <= 1'b0;
+                            count    <= '0;
+                            ones     <= '0;
+                        end
+                    end else if (count != 8'(CAL_WORDS - 1)) begin
+                        count <= count + 1'b1;
+                        ones  <= ones + 6'(sample_ones);
+                    end else begin
+                        // One density measured: step, stop or fail
+                        logic [1:0] way;
+                        logic       finished;
+                        way      = (direction == DIRECTION_NONE)
+                                 ? (high ? DIRECTION_DOWN : DIRECTION_UP) : direction;
+                        finished = 1'b0;
+                        if (way == DIRECTION_UP) begin
+                            if (high) begin
+                                finished = 1'b1;
+                            end else if (trim[cal_slicer] == 5'(TRIM_LIMIT)) begin
+                                finished = 1'b1;
+                                cal_failed[cal_slicer] <= 1'b1;
+                            end else begin
+                                trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
+                            end
+                        end else begin
+                            if (!high) begin
+                                finished = 1'b1;
+                                trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
+                            end else if (trim[cal_slicer] == -5'sd15) begin
+                                finished = 1'b1;
+                                cal_failed[cal_slicer] <= 1'b1;
+                            end else begin
+                                trim[cal_slicer] <= trim[cal_slicer] - 1'b1;
+                            end
+                        end
+                        direction <= finished ? DIRECTION_NONE : way;
+                        settling  <= 1'b1;
+                        count     <= '0;
+                        if (finished) begin
+                            if (cal_slicer == 3'd6) begin
+                                state    <= SCAN_PRESET;
+                                entering <= 1'b1;
+                            end else begin
+                                cal_slicer <= cal_slicer + 1'b1;
+                            end
+                        end
+                    end
+                end
+
+                SCAN_PRESET, SCAN_ADAPTED: if (word_valid) begin
+                    if (settling) begin
+                        count <= count + 1'b1;
+                        if (count + 1'b1 >= settle_words) begin
+                            settling <= 1'b0;
+                            count    <= '0;
+                            code_bad <= 1'b0;
+                        end
+                    end else if (count + 1'b1 < scan_words) begin
+                        count    <= count + 1'b1;
+                        code_bad <= code_bad || word_errors != 0;
+                    end else begin
+                        // One code scanned: extend or end the error-free run
+                        logic       bad;
+                        logic [5:0] first;
+                        logic [6:0] length;
+                        bad    = code_bad || word_errors != 0;
+                        first  = (run_codes == 0) ? dly_code : run_start;
+                        length = bad ? 7'd0 : run_codes + 1'b1;
+                        run_start <= first;
+                        run_codes <= length;
+                        if (!bad && length > window_codes) begin
+                            window_start <= first;
+                            window_codes <= length;
+                        end
+                        settling <= 1'b1;
+                        count    <= '0;
+                        if (dly_code != 6'd63) begin
+                            dly_code <= dly_code + 1'b1;
+                        end else begin
+                            logic [6:0] best_first;
+                            logic [6:0] best_codes;
+                            best_first = (!bad && length > window_codes) ? 7'(first)
+                                                                         : 7'(window_start);
+                            best_codes = (!bad && length > window_codes) ? length : window_codes;
+                            if (best_codes != 0) begin
+                                dly_code <= 6'((2 * best_first + best_codes - 1) >> 1);
+                                state    <= phase_t'((state == SCAN_PRESET) ? ADAPT_FIRST : ADAPT_SECOND);
+                                entering <= 1'b1;
+                            end else if (state == SCAN_PRESET && !preset_index) begin
+                                preset_index <= 1'b1;
+                                entering     <= 1'b1;
+                            end else begin
+                                scan_failed <= 1'b1;
+                                state       <= FAILED;
+                            end
+                        end
+                    end
+                end
+
+                ADAPT_FIRST, ADAPT_SECOND: if (word_valid) begin
+                    if (phase_words + 1'b1 >= ((state == ADAPT_FIRST) ? first_words
+                                                                      : second_words)) begin
+                        state    <= phase_t'((state == ADAPT_FIRST) ? SCAN_ADAPTED : ALIGN_TRAINED);
+                        entering <= 1'b1;
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule
