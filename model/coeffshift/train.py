@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # train.py : training on the model, codes and figures out
 # ------------------------------------------------------------------------------
-"""python3 -m coeffshift.train --pulse P --strobe S --dac D --out codes.json
+"""python3 -m coeffshift.train --pulse P --strobe S --dac D --out codes.json [--logic]
 
 Prints "name = number" figures on stdout and everything else on stderr.
 Exits 2 on a missing or garbled input and 3 when training fails.
@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from . import eye
+from . import eye, logic
 from .budget import COMPARED_BITS, WARMUP_BITS, evaluate
 from .inputs import InputError, load_dac, load_pulse, load_slicers, load_strobe
 from .measure import MeasurementError, read_bits
@@ -40,6 +40,10 @@ def parse(argv):
                         help="rms noise at the slicer input, slicer noise added to it")
     parser.add_argument("--jitter-ps", type=float, default=eye.JITTER_S * 1e12)
     parser.add_argument("--trace", help="JSON file for the learning curves")
+    parser.add_argument("--logic", action="store_true",
+                        help="train coeffshift_ctrl in Icarus on this model instead")
+    parser.add_argument("--logic-build", default="logic_build",
+                        help="Icarus build folder of --logic")
     return parser.parse_args(argv)
 
 
@@ -107,7 +111,12 @@ def main(argv=None):
     try:
         pulse, strobe, dac, offsets, slicer_noise, bits = load(args)
         settings = Settings()
-        result = train(pulse, strobe, dac, offsets, settings)
+        if args.logic:
+            record = logic.run(args.pulse, args.strobe, args.dac, strobe, offsets,
+                               args.logic_build)
+            result = logic.result(record, pulse, strobe, settings)
+        else:
+            result = train(pulse, strobe, dac, offsets, settings)
         noise = float(np.hypot(args.noise_mv * 1e-3, slicer_noise))
         figures = evaluate(result, pulse, strobe, dac, offsets, bits, args.warmup, args.compared,
                            noise, args.jitter_ps * 1e-12, settings.settle_lsb)
@@ -137,6 +146,8 @@ def main(argv=None):
     if result.failed:
         print(f"calibration failed on {', '.join(result.failed)}", file=sys.stderr)
 
+    if args.logic:
+        print("trained_by_logic = 1")
     for name, value in figures.values.items():
         if name in INTEGER_FIGURES:
             print(f"{name} = {int(value)}")

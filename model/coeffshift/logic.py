@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------------------
+# logic.py : training by coeffshift_ctrl in Icarus on the model lane
+# ------------------------------------------------------------------------------
+"""The same training as training.train, run by the RTL.
+
+The cocotb bench in tb/ predicts every slicer decision from the codes that
+coeffshift_ctrl drives, and the result comes back as a training.Result so
+that every figure is computed as for the model's own training.
+"""
+
+import json
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from .inputs import SLICERS
+from .lms import State
+from .training import Result, Scan, Trace, TrainingError, instant
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+
+
+def run(pulse_path, strobe_path, dac_path, strobe, offsets_v, build_dir):
+    """Runs the RTL training and returns its result record."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    from simulate import simulate
+
+    build_dir = pathlib.Path(build_dir).resolve()
+    build_dir.mkdir(parents=True, exist_ok=True)
+    result_path = build_dir / "training.json"
+    if result_path.exists():
+        result_path.unlink()
+    request = {
+        "pulse": str(pathlib.Path(pulse_path).resolve()),
+        "strobe": str(pathlib.Path(strobe_path).resolve()),
+        "dac": str(pathlib.Path(dac_path).resolve()),
+        "aperture_s": strobe.aperture,
+        "offsets_v": offsets_v or {},
+        "result": str(result_path),
+    }
+    try:
+        simulate("test_train", build_dir, {"COEFFSHIFT_TRAIN": json.dumps(request)})
+    except Exception as error:
+        raise TrainingError(f"the logic's training did not finish: {error}") from error
+    with open(result_path, encoding="utf-8") as handle:
+        return json.load(handle)
+
+
+def result(record, pulse, strobe, settings):
+    """training.Result from the logic's record."""
+    status = record["status"]
+    if not status["train_done"]:
+        raise TrainingError(f"the logic ended training without train_done: {status}")
+    h1, one, zero, vref = record["accumulators"]
+    state = State(h1, one, zero, vref, settings.registers)
+
+    trace = Trace()
+    for h1_value, one_value, zero_value, vref_value in record["trace"]:
+        trace.h1.append(h1_value)
+        trace.one.append(one_value)
+        trace.zero.append(zero_value)
+        trace.vref.append(vref_value)
+        trace.kept.append(0)
+
+    code = record["dly_code"]
+    when = instant(strobe, code)
+    shift, tau = pulse.cursor(when)
+    first = record["first_window"]
+    window = tuple(record["window"])
+    scans = [Scan(np.zeros(0, dtype=int), (first[0], first[0] + first[1] - 1),
+                  (2 * first[0] + first[1] - 1) // 2),
+             Scan(np.zeros(0, dtype=int), window, code)]
+    codes = {name: record["codes"][name] for name in SLICERS}
+    return Result(state, record["trims"], record["cal_failed"], code, when, shift, tau, scans,
+                  trace, record["first_words"], record["h1_preset"], codes)

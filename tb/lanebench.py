@@ -1,0 +1,477 @@
+# ------------------------------------------------------------------------------
+# lanebench.py : the model lane around coeffshift_ctrl in cocotb
+# ------------------------------------------------------------------------------
+"""Slicer decisions predicted from the codes that the logic drives.
+
+Every rx word is decided in Python from the thr codes, vcal_code, cal_en
+and dly_code read at the rx_clk edge that starts it, delayed by the
+deserialisers' pipeline, so every loop closes through the real rx_clk
+domain, packer and FIFO.
+"""
+
+import collections
+import pathlib
+from dataclasses import dataclass, field
+
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+
+from coeffshift.inputs import SLICERS, load_dac, load_pulse, load_strobe
+from coeffshift.lane import PATTERN, LaneModel
+from coeffshift.lms import Registers, State, adapt_word, case_of
+from coeffshift.prbs import PERIOD
+from coeffshift.pulse import Pulse
+from coeffshift.thresholds import Dac
+from coeffshift.training import instant
+
+# ------------------------------------------------------------------------------
+# Clocks, phases and patterns
+# ------------------------------------------------------------------------------
+
+CLK_NS = 8
+RX_CLK_NS = 4
+RX_CLK_DELAY_NS = 1.5           # rx_clk edges fall between clk edges
+PIPELINE_RX_WORDS = 2           # codes at one rx_clk edge decide the word two edges later
+LAG_BITS = 3                    # receiver slot 0 samples DQ bit 3 at shift 0
+
+IDLE, ALIGN_RESET, CALIBRATE, SCAN_PRESET, ADAPT_FIRST = 0, 1, 2, 3, 4
+SCAN_ADAPTED, ADAPT_SECOND, ALIGN_TRAINED, RUN, FAILED = 5, 6, 7, 8, 9
+PHASE_NAMES = ("idle", "align after reset", "calibrate", "scan at preset", "first adaptation",
+               "scan after adaptation", "second adaptation", "align after training", "run",
+               "failed")
+
+ALIGN_PATTERN = 0x00FF
+ALIGN_BITS = np.array([(ALIGN_PATTERN >> i) & 1 for i in range(16)], dtype=np.uint8)
+RANDOM_BITS = np.random.default_rng(7).integers(0, 2, 2048).astype(np.uint8)
+FRACTION = Registers().fraction_bits
+
+
+def case_inputs(folder):
+    folder = pathlib.Path(folder)
+    return (Pulse.from_record(load_pulse(folder / "pulse.json")),
+            load_strobe(folder / "strobe.json"),
+            Dac.from_record(load_dac(folder / "dac.json")))
+
+
+def signed(value, bits):
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def unpack_trims(value):
+    return {name: signed((value >> (5 * index)) & 0x1F, 5) for index, name in enumerate(SLICERS)}
+
+
+def unpack_codes(value):
+    codes = {name: (value >> (8 * index)) & 0xFF for index, name in enumerate(SLICERS)}
+    codes["vcal"] = (value >> 56) & 0xFF
+    return codes
+
+
+# ------------------------------------------------------------------------------
+# Lane
+# ------------------------------------------------------------------------------
+
+class Lane:
+    """Decisions of the seven slicers for consecutive rx words."""
+
+    def __init__(self, pulse, strobe, dac, offsets_v=None, aperture=None, noise_v=0.0, seed=1):
+        self.pulse = pulse
+        self.strobe = strobe
+        self.dac = dac
+        self.model = LaneModel(pulse, dac, offsets_v)
+        self.aperture = strobe.aperture if aperture is None else aperture
+        self.threshold = {name: [self.model.threshold(name, code) for code in range(256)]
+                          for name in SLICERS}
+        self.vcal = [dac.volts(code) for code in range(256)]
+        self.noise_v = noise_v
+        self.random = np.random.default_rng(seed)
+        self.timing = {}
+        self.pattern = "prbs"
+        self.previous = 0
+        self.slot = 0
+        self.ties = {name: False for name in SLICERS}
+
+    def samples(self, code):
+        """(shift, y of PRBS7, y of the alignment pattern, y of random data) at dly_code."""
+        if code not in self.timing:
+            shift, tau = self.pulse.cursor(instant(self.strobe, code, self.aperture))
+            self.timing[code] = (
+                shift,
+                self.pulse.samples(PATTERN, tau, periodic=True).tolist(),
+                self.pulse.samples(ALIGN_BITS, tau, periodic=True).tolist(),
+                self.pulse.samples(RANDOM_BITS, tau, periodic=True).tolist(),
+            )
+        return self.timing[code]
+
+    def word(self, codes, dly_code, cal_en):
+        """(rx_data, rx_err, DQ index of bit 0) of the next rx word."""
+        shift, prbs, align, random = self.samples(dly_code)
+        first = self.slot + LAG_BITS + shift
+        threshold = self.threshold
+        even = (threshold["ep"][codes["ep"]], threshold["en"][codes["en"]])
+        odd = (threshold["op"][codes["op"]], threshold["on"][codes["on"]])
+        low = threshold["el"][codes["el"]]
+        centre = threshold["ec"][codes["ec"]]
+        high = threshold["eh"][codes["eh"]]
+        if cal_en:
+            return self.calibration_word(codes, first)
+        if self.pattern == "align":
+            levels = [align[(first + j) % 16] for j in range(8)]
+        elif self.pattern == "random":
+            levels = [random[(first + j) % RANDOM_BITS.size] for j in range(8)]
+        else:
+            levels = [prbs[(first + j) % PERIOD] for j in range(8)]
+        if self.noise_v > 0:
+            levels = (np.asarray(levels) + self.random.normal(0, self.noise_v, 8)).tolist()
+
+        data = 0
+        errors = 0
+        previous = self.previous
+        for j, y in enumerate(levels):
+            if j % 2 == 0:
+                bit = y > (even[0] if previous else even[1])
+                i = j // 2
+                errors |= ((y > low) | (y > centre) << 1 | (y > high) << 2) << (3 * i)
+            else:
+                bit = y > (odd[0] if previous else odd[1])
+            previous = int(bit)
+            data |= previous << j
+        self.previous = previous
+        self.slot += 8
+        return data, errors, first
+
+    def calibration_word(self, codes, first):
+        """Every slicer on VCAL. A slicer exactly at its threshold alternates
+        its decisions, as a real one at that tie reads ones half the time."""
+        vcal = self.vcal[codes["vcal"]]
+
+        def decide(name):
+            level = self.threshold[name][codes[name]]
+            if vcal == level:
+                self.ties[name] = not self.ties[name]
+                return int(self.ties[name])
+            return int(vcal > level)
+
+        data = 0
+        errors = 0
+        previous = self.previous
+        for j in range(8):
+            if j % 2 == 0:
+                previous = decide("ep" if previous else "en")
+                errors |= (decide("el") | decide("ec") << 1 | decide("eh") << 2) << (3 * (j // 2))
+            else:
+                previous = decide("op" if previous else "on")
+            data |= previous << j
+        self.previous = previous
+        self.slot += 8
+        return data, errors, first
+
+    def sent_bit(self, index):
+        if self.pattern == "random":
+            return int(RANDOM_BITS[index % RANDOM_BITS.size])
+        if self.pattern == "align":
+            return int(ALIGN_BITS[index % 16])
+        return int(PATTERN[index % PERIOD])
+
+
+# ------------------------------------------------------------------------------
+# Records of one run
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Records:
+    rx_words: list = field(default_factory=list)        # (data, errors, first, cycle)
+    physical: list = field(default_factory=list)        # (data, errors, cycle)
+    lms_words: list = field(default_factory=list)       # (phase, case, word, previous, data,
+                                                        #  errors, before, cycle, physical index)
+    lms_after: dict = field(default_factory=dict)       # phase -> accumulators at its end
+    case_switch: list = field(default_factory=list)     # cycles of case changes
+    output_words: list = field(default_factory=list)    # (phase, word, cycle)
+    phase_log: list = field(default_factory=list)       # (cycle, phase)
+    phase_exit: dict = field(default_factory=dict)      # phase -> snapshot at its end
+
+
+class Bench:
+    """Clocks, reset, the lane and the monitors around one DUT."""
+
+    def __init__(self, dut, lane, align_sent=True):
+        self.dut = dut
+        self.lane = lane
+        self.align_sent = align_sent
+        self.records = Records()
+        self.cycle = 0
+        self.phase = IDLE
+        self.run_pattern = "prbs"
+        self.rx_running = True
+        self.rx_clock = None
+        self.pending = collections.deque()
+        self.writes = collections.deque()
+        self.writing = False
+        self.last_case = 0
+
+    # --------------------------------------------------------------------------
+    # Start-up
+    # --------------------------------------------------------------------------
+
+    async def start(self, reset_cycles=8):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.rx_data.value = 0
+        dut.rx_err.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.reg_we.value = 0
+        self.clock = Clock(dut.clk, CLK_NS, unit="ns")
+        self.clock.start()
+        await Timer(RX_CLK_DELAY_NS, unit="ns")
+        self.rx_clock = Clock(dut.rx_clk, RX_CLK_NS, unit="ns")
+        self.rx_clock.start()
+        for _ in range(reset_cycles):
+            await RisingEdge(dut.clk)
+        dut.rst_n.value = 1
+
+    def write(self, address, value):
+        """Queues a register write, made on the next clk cycles of run()."""
+        self.writes.append((address, value))
+
+    # --------------------------------------------------------------------------
+    # The lane on rx_clk, the monitors on the clk phase
+    # --------------------------------------------------------------------------
+
+    async def run(self, cycles, until=None):
+        """Runs up to `cycles` clk cycles, or until `until(bench)` is true."""
+        dut = self.dut
+        lane = self.lane
+        records = self.records
+        codes_signal = dut.regs.codes
+        cal_signal = dut.cal_en
+        dly_signal = dut.dly_code
+        state_signal = dut.train.state
+        valid_signal = dut.valid
+        end = self.cycle + cycles
+        clk_phase = True
+        while self.cycle < end:
+            await RisingEdge(dut.rx_clk)
+            if not self.rx_running:
+                clk_phase = True
+                self.monitor(state_signal, valid_signal)
+                if until is not None and until(self):
+                    return True
+                continue
+
+            # Lane: codes now decide the word PIPELINE_RX_WORDS edges later
+            self.pending.append((codes_signal.value.to_unsigned(), int(cal_signal.value),
+                                 dly_signal.value.to_unsigned(), self.cycle))
+            if len(self.pending) > PIPELINE_RX_WORDS:
+                codes_value, cal_en, dly_code, tag = self.pending.popleft()
+                data, errors, first = lane.word(unpack_codes(codes_value), dly_code, cal_en)
+                dut.rx_data.value = data
+                dut.rx_err.value = errors
+                records.rx_words.append((data, errors, first, tag))
+
+            clk_phase = not clk_phase
+            if clk_phase:
+                self.monitor(state_signal, valid_signal)
+                if until is not None and until(self):
+                    return True
+        return False
+
+    def monitor(self, state_signal, valid_signal):
+        dut = self.dut
+        records = self.records
+        self.cycle += 1
+
+        # Register writes, one a cycle
+        if self.writing:
+            dut.reg_we.value = 0
+            self.writing = False
+        elif self.writes:
+            address, value = self.writes.popleft()
+            dut.reg_addr.value = address
+            dut.reg_wdata.value = value
+            dut.reg_we.value = 1
+            self.writing = True
+
+        phase = state_signal.value.to_unsigned()
+        if phase != self.phase:
+            records.phase_exit[self.phase] = self.snapshot()
+            records.phase_log.append((self.cycle, phase))
+            self.phase = phase
+            if phase in (ADAPT_FIRST, ADAPT_SECOND):
+                self.last_case = 0
+        if phase in (ALIGN_RESET, ALIGN_TRAINED):
+            self.lane.pattern = "align" if self.align_sent else "prbs"
+        elif phase == RUN:
+            self.lane.pattern = self.run_pattern
+        else:
+            self.lane.pattern = "prbs"
+
+        if int(dut.word_valid.value):
+            records.output_words.append((phase, dut.word.value.to_unsigned(), self.cycle))
+
+        if not int(valid_signal.value):
+            return
+        data = dut.data.value.to_unsigned()
+        errors = dut.errors.value.to_unsigned()
+        records.physical.append((data, errors, self.cycle))
+        lms = dut.lms
+        if int(lms.enable.value):
+            case = lms.case_index.value.to_unsigned()
+            if case != self.last_case:
+                records.case_switch.append(self.cycle)
+                self.last_case = case
+            before = (lms.h1.value.to_unsigned(), lms.one.value.to_signed(),
+                      lms.zero.value.to_signed(), lms.vref.value.to_unsigned())
+            records.lms_words.append((phase, case, lms.word_in_block.value.to_unsigned(),
+                                      int(lms.previous_odd.value), data, errors, before,
+                                      self.cycle, len(records.physical) - 1))
+
+    def snapshot(self):
+        dut = self.dut
+        lms = dut.lms
+        train = dut.train
+        return {
+            "cycle": self.cycle,
+            "accumulators": (lms.h1.value.to_unsigned(), lms.one.value.to_signed(),
+                             lms.zero.value.to_signed(), lms.vref.value.to_unsigned()),
+            "trims": unpack_trims(train.trims.value.to_unsigned()),
+            "cal_failed": train.cal_failed.value.to_unsigned(),
+            "dly_code": train.dly_code.value.to_unsigned(),
+            "window": (train.window_start.value.to_unsigned(),
+                       train.window_codes.value.to_unsigned()),
+            "preset_index": int(train.preset_index.value),
+            "codes": unpack_codes(dut.regs.codes.value.to_unsigned()),
+        }
+
+    def status(self):
+        dut = self.dut
+        train = dut.train
+        return {
+            "phase": train.state.value.to_unsigned(),
+            "train_done": int(dut.train_done.value),
+            "cal_fail": int(dut.cal_fail.value),
+            "scan_failed": int(train.scan_failed.value),
+            "align_flag": int(train.align_flag.value),
+            "timed_out": int(train.timed_out.value),
+            "align_locked": int(dut.word_align.locked.value),
+            "slip": dut.word_align.slip.value.to_unsigned(),
+            "prbs_errors": dut.prbs_errors.value.to_unsigned(),
+            "overflow": int(dut.overflow_synced.value),
+        }
+
+
+# ------------------------------------------------------------------------------
+# Checks on the records
+# ------------------------------------------------------------------------------
+
+def pair(first, second):
+    return (first[0] | second[0] << 8, first[1] | second[1] << 12)
+
+
+def match_physical(records):
+    """Index in rx_words of the first rx word of each physical word, or a reason.
+
+    The pairing phase of the packer is found from the first sixteen physical
+    words, and every later word must be the next pair in order.
+    """
+    rx = records.rx_words
+    physical = records.physical
+    if len(physical) < 16:
+        return None, f"only {len(physical)} words reached the logic"
+    starts = [start for start in range(len(rx) - 32)
+              if all(pair(rx[start + 2 * k], rx[start + 2 * k + 1]) == physical[k][:2]
+                     for k in range(16))]
+    if len(starts) == 0:
+        return None, "no run of rx words matches the first words out of the FIFO"
+    start = starts[0]
+    index = []
+    for k, word in enumerate(physical):
+        position = start + 2 * k
+        if position + 1 >= len(rx):
+            break
+        if pair(rx[position], rx[position + 1]) != word[:2]:
+            return None, f"word {k} out of the FIFO is not the next rx pair"
+        index.append(position)
+    return index, None
+
+
+def replay(records, registers=None):
+    """Accumulators of lms.py after each word that the logic adapted on.
+
+    Returns (words compared, mismatches, first mismatch text, trace). The
+    Python state restarts from the logic's own presets at each adaptation.
+    """
+    registers = registers or Registers()
+    compared = 0
+    mismatches = 0
+    first = None
+    trace = []
+    state = None
+    current = None
+    words = records.lms_words
+    for number, entry in enumerate(words):
+        phase, case, word_in_block, previous, data, errors, before, cycle, _ = entry
+        if phase != current:
+            current = phase
+            state = State(*before, registers)
+            count = 0
+        expected_case, expected_word = case_of(count, registers)
+        if (case, word_in_block) != (expected_case, expected_word):
+            mismatches += 1
+            if first is None:
+                first = (f"word {count} of {PHASE_NAMES[phase]}: case {case} word {word_in_block},"
+                         f" lms.py has case {expected_case} word {expected_word}")
+        bits = [(data >> i) & 1 for i in range(16)]
+        triplets = [((errors >> 3 * i) & 1, (errors >> (3 * i + 1)) & 1,
+                     (errors >> (3 * i + 2)) & 1) for i in range(8)]
+        kept = adapt_word(state, case, word_in_block, bits, triplets, previous)
+        after = (state.h1, state.one, state.zero, state.vref)
+        if number + 1 < len(words) and words[number + 1][0] == phase:
+            logic_after = words[number + 1][6]
+        else:
+            logic_after = records.lms_after.get(phase)
+        if logic_after is not None:
+            compared += 1
+            if tuple(logic_after) != after:
+                mismatches += 1
+                if first is None:
+                    first = (f"word {count} of {PHASE_NAMES[phase]}: logic {tuple(logic_after)}"
+                             f", lms.py {after}")
+                state = State(*logic_after, registers)
+        trace.append((phase, after, kept))
+        count += 1
+    return compared, mismatches, first, trace
+
+
+def block_phases(records, index):
+    """PRBS7 phases of the even bits kept in each case block of the adaptations."""
+    registers = Registers()
+    rx = records.rx_words
+    blocks = collections.defaultdict(set)
+    counts = collections.Counter()
+    for phase, _, word_in_block, _, _, _, _, _, physical in records.lms_words:
+        block = counts[phase] // registers.block_words
+        counts[phase] += 1
+        if word_in_block < registers.drop_words or physical >= len(index):
+            continue
+        position = index[physical]
+        for half in (0, 1):
+            first = rx[position + half][2]
+            for j in range(0, 8, 2):
+                blocks[(phase, block)].add((first + j) % PERIOD)
+    full = {key: value for key, value in blocks.items()
+            if counts[key[0]] >= (key[1] + 1) * registers.block_words}
+    return full
+
+
+def logic_trace(records):
+    """The logic's accumulators after each adapted word."""
+    words = records.lms_words
+    trace = []
+    for number, entry in enumerate(words):
+        if number + 1 < len(words) and words[number + 1][0] == entry[0]:
+            trace.append(words[number + 1][6])
+        else:
+            trace.append(records.lms_after.get(entry[0]))
+    return trace

@@ -1,0 +1,41 @@
+# ------------------------------------------------------------------------------
+# simulate.py : Icarus build and cocotb run of coeffshift_ctrl
+# ------------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+from cocotb_tools.runner import get_results, get_runner
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TOP = "coeffshift_ctrl"
+
+
+class SimulationError(Exception):
+    """A cocotb run that did not finish every test."""
+
+
+def sources():
+    return sorted((ROOT / "rtl").glob("*.sv"))
+
+
+def simulate(test_module, build_dir, environment, testcase=None):
+    """Builds the RTL in build_dir and runs one cocotb test module on it."""
+    build_dir = pathlib.Path(build_dir).resolve()
+    # The runner hands this process's sys.path to the simulator's Python.
+    for path in (str(ROOT / "tb"), str(ROOT / "model")):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    runner = get_runner("icarus")
+    runner.build(sources=sources(), hdl_toplevel=TOP, build_args=["-g2012"],
+                 build_dir=build_dir, timescale=("1ns", "1ps"), log_file=build_dir / "build.log")
+    results = runner.test(test_module=test_module, hdl_toplevel=TOP, test_dir=ROOT / "tb",
+                          build_dir=build_dir, extra_env=environment, testcase=testcase,
+                          seed=1, timescale=("1ns", "1ps"),
+                          results_xml=str(build_dir / f"{test_module}.xml"),
+                          log_file=build_dir / f"{test_module}.log")
+    tests, failed = get_results(results)
+    if tests == 0 or failed:
+        raise SimulationError(f"{failed} of {tests} cocotb tests failed in {test_module} "
+                              f"(see {build_dir / (test_module + '.log')})")
+    return tests
