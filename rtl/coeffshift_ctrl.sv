@@ -68,7 +68,7 @@ module coeffshift_ctrl (
     logic        align_locked, align_failed, align_done;
     logic [4:0]  word_errors;
 
-    logic [1:0]         case_index;
+    logic [1:0]         case_index, code_case;
     logic [5:0]         word_in_block;
     logic               previous_odd;
     logic [10:0]        h1;
@@ -148,10 +148,18 @@ module coeffshift_ctrl (
         .previous_odd(previous_odd), .h1(h1), .one(one), .zero(zero), .vref(vref)
     );
 
+    // The codes move to the next case on the block's last word, one cycle
+    // ahead of case_index, to keep the new codes' first word inside the drop.
+    always_comb begin
+        code_case = 2'd0;
+        if (lms_enable)
+            code_case = (valid && &word_in_block) ? case_index + 2'd1 : case_index;
+    end
+
     coeffshift_codes codes (
         .clk(clk), .rst_n(rst_clk_n), .calibrate(calibrate), .cal_slicer(cal_slicer),
         .trims(trims), .vref(vref[12:5]), .h1(h1[10:5]), .one(one[13:5]), .zero(zero[13:5]),
-        .case_index(lms_enable ? case_index : 2'd0), .offset(error_offset),
+        .case_index(code_case), .offset(error_offset),
         .code_ep(thr_code_ep), .code_en(thr_code_en), .code_op(thr_code_op),
         .code_on(thr_code_on), .code_el(thr_code_el), .code_ec(thr_code_ec),
         .code_eh(thr_code_eh), .code_vcal(vcal_code)

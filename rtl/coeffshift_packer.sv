@@ -29,26 +29,24 @@ module coeffshift_packer (
         end
     end
 
-    // The earlier rx word fills the low half, so bit 0 stays the earliest bit.
+    // The earlier rx word fills the low half, so bit 0 stays the earliest
+    // bit. The pair goes to the FIFO straight from the capture flops.
     always_ff @(posedge rx_clk or negedge rst_n) begin
         if (!rst_n) begin
             second       <= 1'b0;
             data_first   <= '0;
             errors_first <= '0;
-            data         <= '0;
-            errors       <= '0;
-            valid        <= 1'b0;
         end else begin
             second <= !second;
-            valid  <= second;
-            if (second) begin
-                data   <= {data_in, data_first};
-                errors <= {errors_in, errors_first};
-            end else begin
+            if (!second) begin
                 data_first   <= data_in;
                 errors_first <= errors_in;
             end
         end
     end
+
+    assign data   = {data_in, data_first};
+    assign errors = {errors_in, errors_first};
+    assign valid  = second;
 
 endmodule

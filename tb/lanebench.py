@@ -370,28 +370,35 @@ def pair(first, second):
 
 
 def match_physical(records):
-    """Index in rx_words of the first rx word of each physical word, or a reason.
+    """Position in rx_words of the first rx word of each physical word, or a reason.
 
-    The pairing phase of the packer is found from the first sixteen physical
-    words, and every later word must be the next pair in order.
+    Words that left the FIFO before the first recorded rx word get None. The
+    packer's pairing is found from sixteen words in a row, and every later
+    word must be the next pair in order.
     """
     rx = records.rx_words
     physical = records.physical
-    if len(physical) < 16:
+    if len(physical) < 32:
         return None, f"only {len(physical)} words reached the logic"
-    starts = [start for start in range(len(rx) - 32)
-              if all(pair(rx[start + 2 * k], rx[start + 2 * k + 1]) == physical[k][:2]
-                     for k in range(16))]
-    if len(starts) == 0:
+    found = None
+    for skip in range(8):
+        for start in range(min(len(rx) - 32, 64)):
+            if all(pair(rx[start + 2 * k], rx[start + 2 * k + 1]) == physical[skip + k][:2]
+                   for k in range(16)):
+                found = (skip, start)
+                break
+        if found:
+            break
+    if found is None:
         return None, "no run of rx words matches the first words out of the FIFO"
-    start = starts[0]
-    index = []
-    for k, word in enumerate(physical):
+    skip, start = found
+    index = [None] * skip
+    for k, word in enumerate(physical[skip:]):
         position = start + 2 * k
         if position + 1 >= len(rx):
             break
         if pair(rx[position], rx[position + 1]) != word[:2]:
-            return None, f"word {k} out of the FIFO is not the next rx pair"
+            return None, f"word {skip + k} out of the FIFO is not the next rx pair"
         index.append(position)
     return index, None
 
@@ -453,7 +460,8 @@ def block_phases(records, index):
     for phase, _, word_in_block, _, _, _, _, _, physical in records.lms_words:
         block = counts[phase] // registers.block_words
         counts[phase] += 1
-        if word_in_block < registers.drop_words or physical >= len(index):
+        if (word_in_block < registers.drop_words or physical >= len(index)
+                or index[physical] is None):
             continue
         position = index[physical]
         for half in (0, 1):

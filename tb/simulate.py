@@ -20,7 +20,8 @@ def sources():
 
 
 def simulate(test_module, build_dir, environment, testcase=None):
-    """Builds the RTL in build_dir and runs one cocotb test module on it."""
+    """Builds the RTL in build_dir, runs one cocotb test module on it and
+    returns the count of tests and of failed tests."""
     build_dir = pathlib.Path(build_dir).resolve()
     # The runner hands this process's sys.path to the simulator's Python.
     for path in (str(ROOT / "tb"), str(ROOT / "model")):
@@ -34,8 +35,8 @@ def simulate(test_module, build_dir, environment, testcase=None):
                           seed=1, timescale=("1ns", "1ps"),
                           results_xml=str(build_dir / f"{test_module}.xml"),
                           log_file=build_dir / f"{test_module}.log")
-    tests, failed = get_results(results)
-    if tests == 0 or failed:
-        raise SimulationError(f"{failed} of {tests} cocotb tests failed in {test_module} "
-                              f"(see {build_dir / (test_module + '.log')})")
-    return tests
+    try:
+        tests, failed = get_results(results)
+    except RuntimeError as error:
+        raise SimulationError(f"{test_module} ended without results: {error}") from error
+    return tests, failed

@@ -1,0 +1,348 @@
+# ------------------------------------------------------------------------------
+# test_ctrl.py : self-checking cases of coeffshift_ctrl around the model
+# ------------------------------------------------------------------------------
+
+import json
+import os
+import pathlib
+
+import cocotb
+import numpy as np
+
+from coeffshift import logic
+from coeffshift.lms import Registers, State
+from coeffshift.thresholds import calibrate
+from coeffshift.training import (Settings, TrainingError, final_error, h1_error_lsb,
+                                 settle_words, train as model_train)
+
+from lanebench import (ADAPT_FIRST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_RESET, ALIGN_TRAINED,
+                       CALIBRATE, FAILED, RUN, SCAN_PRESET, Lane, block_phases, case_inputs,
+                       match_physical, replay)
+from logic_training import aligned_run, align_words, result_record, train
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SETTINGS = Settings()
+REGISTERS = Registers()
+
+# Register defaults that the time-out checks rely on
+WORD_TIMEOUT_CYCLES = 256
+ALIGN_TIMEOUT_WORDS = 1024
+SETTLE_WORDS = 8
+SCAN_WORDS = 16
+CAL_WORDS = 4
+
+# ------------------------------------------------------------------------------
+# Case table
+# ------------------------------------------------------------------------------
+
+TRAINED = ("corner_tt", "corner_ss_hot", "corner_ff_cold", "synthetic", "term32", "term48",
+           "mid40")
+
+OFFSET_SETS = {
+    "offsets_split":   {"ep": 6e-3, "en": -6e-3, "op": 3e-3, "on": -3e-3},
+    "offsets_high":    {"ep": 15e-3, "en": 15e-3, "op": 15e-3, "on": 15e-3},
+    "offsets_crossed": {"ep": 15e-3, "en": -15e-3, "op": -15e-3, "on": 15e-3},
+}
+OFFSET_CASE = "corner_tt"
+
+# Beyond the trim range of +-15 codes at either end
+CAL_FAIL_OFFSETS = {"ep": 60e-3, "eh": -60e-3}
+
+# Noise that closes the eye at every delay code
+CLOSED_EYE_NOISE_V = 0.3
+
+
+# ------------------------------------------------------------------------------
+# Check log
+# ------------------------------------------------------------------------------
+
+def log(entry):
+    with open(os.environ["COEFFSHIFT_CHECKS"], "a", encoding="utf-8") as handle:
+        handle.write(json.dumps(entry) + "\n")
+
+
+def check(case, name, passed, detail=""):
+    log({"case": case, "check": name, "passed": bool(passed), "detail": str(detail)})
+    cocotb.log.info("%s %s: %s %s", case, name, "pass" if passed else "FAIL", detail)
+
+
+def figure(name, value):
+    log({"figure": name, "value": value})
+
+
+def trim_residual_lsb(dac, vref, trims, offsets):
+    """|residual| of each trimmed slicer against VCAL, in LSB."""
+    vcal = dac.volts(vref)
+    return {name: abs(dac.volts(vref + trim) + offsets.get(name, 0.0) - vcal) / dac.lsb
+            for name, trim in trims.items()}
+
+
+# ------------------------------------------------------------------------------
+# Checks shared by the cases
+# ------------------------------------------------------------------------------
+
+def stream_checks(case, training):
+    """Words through packer and FIFO, LMS against lms.py, latency and phases."""
+    records = training.bench.records
+    index, reason = match_physical(records)
+    check(case, "every word out of the FIFO is the next pair of rx words", index is not None,
+          reason or f"{len(index)} words")
+    compared, mismatches, first, _ = replay(records, REGISTERS)
+    check(case, "accumulators equal lms.py on every adapted word",
+          compared > 0 and mismatches == 0,
+          f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
+                                                                  if first else ""))
+    figure(f"{case}.words_compared", compared)
+    if index is None:
+        return
+
+    # Kept samples carry codes of their own case (DR-1)
+    switches = sorted([cycle for cycle, phase in records.phase_log
+                       if phase in (ADAPT_FIRST, ADAPT_SECOND)] + records.case_switch)
+    stale = 0
+    latency = 0
+    pointer = 0
+    rx = records.rx_words
+    first_new = {}
+    first_word = {}
+    for _, _, word_in_block, _, _, _, _, cycle, physical in records.lms_words:
+        if physical >= len(index) or index[physical] is None:
+            continue
+        while pointer + 1 < len(switches) and switches[pointer + 1] <= cycle:
+            pointer += 1
+        switch = switches[pointer] if switches and switches[0] <= cycle else None
+        if switch is None:
+            continue
+        tag = min(rx[index[physical]][3], rx[index[physical] + 1][3])
+        if tag >= switch and switch not in first_new:
+            first_new[switch] = cycle - switch
+            first_word[switch] = word_in_block
+        if word_in_block >= REGISTERS.drop_words and tag < switch:
+            stale += 1
+    if first_new:
+        latency = max(first_new.values())
+    check(case, "no kept sample decided under the codes of the case before", stale == 0,
+          f"{stale} stale kept words, code-to-word latency {latency} words")
+    figure(f"{case}.code_latency_words", latency)
+    figure(f"{case}.first_fresh_word_in_block", max(first_word.values(), default=-1))
+
+    # Every PRBS7 phase in every case block (DR-9)
+    blocks = block_phases(records, index)
+    short = [key for key, phases in blocks.items() if len(phases) != 127]
+    check(case, "every case block sees all 127 PRBS7 phases", blocks and not short,
+          f"{len(blocks)} blocks, {len(short)} short")
+
+
+# ------------------------------------------------------------------------------
+# Whole trainings
+# ------------------------------------------------------------------------------
+
+async def trained_case(dut, case):
+    pulse, strobe, dac = case_inputs(CASES / case)
+    lane = Lane(pulse, strobe, dac)
+    training = await train(dut, lane)
+    status = training.status
+    check(case, "training ends in run with train_done", training.ended and status["train_done"],
+          status)
+    check(case, "no calibration failure", not status["cal_fail"], status)
+    stream_checks(case, training)
+    figure(f"{case}.words_simulated", len(training.bench.records.physical))
+
+    try:
+        record = result_record(training)
+        result = logic.result(record, pulse, strobe, SETTINGS)
+    except (RuntimeError, TrainingError) as error:
+        check(case, "training result readable", False, error)
+        return
+
+    # Trims with no offset, and codes as thresholds.py forms them
+    residual = trim_residual_lsb(dac, SETTINGS.vref_preset, result.trims, {})
+    check(case, "every trim within 1 LSB with no offset", max(residual.values()) <= 1.0,
+          result.trims)
+    expected = result.state.codes(0, result.trims)
+    codes = {name: record["codes"][name] for name in expected}
+    check(case, "run codes equal thresholds.py sums of the final accumulators",
+          codes == expected and record["codes"]["vcal"] == result.state.code("vref"),
+          f"logic {record['codes']}, model {expected}")
+
+    # h1 against the first post-cursor at the trained instant (DR-1)
+    error = h1_error_lsb(result, pulse, dac)
+    last = final_error(error, REGISTERS)
+    settle = settle_words(error, SETTINGS.settle_lsb)
+    check(case, "h1 within 2 LSB of the first post-cursor over the last four cases",
+          last <= SETTINGS.settle_lsb, f"{last:.2f} LSB, settled after {settle} words")
+    check(case, "h1 settles within 20000 words", settle <= 20000, f"{settle} words")
+    figure(f"{case}.h1_error_lsb", round(last, 3))
+    figure(f"{case}.h1_settle_words", settle)
+
+    # Vref at the eye midpoint (DR-6)
+    lane_model = lane.model
+    thr_one = lane_model.threshold("ep", codes["ep"])
+    thr_zero = lane_model.threshold("en", codes["en"])
+    vref_error = 0.5 * (thr_one + thr_zero) - pulse.mid
+    check(case, "Vref within 2 LSB of the eye midpoint", abs(vref_error) <= 2 * dac.lsb,
+          f"{vref_error * 1e3:.2f} mV")
+    figure(f"{case}.vref_error_mv", round(vref_error * 1e3, 2))
+
+    # Word boundary after reset and after training (DR-13)
+    records = training.bench.records
+    for phase, name in ((ALIGN_RESET, "reset"), (ALIGN_TRAINED, "training")):
+        words = align_words(records, phase)
+        check(case, f"words carry the alignment pattern after {name}",
+              len(words) == 4 and all(word == ALIGN_PATTERN for word in words),
+              [hex(word) for word in words])
+    good, total = aligned_run(training.run_words)
+    check(case, "read data words start on the sent word boundary in run",
+          total > 0 and good == total, f"{good} of {total} words")
+    check(case, "PRBS7 error-free in run", training.prbs_errors_run == 0,
+          f"{training.prbs_errors_run} errors")
+
+    # Reference training on the model alone
+    try:
+        reference = model_train(pulse, strobe, dac, settings=SETTINGS)
+        figure(f"{case}.dly_code", result.dly_code)
+        figure(f"{case}.model_dly_code", reference.dly_code)
+        figure(f"{case}.h1_code", result.state.code("h1"))
+        figure(f"{case}.model_h1_code", reference.state.code("h1"))
+    except TrainingError as error:
+        figure(f"{case}.model_training_failed", 1)
+        cocotb.log.info("%s: model training failed: %s", case, error)
+
+
+def make_trained(case):
+    async def run_case(dut):
+        await trained_case(dut, case)
+    run_case.__name__ = run_case.__qualname__ = f"trained_{case}"
+    return cocotb.test()(run_case)
+
+
+for _case in TRAINED:
+    globals()[f"trained_{_case}"] = make_trained(_case)
+
+
+# ------------------------------------------------------------------------------
+# Calibration (DR-2)
+# ------------------------------------------------------------------------------
+
+def calibrated(bench):
+    return bench.phase not in (ALIGN_RESET, CALIBRATE)
+
+
+async def calibration_case(dut, case, offsets):
+    pulse, strobe, dac = case_inputs(CASES / OFFSET_CASE)
+    lane = Lane(pulse, strobe, dac, offsets)
+    training = await train(dut, lane, until=calibrated)
+    snapshot = training.bench.records.phase_exit.get(CALIBRATE)
+    if snapshot is None:
+        check(case, "calibration ends", False, training.status)
+        return None, lane, training
+    trims = snapshot["trims"]
+    failed = snapshot["cal_failed"]
+    residual = trim_residual_lsb(dac, SETTINGS.vref_preset, trims, lane.model.offsets)
+    model_trims, _ = calibrate(dac, SETTINGS.vref_preset, lane.model.offsets,
+                               SETTINGS.trim_limit)
+    return (trims, failed, residual, model_trims), lane, training
+
+
+def make_offsets(case, offsets):
+    async def run_case(dut):
+        outcome, _, _ = await calibration_case(dut, case, offsets)
+        if outcome is None:
+            return
+        trims, failed, residual, model_trims = outcome
+        check(case, "every trim within 1 LSB of its offset", max(residual.values()) <= 1.0,
+              f"trims {trims}, lms.py-side calibrate {model_trims}")
+        check(case, "no false cal_fail", failed == 0, f"mask {failed:07b}")
+    run_case.__name__ = run_case.__qualname__ = case
+    return cocotb.test()(run_case)
+
+
+for _case, _offsets in OFFSET_SETS.items():
+    globals()[_case] = make_offsets(_case, _offsets)
+
+
+@cocotb.test()
+async def cal_fail_beyond_trim(dut):
+    case = "cal_fail_beyond_trim"
+    outcome, lane, training = await calibration_case(dut, case, CAL_FAIL_OFFSETS)
+    if outcome is None:
+        log({"figure": "cal_fail_flagged", "value": 0})
+        return
+    trims, failed, residual, _ = outcome
+    expected = sum(1 << index for index, name in enumerate(("ep", "en", "op", "on", "el", "ec",
+                                                            "eh")) if name in CAL_FAIL_OFFSETS)
+    flagged = int(training.status["cal_fail"]) and failed == expected
+    log({"figure": "cal_fail_flagged", "value": int(bool(flagged))})
+    check(case, "cal_fail names exactly the slicers beyond the trim range", flagged,
+          f"mask {failed:07b}, trims {trims}")
+    others = {name: value for name, value in residual.items() if name not in CAL_FAIL_OFFSETS}
+    check(case, "the other slicers trim within 1 LSB", max(others.values()) <= 1.0, others)
+
+    # Time-out: every slicer ends within 31 steps of settle and count words
+    records = training.bench.records
+    start = next(cycle for cycle, phase in records.phase_log if phase == CALIBRATE)
+    end = records.phase_exit[CALIBRATE]["cycle"]
+    words = sum(1 for word in records.physical if start <= word[2] <= end)
+    bound = 7 * 31 * (SETTLE_WORDS + CAL_WORDS) + SETTLE_WORDS
+    check(case, "calibration with two failures ends within its time-out", words <= bound,
+          f"{words} words, bound {bound}")
+
+
+# ------------------------------------------------------------------------------
+# Time-outs
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def timeout_rx_clock_stops(dut):
+    case = "timeout_rx_clock_stops"
+    pulse, strobe, dac = case_inputs(CASES / "synthetic")
+    lane = Lane(pulse, strobe, dac)
+    training = await train(dut, lane, until=lambda bench: bench.phase == CALIBRATE)
+    bench = training.bench
+    bench.rx_clock.stop()
+    bench.rx_running = False
+    stopped = bench.cycle
+    limit = WORD_TIMEOUT_CYCLES + 32
+    await bench.run(limit, until=lambda b: b.phase == FAILED)
+    status = bench.status()
+    check(case, "word time-out flagged and training stopped",
+          status["timed_out"] and status["phase"] == FAILED and not status["train_done"],
+          f"{status}, {bench.cycle - stopped} cycles after rx_clk stopped")
+
+
+@cocotb.test()
+async def timeout_alignment_pattern_missing(dut):
+    case = "timeout_alignment_pattern_missing"
+    pulse, strobe, dac = case_inputs(CASES / "synthetic")
+    lane = Lane(pulse, strobe, dac)
+    training = await train(dut, lane, align_sent=False,
+                           until=lambda bench: bench.phase == CALIBRATE,
+                           cycles=2 * ALIGN_TIMEOUT_WORDS)
+    records = training.bench.records
+    status = training.status
+    words = sum(1 for word in records.physical
+                if word[2] <= records.phase_exit.get(ALIGN_RESET, {"cycle": 0})["cycle"])
+    check(case, "alignment failure flagged and training goes on",
+          status["align_flag"] and training.bench.phase == CALIBRATE,
+          f"{status}, {words} words")
+    check(case, "alignment ends within its time-out",
+          ALIGN_TIMEOUT_WORDS <= words <= ALIGN_TIMEOUT_WORDS + 16, f"{words} words")
+
+
+@cocotb.test()
+async def timeout_scan_finds_no_eye(dut):
+    case = "timeout_scan_finds_no_eye"
+    pulse, strobe, dac = case_inputs(CASES / "synthetic")
+    lane = Lane(pulse, strobe, dac, noise_v=CLOSED_EYE_NOISE_V, seed=3)
+    training = await train(dut, lane)
+    status = training.status
+    records = training.bench.records
+    check(case, "scan failure flagged after both h1 presets",
+          status["scan_failed"] and status["phase"] == FAILED and not status["train_done"]
+          and status["cal_fail"] == 0, f"{status}")
+    start = next(cycle for cycle, phase in records.phase_log if phase == SCAN_PRESET)
+    words = sum(1 for word in records.physical if word[2] >= start)
+    bound = 2 * 64 * (SETTLE_WORDS + SCAN_WORDS) + 8
+    check(case, "both scans end within their bound", words <= bound,
+          f"{words} words, bound {bound}")
