@@ -252,13 +252,16 @@ class Bench:
         end = self.cycle + cycles
         clk_phase = True
         while self.cycle < end:
-            await RisingEdge(dut.rx_clk)
             if not self.rx_running:
-                clk_phase = True
+                # rx_clk stopped: the monitors keep the clk phase of its edges
+                await RisingEdge(dut.clk)
+                await Timer(RX_CLK_DELAY_NS, unit="ns")
                 self.monitor(state_signal, valid_signal)
                 if until is not None and until(self):
                     return True
                 continue
+
+            await RisingEdge(dut.rx_clk)
 
             # Lane: codes now decide the word PIPELINE_RX_WORDS edges later
             self.pending.append((codes_signal.value.to_unsigned(), int(cal_signal.value),

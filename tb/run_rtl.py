@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 """python3 tb/run_rtl.py BUILD_DIR [TESTCASE ...]
 
-Prints rtl.failures, rtl.checks and rtl.cal_fail_flagged as "name = value"
+Prints failures, checks and cal_fail_flagged as "name = value"
 lines. A crashed or missing case counts as a failed check.
 """
 
@@ -51,12 +51,12 @@ def main(argv):
     words = sum(value for name, value in figures.items() if name.endswith(".words_simulated"))
     latency = max((value for name, value in figures.items()
                    if name.endswith(".code_latency_words")), default=-1)
-    print(f"rtl.failures = {len(failed) + crashed + missing}")
-    print(f"rtl.checks = {len(checks)}")
-    print(f"rtl.cases = {tests}")
-    print(f"rtl.cal_fail_flagged = {int(figures.get('cal_fail_flagged', 0))}")
-    print(f"rtl.words_simulated = {words}")
-    print(f"rtl.code_latency_words = {latency}")
+    print(f"failures = {len(failed) + crashed + missing}")
+    print(f"checks = {len(checks)}")
+    print(f"cases = {tests}")
+    print(f"cal_fail_flagged = {int(figures.get('cal_fail_flagged', 0))}")
+    print(f"words_simulated = {words}")
+    print(f"code_latency_words = {latency}")
     return 0
 
 

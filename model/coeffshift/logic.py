@@ -41,9 +41,11 @@ def run(pulse_path, strobe_path, dac_path, strobe, offsets_v, build_dir):
         "result": str(result_path),
     }
     try:
-        simulate("test_train", build_dir, {"COEFFSHIFT_TRAIN": json.dumps(request)})
+        tests, failed = simulate("test_train", build_dir, {"COEFFSHIFT_TRAIN": json.dumps(request)})
     except Exception as error:
-        raise TrainingError(f"the logic's training did not finish: {error}") from error
+        raise TrainingError(f"the logic's training did not run: {error}") from error
+    if tests != 1 or failed or not result_path.exists():
+        raise TrainingError(f"the logic's training did not finish (see {build_dir})")
     with open(result_path, encoding="utf-8") as handle:
         return json.load(handle)
 
