@@ -7,7 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON  ?= python3
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all test build channel unit signoff lane pending clean
+RTL     := $(sort $(wildcard rtl/*.sv))
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: all test build channel synth unit signoff lane pending clean
 
 all: build
 
@@ -15,13 +18,31 @@ all: build
 # Build from source
 # ------------------------------------------------------------------------------
 
-build: channel
+build: channel synth
 
 # The committed netlist must equal a fresh generation.
 channel:
 	mkdir -p build
 	tclsh channel/channel.tcl > build/channel.spice.new
 	cmp channel/channel.spice build/channel.spice.new || { echo "channel/channel.spice differs from channel/channel.tcl's output"; exit 1; }
+
+# coeffshift_ctrl to sky130_fd_sc_hd cells. Any latch, before or after
+# mapping, stops the build, as does any Yosys error.
+synth:
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "\
+	    read_liberty -lib $(LIBERTY); \
+	    read_slang $(RTL) --top coeffshift_ctrl; \
+	    synth -top coeffshift_ctrl -flatten; \
+	    select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; \
+	    dfflibmap -liberty $(LIBERTY); \
+	    abc -liberty $(LIBERTY); \
+	    opt_clean; \
+	    select -assert-none t:sky130_fd_sc_hd__dlx* t:sky130_fd_sc_hd__dlrt* t:sky130_fd_sc_hd__dlclkp*; \
+	    check -assert; \
+	    tee -o build/synth/stat.txt stat -liberty $(LIBERTY); \
+	    write_verilog -noattr build/synth/coeffshift_ctrl.v"
+	grep -E "cells$$|Chip area" build/synth/stat.txt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

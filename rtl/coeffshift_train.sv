@@ -76,6 +76,13 @@ module coeffshift_train (
     logic [7:0]         selected;
     logic               high;
     logic               active;
+    logic [1:0]         way;
+    logic               finished;
+    logic               bad;
+    logic [5:0]         first;
+    logic [6:0]         length;
+    logic [6:0]         best_first;
+    logic [6:0]         best_codes;
 
     assign phase = state;
 
@@ -103,6 +110,24 @@ module coeffshift_train (
 
     // Ones density of the last count, against one half
     assign high = (ones + sample_ones) >= 6'(CAL_WORDS * 4);
+
+    // Step direction, fixed by the first density of each slicer
+    always_comb begin
+        way = (direction == DIRECTION_NONE) ? (high ? DIRECTION_DOWN : DIRECTION_UP) : direction;
+        if (way == DIRECTION_UP)
+            finished = high || trim[cal_slicer] == 5'(TRIM_LIMIT);
+        else
+            finished = !high || trim[cal_slicer] == -5'sd15;
+    end
+
+    // Error-free run and the longest window so far, with the code being scanned
+    always_comb begin
+        bad        = code_bad || word_errors != 0;
+        first      = (run_codes == 0) ? dly_code : run_start;
+        length     = bad ? 7'd0 : run_codes + 1'b1;
+        best_first = (!bad && length > window_codes) ? 7'(first) : 7'(window_start);
+        best_codes = (!bad && length > window_codes) ? length : window_codes;
+    end
 
     // ------------------------------------------------------------------------
     // Controls that follow the phase
@@ -222,30 +247,18 @@ module coeffshift_train (
                         ones  <= ones + 6'(sample_ones);
                     end else begin
                         // One density measured: step, stop or fail
-                        logic [1:0] way;
-                        logic       finished;
-                        way      = (direction == DIRECTION_NONE)
-                                 ? (high ? DIRECTION_DOWN : DIRECTION_UP) : direction;
-                        finished = 1'b0;
                         if (way == DIRECTION_UP) begin
-                            if (high) begin
-                                finished = 1'b1;
-                            end else if (trim[cal_slicer] == 5'(TRIM_LIMIT)) begin
-                                finished = 1'b1;
+                            if (!high && trim[cal_slicer] == 5'(TRIM_LIMIT))
                                 cal_failed[cal_slicer] <= 1'b1;
-                            end else begin
+                            else if (!high)
                                 trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
-                            end
                         end else begin
-                            if (!high) begin
-                                finished = 1'b1;
+                            if (!high)
                                 trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
-                            end else if (trim[cal_slicer] == -5'sd15) begin
-                                finished = 1'b1;
+                            else if (trim[cal_slicer] == -5'sd15)
                                 cal_failed[cal_slicer] <= 1'b1;
-                            end else begin
+                            else
                                 trim[cal_slicer] <= trim[cal_slicer] - 1'b1;
-                            end
                         end
                         direction <= finished ? DIRECTION_NONE : way;
                         settling  <= 1'b1;
@@ -274,12 +287,6 @@ module coeffshift_train (
                         code_bad <= code_bad || word_errors != 0;
                     end else begin
                         // One code scanned: extend or end the error-free run
-                        logic       bad;
-                        logic [5:0] first;
-                        logic [6:0] length;
-                        bad    = code_bad || word_errors != 0;
-                        first  = (run_codes == 0) ? dly_code : run_start;
-                        length = bad ? 7'd0 : run_codes + 1'b1;
                         run_start <= first;
                         run_codes <= length;
                         if (!bad && length > window_codes) begin
@@ -291,11 +298,6 @@ module coeffshift_train (
                         if (dly_code != 6'd63) begin
                             dly_code <= dly_code + 1'b1;
                         end else begin
-                            logic [6:0] best_first;
-                            logic [6:0] best_codes;
-                            best_first = (!bad && length > window_codes) ? 7'(first)
-                                                                         : 7'(window_start);
-                            best_codes = (!bad && length > window_codes) ? length : window_codes;
                             if (best_codes != 0) begin
                                 dly_code <= 6'((2 * best_first + best_codes - 1) >> 1);
                                 state    <= phase_t'((state == SCAN_PRESET) ? ADAPT_FIRST : ADAPT_SECOND);
