@@ -66,6 +66,7 @@ module coeffshift_ctrl (
 
     logic [3:0]  slip;
     logic        align_locked, align_failed, align_done;
+    logic        checked_valid;
     logic [4:0]  word_errors;
 
     logic [1:0]         case_index, code_case;
@@ -117,12 +118,13 @@ module coeffshift_ctrl (
     coeffshift_prbs prbs (
         .clk(clk), .rst_n(rst_clk_n), .word_valid(valid), .data(data),
         .count_enable(prbs_count), .clear(clear_errors || start),
-        .word_errors(word_errors), .total(prbs_errors)
+        .checked_valid(checked_valid), .word_errors(word_errors), .total(prbs_errors)
     );
 
     coeffshift_train train (
         .clk(clk), .rst_n(rst_clk_n), .word_valid(valid), .data(data), .errors(errors),
-        .word_errors(word_errors), .start(start), .h1_presets(h1_presets),
+        .checked_valid(checked_valid), .word_errors(word_errors), .start(start),
+        .h1_presets(h1_presets),
         .dly_preset(dly_preset), .first_words(first_words), .second_words(second_words),
         .scan_words(scan_words), .settle_words(settle_words), .timeout_cycles(timeout_cycles),
         .align_done(align_done), .align_failed(align_failed),

@@ -38,8 +38,11 @@ module coeffshift_fifo #(
     assign full = write_gray == {~read_gray_synced[DEPTH_LOG2:DEPTH_LOG2-1],
                                  read_gray_synced[DEPTH_LOG2-2:0]};
 
+    // The writer cannot wait, so a write into a full FIFO goes ahead and is
+    // flagged. Leaving full out of the write enable keeps the memory's enable
+    // off the pointer synchroniser's path.
     always_ff @(posedge write_clk) begin
-        if (write_en && !full) memory[write_binary[DEPTH_LOG2-1:0]] <= write_data;
+        if (write_en) memory[write_binary[DEPTH_LOG2-1:0]] <= write_data;
     end
 
     always_ff @(posedge write_clk or negedge write_rst_n) begin
@@ -48,12 +51,9 @@ module coeffshift_fifo #(
             write_gray   <= '0;
             overflow     <= 1'b0;
         end else if (write_en) begin
-            if (full) begin
-                overflow <= 1'b1;
-            end else begin
-                write_binary <= write_binary_next;
-                write_gray   <= gray(write_binary_next);
-            end
+            if (full) overflow <= 1'b1;
+            write_binary <= write_binary_next;
+            write_gray   <= gray(write_binary_next);
         end
     end
 

@@ -21,101 +21,359 @@ module coeffshift_lms (
     output logic [1:0]         case_index,
     output logic [5:0]         word_in_block,
     output logic               previous_odd,
+    output logic               apply,
+    output logic               out_of_range,
     output logic [10:0]        h1,
     output logic signed [13:0] one,
     output logic signed [13:0] zero,
     output logic [12:0]        vref
 );
 
-    localparam int FRACTION   = 5;
-    localparam int DROP_WORDS = 8;
+    // The eight samples of a word update the accumulators in order, and the
+    // Vref rebalance after each one makes the result depend on that order.
+    // The word's effect is therefore computed in closed form over four
+    // pipeline stages, and one short step a cycle applies it:
+    //   h1    saturating sum, max(h1 + S, M) near 0 or min(h1 + S, top + M')
+    //         near the top, S and M from the word's prefix sums
+    //   D     one - zero, always -u, 0 or +u, so the count of rebalances R is
+    //         found for each of the three starting values in advance
+    //   one, zero, Vref move by the word's level steps and by R.
 
-    // The active level is the one that the case adapts, the other level
-    // only follows the Vref rebalance.
-    logic signed [12:0] h1_next;
-    logic signed [14:0] active, other, vref_next, difference;
-    logic signed [7:0]  unit, step, h1_step, level_step, shift;
-    logic               level_one, previous_wanted, previous, positive, exponent, down, up;
+    localparam int DROP_WORDS = 8;
+    localparam int H1_TOP     = 2047;
+    localparam int LEVEL_TOP  = 4095;
+    localparam int VREF_TOP   = 8191;
+
+    function automatic logic signed [4:0] clamp5(input logic signed [4:0] value,
+                                                 input logic signed [4:0] low,
+                                                 input logic signed [4:0] high);
+        if (value < low)  return low;
+        if (value > high) return high;
+        return value;
+    endfunction
+
+    logic [2:0] shift;
+
+    // ------------------------------------------------------------------------
+    // Stage 1: kept samples and prefix sums of the level steps, in u
+    // ------------------------------------------------------------------------
+
+    logic                     level_one, previous_wanted;
+    logic signed [5:0]        prefix [8];
+    logic signed [5:0]        running;
+    logic                     previous, positive, exponent;
+
+    assign level_one       = !case_index[1];
+    assign previous_wanted = !case_index[0];
 
     always_comb begin
-        level_one       = !case_index[1];
-        previous_wanted = !case_index[0];
-        unit            = 8'sd1 <<< unit_shift;
-        h1_next         = {2'd0, h1};
-        active          = level_one ? 15'(one) : 15'(zero);
-        other           = level_one ? 15'(zero) : 15'(one);
-        vref_next       = {2'd0, vref};
-        previous        = 1'b0;
-        positive        = 1'b0;
-        exponent        = 1'b0;
-        step            = '0;
-        h1_step         = '0;
-        level_step      = '0;
-        difference      = '0;
-        shift           = '0;
-        down            = 1'b0;
-        up              = 1'b0;
-
-        // The samples run in sequence within one cycle because the Vref
-        // rebalance after each one depends on the order of the updates.
+        running = '0;
         for (int i = 0; i < 8; i++) begin
             previous = (i == 0) ? previous_odd : data[2 * i - 1];
+            positive = errors[3 * i + 1];
+            exponent = positive ? errors[3 * i + 2] : !errors[3 * i];
             if (word_in_block >= DROP_WORDS && data[2 * i] == level_one
-                    && previous == previous_wanted) begin
-                positive   = errors[3 * i + 1];
-                exponent   = positive ? errors[3 * i + 2] : !errors[3 * i];
-                step       = unit <<< exponent;
-                h1_step    = (positive == previous_wanted) ? step : -step;
-                level_step = (positive == level_one) ? step : -step;
+                    && previous == previous_wanted)
+                running = running + (positive ? (exponent ? 6'sd2 : 6'sd1)
+                                              : (exponent ? -6'sd2 : -6'sd1));
+            prefix[i] = running;
+        end
+    end
 
-                // Saturating h1 and level updates
-                h1_next = h1_next + h1_step;
-                if (h1_next[12])      h1_next = '0;
-                else if (h1_next[11]) h1_next = 13'sd2047;
-                active = active + level_step;
-                if (active[14])       active = '0;
-                else if (active[12])  active = 15'sd4095;
+    logic                     first_valid;
+    logic                     first_level_one, first_previous_wanted;
+    logic signed [5:0]        first_prefix [8];
 
-                // Vref to the midpoint, both levels held in absolute terms
-                difference = active - other;
-                down       = level_one ? difference >= 15'(2 * unit)
-                                       : difference <= -15'(2 * unit);
-                up         = level_one ? difference <= -15'(2 * unit)
-                                       : difference >= 15'(2 * unit);
-                shift      = down ? -unit : unit;
-                if (down || up) begin
-                    vref_next = vref_next + shift;
-                    active    = active + (level_one ? shift : -shift);
-                    other     = other - (level_one ? shift : -shift);
-                end
-                if (vref_next[14])      vref_next = '0;
-                else if (vref_next[13]) vref_next = 15'sd8191;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            first_valid           <= 1'b0;
+            first_level_one       <= 1'b0;
+            first_previous_wanted <= 1'b0;
+            for (int i = 0; i < 8; i++) first_prefix[i] <= '0;
+        end else begin
+            first_valid <= enable && word_valid && !preset && !restart;
+            if (enable && word_valid) begin
+                first_level_one       <= level_one;
+                first_previous_wanted <= previous_wanted;
+                for (int i = 0; i < 8; i++) first_prefix[i] <= prefix[i];
             end
         end
     end
 
     // ------------------------------------------------------------------------
-    // Accumulators and case blocks
+    // Stage 2: rebalance bounds after each sample, composed in pairs
     // ------------------------------------------------------------------------
+
+    // Rebalances as a play operator: after sample k, R lies within floor and
+    // ceil of (D/u + prefix) / 2 and moves as little as possible. Each sample
+    // is a clamp, and clamps compose into a clamp, so a tree replaces the
+    // chain: clamp(a, b) then clamp(c, d) is clamp(clamp(a, c, d), clamp(b, c, d)).
+    logic signed [6:0]        target;
+    logic signed [4:0]        step_low [3][8];
+    logic signed [4:0]        step_high [3][8];
+    logic signed [4:0]        pair_low [3][4];
+    logic signed [4:0]        pair_high [3][4];
+    logic signed [5:0]        suffix [8];
+    logic signed [5:0]        pair_max [4];
+    logic signed [5:0]        pair_min [4];
+
+    always_comb begin
+        for (int q = 0; q < 3; q++) begin
+            for (int k = 0; k < 8; k++) begin
+                target          = 7'(first_prefix[k]) + 7'(q - 1);
+                step_low[q][k]  = 5'(target >>> 1);
+                step_high[q][k] = 5'(target >>> 1) + 5'(target[0]);
+            end
+            for (int k = 0; k < 4; k++) begin
+                pair_low[q][k]  = clamp5(step_low[q][2 * k], step_low[q][2 * k + 1],
+                                         step_high[q][2 * k + 1]);
+                pair_high[q][k] = clamp5(step_high[q][2 * k], step_low[q][2 * k + 1],
+                                         step_high[q][2 * k + 1]);
+            end
+        end
+
+        // Level steps after each sample, for the h1 bounds
+        for (int j = 0; j < 8; j++) suffix[j] = first_prefix[7] - first_prefix[j];
+        for (int k = 0; k < 4; k++) begin
+            pair_max[k] = (suffix[2 * k] > suffix[2 * k + 1]) ? suffix[2 * k] : suffix[2 * k + 1];
+            pair_min[k] = (suffix[2 * k] < suffix[2 * k + 1]) ? suffix[2 * k] : suffix[2 * k + 1];
+        end
+    end
+
+    logic                     middle_valid;
+    logic                     middle_level_one, middle_previous_wanted;
+    logic signed [5:0]        middle_total;
+    logic signed [4:0]        middle_low [3][4];
+    logic signed [4:0]        middle_high [3][4];
+    logic signed [5:0]        middle_max [4];
+    logic signed [5:0]        middle_min [4];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            h1   <= '0;
-            one  <= '0;
-            zero <= '0;
-            vref <= '0;
-        end else if (preset) begin
-            h1   <= {h1_preset, 5'd0};
-            one  <= {2'd0, level_preset, 5'd0};
-            zero <= {2'd0, level_preset, 5'd0};
-            vref <= {vref_preset, 5'd0};
-        end else if (enable && word_valid) begin
-            h1   <= h1_next[10:0];
-            one  <= level_one ? active[13:0] : other[13:0];
-            zero <= level_one ? other[13:0] : active[13:0];
-            vref <= vref_next[12:0];
+            middle_valid           <= 1'b0;
+            middle_level_one       <= 1'b0;
+            middle_previous_wanted <= 1'b0;
+            middle_total           <= '0;
+            for (int k = 0; k < 4; k++) begin
+                middle_max[k] <= '0;
+                middle_min[k] <= '0;
+                for (int q = 0; q < 3; q++) begin
+                    middle_low[q][k]  <= '0;
+                    middle_high[q][k] <= '0;
+                end
+            end
+        end else begin
+            middle_valid <= first_valid && !preset && !restart;
+            if (first_valid) begin
+                middle_level_one       <= first_level_one;
+                middle_previous_wanted <= first_previous_wanted;
+                middle_total           <= first_prefix[7];
+                for (int k = 0; k < 4; k++) begin
+                    middle_max[k] <= pair_max[k];
+                    middle_min[k] <= pair_min[k];
+                    for (int q = 0; q < 3; q++) begin
+                        middle_low[q][k]  <= pair_low[q][k];
+                        middle_high[q][k] <= pair_high[q][k];
+                    end
+                end
+            end
         end
     end
+
+    // ------------------------------------------------------------------------
+    // Stage 3: h1 bounds and rebalances for each starting D
+    // ------------------------------------------------------------------------
+
+    logic signed [4:0]        quad_low [3][2];
+    logic signed [4:0]        quad_high [3][2];
+    logic signed [4:0]        word_low, word_high;
+    logic signed [4:0]        rebalances [3];
+    logic signed [5:0]        quad_max [2];
+    logic signed [5:0]        quad_min [2];
+    logic signed [5:0]        suffix_max, suffix_min;
+    logic signed [5:0]        h1_sum, h1_low, h1_high;
+
+    always_comb begin
+        for (int q = 0; q < 3; q++) begin
+            for (int k = 0; k < 2; k++) begin
+                quad_low[q][k]  = clamp5(middle_low[q][2 * k], middle_low[q][2 * k + 1],
+                                         middle_high[q][2 * k + 1]);
+                quad_high[q][k] = clamp5(middle_high[q][2 * k], middle_low[q][2 * k + 1],
+                                         middle_high[q][2 * k + 1]);
+            end
+            word_low      = clamp5(quad_low[q][0], quad_low[q][1], quad_high[q][1]);
+            word_high     = clamp5(quad_high[q][0], quad_low[q][1], quad_high[q][1]);
+            rebalances[q] = clamp5(5'sd0, word_low, word_high);
+        end
+
+        for (int k = 0; k < 2; k++) begin
+            quad_max[k] = (middle_max[2 * k] > middle_max[2 * k + 1]) ? middle_max[2 * k]
+                                                                      : middle_max[2 * k + 1];
+            quad_min[k] = (middle_min[2 * k] < middle_min[2 * k + 1]) ? middle_min[2 * k]
+                                                                      : middle_min[2 * k + 1];
+        end
+        suffix_max = (quad_max[0] > quad_max[1]) ? quad_max[0] : quad_max[1];
+        suffix_min = (quad_min[0] < quad_min[1]) ? quad_min[0] : quad_min[1];
+
+        // h1 steps with s = +1 after a one and -1 after a zero
+        h1_sum  = middle_previous_wanted ? middle_total : -middle_total;
+        h1_low  = middle_previous_wanted ? suffix_max : -suffix_min;
+        h1_high = middle_previous_wanted ? suffix_min : -suffix_max;
+    end
+
+    logic                     second_valid;
+    logic                     second_level_one;
+    logic signed [5:0]        second_total, second_h1_sum, second_h1_low, second_h1_high;
+    logic signed [4:0]        second_rebalances [3];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            second_valid     <= 1'b0;
+            second_level_one <= 1'b0;
+            second_total     <= '0;
+            second_h1_sum    <= '0;
+            second_h1_low    <= '0;
+            second_h1_high   <= '0;
+            for (int q = 0; q < 3; q++) second_rebalances[q] <= '0;
+        end else begin
+            second_valid <= middle_valid && !preset && !restart;
+            if (middle_valid) begin
+                second_level_one <= middle_level_one;
+                second_total     <= middle_total;
+                second_h1_sum    <= h1_sum;
+                second_h1_low    <= h1_low;
+                second_h1_high   <= h1_high;
+                for (int q = 0; q < 3; q++) second_rebalances[q] <= rebalances[q];
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Stage 4: steps scaled by u, and the h1 saturation points
+    // ------------------------------------------------------------------------
+
+    // h1 + move saturates where h1 itself passes floor - move or ceiling -
+    // move, so the last stage compares h1 alone, beside its adder.
+    logic signed [12:0]       h1_move, h1_floor, h1_ceiling;
+
+    always_comb begin
+        h1_move    = 13'(second_h1_sum) <<< shift;
+        h1_floor   = 13'(second_h1_low) <<< shift;
+        h1_ceiling = 13'(H1_TOP) + (13'(second_h1_high) <<< shift);
+    end
+
+    logic                     third_valid;
+    logic                     third_level_one;
+    logic signed [5:0]        third_total;
+    logic signed [4:0]        third_rebalances [3];
+    logic signed [14:0]       third_level_move;
+    logic signed [14:0]       third_rebalance_moves [3];
+    logic signed [12:0]       third_h1_move, third_h1_floor, third_h1_ceiling;
+    logic signed [12:0]       third_h1_low_limit, third_h1_high_limit;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            third_valid         <= 1'b0;
+            third_level_one     <= 1'b0;
+            third_total         <= '0;
+            third_level_move    <= '0;
+            third_h1_move       <= '0;
+            third_h1_floor      <= '0;
+            third_h1_ceiling    <= '0;
+            third_h1_low_limit  <= '0;
+            third_h1_high_limit <= '0;
+            for (int q = 0; q < 3; q++) begin
+                third_rebalances[q]      <= '0;
+                third_rebalance_moves[q] <= '0;
+            end
+        end else begin
+            third_valid <= second_valid && !preset && !restart;
+            if (second_valid) begin
+                third_level_one     <= second_level_one;
+                third_total         <= second_total;
+                third_level_move    <= 15'(second_total) <<< shift;
+                third_h1_move       <= h1_move;
+                third_h1_floor      <= h1_floor;
+                third_h1_ceiling    <= h1_ceiling;
+                third_h1_low_limit  <= h1_floor - h1_move;
+                third_h1_high_limit <= h1_ceiling - h1_move;
+                for (int q = 0; q < 3; q++) begin
+                    third_rebalances[q]      <= second_rebalances[q];
+                    third_rebalance_moves[q] <= 15'(second_rebalances[q]) <<< shift;
+                end
+            end
+        end
+    end
+
+    assign apply = third_valid;
+
+    // ------------------------------------------------------------------------
+    // Stage 5: one step a word on the accumulators
+    // ------------------------------------------------------------------------
+
+    logic signed [1:0]        difference;
+    logic signed [4:0]        rebalance;
+    logic signed [14:0]       rebalance_move;
+    logic signed [12:0]       h1_value, h1_next;
+    logic signed [14:0]       active;
+    logic                     in_range;
+
+    always_comb begin
+        rebalance      = third_rebalances[$unsigned(difference) + 2'd1];
+        rebalance_move = third_rebalance_moves[$unsigned(difference) + 2'd1];
+
+        h1_value = $signed({2'b00, h1});
+        if (h1[10])
+            h1_next = (h1_value > third_h1_high_limit) ? third_h1_ceiling
+                                                       : h1_value + third_h1_move;
+        else
+            h1_next = (h1_value < third_h1_low_limit) ? third_h1_floor
+                                                      : h1_value + third_h1_move;
+
+        // No saturation of a level or of Vref can occur within the word.
+        active   = third_level_one ? 15'(one) : 15'(zero);
+        in_range = active >= (15'sd24 <<< shift)
+                && active <= 15'(LEVEL_TOP) - (15'sd24 <<< shift)
+                && $signed({2'b00, vref}) >= (15'sd8 <<< shift)
+                && $signed({2'b00, vref}) <= 15'(VREF_TOP) - (15'sd8 <<< shift);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            h1           <= '0;
+            one          <= '0;
+            zero         <= '0;
+            vref         <= '0;
+            difference   <= '0;
+            shift        <= '0;
+            out_of_range <= 1'b0;
+        end else if (preset) begin
+            h1           <= {h1_preset, 5'd0};
+            one          <= {2'd0, level_preset, 5'd0};
+            zero         <= {2'd0, level_preset, 5'd0};
+            vref         <= {vref_preset, 5'd0};
+            difference   <= '0;
+            shift        <= unit_shift;
+            out_of_range <= 1'b0;
+        end else if (third_valid) begin
+            h1 <= h1_next[10:0];
+            if (in_range) begin
+                one        <= 14'(15'(one) - rebalance_move
+                                  + (third_level_one ? third_level_move : 15'sd0));
+                zero       <= 14'(15'(zero) + rebalance_move
+                                  - (third_level_one ? 15'sd0 : third_level_move));
+                vref       <= 13'($signed({2'b00, vref}) - rebalance_move);
+                difference <= 2'(7'(difference) + 7'(third_total) - 7'(2 * rebalance));
+            end else begin
+                // Adaptation stops rather than leave the equations of lms.py.
+                out_of_range <= 1'b1;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Case blocks
+    // ------------------------------------------------------------------------
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

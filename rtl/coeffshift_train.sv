@@ -9,6 +9,7 @@ module coeffshift_train (
     input  logic        word_valid,
     input  logic [15:0] data,
     input  logic [23:0] errors,
+    input  logic        checked_valid,
     input  logic [4:0]  word_errors,
 
     input  logic        start,
@@ -274,7 +275,8 @@ module coeffshift_train (
                     end
                 end
 
-                SCAN_PRESET, SCAN_ADAPTED: if (word_valid) begin
+                // Checker counts come one cycle after their word.
+                SCAN_PRESET, SCAN_ADAPTED: if (checked_valid) begin
                     if (settling) begin
                         count <= count + 1'b1;
                         if (count + 1'b1 >= settle_words) begin

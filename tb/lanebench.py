@@ -116,6 +116,10 @@ class Lane:
         high = threshold["eh"][codes["eh"]]
         if cal_en:
             return self.calibration_word(codes, first)
+        if self.pattern == "decisions":
+            return self.random_word(first)
+        if self.pattern == "ideal":
+            return self.ideal_word(first)
         if self.pattern == "align":
             levels = [align[(first + j) % 16] for j in range(8)]
         elif self.pattern == "random":
@@ -140,6 +144,26 @@ class Lane:
         self.previous = previous
         self.slot += 8
         return data, errors, first
+
+    def random_word(self, first):
+        """Random decisions, each error triplet ordered as the three slicers are."""
+        data = int(self.random.integers(0, 256))
+        triplets = self.random.integers(0, 4, 4)
+        errors = 0
+        for i, level in enumerate(triplets.tolist()):
+            errors |= (0b111, 0b011, 0b001, 0b000)[level] << (3 * i)
+        self.previous = data >> 7
+        self.slot += 8
+        return data, errors, first
+
+    def ideal_word(self, first):
+        """The sent PRBS7 bits as decisions, whatever the codes."""
+        data = 0
+        for j in range(8):
+            data |= int(PATTERN[(first + j) % PERIOD]) << j
+        self.previous = data >> 7
+        self.slot += 8
+        return data, 0, first
 
     def calibration_word(self, codes, first):
         """Every slicer on VCAL. A slicer exactly at its threshold alternates
@@ -185,7 +209,8 @@ class Records:
     physical: list = field(default_factory=list)        # (data, errors, cycle)
     lms_words: list = field(default_factory=list)       # (phase, case, word, previous, data,
                                                         #  errors, before, cycle, physical index)
-    lms_after: dict = field(default_factory=dict)       # phase -> accumulators at its end
+    lms_before_list: list = field(default_factory=list) # accumulators before each update
+    lms_after_list: list = field(default_factory=list)  # and after it
     case_switch: list = field(default_factory=list)     # cycles of case changes
     output_words: list = field(default_factory=list)    # (phase, word, cycle)
     phase_log: list = field(default_factory=list)       # (cycle, phase)
@@ -209,6 +234,8 @@ class Bench:
         self.writes = collections.deque()
         self.writing = False
         self.last_case = 0
+        self.update_pending = False
+        self.random_decisions = False
 
     # --------------------------------------------------------------------------
     # Start-up
@@ -303,7 +330,11 @@ class Bench:
             self.phase = phase
             if phase in (ADAPT_FIRST, ADAPT_SECOND):
                 self.last_case = 0
-        if phase in (ALIGN_RESET, ALIGN_TRAINED):
+        if phase in (ADAPT_FIRST, ADAPT_SECOND) and self.random_decisions:
+            self.lane.pattern = "decisions"
+        elif phase in (SCAN_PRESET, SCAN_ADAPTED) and self.random_decisions:
+            self.lane.pattern = "ideal"
+        elif phase in (ALIGN_RESET, ALIGN_TRAINED):
             self.lane.pattern = "align" if self.align_sent else "prbs"
         elif phase == RUN:
             self.lane.pattern = self.run_pattern
@@ -313,6 +344,7 @@ class Bench:
         if int(dut.word_valid.value):
             records.output_words.append((phase, dut.word.value.to_unsigned(), self.cycle))
 
+        self.watch_updates()
         if not int(valid_signal.value):
             return
         data = dut.data.value.to_unsigned()
@@ -324,11 +356,25 @@ class Bench:
             if case != self.last_case:
                 records.case_switch.append(self.cycle)
                 self.last_case = case
-            before = (lms.h1.value.to_unsigned(), lms.one.value.to_signed(),
-                      lms.zero.value.to_signed(), lms.vref.value.to_unsigned())
             records.lms_words.append((phase, case, lms.word_in_block.value.to_unsigned(),
-                                      int(lms.previous_odd.value), data, errors, before,
+                                      int(lms.previous_odd.value), data, errors, None,
                                       self.cycle, len(records.physical) - 1))
+
+    def accumulators(self):
+        lms = self.dut.lms
+        return (lms.h1.value.to_unsigned(), lms.one.value.to_signed(),
+                lms.zero.value.to_signed(), lms.vref.value.to_unsigned())
+
+    def watch_updates(self):
+        """Accumulators before and after each word's update, which lands
+        four cycles after the word."""
+        records = self.records
+        if self.update_pending:
+            records.lms_after_list.append(self.accumulators())
+            self.update_pending = False
+        if int(self.dut.lms.apply.value):
+            records.lms_before_list.append(self.accumulators())
+            self.update_pending = True
 
     def snapshot(self):
         dut = self.dut
@@ -336,8 +382,7 @@ class Bench:
         train = dut.train
         return {
             "cycle": self.cycle,
-            "accumulators": (lms.h1.value.to_unsigned(), lms.one.value.to_signed(),
-                             lms.zero.value.to_signed(), lms.vref.value.to_unsigned()),
+            "accumulators": self.accumulators(),
             "trims": unpack_trims(train.trims.value.to_unsigned()),
             "cal_failed": train.cal_failed.value.to_unsigned(),
             "dly_code": train.dly_code.value.to_unsigned(),
@@ -361,6 +406,7 @@ class Bench:
             "slip": dut.word_align.slip.value.to_unsigned(),
             "prbs_errors": dut.prbs_errors.value.to_unsigned(),
             "overflow": int(dut.overflow_synced.value),
+            "out_of_range": int(dut.lms.out_of_range.value),
         }
 
 
@@ -409,49 +455,49 @@ def match_physical(records):
 def replay(records, registers=None):
     """Accumulators of lms.py after each word that the logic adapted on.
 
-    Returns (words compared, mismatches, first mismatch text, trace). The
-    Python state restarts from the logic's own presets at each adaptation.
+    Returns (words compared, mismatches, first mismatch text). The Python
+    state starts from the logic's own state at each adaptation and takes
+    the logic's state again after a mismatch.
     """
     registers = registers or Registers()
+    words = records.lms_words
+    before = records.lms_before_list
+    after = records.lms_after_list
+    if not (len(words) == len(before) == len(after)):
+        return 0, 1, (f"{len(words)} adapted words, {len(before)} updates started and "
+                      f"{len(after)} ended")
     compared = 0
     mismatches = 0
     first = None
-    trace = []
     state = None
     current = None
-    words = records.lms_words
+    count = 0
     for number, entry in enumerate(words):
-        phase, case, word_in_block, previous, data, errors, before, cycle, _ = entry
+        phase, case, word_in_block, previous, data, errors = entry[:6]
         if phase != current:
             current = phase
-            state = State(*before, registers)
+            state = State(*before[number], registers)
             count = 0
-        expected_case, expected_word = case_of(count, registers)
-        if (case, word_in_block) != (expected_case, expected_word):
+        expected = case_of(count, registers)
+        if (case, word_in_block) != expected:
             mismatches += 1
             if first is None:
-                first = (f"word {count} of {PHASE_NAMES[phase]}: case {case} word {word_in_block},"
-                         f" lms.py has case {expected_case} word {expected_word}")
+                first = (f"word {count} of {PHASE_NAMES[phase]}: case {case} word "
+                         f"{word_in_block}, lms.py has case {expected[0]} word {expected[1]}")
         bits = [(data >> i) & 1 for i in range(16)]
         triplets = [((errors >> 3 * i) & 1, (errors >> (3 * i + 1)) & 1,
                      (errors >> (3 * i + 2)) & 1) for i in range(8)]
-        kept = adapt_word(state, case, word_in_block, bits, triplets, previous)
-        after = (state.h1, state.one, state.zero, state.vref)
-        if number + 1 < len(words) and words[number + 1][0] == phase:
-            logic_after = words[number + 1][6]
-        else:
-            logic_after = records.lms_after.get(phase)
-        if logic_after is not None:
-            compared += 1
-            if tuple(logic_after) != after:
-                mismatches += 1
-                if first is None:
-                    first = (f"word {count} of {PHASE_NAMES[phase]}: logic {tuple(logic_after)}"
-                             f", lms.py {after}")
-                state = State(*logic_after, registers)
-        trace.append((phase, after, kept))
+        adapt_word(state, case, word_in_block, bits, triplets, previous)
+        model = (state.h1, state.one, state.zero, state.vref)
+        compared += 1
+        if tuple(after[number]) != model:
+            mismatches += 1
+            if first is None:
+                first = (f"word {count} of {PHASE_NAMES[phase]}: logic {tuple(after[number])}"
+                         f", lms.py {model}")
+            state = State(*after[number], registers)
         count += 1
-    return compared, mismatches, first, trace
+    return compared, mismatches, first
 
 
 def block_phases(records, index):
@@ -478,11 +524,4 @@ def block_phases(records, index):
 
 def logic_trace(records):
     """The logic's accumulators after each adapted word."""
-    words = records.lms_words
-    trace = []
-    for number, entry in enumerate(words):
-        if number + 1 < len(words) and words[number + 1][0] == entry[0]:
-            trace.append(words[number + 1][6])
-        else:
-            trace.append(records.lms_after.get(entry[0]))
-    return trace
+    return list(records.lms_after_list)

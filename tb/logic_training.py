@@ -16,6 +16,7 @@ CONTROL = 0x00
 CLEAR_ERRORS = 0x2
 
 TRAINING_CYCLES = 80000         # far beyond a whole training at the default registers
+RESET_RELEASE_CYCLES = 4        # the reset synchroniser's release and a margin
 FLUSH_CYCLES = 48
 RUN_CYCLES = 256
 
@@ -29,10 +30,20 @@ class Training:
     run_words: list
 
 
-async def train(dut, lane, align_sent=True, cycles=TRAINING_CYCLES, until=None):
-    """Reset, then the whole training from the reset alignment to run."""
+async def train(dut, lane, align_sent=True, cycles=TRAINING_CYCLES, until=None, writes=(),
+                random_decisions=False):
+    """Reset, then the whole training from the reset alignment to run.
+
+    writes are register writes made just after reset. random_decisions
+    replaces the lane's decisions by random ones during adaptation, and by
+    the sent bits during the scans.
+    """
     bench = Bench(dut, lane, align_sent)
+    bench.random_decisions = random_decisions
     await bench.start()
+    await bench.run(RESET_RELEASE_CYCLES)
+    for address, value in writes:
+        bench.write(address, value)
     stop = until or (lambda b: b.phase in (RUN, FAILED))
     ended = await bench.run(cycles, until=stop)
     prbs_errors = None
@@ -55,7 +66,6 @@ async def train(dut, lane, align_sent=True, cycles=TRAINING_CYCLES, until=None):
 
     records = bench.records
     records.phase_exit[bench.phase] = bench.snapshot()
-    records.lms_after = {phase: snap["accumulators"] for phase, snap in records.phase_exit.items()}
     return Training(bench, ended, bench.status(), prbs_errors, run_words)
 
 
@@ -128,7 +138,7 @@ def result_record(training):
         "first_window": list(first_scans["window"]),
         "window": [window[0], window[0] + window[1] - 1],
         "dly_code": second_scan["dly_code"],
-        "accumulators": list(adapted["accumulators"]),
+        "accumulators": list(trace[-1]) if trace else list(adapted["accumulators"]),
         "codes": final["codes"],
         "first_words": first_words,
         "trace": [list(entry) for entry in trace],

@@ -13,7 +13,7 @@ import sys
 
 from simulate import SimulationError, simulate
 
-EXPECTED_CASES = 14
+EXPECTED_CASES = 16
 
 
 def main(argv):

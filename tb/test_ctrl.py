@@ -16,8 +16,8 @@ from coeffshift.training import (Settings, TrainingError, final_error, h1_error_
                                  settle_words, train as model_train)
 
 from lanebench import (ADAPT_FIRST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_RESET, ALIGN_TRAINED,
-                       CALIBRATE, FAILED, RUN, SCAN_PRESET, Lane, block_phases, case_inputs,
-                       match_physical, replay)
+                       CALIBRATE, FAILED, RUN, SCAN_ADAPTED, SCAN_PRESET, Lane, block_phases,
+                       case_inputs, match_physical, replay)
 from logic_training import aligned_run, align_words, result_record, train
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -88,7 +88,7 @@ def stream_checks(case, training):
     index, reason = match_physical(records)
     check(case, "every word out of the FIFO is the next pair of rx words", index is not None,
           reason or f"{len(index)} words")
-    compared, mismatches, first, _ = replay(records, REGISTERS)
+    compared, mismatches, first = replay(records, REGISTERS)
     check(case, "accumulators equal lms.py on every adapted word",
           compared > 0 and mismatches == 0,
           f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
@@ -146,6 +146,8 @@ async def trained_case(dut, case):
     check(case, "training ends in run with train_done", training.ended and status["train_done"],
           status)
     check(case, "no calibration failure", not status["cal_fail"], status)
+    check(case, "levels and Vref stay inside the range of exact updates",
+          not status["out_of_range"], status)
     stream_checks(case, training)
     figure(f"{case}.words_simulated", len(training.bench.records.physical))
 
@@ -219,6 +221,51 @@ def make_trained(case):
 
 for _case in TRAINED:
     globals()[f"trained_{_case}"] = make_trained(_case)
+
+
+# ------------------------------------------------------------------------------
+# Random decisions through the LMS at the ends of h1 and with a larger step
+# ------------------------------------------------------------------------------
+
+STEP = 0x02
+H1_PRESETS = 0x04
+PIPELINE_CYCLES = 8             # the last word's update lands four cycles late
+FIRST_WORDS = 0x0a
+RANDOM_CASES = {
+    # name: (step register 5 + k, first h1 preset, words)
+    "lms_random_h1_floor":   (2, 0, 4096),
+    "lms_random_h1_ceiling": (0, 63, 4096),
+}
+
+
+def make_random(case, step, preset, words):
+    async def run_case(dut):
+        pulse, strobe, dac = case_inputs(CASES / "synthetic")
+        lane = Lane(pulse, strobe, dac, seed=11)
+        writes = ((STEP, step), (H1_PRESETS, (24 << 8) | preset), (FIRST_WORDS, words))
+        training = await train(dut, lane, writes=writes, random_decisions=True,
+                               until=lambda bench: bench.phase == SCAN_ADAPTED)
+        await training.bench.run(PIPELINE_CYCLES)
+        records = training.bench.records
+        compared, mismatches, first = replay(records, Registers(step_exponent=step - 5))
+        check(case, "accumulators equal lms.py on every adapted word",
+              compared == words and mismatches == 0,
+              f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
+                                                                      if first else ""))
+        ends = sum(1 for entry in records.lms_after_list if entry[0] in (0, 2047))
+        trace = records.lms_after_list
+        low = min((entry[0] for entry in trace), default=None)
+        high = max((entry[0] for entry in trace), default=None)
+        check(case, "h1 reaches the end of its range", ends > 0,
+              f"{ends} words at an end, h1 from {low} to {high}")
+        check(case, "levels and Vref stay inside the range of exact updates",
+              not training.status["out_of_range"], training.status)
+    run_case.__name__ = run_case.__qualname__ = case
+    return cocotb.test()(run_case)
+
+
+for _case, (_step, _preset, _words) in RANDOM_CASES.items():
+    globals()[_case] = make_random(_case, _step, _preset, _words)
 
 
 # ------------------------------------------------------------------------------
