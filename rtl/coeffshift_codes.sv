@@ -36,19 +36,46 @@ module coeffshift_codes (
     endfunction
 
     logic signed [11:0] trim [7];
-    logic signed [11:0] vref_term, h1_term, level_term, centre, offset_term;
+    logic signed [11:0] vref_term, h1_term, one_term, zero_term;
+    logic signed [11:0] centre [4];
+    logic signed [11:0] low_term, centre_term, high_term;
+    logic signed [11:0] selected;
     logic [7:0]         next [7];
 
     always_comb begin
         for (int i = 0; i < 7; i++) trim[i] = 12'(signed'(trims[5 * i +: 5]));
+        vref_term = {4'd0, vref};
+        h1_term   = {6'd0, h1};
+        one_term  = 12'(one);
+        zero_term = 12'(zero);
+    end
+
+    // Error slicer centre of every case, and the offsets and trims that
+    // follow it, registered ahead, and the case's centre registered again,
+    // so that the codes meet one adder.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int c = 0; c < 4; c++) centre[c] <= '0;
+            low_term    <= '0;
+            centre_term <= '0;
+            high_term   <= '0;
+        end else begin
+            centre[0]   <= vref_term - one_term - h1_term;
+            centre[1]   <= vref_term - one_term + h1_term;
+            centre[2]   <= vref_term + zero_term - h1_term;
+            centre[3]   <= vref_term + zero_term + h1_term;
+            low_term    <= {4'd0, offset} + trim[EL];
+            centre_term <= trim[EC];
+            high_term   <= trim[EH] - {4'd0, offset};
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) selected <= '0;
+        else        selected <= centre[case_index];
     end
 
     always_comb begin
-        vref_term   = {4'd0, vref};
-        offset_term = {4'd0, offset};
-        h1_term     = case_index[0] ? -$signed({6'd0, h1}) : $signed({6'd0, h1});
-        level_term  = case_index[1] ? -12'(zero) : 12'(one);
-        centre      = vref_term - level_term - h1_term;
 
         if (calibrate) begin
             for (int i = 0; i < 7; i++) next[i] = saturate(vref_term + trim[i]);
@@ -62,13 +89,13 @@ module coeffshift_codes (
                 default: ;
             endcase
         end else begin
-            next[EP] = saturate(vref_term - $signed({6'd0, h1}) + trim[EP]);
-            next[EN] = saturate(vref_term + $signed({6'd0, h1}) + trim[EN]);
-            next[OP] = saturate(vref_term - $signed({6'd0, h1}) + trim[OP]);
-            next[ON] = saturate(vref_term + $signed({6'd0, h1}) + trim[ON]);
-            next[EL] = saturate(centre + offset_term + trim[EL]);
-            next[EC] = saturate(centre + trim[EC]);
-            next[EH] = saturate(centre - offset_term + trim[EH]);
+            next[EP] = saturate(vref_term - h1_term + trim[EP]);
+            next[EN] = saturate(vref_term + h1_term + trim[EN]);
+            next[OP] = saturate(vref_term - h1_term + trim[OP]);
+            next[ON] = saturate(vref_term + h1_term + trim[ON]);
+            next[EL] = saturate(selected + low_term);
+            next[EC] = saturate(selected + centre_term);
+            next[EH] = saturate(selected + high_term);
         end
     end
 

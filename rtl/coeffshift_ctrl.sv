@@ -53,7 +53,7 @@ module coeffshift_ctrl (
     logic [15:0] align_pattern, first_words, second_words, timeout_cycles, align_timeout;
 
     logic [3:0]  phase;
-    logic        calibrate;
+    logic        calibrate, calibrate_code;
     logic [2:0]  cal_slicer;
     logic [34:0] trims;
     logic [6:0]  cal_failed;
@@ -146,20 +146,13 @@ module coeffshift_ctrl (
         .h1_preset(preset_index ? h1_presets[11:6] : h1_presets[5:0]),
         .level_preset(level_preset), .vref_preset(vref_preset), .restart(lms_restart),
         .enable(lms_enable), .unit_shift(unit_shift), .word_valid(valid), .data(data),
-        .errors(errors), .case_index(case_index), .word_in_block(word_in_block),
+        .errors(errors), .case_index(case_index), .code_case(code_case),
+        .word_in_block(word_in_block),
         .previous_odd(previous_odd), .h1(h1), .one(one), .zero(zero), .vref(vref)
     );
 
-    // The codes move to the next case on the block's last word, one cycle
-    // ahead of case_index, to keep the new codes' first word inside the drop.
-    always_comb begin
-        code_case = 2'd0;
-        if (lms_enable)
-            code_case = (valid && &word_in_block) ? case_index + 2'd1 : case_index;
-    end
-
     coeffshift_codes codes (
-        .clk(clk), .rst_n(rst_clk_n), .calibrate(calibrate), .cal_slicer(cal_slicer),
+        .clk(clk), .rst_n(rst_clk_n), .calibrate(calibrate_code), .cal_slicer(cal_slicer),
         .trims(trims), .vref(vref[12:5]), .h1(h1[10:5]), .one(one[13:5]), .zero(zero[13:5]),
         .case_index(code_case), .offset(error_offset),
         .code_ep(thr_code_ep), .code_en(thr_code_en), .code_op(thr_code_op),
@@ -167,10 +160,15 @@ module coeffshift_ctrl (
         .code_eh(thr_code_eh), .code_vcal(vcal_code)
     );
 
-    // cal_en moves with the codes, one cycle after the phase.
+    // The codes follow the phase a cycle late, and cal_en moves with them.
     always_ff @(posedge clk or negedge rst_clk_n) begin
-        if (!rst_clk_n) cal_en <= 1'b0;
-        else            cal_en <= calibrate;
+        if (!rst_clk_n) begin
+            calibrate_code <= 1'b0;
+            cal_en         <= 1'b0;
+        end else begin
+            calibrate_code <= calibrate;
+            cal_en         <= calibrate_code;
+        end
     end
 
     assign cal_fail = |cal_failed;

@@ -25,6 +25,7 @@ module coeffshift_fifo #(
     logic [DEPTH_LOG2:0] read_binary, read_gray, read_gray_synced;
     logic [DEPTH_LOG2:0] write_binary_next, read_binary_next;
     logic                full, empty;
+    logic [DEPTH-1:0]    write_slot;
 
     function automatic logic [DEPTH_LOG2:0] gray(input logic [DEPTH_LOG2:0] binary);
         return binary ^ (binary >> 1);
@@ -42,7 +43,14 @@ module coeffshift_fifo #(
     // flagged. Leaving full out of the write enable keeps the memory's enable
     // off the pointer synchroniser's path.
     always_ff @(posedge write_clk) begin
-        if (write_en) memory[write_binary[DEPTH_LOG2-1:0]] <= write_data;
+        for (int i = 0; i < DEPTH; i++)
+            if (write_en && write_slot[i]) memory[i] <= write_data;
+    end
+
+    // One-hot copy of the write address, for the memory's enables
+    always_ff @(posedge write_clk or negedge write_rst_n) begin
+        if (!write_rst_n)  write_slot <= DEPTH'(1);
+        else if (write_en) write_slot <= {write_slot[DEPTH-2:0], write_slot[DEPTH-1]};
     end
 
     always_ff @(posedge write_clk or negedge write_rst_n) begin

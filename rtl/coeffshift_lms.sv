@@ -19,6 +19,7 @@ module coeffshift_lms (
     input  logic [23:0]        errors,
 
     output logic [1:0]         case_index,
+    output logic [1:0]         code_case,
     output logic [5:0]         word_in_block,
     output logic               previous_odd,
     output logic               apply,
@@ -31,7 +32,7 @@ module coeffshift_lms (
 
     // The eight samples of a word update the accumulators in order, and the
     // Vref rebalance after each one makes the result depend on that order.
-    // The word's effect is therefore computed in closed form over four
+    // The word's effect is therefore computed in closed form over five
     // pipeline stages, and one short step a cycle applies it:
     //   h1    saturating sum, max(h1 + S, M) near 0 or min(h1 + S, top + M')
     //         near the top, S and M from the word's prefix sums
@@ -55,29 +56,69 @@ module coeffshift_lms (
     logic [2:0] shift;
 
     // ------------------------------------------------------------------------
-    // Stage 1: kept samples and prefix sums of the level steps, in u
+    // Stage 1: level step of each kept sample, in u
     // ------------------------------------------------------------------------
 
     logic                     level_one, previous_wanted;
-    logic signed [5:0]        prefix [8];
-    logic signed [5:0]        running;
+    logic signed [2:0]        step [8];
     logic                     previous, positive, exponent;
 
     assign level_one       = !case_index[1];
     assign previous_wanted = !case_index[0];
 
     always_comb begin
-        running = '0;
         for (int i = 0; i < 8; i++) begin
             previous = (i == 0) ? previous_odd : data[2 * i - 1];
             positive = errors[3 * i + 1];
             exponent = positive ? errors[3 * i + 2] : !errors[3 * i];
+            step[i]  = '0;
             if (word_in_block >= DROP_WORDS && data[2 * i] == level_one
                     && previous == previous_wanted)
-                running = running + (positive ? (exponent ? 6'sd2 : 6'sd1)
-                                              : (exponent ? -6'sd2 : -6'sd1));
-            prefix[i] = running;
+                step[i] = positive ? (exponent ? 3'sd2 : 3'sd1) : (exponent ? -3'sd2 : -3'sd1);
         end
+    end
+
+    logic                     step_valid;
+    logic                     step_level_one, step_previous_wanted;
+    logic signed [2:0]        step_value [8];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step_valid           <= 1'b0;
+            step_level_one       <= 1'b0;
+            step_previous_wanted <= 1'b0;
+            for (int i = 0; i < 8; i++) step_value[i] <= '0;
+        end else begin
+            step_valid <= enable && word_valid && !preset && !restart;
+            if (enable && word_valid) begin
+                step_level_one       <= level_one;
+                step_previous_wanted <= previous_wanted;
+                for (int i = 0; i < 8; i++) step_value[i] <= step[i];
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Stage 2: prefix sums of the steps, as a tree
+    // ------------------------------------------------------------------------
+
+    logic signed [5:0]        pair_sum [4];
+    logic signed [5:0]        quad_sum [2];
+    logic signed [5:0]        prefix [8];
+
+    always_comb begin
+        for (int k = 0; k < 4; k++)
+            pair_sum[k] = 6'(step_value[2 * k]) + 6'(step_value[2 * k + 1]);
+        for (int k = 0; k < 2; k++)
+            quad_sum[k] = pair_sum[2 * k] + pair_sum[2 * k + 1];
+        prefix[0] = 6'(step_value[0]);
+        prefix[1] = pair_sum[0];
+        prefix[2] = pair_sum[0] + 6'(step_value[2]);
+        prefix[3] = quad_sum[0];
+        prefix[4] = quad_sum[0] + 6'(step_value[4]);
+        prefix[5] = quad_sum[0] + pair_sum[2];
+        prefix[6] = quad_sum[0] + pair_sum[2] + 6'(step_value[6]);
+        prefix[7] = quad_sum[0] + quad_sum[1];
     end
 
     logic                     first_valid;
@@ -91,17 +132,17 @@ module coeffshift_lms (
             first_previous_wanted <= 1'b0;
             for (int i = 0; i < 8; i++) first_prefix[i] <= '0;
         end else begin
-            first_valid <= enable && word_valid && !preset && !restart;
-            if (enable && word_valid) begin
-                first_level_one       <= level_one;
-                first_previous_wanted <= previous_wanted;
+            first_valid <= step_valid && !preset && !restart;
+            if (step_valid) begin
+                first_level_one       <= step_level_one;
+                first_previous_wanted <= step_previous_wanted;
                 for (int i = 0; i < 8; i++) first_prefix[i] <= prefix[i];
             end
         end
     end
 
     // ------------------------------------------------------------------------
-    // Stage 2: rebalance bounds after each sample, composed in pairs
+    // Stage 3: rebalance bounds after each sample, composed in pairs
     // ------------------------------------------------------------------------
 
     // Rebalances as a play operator: after sample k, R lies within floor and
@@ -181,7 +222,7 @@ module coeffshift_lms (
     end
 
     // ------------------------------------------------------------------------
-    // Stage 3: h1 bounds and rebalances for each starting D
+    // Stage 4: h1 bounds and rebalances for each starting D
     // ------------------------------------------------------------------------
 
     logic signed [4:0]        quad_low [3][2];
@@ -192,6 +233,7 @@ module coeffshift_lms (
     logic signed [5:0]        quad_min [2];
     logic signed [5:0]        suffix_max, suffix_min;
     logic signed [5:0]        h1_sum, h1_low, h1_high;
+    logic signed [6:0]        h1_low_margin, h1_high_margin;
 
     always_comb begin
         for (int q = 0; q < 3; q++) begin
@@ -219,11 +261,18 @@ module coeffshift_lms (
         h1_sum  = middle_previous_wanted ? middle_total : -middle_total;
         h1_low  = middle_previous_wanted ? suffix_max : -suffix_min;
         h1_high = middle_previous_wanted ? suffix_min : -suffix_max;
+
+        // Saturation points less the move, for the compare on h1 alone
+        h1_low_margin  = 7'(h1_low) - 7'(h1_sum);
+        h1_high_margin = 7'(h1_high) - 7'(h1_sum);
+
     end
 
     logic                     second_valid;
     logic                     second_level_one;
     logic signed [5:0]        second_total, second_h1_sum, second_h1_low, second_h1_high;
+    logic signed [6:0]        second_h1_low_margin, second_h1_high_margin;
+
     logic signed [4:0]        second_rebalances [3];
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -234,6 +283,8 @@ module coeffshift_lms (
             second_h1_sum    <= '0;
             second_h1_low    <= '0;
             second_h1_high   <= '0;
+            second_h1_low_margin  <= '0;
+            second_h1_high_margin <= '0;
             for (int q = 0; q < 3; q++) second_rebalances[q] <= '0;
         end else begin
             second_valid <= middle_valid && !preset && !restart;
@@ -243,20 +294,31 @@ module coeffshift_lms (
                 second_h1_sum    <= h1_sum;
                 second_h1_low    <= h1_low;
                 second_h1_high   <= h1_high;
+                second_h1_low_margin  <= h1_low_margin;
+                second_h1_high_margin <= h1_high_margin;
                 for (int q = 0; q < 3; q++) second_rebalances[q] <= rebalances[q];
             end
         end
     end
 
     // ------------------------------------------------------------------------
-    // Stage 4: steps scaled by u, and the h1 saturation points
+    // Stage 5: steps scaled by u, and the h1 saturation points
     // ------------------------------------------------------------------------
 
     // h1 + move saturates where h1 itself passes floor - move or ceiling -
     // move, so the last stage compares h1 alone, beside its adder.
     logic signed [12:0]       h1_move, h1_floor, h1_ceiling;
+    logic signed [6:0]        one_units [3];
+    logic signed [6:0]        zero_units [3];
 
     always_comb begin
+        // Whole moves of the word in u for each starting D
+        for (int q = 0; q < 3; q++) begin
+            one_units[q]  = (second_level_one ? 7'(second_total) : 7'sd0)
+                          - 7'(second_rebalances[q]);
+            zero_units[q] = 7'(second_rebalances[q])
+                          - (second_level_one ? 7'sd0 : 7'(second_total));
+        end
         h1_move    = 13'(second_h1_sum) <<< shift;
         h1_floor   = 13'(second_h1_low) <<< shift;
         h1_ceiling = 13'(H1_TOP) + (13'(second_h1_high) <<< shift);
@@ -266,8 +328,9 @@ module coeffshift_lms (
     logic                     third_level_one;
     logic signed [5:0]        third_total;
     logic signed [4:0]        third_rebalances [3];
-    logic signed [14:0]       third_level_move;
-    logic signed [14:0]       third_rebalance_moves [3];
+    logic signed [14:0]       third_one_moves [3];
+    logic signed [14:0]       third_zero_moves [3];
+    logic signed [14:0]       third_vref_moves [3];
     logic signed [12:0]       third_h1_move, third_h1_floor, third_h1_ceiling;
     logic signed [12:0]       third_h1_low_limit, third_h1_high_limit;
 
@@ -276,30 +339,33 @@ module coeffshift_lms (
             third_valid         <= 1'b0;
             third_level_one     <= 1'b0;
             third_total         <= '0;
-            third_level_move    <= '0;
             third_h1_move       <= '0;
             third_h1_floor      <= '0;
             third_h1_ceiling    <= '0;
             third_h1_low_limit  <= '0;
             third_h1_high_limit <= '0;
             for (int q = 0; q < 3; q++) begin
-                third_rebalances[q]      <= '0;
-                third_rebalance_moves[q] <= '0;
+                third_rebalances[q] <= '0;
+                third_one_moves[q]  <= '0;
+                third_zero_moves[q] <= '0;
+                third_vref_moves[q] <= '0;
             end
         end else begin
             third_valid <= second_valid && !preset && !restart;
             if (second_valid) begin
                 third_level_one     <= second_level_one;
                 third_total         <= second_total;
-                third_level_move    <= 15'(second_total) <<< shift;
                 third_h1_move       <= h1_move;
                 third_h1_floor      <= h1_floor;
                 third_h1_ceiling    <= h1_ceiling;
-                third_h1_low_limit  <= h1_floor - h1_move;
-                third_h1_high_limit <= h1_ceiling - h1_move;
+                third_h1_low_limit  <= 13'(second_h1_low_margin) <<< shift;
+                third_h1_high_limit <= 13'(H1_TOP) + (13'(second_h1_high_margin) <<< shift);
+                // Whole moves of the word for each starting D
                 for (int q = 0; q < 3; q++) begin
-                    third_rebalances[q]      <= second_rebalances[q];
-                    third_rebalance_moves[q] <= 15'(second_rebalances[q]) <<< shift;
+                    third_rebalances[q] <= second_rebalances[q];
+                    third_one_moves[q]  <= 15'(one_units[q]) <<< shift;
+                    third_zero_moves[q] <= 15'(zero_units[q]) <<< shift;
+                    third_vref_moves[q] <= 15'(-7'(second_rebalances[q])) <<< shift;
                 end
             end
         end
@@ -308,19 +374,29 @@ module coeffshift_lms (
     assign apply = third_valid;
 
     // ------------------------------------------------------------------------
-    // Stage 5: one step a word on the accumulators
+    // Stage 6: one step a word on the accumulators
     // ------------------------------------------------------------------------
 
     logic signed [1:0]        difference;
     logic signed [4:0]        rebalance;
-    logic signed [14:0]       rebalance_move;
+    logic [1:0]               start;
+    logic signed [13:0]       one_sums [3];
+    logic signed [13:0]       zero_sums [3];
+    logic [12:0]              vref_sums [3];
     logic signed [12:0]       h1_value, h1_next;
     logic signed [14:0]       active;
     logic                     in_range;
 
     always_comb begin
-        rebalance      = third_rebalances[$unsigned(difference) + 2'd1];
-        rebalance_move = third_rebalance_moves[$unsigned(difference) + 2'd1];
+        start     = $unsigned(difference) + 2'd1;
+        rebalance = third_rebalances[start];
+
+        // All three outcomes are added at once, and D selects one after.
+        for (int q = 0; q < 3; q++) begin
+            one_sums[q]  = 14'(15'(one) + third_one_moves[q]);
+            zero_sums[q] = 14'(15'(zero) + third_zero_moves[q]);
+            vref_sums[q] = 13'($signed({2'b00, vref}) + third_vref_moves[q]);
+        end
 
         h1_value = $signed({2'b00, h1});
         if (h1[10])
@@ -358,11 +434,9 @@ module coeffshift_lms (
         end else if (third_valid) begin
             h1 <= h1_next[10:0];
             if (in_range) begin
-                one        <= 14'(15'(one) - rebalance_move
-                                  + (third_level_one ? third_level_move : 15'sd0));
-                zero       <= 14'(15'(zero) + rebalance_move
-                                  - (third_level_one ? 15'sd0 : third_level_move));
-                vref       <= 13'($signed({2'b00, vref}) - rebalance_move);
+                one        <= one_sums[start];
+                zero       <= zero_sums[start];
+                vref       <= vref_sums[start];
                 difference <= 2'(7'(difference) + 7'(third_total) - 7'(2 * rebalance));
             end else begin
                 // Adaptation stops rather than leave the equations of lms.py.
@@ -375,18 +449,24 @@ module coeffshift_lms (
     // Case blocks
     // ------------------------------------------------------------------------
 
+    // The codes take the next case after word 61 of a block. Two register
+    // stages later they reach the slicers as the block's last word is
+    // counted. Outside adaptation they hold the first case.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             case_index    <= '0;
+            code_case     <= '0;
             word_in_block <= '0;
             previous_odd  <= 1'b0;
-        end else if (restart) begin
-            case_index    <= '0;
-            word_in_block <= '0;
-            previous_odd  <= 1'b0;
-        end else if (enable && word_valid) begin
+        end else if (restart || !enable) begin
+            case_index    <= restart ? 2'd0 : case_index;
+            code_case     <= '0;
+            word_in_block <= restart ? 6'd0 : word_in_block;
+            previous_odd  <= restart ? 1'b0 : previous_odd;
+        end else if (word_valid) begin
             word_in_block <= word_in_block + 1'b1;
             if (&word_in_block) case_index <= case_index + 1'b1;
+            if (word_in_block == 6'd61) code_case <= case_index + 1'b1;
             previous_odd <= data[15];
         end
     end

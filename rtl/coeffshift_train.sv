@@ -82,8 +82,7 @@ module coeffshift_train (
     logic               bad;
     logic [5:0]         first;
     logic [6:0]         length;
-    logic [6:0]         best_first;
-    logic [6:0]         best_codes;
+    logic               finishing;
 
     assign phase = state;
 
@@ -109,8 +108,22 @@ module coeffshift_train (
         for (int i = 0; i < 8; i++) sample_ones = sample_ones + 4'(selected[i]);
     end
 
+    // The ones of a word are counted a cycle after it arrives.
+    logic [3:0] word_ones;
+    logic       ones_valid;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            word_ones  <= '0;
+            ones_valid <= 1'b0;
+        end else begin
+            ones_valid <= word_valid;
+            if (word_valid) word_ones <= sample_ones;
+        end
+    end
+
     // Ones density of the last count, against one half
-    assign high = (ones + sample_ones) >= 6'(CAL_WORDS * 4);
+    assign high = (ones + word_ones) >= 6'(CAL_WORDS * 4);
 
     // Step direction, fixed by the first density of each slicer
     always_comb begin
@@ -126,8 +139,6 @@ module coeffshift_train (
         bad        = code_bad || word_errors != 0;
         first      = (run_codes == 0) ? dly_code : run_start;
         length     = bad ? 7'd0 : run_codes + 1'b1;
-        best_first = (!bad && length > window_codes) ? 7'(first) : 7'(window_start);
-        best_codes = (!bad && length > window_codes) ? length : window_codes;
     end
 
     // ------------------------------------------------------------------------
@@ -178,6 +189,7 @@ module coeffshift_train (
             window_codes <= '0;
             phase_words  <= '0;
             idle_cycles  <= '0;
+            finishing    <= 1'b0;
             for (int i = 0; i < 7; i++) trim[i] <= '0;
         end else if (start) begin
             state        <= CALIBRATE;
@@ -193,6 +205,7 @@ module coeffshift_train (
             // Every phase starts with a settle of settle_words words.
             entering    <= 1'b0;
             settling    <= 1'b1;
+            finishing   <= 1'b0;
             count       <= '0;
             ones        <= '0;
             code_bad    <= 1'b0;
@@ -235,7 +248,7 @@ module coeffshift_train (
                     end
                 end
 
-                CALIBRATE: if (word_valid) begin
+                CALIBRATE: if (ones_valid) begin
                     if (settling) begin
                         count <= count + 1'b1;
                         if (count + 1'b1 >= settle_words) begin
@@ -245,7 +258,7 @@ module coeffshift_train (
                         end
                     end else if (count != 8'(CAL_WORDS - 1)) begin
                         count <= count + 1'b1;
-                        ones  <= ones + 6'(sample_ones);
+                        ones  <= ones + 6'(word_ones);
                     end else begin
                         // One density measured: step, stop or fail
                         if (way == DIRECTION_UP) begin
@@ -275,8 +288,22 @@ module coeffshift_train (
                     end
                 end
 
-                // Checker counts come one cycle after their word.
-                SCAN_PRESET, SCAN_ADAPTED: if (checked_valid) begin
+                // Checker counts come one cycle after their word, and the
+                // window is judged a cycle after the last code.
+                SCAN_PRESET, SCAN_ADAPTED: if (finishing) begin
+                    finishing <= 1'b0;
+                    if (window_codes != 0) begin
+                        dly_code <= 6'((2 * 7'(window_start) + window_codes - 1) >> 1);
+                        state    <= phase_t'((state == SCAN_PRESET) ? ADAPT_FIRST : ADAPT_SECOND);
+                        entering <= 1'b1;
+                    end else if (state == SCAN_PRESET && !preset_index) begin
+                        preset_index <= 1'b1;
+                        entering     <= 1'b1;
+                    end else begin
+                        scan_failed <= 1'b1;
+                        state       <= FAILED;
+                    end
+                end else if (checked_valid) begin
                     if (settling) begin
                         count <= count + 1'b1;
                         if (count + 1'b1 >= settle_words) begin
@@ -297,21 +324,8 @@ module coeffshift_train (
                         end
                         settling <= 1'b1;
                         count    <= '0;
-                        if (dly_code != 6'd63) begin
-                            dly_code <= dly_code + 1'b1;
-                        end else begin
-                            if (best_codes != 0) begin
-                                dly_code <= 6'((2 * best_first + best_codes - 1) >> 1);
-                                state    <= phase_t'((state == SCAN_PRESET) ? ADAPT_FIRST : ADAPT_SECOND);
-                                entering <= 1'b1;
-                            end else if (state == SCAN_PRESET && !preset_index) begin
-                                preset_index <= 1'b1;
-                                entering     <= 1'b1;
-                            end else begin
-                                scan_failed <= 1'b1;
-                                state       <= FAILED;
-                            end
-                        end
+                        if (dly_code != 6'd63) dly_code <= dly_code + 1'b1;
+                        else                   finishing <= 1'b1;
                     end
                 end
 

@@ -236,6 +236,7 @@ class Bench:
         self.last_case = 0
         self.update_pending = False
         self.random_decisions = False
+        self.first_update = True
 
     # --------------------------------------------------------------------------
     # Start-up
@@ -330,6 +331,7 @@ class Bench:
             self.phase = phase
             if phase in (ADAPT_FIRST, ADAPT_SECOND):
                 self.last_case = 0
+                self.first_update = True
         if phase in (ADAPT_FIRST, ADAPT_SECOND) and self.random_decisions:
             self.lane.pattern = "decisions"
         elif phase in (SCAN_PRESET, SCAN_ADAPTED) and self.random_decisions:
@@ -367,13 +369,19 @@ class Bench:
 
     def watch_updates(self):
         """Accumulators before and after each word's update, which lands
-        four cycles after the word."""
+        six cycles after the word."""
         records = self.records
         if self.update_pending:
             records.lms_after_list.append(self.accumulators())
             self.update_pending = False
         if int(self.dut.lms.apply.value):
-            records.lms_before_list.append(self.accumulators())
+            # A word starts from the state the word before left, so the state
+            # is read before an update only at the start of an adaptation.
+            if self.first_update:
+                records.lms_before_list.append(self.accumulators())
+                self.first_update = False
+            else:
+                records.lms_before_list.append(None)
             self.update_pending = True
 
     def snapshot(self):
@@ -476,6 +484,8 @@ def replay(records, registers=None):
         phase, case, word_in_block, previous, data, errors = entry[:6]
         if phase != current:
             current = phase
+            if before[number] is None:
+                return compared, mismatches + 1, f"no state read before {PHASE_NAMES[phase]}"
             state = State(*before[number], registers)
             count = 0
         expected = case_of(count, registers)

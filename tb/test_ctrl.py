@@ -28,7 +28,7 @@ REGISTERS = Registers()
 # Register defaults that the time-out checks rely on
 WORD_TIMEOUT_CYCLES = 256
 ALIGN_TIMEOUT_WORDS = 1024
-SETTLE_WORDS = 8
+SETTLE_WORDS = 16
 SCAN_WORDS = 16
 CAL_WORDS = 4
 
@@ -229,7 +229,7 @@ for _case in TRAINED:
 
 STEP = 0x02
 H1_PRESETS = 0x04
-PIPELINE_CYCLES = 8             # the last word's update lands four cycles late
+PIPELINE_CYCLES = 8             # the last word's update lands six cycles late
 FIRST_WORDS = 0x0a
 RANDOM_CASES = {
     # name: (step register 5 + k, first h1 preset, words)

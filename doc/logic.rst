@@ -1,0 +1,303 @@
+=====================================
+coeffshift_ctrl, the receiver's logic
+=====================================
+
+1. Function
+===========
+
+coeffshift_ctrl is the synthesisable SystemVerilog controller of one lane (``rtl/``, one module a
+file). It packs the deserialised decisions into 16-bit words, carries them from rx_clk to clk
+through a Gray-pointer FIFO, and trains the lane after every reset: offset calibration of the seven
+slicers, a strobe-delay scan with h1 at its preset, log-log LMS adaptation of h1, the one and zero
+levels and Vref, a second scan and a second adaptation. It then sets the word boundary from a known
+pattern and delivers aligned words with a running PRBS7 error count. Every figure that the
+adaptation produces equals ``model/coeffshift/lms.py`` bit for bit on the same decisions.
+
+2. Ports
+========
+
+The ports are those of the analog top's controller side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 64
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - 125 MHz controller clock, mesochronous with rx_clk
+   * - rst_n
+     - in
+     - reset, asserted asynchronously, released through a two-flop synchroniser in each domain
+   * - rx_clk
+     - in
+     - 250 MHz word clock of the deserialisers
+   * - rx_data[7:0]
+     - in
+     - e0 o0 e1 o1 e2 o2 e3 o3, bit 0 (e0) earliest
+   * - rx_err[11:0]
+     - in
+     - low, centre and high error decisions of e0 to e3, rx_err[3i+0..2] for e_i
+   * - reg_addr[5:0], reg_wdata[15:0], reg_we
+     - in
+     - register write on the rising edge of clk with reg_we high
+   * - reg_rdata[15:0]
+     - out
+     - register addressed by reg_addr, combinational read
+   * - thr_code_ep, _en, _op, _on, _el, _ec, _eh [7:0]
+     - out
+     - threshold codes, registered on clk, saturating sums of the code rules of thresholds.py
+   * - vcal_code[7:0]
+     - out
+     - the Vref code, so that VCAL follows Vref
+   * - cal_en
+     - out
+     - high during calibration, registered with the codes
+   * - dly_code[5:0]
+     - out
+     - strobe delay code
+   * - word[15:0], word_valid
+     - out
+     - aligned word, bit 0 earliest, one a clk cycle
+   * - train_done
+     - out
+     - high in run, after a training that found both windows
+   * - cal_fail
+     - out
+     - a slicer's trim reached ±15 without a crossing
+   * - prbs_errors[15:0]
+     - out
+     - saturating count of checker errors in run
+
+3. Registers
+============
+
+The register file holds the settings of training and reads back every result. Reset values are the
+defaults of the model's ``Settings`` and ``Registers``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 12 60
+
+   * - Address
+     - Name
+     - Reset
+     - Contents
+   * - 0x00
+     - CONTROL
+     - 
+     - write 1 to bit 0 to start a training, 1 to bit 1 to clear prbs_errors
+   * - 0x01
+     - STATUS
+     - 
+     - bits 3:0 phase (table of section 4), 4 train_done, 5 cal_fail, 6 scan failed, 7 alignment
+       failed, 8 word time-out, 9 aligned, 10 second h1 preset in use, 11 FIFO overflow
+   * - 0x02
+     - STEP
+     - 0
+     - 5 + k, so that an update is 2^(k + exp) LSB; 0 to 5, taken at each preset
+   * - 0x03
+     - OFFSET
+     - 8
+     - error slicer offset, LSB
+   * - 0x04
+     - H1_PRESETS
+     - 0x180c
+     - bits 5:0 first h1 preset (12), bits 13:8 second (24)
+   * - 0x05
+     - VREF_PRESET
+     - 83
+     - Vref code of calibration and of the first scan
+   * - 0x06
+     - LEVEL_PRESET
+     - 40
+     - one and zero level presets, LSB
+   * - 0x07
+     - DLY_PRESET
+     - 32
+     - dly_code of the alignment after reset
+   * - 0x08
+     - SLIP
+     - 0
+     - bit slip of word, 0 to 15; a write sets it
+   * - 0x09
+     - PATTERN
+     - 0x00ff
+     - alignment pattern, bit 0 earliest; its 16 rotations must differ
+   * - 0x0a
+     - FIRST_WORDS
+     - 8192
+     - words of the first adaptation
+   * - 0x0b
+     - SECOND_WORDS
+     - 16384
+     - words of the second adaptation
+   * - 0x0c
+     - SCAN
+     - 0x1010
+     - bits 7:0 words counted at each dly_code (16), bits 15:8 settle words after every change of
+       codes or dly_code (8)
+   * - 0x0d
+     - WORD_TIMEOUT
+     - 256
+     - clk cycles without a word before the word time-out
+   * - 0x0e
+     - ALIGN_TIMEOUT
+     - 1024
+     - words before the alignment time-out
+   * - 0x10 to 0x16
+     - TRIM_EP .. TRIM_EH
+     - 
+     - trims, two's complement, sign-extended
+   * - 0x17
+     - CAL_FAILED
+     - 
+     - one bit a slicer, ep (bit 0) to eh (bit 6)
+   * - 0x18 to 0x1f
+     - CODE_EP .. CODE_EH, VCAL
+     - 
+     - codes as driven
+   * - 0x20
+     - DLY_CODE
+     - 
+     - dly_code as driven
+   * - 0x21 to 0x24
+     - H1, ONE, ZERO, VREF
+     - 
+     - accumulators, five fractional bits; ONE and ZERO sign-extended
+   * - 0x25
+     - WINDOW
+     - 
+     - last scan's error-free window, bits 5:0 first code, bits 14:8 length
+   * - 0x26
+     - PHASE_WORDS
+     - 
+     - words spent in the current phase
+   * - 0x27
+     - PRBS_ERRORS
+     - 
+     - as the port
+
+4. Training sequence
+====================
+
+Training starts by itself after reset, after the alignment, and again at every write of CONTROL
+bit 0. Every phase begins with a settle of SCAN bits 15:8 words. The phases and their STATUS codes
+are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 68
+
+   * - Code
+     - Phase
+     - Work
+   * - 1
+     - align after reset
+     - word boundary from the pattern at DLY_PRESET, codes at their presets
+   * - 2
+     - calibrate
+     - cal_en high, trims of ep, en, op, on, el, ec, eh in turn
+   * - 3
+     - scan at preset
+     - dly_code 0 to 63 with h1 at its first preset, then at its second if no window was found
+   * - 4
+     - first adaptation
+     - FIRST_WORDS words of LMS at the centre of the window
+   * - 5
+     - scan after adaptation
+     - dly_code 0 to 63 with the adapted codes
+   * - 6
+     - second adaptation
+     - SECOND_WORDS words of LMS at the new centre
+   * - 7
+     - align after training
+     - word boundary from the pattern at the trained codes
+   * - 8
+     - run
+     - codes of the first case held, train_done high, prbs_errors counting
+   * - 9
+     - failed
+     - a scan found no window, or no word came within WORD_TIMEOUT
+
+The memory controller must send the pattern of register PATTERN while STATUS reads phase 1 or 7, and
+PRBS7 (x^7 + x^6 + 1) in every other phase of training.
+
+Calibration forms every code as Vref + trim alone. While a data slicer is trimmed, the other half's
+two codes are parked at 255 (decisions 1, which select the +h1 slicer) or at 0 (decisions 0, which
+select the −h1 slicer), so that its mux delivers the slicer under trim. The error slicers are read
+on rx_err. Each step counts the ones of 32 decisions after the settle words. The first count sets
+the direction, and the trim stops at the lowest code whose ones density reaches one half. A trim
+that reaches +15 or −15 without that crossing stays there and sets its CAL_FAILED bit and cal_fail.
+
+A scan counts checker errors over SCAN bits 7:0 words at every dly_code and takes the centre of the
+longest error-free run, the first of equal runs, as the model's ``training.scan`` does. The checker
+predicts every bit from the 7th and 6th bits before it, so it needs no alignment.
+
+5. Word path and alignment
+==========================
+
+The packer takes two rx words into one 16-bit word with its eight error triplets, the earlier rx
+word in the low half. The checker, calibration and the adaptation use these words as they arrive,
+so even bits and their error triplets stay together whatever the word boundary. The bit slip
+applies to the word output alone: word holds bits SLIP to SLIP + 15 of the last two words.
+
+The slip is set from the pattern. After the settle words the logic compares word with PATTERN, and
+on a mismatch it moves the slip by one and waits one word. Four equal words in a row end the
+search. ALIGN_TIMEOUT words without them set the alignment failure bit. Training goes on after an
+alignment failure, because it does not use the boundary.
+
+6. Adaptation
+=============
+
+Each case of lms.py (one level after a one, one level after a zero, zero level after a one, zero
+level after a zero) holds for 64 words, and the first 8 words after a switch are dropped. The codes
+take the next case after word 61 of a block and reach the slicers two register stages later, so the
+first word decided with them reaches the logic as word 7 of the new block in the logic bench.
+
+A word can keep up to eight samples, and each sample's Vref rebalance depends on the ones before
+it, so a direct chain of eight updates is far too slow for one clk cycle. The update is therefore
+taken in closed form. Five pipeline stages prepare it and a sixth applies it, so a word's update
+lands six cycles after the word:
+
+- h1 saturates at 0 and at the top of its field. Within one word it can reach only one of them, so
+  the saturating sum is max(h1 + S, M) below mid-range and min(h1 + S, top + M') above it, with S,
+  M and M' from the word's prefix sums (Lindley's recursion).
+- one − zero is always −u, 0 or +u, with u = 2^k LSB. The count of rebalances of a word follows a
+  play operator on the prefix sums, computed for all three starting values, and the last stage
+  picks one.
+- one, zero and Vref then move once by the word's level steps and rebalances. The step register is
+  taken at each preset, so one − zero keeps to multiples of u.
+
+The last stage adds the three possible outcomes at once and lets the starting value of one − zero
+pick one, so it holds one 15-bit adder and a select. The result equals lms.py as long as
+neither adapted level comes within 24 steps of 0 or of 127 codes and Vref within 8 steps of its
+ends, which no lane reaches. If one does, the levels and Vref stop and STATUS keeps the flag of the
+lms module (out_of_range), rather than leave the equations of lms.py.
+
+7. Time-outs
+============
+
+Every state that waits on the analog side ends within a bound and flags its failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Wait
+     - Bound
+     - Flag
+   * - a word from the FIFO
+     - WORD_TIMEOUT clk cycles
+     - STATUS bit 8, phase 9
+   * - the alignment pattern
+     - ALIGN_TIMEOUT words
+     - STATUS bit 7
+   * - a trim crossing
+     - 16 steps of settle plus 4 words a slicer
+     - CAL_FAILED, cal_fail
+   * - an error-free window
+     - two scans of 64 codes
+     - STATUS bit 6, phase 9

@@ -1,0 +1,195 @@
+# ------------------------------------------------------------------------------
+# test_logic_bench.py : checks of the logic bench on known records
+# ------------------------------------------------------------------------------
+
+import json
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tb"))
+
+from lanebench import (ADAPT_FIRST, RANDOM_BITS, Records, block_phases,  # noqa: E402
+                       match_physical, replay)
+from logic_training import aligned_run  # noqa: E402
+
+VECTORS = ROOT / "tests" / "cases" / "lms_vectors.json"
+
+
+def vector_records(corrupt=None):
+    """Records of the logic as lms_vectors.json has them, one adaptation."""
+    record = json.loads(VECTORS.read_text(encoding="utf-8"))
+    preset = record["preset_codes"]
+    start = tuple(preset[name] * 32 for name in ("h1", "one", "zero", "vref"))
+    records = Records()
+    previous = start
+    for number, word in enumerate(record["words"]):
+        data = sum(int(bit) << i for i, bit in enumerate(word["data"]))
+        errors = sum(int(bit) << (3 * i + j) for i, triplet in enumerate(word["errors"])
+                     for j, bit in enumerate(triplet))
+        records.lms_words.append((ADAPT_FIRST, word["case"], word["word_in_block"],
+                                  word["previous_odd"], data, errors, None, number, number))
+        records.lms_before_list.append(previous if number == 0 else None)
+        after = tuple(word["after"])
+        if number == corrupt:
+            after = (after[0] + 1,) + after[1:]
+        records.lms_after_list.append(after)
+        previous = after
+    return records
+
+
+# ------------------------------------------------------------------------------
+# Replay through lms.py
+# ------------------------------------------------------------------------------
+
+def test_replay_of_the_model_vectors_finds_no_mismatch():
+    compared, mismatches, first = replay(vector_records())
+    assert compared == 320
+    assert mismatches == 0 and first is None
+
+
+def test_replay_finds_one_wrong_accumulator():
+    # The replay takes the logic's state after a mismatch, so the word after
+    # the wrong one differs too.
+    compared, mismatches, first = replay(vector_records(corrupt=100))
+    assert compared == 320
+    assert mismatches == 2
+    assert first.startswith("word 100 ")
+
+
+def test_replay_fails_on_a_missing_update():
+    records = vector_records()
+    records.lms_after_list.pop()
+    compared, mismatches, first = replay(records)
+    assert mismatches >= 1 and "320 adapted words" in first
+
+
+def test_replay_fails_on_a_wrong_case_order():
+    records = vector_records()
+    entry = list(records.lms_words[70])
+    entry[1] = 2
+    records.lms_words[70] = tuple(entry)
+    _, mismatches, first = replay(records)
+    assert mismatches >= 1 and "case 2" in first
+
+
+# ------------------------------------------------------------------------------
+# Words through the FIFO
+# ------------------------------------------------------------------------------
+
+def fifo_records(count=40, skip=3, start=5):
+    records = Records()
+    records.rx_words = [(index % 251, (7 * index) % 4093, 8 * index, index)
+                        for index in range(2 * count + 16)]
+    rx = records.rx_words
+    records.physical = [(0, 0, 0)] * skip + [
+        (rx[start + 2 * k][0] | rx[start + 2 * k + 1][0] << 8,
+         rx[start + 2 * k][1] | rx[start + 2 * k + 1][1] << 12, k) for k in range(count)]
+    return records
+
+
+def test_fifo_words_map_to_their_rx_pairs():
+    index, reason = match_physical(fifo_records())
+    assert reason is None
+    assert index[:3] == [None, None, None]
+    assert index[3:6] == [5, 7, 9]
+
+
+def test_a_lost_fifo_word_fails():
+    records = fifo_records()
+    del records.physical[20]
+    index, reason = match_physical(records)
+    assert index is None and "word 20" in reason
+
+
+def test_too_few_fifo_words_fail():
+    records = fifo_records(count=10, skip=0)
+    index, reason = match_physical(records)
+    assert index is None and "only 10 words" in reason
+
+
+# ------------------------------------------------------------------------------
+# Phases of a case block and the word boundary
+# ------------------------------------------------------------------------------
+
+def test_a_block_of_sixty_four_words_sees_every_phase():
+    records = Records()
+    records.rx_words = [(0, 0, 8 * index + 3, index) for index in range(200)]
+    records.lms_words = [(ADAPT_FIRST, 0, word, 0, 0, 0, None, word, word)
+                         for word in range(64)]
+    index = [2 * word for word in range(64)]
+    blocks = block_phases(records, index)
+    assert list(blocks) == [(ADAPT_FIRST, 0)]
+    assert len(blocks[(ADAPT_FIRST, 0)]) == 127
+
+
+def test_a_partial_block_is_left_out():
+    records = Records()
+    records.rx_words = [(0, 0, 8 * index, index) for index in range(200)]
+    records.lms_words = [(ADAPT_FIRST, 0, word, 0, 0, 0, None, word, word)
+                         for word in range(40)]
+    assert block_phases(records, [2 * word for word in range(40)]) == {}
+
+
+def words_at(first_bit, count):
+    size = RANDOM_BITS.size
+    return [sum(int(RANDOM_BITS[(first_bit + 16 * k + i) % size]) << i for i in range(16))
+            for k in range(count)]
+
+
+def test_aligned_words_all_count():
+    assert aligned_run(words_at(16 * 5, 30)) == (30, 30)
+
+
+@pytest.mark.parametrize("slip", [1, 8, 15])
+def test_a_slipped_boundary_counts_no_word(slip):
+    good, total = aligned_run(words_at(16 * 5 + slip, 30))
+    assert total == 30 and good <= 1
+
+
+def test_no_words_give_no_aligned_word():
+    assert aligned_run([]) == (0, 0)
+
+
+# ------------------------------------------------------------------------------
+# Training by the logic from the command line
+# ------------------------------------------------------------------------------
+
+SYNTHETIC = ROOT / "tests" / "cases" / "synthetic"
+
+
+def train_logic(tmp_path, pulse):
+    import os
+    import subprocess
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "model"))
+    return subprocess.run(
+        [sys.executable, "-m", "coeffshift.train", "--pulse", str(pulse),
+         "--strobe", str(SYNTHETIC / "strobe.json"), "--dac", str(SYNTHETIC / "dac.json"),
+         "--out", str(tmp_path / "codes.json"), "--logic",
+         "--logic-build", str(tmp_path / "logic_build")],
+        capture_output=True, text=True, env=env, timeout=600, cwd=tmp_path)
+
+
+def test_logic_training_writes_the_codes_it_found(tmp_path):
+    run = train_logic(tmp_path, SYNTHETIC / "pulse.json")
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert figures["trained_by_logic"] == "1"
+    codes = json.loads((tmp_path / "codes.json").read_text(encoding="utf-8"))
+    result = json.loads((tmp_path / "logic_build" / "training.json").read_text(encoding="utf-8"))
+    assert codes["dly_code"] == result["dly_code"] == int(figures["model_dly_code"])
+    for name in ("ep", "en", "op", "on", "el", "ec", "eh"):
+        assert codes[f"thr_code_{name}"] == result["codes"][name]
+    assert codes["vcal_code"] == result["codes"]["vcal"]
+    assert abs(float(figures["model_h1_error_lsb"])) <= 2.0
+
+
+def test_logic_training_fails_on_a_garbled_pulse(tmp_path):
+    garbled = tmp_path / "pulse.json"
+    garbled.write_text("{\"ui_s\": 5e-10", encoding="utf-8")
+    run = train_logic(tmp_path, garbled)
+    assert run.returncode == 2
+    assert not (tmp_path / "codes.json").exists()
