@@ -301,3 +301,122 @@ Every state that waits on the analog side ends within a bound and flags its fail
    * - an error-free window
      - two scans of 64 codes
      - STATUS bit 6, phase 9
+
+8. Verification
+===============
+
+The logic bench (``tclsh benches/run.tcl rtl``, signoff bench rtl) runs the RTL in Icarus under
+cocotb and predicts every slicer decision in Python from the codes that the logic drives, with
+``coeffshift.lane.LaneModel`` and two rx words of deserialiser pipeline between a code and its
+decisions. rx_clk runs at 250 MHz, 1.5 ns after clk. Every loop therefore closes through the real
+rx_clk domain, packer and FIFO. Its checks are these:
+
+- every word out of the FIFO is the next pair of rx words;
+- the accumulators after every adapted word equal lms.py run on the decisions that the logic saw,
+  in the case order and block count of lms.py;
+- no kept sample was decided under the codes of the case before;
+- every full case block sees all 127 PRBS7 phases on its kept even bits;
+- trims within 1 LSB of each slicer's offset, and cal_fail exactly where an offset is beyond
+  the trim range;
+- h1 within 2 LSB of the first post-cursor at the trained instant over the last four case blocks,
+  settled within 20,000 words, and Vref within 2 LSB of the eye midpoint;
+- the pattern on word at the end of both alignments, and random read data in run on the sent word
+  boundary, with no checker error on PRBS7;
+- each time-out flagged within its bound.
+
+The cases are the block runs of tt, ss_hot and ff_cold (tests/cases/corner_*, written by
+tests/cases/make_corner_cases.tcl), the synthetic cases term32, term48, mid40 and synthetic, the
+offset sets of DR-2 on the tt block runs, a case with ep at +60 mV and eh at −60 mV, two cases of
+random decisions that drive h1 into both ends of its field (one with k = −3), and the three
+time-outs. One run at tt gave 0 failed checks of 132 in 16 cases over 207,780 words, with 150 CPU
+seconds. The table gives the trained cases of that run next to training.py on the same inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 12 12 12 12 10
+
+   * - Case
+     - dly_code, logic
+     - dly_code, model
+     - h1 code, logic
+     - h1 code, model
+     - h1 error, LSB
+     - h1 settling, words
+     - Vref error, mV
+   * - corner_tt
+     - 45
+     - 45
+     - 19
+     - 18
+     - 0.92
+     - 7,437
+     - 0.08
+   * - corner_ss_hot
+     - 14
+     - 14
+     - 19
+     - 19
+     - 0.87
+     - 481
+     - 0.38
+   * - corner_ff_cold
+     - 27
+     - 27
+     - 15
+     - 15
+     - 0.87
+     - 204
+     - 0.45
+   * - synthetic
+     - 30
+     - 31
+     - 14
+     - 13
+     - 1.05
+     - 209
+     - 2.75
+   * - term32
+     - 30
+     - 30
+     - 12
+     - 11
+     - 0.51
+     - 211
+     - 1.84
+   * - term48
+     - 30
+     - 30
+     - 14
+     - 14
+     - 0.88
+     - 475
+     - 1.18
+   * - mid40
+     - 30
+     - 30
+     - 13
+     - 13
+     - 1.04
+     - 234
+     - 0.63
+
+The reset test (``tclsh benches/run.tcl reset``) holds rst_n low for ten clk cycles and runs 256
+more, reading every register address, and counts the outputs that were ever x or z: 0 of 16.
+The blocks bench can train the lane with the logic instead of training.py::
+
+    python3 -m coeffshift.train --pulse pulse.json --strobe strobe.json --dac dac.json \
+        --out codes.json --aperture-ps X --logic
+
+which prints the same figures from the logic's codes, trims, dly_code and per-word trace, and
+``trained_by_logic = 1``. It builds the RTL in ``logic_build/`` of the working folder and takes
+about 23 CPU seconds a corner.
+
+9. Synthesis
+============
+
+``make synth``, part of ``make build``, maps coeffshift_ctrl to sky130_fd_sc_hd with Yosys
+(read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. It
+gives 9,611 cells and 89,300 µm² of cell area. OpenSTA in OpenROAD, after repair_design and
+repair_timing on that netlist without placement or wire parasitics, gives 0.0 ns of setup slack
+at ss_100C_1v60 with clk at 8 ns and rx_clk at 4 ns. This is an estimate, and the OpenROAD flow
+with placement and routing decides the slack.
