@@ -184,8 +184,9 @@ defaults of the model's ``Settings`` and ``Registers``.
 ====================
 
 Training starts by itself after reset, after the alignment, and again at every write of CONTROL
-bit 0. Every phase begins with a settle of SCAN bits 15:8 words. The phases and their STATUS codes
-are the following.
+bit 0. Every alignment, trim step and scanned code begins with a settle of SCAN bits 15:8 words,
+which must cover the loop from a code to the decisions that reach the logic. The phases and their
+STATUS codes are the following.
 
 .. list-table::
    :header-rows: 1
