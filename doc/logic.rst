@@ -147,6 +147,10 @@ defaults of the model's ``Settings`` and ``Registers``.
      - ALIGN_TIMEOUT
      - 1024
      - words before the alignment time-out
+   * - 0x0f
+     - DROP
+     - 8
+     - words dropped after every case switch; the bench checks this against the codes' latency
    * - 0x10 to 0x16
      - TRIM_EP .. TRIM_EH
      - 
@@ -254,7 +258,8 @@ alignment failure, because it does not use the boundary.
 =============
 
 Each case of lms.py (one level after a one, one level after a zero, zero level after a one, zero
-level after a zero) holds for 64 words, and the first 8 words after a switch are dropped. The codes
+level after a zero) holds for 64 words, and the first DROP words after a switch (8 by default, as
+lms.py) are dropped. The codes
 take the next case after word 61 of a block and reach the slicers two register stages later, so the
 first word decided with them reaches the logic as word 7 of the new block in the logic bench.
 

@@ -51,6 +51,7 @@ module coeffshift_ctrl (
     logic [6:0]  level_preset;
     logic [5:0]  dly_preset;
     logic [15:0] align_pattern, first_words, second_words, timeout_cycles, align_timeout;
+    logic [5:0]  drop_words;
 
     logic [3:0]  phase;
     logic        calibrate, calibrate_code;
@@ -145,7 +146,8 @@ module coeffshift_ctrl (
         .clk(clk), .rst_n(rst_clk_n), .preset(lms_preset),
         .h1_preset(preset_index ? h1_presets[11:6] : h1_presets[5:0]),
         .level_preset(level_preset), .vref_preset(vref_preset), .restart(lms_restart),
-        .enable(lms_enable), .unit_shift(unit_shift), .word_valid(valid), .data(data),
+        .enable(lms_enable), .unit_shift(unit_shift), .drop_words(drop_words),
+        .word_valid(valid), .data(data),
         .errors(errors), .case_index(case_index), .code_case(code_case),
         .word_in_block(word_in_block),
         .previous_odd(previous_odd), .h1(h1), .one(one), .zero(zero), .vref(vref)
@@ -185,6 +187,7 @@ module coeffshift_ctrl (
         .slip_write(slip_write), .align_pattern(align_pattern), .first_words(first_words),
         .second_words(second_words), .scan_words(scan_words), .settle_words(settle_words),
         .timeout_cycles(timeout_cycles), .align_timeout(align_timeout),
+        .drop_words(drop_words),
         .status({4'd0, overflow_synced, preset_index, align_locked, timed_out, align_flag,
                  scan_failed, cal_fail, train_done, phase}),
         .slip(slip), .trims(trims), .cal_failed(cal_failed),

@@ -13,6 +13,7 @@ module coeffshift_lms (
     input  logic               restart,
     input  logic               enable,
     input  logic [2:0]         unit_shift,
+    input  logic [5:0]         drop_words,
 
     input  logic               word_valid,
     input  logic [15:0]        data,
@@ -40,7 +41,6 @@ module coeffshift_lms (
     //         found for each of the three starting values in advance
     //   one, zero, Vref move by the word's level steps and by R.
 
-    localparam int DROP_WORDS = 8;
     localparam int H1_TOP     = 2047;
     localparam int LEVEL_TOP  = 4095;
     localparam int VREF_TOP   = 8191;
@@ -72,7 +72,7 @@ module coeffshift_lms (
             positive = errors[3 * i + 1];
             exponent = positive ? errors[3 * i + 2] : !errors[3 * i];
             step[i]  = '0;
-            if (word_in_block >= DROP_WORDS && data[2 * i] == level_one
+            if (word_in_block >= drop_words && data[2 * i] == level_one
                     && previous == previous_wanted)
                 step[i] = positive ? (exponent ? 3'sd2 : 3'sd1) : (exponent ? -3'sd2 : -3'sd1);
         end

@@ -28,6 +28,7 @@ module coeffshift_regs (
     output logic [7:0]  settle_words,
     output logic [15:0] timeout_cycles,
     output logic [15:0] align_timeout,
+    output logic [5:0]  drop_words,
 
     // Read back
     input  logic [15:0] status,
@@ -65,6 +66,7 @@ module coeffshift_regs (
     localparam logic [5:0] SCAN          = 6'h0c;
     localparam logic [5:0] WORD_TIMEOUT  = 6'h0d;
     localparam logic [5:0] ALIGN_TIMEOUT = 6'h0e;
+    localparam logic [5:0] DROP          = 6'h0f;
     localparam logic [5:0] TRIM_FIRST    = 6'h10;
     localparam logic [5:0] CAL_FAILED    = 6'h17;
     localparam logic [5:0] CODE_FIRST    = 6'h18;
@@ -97,6 +99,7 @@ module coeffshift_regs (
             settle_words   <= 8'd16;
             timeout_cycles <= 16'd256;
             align_timeout  <= 16'd1024;
+            drop_words     <= 6'd8;
         end else if (reg_we) begin
             case (reg_addr)
                 STEP:          step_field     <= (reg_wdata[2:0] > 3'd5) ? 3'd5 : reg_wdata[2:0];
@@ -111,6 +114,7 @@ module coeffshift_regs (
                 SCAN:          {settle_words, scan_words} <= reg_wdata;
                 WORD_TIMEOUT:  timeout_cycles <= reg_wdata;
                 ALIGN_TIMEOUT: align_timeout  <= reg_wdata;
+                DROP:          drop_words     <= reg_wdata[5:0];
                 default: ;
             endcase
         end
@@ -142,6 +146,7 @@ module coeffshift_regs (
             SCAN:          reg_rdata = {settle_words, scan_words};
             WORD_TIMEOUT:  reg_rdata = timeout_cycles;
             ALIGN_TIMEOUT: reg_rdata = align_timeout;
+            DROP:          reg_rdata = {10'd0, drop_words};
             CAL_FAILED:    reg_rdata = {9'd0, cal_failed};
             DLY_CODE:      reg_rdata = {10'd0, dly_code};
             H1:            reg_rdata = {5'd0, h1};

@@ -224,30 +224,33 @@ for _case in TRAINED:
 
 
 # ------------------------------------------------------------------------------
-# Random decisions through the LMS at the ends of h1 and with a larger step
+# Random decisions through the LMS at the ends of h1, other steps and drops
 # ------------------------------------------------------------------------------
 
 STEP = 0x02
 H1_PRESETS = 0x04
 PIPELINE_CYCLES = 8             # the last word's update lands six cycles late
 FIRST_WORDS = 0x0a
+DROP = 0x0f
 RANDOM_CASES = {
-    # name: (step register 5 + k, first h1 preset, words)
-    "lms_random_h1_floor":   (2, 0, 4096),
-    "lms_random_h1_ceiling": (0, 63, 4096),
+    # name: (step register 5 + k, first h1 preset, words, words dropped)
+    "lms_random_h1_floor":   (2, 0, 4096, 8),
+    "lms_random_h1_ceiling": (0, 63, 4096, 20),
 }
 
 
-def make_random(case, step, preset, words):
+def make_random(case, step, preset, words, drop):
     async def run_case(dut):
         pulse, strobe, dac = case_inputs(CASES / "synthetic")
         lane = Lane(pulse, strobe, dac, seed=11)
-        writes = ((STEP, step), (H1_PRESETS, (24 << 8) | preset), (FIRST_WORDS, words))
+        writes = ((STEP, step), (H1_PRESETS, (24 << 8) | preset), (FIRST_WORDS, words),
+                  (DROP, drop))
         training = await train(dut, lane, writes=writes, random_decisions=True,
                                until=lambda bench: bench.phase == SCAN_ADAPTED)
         await training.bench.run(PIPELINE_CYCLES)
         records = training.bench.records
-        compared, mismatches, first = replay(records, Registers(step_exponent=step - 5))
+        compared, mismatches, first = replay(records, Registers(step_exponent=step - 5,
+                                                                drop_words=drop))
         check(case, "accumulators equal lms.py on every adapted word",
               compared == words and mismatches == 0,
               f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
@@ -264,8 +267,8 @@ def make_random(case, step, preset, words):
     return cocotb.test()(run_case)
 
 
-for _case, (_step, _preset, _words) in RANDOM_CASES.items():
-    globals()[_case] = make_random(_case, _step, _preset, _words)
+for _case, (_step, _preset, _words, _drop) in RANDOM_CASES.items():
+    globals()[_case] = make_random(_case, _step, _preset, _words, _drop)
 
 
 # ------------------------------------------------------------------------------
