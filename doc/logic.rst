@@ -334,7 +334,7 @@ The cases are the block runs of tt, ss_hot and ff_cold (tests/cases/corner_*, wr
 tests/cases/make_corner_cases.tcl), the synthetic cases term32, term48, mid40 and synthetic, the
 offset sets of DR-2 on the tt block runs, a case with ep at +60 mV and eh at −60 mV, two cases of
 random decisions that drive h1 into both ends of its field (one with k = −3), and the three
-time-outs. One run at tt gave 0 failed checks of 132 in 16 cases over 207,780 words, with 150 CPU
+time-outs. One run at tt gave 0 failed checks of 132 in 16 cases over 207,780 words, with 172 CPU
 seconds. The table gives the trained cases of that run next to training.py on the same inputs.
 
 .. list-table::
@@ -422,7 +422,7 @@ about 23 CPU seconds a corner.
 
 ``make synth``, part of ``make build``, maps coeffshift_ctrl to sky130_fd_sc_hd with Yosys
 (read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. It
-gives 9,611 cells and 89,300 µm² of cell area. OpenSTA in OpenROAD, after repair_design and
-repair_timing on that netlist without placement or wire parasitics, gives 0.0 ns of setup slack
+gives 9,662 cells and 89,500 µm² of cell area. OpenSTA in OpenROAD, after repair_design and
+repair_timing on that netlist without placement or wire parasitics, gives −0.05 ns of setup slack
 at ss_100C_1v60 with clk at 8 ns and rx_clk at 4 ns. This is an estimate, and the OpenROAD flow
 with placement and routing decides the slack.
