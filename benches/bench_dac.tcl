@@ -13,6 +13,11 @@ namespace eval dac {
     variable trip_lead 6e-9
     variable clock_first 1.015e-9
     variable clock_period 1e-9
+    # code step of dac_step.sp: lowest and highest error codes of training
+    variable step_codes {20 150}
+    variable step_lead 20e-9
+    variable step_hold 2.5e-6
+    variable step_edge 100e-12
 }
 
 # ------------------------------------------------------------------------------
@@ -20,7 +25,8 @@ namespace eval dac {
 # ------------------------------------------------------------------------------
 
 # Runs dac.sp and returns the threshold below VDDQ of every code in mV.
-# Writes dac.json in the run folder for the budget model.
+# Runs the code step too, keeps its figures in dac::settle and writes
+# dac.json in the run folder for the budget model.
 proc dac::table {} {
     variable codes
     set values [bench::values [bench::ngspice [bench::stage dac]]]
@@ -38,11 +44,57 @@ proc dac::table {} {
         lappend below $level
     }
 
-    dac::write_json $vddq $below
+    variable settle [dac::settling $below]
+    dac::write_json $vddq $below $settle
     return $below
 }
 
-proc dac::write_json {vddq below} {
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+# One thr_dac of a slicer pair stepped from the low to the high step code
+# and back by its code bus, each bit driven through 1 kohm with real edges.
+# Returns the dict of settle figures that measure.py prints, in seconds.
+proc dac::settling {below} {
+    variable codes
+    variable step_codes
+    variable step_lead
+    variable step_hold
+    variable step_edge
+
+    lassign $step_codes low high
+    set up $step_lead
+    set down [expr {$step_lead + $step_hold}]
+    set tstop [expr {$down + $step_hold}]
+    set vdd [bench::vdd]
+    set stim ""
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set before [expr {($low >> $bit) & 1 ? $vdd : 0}]
+        set after [expr {($high >> $bit) & 1 ? $vdd : 0}]
+        append stim "vs$bit c$bit vss pwl(0 $before $up $before [expr {$up + $step_edge}] $after"
+        append stim " $down $after [expr {$down + $step_edge}] $before)\n"
+        append stim "rs$bit c$bit s$bit 1k\n"
+    }
+    bench::write_file step_stim.spice $stim
+    set deck [bench::stage_map dac_step [dict create STEP 1n TSTOP $tstop]]
+    bench::ngspice $deck
+
+    set last [expr {$codes - 1}]
+    set lsb [expr {([lindex $below $last] - [lindex $below 0]) / double($last) / 1000.0}]
+    set output [bench::python -m coeffshift.measure settle --data dac_step.dat \
+                    --up $up --down $down --low [expr {[lindex $below $low] / 1000.0}] \
+                    --high [expr {[lindex $below $high] / 1000.0}] --lsb $lsb]
+    set values [bench::values $output]
+    set settle [dict create]
+    foreach name {settle_tau_s settle_up_tail_tau_s settle_up_tail_fraction
+                  settle_down_tail_tau_s settle_down_tail_fraction settle_half_lsb_s} {
+        dict set settle $name [bench::value $values $name]
+    }
+    return $settle
+}
+
+proc dac::write_json {vddq below settle} {
     set volts {}
     foreach level $below {
         lappend volts [format %.7g [expr {$level / 1000.0}]]
@@ -54,7 +106,12 @@ proc dac::write_json {vddq below} {
     set text "\{\n"
     append text "  \"vddq\": $vddq,\n"
     append text "  \"codes\": \[[join $indices {, }]\],\n"
-    append text "  \"threshold_below_vddq_v\": \[[join $volts {, }]\]\n"
+    append text "  \"threshold_below_vddq_v\": \[[join $volts {, }]\],\n"
+    foreach name {settle_tau_s settle_up_tail_tau_s settle_up_tail_fraction
+                  settle_down_tail_tau_s settle_down_tail_fraction} {
+        append text "  \"$name\": [dict get $settle $name],\n"
+    }
+    append text "  \"settle_half_lsb_s\": [dict get $settle settle_half_lsb_s]\n"
     append text "\}\n"
     bench::write_file dac.json $text
 }
@@ -160,8 +217,18 @@ proc dac::trip_error {below} {
 
 proc bench_dac {} {
     set below [dac::table]
+    set settle $dac::settle
     dict for {name value} [dac::figures $below] {
         bench::figure $name $value
     }
+    bench::figure settle_tau_ns [format %.2f [expr {1e9 * [dict get $settle settle_tau_s]}]]
+    foreach side {up down} {
+        bench::figure settle_${side}_tail_tau_ns \
+            [format %.2f [expr {1e9 * [dict get $settle settle_${side}_tail_tau_s]}]]
+        bench::figure settle_${side}_tail_fraction \
+            [format %.4f [dict get $settle settle_${side}_tail_fraction]]
+    }
+    bench::figure settle_half_lsb_ns \
+        [format %.2f [expr {1e9 * [dict get $settle settle_half_lsb_s]}]]
     bench::figure trip_error_max_mv [dac::trip_error $below]
 }

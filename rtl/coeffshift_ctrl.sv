@@ -51,7 +51,8 @@ module coeffshift_ctrl (
     logic [6:0]  level_preset;
     logic [5:0]  dly_preset;
     logic [15:0] align_pattern, first_words, second_words, timeout_cycles, align_timeout;
-    logic [5:0]  drop_words;
+    logic [7:0]  drop_words;
+    logic [9:0]  block_words;
 
     logic [3:0]  phase;
     logic        calibrate, calibrate_code;
@@ -71,7 +72,7 @@ module coeffshift_ctrl (
     logic [4:0]  word_errors;
 
     logic [1:0]         case_index, code_case;
-    logic [5:0]         word_in_block;
+    logic [9:0]         word_in_block;
     logic               previous_odd;
     logic [10:0]        h1;
     logic signed [13:0] one, zero;
@@ -147,7 +148,7 @@ module coeffshift_ctrl (
         .h1_preset(preset_index ? h1_presets[11:6] : h1_presets[5:0]),
         .level_preset(level_preset), .vref_preset(vref_preset), .restart(lms_restart),
         .enable(lms_enable), .unit_shift(unit_shift), .drop_words(drop_words),
-        .word_valid(valid), .data(data),
+        .block_words(block_words), .word_valid(valid), .data(data),
         .errors(errors), .case_index(case_index), .code_case(code_case),
         .word_in_block(word_in_block),
         .previous_odd(previous_odd), .h1(h1), .one(one), .zero(zero), .vref(vref)
@@ -187,7 +188,7 @@ module coeffshift_ctrl (
         .slip_write(slip_write), .align_pattern(align_pattern), .first_words(first_words),
         .second_words(second_words), .scan_words(scan_words), .settle_words(settle_words),
         .timeout_cycles(timeout_cycles), .align_timeout(align_timeout),
-        .drop_words(drop_words),
+        .drop_words(drop_words), .block_words(block_words),
         .status({4'd0, overflow_synced, preset_index, align_locked, timed_out, align_flag,
                  scan_failed, cal_fail, train_done, phase}),
         .slip(slip), .trims(trims), .cal_failed(cal_failed),

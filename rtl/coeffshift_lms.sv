@@ -13,7 +13,8 @@ module coeffshift_lms (
     input  logic               restart,
     input  logic               enable,
     input  logic [2:0]         unit_shift,
-    input  logic [5:0]         drop_words,
+    input  logic [7:0]         drop_words,
+    input  logic [9:0]         block_words,
 
     input  logic               word_valid,
     input  logic [15:0]        data,
@@ -21,7 +22,7 @@ module coeffshift_lms (
 
     output logic [1:0]         case_index,
     output logic [1:0]         code_case,
-    output logic [5:0]         word_in_block,
+    output logic [9:0]         word_in_block,
     output logic               previous_odd,
     output logic               apply,
     output logic               out_of_range,
@@ -72,7 +73,7 @@ module coeffshift_lms (
             positive = errors[3 * i + 1];
             exponent = positive ? errors[3 * i + 2] : !errors[3 * i];
             step[i]  = '0;
-            if (word_in_block >= drop_words && data[2 * i] == level_one
+            if (word_in_block >= 10'(drop_words) && data[2 * i] == level_one
                     && previous == previous_wanted)
                 step[i] = positive ? (exponent ? 3'sd2 : 3'sd1) : (exponent ? -3'sd2 : -3'sd1);
         end
@@ -449,9 +450,14 @@ module coeffshift_lms (
     // Case blocks
     // ------------------------------------------------------------------------
 
-    // The codes take the next case after word 61 of a block. Two register
-    // stages later they reach the slicers as the block's last word is
-    // counted. Outside adaptation they hold the first case.
+    // The codes take the next case after word BLOCK - 3 of a block. Two
+    // register stages later they reach the slicers as the block's last word
+    // is counted. Outside adaptation they hold the first case.
+    logic [9:0] block_last, code_switch;
+
+    assign block_last  = block_words - 10'd1;
+    assign code_switch = block_words - 10'd3;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             case_index    <= '0;
@@ -461,12 +467,16 @@ module coeffshift_lms (
         end else if (restart || !enable) begin
             case_index    <= restart ? 2'd0 : case_index;
             code_case     <= '0;
-            word_in_block <= restart ? 6'd0 : word_in_block;
+            word_in_block <= restart ? 10'd0 : word_in_block;
             previous_odd  <= restart ? 1'b0 : previous_odd;
         end else if (word_valid) begin
-            word_in_block <= word_in_block + 1'b1;
-            if (&word_in_block) case_index <= case_index + 1'b1;
-            if (word_in_block == 6'd61) code_case <= case_index + 1'b1;
+            if (word_in_block == block_last) begin
+                word_in_block <= '0;
+                case_index    <= case_index + 1'b1;
+            end else begin
+                word_in_block <= word_in_block + 1'b1;
+            end
+            if (word_in_block == code_switch) code_case <= case_index + 1'b1;
             previous_odd <= data[15];
         end
     end

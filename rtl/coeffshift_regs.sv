@@ -28,7 +28,8 @@ module coeffshift_regs (
     output logic [7:0]  settle_words,
     output logic [15:0] timeout_cycles,
     output logic [15:0] align_timeout,
-    output logic [5:0]  drop_words,
+    output logic [7:0]  drop_words,
+    output logic [9:0]  block_words,
 
     // Read back
     input  logic [15:0] status,
@@ -78,8 +79,11 @@ module coeffshift_regs (
     localparam logic [5:0] WINDOW        = 6'h25;
     localparam logic [5:0] PHASE_WORDS   = 6'h26;
     localparam logic [5:0] PRBS_ERRORS   = 6'h27;
+    localparam logic [5:0] BLOCK         = 6'h28;
 
-    // k is held as 5 + k, so 0 is the smallest step (k = -5).
+    // k is held as 5 + k, so 0 is the smallest step (k = -5). A case block
+    // shorter than 4 words is taken as 4, because the codes take the next
+    // case three words ahead of the switch.
     logic [2:0] step_field;
 
     assign unit_shift = step_field;
@@ -99,7 +103,8 @@ module coeffshift_regs (
             settle_words   <= 8'd16;
             timeout_cycles <= 16'd256;
             align_timeout  <= 16'd1024;
-            drop_words     <= 6'd8;
+            drop_words     <= 8'd96;
+            block_words    <= 10'd256;
         end else if (reg_we) begin
             case (reg_addr)
                 STEP:          step_field     <= (reg_wdata[2:0] > 3'd5) ? 3'd5 : reg_wdata[2:0];
@@ -114,7 +119,8 @@ module coeffshift_regs (
                 SCAN:          {settle_words, scan_words} <= reg_wdata;
                 WORD_TIMEOUT:  timeout_cycles <= reg_wdata;
                 ALIGN_TIMEOUT: align_timeout  <= reg_wdata;
-                DROP:          drop_words     <= reg_wdata[5:0];
+                DROP:          drop_words     <= reg_wdata[7:0];
+                BLOCK:         block_words    <= (reg_wdata[9:0] < 10'd4) ? 10'd4 : reg_wdata[9:0];
                 default: ;
             endcase
         end
@@ -146,7 +152,8 @@ module coeffshift_regs (
             SCAN:          reg_rdata = {settle_words, scan_words};
             WORD_TIMEOUT:  reg_rdata = timeout_cycles;
             ALIGN_TIMEOUT: reg_rdata = align_timeout;
-            DROP:          reg_rdata = {10'd0, drop_words};
+            DROP:          reg_rdata = {8'd0, drop_words};
+            BLOCK:         reg_rdata = {6'd0, block_words};
             CAL_FAILED:    reg_rdata = {9'd0, cal_failed};
             DLY_CODE:      reg_rdata = {10'd0, dly_code};
             H1:            reg_rdata = {5'd0, h1};

@@ -6,7 +6,8 @@
 Every rx word is decided in Python from the thr codes, vcal_code, cal_en
 and dly_code read at the rx_clk edge that starts it, delayed by the
 deserialisers' pipeline, so every loop closes through the real rx_clk
-domain, packer and FIFO.
+domain, packer and FIFO. The threshold nodes settle after every code
+change as the DAC run measured.
 """
 
 import collections
@@ -81,8 +82,6 @@ class Lane:
         self.dac = dac
         self.model = LaneModel(pulse, dac, offsets_v)
         self.aperture = strobe.aperture if aperture is None else aperture
-        self.threshold = {name: [self.model.threshold(name, code) for code in range(256)]
-                          for name in SLICERS}
         self.vcal = [dac.volts(code) for code in range(256)]
         self.noise_v = noise_v
         self.random = np.random.default_rng(seed)
@@ -108,37 +107,33 @@ class Lane:
         """(rx_data, rx_err, DQ index of bit 0) of the next rx word."""
         shift, prbs, align, random = self.samples(dly_code)
         first = self.slot + LAG_BITS + shift
-        threshold = self.threshold
-        even = (threshold["ep"][codes["ep"]], threshold["en"][codes["en"]])
-        odd = (threshold["op"][codes["op"]], threshold["on"][codes["on"]])
-        low = threshold["el"][codes["el"]]
-        centre = threshold["ec"][codes["ec"]]
-        high = threshold["eh"][codes["eh"]]
+        levels = self.model.thresholds({name: codes[name] for name in SLICERS}, 8)
         if cal_en:
-            return self.calibration_word(codes, first)
+            return self.calibration_word(codes, levels, first)
         if self.pattern == "decisions":
             return self.random_word(first)
         if self.pattern == "ideal":
             return self.ideal_word(first)
         if self.pattern == "align":
-            levels = [align[(first + j) % 16] for j in range(8)]
+            inputs = [align[(first + j) % 16] for j in range(8)]
         elif self.pattern == "random":
-            levels = [random[(first + j) % RANDOM_BITS.size] for j in range(8)]
+            inputs = [random[(first + j) % RANDOM_BITS.size] for j in range(8)]
         else:
-            levels = [prbs[(first + j) % PERIOD] for j in range(8)]
+            inputs = [prbs[(first + j) % PERIOD] for j in range(8)]
         if self.noise_v > 0:
-            levels = (np.asarray(levels) + self.random.normal(0, self.noise_v, 8)).tolist()
+            inputs = (np.asarray(inputs) + self.random.normal(0, self.noise_v, 8)).tolist()
 
+        ep, en, op, on = (levels[name].tolist() for name in ("ep", "en", "op", "on"))
+        low, centre, high = (levels[name].tolist() for name in ("el", "ec", "eh"))
         data = 0
         errors = 0
         previous = self.previous
-        for j, y in enumerate(levels):
+        for j, y in enumerate(inputs):
             if j % 2 == 0:
-                bit = y > (even[0] if previous else even[1])
-                i = j // 2
-                errors |= ((y > low) | (y > centre) << 1 | (y > high) << 2) << (3 * i)
+                bit = y > (ep[j] if previous else en[j])
+                errors |= ((y > low[j]) | (y > centre[j]) << 1 | (y > high[j]) << 2) << (3 * (j // 2))
             else:
-                bit = y > (odd[0] if previous else odd[1])
+                bit = y > (op[j] if previous else on[j])
             previous = int(bit)
             data |= previous << j
         self.previous = previous
@@ -165,13 +160,14 @@ class Lane:
         self.slot += 8
         return data, 0, first
 
-    def calibration_word(self, codes, first):
-        """Every slicer on VCAL. A slicer exactly at its threshold alternates
-        its decisions, as a real one at that tie reads ones half the time."""
+    def calibration_word(self, codes, levels, first):
+        """Every slicer on VCAL, which holds its code through calibration. A
+        slicer exactly at its threshold alternates its decisions, as a real
+        one at that tie reads ones half the time."""
         vcal = self.vcal[codes["vcal"]]
 
-        def decide(name):
-            level = self.threshold[name][codes[name]]
+        def decide(name, j):
+            level = float(levels[name][j])
             if vcal == level:
                 self.ties[name] = not self.ties[name]
                 return int(self.ties[name])
@@ -182,10 +178,11 @@ class Lane:
         previous = self.previous
         for j in range(8):
             if j % 2 == 0:
-                previous = decide("ep" if previous else "en")
-                errors |= (decide("el") | decide("ec") << 1 | decide("eh") << 2) << (3 * (j // 2))
+                previous = decide("ep" if previous else "en", j)
+                errors |= (decide("el", j) | decide("ec", j) << 1
+                           | decide("eh", j) << 2) << (3 * (j // 2))
             else:
-                previous = decide("op" if previous else "on")
+                previous = decide("op" if previous else "on", j)
             data |= previous << j
         self.previous = previous
         self.slot += 8
@@ -510,9 +507,9 @@ def replay(records, registers=None):
     return compared, mismatches, first
 
 
-def block_phases(records, index):
+def block_phases(records, index, registers=None):
     """PRBS7 phases of the even bits kept in each case block of the adaptations."""
-    registers = Registers()
+    registers = registers or Registers()
     rx = records.rx_words
     blocks = collections.defaultdict(set)
     counts = collections.Counter()

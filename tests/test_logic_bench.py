@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 from lanebench import (ADAPT_FIRST, RANDOM_BITS, Records, block_phases,  # noqa: E402
                        match_physical, replay)
 from logic_training import aligned_run  # noqa: E402
+from coeffshift.lms import Registers  # noqa: E402
 
 VECTORS = ROOT / "tests" / "cases" / "lms_vectors.json"
 
@@ -47,7 +48,7 @@ def vector_records(corrupt=None):
 
 def test_replay_of_the_model_vectors_finds_no_mismatch():
     compared, mismatches, first = replay(vector_records())
-    assert compared == 320
+    assert compared == 1088
     assert mismatches == 0 and first is None
 
 
@@ -55,7 +56,7 @@ def test_replay_finds_one_wrong_accumulator():
     # The replay takes the logic's state after a mismatch, so the word after
     # the wrong one differs too.
     compared, mismatches, first = replay(vector_records(corrupt=100))
-    assert compared == 320
+    assert compared == 1088
     assert mismatches == 2
     assert first.startswith("word 100 ")
 
@@ -64,7 +65,7 @@ def test_replay_fails_on_a_missing_update():
     records = vector_records()
     records.lms_after_list.pop()
     compared, mismatches, first = replay(records)
-    assert mismatches >= 1 and "320 adapted words" in first
+    assert mismatches >= 1 and "1088 adapted words" in first
 
 
 def test_replay_fails_on_a_wrong_case_order():
@@ -115,15 +116,27 @@ def test_too_few_fifo_words_fail():
 # Phases of a case block and the word boundary
 # ------------------------------------------------------------------------------
 
-def test_a_block_of_sixty_four_words_sees_every_phase():
+def block_records(words, rx_words):
     records = Records()
-    records.rx_words = [(0, 0, 8 * index + 3, index) for index in range(200)]
+    records.rx_words = [(0, 0, 8 * index + 3, index) for index in range(rx_words)]
     records.lms_words = [(ADAPT_FIRST, 0, word, 0, 0, 0, None, word, word)
-                         for word in range(64)]
-    index = [2 * word for word in range(64)]
+                         for word in range(words)]
+    return records, [2 * word for word in range(words)]
+
+
+def test_the_kept_words_of_a_block_see_every_phase():
+    records, index = block_records(256, 520)
     blocks = block_phases(records, index)
     assert list(blocks) == [(ADAPT_FIRST, 0)]
     assert len(blocks[(ADAPT_FIRST, 0)]) == 127
+
+
+def test_sixteen_kept_words_see_every_phase_and_fifteen_do_not():
+    records, index = block_records(256, 520)
+    blocks = block_phases(records, index, Registers(drop_words=240))
+    assert len(blocks[(ADAPT_FIRST, 0)]) == 127
+    blocks = block_phases(records, index, Registers(drop_words=241))
+    assert len(blocks[(ADAPT_FIRST, 0)]) < 127
 
 
 def test_a_partial_block_is_left_out():

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from coeffshift.measure import (MeasurementError, compare_bits, energy_per_bit,  # noqa: E402
                                 inner_vertical_margin, read_bits, read_wrdata,
-                                rising_edges, sample_at, swap_pairs)
+                                rising_edges, sample_at, settling, swap_pairs)
 from coeffshift.prbs import prbs7  # noqa: E402
 
 SENT = prbs7(232)
@@ -279,3 +279,86 @@ def test_energy_command(tmp_path):
     assert process.stdout.strip() == "energy_pj_per_bit = 4.5000"
     assert run("energy", "--vdd", tmp_path / "absent.dat", "--vddq", tmp_path / "vddq.dat",
                "--start", 20e-9, "--stop", 80e-9).returncode == 1
+
+
+# ------------------------------------------------------------------------------
+# DAC settling
+# ------------------------------------------------------------------------------
+
+STEP_LSB = 3e-3
+STEP_AT = 20e-9
+
+
+def step_wave(initial, final, tau, tail_fraction=0.0, tail_tau=1.0, stop=1.5e-6):
+    t = np.arange(0.0, stop, 1e-9)
+    after = np.clip(t - STEP_AT, 0.0, None)
+    shape = (1 + tail_fraction) * np.exp(-after / tau) - tail_fraction * np.exp(-after / tail_tau)
+    return t, final + (initial - final) * shape
+
+
+@pytest.mark.parametrize("initial, final", [(0.06, 0.45), (0.45, 0.06)])
+def test_settling_of_a_known_exponential_both_ways(initial, final):
+    t, v = step_wave(initial, final, 80e-9)
+    result = settling(t, v, STEP_AT, t[-1], initial, final, STEP_LSB)
+    assert result.tau == pytest.approx(80e-9, rel=0.01)
+    assert result.tail_fraction == 0.0
+    assert result.half_lsb == pytest.approx(80e-9 * np.log(0.39 / 1.5e-3), rel=0.01)
+
+
+def test_settling_tells_a_time_constant_twice_as_long():
+    t, v = step_wave(0.06, 0.45, 160e-9, stop=3e-6)
+    result = settling(t, v, STEP_AT, t[-1], 0.06, 0.45, STEP_LSB)
+    assert result.tau == pytest.approx(160e-9, rel=0.01)
+    assert result.half_lsb == pytest.approx(160e-9 * np.log(0.39 / 1.5e-3), rel=0.01)
+
+
+def test_settling_fits_an_overshoot_tail():
+    t, v = step_wave(0.06, 0.45, 80e-9, tail_fraction=0.15, tail_tau=220e-9, stop=3e-6)
+    result = settling(t, v, STEP_AT, t[-1], 0.06, 0.45, STEP_LSB)
+    assert result.tau == pytest.approx(80e-9, rel=0.03)
+    assert result.tail_tau == pytest.approx(220e-9, rel=0.03)
+    assert result.tail_fraction == pytest.approx(0.15, rel=0.05)
+    plain = settling(*step_wave(0.06, 0.45, 80e-9), STEP_AT, 1.5e-6 - 1e-9, 0.06, 0.45, STEP_LSB)
+    assert result.half_lsb > 1.5 * plain.half_lsb
+
+
+def test_settling_refuses_a_swapped_step():
+    t, v = step_wave(0.06, 0.45, 80e-9)
+    with pytest.raises(MeasurementError):
+        settling(t, v, STEP_AT, t[-1], 0.45, 0.06, STEP_LSB)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t, v: (t, v[:-1]), "one length"),
+    (lambda t, v: (t, np.where(t > 1e-6, np.nan, v)), "finite"),
+    (lambda t, v: (t[t < 400e-9], v[t < 400e-9]), "cover"),
+    (lambda t, v: (t, np.full(t.size, 0.45)), "too few"),
+])
+def test_settling_refuses_a_garbled_or_short_wave(change, message):
+    t, v = step_wave(0.06, 0.45, 80e-9)
+    t, v = change(t, v)
+    with pytest.raises(MeasurementError, match=message):
+        settling(t, v, STEP_AT, 1.4e-6, 0.06, 0.45, STEP_LSB)
+
+
+def test_settling_refuses_a_wave_that_has_not_settled():
+    t, v = step_wave(0.06, 0.45, 400e-9)
+    with pytest.raises(MeasurementError, match="end of the step"):
+        settling(t, v, STEP_AT, t[-1], 0.06, 0.45, STEP_LSB)
+
+
+def test_settle_command(tmp_path):
+    t, up = step_wave(0.06, 0.45, 80e-9, stop=1.2e-6)
+    _, down = step_wave(0.45, 0.06, 120e-9, stop=1.2e-6)
+    v = np.concatenate((up, down))
+    t = np.concatenate((t, t + 1.2e-6))
+    write_wrdata(tmp_path / "step.dat", t, v)
+    process = run("settle", "--data", tmp_path / "step.dat", "--up", STEP_AT,
+                  "--down", 1.2e-6 + STEP_AT, "--low", 0.06, "--high", 0.45, "--lsb", STEP_LSB)
+    assert process.returncode == 0, process.stderr
+    values = dict(line.split(" = ") for line in process.stdout.splitlines())
+    assert float(values["settle_up_tau_s"]) == pytest.approx(80e-9, rel=0.01)
+    assert float(values["settle_down_tau_s"]) == pytest.approx(120e-9, rel=0.01)
+    assert float(values["settle_tau_s"]) == pytest.approx(120e-9, rel=0.01)
+    assert run("settle", "--data", tmp_path / "absent.dat", "--up", STEP_AT, "--down", 1.22e-6,
+               "--low", 0.06, "--high", 0.45, "--lsb", STEP_LSB).returncode == 1

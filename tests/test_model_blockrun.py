@@ -14,7 +14,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from coeffshift.inputs import load_dac, load_pulse, load_strobe  # noqa: E402
+from coeffshift.inputs import InputError, load_dac, load_pulse, load_strobe  # noqa: E402
 from coeffshift.pulse import Pulse  # noqa: E402
 from coeffshift.synthetic import pulse_from_taps  # noqa: E402
 
@@ -70,21 +70,50 @@ def test_garbled_pulse_run_fails(tmp_path):
     assert process.returncode == 2
 
 
+SETTLE_ARGS = ("--settle-tau", 83e-9, "--settle-up-tail", 207e-9, 0.24,
+               "--settle-down-tail", 83e-9, 0.0, "--settle-half-lsb", 855e-9)
+
+
 def test_dac_levels_become_dac_json(tmp_path):
     lines = "".join(f"{code} {1.8 - 0.003 * code:.6f}\n" for code in reversed(range(256)))
     (tmp_path / "levels.txt").write_text(lines)
     process = run("dac", "--levels", tmp_path / "levels.txt", "--vddq", 1.8,
-                  "--out", tmp_path / "dac.json")
+                  "--out", tmp_path / "dac.json", *SETTLE_ARGS)
     assert process.returncode == 0, process.stderr
     record = load_dac(tmp_path / "dac.json")
     assert record.below_vddq[100] == pytest.approx(0.300)
+    assert (record.settle_tau, record.settle_half_lsb) == (83e-9, 855e-9)
+    assert (record.up_tail_tau, record.up_tail_fraction) == (207e-9, 0.24)
+    assert (record.down_tail_tau, record.down_tail_fraction) == (83e-9, 0.0)
 
 
 def test_dac_levels_with_a_code_missing_fail(tmp_path):
     lines = "".join(f"{code} {1.8 - 0.003 * code:.6f}\n" for code in range(255))
     (tmp_path / "levels.txt").write_text(lines)
     assert run("dac", "--levels", tmp_path / "levels.txt", "--vddq", 1.8,
-               "--out", tmp_path / "dac.json").returncode == 2
+               "--out", tmp_path / "dac.json", *SETTLE_ARGS).returncode == 2
+
+
+@pytest.mark.parametrize("change", [
+    lambda record: record.pop("settle_tau_s"),
+    lambda record: record.pop("settle_half_lsb_s"),
+    lambda record: record.update(settle_tau_s="83 ns"),
+    lambda record: record.update(settle_tau_s=-83e-9),
+    lambda record: record.pop("settle_down_tail_fraction"),
+    lambda record: record.update(settle_up_tail_tau_s=0.0),
+    lambda record: record.update(settle_up_tail_fraction=1.5),
+    lambda record: record.update(settle_half_lsb_s=float("nan")),
+])
+def test_dac_json_with_missing_or_garbled_settling_fails(tmp_path, change):
+    lines = "".join(f"{code} {1.8 - 0.003 * code:.6f}\n" for code in range(256))
+    (tmp_path / "levels.txt").write_text(lines)
+    run("dac", "--levels", tmp_path / "levels.txt", "--vddq", 1.8,
+        "--out", tmp_path / "dac.json", *SETTLE_ARGS)
+    record = json.loads((tmp_path / "dac.json").read_text())
+    change(record)
+    (tmp_path / "dac.json").write_text(json.dumps(record))
+    with pytest.raises(InputError):
+        load_dac(tmp_path / "dac.json")
 
 
 def test_strobe_edges_become_strobe_json(tmp_path):

@@ -82,17 +82,19 @@ def test_levels_converge_to_the_cursor():
 
 def test_first_words_of_each_case_are_dropped():
     taps = 1e-3 * np.array([6.0, 140.0, 40.0, 28.0, 18.0, 10.0, 6.0, 2.0])
-    _, _, _, trace = adapt_on(taps, words=512)
-    kept = np.array(trace.kept).reshape(-1, 64)
-    assert np.all(kept[:, :8] == 0)
-    assert np.all(kept[:, 8:].sum(axis=1) > 50)
+    _, _, _, trace = adapt_on(taps, words=2048)
+    kept = np.array(trace.kept).reshape(-1, 256)
+    assert np.all(kept[:, :96] == 0)
+    assert np.all(kept[:, 96:].sum(axis=1) > 120)
 
 
-def test_each_case_block_sees_every_prbs7_phase():
+def test_every_sixteen_kept_words_see_every_prbs7_phase():
+    registers = Registers()
     for block in range(8):
-        words = block * 64 + np.arange(64)
-        phases = (16 * words[:, None] + 2 * np.arange(8)[None, :]) % 127
-        assert np.unique(phases).size == 127
+        for first in range(registers.drop_words, registers.block_words - 15):
+            words = block * registers.block_words + first + np.arange(16)
+            phases = (16 * words[:, None] + 2 * np.arange(8)[None, :]) % 127
+            assert np.unique(phases).size == 127
 
 
 # ------------------------------------------------------------------------------

@@ -192,5 +192,5 @@ def test_settings_are_the_register_defaults():
     settings = Settings()
     assert settings.registers.error_offset == 8
     assert settings.registers.step_exponent == -5
-    assert (settings.registers.block_words, settings.registers.drop_words) == (64, 8)
+    assert (settings.registers.block_words, settings.registers.drop_words) == (256, 96)
     assert settings.first_words + settings.second_words > 20000

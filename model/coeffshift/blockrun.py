@@ -4,7 +4,7 @@
 """python3 -m coeffshift.blockrun {pulse,dac,strobe} ...
 
 pulse   wrdata of the loaded input for a lone one starting at --start
-dac     text lines "code threshold_volts" for every code 0..255
+dac     text lines "code threshold_volts" for every code 0..255, and settling
 strobe  text lines "code clk_even_rise_seconds" for every code 0..63
 
 Each writes the JSON file the model reads and checks it by reading it back.
@@ -66,7 +66,13 @@ def pulse(args):
 def dac(args):
     volts = read_pairs(args.levels, 256)
     record = {"vddq": args.vddq, "codes": list(range(256)),
-              "threshold_below_vddq_v": (args.vddq - volts).tolist()}
+              "threshold_below_vddq_v": (args.vddq - volts).tolist(),
+              "settle_tau_s": args.settle_tau,
+              "settle_up_tail_tau_s": args.settle_up_tail[0],
+              "settle_up_tail_fraction": args.settle_up_tail[1],
+              "settle_down_tail_tau_s": args.settle_down_tail[0],
+              "settle_down_tail_fraction": args.settle_down_tail[1],
+              "settle_half_lsb_s": args.settle_half_lsb}
     write_json(args.out, record)
     load_dac(args.out)
 
@@ -94,6 +100,13 @@ def main(argv=None):
     table = commands.add_parser("dac")
     table.add_argument("--levels", required=True, help="lines 'code threshold_volts'")
     table.add_argument("--vddq", type=float, required=True)
+    table.add_argument("--settle-tau", type=float, required=True, help="main time constant, s")
+    table.add_argument("--settle-up-tail", type=float, nargs=2, required=True,
+                       metavar=("TAU", "FRACTION"), help="overshoot tail of a step up in code")
+    table.add_argument("--settle-down-tail", type=float, nargs=2, required=True,
+                       metavar=("TAU", "FRACTION"), help="overshoot tail of a step down")
+    table.add_argument("--settle-half-lsb", type=float, required=True,
+                       help="time to stay within half an LSB, s")
     table.add_argument("--out", required=True)
 
     edges = commands.add_parser("strobe")

@@ -90,6 +90,12 @@ class StrobeRecord:
 class DacRecord:
     vddq: float
     below_vddq: np.ndarray
+    settle_tau: float = 0.0
+    up_tail_tau: float = 0.0
+    up_tail_fraction: float = 0.0
+    down_tail_tau: float = 0.0
+    down_tail_fraction: float = 0.0
+    settle_half_lsb: float = 0.0
     source: str = ""
 
 
@@ -131,7 +137,18 @@ def load_dac(path):
     codes = array(record, "codes", path)
     check_codes(codes, path, 256)
     below = array(record, "threshold_below_vddq_v", path, length=256)
-    return DacRecord(vddq, below, str(path))
+    tau = number(record, "settle_tau_s", path, positive=True)
+    tails = []
+    for side in ("up", "down"):
+        tails.append(number(record, f"settle_{side}_tail_tau_s", path, positive=True))
+        fraction = number(record, f"settle_{side}_tail_fraction", path)
+        if not 0 <= fraction < 1:
+            raise InputError(f"{path}: settle_{side}_tail_fraction {fraction} is outside 0 to 1")
+        tails.append(fraction)
+    half_lsb = number(record, "settle_half_lsb_s", path)
+    if half_lsb < 0:
+        raise InputError(f"{path}: settle_half_lsb_s is negative")
+    return DacRecord(vddq, below, tau, *tails, half_lsb, str(path))
 
 
 def load_slicers(path):

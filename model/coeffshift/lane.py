@@ -7,6 +7,12 @@ A slicer decides one when its input exceeds its DAC threshold plus its own
 input-referred offset. Both halves sample at the same phase of their bits,
 and each data decision picks the next bit's threshold (one-tap loop-unrolled
 DFE): the p slicer after a one, the n slicer after a zero.
+
+Every threshold node follows its code as the DAC run measured it after a
+code step: a main time constant, and an overshoot that recovers with a
+slower time constant of its own, different for steps up and down in code.
+They are tracked bit by bit, so that a code change reaches the decisions
+as it reaches the comparators.
 """
 
 import numpy as np
@@ -25,10 +31,94 @@ class LaneModel:
         self.offsets.update(offsets_v or {})
         self.noise_v = noise_v
         self.random = np.random.default_rng(seed)
+        self.nodes = {}
+        self.decay = {}
 
     def threshold(self, name, code):
-        """Input level at which slicer `name` flips with threshold `code`."""
+        """Input level at which slicer `name` flips once `code` has settled."""
         return self.dac.volts(code) + self.offsets[name]
+
+    # --------------------------------------------------------------------------
+    # Threshold settling
+    # --------------------------------------------------------------------------
+
+    def powers(self, count):
+        """exp(-t / tau) after 1 .. count bits: main, tail after a step up, down."""
+        if count not in self.decay:
+            bits = np.arange(1, count + 1) * self.pulse.ui
+            dac = self.dac
+            self.decay[count] = tuple(np.exp(-bits / tau) if tau > 0 else np.zeros(count)
+                                      for tau in (dac.settle_tau, dac.up_tail_tau,
+                                                  dac.down_tail_tau))
+        return self.decay[count]
+
+    def thresholds(self, codes, count):
+        """Threshold of every slicer in `codes` at each of `count` bits.
+
+        The codes are applied at the first bit and held. The main state
+        follows each code with settle_tau. A step up or down in code adds
+        its fraction of the step to that direction's tail target, which a
+        fast and a slow state follow with settle_tau and the tail's own time
+        constant, and their difference is the overshoot. A node starts
+        settled at its first code and snaps to its target once every state
+        is within 0.1 uV, so that a settled node sits exactly on its DAC
+        level.
+        """
+        dac = self.dac
+        main_decay, up_decay, down_decay = self.powers(count)
+        levels = {}
+        for name, code in codes.items():
+            target = dac.volts(code)
+            node = self.nodes.get(name)
+            if node is None:
+                node = self.nodes[name] = [code, target, [0.0, 0.0, 0.0], [0.0, 0.0, 0.0]]
+            last, main, up, down = node
+            if code != last:
+                tail, fraction = (up, dac.up_tail_fraction) if code > last else \
+                    (down, dac.down_tail_fraction)
+                tail[0] += fraction * (target - dac.volts(last))
+                node[0] = code
+            if main == target and up[0] == up[1] == up[2] and down[0] == down[1] == down[2]:
+                levels[name] = np.full(count, target + self.offsets[name])
+                continue
+
+            level = target + (main - target) * main_decay
+            node[1] = float(level[-1])
+            settled = abs(node[1] - target) < 1e-7
+            for tail, decay in ((up, up_decay), (down, down_decay)):
+                fast = tail[0] + (tail[1] - tail[0]) * main_decay
+                slow = tail[0] + (tail[2] - tail[0]) * decay
+                level = level + fast - slow
+                tail[1], tail[2] = float(fast[-1]), float(slow[-1])
+                settled &= abs(tail[1] - tail[0]) < 1e-7 and abs(tail[2] - tail[0]) < 1e-7
+            if settled:
+                node[1] = target
+                up[:] = [0.0, 0.0, 0.0]
+                down[:] = [0.0, 0.0, 0.0]
+            levels[name] = level + self.offsets[name]
+        return levels
+
+    def word_decisions(self, y, codes, previous):
+        """DFE and error decisions of one word whose codes settle as it runs.
+
+        y holds the word's bits, even first. Returns (data, errors), the
+        errors a (low, centre, high) triplet for each even bit.
+        """
+        y = self.noisy(np.asarray(y))
+        levels = self.thresholds(codes, y.size)
+        data = []
+        errors = []
+        for index, sample in enumerate(y.tolist()):
+            if index % 2 == 0:
+                level = levels["ep" if previous else "en"][index]
+                errors.append((int(sample > levels["el"][index]),
+                               int(sample > levels["ec"][index]),
+                               int(sample > levels["eh"][index])))
+            else:
+                level = levels["op" if previous else "on"][index]
+            previous = int(sample > level)
+            data.append(previous)
+        return data, errors
 
     def pattern_samples(self, tau):
         """y at phase tau into every bit of the repeated PRBS7 pattern."""

@@ -31,11 +31,17 @@ class Registers:
     fraction_bits: int = 5          # accumulator bits below the code
     step_exponent: int = -5         # k: an update is 2^(k + exp) LSB
     error_offset: int = 8           # off: error slicers at L -+ off, LSB
-    block_words: int = 64           # words a case holds
-    drop_words: int = 8             # words dropped after a case switch
+    block_words: int = 256          # words a case holds, 4 to 1023
+    drop_words: int = 96            # words dropped after a case switch, up to 255
     h1_max: int = 63                # 6-bit field
     level_max: int = 127            # 7-bit fields
     vref_max: int = 255
+
+    def __post_init__(self):
+        if not 4 <= self.block_words <= 1023:
+            raise ValueError(f"block_words {self.block_words} is outside the BLOCK field")
+        if not 0 <= self.drop_words <= 255:
+            raise ValueError(f"drop_words {self.drop_words} is outside the DROP field")
 
     @property
     def unit(self):

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # measure.py : extractors shared by the model and the benches
 # ------------------------------------------------------------------------------
-"""Bit comparison, inner vertical margin, energy per bit and wrdata reading.
+"""Bit comparison, inner vertical margin, energy per bit, settling and wrdata reading.
 
 Every extractor fails with MeasurementError rather than return a figure it
 cannot stand behind: too few bits, no clear alignment, a sign that makes the
@@ -93,6 +93,102 @@ def sample_at(t, v, instants):
     if instants.size and (instants.min() < t[0] or instants.max() > t[-1]):
         raise MeasurementError("a sampling instant lies outside the waveform")
     return np.interp(instants, t, np.asarray(v, dtype=float))
+
+
+# ------------------------------------------------------------------------------
+# Settling after a step
+# ------------------------------------------------------------------------------
+
+# Part of the step over which the time constant is fitted
+FIT_FROM = 0.5
+FIT_TO = 0.05
+# Smallest overshoot, in LSB, that is fitted as a tail
+TAIL_LSB = 0.1
+
+
+@dataclass(frozen=True)
+class Settling:
+    """Step response 1 - (1 + a) exp(-t / tau) + a exp(-t / tail_tau)."""
+
+    tau: float
+    tail_tau: float
+    tail_fraction: float
+    half_lsb: float
+
+
+def settling(t, v, start, stop, initial, final, lsb):
+    """Settling of a step at `start` from `initial` to `final`.
+
+    A bias that recovers slowly after the step shows as an overshoot with
+    its own time constant. That tail is fitted first, from the overshoot's
+    peak on, as ln of the overshoot. The main time constant is then a
+    least-squares fit of ln|v - final|, with the tail taken out, over the
+    part of the step between FIT_FROM and FIT_TO of its size. The half-LSB
+    time is the last exit from half an LSB of `final`, and the waveform must
+    be within a quarter LSB of `final` by `stop`.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("settling needs finite t and v of one length")
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time is not increasing")
+    if not lsb > 0:
+        raise MeasurementError("the LSB must be positive")
+    size = initial - final
+    if abs(size) < 10 * lsb:
+        raise MeasurementError(f"a step of {abs(size) / lsb:.1f} LSB is too small to fit")
+    inside = (t >= start) & (t <= stop)
+    if t[0] > start or t[-1] < stop or np.count_nonzero(inside) < 16:
+        raise MeasurementError("the waveform does not cover the step")
+    t, error = t[inside] - start, (v[inside] - final) / size
+    if abs(error[-1] * size) > 0.25 * lsb:
+        raise MeasurementError(f"{abs(error[-1] * size) / lsb:.2f} LSB from the final level "
+                               "at the end of the step")
+
+    # Overshoot tail and main time constant, each fitted with the other
+    # taken out, three times over
+    tail = np.zeros(error.size, dtype=bool)
+    crossed = np.nonzero(error < 0)[0]
+    if crossed.size:
+        peak = crossed[0] + int(np.argmin(error[crossed[0]:]))
+        tail = (np.arange(error.size) >= peak) & (-error * abs(size) > TAIL_LSB * lsb)
+        if np.count_nonzero(tail) < 5 or -error[peak] * abs(size) < 2 * TAIL_LSB * lsb:
+            tail[:] = False
+    tau, tail_tau, fraction = None, 0.0, 0.0
+    for _ in range(3):
+        if tail.any():
+            fast = (1 + fraction) * np.exp(-t[tail] / tau) if tau else 0.0
+            overshoot = fast - error[tail]
+            if np.any(overshoot <= 0):
+                raise MeasurementError("the overshoot does not stay on one side")
+            slope, offset = np.polyfit(t[tail], np.log(overshoot), 1)
+            if not slope < 0:
+                raise MeasurementError("the overshoot does not decay")
+            tail_tau, fraction = -1.0 / slope, float(np.exp(offset))
+        main = error + fraction * np.exp(-t / tail_tau) if fraction else error
+        main = main / (1 + fraction)
+        fit = (main <= FIT_FROM) & (main >= FIT_TO)
+        if np.count_nonzero(fit) < 5:
+            raise MeasurementError("too few samples between half and a twentieth of the step")
+        slope = np.polyfit(t[fit], np.log(main[fit]), 1)[0]
+        if not slope < 0:
+            raise MeasurementError("the step does not decay")
+        tau = -1.0 / slope
+        if not fraction:
+            break
+    if fraction and tail_tau <= tau:
+        raise MeasurementError("the overshoot decays faster than the step")
+
+    # Last exit from the half-LSB band, interpolated
+    band = 0.5 * lsb / abs(size)
+    outside = np.nonzero(np.abs(error) > band)[0]
+    half = 0.0
+    if outside.size:
+        last = outside[-1]
+        high, low = abs(error[last]), abs(error[last + 1])
+        half = t[last] + (high - band) / (high - low) * (t[last + 1] - t[last])
+    return Settling(tau, tail_tau if fraction else tau, fraction, float(half))
 
 
 # ------------------------------------------------------------------------------
@@ -288,9 +384,28 @@ def main(argv=None):
     energy.add_argument("--stop", type=float, required=True)
     energy.add_argument("--bit-rate", type=float, default=2e9)
 
+    settle = commands.add_parser("settle", help="DAC settling after a code step and back")
+    settle.add_argument("--data", required=True, help="wrdata of the threshold below VDDQ")
+    settle.add_argument("--up", type=float, required=True, help="instant of the code step up")
+    settle.add_argument("--down", type=float, required=True, help="instant of the step back")
+    settle.add_argument("--low", type=float, required=True, help="level of the low code, V")
+    settle.add_argument("--high", type=float, required=True, help="level of the high code, V")
+    settle.add_argument("--lsb", type=float, required=True, help="DAC LSB, V")
+
     args = parser.parse_args(argv)
     try:
-        if args.command == "bits":
+        if args.command == "settle":
+            t, (v,) = read_wrdata(args.data, vectors=1)
+            up = settling(t, v, args.up, args.down, args.low, args.high, args.lsb)
+            down = settling(t, v, args.down, t[-1], args.high, args.low, args.lsb)
+            for name, step in (("up", up), ("down", down)):
+                print(f"settle_{name}_tau_s = {step.tau:.6e}")
+                print(f"settle_{name}_tail_tau_s = {step.tail_tau:.6e}")
+                print(f"settle_{name}_tail_fraction = {step.tail_fraction:.6e}")
+                print(f"settle_{name}_half_lsb_s = {step.half_lsb:.6e}")
+            print(f"settle_tau_s = {max(up.tau, down.tau):.6e}")
+            print(f"settle_half_lsb_s = {max(up.half_lsb, down.half_lsb):.6e}")
+        elif args.command == "bits":
             result = compare_bits(read_bits(args.received), read_bits(args.sent), args.min_bits)
             print(f"bit_errors = {result.errors}")
             print(f"bits_compared = {result.compared}")

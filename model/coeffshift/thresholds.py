@@ -23,17 +23,29 @@ def saturate(value, high=CODE_MAX):
 
 @dataclass(frozen=True)
 class Dac:
-    """Threshold voltage of each code from the DAC run: vddq - below[code]."""
+    """Threshold voltage of each code from the DAC run: vddq - below[code].
+
+    After a step up or down in code the threshold follows
+    1 - (1 + a) exp(-t / tau) + a exp(-t / tail_tau), with a and tail_tau
+    of that direction. settle_tau = 0 is an ideal DAC.
+    """
 
     vddq: float
     below: np.ndarray
+    settle_tau: float = 0.0
+    up_tail_tau: float = 0.0
+    up_tail_fraction: float = 0.0
+    down_tail_tau: float = 0.0
+    down_tail_fraction: float = 0.0
 
     def __post_init__(self):
         object.__setattr__(self, "levels", [self.vddq - float(value) for value in self.below])
 
     @classmethod
     def from_record(cls, record):
-        return cls(record.vddq, np.asarray(record.below_vddq, dtype=float))
+        return cls(record.vddq, np.asarray(record.below_vddq, dtype=float), record.settle_tau,
+                   record.up_tail_tau, record.up_tail_fraction, record.down_tail_tau,
+                   record.down_tail_fraction)
 
     def volts(self, code):
         return self.levels[saturate(code)]

@@ -34,7 +34,8 @@ class Settings:
     scan_words: int = 16
     first_words: int = 8192
     second_words: int = 16384
-    latency_words: int = 2
+    latency_words: int = 15
+    case_latency_words: int = 7
     settle_lsb: float = 2.0
     registers: Registers = field(default_factory=Registers)
 
@@ -111,21 +112,24 @@ def scan(lane, strobe, codes, settings):
 def adapt(lane, tau, state, trims, words, settings, trace, position=0, log=None):
     """Runs `words` words of PRBS7 through the lane and the update.
 
-    Codes reach the slicers `latency_words` words after the word that set
-    them. Returns the PRBS7 position after the last word. `log`, a list,
-    gets every word's decisions and the accumulators after it.
+    As in the logic, a word's update reaches the codes of the word
+    `latency_words` + 1 after it, and a new case reaches the codes of word
+    `case_latency_words` of its block. The threshold nodes start settled on
+    the first codes, as after a scan. Returns the PRBS7 position after the
+    last word. `log`, a list, gets every word's decisions and the
+    accumulators after it.
     """
     registers = state.registers
     y = lane.pattern_samples(tau)
-    pending = deque([state.codes(0, trims)] * (settings.latency_words + 1))
+    history = deque([state.copy()] * (settings.latency_words + 1))
+    lane.nodes = {}
     previous = 0
     for word in range(words):
-        codes = pending.popleft()
+        code_case = case_of(max(word - settings.case_latency_words, 0), registers)[0]
+        codes = history.popleft().codes(code_case, trims)
         index = (position + np.arange(WORD_BITS)) % PERIOD
         position = (position + WORD_BITS) % PERIOD
-        samples = y[index]
-        data = lane.data_decisions(samples, codes, previous)
-        errors = lane.error_decisions(samples[0::2], codes)
+        data, errors = lane.word_decisions(y[index], codes, previous)
         case, word_in_block = case_of(word, registers)
         kept = adapt_word(state, case, word_in_block, data, errors, previous)
         if log is not None:
@@ -135,7 +139,7 @@ def adapt(lane, tau, state, trims, words, settings, trace, position=0, log=None)
                         "after": [state.h1, state.one, state.zero, state.vref]})
         previous = int(data[-1])
         trace.record(state, kept)
-        pending.append(state.codes(case_of(word + 1, registers)[0], trims))
+        history.append(state.copy())
     return position
 
 

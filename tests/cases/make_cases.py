@@ -35,6 +35,11 @@ PEAK = 1.6e-9                   # design phase of the cursor after the bit start
 TAPS = 1e-3 * np.array([1.0, 7.0, 140.0, 40.0, 24.0, 14.0, 9.0, 6.0, 4.0, 3.0, 1.5, 0.5])
 FIRST_TAP = -2
 
+# DAC settling as the dac bench measures it at tt
+SETTLE = {"settle_tau_s": 83e-9, "settle_up_tail_tau_s": 207e-9, "settle_up_tail_fraction": 0.24,
+          "settle_down_tail_tau_s": 79e-9, "settle_down_tail_fraction": 0.0,
+          "settle_half_lsb_s": 855e-9}
+
 # Strobe instants: base, step and a gentle bow so that steps differ
 STROBE_BASE = PEAK - 270e-12
 STROBE_STEP = 9.6e-12
@@ -57,7 +62,7 @@ def dac_record():
     codes = np.arange(256)
     below = LSB * codes + 0.5 * LSB * np.sin(np.pi * codes / 255)
     return {"vddq": VDDQ, "codes": codes.tolist(),
-            "threshold_below_vddq_v": [round(float(value), 7) for value in below]}
+            "threshold_below_vddq_v": [round(float(value), 7) for value in below], **SETTLE}
 
 
 # Folder, swing and all-ones level of each case
@@ -70,7 +75,7 @@ CASES = {
 
 
 # Word-by-word vectors of the update from the presets, for the logic's bench
-VECTOR_WORDS = 320
+VECTOR_WORDS = 1088
 PRESET = {"h1": 12, "one": 40, "zero": 40, "vref": 83}
 
 

@@ -1,0 +1,33 @@
+coeffshift dac code step on a loaded threshold node
+* ------------------------------------------------------------------------------
+* dac_step.sp : thr_dac settling after a code step
+* ------------------------------------------------------------------------------
+
+.include header.spice
+.include cells.spice
+.include step_stim.spice
+
+* supplies
+vvdd  vdd  0 {vdd}
+vvddq vddq 0 {vddq}
+vvss  vss  0 0
+
+* bias and VCAL at the Vref code
+xbias nbias vddq vss bias_gen
+xvcal vcal vdd vdd vss vss vdd vss vdd vss nbias vdd vddq vss vcal_gen
+
+* One slicer pair as in the lane, pad parked on a 40 ohm source near Vref.
+* The clock is held low, so the comparator loads ref_p with its input
+* device but does not kick it. ref_p is what the comparator compares.
+vpad pad_src vss {vddq-0.249}
+rpad pad_src pad 40
+vclk clk vss 0
+xpair pad vcal vss vdd clk nbias s0 s1 s2 s3 s4 s5 s6 s7
++ vss vss vdd vdd vss vss vdd vss qp qn vdd vddq vss slicer_pair
+
+.control
+set num_threads=1
+tran @STEP@ @TSTOP@
+wrdata dac_step.dat v(vddq)-v(xpair.ref_p)
+.endc
+.end
