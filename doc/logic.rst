@@ -136,9 +136,9 @@ defaults of the model's ``Settings`` and ``Registers``.
      - words of the second adaptation
    * - 0x0c
      - SCAN
-     - 0x1010
+     - 0x4010
      - bits 7:0 words counted at each dly_code (16), bits 15:8 settle words after every change of
-       codes or dly_code (8)
+       codes or dly_code (64)
    * - 0x0d
      - WORD_TIMEOUT
      - 256
@@ -149,8 +149,9 @@ defaults of the model's ``Settings`` and ``Registers``.
      - words before the alignment time-out
    * - 0x0f
      - DROP
-     - 8
-     - words dropped after every case switch; the bench checks this against the codes' latency
+     - 96
+     - bits 7:0 words dropped after every case switch; must cover the codes' latency and the
+       error DACs' settling
    * - 0x10 to 0x16
      - TRIM_EP .. TRIM_EH
      - 
@@ -183,14 +184,19 @@ defaults of the model's ``Settings`` and ``Registers``.
      - PRBS_ERRORS
      - 
      - as the port
+   * - 0x28
+     - BLOCK
+     - 256
+     - bits 9:0 words a case holds in adaptation, 4 to 1023; a smaller write is taken as 4
 
 4. Training sequence
 ====================
 
 Training starts by itself after reset, after the alignment, and again at every write of CONTROL
 bit 0. Every alignment, trim step and scanned code begins with a settle of SCAN bits 15:8 words,
-which must cover the loop from a code to the decisions that reach the logic. The phases and their
-STATUS codes are the following.
+which must cover the loop from a code to the decisions that reach the logic and the settling of
+the threshold DACs, whose codes move by up to 172 when a parked data slicer comes under trim. The
+phases and their STATUS codes are the following.
 
 .. list-table::
    :header-rows: 1
@@ -258,10 +264,20 @@ alignment failure, because it does not use the boundary.
 =============
 
 Each case of lms.py (one level after a one, one level after a zero, zero level after a one, zero
-level after a zero) holds for 64 words, and the first DROP words after a switch (8 by default, as
-lms.py) are dropped. The codes
-take the next case after word 61 of a block and reach the slicers two register stages later, so the
-first word decided with them reaches the logic as word 7 of the new block in the logic bench.
+level after a zero) holds for BLOCK words (256 by default), and the first DROP words after a
+switch (96 by default, as lms.py) are dropped. The codes take the next case after word BLOCK − 3 of
+a block and reach the slicers two register stages later, so the first word decided with them
+reaches the logic as word 7 of the new block in the logic bench. An accumulator update reaches the
+error codes three register stages after it lands (centre, case select, code) and the data codes
+one stage after it, so the first word decided with a word's update is the 16th word after it for
+the error slicers and the 14th for the data slicers.
+
+The drop must also cover the settling of the error thresholds. At a case switch the centre code
+moves by up to one + zero + 2·h1, about 130 codes, and each thr_dac settles with a time constant
+of 61 to 114 ns into its decap, with an overshoot after a step up in code that recovers in 136 to
+311 ns (section 8). 96 words leave 89 words (712 ns) between the new codes and the first kept
+sample. Any 16 consecutive kept words see all 127 PRBS7 phases at their even positions, so a drop
+of up to 240 words keeps that property.
 
 A word can keep up to eight samples, and each sample's Vref rebalance depends on the ones before
 it, so a direct chain of eight updates is far too slow for one clk cycle. The update is therefore

@@ -35,8 +35,11 @@ number stops it.
      - ``ui_s``, ``codes`` 0..63, ``clk_even_rise_s``, optional ``aperture_s``
      - clk_even rising edge after DQS_T's rising edge at the driver, per dly_code
    * - dac.json
-     - ``vddq``, ``codes`` 0..255, ``threshold_below_vddq_v``
-     - threshold of every code; no ideal LSB is assumed anywhere
+     - ``vddq``, ``codes`` 0..255, ``threshold_below_vddq_v``, ``settle_tau_s``,
+       ``settle_up_tail_tau_s``, ``settle_up_tail_fraction``, ``settle_down_tail_tau_s``,
+       ``settle_down_tail_fraction``, ``settle_half_lsb_s``
+     - threshold of every code, and its settling after a step up or down in code; no ideal LSB
+       is assumed anywhere
    * - slicers.json (optional)
      - ``offset_mv`` per slicer (ep, en, op, on, el, ec, eh), ``noise_mv``
      - input-referred offsets before trim, and slicer noise for the estimate
@@ -131,9 +134,15 @@ bit x and previous bit s = ±1, with Δ = 2^(k+x) LSB:
 the inverse of the low slicer's when σ = −1, so x = 1 means that the error's magnitude exceeds
 off. dLev is the mean of the one
 and zero levels. The four cases (one level after a one, one level after a zero, zero level after
-a one, zero level after a zero) hold 64 words each in that order. The first 8 words after a
+a one, zero level after a zero) hold 256 words each in that order. The first 96 words after a
 switch are dropped, and a sample is kept only when its decided bit and the decided bit before it
-match the case. Codes reach the slicers two words after the word that set them.
+match the case. As in the logic, a new case reaches the codes of word 7 of its block, and a word's
+update reaches the codes of the 16th word after it.
+
+Every threshold follows its code as the dac bench measured it. After a step of Δ in code the
+threshold moves as Δ·(1 − (1 + a)·exp(−t/τ) + a·exp(−t/τ_a)), where τ is the main time constant
+and a and τ_a describe an overshoot of the step up or the step down in code. The lane tracks these
+states bit by bit, so a sample taken soon after a case switch sees a threshold still on its way.
 
 5.2 Changes from the published algorithm
 ----------------------------------------
@@ -160,9 +169,10 @@ changed.
      - error against the expected level L of the case, chosen by the decisions
      - the lane has no training sequence
    * - every tap updated every sample
-     - one case at a time, samples kept only when bit and previous bit match, 8 words dropped at
+     - one case at a time, samples kept only when bit and previous bit match, 96 words dropped at
        each switch
-     - one set of error slicers serves four levels, and the drop covers the code latency
+     - one set of error slicers serves four levels, and the drop covers the code latency and the
+       error DACs' settling
    * - step 2^−11, 32-bit words
      - k = −5, accumulators with 5 fractional bits above the code
      - settles within 20,000 words while the dither stays below one LSB
@@ -174,7 +184,7 @@ changed.
      - the untrimmed termination moves the midpoint by up to 40 mV
 
 Nothing in the update draws a random number, so the logic can match it bit for bit on the same
-decisions. ``tests/cases/lms_vectors.json`` holds 320 words of decisions from the synthetic case
+decisions. ``tests/cases/lms_vectors.json`` holds 1,088 words of decisions from the synthetic case
 with the accumulators after every word, and the model's tests replay it.
 
 5.3 Registers
@@ -196,8 +206,8 @@ The model's register defaults are as follows.
      - 8 LSB
      - 24 mV at 3 mV
    * - case length, words dropped
-     - 64, 8
-     -
+     - 256, 96
+     - BLOCK from 4 to 1023, DROP up to 255
    * - h1 presets
      - 12, then 24
      - the second is used when the first scan finds no window
@@ -221,7 +231,7 @@ fails training.
 h1 has settled when the threshold offset it gives, read from the DAC table, stays within 2 LSB of
 the first post-cursor p(τ + UI) at the trained phase τ until the end of the run. The settling
 figure counts words from the start of the first adaptation, and the error figure is the largest
-deviation over the last 256 words (one cycle of the four cases).
+deviation over the last 1,024 words (one cycle of the four cases).
 
 7. Margins and estimates
 ========================
@@ -258,7 +268,7 @@ after a one. The main figures on standard output are these.
    * - model_h1_settle_words
      - words until h1 stays within 2 LSB of the first post-cursor
    * - model_h1_error_lsb
-     - largest h1 error over the last 256 words
+     - largest h1 error over the last 1,024 words
    * - model_vmargin_mv
      - noiseless inner vertical margin on the lane bench's PRBS7 bits (32 warm-up, 160 compared)
    * - model_vmargin_pd_mv
@@ -275,7 +285,8 @@ No block run existed when this model was written, so the figures below come from
 inputs in ``tests/cases`` (model, ``python3 -m coeffshift.train`` on each folder). The pulse has
 a 140 mV cursor, 40 mV h1 and 70 mV in the other taps at a 500 mV swing, and the three other cases
 scale the swing to 545 and 444 mV (termination at 48 and 32 Ω) or move the midpoint 40 mV below
-the default Vref. The DAC has a 3.0 mV LSB with a half-LSB bow.
+the default Vref. The DAC has a 3.0 mV LSB with a half-LSB bow and the settling that the dac
+bench measured at tt.
 
 .. list-table::
    :header-rows: 1
@@ -292,40 +303,40 @@ the default Vref. The DAC has a 3.0 mV LSB with a half-LSB bow.
      - 30
      - 30
    * - h1 settling, words
-     - 215
-     - 714
-     - 90
-     - 462
+     - 882
+     - 961
+     - 894
+     - 938
    * - h1 error, LSB
      - 0.76
      - 0.88
-     - 0.51
+     - 1.51
      - 1.04
    * - Vref error, mV
-     - −0.3
-     - 1.2
+     - 2.7
+     - 4.2
      - 1.8
-     - 0.6
+     - 3.6
    * - inner margin, PRBS7, mV
-     - 77.0
-     - 83.5
+     - 74.0
+     - 80.4
      - 68.3
-     - 76.6
+     - 73.6
    * - inner margin, peak distortion, mV
-     - 70.6
-     - 76.2
+     - 68.1
+     - 73.2
      - 60.1
-     - 70.7
+     - 67.6
    * - timing margin at 1e−12 (estimate), UI
-     - 0.67
-     - 0.67
+     - 0.65
+     - 0.65
      - 0.66
-     - 0.67
+     - 0.65
 
-The learning curves of the synthetic case are in ``doc/plots/training.png`` and its eye, bathtub
-and margin scan in ``doc/plots/eye.png`` (both model, made by ``tools/plot_training.py
-tests/cases/synthetic``). h1 settles within a few hundred words and then wanders by about one LSB
-with the slow beat between the 127-bit pattern and the 256-word case cycle.
+In the synthetic cases h1 settles within about 1,000 words and then wanders by about one LSB with
+the slow beat between the 127-bit pattern and the 1,024-word case cycle. The learning curves of the
+tt block runs are in ``doc/plots/training.png`` and their eye, bathtub and margin scan in
+``doc/plots/eye.png`` (both model, made by ``tools/plot_training.py tests/cases/corner_tt``).
 
 10. Limits
 ==========

@@ -100,7 +100,7 @@ module coeffshift_regs (
             first_words    <= 16'd8192;
             second_words   <= 16'd16384;
             scan_words     <= 8'd16;
-            settle_words   <= 8'd16;
+            settle_words   <= 8'd64;
             timeout_cycles <= 16'd256;
             align_timeout  <= 16'd1024;
             drop_words     <= 8'd96;

@@ -131,7 +131,8 @@ class Lane:
         for j, y in enumerate(inputs):
             if j % 2 == 0:
                 bit = y > (ep[j] if previous else en[j])
-                errors |= ((y > low[j]) | (y > centre[j]) << 1 | (y > high[j]) << 2) << (3 * (j // 2))
+                triplet = (y > low[j]) | (y > centre[j]) << 1 | (y > high[j]) << 2
+                errors |= triplet << (3 * (j // 2))
             else:
                 bit = y > (op[j] if previous else on[j])
             previous = int(bit)

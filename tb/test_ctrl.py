@@ -28,7 +28,7 @@ REGISTERS = Registers()
 # Register defaults that the time-out checks rely on
 WORD_TIMEOUT_CYCLES = 256
 ALIGN_TIMEOUT_WORDS = 1024
-SETTLE_WORDS = 16
+SETTLE_WORDS = 64
 SCAN_WORDS = 16
 CAL_WORDS = 4
 
@@ -232,25 +232,27 @@ H1_PRESETS = 0x04
 PIPELINE_CYCLES = 8             # the last word's update lands six cycles late
 FIRST_WORDS = 0x0a
 DROP = 0x0f
+BLOCK = 0x28
 RANDOM_CASES = {
-    # name: (step register 5 + k, first h1 preset, words, words dropped)
-    "lms_random_h1_floor":   (2, 0, 4096, 8),
-    "lms_random_h1_ceiling": (0, 63, 4096, 20),
+    # name: (step register 5 + k, first h1 preset, words, words dropped, block)
+    "lms_random_h1_floor":   (2, 0, 4096, 8, 256),
+    "lms_random_h1_ceiling": (0, 63, 4096, 20, 64),
 }
 
 
-def make_random(case, step, preset, words, drop):
+def make_random(case, step, preset, words, drop, block):
     async def run_case(dut):
         pulse, strobe, dac = case_inputs(CASES / "synthetic")
         lane = Lane(pulse, strobe, dac, seed=11)
         writes = ((STEP, step), (H1_PRESETS, (24 << 8) | preset), (FIRST_WORDS, words),
-                  (DROP, drop))
+                  (DROP, drop), (BLOCK, block))
         training = await train(dut, lane, writes=writes, random_decisions=True,
                                until=lambda bench: bench.phase == SCAN_ADAPTED)
         await training.bench.run(PIPELINE_CYCLES)
         records = training.bench.records
         compared, mismatches, first = replay(records, Registers(step_exponent=step - 5,
-                                                                drop_words=drop))
+                                                                drop_words=drop,
+                                                                block_words=block))
         check(case, "accumulators equal lms.py on every adapted word",
               compared == words and mismatches == 0,
               f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
@@ -267,8 +269,8 @@ def make_random(case, step, preset, words, drop):
     return cocotb.test()(run_case)
 
 
-for _case, (_step, _preset, _words, _drop) in RANDOM_CASES.items():
-    globals()[_case] = make_random(_case, _step, _preset, _words, _drop)
+for _case, (_step, _preset, _words, _drop, _block) in RANDOM_CASES.items():
+    globals()[_case] = make_random(_case, _step, _preset, _words, _drop, _block)
 
 
 # ------------------------------------------------------------------------------
