@@ -330,7 +330,8 @@ Every state that waits on the analog side ends within a bound and flags its fail
 The logic bench (``tclsh benches/run.tcl rtl``, signoff bench rtl) runs the RTL in Icarus under
 cocotb and predicts every slicer decision in Python from the codes that the logic drives, with
 ``coeffshift.lane.LaneModel`` and two rx words of deserialiser pipeline between a code and its
-decisions. rx_clk runs at 250 MHz, 1.5 ns after clk. Every loop therefore closes through the real
+decisions. Every threshold in that lane settles after a code change with the response that the
+dac bench measured at the case's corner. rx_clk runs at 250 MHz, 1.5 ns after clk. Every loop therefore closes through the real
 rx_clk domain, packer and FIFO. Its checks are these:
 
 - every word out of the FIFO is the next pair of rx words;
@@ -349,9 +350,9 @@ rx_clk domain, packer and FIFO. Its checks are these:
 The cases are the block runs of tt, ss_hot and ff_cold (tests/cases/corner_*, written by
 tests/cases/make_corner_cases.tcl), the synthetic cases term32, term48, mid40 and synthetic, the
 offset sets of DR-2 on the tt block runs, a case with ep at +60 mV and eh at −60 mV, two cases of
-random decisions that drive h1 into both ends of its field (one with k = −3), and the three
-time-outs. One run at tt gave 0 failed checks of 132 in 16 cases over 207,780 words, with 172 CPU
-seconds. The table gives the trained cases of that run next to training.py on the same inputs.
+random decisions that drive h1 into both ends of its field (one with k = −3, one with 64-word
+blocks and 20 dropped), and the three time-outs. One run at tt gave 0 failed checks of 132 in 16
+cases over 256,160 words, with 232 CPU seconds. The table gives the trained cases of that run next to training.py on the same inputs.
 
 .. list-table::
    :header-rows: 1
@@ -368,10 +369,10 @@ seconds. The table gives the trained cases of that run next to training.py on th
    * - corner_tt
      - 45
      - 45
-     - 19
      - 18
-     - 0.92
-     - 7,437
+     - 19
+     - 1.08
+     - 8,412
      - 0.08
    * - corner_ss_hot
      - 14
@@ -379,48 +380,48 @@ seconds. The table gives the trained cases of that run next to training.py on th
      - 19
      - 19
      - 0.87
-     - 481
+     - 956
      - 0.38
    * - corner_ff_cold
      - 27
      - 27
-     - 15
+     - 16
      - 15
      - 0.87
-     - 204
-     - 0.45
+     - 885
+     - 3.62
    * - synthetic
-     - 30
      - 31
-     - 14
+     - 31
+     - 12
      - 13
-     - 1.05
-     - 209
-     - 2.75
+     - 1.25
+     - 886
+     - 5.75
    * - term32
      - 30
      - 30
-     - 12
+     - 11
      - 11
      - 0.51
-     - 211
-     - 1.84
+     - 901
+     - 4.85
    * - term48
      - 30
      - 30
      - 14
      - 14
      - 0.88
-     - 475
-     - 1.18
+     - 965
+     - 4.19
    * - mid40
      - 30
      - 30
      - 13
      - 13
      - 1.04
-     - 234
-     - 0.63
+     - 937
+     - 3.64
 
 The reset test (``tclsh benches/run.tcl reset``) holds rst_n low for ten clk cycles and runs 256
 more, reading every register address, and counts the outputs that were ever x or z: 0 of 16.
@@ -438,7 +439,8 @@ about 23 CPU seconds a corner.
 
 ``make synth``, part of ``make build``, maps coeffshift_ctrl to sky130_fd_sc_hd with Yosys
 (read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. It
-gives 9,662 cells and 89,500 µm² of cell area. OpenSTA in OpenROAD, after repair_design and
-repair_timing on that netlist without placement or wire parasitics, gives −0.05 ns of setup slack
-at ss_100C_1v60 with clk at 8 ns and rx_clk at 4 ns. This is an estimate, and the OpenROAD flow
-with placement and routing decides the slack.
+gives 9,854 cells and 90,770 µm² of cell area. OpenSTA in OpenROAD, after repair_design and
+repair_timing on the netlist before the BLOCK register, without placement or wire parasitics,
+gave −0.05 ns of setup slack at ss_100C_1v60 with clk at 8 ns and rx_clk at 4 ns. That estimate
+was not repeated on the present netlist, and the OpenROAD flow with placement and routing decides
+the slack.

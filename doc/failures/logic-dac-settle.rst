@@ -40,8 +40,8 @@ the current step. The figures went into dac.json at each corner.
 
 The model lane (``coeffshift.lane``) now follows every threshold code with
 that response bit by bit, in training.py and in the logic bench alike, and
-training.py takes the logic's own latencies. training.py on the block runs
-of each corner (model) then gives the following.
+training.py takes the logic's own latencies. On the block runs of each
+corner (model, tests/cases/corner_*) the h1 figures are the following.
 
 .. list-table::
    :header-rows: 1
@@ -63,18 +63,29 @@ of each corner (model) then gives the following.
      - 1.08 / 8,160
      - 1.13 / 952
      - 0.87 / 888
+   * - the same, trained by coeffshift_ctrl (``train --logic``)
+     - 1.08 / 8,412
+     - 0.87 / 956
+     - 0.87 / 885
 
 Case blocks are now a register, BLOCK, of 256 words by default, and DROP
 holds up to 255 words with 96 by default, in the RTL and in lms.py. The
 first kept sample comes 89 words (712 ns) after the new codes reach the
 DACs. Its error thresholds are then within 0.39, 1.53 and 0.07 LSB of their
-codes at tt, ss_hot and ff_cold, the rest being the overshoot's tail at
-ss_hot. Every 16 consecutive kept words still see all 127 PRBS7 phases at
+codes at tt, ss_hot and ff_cold (model), and at ss_hot most of that is the
+overshoot's tail. Every 16 consecutive kept words still see all 127 PRBS7 phases at
 their even positions. The training lengths (8,192 and 16,384 words) were
 left as they were, since h1 settles within 20,000 words at every corner.
 
 The same settling broke the calibration in the logic bench. With the
-settle of 16 words (128 ns) after every trim step, 2 to 12 slicers a case
-trimmed one or two codes off their crossing, most of them data slicers
-whose codes had just come back from being parked at 0 or 255. The settle
-register (SCAN bits 15:8) now resets to 64 words.
+settle of 16 words (128 ns) after every trim step, the run at tt ended with
+12 failed checks of 132, eleven of them trims. Every trained case trimmed
+three or four data slicers a code off the crossing with no offset (op by
+two codes at ss_hot),
+and the offset sets and the cal_fail case missed by a code, most of them
+data slicers whose codes had just come back from being parked at 0 or 255.
+The settle register (SCAN bits 15:8) now resets to 64 words (512 ns), and
+the same bench then passes all 132 checks in 16 cases over 256,160 words.
+The twelfth check was the random-decision case meant to drive h1 into the
+top of its field, which no longer got there with 256-word blocks. It now
+writes BLOCK to 64, which also exercises the register.
