@@ -13,7 +13,7 @@ namespace eval dac {
     variable trip_lead 6e-9
     variable clock_first 1.015e-9
     variable clock_period 1e-9
-    # code step of dac_step.sp: lowest and highest error codes of training
+    # code step of dac_step.sp, about the span of the error codes in training
     variable step_codes {20 150}
     variable step_lead 20e-9
     variable step_hold 2.5e-6
