@@ -6,6 +6,7 @@ source [file join $bench::root benches lane.tcl]
 source [file join $bench::root benches blocks.tcl]
 source [file join $bench::root benches bench_dac.tcl]
 source [file join $bench::root benches strobe.tcl]
+source [file join $bench::root benches aperture.tcl]
 
 proc bench_blocks {} {
     set figures [blocks::run]

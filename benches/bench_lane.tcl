@@ -6,6 +6,7 @@ source [file join $bench::root benches lane.tcl]
 source [file join $bench::root benches blocks.tcl]
 source [file join $bench::root benches bench_dac.tcl]
 source [file join $bench::root benches strobe.tcl]
+source [file join $bench::root benches aperture.tcl]
 
 namespace eval lane {
     variable warmup 32
@@ -56,17 +57,26 @@ proc lane::run {} {
     set signals {v(rx_clk)}
     for {set i 0} {$i < 8} {incr i} { lappend signals v(rx_data$i) }
     for {set i 0} {$i < 12} {incr i} { lappend signals v(rx_err$i) }
-    lappend signals v(xlane.clk_even) v($lane::probe_in) v($lane::probe_thp) v($lane::probe_thn) \
-        v(xlane.xerr.thr_c) i(vvdd) i(vvddq) i(vvtt)
+    lappend signals v(xlane.clk_even)
+    foreach node $lane::probes {
+        lappend signals v(xlane.$node)
+    }
+    lappend signals v(dq) i(vvdd) i(vvddq) i(vvtt)
     set tstop [expr {$count * $ui}]
-    set deck [bench::stage_map lane [dict create TSTOP $tstop SIGNALS [join $signals]]]
-    bench::ngspice $deck
+    set deck [bench::stage_map lane [dict create TSTOP $tstop SAVES [join $signals] \
+        WRITE "wrdata lane.dat [join $signals]"]]
+    set log [bench::ngspice $deck]
+    if {![regexp {Transient analysis time\s*=\s*([0-9.eE+-]+)} $log -> seconds]} {
+        error "lane.sp: no transient analysis time in its log"
+    }
+    bench::figure transient_cpu_s [format %.1f $seconds]
+    bench::figure cpu_s_per_bit [format %.3f [expr {$seconds / $count}]]
 
     return [bench::values [bench::python [file join $bench::root benches lane_figures.py] \
         --data lane.dat --sent sent.txt --warmup $warmup --ui $ui \
         --vdd [bench::vdd] --vddq [bench::vddq] --reset [expr {$reset_release}] \
         --pulse pulse.json --strobe strobe.json --codes codes.json \
-        --aperture-ps $lane::aperture_ps]]
+        --aperture aperture.json]]
 }
 
 proc bench_lane {} {

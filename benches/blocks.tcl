@@ -18,8 +18,8 @@ proc blocks::pulse {} {
     bench::write_file stim.spice [lane::driver dq dq_near $bits 0 dq_ref]
     set swing [bench::param_of driver.spice drv_swing]
     set tstop [expr {($lead + 1 + $tail) * $ui}]
-    set probe [string map {xlane. {}} $lane::probe_in]
-    set deck [bench::stage_map pulse [dict create PROBE $probe SWING $swing TSTOP $tstop]]
+    set deck [bench::stage_map pulse [dict create PROBE $lane::pulse_probe SWING $swing \
+        TSTOP $tstop]]
     set values [bench::values [bench::ngspice $deck]]
 
     bench::python -m coeffshift.blockrun pulse --data pulse.dat \
@@ -34,14 +34,28 @@ proc blocks::pulse {} {
 
 # Returns the model's figures and leaves codes.json in the run folder.
 proc blocks::train {args} {
+    if {![string is double -strict $lane::aperture_ps]} {
+        error "no aperture measured at this corner"
+    }
     set output [bench::python -m coeffshift.train --pulse pulse.json --strobe strobe.json \
-                    --dac dac.json --out codes.json --aperture-ps $lane::aperture_ps {*}$args]
+                    --dac dac.json --out codes.json --aperture-ps $lane::aperture_ps \
+                    --comparator aperture.json {*}$args]
     return [bench::values $output]
 }
 
 proc blocks::run {args} {
+    set figures [aperture::measure]
+    set lane::aperture_ps [dict get $figures even_ps]
     blocks::pulse
     dac::table
     strobe::instants
-    return [blocks::train {*}$args]
+    return [dict merge [blocks::train {*}$args] [blocks::prefixed aperture_ $figures]]
+}
+
+proc blocks::prefixed {prefix figures} {
+    set out [dict create]
+    dict for {name value} $figures {
+        dict set out $prefix[string map [list $prefix {}] $name] $value
+    }
+    return $out
 }

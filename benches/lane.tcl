@@ -5,12 +5,18 @@
 namespace eval lane {
     variable ui 500e-12
     variable edge 60e-12
-    # even slicer input and thresholds, probed inside slicer_pair
-    variable probe_in  xlane.xeven.in_p
-    variable probe_thp xlane.xeven.thr_p
-    variable probe_thn xlane.xeven.thr_n
-    # slicer sampling instant after its clock crossing
-    variable aperture_ps 0
+    # comparator inputs behind their cal muxes and the DAC nodes, +h1 and
+    # -h1 data slicers and the centre error slicer
+    variable probes {
+        xeven.in_p xeven.ref_p xeven.thr_p
+        xeven.in_n xeven.ref_n xeven.thr_n
+        xerr.in_c  xerr.ref_c  xerr.thr_c
+    }
+    # the model's pulse response is taken where the +h1 slicer's input is
+    variable pulse_probe xeven.in_p
+    # even data slicers' sampling instant after the clk_even crossing, set by
+    # the aperture run at this corner
+    variable aperture_ps ""
 }
 
 # ------------------------------------------------------------------------------

@@ -13,16 +13,18 @@ import sys
 
 import numpy as np
 
-from coeffshift.measure import (MeasurementError, compare_bits, energy_per_bit,
-                                inner_vertical_margin, read_bits, read_wrdata,
-                                rising_edges, sample_at)
+from coeffshift.aperture import load_aperture
+from coeffshift.measure import (MeasurementError, comparator_margin, compare_bits,
+                                energy_per_bit, inner_vertical_margin, kick, read_bits,
+                                read_wrdata, rising_edges, sample_at)
 
 # wrdata vector order written by bench_lane.tcl
 DATA_BITS = 8
 ERROR_BITS = 12
 NAMES = (["rx_clk"] + [f"rx_data{i}" for i in range(DATA_BITS)]
          + [f"rx_err{i}" for i in range(ERROR_BITS)]
-         + ["clk_even", "slicer_in", "thr_p", "thr_n", "thr_c", "i_vdd", "i_vddq", "i_vtt"])
+         + ["clk_even", "in_p", "ref_p", "thr_p", "in_n", "ref_n", "thr_n",
+            "in_c", "ref_c", "thr_c", "pad", "i_vdd", "i_vddq", "i_vtt"])
 
 # Words this soon after the reset release still hold the pipeline's fill.
 FILL_WORDS = 3
@@ -43,7 +45,7 @@ def parse(argv):
     parser.add_argument("--pulse", required=True)
     parser.add_argument("--strobe", required=True)
     parser.add_argument("--codes", required=True)
-    parser.add_argument("--aperture-ps", type=float, default=0.0)
+    parser.add_argument("--aperture", required=True, help="aperture.json of the aperture run")
     return parser.parse_args(argv)
 
 
@@ -115,7 +117,9 @@ def figures(args):
     pulse = load_json(args.pulse)
     strobe = load_json(args.strobe)
     codes = load_json(args.codes)
-    aperture_s = args.aperture_ps * 1e-12
+    aperture_s, apertures = load_aperture(args.aperture)
+    if "ec" not in apertures:
+        raise MeasurementError(f"{args.aperture}: no aperture for the centre error slicer")
     ui = args.ui
     out = {}
 
@@ -128,7 +132,7 @@ def figures(args):
     out["alignment_lag"] = result.lag
     out["even_odd_swapped"] = int(result.swapped)
 
-    # even samples of the compared bits
+    # even samples of the compared bits, at the data slicers' aperture
     instants, index = even_samples(t, waves, args.vdd, aperture_s, pulse, ui)
     first = args.warmup + max(result.lag, 0)
     last = args.warmup + result.lag + received.size
@@ -136,15 +140,28 @@ def figures(args):
     if np.count_nonzero(keep) < 32:
         raise MeasurementError(f"only {np.count_nonzero(keep)} even samples in the compared bits")
     instants, index = instants[keep], index[keep]
-    samples = sample_at(t, waves["slicer_in"], instants)
-    thr_p = sample_at(t, waves["thr_p"], instants)
-    thr_n = sample_at(t, waves["thr_n"], instants)
-    margin = inner_vertical_margin(samples, sent[index], sent[index - 1], thr_p, thr_n)
-    out["vmargin_mv"] = round(margin * 1e3, 2)
-    out["even_samples"] = int(index.size)
 
-    # error bits beside their even bits (DR-1)
-    out["err_alignment_errors"] = error_alignment(t, waves, instants, index, data, errors,
+    # margin on what each comparator sees
+    def at(name):
+        return sample_at(t, waves[name], instants)
+
+    after_one = at("in_p") - at("ref_p")
+    after_zero = at("in_n") - at("ref_n")
+    bits, previous = sent[index], sent[index - 1]
+    out["vmargin_mv"] = round(comparator_margin(after_one, after_zero, bits, previous) * 1e3, 2)
+    out["vmargin_single_ended_mv"] = round(
+        inner_vertical_margin(at("in_p"), bits, previous, at("thr_p"), at("thr_n")) * 1e3, 2)
+    out["even_samples"] = int(index.size)
+    out["aperture_ps"] = round(aperture_s * 1e12, 2)
+
+    # the +h1 slicer's own kick at its aperture
+    typical, worst = kick(at("ref_p"), at("thr_p"))
+    out["kick_mv"] = round(typical * 1e3, 2)
+    out["kick_worst_mv"] = round(worst * 1e3, 2)
+
+    # error bits beside their even bits (DR-1), at the centre slicer's aperture
+    centre = instants + (apertures["ec"] - aperture_s)
+    out["err_alignment_errors"] = error_alignment(t, waves, centre, index, data, errors,
                                                   result, args.warmup)
 
     # energy over the compared bits, vtt left out
@@ -163,7 +180,7 @@ def figures(args):
 
 def error_alignment(t, waves, instants, index, data, errors, result, warmup):
     """Centre error bits that differ from the decision predicted at their
-    even bit's instant."""
+    even bit's instant, on the centre comparator's differential input."""
     by_index = dict(zip(index.tolist(), instants.tolist()))
     mismatches = 0
     checked = 0
@@ -175,13 +192,13 @@ def error_alignment(t, waves, instants, index, data, errors, result, warmup):
             bit_index = warmup + result.lag + stream
             if bit_index not in by_index:
                 continue
-            instant = by_index[bit_index]
-            level = float(sample_at(t, waves["slicer_in"], [instant])[0])
-            centre = float(sample_at(t, waves["thr_c"], [instant])[0])
-            if abs(level - centre) < AMBIGUOUS_V:
+            instant = [by_index[bit_index]]
+            level = float(sample_at(t, waves["in_c"], instant)[0]
+                          - sample_at(t, waves["ref_c"], instant)[0])
+            if abs(level) < AMBIGUOUS_V:
                 continue
             checked += 1
-            mismatches += int(errors[word, 3 * position + 1] != (level > centre))
+            mismatches += int(errors[word, 3 * position + 1] != (level > 0))
     if checked < 16:
         raise MeasurementError(f"only {checked} error bits could be checked")
     return mismatches

@@ -40,6 +40,10 @@ number stops it.
    * - slicers.json (optional)
      - ``offset_mv`` per slicer (ep, en, op, on, el, ec, eh), ``noise_mv``
      - input-referred offsets before trim, and slicer noise for the estimate
+   * - aperture.json (optional)
+     - ``even_data_s``, ``aperture_s``, ``offset_v``, ``gain`` and ``kicked_offset_v`` per slicer
+     - written by the aperture bench; the benches pass ``even_data_s`` as ``--aperture-ps`` and
+       the file as ``--comparator``
 
 ``python3 -m coeffshift.blockrun`` turns the benches' raw results (an ngspice ``wrdata`` file of the
 lone one, ``code volts`` lines of the DAC run, ``code seconds`` lines of the strobe-path run) into
@@ -58,6 +62,13 @@ linear.
 An even bit starting at t_n at the driver is sampled at t_n + clk_even_rise_s(code) + aperture.
 The sampled bit is the one whose pulse is largest at that instant, so an instant beyond one UI
 samples a later bit. Both halves sample at the same phase of their own bits.
+
+The aperture is the even data slicers' sampling instant after the clk_even crossing at half the
+supply. The aperture bench finds it at each corner by moving ramps on the pad across the clock
+edge. A rising ramp is decided as one when it crosses the threshold after the sampling instant,
+and a falling ramp the other way round. A constant input offset parts the two flips by equal
+times, so the instant is their mean and the offset is half their distance times the slope.
+Undisturbed means with the slicer clocks held low, as in the pulse run.
 
 4. Threshold codes
 ==================
@@ -228,8 +239,17 @@ deviation over the last 256 words (one cycle of the four cases).
 
 The inner vertical margin is the least distance, over the even bits compared, from the sampled
 voltage to the threshold that the previous bit selects, negative where a decision is wrong. It is
-noiseless. The model and the lane bench compute it with the same function,
-``coeffshift.measure.inner_vertical_margin``, on the same PRBS7 bits.
+noiseless. The lane reads it as the comparator sees it, on the differential input (in_p − ref_p
+after a one, in_n − ref_n after a zero, both behind their cal muxes) at the aperture.
+
+When the clock rises, the input pair draws channel charge through the cal muxes, and its higher
+side draws more. At the aperture both inputs have fallen by about 100 mV, and the differential
+is compressed to a gain g of the undisturbed one and shifted by the kick that the other slicers
+put on the pad. The aperture bench fits D = g·x + d over its ramps, x being the undisturbed
+differential and D the kicked one at the aperture. With that file, model_vmargin_mv is taken on
+g·(y − threshold) + d for the slicer that the previous bit selects, which is what the lane reads.
+model_vmargin_input_mv keeps the margin on the undisturbed input. Both use
+``coeffshift.measure`` on the same PRBS7 bits as the lane.
 
 The peak-distortion margin at phase τ is ``p0 - abs(p1 - h1) - abs(mid - Vref) - sum(abs(others))``,
 with h1 and Vref read from the applied thresholds. The margin scan evaluates it, and the PRBS7
@@ -260,7 +280,10 @@ after a one. The main figures on standard output are these.
    * - model_h1_error_lsb
      - largest h1 error over the last 256 words
    * - model_vmargin_mv
-     - noiseless inner vertical margin on the lane bench's PRBS7 bits (32 warm-up, 160 compared)
+     - noiseless inner vertical margin on the lane bench's PRBS7 bits (32 warm-up, 160 compared),
+       on the comparator inputs when aperture.json is given
+   * - model_vmargin_input_mv
+     - the same on the undisturbed slicer input
    * - model_vmargin_pd_mv
      - peak-distortion inner margin at the trained phase
    * - model_timing_margin_ui
@@ -331,6 +354,7 @@ with the slow beat between the 127-bit pattern and the 256-word case cycle.
 ==========
 
 The model superposes a pulse response, so it is exact only for a linear path. The slicers decide
-at an instant with an input-referred offset and no aperture or regeneration of their own, and the
-aperture offset is an input. The error-rate estimate assumes Gaussian noise and jitter and right
+at an instant with an input-referred offset and no regeneration of their own. The aperture and
+the comparator's kicked gain and offset are inputs, measured at the Vref code, and the same gain
+and offset are applied at every threshold. The error-rate estimate assumes Gaussian noise and jitter and right
 previous decisions. These figures come from the model and are no measurement of a low error rate.

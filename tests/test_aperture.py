@@ -157,8 +157,10 @@ def write_wrdata(path, t, vectors):
     np.savetxt(path, np.column_stack(columns))
 
 
-def sweep_case(tmp_path, instant_ps, period=1e-9, clock_delay=150 * PS, path=15 * PS):
-    """Even slicer ep and en sampling at instant_ps after clk_even, one ramp a cycle."""
+def sweep_case(tmp_path, instant_ps, period=1e-9, clock_delay=150 * PS, path=15 * PS,
+               gain=0.8, shift=-3e-3, slope=0.4e9):
+    """Even slicers ep, en and ec sampling at instant_ps after clk_even, one
+    ramp a cycle, the data comparators' inputs kicked to gain and shift."""
     vdd = 1.8
     offsets = np.arange(-60, 37, 4) * PS
     cycles = 2 * offsets.size + 2
@@ -169,16 +171,20 @@ def sweep_case(tmp_path, instant_ps, period=1e-9, clock_delay=150 * PS, path=15 
     clk_even = clock(t, [(time + clock_delay, level) for time, level in edges])
     clk_odd = vdd - clk_even
     plan, q = [], np.zeros_like(t)
+    signal, threshold = np.full_like(t, 1.5), np.full_like(t, 1.5)
     for index, offset in enumerate(np.concatenate((offsets, offsets))):
         sense = 1 if index < offsets.size else -1
         edge = 0.5e-9 + (index + 1) * period + clock_delay
         plan.append(f"even {sense} {edge + offset - path:.6e}")
         decision = ideal_decisions([offset], sense, instant_ps * PS)[0]
         q[(t > edge + 100 * PS) & (t < edge + period)] = decision * vdd
+        near = (t > edge - 200 * PS) & (t < edge + 200 * PS)
+        signal[near] = 1.5 + gain * sense * slope * (t[near] - edge - offset) + shift
     (tmp_path / "plan.txt").write_text("\n".join(plan) + "\n")
-    (tmp_path / "paths.txt").write_text(f"ep even {path:.6e} 4e8\nen even {path:.6e} 4e8\n"
-                                        f"ec even {path:.6e} 4e8\n")
-    write_wrdata(tmp_path / "sweep.dat", t, [clk_even, clk_odd, q, q, q])
+    (tmp_path / "paths.txt").write_text(f"ep even {path:.6e} {slope}\nen even {path:.6e} {slope}\n"
+                                        f"ec even {path:.6e} {slope}\n")
+    write_wrdata(tmp_path / "sweep.dat", t, [clk_even, clk_odd, q, q, q,
+                                             signal, threshold, signal, threshold])
     return ["sweep", "--data", str(tmp_path / "sweep.dat"), "--plan", str(tmp_path / "plan.txt"),
             "--paths", str(tmp_path / "paths.txt"), "--slicers", "ep:even", "en:even", "ec:even",
             "--vdd", "1.8", "--out", str(tmp_path / "aperture.json")]
@@ -191,6 +197,27 @@ def test_sweep_command_finds_the_instant(tmp_path, capsys, instant_ps):
     assert even == pytest.approx(instant_ps * PS, abs=2 * PS)
     assert set(slicers) == {"ep", "en", "ec"}
     assert "even_spread_ps = 0.00" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("gain, shift", [(0.8, -3e-3), (1.0, 2e-3)])
+def test_sweep_command_finds_the_comparator_gain_and_offset(tmp_path, gain, shift):
+    assert aperture.main(sweep_case(tmp_path, -5.0, gain=gain, shift=shift)) == 0
+    comparator = aperture.load_comparator(tmp_path / "aperture.json")
+    assert comparator["ep"][0] == pytest.approx(gain, rel=0.03)
+    assert comparator["en"][1] == pytest.approx(shift, abs=0.3e-3)
+
+
+def test_input_gain_of_a_line():
+    undisturbed = np.linspace(-0.04, 0.04, 9)
+    gain, offset = aperture.input_gain(undisturbed, 0.75 * undisturbed - 0.004)
+    assert gain == pytest.approx(0.75)
+    assert offset == pytest.approx(-0.004)
+
+
+def test_an_inverted_comparator_input_fails():
+    undisturbed = np.linspace(-0.04, 0.04, 9)
+    with pytest.raises(ApertureError):
+        aperture.input_gain(undisturbed, -undisturbed)
 
 
 def test_sweep_command_without_its_plan_fails(tmp_path):

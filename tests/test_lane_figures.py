@@ -116,7 +116,7 @@ def alignment_case(flip=None):
     instants = index * UI + 0.25e-9
     levels = np.where((index // 2) % 3 == 0, 1.40, 1.20)
     slicer_in = np.interp(t, instants, levels)
-    waves = {"slicer_in": slicer_in, "thr_c": np.full_like(t, 1.30)}
+    waves = {"in_c": slicer_in, "ref_c": np.full_like(t, 1.30)}
     data = np.zeros((words, 8), dtype=np.uint8)
     errors = np.zeros((words, 12), dtype=np.uint8)
     for word in range(words):
@@ -138,6 +138,15 @@ def test_one_misplaced_error_bit_is_counted():
     assert lane_figures.error_alignment(*case, warmup=0) == 1
 
 
+def test_a_kick_shared_by_both_comparator_inputs_changes_no_error_bit():
+    t, waves, instants, index, data, errors, result = alignment_case()
+    # enough to put every one level under the threshold on the signal side alone
+    dip = -0.15 * np.exp(-((t - 0.25e-9) % (2 * UI)) / 30e-12)
+    waves = {"in_c": waves["in_c"] + dip, "ref_c": waves["ref_c"] + dip}
+    assert lane_figures.error_alignment(t, waves, instants, index, data, errors, result,
+                                        warmup=0) == 0
+
+
 def test_error_bits_one_word_late_are_mostly_wrong():
     t, waves, instants, index, data, errors, result = alignment_case()
     late = np.roll(errors, 1, axis=0)
@@ -155,7 +164,8 @@ def test_missing_data_file_fails(tmp_path):
     code = lane_figures.main(["--data", str(tmp_path / "none.dat"), "--sent", str(sent),
                               "--warmup", "32", "--ui", "5e-10", "--vdd", "1.8",
                               "--vddq", "1.8", "--reset", "8e-9", "--pulse", "p.json",
-                              "--strobe", "s.json", "--codes", "c.json"])
+                              "--strobe", "s.json", "--codes", "c.json",
+                              "--aperture", "a.json"])
     assert code == 2
 
 
@@ -167,5 +177,6 @@ def test_garbled_data_file_fails(tmp_path):
     code = lane_figures.main(["--data", str(data), "--sent", str(sent),
                               "--warmup", "32", "--ui", "5e-10", "--vdd", "1.8",
                               "--vddq", "1.8", "--reset", "8e-9", "--pulse", "p.json",
-                              "--strobe", "s.json", "--codes", "c.json"])
+                              "--strobe", "s.json", "--codes", "c.json",
+                              "--aperture", "a.json"])
     assert code == 2

@@ -14,9 +14,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from coeffshift.measure import (MeasurementError, compare_bits, energy_per_bit,  # noqa: E402
-                                inner_vertical_margin, read_bits, read_wrdata,
-                                rising_edges, sample_at, swap_pairs)
+from coeffshift.measure import (MeasurementError, comparator_margin,  # noqa: E402
+                                compare_bits, energy_per_bit, inner_vertical_margin, kick,
+                                read_bits, read_wrdata, rising_edges, sample_at, swap_pairs)
 from coeffshift.prbs import prbs7  # noqa: E402
 
 SENT = prbs7(232)
@@ -221,6 +221,53 @@ def test_margin_inputs_must_agree():
         inner_vertical_margin([], [], [], AFTER_ONE, AFTER_ZERO)
     with pytest.raises(MeasurementError):
         inner_vertical_margin([np.nan], [1], [1], AFTER_ONE, AFTER_ZERO)
+
+
+def test_comparator_margin_judges_each_bit_on_the_slicer_its_previous_bit_selects():
+    bits = [1, 0, 1, 0]
+    previous = [1, 1, 0, 0]
+    after_one = [0.060, -0.045, 0.500, 0.500]
+    after_zero = [0.500, 0.500, 0.080, -0.070]
+    margin = comparator_margin(after_one, after_zero, bits, previous)
+    assert margin == pytest.approx(0.045)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_comparator_margin_picks_the_worst_in_either_order(order):
+    bits = [1, 1][::order]
+    previous = [1, 0][::order]
+    after_one = [0.030, 0.900][::order]
+    after_zero = [-0.900, 0.020][::order]
+    assert comparator_margin(after_one, after_zero, bits, previous) == pytest.approx(0.020)
+
+
+def test_comparator_margin_is_negative_on_the_wrong_side():
+    assert comparator_margin([-0.010], [0.3], [1], [1]) == pytest.approx(-0.010)
+
+
+def test_comparator_margin_inputs_must_agree():
+    with pytest.raises(MeasurementError):
+        comparator_margin([0.1, 0.1], [0.1], [1, 1], [1, 1])
+
+
+def test_kick_is_the_threshold_side_less_the_dac_node():
+    dac = np.full(5, 1.55)
+    moved = dac + np.array([-0.010, -0.012, -0.011, 0.004, -0.030])
+    typical, worst = kick(moved, dac)
+    assert typical == pytest.approx(-0.011)
+    assert worst == pytest.approx(-0.030)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kick_worst_keeps_its_sign_in_either_order(order):
+    moved = np.array([0.020, -0.015, 0.001])[::order]
+    assert kick(moved + 1.5, np.full(3, 1.5))[1] == pytest.approx(0.020)
+
+
+@pytest.mark.parametrize("moved", [[], [np.nan]])
+def test_kick_without_samples_fails(moved):
+    with pytest.raises(MeasurementError):
+        kick(moved, np.zeros(len(moved)))
 
 
 def test_margin_command(tmp_path):

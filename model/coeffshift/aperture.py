@@ -98,6 +98,26 @@ def aperture_and_offset(rise_flip, fall_flip, slope_v_per_s):
     return aperture, offset
 
 
+def input_gain(undisturbed_v, kicked_v):
+    """(gain, offset) of the comparator's kicked differential input against
+    the undisturbed one, a least-squares line through every sample.
+
+    The input pair draws more channel charge on its higher side when the
+    clock rises, so the kick compresses the differential that the comparator
+    integrates and the pad's share of it shifts it.
+    """
+    undisturbed = np.asarray(undisturbed_v, dtype=float)
+    kicked = np.asarray(kicked_v, dtype=float)
+    if undisturbed.shape != kicked.shape or undisturbed.size < 4:
+        raise ApertureError("the gain needs four paired samples at least")
+    if np.ptp(undisturbed) <= 0:
+        raise ApertureError("the undisturbed inputs do not spread")
+    gain, offset = np.polyfit(undisturbed, kicked, 1)
+    if gain <= 0:
+        raise ApertureError(f"comparator input gain {gain:.3f} is not positive")
+    return float(gain), float(offset)
+
+
 # ------------------------------------------------------------------------------
 # Paths
 # ------------------------------------------------------------------------------
@@ -220,19 +240,22 @@ def sweep_offsets(edges, plan_times, path_delay):
 
 def sweep(args):
     slicers = parse_slicers(args.slicers)
-    t, values = read_wrdata(args.data, vectors=2 + len(slicers))
+    probed = ("ep", "en")
+    t, values = read_wrdata(args.data, vectors=2 + len(slicers) + 2 * len(probed))
     edges = {"even": crossings(t, values[0], args.vdd / 2, "rise"),
              "odd": crossings(t, values[1], args.vdd / 2, "rise")}
     plan = [(clock, int(sense), float(time)) for clock, sense, time in read_rows(args.plan, 3)]
     table = {row[0]: (row[1], float(row[2]), float(row[3])) for row in read_rows(args.paths, 4)}
+    inputs = {name: (values[2 + len(slicers) + 2 * index], values[3 + len(slicers) + 2 * index])
+              for index, name in enumerate(probed)}
 
-    record = {"aperture_s": {}, "offset_v": {}}
+    record = {"aperture_s": {}, "offset_v": {}, "gain": {}, "kicked_offset_v": {}}
     for index, (name, clock) in enumerate(slicers):
         if name not in table or table[name][0] != clock:
             raise ApertureError(f"{args.paths}: no {clock} path for slicer {name}")
         _, delay, slope = table[name]
         output = values[2 + index]
-        flips = {}
+        flips, ramps = {}, []
         for sense in (1, -1):
             times = [time for half, s, time in plan if half == clock and s == sense]
             if len(times) < 2:
@@ -243,14 +266,29 @@ def sweep(args):
                 raise ApertureError("a decision is read after the end of the record")
             decisions = (np.interp(reads, t, output) > args.vdd / 2).astype(int)
             flips[sense] = flip_offset(offsets, decisions, sense)
+            ramps.append((sense, offsets, targets))
         aperture, offset = aperture_and_offset(flips[1], flips[-1], slope)
         record["aperture_s"][name] = aperture
         record["offset_v"][name] = offset
         print(f"aperture_{name}_ps = {aperture * 1e12:.2f}")
         print(f"offset_{name}_mv = {offset * 1e3:.3f}")
 
+        # kicked differential against the undisturbed ramp at the aperture
+        if name in inputs:
+            undisturbed, kicked = [], []
+            for sense, offsets, targets in ramps:
+                undisturbed.append(sense * slope * (aperture - offsets))
+                signal, threshold = inputs[name]
+                kicked.append(np.interp(targets + aperture, t, signal)
+                              - np.interp(targets + aperture, t, threshold))
+            gain, shift = input_gain(np.concatenate(undisturbed), np.concatenate(kicked))
+            record["gain"][name] = gain
+            record["kicked_offset_v"][name] = shift
+            print(f"gain_{name} = {gain:.4f}")
+            print(f"kicked_offset_{name}_mv = {shift * 1e3:.3f}")
+
     even = [name for name, clock in slicers if clock == "even"]
-    data = [name for name in ("ep", "en") if name in record["aperture_s"]]
+    data = [name for name in probed if name in record["aperture_s"]]
     if len(data) != 2:
         raise ApertureError("the even data slicers ep and en must both be listed")
     record["even_data_s"] = float(np.mean([record["aperture_s"][name] for name in data]))
@@ -293,6 +331,28 @@ def load_aperture(path):
     return even, slicers
 
 
+def load_comparator(path):
+    """{"ep": (gain, offset_v), "en": (...)}: the data comparators' kicked input."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            record = json.load(handle)
+    except OSError as error:
+        raise ApertureError(f"{path}: {error.strerror}") from error
+    except ValueError as error:
+        raise ApertureError(f"{path}: not valid JSON ({error})") from error
+    comparator = {}
+    for name in ("ep", "en"):
+        try:
+            gain = float(record["gain"][name])
+            offset = float(record["kicked_offset_v"][name])
+        except (KeyError, TypeError, ValueError):
+            raise ApertureError(f"{path}: no gain and kicked offset for {name}") from None
+        if not (np.isfinite(gain) and np.isfinite(offset) and gain > 0):
+            raise ApertureError(f"{path}: gain {gain} or offset {offset} of {name} is not usable")
+        comparator[name] = (gain, offset)
+    return comparator
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m coeffshift.aperture")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -316,7 +376,8 @@ def main(argv=None):
 
     two = commands.add_parser("sweep")
     two.add_argument("--data", required=True,
-                     help="wrdata: clk_even, clk_odd, then each slicer's latch output")
+                     help="wrdata: clk_even, clk_odd, each slicer's latch output, then the "
+                          "input and threshold side of ep and en")
     two.add_argument("--plan", required=True, help="lines 'clock sense source_crossing_s'")
     two.add_argument("--paths", required=True, help="the paths command's output")
     two.add_argument("--slicers", nargs="+", required=True)

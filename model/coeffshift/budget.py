@@ -14,7 +14,7 @@ import numpy as np
 
 from . import eye
 from .lane import LaneModel
-from .measure import inner_vertical_margin
+from .measure import comparator_margin, inner_vertical_margin
 from .prbs import prbs7
 from .training import final_error, h1_error_lsb, settle_words
 
@@ -29,11 +29,14 @@ def default_bits():
 
 
 def sequence_margin(pulse, bits, instant, thr_after_one, thr_after_zero,
-                    warmup=WARMUP_BITS, compared=COMPARED_BITS):
+                    warmup=WARMUP_BITS, compared=COMPARED_BITS, comparator=None):
     """Noiseless inner margin over the even bits compared in a finite sequence.
 
     clk_even rises at `instant` after the start of every even bit n at the
     driver and there samples bit n + shift, the bit whose pulse dominates.
+    With `comparator` ({"ep": (gain, offset_v), "en": ...}) the margin is
+    taken on the comparators' kicked differential inputs, gain times the
+    input less the threshold plus offset, as the lane reads them.
     """
     bits = np.asarray(bits, dtype=np.uint8)
     shift, tau = pulse.cursor(instant)
@@ -42,8 +45,13 @@ def sequence_margin(pulse, bits, instant, thr_after_one, thr_after_zero,
     sampled = sampled[(sampled >= max(warmup, 1)) & (sampled < min(warmup + compared, bits.size))]
     if sampled.size == 0:
         raise ValueError("no even bit lies in the compared stretch")
-    return inner_vertical_margin(y[sampled], bits[sampled], bits[sampled - 1],
-                                 thr_after_one, thr_after_zero)
+    if comparator is None:
+        return inner_vertical_margin(y[sampled], bits[sampled], bits[sampled - 1],
+                                     thr_after_one, thr_after_zero)
+    (gain_p, offset_p), (gain_n, offset_n) = comparator["ep"], comparator["en"]
+    after_one = gain_p * (y[sampled] - thr_after_one) + offset_p
+    after_zero = gain_n * (y[sampled] - thr_after_zero) + offset_n
+    return comparator_margin(after_one, after_zero, bits[sampled], bits[sampled - 1])
 
 
 def margin_scan(pulse, strobe, thr_after_one, thr_after_zero):
@@ -63,8 +71,12 @@ class Figures:
 
 def evaluate(result, pulse, strobe, dac, offsets_v=None, bits=None, warmup=WARMUP_BITS,
              compared=COMPARED_BITS, noise_v=eye.NOISE_V, jitter_s=eye.JITTER_S,
-             settle_lsb=2.0):
-    """Figures of a training result: h1 settling, margins, budget and estimates."""
+             settle_lsb=2.0, comparator=None):
+    """Figures of a training result: h1 settling, margins, budget and estimates.
+
+    model_vmargin_mv is taken on the comparators' inputs when `comparator`
+    is given, and model_vmargin_input_mv always on the undisturbed input.
+    """
     lane = LaneModel(pulse, dac, offsets_v)
     codes = result.codes
     registers = result.state.registers
@@ -76,6 +88,8 @@ def evaluate(result, pulse, strobe, dac, offsets_v=None, bits=None, warmup=WARMU
     target = pulse.tap(tau, 1)
     bits = default_bits() if bits is None else bits
     vmargin = sequence_margin(pulse, bits, result.instant, thr_one, thr_zero, warmup, compared)
+    seen = vmargin if comparator is None else sequence_margin(
+        pulse, bits, result.instant, thr_one, thr_zero, warmup, compared, comparator)
     peak = float(eye.peak_distortion_margin(pulse, tau, thr_one, thr_zero)[0])
     width, rate = eye.timing_margin(pulse, tau, thr_one, thr_zero, noise_v, jitter_s)
 
@@ -113,7 +127,8 @@ def evaluate(result, pulse, strobe, dac, offsets_v=None, bits=None, warmup=WARMU
         "model_vref_error_mv": (vref_applied - pulse.mid) * 1e3,
         "model_dlev_mv": 0.5 * (one + zero) * dac.lsb * 1e3,
         "model_cursor_mv": cursor * 1e3,
-        "model_vmargin_mv": vmargin * 1e3,
+        "model_vmargin_mv": seen * 1e3,
+        "model_vmargin_input_mv": vmargin * 1e3,
         "model_vmargin_pd_mv": peak * 1e3,
         "model_timing_margin_ui": width,
         "model_ber_log10_estimate": max(math.log10(rate), -99.0) if rate > 0 else -99.0,

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # measure.py : extractors shared by the model and the benches
 # ------------------------------------------------------------------------------
-"""Bit comparison, inner vertical margin, energy per bit and wrdata reading.
+"""Bit comparison, inner vertical margin, kick, energy per bit and wrdata reading.
 
 Every extractor fails with MeasurementError rather than return a figure it
 cannot stand behind: too few bits, no clear alignment, a sign that makes the
@@ -216,6 +216,41 @@ def inner_vertical_margin(samples_v, bits, previous_bits, thr_after_one_v, thr_a
     """
     return float(np.min(bit_margins(samples_v, bits, previous_bits,
                                     thr_after_one_v, thr_after_zero_v)))
+
+
+def comparator_margin(after_one_v, after_zero_v, bits, previous_bits):
+    """Inner vertical margin on the comparators' differential inputs.
+
+    after_one_v and after_zero_v hold, for every bit, the differential input
+    (signal side less threshold side) of the slicer that a previous one and a
+    previous zero select. Each bit is judged on the one that its previous bit
+    selects, against zero.
+    """
+    previous = check_bits(previous_bits, "previous")
+    after_one = np.asarray(after_one_v, dtype=float)
+    after_zero = np.asarray(after_zero_v, dtype=float)
+    if not after_one.shape == after_zero.shape == previous.shape:
+        raise MeasurementError(
+            f"{after_one.size} samples after a one, {after_zero.size} after a zero "
+            f"and {previous.size} previous bits differ")
+    selected = np.where(previous == 1, after_one, after_zero)
+    return inner_vertical_margin(selected, bits, previous, 0.0, 0.0)
+
+
+def kick(threshold_side_v, dac_v):
+    """(median, worst) of a comparator's threshold-side input less its DAC node.
+
+    The threshold side carries no signal, so at a sampling instant it stands
+    where the DAC holds it but for the comparator's own kick, which its
+    signal side shares through a matched cal mux. The worst is the value of
+    largest magnitude, sign kept. Volts in, volts out.
+    """
+    moved = np.asarray(threshold_side_v, dtype=float) - np.asarray(dac_v, dtype=float)
+    if moved.ndim != 1 or moved.size == 0:
+        raise MeasurementError("no samples for the kick")
+    if not np.all(np.isfinite(moved)):
+        raise MeasurementError("a kick sample is not finite")
+    return float(np.median(moved)), float(moved[np.argmax(np.abs(moved))])
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,33 @@
+Lane: margin read on a kicked node
+==================================
+
+The first lane read its margin and its error-bit check on the +h1 slicer's single-ended input
+(xeven.in_p) at the clk_even crossing, against the DAC node thr_p. The comparator kicks that
+input. In the whole run at ff_cold it had already fallen 20 mV at the crossing and fell 190 mV
+within 25 ps, while thr_p moved 2 mV. The lane read 63.2 mV against the model's 90.8 mV (43.5 %),
+and the DR-1 check counted 2 and 4 error bits off their even bit at ss_hot and ff_cold.
+
+The same lane waveforms show the cause. In the median over 75 clk_even edges at ff_cold, in_p and
+its threshold-side twin ref_p fall together (−28 and −28 mV at the crossing, −170 and −167 mV
+20 ps later), so the kick is nearly common mode at the comparator. The single-ended reading was
+wrong and the comparator was not.
+
+Three changes followed.
+
+1. An aperture bench (``aperture``) finds each slicer's sampling instant after its clock
+   crossing from ramps on the pad moved across the clock edge, with clk_gen, the cal muxes, the
+   DACs and every slicer on the pad as in the lane. The instant lies 20.0, 28.0 and 12.1 ps after
+   the crossing (tt, ss_hot, ff_cold), where both inputs have fallen by about 100 mV.
+2. The lane reads the comparator's differential input (in_p − ref_p, in_n − ref_n, and
+   in_c − ref_c for the DR-1 check) at that instant, and the model samples its pulse response
+   there. The blocks bench measures the aperture at its own corner, because benches share no
+   results.
+3. The input pair draws more charge on its higher side, so at the aperture the kicked
+   differential is 0.86 times the undisturbed one at every corner, shifted by −2.7 to −2.9 mV by
+   the pad's share of the kick. Read on the comparator but sampled from the undisturbed pulse, the
+   old run's ff_cold margin would still have disagreed by 28 %. The aperture bench fits that gain
+   and shift, and the model applies them to its margin.
+
+The pad's own kick at the aperture is −8.7 to −9.7 mV. It enters the signal side only, and the
+ramps see it as an input offset of −4.3 to −5.6 mV, which calibration on VCAL does not see. A
+project row holds it within 8 mV.

@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------------------
+# test_model_budget.py : sequence margin on the comparator inputs
+# ------------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from coeffshift.budget import sequence_margin  # noqa: E402
+from coeffshift.prbs import prbs7  # noqa: E402
+from coeffshift.synthetic import pulse_from_taps  # noqa: E402
+from coeffshift.pulse import Pulse  # noqa: E402
+
+UI = 500e-12
+PHASE = 1.6e-9
+
+# cursor 0.140 V and h1 0.040 V, nothing else
+PULSE = Pulse.from_record(pulse_from_taps([0.140, 0.040], 0, UI, PHASE, smooth=False),
+                          tolerance=1.0)
+BITS = prbs7(200)
+
+
+def margin(comparator=None, thr_one=None, thr_zero=None):
+    mid = PULSE.mid
+    thr_one = mid + 0.040 if thr_one is None else thr_one
+    thr_zero = mid - 0.040 if thr_zero is None else thr_zero
+    return sequence_margin(PULSE, BITS, PHASE, thr_one, thr_zero, 32, 136, comparator)
+
+
+def test_unit_comparator_gives_the_input_margin():
+    unit = {"ep": (1.0, 0.0), "en": (1.0, 0.0)}
+    assert margin(unit) == pytest.approx(margin())
+    assert margin() == pytest.approx(0.140, abs=1e-6)
+
+
+def test_gain_scales_the_margin():
+    half = {"ep": (0.8, 0.0), "en": (0.8, 0.0)}
+    assert margin(half) == pytest.approx(0.8 * 0.140, abs=1e-6)
+
+
+@pytest.mark.parametrize("shift", [0.005, -0.005])
+def test_an_offset_takes_its_size_from_the_worse_side(shift):
+    shifted = {"ep": (1.0, shift), "en": (1.0, shift)}
+    assert margin(shifted) == pytest.approx(0.140 - 0.005, abs=1e-6)
+
+
+def test_each_slicer_keeps_its_own_gain():
+    mixed = {"ep": (1.0, 0.0), "en": (0.5, 0.0)}
+    assert margin(mixed) == pytest.approx(0.5 * 0.140, abs=1e-6)
