@@ -89,6 +89,11 @@ proc bench_lane {} {
     set lane_margin [dict get $figures vmargin_mv]
     set model_margin [dict get $model model_vmargin_mv]
     bench::figure model_vmargin_mv $model_margin
+    dict for {name value} $model {
+        if {[string match aperture_* $name]} {
+            bench::figure $name $value
+        }
+    }
     if {$lane_margin == 0} {
         error "lane margin is zero, agreement undefined"
     }

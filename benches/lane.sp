@@ -25,14 +25,9 @@ xch_dqsc dqs_c_near dqs_c vss channel
 * KLU, because the compatibility mode otherwise selects the sparse solver
 .option klu
 
-* Device bypass skips the evaluation of a transistor whose terminals have not
-* moved, which spares the DACs, bias and VCAL most of their cost. With the
-* looser current and voltage tolerances below, the eye samples and the
-* comparator inputs move by less than 0.6 mV and clk_even by less than 0.4 ps
-* against the full evaluation. The 10 ps step limit stays: at 20 ps the
-* strobe path's delay moved clk_even by 7 ps.
-.option bypass=1
-.option abstol=1e-10 vntol=1e-5
+* The step limit stays at 10 ps, because at 20 ps the strobe path moved
+* clk_even by 7 ps. Device bypass is left off: it left both even slicers
+* stuck at one at ff_cold.
 
 * output loads of the logic inputs
 crx_clk rx_clk vss 5f

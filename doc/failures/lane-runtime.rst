@@ -8,3 +8,85 @@ deck took 107 s to expand the kit's device subcircuits before any analysis.
 The deck now sets `.option klu`, takes 10 ps as the largest step, and runs 192 bits (32 of
 warm-up, 144 compared after the pipeline fills). The same lane then finished in 823 CPU seconds.
 That is still above the bench's budget of 720, and the overrun stands in signoff/pending.
+
+Lane: transient cost a bit
+==========================
+
+The lane's transient took 415 to 439 CPU seconds for 192 bits (2.16 to 2.29 s a bit) in the
+first runs of this lane at three corners. At tt it took 11,507 time points, of which 11,056 were
+accepted, so the 10 ps step limit sets nearly every step, and 3.9 Newton iterations a point.
+Device evaluation took 301 of its 415 seconds, the solver 47 and ngspice kept 2.2 GB of vectors.
+
+Every attempt below ran the first 30 ns (60 bits) of the tt lane with the same stimulus and codes.
+Each was judged against the full evaluation with a 10 ps limit on the clk_even edges and on the
+comparator inputs and slicer input at 17 even edges. CPU seconds move by about 10 % with the
+machine's load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 30
+
+   * - Attempt
+     - CPU s
+     - Points
+     - Against the full evaluation
+   * - full evaluation, 5 ps initial and 10 ps largest step, every vector kept
+     - 126.3
+     - 3,601
+     - reference
+   * - ``.save`` of the read vectors only
+     - 122.2
+     - 3,601
+     - identical, 1.6 GB instead of 1.8 GB
+   * - 20 ps largest step
+     - 104.4
+     - 2,817
+     - clk_even 6.9 ps, inputs 4 mV, rejected
+   * - 40 ps largest step, 10 ps initial
+     - 107.5
+     - 2,923
+     - clk_even 10.9 ps, rejected
+   * - Gear integration, 10 ps and 20 ps largest step
+     - 147
+     - 4,323
+     - slower, rejected
+   * - truncation tolerance 1, 20 ps and 40 ps largest step
+     - over 220
+     -
+     - stopped, slower
+   * - truncation tolerance 3 at 15 ps, 4 at 13 ps
+     - 131, 113
+     - 4,386, 3,720
+     - clk_even 1.3 to 1.8 ps, rejected
+   * - device bypass
+     - 105.1
+     - 3,601
+     - clk_even 0.15 ps, inputs 0.2 mV
+   * - bypass, abstol 1e-10 A, vntol 10 µV
+     - 96.5
+     - 3,601
+     - clk_even 0.37 ps, inputs 0.58 mV, slicer input 0.17 mV
+   * - the same with reltol 2e-3
+     - 89.5
+     - 3,387
+     - clk_even 1.0 ps, inputs 2.2 mV, rejected
+   * - the same with a 12 ps largest step
+     - 90.7
+     - 3,322
+     - clk_even 1.2 ps, inputs 3.6 mV, rejected
+   * - the same with a 10 ps initial step or a 2 ps minimum breakpoint gap
+     - 106
+     - 3,600
+     - no change
+
+Device bypass with the looser tolerances then ran the whole lane at three corners in 313, 335
+and 333 CPU seconds (1.63, 1.75 and 1.73 s a bit at tt, ss_hot and ff_cold, the machine loaded).
+tt and ss_hot compared 144 bits without error, but at ff_cold both even slicers' latches stayed at
+one from the third decision on, with the trained codes and with the codes of the first run alike.
+Bypass alone did the same. The likely cause is that bypass keeps a device's last linearisation
+while its terminals move less than the tolerance, which a comparator deciding from near balance
+cannot afford. Bypass is left off.
+
+The lane now keeps only the vectors its figures read, with the step limit and tolerances of the
+first lane. Its transient cost stays near 2.1 s a bit, above the 1.5 that the architecture aims
+at, and stands in signoff/pending.
