@@ -31,3 +31,31 @@ Three changes followed.
 The pad's own kick at the aperture is −8.7 to −9.7 mV. It enters the signal side only, and the
 ramps see it as an input offset of −4.3 to −5.6 mV, which calibration on VCAL does not see. A
 project row holds it within 8 mV.
+
+With these changes the lane at each corner compared 144 PRBS7 bits (192 simulated) without error,
+and the DR-1 check found no error bit off its even bit. The following table gives the margins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Inner vertical margin, mV
+     - tt
+     - ss_hot
+     - ff_cold
+   * - lane, comparator input at the aperture
+     - 75.4
+     - 82.7
+     - 70.7
+   * - model, same instant, gain and shift
+     - 78.2
+     - 84.7
+     - 75.0
+   * - disagreement, %
+     - 3.7
+     - 2.3
+     - 6.1
+   * - lane, single-ended in_p against thr_p at the aperture
+     - −23.5
+     - −13.0
+     - −36.8
