@@ -87,6 +87,17 @@ Bypass alone did the same. The likely cause is that bypass keeps a device's last
 while its terminals move less than the tolerance, which a comparator deciding from near balance
 cannot afford. Bypass is left off.
 
+The looser tolerances without bypass gave no saving (130.6 CPU seconds for the same 30 ns).
+
+The strobe deck alone shows where the step limit matters. Against a 5 ps limit, the pad edges
+move by 0.1 ps at 10 ps and 0.15 ps at 20 ps, the dqs_rx output by 0.3 and 1.4 ps, and the
+delay line's output by 1.9 and 6.8 ps on average. The integration error builds up along the
+delay line's slow, switched-load stages, so the whole lane must keep the step that the delay line
+needs. The strobe bench and the lane share the 10 ps limit, so the model's instant and the lane's
+clock agree (the lane prints clk_even within 2 to 4 ps of the model's instant).
+
 The lane now keeps only the vectors its figures read, with the step limit and tolerances of the
-first lane. Its transient cost stays near 2.1 s a bit, above the 1.5 that the architecture aims
-at, and stands in signoff/pending.
+first lane. In its three corner runs, made side by side with other simulations on the machine,
+the transient took 452, 475 and 476 CPU seconds (2.35, 2.48 and 2.48 s a bit at tt, ss_hot and
+ff_cold) and the whole bench 635, 617 and 710 CPU seconds. The transient stays above the 1.5 s a
+bit that the architecture aims at, and stands in signoff/pending.
