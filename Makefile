@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON  ?= python3
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all test build channel unit signoff lane pending clean
+.PHONY: all test build channel unit signoff lane aperture pattern pending clean
 
 all: build
 
@@ -54,6 +54,14 @@ test: build unit signoff pending
 # The lane at the typical corner, with its block runs and training.
 lane: build
 	signoff sim signoff/coeffshift.toml lane --corner tt
+
+# The slicers' sampling instants at the typical corner.
+aperture: build
+	signoff sim signoff/coeffshift.toml aperture --corner tt
+
+# Energy with DQ held at all ones and at all zeros, typical corner.
+pattern: build
+	signoff sim signoff/coeffshift.toml pattern --corner tt
 
 clean:
 	rm -rf build
