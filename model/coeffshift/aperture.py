@@ -216,7 +216,10 @@ def paths(args):
     edge = args.even_clock + even_delay
     offsets = np.arange(-100, 101) * 1e-12
     held = (args.held - 150e-12, args.held)
-    first = [name for name, _ in slicers].index("ep")
+    names = [name for name, _ in slicers]
+    if "ep" not in names:
+        raise ApertureError("the +h1 slicer ep must be listed")
+    first = names.index("ep")
     columns = [held_kick(t, wave, held, edge, offsets)
                for wave in (pad, values[6 + 2 * first], values[7 + 2 * first])]
     np.savetxt(args.kick, np.column_stack([offsets] + columns), fmt="%.6e",
@@ -293,14 +296,17 @@ def sweep(args):
         raise ApertureError("the even data slicers ep and en must both be listed")
     record["even_data_s"] = float(np.mean([record["aperture_s"][name] for name in data]))
     if args.kick:
-        table = np.loadtxt(args.kick, ndmin=2)
-        if table.shape[1] != 4 or table.shape[0] < 2:
+        try:
+            kicks = np.loadtxt(args.kick, ndmin=2)
+        except ValueError as error:
+            raise ApertureError(f"{args.kick}: {error}") from error
+        if kicks.shape[1] != 4 or kicks.shape[0] < 2:
             raise ApertureError(f"{args.kick}: four columns expected")
         instant = record["aperture_s"]["ep"]
-        if not table[0, 0] <= instant <= table[-1, 0]:
+        if not kicks[0, 0] <= instant <= kicks[-1, 0]:
             raise ApertureError(f"{args.kick}: the aperture lies outside the table")
         for column, name in ((1, "pad"), (2, "input"), (3, "threshold_side")):
-            moved = float(np.interp(instant, table[:, 0], table[:, column]))
+            moved = float(np.interp(instant, kicks[:, 0], kicks[:, column]))
             record[f"kick_{name}_v"] = moved
             print(f"kick_{name}_mv = {moved * 1e3:.2f}")
     spread = (max(record["aperture_s"][name] for name in even)
