@@ -78,6 +78,10 @@ machine's load.
      - 106
      - 3,600
      - no change
+   * - drivers as behavioural sources with the same corners, which set no breakpoints
+     - 116.0
+     - 3,200
+     - clk_even 0.39 ps, inputs 2.2 mV, rejected
 
 Device bypass with the looser tolerances then ran the whole lane at three corners in 313, 335
 and 333 CPU seconds (1.63, 1.75 and 1.73 s a bit at tt, ss_hot and ff_cold, the machine loaded).
