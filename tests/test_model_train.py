@@ -194,3 +194,34 @@ def test_settings_are_the_register_defaults():
     assert settings.registers.step_exponent == -5
     assert (settings.registers.block_words, settings.registers.drop_words) == (64, 8)
     assert settings.first_words + settings.second_words > 20000
+
+
+def figures_of(result):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1])
+            for line in result.stdout.splitlines()}
+
+
+@pytest.mark.parametrize("gain, shift_mv", [(0.5, 0.0), (0.8, -3.0)])
+def test_comparator_file_scales_only_the_margin(tmp_path, gain, shift_mv):
+    comparator = tmp_path / "aperture.json"
+    comparator.write_text(json.dumps({
+        "even_data_s": 0.0, "aperture_s": {"ep": 0.0, "en": 0.0},
+        "gain": {"ep": gain, "en": gain},
+        "kicked_offset_v": {"ep": shift_mv * 1e-3, "en": shift_mv * 1e-3}}))
+    plain = run_files(tmp_path)
+    seen = run_files(tmp_path, SYNTHETIC / "pulse.json", SYNTHETIC / "strobe.json",
+                     SYNTHETIC / "dac.json", "--comparator", comparator)
+    assert plain.returncode == 0 and seen.returncode == 0
+    before, after = figures_of(plain), figures_of(seen)
+    assert after["model_vmargin_input_mv"] == pytest.approx(before["model_vmargin_mv"])
+    assert after["model_vmargin_mv"] == pytest.approx(
+        gain * before["model_vmargin_mv"] - abs(shift_mv), abs=0.05)
+    assert after["model_h1_code"] == before["model_h1_code"]
+
+
+def test_garbled_comparator_file_exits_non_zero(tmp_path):
+    comparator = tmp_path / "aperture.json"
+    comparator.write_text(json.dumps({"gain": {"ep": -1.0, "en": 1.0}}))
+    result = run_files(tmp_path, SYNTHETIC / "pulse.json", SYNTHETIC / "strobe.json",
+                       SYNTHETIC / "dac.json", "--comparator", comparator)
+    assert result.returncode == 2
