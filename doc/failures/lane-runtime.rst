@@ -103,5 +103,8 @@ clock agree (the lane prints clk_even within 2 to 4 ps of the model's instant).
 The lane now keeps only the vectors its figures read, with the step limit and tolerances of the
 first lane. In its three corner runs, made side by side with other simulations on the machine,
 the transient took 452, 475 and 476 CPU seconds (2.35, 2.48 and 2.48 s a bit at tt, ss_hot and
-ff_cold) and the whole bench 635, 617 and 710 CPU seconds. The transient stays above the 1.5 s a
-bit that the architecture aims at, and stands in signoff/pending.
+ff_cold) and the whole bench 635, 617 and 710 CPU seconds. The same runs repeated on a busier
+machine gave the same figures in 558, 569 and 654 CPU seconds (2.91 to 3.41 s a bit) and 684,
+671 and 811 for the whole bench, so CPU seconds grow by a third with the load and the bench's
+720 is not held under it. The transient stays above the 1.5 s a bit that the architecture aims
+at, and both stand in signoff/pending.
