@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/model
 RTL     := $(sort $(wildcard rtl/*.sv))
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all test build channel synth unit signoff lane pending clean
+.PHONY: all test build channel synth unit signoff lane aperture pattern pending clean
 
 all: build
 
@@ -75,6 +75,14 @@ test: build unit signoff pending
 # The lane at the typical corner, with its block runs and training.
 lane: build
 	signoff sim signoff/coeffshift.toml lane --corner tt
+
+# The slicers' sampling instants at the typical corner.
+aperture: build
+	signoff sim signoff/coeffshift.toml aperture --corner tt
+
+# Energy with DQ held at all ones and at all zeros, typical corner.
+pattern: build
+	signoff sim signoff/coeffshift.toml pattern --corner tt
 
 clean:
 	rm -rf build

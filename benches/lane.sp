@@ -25,13 +25,20 @@ xch_dqsc dqs_c_near dqs_c vss channel
 * KLU, because the compatibility mode otherwise selects the sparse solver
 .option klu
 
+* The step limit stays at 10 ps, because at 20 ps the strobe path moved
+* clk_even by 7 ps. Device bypass is left off: it left both even slicers
+* stuck at one at ff_cold.
+
 * output loads of the logic inputs
 crx_clk rx_clk vss 5f
+
+* only what the figures read is kept, which spares ngspice thousands of vectors
+.save @SAVES@
 
 .control
 set num_threads=1
 tran 5p @TSTOP@ 0 10p
 rusage all
-wrdata lane.dat @SIGNALS@
+@WRITE@
 .endc
 .end
