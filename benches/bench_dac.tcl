@@ -18,6 +18,8 @@ namespace eval dac {
     variable step_lead 20e-9
     variable step_hold 2.5e-6
     variable step_edge 100e-12
+    # idle DAC and VCAL moves are read from this long after each step
+    variable cross_delay 100e-9
 }
 
 # ------------------------------------------------------------------------------
@@ -55,7 +57,8 @@ proc dac::table {} {
 
 # One thr_dac of a slicer pair stepped from the low to the high step code
 # and back by its code bus, each bit driven through 1 kohm with real edges.
-# Returns the dict of settle figures that measure.py prints, in seconds.
+# Returns the dict of settle figures that measure.py prints, in seconds, and
+# the moves of the idle DAC and VCAL in LSB.
 proc dac::settling {below} {
     variable codes
     variable step_codes
@@ -89,6 +92,17 @@ proc dac::settling {below} {
     set settle [dict create]
     foreach name {settle_tau_s settle_up_tail_tau_s settle_up_tail_fraction
                   settle_down_tail_tau_s settle_down_tail_fraction settle_half_lsb_s} {
+        dict set settle $name [bench::value $values $name]
+    }
+
+    # idle -h1 DAC and VCAL on the same nbias
+    variable cross_delay
+    set output [bench::python -m coeffshift.measure cross --data dac_cross.dat \
+                    --names idle,vcal --steps $up,$down --stop $tstop \
+                    --delay $cross_delay --lsb $lsb]
+    set values [bench::values $output]
+    foreach name {cross_lsb cross_idle_lsb cross_idle_peak_lsb cross_vcal_lsb
+                  cross_vcal_peak_lsb} {
         dict set settle $name [bench::value $values $name]
     }
     return $settle
@@ -230,5 +244,9 @@ proc bench_dac {} {
     }
     bench::figure settle_half_lsb_ns \
         [format %.2f [expr {1e9 * [dict get $settle settle_half_lsb_s]}]]
+    foreach name {cross_lsb cross_idle_lsb cross_idle_peak_lsb cross_vcal_lsb
+                  cross_vcal_peak_lsb} {
+        bench::figure step_$name [format %.3f [dict get $settle $name]]
+    }
     bench::figure trip_error_max_mv [dac::trip_error $below]
 }

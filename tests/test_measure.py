@@ -15,7 +15,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 from coeffshift.measure import (MeasurementError, comparator_margin,  # noqa: E402
-                                compare_bits, energy_per_bit, inner_vertical_margin, kick,
+                                compare_bits, cross_move, energy_per_bit,
+                                inner_vertical_margin, kick,
                                 read_bits, read_wrdata, rising_edges, sample_at, settling,
                                 swap_pairs)
 from coeffshift.prbs import prbs7  # noqa: E402
@@ -410,3 +411,93 @@ def test_settle_command(tmp_path):
     assert float(values["settle_tau_s"]) == pytest.approx(120e-9, rel=0.01)
     assert run("settle", "--data", tmp_path / "absent.dat", "--up", STEP_AT, "--down", 1.22e-6,
                "--low", 0.06, "--high", 0.45, "--lsb", STEP_LSB).returncode == 1
+
+
+# ------------------------------------------------------------------------------
+# Coupling into idle DACs
+# ------------------------------------------------------------------------------
+
+CROSS_LSB = 3e-3
+CROSS_LEVEL = 0.25
+CROSS_STEPS = (20e-9, 1.52e-6)
+CROSS_STOP = 3.02e-6
+
+
+def idle_wave(moves, tau=200e-9, shifts=(0.0, 0.0)):
+    """Idle level kicked by moves[k] LSB at step k, recovering with tau."""
+    t = np.arange(0.0, CROSS_STOP + 0.5e-9, 1e-9)
+    v = np.full(t.size, CROSS_LEVEL)
+    for step, move, shift in zip(CROSS_STEPS, moves, shifts):
+        after = t >= step
+        v[after] += CROSS_LSB * (shift + move * np.exp(-(t[after] - step) / tau))
+    return t, v
+
+
+@pytest.mark.parametrize("move", [5.0, -5.0])
+def test_cross_move_of_a_known_kick(move):
+    t, v = idle_wave((move, 0.0))
+    worst, peak = cross_move(t, v, CROSS_STEPS, CROSS_STOP, 100e-9, CROSS_LSB)
+    assert worst == pytest.approx(move * np.exp(-0.5), rel=0.01)
+    assert peak == pytest.approx(move, rel=0.01)
+
+
+def test_cross_move_tells_a_kick_twice_as_large():
+    t, v = idle_wave((10.0, 0.0))
+    worst, _ = cross_move(t, v, CROSS_STEPS, CROSS_STOP, 100e-9, CROSS_LSB)
+    assert worst == pytest.approx(10.0 * np.exp(-0.5), rel=0.01)
+
+
+@pytest.mark.parametrize("moves", [(3.0, -5.0), (-5.0, 3.0)])
+def test_cross_move_picks_the_worst_step_in_either_order(moves):
+    t, v = idle_wave(moves)
+    worst, _ = cross_move(t, v, CROSS_STEPS, CROSS_STOP, 100e-9, CROSS_LSB)
+    assert worst == pytest.approx(-5.0 * np.exp(-0.5), rel=0.01)
+
+
+def test_cross_move_is_taken_against_the_settled_level():
+    t, v = idle_wave((0.0, 0.0), shifts=(2.0, 0.0))
+    worst, _ = cross_move(t, v, CROSS_STEPS, CROSS_STOP, 100e-9, CROSS_LSB)
+    assert abs(worst) < 0.01
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t, v: (t, v[:-1]), "one length"),
+    (lambda t, v: (t, np.where(t > 1e-6, np.inf, v)), "finite"),
+    (lambda t, v: (t[t < 2e-6], v[t < 2e-6]), "cover"),
+    (lambda t, v: (t, v + CROSS_LSB * (t > 2.95e-6)), "end of the window"),
+])
+def test_cross_move_refuses_a_garbled_or_unsettled_wave(change, message):
+    t, v = change(*idle_wave((5.0, -5.0)))
+    with pytest.raises(MeasurementError, match=message):
+        cross_move(t, v, CROSS_STEPS, CROSS_STOP, 100e-9, CROSS_LSB)
+
+
+def test_cross_move_refuses_a_delay_beyond_the_window():
+    t, v = idle_wave((5.0, -5.0))
+    with pytest.raises(MeasurementError, match="shorter than the delay"):
+        cross_move(t, v, CROSS_STEPS, CROSS_STOP, 2e-6, CROSS_LSB)
+
+
+def test_cross_command(tmp_path):
+    t, idle = idle_wave((5.0, -5.0))
+    _, vcal = idle_wave((-3.0, 3.0))
+    write_wrdata(tmp_path / "cross.dat", t, idle, vcal)
+    arguments = ["--names", "idle,vcal", "--steps", "20e-9,1.52e-6", "--stop", CROSS_STOP,
+                 "--delay", 100e-9, "--lsb", CROSS_LSB]
+    process = run("cross", "--data", tmp_path / "cross.dat", *arguments)
+    assert process.returncode == 0, process.stderr
+    values = dict(line.split(" = ") for line in process.stdout.splitlines())
+    assert float(values["cross_idle_lsb"]) == pytest.approx(5.0 * np.exp(-0.5), rel=0.01)
+    assert float(values["cross_vcal_lsb"]) == pytest.approx(3.0 * np.exp(-0.5), rel=0.01)
+    assert float(values["cross_idle_peak_lsb"]) == pytest.approx(5.0, rel=0.01)
+    assert float(values["cross_lsb"]) == pytest.approx(5.0 * np.exp(-0.5), rel=0.01)
+
+    assert run("cross", "--data", tmp_path / "absent.dat", *arguments).returncode == 1
+    write_wrdata(tmp_path / "short.dat", t[t < 2e-6], idle[t < 2e-6], vcal[t < 2e-6])
+    assert run("cross", "--data", tmp_path / "short.dat", *arguments).returncode == 1
+    (tmp_path / "garbled.dat").write_text("0 0.25 0 0.25\n1e-9 0.25 oops 0.25\n")
+    assert run("cross", "--data", tmp_path / "garbled.dat", *arguments).returncode == 1
+    one = ["--names", "idle", *arguments[2:]]
+    assert run("cross", "--data", tmp_path / "cross.dat", *one).returncode == 1
+    steps = [*arguments[:2], "--steps", "20e-9,later", *arguments[4:]]
+    assert run("cross", "--data", tmp_path / "cross.dat", *steps).returncode == 1

@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
 # measure.py : extractors shared by the model and the benches
 # ------------------------------------------------------------------------------
-"""Bit comparison, inner vertical margin, kick, energy per bit, settling and wrdata reading.
+"""Bit comparison, inner vertical margin, kick, energy per bit, settling, DAC coupling and
+wrdata reading.
 
 Every extractor fails with MeasurementError rather than return a figure it
 cannot stand behind: too few bits, no clear alignment, a sign that makes the
@@ -189,6 +190,64 @@ def settling(t, v, start, stop, initial, final, lsb):
         high, low = abs(error[last]), abs(error[last + 1])
         half = t[last] + (high - band) / (high - low) * (t[last + 1] - t[last])
     return Settling(tau, tail_tau if fraction else tau, fraction, float(half))
+
+
+# ------------------------------------------------------------------------------
+# Coupling into idle DACs
+# ------------------------------------------------------------------------------
+
+# Share of each window, at its end, that must hold still as the settled level
+SETTLED_SHARE = 0.1
+SETTLED_LSB = 0.25
+
+
+def cross_move(t, v, steps, stop, delay, lsb):
+    """Largest move of an idle DAC's level after code steps on another DAC.
+
+    Each window runs from a step to just before the next (the last to `stop`), and
+    its settled level is the mean of its final SETTLED_SHARE, which must
+    stay within SETTLED_LSB. The move is the largest distance from that
+    level, from `delay` after the step to the window's end. Returns
+    (worst, peak) in LSB with their signs, peak counting from the step itself.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("cross_move needs finite t and v of one length")
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time is not increasing")
+    if not lsb > 0:
+        raise MeasurementError("the LSB must be positive")
+    if not delay >= 0:
+        raise MeasurementError("the delay must not be negative")
+    steps = sorted(float(step) for step in steps)
+    if not steps:
+        raise MeasurementError("no step to measure after")
+    ends = steps[1:] + [stop]
+    if steps[0] < t[0] or stop > t[-1]:
+        raise MeasurementError("the waveform does not cover the steps")
+
+    worst, peak = 0.0, 0.0
+    for start, end in zip(steps, ends):
+        if end - start <= delay:
+            raise MeasurementError(f"the window after {start:.4g} s is shorter than the delay")
+        window = (t >= start) & ((t < end) | (end == stop) & (t <= end))
+        last = window & (t >= end - SETTLED_SHARE * (end - start))
+        late = window & (t >= start + delay)
+        if np.count_nonzero(last) < 4 or np.count_nonzero(late) < 16:
+            raise MeasurementError(f"too few samples after the step at {start:.4g} s")
+        settled = float(np.mean(v[last]))
+        if np.ptp(v[last]) > SETTLED_LSB * lsb:
+            raise MeasurementError(f"{np.ptp(v[last]) / lsb:.2f} LSB of movement at the end "
+                                   f"of the window after {start:.4g} s")
+        worst = max(worst, largest(v[late] - settled) / lsb, key=abs)
+        peak = max(peak, largest(v[window] - settled) / lsb, key=abs)
+    return worst, peak
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    return float(values[int(np.argmax(np.abs(values)))])
 
 
 # ------------------------------------------------------------------------------
@@ -427,6 +486,14 @@ def main(argv=None):
     settle.add_argument("--high", type=float, required=True, help="level of the high code, V")
     settle.add_argument("--lsb", type=float, required=True, help="DAC LSB, V")
 
+    cross = commands.add_parser("cross", help="moves of idle DACs after code steps on another")
+    cross.add_argument("--data", required=True, help="wrdata of the idle levels below VDDQ")
+    cross.add_argument("--names", required=True, help="comma-separated name of each vector")
+    cross.add_argument("--steps", required=True, help="comma-separated instants of the steps")
+    cross.add_argument("--stop", type=float, required=True, help="end of the last window, s")
+    cross.add_argument("--delay", type=float, required=True, help="time after a step, s")
+    cross.add_argument("--lsb", type=float, required=True, help="DAC LSB, V")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "settle":
@@ -440,6 +507,19 @@ def main(argv=None):
                 print(f"settle_{name}_half_lsb_s = {step.half_lsb:.6e}")
             print(f"settle_tau_s = {max(up.tau, down.tau):.6e}")
             print(f"settle_half_lsb_s = {max(up.half_lsb, down.half_lsb):.6e}")
+        elif args.command == "cross":
+            names = [name for name in args.names.split(",") if name]
+            try:
+                steps = [float(step) for step in args.steps.split(",")]
+            except ValueError:
+                raise MeasurementError(f"steps {args.steps!r} are not numbers") from None
+            t, values = read_wrdata(args.data, vectors=len(names))
+            moves = {}
+            for name, v in zip(names, values):
+                moves[name] = cross_move(t, v, steps, args.stop, args.delay, args.lsb)
+                print(f"cross_{name}_lsb = {abs(moves[name][0]):.4f}")
+                print(f"cross_{name}_peak_lsb = {abs(moves[name][1]):.4f}")
+            print(f"cross_lsb = {max(abs(move[0]) for move in moves.values()):.4f}")
         elif args.command == "bits":
             result = compare_bits(read_bits(args.received), read_bits(args.sent), args.min_bits)
             print(f"bit_errors = {result.errors}")
