@@ -57,8 +57,8 @@ proc dac::table {} {
 
 # One thr_dac of a slicer pair stepped from the low to the high step code
 # and back by its code bus, each bit driven through 1 kohm with real edges.
-# Returns the dict of settle figures that measure.py prints, in seconds, and
-# the moves of the idle DAC and VCAL in LSB.
+# Returns the dict of settle figures that measure.py prints, in seconds, the
+# moves of the idle DAC and VCAL in LSB and the vddq current at either code.
 proc dac::settling {below} {
     variable codes
     variable step_codes
@@ -80,8 +80,23 @@ proc dac::settling {below} {
         append stim "rs$bit c$bit s$bit 1k\n"
     }
     bench::write_file step_stim.spice $stim
-    set deck [bench::stage_map dac_step [dict create STEP 1n TSTOP $tstop]]
-    bench::ngspice $deck
+
+    # vddq current settled at each code, over the last tenth of each hold
+    set measures ""
+    foreach {name end} [list high $down low $tstop] {
+        set from [expr {$end - $step_hold / 10.0}]
+        append measures "meas tran vddq_current_$name avg i(vvddq) from=$from to=$end\n"
+    }
+    set deck [bench::stage_map dac_step [dict create STEP 1n TSTOP $tstop MEASURES $measures]]
+    set values [bench::values [bench::ngspice $deck]]
+    set supply [dict create]
+    foreach name {high low} {
+        set current [expr {-1e6 * [bench::value $values vddq_current_$name]}]
+        if {$current <= 0.0 || $current > 10000.0} {
+            error "dac_step.sp: vddq current at the $name code is $current uA"
+        }
+        dict set supply $name $current
+    }
 
     set last [expr {$codes - 1}]
     set lsb [expr {([lindex $below $last] - [lindex $below 0]) / double($last) / 1000.0}]
@@ -105,6 +120,8 @@ proc dac::settling {below} {
                   cross_vcal_peak_lsb} {
         dict set settle $name [bench::value $values $name]
     }
+    dict set settle vddq_low_ua [dict get $supply low]
+    dict set settle vddq_high_ua [dict get $supply high]
     return $settle
 }
 
@@ -247,6 +264,9 @@ proc bench_dac {} {
     foreach name {cross_lsb cross_idle_lsb cross_idle_peak_lsb cross_vcal_lsb
                   cross_vcal_peak_lsb} {
         bench::figure step_$name [format %.3f [dict get $settle $name]]
+    }
+    foreach name {vddq_low_ua vddq_high_ua} {
+        bench::figure step_$name [format %.2f [dict get $settle $name]]
     }
     bench::figure trip_error_max_mv [dac::trip_error $below]
 }

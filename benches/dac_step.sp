@@ -29,6 +29,7 @@ xpair pad vcal vss vdd clk nbias s0 s1 s2 s3 s4 s5 s6 s7
 .control
 set num_threads=1
 tran @STEP@ @TSTOP@
+@MEASURES@
 wrdata dac_step.dat v(vddq)-v(xpair.ref_p)
 wrdata dac_cross.dat v(vddq)-v(xpair.ref_n) v(vddq)-v(vcal)
 .endc
