@@ -5,13 +5,19 @@
 
 .subckt deser4 d clk_shift clk_load q0 q1 q2 q3 vdd vss
 
-* shift clock buffer
-* Its delay also moves the first stage's capture behind the closing edge of
-* the dfe_mux latch ahead of it, which clk_shift shares.
-xsap  sb    clk_shift vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsan  sb    clk_shift vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsbp  sclk  sb     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsbn  sclk  sb     vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* shift clock buffer, four stages
+* The first stage captures the dfe_mux latch output, which is valid from the
+* slicer's late decision until a latch delay after the next opening edge. Four
+* stages put the capture far enough behind the closing edge that a late
+* decision keeps about 290 ps of setup at ss_hot and the hold stays near 500 ps.
+xs1p  s1    clk_shift vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1n  s1    clk_shift vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2p  s2    s1     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2n  s2    s1     vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs3p  s3    s2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3n  s3    s2     vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs4p  sclk  s3     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs4n  sclk  s3     vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * load clock buffer
 xlap  lb    clk_load vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,7 +38,9 @@ xl2   r2    lclk   q2    vdd   vss   flop
 xl3   r1    lclk   q3    vdd   vss   flop
 
 * wire estimates
-cwsb  sb    vss 0.5f
+cws1  s1    vss 0.5f
+cws2  s2    vss 0.5f
+cws3  s3    vss 0.5f
 cwsc  sclk  vss 4f
 cwlb  lb    vss 0.5f
 cwlc  lclk  vss 4f

@@ -38,7 +38,6 @@ xcaln cal_en_b cal_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 xdqsrx dqs_t dqs_c dqs_clk vdd vss dqs_rx
 xdelay dqs_clk dqs_dly dly0 dly1 dly2 dly3 dly4 dly5 vdd vss dqs_delay
 xclkgen dqs_dly clk_even clk_odd vdd vss clk_gen
-xclkdiv clk_even clk_odd rst_n load_even load_odd rx_clk vdd vss clk_div
 
 * data slicers, even and odd halves
 xeven dq vcal cal_en cal_en_b clk_even nbias
@@ -57,21 +56,12 @@ xerr dq vcal cal_en cal_en_b clk_even nbias
 + eh0 eh1 eh2 eh3 eh4 eh5 eh6 eh7
 + err_low err_centre err_high vdd vddq vss err_slicers
 
-* unrolled tap: each half selects with the other half's decision
-xmux_even qp_even qn_even dec_odd  clk_even dec_even vdd vss dfe_mux
-xmux_odd  qp_odd  qn_odd  dec_even clk_odd  dec_odd  vdd vss dfe_mux
-
-* error bits take the even data's latch and shift stages
-xlat_low    err_low    err_low    dec_odd clk_even lat_low    vdd vss dfe_mux
-xlat_centre err_centre err_centre dec_odd clk_even lat_centre vdd vss dfe_mux
-xlat_high   err_high   err_high   dec_odd clk_even lat_high   vdd vss dfe_mux
-
-* deserialisers; word bits e0 o0 e1 o1 e2 o2 e3 o3, error triplets low centre high
-xdes_even dec_even clk_odd  load_even rx_data0 rx_data2 rx_data4 rx_data6 vdd vss deser4
-xdes_odd  dec_odd  clk_even load_odd  rx_data1 rx_data3 rx_data5 rx_data7 vdd vss deser4
-xdes_low    lat_low    clk_odd load_even rx_err0 rx_err3 rx_err6 rx_err9  vdd vss deser4
-xdes_centre lat_centre clk_odd load_even rx_err1 rx_err4 rx_err7 rx_err10 vdd vss deser4
-xdes_high   lat_high   clk_odd load_even rx_err2 rx_err5 rx_err8 rx_err11 vdd vss deser4
+* back end
+xback qp_even qn_even qp_odd qn_odd err_low err_centre err_high clk_even clk_odd rst_n
++ rx_clk
++ rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7
++ rx_err0 rx_err1 rx_err2 rx_err3 rx_err4 rx_err5 rx_err6 rx_err7 rx_err8 rx_err9 rx_err10 rx_err11
++ vdd vss rx_backend
 
 * wire estimates between blocks
 cw0  dq         vss 20f
@@ -82,13 +72,47 @@ cw4  dqs_clk    vss 5f
 cw5  dqs_dly    vss 5f
 cw6  clk_even   vss 15f
 cw7  clk_odd    vss 15f
-cw8  dec_even   vss 5f
-cw9  dec_odd    vss 5f
-cw10 load_even  vss 10f
-cw11 load_odd   vss 5f
 
 * clk_odd carries two slicers where clk_even carries five, so a gate-cap
 * dummy of about 65 fF balances the two clock edges
 xdummy_odd vss clk_odd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends rx_lane
+
+* ------------------------------------------------------------------------------
+* rx_backend: DFE muxes, deserialisers and dividers
+* ------------------------------------------------------------------------------
+.subckt rx_backend qp_even qn_even qp_odd qn_odd err_low err_centre err_high
++ clk_even clk_odd rst_n
++ rx_clk
++ rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7
++ rx_err0 rx_err1 rx_err2 rx_err3 rx_err4 rx_err5 rx_err6 rx_err7 rx_err8 rx_err9 rx_err10 rx_err11
++ vdd vss
+
+xclkdiv clk_even clk_odd rst_n load_even load_odd rx_clk vdd vss clk_div
+
+* unrolled tap: each half selects with the other half's decision
+xmux_even qp_even qn_even dec_odd  clk_even dec_even vdd vss dfe_mux
+xmux_odd  qp_odd  qn_odd  dec_even clk_odd  dec_odd  vdd vss dfe_mux
+
+* error bits take the even data's latch and shift stages
+* Their latches select dp for good, so dec_odd drives only the even mux, and
+* each error slicer sees one leg as a data slicer does.
+xlat_low    err_low    vss vdd clk_even lat_low    vdd vss dfe_mux
+xlat_centre err_centre vss vdd clk_even lat_centre vdd vss dfe_mux
+xlat_high   err_high   vss vdd clk_even lat_high   vdd vss dfe_mux
+
+* deserialisers; word bits e0 o0 e1 o1 e2 o2 e3 o3, error triplets low centre high
+xdes_even dec_even clk_odd  load_even rx_data0 rx_data2 rx_data4 rx_data6 vdd vss deser4
+xdes_odd  dec_odd  clk_even load_odd  rx_data1 rx_data3 rx_data5 rx_data7 vdd vss deser4
+xdes_low    lat_low    clk_odd load_even rx_err0 rx_err3 rx_err6 rx_err9  vdd vss deser4
+xdes_centre lat_centre clk_odd load_even rx_err1 rx_err4 rx_err7 rx_err10 vdd vss deser4
+xdes_high   lat_high   clk_odd load_even rx_err2 rx_err5 rx_err8 rx_err11 vdd vss deser4
+
+* wire estimates
+cw8  dec_even   vss 5f
+cw9  dec_odd    vss 5f
+cw10 load_even  vss 10f
+cw11 load_odd   vss 5f
+
+.ends rx_backend
