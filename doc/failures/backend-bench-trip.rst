@@ -14,5 +14,5 @@ The bench now finds the trip points of the even pair on a 0.5 mV staircase,
 runs the PRBS at 10 mV beyond them, where every decision is sure and the bits
 can be checked, and takes the extra clock to output of a 1 mV decision, which
 the pair alone shows on alternating inputs 1 mV and 10 mV beyond its trip
-points, off every setup. That extra delay was 52.5 ps at ss_hot and 35.5 ps at
-tt.
+points, off every setup. That extra delay was 52.5 ps at ss_hot, 35.5 ps at tt
+and 23.0 ps at ff_cold.

@@ -35,3 +35,7 @@ bench then gave, on schematics:
      - 338.1
      - 494.7
      - 0 / 180
+   * - ff_cold
+     - 386.7
+     - 488.6
+     - 0 / 180
