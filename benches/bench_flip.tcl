@@ -1,0 +1,71 @@
+# ------------------------------------------------------------------------------
+# bench_flip.tcl : slicer flip code on a known DQ edge against the model
+# ------------------------------------------------------------------------------
+
+source [file join $bench::root benches lane.tcl]
+source [file join $bench::root benches blocks.tcl]
+source [file join $bench::root benches strobe.tcl]
+
+namespace eval flip {
+    # codes swept either side of the one the DQ edge is placed at
+    variable middle 32
+    variable window 5
+    # each measurement is one strobe period of each DQS code: three zeros,
+    # then the known rising edge and three ones
+    variable period_bits {0 0 0 1 1 1}
+    variable rise_symbol 3
+}
+
+proc flip::json_value {path key} {
+    if {![regexp "\"$key\"\\s*:\\s*(\[-+0-9.eE\]+)" [bench::read_file $path] -> value]} {
+        error "$path has no $key"
+    }
+    return $value
+}
+
+proc bench_flip {} {
+    set ui $lane::ui
+
+    # the model's inputs at this corner
+    blocks::pulse
+    strobe::instants
+
+    # measurement i (from 1) on DQS_T edge settle + every * i under codes(i)
+    set codes [list 0]
+    for {set code [expr {$flip::middle - $flip::window}]} \
+        {$code <= $flip::middle + $flip::window} {incr code} {
+        lappend codes $code
+    }
+    set bits {}
+    set symbols {}
+    set edges {}
+    for {set i 1} {$i < [llength $codes]} {incr i} {
+        lappend symbols [expr {[llength $bits] + $flip::rise_symbol}]
+        lappend bits {*}$flip::period_bits
+        lappend edges [format %.6e [strobe::rise_time [expr {$strobe::settle + $strobe::every * $i}]]]
+    }
+    set measured [lrange $codes 1 end]
+
+    # place the DQ edge at the model's instant for the middle code, with the
+    # eye's middle for a threshold
+    set middle_v [expr {([flip::json_value pulse.json v_zeros] + [flip::json_value pulse.json v_ones]) / 2.0}]
+    set common [list --pulse pulse.json --strobe strobe.json --bits [join $bits {}] --ui $ui \
+                    --aperture-ps $lane::aperture_ps --symbols {*}$symbols --edges {*}$edges \
+                    --codes {*}$measured]
+    set place [bench::values [bench::python -m coeffshift.flip place {*}$common \
+        --threshold $middle_v]]
+    set start [bench::value $place dq_start_s]
+
+    set tstop [format %.4e [expr {[lindex $edges end] + 4e-9}]]
+    set stim [strobe::stimulus $codes $tstop]
+    append stim [lane::driver dq dq_near $bits $start]
+    bench::write_file flip_stim.spice $stim
+    set log [bench::values [bench::ngspice [bench::stage_map flip [dict create TSTOP $tstop]]]]
+    set threshold [bench::value $log threshold_v]
+
+    set values [bench::values [bench::python -m coeffshift.flip judge {*}$common \
+        --threshold $threshold --start $start --data flip.dat --vdd [bench::vdd]]]
+    foreach name {code_predicted code_observed code_error instant_error_ps} {
+        bench::figure $name [bench::value $values $name]
+    }
+}
