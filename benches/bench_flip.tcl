@@ -16,13 +16,6 @@ namespace eval flip {
     variable rise_symbol 3
 }
 
-proc flip::json_value {path key} {
-    if {![regexp "\"$key\"\\s*:\\s*(\[-+0-9.eE\]+)" [bench::read_file $path] -> value]} {
-        error "$path has no $key"
-    }
-    return $value
-}
-
 proc bench_flip {} {
     set ui $lane::ui
 
@@ -46,9 +39,10 @@ proc bench_flip {} {
     }
     set measured [lrange $codes 1 end]
 
-    # place the DQ edge at the model's instant for the middle code, with the
-    # eye's middle for a threshold
-    set middle_v [expr {([flip::json_value pulse.json v_zeros] + [flip::json_value pulse.json v_ones]) / 2.0}]
+    # Place the DQ edge at the model's instant for the middle code, with the
+    # slicer's nominal threshold (code 83 at VDDQ/600 a code). The eye's middle
+    # sits 35 mV lower at ss_hot, which moved the flip by five codes.
+    set middle_v [expr {[bench::vddq] * (1 - 83 / 600.0)}]
     set common [list --pulse pulse.json --strobe strobe.json --bits [join $bits {}] --ui $ui \
                     --aperture-ps $lane::aperture_ps --symbols {*}$symbols --edges {*}$edges \
                     --codes {*}$measured]
@@ -65,7 +59,7 @@ proc bench_flip {} {
 
     set values [bench::values [bench::python -m coeffshift.flip judge {*}$common \
         --threshold $threshold --start $start --data flip.dat --vdd [bench::vdd]]]
-    foreach name {code_predicted code_observed code_error instant_error_ps} {
+    foreach name {code_predicted code_observed code_error instant_error_ps clock_error_ps} {
         bench::figure $name [bench::value $values $name]
     }
 }

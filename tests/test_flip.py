@@ -14,8 +14,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from coeffshift.flip import (flip_code, judge, model_crossing, placement,  # noqa: E402
-                             strobe_table)
+from coeffshift.flip import (flip_code, judge, model_crossing,  # noqa: E402
+                             observed_decisions, placement, strobe_table)
 from coeffshift.measure import MeasurementError  # noqa: E402
 
 UI = 500e-12
@@ -103,6 +103,24 @@ def test_judge_with_an_aperture_moves_the_prediction():
     observed = [int(code >= 31) for code in codes]
     values = judge(PULSE, TABLE, bits, start, UI, symbols, edges, codes, 15e-12, 1.2, observed)
     assert values["code_predicted"] == 31 and values["code_error"] == 0
+
+
+def test_observed_decisions_and_clock_offset():
+    t = np.arange(0, 8e-9, 1e-12)
+    # clk_even 7 ps after each expected instant of 1.2 ns past edges 0, 3 ns
+    clock = ((np.mod(t - 1.207e-9, 3e-9) < 0.5e-9) & (t >= 1.207e-9)).astype(float)
+    decided = np.where(t > 4.5e-9, 1.0, 0.0)
+    decisions, offsets = observed_decisions(t, clock, decided, decided, [0.0, 3e-9],
+                                            [1.2e-9, 1.2e-9], 0.5)
+    assert decisions == [0, 1]
+    assert offsets == pytest.approx([7e-12, 7e-12], abs=1.5e-12)
+
+
+def test_disagreeing_pair_fails():
+    t = np.arange(0, 4e-9, 1e-12)
+    clock = ((t > 1.2e-9) & (t < 1.7e-9)).astype(float)
+    with pytest.raises(MeasurementError, match="disagrees"):
+        observed_decisions(t, clock, np.ones_like(t), np.zeros_like(t), [0.0], [1.2e-9], 0.5)
 
 
 def test_table_with_a_gap_fails():

@@ -101,10 +101,11 @@ def flip_code(codes, decisions):
 
 def observed_decisions(t, clock, positive, negative, edges, expected, level,
                        tolerance=150e-12, settle=600e-12):
-    """Decision at the clk_even edge near each expected instant; both slicers
-    of the pair sit at one code and must agree."""
+    """Decision at the clk_even edge near each expected instant, and that
+    edge less the instant; both slicers of the pair sit at one code and must
+    agree."""
     rises = rising_edges(t, clock, level)
-    decisions = []
+    decisions, offsets = [], []
     for edge, instant in zip(edges, expected):
         near = rises[np.abs(rises - (edge + instant)) < tolerance]
         if near.size != 1:
@@ -117,7 +118,8 @@ def observed_decisions(t, clock, positive, negative, edges, expected, level,
         if p != n:
             raise MeasurementError(f"the pair disagrees at {near[0]:.4e} s")
         decisions.append(int(p))
-    return decisions
+        offsets.append(near[0] - (edge + instant))
+    return decisions, offsets
 
 
 def judge(pulse, table, bits, start, ui, symbols, edges, codes, aperture, threshold,
@@ -193,10 +195,12 @@ def main(argv=None):
         missing = [code for code in args.codes if code not in lookup]
         if missing:
             raise MeasurementError(f"strobe table has no code {missing[0]}")
-        observed = observed_decisions(t, clock, positive, negative, args.edges,
-                                      [lookup[code] for code in args.codes], args.vdd / 2)
+        observed, offsets = observed_decisions(t, clock, positive, negative, args.edges,
+                                               [lookup[code] for code in args.codes],
+                                               args.vdd / 2)
         values = judge(pulse, table, bits, args.start, args.ui, args.symbols, args.edges,
                        args.codes, aperture, args.threshold, observed)
+        values["clock_error_ps"] = round(float(np.median(offsets)) * 1e12, 2)
     except MeasurementError as error:
         print(f"flip: {error}", file=sys.stderr)
         return 1
