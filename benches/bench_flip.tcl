@@ -5,6 +5,7 @@
 source [file join $bench::root benches lane.tcl]
 source [file join $bench::root benches blocks.tcl]
 source [file join $bench::root benches strobe.tcl]
+source [file join $bench::root benches aperture.tcl]
 
 namespace eval flip {
     # codes swept either side of the one the DQ edge is placed at
@@ -19,7 +20,10 @@ namespace eval flip {
 proc bench_flip {} {
     set ui $lane::ui
 
-    # the model's inputs at this corner
+    # the model's inputs at this corner, sampling instant included
+    set aperture [aperture::measure]
+    set lane::aperture_ps [dict get $aperture even_ps]
+    bench::figure aperture_ps $lane::aperture_ps
     blocks::pulse
     strobe::instants
 
