@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON  ?= python3
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all test build channel unit signoff lane pending clean
+.PHONY: all test build channel unit signoff lane pending trim-timing crossed clean
 
 all: build
 
@@ -54,6 +54,23 @@ test: build unit signoff pending
 # The lane at the typical corner, with its block runs and training.
 lane: build
 	signoff sim signoff/coeffshift.toml lane --corner tt
+
+# Two trim samples at ss_hot against the bench's budget of 20 CPU-minutes a
+# corner for 20 samples.
+TRIM_SAMPLES  := 2
+TRIM_BUDGET_S := 60
+
+trim-timing:
+	mkdir -p build
+	signoff sim signoff/coeffshift.toml trim --corner ss_hot --samples $(TRIM_SAMPLES) -j 2 --out build/trim-timing
+	tclsh tools/trim_timing.tcl build/trim-timing $(TRIM_SAMPLES) $(TRIM_BUDGET_S)
+
+# Block benches at the crossed corners of signoff/crossed/crossed.toml, which
+# CI does not run. doc/crossed_corners.rst records the results.
+CROSSED_BENCHES := channel dac delay slicer cal trim
+
+crossed: build
+	signoff sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) -j 2 --out build/crossed
 
 clean:
 	rm -rf build
