@@ -98,6 +98,7 @@ def test_offsets_trims_and_residuals():
     assert figures["residual_p_mv"] == pytest.approx(1.4, abs=TOLERANCE_MV)
     assert figures["residual_n_mv"] == pytest.approx(-1.1, abs=TOLERANCE_MV)
     assert figures["residual_offset_mv"] == pytest.approx(1.4, abs=TOLERANCE_MV)
+    assert figures["residual_bound_mv"] == pytest.approx(1.9, abs=TOLERANCE_MV)
     assert figures["cal_fail"] == 0
     assert figures["cal_pad_error_mv"] == pytest.approx(0.0, abs=TOLERANCE_MV)
     assert figures["resolution_mv"] == pytest.approx(0.1, abs=1e-6)
@@ -109,6 +110,14 @@ def test_signs_follow_the_offsets():
     assert figures["trim_n"] == 1
     assert figures["residual_p_mv"] == pytest.approx(-1.4, abs=TOLERANCE_MV)
     assert figures["residual_n_mv"] == pytest.approx(1.1, abs=TOLERANCE_MV)
+
+
+def test_bound_takes_the_magnitude():
+    # -8.0 mV leaves +1.0 mV at trim -3 and -2.0 mV at trim -2, and the
+    # other slicer leaves at most 1.6 mV
+    figures = figures_of(pair_log((-8.0, 1.4)))
+    assert figures["trim_p"] == -3
+    assert figures["residual_bound_mv"] == pytest.approx(2.0, abs=TOLERANCE_MV)
 
 
 def test_nearest_code_not_first_crossing():
@@ -141,6 +150,7 @@ def test_offset_beyond_the_trim_range(offset, trim):
     assert figures["trim_p"] == trim
     assert figures["residual_p_mv"] == pytest.approx(offset - trim * LSB_MV, abs=TOLERANCE_MV)
     assert figures["residual_offset_mv"] == pytest.approx(15.0, abs=TOLERANCE_MV)
+    assert figures["residual_bound_mv"] == pytest.approx(15.0, abs=TOLERANCE_MV)
 
 
 def test_calibration_seeing_another_offset():
@@ -149,6 +159,7 @@ def test_calibration_seeing_another_offset():
     assert figures["trim_p"] == 0
     assert figures["residual_p_mv"] == pytest.approx(1.0, abs=TOLERANCE_MV)
     assert figures["cal_pad_error_mv"] == pytest.approx(1.0, abs=TOLERANCE_MV)
+    assert figures["residual_bound_mv"] == pytest.approx(4.0, abs=TOLERANCE_MV)
 
 
 def test_trip_point_uses_only_its_codes():

@@ -153,9 +153,11 @@ def evaluate(decisions, supply, vref, limit):
     """Figures of the trim bench, offsets in mV against VCAL.
 
     The trim of each slicer is whichever of the two codes beside its
-    crossing leaves the smaller residual on the pad input. The deck reads
-    both codes for both slicers at once, so the records of one side carry
-    the codes of both slicers.
+    crossing leaves the smaller residual on the pad input. Calibration sees
+    VCAL, not the pad, so a logic that stops on the other code is not ruled
+    out, and residual_bound_mv is the worst residual at either code. The deck
+    reads both codes for both slicers at once, so the records of one side
+    carry the codes of both slicers.
     """
     cross = {slicer: crossing(decisions, slicer, vref, limit, supply) for slicer in SLICERS}
     widths = []
@@ -167,6 +169,7 @@ def evaluate(decisions, supply, vref, limit):
         widths.append(width)
 
     residual = {}
+    bound = 0.0
     disagreement = 0.0
     for index, slicer in enumerate(SLICERS):
         beside = {}
@@ -177,6 +180,7 @@ def evaluate(decisions, supply, vref, limit):
             beside[trims[index]] = trip
             widths.append(width)
         trim = min(beside, key=lambda code: (abs(beside[code]), code))
+        bound = max(bound, *(abs(value) for value in beside.values()))
         residual[slicer] = beside[trim]
         figures[f"trim_{slicer}"] = trim
         figures[f"residual_{slicer}_mv"] = beside[trim]
@@ -186,6 +190,7 @@ def evaluate(decisions, supply, vref, limit):
 
     failed = sum(1 for slicer in SLICERS if not -limit < cross[slicer] <= limit)
     figures["residual_offset_mv"] = max(abs(value) for value in residual.values())
+    figures["residual_bound_mv"] = bound
     figures["cal_fail"] = failed
     figures["cal_pad_error_mv"] = disagreement
     figures["resolution_mv"] = max(widths)
