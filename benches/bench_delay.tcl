@@ -58,7 +58,7 @@ proc bench_delay {} {
     set tsweep [format %.4e [expr {$start + $last * $delay::period + 3e-9}]]
     bench::write_file codes.spice [delay::code_sources $codes]
     bench::write_params $delay::pad_params
-    bench::ngspice [bench::stage_map delay [dict create TSWEEP $tsweep THOLD 7.3e-9 VDD $vdd]]
+    bench::ngspice [bench::stage_map delay [dict create TSWEEP $tsweep THOLD 8.3e-9 VDD $vdd]]
 
     set sweep [bench::values [bench::python -m coeffshift.delay sweep --data sweep.dat \
         --codes $codes --vdd $vdd --first $delay::first --every $delay::every]]
@@ -68,10 +68,12 @@ proc bench_delay {} {
     }
 
     # duty, skew and edges: the worse of codes 0 and 63; power at both codes
+    # Judged from 4.5 ns, once the first strobe period has left the line at
+    # code 63 at ss_hot.
     set worst [dict create]
     foreach code {0 63} {
         set clocks [bench::values [bench::python -m coeffshift.delay clocks \
-            --data clocks_$code.dat --vdd $vdd --settle 3.5e-9 --prefix code${code}_]]
+            --data clocks_$code.dat --vdd $vdd --settle 4.5e-9 --prefix code${code}_]]
         foreach name {rx_duty_error_ps clk_duty_error_ps skew_ps edge_max_ps} {
             set value [bench::value $clocks code${code}_$name]
             if {![dict exists $worst $name] || abs($value) > abs([dict get $worst $name])} {
