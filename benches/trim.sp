@@ -50,7 +50,6 @@ cclk clk     vss 15f
 * every later one at tt, and the second agreed with the tenth within 0.05 mV.
 .control
 set num_threads=1
-set numdgt=10
 
 op
 let supply_op = v(vdd)
