@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/model
 RTL     := $(sort $(wildcard rtl/*.sv))
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all test build channel synth unit signoff lane aperture pattern pending clean
+.PHONY: all test build channel synth unit signoff lane aperture pattern pending trim-timing crossed clean
 
 all: build
 
@@ -83,6 +83,23 @@ aperture: build
 # Energy with DQ held at all ones and at all zeros, typical corner.
 pattern: build
 	signoff sim signoff/coeffshift.toml pattern --corner tt
+
+# Two trim samples at ss_hot against the bench's budget of 20 CPU-minutes a
+# corner for 20 samples.
+TRIM_SAMPLES  := 2
+TRIM_BUDGET_S := 60
+
+trim-timing:
+	mkdir -p build
+	signoff sim signoff/coeffshift.toml trim --corner ss_hot --samples $(TRIM_SAMPLES) -j 2 --out build/trim-timing
+	tclsh tools/trim_timing.tcl build/trim-timing $(TRIM_SAMPLES) $(TRIM_BUDGET_S)
+
+# Block benches at the crossed corners of signoff/crossed/crossed.toml, which
+# CI does not run. doc/crossed_corners.rst records the results.
+CROSSED_BENCHES := channel dac delay slicer cal trim
+
+crossed: build
+	signoff sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) -j 2 --out build/crossed
 
 clean:
 	rm -rf build
