@@ -52,7 +52,7 @@ module coeffshift_ctrl (
     logic [5:0]  dly_preset;
     logic [15:0] align_pattern, first_words, second_words, timeout_cycles, align_timeout;
     logic [7:0]  drop_words;
-    logic [9:0]  block_words;
+    logic [9:0]  block_words, cal_settle_words;
 
     logic [3:0]  phase;
     logic        calibrate, calibrate_code;
@@ -77,6 +77,7 @@ module coeffshift_ctrl (
     logic [10:0]        h1;
     logic signed [13:0] one, zero;
     logic [12:0]        vref;
+    logic               out_of_range;
 
     // ------------------------------------------------------------------------
     // Resets
@@ -128,7 +129,8 @@ module coeffshift_ctrl (
         .checked_valid(checked_valid), .word_errors(word_errors), .start(start),
         .h1_presets(h1_presets),
         .dly_preset(dly_preset), .first_words(first_words), .second_words(second_words),
-        .scan_words(scan_words), .settle_words(settle_words), .timeout_cycles(timeout_cycles),
+        .scan_words(scan_words), .settle_words(settle_words),
+        .cal_settle_words(cal_settle_words), .timeout_cycles(timeout_cycles),
         .align_done(align_done), .align_failed(align_failed),
         .phase(phase), .calibrate(calibrate), .cal_slicer(cal_slicer), .trims(trims),
         .cal_failed(cal_failed), .dly_code(dly_code), .preset_index(preset_index),
@@ -151,7 +153,8 @@ module coeffshift_ctrl (
         .block_words(block_words), .word_valid(valid), .data(data),
         .errors(errors), .case_index(case_index), .code_case(code_case),
         .word_in_block(word_in_block),
-        .previous_odd(previous_odd), .h1(h1), .one(one), .zero(zero), .vref(vref)
+        .previous_odd(previous_odd), .apply(), .out_of_range(out_of_range),
+        .h1(h1), .one(one), .zero(zero), .vref(vref)
     );
 
     coeffshift_codes codes (
@@ -189,7 +192,8 @@ module coeffshift_ctrl (
         .second_words(second_words), .scan_words(scan_words), .settle_words(settle_words),
         .timeout_cycles(timeout_cycles), .align_timeout(align_timeout),
         .drop_words(drop_words), .block_words(block_words),
-        .status({4'd0, overflow_synced, preset_index, align_locked, timed_out, align_flag,
+        .cal_settle_words(cal_settle_words),
+        .status({3'd0, out_of_range, overflow_synced, preset_index, align_locked, timed_out, align_flag,
                  scan_failed, cal_fail, train_done, phase}),
         .slip(slip), .trims(trims), .cal_failed(cal_failed),
         .codes({vcal_code, thr_code_eh, thr_code_ec, thr_code_el, thr_code_on, thr_code_op,

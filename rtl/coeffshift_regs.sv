@@ -30,6 +30,7 @@ module coeffshift_regs (
     output logic [15:0] align_timeout,
     output logic [7:0]  drop_words,
     output logic [9:0]  block_words,
+    output logic [9:0]  cal_settle_words,
 
     // Read back
     input  logic [15:0] status,
@@ -80,50 +81,63 @@ module coeffshift_regs (
     localparam logic [5:0] PHASE_WORDS   = 6'h26;
     localparam logic [5:0] PRBS_ERRORS   = 6'h27;
     localparam logic [5:0] BLOCK         = 6'h28;
+    localparam logic [5:0] CAL_SETTLE    = 6'h29;
 
     // k is held as 5 + k, so 0 is the smallest step (k = -5). A case block
-    // shorter than 4 words is taken as 4, because the codes take the next
-    // case three words ahead of the switch.
+    // is taken as at least DROP + 16 words, so that its kept words see every
+    // PRBS7 phase, and it is registered again after either write.
     logic [2:0] step_field;
+    logic [9:0] block_field;
 
     assign unit_shift = step_field;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step_field     <= 3'd0;
-            error_offset   <= 8'd8;
-            h1_presets     <= {6'd24, 6'd12};
-            vref_preset    <= 8'd83;
-            level_preset   <= 7'd40;
-            dly_preset     <= 6'd32;
-            align_pattern  <= 16'h00ff;
-            first_words    <= 16'd8192;
-            second_words   <= 16'd16384;
-            scan_words     <= 8'd16;
-            settle_words   <= 8'd64;
-            timeout_cycles <= 16'd256;
-            align_timeout  <= 16'd1024;
-            drop_words     <= 8'd96;
-            block_words    <= 10'd256;
+            step_field       <= 3'd0;
+            error_offset     <= 8'd8;
+            h1_presets       <= {6'd24, 6'd12};
+            vref_preset      <= 8'd83;
+            level_preset     <= 7'd40;
+            dly_preset       <= 6'd32;
+            align_pattern    <= 16'h00ff;
+            first_words      <= 16'd8192;
+            second_words     <= 16'd16384;
+            scan_words       <= 8'd16;
+            settle_words     <= 8'd64;
+            timeout_cycles   <= 16'd256;
+            align_timeout    <= 16'd1024;
+            drop_words       <= 8'd96;
+            block_field      <= 10'd256;
+            cal_settle_words <= 10'd256;
         end else if (reg_we) begin
             case (reg_addr)
-                STEP:          step_field     <= (reg_wdata[2:0] > 3'd5) ? 3'd5 : reg_wdata[2:0];
-                OFFSET:        error_offset   <= reg_wdata[7:0];
-                H1_PRESETS:    h1_presets     <= {reg_wdata[13:8], reg_wdata[5:0]};
-                VREF_PRESET:   vref_preset    <= reg_wdata[7:0];
-                LEVEL_PRESET:  level_preset   <= reg_wdata[6:0];
-                DLY_PRESET:    dly_preset     <= reg_wdata[5:0];
-                PATTERN:       align_pattern  <= reg_wdata;
-                FIRST_WORDS:   first_words    <= reg_wdata;
-                SECOND_WORDS:  second_words   <= reg_wdata;
+                STEP:          step_field       <= (reg_wdata[2:0] > 3'd5) ? 3'd5 : reg_wdata[2:0];
+                OFFSET:        error_offset     <= reg_wdata[7:0];
+                H1_PRESETS:    h1_presets       <= {reg_wdata[13:8], reg_wdata[5:0]};
+                VREF_PRESET:   vref_preset      <= reg_wdata[7:0];
+                LEVEL_PRESET:  level_preset     <= reg_wdata[6:0];
+                DLY_PRESET:    dly_preset       <= reg_wdata[5:0];
+                PATTERN:       align_pattern    <= reg_wdata;
+                FIRST_WORDS:   first_words      <= reg_wdata;
+                SECOND_WORDS:  second_words     <= reg_wdata;
                 SCAN:          {settle_words, scan_words} <= reg_wdata;
-                WORD_TIMEOUT:  timeout_cycles <= reg_wdata;
-                ALIGN_TIMEOUT: align_timeout  <= reg_wdata;
-                DROP:          drop_words     <= reg_wdata[7:0];
-                BLOCK:         block_words    <= (reg_wdata[9:0] < 10'd4) ? 10'd4 : reg_wdata[9:0];
+                WORD_TIMEOUT:  timeout_cycles   <= reg_wdata;
+                ALIGN_TIMEOUT: align_timeout    <= reg_wdata;
+                DROP:          drop_words       <= reg_wdata[7:0];
+                BLOCK:         block_field      <= reg_wdata[9:0];
+                CAL_SETTLE:    cal_settle_words <= reg_wdata[9:0];
                 default: ;
             endcase
         end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            block_words <= 10'd256;
+        else if (block_field < 10'(drop_words) + 10'd16)
+            block_words <= 10'(drop_words) + 10'd16;
+        else
+            block_words <= block_field;
     end
 
     // Command strobes
@@ -154,6 +168,7 @@ module coeffshift_regs (
             ALIGN_TIMEOUT: reg_rdata = align_timeout;
             DROP:          reg_rdata = {8'd0, drop_words};
             BLOCK:         reg_rdata = {6'd0, block_words};
+            CAL_SETTLE:    reg_rdata = {6'd0, cal_settle_words};
             CAL_FAILED:    reg_rdata = {9'd0, cal_failed};
             DLY_CODE:      reg_rdata = {10'd0, dly_code};
             H1:            reg_rdata = {5'd0, h1};

@@ -19,6 +19,7 @@ module coeffshift_train (
     input  logic [15:0] second_words,
     input  logic [7:0]  scan_words,
     input  logic [7:0]  settle_words,
+    input  logic [9:0]  cal_settle_words,
     input  logic [15:0] timeout_cycles,
     input  logic        align_done,
     input  logic        align_failed,
@@ -65,7 +66,8 @@ module coeffshift_train (
     phase_t             state;
     logic               entering;
     logic               settling;
-    logic [7:0]         count;
+    logic [9:0]         count;
+    logic [9:0]         settle_target;
     logic [5:0]         ones;
     logic [1:0]         direction;
     logic               code_bad;
@@ -124,6 +126,12 @@ module coeffshift_train (
 
     // Ones density of the last count, against one half
     assign high = (ones + word_ones) >= 6'(CAL_WORDS * 4);
+
+    // A slicer's first count follows the step of its code from a parked
+    // value (0 or 255) or from the codes before calibration, and waits out
+    // the DAC's slow overshoot after that step.
+    assign settle_target = (direction == DIRECTION_NONE) ? cal_settle_words
+                                                         : {2'd0, settle_words};
 
     // Step direction, fixed by the first density of each slicer
     always_comb begin
@@ -251,12 +259,12 @@ module coeffshift_train (
                 CALIBRATE: if (ones_valid) begin
                     if (settling) begin
                         count <= count + 1'b1;
-                        if (count + 1'b1 >= settle_words) begin
+                        if (count + 1'b1 >= settle_target) begin
                             settling <= 1'b0;
                             count    <= '0;
                             ones     <= '0;
                         end
-                    end else if (count != 8'(CAL_WORDS - 1)) begin
+                    end else if (count != 10'(CAL_WORDS - 1)) begin
                         count <= count + 1'b1;
                         ones  <= ones + 6'(word_ones);
                     end else begin
@@ -306,12 +314,12 @@ module coeffshift_train (
                 end else if (checked_valid) begin
                     if (settling) begin
                         count <= count + 1'b1;
-                        if (count + 1'b1 >= settle_words) begin
+                        if (count + 1'b1 >= 10'(settle_words)) begin
                             settling <= 1'b0;
                             count    <= '0;
                             code_bad <= 1'b0;
                         end
-                    end else if (count + 1'b1 < scan_words) begin
+                    end else if (count + 1'b1 < 10'(scan_words)) begin
                         count    <= count + 1'b1;
                         code_bad <= code_bad || word_errors != 0;
                     end else begin

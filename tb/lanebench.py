@@ -47,6 +47,13 @@ ALIGN_BITS = np.array([(ALIGN_PATTERN >> i) & 1 for i in range(16)], dtype=np.ui
 RANDOM_BITS = np.random.default_rng(7).integers(0, 2, 2048).astype(np.uint8)
 FRACTION = Registers().fraction_bits
 
+# STATUS register and its fields
+STATUS = 0x01
+STATUS_FIELDS = (("phase", 0, 4), ("train_done", 4, 1), ("cal_fail", 5, 1),
+                 ("scan_failed", 6, 1), ("align_flag", 7, 1), ("timed_out", 8, 1),
+                 ("align_locked", 9, 1), ("preset_index", 10, 1), ("overflow", 11, 1),
+                 ("out_of_range", 12, 1))
+
 
 def case_inputs(folder):
     folder = pathlib.Path(folder)
@@ -85,6 +92,7 @@ class Lane:
         self.vcal = [dac.volts(code) for code in range(256)]
         self.noise_v = noise_v
         self.random = np.random.default_rng(seed)
+        self.wide_eye = False
         self.timing = {}
         self.pattern = "prbs"
         self.previous = 0
@@ -142,9 +150,15 @@ class Lane:
         return data, errors, first
 
     def random_word(self, first):
-        """Random decisions, each error triplet ordered as the three slicers are."""
+        """Random decisions, each error triplet ordered as the three slicers are.
+
+        With wide_eye every even one lies above all three error slicers and
+        every even zero below them, as for a swing beyond the levels' range.
+        """
         data = int(self.random.integers(0, 256))
         triplets = self.random.integers(0, 4, 4)
+        if self.wide_eye:
+            triplets = np.array([0 if data >> (2 * i) & 1 else 3 for i in range(4)])
         errors = 0
         for i, level in enumerate(triplets.tolist()):
             errors |= (0b111, 0b011, 0b001, 0b000)[level] << (3 * i)
@@ -231,6 +245,9 @@ class Bench:
         self.pending = collections.deque()
         self.writes = collections.deque()
         self.writing = False
+        self.reads = collections.deque()
+        self.reading = None
+        self.read_values = []
         self.last_case = 0
         self.update_pending = False
         self.random_decisions = False
@@ -245,7 +262,7 @@ class Bench:
         dut.rst_n.value = 0
         dut.rx_data.value = 0
         dut.rx_err.value = 0
-        dut.reg_addr.value = 0
+        dut.reg_addr.value = STATUS
         dut.reg_wdata.value = 0
         dut.reg_we.value = 0
         self.clock = Clock(dut.clk, CLK_NS, unit="ns")
@@ -260,6 +277,10 @@ class Bench:
     def write(self, address, value):
         """Queues a register write, made on the next clk cycles of run()."""
         self.writes.append((address, value))
+
+    def read(self, address):
+        """Queues a register read, whose value run() appends to read_values."""
+        self.reads.append(address)
 
     # --------------------------------------------------------------------------
     # The lane on rx_clk, the monitors on the clk phase
@@ -311,16 +332,24 @@ class Bench:
         records = self.records
         self.cycle += 1
 
-        # Register writes, one a cycle
+        # Register writes and reads, one a cycle. reg_addr rests on STATUS.
         if self.writing:
             dut.reg_we.value = 0
+            dut.reg_addr.value = STATUS
             self.writing = False
+        elif self.reading is not None:
+            self.read_values.append((self.reading, dut.reg_rdata.value.to_unsigned()))
+            dut.reg_addr.value = STATUS
+            self.reading = None
         elif self.writes:
             address, value = self.writes.popleft()
             dut.reg_addr.value = address
             dut.reg_wdata.value = value
             dut.reg_we.value = 1
             self.writing = True
+        elif self.reads:
+            self.reading = self.reads.popleft()
+            dut.reg_addr.value = self.reading
 
         phase = state_signal.value.to_unsigned()
         if phase != self.phase:
@@ -399,21 +428,18 @@ class Bench:
         }
 
     def status(self):
+        """The fields of the STATUS register, read on reg_rdata, and the ports."""
         dut = self.dut
-        train = dut.train
-        return {
-            "phase": train.state.value.to_unsigned(),
-            "train_done": int(dut.train_done.value),
-            "cal_fail": int(dut.cal_fail.value),
-            "scan_failed": int(train.scan_failed.value),
-            "align_flag": int(train.align_flag.value),
-            "timed_out": int(train.timed_out.value),
-            "align_locked": int(dut.word_align.locked.value),
-            "slip": dut.word_align.slip.value.to_unsigned(),
-            "prbs_errors": dut.prbs_errors.value.to_unsigned(),
-            "overflow": int(dut.overflow_synced.value),
-            "out_of_range": int(dut.lms.out_of_range.value),
-        }
+        if self.writing or self.reading is not None or self.writes or self.reads:
+            raise RuntimeError("STATUS read while a register access is under way")
+        if dut.reg_addr.value.to_unsigned() != STATUS:
+            raise RuntimeError("reg_addr is off STATUS")
+        value = dut.reg_rdata.value.to_unsigned()
+        fields = {name: (value >> low) & ((1 << width) - 1) for name, low, width in STATUS_FIELDS}
+        fields["train_done_port"] = int(dut.train_done.value)
+        fields["cal_fail_port"] = int(dut.cal_fail.value)
+        fields["prbs_errors"] = dut.prbs_errors.value.to_unsigned()
+        return fields
 
 
 # ------------------------------------------------------------------------------

@@ -13,7 +13,7 @@ import sys
 
 from simulate import SimulationError, simulate
 
-EXPECTED_CASES = 16
+EXPECTED_CASES = 30
 
 
 def main(argv):

@@ -2,6 +2,7 @@
 # test_ctrl.py : self-checking cases of coeffshift_ctrl around the model
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import json
 import os
 import pathlib
@@ -16,8 +17,8 @@ from coeffshift.training import (Settings, TrainingError, final_error, h1_error_
                                  settle_words, train as model_train)
 
 from lanebench import (ADAPT_FIRST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_RESET, ALIGN_TRAINED,
-                       CALIBRATE, FAILED, RUN, SCAN_ADAPTED, SCAN_PRESET, Lane, block_phases,
-                       case_inputs, match_physical, replay)
+                       CALIBRATE, FAILED, FRACTION, RUN, SCAN_ADAPTED, SCAN_PRESET, Lane,
+                       block_phases, case_inputs, match_physical, replay)
 from logic_training import aligned_run, align_words, result_record, train
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -29,6 +30,7 @@ REGISTERS = Registers()
 WORD_TIMEOUT_CYCLES = 256
 ALIGN_TIMEOUT_WORDS = 1024
 SETTLE_WORDS = 64
+CAL_SETTLE_WORDS = 256
 SCAN_WORDS = 16
 CAL_WORDS = 4
 
@@ -45,6 +47,13 @@ OFFSET_SETS = {
     "offsets_crossed": {"ep": 15e-3, "en": -15e-3, "op": -15e-3, "on": 15e-3},
 }
 OFFSET_CASE = "corner_tt"
+OFFSET_CORNERS = ("corner_ss_hot", "corner_ff_cold")
+
+# op and on alone, in LSB of the case's DAC, where the settle of their code
+# from its parked value counts most
+PARKED_CASE = "corner_ss_hot"
+PARKED_OFFSETS_LSB = {f"cal_{name}_plus{lsb}_ss_hot": (name, lsb)
+                      for name in ("op", "on") for lsb in (1, 2, 3)}
 
 # Beyond the trim range of +-15 codes at either end
 CAL_FAIL_OFFSETS = {"ep": 60e-3, "eh": -60e-3}
@@ -274,6 +283,115 @@ for _case, (_step, _preset, _words, _drop, _block) in RANDOM_CASES.items():
 
 
 # ------------------------------------------------------------------------------
+# A level driven to its end, and a block shorter than the drop allows
+# ------------------------------------------------------------------------------
+
+CONTROL = 0x00
+STATUS_OUT_OF_RANGE = 1 << 12
+LEVEL_TOP = 4095
+VREF_TOP = 8191
+LEVEL_MARGIN_STEPS = 24
+VREF_MARGIN_STEPS = 8
+
+
+def exact(state, case, unit):
+    """True while the logic's closed-form update of a word equals lms.py."""
+    _, one, zero, vref = state
+    level = one if case < 2 else zero
+    return (LEVEL_MARGIN_STEPS * unit <= level <= LEVEL_TOP - LEVEL_MARGIN_STEPS * unit
+            and VREF_MARGIN_STEPS * unit <= vref <= VREF_TOP - VREF_MARGIN_STEPS * unit)
+
+
+@cocotb.test()
+async def lms_level_out_of_range(dut):
+    case = "lms_level_out_of_range"
+    step = 2
+    registers = Registers(step_exponent=step - 5)
+    pulse, strobe, dac = case_inputs(CASES / "synthetic")
+    lane = Lane(pulse, strobe, dac, seed=13)
+    lane.wide_eye = True
+    training = await train(dut, lane, writes=((STEP, step), (FIRST_WORDS, 4096)),
+                           random_decisions=True,
+                           until=lambda bench: bench.phase == SCAN_ADAPTED)
+    bench = training.bench
+    await bench.run(PIPELINE_CYCLES)
+    records = bench.records
+
+    # Words before the one that met a level or Vref at its margin
+    states = [records.lms_before_list[0]] + records.lms_after_list[:-1]
+    flagged = next((number for number, (entry, state) in enumerate(zip(records.lms_words, states))
+                    if not exact(state, entry[1], registers.unit)), None)
+    if flagged is None:
+        check(case, "a level reaches the margin of exact updates", False,
+              f"{len(records.lms_words)} adapted words")
+        return
+    _, one, zero, vref = states[flagged]
+    check(case, "a level reaches the margin of exact updates",
+          max(one, zero) > LEVEL_TOP - LEVEL_MARGIN_STEPS * registers.unit,
+          f"word {flagged}: one {one}, zero {zero}, vref {vref}")
+    before = dataclasses.replace(records, lms_words=records.lms_words[:flagged],
+                                 lms_before_list=records.lms_before_list[:flagged],
+                                 lms_after_list=records.lms_after_list[:flagged])
+    compared, mismatches, first = replay(before, registers)
+    check(case, "accumulators equal lms.py on every word before the flag",
+          compared == flagged and mismatches == 0,
+          f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
+                                                                  if first else ""))
+    held = {tuple(entry[1:]) for entry in records.lms_after_list[flagged:]}
+    check(case, "levels and Vref hold from the flag on", len(held) == 1, held)
+
+    # Sticky through the adaptation's end, cleared by the next training
+    status = bench.status()
+    check(case, "STATUS bit 12 set after the adaptation", status["out_of_range"], status)
+    bench.write(CONTROL, 1)
+    await bench.run(SETTLE_WORDS, until=lambda b: b.phase == CALIBRATE)
+    await bench.run(4)
+    status = bench.status()
+    check(case, "STATUS bit 12 cleared by the next training",
+          status["phase"] == CALIBRATE and not status["out_of_range"], status)
+
+
+@cocotb.test()
+async def block_below_drop(dut):
+    case = "block_below_drop"
+    words = 2048
+    pulse, strobe, dac = case_inputs(CASES / "synthetic")
+    lane = Lane(pulse, strobe, dac, seed=17)
+    training = await train(dut, lane, writes=((BLOCK, 64), (FIRST_WORDS, words)),
+                           random_decisions=True,
+                           until=lambda bench: bench.phase == SCAN_ADAPTED)
+    bench = training.bench
+    bench.read(BLOCK)
+    await bench.run(PIPELINE_CYCLES)
+    registers = Registers(block_words=64)
+    records = bench.records
+    value = dict(bench.read_values).get(BLOCK)
+    check(case, "BLOCK reads DROP + 16 after a write of 64",
+          value == REGISTERS.drop_words + 16 == registers.block_words,
+          f"BLOCK {value}, lms.py block_words {registers.block_words}")
+    compared, mismatches, first = replay(records, registers)
+    check(case, "accumulators equal lms.py on every adapted word",
+          compared == words and mismatches == 0,
+          f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
+                                                                  if first else ""))
+    switches = [number for number, entry in enumerate(records.lms_words)
+                if entry[2] == 0 and number > 0]
+    check(case, "cases switch every DROP + 16 words",
+          switches and all(number % registers.block_words == 0 for number in switches),
+          f"first switches at words {switches[:4]}")
+    index, reason = match_physical(records)
+    if index is None:
+        check(case, "every word out of the FIFO is the next pair of rx words", False, reason)
+        return
+    blocks = block_phases(records, index, registers)
+    short = [key for key, phases in blocks.items() if len(phases) != 127]
+    check(case, "every case block sees all 127 PRBS7 phases", blocks and not short,
+          f"{len(blocks)} blocks, {len(short)} short")
+    moved = sum(1 for entry in records.lms_after_list if entry[0] != 12 << FRACTION)
+    check(case, "h1 moves off its preset", moved > 0, f"{moved} words off the preset")
+
+
+# ------------------------------------------------------------------------------
 # Calibration (DR-2)
 # ------------------------------------------------------------------------------
 
@@ -281,8 +399,10 @@ def calibrated(bench):
     return bench.phase not in (ALIGN_RESET, CALIBRATE)
 
 
-async def calibration_case(dut, case, offsets):
-    pulse, strobe, dac = case_inputs(CASES / OFFSET_CASE)
+async def calibration_case(dut, case, offsets, corner=OFFSET_CASE):
+    pulse, strobe, dac = case_inputs(CASES / corner)
+    if callable(offsets):
+        offsets = offsets(dac)
     lane = Lane(pulse, strobe, dac, offsets)
     training = await train(dut, lane, until=calibrated)
     snapshot = training.bench.records.phase_exit.get(CALIBRATE)
@@ -297,21 +417,36 @@ async def calibration_case(dut, case, offsets):
     return (trims, failed, residual, model_trims), lane, training
 
 
-def make_offsets(case, offsets):
+def make_offsets(case, offsets, corner=OFFSET_CASE):
     async def run_case(dut):
-        outcome, _, _ = await calibration_case(dut, case, offsets)
+        outcome, _, _ = await calibration_case(dut, case, offsets, corner)
         if outcome is None:
             return
         trims, failed, residual, model_trims = outcome
         check(case, "every trim within 1 LSB of its offset", max(residual.values()) <= 1.0,
-              f"trims {trims}, lms.py-side calibrate {model_trims}")
+              f"trims {trims}, calibrate() {model_trims}, residual "
+              f"{ {name: round(value, 2) for name, value in residual.items()} }")
+        apart = {name: trims[name] - model_trims[name] for name in model_trims}
+        check(case, "every trim within 1 LSB of calibrate()'s",
+              max(abs(value) for value in apart.values()) <= 1,
+              f"trims {trims}, calibrate() {model_trims}")
         check(case, "no false cal_fail", failed == 0, f"mask {failed:07b}")
     run_case.__name__ = run_case.__qualname__ = case
     return cocotb.test()(run_case)
 
 
+def parked_offsets(name, lsb):
+    return lambda dac: {name: lsb * dac.lsb}
+
+
 for _case, _offsets in OFFSET_SETS.items():
     globals()[_case] = make_offsets(_case, _offsets)
+    for _corner in OFFSET_CORNERS:
+        _name = f"{_case}_{_corner[len('corner_'):]}"
+        globals()[_name] = make_offsets(_name, _offsets, _corner)
+
+for _case, (_slicer, _lsb) in PARKED_OFFSETS_LSB.items():
+    globals()[_case] = make_offsets(_case, parked_offsets(_slicer, _lsb), PARKED_CASE)
 
 
 @cocotb.test()
@@ -331,12 +466,13 @@ async def cal_fail_beyond_trim(dut):
     others = {name: value for name, value in residual.items() if name not in CAL_FAIL_OFFSETS}
     check(case, "the other slicers trim within 1 LSB", max(others.values()) <= 1.0, others)
 
-    # Time-out: every slicer ends within 31 steps of settle and count words
+    # Time-out: every slicer ends within its first settle and 31 steps of
+    # settle and count words
     records = training.bench.records
     start = next(cycle for cycle, phase in records.phase_log if phase == CALIBRATE)
     end = records.phase_exit[CALIBRATE]["cycle"]
     words = sum(1 for word in records.physical if start <= word[2] <= end)
-    bound = 7 * 31 * (SETTLE_WORDS + CAL_WORDS) + SETTLE_WORDS
+    bound = 7 * (CAL_SETTLE_WORDS + 31 * (SETTLE_WORDS + CAL_WORDS)) + SETTLE_WORDS
     check(case, "calibration with two failures ends within its time-out", words <= bound,
           f"{words} words, bound {bound}")
 

@@ -97,6 +97,20 @@ def test_every_sixteen_kept_words_see_every_prbs7_phase():
             assert np.unique(phases).size == 127
 
 
+def test_a_block_below_drop_plus_16_is_taken_as_drop_plus_16():
+    assert Registers(block_words=64).block_words == 112
+    assert Registers(block_words=64, drop_words=20).block_words == 64
+    assert Registers(block_words=35, drop_words=20).block_words == 36
+    assert Registers(block_words=2, drop_words=0).block_words == 16
+
+
+def test_a_block_outside_its_field_fails():
+    with pytest.raises(ValueError):
+        Registers(block_words=1024)
+    with pytest.raises(ValueError):
+        Registers(drop_words=256)
+
+
 # ------------------------------------------------------------------------------
 # Design-review case DR-6: Vref on the midpoint
 # ------------------------------------------------------------------------------

@@ -31,17 +31,21 @@ class Registers:
     fraction_bits: int = 5          # accumulator bits below the code
     step_exponent: int = -5         # k: an update is 2^(k + exp) LSB
     error_offset: int = 8           # off: error slicers at L -+ off, LSB
-    block_words: int = 256          # words a case holds, 4 to 1023
+    block_words: int = 256          # words a case holds, taken as at least DROP + 16
     drop_words: int = 96            # words dropped after a case switch, up to 255
     h1_max: int = 63                # 6-bit field
     level_max: int = 127            # 7-bit fields
     vref_max: int = 255
 
     def __post_init__(self):
-        if not 4 <= self.block_words <= 1023:
+        if not 0 <= self.block_words <= 1023:
             raise ValueError(f"block_words {self.block_words} is outside the BLOCK field")
         if not 0 <= self.drop_words <= 255:
             raise ValueError(f"drop_words {self.drop_words} is outside the DROP field")
+
+        # As the logic, so that every block keeps 16 words, which see all
+        # PRBS7 phases at their even bits.
+        object.__setattr__(self, "block_words", max(self.block_words, self.drop_words + 16))
 
     @property
     def unit(self):
