@@ -93,7 +93,8 @@ defaults of the model's ``Settings`` and ``Registers``.
      - STATUS
      - 
      - bits 3:0 phase (table of section 4), 4 train_done, 5 cal_fail, 6 scan failed, 7 alignment
-       failed, 8 word time-out, 9 aligned, 10 second h1 preset in use, 11 FIFO overflow
+       failed, 8 word time-out, 9 aligned, 10 second h1 preset in use, 11 FIFO overflow, 12 levels
+       or Vref out of range (section 6)
    * - 0x02
      - STEP
      - 0
@@ -187,7 +188,12 @@ defaults of the model's ``Settings`` and ``Registers``.
    * - 0x28
      - BLOCK
      - 256
-     - bits 9:0 words a case holds in adaptation, 4 to 1023; a smaller write is taken as 4
+     - bits 9:0 words a case holds in adaptation, up to 1023; taken and read back as at least
+       DROP + 16
+   * - 0x29
+     - CAL_SETTLE
+     - 256
+     - bits 9:0 settle words before the first count of each slicer in calibration
 
 4. Training sequence
 ====================
@@ -195,8 +201,8 @@ defaults of the model's ``Settings`` and ``Registers``.
 Training starts by itself after reset, after the alignment, and again at every write of CONTROL
 bit 0. Every alignment, trim step and scanned code begins with a settle of SCAN bits 15:8 words,
 which must cover the loop from a code to the decisions that reach the logic and the settling of
-the threshold DACs, whose codes move by up to 172 when a parked data slicer comes under trim. The
-phases and their STATUS codes are the following.
+the threshold DACs after a step of a few codes. The first count of each slicer in calibration
+waits CAL_SETTLE words instead (section 4.1). The phases and their STATUS codes are the following.
 
 .. list-table::
    :header-rows: 1
@@ -243,6 +249,42 @@ on rx_err. Each step counts the ones of 32 decisions after the settle words. The
 the direction, and the trim stops at the lowest code whose ones density reaches one half. A trim
 that reaches +15 or −15 without that crossing stays there and sets its CAL_FAILED bit and cal_fail.
 
+4.1 First count of a slicer
+---------------------------
+
+When a slicer comes under trim, its code has just stepped to Vref + trim from a parked value or
+from the codes before calibration: op from 0, on from 0 at the start of op's trim, ep from
+Vref − h1. A step up in code overshoots and recovers with the DAC's slow tail (311 ns at ss_hot),
+and an overshoot reads as ones, so a first count taken too early sets the direction down and stops
+the trim at 0. The first count therefore waits CAL_SETTLE words (256, 2.05 µs). With about 8 words
+of loop latency, its first word is decided about 248 words after the step. The threshold error
+at that word, from the settling in the corner cases' dac.json (model lane), is given in the
+following table next to that of the 64-word settle used before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Threshold error at the first counted word, LSB
+     - tt
+     - ss_hot
+     - ff_cold
+   * - step 0 to 98 (Vref preset + 15), 64-word settle
+     - 2.18
+     - 3.16
+     - 0.92
+   * - step 0 to 98, CAL_SETTLE of 256
+     - 0.002
+     - 0.04
+     - < 0.001
+   * - step 0 to 255, CAL_SETTLE of 256
+     - 0.004
+     - 0.11
+     - < 0.001
+
+The default assumes the DAC response in those dac.json files. A DAC whose tail is shorter can take
+a smaller CAL_SETTLE.
+
 A scan counts checker errors over SCAN bits 7:0 words at every dly_code and takes the centre of the
 longest error-free run, the first of equal runs, as the model's ``training.scan`` does. The checker
 predicts every bit from the 7th and 6th bits before it, so it needs no alignment.
@@ -265,9 +307,10 @@ alignment failure, because it does not use the boundary.
 
 Each case of lms.py (one level after a one, one level after a zero, zero level after a one, zero
 level after a zero) holds for BLOCK words (256 by default), and the first DROP words after a
-switch (96 by default, as lms.py) are dropped. The codes take the next case after word BLOCK − 3 of
-a block and reach the slicers two register stages later, so the first word decided with them
-reaches the logic as word 7 of the new block in the logic bench. An accumulator update reaches the
+switch (96 by default, as lms.py) are dropped. A BLOCK below DROP + 16 is taken as DROP + 16, in
+the logic and in lms.py alike, so that every block keeps at least 16 words. The codes take the
+next case after word BLOCK − 3 of a block and reach the slicers two register stages later, so the
+first word decided with them reaches the logic as word 7 of the new block in the logic bench. An accumulator update reaches the
 error codes three register stages after it lands (centre, case select, code) and the data codes
 one stage after it, so the first word decided with a word's update is the 16th word after it for
 the error slicers and the 14th for the data slicers.
@@ -296,8 +339,12 @@ lands six cycles after the word:
 The last stage adds the three possible outcomes at once and lets the starting value of one − zero
 pick one, so it holds one 15-bit adder and a select. The result equals lms.py as long as
 neither adapted level comes within 24 steps of 0 or of 127 codes and Vref within 8 steps of its
-ends, which no lane reaches. If one does, the levels and Vref stop and STATUS keeps the flag of the
-lms module (out_of_range), rather than leave the equations of lms.py.
+ends, which no lane reaches. If one does, the levels and Vref stop rather than leave the equations
+of lms.py, and STATUS bit 12 is set. The bit holds until the next training starts.
+
+The threshold codes are saturating sums, and a sum that saturates at 0 or 255 raises no flag. In
+case 0 at ff_cold the eh sum falls below 0 for trims of about −9 or below (an offset near
+−28 mV), and the logic does not report it.
 
 7. Time-outs
 ============
@@ -318,7 +365,7 @@ Every state that waits on the analog side ends within a bound and flags its fail
      - ALIGN_TIMEOUT words
      - STATUS bit 7
    * - a trim crossing
-     - 16 steps of settle plus 4 words a slicer
+     - CAL_SETTLE words, then 16 steps of settle plus 4 words, a slicer
      - CAL_FAILED, cal_fail
    * - an error-free window
      - two scans of 64 codes
@@ -339,20 +386,29 @@ rx_clk domain, packer and FIFO. Its checks are these:
   in the case order and block count of lms.py;
 - no kept sample was decided under the codes of the case before;
 - every full case block sees all 127 PRBS7 phases on its kept even bits;
-- trims within 1 LSB of each slicer's offset, and cal_fail exactly where an offset is beyond
-  the trim range;
+- trims within 1 LSB of each slicer's offset and within 1 LSB of ``thresholds.calibrate``, and
+  cal_fail exactly where an offset is beyond the trim range;
 - h1 within 2 LSB of the first post-cursor at the trained instant over the last four case blocks,
   settled within 20,000 words, and Vref within 2 LSB of the eye midpoint;
 - the pattern on word at the end of both alignments, and random read data in run on the sent word
   boundary, with no checker error on PRBS7;
-- each time-out flagged within its bound.
+- each time-out flagged within its bound;
+- STATUS bit 12 set when a level reaches the margin of exact updates, held to the end of the
+  adaptation and cleared by the next training, and BLOCK read back as DROP + 16 after a smaller
+  write.
+
+The bench reads the flags of STATUS on reg_rdata.
 
 The cases are the block runs of tt, ss_hot and ff_cold (tests/cases/corner_*, written by
 tests/cases/make_corner_cases.tcl), the synthetic cases term32, term48, mid40 and synthetic, the
-offset sets of DR-2 on the tt block runs, a case with ep at +60 mV and eh at −60 mV, two cases of
-random decisions that drive h1 into both ends of its field (one with k = −3, one with 64-word
-blocks and 20 dropped), and the three time-outs. One run at tt gave 0 failed checks of 132 in 16
-cases over 256,160 words, with 232 CPU seconds. The table gives the trained cases of that run next to training.py on the same inputs.
+offset sets of DR-2 on the block runs of all three corners, op and on alone at +1, +2 and +3 LSB
+on the ss_hot block run, a case with ep at +60 mV and eh at −60 mV, two cases of random decisions
+that drive h1 into both ends of its field (one with k = −3, one with 64-word blocks and 20
+dropped), a case of random decisions on an eye wider than the levels' range, which drives both
+levels into the margin at the top of their field, a case that writes BLOCK to 64 with DROP at 96, and the three
+time-outs. One run at tt (``signoff sim`` of bench rtl) gave 0 failed checks of 181 in 30 cases
+over 265,570 words, with 302 CPU seconds. The table gives the trained cases of that run next to
+training.py on the same inputs.
 
 .. list-table::
    :header-rows: 1
@@ -372,47 +428,47 @@ cases over 256,160 words, with 232 CPU seconds. The table gives the trained case
      - 18
      - 19
      - 1.08
-     - 8,412
+     - 8,305
      - 0.08
    * - corner_ss_hot
      - 14
      - 14
-     - 19
+     - 18
      - 19
      - 0.87
-     - 956
-     - 0.38
+     - 954
+     - 3.23
    * - corner_ff_cold
      - 27
      - 27
-     - 16
+     - 15
      - 15
      - 0.87
-     - 885
-     - 3.62
+     - 883
+     - 0.45
    * - synthetic
      - 31
      - 31
-     - 12
      - 13
-     - 1.25
-     - 886
-     - 5.75
+     - 13
+     - 0.76
+     - 891
+     - 2.75
    * - term32
      - 30
      - 30
-     - 11
+     - 12
      - 11
      - 0.51
-     - 901
-     - 4.85
+     - 895
+     - 1.84
    * - term48
      - 30
      - 30
      - 14
      - 14
      - 0.88
-     - 965
+     - 971
      - 4.19
    * - mid40
      - 30
@@ -420,7 +476,7 @@ cases over 256,160 words, with 232 CPU seconds. The table gives the trained case
      - 13
      - 13
      - 1.04
-     - 937
+     - 939
      - 3.64
 
 The reset test (``tclsh benches/run.tcl reset``) holds rst_n low for ten clk cycles and runs 256
@@ -439,7 +495,7 @@ about 34 CPU seconds a corner.
 
 ``make synth``, part of ``make build``, maps coeffshift_ctrl to sky130_fd_sc_hd with Yosys
 (read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. It
-gives 9,854 cells and 90,770 µm² of cell area. OpenSTA in OpenROAD, after repair_design and
+gives 9,988 cells and 92,210 µm² of cell area. OpenSTA in OpenROAD, after repair_design and
 repair_timing on the netlist before the BLOCK register, without placement or wire parasitics,
 gave −0.05 ns of setup slack at ss_100C_1v60 with clk at 8 ns and rx_clk at 4 ns. That estimate
 was not repeated on the present netlist, and the OpenROAD flow with placement and routing decides

@@ -218,7 +218,7 @@ The model's register defaults are as follows.
      - 24 mV at 3 mV
    * - case length, words dropped
      - 256, 96
-     - BLOCK from 4 to 1023, DROP up to 255
+     - BLOCK up to 1023 and at least DROP + 16, DROP up to 255
    * - h1 presets
      - 12, then 24
      - the second is used when the first scan finds no window
