@@ -488,7 +488,7 @@ The blocks bench can train the lane with the logic instead of training.py::
 
 which prints the same figures from the logic's codes, trims, dly_code and per-word trace, and
 ``trained_by_logic = 1``. It builds the RTL in ``logic_build/`` of the working folder and takes
-about 34 CPU seconds a corner.
+about 41 CPU seconds a corner.
 
 9. Synthesis
 ============
