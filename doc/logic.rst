@@ -259,7 +259,7 @@ and an overshoot reads as ones, so a first count taken too early sets the direct
 the trim at 0. The first count therefore waits CAL_SETTLE words (256, 2.05 µs). With about 8 words
 of loop latency, its first word is decided about 248 words after the step. The threshold error
 at that word, from the settling in the corner cases' dac.json (model lane), is given in the
-following table next to that of the 64-word settle used before.
+following table next to that of a 64-word settle.
 
 .. list-table::
    :header-rows: 1
