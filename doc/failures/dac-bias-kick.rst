@@ -107,4 +107,7 @@ The dac bench gave the following figures before and after the change, one
 The vddq current is that of the whole step run (bias_gen, VCAL and the
 two DACs of the pair). Every DAC now draws its full scale of 255 units
 whatever its code, 0.53 uA a unit at tt, so a lane with eight DACs draws
-at most 1.08 mA more from vddq than with every code at 0.
+at most 1.08 mA more from vddq than with every code at 0. The lane bench at
+tt (schematic, 144 bits compared, no error in either run) gave a receive
+energy of 5.89 pJ/bit with the current-steering DACs against 5.14 pJ/bit
+before, and an inner vertical margin of 76.6 mV against 75.4 mV.
