@@ -30,7 +30,8 @@ in the project today.
      - Lane bench: every rx_err centre bit is compared with the decision predicted from the
        sampled input and the centre threshold (lane.err_alignment_errors). Logic bench with the
        real FIFO latency.
-     - lane check built (0 of the checked bits wrong at tt); logic bench not built
+     - built: lane.err_alignment_errors at three corners, logic bench cases with the real FIFO
+       latency
    * - DR-2
      - Calibration sees a data slicer through its mux, so stepping one trim never crosses one
        half, and error-slicer codes still carry level and h1.
@@ -38,7 +39,7 @@ in the project today.
      - During calibration every code is Vref + trim. One data slicer is trimmed at a time with
        the other half's codes parked at 0 or 255.
      - Logic-bench offset cases (+6/-6/+3/-3 mV, +15 mV on all, +15/-15/-15/+15 mV).
-     - not built (logic)
+     - built (rtl bench)
    * - DR-3
      - The cal switch tied the slicer input to VCAL while the pad stayed wired, so the
        termination pulled VCAL to VDDQ.
@@ -55,7 +56,7 @@ in the project today.
        uses it. The lane prints its clk_even edge against the model's instant.
      - Strobe-path run in the blocks and lane benches. Lane figure clk_edge_error_ps. The check
        that a slicer flips at the model's code on a known DQ edge.
-     - strobe-path run and lane figure built; flip check not built
+     - built: strobe-path run, lane figure, and the flip bench (row strobe_flip_code)
    * - DR-5
      - The terminations shared vddq with the DACs, so the energy counted 33.7 mW of termination
        current.
@@ -63,15 +64,15 @@ in the project today.
      - rx_term has its own supply vtt, fed by its own bench source. Energy counts vdd and vddq.
      - Energy extractor unit test with known currents on each pin. Lane at tt with all ones and
        all zeros.
-     - extractor test built; all-ones/all-zeros lane run not built
+     - built: extractor test and the pattern bench (row pattern_energy)
    * - DR-6
      - A fixed Vref sits 36 to 39 mV off the eye midpoint at the extreme corners.
      - high
      - A Vref accumulator holds Vref at the midpoint of the adapted one and zero levels, VCAL
        follows it, and the first scan uses an h1 preset.
      - Model unit tests at 545 and 444 mV swings with a midpoint 40 mV off
-       (tests/test_model_lms.py). vmargin_slow.
-     - model tests built
+       (tests/test_model_lms.py). Logic-bench cases term32, term48 and mid40. vmargin_slow.
+     - built
    * - DR-7
      - 40 h1 codes reach 120 mV only at exactly 3 mV per LSB.
      - high
@@ -90,15 +91,16 @@ in the project today.
      - One error sample per word with 64-word case blocks sees complementary halves of the
        PRBS7 phases, so h1 swings.
      - high
-     - Four error samples per word. Every 64-word case block covers all 127 phases.
+     - Four error samples per word. Every case block covers all 127 phases (blocks are now 256
+       words with 96 dropped, see DR-17).
      - Model learning curves at each corner (blocks bench). Logic-bench phase check.
-     - model built; logic not built
+     - built (blocks bench, rtl bench phase check)
    * - DR-10
      - CI's CPU estimate counted only the lane.
      - medium
      - Each bench has a CPU budget and prints its CPU seconds (cpu_s).
      - cpu_s figure of every command bench. A make target that times two trim samples at ss_hot.
-     - cpu_s built; trim timing target not built
+     - built (cpu_s of every bench, make trim-timing)
    * - DR-11
      - VCAL takes the kickback of five even slicers, about 10 mV of ripple.
      - medium
@@ -121,6 +123,84 @@ in the project today.
      - clk_div synchronises the release of rst_n to clk_even. The packer gets a bit-slip
        register set from a known pattern after training, repeated after each reset or training.
      - Synchroniser in clk_div. Logic-bench bit-slip case.
-     - synchroniser built; bit-slip not built (logic)
+     - built (clk_div synchroniser, rtl bench alignment cases)
 
-Every check that is not built yet stands in signoff/pending under its own key.
+
+2. Review of the first lane
+===========================
+
+The first lane was read in the same way, from its netlists, its lane deck and its waveforms at the
+three corners of one whole sign-off run. The findings continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 28 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-14
+     - The lane read the margin on the single-ended slicer input at the clk_even crossing. The
+       comparator kicks that node, 20 mV by the crossing and 190 mV 25 ps later at ff_cold, so the
+       lane gave 63.2 mV against the model's 90.8 mV (43.5 %) and the DR-1 check found 4 false
+       mismatches.
+     - high
+     - An aperture bench finds each slicer's sampling instant and its kicked gain and shift at
+       each corner. The lane reads the comparator's differential input (in_p − ref_p after a one,
+       in_n − ref_n after a zero, in_c − ref_c for DR-1) at that instant, and the model samples
+       its pulse response there and applies the same gain and shift.
+     - aperture bench (rows slicer_aperture, slicer_kick_offset) and the lane at three corners
+       (margin_agreement, lane.err_alignment_errors, lane.kick_mv)
+     - built
+   * - DR-15
+     - The first deser4 flop captured the dfe_mux latch output on the edge that closes that
+       latch, so a late but correct decision could be captured wrong.
+     - high
+     - deser4's shift clock passes a four-stage buffer, which moves the first capture into the
+       middle of the latch output's valid window. The three error dfe_mux are fixed on their dp
+       input, so dec_odd drives the even mux alone.
+     - backend bench (rows first_capture_setup, first_capture_hold and backend_errors at three
+       corners) and the lane at three corners
+     - built
+   * - DR-16
+     - The lane's transient cost 2.7 CPU-s a bit, which with training and an extracted pair
+       would fill most of CI's time.
+     - medium
+     - Only the vectors that the figures read are saved. Every cheaper setting tried (a longer
+       step limit, Gear integration, looser tolerances, drivers without breakpoints, device
+       bypass) moved the clock edge or the comparator inputs by more than the eye allows, or
+       stuck the ff_cold slicers. doc/failures/lane-runtime.rst records each attempt.
+     - lane.cpu_s_per_bit at every corner
+     - open, listed in signoff/pending
+
+3. Review of the changed logic plan
+===================================
+
+Building the logic changed the plan's adaptation (DR-17). The changed plan was then reviewed by a
+reviewer who had no part in it and read only the requirements, the plan and the changes, and who
+worked each case on a copy of the design. Its findings are DR-18 to DR-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 28 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-17
+     - Each thr_dac settles with a time constant of 61 to 114 ns into R_T and its decap, and at a
+       case switch the error codes jump by up to 130 codes. With 64-word blocks and 8 dropped
+       words the model gave h1 errors of 3.1 to 7.7 LSB and no settling within 24,500 words.
+     - high
+     - The dac bench steps one DAC through its code bus and the model's lane follows every
+       threshold with that response. Case blocks are 256 words (register BLOCK) and the first 96
+       are dropped (register DROP), in the logic and in lms.py alike.
+     - dac bench (dac.settle_tau_ns), rtl bench, blocks bench (h1_settle and h1_settled_error
+       with the logic's training) at three corners
+     - built
