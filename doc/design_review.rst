@@ -204,3 +204,90 @@ worked each case on a copy of the design. Its findings are DR-18 to DR-22.
      - dac bench (dac.settle_tau_ns), rtl bench, blocks bench (h1_settle and h1_settled_error
        with the logic's training) at three corners
      - built
+   * - DR-18
+     - When a slicer comes under trim its code steps from its parked value, and the first count
+       was taken 56 words later while the DAC still sat 3.2 LSB past its code at ss_hot. The
+       first count then set the wrong direction: op at +3 and +5 mV at ss_hot trimmed to 0
+       against 1 and 2 (residual 1.05 and 1.75 LSB against 1).
+     - high
+     - The first count of each slicer waits its own settle, register CAL_SETTLE (256 words by
+       default). Later counts keep the 64-word settle.
+     - rtl bench: the DR-2 offset sets at ss_hot and ff_cold as well as tt, op and on alone at
+       +1, +2 and +3 LSB at ss_hot, every trim within one code of the model's. Planted fault
+       cal_first_settle.
+     - built
+   * - DR-19
+     - A 130-code step on one thr_dac moved the shared nbias by up to 25 mV, so the idle DAC of
+       the pair moved 5.0 to 5.3 LSB and VCAL 3.1 to 3.3 LSB for hundreds of ns. At a case
+       switch three error DACs step together, which would move the data slicers' thresholds.
+     - high
+     - thr_dac is current-steering. Every unit source always conducts, into out or into a dump
+       switch to vddq, so its gate charge no longer depends on the code. The idle DAC and VCAL
+       now move 0.008 LSB at most. The lane draws up to 1.08 mA more from vddq (5.89 pJ/bit at
+       tt against 5.14).
+     - dac bench row dac_step_cross at three corners, planted fault dac_msb_no_dump
+     - built
+   * - DR-20
+     - The LMS block's out_of_range flag reached no output, so a frozen level ended training
+       with train_done and nothing flagged.
+     - low
+     - The flag is bit 12 of STATUS, held until the next training.
+     - rtl bench case lms_level_out_of_range, read through STATUS
+     - built
+   * - DR-21
+     - BLOCK took any value from 4 to 1023 whatever DROP held. With BLOCK at 64 and DROP at 96 no
+       sample was kept, h1 stayed at its preset and nothing was flagged.
+     - low
+     - BLOCK is taken, and read back, as at least DROP + 16, in the logic and in lms.py.
+     - rtl bench case block_below_drop, model unit tests
+     - built
+   * - DR-22
+     - The high error slicer's code is centre − offset + trim, which saturates at 0 in the first
+       case at ff_cold for trims of −9 or below, an offset of about −28 mV.
+     - low
+     - None. The offset lies 3.6 σ out at σ = 8 mV, and the worst trim of the 20-sample trim
+       run at each corner is −2 codes. The logic does not flag a saturated code sum, and
+       doc/logic.rst says so.
+     - trim bench (worst trims), doc/logic.rst section 6
+     - documented
+
+Points worked in that review and found sound: the 96 dropped words against the code latency, the
+cover of all 127 PRBS7 phases by any 16 kept words, the bounds of the closed-form LMS update, the
+alignment pattern and its rotations, the Gray-pointer FIFO and its reset, the parking and
+direction logic of calibration with its time-outs, the largest code sum (190), and the dac and
+training CPU time.
+
+4. Findings of the block work
+=============================
+
+Two more findings came from building and measuring the blocks, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 28 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-23
+     - The comparator's kick is not wholly common mode. At the aperture its differential input is
+       0.86 of the undisturbed one, shifted by about −2.8 mV, and the pad kick gives the data
+       slicers an input offset of −4.3 to −5.6 mV in operation that calibration on VCAL does not
+       see. Without the gain the model and lane differed by about 28 % at ff_cold.
+     - medium
+     - The model applies the kicked gain and shift from the aperture bench of its own corner.
+       The offset in operation is held by a project row.
+     - aperture bench rows slicer_kick_offset (±8 mV) and slicer_aperture, margin_agreement
+     - built
+   * - DR-24
+     - At fs, −40 °C and 1.89 V the strobe delay range was 454.6 ps against 500 ps, and at ss
+       and sf at −40 °C the clk_even duty error reaches −14.8 and −11.8 ps against the 10 ps
+       that the timing budget sets at ss_hot.
+     - medium
+     - Longer load capacitors in dqs_delay (541.3 ps at fs_cold, 719.2 ps at ff_cold). The duty
+       error at the cold crossings has no fix yet.
+     - make crossed (signoff/crossed/crossed.toml), doc/crossed_corners.rst
+     - range built; duty error open, listed in signoff/pending
