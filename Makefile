@@ -96,7 +96,7 @@ trim-timing:
 
 # Block benches at the crossed corners of signoff/crossed/crossed.toml, which
 # CI does not run. doc/crossed_corners.rst records the results.
-CROSSED_BENCHES := channel dac delay slicer cal trim
+CROSSED_BENCHES := channel dac delay slicer cal trim backend
 
 crossed: build
 	signoff sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) -j 2 --out build/crossed

@@ -273,8 +273,58 @@ against VCAL at which a slicer turns, before trim. Each row passed every limit o
      - offset 2.37 mV, trim 0, residual 2.37 mV
      - pass
 
-The blocks, lane, strobe-path, aperture and back-end benches were not run at these corners, and
-no mismatch samples were drawn there.
+The blocks, lane, strobe-path and aperture benches were not run at these corners, and no
+mismatch samples were drawn there.
+
+The back-end bench was run once at six of the crossings, on the back end as it is drawn now and
+with thr_dac as it was before it became current-steering, through a configuration with the same
+corners that was not kept. ``make crossed`` now runs it with the others. Its slicers resolve a
+1 mV input, whose extra delay is measured and taken off the setup, and 180 bits pass through it
+at each corner (72 data bits and 108 error bits).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 18 22 12
+
+   * - Corner
+     - Setup, ps
+     - Hold, ps
+     - 1 mV extra delay, ps
+     - Errors
+   * - ss_cold
+     - 247.4
+     - 482.5
+     - 89.4
+     - 0
+   * - ff_hot_low
+     - 347.3
+     - 498.2
+     - 23.7
+     - 0
+   * - sf
+     - 332.3
+     - 490.9
+     - 36.4
+     - 0
+   * - fs
+     - 343.1
+     - 495.8
+     - 35.9
+     - 0
+   * - ss_rc_low
+     - 287.8
+     - 499.7
+     - 51.0
+     - 0
+   * - ff_rc_high
+     - 385.9
+     - 488.6
+     - 23.7
+     - 0
+
+The dac figures above were taken before thr_dac became current-steering. That change leaves the
+LSB, the h1 range and the steps as they were at the locked corners (doc/failures/dac-bias-kick.rst),
+and it has not been run at the crossings.
 
 3. Mended
 =========
