@@ -81,7 +81,8 @@ cal_mux, flop and latch are included by the leaves.
    * - bias_gen
      - VDDQ/3 divider, OTA and reference device forcing it across R_B, mirrored through nbias
    * - thr_dac
-     - 8-bit binary NMOS current DAC into 5.7 kΩ R_T with 14.6 pF MIM decap to vddq
+     - 8-bit binary current-steering NMOS DAC into 5.7 kΩ R_T with 14.6 pF MIM decap to vddq,
+       each unit steered to R_T or dumped to vddq so that nbias sees the same load at every code
    * - vcal_gen
      - twin of thr_dac with 51 pF in all on VCAL for the kickback of every slicer
    * - cal_mux
@@ -91,9 +92,11 @@ cal_mux, flop and latch are included by the leaves.
      - NMOS-input StrongARM with an SR latch behind two inverters, one thr_dac and two cal_mux
        a slicer
    * - dfe_mux
-     - static 2:1 mux into a latch transparent while its clock is high
+     - static 2:1 mux into a latch transparent while its clock is high; the three error muxes
+       have their select tied to dp, so each error bit takes the same latch as the even data
    * - deser4
-     - four-flop shift register and a four-flop parallel load
+     - four-flop shift register behind a four-stage shift-clock buffer, which places the first
+       capture in the middle of the latch output's valid window, and a four-flop parallel load
    * - clk_div
      - reset synchroniser on clk_even and the load and word clocks
    * - dqs_rx
@@ -103,35 +106,26 @@ cal_mux, flop and latch are included by the leaves.
    * - clk_gen
      - pass-gate phase splitter and tapered buffers, cross-coupled between the halves
 
-4. Results
+4. Logic
+========
+
+coeffshift_ctrl (rtl/, SystemVerilog) packs the deserialised bits, carries them to the 125 MHz
+controller clock through a Gray-pointer FIFO, calibrates the seven slicers, trains the strobe
+delay, adapts h1, the one and zero levels and Vref by log-log LMS, and sets the word boundary from
+a known pattern. Its ports, registers and training sequence are given in doc/logic.rst. The logic
+bench (rtl) runs it in Icarus around the model of each corner, and the blocks and lane benches
+train it in Icarus on the model of their own corner before the lane runs with its codes.
+
+5. Results
 ==========
 
-The results of the whole sign-off run of 2026-12-19 are tabled in section 1 of the README, with
-the run and the source of each figure. Every figure is from schematics or the model, because no
-block is drawn yet. The lane carries 144 compared PRBS7 bits at each corner, which shows that the
-loop-unrolled DFE closes in transistors but proves no low error rate.
+The results of the whole sign-off run are tabled in section 1 of the README, with the run and the
+source of each figure. Every figure is from schematics or the model, because no block is drawn yet.
+The lane carries 144 compared PRBS7 bits at each corner, which shows that the loop-unrolled DFE
+closes in transistors with the codes that the logic found, but proves no low error rate.
 
-The supply power of the lane at the typical corner is 10.3 mW from vdd and vddq (5.14 pJ/bit), and
-the termination draws a further 34.5 mW from vtt, which the receive energy leaves out. The block
-runs give the split below at the typical corner. Each figure comes from the named block bench or
-block deck on schematics.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 20 30
-
-   * - Block
-     - Power, mW
-     - Run
-   * - dqs_rx, dqs_delay and clk_gen at 180 fF a clock
-     - 4.3 to 4.8
-     - delay bench, ss_hot, codes 0 and 63
-   * - seven slicers at 1 GHz
-     - about 2.9
-     - slicer decks, tt
-   * - eight DACs, VCAL and bias at typical codes
-     - 0.9 to 1.3
-     - dac decks, tt
-
-The inner margin at the fast cold corner is 63.2 mV in the lane against 90.8 mV in the model. The
-difference is not explained yet, so the agreement row stays open at that corner.
+The termination draws about 34.5 mW from vtt at the typical corner, which the receive energy
+leaves out. Since thr_dac became current-steering, every DAC draws its full-scale current whatever
+its code. The dac bench's step run at tt draws 428.9 µA from vddq for two thr_dacs, VCAL and
+bias_gen at every code, against 119.8 µA to 188.3 µA before. The lane bench at tt gave 5.89
+pJ/bit after that change against 5.14 pJ/bit before it (both lane runs at tt on schematics).
