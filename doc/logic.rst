@@ -8,9 +8,10 @@ coeffshift_ctrl, the receiver's logic
 coeffshift_ctrl is the synthesisable SystemVerilog controller of one lane (``rtl/``, one module a
 file). It packs the deserialised decisions into 16-bit words, carries them from rx_clk to clk
 through a Gray-pointer FIFO, and trains the lane after every reset: offset calibration of the seven
-slicers, a strobe-delay scan with h1 at its preset, log-log LMS adaptation of h1, the one and zero
-levels and Vref, a second scan and a second adaptation. It then sets the word boundary from a known
-pattern and delivers aligned words with a running PRBS7 error count. Every figure that the
+slicers, a strobe-delay scan with h1 at its preset, the word boundary from a known pattern at the
+centre of that scan, log-log LMS adaptation of h1, the one and zero levels and Vref, a second scan
+and a second adaptation. It then sets the word boundary again and delivers aligned words with a
+running PRBS7 error count. Every figure that the
 adaptation produces equals ``model/coeffshift/lms.py`` bit for bit on the same decisions.
 
 2. Ports
@@ -118,7 +119,7 @@ defaults of the model's ``Settings`` and ``Registers``.
    * - 0x07
      - DLY_PRESET
      - 32
-     - dly_code of the alignment after reset
+     - dly_code during calibration
    * - 0x08
      - SLIP
      - 0
@@ -198,8 +199,8 @@ defaults of the model's ``Settings`` and ``Registers``.
 4. Training sequence
 ====================
 
-Training starts by itself after reset, after the alignment, and again at every write of CONTROL
-bit 0. Every alignment, trim step and scanned code begins with a settle of SCAN bits 15:8 words,
+Training starts by itself after reset and again at every write of CONTROL bit 0, and both
+starts run the same sequence. Every alignment, trim step and scanned code begins with a settle of SCAN bits 15:8 words,
 which must cover the loop from a code to the decisions that reach the logic and the settling of
 the threshold DACs after a step of a few codes. The first count of each slicer in calibration
 waits CAL_SETTLE words instead (section 4.1). The phases and their STATUS codes are the following.
@@ -212,14 +213,14 @@ waits CAL_SETTLE words instead (section 4.1). The phases and their STATUS codes 
      - Phase
      - Work
    * - 1
-     - align after reset
-     - word boundary from the pattern at DLY_PRESET, codes at their presets
-   * - 2
      - calibrate
-     - cal_en high, trims of ep, en, op, on, el, ec, eh in turn
-   * - 3
+     - cal_en high, dly_code at DLY_PRESET, trims of ep, en, op, on, el, ec, eh in turn
+   * - 2
      - scan at preset
      - dly_code 0 to 63 with h1 at its first preset, then at its second if no window was found
+   * - 3
+     - align after scan
+     - word boundary from the pattern at the centre of the window, with the codes of the scan
    * - 4
      - first adaptation
      - FIRST_WORDS words of LMS at the centre of the window
@@ -239,15 +240,21 @@ waits CAL_SETTLE words instead (section 4.1). The phases and their STATUS codes 
      - failed
      - a scan found no window, or no word came within WORD_TIMEOUT
 
-The memory controller must send the pattern of register PATTERN while STATUS reads phase 1 or 7, and
-PRBS7 (x^7 + x^6 + 1) in every other phase of training.
+The memory controller must send the pattern of register PATTERN while STATUS reads phase 3 or 7, and
+PRBS7 (x^7 + x^6 + 1) in every other phase of training. No alignment runs before the first scan,
+because no single dly_code lies inside the eye with margin at every corner (the trained code is 37
+at tt, 43 at ss_hot and 22 at ff_cold).
 
 Calibration forms every code as Vref + trim alone. While a data slicer is trimmed, the other half's
 two codes are parked at 255 (decisions 1, which select the +h1 slicer) or at 0 (decisions 0, which
 select the −h1 slicer), so that its mux delivers the slicer under trim. The error slicers are read
 on rx_err. Each step counts the ones of 32 decisions after the settle words. The first count sets
-the direction, and the trim stops at the lowest code whose ones density reaches one half. A trim
-that reaches +15 or −15 without that crossing stays there and sets its CAL_FAILED bit and cal_fail.
+the direction, and the search steps until the density passes one half. A count after the short
+settle sees a threshold that still lags toward the code before, so the code next to the crossing
+can read on the wrong side of it. The code above the last count below one half is therefore
+counted once more after CAL_SETTLE words, and the trim stops at it if that count reaches one half,
+or at the code above it if not. A trim that reaches +15 or −15 without a crossing stays there,
+with no recount, and sets its CAL_FAILED bit and cal_fail.
 
 4.1 First count of a slicer
 ---------------------------
@@ -365,7 +372,8 @@ Every state that waits on the analog side ends within a bound and flags its fail
      - ALIGN_TIMEOUT words
      - STATUS bit 7
    * - a trim crossing
-     - CAL_SETTLE words, then 16 steps of settle plus 4 words, a slicer
+     - CAL_SETTLE words, then 16 steps of settle plus 4 words and a recount of CAL_SETTLE plus
+       4 words, a slicer
      - CAL_FAILED, cal_fail
    * - an error-free window
      - two scans of 64 codes

@@ -48,9 +48,9 @@ module coeffshift_train (
 
     typedef enum logic [3:0] {
         IDLE          = 4'd0,
-        ALIGN_RESET   = 4'd1,
-        CALIBRATE     = 4'd2,
-        SCAN_PRESET   = 4'd3,
+        CALIBRATE     = 4'd1,
+        SCAN_PRESET   = 4'd2,
+        ALIGN_SCANNED = 4'd3,
         ADAPT_FIRST   = 4'd4,
         SCAN_ADAPTED  = 4'd5,
         ADAPT_SECOND  = 4'd6,
@@ -70,6 +70,7 @@ module coeffshift_train (
     logic [9:0]         settle_target;
     logic [5:0]         ones;
     logic [1:0]         direction;
+    logic               confirming;
     logic               code_bad;
     logic [5:0]         run_start;
     logic [6:0]         run_codes;
@@ -81,6 +82,7 @@ module coeffshift_train (
     logic               active;
     logic [1:0]         way;
     logic               finished;
+    logic               crossed;
     logic               bad;
     logic [5:0]         first;
     logic [6:0]         length;
@@ -129,9 +131,10 @@ module coeffshift_train (
 
     // A slicer's first count follows the step of its code from a parked
     // value (0 or 255) or from the codes before calibration, and waits out
-    // the DAC's slow overshoot after that step.
-    assign settle_target = (direction == DIRECTION_NONE) ? cal_settle_words
-                                                         : {2'd0, settle_words};
+    // the DAC's settling after that large step. The recount at the end of a
+    // search waits as long, so that its threshold has settled.
+    assign settle_target = (direction == DIRECTION_NONE || confirming) ? cal_settle_words
+                                                                       : {2'd0, settle_words};
 
     // Step direction, fixed by the first density of each slicer
     always_comb begin
@@ -140,6 +143,7 @@ module coeffshift_train (
             finished = high || trim[cal_slicer] == 5'(TRIM_LIMIT);
         else
             finished = !high || trim[cal_slicer] == -5'sd15;
+        crossed = !confirming && direction != DIRECTION_NONE && (high == (way == DIRECTION_UP));
     end
 
     // Error-free run and the longest window so far, with the code being scanned
@@ -155,7 +159,7 @@ module coeffshift_train (
 
     assign calibrate    = state == CALIBRATE;
     assign lms_enable   = (state == ADAPT_FIRST || state == ADAPT_SECOND) && !entering;
-    assign align_search = (state == ALIGN_RESET || state == ALIGN_TRAINED) && !entering;
+    assign align_search = (state == ALIGN_SCANNED || state == ALIGN_TRAINED) && !entering;
     assign prbs_count   = state == RUN;
     assign train_done   = state == RUN;
     assign active       = state != IDLE && state != FAILED;
@@ -165,9 +169,9 @@ module coeffshift_train (
         lms_restart = 1'b0;
         align_start = 1'b0;
         if (entering) begin
-            lms_preset  = state == ALIGN_RESET || state == CALIBRATE || state == SCAN_PRESET;
+            lms_preset  = state == CALIBRATE || state == SCAN_PRESET;
             lms_restart = state == ADAPT_FIRST || state == ADAPT_SECOND;
-            align_start = state == ALIGN_RESET || state == ALIGN_TRAINED;
+            align_start = state == ALIGN_SCANNED || state == ALIGN_TRAINED;
         end
     end
 
@@ -177,12 +181,13 @@ module coeffshift_train (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= ALIGN_RESET;
+            state        <= CALIBRATE;
             entering     <= 1'b1;
             settling     <= 1'b1;
             count        <= '0;
             ones         <= '0;
             direction    <= DIRECTION_NONE;
+            confirming   <= 1'b0;
             code_bad     <= 1'b0;
             run_start    <= '0;
             run_codes    <= '0;
@@ -219,10 +224,11 @@ module coeffshift_train (
             code_bad    <= 1'b0;
             phase_words <= '0;
             case (state)
-                ALIGN_RESET: dly_code <= dly_preset;
                 CALIBRATE: begin
+                    dly_code   <= dly_preset;
                     cal_slicer <= '0;
                     direction  <= DIRECTION_NONE;
+                    confirming <= 1'b0;
                     for (int i = 0; i < 7; i++) trim[i] <= '0;
                 end
                 SCAN_PRESET, SCAN_ADAPTED: begin
@@ -248,10 +254,10 @@ module coeffshift_train (
             if (word_valid && active) phase_words <= phase_words + 1'b1;
 
             case (state)
-                ALIGN_RESET, ALIGN_TRAINED: begin
+                ALIGN_SCANNED, ALIGN_TRAINED: begin
                     if (align_done) begin
                         if (align_failed) align_flag <= 1'b1;
-                        state    <= phase_t'((state == ALIGN_RESET) ? CALIBRATE : RUN);
+                        state    <= phase_t'((state == ALIGN_SCANNED) ? ADAPT_FIRST : RUN);
                         entering <= 1'b1;
                     end
                 end
@@ -268,11 +274,19 @@ module coeffshift_train (
                         count <= count + 1'b1;
                         ones  <= ones + 6'(word_ones);
                     end else begin
-                        // One density measured: step, stop or fail
-                        if (way == DIRECTION_UP) begin
-                            if (!high && trim[cal_slicer] == 5'(TRIM_LIMIT))
+                        // One density measured: step, recount, stop or fail.
+                        // A count after a short settle still sees the threshold
+                        // short of its code, so a code just past the crossing
+                        // can read as before it. The code above the last low
+                        // count is therefore counted again after a long settle.
+                        if (confirming) begin
+                            if (!high) trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
+                        end else if (way == DIRECTION_UP) begin
+                            if (high)
+                                trim[cal_slicer] <= trim[cal_slicer] - 1'b1;
+                            else if (trim[cal_slicer] == 5'(TRIM_LIMIT))
                                 cal_failed[cal_slicer] <= 1'b1;
-                            else if (!high)
+                            else
                                 trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
                         end else begin
                             if (!high)
@@ -282,10 +296,11 @@ module coeffshift_train (
                             else
                                 trim[cal_slicer] <= trim[cal_slicer] - 1'b1;
                         end
-                        direction <= finished ? DIRECTION_NONE : way;
-                        settling  <= 1'b1;
-                        count     <= '0;
-                        if (finished) begin
+                        confirming <= !confirming && crossed;
+                        direction  <= (confirming || finished || crossed) ? DIRECTION_NONE : way;
+                        settling   <= 1'b1;
+                        count      <= '0;
+                        if (confirming || (finished && !crossed)) begin
                             if (cal_slicer == 3'd6) begin
                                 state    <= SCAN_PRESET;
                                 entering <= 1'b1;
@@ -302,7 +317,7 @@ module coeffshift_train (
                     finishing <= 1'b0;
                     if (window_codes != 0) begin
                         dly_code <= 6'((2 * 7'(window_start) + window_codes - 1) >> 1);
-                        state    <= phase_t'((state == SCAN_PRESET) ? ADAPT_FIRST : ADAPT_SECOND);
+                        state    <= phase_t'((state == SCAN_PRESET) ? ALIGN_SCANNED : ADAPT_SECOND);
                         entering <= 1'b1;
                     end else if (state == SCAN_PRESET && !preset_index) begin
                         preset_index <= 1'b1;

@@ -36,9 +36,9 @@ RX_CLK_DELAY_NS = 1.5           # rx_clk edges fall between clk edges
 PIPELINE_RX_WORDS = 2           # codes at one rx_clk edge decide the word two edges later
 LAG_BITS = 3                    # receiver slot 0 samples DQ bit 3 at shift 0
 
-IDLE, ALIGN_RESET, CALIBRATE, SCAN_PRESET, ADAPT_FIRST = 0, 1, 2, 3, 4
+IDLE, CALIBRATE, SCAN_PRESET, ALIGN_SCANNED, ADAPT_FIRST = 0, 1, 2, 3, 4
 SCAN_ADAPTED, ADAPT_SECOND, ALIGN_TRAINED, RUN, FAILED = 5, 6, 7, 8, 9
-PHASE_NAMES = ("idle", "align after reset", "calibrate", "scan at preset", "first adaptation",
+PHASE_NAMES = ("idle", "calibrate", "scan at preset", "align after scan", "first adaptation",
                "scan after adaptation", "second adaptation", "align after training", "run",
                "failed")
 
@@ -363,7 +363,7 @@ class Bench:
             self.lane.pattern = "decisions"
         elif phase in (SCAN_PRESET, SCAN_ADAPTED) and self.random_decisions:
             self.lane.pattern = "ideal"
-        elif phase in (ALIGN_RESET, ALIGN_TRAINED):
+        elif phase in (ALIGN_SCANNED, ALIGN_TRAINED):
             self.lane.pattern = "align" if self.align_sent else "prbs"
         elif phase == RUN:
             self.lane.pattern = self.run_pattern

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from coeffshift.inputs import SLICERS
 from coeffshift.lms import Registers
 
-from lanebench import (ADAPT_FIRST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_RESET, ALIGN_TRAINED,
+from lanebench import (ADAPT_FIRST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_SCANNED, ALIGN_TRAINED,
                        CALIBRATE, FAILED, RANDOM_BITS, RUN, SCAN_ADAPTED, SCAN_PRESET, Bench,
                        logic_trace)
 
@@ -32,7 +32,7 @@ class Training:
 
 async def train(dut, lane, align_sent=True, cycles=TRAINING_CYCLES, until=None, writes=(),
                 random_decisions=False):
-    """Reset, then the whole training from the reset alignment to run.
+    """Reset, then the whole training from calibration to run.
 
     writes are register writes made just after reset. random_decisions
     replaces the lane's decisions by random ones during adaptation, and by

@@ -16,7 +16,7 @@ from coeffshift.thresholds import calibrate
 from coeffshift.training import (Settings, TrainingError, final_error, h1_error_lsb,
                                  settle_words, train as model_train)
 
-from lanebench import (ADAPT_FIRST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_RESET, ALIGN_TRAINED,
+from lanebench import (ADAPT_FIRST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_SCANNED, ALIGN_TRAINED,
                        CALIBRATE, FAILED, FRACTION, RUN, SCAN_ADAPTED, SCAN_PRESET, Lane,
                        block_phases, case_inputs, match_physical, replay)
 from logic_training import aligned_run, align_words, result_record, train
@@ -196,9 +196,9 @@ async def trained_case(dut, case):
           f"{vref_error * 1e3:.2f} mV")
     figure(f"{case}.vref_error_mv", round(vref_error * 1e3, 2))
 
-    # Word boundary after reset and after training (DR-13)
+    # Word boundary after the first scan and after training (DR-13)
     records = training.bench.records
-    for phase, name in ((ALIGN_RESET, "reset"), (ALIGN_TRAINED, "training")):
+    for phase, name in ((ALIGN_SCANNED, "the first scan"), (ALIGN_TRAINED, "training")):
         words = align_words(records, phase)
         check(case, f"words carry the alignment pattern after {name}",
               len(words) == 4 and all(word == ALIGN_PATTERN for word in words),
@@ -208,6 +208,11 @@ async def trained_case(dut, case):
           total > 0 and good == total, f"{good} of {total} words")
     check(case, "PRBS7 error-free in run", training.prbs_errors_run == 0,
           f"{training.prbs_errors_run} errors")
+
+    # Windows of both scans, first and last code
+    first, length = record["first_window"]
+    figure(f"{case}.first_window", [first, first + length - 1])
+    figure(f"{case}.window", record["window"])
 
     # Reference training on the model alone
     try:
@@ -396,7 +401,7 @@ async def block_below_drop(dut):
 # ------------------------------------------------------------------------------
 
 def calibrated(bench):
-    return bench.phase not in (ALIGN_RESET, CALIBRATE)
+    return bench.phase != CALIBRATE
 
 
 async def calibration_case(dut, case, offsets, corner=OFFSET_CASE):
@@ -425,7 +430,7 @@ def make_offsets(case, offsets, corner=OFFSET_CASE):
         trims, failed, residual, model_trims = outcome
         check(case, "every trim within 1 LSB of its offset", max(residual.values()) <= 1.0,
               f"trims {trims}, calibrate() {model_trims}, residual "
-              f"{ {name: round(value, 2) for name, value in residual.items()} }")
+              f"{ {name: round(value, 4) for name, value in residual.items()} }")
         apart = {name: trims[name] - model_trims[name] for name in model_trims}
         check(case, "every trim within 1 LSB of calibrate()'s",
               max(abs(value) for value in apart.values()) <= 1,
@@ -466,13 +471,13 @@ async def cal_fail_beyond_trim(dut):
     others = {name: value for name, value in residual.items() if name not in CAL_FAIL_OFFSETS}
     check(case, "the other slicers trim within 1 LSB", max(others.values()) <= 1.0, others)
 
-    # Time-out: every slicer ends within its first settle and 31 steps of
-    # settle and count words
+    # Time-out: every slicer ends within its first settle, 31 steps of
+    # settle and count words and its recount
     records = training.bench.records
     start = next(cycle for cycle, phase in records.phase_log if phase == CALIBRATE)
     end = records.phase_exit[CALIBRATE]["cycle"]
     words = sum(1 for word in records.physical if start <= word[2] <= end)
-    bound = 7 * (CAL_SETTLE_WORDS + 31 * (SETTLE_WORDS + CAL_WORDS)) + SETTLE_WORDS
+    bound = 7 * (2 * CAL_SETTLE_WORDS + 32 * (SETTLE_WORDS + CAL_WORDS)) + SETTLE_WORDS
     check(case, "calibration with two failures ends within its time-out", words <= bound,
           f"{words} words, bound {bound}")
 
@@ -505,14 +510,15 @@ async def timeout_alignment_pattern_missing(dut):
     pulse, strobe, dac = case_inputs(CASES / "synthetic")
     lane = Lane(pulse, strobe, dac)
     training = await train(dut, lane, align_sent=False,
-                           until=lambda bench: bench.phase == CALIBRATE,
-                           cycles=2 * ALIGN_TIMEOUT_WORDS)
+                           until=lambda bench: bench.phase == ADAPT_FIRST)
     records = training.bench.records
     status = training.status
+    start = next((cycle for cycle, phase in records.phase_log if phase == ALIGN_SCANNED), None)
+    end = records.phase_exit.get(ALIGN_SCANNED, {"cycle": -1})["cycle"]
     words = sum(1 for word in records.physical
-                if word[2] <= records.phase_exit.get(ALIGN_RESET, {"cycle": 0})["cycle"])
+                if start is not None and start <= word[2] <= end)
     check(case, "alignment failure flagged and training goes on",
-          status["align_flag"] and training.bench.phase == CALIBRATE,
+          status["align_flag"] and training.bench.phase == ADAPT_FIRST,
           f"{status}, {words} words")
     check(case, "alignment ends within its time-out",
           ALIGN_TIMEOUT_WORDS <= words <= ALIGN_TIMEOUT_WORDS + 16, f"{words} words")
