@@ -242,8 +242,7 @@ waits CAL_SETTLE words instead (section 4.1). The phases and their STATUS codes 
 
 The memory controller must send the pattern of register PATTERN while STATUS reads phase 3 or 7, and
 PRBS7 (x^7 + x^6 + 1) in every other phase of training. No alignment runs before the first scan,
-because no single dly_code lies inside the eye with margin at every corner (the trained code is 37
-at tt, 43 at ss_hot and 22 at ff_cold).
+because no single dly_code lies inside the eye with margin at every corner.
 
 Calibration forms every code as Vref + trim alone. While a data slicer is trimmed, the other half's
 two codes are parked at 255 (decisions 1, which select the +h1 slicer) or at 0 (decisions 0, which
@@ -261,12 +260,14 @@ with no recount, and sets its CAL_FAILED bit and cal_fail.
 
 When a slicer comes under trim, its code has just stepped to Vref + trim from a parked value or
 from the codes before calibration: op from 0, on from 0 at the start of op's trim, ep from
-Vref − h1. A step up in code overshoots and recovers with the DAC's slow tail (311 ns at ss_hot),
-and an overshoot reads as ones, so a first count taken too early sets the direction down and stops
-the trim at 0. The first count therefore waits CAL_SETTLE words (256, 2.05 µs). With about 8 words
-of loop latency, its first word is decided about 248 words after the step. The threshold error
-at that word, from the settling in the corner cases' dac.json (model lane), is given in the
-following table next to that of a 64-word settle.
+Vref − h1. The thr_dac settles with a single time constant (84 ns at tt, 112 ns at ss_hot and
+62 ns at ff_cold in the corner cases' dac.json), so after a step of tens of codes a count taken
+after the ordinary settle still sees the threshold far from its code, on the side of the code
+before, and can set the wrong direction. The first count therefore waits CAL_SETTLE words (256,
+2.05 µs), and so does the recount at the end of the search. With about 8 words of loop latency,
+its first word is decided about 248 words after the step. The threshold error at that word, from
+the settling in those dac.json files, is given in the following table next to that of a 64-word
+settle.
 
 .. list-table::
    :header-rows: 1
@@ -277,20 +278,21 @@ following table next to that of a 64-word settle.
      - ss_hot
      - ff_cold
    * - step 0 to 98 (Vref preset + 15), 64-word settle
-     - 2.18
-     - 3.16
-     - 0.92
+     - 0.47
+     - 1.82
+     - 0.07
    * - step 0 to 98, CAL_SETTLE of 256
-     - 0.002
-     - 0.04
+     - < 0.001
+     - < 0.001
      - < 0.001
    * - step 0 to 255, CAL_SETTLE of 256
-     - 0.004
-     - 0.11
+     - < 0.001
+     - < 0.001
      - < 0.001
 
-The default assumes the DAC response in those dac.json files. A DAC whose tail is shorter can take
-a smaller CAL_SETTLE.
+A trim step of one code settles to 0.019 LSB of its code at ss_hot by the first counted word of
+the ordinary settle, which is enough to step but not to place a crossing that lies within a few
+µV of a code. The recount places it. A DAC that settles faster can take a smaller CAL_SETTLE.
 
 A scan counts checker errors over SCAN bits 7:0 words at every dly_code and takes the centre of the
 longest error-free run, the first of equal runs, as the model's ``training.scan`` does. The checker
@@ -410,7 +412,7 @@ The bench reads the flags of STATUS on reg_rdata.
 The cases are the block runs of tt, ss_hot and ff_cold (tests/cases/corner_*, written by
 tests/cases/make_corner_cases.tcl), the synthetic cases term32, term48, mid40 and synthetic, the
 offset sets of DR-2 on the block runs of all three corners, op and on alone at +1, +2 and +3 LSB
-on the ss_hot block run, a case with ep at +60 mV and eh at −60 mV, two cases of random decisions
+on the ss_hot block run, op alone at −1.2 LSB there (section 4.1), a case with ep at +60 mV and eh at −60 mV, two cases of random decisions
 that drive h1 into both ends of its field (one with k = −3, one with 64-word blocks and 20
 dropped), a case of random decisions on an eye wider than the levels' range, which drives both
 levels into the margin at the top of their field, a case that writes BLOCK to 64 with DROP at 96, and the three

@@ -55,6 +55,11 @@ PARKED_CASE = "corner_ss_hot"
 PARKED_OFFSETS_LSB = {f"cal_{name}_plus{lsb}_ss_hot": (name, lsb)
                       for name in ("op", "on") for lsb in (1, 2, 3)}
 
+# op more than a code below its crossing. Its code steps from 0 to the Vref
+# preset as its trim starts, and after the ordinary settle the threshold still
+# lags about 1.3 to 1.6 LSB above its code, enough to turn the first count.
+PARKED_OFFSETS_LSB["cal_op_minus1p2_ss_hot"] = ("op", -1.2)
+
 # Beyond the trim range of +-15 codes at either end
 CAL_FAIL_OFFSETS = {"ep": 60e-3, "eh": -60e-3}
 
