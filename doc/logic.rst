@@ -290,6 +290,10 @@ settle.
      - < 0.001
      - < 0.001
 
+The largest such step is op's, from 0 to the Vref preset. At ss_hot its threshold still lies 1.6
+to 1.2 LSB above its code over the words that the ordinary settle would count, so an op offset of
+−1.2 LSB would read as positive and trim to 0 instead of −1.
+
 A trim step of one code settles to 0.019 LSB of its code at ss_hot by the first counted word of
 the ordinary settle, which is enough to step but not to place a crossing that lies within a few
 µV of a code. The recount places it. A DAC that settles faster can take a smaller CAL_SETTLE.
@@ -416,8 +420,8 @@ on the ss_hot block run, op alone at −1.2 LSB there (section 4.1), a case with
 that drive h1 into both ends of its field (one with k = −3, one with 64-word blocks and 20
 dropped), a case of random decisions on an eye wider than the levels' range, which drives both
 levels into the margin at the top of their field, a case that writes BLOCK to 64 with DROP at 96, and the three
-time-outs. One run at tt (``signoff sim`` of bench rtl) gave 0 failed checks of 181 in 30 cases
-over 265,570 words, with 302 CPU seconds. The table gives the trained cases of that run next to
+time-outs. One run at tt (``signoff sim`` of bench rtl) gave 0 failed checks of 184 in 31 cases
+over 278,318 words, with 309 CPU seconds. The table gives the trained cases of that run next to
 training.py on the same inputs.
 
 .. list-table::
@@ -433,44 +437,44 @@ training.py on the same inputs.
      - h1 settling, words
      - Vref error, mV
    * - corner_tt
-     - 45
-     - 45
+     - 39
+     - 39
+     - 17
      - 18
-     - 19
-     - 1.08
-     - 8,305
+     - 1.57
+     - 7,274
      - 0.08
    * - corner_ss_hot
-     - 14
-     - 14
-     - 18
+     - 12
+     - 12
      - 19
-     - 0.87
-     - 954
-     - 3.23
+     - 19
+     - 0.93
+     - 958
+     - 0.37
    * - corner_ff_cold
-     - 27
-     - 27
+     - 23
+     - 23
      - 15
      - 15
-     - 0.87
-     - 883
-     - 0.45
+     - 0.71
+     - 884
+     - 3.61
    * - synthetic
+     - 30
      - 31
-     - 31
+     - 12
      - 13
-     - 13
-     - 0.76
-     - 891
-     - 2.75
+     - 0.95
+     - 880
+     - 2.74
    * - term32
      - 30
      - 30
-     - 12
+     - 11
      - 11
      - 0.51
-     - 895
+     - 899
      - 1.84
    * - term48
      - 30
@@ -478,7 +482,7 @@ training.py on the same inputs.
      - 14
      - 14
      - 0.88
-     - 971
+     - 964
      - 4.19
    * - mid40
      - 30
@@ -486,7 +490,7 @@ training.py on the same inputs.
      - 13
      - 13
      - 1.04
-     - 939
+     - 944
      - 3.64
 
 The reset test (``tclsh benches/run.tcl reset``) holds rst_n low for ten clk cycles and runs 256
@@ -505,7 +509,7 @@ about 41 CPU seconds a corner.
 
 ``make synth``, part of ``make build``, maps coeffshift_ctrl to sky130_fd_sc_hd with Yosys
 (read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. It
-gives 9,988 cells and 92,210 µm² of cell area. OpenSTA in OpenROAD, after repair_design and
+gives 9,887 cells and 92,036 µm² of cell area. OpenSTA in OpenROAD, after repair_design and
 repair_timing on the netlist before the BLOCK register, without placement or wire parasitics,
 gave −0.05 ns of setup slack at ss_100C_1v60 with clk at 8 ns and rx_clk at 4 ns. That estimate
 was not repeated on the present netlist, and the OpenROAD flow with placement and routing decides

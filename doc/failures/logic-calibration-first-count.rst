@@ -27,3 +27,12 @@ after the step, where the error is 0.04 LSB for the step from 0 to 98 and
 slicer of those cases, and of the DR-2 sets at tt, ss_hot and ff_cold, within
 1 LSB of calibrate()'s trim. The default rests on the DAC tails in the corner
 cases' dac.json (311 ns and a fraction of 0.239 at ss_hot).
+
+The current-steering thr_dac has no such tail. Its step settles with a
+single time constant (112 ns at ss_hot), so a first count after the ordinary
+settle sees op's threshold still 1.6 to 1.2 LSB above its code after the step
+from 0, on the side of zeros. None of the calibration cases had an offset
+that this lag could turn, and the logic bench passed with the first settle
+held at 64 words. A case with op at −1.2 LSB on the ss_hot block run now
+shows it: op trims to 0 with that settle, 1.2 LSB off its crossing, and to
+−1 (0.20 LSB) with CAL_SETTLE.
