@@ -250,9 +250,9 @@ select the −h1 slicer), so that its mux delivers the slicer under trim. The er
 on rx_err. Each step counts the ones of 32 decisions after the settle words. The first count sets
 the direction, and the search steps until the density passes one half. A count after the short
 settle sees a threshold that still lags toward the code before, so the code next to the crossing
-can read on the wrong side of it. The code above the last count below one half is therefore
-counted once more after CAL_SETTLE words, and the trim stops at it if that count reaches one half,
-or at the code above it if not. A trim that reaches +15 or −15 without a crossing stays there,
+can read on the wrong side of it. Once the density has passed one half, the search therefore
+steps back one code and counts it again after CAL_SETTLE words. The trim stops at that code if the
+recount reaches one half, or at the code above it if not. A trim that reaches +15 or −15 without a crossing stays there,
 with no recount, and sets its CAL_FAILED bit and cal_fail.
 
 4.1 First count of a slicer

@@ -276,9 +276,9 @@ module coeffshift_train (
                     end else begin
                         // One density measured: step, recount, stop or fail.
                         // A count after a short settle still sees the threshold
-                        // short of its code, so a code just past the crossing
-                        // can read as before it. The code above the last low
-                        // count is therefore counted again after a long settle.
+                        // short of its code, so the code before the crossing
+                        // was found can read on the wrong side of it. The search
+                        // steps back to it and counts it again after a long settle.
                         if (confirming) begin
                             if (!high) trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
                         end else if (way == DIRECTION_UP) begin
