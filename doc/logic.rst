@@ -8,9 +8,10 @@ coeffshift_ctrl, the receiver's logic
 coeffshift_ctrl is the synthesisable SystemVerilog controller of one lane (``rtl/``, one module a
 file). It packs the deserialised decisions into 16-bit words, carries them from rx_clk to clk
 through a Gray-pointer FIFO, and trains the lane after every reset: offset calibration of the seven
-slicers, a strobe-delay scan with h1 at its preset, log-log LMS adaptation of h1, the one and zero
-levels and Vref, a second scan and a second adaptation. It then sets the word boundary from a known
-pattern and delivers aligned words with a running PRBS7 error count. Every figure that the
+slicers, a strobe-delay scan with h1 at its preset, the word boundary from a known pattern at the
+centre of that scan, log-log LMS adaptation of h1, the one and zero levels and Vref, a second scan
+and a second adaptation. It then sets the word boundary again and delivers aligned words with a
+running PRBS7 error count. Every figure that the
 adaptation produces equals ``model/coeffshift/lms.py`` bit for bit on the same decisions.
 
 2. Ports
@@ -118,7 +119,7 @@ defaults of the model's ``Settings`` and ``Registers``.
    * - 0x07
      - DLY_PRESET
      - 32
-     - dly_code of the alignment after reset
+     - dly_code during calibration
    * - 0x08
      - SLIP
      - 0
@@ -198,8 +199,8 @@ defaults of the model's ``Settings`` and ``Registers``.
 4. Training sequence
 ====================
 
-Training starts by itself after reset, after the alignment, and again at every write of CONTROL
-bit 0. Every alignment, trim step and scanned code begins with a settle of SCAN bits 15:8 words,
+Training starts by itself after reset and again at every write of CONTROL bit 0, and both
+starts run the same sequence. Every alignment, trim step and scanned code begins with a settle of SCAN bits 15:8 words,
 which must cover the loop from a code to the decisions that reach the logic and the settling of
 the threshold DACs after a step of a few codes. The first count of each slicer in calibration
 waits CAL_SETTLE words instead (section 4.1). The phases and their STATUS codes are the following.
@@ -212,14 +213,14 @@ waits CAL_SETTLE words instead (section 4.1). The phases and their STATUS codes 
      - Phase
      - Work
    * - 1
-     - align after reset
-     - word boundary from the pattern at DLY_PRESET, codes at their presets
-   * - 2
      - calibrate
-     - cal_en high, trims of ep, en, op, on, el, ec, eh in turn
-   * - 3
+     - cal_en high, dly_code at DLY_PRESET, trims of ep, en, op, on, el, ec, eh in turn
+   * - 2
      - scan at preset
      - dly_code 0 to 63 with h1 at its first preset, then at its second if no window was found
+   * - 3
+     - align after scan
+     - word boundary from the pattern at the centre of the window, with the codes of the scan
    * - 4
      - first adaptation
      - FIRST_WORDS words of LMS at the centre of the window
@@ -239,27 +240,34 @@ waits CAL_SETTLE words instead (section 4.1). The phases and their STATUS codes 
      - failed
      - a scan found no window, or no word came within WORD_TIMEOUT
 
-The memory controller must send the pattern of register PATTERN while STATUS reads phase 1 or 7, and
-PRBS7 (x^7 + x^6 + 1) in every other phase of training.
+The memory controller must send the pattern of register PATTERN while STATUS reads phase 3 or 7, and
+PRBS7 (x^7 + x^6 + 1) in every other phase of training. No alignment runs before the first scan,
+because no single dly_code lies inside the eye with margin at every corner.
 
 Calibration forms every code as Vref + trim alone. While a data slicer is trimmed, the other half's
 two codes are parked at 255 (decisions 1, which select the +h1 slicer) or at 0 (decisions 0, which
 select the −h1 slicer), so that its mux delivers the slicer under trim. The error slicers are read
 on rx_err. Each step counts the ones of 32 decisions after the settle words. The first count sets
-the direction, and the trim stops at the lowest code whose ones density reaches one half. A trim
-that reaches +15 or −15 without that crossing stays there and sets its CAL_FAILED bit and cal_fail.
+the direction, and the search steps until the density passes one half. A count after the short
+settle sees a threshold that still lags toward the code before, so the code next to the crossing
+can read on the wrong side of it. Once the density has passed one half, the search therefore
+steps back one code and counts it again after CAL_SETTLE words. The trim stops at that code if the
+recount reaches one half, or at the code above it if not. A trim that reaches +15 or −15 without a crossing stays there,
+with no recount, and sets its CAL_FAILED bit and cal_fail.
 
 4.1 First count of a slicer
 ---------------------------
 
 When a slicer comes under trim, its code has just stepped to Vref + trim from a parked value or
 from the codes before calibration: op from 0, on from 0 at the start of op's trim, ep from
-Vref − h1. A step up in code overshoots and recovers with the DAC's slow tail (311 ns at ss_hot),
-and an overshoot reads as ones, so a first count taken too early sets the direction down and stops
-the trim at 0. The first count therefore waits CAL_SETTLE words (256, 2.05 µs). With about 8 words
-of loop latency, its first word is decided about 248 words after the step. The threshold error
-at that word, from the settling in the corner cases' dac.json (model lane), is given in the
-following table next to that of a 64-word settle.
+Vref − h1. The thr_dac settles with a single time constant (84 ns at tt, 112 ns at ss_hot and
+62 ns at ff_cold in the corner cases' dac.json), so after a step of tens of codes a count taken
+after the ordinary settle still sees the threshold far from its code, on the side of the code
+before, and can set the wrong direction. The first count therefore waits CAL_SETTLE words (256,
+2.05 µs), and so does the recount at the end of the search. With about 8 words of loop latency,
+its first word is decided about 248 words after the step. The threshold error at that word, from
+the settling in those dac.json files, is given in the following table next to that of a 64-word
+settle.
 
 .. list-table::
    :header-rows: 1
@@ -270,20 +278,25 @@ following table next to that of a 64-word settle.
      - ss_hot
      - ff_cold
    * - step 0 to 98 (Vref preset + 15), 64-word settle
-     - 2.18
-     - 3.16
-     - 0.92
+     - 0.47
+     - 1.82
+     - 0.07
    * - step 0 to 98, CAL_SETTLE of 256
-     - 0.002
-     - 0.04
+     - < 0.001
+     - < 0.001
      - < 0.001
    * - step 0 to 255, CAL_SETTLE of 256
-     - 0.004
-     - 0.11
+     - < 0.001
+     - < 0.001
      - < 0.001
 
-The default assumes the DAC response in those dac.json files. A DAC whose tail is shorter can take
-a smaller CAL_SETTLE.
+The largest such step is op's, from 0 to the Vref preset. At ss_hot its threshold still lies 1.6
+to 1.2 LSB above its code over the words that the ordinary settle would count, so an op offset of
+−1.2 LSB would read as positive and trim to 0 instead of −1.
+
+A trim step of one code settles to 0.019 LSB of its code at ss_hot by the first counted word of
+the ordinary settle, which is enough to step but not to place a crossing that lies within a few
+µV of a code. The recount places it. A DAC that settles faster can take a smaller CAL_SETTLE.
 
 A scan counts checker errors over SCAN bits 7:0 words at every dly_code and takes the centre of the
 longest error-free run, the first of equal runs, as the model's ``training.scan`` does. The checker
@@ -365,7 +378,8 @@ Every state that waits on the analog side ends within a bound and flags its fail
      - ALIGN_TIMEOUT words
      - STATUS bit 7
    * - a trim crossing
-     - CAL_SETTLE words, then 16 steps of settle plus 4 words, a slicer
+     - CAL_SETTLE words, then 16 steps of settle plus 4 words and a recount of CAL_SETTLE plus
+       4 words, a slicer
      - CAL_FAILED, cal_fail
    * - an error-free window
      - two scans of 64 codes
@@ -402,12 +416,12 @@ The bench reads the flags of STATUS on reg_rdata.
 The cases are the block runs of tt, ss_hot and ff_cold (tests/cases/corner_*, written by
 tests/cases/make_corner_cases.tcl), the synthetic cases term32, term48, mid40 and synthetic, the
 offset sets of DR-2 on the block runs of all three corners, op and on alone at +1, +2 and +3 LSB
-on the ss_hot block run, a case with ep at +60 mV and eh at −60 mV, two cases of random decisions
+on the ss_hot block run, op alone at −1.2 LSB there (section 4.1), a case with ep at +60 mV and eh at −60 mV, two cases of random decisions
 that drive h1 into both ends of its field (one with k = −3, one with 64-word blocks and 20
 dropped), a case of random decisions on an eye wider than the levels' range, which drives both
 levels into the margin at the top of their field, a case that writes BLOCK to 64 with DROP at 96, and the three
-time-outs. One run at tt (``signoff sim`` of bench rtl) gave 0 failed checks of 181 in 30 cases
-over 265,570 words, with 302 CPU seconds. The table gives the trained cases of that run next to
+time-outs. One run at tt (``signoff sim`` of bench rtl) gave 0 failed checks of 184 in 31 cases
+over 278,318 words, with 309 CPU seconds. The table gives the trained cases of that run next to
 training.py on the same inputs.
 
 .. list-table::
@@ -423,44 +437,44 @@ training.py on the same inputs.
      - h1 settling, words
      - Vref error, mV
    * - corner_tt
-     - 45
-     - 45
+     - 39
+     - 39
+     - 17
      - 18
-     - 19
-     - 1.08
-     - 8,305
+     - 1.57
+     - 7,274
      - 0.08
    * - corner_ss_hot
-     - 14
-     - 14
-     - 18
+     - 12
+     - 12
      - 19
-     - 0.87
-     - 954
-     - 3.23
+     - 19
+     - 0.93
+     - 958
+     - 0.37
    * - corner_ff_cold
-     - 27
-     - 27
+     - 23
+     - 23
      - 15
      - 15
-     - 0.87
-     - 883
-     - 0.45
+     - 0.71
+     - 884
+     - 3.61
    * - synthetic
+     - 30
      - 31
-     - 31
+     - 12
      - 13
-     - 13
-     - 0.76
-     - 891
-     - 2.75
+     - 0.95
+     - 880
+     - 2.74
    * - term32
      - 30
      - 30
-     - 12
+     - 11
      - 11
      - 0.51
-     - 895
+     - 899
      - 1.84
    * - term48
      - 30
@@ -468,7 +482,7 @@ training.py on the same inputs.
      - 14
      - 14
      - 0.88
-     - 971
+     - 964
      - 4.19
    * - mid40
      - 30
@@ -476,7 +490,7 @@ training.py on the same inputs.
      - 13
      - 13
      - 1.04
-     - 939
+     - 944
      - 3.64
 
 The reset test (``tclsh benches/run.tcl reset``) holds rst_n low for ten clk cycles and runs 256
@@ -495,7 +509,7 @@ about 41 CPU seconds a corner.
 
 ``make synth``, part of ``make build``, maps coeffshift_ctrl to sky130_fd_sc_hd with Yosys
 (read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. It
-gives 9,988 cells and 92,210 µm² of cell area. OpenSTA in OpenROAD, after repair_design and
+gives 9,887 cells and 92,036 µm² of cell area. OpenSTA in OpenROAD, after repair_design and
 repair_timing on the netlist before the BLOCK register, without placement or wire parasitics,
 gave −0.05 ns of setup slack at ss_100C_1v60 with clk at 8 ns and rx_clk at 4 ns. That estimate
 was not repeated on the present netlist, and the OpenROAD flow with placement and routing decides
