@@ -123,7 +123,9 @@ in the project today.
      - clk_div synchronises the release of rst_n to clk_even. The packer gets a bit-slip
        register set from a known pattern after training, repeated after each reset or training.
      - Synchroniser in clk_div. Logic-bench bit-slip case.
-     - built (clk_div synchroniser, rtl bench alignment cases)
+     - built (clk_div synchroniser, rtl bench alignment cases); the first alignment runs after
+       the first scan, at its centre, because no fixed delay code lies in the eye at every
+       corner (doc/failures/logic-align-preset.rst)
 
 
 2. Review of the first lane
@@ -255,7 +257,10 @@ Points worked in that review and found sound: the 96 dropped words against the c
 cover of all 127 PRBS7 phases by any 16 kept words, the bounds of the closed-form LMS update, the
 alignment pattern and its rotations, the Gray-pointer FIFO and its reset, the parking and
 direction logic of calibration with its time-outs, the largest code sum (190), and the dac and
-training CPU time.
+training CPU time. Calibration has changed since that review: each trim search now steps back one
+code after its crossing and counts it again after CAL_SETTLE, because a code a few µV past the
+crossing read as before it after the 64-word settle (doc/failures/logic-calibration-recount.rst).
+That change has not been reviewed again. The rtl bench's offset cases cover it.
 
 4. Findings of the block work
 =============================
