@@ -260,7 +260,7 @@ direction logic of calibration with its time-outs, the largest code sum (190), a
 training CPU time. Calibration has changed since that review: each trim search now steps back one
 code after its crossing and counts it again after CAL_SETTLE, because a code a few µV past the
 crossing read as before it after the 64-word settle (doc/failures/logic-calibration-recount.rst).
-That change has not been reviewed again. The rtl bench's offset cases cover it.
+That change has not been reviewed again. Every offset case of the rtl bench runs on it.
 
 4. Findings of the block work
 =============================
