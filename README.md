@@ -14,6 +14,7 @@ update adds a word with a single set bit and needs no multiplier or shifter.
  DQS_T/C ──pads── rx_term ×2 ── dqs_rx ── dqs_delay ── clk_gen ── clk_even, clk_odd      │ rx_clk 250 MHz
                                              dly_code     └── clk_div (÷4) ───────────────┘
  bias_gen ── unit current to every thr_dac      vcal_gen ── VCAL (calibration reference)
+ coeffshift_ctrl (SystemVerilog, 125 MHz) ── codes, cal_en, dly_code; 16-bit words out
 ```
 
 ## 1. Results
@@ -59,12 +60,17 @@ Two commands serve the project:
 
 | Command | What it does |
 |---|---|
-| `make test` | Builds everything from source, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. CI runs it through `.ci/run`. |
-| `make lane` | Runs the lane bench at the typical corner: block runs, training on the model, then the transistor lane with PRBS7 through the channel, and prints its figures. |
+| `make test` | Builds everything from source (the channel netlist and a Yosys synthesis of the logic that fails on any latch), runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. CI runs it through `.ci/run`. |
+| `make lane` | Runs the lane bench at the typical corner: block runs, the aperture bench, the logic trained in Icarus on the model, then the transistor lane with PRBS7 through the channel and the logic's codes, and prints its figures. |
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45, tclsh,
-Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run`
-installs the distribution and Python packages. `signoff` judges every figure against the
+Other targets run one part: `make synth`, `make aperture` and `make pattern` (typical corner),
+`make trim-timing` (two trim samples at ss_hot against the trim bench's CPU budget) and
+`make crossed` (block benches at the crossed corners of signoff/crossed/crossed.toml, outside CI).
+
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45,
+Icarus Verilog 13, Yosys with read_slang, tclsh, Python 3 with numpy, scipy, matplotlib, pytest
+and cocotb 2.1, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs the distribution and
+Python packages and stops if a tool is missing. `signoff` judges every figure against the
 specification's limits, and its last line is the verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that all that failed stands in signoff/pending, which lists every limit not met
 yet with its best figure.
@@ -77,8 +83,10 @@ The following table gives the folders.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and rx_lane.spice, the lane's top level |
 | channel/ | channel.tcl and the channel netlist it generates |
-| benches/ | ngspice decks, the Tcl bench runner run.tcl and the lane's figure script |
+| rtl/ | coeffshift_ctrl, the logic, in SystemVerilog, one module a file |
+| tb/ | the logic's cocotb bench around the model, its reset test and the Icarus training |
+| benches/ | ngspice decks, the Tcl bench runner run.tcl and the figure scripts |
 | model/ | the Python budget model, training and measurement extractors |
-| signoff/ | sign-off configuration, the locked limits copy and the pending list |
+| signoff/ | sign-off configurations, the locked limits copies, the pending list, and crossed/ |
 | tests/ | unit tests, with cases/ (inputs written here), fixtures/ and faults/ |
-| doc/ | datasheet, design notes, failure notes, review table and plots |
+| doc/ | datasheet, logic, model, crossed corners, failure notes, review table and plots |
