@@ -318,15 +318,19 @@ def sweep(args):
         handle.write("\n")
 
 
-def load_aperture(path):
-    """Even data aperture and per-slicer apertures (seconds) from aperture.json."""
+def read_record(path):
     try:
         with open(path, encoding="utf-8") as handle:
-            record = json.load(handle)
+            return json.load(handle)
     except OSError as error:
         raise ApertureError(f"{path}: {error.strerror}") from error
     except ValueError as error:
         raise ApertureError(f"{path}: not valid JSON ({error})") from error
+
+
+def load_aperture(path):
+    """Even data aperture and per-slicer apertures (seconds) from aperture.json."""
+    record = read_record(path)
     try:
         even = float(record["even_data_s"])
         slicers = {str(name): float(value) for name, value in record["aperture_s"].items()}
@@ -339,13 +343,7 @@ def load_aperture(path):
 
 def load_comparator(path):
     """{"ep": (gain, offset_v), "en": (...)}: the data comparators' kicked input."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            record = json.load(handle)
-    except OSError as error:
-        raise ApertureError(f"{path}: {error.strerror}") from error
-    except ValueError as error:
-        raise ApertureError(f"{path}: not valid JSON ({error})") from error
+    record = read_record(path)
     comparator = {}
     for name in ("ep", "en"):
         try:

@@ -6,31 +6,18 @@ transistor run, against the code that the model predicts from its pulse
 response and its strobe table."""
 
 import argparse
-import json
 import math
 import sys
 
 import numpy as np
 
-from coeffshift.measure import MeasurementError, read_wrdata, rising_edges, sample_at
+from coeffshift.measure import (MeasurementError, read_json, read_wrdata, rising_edges,
+                                sample_at)
 
 
 # ------------------------------------------------------------------------------
 # Model inputs
 # ------------------------------------------------------------------------------
-
-def load_json(path, keys):
-    try:
-        with open(path, encoding="utf-8") as handle:
-            record = json.load(handle)
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error.strerror}") from error
-    except json.JSONDecodeError as error:
-        raise MeasurementError(f"{path}: not valid JSON ({error})") from error
-    if not isinstance(record, dict) or any(key not in record for key in keys):
-        raise MeasurementError(f"{path}: needs keys {', '.join(keys)}")
-    return record
-
 
 def strobe_table(record):
     """Codes and clk_even instants after the DQS_T driver edge, codes rising by one."""
@@ -179,8 +166,8 @@ def main(argv=None):
             raise MeasurementError("one symbol, edge and code a measurement")
         if not (math.isfinite(args.threshold) and math.isfinite(args.ui) and args.ui > 0):
             raise MeasurementError("threshold and ui must be finite, ui positive")
-        pulse = load_json(args.pulse, ("t_s", "v_lone_one", "v_zeros"))
-        table = strobe_table(load_json(args.strobe, ("codes", "clk_even_rise_s")))
+        pulse = read_json(args.pulse, ("t_s", "v_lone_one", "v_zeros"))
+        table = strobe_table(read_json(args.strobe, ("codes", "clk_even_rise_s")))
         bits = read_bits_arg(args.bits)
         aperture = args.aperture_ps * 1e-12
         if args.command == "place":

@@ -543,7 +543,8 @@ def main(argv=None):
     return 0
 
 
-def read_samples(path):
+def read_json(path, keys):
+    """A JSON object that holds every one of `keys`."""
     try:
         with open(path, encoding="utf-8") as handle:
             record = json.load(handle)
@@ -551,9 +552,14 @@ def read_samples(path):
         raise MeasurementError(f"{path}: {error.strerror}") from error
     except json.JSONDecodeError as error:
         raise MeasurementError(f"{path}: not valid JSON ({error})") from error
-    keys = ("samples_v", "bits", "previous_bits", "thr_after_one_v", "thr_after_zero_v")
     if not isinstance(record, dict) or any(key not in record for key in keys):
         raise MeasurementError(f"{path}: needs keys {', '.join(keys)}")
+    return record
+
+
+def read_samples(path):
+    keys = ("samples_v", "bits", "previous_bits", "thr_after_one_v", "thr_after_zero_v")
+    record = read_json(path, keys)
     values = [record[key] for key in keys]
     for key, value in zip(keys, values):
         flat = value if isinstance(value, list) else [value]
