@@ -242,6 +242,23 @@ def test_trip_not_monotonic():
         trip_point(decisions, "p", (83, 83), supply)
 
 
+def test_trip_within_repeatability():
+    supply, decisions = decisions_of(["decision 0 83 83 -0.141 0.0 0.0",
+                                      "decision 0 83 83 -0.186 1.8 0.0",
+                                      "decision 0 83 83 -1.0 0.0 0.0",
+                                      "decision 0 83 83 1.0 1.8 0.0"])
+    trip, width = trip_point(decisions, "p", (83, 83), supply)
+    assert trip == pytest.approx(-0.1635)
+    assert width == pytest.approx(0.045)
+
+
+def test_trip_beyond_repeatability():
+    supply, decisions = decisions_of(["decision 0 83 83 -0.05 0.0 0.0",
+                                      "decision 0 83 83 -0.2 1.8 0.0"])
+    with pytest.raises(MeasurementError, match="lies above"):
+        trip_point(decisions, "p", (83, 83), supply)
+
+
 def test_crossing_without_its_neighbour():
     supply, decisions = decisions_of(["decision 1 81 83 250 0.0 0.0",
                                       "decision 1 85 83 250 1.8 0.0"])

@@ -22,6 +22,11 @@ from coeffshift.measure import MeasurementError
 
 SLICERS = ("p", "n")
 
+# Decisions this close to the trip point may disagree with their order. The
+# deck's bisection steps 0.094 mV at its last step, and at ff_cold a 0 was
+# read 0.045 mV above a 1, the comparator's own memory of its last decision.
+REPEATABILITY_MV = 0.1
+
 
 @dataclass(frozen=True)
 class Decision:
@@ -92,7 +97,8 @@ def trip_point(decisions, slicer, codes, supply):
     """Input in mV (pad less VCAL) where the slicer turns to 1, and its bracket width.
 
     Uses every pad-input record taken with exactly these two codes. Every 0
-    must lie below every 1.
+    must lie below every 1, or above it by no more than REPEATABILITY_MV, in
+    which case the width is that overlap.
     """
     index = SLICERS.index(slicer)
     zeros, ones = [], []
@@ -102,10 +108,10 @@ def trip_point(decisions, slicer, codes, supply):
         (ones if bit(decision.levels[index], supply) else zeros).append(decision.input_mv)
     if not zeros or not ones:
         raise MeasurementError(f"slicer {slicer} at codes {tuple(codes)}: trip point not bracketed")
-    if max(zeros) >= min(ones):
+    if max(zeros) - min(ones) > REPEATABILITY_MV:
         raise MeasurementError(f"slicer {slicer} at codes {tuple(codes)}: a 0 at "
                                f"{max(zeros):.3f} mV lies above a 1 at {min(ones):.3f} mV")
-    return (max(zeros) + min(ones)) / 2, min(ones) - max(zeros)
+    return (max(zeros) + min(ones)) / 2, abs(min(ones) - max(zeros))
 
 
 def crossing(decisions, slicer, vref, limit, supply):
