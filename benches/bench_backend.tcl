@@ -166,7 +166,7 @@ proc backend::resolution {trips} {
         foreach size [list $small $overdrive] {
             for {set i -1} {$i < $alternations} {incr i} {
                 set change [expr {$first + $k * $period - $pad_lead}]
-                # the lead cycle sits on the trip point and is not judged
+                # the first cycle sits on the trip point and is not judged
                 set sign [expr {$i < 0 ? 0 : $i % 2 ? 1 : -1}]
                 lappend select $change $chosen
                 lappend step $change [format %.6e [expr {$trip + $sign * $size}]]
