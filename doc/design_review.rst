@@ -30,8 +30,8 @@ in the project today.
      - Lane bench: every rx_err centre bit is compared with the decision predicted from the
        sampled input and the centre threshold (lane.err_alignment_errors). Logic bench with the
        real FIFO latency.
-     - built: lane.err_alignment_errors at three corners, logic bench cases with the real FIFO
-       latency
+     - built: row err_alignment on the lane at three corners, logic bench cases with the real
+       FIFO latency
    * - DR-2
      - Calibration sees a data slicer through its mux, so stepping one trim never crosses one
        half, and error-slicer codes still carry level and h1.
@@ -155,7 +155,7 @@ three corners of one whole sign-off run. The findings continue the numbering.
        in_n − ref_n after a zero, in_c − ref_c for DR-1) at that instant, and the model samples
        its pulse response there and applies the same gain and shift.
      - aperture bench (rows slicer_aperture, slicer_kick_offset) and the lane at three corners
-       (margin_agreement, lane.err_alignment_errors, lane.kick_mv)
+       (rows margin_agreement and err_alignment, figure lane.kick_mv)
      - built
    * - DR-15
      - The first deser4 flop captured the dfe_mux latch output on the edge that closes that

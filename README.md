@@ -19,40 +19,66 @@ update adds a word with a single set bit and needs no multiplier or shifter.
 
 ## 1. Results
 
-The figures below come from one whole `signoff run signoff/coeffshift.toml` on 2026-12-19 (build
-folder build/signoff/coeffshift). Every block and the lane are schematics in ngspice with junction
-areas and estimated wire loads. No layout is drawn yet, so no figure comes from an extracted layout.
-The lane ran 192 PRBS7 bits at each corner (32 of warm-up) and compared the 144 that the
-deserialisers delivered after the pipeline filled. That proves no low error rate, and ngspice's
-devices are silent in transient. Rates from the model are estimates with 1 mV rms noise at the
-slicer and 3 ps rms random jitter on its clock.
+The figures below come from one run of `.ci/run` (that is `make test`) on a clean clone of commit
+d0f1a22 with an empty HOME on 2026-12-20, which took 26 minutes on 8 cores and ended SIGNOFF OPEN
+(build folder build/signoff/coeffshift). The two commits after it change a failure note and one
+comment of a bench. Every block and the lane are schematics in ngspice with junction areas and
+estimated wire loads. No layout is drawn yet, so no figure comes from an extracted layout. The
+lane ran 192 PRBS7 bits at each corner (32 of warm-up) with the codes that coeffshift_ctrl found
+in Icarus on the model of that corner, and compared the 144 that the deserialisers delivered after
+the pipeline filled. That proves no low error rate, and ngspice's devices are silent in transient.
+Rates from the model are estimates with 1 mV rms noise at the slicer and 3 ps rms random jitter on
+its clock. The lane's margin is read on the comparator's differential input at the slicer's
+aperture, which the aperture bench measures at each corner. Limits marked (project) are the
+project's own rows from the design review, and the others are the specification's.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors / bits compared | 0 / ≥ 127 | 0 / 144 | 0 / 144 | 0 / 144 | lane, schematic |
-| Inner vertical margin, mV | ≥ 30 at ss_hot | 83.5 | 110.7 | 63.2 | lane, schematic |
-| Inner vertical margin predicted, mV | | 89.6 | 113.5 | 90.8 | model |
-| Model against lane on the margin, % | ≤ 20 | 7.3 | 2.6 | **43.5 (open)** | lane and model |
-| Receive energy, pJ/bit (vtt excluded) | ≤ 10 at tt | 5.14 | 4.49 | 5.65 | lane, schematic |
-| clk_even edge against the model's instant, ps | | −3.0 | −4.7 | −1.7 | lane, schematic |
-| Error bits off their even bit (DR-1 check) | | 0 | **2 (open)** | **4 (open)** | lane, schematic |
-| Channel loss at 1 GHz, dB | 10 to 10.5 | 10.24 | | | channel model |
+| PRBS7 bit errors | 0 | 0 / 144 | 0 / 144 | 0 / 144 | lane, schematic |
+| Inner vertical margin, lane, mV | ≥ 30 at ss_hot | 74.1 | 86.0 | 71.6 | lane, schematic |
+| Inner vertical margin, model, mV |  | 77.3 | 87.8 | 75.1 | model on the lane bench's block runs |
+| Model against lane on the margin, % | ≤ 20 | 4.4 | 2.0 | 5.0 | lane and model |
+| Error bits off their even bit (DR-1) | 0 (project) | 0 | 0 | 0 | lane, schematic |
+| Receive energy, pJ/bit (vtt excluded) | ≤ 10 at tt | 5.93 | 5.24 | 6.73 | lane, schematic |
+| Termination power from vtt, mW |  | 34.5 | 30.0 | 39.2 | lane, schematic |
+| Comparator kick at the aperture, median, mV |  | −111.4 | −104.9 | −120.1 | lane, schematic |
+| Pad kick at the aperture, mV |  | −9.2 | −8.7 | −9.7 | aperture, schematic |
+| Slicer aperture after clk_even, ps | −50 to 50 (project) | 20.0 | 28.0 | 12.1 | aperture, schematic |
+| Kicked input offset of the data slicers, mV | ±8 (project) | −5.57 | −4.31 | −5.13 | aperture, schematic |
+| clk_even edge against the model's instant, ps |  | −2.7 | −4.0 | −2.5 | lane, schematic |
+| Lane transient, CPU-s a bit | ≤ 1.5 (budget, DR-16) | 2.07 | 2.03 | 2.26 | lane |
+| Lane bench, CPU-s | ≤ 720 (budget) | 590 | 562 | 663 | lane |
+| Energy, all ones against all zeros, pJ/bit | ≤ 0.5 apart (project) | 5.728 against 5.642 | | | pattern, schematic |
+| Channel loss at 1 GHz, dB | 10 to 10.5 | 10.24 |  |  | channel model |
 | h1 range, mV | ≥ 120 | 189.7 | 179.7 | 199.4 | dac, schematic |
 | h1 step, smallest to largest, mV | 0 to 4 | 3.01 to 3.01 | 2.85 to 2.85 | 3.16 to 3.17 | dac, schematic |
-| Strobe delay range, ps | ≥ 500 at ff_cold | | 736 | 588 | delay, schematic |
-| Largest strobe delay step, ps | ≤ 25 at ss_hot | | 13.7 | 10.1 | delay, schematic |
-| Slicer clock to output at 10 mV, ps | ≤ 250 | 161 | 209 | 122 | slicer, schematic |
-| Slicer input against VCAL in calibration, mV | ≤ 1 | 0.51 | 0.83 | 0.33 | cal, schematic |
-| VCAL ripple, every slicer clocked, mV | ≤ 2 | 1.34 | 1.09 | 1.69 | cal, schematic |
-| h1 settling, words | ≤ 20,000 | 8,253 | 479 | 127 | model on block runs |
-| h1 error after settling, LSB | ≤ 2 | 1.08 | 0.87 | 0.87 | model on block runs |
-| Timing margin at 1e-12 (estimate), UI | ≥ 0.3 (stretch) | 0.739 | 0.732 | 0.741 | model on block runs |
-| Residual offset after trim, mV | ≤ 12 | not built | | | |
-| Logic bench, reset test, OpenROAD flow | | not built | | | |
+| DAC settling time constant, ns |  | 83.9 | 112.3 | 62.3 | dac, schematic |
+| Idle DAC and VCAL moves after a 130-code step, LSB | ≤ 0.5 (project) | 0.006 | 0.005 | 0.008 | dac, schematic |
+| Strobe delay range, ps | ≥ 500 at ff_cold |  | 883 | 719 | delay, schematic |
+| Largest strobe delay step, ps | ≤ 25 at ss_hot |  | 17.2 | 13.0 | delay, schematic |
+| Flip code against the model's, codes | −1 to 1 (project) | 1 | 1 | 0 | flip, schematic |
+| Slicer clock to output at 10 mV, ps | ≤ 250 (project) | 161 | 209 | 122 | slicer, schematic |
+| Slicer input against VCAL in calibration, mV | ≤ 1 (project) | 0.51 | 0.83 | 0.33 | cal, schematic |
+| VCAL ripple, every slicer clocked, mV | ≤ 2 (project) | 1.34 | 1.09 | 1.69 | cal, schematic |
+| Residual offset after trim, worst (samples), mV | ≤ 12 | 2.06 (20) | 2.12 (20) | 3.26 (20) | trim, schematic, mismatch |
+| First capture setup, slicer at 1 mV, ps | ≥ 50 (project) | 338 | 286 | 387 | backend, schematic |
+| First capture hold, ps | ≥ 50 (project) | 495 | 500 | 489 | backend, schematic |
+| Back-end bit errors | 0 (project) | 0 / 180 | 0 / 180 | 0 / 180 | backend, schematic |
+| h1 settling, words | ≤ 20,000 | 7,274 | 8,288 | 884 | logic trained on the model of the block runs |
+| h1 error after settling, LSB | ≤ 2 | 0.83 | 1.08 | 0.70 | logic trained on the model of the block runs |
+| Trained dly_code |  | 37 | 43 | 22 | logic trained on the model of the block runs |
+| Timing margin at 1e-12 (estimate), UI | ≥ 0.3 (stretch) | 0.739 | 0.733 | 0.741 | model, 1 mV rms noise, 3 ps rms jitter |
+| Logic bench failed checks (checks) | 0 | 0 (184) | | | rtl, Icarus |
+| Offset beyond the trim range flagged | 1 | 1 |  |  | rtl, Icarus |
+| Outputs unknown after reset | 0 | 0 |  |  | reset, Icarus |
 
-Rows in bold are unmet, and signoff/pending lists them with every other item not built yet, such
-as the trim bench, the logic, its flow and the slicer pair's layout. The lane bench took 790 to
-970 CPU seconds a corner over two whole runs against its budget of 720, which is also on that list.
+The lane's transient misses the 1.5 CPU-s a bit of DR-16 at every corner, and the back-end bench
+takes 230 to 255 CPU-s a corner against its 120 s. Both stand in signoff/pending with the records of
+what was tried. signoff/pending also lists the OpenROAD flow of the logic and the drawn slicer pair
+with its layout fault, which are not built yet, and the clk_even duty error at two crossed corners
+(doc/crossed_corners.rst). Faults planted in CI: a swapped DAC MSB (h1_monotonic), a bit-2 weight
+slip (h1_settle, a model row), a missing dump switch (dac_step_cross), a wrong zero-level LMS sign
+and a short first calibration settle (both rtl_bench). All five were caught in that run.
 
 ## 2. Use
 
