@@ -20,17 +20,18 @@ update adds a word with a single set bit and needs no multiplier or shifter.
 ## 1. Results
 
 The figures below come from one run of `.ci/run` (that is `make test`) on a clean clone of commit
-d0f1a22 with an empty HOME on 2026-12-20, which took 26 minutes on 8 cores and ended SIGNOFF OPEN
-(build folder build/signoff/coeffshift). The two commits after it change a failure note and one
-comment of a bench. Every block and the lane are schematics in ngspice with junction areas and
-estimated wire loads. No layout is drawn yet, so no figure comes from an extracted layout. The
-lane ran 192 PRBS7 bits at each corner (32 of warm-up) with the codes that coeffshift_ctrl found
-in Icarus on the model of that corner, and compared the 144 that the deserialisers delivered after
-the pipeline filled. That proves no low error rate, and ngspice's devices are silent in transient.
-Rates from the model are estimates with 1 mV rms noise at the slicer and 3 ps rms random jitter on
-its clock. The lane's margin is read on the comparator's differential input at the slicer's
-aperture, which the aperture bench measures at each corner. Limits marked (project) are the
-project's own rows from the design review, and the others are the specification's.
+65f49d5 with an empty HOME on 2026-12-20, which took 31 minutes on 8 cores and ended SIGNOFF OPEN
+(build folder build/signoff/coeffshift). An earlier run of the same kind on d0f1a22, which lacked
+only the err_alignment row, gave the same figures except CPU time. Every block and the lane are
+schematics in ngspice with junction areas and estimated wire loads. No layout is drawn yet, so no
+figure comes from an extracted layout. The lane ran 192 PRBS7 bits at each corner (32 of warm-up)
+with the codes that coeffshift_ctrl found in Icarus on the model of that corner, and compared the
+144 that the deserialisers delivered after the pipeline filled. That proves no low error rate, and
+ngspice's devices are silent in transient. Rates from the model are estimates with 1 mV rms noise at
+the slicer and 3 ps rms random jitter on its clock. The lane's margin is read on the comparator's
+differential input at the slicer's aperture, which the aperture bench measures at each corner.
+Limits marked (project) are the project's own rows from the design review, limits marked (budget)
+are CPU budgets of the design review, and the others are the specification's.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -46,8 +47,8 @@ project's own rows from the design review, and the others are the specification'
 | Slicer aperture after clk_even, ps | −50 to 50 (project) | 20.0 | 28.0 | 12.1 | aperture, schematic |
 | Kicked input offset of the data slicers, mV | ±8 (project) | −5.57 | −4.31 | −5.13 | aperture, schematic |
 | clk_even edge against the model's instant, ps |  | −2.7 | −4.0 | −2.5 | lane, schematic |
-| Lane transient, CPU-s a bit | ≤ 1.5 (budget, DR-16) | 2.07 | 2.03 | 2.26 | lane |
-| Lane bench, CPU-s | ≤ 720 (budget) | 590 | 562 | 663 | lane |
+| Lane transient, CPU-s a bit | ≤ 1.5 (budget, DR-16) | 2.12 | 2.08 | 2.31 | lane |
+| Lane bench, CPU-s | ≤ 720 (budget) | 647 | 630 | 720 | lane |
 | Energy, all ones against all zeros, pJ/bit | ≤ 0.5 apart (project) | 5.728 against 5.642 | | | pattern, schematic |
 | Channel loss at 1 GHz, dB | 10 to 10.5 | 10.24 |  |  | channel model |
 | h1 range, mV | ≥ 120 | 189.7 | 179.7 | 199.4 | dac, schematic |
@@ -73,7 +74,7 @@ project's own rows from the design review, and the others are the specification'
 | Outputs unknown after reset | 0 | 0 |  |  | reset, Icarus |
 
 The lane's transient misses the 1.5 CPU-s a bit of DR-16 at every corner, and the back-end bench
-takes 230 to 255 CPU-s a corner against its 120 s. Both stand in signoff/pending with the records of
+takes 230 to 262 CPU-s a corner against its 120 s. Both stand in signoff/pending with the records of
 what was tried. signoff/pending also lists the OpenROAD flow of the logic and the drawn slicer pair
 with its layout fault, which are not built yet, and the clk_even duty error at two crossed corners
 (doc/crossed_corners.rst). Faults planted in CI: a swapped DAC MSB (h1_monotonic), a bit-2 weight
