@@ -44,3 +44,9 @@ threshold earlier than the pulse response taken with the clocks parked. The
 aperture that the slicer sensitivity bench finds at each corner is the fix,
 once the model and the lane take it in place of 0 ps. The row stays open
 until then.
+
+The flip bench now runs the aperture bench at its own corner and places the
+DQ edge at the model's instant with that aperture (19.96, 28.01 and
+12.07 ps at tt, ss_hot and ff_cold). In the whole run of 65f49d5 the flip
+code then differs from the model's by +1, +1 and 0 codes (13.3, 17.0 and
+0 ps), and strobe_flip_code is met at all three corners.
