@@ -2,7 +2,7 @@
 * cal_mux.spice : slicer input select, pad or VCAL
 * ------------------------------------------------------------------------------
 
-.subckt cal_mux pad vcal out cal_en cal_en_b vdd vss
+.subckt cal_mux_core pad vcal out cal_en cal_en_b vdd vss
 
 * pad path, on while cal_en is low
 * Near 1.5 V only the PMOS conducts. 8 um gives 600 ohm at ss_hot, a pole
@@ -13,6 +13,12 @@ xpadp out cal_en   pad  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 p
 * VCAL path, on while cal_en is high
 xcaln out cal_en   vcal vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xcalp out cal_en_b vcal vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.ends cal_mux_core
+
+* cal_mux with the estimated wire loads of an undrawn copy
+.subckt cal_mux pad vcal out cal_en cal_en_b vdd vss
+xcore pad vcal out cal_en cal_en_b vdd vss cal_mux_core
 
 * wire estimate
 cwire_out out vss 2f

@@ -2,7 +2,7 @@
 * sr_latch.spice : set-reset latch behind the StrongARM
 * ------------------------------------------------------------------------------
 
-.subckt sr_latch s_b r_b q qb vdd vss
+.subckt sr_latch_core s_b r_b q qb s r sd rd vdd vss
 
 * input inverters
 * The comparator outputs see only these gates, whose load does not depend on
@@ -31,6 +31,12 @@ xkpq  q  qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xknq  q  qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkpqb qb q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xknqb qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends sr_latch_core
+
+* sr_latch with the estimated wire loads of an undrawn copy
+.subckt sr_latch s_b r_b q qb vdd vss
+xcore s_b r_b q qb s r sd rd vdd vss sr_latch_core
 
 * wire estimates
 cwire_q  q  vss 2f

@@ -2,7 +2,7 @@
 * strongarm.spice : NMOS-input StrongARM comparator
 * ------------------------------------------------------------------------------
 
-.subckt strongarm inp inn clk outp outn vdd vss
+.subckt strongarm_core inp inn clk outp outn dn dp tail vdd vss
 
 * tail
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -29,6 +29,12 @@ xrn  outn clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 xrp  outp clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrdn dn   clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrdp dp   clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends strongarm_core
+
+* strongarm with the estimated wire loads of an undrawn copy
+.subckt strongarm inp inn clk outp outn vdd vss
+xcore inp inn clk outp outn dn dp tail vdd vss strongarm_core
 
 * wire estimates
 cwire_outn outn vss 2f

@@ -2,7 +2,7 @@
 * thr_dac.spice : 8-bit current-steering DAC, threshold below VDDQ
 * ------------------------------------------------------------------------------
 
-.subckt thr_dac out b0 b1 b2 b3 b4 b5 b6 b7 nbias vdd vddq vss
+.subckt thr_dac_core out b0 b1 b2 b3 b4 b5 b6 b7 nbias g5 g6 g7 ba5 ba6 ba7 vdd vddq vss
 
 * R_T, two bias_gen R_B segments in parallel (5.7 kohm at tt)
 * R_B in bias_gen is ten of these segments in series, so LSB = R_T * I_LSB
@@ -81,6 +81,12 @@ xi4 d4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1
 xi5 d5 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32
 xi6 d6 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=64 m=64
 xi7 d7 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=128 m=128
+
+.ends thr_dac_core
+
+* thr_dac with the estimated wire loads of an undrawn copy
+.subckt thr_dac out b0 b1 b2 b3 b4 b5 b6 b7 nbias vdd vddq vss
+xcore out b0 b1 b2 b3 b4 b5 b6 b7 nbias g5 g6 g7 ba5 ba6 ba7 vdd vddq vss thr_dac_core
 
 * wire estimates
 cwire_out   out   vss 10f
