@@ -141,19 +141,21 @@ foreach x [list $xa $xb] {
 set xside [list [expr {$xa - 14.055}] [expr {$xb + 14.055}]]
 foreach x $xside { dac_place thr_dac_cs_side $x $yc }
 
-# Bit of the unit in (row, column), columns 0-3 being the drains left and right
+# Bit of the unit in (row, column), columns 0-3 being the units left and right
 # of blocks A and B, or -1 for the spare. Slots mirrored through the array
 # centre carry the same bit, so every bit's centroid is the centre and linear
-# gradients cancel. Down each column the slot pairs are dealt out by the
-# trailing zeros of their index (7 6 7 5 7 6 7 4 ...), which spreads every
-# bit over the whole array. The LSB sits at the centre, its mirror the spare.
+# gradients cancel. Counting rows out from the centre, the rows are dealt out
+# by the trailing zeros of their index (7 6 7 5 7 6 7 4 ...): each bit takes
+# whole rows spread over the height, and so all four columns equally. Bits 2,
+# 1 and 0 share the two centre rows, the LSB beside the centre and the spare
+# opposite it.
 proc dac_bit {row column} {
     if {$row >= 32} {
-        if {$row == 32 && $column == 3} { return -1 }
+        if {$row == 32 && $column == 2} { return -1 }
         set row    [expr {63 - $row}]
         set column [expr {3 - $column}]
     }
-    set j [expr {31 - $row + 32 * $column}]
+    set j [expr {31 - $row + 32 * [lindex {2 0 1 3} $column]}]
     if {$j == 0} { return 0 }
     for {set bit 7} {$j % 2 == 0} {incr bit -1} { set j [expr {$j / 2}] }
     return $bit
@@ -168,11 +170,12 @@ foreach y0 [list [expr {$yc - 31.85}] [expr {$yc + 1.78}]] {
 set yspare [lindex $rowy 32]
 foreach y [list [lindex $rowy 31] $yspare] { lappend grows [expr {$y - 0.485}] [expr {$y + 0.485}] }
 foreach y $grows {
-    set xr [expr {abs($y - $yspare) < 0.6 ? $xb - 0.145 : $xb + 8.145}]
     dac_rect li $xa-8.145 $y-0.085 $xc-0.315 $y+0.085
-    dac_rect li $xc+0.315 $y-0.085 $xr       $y+0.085
     dac_via mcon $xc-0.4 $y v
-    dac_via mcon $xc+0.4 $y v
+    if {abs($y - $yspare) > 0.6} {
+        dac_rect li $xc+0.315 $y-0.085 $xb+8.145 $y+0.085
+        dac_via mcon $xc+0.4 $y v
+    }
 }
 set ynbias [expr {$yc - 32.35}]
 foreach dx {-0.4 0.4} {
@@ -181,12 +184,14 @@ foreach dx {-0.4 0.4} {
 dac_rect m1 $xc-0.515 $ynbias-0.13 $xc+0.515 $ynbias+0.13
 dac_via via1 $xc $ynbias
 
-# Spare: gate and drain to vss
+# Spare: gate and drain to vss; its neighbour across the source takes nbias
+# through an li jumper from the row below
 foreach dy {-0.485 0.485} {
-    dac_via mcon $xb+0.4 $yspare+$dy
-    dac_rect m1 $xb-0.115 $yspare+$dy-0.115 $xb+0.545 $yspare+$dy+0.115
+    dac_via mcon $xb-0.4 $yspare+$dy
+    dac_rect m1 $xb-0.545 $yspare+$dy-0.115 $xb+0.115 $yspare+$dy+0.115
 }
-dac_rect m1 $xb-0.115 $yspare-0.13 $xb+8.405 $yspare+0.13
+dac_rect m1 $xb-8.405 $yspare-0.13 $xb+0.115 $yspare+0.13
+dac_rect li $xb+3.915 $yc-0.355 $xb+4.085 $yc+0.355
 
 # vss: shared sources, dummy rows and dummy columns
 set ylo [expr {$yc - 34.44}]
