@@ -489,7 +489,8 @@ for {set k 0} {$k < 8} {incr k} {
 }
 foreach net {g5 g6 g7 ba5 ba6 ba7} {
     set x [tcl::mathfunc::min {*}[lmap end $gline($net) {lindex $end 0}]]
-    dac_label $net m1 $x $ytrack($net)-0.13 $x $ytrack($net)+0.13
+    dac_rect m1 $x-0.5 $ytrack($net)-0.13 $x $ytrack($net)+0.13
+    dac_label $net m1 $x-0.45 $ytrack($net)-0.1 $x-0.35 $ytrack($net)+0.1
 }
 dac_label vss  m1 0 0.9   1.0 1.5
 dac_label vdd  m1 0 6.6   1.0 7.2
