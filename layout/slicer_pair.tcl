@@ -17,7 +17,7 @@ file mkdir $out_dir
 # Threshold DAC (cell thr_dac_core)
 # ------------------------------------------------------------------------------
 
-# Rectangle in um; coordinates may be expressions
+# Rectangle in um, corners may be expressions
 proc dac_rect {layer x1 y1 x2 y2} {
     box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum [expr $v]}]
     paint $layer
@@ -184,8 +184,8 @@ foreach dx {-0.4 0.4} {
 dac_rect m1 $xc-0.515 $ynbias-0.13 $xc+0.515 $ynbias+0.13
 dac_via via1 $xc $ynbias
 
-# Spare: gate and drain to vss; its neighbour across the source takes nbias
-# through an li jumper from the row below
+# Spare unit with gate and drain on vss. Its neighbour across the source takes
+# nbias through an li jumper from the row below.
 foreach dy {-0.485 0.485} {
     dac_via mcon $xb-0.4 $yspare+$dy
     dac_rect m1 $xb-0.545 $yspare+$dy-0.115 $xb+0.115 $yspare+$dy+0.115
@@ -216,7 +216,7 @@ foreach x $xside {
     }
 }
 
-# Substrate ring and tap columns; the middle one is li only, under the nbias
+# Substrate ring and tap columns, the middle one in li only under the nbias
 # collectors
 dac_tap psc 4.1    $ylo 4.51        $yhi
 dac_tap psc 60.405 $ylo 60.815      $yhi
@@ -229,8 +229,8 @@ dac_rect psd $xc-0.205 $ylo      $xc+0.205 $yhi
 dac_rect psc $xc-0.085 $ylo+0.12 $xc+0.085 $yhi-0.12
 dac_rect li  $xc-0.085 $ylo      $xc+0.085 $yhi
 
-# Drains: met1 stub to the column's met2 track for the unit's bit, bit 7
-# nearest the drain; the tracks run down to one met1 bus per bit
+# Each drain runs in met1 to its column's met2 track for the unit's bit, bit 7
+# nearest the drain, and the tracks run down to one met1 bus per bit
 set xdrain [list [expr {$xa - 8.29}] [expr {$xa + 8.29}] [expr {$xb - 8.29}] [expr {$xb + 8.29}]]
 for {set k 0} {$k < 8} {incr k} {
     set ybus($k) [expr {30.8 + 0.5 * $k}]
@@ -276,7 +276,7 @@ proc dac_slice {n x0 yxs yxsd yout yvq} {
     dac_place thr_dac_sw$n $x0+$p*$n/2.0 $yxs
     dac_place thr_dac_sw$n $x0+$p*$n/2.0 $yxsd
 
-    # gates: li rows over both contact sides, joined at the left end
+    # gates in li rows over both contact sides, joined at the left end
     foreach y [list $yxs $yxsd] xv [list $xg $xba] {
         foreach dy {-0.485 0.485} {
             dac_rect li $x0-0.55 $y+$dy-0.085 $xn-$p/2.0+0.165 $y+$dy+0.085
@@ -308,10 +308,11 @@ proc dac_slice {n x0 yxs yxsd yout yvq} {
 # runs.
 set dac(yout)   {29.9 22.1}
 set dac(yvddq)  {26.0 18.2}
+# rows: y of xs, xsd, out bus, vddq bus; slices: bit, fingers, first contact
 set rows {
-    {28.95 26.95 29.9 26.0 {{7 64  5.0} {5 32 37.72}}}
-    {23.05 25.05 22.1 26.0 {{7 64  5.0} {4 16 38.72} {3 8 48.4}}}
-    {21.15 19.15 22.1 18.2 {{6 64  6.0} {2 4 39.72} {1 2 43.64} {0 1 49.5}}}
+    {28.95 26.95 29.9 26.0 {{7 64  5.0 } {5 32 37.72}}}
+    {23.05 25.05 22.1 26.0 {{7 64  5.0 } {4 16 38.72} {3 8 48.4 }}}
+    {21.15 19.15 22.1 18.2 {{6 64  6.0 } {2 4  39.72} {1 2 43.64} {0 1 49.5}}}
 }
 array set gline {}
 set ends   {}
@@ -328,8 +329,8 @@ foreach row $rows {
     }
 }
 
-# d lines: met2 up from each bar to its bus, at the first place on the bar
-# that clears every other vertical; the shortest bars choose first
+# Each d bar rises in met2 to its bus at the first place that clears every
+# other vertical, the shortest bars choosing first
 set used [list $xc $dac(out) $dac(vddq) $dac(vss)]
 foreach k [array names dtaps] { lappend used {*}$dtaps($k) }
 foreach net [array names gline] {
@@ -355,7 +356,7 @@ foreach k [array names dtaps] {
     dac_rect m1 [lindex $xs 0]-0.18 $ybus($k)-0.13 [lindex $xs end]+0.18 $ybus($k)+0.13
 }
 
-# Buses; the lower vddq bus is the vddq rail
+# Buses, the lower vddq bus being the vddq rail
 set xlo [expr {[tcl::mathfunc::min {*}$ends] - 0.2}]
 set xhi [expr {[tcl::mathfunc::max {*}$ends] + 0.2}]
 foreach y $dac(yout) {
@@ -440,7 +441,7 @@ set xr  40.0
 dac_place thr_dac_rt $xr $yr1 90
 dac_place thr_dac_rt $xr $yr2 90
 
-# contact heads of the l = 34 bodies: out at the right, vddq at the left
+# Contact heads of the l = 34 bodies, out at the right and vddq at the left
 dac_rect m1 $xr+16.945 $yr2-0.45 $xr+19.05  $yr1+0.45
 dac_rect m1 $xr+16.945 $yr1-0.13 $dac(out)+0.18 $yr1+0.13
 dac_via via1 $dac(out) $yr1
@@ -448,7 +449,7 @@ dac_rect m1 $xr-19.05  $yr2-0.45 $xr-16.945 $yr1+0.45
 dac_rect m1 $dac(vddq)-0.18 $yr1-0.13 $xr-16.945 $yr1+0.13
 dac_via via1 $dac(vddq) $yr1
 
-# Supply verticals and the vss rail above the array
+# Side verticals, nbias and the vss rail above the array
 dac_rect m2 $dac(vss)-0.13 1.2 $dac(vss)+0.13 $dac(rail)+0.45
 dac_via via1 $dac(vss) 1.2
 dac_via via1 $dac(vss) $dac(rail)+0.45
@@ -457,9 +458,9 @@ dac_rect m2 $dac(vddq)-0.13 18.2 $dac(vddq)+0.13 $yr1
 dac_rect m2 $dac(out)-0.13 22.1 $dac(out)+0.13 $dac(top)
 dac_rect m2 $xc-0.13 0 $xc+0.13 $ynbias
 
-# Decap: bottom plates joined across the column gap, where vias may stand off
-# the MIM, and tied to vddq there; top plates joined by a met4 bar above the
-# array and taken to out
+# Decap: the bottom plates are joined across the gap between the MIM columns
+# and tied to vddq there, as via2 may not stand under a cap. The top plates
+# are joined by a met4 bar above the MIMs and taken to out.
 foreach y {25.0 47.4 79.0 116.0} {
     dac_rect m3 31.8 $y-1.0 33.1 $y+1.0
 }
