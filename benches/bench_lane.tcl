@@ -62,10 +62,19 @@ proc lane::run {} {
         lappend signals v(xlane.$node)
     }
     lappend signals v(dq) i(vvdd) i(vvddq) i(vvtt)
+
+    # The MSB current unit's drain of the even +h1 DAC is named xdac_p_d7 only
+    # in the extracted pair (xdac_p.d7 in the schematic), so reading it fails
+    # unless the lane simulates the drawn pair.
+    set extracted_node v(xlane.xeven.xdac_p_d7)
+    set write "wrdata lane.dat [join $signals]\n"
+    append write "let msb_drain = mean(v(vddq) - $extracted_node)\n"
+    append write "echo \"msb_drain_v = \$&msb_drain\""
     set tstop [expr {$count * $ui}]
-    set deck [bench::stage_map lane [dict create TSTOP $tstop SAVES [join $signals] \
-        WRITE "wrdata lane.dat [join $signals]"]]
+    set deck [bench::stage_map lane [dict create TSTOP $tstop \
+        SAVES "[join $signals] v(vddq) $extracted_node" WRITE $write]]
     set log [bench::ngspice $deck]
+    bench::figure extracted_msb_drain_v [format %.4f [bench::value [bench::values $log] msb_drain_v]]
     if {![regexp {Transient analysis time\s*=\s*([0-9.eE+-]+)} $log -> seconds]} {
         error "lane.sp: no transient analysis time in its log"
     }
