@@ -23,6 +23,464 @@ file mkdir $out_dir
 # Slicer (cells cal_mux_core, strongarm_core, sr_latch_core)
 # ------------------------------------------------------------------------------
 
+# Coordinates are um, snapped to the 5 nm grid. Every device is a kit
+# generator drawn at the origin of a scratch cell, placed and flattened in
+# place, so each leaf holds only its own paint.
+
+proc sa_g {v} {
+    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
+}
+
+proc sa_box {x1 y1 x2 y2} {
+    set xa [sa_g [expr {min($x1, $x2)}]]
+    set xb [sa_g [expr {max($x1, $x2)}]]
+    set ya [sa_g [expr {min($y1, $y2)}]]
+    set yb [sa_g [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+}
+
+proc sa_rect {layer x1 y1 x2 y2} {
+    sa_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# wire of width w between two points on one axis
+proc sa_wire {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    if {$x1 == $x2} {
+        sa_rect $layer [expr {$x1 - $h}] $y1 [expr {$x1 + $h}] $y2
+    } else {
+        sa_rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y1 + $h}]
+    }
+}
+
+# contacts and vias through the kit's own procedures
+proc sa_mcon {x y} {
+    sa_rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    sky130::mcon_draw vert
+}
+
+proc sa_via1 {x y} {
+    sa_box [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    sky130::via1_draw
+    sa_rect m1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+}
+
+proc sa_via2 {x y} {
+    sa_box [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    sky130::via2_draw
+}
+
+proc sa_via3 {x y} {
+    sa_box [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
+    sa_rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# stack from met1 up to met3
+proc sa_via12 {x y} {
+    sa_via1 $x $y
+    sa_via2 $x $y
+}
+
+# port label on a rectangle of the given metal
+proc sa_pin {name layer x1 y1 x2 y2} {
+    sa_rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# substrate (p) or well (n) tap strip under a met1 rail
+proc sa_tap {kind x1 x2 yc} {
+    if {$kind eq "p"} {
+        set diff psd
+        set cont psc
+    } else {
+        set diff nsd
+        set cont nsc
+    }
+    sa_rect $diff $x1 [expr {$yc - 0.2}] $x2 [expr {$yc + 0.2}]
+    sa_rect $cont [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
+    sa_rect li $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
+    sa_rect mcon [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
+    sa_rect m1 $x1 [expr {$yc - 0.24}] $x2 [expr {$yc + 0.24}]
+}
+
+# One transistor from the kit's generator, centred at (x, y), gate contacts
+# at both ends of every finger and no guard ring. Returns its geometry: the
+# source/drain contact columns xs (even index is the generator's drain), the
+# diffusion edges and the gate-head rows.
+proc sa_fet {cell model w l nf x y} {
+    set params [dict merge [sky130::${model}_defaults] [list \
+        w $w l $l nf $nf guard 0 min_allc 0 topc 1 botc 1 viagate 0]]
+    load sa_scratch -silent
+    box values 0 0 0 0
+    sky130::${model}_draw $params
+    load $cell -silent
+    sa_box $x $y $x $y
+    set use [getcell sa_scratch child 0 0]
+    flatten -doinplace $use
+    cellname delete sa_scratch
+
+    set pitch [expr {($nf > 1 ? max($l, 0.19) : $l) + 0.29}]
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend xs [expr {$x + ($i - $nf / 2.0) * $pitch}]
+    }
+    set reach [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
+    return [dict create xs $xs pitch $pitch nf $nf \
+        bot [expr {$y - $w / 2.0}] top [expr {$y + $w / 2.0}] \
+        hbot [expr {$y - $w / 2.0 - $reach}] htop [expr {$y + $w / 2.0 + $reach}]]
+}
+
+# Join the gate heads of a row (top or bottom) in poly and li, and take the
+# gate out to a met1 pad at x. Returns nothing; the pad is at (x, head row).
+proc sa_gate {dev side x} {
+    set xs [dict get $dev xs]
+    set p  [dict get $dev pitch]
+    set yh [dict get $dev [expr {$side eq "top" ? "htop" : "hbot"}]]
+    set x1 [expr {[lindex $xs 0] + $p / 2.0 - 0.165}]
+    set x2 [expr {[lindex $xs end] - $p / 2.0 + 0.165}]
+    sa_rect poly $x1 [expr {$yh - 0.165}] $x2 [expr {$yh + 0.165}]
+    sa_rect li [expr {min($x1, $x - 0.085)}] [expr {$yh - 0.085}] \
+        [expr {max($x2, $x + 0.085)}] [expr {$yh + 0.085}]
+    sa_mcon $x $yh
+}
+
+# Both gate-head rows joined, for fingers whose heads would otherwise sit
+# closer than the poly spacing.
+proc sa_gates {dev side x} {
+    set other [expr {$side eq "top" ? "bot" : "top"}]
+    set xs [dict get $dev xs]
+    set p  [dict get $dev pitch]
+    if {[dict get $dev nf] > 1} {
+        set yh [dict get $dev [expr {$other eq "top" ? "htop" : "hbot"}]]
+        set x1 [expr {[lindex $xs 0] + $p / 2.0 - 0.165}]
+        set x2 [expr {[lindex $xs end] - $p / 2.0 + 0.165}]
+        sa_rect poly $x1 [expr {$yh - 0.165}] $x2 [expr {$yh + 0.165}]
+        sa_rect li $x1 [expr {$yh - 0.085}] $x2 [expr {$yh + 0.085}]
+    }
+    sa_gate $dev $side $x
+}
+
+# Extend the met1 strips of the listed contact columns to a bar centred at
+# y, and draw the bar from x1 to x2 (the strips' own span if empty).
+proc sa_bar {dev cols y {x1 ""} {x2 ""}} {
+    set xs [dict get $dev xs]
+    set lo 1e9
+    set hi -1e9
+    foreach i $cols {
+        set xc [lindex $xs $i]
+        set lo [expr {min($lo, $xc - 0.115)}]
+        set hi [expr {max($hi, $xc + 0.115)}]
+        if {$y > [dict get $dev top]} {
+            sa_rect m1 [expr {$xc - 0.115}] [dict get $dev top] [expr {$xc + 0.115}] [expr {$y + 0.15}]
+        } else {
+            sa_rect m1 [expr {$xc - 0.115}] [expr {$y - 0.15}] [expr {$xc + 0.115}] [dict get $dev bot]
+        }
+    }
+    if {$x1 ne ""} {set lo [expr {min($lo, $x1)}]}
+    if {$x2 ne ""} {set hi [expr {max($hi, $x2)}]}
+    sa_rect m1 $lo [expr {$y - 0.15}] $hi [expr {$y + 0.15}]
+}
+
+# ---- cal_mux_core --------------------------------------------------------------
+
+# Pad path in the left column, VCAL path in the right, NMOS below PMOS. The
+# output bar runs between the rows and leaves on met3, so it crosses none of
+# the select lines. cal_en wraps over the top and cal_en_b under the bottom,
+# one nested inside the other, so the two never cross.
+
+proc sa_cal_mux {} {
+    set c cal_mux_core
+    load $c -silent
+
+    #                 x of column
+    set xa   0.40    ;# cal_en, west
+    set xb   0.90    ;# cal_en_b, west
+    set xgw  1.45    ;# west gate pads
+    set xp   1.85    ;# pad
+    set xl   2.73    ;# pad-path devices
+    set xr   4.73    ;# vcal-path devices
+    set xv   5.61    ;# vcal
+    set xge  6.01    ;# east gate pads
+    set xc   6.56    ;# cal_en_b, east
+    set xd   7.06    ;# cal_en, east
+    set wid  7.46
+
+    #                 y of row
+    set yn   1.70    ;# NMOS centre
+    set yp   5.40    ;# PMOS centre
+    set ynb  0.85    ;# NMOS source bar
+    set yo   3.05    ;# output bar
+    set ypb  7.75    ;# PMOS source bar
+    set ylo  0.30    ;# cal_en_b
+    set yhi  8.35    ;# cal_en
+    set hgt  8.80
+
+    # rails, taps and well
+    sa_tap p 0 $wid 0.24
+    sa_tap n 0.2 [expr {$wid - 0.2}] 8.34
+    sa_rect m1 0 8.10 $wid 8.58
+    sa_rect nwell 0 2.7 $wid $hgt
+
+    # devices
+    set padn [sa_fet $c sky130_fd_pr__nfet_01v8 1 0.15 2 $xl $yn]
+    set caln [sa_fet $c sky130_fd_pr__nfet_01v8 1 0.15 2 $xr $yn]
+    set padp [sa_fet $c sky130_fd_pr__pfet_01v8 4 0.15 2 $xl $yp]
+    set calp [sa_fet $c sky130_fd_pr__pfet_01v8 4 0.15 2 $xr $yp]
+
+    # output: outer columns of all four
+    foreach dev [list $padn $caln $padp $calp] {
+        sa_bar $dev {0 2} $yo
+    }
+    sa_rect m1 [expr {$xl + 0.48}] [expr {$yo - 0.15}] [expr {$xr - 0.48}] [expr {$yo + 0.15}]
+    set xo [expr {($xl + $xr) / 2.0}]
+    sa_via12 $xo $yo
+    sa_wire m3 0.3 $xo $yo $wid $yo
+    sa_pin out m3 [expr {$wid - 0.3}] [expr {$yo - 0.15}] $wid [expr {$yo + 0.15}]
+
+    # pad and vcal: middle columns, joined by met1 verticals at the sides
+    sa_bar $padn {1} $ynb $xp
+    sa_bar $padp {1} $ypb $xp
+    sa_wire m1 0.23 $xp [expr {$ynb - 0.15}] $xp [expr {$ypb + 0.15}]
+    sa_bar $caln {1} $ynb "" $xv
+    sa_bar $calp {1} $ypb "" $xv
+    sa_wire m1 0.23 $xv [expr {$ynb - 0.15}] $xv [expr {$ypb + 0.15}]
+    sa_pin pad  m1 [expr {$xp - 0.115}] 6.0 [expr {$xp + 0.115}] 6.5
+    sa_pin vcal m1 [expr {$xv - 0.115}] 6.0 [expr {$xv + 0.115}] 6.5
+
+    # gates
+    sa_gates $padn top $xgw
+    sa_gates $padp bot $xgw
+    sa_gates $caln top $xge
+    sa_gates $calp bot $xge
+    set yhn [dict get $padn htop]
+    set yhp [dict get $padp hbot]
+
+    # cal_en: PMOS of the pad path, NMOS of the vcal path, over the top
+    sa_wire m1 0.26 $xa $yhp $xgw $yhp
+    sa_via1 $xa $yhp
+    sa_wire m1 0.26 $xge $yhn $xd $yhn
+    sa_via1 $xd $yhn
+    sa_wire m2 0.3 $xa $yhp $xa $yhi
+    sa_wire m2 0.3 $xd $yhn $xd $yhi
+    sa_wire m2 0.3 [expr {$xa - 0.15}] $yhi [expr {$xd + 0.15}] $yhi
+    sa_pin cal_en m2 [expr {$xa - 0.15}] [expr {$yhi - 0.15}] [expr {$xa + 0.5}] [expr {$yhi + 0.15}]
+
+    # cal_en_b: NMOS of the pad path, PMOS of the vcal path, under the bottom
+    sa_wire m1 0.26 $xb $yhn $xgw $yhn
+    sa_via1 $xb $yhn
+    sa_wire m1 0.26 $xge $yhp $xc $yhp
+    sa_via1 $xc $yhp
+    sa_wire m2 0.3 $xb $ylo $xb $yhn
+    sa_wire m2 0.3 $xc $ylo $xc $yhp
+    sa_wire m2 0.3 [expr {$xb - 0.15}] $ylo [expr {$xc + 0.15}] $ylo
+    sa_pin cal_en_b m2 [expr {$xb - 0.15}] [expr {$ylo - 0.15}] [expr {$xb + 0.5}] [expr {$ylo + 0.15}]
+
+    sa_pin vss m1 0 0 0.5 0.48
+    sa_pin vdd m1 0 8.10 0.5 8.58
+}
+
+sa_cal_mux
+load cal_mux_core -silent
+gds write $out_dir/cal_mux_core.gds
+
+# ---- strongarm_core ------------------------------------------------------------
+
+# Rows from the bottom: tail, input pair, low-Vt cross pair, PMOS. The input
+# pair is A B B A in two-finger segments (A = xinp, B = xinn) with a shorted
+# dummy at each end, so both devices share one centroid and every segment sees
+# the same neighbours. Everything above the pair is a mirror image about the
+# cell's centre line, and clk runs down that line on met4, so the tail and the
+# four precharge gates see it at equal distances from the pin.
+
+proc sa_strongarm {} {
+    set c strongarm_core
+    load $c -silent
+
+    set wid  11.40
+    set hgt  18.10
+    set x0   [expr {$wid / 2.0}]
+
+    #                     x from the centre
+    set dseg  1.78   ;# segment pitch across a gate pad
+    set dpair 1.54   ;# segment pitch without one
+    set dlat  1.50   ;# cross pairs
+    set drn   3.05   ;# outn and outp precharge
+    set drd   4.81   ;# dn and dp precharge
+
+    #                     y of row
+    set ytail 2.30   ;# tail centre
+    set yclk  4.125  ;# tail gate contact
+    set ytb   4.60   ;# tail bar
+    set ypair 6.45   ;# input pair centre, inp bus
+    set ydp   8.70   ;# dp bar
+    set ydn   9.20   ;# dn bar
+    set ysrc  9.75   ;# cross-pair sources
+    set ylat  11.35  ;# cross-pair centre
+    set yc1   13.30  ;# outn to the right gates
+    set yc2   13.85  ;# outp to the left gates
+    set yob   14.35  ;# precharge drains
+    set ypb   15.15  ;# PMOS diffusion bottom
+    set yck   17.64  ;# clk to the precharge gates
+
+    # rails, taps and well
+    sa_tap p 0 $wid 0.24
+    sa_tap n 0.2 [expr {$wid - 0.2}] 17.64
+    sa_rect m1 0 17.40 $wid 17.88
+    sa_rect nwell 0 14.35 $wid $hgt
+    sa_pin vss m1 0 0 0.5 0.48
+    sa_pin vdd m1 0 17.40 0.5 17.88
+
+    # tail, sources on the rail, drains up to the tail bar
+    set tail [sa_fet $c sky130_fd_pr__nfet_01v8 2.5 0.15 4 $x0 $ytail]
+    foreach i {0 2 4} {
+        set xs [lindex [dict get $tail xs] $i]
+        sa_rect m1 [expr {$xs - 0.115}] 0.24 [expr {$xs + 0.115}] [dict get $tail bot]
+    }
+    sa_bar $tail {1 3} $ytb
+    set xs [dict get $tail xs]
+    set p  [dict get $tail pitch]
+    foreach row {htop hbot} {
+        set yh [dict get $tail $row]
+        sa_rect poly [expr {[lindex $xs 0] + $p / 2 - 0.165}] [expr {$yh - 0.165}] \
+            [expr {[lindex $xs end] - $p / 2 + 0.165}] [expr {$yh + 0.165}]
+        sa_rect li [expr {[lindex $xs 0] + $p / 2 - 0.165}] [expr {$yh - 0.085}] \
+            [expr {[lindex $xs end] - $p / 2 + 0.165}] [expr {$yh + 0.085}]
+    }
+    sa_rect li [expr {$x0 - 0.085}] [dict get $tail htop] [expr {$x0 + 0.085}] $yclk
+    sa_mcon $x0 $yclk
+    sa_via12 $x0 $yclk
+    sa_via3 $x0 $yclk
+    sa_pin tail m1 [expr {$x0 - 2.0}] [expr {$ytb - 0.15}] [expr {$x0 - 1.5}] [expr {$ytb + 0.15}]
+
+    # input pair: dummy A B B A dummy
+    set segs {}
+    foreach {name dx} [list d1 [expr {-$dseg / 2 - $dpair - $dseg}] \
+                            a1 [expr {-$dseg / 2 - $dpair}] \
+                            b2 [expr {-$dseg / 2}] \
+                            b3 [expr {$dseg / 2}] \
+                            a4 [expr {$dseg / 2 + $dpair}] \
+                            d6 [expr {$dseg / 2 + $dpair + $dseg}]] {
+        dict set segs $name [sa_fet $c sky130_fd_pr__nfet_01v8 3 0.2 2 [expr {$x0 + $dx}] $ypair]
+    }
+
+    # dummies: every terminal on vss
+    foreach name {d1 d6} side {-1 1} {
+        set dev [dict get $segs $name]
+        set xs  [dict get $dev xs]
+        set xo  [lindex $xs [expr {$side < 0 ? 0 : 2}]]
+        set xg  [expr {$xo + $side * 0.40}]
+        sa_gates $dev bot $xg
+        sa_wire m1 0.26 $xg [dict get $dev hbot] $xo [dict get $dev hbot]
+        foreach xs [dict get $dev xs] {
+            sa_rect m1 [expr {$xs - 0.115}] 0.24 [expr {$xs + 0.115}] [dict get $dev bot]
+        }
+    }
+
+    # sources to the tail bar, drains up to the dn and dp bars
+    foreach name {a1 b2 b3 a4} {
+        sa_bar [dict get $segs $name] {0 2} $ytb
+    }
+    sa_rect m1 [expr {$x0 - $dseg / 2 - $dpair - 0.605}] [expr {$ytb - 0.15}] \
+        [expr {$x0 + $dseg / 2 + $dpair + 0.605}] [expr {$ytb + 0.15}]
+    sa_bar [dict get $segs a1] {1} $ydn
+    sa_bar [dict get $segs a4] {1} $ydn [expr {$x0 - $dseg / 2 - $dpair}]
+    sa_bar [dict get $segs b2] {1} $ydp [expr {$x0 - $dlat}]
+    sa_bar [dict get $segs b3] {1} $ydp [expr {$x0 - $dlat}] [expr {$x0 + $dlat}]
+    sa_pin dn m1 [expr {$x0 - 2.5}] [expr {$ydn - 0.15}] [expr {$x0 - 2.0}] [expr {$ydn + 0.15}]
+    sa_pin dp m1 [expr {$x0 - 0.3}] [expr {$ydp - 0.15}] [expr {$x0 + 0.3}] [expr {$ydp + 0.15}]
+
+    # gates: inp on the outer segments, inn on the inner two
+    set xa1 [expr {[lindex [dict get [dict get $segs a1] xs] 0] - 0.40}]
+    set xa4 [expr {[lindex [dict get [dict get $segs a4] xs] 2] + 0.40}]
+    set yg  [dict get [dict get $segs a1] htop]
+    sa_gates [dict get $segs a1] top $xa1
+    sa_gates [dict get $segs a4] top $xa4
+    sa_gates [dict get $segs b2] top $x0
+    sa_gates [dict get $segs b3] top $x0
+    sa_via12 $xa1 $yg
+    sa_via1 $xa4 $yg
+    sa_wire m2 0.3 $xa1 $ypair $xa1 $yg
+    sa_wire m2 0.3 $xa4 $ypair $xa4 $yg
+    sa_wire m2 0.3 [expr {$xa1 - 0.15}] $ypair [expr {$xa4 + 0.15}] $ypair
+    sa_via12 $x0 $yg
+    sa_wire m3 0.3 0 $yg $xa1 $yg
+    sa_wire m3 0.3 $x0 $yg $wid $yg
+    sa_pin inp m3 0 [expr {$yg - 0.15}] 0.3 [expr {$yg + 0.15}]
+    sa_pin inn m3 [expr {$wid - 0.3}] [expr {$yg - 0.15}] $wid [expr {$yg + 0.15}]
+
+    # mirrored halves above the pair: side -1 is outn and dn, +1 is outp and dp
+    foreach side {-1 1} out {outn outp} low {dn dp} ylow [list $ydn $ydp] {
+        set xl [expr {$x0 + $side * $dlat}]
+        set xr [expr {$x0 + $side * $drn}]
+        set xd [expr {$x0 + $side * $drd}]
+        set xi [expr {$xl - $side * 0.88}]
+        set xk [expr {$xr + $side * 0.88}]
+
+        # cross pair, source bar carried out to the dn/dp precharge
+        set lat [sa_fet $c sky130_fd_pr__nfet_01v8_lvt 2.5 0.15 2 $xl $ylat]
+        sa_bar $lat {0 2} $ysrc $xd $xd
+        sa_via1 $xl $ylow
+        sa_via1 $xl $ysrc
+        sa_wire m2 0.3 $xl $ylow $xl $ysrc
+        sa_gates $lat top $xi
+
+        # PMOS: cross pair, out precharge, dn/dp precharge
+        set pcross [sa_fet $c sky130_fd_pr__pfet_01v8 1.5 0.15 2 $xl [expr {$ypb + 0.75}]]
+        set pout   [sa_fet $c sky130_fd_pr__pfet_01v8 1.5 0.15 2 $xr [expr {$ypb + 0.75}]]
+        set plow   [sa_fet $c sky130_fd_pr__pfet_01v8 1.0 0.15 2 $xd [expr {$ypb + 0.50}]]
+        foreach dev [list $pcross $pout $plow] {
+            foreach i {0 2} {
+                set xs [lindex [dict get $dev xs] $i]
+                sa_rect m1 [expr {$xs - 0.115}] [dict get $dev top] [expr {$xs + 0.115}] 17.64
+            }
+        }
+        sa_gates $pcross bot $xi
+        sa_gates $pout bot $xk
+        sa_gates $plow bot $xk
+
+        # out node: cross-pair drains, PMOS drains
+        sa_wire m1 0.23 $xl [dict get $lat top] $xl $ypb
+        sa_bar $pout {1} $yob $xl $xl
+        sa_rect m1 [expr {$xd - 0.115}] $ysrc [expr {$xd + 0.115}] $ypb
+
+        # cross-coupled gates
+        sa_wire m1 0.23 $xi [dict get $lat htop] $xi [dict get $pcross hbot]
+
+        # clk to the precharge gates
+        sa_via1 $xk [dict get $pout hbot]
+        sa_wire m2 0.3 $xk [dict get $pout hbot] $xk $yck
+        sa_via2 $xk $yck
+
+        # output up to the top edge
+        set yx [expr {$side < 0 ? $yc1 : $yc2}]
+        sa_via1 $xl $yx
+        sa_wire m2 0.3 $xl $yx $xl $hgt
+        sa_pin $out m2 [expr {$xl - 0.15}] [expr {$hgt - 0.3}] [expr {$xl + 0.15}] $hgt
+    }
+
+    # cross wiring: outn to the right gates, outp to the left gates
+    set xil [expr {$x0 - $dlat + 0.88}]
+    set xir [expr {$x0 + $dlat - 0.88}]
+    sa_via1 $xir $yc1
+    sa_wire m2 0.3 [expr {$x0 - $dlat}] $yc1 $xir $yc1
+    sa_via1 $xil $yc2
+    sa_wire m2 0.3 $xil $yc2 [expr {$x0 + $dlat}] $yc2
+
+    # clk: met3 across the top, met4 down the centre line to the tail
+    set xk [expr {$drn + 0.88}]
+    sa_wire m3 0.3 [expr {$x0 - $xk - 0.15}] $yck [expr {$x0 + $xk + 0.15}] $yck
+    sa_via3 $x0 $yck
+    sa_wire m4 0.4 $x0 $yclk $x0 $hgt
+    sa_pin clk m4 [expr {$x0 - 0.2}] [expr {$hgt - 0.4}] [expr {$x0 + 0.2}] $hgt
+}
+
+sa_strongarm
+load strongarm_core -silent
+gds write $out_dir/strongarm_core.gds
+
 # ---- end of slicer ----
 
 # ------------------------------------------------------------------------------
