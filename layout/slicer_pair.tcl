@@ -481,6 +481,148 @@ sa_strongarm
 load strongarm_core -silent
 gds write $out_dir/strongarm_core.gds
 
+# ---- sr_latch_core -------------------------------------------------------------
+
+# Eight columns, PMOS over NMOS, the set side a mirror image of the reset
+# side. Columns from the left: s_b to s, s to sd, q driver, q keeper. Their
+# nets cross on four met2 tracks between the rows.
+
+# One device of a column with its output at xo: a two-finger device is
+# centred on its output, a one-finger one has its output on the far side from
+# the gate pad. NMOS tops and PMOS bottoms line up, and the supply columns run
+# to the rails.
+proc sa_latch_fet {c s xo model w nf} {
+    set pmos [string match *pfet* $model]
+    set y    [expr {$pmos ? 6.40 + $w / 2.0 : 3.05 - $w / 2.0}]
+    set x    [expr {$nf == 2 ? $xo : $xo + 0.22 * $s}]
+    set dev  [sa_fet $c $model $w 0.15 $nf $x $y]
+    if {$nf == 2} {
+        set supply {0 2}
+    } else {
+        set supply [expr {$s > 0 ? 1 : 0}]
+    }
+    foreach i $supply {
+        set xs [lindex [dict get $dev xs] $i]
+        if {$pmos} {
+            sa_rect m1 [expr {$xs - 0.115}] [dict get $dev top] [expr {$xs + 0.115}] 9.84
+        } else {
+            sa_rect m1 [expr {$xs - 0.115}] 0.24 [expr {$xs + 0.115}] [dict get $dev bot]
+        }
+    }
+    return $dev
+}
+
+proc sa_sr_latch {} {
+    set c sr_latch_core
+    load $c -silent
+
+    set wid  16.00
+    set hgt  10.30
+    set xc   [expr {$wid / 2.0}]
+
+    #                 y of track
+    set t1   3.90    ;# s
+    set t2   4.45    ;# r
+    set t3   5.00    ;# sd, q, rd
+    set t4   5.55    ;# qb
+    set yng  3.325   ;# NMOS gate pads
+    set ypg  6.08    ;# PMOS gate pads
+
+    sa_tap p 0 $wid 0.24
+    sa_tap n 0.2 [expr {$wid - 0.2}] 9.84
+    sa_rect m1 0 9.60 $wid 10.08
+    sa_rect nwell 0 5.00 $wid $hgt
+    sa_pin vss m1 0 0 0.5 0.48
+    sa_pin vdd m1 0 9.60 0.5 10.08
+
+    # set side (s = 1) and its mirror, the reset side (s = -1)
+    foreach s {1 -1} in {s_b r_b} inv {s r} drv {sd rd} q {q qb} qx {qb q} {
+        set x1 [expr {$xc - $s * 7.10}]
+        set x2 [expr {$xc - $s * 5.30}]
+        set x3 [expr {$xc - $s * 3.00}]
+        set x4 [expr {$xc - $s * 1.20}]
+
+        # input inverter, skewed for a fast rising edge
+        set p1 [sa_latch_fet $c $s $x1 sky130_fd_pr__pfet_01v8 1.5 2]
+        set n1 [sa_latch_fet $c $s $x1 sky130_fd_pr__nfet_01v8 0.5 1]
+        # pull-up gate drive
+        set p2 [sa_latch_fet $c $s $x2 sky130_fd_pr__pfet_01v8 1.0 1]
+        set n2 [sa_latch_fet $c $s $x2 sky130_fd_pr__nfet_01v8 2.0 1]
+        # output driver: PMOS from the drive, NMOS from the far side
+        set p3 [sa_latch_fet $c $s $x3 sky130_fd_pr__pfet_01v8 2.5 2]
+        set n3 [sa_latch_fet $c $s $x3 sky130_fd_pr__nfet_01v8 1.0 2]
+        # keeper
+        set p4 [sa_latch_fet $c $s $x4 sky130_fd_pr__pfet_01v8 0.42 1]
+        set n4 [sa_latch_fet $c $s $x4 sky130_fd_pr__nfet_01v8 0.42 1]
+
+        # outputs, NMOS top to PMOS bottom
+        foreach xo [list $x1 $x2 $x3 $x4] {
+            sa_wire m1 0.23 $xo 3.05 $xo 6.40
+        }
+
+        # gates of the three inverters
+        foreach xo [list $x1 $x2 $x4] pd [list $p1 $p2 $p4] nd [list $n1 $n2 $n4] {
+            set xg [expr {$xo + $s * 0.88}]
+            sa_gates $pd bot $xg
+            sa_gates $nd top $xg
+            sa_wire m1 0.23 $xg $yng $xg $ypg
+        }
+        set xgp [expr {$x3 - $s * 0.88}]
+        set xgn [expr {$x3 + $s * 0.88}]
+        sa_gates $p3 bot $xgp
+        sa_gates $n3 top $xgn
+        sa_wire m1 0.23 $xgp $t3 $xgp $ypg
+        sa_wire m1 0.23 $xgn $yng $xgn $t2
+
+        # input from below, on met2 from the first NMOS gate pad
+        set xi [expr {$x1 + $s * 0.88}]
+        sa_via1 $xi $yng
+        sa_wire m2 0.3 $xi 0 $xi $yng
+        sa_pin $in m2 [expr {$xi - 0.15}] 0 [expr {$xi + 0.15}] 0.3
+
+        # drive: second output to the driver's PMOS gate
+        sa_via1 $x2 $t3
+        sa_via1 $xgp $t3
+        sa_wire m2 0.3 $x2 $t3 $xgp $t3
+        sa_pin $drv m2 [expr {min($x2, $xgp)}] [expr {$t3 - 0.15}] [expr {max($x2, $xgp)}] [expr {$t3 + 0.15}]
+    }
+
+    # s: set inverter out, drive gate, qb driver's NMOS
+    set ys $t1
+    sa_via1 [expr {$xc - 7.10}] $ys
+    sa_via1 [expr {$xc - 5.30 + 0.88}] $ys
+    sa_via1 [expr {$xc + 3.00 - 0.88}] $ys
+    sa_wire m2 0.3 [expr {$xc - 7.10 - 0.15}] $ys [expr {$xc + 3.00 - 0.88 + 0.15}] $ys
+    sa_pin s m2 [expr {$xc - 7.10 - 0.15}] [expr {$ys - 0.15}] [expr {$xc - 6.0}] [expr {$ys + 0.15}]
+
+    # r: the mirror on its own track
+    set yr $t2
+    sa_via1 [expr {$xc + 7.10}] $yr
+    sa_via1 [expr {$xc + 5.30 - 0.88}] $yr
+    sa_via1 [expr {$xc - 3.00 + 0.88}] $yr
+    sa_wire m2 0.3 [expr {$xc - 3.00 + 0.88 - 0.15}] $yr [expr {$xc + 7.10 + 0.15}] $yr
+    sa_pin r m2 [expr {$xc + 6.0}] [expr {$yr - 0.15}] [expr {$xc + 7.10 + 0.15}] [expr {$yr + 0.15}]
+
+    # q: driver and keeper outputs, the other keeper's gate, up to the top
+    sa_via1 [expr {$xc - 3.00}] $t3
+    sa_via1 [expr {$xc - 1.20}] $t3
+    sa_via1 [expr {$xc + 1.20 - 0.88}] $t3
+    sa_wire m2 0.3 [expr {$xc - 3.00 - 0.15}] $t3 [expr {$xc + 1.20 - 0.88 + 0.15}] $t3
+    sa_wire m2 0.3 [expr {$xc - 1.20}] $t3 [expr {$xc - 1.20}] $hgt
+    sa_pin q m2 [expr {$xc - 1.35}] [expr {$hgt - 0.3}] [expr {$xc - 1.05}] $hgt
+
+    # qb
+    sa_via1 [expr {$xc + 3.00}] $t4
+    sa_via1 [expr {$xc + 1.20}] $t4
+    sa_via1 [expr {$xc - 1.20 + 0.88}] $t4
+    sa_wire m2 0.3 [expr {$xc - 1.20 + 0.88 - 0.15}] $t4 [expr {$xc + 3.00 + 0.15}] $t4
+    sa_pin qb m2 [expr {$xc + 1.2}] [expr {$t4 - 0.15}] [expr {$xc + 3.00 + 0.15}] [expr {$t4 + 0.15}]
+}
+
+sa_sr_latch
+load sr_latch_core -silent
+gds write $out_dir/sr_latch_core.gds
+
 # ---- end of slicer ----
 
 # ------------------------------------------------------------------------------
