@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/model
 RTL     := $(sort $(wildcard rtl/*.sv))
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all test build channel synth unit signoff lane aperture pattern pending trim-timing crossed clean
+.PHONY: all test build channel synth layout layout-png unit signoff lane aperture pattern pending trim-timing crossed clean
 
 all: build
 
@@ -18,7 +18,7 @@ all: build
 # Build from source
 # ------------------------------------------------------------------------------
 
-build: channel synth
+build: channel synth layout
 
 # The committed netlist must equal a fresh generation.
 channel:
@@ -43,6 +43,22 @@ synth:
 	    tee -o build/synth/stat.txt stat -liberty $(LIBERTY); \
 	    write_verilog -noattr build/synth/coeffshift_ctrl.v"
 	grep -E "cells$$|Chip area" build/synth/stat.txt
+
+# The drawn slicer pair and its leaves, build/gds/CELL.gds. Magic carries on
+# past a script error and still exits 0, so its log is read as well.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/gds
+	rm -f build/gds/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slicer_pair.tcl < /dev/null > build/layout.log 2>&1 \
+	    || { tail -n 20 build/layout.log; echo "magic failed"; exit 1; }
+	! grep -E "^Error|rror parsing" build/layout.log || { echo "layout/slicer_pair.tcl stopped on an error"; exit 1; }
+	test -s build/gds/slicer_pair.gds || { echo "build/gds/slicer_pair.gds was not written"; exit 1; }
+
+# Picture of the pair for the datasheet (not run in CI).
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/gds/slicer_pair.gds doc/plots/slicer_pair.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

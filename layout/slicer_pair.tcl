@@ -69,6 +69,7 @@ proc sa_via1 {x y} {
 proc sa_via2 {x y} {
     sa_box [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     sky130::via2_draw
+    sa_rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
 proc sa_via3 {x y} {
@@ -277,6 +278,13 @@ proc sa_cal_mux {} {
     sa_wire m2 0.3 $xc $ylo $xc $yhp
     sa_wire m2 0.3 [expr {$xb - 0.15}] $ylo [expr {$xc + 0.15}] $ylo
     sa_pin cal_en_b m2 [expr {$xb - 0.15}] [expr {$ylo - 0.15}] [expr {$xb + 0.5}] [expr {$ylo + 0.15}]
+
+    # met3 landings for the pair: select lines outside the pad-vcal span,
+    # so a strap from pad to vcal on met3 passes between them
+    sa_via12 $xp $ypb
+    sa_via12 $xv $ypb
+    sa_via2  1.00 $yhi
+    sa_via2  6.45 $ylo
 
     sa_pin vss m1 0 0 0.5 0.48
     sa_pin vdd m1 0 8.10 0.5 8.58
