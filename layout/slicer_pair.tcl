@@ -410,10 +410,17 @@ proc sa_strongarm {} {
     sa_gates [dict get $segs b3] top $x0
     sa_via12 $xa1 $yg
     sa_via1 $xa4 $yg
-    sa_wire m2 0.3 $xa1 $ypair $xa1 $yg
-    sa_wire m2 0.3 $xa4 $ypair $xa4 $yg
-    sa_wire m2 0.3 [expr {$xa1 - 0.15}] $ypair [expr {$xa4 + 0.15}] $ypair
+    set yip [expr {$ypair - 0.45}]
+    set yin [expr {$ypair + 0.45}]
+    sa_wire m2 0.3 $xa1 $yip $xa1 $yg
+    sa_wire m2 0.3 $xa4 $yip $xa4 $yg
+    sa_wire m2 0.3 [expr {$xa1 - 0.15}] $yip [expr {$xa4 + 0.15}] $yip
     sa_via12 $x0 $yg
+
+    # inn gets a bus of its own over the pair, as long as the A spacing
+    # allows, so both inputs couple to the same strips
+    sa_wire m2 0.3 $x0 $yin $x0 $yg
+    sa_wire m2 0.3 [expr {$xa1 + 0.55}] $yin [expr {$xa4 - 0.55}] $yin
     sa_wire m3 0.3 0 $yg $xa1 $yg
     sa_wire m3 0.3 $x0 $yg $wid $yg
     sa_pin inp m3 0 [expr {$yg - 0.15}] 0.3 [expr {$yg + 0.15}]
@@ -636,6 +643,300 @@ gds write $out_dir/sr_latch_core.gds
 # ------------------------------------------------------------------------------
 # Pair (cell slicer_pair)
 # ------------------------------------------------------------------------------
+
+# The +h1 half is drawn on the left in its own coordinates, and every shape
+# and cell of it is drawn again reflected about the axis for the -h1 half, so
+# the two halves are exact mirror images. The DAC is placed from its bounding
+# box and wired from its labels.
+
+set sa_axis 0.0
+set sa_side 1
+
+proc sa_mx {x} {
+    global sa_axis sa_side
+    return [expr {$sa_side > 0 ? $x : 2.0 * $sa_axis - $x}]
+}
+
+proc sa_mrect {layer x1 y1 x2 y2} {
+    sa_rect $layer [sa_mx $x1] $y1 [sa_mx $x2] $y2
+}
+
+proc sa_mwire {layer w x1 y1 x2 y2} {
+    sa_wire $layer $w [sa_mx $x1] $y1 [sa_mx $x2] $y2
+}
+
+proc sa_mvia {kinds x y} {
+    foreach kind $kinds {
+        sa_$kind [sa_mx $x] $y
+    }
+}
+
+proc sa_mpin {name layer x1 y1 x2 y2} {
+    sa_pin $name $layer [sa_mx $x1] $y1 [sa_mx $x2] $y2
+}
+
+# bounding box of a cell in um
+proc sa_bbox {cell} {
+    load $cell -silent
+    box values 0 0 0 0
+    select top cell
+    set bb [lmap v [box values] {magic::i2u $v}]
+    select clear
+    return $bb
+}
+
+# a label of a cell: its rectangle in um and its layer
+proc sa_label {cell name} {
+    load $cell -silent
+    box values 0 0 0 0
+    findlabel $name
+    set bb [lmap v [box values] {magic::i2u $v}]
+    select area labels
+    set layer [lindex [setlabel layer] 0]
+    select clear
+    if {$layer eq ""} {
+        error "$cell has no label $name"
+    }
+    return [list {*}$bb $layer]
+}
+
+# Place a cell with its origin at x (left-half coordinates) and y. flip -1
+# reflects it, and the -h1 half reflects every cell once more.
+proc sa_place {parent cell use x y flip} {
+    global sa_side
+    set cb [sa_bbox $cell]
+    load $parent -silent
+    set xo [sa_mx $x]
+    if {$flip * $sa_side < 0} {
+        set xo [expr {$xo - [lindex $cb 0] - [lindex $cb 2]}]
+    }
+    sa_box $xo $y $xo $y
+    getcell $cell child 0 0
+    if {$flip * $sa_side < 0} {
+        sideways
+    }
+    identify $use
+    select clear
+}
+
+# metal layer names as Magic paints them
+proc sa_layer {name} {
+    return [dict get {metal1 m1 metal2 m2 metal3 m3 metal4 m4} $name]
+}
+
+proc sa_half {side dac} {
+    global sa_side sa_axis
+    set sa_side $side
+    set c  slicer_pair
+    set xa $sa_axis
+    set sx [expr {$side > 0 ? "p" : "n"}]
+
+    # DAC at the bottom, its right edge on the axis
+    lassign [sa_bbox $dac] dx1 dy1 dx2 dy2
+    set hd [expr {$dy2 - $dy1}]
+    sa_place $c $dac xdac_$sx [expr {$xa - $dx2}] [expr {-$dy1}] 1
+
+    #                     slicer, from the SA centre
+    set xc   [expr {$xa - 20.66}]
+    set ysa  [expr {$hd + 3.0}]          ;# SA bottom
+    set ym   [expr {$ysa + 5.175}]       ;# mux bottom, outputs level with the SA inputs
+    set yl   [expr {$ysa + 20.30}]       ;# latch bottom
+    set yj   [expr {$ysa + 18.70}]       ;# outn and outp jogs
+    set yclk [expr {$ysa + 19.50}]       ;# clock branches
+    set ythr [expr {$hd + 1.0}]          ;# threshold from the DAC
+    set xmux [expr {$xc - 18.66}]        ;# mux origin
+    set xref [expr {$xc + 18.66}]        ;# reflected mux origin
+
+    set ybus [dict create cal_en_b [expr {$ysa + 31.6}] cal_en [expr {$ysa + 32.6}] \
+        vcal [expr {$ysa + 33.6}] pad [expr {$ysa + 34.6}]]
+    set yvss [expr {$ysa + 36.0}]
+    set yvdd [expr {$ysa + 37.2}]
+    set ytop [expr {$ysa + 38.0}]
+
+    sa_place $c cal_mux_core   xmux_$sx $xmux $ym  1
+    sa_place $c cal_mux_core   xref_$sx $xref $ym -1
+    sa_place $c strongarm_core xsa_$sx  [expr {$xc - 5.70}] $ysa 1
+    sa_place $c sr_latch_core  xsr_$sx  [expr {$xc - 8.00}] $yl  1
+    load $c -silent
+
+    # Signal and threshold inputs are one mirror image about the SA's centre
+    # line: same mux, same met3 length, same height. The pad reaches its mux
+    # from the bus above and the threshold reaches its own from the DAC below,
+    # both on met4 outside the mux-to-SA span, so the comparator's kick meets
+    # the same load on in and ref.
+    sa_mwire m3 0.3 [expr {$xc - 11.20}] [expr {$ysa + 8.225}] [expr {$xc - 5.70}] [expr {$ysa + 8.225}]
+    sa_mwire m3 0.3 [expr {$xc + 5.70}] [expr {$ysa + 8.225}] [expr {$xc + 11.20}] [expr {$ysa + 8.225}]
+
+    # threshold: DAC out up on met2, across on met3, up on met4 to the
+    # reflected mux, whose pad and vcal inputs it joins on met3
+    lassign [sa_label $dac out] ox1 oy1 ox2 oy2
+    load $c -silent
+    set xo [expr {$xa - $dx2 + ($ox1 + $ox2) / 2.0}]
+    set yo [expr {($oy1 + $oy2) / 2.0 - $dy1}]
+    set xv [expr {$xref - 5.61}]
+    set xp [expr {$xref - 1.85}]
+    sa_mwire m2 0.3 $xo $yo $xo $ythr
+    sa_mvia via2 $xo $ythr
+    sa_mwire m3 0.5 $xo $ythr $xv $ythr
+    sa_mvia via3 $xv $ythr
+    sa_mwire m4 0.4 $xv $ythr $xv [expr {$ym + 7.75}]
+    sa_mvia via3 $xv [expr {$ym + 7.75}]
+    sa_mwire m3 0.3 $xv [expr {$ym + 7.75}] $xp [expr {$ym + 7.75}]
+
+    # select lines and inputs: met4 down from the buses to the mux landings
+    foreach {net x y} [list cal_en   [expr {$xmux + 1.00}] [expr {$ym + 8.35}] \
+                            pad      [expr {$xmux + 1.85}] [expr {$ym + 7.75}] \
+                            vcal     [expr {$xmux + 5.61}] [expr {$ym + 7.75}] \
+                            cal_en_b [expr {$xmux + 6.45}] [expr {$ym + 0.30}] \
+                            cal_en   [expr {$xref - 1.00}] [expr {$ym + 8.35}] \
+                            cal_en_b [expr {$xref - 6.45}] [expr {$ym + 0.30}]] {
+        set yb [dict get $ybus $net]
+        sa_mvia via3 $x $y
+        sa_mvia via3 $x $yb
+        sa_mwire m4 0.4 $x $y $x $yb
+    }
+    foreach net {cal_en_b cal_en vcal pad} x0 [list [expr {$xmux + 6.45}] [expr {$xmux + 1.00}] \
+                                                  [expr {$xmux + 5.61}] [expr {$xmux + 1.85}]] {
+        set yb [dict get $ybus $net]
+        sa_mwire m3 0.4 [expr {$x0 - 0.25}] $yb $xa $yb
+    }
+
+    # comparator outputs to the latch inputs
+    foreach dx {-1.50 1.50} dl {-6.22 6.22} {
+        set x1 [expr {$xc + $dx}]
+        set x2 [expr {$xc + $dl}]
+        sa_mwire m2 0.3 $x1 [expr {$ysa + 18.10}] $x1 $yj
+        sa_mwire m2 0.3 [expr {min($x1, $x2) - 0.15}] $yj [expr {max($x1, $x2) + 0.15}] $yj
+        sa_mwire m2 0.3 $x2 $yj $x2 $yl
+    }
+
+    # clock branch, axis to the SA's centre line
+    sa_mwire m4 0.4 $xc [expr {$ysa + 18.10}] $xc $yclk
+    sa_mvia via3 $xc $yclk
+    sa_mwire m3 0.4 $xc $yclk $xa $yclk
+
+    # latch output to the top edge
+    set xq [expr {$xc - 1.20}]
+    sa_mvia {via2 via3} $xq [expr {$yl + 10.15}]
+    sa_mwire m4 0.4 $xq [expr {$yl + 10.15}] $xq $ytop
+    sa_mpin q$sx m4 [expr {$xq - 0.2}] [expr {$ytop - 0.4}] [expr {$xq + 0.2}] $ytop
+
+    # supplies: cell rails out on met1 to met2 straps each side of the SA
+    set xs1 [expr {$xc - 10.30}]
+    set xd1 [expr {$xc - 9.30}]
+    set xs2 [expr {$xc + 10.30}]
+    set xd2 [expr {$xc + 9.30}]
+    foreach {y1 y2 x1 x2} [list $ysa [expr {$ysa + 0.48}] [expr {$xc - 10.6}] [expr {$xc + 10.6}] \
+                                [expr {$ysa + 17.40}] [expr {$ysa + 17.88}] [expr {$xc - 9.6}] [expr {$xc + 9.6}] \
+                                $ym [expr {$ym + 0.48}] [expr {$xc - 11.2}] [expr {$xc - 10.0}] \
+                                [expr {$ym + 8.10}] [expr {$ym + 8.58}] [expr {$xc - 11.2}] [expr {$xc - 9.0}] \
+                                $ym [expr {$ym + 0.48}] [expr {$xc + 10.0}] [expr {$xc + 11.2}] \
+                                [expr {$ym + 8.10}] [expr {$ym + 8.58}] [expr {$xc + 9.0}] [expr {$xc + 11.2}] \
+                                $yl [expr {$yl + 0.48}] [expr {$xc - 10.6}] [expr {$xc + 10.6}] \
+                                [expr {$yl + 9.60}] [expr {$yl + 10.08}] [expr {$xc - 9.6}] [expr {$xc + 9.6}]] {
+        sa_mrect m1 $x1 $y1 $x2 $y2
+    }
+    foreach x [list $xs1 $xs2] {
+        sa_mwire m2 0.6 $x $ysa $x [expr {$yvss + 0.4}]
+        foreach y [list [expr {$ysa + 0.24}] [expr {$ym + 0.24}] [expr {$yl + 0.24}] $yvss] {
+            sa_mvia via1 $x $y
+        }
+    }
+    foreach x [list $xd1 $xd2] {
+        sa_mwire m2 0.6 $x [expr {$ym + 8.10}] $x [expr {$yvdd + 0.4}]
+        foreach y [list [expr {$ym + 8.34}] [expr {$ysa + 17.64}] [expr {$yl + 9.84}] $yvdd] {
+            sa_mvia via1 $x $y
+        }
+    }
+
+    # DAC supplies up the outer edge on met3 to the top rails
+    foreach net {vss vdd} xs {-1.0 -2.2} ytap [list $yvss $yvdd] {
+        lassign [sa_label $dac $net] rx1 ry1 rx2 ry2 layer
+        load $c -silent
+        set yr [expr {($ry1 + $ry2) / 2.0 - $dy1}]
+        set hr [expr {max($ry2 - $ry1, 0.3)}]
+        set lm [sa_layer $layer]
+        set xe [expr {$xa - $dx2 + $dx1}]
+        sa_mrect $lm [expr {$xe + $xs - 0.3}] [expr {$yr - $hr / 2.0}] [expr {$xe + 0.5}] [expr {$yr + $hr / 2.0}]
+        if {$lm eq "m1"} {
+            sa_mvia {via1 via2} [expr {$xe + $xs}] $yr
+        } else {
+            sa_mvia via2 [expr {$xe + $xs}] $yr
+        }
+        sa_mwire m3 0.6 [expr {$xe + $xs}] $yr [expr {$xe + $xs}] $ytap
+        sa_mvia {via1 via2} [expr {$xe + $xs}] $ytap
+    }
+
+    # DAC codes to the bottom edge
+    for {set k 0} {$k < 8} {incr k} {
+        lassign [sa_label $dac b$k] bx1 by1 bx2 by2
+        load $c -silent
+        set xb [expr {$xa - $dx2 + ($bx1 + $bx2) / 2.0}]
+        sa_mwire m2 0.3 $xb [expr {($by1 + $by2) / 2.0 - $dy1}] $xb -1.0
+        sa_mpin ${sx}b$k m2 [expr {$xb - 0.15}] -1.0 [expr {$xb + 0.15}] -0.6
+    }
+    lassign [sa_label $dac nbias] bx1 by1 bx2 by2
+    load $c -silent
+    set xb [expr {$xa - $dx2 + ($bx1 + $bx2) / 2.0}]
+    sa_mwire m2 0.3 $xb [expr {($by1 + $by2) / 2.0 - $dy1}] $xb -1.2
+    sa_mvia via2 $xb -1.2
+    sa_mwire m3 0.4 $xb -1.2 $xa -1.2
+
+    return [list $hd $ysa $ytop $yvss $yvdd $ybus $yclk]
+}
+
+proc sa_pair {} {
+    global sa_axis sa_side
+    set c   slicer_pair
+    set dac thr_dac_core
+    if {[cellname list exists $dac] eq 0} {
+        error "the pair needs the cell $dac"
+    }
+    lassign [sa_bbox $dac] dx1 dy1 dx2 dy2
+    set sa_axis [expr {$dx2 - $dx1}]
+    set xa $sa_axis
+
+    load $c -silent
+    box values 0 0 0 0
+    foreach side {1 -1} {
+        lassign [sa_half $side $dac] hd ysa ytop yvss yvdd ybus yclk
+    }
+    set sa_side 1
+
+    # top rails across the pair, and the DAC's vddq rail labelled
+    sa_rect m1 -2.5 [expr {$yvss - 0.4}] [expr {2 * $xa + 2.5}] [expr {$yvss + 0.4}]
+    sa_rect m1 -2.5 [expr {$yvdd - 0.4}] [expr {2 * $xa + 2.5}] [expr {$yvdd + 0.4}]
+    sa_pin vss m1 -2.5 [expr {$yvss - 0.4}] -1.5 [expr {$yvss + 0.4}]
+    sa_pin vdd m1 -2.5 [expr {$yvdd - 0.4}] -1.5 [expr {$yvdd + 0.4}]
+    lassign [sa_label $dac vddq] rx1 ry1 rx2 ry2 layer
+    load $c -silent
+    set yq [expr {($ry1 + $ry2) / 2.0 - $dy1}]
+    set hq [expr {max($ry2 - $ry1, 0.3) / 2.0}]
+    sa_pin vddq [sa_layer $layer] [expr {$xa - 0.5}] [expr {$yq - $hq}] [expr {$xa + 0.5}] [expr {$yq + $hq}]
+
+    # clock trunk on the axis, balanced by construction
+    sa_wire m4 0.4 $xa $yclk $xa $ytop
+    sa_via3 $xa $yclk
+    sa_pin clk m4 [expr {$xa - 0.2}] [expr {$ytop - 0.4}] [expr {$xa + 0.2}] $ytop
+
+    # bus ports on the top edge
+    # cal_en and cal_en_b carry on up from the reflected muxes' drops
+    foreach net {pad vcal cal_en cal_en_b} x [list [expr {$xa - 6.0}] [expr {$xa + 6.0}] \
+                                               [expr {$xa - 3.0}] [expr {$xa + 8.45}]] {
+        set yb [dict get $ybus $net]
+        sa_via3 $x $yb
+        sa_wire m4 0.4 $x $yb $x $ytop
+        sa_pin $net m4 [expr {$x - 0.2}] [expr {$ytop - 0.4}] [expr {$x + 0.2}] $ytop
+    }
+
+    # nbias between the two DACs, out at the bottom on the axis
+    sa_wire m3 0.4 $xa -1.2 $xa -2.0
+    sa_pin nbias m3 [expr {$xa - 0.2}] -2.0 [expr {$xa + 0.2}] -1.6
+}
+
+sa_pair
+load slicer_pair -silent
+gds write $out_dir/slicer_pair.gds
 
 # ---- end of pair ----
 
