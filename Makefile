@@ -5,6 +5,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 export PYTHONPATH := $(CURDIR)/model
 
 RTL     := $(sort $(wildcard rtl/*.sv))
