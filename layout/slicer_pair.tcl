@@ -1259,7 +1259,7 @@ proc sa_half {side dac} {
     lassign [sa_label $dac out] ox1 oy1 ox2 oy2
     load $c -silent
     set xo [expr {$xa - $dx2 + ($ox1 + $ox2) / 2.0}]
-    set yo [expr {($oy1 + $oy2) / 2.0 - $dy1}]
+    set yo [expr {$oy1 - $dy1}]
     set xv [expr {$xref - 5.61}]
     set xp [expr {$xref - 1.85}]
     sa_mwire m2 0.3 $xo $yo $xo $ythr
@@ -1337,7 +1337,7 @@ proc sa_half {side dac} {
     }
 
     # DAC supplies up the outer edge on met3 to the top rails
-    foreach net {vss vdd} xs {-1.0 -2.2} ytap [list $yvss $yvdd] {
+    foreach net {vss vdd} xs {-2.0 -3.2} ytap [list $yvss $yvdd] {
         lassign [sa_label $dac $net] rx1 ry1 rx2 ry2 layer
         load $c -silent
         set yr [expr {($ry1 + $ry2) / 2.0 - $dy1}]
@@ -1379,6 +1379,23 @@ proc sa_pair {} {
     if {[cellname list exists $dac] eq 0} {
         error "the pair needs the cell $dac"
     }
+
+    # Magic 8.3 leaves the poly-resistor marker (86/20) out of a cell it has
+    # already written once, which turns res_high_po into res_generic_po. The
+    # DAC's cells were written to their own GDS above, so they are saved and
+    # read back before the pair uses them.
+    set cells [lsearch -all -inline [cellname list allcells] ${dac}*]
+    lappend cells {*}[lsearch -all -inline [cellname list allcells] thr_dac_*]
+    set cells [lsort -unique $cells]
+    file mkdir build/mag
+    foreach cell $cells {
+        cellname filepath $cell build/mag
+    }
+    writeall force {*}$cells
+    foreach cell $cells {
+        flush $cell
+    }
+
     lassign [sa_bbox $dac] dx1 dy1 dx2 dy2
     set sa_axis [expr {$dx2 - $dx1}]
     set xa $sa_axis
@@ -1391,10 +1408,10 @@ proc sa_pair {} {
     set sa_side 1
 
     # top rails across the pair, and the DAC's vddq rail labelled
-    sa_rect m1 -2.5 [expr {$yvss - 0.4}] [expr {2 * $xa + 2.5}] [expr {$yvss + 0.4}]
-    sa_rect m1 -2.5 [expr {$yvdd - 0.4}] [expr {2 * $xa + 2.5}] [expr {$yvdd + 0.4}]
-    sa_pin vss m1 -2.5 [expr {$yvss - 0.4}] -1.5 [expr {$yvss + 0.4}]
-    sa_pin vdd m1 -2.5 [expr {$yvdd - 0.4}] -1.5 [expr {$yvdd + 0.4}]
+    sa_rect m1 -3.5 [expr {$yvss - 0.4}] [expr {2 * $xa + 3.5}] [expr {$yvss + 0.4}]
+    sa_rect m1 -3.5 [expr {$yvdd - 0.4}] [expr {2 * $xa + 3.5}] [expr {$yvdd + 0.4}]
+    sa_pin vss m1 -3.5 [expr {$yvss - 0.4}] -1.5 [expr {$yvss + 0.4}]
+    sa_pin vdd m1 -3.5 [expr {$yvdd - 0.4}] -1.5 [expr {$yvdd + 0.4}]
     lassign [sa_label $dac vddq] rx1 ry1 rx2 ry2 layer
     load $c -silent
     set yq [expr {($ry1 + $ry2) / 2.0 - $dy1}]
