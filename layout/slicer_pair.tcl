@@ -610,6 +610,7 @@ proc sa_fet {cell model w l nf x y} {
     flatten -doinplace $use
     cellname delete sa_scratch
 
+    # the generator widens the finger pitch of gates under 0.19 um
     set pitch [expr {($nf > 1 ? max($l, 0.19) : $l) + 0.29}]
     set xs {}
     for {set i 0} {$i <= $nf} {incr i} {
@@ -766,8 +767,8 @@ proc sa_cal_mux {} {
     sa_wire m2 0.3 [expr {$xb - 0.15}] $ylo [expr {$xc + 0.15}] $ylo
     sa_pin cal_en_b m2 [expr {$xb - 0.15}] [expr {$ylo - 0.15}] [expr {$xb + 0.5}] [expr {$ylo + 0.15}]
 
-    # met3 landings for the pair: select lines outside the pad-vcal span,
-    # so a strap from pad to vcal on met3 passes between them
+    # met3 landings for the pair, the select lines outside the pad and vcal
+    # ones, so that a met3 strap from pad to vcal passes between them
     sa_via12 $xp $ypb
     sa_via12 $xv $ypb
     sa_via2  1.00 $yhi
@@ -786,9 +787,10 @@ gds write $out_dir/cal_mux_core.gds
 # Rows from the bottom: tail, input pair, low-Vt cross pair, PMOS. The input
 # pair is A B B A in two-finger segments (A = xinp, B = xinn) with a shorted
 # dummy at each end, so both devices share one centroid and every segment sees
-# the same neighbours. Everything above the pair is a mirror image about the
-# cell's centre line, and clk runs down that line on met4, so the tail and the
-# four precharge gates see it at equal distances from the pin.
+# the same neighbours. Above the pair the two sides are mirror images about
+# the cell's centre line, apart from the two met2 crossovers of the
+# cross-coupled gates. clk comes down that line on met4, so the left and
+# right precharge gates sit at equal distances from the pin.
 
 proc sa_strongarm {} {
     set c strongarm_core
@@ -1384,9 +1386,7 @@ proc sa_pair {} {
     # already written once, which turns res_high_po into res_generic_po. The
     # DAC's cells were written to their own GDS above, so they are saved and
     # read back before the pair uses them.
-    set cells [lsearch -all -inline [cellname list allcells] ${dac}*]
-    lappend cells {*}[lsearch -all -inline [cellname list allcells] thr_dac_*]
-    set cells [lsort -unique $cells]
+    set cells [lsearch -all -inline [cellname list allcells] thr_dac*]
     file mkdir build/mag
     foreach cell $cells {
         cellname filepath $cell build/mag
@@ -1410,7 +1410,7 @@ proc sa_pair {} {
     # top rails across the pair, and the DAC's vddq rail labelled
     sa_rect m1 -3.5 [expr {$yvss - 0.4}] [expr {2 * $xa + 3.5}] [expr {$yvss + 0.4}]
     sa_rect m1 -3.5 [expr {$yvdd - 0.4}] [expr {2 * $xa + 3.5}] [expr {$yvdd + 0.4}]
-    sa_pin vss m1 -3.5 [expr {$yvss - 0.4}] -1.5 [expr {$yvss + 0.4}]
+    sa_pin vss m1 [expr {2 * $xa + 1.5}] [expr {$yvss - 0.4}] [expr {2 * $xa + 3.5}] [expr {$yvss + 0.4}]
     sa_pin vdd m1 -3.5 [expr {$yvdd - 0.4}] -1.5 [expr {$yvdd + 0.4}]
     lassign [sa_label $dac vddq] rx1 ry1 rx2 ry2 layer
     load $c -silent
@@ -1424,9 +1424,8 @@ proc sa_pair {} {
     sa_pin clk m4 [expr {$xa - 0.2}] [expr {$ytop - 0.4}] [expr {$xa + 0.2}] $ytop
 
     # bus ports on the top edge
-    # cal_en and cal_en_b carry on up from the reflected muxes' drops
-    foreach net {pad vcal cal_en cal_en_b} x [list [expr {$xa - 6.0}] [expr {$xa + 6.0}] \
-                                               [expr {$xa - 3.0}] [expr {$xa + 8.45}]] {
+    foreach net {pad vcal cal_en cal_en_b} x [list [expr {$xa - 15.0}] [expr {$xa + 15.0}] \
+                                               [expr {$xa - 7.5}] [expr {$xa + 7.5}]] {
         set yb [dict get $ybus $net]
         sa_via3 $x $yb
         sa_wire m4 0.4 $x $yb $x $ytop

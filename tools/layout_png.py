@@ -22,6 +22,7 @@ SHOWN = [(65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (
 PORT_LAYER = (1000, 0)
 
 WIDTH_PX = 1000
+TEXT_UM = 1.8
 
 
 def scale_bar_um(width_um):
@@ -55,7 +56,23 @@ def main():
     texts = [shape.text for layer in layout.layer_indexes()
              for shape in top.shapes(layer).each(db.Shapes.STexts)]
     ports = layout.layer(*PORT_LAYER)
+    # Port names on the bottom edge run downwards, those on the top edge stand
+    # above it in two staggered rows, so that close pins stay legible.
+    edge = round(2.0 / layout.dbu)
+    box = top.bbox()
+    upper = sorted((text for text in texts if text.y > box.top - edge), key=lambda text: text.x)
     for text in texts:
+        text.size = round(TEXT_UM / layout.dbu)
+        if text.y < box.bottom + edge:
+            text.trans = db.Trans(db.Trans.R90, text.x, box.bottom)
+            text.halign = db.HAlign.HAlignRight
+        elif text in upper:
+            row = upper.index(text) % 2
+            text.trans = db.Trans(text.x, box.top + round((0.6 + 2.4 * row) / layout.dbu))
+            text.halign = db.HAlign.HAlignCenter
+            text.valign = db.VAlign.VAlignBottom
+        else:
+            text.halign = db.HAlign.HAlignCenter
         top.shapes(ports).insert(text)
     if not texts:
         sys.exit(f"layout_png: {args.cell} has no labels")
@@ -78,8 +95,8 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.set_config("text-color", "#000000")
-    view.set_config("default-text-size", "1.2")
-    view.set_config("text-font", "0")
+    view.set_config("text-font", "1")
+    view.set_config("apply-text-trans", "true")
     view.set_config("ruler-color", "#000000")
     view.max_hier()
 
@@ -87,10 +104,10 @@ def main():
     box = top.dbbox()
     length = scale_bar_um(box.width())
     margin = 0.04 * box.width()
-    frame = db.DBox(box.left - margin, box.bottom - 3 * margin, box.right + margin, box.top + margin)
+    frame = db.DBox(box.left - margin, box.bottom - 4 * margin, box.right + margin, box.top + 1.6 * margin)
     bar = lay.Annotation()
-    bar.p1 = db.DPoint(box.left, box.bottom - 1.8 * margin)
-    bar.p2 = db.DPoint(box.left + length, box.bottom - 1.8 * margin)
+    bar.p1 = db.DPoint(box.left, box.bottom - 3.2 * margin)
+    bar.p2 = db.DPoint(box.left + length, box.bottom - 3.2 * margin)
     bar.style = lay.Annotation.StyleRuler
     bar.fmt = f"{length} um"
     view.insert_annotation(bar)
