@@ -52,23 +52,23 @@ def main():
     top = layout.cell(args.cell)
     view.select_cell(top.cell_index(), index)
 
-    # port labels of the top cell only
+    # Port labels of the top cell only. Names on the bottom edge run
+    # downwards, those on the top edge stand above it in two staggered rows,
+    # so that close pins stay legible.
     texts = [shape.text for layer in layout.layer_indexes()
              for shape in top.shapes(layer).each(db.Shapes.STexts)]
     ports = layout.layer(*PORT_LAYER)
-    # Port names on the bottom edge run downwards, those on the top edge stand
-    # above it in two staggered rows, so that close pins stay legible.
     edge = round(2.0 / layout.dbu)
-    box = top.bbox()
-    upper = sorted((text for text in texts if text.y > box.top - edge), key=lambda text: text.x)
+    outline = top.bbox()
+    upper = sorted((text for text in texts if text.y > outline.top - edge), key=lambda text: text.x)
     for text in texts:
         text.size = round(TEXT_UM / layout.dbu)
-        if text.y < box.bottom + edge:
-            text.trans = db.Trans(db.Trans.R90, text.x, box.bottom)
+        if text.y < outline.bottom + edge:
+            text.trans = db.Trans(db.Trans.R90, text.x, outline.bottom)
             text.halign = db.HAlign.HAlignRight
         elif text in upper:
             row = upper.index(text) % 2
-            text.trans = db.Trans(text.x, box.top + round((0.6 + 2.4 * row) / layout.dbu))
+            text.trans = db.Trans(text.x, outline.top + round((0.6 + 2.4 * row) / layout.dbu))
             text.halign = db.HAlign.HAlignCenter
             text.valign = db.VAlign.VAlignBottom
         else:
