@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/model
 RTL     := $(sort $(wildcard rtl/*.sv))
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all test build channel synth layout layout-png unit signoff lane aperture pattern pending trim-timing crossed clean
+.PHONY: all test build channel synth gds layout layout-png unit signoff lane aperture pattern pending trim-timing crossed clean
 
 all: build
 
@@ -45,11 +45,16 @@ synth:
 	    write_verilog -noattr build/synth/coeffshift_ctrl.v"
 	grep -E "cells$$|Chip area" build/synth/stat.txt
 
-# The drawn slicer pair and its leaves, build/gds/CELL.gds. Magic carries on
-# past a script error and still exits 0, so its log is read as well.
+# The drawn slicer pair and its leaves, build/gds/CELL.gds, then the pair's
+# netlist for the lane. Magic carries on past a script error and still exits
+# 0, so its log is read as well.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout:
+layout: gds
+	signoff extract signoff/slicer_pair.toml slicer_pair
+	$(PYTHON) tools/merge_parallel.py build/extracted/slicer_pair.spice build/extracted/slicer_pair_merged.spice
+
+gds:
 	mkdir -p build/gds
 	rm -f build/gds/*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slicer_pair.tcl < /dev/null > build/layout.log 2>&1 \

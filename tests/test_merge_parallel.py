@@ -43,6 +43,12 @@ def test_fingers_merge_with_turned_junctions():
     assert "C0 d vss 1e-15" in merged
 
 
+def test_scale_suffixes():
+    text = f"X0 d g s vss {NFET} ad=0.1 pd=1.5k as=2 ps=3 w=0.42 l=8\nX1 d g s vss {NFET} ad=0.1 pd=500 as=2 ps=3 w=0.42 l=8\n"
+    merged, _ = merge_parallel.merge(text)
+    assert float(values(devices(merged)[0])["pd"]) == pytest.approx(1000)
+
+
 def test_different_gate_size_or_bulk_stay_apart():
     text = "\n".join([
         f"X0 d g1 s vss {NFET} w=0.42 l=0.15",

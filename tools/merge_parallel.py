@@ -15,8 +15,21 @@ from collections import OrderedDict
 JUNCTION = ("ad", "as", "pd", "ps")
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
+
+
 class NetlistError(Exception):
     pass
+
+
+def number(text):
+    """A SPICE number, with its scale suffix."""
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(text)
+    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
 
 
 def logical_lines(text):
@@ -42,7 +55,7 @@ def parse_mos(line):
             raise NetlistError(f"unparsed field {field!r} in: {line}")
         key, value = field.split("=", 1)
         try:
-            params[key.lower()] = float(value)
+            params[key.lower()] = number(value)
         except ValueError:
             raise NetlistError(f"parameter {key} is not a number in: {line}") from None
     for key in ("w", "l"):
