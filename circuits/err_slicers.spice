@@ -34,21 +34,16 @@ xref_h thr_h thr_h ref_h cal_en cal_en_b vdd vss cal_mux
 xsa_h  in_h ref_h clk outp_h outn_h vdd vss strongarm
 xsr_h  outn_h outp_h qh qb_h vdd vss sr_latch
 
-* wire estimates
-cwire_in_l  in_l  vss 3f
-cwire_in_c  in_c  vss 3f
-cwire_in_h  in_h  vss 3f
+* wire estimates, from the drawn slicer pair's extraction
+* The latch outputs' wiring is in sr_latch's own estimates.
+cwire_in_l  in_l  vss 10f
+cwire_in_c  in_c  vss 10f
+cwire_in_h  in_h  vss 10f
 cwire_thr_l thr_l vss 5f
-cwire_ref_l ref_l vss 3f
+cwire_ref_l ref_l vss 10f
 cwire_thr_c thr_c vss 5f
-cwire_ref_c ref_c vss 3f
+cwire_ref_c ref_c vss 10f
 cwire_thr_h thr_h vss 5f
-cwire_ref_h ref_h vss 3f
-cwire_ql    ql    vss 3f
-cwire_qc    qc    vss 3f
-cwire_qh    qh    vss 3f
-cwire_qb_l  qb_l  vss 1f
-cwire_qb_c  qb_c  vss 1f
-cwire_qb_h  qb_h  vss 1f
+cwire_ref_h ref_h vss 10f
 
 .ends err_slicers

@@ -38,12 +38,12 @@ xknqb qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 .subckt sr_latch s_b r_b q qb vdd vss
 xcore s_b r_b q qb s r sd rd vdd vss sr_latch_core
 
-* wire estimates
-cwire_q  q  vss 2f
-cwire_qb qb vss 2f
-cwire_s  s  vss 1f
-cwire_r  r  vss 1f
-cwire_sd sd vss 1f
-cwire_rd rd vss 1f
+* wire estimates, from the drawn slicer pair's extraction
+cwire_q  q  vss 6f
+cwire_qb qb vss 4f
+cwire_s  s  vss 5f
+cwire_r  r  vss 5f
+cwire_sd sd vss 3f
+cwire_rd rd vss 3f
 
 .ends sr_latch

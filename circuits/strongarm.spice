@@ -36,11 +36,11 @@ xrdp dp   clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 .subckt strongarm inp inn clk outp outn vdd vss
 xcore inp inn clk outp outn dn dp tail vdd vss strongarm_core
 
-* wire estimates
-cwire_outn outn vss 2f
-cwire_outp outp vss 2f
-cwire_dn   dn   vss 1f
-cwire_dp   dp   vss 1f
-cwire_tail tail vss 1f
+* wire estimates, from the drawn slicer pair's extraction
+cwire_outn outn vss 8f
+cwire_outp outp vss 8f
+cwire_dn   dn   vss 6f
+cwire_dp   dp   vss 6f
+cwire_tail tail vss 9f
 
 .ends strongarm

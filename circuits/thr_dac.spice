@@ -88,14 +88,16 @@ xi7 d7 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1
 .subckt thr_dac out b0 b1 b2 b3 b4 b5 b6 b7 nbias vdd vddq vss
 xcore out b0 b1 b2 b3 b4 b5 b6 b7 nbias g5 g6 g7 ba5 ba6 ba7 vdd vddq vss thr_dac_core
 
-* wire estimates
-cwire_out   out   vss 10f
-cwire_nbias nbias vss 20f
-cwire_g5    g5    vss 2f
-cwire_g6    g6    vss 3f
-cwire_g7    g7    vss 5f
-cwire_ba5   ba5   vss 2f
-cwire_ba6   ba6   vss 3f
-cwire_ba7   ba7   vss 5f
+* wire estimates, from the drawn slicer pair's extraction
+* The decap's plates and straps put 660 fF more between out and vddq.
+cwire_out   out   vss  85f
+cwire_outq  out   vddq 660f
+cwire_nbias nbias vss  310f
+cwire_g5    g5    vss  18f
+cwire_g6    g6    vss  26f
+cwire_g7    g7    vss  43f
+cwire_ba5   ba5   vss  19f
+cwire_ba6   ba6   vss  25f
+cwire_ba7   ba7   vss  42f
 
 .ends thr_dac

@@ -1,8 +1,8 @@
-# Writes doc/plots/slicer_pair.png, a picture of build/gds/slicer_pair.gds.
 # ------------------------------------------------------------------------------
 # layout_png.py : picture of the drawn slicer pair
 # ------------------------------------------------------------------------------
-"""Renders the pair's GDS with the kit's layer colours, its port labels and a
+"""Writes doc/plots/slicer_pair.png from build/gds/slicer_pair.gds (make
+layout-png). Renders the pair's GDS with the kit's layer colours, its port labels and a
 scale bar. Run with $PYTHON_EXE, which has the klayout module."""
 
 import argparse
