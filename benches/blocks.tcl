@@ -33,14 +33,15 @@ proc blocks::pulse {} {
 # ------------------------------------------------------------------------------
 
 # Trains coeffshift_ctrl in Icarus on the model of this corner. Returns the
-# model's figures and leaves the logic's codes in codes.json.
+# model's figures, leaves the logic's codes in codes.json and its
+# accumulators after every adapted word in trace.json.
 proc blocks::train {args} {
     if {![string is double -strict $lane::aperture_ps]} {
         error "no aperture measured at this corner"
     }
     set output [bench::python -m coeffshift.train --pulse pulse.json --strobe strobe.json \
-                    --dac dac.json --out codes.json --aperture-ps $lane::aperture_ps \
-                    --comparator aperture.json --logic {*}$args]
+                    --dac dac.json --out codes.json --trace trace.json \
+                    --aperture-ps $lane::aperture_ps --comparator aperture.json --logic {*}$args]
     return [bench::values $output]
 }
 
