@@ -106,6 +106,43 @@ def clock_edge_error(instants, aperture_s, strobe, codes, ui):
     return float(np.median(offset))
 
 
+def compared_samples(t, waves, sent, warmup, vdd, reset, aperture_s, pulse, ui):
+    """Received words against the sent bits, and the even samples of the
+    compared bits: (data, errors, comparison, instants, sent-bit indices)."""
+    _, data, errors = received_words(t, waves, vdd, reset)
+    received = data.reshape(-1)
+    result = compare_bits(received, sent[warmup:])
+
+    instants, index = even_samples(t, waves, vdd, aperture_s, pulse, ui)
+    first = warmup + max(result.lag, 0)
+    last = warmup + result.lag + received.size
+    keep = (index >= max(first, 1)) & (index < min(last, sent.size))
+    if np.count_nonzero(keep) < 32:
+        raise MeasurementError(f"only {np.count_nonzero(keep)} even samples in the compared bits")
+    return data, errors, result, instants[keep], index[keep]
+
+
+def comparator_inputs(t, waves, times):
+    """Differential input of the comparator after a one (in_p - ref_p) and
+    after a zero (in_n - ref_n) at each time."""
+    def at(name):
+        return sample_at(t, waves[name], times)
+
+    return at("in_p") - at("ref_p"), at("in_n") - at("ref_n")
+
+
+def eye_traces(t, waves, instants, previous, offsets_s):
+    """Input of the comparator that each previous bit selects, around each
+    instant: one row a sample, one column an offset."""
+    previous = np.asarray(previous)
+    if previous.shape != np.shape(instants):
+        raise MeasurementError(f"{previous.size} previous bits for {np.size(instants)} instants")
+    times = np.asarray(instants, dtype=float)[:, None] + np.asarray(offsets_s, dtype=float)[None, :]
+    after_one, after_zero = comparator_inputs(t, waves, times.ravel())
+    selected = np.where(np.repeat(previous == 1, times.shape[1]), after_one, after_zero)
+    return selected.reshape(times.shape)
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -123,30 +160,19 @@ def figures(args):
     ui = args.ui
     out = {}
 
-    # bits against PRBS7, warm-up left out
-    edges, data, errors = received_words(t, waves, args.vdd, args.reset)
-    received = data.reshape(-1)
-    result = compare_bits(received, sent[args.warmup:])
+    # bits against PRBS7, warm-up left out, and the compared even samples
+    data, errors, result, instants, index = compared_samples(
+        t, waves, sent, args.warmup, args.vdd, args.reset, aperture_s, pulse, ui)
     out["bit_errors"] = result.errors
     out["bits_compared"] = result.compared
     out["alignment_lag"] = result.lag
     out["even_odd_swapped"] = int(result.swapped)
 
-    # even samples of the compared bits, at the data slicers' aperture
-    instants, index = even_samples(t, waves, args.vdd, aperture_s, pulse, ui)
-    first = args.warmup + max(result.lag, 0)
-    last = args.warmup + result.lag + received.size
-    keep = (index >= max(first, 1)) & (index < min(last, sent.size))
-    if np.count_nonzero(keep) < 32:
-        raise MeasurementError(f"only {np.count_nonzero(keep)} even samples in the compared bits")
-    instants, index = instants[keep], index[keep]
-
     # margin on what each comparator sees
     def at(name):
         return sample_at(t, waves[name], instants)
 
-    after_one = at("in_p") - at("ref_p")
-    after_zero = at("in_n") - at("ref_n")
+    after_one, after_zero = comparator_inputs(t, waves, instants)
     bits, previous = sent[index], sent[index - 1]
     out["vmargin_mv"] = round(comparator_margin(after_one, after_zero, bits, previous) * 1e3, 2)
     out["vmargin_single_ended_mv"] = round(

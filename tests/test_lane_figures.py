@@ -105,6 +105,55 @@ def test_clock_edge_error_needs_the_trained_code():
 
 
 # ------------------------------------------------------------------------------
+# Eye traces
+# ------------------------------------------------------------------------------
+
+def comparator_waves(t):
+    """Signal side less threshold side: 50 mV/ns after a one, -100 mV/ns after
+    a zero, each on a common level that the difference removes."""
+    ramp = 0.05 * t / 1e-9
+    return {"in_p": 1.30 + ramp, "ref_p": np.full_like(t, 1.30),
+            "in_n": 1.25 - 2 * ramp, "ref_n": np.full_like(t, 1.25)}
+
+
+def test_eye_traces_follow_the_comparator_that_the_previous_bit_selects():
+    t = grid(4e-9)
+    waves = comparator_waves(t)
+    offsets = np.array([-100e-12, 0.0, 100e-12])
+    traces = lane_figures.eye_traces(t, waves, np.array([1e-9, 2e-9]), np.array([1, 0]), offsets)
+    assert traces[0] == pytest.approx([0.045, 0.050, 0.055], abs=1e-9)
+    assert traces[1] == pytest.approx([-0.190, -0.200, -0.210], abs=1e-9)
+
+    swapped = lane_figures.eye_traces(t, waves, np.array([1e-9, 2e-9]), np.array([0, 1]), offsets)
+    assert swapped[0] == pytest.approx([-0.090, -0.100, -0.110], abs=1e-9)
+    assert swapped[1] == pytest.approx([0.095, 0.100, 0.105], abs=1e-9)
+
+
+def test_eye_trace_at_the_instant_is_what_the_margin_reads():
+    t = grid(4e-9)
+    waves = comparator_waves(t)
+    instants = np.array([0.7e-9, 1.3e-9, 2.9e-9])
+    previous = np.array([0, 1, 1])
+    traces = lane_figures.eye_traces(t, waves, instants, previous, [0.0])[:, 0]
+    after_one, after_zero = lane_figures.comparator_inputs(t, waves, instants)
+    assert traces == pytest.approx(np.where(previous == 1, after_one, after_zero), abs=1e-12)
+
+
+def test_eye_traces_beyond_the_record_fail():
+    t = grid(4e-9)
+    with pytest.raises(MeasurementError):
+        lane_figures.eye_traces(t, comparator_waves(t), np.array([3.8e-9]), np.array([1]),
+                                np.array([0.0, 500e-12]))
+
+
+def test_eye_traces_need_a_previous_bit_each():
+    t = grid(4e-9)
+    with pytest.raises(MeasurementError):
+        lane_figures.eye_traces(t, comparator_waves(t), np.array([1e-9, 2e-9]), np.array([1]),
+                                np.array([0.0]))
+
+
+# ------------------------------------------------------------------------------
 # Error bits beside their even bits
 # ------------------------------------------------------------------------------
 
