@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/model
 RTL     := $(sort $(wildcard rtl/*.sv))
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all test build channel synth gds layout layout-png unit signoff lane aperture pattern pending trim-timing crossed clean
+.PHONY: all test build channel synth gds layout layout-png unit signoff lane aperture pattern pending trim-timing crossed plots plot-runs clean
 
 all: build
 
@@ -122,6 +122,35 @@ CROSSED_BENCHES := channel dac delay slicer cal trim backend
 
 crossed: build
 	signoff sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) -j 2 --out build/crossed
+
+# ------------------------------------------------------------------------------
+# Datasheet plots (not run in CI)
+# ------------------------------------------------------------------------------
+
+# Block runs at three corners and the lane at ss_hot, two at a time, then
+# doc/plots/training.png and doc/plots/eye.png from their run folders.
+PLOT_CORNERS := tt ss_hot ff_cold
+PLOT_DIR     := build/plots
+PLOT_RUNS    := plot-lane-ss_hot $(addprefix plot-blocks-,$(PLOT_CORNERS))
+
+plots: build
+	$(MAKE) -j 2 plot-runs
+	$(PYTHON_EXE) tools/plot_training.py $(foreach corner,$(PLOT_CORNERS),$(PLOT_DIR)/blocks-$(corner)) \
+	    --out doc/plots/training.png
+	$(PYTHON_EXE) tools/plot_eye.py --lane $(PLOT_DIR)/lane-ss_hot --blocks $(PLOT_DIR)/blocks-ss_hot \
+	    --out doc/plots/eye.png
+
+plot-runs: $(PLOT_RUNS)
+
+plot-blocks-%:
+	mkdir -p $(PLOT_DIR)
+	signoff sim signoff/coeffshift.toml blocks --corner $* --out $(PLOT_DIR)/blocks-$* \
+	    > $(PLOT_DIR)/blocks-$*.log 2>&1 || { tail -n 20 $(PLOT_DIR)/blocks-$*.log; exit 1; }
+
+plot-lane-%:
+	mkdir -p $(PLOT_DIR)
+	signoff sim signoff/coeffshift.toml lane --corner $* --out $(PLOT_DIR)/lane-$* \
+	    > $(PLOT_DIR)/lane-$*.log 2>&1 || { tail -n 20 $(PLOT_DIR)/lane-$*.log; exit 1; }
 
 clean:
 	rm -rf build

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# plot_training.py : model learning curves and eye plots
+# plot_training.py : learning curves of the logic's training
 # ------------------------------------------------------------------------------
-"""Trains the model on a run folder and plots its learning curves and eye.
+"""Plots h1 and dLev against words for blocks runs at several corners.
 
-The folder holds pulse.json, strobe.json, dac.json and, if present,
-slicers.json. Writes training.png and eye.png.
+Each argument is the --out folder of one `signoff sim ... blocks --corner C`
+run. The curves are coeffshift_ctrl's accumulators in Icarus on the model of
+that corner's block runs (trace.json), the h1 band is the first post-cursor
+-+2 LSB and the settling word is the bench's model_h1_settle_words, which is
+checked against the curve.
 """
 
 import argparse
@@ -13,7 +16,6 @@ import pathlib
 import sys
 
 import matplotlib
-import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -21,149 +23,119 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from coeffshift import eye  # noqa: E402
-from coeffshift.budget import evaluate  # noqa: E402
-from coeffshift.inputs import load_dac, load_pulse, load_slicers, load_strobe  # noqa: E402
-from coeffshift.lane import PATTERN, LaneModel  # noqa: E402
-from coeffshift.pulse import Pulse  # noqa: E402
+from coeffshift.inputs import InputError, load_dac  # noqa: E402
+from coeffshift.measure import MeasurementError  # noqa: E402
+from coeffshift.runs import (applied_h1_lsb, bench_folder, figure, read_figures,  # noqa: E402
+                             read_trace)
 from coeffshift.thresholds import Dac  # noqa: E402
-from coeffshift.training import train  # noqa: E402
+from coeffshift.training import settle_words  # noqa: E402
 
-# Traces light, thresholds dark, by previous bit
-ONE_TRACE, ONE_COLOUR = "#e8a0a0", "tab:red"
-ZERO_TRACE, ZERO_COLOUR = "#9cb8dc", "tab:blue"
+SETTLE_LSB = 2.0
+COLOURS = {"tt": "tab:green", "ss_hot": "tab:red", "ff_cold": "tab:blue"}
 
 
-def load(folder):
-    pulse = Pulse.from_record(load_pulse(folder / "pulse.json"))
-    strobe = load_strobe(folder / "strobe.json")
+def corner_of(out):
+    """The one corner folder under OUT/spec/blocks."""
+    corners = sorted(path.name for path in (pathlib.Path(out) / "spec" / "blocks").glob("*")
+                     if path.is_dir())
+    if len(corners) != 1:
+        raise MeasurementError(f"{out}: {len(corners)} blocks corners, one expected")
+    return corners[0]
+
+
+def load(out):
+    corner = corner_of(out)
+    folder = bench_folder(out, "blocks", corner)
+    figures = read_figures(folder / "command.log")
+    where = f"blocks run {out}"
+    if figure(figures, "trained_by_logic", where) != 1:
+        raise MeasurementError(f"{where}: the codes were not trained by the logic")
+    curves = read_trace(folder / "trace.json")
     dac = Dac.from_record(load_dac(folder / "dac.json"))
-    offsets = {}
-    noise = eye.NOISE_V
-    if (folder / "slicers.json").exists():
-        slicers = load_slicers(folder / "slicers.json")
-        offsets = {name: value * 1e-3 for name, value in slicers.offset_mv.items()}
-        noise = float(np.hypot(noise, slicers.noise_mv * 1e-3))
-    return pulse, strobe, dac, offsets, noise
+    applied = applied_h1_lsb(curves, dac)
+    settle = settle_words(applied - curves.h1_target_lsb, SETTLE_LSB)
+
+    # the curve must give the bench's own figures
+    reported = int(figure(figures, "model_h1_settle_words", where))
+    if settle != reported:
+        raise MeasurementError(f"{where}: trace settles at word {settle}, "
+                               f"model_h1_settle_words is {reported}")
+    target = figure(figures, "model_h1_target_lsb", where)
+    if abs(target - curves.h1_target_lsb) > 1e-3:
+        raise MeasurementError(f"{where}: trace target {curves.h1_target_lsb:.4f} LSB, "
+                               f"model_h1_target_lsb {target}")
+    return {"corner": corner, "out": str(out), "figures": figures, "curves": curves,
+            "applied": applied, "settle": settle, "lsb_mv": dac.lsb * 1e3}
 
 
-# ------------------------------------------------------------------------------
-# Learning curves
-# ------------------------------------------------------------------------------
+def plot(runs, path):
+    fig, axes = plt.subplots(2, len(runs), figsize=(4.2 * len(runs), 5.6), sharex=True,
+                             squeeze=False)
+    for column, run in enumerate(runs):
+        top, bottom = axes[0, column], axes[1, column]
+        curves, figures = run["curves"], run["figures"]
+        words = curves.words
+        colour = COLOURS.get(run["corner"], "k")
+        target = curves.h1_target_lsb
+        settle = run["settle"]
+        settled = settle <= words.size
 
-def plot_training(result, figures, pulse, dac, label, path):
-    fraction = 1 << result.state.registers.fraction_bits
-    trace = result.trace
-    words = np.arange(1, len(trace.h1) + 1)
-    h1 = np.array(trace.h1) / fraction
-    dlev = (np.array(trace.one) + np.array(trace.zero)) / (2 * fraction) * dac.lsb * 1e3
-    target = pulse.tap(result.tau, 1) / dac.lsb
-    settle = figures.values["model_h1_settle_words"]
+        top.fill_between([1, words[-1]], target - SETTLE_LSB, target + SETTLE_LSB,
+                         color="0.88", label=f"first post-cursor -+{SETTLE_LSB:.0f} LSB")
+        top.axhline(target, color="0.55", lw=0.8)
+        top.plot(words, curves.h1, color="0.6", lw=0.6, label="h1 accumulator (code)")
+        top.plot(words, run["applied"], color=colour, lw=0.9, label="h1 applied (DAC table)")
+        if settled:
+            top.axvline(max(settle, 1), color="k", ls=":", lw=1.0,
+                        label=f"settled at word {settle}")
+        top.set_title(f"blocks, {run['corner']}: dly_code "
+                      f"{int(figure(figures, 'model_dly_code'))}, settled at word "
+                      f"{settle if settled else 'never'}", fontsize=9)
+        top.set_ylabel("h1 (LSB)")
+        top.set_ylim(0, max(target + 8, float(run["applied"].max()) + 2))
 
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(8, 6), sharex=True)
-    top.fill_between(words, target - 2, target + 2, color="0.9", label="first post-cursor -+2 LSB")
-    top.axhline(target, color="0.5", lw=0.8)
-    top.plot(words, h1, color="tab:green", lw=0.8, label="h1 accumulator")
-    top.axvline(settle, color="k", ls=":", lw=0.8, label=f"settled at {settle} words")
-    top.set_ylabel("h1 (LSB)")
-    top.legend(loc="lower right", fontsize=8)
+        bottom.axhline(figure(figures, "model_cursor_mv"), color="0.55", lw=0.8,
+                       label="cursor at the trained instant")
+        bottom.plot(words, curves.dlev_mv, color="tab:purple", lw=0.9, label="dLev")
+        bottom.set_ylabel(f"dLev (mV, code x {run['lsb_mv']:.2f} mV)")
+        bottom.set_xlabel("words (16 bits) from the first adaptation")
 
-    bottom.axhline(figures.values["model_cursor_mv"], color="0.5", lw=0.8,
-                   label="cursor at the trained instant")
-    bottom.plot(words, dlev, color="tab:purple", lw=0.8, label="dLev")
-    bottom.set_ylabel("dLev (mV)")
-    bottom.set_xlabel("16-bit words")
-    bottom.legend(loc="lower right", fontsize=8)
-    for axis in (top, bottom):
-        axis.axvline(result.first_words, color="0.6", ls="--", lw=0.8)
-        axis.grid(alpha=0.3)
-    top.set_title(f"Log-log LMS learning curves (model), inputs: {label}\n"
-                  f"second strobe scan at word {result.first_words}, "
-                  f"dly_code {result.dly_code}, LSB {dac.lsb * 1e3:.2f} mV", fontsize=9)
+        for axis in (top, bottom):
+            axis.set_xscale("log")
+            axis.axvline(curves.first_words, color="0.6", ls="--", lw=0.8)
+            axis.grid(alpha=0.3, which="both", lw=0.4)
+        top.legend(loc="lower right", fontsize=7)
+        bottom.legend(loc="lower right", fontsize=7)
+    axes[1, 0].annotate("second strobe scan", (runs[0]["curves"].first_words, 0.02),
+                        xycoords=("data", "axes fraction"), fontsize=7, color="0.4",
+                        rotation=90, ha="right", va="bottom")
+
+    fig.suptitle("Learning curves of coeffshift_ctrl (Icarus) trained on the model of each "
+                 "corner's block runs (bench blocks, model)", fontsize=10)
     fig.tight_layout()
-    fig.savefig(path, dpi=90)
-    plt.close(fig)
-
-
-# ------------------------------------------------------------------------------
-# Eye, bathtub and margin scan
-# ------------------------------------------------------------------------------
-
-def plot_eye(result, figures, pulse, strobe, dac, offsets, noise, label, path):
-    lane = LaneModel(pulse, dac, offsets)
-    thr_one = lane.threshold("ep", result.codes["ep"])
-    thr_zero = lane.threshold("en", result.codes["en"])
-    ui = pulse.ui
-    tau = result.tau
-
-    fig, (left, middle, right) = plt.subplots(1, 3, figsize=(13, 4.2))
-
-    offsets_s = np.linspace(-ui, ui, 161)
-    previous = np.roll(PATTERN, 1)
-    for index in range(PATTERN.size):
-        times = index * ui + tau + offsets_s
-        trace = pulse.waveform(PATTERN, times, periodic=True)
-        colour = ONE_TRACE if previous[index] else ZERO_TRACE
-        left.plot(offsets_s * 1e12, trace * 1e3, color=colour, lw=0.5, antialiased=False)
-    left.axhline(thr_one * 1e3, color=ONE_COLOUR, ls="--", lw=1.2, label="threshold after a one")
-    left.axhline(thr_zero * 1e3, color=ZERO_COLOUR, ls="--", lw=1.2,
-                 label="threshold after a zero")
-    left.axvline(0, color="k", lw=0.8)
-    left.set_xlabel("time from the trained instant (ps)")
-    left.set_ylabel("slicer input (mV)")
-    left.set_title("PRBS7 eye, traces by previous bit", fontsize=9)
-    left.legend(loc="lower left", fontsize=7)
-
-    taus, rate = eye.bathtub(pulse, tau, thr_one, thr_zero, noise, eye.JITTER_S)
-    middle.semilogy((taus - tau) * 1e12, np.maximum(rate, 1e-30), color="k", lw=1)
-    middle.axhline(eye.TARGET_RATE, color="tab:red", ls="--", lw=0.8)
-    middle.set_ylim(1e-30, 1)
-    middle.set_xlabel("phase from the trained instant (ps)")
-    middle.set_ylabel("error rate (estimate)")
-    middle.set_title(f"bathtub, {noise * 1e3:.1f} mV and {eye.JITTER_S * 1e12:.0f} ps rms: "
-                     f"{figures.values['model_timing_margin_ui']:.2f} UI at 1e-12", fontsize=9)
-
-    codes = np.arange(len(strobe.clk_even_rise))
-    right.plot(codes, figures.scan["pattern"] * 1e3, color="k", lw=1, label="PRBS7")
-    right.plot(codes, figures.scan["peak_distortion"] * 1e3, color="0.5", lw=1,
-               label="peak distortion")
-    right.axvline(result.dly_code, color="tab:green", ls="--", lw=0.8,
-                  label=f"trained dly_code {result.dly_code}")
-    right.axhline(0, color="0.7", lw=0.6)
-    right.set_ylim(-60, None)
-    right.set_xlabel("dly_code")
-    right.set_ylabel("inner vertical margin (mV)")
-    right.set_title("margin scan against dly_code, noiseless", fontsize=9)
-    right.legend(loc="lower center", fontsize=7)
-
-    for axis in (left, middle, right):
-        axis.grid(alpha=0.3)
-    fig.suptitle(f"Inner eye at the trained codes (model), inputs: {label}", fontsize=10)
-    fig.tight_layout()
-    fig.savefig(path, dpi=90)
+    fig.savefig(path, dpi=80)
     plt.close(fig)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="run folder with pulse.json, strobe.json and dac.json")
-    parser.add_argument("--out-dir", default=str(ROOT / "doc" / "plots"))
-    parser.add_argument("--label", help="name of the inputs in the titles (the folder by default)")
+    parser = argparse.ArgumentParser(description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("runs", nargs="+", help="--out folders of blocks runs")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "training.png"))
     args = parser.parse_args(argv)
+    try:
+        runs = [load(out) for out in args.runs]
+    except (MeasurementError, InputError) as error:
+        print(f"plot_training.py: {error}", file=sys.stderr)
+        return 2
 
-    folder = pathlib.Path(args.run)
-    label = args.label or args.run
-    pulse, strobe, dac, offsets, noise = load(folder)
-    result = train(pulse, strobe, dac, offsets)
-    figures = evaluate(result, pulse, strobe, dac, offsets, noise_v=noise)
-
-    out = pathlib.Path(args.out_dir)
-    out.mkdir(parents=True, exist_ok=True)
-    plot_training(result, figures, pulse, dac, label, out / "training.png")
-    plot_eye(result, figures, pulse, strobe, dac, offsets, noise, label, out / "eye.png")
-    for name in ("model_h1_settle_words", "model_h1_error_lsb", "model_vmargin_mv",
-                 "model_timing_margin_ui", "model_dly_code"):
-        print(f"{name} = {figures.values[name]}")
+    plot(runs, args.out)
+    for run in runs:
+        figures = run["figures"]
+        print(f"{run['corner']}: h1_settle_words = {run['settle']}, "
+              f"h1_error_lsb = {figures['model_h1_error_lsb']:.4f}, "
+              f"h1_target_lsb = {run['curves'].h1_target_lsb:.3f}, "
+              f"dly_code = {int(figures['model_dly_code'])}  ({run['out']})")
     return 0
 
 
