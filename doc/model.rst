@@ -301,6 +301,11 @@ after a one. The main figures on standard output are these.
    * - model_dly_code, model_sample_instant_ps
      - trained code and its sampling instant after the even bit's start
 
+With ``--trace FILE`` the learning curves go to a JSON file: ``h1_lsb`` and ``vref_code`` (the
+accumulators over their fraction after every adapted word), ``dlev_mv``, ``h1_target_lsb`` (the
+first post-cursor at the trained phase) and ``first_words``. The blocks bench writes it as
+trace.json beside codes.json, from the logic's accumulators when it trains coeffshift_ctrl.
+
 9. Results on synthetic inputs
 ==============================
 
@@ -357,9 +362,15 @@ bench measured at tt.
      - 0.65
 
 In the synthetic cases h1 settles within about 1,000 words and then wanders by about one LSB with
-the slow beat between the 127-bit pattern and the 1,024-word case cycle. The learning curves of the
-tt block runs are in ``doc/plots/training.png`` and their eye, bathtub and margin scan in
-``doc/plots/eye.png`` (both model, made by ``tools/plot_training.py tests/cases/corner_tt``).
+the slow beat between the 127-bit pattern and the 1,024-word case cycle.
+
+The plots of block runs are made by ``make plots``, which runs the blocks bench at tt, ss_hot and
+ff_cold and the lane bench at ss_hot into ``build/plots``. ``doc/plots/training.png`` shows h1 and
+dLev of coeffshift_ctrl trained in Icarus on the model of each corner (``tools/plot_training.py``),
+with the first post-cursor ±2 LSB and the word at which h1_settle counts h1 settled.
+``doc/plots/eye.png`` shows the ss_hot lane's eye on the comparator inputs beside the model's on
+the same bits and codes, and the model's bathtub and margin scan (``tools/plot_eye.py``). Both
+scripts stop when a margin or settling word they compute differs from the run's own figure.
 
 10. Limits
 ==========

@@ -78,7 +78,7 @@ def test_bench_folder_is_under_spec(tmp_path):
 def test_without_measured_noise_the_model_defaults_stand_and_say_so():
     noise, jitter, source = noise_and_jitter({"model_vmargin_mv": 70.0})
     assert noise == eye.NOISE_V and jitter == eye.JITTER_S
-    assert "noise model default" in source and "jitter model default" in source
+    assert source == "noise and jitter the model's defaults, not measured"
 
 
 def test_measured_slicer_noise_adds_in_quadrature_and_jitter_replaces():
@@ -89,8 +89,9 @@ def test_measured_slicer_noise_adds_in_quadrature_and_jitter_replaces():
 
 
 def test_only_one_measured_keeps_the_other_default():
-    noise, jitter, _ = noise_and_jitter({"clock_jitter_ps": 1.5})
+    noise, jitter, source = noise_and_jitter({"clock_jitter_ps": 1.5})
     assert noise == eye.NOISE_V and jitter == pytest.approx(1.5e-12)
+    assert source == "jitter measured by blocks; noise the model's default, not measured"
 
 
 @pytest.mark.parametrize("figures", [{"slicer_noise_mv": -0.5}, {"clock_jitter_ps": 0.0}])

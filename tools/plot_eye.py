@@ -237,7 +237,9 @@ def plot(lane, model, blocks, corner, lane_out, blocks_out, path):
         axis.grid(alpha=0.3, lw=0.4)
     fig.suptitle(f"Inner eye at the trained codes, {corner}: bench lane ({lane_out}) and "
                  f"bench blocks ({blocks_out})", fontsize=10)
-    fig.tight_layout()
+    fig.text(0.995, 0.005, f"made by tools/plot_eye.py from {lane_out} and {blocks_out}",
+             ha="right", va="bottom", fontsize=6, color="0.4")
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
     fig.savefig(path, dpi=80)
     plt.close(fig)
 

@@ -81,7 +81,7 @@ def plot(runs, path):
         settled = settle <= words.size
 
         top.fill_between([1, words[-1]], target - SETTLE_LSB, target + SETTLE_LSB,
-                         color="0.88", label=f"first post-cursor -+{SETTLE_LSB:.0f} LSB")
+                         color="0.88", label=f"first post-cursor ±{SETTLE_LSB:.0f} LSB")
         top.axhline(target, color="0.55", lw=0.8)
         top.plot(words, curves.h1, color="0.6", lw=0.6, label="h1 accumulator (code)")
         top.plot(words, run["applied"], color=colour, lw=0.9, label="h1 applied (DAC table)")
@@ -102,17 +102,19 @@ def plot(runs, path):
 
         for axis in (top, bottom):
             axis.set_xscale("log")
-            axis.axvline(curves.first_words, color="0.6", ls="--", lw=0.8)
+            axis.axvline(curves.first_words, color="0.6", ls="--", lw=0.8,
+                         label=f"second strobe scan, word {curves.first_words}"
+                         if axis is bottom else None)
             axis.grid(alpha=0.3, which="both", lw=0.4)
         top.legend(loc="lower right", fontsize=7)
-        bottom.legend(loc="lower right", fontsize=7)
-    axes[1, 0].annotate("second strobe scan", (runs[0]["curves"].first_words, 0.02),
-                        xycoords=("data", "axes fraction"), fontsize=7, color="0.4",
-                        rotation=90, ha="right", va="bottom")
+        bottom.legend(loc="upper left", fontsize=7)
 
     fig.suptitle("Learning curves of coeffshift_ctrl (Icarus) trained on the model of each "
                  "corner's block runs (bench blocks, model)", fontsize=10)
-    fig.tight_layout()
+    fig.text(0.995, 0.005, "made by tools/plot_training.py from "
+             + ", ".join(run["out"] for run in runs), ha="right", va="bottom", fontsize=6,
+             color="0.4")
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
     fig.savefig(path, dpi=80)
     plt.close(fig)
 

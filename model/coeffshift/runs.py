@@ -86,23 +86,30 @@ def noise_and_jitter(figures):
     and `source` says which is which.
     """
     noise_v, jitter_s = eye.NOISE_V, eye.JITTER_S
-    parts = []
+    measured, defaults = [], []
     if SLICER_NOISE in figures:
         slicer = figures[SLICER_NOISE] * 1e-3
         if slicer < 0:
             raise MeasurementError(f"{SLICER_NOISE} is negative: {figures[SLICER_NOISE]}")
         noise_v = math.hypot(noise_v, slicer)
-        parts.append(f"slicer noise {slicer * 1e3:.2f} mV measured")
+        measured.append(f"slicer noise {slicer * 1e3:.2f} mV")
     else:
-        parts.append("noise model default")
+        defaults.append("noise")
     if CLOCK_JITTER in figures:
         jitter_s = figures[CLOCK_JITTER] * 1e-12
         if jitter_s <= 0:
             raise MeasurementError(f"{CLOCK_JITTER} is not positive: {figures[CLOCK_JITTER]}")
-        parts.append("jitter measured")
+        measured.append("jitter")
     else:
-        parts.append("jitter model default")
-    return noise_v, jitter_s, ", ".join(parts)
+        defaults.append("jitter")
+
+    parts = []
+    if measured:
+        parts.append(f"{' and '.join(measured)} measured by blocks")
+    if defaults:
+        plural = "s" if len(defaults) > 1 else ""
+        parts.append(f"{' and '.join(defaults)} the model's default{plural}, not measured")
+    return noise_v, jitter_s, "; ".join(parts)
 
 
 # ------------------------------------------------------------------------------
