@@ -135,9 +135,9 @@ PLOT_RUNS    := plot-lane-ss_hot $(addprefix plot-blocks-,$(PLOT_CORNERS))
 
 plots: build
 	$(MAKE) -j 2 plot-runs
-	$(PYTHON_EXE) tools/plot_training.py $(foreach corner,$(PLOT_CORNERS),$(PLOT_DIR)/blocks-$(corner)) \
+	$(PYTHON) tools/plot_training.py $(foreach corner,$(PLOT_CORNERS),$(PLOT_DIR)/blocks-$(corner)) \
 	    --out doc/plots/training.png
-	$(PYTHON_EXE) tools/plot_eye.py --lane $(PLOT_DIR)/lane-ss_hot --blocks $(PLOT_DIR)/blocks-ss_hot \
+	$(PYTHON) tools/plot_eye.py --lane $(PLOT_DIR)/lane-ss_hot --blocks $(PLOT_DIR)/blocks-ss_hot \
 	    --out doc/plots/eye.png
 
 plot-runs: $(PLOT_RUNS)
