@@ -24,7 +24,9 @@ namespace eval backend {
     # +h1 and -h1 codes 26 apart (h1 of 13 LSB), error slicers 8 apart
     variable codes [dict create ep 70 en 96 op 70 on 96 eh 75 ec 83 el 91]
     # trip search: staircase about each +h1 and -h1 threshold, in volts
-    variable trip_low -1e-3
+    # The drawn pair trips up to about 2 mV below its threshold, where the
+    # schematic tripped above it, so the staircase spans both sides.
+    variable trip_low -6e-3
     variable trip_high 6e-3
     variable trip_step 0.5e-3
     variable trip_lead 2
