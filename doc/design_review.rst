@@ -114,8 +114,10 @@ in the project today.
      - high
      - slicer_pair gets a layout key and a configuration of kind analog, so signoff hands the
        extracted netlist to every bench that lists it. prbs_errors stays pending until then.
-     - signoff/pending row for prbs_errors and the slicer_pair layout.
-     - not built (layout)
+     - The drawn pair (layout/slicer_pair.tcl) is the slicer_pair cell of signoff/coeffshift.toml
+       with its extracted netlist, and the lane reads a node that only that netlist has
+       (extracted_msb_drain_v). doc/extraction.rst.
+     - built
    * - DR-13
      - Releasing reset on the controller clock leaves the divide-by-4 phase, and so the word
        boundary, unknown, and a delay scan may pick the next eye and swap even and odd.

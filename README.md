@@ -87,20 +87,25 @@ Two commands serve the project:
 
 | Command | What it does |
 |---|---|
-| `make test` | Builds everything from source (the channel netlist and a Yosys synthesis of the logic that fails on any latch), runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. CI runs it through `.ci/run`. |
-| `make lane` | Runs the lane bench at the typical corner: block runs, the aperture bench, the logic trained in Icarus on the model, then the transistor lane with PRBS7 through the channel and the logic's codes, and prints its figures. |
+| `make test` | Builds everything from source (the channel netlist, a Yosys synthesis of the logic that fails on any latch, and the drawn slicer pair with its extracted netlist), runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. CI runs it through `.ci/run`. |
+| `make lane` | Runs the lane bench at the typical corner: block runs, the aperture bench, the logic trained in Icarus on the model, then the transistor lane with the drawn pair's extracted netlist, PRBS7 through the channel and the logic's codes, and prints its figures. |
 
-Other targets run one part: `make synth`, `make aperture` and `make pattern` (typical corner),
-`make trim-timing` (two trim samples at ss_hot against the trim bench's CPU budget) and
-`make crossed` (block benches at the crossed corners of signoff/crossed/crossed.toml, outside CI).
+Other targets run one part: `make synth`, `make gds` (the pair's GDS from layout/slicer_pair.tcl),
+`make layout` (the GDS, then `signoff extract` and the merged netlist that the lane simulates),
+`make aperture` and `make pattern` (typical corner), `make trim-timing` (two trim samples at ss_hot
+against the trim bench's CPU budget), `make crossed` (block benches at the crossed corners of
+signoff/crossed/crossed.toml), `make plots` (the learning curves and the eye, bathtub and margin
+scan of doc/plots from named runs) and `make layout-png` (doc/plots/slicer_pair.png). None of these
+is part of CI.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45,
-Icarus Verilog 13, Yosys with read_slang, tclsh, Python 3 with numpy, scipy, matplotlib, pytest
-and cocotb 2.1, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs the distribution and
-Python packages and stops if a tool is missing. `signoff` judges every figure against the
-specification's limits, and its last line is the verdict: only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that all that failed stands in signoff/pending, which lists every limit not met
-yet with its best figure.
+Icarus Verilog 13, Yosys with read_slang, Magic with the SKY130 tech files, tclsh, Python 3 with
+numpy, scipy, matplotlib, pytest and cocotb 2.1, and the SKY130 PDK under `$PDK_ROOT`.
+`make layout-png` also needs the Python at `$PYTHON_EXE`, which has the klayout module. `.ci/run`
+installs the distribution and Python packages and stops if a tool is missing. `signoff` judges
+every figure against the specification's limits, and its last line is the verdict: only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which lists
+every limit not met yet with its best figure.
 
 ## 3. Layout of the repository
 
@@ -109,6 +114,7 @@ The following table gives the folders.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and rx_lane.spice, the lane's top level |
+| layout/ | slicer_pair.tcl, the Magic script of the drawn even slicer pair |
 | channel/ | channel.tcl and the channel netlist it generates |
 | rtl/ | coeffshift_ctrl, the logic, in SystemVerilog, one module a file |
 | tb/ | the logic's cocotb bench around the model, its reset test and the Icarus training |
@@ -116,4 +122,5 @@ The following table gives the folders.
 | model/ | the Python budget model, training and measurement extractors |
 | signoff/ | sign-off configurations, the locked limits copies, the pending list, and crossed/ |
 | tests/ | unit tests, with cases/ (inputs written here), fixtures/ and faults/ |
-| doc/ | datasheet, logic, model, crossed corners, failure notes, review table and plots |
+| tools/ | plot and table generators, and merge_parallel.py for the pair's extracted netlist |
+| doc/ | datasheet, logic, model, drawn pair, crossed corners, failure notes, review table and plots |
