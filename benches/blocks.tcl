@@ -44,13 +44,26 @@ proc blocks::train {args} {
     return [bench::values $output]
 }
 
+# With -noise first, the slicer noise and the clock jitter are measured at
+# this corner (noise.tcl) and the model's estimates use them. Otherwise the
+# model keeps its default noise and jitter.
 proc blocks::run {args} {
+    set measure [expr {[lindex $args 0] eq "-noise"}]
+    if {$measure} {
+        set args [lrange $args 1 end]
+    }
     set figures [aperture::measure]
     set lane::aperture_ps [dict get $figures even_ps]
+    set noise [dict create]
+    if {$measure} {
+        set noise [dict merge [noise::slicer [dict get $figures gain_ep]] [noise::jitter]]
+        lappend args --noise-mv [dict get $noise slicer_noise_mv] \
+            --jitter-ps [dict get $noise clock_jitter_ps]
+    }
     blocks::pulse
     dac::table
     strobe::instants
-    return [dict merge [blocks::train {*}$args] [blocks::prefixed aperture_ $figures]]
+    return [dict merge [blocks::train {*}$args] $noise [blocks::prefixed aperture_ $figures]]
 }
 
 proc blocks::prefixed {prefix figures} {

@@ -266,12 +266,127 @@ with h1 and Vref read from the applied thresholds. The margin scan evaluates it,
 margin, at every dly_code.
 
 The error rate is an estimate. Each PRBS7 bit contributes Q(margin / σ_v) at every phase, with
-σ_v = 1 mV rms at the slicer input (slicer noise is added in quadrature when given), and the rate
-against phase is convolved with Gaussian jitter of 3 ps rms at the slicer clock. The timing
-margin is the width of the region around the trained phase where the estimated rate stays at or
-below 1e−12. Error propagation after a wrong decision is left out.
+σ_v the rms noise at the slicer input (slicer noise from slicers.json is added in quadrature when
+given), and the rate against phase is convolved with Gaussian jitter of σ_t rms at the slicer
+clock. The blocks bench measures both at its corner (section 8) and passes them as
+``--noise-mv`` and ``--jitter-ps``. Without them the model assumes 1 mV and 3 ps, as in the
+synthetic cases and the lane bench. The timing margin is the width of the region around the
+trained phase where the estimated rate stays at or below 1e−12. Error propagation after a wrong
+decision is left out.
 
-8. Outputs
+8. Noise and jitter
+===================
+
+The blocks bench measures the slicer's input-referred noise and the random jitter of the clk_even
+rising edge at its corner, and the model's estimates use them. Devices are silent in an ngspice
+transient, so both figures come from ``.noise`` runs at operating points frozen at instants of a
+transient. These runs use the sparse solver, because KLU breaks ``.noise``. The extractors are in
+``python3 -m coeffshift.noise``. Noise below 1 MHz is left out, as it moves offset and phase only
+over microseconds and longer.
+
+8.1 Slicer noise
+----------------
+
+The +h1 slicer of the even pair is measured on the pair's extracted netlist with its fingers merged
+(``build/extracted/slicer_pair_merged.spice``), at the Vref code. A clocked transient with every
+slicer of the lane on the pad, and the pad on the threshold, gives the integration window. It runs
+from the clk_even crossing at half the supply until the outputs' common mode has fallen by a quarter
+of the supply, about the PMOS threshold, where the cross-coupled PMOS pair turns on and regeneration
+takes over.
+
+The window is cut into three equal parts. At the middle of each, a frozen run holds clk_even high
+and forces dn, dp, outn, outp and the tail node to their transient voltages. The kick is reproduced
+by current sinks across both cal muxes, solved by Newton steps until the comparator inputs lie
+within 1 mV of their transient voltages. The forcing sources then carry the currents that charge
+those nodes, and their noise.
+
+During integration the pair's differential current is integrated on its drain nodes for the
+window T before the latch regenerates. The noise charge therefore has the variance of the
+current's density weighted by T²·sinc²(f·T), and the signal charge is the pair's
+transconductance times T. Over the instants j, each standing for Δt = T/3, the noise referred to
+the comparator's differential input is
+
+    σ_D = sqrt(T · Σ Δt·∫ S_j(f)·sinc²(f·T) df) / Σ g_j·Δt
+
+where S_j is the density of the differential current (dn and outn less dp and outp) and g_j its
+response to the differential input at 1 kHz. σ_D includes the termination and driver, both cal
+muxes and the threshold DAC. Divided by the comparator gain that the aperture bench measures
+(section 7), it is referred to the slicer input, where the model takes its margins.
+
+8.2 Noise check
+---------------
+
+A transient cannot show device noise, so the check only confirms that the comparator turns an
+input noise of the measured size into the same spread of decisions. The +h1 slicers of an even and
+an odd drawn pair decide in turn on a pad that takes a new level half a period before each
+decision. A ramp in 0.5 mV steps first finds each slicer's flip. Each slicer then decides 16 times
+at each of five levels from −2σ to +2σ about its flip, with seeded Gaussian noise of σ
+(slicer_noise_mv) added to the pad, 160 decisions in all. The noise of each group of 16 is scaled
+to exactly zero mean and σ.
+
+A maximum-likelihood fit of the decisions to a Gaussian CDF, with a mean for each slicer and one
+common σ, gives the fitted noise. The applied noise is the pooled deviation of the pad voltages read
+50 ps before each clock edge about their group means. The circuit's own spread is the same fit on
+those pad voltages. It is zero when one threshold sorts every decision of a slicer, and otherwise
+comes from the previous decisions (kick and residue), since the devices themselves are silent. The
+agreement is the fitted noise over the root sum of squares of the applied and the own spread.
+
+8.3 Clock jitter
+----------------
+
+The strobe path (dqs_rx, dqs_delay at code 32, clk_gen with 180 fF on each clock) is driven as in
+the delay bench, through 50 Ω at each pad, with a strobe of 160 mV differential peak to peak and
+250 ps ramps, the smallest input of dqs_rx. A transient gives, for every stage on the edges that
+make one clk_even rising edge, its crossing of the middle of its swing, its slope there and its
+window, the time from leaving its settled level by 10 % of its swing to the crossing.
+
+Every stage after the receiver's first switches. A frozen run forces its output and its inputs,
+keeper gates included, to their voltages at its crossing through noiseless resistors switched
+from 1 TΩ to 1 mΩ, so the output's source carries the charging current I and its noise. The
+stage's time error is the noise charge over its window divided by the charge current,
+sqrt(T²·∫ S(f)·sinc²(f·T) df) / I, which equals the noise voltage at the crossing divided by
+the slope there. The receiver's first stage is linear and tracks the pads. With both pads at the
+strobe's common mode, where its input crosses, its differential output noise is averaged over its
+window and divided by its slope. The stages add in quadrature.
+
+Supply, substrate and crosstalk noise, duty-cycle error and the strobe's own intersymbol
+interference are not in these figures.
+
+8.4 Figures
+-----------
+
+The blocks bench prints the following figures beside the model's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Figure
+     - Meaning
+   * - slicer_noise_mv
+     - rms noise at the slicer input, the model's σ_v
+   * - slicer_noise_gate_mv
+     - the same at the comparator's differential input
+   * - slicer_noise_window_ps
+     - integration window T
+   * - slicer_noise_check_ratio, _ratio_error
+     - fitted noise over the applied and own spread, and its standard error
+   * - slicer_noise_check_sigma_mv, _applied_mv, _own_mv
+     - fitted, applied and own spread at the pad
+   * - slicer_noise_check_decisions, _threshold_misses
+     - decisions fitted, and decisions that one threshold on the pad voltage gets wrong
+   * - slicer_noise_check_flip_even_mv, _flip_odd_mv
+     - flips of the ramp against the threshold
+   * - clock_jitter_ps
+     - rms random jitter of the clk_even rising edge, the model's σ_t
+   * - clock_jitter_receiver_ps, clock_jitter_stages_ps
+     - shares of the receiver's first stage and of every later stage
+   * - clock_jitter_path_delay_ps, clock_jitter_dly_code
+     - delay from the receiver's first stage to clk_even, and the code measured
+
+@RESULTS@
+
+9. Outputs
 ==========
 
 codes.json holds the codes the lane is run with (thr_code_ep, en, op, on, el, ec, eh, vcal_code,
@@ -301,8 +416,8 @@ after a one. The main figures on standard output are these.
    * - model_dly_code, model_sample_instant_ps
      - trained code and its sampling instant after the even bit's start
 
-9. Results on synthetic inputs
-==============================
+10. Results on synthetic inputs
+===============================
 
 No block run existed when this model was written, so the figures below come from the synthetic
 inputs in ``tests/cases`` (model, ``python3 -m coeffshift.train`` on each folder). The pulse has
@@ -361,7 +476,7 @@ the slow beat between the 127-bit pattern and the 1,024-word case cycle. The lea
 tt block runs are in ``doc/plots/training.png`` and their eye, bathtub and margin scan in
 ``doc/plots/eye.png`` (both model, made by ``tools/plot_training.py tests/cases/corner_tt``).
 
-10. Limits
+11. Limits
 ==========
 
 The model superposes a pulse response, so it is exact only for a linear path. The slicers decide
