@@ -329,7 +329,10 @@ common σ, gives the fitted noise. The applied noise is the pooled deviation of 
 50 ps before each clock edge about their group means. The circuit's own spread is the same fit on
 those pad voltages. It is zero when one threshold sorts every decision of a slicer, and otherwise
 comes from the previous decisions (kick and residue), since the devices themselves are silent. The
-agreement is the fitted noise over the root sum of squares of the applied and the own spread.
+agreement is the fitted noise over the root sum of squares of the applied and the own spread, with
+its standard error from the fit. 160 decisions move the fitted noise by about 10 % from draw to
+draw, so the same fit is made on the decisions of ideal comparators, each at its best threshold, on
+the same pad voltages. That ratio to the applied noise shows what the draw alone gives.
 
 8.3 Clock jitter
 ----------------
@@ -371,6 +374,8 @@ The blocks bench prints the following figures beside the model's.
      - integration window T
    * - slicer_noise_check_ratio, _ratio_error
      - fitted noise over the applied and own spread, and its standard error
+   * - slicer_noise_check_draw_ratio
+     - the fit of ideal comparators on the same pad voltages over the applied noise
    * - slicer_noise_check_sigma_mv, _applied_mv, _own_mv
      - fitted, applied and own spread at the pad
    * - slicer_noise_check_decisions, _threshold_misses

@@ -270,12 +270,14 @@ def test_probit_fit_refuses_a_slicer_without_a_flip():
         noise.probit_fit(levels, ones, slicers)
 
 
-def test_threshold_misses_counts_crossed_decisions():
-    pads = np.arange(8.0)
-    assert noise.threshold_misses(pads, pads > 3.5) == 0
+def test_best_threshold_counts_crossed_decisions():
+    pads = np.array([7.0, 1.0, 4.0, 0.0, 6.0, 2.0, 5.0, 3.0])
+    assert noise.best_threshold(pads, pads > 3.5) == (3.5, 0)
     ones = pads > 3.5
-    ones[[2, 6]] = [True, False]
-    assert noise.threshold_misses(pads, ones) == 2
+    ones[pads == 2.0] = True
+    ones[pads == 6.0] = False
+    assert noise.best_threshold(pads, ones)[1] == 2
+    assert noise.best_threshold(-pads, ones)[1] == 4
 
 
 def test_check_figures_compare_the_fit_with_the_applied_noise():
@@ -291,7 +293,32 @@ def test_check_figures_compare_the_fit_with_the_applied_noise():
     assert result["applied"] == pytest.approx(sigma, rel=1e-6)
     assert result["own"] == 0.0 and result["misses"] == 0
     assert result["ratio"] == pytest.approx(1.0, abs=3 * result["ratio_error"])
+    assert result["draw_ratio"] == pytest.approx(result["ratio"], rel=1e-6)
     assert result["mu"] == pytest.approx([-1e-3, 2e-3], abs=0.15 * sigma)
+
+
+def test_check_figures_own_spread_of_a_comparator_with_its_own_noise():
+    # the comparator adds 0.3 mV of its own to 0.6 mV applied: the fit sees both
+    sigma, own = 0.6e-3, 0.3e-3
+    levels, values, groups = noise.noise_levels((0.0, 0.0), sigma, 400, seed=11)
+    rng = np.random.default_rng(12)
+    ones = levels + values + own * rng.standard_normal(levels.size) > 0
+    plan = [(index, "even" if index % 2 == 0 else "odd", 0.0, int(group), 0.0, 0.0)
+            for index, group in enumerate(groups)]
+    result = noise.check_figures(plan, ones, levels + values, 0.0)
+    assert result["own"] == pytest.approx(own, rel=0.2)
+    assert result["sigma"] == pytest.approx(math.hypot(sigma, own), rel=0.1)
+    assert result["ratio"] == pytest.approx(1.0, abs=0.1)
+    assert result["draw_ratio"] == pytest.approx(1.0, abs=0.1)
+    assert result["misses"] > 0
+
+
+def test_probit_fit_moves_means_that_start_at_zero():
+    # nominal levels carry rounding about zero, the flips lie half a sigma up
+    levels, values, groups = noise.noise_levels((0.0, 0.0), 1.0, 16, seed=1)
+    ones = levels + values > 0.5
+    mu, _, _ = noise.probit_fit(levels + 1e-16, ones, groups // len(noise.NOISE_LEVELS))
+    assert mu == pytest.approx([0.5, 0.5], abs=0.35)
 
 
 # ------------------------------------------------------------------------------
@@ -450,3 +477,45 @@ def test_jitter_command_fails_on_a_missing_current(tmp_path):
     assert noise.main(["jitter", "--points", str(tmp_path / "points.txt"),
                        "--log", str(tmp_path / "frozen.log"),
                        "--prefix", str(tmp_path / "jitter_")]) == 2
+
+
+# ------------------------------------------------------------------------------
+# Commands on files
+# ------------------------------------------------------------------------------
+
+def test_window_and_slicer_commands_on_files(tmp_path, capsys):
+    t, clock, outn, outp = slicer_waves(1.5 * NS, 1.56 * NS)
+    nodes = {"dn": ramp(t, 1.5 * NS, 100 * PS, VDD, 0.2), "dp": ramp(t, 1.5 * NS, 100 * PS, VDD, 0.3)}
+    write_wrdata(tmp_path / "window.dat", t, clock, nodes["dn"], nodes["dp"], outn, outp)
+    assert noise.main(["window", "--data", str(tmp_path / "window.dat"), "--nodes", "dn", "dp",
+                       "outn", "outp", "--vdd", str(VDD), "--after", "1e-9", "--points", "2",
+                       "--out", str(tmp_path / "points.txt")]) == 0
+    rows = np.loadtxt(tmp_path / "points.txt")
+    assert rows.shape == (2, 6)
+    window = rows[:, 1].sum()
+    assert rows[0, 0] == pytest.approx(1.5 * NS + window / 4, abs=0.2 * PS)
+    assert rows[0, 2] == pytest.approx(np.interp(rows[0, 0], t, nodes["dn"]), abs=2e-5)
+
+    frequency, _ = white(1.0)
+    spectra = []
+    for index in range(2):
+        path = tmp_path / f"frozen_{index}.dat"
+        np.savetxt(path, np.column_stack((frequency, np.full(frequency.size, 1e-8))))
+        spectra.append(str(path))
+    capsys.readouterr()
+    assert noise.main(["slicer", "--points", str(tmp_path / "points.txt"), "--spectra", *spectra,
+                       "--gains", "4", "4", "--comparator-gain", "0.8"]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    gate = math.sqrt(1e-16 / (2 * window)) / 4
+    assert float(values["slicer_noise_gate_mv"]) == pytest.approx(gate * 1e3, abs=1e-4)
+    assert float(values["slicer_noise_mv"]) == pytest.approx(gate / 0.8 * 1e3, abs=1e-4)
+
+
+def test_commands_fail_on_missing_files(tmp_path):
+    assert noise.main(["window", "--data", str(tmp_path / "none.dat"), "--nodes", "outn", "outp",
+                       "--vdd", "1.8", "--after", "0", "--out", str(tmp_path / "p.txt")]) == 2
+    assert noise.main(["check", "--data", str(tmp_path / "none.dat"), "--plan",
+                       str(tmp_path / "none.txt"), "--vdd", "1.8", "--reference", "1.5"]) == 2
+    assert noise.main(["edges", "--data", str(tmp_path / "none.dat"), "--nodes", "a",
+                       "--chain", str(tmp_path / "none.txt"), "--after", "0",
+                       "--out", str(tmp_path / "p.txt")]) == 2

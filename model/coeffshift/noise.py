@@ -339,8 +339,13 @@ def probit_fit(levels, ones, slicers):
 
     start = [float(np.median(x[column == k])) for k in range(names.size)]
     start.append(math.log(max(float(np.std(x)) / 2, 1e-3)))
+    # Steps of half the levels' spread: the default simplex scales with each
+    # start value and stalls on a mean that starts at zero.
+    simplex = np.tile(start, (len(start) + 1, 1))
+    simplex[1:] += 0.5 * np.eye(len(start))
     result = minimize(negative_log_likelihood, np.array(start), method="Nelder-Mead",
-                      options={"xatol": 1e-7, "fatol": 1e-9, "maxiter": 20000, "maxfev": 40000})
+                      options={"initial_simplex": simplex, "xatol": 1e-7, "fatol": 1e-9,
+                               "maxiter": 20000, "maxfev": 40000})
     if not result.success:
         raise NoiseError(f"the Gaussian fit did not converge: {result.message}")
     mu, sigma = unpack(result.x)
@@ -362,16 +367,21 @@ def probit_fit(levels, ones, slicers):
     return mu * scale, sigma * scale, error
 
 
-def threshold_misses(pads, ones):
-    """Least count of decisions that one threshold on the pad level gets wrong."""
+def best_threshold(pads, ones):
+    """The threshold on the pad level that gets fewest decisions wrong, and
+    that count. Among equals the middle one is taken."""
     pads = np.asarray(pads, dtype=float)
     ones = np.asarray(ones, dtype=bool)
     order = np.argsort(pads)
-    ones = ones[order]
-    # threshold below sample k: zeros wrong among 0..k-1 are the ones there
+    pads, ones = pads[order], ones[order]
+    # threshold just below sample k: the ones below it and the zeros above are wrong
     ones_below = np.concatenate(([0], np.cumsum(ones)))
     zeros_above = np.concatenate((np.cumsum((~ones)[::-1])[::-1], [0]))
-    return int(np.min(ones_below + zeros_above))
+    wrong = ones_below + zeros_above
+    best = np.nonzero(wrong == wrong.min())[0]
+    k = int(best[best.size // 2])
+    edges = np.concatenate(([pads[0] - 1.0], 0.5 * (pads[:-1] + pads[1:]), [pads[-1] + 1.0]))
+    return float(edges[k]), int(wrong[k])
 
 
 def check_figures(plan, ones, pads, reference):
@@ -380,7 +390,9 @@ def check_figures(plan, ones, pads, reference):
     The applied noise is the pooled rms of the pad levels about each
     group's mean, and each group's mean is its nominal level. The circuit's
     own spread is the same fit on the pad levels themselves, zero when one
-    threshold a slicer sorts every decision.
+    threshold sorts every decision of a slicer. The draw's own fit is that
+    of ideal comparators, each at its best threshold, on the same pad levels:
+    how far 160 decisions alone move the fit from the applied noise.
     """
     pads = np.asarray(pads, dtype=float) - reference
     groups = np.array([row[3] for row in plan])
@@ -397,12 +409,19 @@ def check_figures(plan, ones, pads, reference):
         freedom += int(chosen.sum()) - 1
     applied = math.sqrt(squares / freedom)
     mu, sigma, error = probit_fit(nominal, ones, slicers)
-    misses = sum(threshold_misses(pads[slicers == k], ones[slicers == k]) for k in (0, 1))
+    ideal = np.empty_like(ones, dtype=bool)
+    misses = 0
+    for k in (0, 1):
+        chosen = slicers == k
+        threshold, wrong = best_threshold(pads[chosen], ones[chosen])
+        ideal[chosen] = pads[chosen] > threshold
+        misses += wrong
     own = probit_fit(pads, ones, slicers)[1] if misses else 0.0
+    draw = probit_fit(nominal, ideal, slicers)[1]
     expected = math.hypot(applied, own)
     return {"sigma": sigma, "applied": applied, "own": own, "ratio": sigma / expected,
-            "ratio_error": sigma / expected * error, "mu": mu, "misses": misses,
-            "decisions": int(pads.size)}
+            "ratio_error": sigma / expected * error, "draw_ratio": draw / applied, "mu": mu,
+            "misses": misses, "decisions": int(pads.size)}
 
 
 # ------------------------------------------------------------------------------
@@ -658,6 +677,7 @@ def command_check(args):
     figure("slicer_noise_check_own_mv", result["own"] * 1e3)
     figure("slicer_noise_check_ratio", result["ratio"])
     figure("slicer_noise_check_ratio_error", result["ratio_error"])
+    figure("slicer_noise_check_draw_ratio", result["draw_ratio"])
     print(f"slicer_noise_check_decisions = {result['decisions']}")
     print(f"slicer_noise_check_threshold_misses = {result['misses']}")
 
