@@ -389,7 +389,62 @@ The blocks bench prints the following figures beside the model's.
    * - clock_jitter_path_delay_ps, clock_jitter_dly_code
      - delay from the receiver's first stage to clk_even, and the code measured
 
-@RESULTS@
+8.5 Results
+-----------
+
+The figures below come from the blocks bench at each corner, with the slicer pair's extracted
+netlist and the schematics of the other cells. The timing margin is the model's estimate at 1e−12
+with the measured noise and jitter. With the former 1 mV and 3 ps it was 0.738 UI at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - slicer_noise_mv
+     - 0.729
+     - 0.816
+     - 0.682
+   * - slicer_noise_gate_mv
+     - 0.633
+     - 0.715
+     - 0.584
+   * - slicer_noise_window_ps
+     - 49.9
+     - 71.8
+     - 35.4
+   * - slicer_noise_check_ratio
+     - 1.02 ± 0.13
+     - 0.86 ± 0.12
+     - 0.83 ± 0.11
+   * - slicer_noise_check_draw_ratio
+     - 0.98
+     - 0.93
+     - 0.90
+   * - slicer_noise_check_own_mv
+     - 0.13
+     - 0.32
+     - 0.22
+   * - clock_jitter_ps
+     - 1.03
+     - 1.24
+     - 0.97
+   * - clock_jitter_receiver_ps
+     - 0.67
+     - 0.83
+     - 0.57
+   * - model_timing_margin_ui
+     - 0.785
+     - 0.772
+     - 0.790
+
+The fitted noise lies within 5 % of what ideal comparators give on the same draw at every corner,
+so the lower agreement at ss_hot and ff_cold comes from the 160 decisions and not from the
+comparator. The receiver's first two stages give most of the jitter, because the smallest strobe
+crosses at only 0.64 mV/ps at the pads.
 
 9. Outputs
 ==========
