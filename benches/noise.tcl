@@ -209,7 +209,7 @@ proc noise::frozen {pad_dc gain} {
 # One check run of the even and odd pairs from a plan. Returns the stop time.
 proc noise::check_run {name plan_args divider} {
     set output [bench::python -m coeffshift.noise plan {*}$plan_args --divider $divider \
-        --vdd [bench::vdd] --stim noise_stim.spice --out ${name}_plan.txt]
+        --stim noise_stim.spice --out ${name}_plan.txt]
     set stop [bench::value [bench::values $output] stop_s]
     set deck [bench::stage_map noise_check [dict create TSTOP [format %.4e $stop] \
         DATA $name.dat]]

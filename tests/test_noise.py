@@ -200,7 +200,7 @@ def test_write_plan_scales_pad_levels_by_the_divider(tmp_path):
     levels = np.array([1e-3, -2e-3])
     values = np.array([0.5e-3, 0.0])
     stop = noise.write_plan(tmp_path / "stim.spice", tmp_path / "plan.txt", levels, values,
-                            np.array([0, 1]), 0.5, VDD)
+                            np.array([0, 1]), 0.5)
     plan = noise.read_plan(tmp_path / "plan.txt")
     assert [row[1] for row in plan] == ["even", "odd"]
     assert plan[1][2] - plan[0][2] == pytest.approx(noise.CLOCK_PERIOD_S / 2)
@@ -485,7 +485,8 @@ def test_jitter_command_fails_on_a_missing_current(tmp_path):
 
 def test_window_and_slicer_commands_on_files(tmp_path, capsys):
     t, clock, outn, outp = slicer_waves(1.5 * NS, 1.56 * NS)
-    nodes = {"dn": ramp(t, 1.5 * NS, 100 * PS, VDD, 0.2), "dp": ramp(t, 1.5 * NS, 100 * PS, VDD, 0.3)}
+    nodes = {"dn": ramp(t, 1.5 * NS, 100 * PS, VDD, 0.2),
+             "dp": ramp(t, 1.5 * NS, 100 * PS, VDD, 0.3)}
     write_wrdata(tmp_path / "window.dat", t, clock, nodes["dn"], nodes["dp"], outn, outp)
     assert noise.main(["window", "--data", str(tmp_path / "window.dat"), "--nodes", "dn", "dp",
                        "outn", "outp", "--vdd", str(VDD), "--after", "1e-9", "--points", "2",

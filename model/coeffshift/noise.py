@@ -205,7 +205,7 @@ def noise_levels(flips, sigma, repeats, seed):
     return levels, noise, groups.astype(int)
 
 
-def write_plan(stim_path, plan_path, levels, noise, groups, divider, vdd):
+def write_plan(stim_path, plan_path, levels, values, groups, divider):
     """Clock and pad step sources for a check run, and its plan.
 
     Pad levels are turned into source levels by the divider from the pad
@@ -220,7 +220,7 @@ def write_plan(stim_path, plan_path, levels, noise, groups, divider, vdd):
     points = [(0.0, 0.0)]
     lines = []
     previous = 0.0
-    for index, (level, value, group) in enumerate(zip(levels, noise, groups)):
+    for index, (level, value, group) in enumerate(zip(levels, values, groups)):
         change = change_time(index)
         target = (level + value) / divider
         points += [(change - STEP_EDGE_S / 2, previous), (change + STEP_EDGE_S / 2, target)]
@@ -444,7 +444,8 @@ def read_chain(path):
     for number, fields in enumerate(rows, start=1):
         if len(fields) != 5 or fields[1] not in ("linear", "switching") or \
                 fields[2] not in ("rise", "fall"):
-            raise NoiseError(f"{path}:{number}: not 'name linear|switching rise|fall output inputs'")
+            raise NoiseError(f"{path}:{number}: not 'name linear|switching rise|fall "
+                             "output inputs'")
         name, kind, direction, output, inputs = fields
         chain.append((name, kind, direction, output.split("-"),
                       [] if inputs == "-" else inputs.split(",")))
@@ -650,7 +651,7 @@ def command_plan(args):
             raise NoiseError("a noise plan needs --flips and --sigma-mv")
         flips = [value * 1e-3 for value in args.flips]
         levels, noise, groups = noise_levels(flips, args.sigma_mv * 1e-3, args.repeats, args.seed)
-    stop = write_plan(args.stim, args.out, levels, noise, groups, args.divider, args.vdd)
+    stop = write_plan(args.stim, args.out, levels, noise, groups, args.divider)
     print(f"stop_s = {stop:.6e}")
 
 
@@ -744,7 +745,6 @@ def main(argv=None):
     plan = commands.add_parser("plan")
     plan.add_argument("--kind", choices=("ramp", "noise"), required=True)
     plan.add_argument("--divider", type=float, required=True, help="pad volts per source volt")
-    plan.add_argument("--vdd", type=float, required=True)
     plan.add_argument("--flips", type=float, nargs=2, help="even and odd flip points, mV")
     plan.add_argument("--sigma-mv", type=float, help="rms noise at the pad, mV")
     plan.add_argument("--repeats", type=int, default=16)
