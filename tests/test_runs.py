@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import json
-import math
 import pathlib
 import sys
 
@@ -81,9 +80,9 @@ def test_without_measured_noise_the_model_defaults_stand_and_say_so():
     assert source == "noise and jitter the model's defaults, not measured"
 
 
-def test_measured_slicer_noise_adds_in_quadrature_and_jitter_replaces():
+def test_measured_noise_and_jitter_replace_the_defaults():
     noise, jitter, source = noise_and_jitter({"slicer_noise_mv": 2.0, "clock_jitter_ps": 5.0})
-    assert noise == pytest.approx(math.hypot(1e-3, 2e-3), rel=1e-12)
+    assert noise == pytest.approx(2e-3, rel=1e-12)
     assert jitter == pytest.approx(5e-12, rel=1e-12)
     assert "measured" in source and "default" not in source
 

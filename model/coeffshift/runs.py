@@ -80,10 +80,10 @@ def figure(figures, name, where="the run"):
 def noise_and_jitter(figures):
     """(noise_v, jitter_s, source) for the error-rate estimate.
 
-    A measured slicer noise is added in quadrature to the model's input
-    noise, as the model adds the slicer noise it is given. A measured clock
-    jitter replaces the model's. Each one missing keeps the model's default,
-    and `source` says which is which.
+    A measured slicer noise and a measured clock jitter replace the model's
+    defaults, as the blocks bench passes them to the model (--noise-mv and
+    --jitter-ps). Each one missing keeps the model's default, and `source`
+    says which is which.
     """
     noise_v, jitter_s = eye.NOISE_V, eye.JITTER_S
     measured, defaults = [], []
@@ -91,7 +91,7 @@ def noise_and_jitter(figures):
         slicer = figures[SLICER_NOISE] * 1e-3
         if slicer < 0:
             raise MeasurementError(f"{SLICER_NOISE} is negative: {figures[SLICER_NOISE]}")
-        noise_v = math.hypot(noise_v, slicer)
+        noise_v = slicer
         measured.append(f"slicer noise {slicer * 1e3:.2f} mV")
     else:
         defaults.append("noise")
