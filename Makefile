@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/model
 RTL     := $(sort $(wildcard rtl/*.sv))
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all test build channel synth gds layout layout-png unit signoff lane aperture pattern pending trim-timing crossed plots plot-runs clean
+.PHONY: all test build channel synth gds layout layout-png unit signoff lane aperture pattern pending trim-timing crossed energy plots plot-runs clean
 
 all: build
 
@@ -122,6 +122,12 @@ CROSSED_BENCHES := channel dac delay slicer cal trim backend
 
 crossed: build
 	signoff sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) -j 2 --out build/crossed
+
+# Receive energy of every block at the typical corner, from one lane run with
+# a supply feed for each block (signoff/energy/energy.toml, not run in CI).
+# The run folder holds energy.csv, the table of blocks.
+energy: build
+	signoff sim signoff/energy/energy.toml energy --corner tt --out build/energy
 
 # ------------------------------------------------------------------------------
 # Datasheet plots (not run in CI)
