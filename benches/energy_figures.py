@@ -137,7 +137,12 @@ def figure_name(path):
 
 
 def picojoules(value):
-    return round(value * 1e12, 4)
+    # adding 0.0 turns a rounded -0.0 into 0.0
+    return round(value * 1e12, 4) + 0.0
+
+
+def share(row, total):
+    return round(100 * row_total(row) / total, 2) + 0.0
 
 
 def write_table(path, rows, total):
@@ -148,8 +153,8 @@ def write_table(path, rows, total):
                              "total_pj_per_bit", "share_pct"])
             for row in rows:
                 writer.writerow([row[0], row[1]]
-                                + ["" if value is None else f"{value * 1e12:.4f}" for value in row[2:]]
-                                + [f"{row_total(row) * 1e12:.4f}", f"{100 * row_total(row) / total:.2f}"])
+                                + ["" if value is None else f"{picojoules(value):.4f}" for value in row[2:]]
+                                + [f"{picojoules(row_total(row)):.4f}", f"{share(row, total):.2f}"])
     except OSError as error:
         raise MeasurementError(f"{path}: {error.strerror}") from error
 
@@ -173,7 +178,7 @@ def breakdown(feeds, energies, lane_energy_j):
         for supply, value in zip(SUPPLIES, row[2:]):
             if value is not None:
                 out[f"{name}_{supply}_pj_per_bit"] = picojoules(value)
-        out[f"{name}_share_pct"] = round(100 * row_total(row) / total, 2)
+        out[f"{name}_share_pct"] = share(row, total)
     for group, value in group_totals(rows).items():
         out[f"{group}_total_pj_per_bit"] = picojoules(value)
     for supply in SUPPLIES:
