@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/model
 RTL     := $(sort $(wildcard rtl/*.sv))
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all test build channel synth gds layout layout-png unit signoff lane aperture pattern pending trim-timing crossed clean
+.PHONY: all test build channel synth flow gds layout layout-png unit signoff lane aperture pattern pending trim-timing crossed clean
 
 all: build
 
@@ -44,6 +44,10 @@ synth:
 	    tee -o build/synth/stat.txt stat -liberty $(LIBERTY); \
 	    write_verilog -noattr build/synth/coeffshift_ctrl.v"
 	grep -E "cells$$|Chip area" build/synth/stat.txt
+
+# coeffshift_ctrl through the stock OpenROAD flow, afresh in build/flow.
+flow:
+	flow/run.sh
 
 # The drawn slicer pair and its leaves, build/gds/CELL.gds, then the pair's
 # netlist for the lane. Magic carries on past a script error and still exits

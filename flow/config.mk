@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# config.mk : OpenROAD flow settings of coeffshift_ctrl
+# ------------------------------------------------------------------------------
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
+
+export DESIGN_NAME     = coeffshift_ctrl
+export DESIGN_NICKNAME = coeffshift_ctrl
+export PLATFORM        = sky130hd
+
+# ------------------------------------------------------------------------------
+# Sources and constraints
+# ------------------------------------------------------------------------------
+
+export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/coeffshift_ctrl.sdc
+
+# The cts hook sources the SDC again, and the flow unsets SDC_FILE by then.
+export COEFFSHIFT_SDC     = $(SDC_FILE)
+
+# The kit's full adders ripple at 0.8 ns a bit at the slow corner, which
+# put the LMS stages 4.5 ns over clk. abc maps the sums faster on its own.
+export ADDER_MAP_FILE :=
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+SC_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Synthesis maps against the slow corner, where the LMS stages bind. The
+# platform sets LIB_FILES after this file is read, hence the override.
+override export LIB_FILES = $(SLOW_LIB_FILES)
+
+# ------------------------------------------------------------------------------
+# Floorplan and placement
+# ------------------------------------------------------------------------------
+
+# Pins on the die edge broke met3 spacing to the last met4 strap's via
+# stack with the default margin of 1 um. Padding and 40 % took the detailed
+# router from 26 to 16 minutes against 45 % without padding.
+export CORE_UTILIZATION = 40
+export CORE_MARGIN      = 5
+export PLACE_DENSITY    = 0.60
+
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# ------------------------------------------------------------------------------
+# Timing repair and reports
+# ------------------------------------------------------------------------------
+
+# Port budgets count from the built tree, so repair waits for the cts hook,
+# which sources the SDC again before it repairs.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+export HOLD_SLACK_MARGIN      = 0.05
+
+export POST_FINAL_REPORT_TCL  = $(FLOW_DIR)/corner_reports.tcl

@@ -1,0 +1,31 @@
+#!/bin/sh
+# ------------------------------------------------------------------------------
+# run.sh : coeffshift_ctrl through the OpenROAD flow scripts
+# ------------------------------------------------------------------------------
+
+set -eu
+
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+
+cd "$(dirname "$0")/.."
+work="$(pwd)/build/flow"
+
+# Without targets the whole flow runs afresh. Targets of the flow's Makefile
+# run on what build/flow already holds.
+if [ $# -eq 0 ]; then
+    rm -rf "$work"
+    set -- all
+fi
+mkdir -p "$work"
+
+export TMPDIR=/tmp
+exec make -f "$FLOW_HOME/Makefile" \
+    DESIGN_CONFIG="$(pwd)/flow/config.mk" \
+    WORK_HOME="$work" \
+    RESULTS_DIR="$work/results" \
+    LOG_DIR="$work/logs" \
+    REPORTS_DIR="$work/reports" \
+    OBJECTS_DIR="$work/objects" \
+    NUM_CORES="${NUM_CORES:-2}" \
+    "$@"
