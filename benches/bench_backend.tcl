@@ -24,8 +24,10 @@ namespace eval backend {
     # +h1 and -h1 codes 26 apart (h1 of 13 LSB), error slicers 8 apart
     variable codes [dict create ep 70 en 96 op 70 on 96 eh 75 ec 83 el 91]
     # trip search: staircase about each +h1 and -h1 threshold, in volts
-    # The drawn pair trips up to about 2 mV below its threshold, where the
-    # schematic tripped above it, so the staircase spans both sides.
+    # The drawn pair trips up to about 3 mV below its threshold, where the
+    # schematic tripped above it, so the staircase spans both sides. Every
+    # level follows a cycle at the bottom of the staircase, because a decision
+    # of 1 leaves the threshold about 0.5 mV higher for the next one at ss_hot.
     variable trip_low -6e-3
     variable trip_high 6e-3
     variable trip_step 0.5e-3
@@ -197,10 +199,14 @@ proc backend::trips {} {
     set step {}
     set k 0
     foreach chosen {1 0} {
-        for {set i -$trip_lead} {$i < $count} {incr i} {
+        set levels [lrepeat $trip_lead $trip_low]
+        for {set i 0} {$i < $count} {incr i} {
+            lappend levels $trip_low [expr {$trip_low + $i * $trip_step}]
+        }
+        foreach level $levels {
             set change [expr {$first + $k * $period - $pad_lead}]
             lappend select $change $chosen
-            lappend step $change [format %.6e [expr {$trip_low + max($i, 0) * $trip_step}]]
+            lappend step $change [format %.6e $level]
             incr k
         }
     }

@@ -38,12 +38,28 @@ xknqb qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 .subckt sr_latch s_b r_b q qb vdd vss
 xcore s_b r_b q qb s r sd rd vdd vss sr_latch_core
 
-* wire estimates, from the drawn slicer pair's extraction
-cwire_q  q  vss 6f
-cwire_qb qb vss 4f
-cwire_s  s  vss 5f
-cwire_r  r  vss 5f
-cwire_sd sd vss 3f
-cwire_rd rd vss 3f
+* wire estimates, from the drawn slicer pair's extraction, couplings of
+* more than 0.3 fF kept
+cwire_q     q   vss  1.4f
+cwire_qb    qb  vss  0.9f
+cvdd_q      q   vdd  2.0f
+cvdd_qb     qb  vdd  1.5f
+ccpl_q      q   qb   0.9f
+ccpl_q_r    q   r    0.6f
+ccpl_qb_s   qb  s    0.3f
+ccpl_qb_r   qb  r    0.3f
+cwire_s     s   vss  1.6f
+cwire_r     r   vss  1.4f
+cvdd_s      s   vdd  0.9f
+cvdd_r      r   vdd  1.0f
+ccpl_s_r    s   r    0.5f
+ccpl_s_sb   s   s_b  0.5f
+ccpl_r_rb   r   r_b  0.5f
+ccpl_s_sd   s   sd   0.6f
+ccpl_r_rd   r   rd   0.7f
+cwire_sd    sd  vss  0.7f
+cwire_rd    rd  vss  0.7f
+cvdd_sd     sd  vdd  1.0f
+cvdd_rd     rd  vdd  1.0f
 
 .ends sr_latch

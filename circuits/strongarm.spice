@@ -37,10 +37,29 @@ xrdp dp   clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xcore inp inn clk outp outn dn dp tail vdd vss strongarm_core
 
 * wire estimates, from the drawn slicer pair's extraction
-cwire_outn outn vss 8f
-cwire_outp outp vss 8f
-cwire_dn   dn   vss 6f
-cwire_dp   dp   vss 6f
-cwire_tail tail vss 9f
+* Couplings of more than 0.3 fF inside the comparator stay couplings, as
+* extracted: lumped to ground they slow the inputs' settling after each kick.
+cwire_outn   outn vss  1.8f
+cwire_outp   outp vss  1.8f
+cvdd_outn    outn vdd  2.6f
+cvdd_outp    outp vdd  2.6f
+ccpl_out     outp outn 1.3f
+ccpl_outn_dn outn dn   0.9f
+ccpl_outp_dp outp dp   0.9f
+ccpl_outn_ck outn clk  0.5f
+ccpl_outp_ck outp clk  0.7f
+cwire_dn     dn   vss  1.1f
+cwire_dp     dp   vss  1.0f
+cvdd_dn      dn   vdd  0.4f
+cvdd_dp      dp   vdd  0.4f
+ccpl_d       dn   dp   0.7f
+ccpl_dn_tail dn   tail 1.9f
+ccpl_dp_tail dp   tail 1.9f
+ccpl_dn_inp  dn   inp  0.6f
+ccpl_dp_inn  dp   inn  0.7f
+cwire_tail   tail vss  2.9f
+ccpl_tail_ip tail inp  0.9f
+ccpl_tail_in tail inn  0.8f
+ccpl_tail_ck tail clk  0.5f
 
 .ends strongarm
