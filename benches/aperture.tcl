@@ -177,7 +177,8 @@ proc aperture::sweep {delays} {
     foreach {name input threshold output clock} $slicers {
         lappend signals v($output)
     }
-    lappend signals v(xeven.in_p) v(xeven.ref_p) v(xeven.in_n) v(xeven.ref_n)
+    lappend signals v(xeven.in_p) v(xeven.ref_p) v(xeven.in_n) v(xeven.ref_n) \
+        v(xerr.in_c) v(xerr.ref_c)
     aperture::simulate aperture_sweep $crossings $edges [expr {$start + $cycles * $period}] $signals
     return [bench::values [bench::python -m coeffshift.aperture sweep --data aperture_sweep.dat \
         --plan aperture_plan.txt --paths aperture_paths.txt --slicers {*}[aperture::names] \

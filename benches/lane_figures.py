@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from coeffshift.aperture import load_aperture
+from coeffshift.aperture import load_aperture, load_centre
 from coeffshift.measure import (MeasurementError, comparator_margin, compare_bits,
                                 energy_per_bit, inner_vertical_margin, kick, read_bits,
                                 read_wrdata, rising_edges, sample_at)
@@ -188,7 +188,8 @@ def figures(args):
     # error bits beside their even bits (DR-1), at the centre slicer's aperture
     centre = instants + (apertures["ec"] - aperture_s)
     out["err_alignment_errors"] = error_alignment(t, waves, centre, index, data, errors,
-                                                  result, args.warmup)
+                                                  result, args.warmup,
+                                                  load_centre(args.aperture))
 
     # energy over the compared bits, vtt left out
     start, stop = float(instants[0]), float(instants[-1])
@@ -204,9 +205,13 @@ def figures(args):
     return out
 
 
-def error_alignment(t, waves, instants, index, data, errors, result, warmup):
+def error_alignment(t, waves, instants, index, data, errors, result, warmup,
+                    comparator=(1.0, 0.0)):
     """Centre error bits that differ from the decision predicted at their
-    even bit's instant, on the centre comparator's differential input."""
+    even bit's instant, on the centre comparator's differential input. The
+    kicked input is taken back to the undisturbed one by the comparator's
+    (gain, offset) from the aperture bench."""
+    gain, offset = comparator
     by_index = dict(zip(index.tolist(), instants.tolist()))
     mismatches = 0
     checked = 0
@@ -219,8 +224,9 @@ def error_alignment(t, waves, instants, index, data, errors, result, warmup):
             if bit_index not in by_index:
                 continue
             instant = [by_index[bit_index]]
-            level = float(sample_at(t, waves["in_c"], instant)[0]
-                          - sample_at(t, waves["ref_c"], instant)[0])
+            kicked = float(sample_at(t, waves["in_c"], instant)[0]
+                           - sample_at(t, waves["ref_c"], instant)[0])
+            level = (kicked - offset) / gain
             if abs(level) < AMBIGUOUS_V:
                 continue
             checked += 1

@@ -154,8 +154,9 @@ three corners of one whole sign-off run. The findings continue the numbering.
      - high
      - An aperture bench finds each slicer's sampling instant and its kicked gain and shift at
        each corner. The lane reads the comparator's differential input (in_p − ref_p after a one,
-       in_n − ref_n after a zero, in_c − ref_c for DR-1) at that instant, and the model samples
-       its pulse response there and applies the same gain and shift.
+       in_n − ref_n after a zero, in_c − ref_c for DR-1, taken back by the centre comparator's
+       own gain and shift) at that instant, and the model samples its pulse response there and
+       applies the same gain and shift.
      - aperture bench (rows slicer_aperture, slicer_kick_offset) and the lane at three corners
        (rows margin_agreement and err_alignment, figure lane.kick_mv)
      - built

@@ -160,7 +160,7 @@ def write_wrdata(path, t, vectors):
 def sweep_case(tmp_path, instant_ps, period=1e-9, clock_delay=150 * PS, path=15 * PS,
                gain=0.8, shift=-3e-3, slope=0.4e9):
     """Even slicers ep, en and ec sampling at instant_ps after clk_even, one
-    ramp a cycle, the data comparators' inputs kicked to gain and shift."""
+    ramp a cycle, the comparators' inputs kicked to gain and shift."""
     vdd = 1.8
     offsets = np.arange(-60, 37, 4) * PS
     cycles = 2 * offsets.size + 2
@@ -184,7 +184,8 @@ def sweep_case(tmp_path, instant_ps, period=1e-9, clock_delay=150 * PS, path=15 
     (tmp_path / "paths.txt").write_text(f"ep even {path:.6e} {slope}\nen even {path:.6e} {slope}\n"
                                         f"ec even {path:.6e} {slope}\n")
     write_wrdata(tmp_path / "sweep.dat", t, [clk_even, clk_odd, q, q, q,
-                                             signal, threshold, signal, threshold])
+                                             signal, threshold, signal, threshold,
+                                             signal, threshold])
     return ["sweep", "--data", str(tmp_path / "sweep.dat"), "--plan", str(tmp_path / "plan.txt"),
             "--paths", str(tmp_path / "paths.txt"), "--slicers", "ep:even", "en:even", "ec:even",
             "--vdd", "1.8", "--out", str(tmp_path / "aperture.json")]
@@ -205,6 +206,21 @@ def test_sweep_command_finds_the_comparator_gain_and_offset(tmp_path, gain, shif
     comparator = aperture.load_comparator(tmp_path / "aperture.json")
     assert comparator["ep"][0] == pytest.approx(gain, rel=0.03)
     assert comparator["en"][1] == pytest.approx(shift, abs=0.3e-3)
+
+
+@pytest.mark.parametrize("gain, shift", [(0.8, -3e-3), (1.0, 2e-3)])
+def test_sweep_command_finds_the_centre_gain_and_offset(tmp_path, gain, shift):
+    assert aperture.main(sweep_case(tmp_path, -5.0, gain=gain, shift=shift)) == 0
+    centre_gain, centre_offset = aperture.load_centre(tmp_path / "aperture.json")
+    assert centre_gain == pytest.approx(gain, rel=0.03)
+    assert centre_offset == pytest.approx(shift, abs=0.3e-3)
+
+
+def test_a_record_without_the_centre_comparator_fails(tmp_path):
+    record = {"gain": {"ep": 0.9, "en": 0.9}, "kicked_offset_v": {"ep": 0.0, "en": 0.0}}
+    (tmp_path / "aperture.json").write_text(json.dumps(record))
+    with pytest.raises(ApertureError):
+        aperture.load_centre(tmp_path / "aperture.json")
 
 
 def test_input_gain_of_a_line():

@@ -196,6 +196,22 @@ def test_a_kick_shared_by_both_comparator_inputs_changes_no_error_bit():
                                         warmup=0) == 0
 
 
+def test_error_bits_are_judged_at_the_comparator_s_kicked_offset():
+    t, waves, instants, index, data, errors, result = alignment_case()
+    # every level 2 mV under ref_c on the kicked input, which the comparator
+    # with a -4 mV kicked offset still reads as a one
+    waves = {"in_c": np.full_like(t, 1.298), "ref_c": waves["ref_c"]}
+    errors[:] = 0
+    for word in range(errors.shape[0]):
+        for position in range(4):
+            errors[word, 3 * position + 1] = 1
+    assert lane_figures.error_alignment(t, waves, instants, index, data, errors, result,
+                                        warmup=0, comparator=(0.9, -4e-3)) == 0
+    mismatches = lane_figures.error_alignment(t, waves, instants, index, data, errors, result,
+                                              warmup=0, comparator=(0.9, 4e-3))
+    assert mismatches == index.size
+
+
 def test_error_bits_one_word_late_are_mostly_wrong():
     t, waves, instants, index, data, errors, result = alignment_case()
     late = np.roll(errors, 1, axis=0)

@@ -243,7 +243,7 @@ def sweep_offsets(edges, plan_times, path_delay):
 
 def sweep(args):
     slicers = parse_slicers(args.slicers)
-    probed = ("ep", "en")
+    probed = ("ep", "en", "ec")
     t, values = read_wrdata(args.data, vectors=2 + len(slicers) + 2 * len(probed))
     edges = {"even": crossings(t, values[0], args.vdd / 2, "rise"),
              "odd": crossings(t, values[1], args.vdd / 2, "rise")}
@@ -291,9 +291,10 @@ def sweep(args):
             print(f"kicked_offset_{name}_mv = {shift * 1e3:.3f}")
 
     even = [name for name, clock in slicers if clock == "even"]
-    data = [name for name in probed if name in record["aperture_s"]]
-    if len(data) != 2:
-        raise ApertureError("the even data slicers ep and en must both be listed")
+    data = [name for name in ("ep", "en") if name in record["aperture_s"]]
+    if len(data) != 2 or "ec" not in record["aperture_s"]:
+        raise ApertureError("the even data slicers ep and en and the centre slicer ec "
+                            "must be listed")
     record["even_data_s"] = float(np.mean([record["aperture_s"][name] for name in data]))
     if args.kick:
         try:
@@ -355,6 +356,20 @@ def load_comparator(path):
             raise ApertureError(f"{path}: gain {gain} or offset {offset} of {name} is not usable")
         comparator[name] = (gain, offset)
     return comparator
+
+
+def load_centre(path):
+    """(gain, offset_v) of the centre error comparator's kicked input, so that
+    its decision point on the kicked differential is offset_v."""
+    record = read_record(path)
+    try:
+        gain = float(record["gain"]["ec"])
+        offset = float(record["kicked_offset_v"]["ec"])
+    except (KeyError, TypeError, ValueError):
+        raise ApertureError(f"{path}: no gain and kicked offset for ec") from None
+    if not (np.isfinite(gain) and np.isfinite(offset) and gain > 0):
+        raise ApertureError(f"{path}: gain {gain} or offset {offset} of ec is not usable")
+    return gain, offset
 
 
 def main(argv=None):

@@ -92,15 +92,18 @@ Two commands serve the project:
 
 Other targets run one part: `make synth`, `make gds` (the pair's GDS from layout/slicer_pair.tcl),
 `make layout` (the GDS, then `signoff extract` and the merged netlist that the lane simulates),
+`make flow` (coeffshift_ctrl through the stock OpenROAD flow scripts, as bench flow runs it),
 `make aperture` and `make pattern` (typical corner), `make trim-timing` (two trim samples at ss_hot
 against the trim bench's CPU budget), `make crossed` (block benches at the crossed corners of
 signoff/crossed/crossed.toml), `make plots` (the learning curves and the eye, bathtub and margin
-scan of doc/plots from named runs) and `make layout-png` (doc/plots/slicer_pair.png). None of these
-is part of CI.
+scan of doc/plots from named runs), `make energy` (the receive energy by block at tt, from
+signoff/energy/energy.toml) and `make layout-png` (doc/plots/slicer_pair.png). None of these is
+part of CI.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45,
-Icarus Verilog 13, Yosys with read_slang, Magic with the SKY130 tech files, tclsh, Python 3 with
-numpy, scipy, matplotlib, pytest and cocotb 2.1, and the SKY130 PDK under `$PDK_ROOT`.
+Icarus Verilog 13, Yosys with read_slang, Magic with the SKY130 tech files, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, tclsh, Python 3 with numpy, scipy, matplotlib, pytest
+and cocotb 2.1, and the SKY130 PDK under `$PDK_ROOT`.
 `make layout-png` also needs the Python at `$PYTHON_EXE`, which has the klayout module. `.ci/run`
 installs the distribution and Python packages and stops if a tool is missing. `signoff` judges
 every figure against the specification's limits, and its last line is the verdict: only SIGNOFF
@@ -115,12 +118,13 @@ The following table gives the folders.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and rx_lane.spice, the lane's top level |
 | layout/ | slicer_pair.tcl, the Magic script of the drawn even slicer pair |
+| flow/ | config.mk, the SDC and run.sh of coeffshift_ctrl's OpenROAD flow |
 | channel/ | channel.tcl and the channel netlist it generates |
 | rtl/ | coeffshift_ctrl, the logic, in SystemVerilog, one module a file |
 | tb/ | the logic's cocotb bench around the model, its reset test and the Icarus training |
 | benches/ | ngspice decks, the Tcl bench runner run.tcl and the figure scripts |
 | model/ | the Python budget model, training and measurement extractors |
-| signoff/ | sign-off configurations, the locked limits copies, the pending list, and crossed/ |
+| signoff/ | sign-off configurations, the locked limits copies, the pending list, crossed/ and energy/ |
 | tests/ | unit tests, with cases/ (inputs written here), fixtures/ and faults/ |
 | tools/ | plot and table generators, and merge_parallel.py for the pair's extracted netlist |
 | doc/ | datasheet, logic, model, drawn pair, crossed corners, failure notes, review table and plots |
