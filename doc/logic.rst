@@ -343,9 +343,10 @@ lands six cycles after the word:
 - h1 saturates at 0 and at the top of its field. Within one word it can reach only one of them, so
   the saturating sum is max(h1 + S, M) below mid-range and min(h1 + S, top + M') above it, with S,
   M and M' from the word's prefix sums (Lindley's recursion).
-- one − zero is always −u, 0 or +u, with u = 2^k LSB. The count of rebalances of a word follows a
-  play operator on the prefix sums, computed for all three starting values, and the last stage
-  picks one.
+- one − zero is always −u, 0 or +u, with u = 2^k LSB. After a word it is 0 if its value before
+  the word plus the word's level steps is an even multiple of u. Otherwise it is u with the sign
+  of the last kept sample's step, or its value before the word if no sample was kept. The count
+  of rebalances follows for all three starting values, and the last stage picks one.
 - one, zero and Vref then move once by the word's level steps and rebalances. The step register is
   taken at each preset, so one − zero keeps to multiples of u.
 

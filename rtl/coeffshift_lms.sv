@@ -38,21 +38,15 @@ module coeffshift_lms (
     // pipeline stages, and one short step a cycle applies it:
     //   h1    saturating sum, max(h1 + S, M) near 0 or min(h1 + S, top + M')
     //         near the top, S and M from the word's prefix sums
-    //   D     one - zero, always -u, 0 or +u, so the count of rebalances R is
-    //         found for each of the three starting values in advance
+    //   D     one - zero, always -u, 0 or +u. After the word it is 0 when
+    //         D/u plus the word's level steps is even, and otherwise u with
+    //         the sign of the last kept step (D itself if none was kept).
+    //         The count of rebalances R follows for each starting D.
     //   one, zero, Vref move by the word's level steps and by R.
 
     localparam int H1_TOP     = 2047;
     localparam int LEVEL_TOP  = 4095;
     localparam int VREF_TOP   = 8191;
-
-    function automatic logic signed [4:0] clamp5(input logic signed [4:0] value,
-                                                 input logic signed [4:0] low,
-                                                 input logic signed [4:0] high);
-        if (value < low)  return low;
-        if (value > high) return high;
-        return value;
-    endfunction
 
     logic [2:0] shift;
 
@@ -106,6 +100,7 @@ module coeffshift_lms (
     logic signed [5:0]        pair_sum [4];
     logic signed [5:0]        quad_sum [2];
     logic signed [5:0]        prefix [8];
+    logic                     last_up, last_down;
 
     always_comb begin
         for (int k = 0; k < 4; k++)
@@ -120,10 +115,21 @@ module coeffshift_lms (
         prefix[5] = quad_sum[0] + pair_sum[2];
         prefix[6] = quad_sum[0] + pair_sum[2] + 6'(step_value[6]);
         prefix[7] = quad_sum[0] + quad_sum[1];
+
+        // Sign of the last kept sample's step
+        last_up   = 1'b0;
+        last_down = 1'b0;
+        for (int i = 0; i < 8; i++) begin
+            if (step_value[i] != 3'sd0) begin
+                last_up   = !step_value[i][2];
+                last_down = step_value[i][2];
+            end
+        end
     end
 
     logic                     first_valid;
     logic                     first_level_one, first_previous_wanted;
+    logic                     first_last_up, first_last_down;
     logic signed [5:0]        first_prefix [8];
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -131,92 +137,89 @@ module coeffshift_lms (
             first_valid           <= 1'b0;
             first_level_one       <= 1'b0;
             first_previous_wanted <= 1'b0;
+            first_last_up         <= 1'b0;
+            first_last_down       <= 1'b0;
             for (int i = 0; i < 8; i++) first_prefix[i] <= '0;
         end else begin
             first_valid <= step_valid && !preset && !restart;
             if (step_valid) begin
                 first_level_one       <= step_level_one;
                 first_previous_wanted <= step_previous_wanted;
+                first_last_up         <= last_up;
+                first_last_down       <= last_down;
                 for (int i = 0; i < 8; i++) first_prefix[i] <= prefix[i];
             end
         end
     end
 
     // ------------------------------------------------------------------------
-    // Stage 3: rebalance bounds after each sample, composed in pairs
+    // Stage 3: h1 saturation points of each sample, extremes in pairs
     // ------------------------------------------------------------------------
 
-    // Rebalances as a play operator: after sample k, R lies within floor and
-    // ceil of (D/u + prefix) / 2 and moves as little as possible. Each sample
-    // is a clamp, and clamps compose into a clamp, so a tree replaces the
-    // chain: clamp(a, b) then clamp(c, d) is clamp(clamp(a, c, d), clamp(b, c, d)).
-    logic signed [6:0]        target;
-    logic signed [4:0]        step_low [3][8];
-    logic signed [4:0]        step_high [3][8];
-    logic signed [4:0]        pair_low [3][4];
-    logic signed [4:0]        pair_high [3][4];
-    logic signed [5:0]        suffix [8];
-    logic signed [5:0]        pair_max [4];
-    logic signed [5:0]        pair_min [4];
+    // h1 steps with s = +1 after a one and -1 after a zero. Sample j's margin
+    // -s * prefix and its bound s * suffix differ by the word's h1 sum alone,
+    // so one compare on the margins picks both, and no subtraction follows
+    // the extremes.
+    logic signed [5:0]        margin [8];
+    logic signed [5:0]        bound [8];
+    logic                     first_above [4];
+    logic signed [5:0]        pair_margin_max [4];
+    logic signed [5:0]        pair_margin_min [4];
+    logic signed [5:0]        pair_bound_max [4];
+    logic signed [5:0]        pair_bound_min [4];
 
     always_comb begin
-        for (int q = 0; q < 3; q++) begin
-            for (int k = 0; k < 8; k++) begin
-                target          = 7'(first_prefix[k]) + 7'(q - 1);
-                step_low[q][k]  = 5'(target >>> 1);
-                step_high[q][k] = 5'(target >>> 1) + 5'(target[0]);
-            end
-            for (int k = 0; k < 4; k++) begin
-                pair_low[q][k]  = clamp5(step_low[q][2 * k], step_low[q][2 * k + 1],
-                                         step_high[q][2 * k + 1]);
-                pair_high[q][k] = clamp5(step_high[q][2 * k], step_low[q][2 * k + 1],
-                                         step_high[q][2 * k + 1]);
-            end
+        for (int j = 0; j < 8; j++) begin
+            margin[j] = first_previous_wanted ? -first_prefix[j] : first_prefix[j];
+            bound[j]  = first_previous_wanted ? first_prefix[7] - first_prefix[j]
+                                              : first_prefix[j] - first_prefix[7];
         end
-
-        // Level steps after each sample, for the h1 bounds
-        for (int j = 0; j < 8; j++) suffix[j] = first_prefix[7] - first_prefix[j];
         for (int k = 0; k < 4; k++) begin
-            pair_max[k] = (suffix[2 * k] > suffix[2 * k + 1]) ? suffix[2 * k] : suffix[2 * k + 1];
-            pair_min[k] = (suffix[2 * k] < suffix[2 * k + 1]) ? suffix[2 * k] : suffix[2 * k + 1];
+            first_above[k] = first_previous_wanted ? first_prefix[2 * k] < first_prefix[2 * k + 1]
+                                                   : first_prefix[2 * k] > first_prefix[2 * k + 1];
+            pair_margin_max[k] = first_above[k] ? margin[2 * k] : margin[2 * k + 1];
+            pair_margin_min[k] = first_above[k] ? margin[2 * k + 1] : margin[2 * k];
+            pair_bound_max[k]  = first_above[k] ? bound[2 * k] : bound[2 * k + 1];
+            pair_bound_min[k]  = first_above[k] ? bound[2 * k + 1] : bound[2 * k];
         end
     end
 
     logic                     middle_valid;
     logic                     middle_level_one, middle_previous_wanted;
+    logic                     middle_last_up, middle_last_down;
     logic signed [5:0]        middle_total;
-    logic signed [4:0]        middle_low [3][4];
-    logic signed [4:0]        middle_high [3][4];
-    logic signed [5:0]        middle_max [4];
-    logic signed [5:0]        middle_min [4];
+    logic signed [5:0]        middle_margin_max [4];
+    logic signed [5:0]        middle_margin_min [4];
+    logic signed [5:0]        middle_bound_max [4];
+    logic signed [5:0]        middle_bound_min [4];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             middle_valid           <= 1'b0;
             middle_level_one       <= 1'b0;
             middle_previous_wanted <= 1'b0;
+            middle_last_up         <= 1'b0;
+            middle_last_down       <= 1'b0;
             middle_total           <= '0;
             for (int k = 0; k < 4; k++) begin
-                middle_max[k] <= '0;
-                middle_min[k] <= '0;
-                for (int q = 0; q < 3; q++) begin
-                    middle_low[q][k]  <= '0;
-                    middle_high[q][k] <= '0;
-                end
+                middle_margin_max[k] <= '0;
+                middle_margin_min[k] <= '0;
+                middle_bound_max[k]  <= '0;
+                middle_bound_min[k]  <= '0;
             end
         end else begin
             middle_valid <= first_valid && !preset && !restart;
             if (first_valid) begin
                 middle_level_one       <= first_level_one;
                 middle_previous_wanted <= first_previous_wanted;
+                middle_last_up         <= first_last_up;
+                middle_last_down       <= first_last_down;
                 middle_total           <= first_prefix[7];
                 for (int k = 0; k < 4; k++) begin
-                    middle_max[k] <= pair_max[k];
-                    middle_min[k] <= pair_min[k];
-                    for (int q = 0; q < 3; q++) begin
-                        middle_low[q][k]  <= pair_low[q][k];
-                        middle_high[q][k] <= pair_high[q][k];
-                    end
+                    middle_margin_max[k] <= pair_margin_max[k];
+                    middle_margin_min[k] <= pair_margin_min[k];
+                    middle_bound_max[k]  <= pair_bound_max[k];
+                    middle_bound_min[k]  <= pair_bound_min[k];
                 end
             end
         end
@@ -226,47 +229,48 @@ module coeffshift_lms (
     // Stage 4: h1 bounds and rebalances for each starting D
     // ------------------------------------------------------------------------
 
-    logic signed [4:0]        quad_low [3][2];
-    logic signed [4:0]        quad_high [3][2];
-    logic signed [4:0]        word_low, word_high;
-    logic signed [4:0]        rebalances [3];
-    logic signed [5:0]        quad_max [2];
-    logic signed [5:0]        quad_min [2];
-    logic signed [5:0]        suffix_max, suffix_min;
+    logic                     upper [2];
+    logic                     lower [2];
+    logic signed [5:0]        quad_margin_max [2];
+    logic signed [5:0]        quad_margin_min [2];
+    logic signed [5:0]        quad_bound_max [2];
+    logic signed [5:0]        quad_bound_min [2];
+    logic                     word_upper, word_lower;
     logic signed [5:0]        h1_sum, h1_low, h1_high;
     logic signed [6:0]        h1_low_margin, h1_high_margin;
+    logic signed [4:0]        half;
+    logic signed [4:0]        rebalances [3];
 
     always_comb begin
-        for (int q = 0; q < 3; q++) begin
-            for (int k = 0; k < 2; k++) begin
-                quad_low[q][k]  = clamp5(middle_low[q][2 * k], middle_low[q][2 * k + 1],
-                                         middle_high[q][2 * k + 1]);
-                quad_high[q][k] = clamp5(middle_high[q][2 * k], middle_low[q][2 * k + 1],
-                                         middle_high[q][2 * k + 1]);
-            end
-            word_low      = clamp5(quad_low[q][0], quad_low[q][1], quad_high[q][1]);
-            word_high     = clamp5(quad_high[q][0], quad_low[q][1], quad_high[q][1]);
-            rebalances[q] = clamp5(5'sd0, word_low, word_high);
-        end
-
         for (int k = 0; k < 2; k++) begin
-            quad_max[k] = (middle_max[2 * k] > middle_max[2 * k + 1]) ? middle_max[2 * k]
-                                                                      : middle_max[2 * k + 1];
-            quad_min[k] = (middle_min[2 * k] < middle_min[2 * k + 1]) ? middle_min[2 * k]
-                                                                      : middle_min[2 * k + 1];
+            upper[k] = middle_margin_max[2 * k] > middle_margin_max[2 * k + 1];
+            lower[k] = middle_margin_min[2 * k] < middle_margin_min[2 * k + 1];
+            quad_margin_max[k] = upper[k] ? middle_margin_max[2 * k] : middle_margin_max[2 * k + 1];
+            quad_bound_max[k]  = upper[k] ? middle_bound_max[2 * k] : middle_bound_max[2 * k + 1];
+            quad_margin_min[k] = lower[k] ? middle_margin_min[2 * k] : middle_margin_min[2 * k + 1];
+            quad_bound_min[k]  = lower[k] ? middle_bound_min[2 * k] : middle_bound_min[2 * k + 1];
         end
-        suffix_max = (quad_max[0] > quad_max[1]) ? quad_max[0] : quad_max[1];
-        suffix_min = (quad_min[0] < quad_min[1]) ? quad_min[0] : quad_min[1];
-
-        // h1 steps with s = +1 after a one and -1 after a zero
-        h1_sum  = middle_previous_wanted ? middle_total : -middle_total;
-        h1_low  = middle_previous_wanted ? suffix_max : -suffix_min;
-        h1_high = middle_previous_wanted ? suffix_min : -suffix_max;
+        word_upper = quad_margin_max[0] > quad_margin_max[1];
+        word_lower = quad_margin_min[0] < quad_margin_min[1];
 
         // Saturation points less the move, for the compare on h1 alone
-        h1_low_margin  = 7'(h1_low) - 7'(h1_sum);
-        h1_high_margin = 7'(h1_high) - 7'(h1_sum);
+        h1_low_margin  = 7'(word_upper ? quad_margin_max[0] : quad_margin_max[1]);
+        h1_high_margin = 7'(word_lower ? quad_margin_min[0] : quad_margin_min[1]);
+        h1_low         = word_upper ? quad_bound_max[0] : quad_bound_max[1];
+        h1_high        = word_lower ? quad_bound_min[0] : quad_bound_min[1];
+        h1_sum         = middle_previous_wanted ? middle_total : -middle_total;
 
+        // R = (D/u + total - D after the word) / 2 for D/u = -1, 0, +1
+        half = 5'(middle_total >>> 1);
+        if (!middle_total[0]) begin
+            rebalances[0] = middle_last_up ? half - 5'sd1 : half;
+            rebalances[1] = half;
+            rebalances[2] = middle_last_down ? half + 5'sd1 : half;
+        end else begin
+            rebalances[0] = half;
+            rebalances[1] = middle_last_down ? half + 5'sd1 : half;
+            rebalances[2] = half + 5'sd1;
+        end
     end
 
     logic                     second_valid;
