@@ -14,6 +14,11 @@ and a second adaptation. It then sets the word boundary again and delivers align
 running PRBS7 error count. Every figure that the
 adaptation produces equals ``model/coeffshift/lms.py`` bit for bit on the same decisions.
 
+clk is the memory controller's clock and rx_clk is divided from the strobe. The two come from
+different sources with no fixed phase, so the FIFO treats them as asynchronous. Only its Gray
+pointers and the overflow flag pass through synchronisers, and a memory word is read only after
+its write pointer has crossed.
+
 2. Ports
 ========
 
@@ -28,7 +33,7 @@ The ports are those of the analog top's controller side.
      - Description
    * - clk
      - in
-     - 125 MHz controller clock, mesochronous with rx_clk
+     - 125 MHz controller clock, asynchronous to rx_clk
    * - rst_n
      - in
      - reset, asserted asynchronously, released through a two-flop synchroniser in each domain

@@ -44,10 +44,13 @@ set_load 0.015 [all_outputs]
 # FIFO crossing
 # ------------------------------------------------------------------------------
 
-# Exception: the Gray pointers are the only paths between clk and rx_clk that
-# a synchroniser samples. Each bit must reach the first stage within one
-# rx_clk period, so that the bits of one pointer never straddle two steps.
-# Hold across asynchronous clocks has no meaning and is left out.
+# clk and rx_clk come from different sources with no fixed phase, so every
+# path between them is a crossing. Each keeps a bound on its datapath alone,
+# and hold across the two clocks has no meaning and is left out.
+
+# Exception: the Gray pointers are sampled by a synchroniser. Each bit must
+# reach the first stage within one rx_clk period, so that the bits of one
+# pointer never straddle two steps.
 set write_pointer_first [get_cells {fifo.write_pointer_sync.first*}]
 set read_pointer_first  [get_cells {fifo.read_pointer_sync.first*}]
 set_max_delay 4.0 -ignore_clock_latency -from [get_clocks rx_clk] -to $write_pointer_first
@@ -55,11 +58,28 @@ set_max_delay 4.0 -ignore_clock_latency -from [get_clocks clk]    -to $read_poin
 set_false_path -hold -from [get_clocks rx_clk] -to $write_pointer_first
 set_false_path -hold -from [get_clocks clk]    -to $read_pointer_first
 
-# The FIFO memory and the overflow flag also cross from rx_clk to clk, and
-# rst_n reaches the rx_clk reset synchroniser. Nothing is declared for them,
-# so they are timed against the nearest edges of the two clocks: 4 ns of
-# setup and a hold check at the same edge. For the memory that is tighter
-# than the two clk cycles that the write pointer's synchroniser leaves it.
+# Exception: a memory word is written at the rx_clk edge that steps the write
+# pointer, and read_data loads it only once that pointer has passed both
+# stages of its synchroniser, at least two clk periods later. One clk period
+# bounds the read path with half of that to spare. Short of an overflow,
+# which is flagged, the word is not written again before the read pointer
+# has moved past it and crossed back, so hold is not checked.
+set memory_words [get_cells {fifo.memory*}]
+set read_words   [get_cells {fifo.read_data*}]
+set_max_delay 8.0 -ignore_clock_latency -from $memory_words -to $read_words
+set_false_path -hold -from $memory_words -to $read_words
+
+# Exception: the overflow flag is one bit that only a reset clears, taken
+# into clk by a two-flop synchroniser. A capture one cycle late changes
+# nothing, and the bound keeps its route as short as the pointers'.
+set overflow_first [get_cells {overflow_sync.first*}]
+set_max_delay 4.0 -ignore_clock_latency -from [get_clocks rx_clk] -to $overflow_first
+set_false_path -hold -from [get_clocks rx_clk] -to $overflow_first
+
+# rst_n, clocked on clk, also releases the rx_clk reset synchroniser, which
+# takes the release into rx_clk. It is timed against the nearest edges of
+# the two clocks, because a clocked port keeps its recovery and removal
+# checks.
 
 # ------------------------------------------------------------------------------
 # Port budgets
