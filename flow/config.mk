@@ -61,4 +61,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.05
 
+# Repair after the tree and after global routing stops at 0.1 ns of setup
+# slack, which leaves room for the detailed route's parasitics.
+export SETUP_SLACK_MARGIN     = 0.1
+
 export POST_FINAL_REPORT_TCL  = $(FLOW_DIR)/corner_reports.tcl
