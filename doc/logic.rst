@@ -515,8 +515,30 @@ about 41 CPU seconds a corner.
 
 ``make synth``, part of ``make build``, maps coeffshift_ctrl to sky130_fd_sc_hd with Yosys
 (read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. It
-gives 9,887 cells and 92,036 µm² of cell area. OpenSTA in OpenROAD, after repair_design and
-repair_timing on the netlist before the BLOCK register, without placement or wire parasitics,
-gave −0.05 ns of setup slack at ss_100C_1v60 with clk at 8 ns and rx_clk at 4 ns. That estimate
-was not repeated on the present netlist, and the OpenROAD flow with placement and routing decides
-the slack.
+gives 8,703 cells and 83,793 µm² of cell area.
+
+The stock OpenROAD flow (``flow/run.sh``, signoff bench flow) places and routes the block with the
+constraints of ``flow/coeffshift_ctrl.sdc`` and times it at ss_100C_1v60 and ff_n40C_1v95 with a
+5 % derate. Its run on the present RTL gave the figures of the following table, on a die of
+490 × 490 µm with 10,262 cells besides fill and taps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - worst setup slack, ss_100C_1v60
+     - 0.084 ns
+   * - worst hold slack, ss_100C_1v60
+     - 0.270 ns
+   * - worst setup slack, ff_n40C_1v95
+     - 1.055 ns
+   * - worst hold slack, ff_n40C_1v95
+     - 0.088 ns
+   * - routing violations
+     - 0
+   * - antenna violations
+     - 0
+
+The worst setup path at the slow corner ends in stage 4 of the LMS update.
