@@ -14,6 +14,11 @@ and a second adaptation. It then sets the word boundary again and delivers align
 running PRBS7 error count. Every figure that the
 adaptation produces equals ``model/coeffshift/lms.py`` bit for bit on the same decisions.
 
+clk is the memory controller's clock and rx_clk is divided from the strobe. The two come from
+different sources with no fixed phase, so the FIFO treats them as asynchronous. Only its Gray
+pointers and the overflow flag pass through synchronisers, and a memory word is read only after
+its write pointer has crossed.
+
 2. Ports
 ========
 
@@ -28,7 +33,7 @@ The ports are those of the analog top's controller side.
      - Description
    * - clk
      - in
-     - 125 MHz controller clock, mesochronous with rx_clk
+     - 125 MHz controller clock, asynchronous to rx_clk
    * - rst_n
      - in
      - reset, asserted asynchronously, released through a two-flop synchroniser in each domain
@@ -343,9 +348,10 @@ lands six cycles after the word:
 - h1 saturates at 0 and at the top of its field. Within one word it can reach only one of them, so
   the saturating sum is max(h1 + S, M) below mid-range and min(h1 + S, top + M') above it, with S,
   M and M' from the word's prefix sums (Lindley's recursion).
-- one − zero is always −u, 0 or +u, with u = 2^k LSB. The count of rebalances of a word follows a
-  play operator on the prefix sums, computed for all three starting values, and the last stage
-  picks one.
+- one − zero is always −u, 0 or +u, with u = 2^k LSB. After a word it is 0 if its value before
+  the word plus the word's level steps is an even multiple of u. Otherwise it is u with the sign
+  of the last kept sample's step, or its value before the word if no sample was kept. The count
+  of rebalances follows for all three starting values, and the last stage picks one.
 - one, zero and Vref then move once by the word's level steps and rebalances. The step register is
   taken at each preset, so one − zero keeps to multiples of u.
 
@@ -509,8 +515,30 @@ about 41 CPU seconds a corner.
 
 ``make synth``, part of ``make build``, maps coeffshift_ctrl to sky130_fd_sc_hd with Yosys
 (read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. It
-gives 9,887 cells and 92,036 µm² of cell area. OpenSTA in OpenROAD, after repair_design and
-repair_timing on the netlist before the BLOCK register, without placement or wire parasitics,
-gave −0.05 ns of setup slack at ss_100C_1v60 with clk at 8 ns and rx_clk at 4 ns. That estimate
-was not repeated on the present netlist, and the OpenROAD flow with placement and routing decides
-the slack.
+gives 8,703 cells and 83,793 µm² of cell area.
+
+The stock OpenROAD flow (``flow/run.sh``, signoff bench flow) places and routes the block with the
+constraints of ``flow/coeffshift_ctrl.sdc`` and times it at ss_100C_1v60 and ff_n40C_1v95 with a
+5 % derate. Its run on the present RTL gave the figures of the following table, on a die of
+490 × 490 µm with 10,262 cells besides fill and taps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - worst setup slack, ss_100C_1v60
+     - 0.084 ns
+   * - worst hold slack, ss_100C_1v60
+     - 0.270 ns
+   * - worst setup slack, ff_n40C_1v95
+     - 1.055 ns
+   * - worst hold slack, ff_n40C_1v95
+     - 0.088 ns
+   * - routing violations
+     - 0
+   * - antenna violations
+     - 0
+
+The worst setup path at the slow corner ends in stage 4 of the LMS update.
