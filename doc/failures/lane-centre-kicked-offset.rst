@@ -16,3 +16,9 @@ take the shift into account through the model, and the DR-1 check did not.
 Fix. The aperture bench now probes the centre comparator's inputs as well and records its kicked
 gain and offset, and the DR-1 check takes each kicked input back to the undisturbed one with them
 before it compares the sign and applies the 2 mV band.
+
+The lane at ss_hot then gave err_alignment_errors = 0 with the same 144 bits compared and the
+same margin of 85.75 mV (signoff sim of lane at ss_hot). The centre comparator's kicked gain
+was 0.869 and its kicked offset −3.40 mV, so the input of −2.09 mV stands for an undisturbed
++1.5 mV, inside the 2 mV band.
+
