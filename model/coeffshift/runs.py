@@ -8,7 +8,6 @@ the bench's "name = number" figures in command.log and, for the blocks and
 lane benches, trace.json of the logic's training.
 """
 
-import json
 import math
 import pathlib
 import re
@@ -17,7 +16,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import eye
-from .measure import MeasurementError
+from .measure import MeasurementError, read_json
 from .training import h1_volts, settle_words
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
@@ -137,12 +136,7 @@ class Curves:
 
 def read_trace(path):
     """Curves of a trace.json that `coeffshift.train --trace` wrote."""
-    try:
-        record = json.loads(pathlib.Path(path).read_text(encoding="utf-8"))
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error.strerror}") from error
-    except ValueError as error:
-        raise MeasurementError(f"{path}: not valid JSON ({error})") from error
+    record = read_json(path, ())
     try:
         h1 = np.asarray(record["h1_lsb"], dtype=float)
         dlev = np.asarray(record["dlev_mv"], dtype=float)
@@ -216,12 +210,7 @@ class Codes:
 
 def read_codes(path):
     """Trained codes, applied thresholds, sampling instant and margin scan of a codes.json."""
-    try:
-        record = json.loads(pathlib.Path(path).read_text(encoding="utf-8"))
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error.strerror}") from error
-    except ValueError as error:
-        raise MeasurementError(f"{path}: not valid JSON ({error})") from error
+    record = read_json(path, ())
     try:
         codes = {key: record[key] for key in CODE_KEYS}
         thresholds = record["thresholds_v"]
