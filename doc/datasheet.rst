@@ -17,58 +17,410 @@ LMS, so every update adds a word with one set bit.
 Every threshold is VDDQ − R_T·I_LSB·code. The unit current is VDDQ·k/R_B from the same poly as
 R_T, so the LSB is VDDQ/600 (3.0 mV at 1.8 V) at every process corner.
 
-2. Ports
+The receiver has two parts. The analog top (circuits/rx_lane.spice) holds the terminations, the
+slicers with their threshold DACs, the strobe path, the DFE muxes and the deserialisers. The even
+slicer pair is drawn in Magic (layout/slicer_pair.tcl) and the odd half uses the same layout. The
+controller, coeffshift_ctrl (rtl/, SystemVerilog), runs calibration, training and adaptation and
+drives every code of the analog top.
+
+2. Operation
+============
+
+Training starts by itself when rst_n is released and again at every write of CONTROL bit 0. The
+controller first calibrates the seven slicers. cal_en switches every slicer input from the pad to
+VCAL, which follows the Vref code, and each slicer's trim is searched until its decisions are ones
+half the time. A slicer whose trim reaches ±15 codes without a crossing sets its CAL_FAILED bit
+and cal_fail.
+
+The controller then scans dly_code from 0 to 63 with h1 at its first preset and takes the centre
+of the error-free window. If no window is found, the scan is repeated at the second preset. The
+word boundary is set next from the alignment pattern (register PATTERN), which the memory
+controller must send while STATUS reads phase 3 or 7. No alignment runs before the first scan,
+because no single dly_code lies inside the eye with margin at every corner.
+
+Adaptation runs log-log LMS on h1, the one and zero levels and Vref for FIRST_WORDS words, scans
+the strobe delay again with the adapted codes, adapts for SECOND_WORDS more words at the new
+centre and aligns the words once more. In run (phase 8), the codes of the first case are held,
+train_done is high and the PRBS7 checker counts errors in prbs_errors. After every reset or
+training, the word boundary is found again, because the divide-by-4 phase of the word clock
+follows the release of rst_n. The sequence, its settle times and time-outs are given in
+doc/logic.rst.
+
+3. Channel
+==========
+
+The channel is the project's own RLGC ladder model (channel/channel.tcl, which writes
+channel/channel.spice) from the DRAM pad to the controller pad: a 40 ps stub, a 30 ps connector,
+a 600 ps board trace and a 100 ps package, with skin-effect R–L and dielectric G–C branches and a
+lossless 40 Ω line for the rest of the delay. Each end carries 200 fF of pad and ESD. The loss is
+10.24 dB at 1 GHz between 40 Ω ports (channel bench). The DRAM driver is a bench model, a 40 Ω
+source with 60 ps edges that pulls the pad 500 mV below VDDQ at DC into the 40 Ω termination. No
+compliance with a standard is claimed. The channel's loss against frequency is plotted in
+doc/plots/channel_loss.png.
+
+4. Ports
 ========
 
-The analog top level, circuits/rx_lane.spice, has the ports below. Code buses are vdd-level CMOS
-inputs with bit 0 the least significant.
+4.1 Analog top
+--------------
+
+The analog top, circuits/rx_lane.spice, has the ports below. Code buses are vdd-level CMOS inputs
+with bit 0 the least significant. Their clock domain is that of the controller output that
+drives them. The analog top holds no register with a reset value of its own except the word
+clock divider, which rst_n clears.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 60
+   :widths: 24 8 7 15 46
 
    * - Port
-     - Direction
+     - Dir.
+     - Width
+     - Clock domain
      - Description
-   * - dq, dqs_t, dqs_c
+   * - dq
      - in
-     - pads, each with a 40 Ω poly termination to vtt
+     - 1
+     - 2 Gb/s data
+     - data pad, 40 Ω poly termination to vtt
+   * - dqs_t, dqs_c
+     - in
+     - 1, 1
+     - 1 GHz strobe
+     - strobe pads, each with a 40 Ω termination to vtt
    * - vtt
      - supply
-     - termination supply, tied to VDDQ on chip and kept apart so that its current is not counted
+     - 1
+     -
+     - termination supply, tied to VDDQ on chip and kept apart so that its current is counted
+       apart
    * - vddq, vdd, vss
      - supply
+     - 1 each
+     -
      - I/O supply (DACs, VCAL, bias), core supply, ground
-   * - ep0..7, en0..7, op0..7, on0..7
+   * - ep[7:0], en[7:0], op[7:0], on[7:0]
      - in
-     - data slicer threshold codes (even/odd half, +h1/−h1 slicer)
-   * - el0..7, ec0..7, eh0..7
+     - 8 each
+     - clk (static)
+     - data slicer threshold codes (even and odd half, +h1 and −h1 slicer)
+   * - el[7:0], ec[7:0], eh[7:0]
      - in
+     - 8 each
+     - clk (static)
      - error slicer threshold codes (low, centre, high)
-   * - vc0..7, cal_en
+   * - vc[7:0]
      - in
-     - calibration reference code, and the input muxes' select (VCAL when high)
-   * - dly0..5
+     - 8
+     - clk (static)
+     - calibration reference code
+   * - cal_en
      - in
+     - 1
+     - clk (static)
+     - input mux select, VCAL when high
+   * - dly[5:0]
+     - in
+     - 6
+     - clk (static)
      - strobe delay code
    * - rst_n
      - in
-     - divider reset, active low, released in step with clk_even inside clk_div
+     - 1
+     - asynchronous
+     - word clock divider reset, active low, released in step with clk_even inside clk_div
    * - rx_clk
      - out
+     - 1
+     - rx_clk
      - 250 MHz word clock
-   * - rx_data0..7
+   * - rx_data[7:0]
      - out
+     - 8
+     - rx_clk
      - bits e0 o0 e1 o1 e2 o2 e3 o3, e0 earliest
-   * - rx_err0..11
+   * - rx_err[11:0]
      - out
-     - error triplet (low, centre, high) for each of e0 to e3, rx_err[3i+0..2] for e_i
+     - 12
+     - rx_clk
+     - error triplet (low, centre, high) of e0 to e3, rx_err[3i+0..2] for e_i
 
-3. Blocks
+4.2 Controller
+--------------
+
+coeffshift_ctrl has the ports below. Every output is registered on clk except reg_rdata, and the
+reset values are those held while rst_n is low (Icarus, rtl/ at this release).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 7 11 10 43
+
+   * - Port
+     - Dir.
+     - Width
+     - Clock
+     - Reset
+     - Description
+   * - clk
+     - in
+     - 1
+     -
+     -
+     - 125 MHz controller clock
+   * - rst_n
+     - in
+     - 1
+     - async
+     -
+     - reset, asserted asynchronously, released through a two-flop synchroniser in each domain
+   * - rx_clk
+     - in
+     - 1
+     -
+     -
+     - 250 MHz word clock from the analog top
+   * - rx_data[7:0], rx_err[11:0]
+     - in
+     - 8, 12
+     - rx_clk
+     -
+     - decisions and error triplets from the deserialisers
+   * - reg_addr[5:0], reg_wdata[15:0], reg_we
+     - in
+     - 6, 16, 1
+     - clk
+     -
+     - register write on the rising edge of clk with reg_we high
+   * - reg_rdata[15:0]
+     - out
+     - 16
+     - clk
+     - as addressed
+     - register addressed by reg_addr, combinational read
+   * - thr_code_ep, _en, _op, _on, _el, _ec, _eh
+     - out
+     - 8 each
+     - clk
+     - 0
+     - threshold codes, saturating sums of Vref, h1, levels and trims
+   * - vcal_code[7:0]
+     - out
+     - 8
+     - clk
+     - 0
+     - the Vref code, so that VCAL follows Vref
+   * - cal_en
+     - out
+     - 1
+     - clk
+     - 0
+     - high during calibration
+   * - dly_code[5:0]
+     - out
+     - 6
+     - clk
+     - 0
+     - strobe delay code
+   * - word[15:0], word_valid
+     - out
+     - 16, 1
+     - clk
+     - 0, 0
+     - aligned word, bit 0 earliest, one a clk cycle
+   * - train_done
+     - out
+     - 1
+     - clk
+     - 0
+     - high in run, after a training that found both windows
+   * - cal_fail
+     - out
+     - 1
+     - clk
+     - 0
+     - a slicer's trim reached ±15 without a crossing
+   * - prbs_errors[15:0]
+     - out
+     - 16
+     - clk
+     - 0
+     - saturating count of checker errors in run
+
+5. Registers
+============
+
+The register file holds the settings of training and reads back every result. Access is RW for a
+setting, RO for a result and WO for a command (which reads 0). A write to an RO address is ignored.
+Reset values were read in Icarus while rst_n was low. Fields not listed read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 15 8 9 59
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0x00
+     - CONTROL
+     - WO
+     - 0x0000
+     - bit 0 start a training, bit 1 clear prbs_errors
+   * - 0x01
+     - STATUS
+     - RO
+     - 0x0001
+     - bits 3:0 phase (section 2 and doc/logic.rst), 4 train_done, 5 cal_fail, 6 scan failed,
+       7 alignment failed, 8 word time-out, 9 aligned, 10 second h1 preset in use, 11 FIFO
+       overflow, 12 levels or Vref out of range
+   * - 0x02
+     - STEP
+     - RW
+     - 0x0000
+     - bits 2:0 step, 5 + k with an update of 2^(k + exp) LSB, 0 to 5 (larger writes read 5)
+   * - 0x03
+     - OFFSET
+     - RW
+     - 0x0008
+     - bits 7:0 error slicer offset, LSB
+   * - 0x04
+     - H1_PRESETS
+     - RW
+     - 0x180c
+     - bits 5:0 first h1 preset (12), bits 13:8 second h1 preset (24), LSB
+   * - 0x05
+     - VREF_PRESET
+     - RW
+     - 0x0053
+     - bits 7:0 Vref code of calibration and of the first scan (83)
+   * - 0x06
+     - LEVEL_PRESET
+     - RW
+     - 0x0028
+     - bits 6:0 one and zero level presets (40), LSB
+   * - 0x07
+     - DLY_PRESET
+     - RW
+     - 0x0020
+     - bits 5:0 dly_code during calibration (32)
+   * - 0x08
+     - SLIP
+     - RW
+     - 0x0000
+     - bits 3:0 bit slip of word, 0 to 15; alignment sets it, a write overrides it
+   * - 0x09
+     - PATTERN
+     - RW
+     - 0x00ff
+     - bits 15:0 alignment pattern, bit 0 earliest; its 16 rotations must differ
+   * - 0x0a
+     - FIRST_WORDS
+     - RW
+     - 0x2000
+     - bits 15:0 words of the first adaptation (8192)
+   * - 0x0b
+     - SECOND_WORDS
+     - RW
+     - 0x4000
+     - bits 15:0 words of the second adaptation (16384)
+   * - 0x0c
+     - SCAN
+     - RW
+     - 0x4010
+     - bits 7:0 words counted at each dly_code (16), bits 15:8 settle words after every change of
+       codes or dly_code (64)
+   * - 0x0d
+     - WORD_TIMEOUT
+     - RW
+     - 0x0100
+     - bits 15:0 clk cycles without a word before the word time-out (256)
+   * - 0x0e
+     - ALIGN_TIMEOUT
+     - RW
+     - 0x0400
+     - bits 15:0 words before the alignment time-out (1024)
+   * - 0x0f
+     - DROP
+     - RW
+     - 0x0060
+     - bits 7:0 words dropped after every case switch (96); must cover the codes' latency and the
+       error DACs' settling
+   * - 0x10 to 0x16
+     - TRIM_EP .. TRIM_EH
+     - RO
+     - 0x0000
+     - trims of ep, en, op, on, el, ec, eh, two's complement, sign-extended
+   * - 0x17
+     - CAL_FAILED
+     - RO
+     - 0x0000
+     - bits 6:0 one a slicer, ep (bit 0) to eh (bit 6)
+   * - 0x18 to 0x1f
+     - CODE_EP .. CODE_EH, VCAL
+     - RO
+     - 0x0000
+     - bits 7:0 codes as driven
+   * - 0x20
+     - DLY_CODE
+     - RO
+     - 0x0000
+     - bits 5:0 dly_code as driven
+   * - 0x21
+     - H1
+     - RO
+     - 0x0000
+     - bits 10:0 h1 accumulator, five fractional bits
+   * - 0x22, 0x23
+     - ONE, ZERO
+     - RO
+     - 0x0000
+     - bits 13:0 level accumulators, five fractional bits, sign-extended to 16 bits
+   * - 0x24
+     - VREF
+     - RO
+     - 0x0000
+     - bits 12:0 Vref accumulator, five fractional bits
+   * - 0x25
+     - WINDOW
+     - RO
+     - 0x0000
+     - last scan's error-free window, bits 5:0 first code, bits 14:8 length
+   * - 0x26
+     - PHASE_WORDS
+     - RO
+     - 0x0000
+     - bits 15:0 words spent in the current phase
+   * - 0x27
+     - PRBS_ERRORS
+     - RO
+     - 0x0000
+     - bits 15:0 as the port
+   * - 0x28
+     - BLOCK
+     - RW
+     - 0x0100
+     - bits 9:0 words a case holds in adaptation (256), up to 1023; taken and read back as at
+       least DROP + 16
+   * - 0x29
+     - CAL_SETTLE
+     - RW
+     - 0x0100
+     - bits 9:0 settle words before the first count of each slicer in calibration (256)
+   * - 0x2a to 0x3f
+     -
+     - RO
+     - 0x0000
+     - unused
+
+6. Blocks
 =========
 
 Each leaf block is one SPICE file under circuits/. The sub-blocks strongarm, sr_latch, thr_dac,
-cal_mux, flop and latch are included by the leaves.
+cal_mux, flop and latch are included by the leaves. The drawn pair uses the device-only
+subcircuits strongarm_core, sr_latch_core, thr_dac_core and cal_mux_core, and the undrawn copies
+(the error slicers and the VCAL DAC) use the same devices with wire estimates taken from the drawn
+pair's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +440,7 @@ cal_mux, flop and latch are included by the leaves.
    * - cal_mux
      - two transmission gates, pad in operation and VCAL in calibration; a matching mux on the
        threshold side gives both comparator inputs the same source impedance
-   * - slicer_pair, err_slicers
+   * - slicer_pair (drawn), err_slicers
      - NMOS-input StrongARM with an SR latch behind two inverters, one thr_dac and two cal_mux
        a slicer
    * - dfe_mux
@@ -106,26 +458,155 @@ cal_mux, flop and latch are included by the leaves.
    * - clk_gen
      - pass-gate phase splitter and tapered buffers, cross-coupled between the halves
 
-4. Logic
+7. Drawn slicer pair
+====================
+
+The even slicer pair is drawn in Magic by layout/slicer_pair.tcl from the kit's device generators
+and is 136.84 × 170.9 µm (23,386 µm²). Its two halves are mirror images, each a threshold DAC
+below its slicer, and the clock reaches both comparators along equal branches from the axis. The
+DAC's current units form a common-centroid array with dummies, and the comparator's input pair is
+drawn A B B A with dummies. The pair passes DRC and LVS in its own configuration
+(signoff/slicer_pair.toml), and both halves of the lane simulate its extracted netlist, with
+parallel fingers merged. doc/extraction.rst describes the layout, the netlists and what
+extraction moves, and the picture is doc/plots/slicer_pair.png.
+
+.. image:: plots/slicer_pair.png
+   :width: 60 %
+
+8. Logic
 ========
 
 coeffshift_ctrl (rtl/, SystemVerilog) packs the deserialised bits, carries them to the 125 MHz
 controller clock through a Gray-pointer FIFO, calibrates the seven slicers, trains the strobe
 delay, adapts h1, the one and zero levels and Vref by log-log LMS, and sets the word boundary from
-a known pattern. Its ports, registers and training sequence are given in doc/logic.rst. The logic
-bench (rtl) runs it in Icarus around the model of each corner, and the blocks and lane benches
-train it in Icarus on the model of their own corner before the lane runs with its codes.
+a known pattern. Its training sequence, adaptation table and time-outs are given in
+doc/logic.rst. The logic bench (rtl) runs it in Icarus around the model of each corner, and the
+blocks and lane benches train it in Icarus on the model of their own corner before the lane runs
+with its codes. Yosys maps it to 8,703 sky130_fd_sc_hd cells and 83,793 µm² of cell area
+(``make synth``).
 
-5. Results
+The stock OpenROAD flow scripts place and route it for sky130hd from flow/config.mk and
+flow/coeffshift_ctrl.sdc (``make flow``, bench flow) on a die of 490 × 490 µm at 40 %
+utilisation, with 10,262 cells besides fill and taps. clk (125 MHz) and rx_clk (250 MHz) come
+from different sources with no fixed phase, so they are asynchronous. The FIFO's Gray pointers, its
+memory read and its overflow flag are the only paths between them, each bounded by a maximum delay
+on the datapath. Timing is checked at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty views with a
+5 % derate. The kit has no Liberty view at 1.71 V and 125 °C, and ss_100C_1v60 is its nearest slow
+view. The slacks are in the results table of section 9.
+
+9. Results
 ==========
 
-The results of the whole sign-off run are tabled in section 1 of the README, with the run and the
-source of each figure. Every figure is from schematics or the model, because no block is drawn yet.
-The lane carries 144 compared PRBS7 bits at each corner, which shows that the loop-unrolled DFE
-closes in transistors with the codes that the logic found, but proves no low error rate.
+@RESULTS@
 
-The termination draws about 34.5 mW from vtt at the typical corner, which the receive energy
-leaves out. Since thr_dac became current-steering, every DAC draws its full-scale current whatever
-its code. The dac bench's step run at tt draws 428.9 µA from vddq for two thr_dacs, VCAL and
-bias_gen at every code, against 119.8 µA to 188.3 µA before. The lane bench at tt gave 5.89
-pJ/bit after that change against 5.14 pJ/bit before it (both lane runs at tt on schematics).
+10. Training and eye
+====================
+
+The learning curves below come from coeffshift_ctrl trained in Icarus on the model of each
+corner's block runs (blocks bench at tt, ss_hot and ff_cold, ``make plots``). h1 enters the band of
+±2 LSB about the first post-cursor and stays there from the settling word marked in each panel.
+
+.. image:: plots/training.png
+   :width: 100 %
+
+The eye at ss_hot is shown next, on the comparator's differential input at the slicer's aperture,
+from the lane with the drawn pair's extracted netlist (192 bits simulated, 144 compared, no
+error) beside the model's eye on the same bits and codes. The bathtub and the margin scan against
+dly_code are from the model at the same corner. The bathtub's noise is the slicer's input-referred
+noise measured by the blocks bench (0.82 mV rms at ss_hot) and its jitter the clk_even random
+jitter measured there (1.24 ps rms). Its error rates are estimates.
+
+.. image:: plots/eye.png
+   :width: 100 %
+
+11. Energy by block
+===================
+
+The receive energy at tt is broken down by block in the following table, from one run of
+``make energy`` (signoff/energy/energy.toml at tt, drawn pair extracted, other blocks schematic).
+The run trains the logic on the model, runs the lane, and runs the same 192 PRBS7 bits with the
+same codes again with every block fed from its own vdd and vddq source. Power is averaged over
+the 142 bits between the first and last compared even samples, and no bit was in error in either
+run. The blocks add up to 6.236 pJ/bit, equal to that run's lane figure within 0.01 %. The
+termination draws 34.5 mW from vtt, which is counted apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Block
+     - vdd (pJ/bit)
+     - vddq (pJ/bit)
+     - Total (pJ/bit)
+     - Share
+   * - Data slicer pairs with their DACs, even and odd
+     - 0.814
+     - 0.484
+     - 1.298
+     - 20.8 %
+   * - Error slicers with their DACs
+     - 0.674
+     - 0.363
+     - 1.037
+     - 16.6 %
+   * - bias_gen and vcal_gen
+     - 0.000
+     - 0.144
+     - 0.144
+     - 2.3 %
+   * - dqs_rx
+     - 0.749
+     - 
+     - 0.749
+     - 12.0 %
+   * - dqs_delay
+     - 0.543
+     - 
+     - 0.543
+     - 8.7 %
+   * - clk_gen
+     - 1.366
+     - 
+     - 1.366
+     - 21.9 %
+   * - dfe_mux, five
+     - 0.211
+     - 
+     - 0.211
+     - 3.4 %
+   * - deser4, five
+     - 0.743
+     - 
+     - 0.743
+     - 11.9 %
+   * - clk_div
+     - 0.144
+     - 
+     - 0.144
+     - 2.3 %
+   * - Sum
+     - 5.245
+     - 0.991
+     - 6.236
+     - 100 %
+
+The strobe path (dqs_rx, dqs_delay and clk_gen) takes 43 % of the energy. Every DAC draws its
+full-scale current at every code, because its units are steered rather than switched off.
+
+12. What is not met
+===================
+
+signoff/pending lists every item that is not met, with its best figure, and CI prints it. At this
+release it holds the following.
+
+- The lane's transient costs more than the 1.5 CPU-s a bit of DR-16, and the lane and back-end
+  benches more than their CPU budgets (@CPU@).
+- The clk_even duty error exceeds its 10 ps budget at two crossed corners outside CI (−14.8 ps at
+  ss, −40 °C, 1.71 V and −11.8 ps at sf, −40 °C, doc/crossed_corners.rst).
+- signoff's report gives every row of signoff/coeffshift.toml the netlist "schematic", although
+  the pair is extracted. The lane's own figure extracted_msb_drain_v, read from a node that only
+  the extracted netlist has, stands in.
+
+The pair's clock to output at ss_hot is 241.6 ps against 250 (pair bench) and the slicer bench's
+245.7 ps against its 250, so little margin is left at the slow corner. The crossed corners were
+not rerun with the drawn pair.

@@ -238,13 +238,18 @@ def write_plan(stim_path, plan_path, levels, values, groups, divider):
     return stop
 
 
-def read_plan(path):
-    """Plan lines: index, slicer, change time, group, level and noise."""
+def split_lines(path):
+    """Fields of every line of a text file that is not blank."""
     try:
         with open(path, encoding="utf-8") as handle:
-            rows = [line.split() for line in handle if line.strip()]
+            return [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise NoiseError(f"{path}: {error.strerror}") from error
+
+
+def read_plan(path):
+    """Plan lines: index, slicer, change time, group, level and noise."""
+    rows = split_lines(path)
     plan = []
     for number, fields in enumerate(rows, start=1):
         try:
@@ -559,11 +564,7 @@ def write_points(path, rows):
 
 
 def read_points(path):
-    try:
-        with open(path, encoding="utf-8") as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise NoiseError(f"{path}: {error.strerror}") from error
+    rows = split_lines(path)
     points = []
     for number, fields in enumerate(rows, start=1):
         try:
