@@ -497,24 +497,346 @@ view. The slacks are in the results table of section 9.
 9. Results
 ==========
 
-@RESULTS@
+The figures of the following table come from one run of ``.ci/run`` (that is ``make test``) on a clean clone of commit
+fd83af3 with an empty HOME on 2026-12-20, which took 57 minutes on 8 cores and ended
+SIGNOFF PASS on both configurations (build folders build/signoff/coeffshift and build/signoff/slicer_pair). Both slicer
+pairs of the lane are the drawn pair (layout/slicer_pair.tcl), simulated from Magic's extracted
+netlist with capacitance only and its parallel fingers merged (doc/extraction.rst). Every other
+block is a schematic in ngspice with junction areas and estimated wire loads, and the estimates of
+the undrawn slicers and DACs follow the drawn pair's extraction. The pair's own bench runs on
+Magic's netlist as it stands. The lane ran 192 PRBS7 bits at each corner (32 of warm-up) with the
+codes that coeffshift_ctrl found in Icarus on the model of that corner, and compared the 144 that
+the deserialisers delivered after the pipeline filled. That proves no low error rate, and
+ngspice's devices are silent in transient. Rates from the model are estimates with the slicer
+noise and the clock jitter that the blocks bench measures at each corner (rows below). The lane's
+margin is read on the comparator's differential input at the slicer's aperture, which the
+aperture bench measures at each corner. The flow rows come from the stock OpenROAD flow at its own
+slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 % derate, and are given in the
+tt column. Limits marked (project) are the project's own rows from the design review, limits
+marked (budget) are CPU budgets of the design review, and the others are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 25
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Source
+   * - PRBS7 bit errors (compared bits)
+     - 0
+     - 0 (144)
+     - 0 (144)
+     - 0 (144)
+     - lane, extracted pair
+   * - Inner vertical margin, lane, mV
+     - ≥ 30 at ss_hot
+     - 75.2
+     - 85.8
+     - 71.1
+     - lane, extracted pair
+   * - Inner vertical margin, model, mV
+     -
+     - 76.9
+     - 87.7
+     - 72.5
+     - model on the lane bench's block runs
+   * - Model against lane on the margin, %
+     - ≤ 20
+     - 2.3
+     - 2.3
+     - 2.0
+     - lane and model
+   * - Error bits off their even bit (DR-1)
+     - 0 (project)
+     - 0
+     - 0
+     - 0
+     - lane, extracted pair
+   * - Receive energy, pJ/bit (vtt excluded)
+     - ≤ 10 at tt
+     - 6.23
+     - 5.48
+     - 7.08
+     - lane, extracted pair
+   * - Termination power from vtt, mW
+     -
+     - 34.5
+     - 30.0
+     - 39.2
+     - lane, extracted pair
+   * - Comparator kick at the aperture, median, mV
+     -
+     - −108.4
+     - −102.6
+     - −128.2
+     - lane, extracted pair
+   * - Pad kick at the aperture, mV
+     -
+     - −9.2
+     - −8.8
+     - −12.1
+     - aperture, extracted pair
+   * - Slicer aperture after clk_even, ps
+     - −50 to 50 (project)
+     - 23.4
+     - 33.3
+     - 17.7
+     - aperture, extracted pair
+   * - Offset of the +h1 data slicer at its aperture, mV
+     - ±8 (project)
+     - −0.79
+     - 0.01
+     - −1.44
+     - aperture, extracted pair
+   * - clk_even edge against the model's instant, ps
+     -
+     - 0.9
+     - 0.1
+     - 1.2
+     - lane, extracted pair
+   * - Lane transient, CPU-s a bit
+     - ≤ 1.5 (budget, DR-16)
+     - 2.22
+     - 2.17
+     - 2.44
+     - lane
+   * - Lane bench, CPU-s
+     - ≤ 720 (budget)
+     - 643
+     - 614
+     - 718
+     - lane
+   * - Energy, all ones against all zeros, pJ/bit
+     - ≤ 0.5 apart (project)
+     - 5.989 against 5.904
+     -
+     -
+     - pattern, extracted pair
+   * - Channel loss at 1 GHz, dB
+     - 10 to 10.5
+     - 10.24
+     -
+     -
+     - channel model
+   * - h1 range, mV
+     - ≥ 120
+     - 189.7
+     - 179.7
+     - 199.4
+     - dac, schematic
+   * - h1 step, smallest to largest, mV
+     - 0 to 4
+     - 3.01 to 3.01
+     - 2.85 to 2.85
+     - 3.16 to 3.17
+     - dac, schematic
+   * - DAC settling time constant, ns
+     -
+     - 88.2
+     - 117.4
+     - 65.9
+     - dac step run, extracted pair
+   * - Idle DAC and VCAL moves after a 130-code step, LSB
+     - ≤ 0.5 (project)
+     - 0.025
+     - 0.021
+     - 0.030
+     - dac step run, extracted pair
+   * - Strobe delay range, ps
+     - ≥ 500 at ff_cold
+     -
+     - 883
+     - 719
+     - delay, schematic
+   * - Largest strobe delay step, ps
+     - ≤ 25 at ss_hot
+     -
+     - 17.2
+     - 13.0
+     - delay, schematic
+   * - Flip code against the model's, codes
+     - −1 to 1 (project)
+     - −1
+     - −1
+     - 0
+     - flip, extracted pair
+   * - Pair clock to output at 10 mV, ps
+     - ≤ 250
+     - 185.2
+     - 241.6
+     - 144.9
+     - pair, Magic's extracted netlist
+   * - Slicer clock to output at 10 mV, ps
+     - ≤ 250 (project)
+     - 189.4
+     - 245.7
+     - 149.4
+     - slicer, extracted pair
+   * - Slicer input against VCAL in calibration, mV
+     - ≤ 1 (project)
+     - 0.30
+     - 0.63
+     - 0.18
+     - cal, extracted pair
+   * - VCAL ripple, every slicer clocked, mV
+     - ≤ 2 (project)
+     - 1.44
+     - 1.17
+     - 1.79
+     - cal, extracted pair
+   * - Residual offset after trim, worst (samples), mV
+     - ≤ 12
+     - 2.81 (20)
+     - 2.64 (20)
+     - 3.86 (20)
+     - trim, extracted pair, mismatch
+   * - First capture setup, slicer at 1 mV, ps
+     - ≥ 50 (project)
+     - 292
+     - 238
+     - 342
+     - backend, extracted pair
+   * - First capture hold, ps
+     - ≥ 50 (project)
+     - 496
+     - 500
+     - 490
+     - backend, extracted pair
+   * - Back-end bit errors (compared bits)
+     - 0 (project)
+     - 0 (180)
+     - 0 (180)
+     - 0 (180)
+     - backend, extracted pair
+   * - Slicer input-referred noise, mV rms
+     -
+     - 0.73
+     - 0.81
+     - 0.68
+     - blocks, .noise frozen in integration, extracted pair
+   * - Noise check, fitted against applied
+     -
+     - 1.02
+     - 0.86
+     - 0.83
+     - blocks, seeded transient, extracted pair
+   * - clk_even random jitter, ps rms
+     -
+     - 1.03
+     - 1.24
+     - 0.97
+     - blocks, .noise at the switching points, schematic
+   * - h1 settling, words
+     - ≤ 20,000
+     - 926
+     - 8,189
+     - 8,302
+     - logic trained on the model of the block runs
+   * - h1 error after settling, LSB
+     - ≤ 2
+     - 0.92
+     - 1.01
+     - 1.05
+     - logic trained on the model of the block runs
+   * - Trained dly_code
+     -
+     - 37
+     - 43
+     - 21
+     - logic trained on the model of the block runs
+   * - Timing margin at 1e-12 (estimate), UI
+     - ≥ 0.3 (stretch)
+     - 0.785
+     - 0.772
+     - 0.790
+     - model, with the measured noise and jitter above
+   * - Logic bench failed checks (checks)
+     - 0
+     - 0 (184)
+     -
+     -
+     - rtl, Icarus
+   * - Offset beyond the trim range flagged
+     - 1
+     - 1
+     -
+     -
+     - rtl, Icarus
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - reset, Icarus
+   * - Routing violations (flow)
+     - 0
+     - 0
+     -
+     -
+     - flow, OpenROAD, 5 % derate
+   * - Antenna violations (flow)
+     - 0
+     - 0
+     -
+     -
+     - flow, OpenROAD, 5 % derate
+   * - Setup slack, slow, ns (flow)
+     - ≥ 0
+     - 0.084
+     -
+     -
+     - flow, OpenROAD, 5 % derate
+   * - Hold slack, slow, ns (flow)
+     - ≥ 0
+     - 0.27
+     -
+     -
+     - flow, OpenROAD, 5 % derate
+   * - Setup slack, fast, ns (flow)
+     - ≥ 0
+     - 1.055
+     -
+     -
+     - flow, OpenROAD, 5 % derate
+   * - Hold slack, fast, ns (flow)
+     - ≥ 0
+     - 0.088
+     -
+     -
+     - flow, OpenROAD, 5 % derate
+
+The lane's transient misses the 1.5 CPU-s a bit of DR-16 at every corner (2.17 to 2.45 in that run),
+the lane bench took 614 to 718 CPU-s a corner against its 720 (up to 811 in earlier runs), and the back-end bench took 269 to 364
+CPU-s a corner against its 120. These stand in signoff/pending with the records of what was tried.
+signoff/pending also lists the clk_even duty error at two crossed corners outside CI
+(doc/crossed_corners.rst) and one 'tool:' item, the netlist label of the sign-off report. Faults
+planted in CI, in signoff/coeffshift.toml: a swapped DAC MSB (h1_monotonic), DAC bits 2 and 3
+swapped (h1_settle, a model row) and a missing dump switch (dac_step_cross), each made in the
+schematic and the drawn DAC alike, a wrong zero-level LMS sign and a short first calibration
+settle (both rtl_bench). In signoff/slicer_pair.toml: a missing clock via in the layout and a
+bit-2 slip in the DAC's schematic alone (both caught by LVS). All seven were caught in that run.
 
 10. Training and eye
 ====================
 
 The learning curves below come from coeffshift_ctrl trained in Icarus on the model of each
-corner's block runs (blocks bench at tt, ss_hot and ff_cold, ``make plots``). h1 enters the band of
-±2 LSB about the first post-cursor and stays there from the settling word marked in each panel.
+corner's block runs, the blocks bench at tt, ss_hot and ff_cold in the whole CI run of fd83af3
+(tools/plot_training.py, which ``make plots`` runs on fresh runs). h1 enters the band of ±2 LSB
+about the first post-cursor and stays there from the settling word marked in each panel (926,
+8,189 and 8,302 words).
 
 .. image:: plots/training.png
    :width: 100 %
 
 The eye at ss_hot is shown next, on the comparator's differential input at the slicer's aperture,
-from the lane with the drawn pair's extracted netlist (192 bits simulated, 144 compared, no
-error) beside the model's eye on the same bits and codes. The bathtub and the margin scan against
-dly_code are from the model at the same corner. The bathtub's noise is the slicer's input-referred
-noise measured by the blocks bench (0.82 mV rms at ss_hot) and its jitter the clk_even random
-jitter measured there (1.24 ps rms). Its error rates are estimates.
+from the lane bench of the same run with the drawn pair's extracted netlist (192 bits simulated,
+144 compared, no error), beside the model's eye on the same bits and codes. The bathtub and the
+margin scan against dly_code are from the model at the same corner. The bathtub's noise is the
+slicer's input-referred noise measured by the blocks bench (0.81 mV rms at ss_hot) and its jitter
+the clk_even random jitter measured there (1.24 ps rms). Its error rates are estimates.
 
 .. image:: plots/eye.png
    :width: 100 %
@@ -523,12 +845,12 @@ jitter measured there (1.24 ps rms). Its error rates are estimates.
 ===================
 
 The receive energy at tt is broken down by block in the following table, from one run of
-``make energy`` (signoff/energy/energy.toml at tt, drawn pair extracted, other blocks schematic).
-The run trains the logic on the model, runs the lane, and runs the same 192 PRBS7 bits with the
-same codes again with every block fed from its own vdd and vddq source. Power is averaged over
-the 142 bits between the first and last compared even samples, and no bit was in error in either
-run. The blocks add up to 6.236 pJ/bit, equal to that run's lane figure within 0.01 %. The
-termination draws 34.5 mW from vtt, which is counted apart.
+``make energy`` (signoff/energy/energy.toml at tt, on the circuits of fd83af3, drawn pair
+extracted, other blocks schematic). The run trains the logic on the model, runs the lane, and runs
+the same 192 PRBS7 bits with the same codes again with every block fed from its own vdd and vddq
+source. Power is averaged over the 142 bits between the first and last compared even samples, and
+no bit was in error in either run. The blocks add up to 6.234 pJ/bit, equal to that run's lane
+figure within 0.01 %. The termination draws 34.5 mW from vtt, which is counted apart.
 
 .. list-table::
    :header-rows: 1
@@ -545,10 +867,10 @@ termination draws 34.5 mW from vtt, which is counted apart.
      - 1.298
      - 20.8 %
    * - Error slicers with their DACs
-     - 0.674
+     - 0.640
      - 0.363
-     - 1.037
-     - 16.6 %
+     - 1.003
+     - 16.1 %
    * - bias_gen and vcal_gen
      - 0.000
      - 0.144
@@ -556,38 +878,38 @@ termination draws 34.5 mW from vtt, which is counted apart.
      - 2.3 %
    * - dqs_rx
      - 0.749
-     - 
+     -
      - 0.749
      - 12.0 %
    * - dqs_delay
      - 0.543
-     - 
+     -
      - 0.543
      - 8.7 %
    * - clk_gen
-     - 1.366
-     - 
-     - 1.366
-     - 21.9 %
+     - 1.379
+     -
+     - 1.379
+     - 22.1 %
    * - dfe_mux, five
-     - 0.211
-     - 
-     - 0.211
-     - 3.4 %
+     - 0.216
+     -
+     - 0.216
+     - 3.5 %
    * - deser4, five
-     - 0.743
-     - 
-     - 0.743
-     - 11.9 %
+     - 0.758
+     -
+     - 0.758
+     - 12.2 %
    * - clk_div
      - 0.144
-     - 
+     -
      - 0.144
      - 2.3 %
    * - Sum
-     - 5.245
+     - 5.243
      - 0.991
-     - 6.236
+     - 6.234
      - 100 %
 
 The strobe path (dqs_rx, dqs_delay and clk_gen) takes 43 % of the energy. Every DAC draws its
@@ -599,14 +921,17 @@ full-scale current at every code, because its units are steered rather than swit
 signoff/pending lists every item that is not met, with its best figure, and CI prints it. At this
 release it holds the following.
 
-- The lane's transient costs more than the 1.5 CPU-s a bit of DR-16, and the lane and back-end
-  benches more than their CPU budgets (@CPU@).
+- The lane's transient costs 2.17 to 2.45 CPU-s a bit against the 1.5 of DR-16, and the back-end
+  bench 269 to 364 CPU-s a corner against its 120 (whole CI run of fd83af3). The lane bench took
+  614 to 718 CPU-s a corner in that run against its 720, and up to 811 in earlier runs.
 - The clk_even duty error exceeds its 10 ps budget at two crossed corners outside CI (−14.8 ps at
-  ss, −40 °C, 1.71 V and −11.8 ps at sf, −40 °C, doc/crossed_corners.rst).
+  ss, −40 °C, 1.71 V and −11.8 ps at sf, −40 °C, doc/crossed_corners.rst). The crossed corners
+  were not rerun with the drawn pair.
 - signoff's report gives every row of signoff/coeffshift.toml the netlist "schematic", although
   the pair is extracted. The lane's own figure extracted_msb_drain_v, read from a node that only
   the extracted netlist has, stands in.
 
 The pair's clock to output at ss_hot is 241.6 ps against 250 (pair bench) and the slicer bench's
-245.7 ps against its 250, so little margin is left at the slow corner. The crossed corners were
-not rerun with the drawn pair.
+245.7 ps against its 250, so little margin is left at the slow corner. The whole CI run takes
+about 57 minutes on 8 cores, against the 30 minutes that CI aims at, because the lane, the flow
+and the faults that rebuild the drawn pair take most of it.

@@ -43,7 +43,11 @@ extracted netlist has, and prints it as extracted_msb_drain_v.
 
 The extracted wiring on the pair's nets is well above the schematic's estimates, as the following
 table shows (sums of Magic's capacitors on each net, build/extracted/slicer_pair.spice, +h1 half).
-The undrawn error slicers and the VCAL DAC now carry these figures as their estimates.
+The undrawn error slicers and the VCAL DAC now carry these figures as their estimates. In the
+comparator and its latch every coupling of more than 0.3 fF between two nets of the cell is kept as
+a coupling (the tail to dn and dp, 1.9 fF each, for example), because lumped to ground those
+couplings slowed the inputs' settling after each kick
+(doc/failures/cal-input-error-ss-hot.rst).
 
 .. list-table::
    :header-rows: 1

@@ -519,8 +519,9 @@ gives 8,703 cells and 83,793 µm² of cell area.
 
 The stock OpenROAD flow (``flow/run.sh``, signoff bench flow) places and routes the block with the
 constraints of ``flow/coeffshift_ctrl.sdc`` and times it at ss_100C_1v60 and ff_n40C_1v95 with a
-5 % derate. Its run on the present RTL gave the figures of the following table, on a die of
-490 × 490 µm with 10,262 cells besides fill and taps.
+5 % derate. Bench flow in the whole CI run of fd83af3 gave the figures of the following table,
+on a die of 490 × 490 µm with 10,262 cells besides fill and taps, in 1,228 s of wall time and
+2,088 s of CPU time.
 
 .. list-table::
    :header-rows: 1

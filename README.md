@@ -20,66 +20,83 @@ update adds a word with a single set bit and needs no multiplier or shifter.
 ## 1. Results
 
 The figures below come from one run of `.ci/run` (that is `make test`) on a clean clone of commit
-65f49d5 with an empty HOME on 2026-12-20, which took 31 minutes on 8 cores and ended SIGNOFF OPEN
-(build folder build/signoff/coeffshift). An earlier run of the same kind on d0f1a22, which lacked
-only the err_alignment row, gave the same figures except CPU time. Every block and the lane are
-schematics in ngspice with junction areas and estimated wire loads. No layout is drawn yet, so no
-figure comes from an extracted layout. The lane ran 192 PRBS7 bits at each corner (32 of warm-up)
-with the codes that coeffshift_ctrl found in Icarus on the model of that corner, and compared the
-144 that the deserialisers delivered after the pipeline filled. That proves no low error rate, and
-ngspice's devices are silent in transient. Rates from the model are estimates with 1 mV rms noise at
-the slicer and 3 ps rms random jitter on its clock. The lane's margin is read on the comparator's
-differential input at the slicer's aperture, which the aperture bench measures at each corner.
-Limits marked (project) are the project's own rows from the design review, limits marked (budget)
-are CPU budgets of the design review, and the others are the specification's.
+fd83af3 with an empty HOME on 2026-12-20, which took 57 minutes on 8 cores and ended
+SIGNOFF PASS on both configurations (build folders build/signoff/coeffshift and build/signoff/slicer_pair). Both slicer
+pairs of the lane are the drawn pair (layout/slicer_pair.tcl), simulated from Magic's extracted
+netlist with capacitance only and its parallel fingers merged (doc/extraction.rst). Every other
+block is a schematic in ngspice with junction areas and estimated wire loads, and the estimates of
+the undrawn slicers and DACs follow the drawn pair's extraction. The pair's own bench runs on
+Magic's netlist as it stands. The lane ran 192 PRBS7 bits at each corner (32 of warm-up) with the
+codes that coeffshift_ctrl found in Icarus on the model of that corner, and compared the 144 that
+the deserialisers delivered after the pipeline filled. That proves no low error rate, and
+ngspice's devices are silent in transient. Rates from the model are estimates with the slicer
+noise and the clock jitter that the blocks bench measures at each corner (rows below). The lane's
+margin is read on the comparator's differential input at the slicer's aperture, which the
+aperture bench measures at each corner. The flow rows come from the stock OpenROAD flow at its own
+slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 % derate, and are given in the
+tt column. Limits marked (project) are the project's own rows from the design review, limits
+marked (budget) are CPU budgets of the design review, and the others are the specification's.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors | 0 | 0 / 144 | 0 / 144 | 0 / 144 | lane, schematic |
-| Inner vertical margin, lane, mV | ≥ 30 at ss_hot | 74.1 | 86.0 | 71.6 | lane, schematic |
-| Inner vertical margin, model, mV |  | 77.3 | 87.8 | 75.1 | model on the lane bench's block runs |
-| Model against lane on the margin, % | ≤ 20 | 4.4 | 2.0 | 5.0 | lane and model |
-| Error bits off their even bit (DR-1) | 0 (project) | 0 | 0 | 0 | lane, schematic |
-| Receive energy, pJ/bit (vtt excluded) | ≤ 10 at tt | 5.93 | 5.24 | 6.73 | lane, schematic |
-| Termination power from vtt, mW |  | 34.5 | 30.0 | 39.2 | lane, schematic |
-| Comparator kick at the aperture, median, mV |  | −111.4 | −104.9 | −120.1 | lane, schematic |
-| Pad kick at the aperture, mV |  | −9.2 | −8.7 | −9.7 | aperture, schematic |
-| Slicer aperture after clk_even, ps | −50 to 50 (project) | 20.0 | 28.0 | 12.1 | aperture, schematic |
-| Kicked input offset of the data slicers, mV | ±8 (project) | −5.57 | −4.31 | −5.13 | aperture, schematic |
-| clk_even edge against the model's instant, ps |  | −2.7 | −4.0 | −2.5 | lane, schematic |
-| Lane transient, CPU-s a bit | ≤ 1.5 (budget, DR-16) | 2.12 | 2.08 | 2.31 | lane |
-| Lane bench, CPU-s | ≤ 720 (budget) | 647 | 630 | 720 | lane |
-| Energy, all ones against all zeros, pJ/bit | ≤ 0.5 apart (project) | 5.728 against 5.642 | | | pattern, schematic |
+| PRBS7 bit errors (compared bits) | 0 | 0 (144) | 0 (144) | 0 (144) | lane, extracted pair |
+| Inner vertical margin, lane, mV | ≥ 30 at ss_hot | 75.2 | 85.8 | 71.1 | lane, extracted pair |
+| Inner vertical margin, model, mV |  | 76.9 | 87.7 | 72.5 | model on the lane bench's block runs |
+| Model against lane on the margin, % | ≤ 20 | 2.3 | 2.3 | 2.0 | lane and model |
+| Error bits off their even bit (DR-1) | 0 (project) | 0 | 0 | 0 | lane, extracted pair |
+| Receive energy, pJ/bit (vtt excluded) | ≤ 10 at tt | 6.23 | 5.48 | 7.08 | lane, extracted pair |
+| Termination power from vtt, mW |  | 34.5 | 30.0 | 39.2 | lane, extracted pair |
+| Comparator kick at the aperture, median, mV |  | −108.4 | −102.6 | −128.2 | lane, extracted pair |
+| Pad kick at the aperture, mV |  | −9.2 | −8.8 | −12.1 | aperture, extracted pair |
+| Slicer aperture after clk_even, ps | −50 to 50 (project) | 23.4 | 33.3 | 17.7 | aperture, extracted pair |
+| Offset of the +h1 data slicer at its aperture, mV | ±8 (project) | −0.79 | 0.01 | −1.44 | aperture, extracted pair |
+| clk_even edge against the model's instant, ps |  | 0.9 | 0.1 | 1.2 | lane, extracted pair |
+| Lane transient, CPU-s a bit | ≤ 1.5 (budget, DR-16) | 2.22 | 2.17 | 2.44 | lane |
+| Lane bench, CPU-s | ≤ 720 (budget) | 643 | 614 | 718 | lane |
+| Energy, all ones against all zeros, pJ/bit | ≤ 0.5 apart (project) | 5.989 against 5.904 | | | pattern, extracted pair |
 | Channel loss at 1 GHz, dB | 10 to 10.5 | 10.24 |  |  | channel model |
 | h1 range, mV | ≥ 120 | 189.7 | 179.7 | 199.4 | dac, schematic |
 | h1 step, smallest to largest, mV | 0 to 4 | 3.01 to 3.01 | 2.85 to 2.85 | 3.16 to 3.17 | dac, schematic |
-| DAC settling time constant, ns |  | 83.9 | 112.3 | 62.3 | dac, schematic |
-| Idle DAC and VCAL moves after a 130-code step, LSB | ≤ 0.5 (project) | 0.006 | 0.005 | 0.008 | dac, schematic |
+| DAC settling time constant, ns |  | 88.2 | 117.4 | 65.9 | dac step run, extracted pair |
+| Idle DAC and VCAL moves after a 130-code step, LSB | ≤ 0.5 (project) | 0.025 | 0.021 | 0.030 | dac step run, extracted pair |
 | Strobe delay range, ps | ≥ 500 at ff_cold |  | 883 | 719 | delay, schematic |
 | Largest strobe delay step, ps | ≤ 25 at ss_hot |  | 17.2 | 13.0 | delay, schematic |
-| Flip code against the model's, codes | −1 to 1 (project) | 1 | 1 | 0 | flip, schematic |
-| Slicer clock to output at 10 mV, ps | ≤ 250 (project) | 161 | 209 | 122 | slicer, schematic |
-| Slicer input against VCAL in calibration, mV | ≤ 1 (project) | 0.51 | 0.83 | 0.33 | cal, schematic |
-| VCAL ripple, every slicer clocked, mV | ≤ 2 (project) | 1.34 | 1.09 | 1.69 | cal, schematic |
-| Residual offset after trim, worst (samples), mV | ≤ 12 | 2.06 (20) | 2.12 (20) | 3.26 (20) | trim, schematic, mismatch |
-| First capture setup, slicer at 1 mV, ps | ≥ 50 (project) | 338 | 286 | 387 | backend, schematic |
-| First capture hold, ps | ≥ 50 (project) | 495 | 500 | 489 | backend, schematic |
-| Back-end bit errors | 0 (project) | 0 / 180 | 0 / 180 | 0 / 180 | backend, schematic |
-| h1 settling, words | ≤ 20,000 | 7,274 | 8,288 | 884 | logic trained on the model of the block runs |
-| h1 error after settling, LSB | ≤ 2 | 0.83 | 1.08 | 0.70 | logic trained on the model of the block runs |
-| Trained dly_code |  | 37 | 43 | 22 | logic trained on the model of the block runs |
-| Timing margin at 1e-12 (estimate), UI | ≥ 0.3 (stretch) | 0.739 | 0.733 | 0.741 | model, 1 mV rms noise, 3 ps rms jitter |
+| Flip code against the model's, codes | −1 to 1 (project) | −1 | −1 | 0 | flip, extracted pair |
+| Pair clock to output at 10 mV, ps | ≤ 250 | 185.2 | 241.6 | 144.9 | pair, Magic's extracted netlist |
+| Slicer clock to output at 10 mV, ps | ≤ 250 (project) | 189.4 | 245.7 | 149.4 | slicer, extracted pair |
+| Slicer input against VCAL in calibration, mV | ≤ 1 (project) | 0.30 | 0.63 | 0.18 | cal, extracted pair |
+| VCAL ripple, every slicer clocked, mV | ≤ 2 (project) | 1.44 | 1.17 | 1.79 | cal, extracted pair |
+| Residual offset after trim, worst (samples), mV | ≤ 12 | 2.81 (20) | 2.64 (20) | 3.86 (20) | trim, extracted pair, mismatch |
+| First capture setup, slicer at 1 mV, ps | ≥ 50 (project) | 292 | 238 | 342 | backend, extracted pair |
+| First capture hold, ps | ≥ 50 (project) | 496 | 500 | 490 | backend, extracted pair |
+| Back-end bit errors (compared bits) | 0 (project) | 0 (180) | 0 (180) | 0 (180) | backend, extracted pair |
+| Slicer input-referred noise, mV rms |  | 0.73 | 0.81 | 0.68 | blocks, .noise frozen in integration, extracted pair |
+| Noise check, fitted against applied |  | 1.02 | 0.86 | 0.83 | blocks, seeded transient, extracted pair |
+| clk_even random jitter, ps rms |  | 1.03 | 1.24 | 0.97 | blocks, .noise at the switching points, schematic |
+| h1 settling, words | ≤ 20,000 | 926 | 8,189 | 8,302 | logic trained on the model of the block runs |
+| h1 error after settling, LSB | ≤ 2 | 0.92 | 1.01 | 1.05 | logic trained on the model of the block runs |
+| Trained dly_code |  | 37 | 43 | 21 | logic trained on the model of the block runs |
+| Timing margin at 1e-12 (estimate), UI | ≥ 0.3 (stretch) | 0.785 | 0.772 | 0.790 | model, with the measured noise and jitter above |
 | Logic bench failed checks (checks) | 0 | 0 (184) | | | rtl, Icarus |
 | Offset beyond the trim range flagged | 1 | 1 |  |  | rtl, Icarus |
 | Outputs unknown after reset | 0 | 0 |  |  | reset, Icarus |
+| Routing violations (flow) | 0 | 0 |  |  | flow, OpenROAD, 5 % derate |
+| Antenna violations (flow) | 0 | 0 |  |  | flow, OpenROAD, 5 % derate |
+| Setup slack, slow, ns (flow) | ≥ 0 | 0.084 |  |  | flow, OpenROAD, 5 % derate |
+| Hold slack, slow, ns (flow) | ≥ 0 | 0.27 |  |  | flow, OpenROAD, 5 % derate |
+| Setup slack, fast, ns (flow) | ≥ 0 | 1.055 |  |  | flow, OpenROAD, 5 % derate |
+| Hold slack, fast, ns (flow) | ≥ 0 | 0.088 |  |  | flow, OpenROAD, 5 % derate |
 
-The lane's transient misses the 1.5 CPU-s a bit of DR-16 at every corner, and the back-end bench
-takes 230 to 262 CPU-s a corner against its 120 s. Both stand in signoff/pending with the records of
-what was tried. signoff/pending also lists the OpenROAD flow of the logic and the drawn slicer pair
-with its layout fault, which are not built yet, and the clk_even duty error at two crossed corners
-(doc/crossed_corners.rst). Faults planted in CI: a swapped DAC MSB (h1_monotonic), a bit-2 weight
-slip (h1_settle, a model row), a missing dump switch (dac_step_cross), a wrong zero-level LMS sign
-and a short first calibration settle (both rtl_bench). All five were caught in that run.
+The lane's transient misses the 1.5 CPU-s a bit of DR-16 at every corner (2.17 to 2.45 in that run),
+the lane bench took 614 to 718 CPU-s a corner against its 720 (up to 811 in earlier runs), and the back-end bench took 269 to 364
+CPU-s a corner against its 120. These stand in signoff/pending with the records of what was tried.
+signoff/pending also lists the clk_even duty error at two crossed corners outside CI
+(doc/crossed_corners.rst) and one 'tool:' item, the netlist label of the sign-off report. Faults
+planted in CI, in signoff/coeffshift.toml: a swapped DAC MSB (h1_monotonic), DAC bits 2 and 3
+swapped (h1_settle, a model row) and a missing dump switch (dac_step_cross), each made in the
+schematic and the drawn DAC alike, a wrong zero-level LMS sign and a short first calibration
+settle (both rtl_bench). In signoff/slicer_pair.toml: a missing clock via in the layout and a
+bit-2 slip in the DAC's schematic alone (both caught by LVS). All seven were caught in that run.
 
 ## 2. Use
 
