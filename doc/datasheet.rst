@@ -497,23 +497,24 @@ view. The slacks are in the results table of section 9.
 9. Results
 ==========
 
-The figures of the following table come from one run of ``.ci/run`` (that is ``make test``) on a clean clone of commit
-fd83af3 with an empty HOME on 2026-12-20, which took 57 minutes on 8 cores and ended
-SIGNOFF PASS on both configurations (build folders build/signoff/coeffshift and build/signoff/slicer_pair). Both slicer
-pairs of the lane are the drawn pair (layout/slicer_pair.tcl), simulated from Magic's extracted
-netlist with capacitance only and its parallel fingers merged (doc/extraction.rst). Every other
-block is a schematic in ngspice with junction areas and estimated wire loads, and the estimates of
-the undrawn slicers and DACs follow the drawn pair's extraction. The pair's own bench runs on
-Magic's netlist as it stands. The lane ran 192 PRBS7 bits at each corner (32 of warm-up) with the
-codes that coeffshift_ctrl found in Icarus on the model of that corner, and compared the 144 that
-the deserialisers delivered after the pipeline filled. That proves no low error rate, and
-ngspice's devices are silent in transient. Rates from the model are estimates with the slicer
-noise and the clock jitter that the blocks bench measures at each corner (rows below). The lane's
-margin is read on the comparator's differential input at the slicer's aperture, which the
-aperture bench measures at each corner. The flow rows come from the stock OpenROAD flow at its own
-slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 % derate, and are given in the
-tt column. Limits marked (project) are the project's own rows from the design review, limits
-marked (budget) are CPU budgets of the design review, and the others are the specification's.
+The figures of the following table come from one run of ``.ci/run`` (that is ``make test``) on a
+clean clone of commit fd83af3 with an empty HOME on 2026-12-20, which took 57 minutes on 8 cores and
+ended SIGNOFF PASS on both configurations (build folders build/signoff/coeffshift and
+build/signoff/slicer_pair). Both slicer pairs of the lane are the drawn pair
+(layout/slicer_pair.tcl), simulated from Magic's extracted netlist with capacitance only and its
+parallel fingers merged (doc/extraction.rst). Every other block is a schematic in ngspice with
+junction areas and estimated wire loads, and the estimates of the undrawn slicers and DACs follow
+the drawn pair's extraction. The pair's own bench runs on Magic's netlist as it stands. The lane ran
+192 PRBS7 bits at each corner (32 of warm-up) with the codes that coeffshift_ctrl found in Icarus on
+the model of that corner, and compared the 144 that the deserialisers delivered after the pipeline
+filled. That proves no low error rate, and ngspice's devices are silent in transient. Rates from the
+model are estimates with the slicer noise and the clock jitter that the blocks bench measures at
+each corner (rows below). The lane's margin is read on the comparator's differential input at the
+slicer's aperture, which the aperture bench measures at each corner. The flow rows come from the
+stock OpenROAD flow at its own slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5
+% derate, and are given in the tt column. Limits marked (project) are the project's own rows from
+the design review, limits marked (budget) are CPU budgets of the design review, and the others are
+the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -809,15 +810,15 @@ marked (budget) are CPU budgets of the design review, and the others are the spe
      - flow, OpenROAD, 5 % derate
 
 The lane's transient misses the 1.5 CPU-s a bit of DR-16 at every corner (2.17 to 2.45 in that run),
-the lane bench took 614 to 718 CPU-s a corner against its 720 (up to 811 in earlier runs), and the back-end bench took 269 to 364
-CPU-s a corner against its 120. These stand in signoff/pending with the records of what was tried.
-signoff/pending also lists the clk_even duty error at two crossed corners outside CI
-(doc/crossed_corners.rst) and one 'tool:' item, the netlist label of the sign-off report. Faults
-planted in CI, in signoff/coeffshift.toml: a swapped DAC MSB (h1_monotonic), DAC bits 2 and 3
-swapped (h1_settle, a model row) and a missing dump switch (dac_step_cross), each made in the
-schematic and the drawn DAC alike, a wrong zero-level LMS sign and a short first calibration
-settle (both rtl_bench). In signoff/slicer_pair.toml: a missing clock via in the layout and a
-bit-2 slip in the DAC's schematic alone (both caught by LVS). All seven were caught in that run.
+the lane bench took 614 to 718 CPU-s a corner against its 720 (up to 811 in earlier runs), and the
+back-end bench took 269 to 364 CPU-s a corner against its 120. These stand in signoff/pending with
+the records of what was tried. signoff/pending also lists the clk_even duty error at two crossed
+corners outside CI (doc/crossed_corners.rst) and one 'tool:' item, the netlist label of the sign-off
+report. Faults planted in CI, in signoff/coeffshift.toml: a swapped DAC MSB (h1_monotonic), DAC bits
+2 and 3 swapped (h1_settle, a model row) and a missing dump switch (dac_step_cross), each made in
+the schematic and the drawn DAC alike, a wrong zero-level LMS sign and a short first calibration
+settle (both rtl_bench). In signoff/slicer_pair.toml: a missing clock via in the layout and a bit-2
+slip in the DAC's schematic alone (both caught by LVS). All seven were caught in that run.
 
 10. Training and eye
 ====================
