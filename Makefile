@@ -74,20 +74,32 @@ layout-png: layout
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# One worker a core, since every test is independent.
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(shell nproc) tests
+
+# Both configurations run at once, so the drawn pair's checks fill cores that
+# the receiver's last benches leave idle. Their reports go outside the
+# project, because signoff copies the whole tree, build/ included, for every
+# planted fault, and one run's copy must not take in the other's live folders.
+SIGNOFF_OUT ?= $(or $(TMPDIR),/tmp)/signoff-$(notdir $(CURDIR))
 
 signoff:
-	@status=0; \
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config --out $(SIGNOFF_OUT)/$$name > build/signoff-$$name.log 2>&1 & \
+	done; \
+	wait; \
+	status=0; \
 	for config in $(CONFIGS); do \
+	    log=build/signoff-$$(basename $$config .toml).log; \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; \
-	    code=$$?; \
-	    cat build/signoff-$$(basename $$config .toml).log; \
-	    last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	    cat $$log; \
+	    last=$$(tail -n 1 $$log); \
 	    case "$$last" in \
 	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
-	        *) echo "signoff on $$config ended: $$last (exit $$code)"; status=1 ;; \
+	        *) echo "signoff on $$config ended: $$last"; status=1 ;; \
 	    esac; \
 	done; \
 	exit $$status
@@ -96,7 +108,11 @@ pending:
 	@echo "== signoff/pending (what is not met yet)"
 	@cat signoff/pending
 
-test: build unit signoff pending
+# The unit tests run beside the sign-off, because one logic training among
+# them sets their wall time while the other cores would wait.
+test: build
+	@$(MAKE) --no-print-directory -j 2 unit signoff
+	@$(MAKE) --no-print-directory pending
 
 # The lane at the typical corner, with its block runs and training.
 lane: build

@@ -6,6 +6,11 @@ proc bench_pair {} {
     foreach source {circuits/dfe_mux.spice circuits/latch.spice} {
         file copy -force [file join $bench::root $source] [file join $bench::dir [file tail $source]]
     }
+
+    # Magic's netlist holds every finger as a device of its own, about 2,000
+    # in all, which made this run 20 times slower than with the fingers
+    # merged as in the lane's copy of the pair.
+    bench::python [file join $bench::root tools merge_parallel.py] cells.spice cells_merged.spice
     set values [bench::values [bench::ngspice [bench::stage pair]]]
 
     # Each edge of each slicer must be found and positive.
@@ -19,5 +24,10 @@ proc bench_pair {} {
         set worst [expr {max($worst, $delay)}]
     }
     bench::figure ctoq_ps [format %.1f $worst]
-    bench::figure threshold_split_mv [format %.2f [bench::value $values threshold_split_mv]]
+    # a split of a few nV must not print as -0.00
+    set split [format %.2f [bench::value $values threshold_split_mv]]
+    if {$split == 0} {
+        set split 0.00
+    }
+    bench::figure threshold_split_mv $split
 }

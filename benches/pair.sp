@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .include header.spice
-.include cells.spice
+.include cells_merged.spice
 .include dfe_mux.spice
 
 * supplies
@@ -39,6 +39,8 @@ cpad     pad vss 200f
 * the half's dfe_mux, both legs on the pair
 xmux qp qn vdd clk dec vdd vss dfe_mux
 cdec dec vss 5f
+
+.option klu
 
 .control
 set num_threads=1
