@@ -15,8 +15,8 @@ import pathlib
 from dataclasses import dataclass, field
 
 import numpy as np
-from cocotb.clock import Clock
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.handle import Immediate
+from cocotb.triggers import FallingEdge, RisingEdge
 
 from coeffshift.inputs import SLICERS, load_dac, load_pulse, load_strobe
 from coeffshift.lane import PATTERN, LaneModel
@@ -30,10 +30,6 @@ from coeffshift.training import instant
 # Clocks, phases and patterns
 # ------------------------------------------------------------------------------
 
-CLK_NS = 8
-RX_CLK_NS = 4
-RX_CLK_DELAY_NS = 1.5           # rx_clk edges fall between clk edges
-PIPELINE_RX_WORDS = 2           # codes at one rx_clk edge decide the word two edges later
 LAG_BITS = 3                    # receiver slot 0 samples DQ bit 3 at shift 0
 
 IDLE, CALIBRATE, SCAN_PRESET, ALIGN_SCANNED, ADAPT_FIRST = 0, 1, 2, 3, 4
@@ -53,6 +49,26 @@ STATUS_FIELDS = (("phase", 0, 4), ("train_done", 4, 1), ("cal_fail", 5, 1),
                  ("scan_failed", 6, 1), ("align_flag", 7, 1), ("timed_out", 8, 1),
                  ("align_locked", 9, 1), ("preset_index", 10, 1), ("overflow", 11, 1),
                  ("out_of_range", 12, 1))
+
+
+# Monitor word of coeffshift_ctrl_bench.sv, fields from the top bit down
+PROBE_FIELDS = (("phase", 4), ("valid", 1), ("word_valid", 1), ("lms_enable", 1), ("apply", 1),
+                ("case_index", 2), ("word_in_block", 10), ("previous_odd", 1), ("h1", 11),
+                ("one", 14), ("zero", 14), ("vref", 13), ("errors", 24), ("data", 16),
+                ("word", 16), ("cal_en", 1), ("dly_code", 6), ("codes", 64), ("reg_addr", 6),
+                ("reg_rdata", 16), ("train_done", 1), ("cal_fail", 1), ("prbs_errors", 16))
+
+
+def probe_slices(fields):
+    slices = {}
+    position = 0
+    for name, width in fields:
+        slices[name] = slice(position, position + width)
+        position += width
+    return slices, position
+
+
+PROBE, PROBE_BITS = probe_slices(PROBE_FIELDS)
 
 
 def case_inputs(folder):
@@ -230,10 +246,16 @@ class Records:
 
 
 class Bench:
-    """Clocks, reset, the lane and the monitors around one DUT."""
+    """Clocks, reset, the lane and the monitors around one DUT.
 
-    def __init__(self, dut, lane, align_sent=True):
-        self.dut = dut
+    The clocks run in coeffshift_ctrl_bench.sv, and Python acts once a clk
+    cycle, at the falling edge of clk: it reads the monitor word, drives the
+    register port and writes the next two rx words.
+    """
+
+    def __init__(self, top, lane, align_sent=True):
+        self.top = top
+        self.dut = top.ctrl
         self.lane = lane
         self.align_sent = align_sent
         self.records = Records()
@@ -241,8 +263,7 @@ class Bench:
         self.phase = IDLE
         self.run_pattern = "prbs"
         self.rx_running = True
-        self.rx_clock = None
-        self.pending = collections.deque()
+        self.probe = ""
         self.writes = collections.deque()
         self.writing = False
         self.reads = collections.deque()
@@ -252,27 +273,26 @@ class Bench:
         self.update_pending = False
         self.random_decisions = False
         self.first_update = True
+        self.falling = FallingEdge(top.clk)
 
     # --------------------------------------------------------------------------
     # Start-up
     # --------------------------------------------------------------------------
 
     async def start(self, reset_cycles=8):
-        dut = self.dut
-        dut.rst_n.value = 0
-        dut.rx_data.value = 0
-        dut.rx_err.value = 0
-        dut.reg_addr.value = STATUS
-        dut.reg_wdata.value = 0
-        dut.reg_we.value = 0
-        self.clock = Clock(dut.clk, CLK_NS, unit="ns")
-        self.clock.start()
-        await Timer(RX_CLK_DELAY_NS, unit="ns")
-        self.rx_clock = Clock(dut.rx_clk, RX_CLK_NS, unit="ns")
-        self.rx_clock.start()
-        for _ in range(reset_cycles):
-            await RisingEdge(dut.clk)
-        dut.rst_n.value = 1
+        """Reset from the next rising edge of clk for `reset_cycles` cycles."""
+        top = self.top
+        top.rst_n.value = Immediate(0)
+        top.rx_next.value = Immediate(0)
+        top.rx_run.value = Immediate(1)
+        top.reg_addr.value = Immediate(STATUS)
+        top.reg_wdata.value = Immediate(0)
+        top.reg_we.value = Immediate(0)
+        await self.falling
+        rising = RisingEdge(top.clk)
+        for _ in range(reset_cycles + 1):
+            await rising
+        top.rst_n.value = 1
 
     def write(self, address, value):
         """Queues a register write, made on the next clk cycles of run()."""
@@ -282,76 +302,76 @@ class Bench:
         """Queues a register read, whose value run() appends to read_values."""
         self.reads.append(address)
 
+    def stop_rx_clock(self):
+        """Stops rx_clk after its next rising edge."""
+        self.top.rx_run.value = Immediate(0)
+        self.rx_running = False
+
     # --------------------------------------------------------------------------
-    # The lane on rx_clk, the monitors on the clk phase
+    # The monitors and the lane, once a clk cycle
     # --------------------------------------------------------------------------
 
     async def run(self, cycles, until=None):
         """Runs up to `cycles` clk cycles, or until `until(bench)` is true."""
-        dut = self.dut
+        top = self.top
+        probe = top.probe
+        rx_next = top.rx_next
         lane = self.lane
-        records = self.records
-        codes_signal = dut.regs.codes
-        cal_signal = dut.cal_en
-        dly_signal = dut.dly_code
-        state_signal = dut.train.state
-        valid_signal = dut.valid
+        rx_words = self.records.rx_words
+        falling = self.falling
+        codes_field, cal_field, dly_field = PROBE["codes"], PROBE["cal_en"], PROBE["dly_code"]
         end = self.cycle + cycles
-        clk_phase = True
         while self.cycle < end:
-            if not self.rx_running:
-                # rx_clk stopped: the monitors keep the clk phase of its edges
-                await RisingEdge(dut.clk)
-                await Timer(RX_CLK_DELAY_NS, unit="ns")
-                self.monitor(state_signal, valid_signal)
-                if until is not None and until(self):
-                    return True
-                continue
+            await falling
+            text = self.probe = str(probe.value)
+            self.monitor(text)
 
-            await RisingEdge(dut.rx_clk)
-
-            # Lane: codes now decide the word PIPELINE_RX_WORDS edges later
-            self.pending.append((codes_signal.value.to_unsigned(), int(cal_signal.value),
-                                 dly_signal.value.to_unsigned(), self.cycle))
-            if len(self.pending) > PIPELINE_RX_WORDS:
-                codes_value, cal_en, dly_code, tag = self.pending.popleft()
-                data, errors, first = lane.word(unpack_codes(codes_value), dly_code, cal_en)
-                dut.rx_data.value = data
-                dut.rx_err.value = errors
-                records.rx_words.append((data, errors, first, tag))
-
-            clk_phase = not clk_phase
-            if clk_phase:
-                self.monitor(state_signal, valid_signal)
-                if until is not None and until(self):
-                    return True
+            # Lane: the codes of this cycle decide the two rx words that the
+            # packer takes on the third and fourth rx_clk edges from now
+            if self.rx_running:
+                codes = unpack_codes(int(text[codes_field], 2))
+                cal_en = int(text[cal_field])
+                dly_code = int(text[dly_field], 2)
+                tag = self.cycle - 1
+                first = lane.word(codes, dly_code, cal_en)
+                second = lane.word(codes, dly_code, cal_en)
+                rx_words.append(first + (tag,))
+                rx_words.append(second + (tag,))
+                rx_next.value = Immediate(first[0] | first[1] << 8
+                                          | second[0] << 20 | second[1] << 28)
+            if until is not None and until(self):
+                return True
         return False
 
-    def monitor(self, state_signal, valid_signal):
-        dut = self.dut
+    def field(self, name):
+        """Unsigned value of a field of the monitor word."""
+        return int(self.probe[PROBE[name]], 2)
+
+    def monitor(self, text):
+        top = self.top
         records = self.records
         self.cycle += 1
 
         # Register writes and reads, one a cycle. reg_addr rests on STATUS.
         if self.writing:
-            dut.reg_we.value = 0
-            dut.reg_addr.value = STATUS
+            top.reg_we.value = Immediate(0)
+            top.reg_addr.value = Immediate(STATUS)
             self.writing = False
         elif self.reading is not None:
-            self.read_values.append((self.reading, dut.reg_rdata.value.to_unsigned()))
-            dut.reg_addr.value = STATUS
+            self.read_values.append((self.reading, self.field("reg_rdata")))
+            top.reg_addr.value = Immediate(STATUS)
             self.reading = None
         elif self.writes:
             address, value = self.writes.popleft()
-            dut.reg_addr.value = address
-            dut.reg_wdata.value = value
-            dut.reg_we.value = 1
+            top.reg_addr.value = Immediate(address)
+            top.reg_wdata.value = Immediate(value)
+            top.reg_we.value = Immediate(1)
             self.writing = True
         elif self.reads:
             self.reading = self.reads.popleft()
-            dut.reg_addr.value = self.reading
+            top.reg_addr.value = Immediate(self.reading)
 
-        phase = state_signal.value.to_unsigned()
+        phase = int(text[PROBE["phase"]], 2)
         if phase != self.phase:
             records.phase_exit[self.phase] = self.snapshot()
             records.phase_log.append((self.cycle, phase))
@@ -370,38 +390,36 @@ class Bench:
         else:
             self.lane.pattern = "prbs"
 
-        if int(dut.word_valid.value):
-            records.output_words.append((phase, dut.word.value.to_unsigned(), self.cycle))
+        if text[PROBE["word_valid"]] == "1":
+            records.output_words.append((phase, self.field("word"), self.cycle))
 
-        self.watch_updates()
-        if not int(valid_signal.value):
+        self.watch_updates(text)
+        if text[PROBE["valid"]] != "1":
             return
-        data = dut.data.value.to_unsigned()
-        errors = dut.errors.value.to_unsigned()
+        data = self.field("data")
+        errors = self.field("errors")
         records.physical.append((data, errors, self.cycle))
-        lms = dut.lms
-        if int(lms.enable.value):
-            case = lms.case_index.value.to_unsigned()
+        if text[PROBE["lms_enable"]] == "1":
+            case = self.field("case_index")
             if case != self.last_case:
                 records.case_switch.append(self.cycle)
                 self.last_case = case
-            records.lms_words.append((phase, case, lms.word_in_block.value.to_unsigned(),
-                                      int(lms.previous_odd.value), data, errors, None,
+            records.lms_words.append((phase, case, self.field("word_in_block"),
+                                      int(text[PROBE["previous_odd"]]), data, errors, None,
                                       self.cycle, len(records.physical) - 1))
 
     def accumulators(self):
-        lms = self.dut.lms
-        return (lms.h1.value.to_unsigned(), lms.one.value.to_signed(),
-                lms.zero.value.to_signed(), lms.vref.value.to_unsigned())
+        return (self.field("h1"), signed(self.field("one"), 14), signed(self.field("zero"), 14),
+                self.field("vref"))
 
-    def watch_updates(self):
+    def watch_updates(self, text):
         """Accumulators before and after each word's update, which lands
         six cycles after the word."""
         records = self.records
         if self.update_pending:
             records.lms_after_list.append(self.accumulators())
             self.update_pending = False
-        if int(self.dut.lms.apply.value):
+        if text[PROBE["apply"]] == "1":
             # A word starts from the state the word before left, so the state
             # is read before an update only at the start of an adaptation.
             if self.first_update:
@@ -412,9 +430,7 @@ class Bench:
             self.update_pending = True
 
     def snapshot(self):
-        dut = self.dut
-        lms = dut.lms
-        train = dut.train
+        train = self.dut.train
         return {
             "cycle": self.cycle,
             "accumulators": self.accumulators(),
@@ -424,21 +440,23 @@ class Bench:
             "window": (train.window_start.value.to_unsigned(),
                        train.window_codes.value.to_unsigned()),
             "preset_index": int(train.preset_index.value),
-            "codes": unpack_codes(dut.regs.codes.value.to_unsigned()),
+            "codes": unpack_codes(self.field("codes")),
         }
+
+    def prbs_errors(self):
+        return self.field("prbs_errors")
 
     def status(self):
         """The fields of the STATUS register, read on reg_rdata, and the ports."""
-        dut = self.dut
         if self.writing or self.reading is not None or self.writes or self.reads:
             raise RuntimeError("STATUS read while a register access is under way")
-        if dut.reg_addr.value.to_unsigned() != STATUS:
+        if self.field("reg_addr") != STATUS:
             raise RuntimeError("reg_addr is off STATUS")
-        value = dut.reg_rdata.value.to_unsigned()
+        value = self.field("reg_rdata")
         fields = {name: (value >> low) & ((1 << width) - 1) for name, low, width in STATUS_FIELDS}
-        fields["train_done_port"] = int(dut.train_done.value)
-        fields["cal_fail_port"] = int(dut.cal_fail.value)
-        fields["prbs_errors"] = dut.prbs_errors.value.to_unsigned()
+        fields["train_done_port"] = self.field("train_done")
+        fields["cal_fail_port"] = self.field("cal_fail")
+        fields["prbs_errors"] = self.field("prbs_errors")
         return fields
 
 

@@ -53,9 +53,9 @@ async def train(dut, lane, align_sent=True, cycles=TRAINING_CYCLES, until=None, 
         await bench.run(FLUSH_CYCLES)
         bench.write(CONTROL, CLEAR_ERRORS)
         await bench.run(FLUSH_CYCLES)
-        start = bench.dut.prbs_errors.value.to_unsigned()
+        start = bench.prbs_errors()
         await bench.run(RUN_CYCLES)
-        prbs_errors = bench.dut.prbs_errors.value.to_unsigned() - start
+        prbs_errors = bench.prbs_errors() - start
 
         # Random read data for the word boundary
         bench.run_pattern = "random"

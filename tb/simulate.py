@@ -8,7 +8,7 @@ import sys
 from cocotb_tools.runner import get_results, get_runner
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-TOP = "coeffshift_ctrl"
+TOP = "coeffshift_ctrl_bench"
 
 
 class SimulationError(Exception):
@@ -16,7 +16,7 @@ class SimulationError(Exception):
 
 
 def sources():
-    return sorted((ROOT / "rtl").glob("*.sv"))
+    return sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / f"{TOP}.sv"]
 
 
 def simulate(test_module, build_dir, environment, testcase=None):

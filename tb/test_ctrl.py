@@ -498,8 +498,7 @@ async def timeout_rx_clock_stops(dut):
     lane = Lane(pulse, strobe, dac)
     training = await train(dut, lane, until=lambda bench: bench.phase == CALIBRATE)
     bench = training.bench
-    bench.rx_clock.stop()
-    bench.rx_running = False
+    bench.stop_rx_clock()
     stopped = bench.cycle
     limit = WORD_TIMEOUT_CYCLES + 32
     await bench.run(limit, until=lambda b: b.phase == FAILED)
