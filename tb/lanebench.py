@@ -115,6 +115,33 @@ class Lane:
         self.slot = 0
         self.ties = {name: False for name in SLICERS}
 
+    def levels(self, codes):
+        """Threshold of every slicer at each bit of the next word, as lists.
+
+        LaneModel.thresholds leaves a settled node that keeps its code
+        untouched and returns its DAC level plus offset at every bit, so such
+        nodes are taken here and only the others go through it.
+        """
+        nodes = self.model.nodes
+        offsets = self.model.offsets
+        levels = {}
+        moving = {}
+        for name in SLICERS:
+            code = codes[name]
+            node = nodes.get(name)
+            if node is not None and node[0] == code:
+                _, main, up, down = node
+                target = self.vcal[code]
+                if (main == target and up[0] == up[1] == up[2]
+                        and down[0] == down[1] == down[2]):
+                    levels[name] = [float(target + offsets[name])] * 8
+                    continue
+            moving[name] = code
+        if moving:
+            for name, level in self.model.thresholds(moving, 8).items():
+                levels[name] = level.tolist()
+        return levels
+
     def samples(self, code):
         """(shift, y of PRBS7, y of the alignment pattern, y of random data) at dly_code."""
         if code not in self.timing:
@@ -131,7 +158,7 @@ class Lane:
         """(rx_data, rx_err, DQ index of bit 0) of the next rx word."""
         shift, prbs, align, random = self.samples(dly_code)
         first = self.slot + LAG_BITS + shift
-        levels = self.model.thresholds({name: codes[name] for name in SLICERS}, 8)
+        levels = self.levels(codes)
         if cal_en:
             return self.calibration_word(codes, levels, first)
         if self.pattern == "decisions":
@@ -147,8 +174,8 @@ class Lane:
         if self.noise_v > 0:
             inputs = (np.asarray(inputs) + self.random.normal(0, self.noise_v, 8)).tolist()
 
-        ep, en, op, on = (levels[name].tolist() for name in ("ep", "en", "op", "on"))
-        low, centre, high = (levels[name].tolist() for name in ("el", "ec", "eh"))
+        ep, en, op, on = (levels[name] for name in ("ep", "en", "op", "on"))
+        low, centre, high = (levels[name] for name in ("el", "ec", "eh"))
         data = 0
         errors = 0
         previous = self.previous
@@ -198,7 +225,7 @@ class Lane:
         vcal = self.vcal[codes["vcal"]]
 
         def decide(name, j):
-            level = float(levels[name][j])
+            level = levels[name][j]
             if vcal == level:
                 self.ties[name] = not self.ties[name]
                 return int(self.ties[name])

@@ -209,3 +209,43 @@ def test_logic_training_fails_on_a_garbled_pulse(tmp_path):
     run = train_logic(tmp_path, garbled)
     assert run.returncode == 2
     assert not (tmp_path / "codes.json").exists()
+
+
+# ------------------------------------------------------------------------------
+# Thresholds of the lane
+# ------------------------------------------------------------------------------
+
+def test_lane_levels_equal_the_model_thresholds_word_by_word():
+    import numpy as np
+    from lanebench import Lane, case_inputs
+    from coeffshift.inputs import SLICERS
+    from coeffshift.lane import LaneModel
+
+    pulse, strobe, dac = case_inputs(ROOT / "tests" / "cases" / "corner_tt")
+    offsets = {"ep": 3e-3, "on": -2e-3}
+    lane = Lane(pulse, strobe, dac, offsets)
+    model = LaneModel(pulse, dac, offsets)
+
+    # Nodes that Lane.levels passes on to the model
+    passed = []
+    thresholds = lane.model.thresholds
+
+    def counted(codes, count):
+        passed.append(len(codes))
+        return thresholds(codes, count)
+
+    lane.model.thresholds = counted
+    random = np.random.default_rng(5)
+    codes = {name: 128 for name in SLICERS}
+    for _ in range(3000):
+        # Small and large code steps with long holds between
+        if random.random() < 0.02:
+            name = SLICERS[random.integers(len(SLICERS))]
+            step = int(random.choice([-40, -3, -1, 1, 2, 60]))
+            codes[name] = int(np.clip(codes[name] + step, 0, 255))
+        expected = {name: value.tolist()
+                    for name, value in model.thresholds(dict(codes), 8).items()}
+        assert lane.levels(dict(codes)) == expected
+        assert lane.model.nodes == model.nodes
+    assert 0 < sum(passed) < 3000 * len(SLICERS)
+    assert max(passed) > 1
