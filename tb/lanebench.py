@@ -4,10 +4,12 @@
 """Slicer decisions predicted from the codes that the logic drives.
 
 Every rx word is decided in Python from the thr codes, vcal_code, cal_en
-and dly_code read at the rx_clk edge that starts it, delayed by the
-deserialisers' pipeline, so every loop closes through the real rx_clk
-domain, packer and FIFO. The threshold nodes settle after every code
-change as the DAC run measured.
+and dly_code of the clk cycle in which its rx_clk edge falls, delayed by
+the deserialisers' pipeline of two rx words, so every loop closes through
+the real rx_clk domain, packer and FIFO. The codes change only on clk, so
+both rx words of a cycle are decided at once, and the Verilog wrapper puts
+them out on their own rx_clk edges. The threshold nodes settle after every
+code change as the DAC run measured.
 """
 
 import collections
