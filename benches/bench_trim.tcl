@@ -7,10 +7,13 @@ namespace eval trim {
     variable trim_limit  15
     variable raw_window  0.096
     variable raw_steps   11
+    variable raw_near    9
     variable res_window  0.012
     variable res_steps   8
-    variable stop        2.45n
-    variable decide_at   2.4n
+    variable res_near    5
+    variable group       3
+    variable pad_check   1e-5
+    variable retries     3
 }
 
 # ------------------------------------------------------------------------------
@@ -31,18 +34,16 @@ proc trim::code_sources {prefixes} {
     return $text
 }
 
-# One decision of both slicers at cal, pad_v, code_p and code_n. It leaves
-# dec_p and dec_n in the const plot and logs the record that offset.py reads.
-proc trim::decide {} {
-    variable stop
-    variable decide_at
+# cal_en and both codes from cal, code_p and code_n. The next decision
+# starts a new transient, since the DACs settle only through an operating
+# point.
+proc trim::new_codes {} {
+    variable group
     set text ""
     append text "  let level = vsup * cal\n"
     append text "  alter vcal_en dc = \$&level\n"
     append text "  let level = vsup - level\n"
     append text "  alter vcal_en_b dc = \$&level\n"
-    append text "  let level = rail_v - (rail_v - pad_v) / gain\n"
-    append text "  alter vpad dc = \$&level\n"
     foreach side {p n} {
         for {set bit 0} {$bit < 8} {incr bit} {
             set low [expr {1 << $bit}]
@@ -51,21 +52,234 @@ proc trim::decide {} {
             append text "  alter v${side}b$bit dc = \$&level\n"
         }
     }
-    append text "  tran 20p $stop\n"
-    append text "  meas tran q_p_read find v(qp) at=$decide_at\n"
-    append text "  meas tran q_n_read find v(qn) at=$decide_at\n"
-    append text "  let const.pad_dc = v(pad)\[0\]\n"
+    append text "  let group = $group\n"
+    return $text
+}
+
+# Both outputs at read_at into the const plot
+proc trim::read {} {
+    set text ""
+    append text "  meas tran q_p_read find v(qp) at=\$&read_at\n"
+    append text "  meas tran q_n_read find v(qn) at=\$&read_at\n"
     append text "  let const.q_p = q_p_read\n"
     append text "  let const.q_n = q_n_read\n"
     append text "  setplot const\n"
-    append text "  destroy all\n"
-    append text "  let pad_mv = (pad_dc - ref_v) * 1000\n"
+    return $text
+}
+
+# One decision of both slicers with the pad at pad_v. It leaves dec_p and
+# dec_n in the const plot and logs the record that offset.py reads, with
+# the pad's DC level as the input.
+#
+# A transient holds at most group decisions. Each one starts from an
+# operating point with one edge at the first decision's pad level, which is
+# not read, and pauses after every later edge for the pad to move. The
+# outputs are read at the falling edge, where the pad moves on. ngspice
+# warns that the first stop of every transient lies in the past, because
+# the transient before it is still paused. The stop holds all the same.
+proc trim::decide {} {
+    variable group
+    variable pad_check
+    variable retries
+    set last [expr {0.6 + $group}]
+    set text ""
+    append text "  let level = rail_v - (rail_v - pad_v) / gain\n"
+    append text "  alter vpad dc = \$&level\n"
+    append text "  if group < $group\n"
+    append text "    let read_at = read_at + 1n\n"
+    append text "    delete all\n"
+    append text "    stop when time > \$&read_at\n"
+    append text "    resume\n"
+    append text "    setplot \$run_plot\n"
+    append text "  else\n"
+    append text "    destroy all\n"
+    append text "    delete all\n"
+    append text "    let read_at = 1.6n\n"
+    append text "    stop when time > \$&read_at\n"
+    append text "    tran 20p [expr {$last + $retries + 0.05}]n\n"
+    append text "    set run_plot = \$curplot\n"
+    append text "    let const.pad_dc = v(pad)\[0\]\n"
+    append text "    let const.group = 0\n"
+    append text "    if abs(pad_dc - pad_v) > $pad_check\n"
+    append text "      echo \"error: pad at \$&pad_dc V from its source, \$&pad_v V wanted\"\n"
+    append text "    end\n"
+    append text "  end\n"
+    append text [trim::read]
+    append text "  let tries = 0\n"
+    append text "  while ((abs(q_p - half) < vsup / 4) | (abs(q_n - half) < vsup / 4)) & (tries < $retries)\n"
+    append text "    echo \"undecided at \$&read_at s, read on the next edge\"\n"
+    append text "    let read_at = read_at + 1n\n"
+    append text "    delete all\n"
+    append text "    stop when time > \$&read_at\n"
+    append text "    resume\n"
+    append text "    setplot \$run_plot\n"
+    append text [trim::read]
+    append text "    let tries = tries + 1\n"
+    append text "  end\n"
+    append text "  let group = group + 1 + tries\n"
+    append text "  let pad_mv = (pad_v - ref_v) * 1000\n"
     append text "  echo \"decision \$&cal \$&code_p \$&code_n \$&pad_mv \$&q_p \$&q_n\"\n"
     foreach side {p n} {
         append text "  let dec_$side = 0\n"
         append text "  if q_$side > half\n"
         append text "    let dec_$side = 1\n"
         append text "  end\n"
+    }
+    return $text
+}
+
+# Bisection of lo_SIDE..hi_SIDE on the pad
+proc trim::bisect {side steps} {
+    set text ""
+    append text "  let k = 0\n"
+    append text "  while k < $steps\n"
+    append text "    let pad_v = (lo_$side + hi_$side) / 2\n"
+    append text [trim::decide]
+    append text "    if dec_$side > 0\n"
+    append text "      let hi_$side = pad_v\n"
+    append text "    else\n"
+    append text "      let lo_$side = pad_v\n"
+    append text "    end\n"
+    append text "    let k = k + 1\n"
+    append text "  end\n"
+    return $text
+}
+
+# Reads the window ends that the bracket still touches. A trip outside
+# sets outside.
+proc trim::ends {side low high} {
+    set text ""
+    append text "  let outside = 0\n"
+    append text "  if lo_$side = $low\n"
+    append text "    let pad_v = $low\n"
+    append text [trim::decide]
+    append text "    if dec_$side > 0\n"
+    append text "      let outside = 1\n"
+    append text "    end\n"
+    append text "  end\n"
+    append text "  if hi_$side = $high\n"
+    append text "    let pad_v = $high\n"
+    append text [trim::decide]
+    append text "    if dec_$side < 1\n"
+    append text "      let outside = 1\n"
+    append text "    end\n"
+    append text "  end\n"
+    return $text
+}
+
+# Windows about centre_SIDE, the near one of near_steps on the grid of the
+# whole window, and the bracket set to the near one
+proc trim::windows {side window steps near_steps} {
+    set near [expr {$window / double(1 << ($steps - $near_steps))}]
+    set text ""
+    append text "  let near_lo_$side = centre_$side - $near\n"
+    append text "  let near_hi_$side = centre_$side + $near\n"
+    append text "  let far_lo_$side = centre_$side - $window\n"
+    append text "  let far_hi_$side = centre_$side + $window\n"
+    append text "  let lo_$side = near_lo_$side\n"
+    append text "  let hi_$side = near_hi_$side\n"
+    return $text
+}
+
+# Ends of the near window where needed, and the whole window when the trip
+# lies outside the near one
+proc trim::widen {side steps} {
+    set text ""
+    append text [trim::ends $side near_lo_$side near_hi_$side]
+    append text "  if outside > 0\n"
+    append text "    let lo_$side = far_lo_$side\n"
+    append text "    let hi_$side = far_hi_$side\n"
+    append text [trim::bisect $side $steps]
+    append text [trim::ends $side far_lo_$side far_hi_$side]
+    append text "  end\n"
+    return $text
+}
+
+# Next trim of the calibration search, in mid_p and mid_n. The first of the
+# trims about the guess that lies inside the bracket, else its middle.
+proc trim::probes {} {
+    set text ""
+    foreach side {p n} {
+        append text "  let mid_$side = floor((lo_$side + hi_$side) / 2)\n"
+        append text "  let chosen = 0\n"
+        foreach trim [list "guess_$side - 1" "guess_$side" "guess_$side - 2" "guess_$side + 1"] {
+            append text "  if (chosen < 1) & ($trim > lo_$side) & ($trim < hi_$side)\n"
+            append text "    let mid_$side = $trim\n"
+            append text "    let chosen = 1\n"
+            append text "  end\n"
+        }
+    }
+    return $text
+}
+
+# Raw offsets. Both windows have the same centre, so the two searches share
+# their first decision.
+proc trim::raw_search {} {
+    variable raw_window
+    variable raw_steps
+    variable raw_near
+    set text ""
+    foreach side {p n} {
+        append text [trim::windows $side $raw_window $raw_steps $raw_near]
+    }
+    append text "  let pad_v = ref_v\n"
+    append text [trim::decide]
+    foreach side {p n} {
+        append text "  if dec_$side > 0\n"
+        append text "    let hi_$side = pad_v\n"
+        append text "  else\n"
+        append text "    let lo_$side = pad_v\n"
+        append text "  end\n"
+    }
+    foreach side {p n} {
+        append text [trim::bisect $side [expr {$raw_near - 1}]]
+    }
+    foreach side {p n} {
+        append text [trim::widen $side $raw_steps]
+    }
+    return $text
+}
+
+# Trip points at one pair of trims
+proc trim::residual_search {} {
+    variable res_window
+    variable res_steps
+    variable res_near
+    set text ""
+    foreach side {p n} {
+        append text [trim::windows $side $res_window $res_steps $res_near]
+    }
+    foreach side {p n} {
+        append text [trim::bisect $side $res_near]
+    }
+    foreach side {p n} {
+        append text [trim::widen $side $res_steps]
+    }
+    return $text
+}
+
+# ngspice on the deck. Every pause must be one that the deck asked for, and
+# any other interruption fails the bench.
+proc trim::ngspice {deck} {
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b $deck -o $log 2>@1} output]} {
+        error "ngspice failed on $deck: $output"
+    }
+    set text [bench::read_file $log]
+    set previous {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[regexp -nocase {simulation interrupted} $line]} {
+            if {![regexp {^doAnalyses: pause requested} [lindex $previous end]]
+                || ![regexp {condition met: stop} [lindex $previous end-1]]} {
+                error "$deck: $line (see [file join [pwd] $log])"
+            }
+        } elseif {[regexp -nocase {failed!|^\s*error|timestep too small|singular matrix} $line]} {
+            error "$deck: $line (see [file join [pwd] $log])"
+        }
+        set previous [lrange [list {*}$previous $line] end-1 end]
     }
     return $text
 }
@@ -107,13 +321,13 @@ proc bench_trim {} {
         CODE_SOURCES [trim::code_sources {p n}] \
         VREF         $trim::vref_code \
         LIMIT        $trim::trim_limit \
-        RAW_WINDOW   $trim::raw_window \
-        RAW_STEPS    $trim::raw_steps \
-        RES_WINDOW   $trim::res_window \
-        RES_STEPS    $trim::res_steps \
-        DECIDE       [trim::decide]]
+        NEW_CODES    [trim::new_codes] \
+        PROBES       [trim::probes] \
+        DECIDE       [trim::decide] \
+        RAW_SEARCH   [trim::raw_search] \
+        RESIDUAL_SEARCH [trim::residual_search]]
     dict set fields NODESET [trim::nodeset $fields]
-    set log [bench::ngspice [bench::stage_map trim $fields]]
+    set log [trim::ngspice [bench::stage_map trim $fields]]
 
     set values [bench::values $log]
     set vddq [bench::value $values vddq_v]

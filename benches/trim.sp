@@ -38,16 +38,21 @@ rpad  pad_src pad 40
 cpad  pad vss 200f
 cwire pad vss 20f
 
-* clock, 1 GHz with 50 ps edges through 30 ohm, rising at 0.5 ns and 1.5 ns
-vclk clk_src 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)
+* clock, 1 GHz with 50 ps edges through 30 ohm, rising at 0.1 ns and every
+* nanosecond after
+vclk clk_src 0 pulse(0 {vdd} 0.075n 50p 50p 450p 1n)
 rclk clk_src clk 30
 cclk clk     vss 15f
 
 @NODESET@
+.option klu
 
-* Every decision is the second edge of a short transient from an operating
-* point. The first edge after an operating point read up to 2.7 mV away from
-* every later one at tt, and the second agreed with the tenth within 0.05 mV.
+* Every code setting is one transient from an operating point, since the
+* DACs settle with a time constant near 90 ns. Its first edge is not read,
+* and every later edge is one decision at the pad level set after the edge
+* before. The first edge after an operating point read up to 2.7 mV away
+* from every later one at tt, and the second agreed with the tenth within
+* 0.05 mV.
 .control
 set num_threads=1
 
@@ -85,6 +90,11 @@ let cal = 0
 let pad_v = ref_v
 let code_p = vref
 let code_n = vref
+let read_at = 0
+let group = 0
+let outside = 0
+let tries = 0
+let chosen = 0
 let pad_dc = 0
 let q_p = 0
 let q_n = 0
@@ -94,55 +104,34 @@ let level = 0
 let k = 0
 
 * offsets against VCAL before trim, pad input, both codes at Vref
-let lo = ref_v - @RAW_WINDOW@
-let hi = ref_v + @RAW_WINDOW@
-let pad_v = lo
-@DECIDE@
-let pad_v = hi
-@DECIDE@
-let lo_p = lo
-let hi_p = hi
-let k = 0
-while k < @RAW_STEPS@
-  let pad_v = (lo_p + hi_p) / 2
-@DECIDE@
-  if dec_p > 0
-    let hi_p = pad_v
-  else
-    let lo_p = pad_v
-  end
-  let k = k + 1
-end
-let lo_n = lo
-let hi_n = hi
-let k = 0
-while k < @RAW_STEPS@
-  let pad_v = (lo_n + hi_n) / 2
-@DECIDE@
-  if dec_n > 0
-    let hi_n = pad_v
-  else
-    let lo_n = pad_v
-  end
-  let k = k + 1
-end
+let cal = 0
+let code_p = vref
+let code_n = vref
+let centre_p = ref_v
+let centre_n = ref_v
+@NEW_CODES@
+@RAW_SEARCH@
 let raw_p = (lo_p + hi_p) / 2
 let raw_n = (lo_n + hi_n) / 2
 
 * trim search with VCAL on both inputs
-* Bisection for the least trim in -limit..limit that reads one, limit + 1 if
-* none does. The pad idles at VDDQ meanwhile.
+* The least trim in -limit..limit that reads one, limit + 1 if none does.
+* Each search tries first the two trims beside the crossing that its raw
+* offset and a nominal LSB predict, then one trim either side, and bisects
+* what is left. The pad idles at VDDQ meanwhile.
 let cal = 1
 let pad_v = rail_v
+let guess_p = floor((raw_p - ref_v) / lsb) + 1
+let guess_n = floor((raw_n - ref_v) / lsb) + 1
 let lo_p = -limit - 1
 let hi_p = limit + 1
 let lo_n = -limit - 1
 let hi_n = limit + 1
 while (hi_p - lo_p > 1) | (hi_n - lo_n > 1)
-  let mid_p = floor((lo_p + hi_p) / 2)
-  let mid_n = floor((lo_n + hi_n) / 2)
+@PROBES@
   let code_p = vref + mid_p
   let code_n = vref + mid_n
+@NEW_CODES@
 @DECIDE@
   if hi_p - lo_p > 1
     if dec_p > 0
@@ -164,7 +153,7 @@ let cross_n = hi_n
 
 * trip points at the two codes beside each crossing, pad input
 * Each window is centred on the trip that the raw offset and a nominal LSB
-* predict, and its ends are read first.
+* predict.
 let cal = 0
 let side = -1
 while side < 1
@@ -186,40 +175,8 @@ while side < 1
   let code_n = vref + trim_n
   let centre_p = raw_p - trim_p * lsb
   let centre_n = raw_n - trim_n * lsb
-  let pad_v = centre_p - @RES_WINDOW@
-@DECIDE@
-  let pad_v = centre_p + @RES_WINDOW@
-@DECIDE@
-  let pad_v = centre_n - @RES_WINDOW@
-@DECIDE@
-  let pad_v = centre_n + @RES_WINDOW@
-@DECIDE@
-  let lo_p = centre_p - @RES_WINDOW@
-  let hi_p = centre_p + @RES_WINDOW@
-  let k = 0
-  while k < @RES_STEPS@
-    let pad_v = (lo_p + hi_p) / 2
-@DECIDE@
-    if dec_p > 0
-      let hi_p = pad_v
-    else
-      let lo_p = pad_v
-    end
-    let k = k + 1
-  end
-  let lo_n = centre_n - @RES_WINDOW@
-  let hi_n = centre_n + @RES_WINDOW@
-  let k = 0
-  while k < @RES_STEPS@
-    let pad_v = (lo_n + hi_n) / 2
-@DECIDE@
-    if dec_n > 0
-      let hi_n = pad_v
-    else
-      let lo_n = pad_v
-    end
-    let k = k + 1
-  end
+@NEW_CODES@
+@RESIDUAL_SEARCH@
   let side = side + 1
 end
 .endc

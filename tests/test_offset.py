@@ -102,6 +102,16 @@ def test_offsets_trims_and_residuals():
     assert figures["cal_fail"] == 0
     assert figures["cal_pad_error_mv"] == pytest.approx(0.0, abs=TOLERANCE_MV)
     assert figures["resolution_mv"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["decisions"] == 3 * 2002 + 31
+
+
+def test_decisions_counts_every_record():
+    text = pair_log((7.4, -4.1)).replace("decision 1", "decision 1 extra", 1)
+    with pytest.raises(MeasurementError, match="six fields"):
+        figures_of(text)
+    lines = pair_log((7.4, -4.1)).splitlines()
+    shorter = "\n".join(line for number, line in enumerate(lines) if number != 5) + "\n"
+    assert figures_of(shorter)["decisions"] == 3 * 2002 + 31 - 1
 
 
 def test_signs_follow_the_offsets():
@@ -186,6 +196,7 @@ def test_cli_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "residual_offset_mv = 1.4" in result.stdout
     assert "trim_n = -1" in result.stdout
+    assert f"decisions = {3 * 2002 + 31}" in result.stdout
 
 
 def test_cli_missing_file(tmp_path):

@@ -8,9 +8,10 @@ trim bench. A record is one transient of the slicer pair:
 
     decision CAL CODE_P CODE_N INPUT_MV Q_P Q_N
 
-CAL is 1 with VCAL on both inputs and 0 with the pad, INPUT_MV the pad less
-VCAL, Q_P and Q_N the latched outputs in volts. The search in the deck only
-chooses where to look; every figure here rests on the records alone.
+CAL is 1 with VCAL on both inputs and 0 with the pad, INPUT_MV the pad's DC
+level less VCAL, Q_P and Q_N the latched outputs in volts. The search in the
+deck only chooses where to look; every figure here rests on the records
+alone.
 """
 
 import argparse
@@ -200,6 +201,7 @@ def evaluate(decisions, supply, vref, limit):
     figures["cal_fail"] = failed
     figures["cal_pad_error_mv"] = disagreement
     figures["resolution_mv"] = max(widths)
+    figures["decisions"] = len(decisions)
     return figures
 
 
