@@ -11,9 +11,10 @@ namespace eval trim {
     variable res_window  0.012
     variable res_steps   8
     variable res_near    5
-    variable group       3
-    variable pad_check   1e-5
-    variable retries     3
+    variable stop        1.65n
+    variable decide_at   1.6n
+    variable late_stop   2.05n
+    variable late_at     2.0n
 }
 
 # ------------------------------------------------------------------------------
@@ -34,16 +35,36 @@ proc trim::code_sources {prefixes} {
     return $text
 }
 
-# cal_en and both codes from cal, code_p and code_n. The next decision
-# starts a new transient, since the DACs settle only through an operating
-# point.
-proc trim::new_codes {} {
-    variable group
+# Both outputs at the given time into the const plot, with the pad's
+# operating point
+proc trim::read {at} {
+    set text ""
+    append text "  meas tran q_p_read find v(qp) at=$at\n"
+    append text "  meas tran q_n_read find v(qn) at=$at\n"
+    append text "  let const.pad_dc = v(pad)\[0\]\n"
+    append text "  let const.q_p = q_p_read\n"
+    append text "  let const.q_n = q_n_read\n"
+    append text "  setplot const\n"
+    append text "  destroy all\n"
+    return $text
+}
+
+# One decision of both slicers at cal, pad_v, code_p and code_n. It leaves
+# dec_p and dec_n in the const plot and logs the record that offset.py
+# reads. An output still between the rails is read again 0.9 ns after the
+# edge, while the latch holds through the precharge phase.
+proc trim::decide {} {
+    variable stop
+    variable decide_at
+    variable late_stop
+    variable late_at
     set text ""
     append text "  let level = vsup * cal\n"
     append text "  alter vcal_en dc = \$&level\n"
     append text "  let level = vsup - level\n"
     append text "  alter vcal_en_b dc = \$&level\n"
+    append text "  let level = rail_v - (rail_v - pad_v) / gain\n"
+    append text "  alter vpad dc = \$&level\n"
     foreach side {p n} {
         for {set bit 0} {$bit < 8} {incr bit} {
             set low [expr {1 << $bit}]
@@ -52,72 +73,14 @@ proc trim::new_codes {} {
             append text "  alter v${side}b$bit dc = \$&level\n"
         }
     }
-    append text "  let group = $group\n"
-    return $text
-}
-
-# Both outputs at read_at into the const plot
-proc trim::read {} {
-    set text ""
-    append text "  meas tran q_p_read find v(qp) at=\$&read_at\n"
-    append text "  meas tran q_n_read find v(qn) at=\$&read_at\n"
-    append text "  let const.q_p = q_p_read\n"
-    append text "  let const.q_n = q_n_read\n"
-    append text "  setplot const\n"
-    return $text
-}
-
-# One decision of both slicers with the pad at pad_v. It leaves dec_p and
-# dec_n in the const plot and logs the record that offset.py reads, with
-# the pad's DC level as the input.
-#
-# A transient holds at most group decisions. Each one starts from an
-# operating point with one edge at the first decision's pad level, which is
-# not read, and pauses after every later edge for the pad to move. The
-# outputs are read at the falling edge, where the pad moves on. ngspice
-# warns that the first stop of every transient lies in the past, because
-# the transient before it is still paused. The stop holds all the same.
-proc trim::decide {} {
-    variable group
-    variable pad_check
-    variable retries
-    set last [expr {0.6 + $group}]
-    set text ""
-    append text "  let level = rail_v - (rail_v - pad_v) / gain\n"
-    append text "  alter vpad dc = \$&level\n"
-    append text "  if group < $group\n"
-    append text "    let read_at = read_at + 1n\n"
-    append text "    delete all\n"
-    append text "    stop when time > \$&read_at\n"
-    append text "    resume\n"
-    append text "    setplot \$run_plot\n"
-    append text "  else\n"
-    append text "    destroy all\n"
-    append text "    delete all\n"
-    append text "    let read_at = 1.6n\n"
-    append text "    stop when time > \$&read_at\n"
-    append text "    tran 20p [expr {$last + $retries + 0.05}]n\n"
-    append text "    set run_plot = \$curplot\n"
-    append text "    let const.pad_dc = v(pad)\[0\]\n"
-    append text "    let const.group = 0\n"
-    append text "    if abs(pad_dc - pad_v) > $pad_check\n"
-    append text "      echo \"error: pad at \$&pad_dc V from its source, \$&pad_v V wanted\"\n"
-    append text "    end\n"
+    append text "  tran 20p $stop\n"
+    append text [trim::read $decide_at]
+    append text "  if (abs(q_p - half) < vsup / 4) | (abs(q_n - half) < vsup / 4)\n"
+    append text "    echo \"undecided at $decide_at, read at $late_at\"\n"
+    append text "    tran 20p $late_stop\n"
+    append text [trim::read $late_at]
     append text "  end\n"
-    append text [trim::read]
-    append text "  let tries = 0\n"
-    append text "  while ((abs(q_p - half) < vsup / 4) | (abs(q_n - half) < vsup / 4)) & (tries < $retries)\n"
-    append text "    echo \"undecided at \$&read_at s, read on the next edge\"\n"
-    append text "    let read_at = read_at + 1n\n"
-    append text "    delete all\n"
-    append text "    stop when time > \$&read_at\n"
-    append text "    resume\n"
-    append text "    setplot \$run_plot\n"
-    append text [trim::read]
-    append text "    let tries = tries + 1\n"
-    append text "  end\n"
-    append text "  let group = group + 1 + tries\n"
-    append text "  let pad_mv = (pad_v - ref_v) * 1000\n"
+    append text "  let pad_mv = (pad_dc - ref_v) * 1000\n"
     append text "  echo \"decision \$&cal \$&code_p \$&code_n \$&pad_mv \$&q_p \$&q_n\"\n"
     foreach side {p n} {
         append text "  let dec_$side = 0\n"
@@ -258,32 +221,6 @@ proc trim::residual_search {} {
     return $text
 }
 
-# ngspice on the deck. Every pause must be one that the deck asked for, and
-# any other interruption fails the bench.
-proc trim::ngspice {deck} {
-    set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck -o $log 2>@1} output]} {
-        error "ngspice failed on $deck: $output"
-    }
-    set text [bench::read_file $log]
-    set previous {}
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[regexp -nocase {simulation interrupted} $line]} {
-            if {![regexp {^doAnalyses: pause requested} [lindex $previous end]]
-                || ![regexp {condition met: stop} [lindex $previous end-1]]} {
-                error "$deck: $line (see [file join [pwd] $log])"
-            }
-        } elseif {[regexp -nocase {failed!|^\s*error|timestep too small|singular matrix} $line]} {
-            error "$deck: $line (see [file join [pwd] $log])"
-        }
-        set previous [lrange [list {*}$previous $line] end-1 end]
-    }
-    return $text
-}
-
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -321,13 +258,12 @@ proc bench_trim {} {
         CODE_SOURCES [trim::code_sources {p n}] \
         VREF         $trim::vref_code \
         LIMIT        $trim::trim_limit \
-        NEW_CODES    [trim::new_codes] \
         PROBES       [trim::probes] \
         DECIDE       [trim::decide] \
         RAW_SEARCH   [trim::raw_search] \
-        RESIDUAL_SEARCH [trim::residual_search]]
+        RES_SEARCH   [trim::residual_search]]
     dict set fields NODESET [trim::nodeset $fields]
-    set log [trim::ngspice [bench::stage_map trim $fields]]
+    set log [bench::ngspice [bench::stage_map trim $fields]]
 
     set values [bench::values $log]
     set vddq [bench::value $values vddq_v]

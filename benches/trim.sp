@@ -38,8 +38,7 @@ rpad  pad_src pad 40
 cpad  pad vss 200f
 cwire pad vss 20f
 
-* clock, 1 GHz with 50 ps edges through 30 ohm, rising at 0.1 ns and every
-* nanosecond after
+* clock, 1 GHz with 50 ps edges through 30 ohm, rising at 0.1 ns and 1.1 ns
 vclk clk_src 0 pulse(0 {vdd} 0.075n 50p 50p 450p 1n)
 rclk clk_src clk 30
 cclk clk     vss 15f
@@ -47,12 +46,11 @@ cclk clk     vss 15f
 @NODESET@
 .option klu
 
-* Every code setting is one transient from an operating point, since the
-* DACs settle with a time constant near 90 ns. Its first edge is not read,
-* and every later edge is one decision at the pad level set after the edge
-* before. The first edge after an operating point read up to 2.7 mV away
+* Every decision is the second edge of a short transient from an operating
+* point. The first edge after an operating point read up to 2.7 mV away
 * from every later one at tt, and the second agreed with the tenth within
-* 0.05 mV.
+* 0.05 mV. Decisions never share a transient, because the comparator
+* remembers its last decision by more than 0.1 mV at ss_hot.
 .control
 set num_threads=1
 
@@ -90,10 +88,7 @@ let cal = 0
 let pad_v = ref_v
 let code_p = vref
 let code_n = vref
-let read_at = 0
-let group = 0
 let outside = 0
-let tries = 0
 let chosen = 0
 let pad_dc = 0
 let q_p = 0
@@ -104,12 +99,8 @@ let level = 0
 let k = 0
 
 * offsets against VCAL before trim, pad input, both codes at Vref
-let cal = 0
-let code_p = vref
-let code_n = vref
 let centre_p = ref_v
 let centre_n = ref_v
-@NEW_CODES@
 @RAW_SEARCH@
 let raw_p = (lo_p + hi_p) / 2
 let raw_n = (lo_n + hi_n) / 2
@@ -131,7 +122,6 @@ while (hi_p - lo_p > 1) | (hi_n - lo_n > 1)
 @PROBES@
   let code_p = vref + mid_p
   let code_n = vref + mid_n
-@NEW_CODES@
 @DECIDE@
   if hi_p - lo_p > 1
     if dec_p > 0
@@ -175,8 +165,7 @@ while side < 1
   let code_n = vref + trim_n
   let centre_p = raw_p - trim_p * lsb
   let centre_n = raw_n - trim_n * lsb
-@NEW_CODES@
-@RESIDUAL_SEARCH@
+@RES_SEARCH@
   let side = side + 1
 end
 .endc
