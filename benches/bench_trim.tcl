@@ -11,6 +11,7 @@ namespace eval trim {
     variable res_window  0.012
     variable res_steps   8
     variable res_near    5
+    variable res_next    4
     variable stop        1.65n
     variable decide_at   1.6n
     variable late_stop   2.05n
@@ -130,13 +131,13 @@ proc trim::ends {side low high} {
     return $text
 }
 
-# Windows about centre_SIDE, the near one of near_steps on the grid of the
-# whole window, and the bracket set to the near one
+# Windows about centre_SIDE, the near one of near_steps about near_SIDE on
+# the grid of the whole window, and the bracket set to the near one
 proc trim::windows {side window steps near_steps} {
-    set near [expr {$window / double(1 << ($steps - $near_steps))}]
+    set half [expr {$window / double(1 << ($steps - $near_steps))}]
     set text ""
-    append text "  let near_lo_$side = centre_$side - $near\n"
-    append text "  let near_hi_$side = centre_$side + $near\n"
+    append text "  let near_lo_$side = near_$side - $half\n"
+    append text "  let near_hi_$side = near_$side + $half\n"
     append text "  let far_lo_$side = centre_$side - $window\n"
     append text "  let far_hi_$side = centre_$side + $window\n"
     append text "  let lo_$side = near_lo_$side\n"
@@ -183,6 +184,7 @@ proc trim::raw_search {} {
     variable raw_near
     set text ""
     foreach side {p n} {
+        append text "  let near_$side = centre_$side\n"
         append text [trim::windows $side $raw_window $raw_steps $raw_near]
     }
     append text "  let pad_v = ref_v\n"
@@ -203,20 +205,35 @@ proc trim::raw_search {} {
     return $text
 }
 
-# Trip points at one pair of trims
+# Trip points at one pair of trims. At the second pair the near window lies
+# about the trip at the first, less one nominal LSB a code, on the grid.
 proc trim::residual_search {} {
     variable res_window
     variable res_steps
     variable res_near
+    variable res_next
+    set cell [expr {2 * $res_window / double(1 << $res_steps)}]
     set text ""
+    append text "  if side < 0\n"
     foreach side {p n} {
+        append text "    let near_$side = centre_$side\n"
         append text [trim::windows $side $res_window $res_steps $res_near]
     }
+    append text "    let near_steps = $res_near\n"
+    append text "  else\n"
     foreach side {p n} {
-        append text [trim::bisect $side $res_near]
+        append text "    let trip_$side = (lo_$side + hi_$side) / 2 - (trim_$side - last_$side) * lsb\n"
+        append text "    let near_$side = centre_$side + $cell * floor((trip_$side - centre_$side) / $cell + 0.5)\n"
+        append text [trim::windows $side $res_window $res_steps $res_next]
+    }
+    append text "    let near_steps = $res_next\n"
+    append text "  end\n"
+    foreach side {p n} {
+        append text [trim::bisect $side near_steps]
     }
     foreach side {p n} {
         append text [trim::widen $side $res_steps]
+        append text "  let last_$side = trim_$side\n"
     }
     return $text
 }

@@ -53,6 +53,7 @@ cclk clk     vss 15f
 * remembers its last decision by more than 0.1 mV at ss_hot.
 .control
 set num_threads=1
+save vdd vddq vcal pad qp qn
 
 op
 let supply_op = v(vdd)
@@ -89,6 +90,9 @@ let pad_v = ref_v
 let code_p = vref
 let code_n = vref
 let outside = 0
+let near_steps = 0
+let last_p = 0
+let last_n = 0
 let chosen = 0
 let pad_dc = 0
 let q_p = 0
