@@ -103,6 +103,9 @@ let level = 0
 let k = 0
 
 * offsets against VCAL before trim, pad input, both codes at Vref
+* Each search bisects a near window that lies on the grid of its whole
+* window, so it ends in the same cell, and searches the whole window only
+* when the trip lies outside the near one.
 let centre_p = ref_v
 let centre_n = ref_v
 @RAW_SEARCH@
@@ -146,8 +149,8 @@ let cross_p = hi_p
 let cross_n = hi_n
 
 * trip points at the two codes beside each crossing, pad input
-* Each window is centred on the trip that the raw offset and a nominal LSB
-* predict.
+* The first windows are centred on the trip that the raw offset and a
+* nominal LSB predict. The second near windows lie about the first trips.
 let cal = 0
 let side = -1
 while side < 1
