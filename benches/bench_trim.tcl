@@ -11,7 +11,7 @@ namespace eval trim {
     variable res_window  0.012
     variable res_steps   8
     variable res_near    5
-    variable res_next    4
+    variable res_next    3
     variable stop        1.65n
     variable decide_at   1.6n
     variable late_stop   2.05n
@@ -176,8 +176,8 @@ proc trim::probes {} {
     return $text
 }
 
-# Raw offsets. Both windows have the same centre, so the two searches share
-# their first decision.
+# Raw offsets. Both windows are the same, so the two searches share their
+# decisions while their brackets agree.
 proc trim::raw_search {} {
     variable raw_window
     variable raw_steps
@@ -187,17 +187,21 @@ proc trim::raw_search {} {
         append text "  let near_$side = centre_$side\n"
         append text [trim::windows $side $raw_window $raw_steps $raw_near]
     }
-    append text "  let pad_v = ref_v\n"
+    append text "  let shared = 0\n"
+    append text "  while (shared < $raw_near) & (lo_p = lo_n) & (hi_p = hi_n)\n"
+    append text "    let pad_v = (lo_p + hi_p) / 2\n"
     append text [trim::decide]
     foreach side {p n} {
-        append text "  if dec_$side > 0\n"
-        append text "    let hi_$side = pad_v\n"
-        append text "  else\n"
-        append text "    let lo_$side = pad_v\n"
-        append text "  end\n"
+        append text "    if dec_$side > 0\n"
+        append text "      let hi_$side = pad_v\n"
+        append text "    else\n"
+        append text "      let lo_$side = pad_v\n"
+        append text "    end\n"
     }
+    append text "    let shared = shared + 1\n"
+    append text "  end\n"
     foreach side {p n} {
-        append text [trim::bisect $side [expr {$raw_near - 1}]]
+        append text [trim::bisect $side "($raw_near - shared)"]
     }
     foreach side {p n} {
         append text [trim::widen $side $raw_steps]

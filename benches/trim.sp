@@ -91,6 +91,7 @@ let code_p = vref
 let code_n = vref
 let outside = 0
 let near_steps = 0
+let shared = 0
 let last_p = 0
 let last_n = 0
 let chosen = 0
