@@ -65,9 +65,19 @@ cel  err_low    vss 10f
 cec  err_centre vss 10f
 ceh  err_high   vss 10f
 
+* KLU, and only the measured nodes kept
+.option klu
+.save v(vddq) v(vcal) v(xeven.in_p) v(xeven.in_n) v(xodd.in_p) v(xodd.in_n)
++ v(xerr.in_l) v(xerr.in_c) v(xerr.in_h)
+
 .control
 set num_threads=1
-tran 5p 40n
+
+* Ten cycles to settle, ten measured. The inputs repeat from the second
+* cycle on. VCAL still drifts by about 3 uV a ns as its DAC follows the
+* kicks' average, so this window reads the ripple 2 uV above one 20 ns later.
+* The 5 ps step stays: at 10 ps both figures fell by 7 uV.
+tran 5p 20n
 
 * every slicer input against vcal over the last ten cycles, 40 ps ahead of
 * its own clock crossing, just before the edge starts and the comparator
@@ -76,7 +86,7 @@ let errors = vector(7)
 let worst = 0
 let k = 0
 while k < 10
-  let teven = 40n - (k + 1) * 1n + 0.46n
+  let teven = 20n - (k + 1) * 1n + 0.46n
   let todd  = teven - 0.5n
   meas tran vc_even find v(vcal)       at=$&teven
   meas tran vin_ep  find v(xeven.in_p) at=$&teven
@@ -102,8 +112,8 @@ end
 let vin_error = worst * 1e3
 
 * ripple on vcal over the same cycles
-meas tran vcal_max max v(vcal) from=30n to=40n
-meas tran vcal_min min v(vcal) from=30n to=40n
+meas tran vcal_max max v(vcal) from=10n to=20n
+meas tran vcal_min min v(vcal) from=10n to=20n
 let ripple = (vcal_max - vcal_min) * 1e3
 let vddq_v = v(vddq)[0]
 echo "vddq_v = $&vddq_v"
