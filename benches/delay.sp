@@ -39,6 +39,10 @@ cwo  dly_out  vss 5f
 cle  clk_even vss 180f
 clo  clk_odd  vss 180f
 
+* KLU, and only the written nodes kept
+.option klu
+.save v(padt) v(padc) v(dly_in) v(clk_even) v(clk_odd) i(vrx) i(vdl) i(vcg)
+
 .control
 set num_threads=1
 
