@@ -31,12 +31,17 @@ rpad     pad_src pad 20
 cqp qp vss 10f
 cqn qn vss 10f
 
+* KLU, and only the measured nodes kept
+.option klu
+.save v(vdd) v(clk) v(qp) v(qn) v(xpair.thr_p)
+
 .control
 set num_threads=1
 op
 let threshold = v(xpair.thr_p)
 alter vpad_dc dc = $&threshold
-tran 2p 6n
+* the last decision read follows the fourth clock edge at 3.5 ns
+tran 2p 4.5n
 let half = v(vdd)[0] / 2
 meas tran rise_p trig v(clk) val=$&half rise=3 targ v(qp) val=$&half td=2.4n rise=1
 meas tran fall_p trig v(clk) val=$&half rise=4 targ v(qp) val=$&half td=3.4n fall=1
