@@ -10,7 +10,7 @@ namespace eval backend {
     variable clock_edge 60e-12
     variable clock_ohm 1000
     variable release 3e-9
-    variable bits 96
+    variable bits 80
     variable drain 5e-9
     # The PRBS runs at the large overdrive beyond each slicer's trip point,
     # where every decision is sure. Each setup then loses the extra clock to
@@ -145,7 +145,8 @@ proc backend::pair_run {name select step cycles} {
     append stim [backend::clock_and_reset]
     bench::write_file backend_trip_stim.spice $stim
     set tstop [expr {$first + $cycles * $period}]
-    set control "tran 5p [format %.4e $tstop] 0 10p\n"
+    set control "save v(clk_even) v(qp_even) v(qn_even) v(step) v(sel_even) v(fep) v(fen)\n"
+    append control "tran 5p [format %.4e $tstop] 0 10p\n"
     append control "let thr_p = v(fep)\[0\]\necho \"thr_p = \$&thr_p\"\n"
     append control "let thr_n = v(fen)\[0\]\necho \"thr_n = \$&thr_n\"\n"
     append control "wrdata $name.dat v(clk_even) v(qp_even) v(qn_even) v(step) v(sel_even)\n"
@@ -253,8 +254,13 @@ proc bench_backend {} {
         lappend signals v($data) v($clock)
     }
     set tstop [expr {$backend::first + $backend::bits * $backend::ui + $backend::drain}]
-    set control "tran 5p [format %.4e $tstop] 0 10p\nrusage all\n"
     set thresholds {even_p fep even_n fen odd_p fop odd_n fon low fl centre fc high fh}
+    set saved $signals
+    foreach {name node} $thresholds {
+        lappend saved v($node)
+    }
+    set control "save [join $saved]\n"
+    append control "tran 5p [format %.4e $tstop] 0 10p\nrusage all\n"
     foreach {name node} $thresholds {
         append control "let thr_$name = v($node)\[0\]\necho \"thr_$name = \$&thr_$name\"\n"
     }

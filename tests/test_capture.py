@@ -13,8 +13,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from coeffshift.capture import (ERROR_SLICERS, capture_margins, check_words,  # noqa: E402
-                                crossings, resolution_delays, trip_point, worst)
+from coeffshift.capture import (ERROR_SLICERS, FILL_WORDS, capture_margins,  # noqa: E402
+                                check_words, crossings, received_words, resolution_delays,
+                                trip_point, worst)
 from coeffshift.measure import MeasurementError  # noqa: E402
 from coeffshift.prbs import prbs7  # noqa: E402
 
@@ -238,6 +239,37 @@ def test_missing_expected_slicer_fails():
     data, triplets = deliver(lag=10)
     with pytest.raises(MeasurementError, match="centre"):
         check_words(data, triplets, SENT, {"low": EXPECTED["low"], "high": EXPECTED["high"]})
+
+
+def word_outputs(t, edges, words):
+    """Output levels that hold each word from just after its rx_clk edge on."""
+    outputs = np.zeros((words.shape[1], t.size))
+    for edge, word in zip(edges, words):
+        outputs[:, t >= edge + 100e-12] = np.asarray(word)[:, None]
+    return outputs
+
+
+def test_received_words_skip_the_fill_after_reset():
+    t = np.arange(0, 30e-9, 10e-12)
+    period = 4e-9
+    rx_clk = square(t, 2e-9, period)
+    edges = 2e-9 + period * np.arange(7)
+    data = np.array([[(w + b) % 2 for b in range(8)] for w in range(7)])
+    errors = np.array([[(w * b) % 2 for b in range(12)] for w in range(7)])
+    words, triplets = received_words(t, rx_clk, word_outputs(t, edges, data),
+                                     word_outputs(t, edges, errors), 0.5, reset=5e-9)
+    # the edge at 2 ns precedes the reset and the one at 6 ns is the fill
+    assert FILL_WORDS == 1
+    np.testing.assert_array_equal(words, data[1:6])
+    np.testing.assert_array_equal(triplets, errors[1:6])
+
+
+def test_received_words_need_two_words_after_the_fill():
+    t = np.arange(0, 30e-9, 10e-12)
+    rx_clk = square(t, 2e-9, 4e-9)
+    outputs = np.zeros((8, t.size))
+    with pytest.raises(MeasurementError, match="fewer than two"):
+        received_words(t, rx_clk, outputs, np.zeros((12, t.size)), 0.5, reset=21e-9)
 
 
 def test_narrow_error_words_fail():

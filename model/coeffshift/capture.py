@@ -17,8 +17,8 @@ DATA_BITS = 8
 ERROR_BITS = 12
 ERROR_SLICERS = ("low", "centre", "high")
 
-# Words this soon after the reset release still hold the pipeline's fill.
-FILL_WORDS = 3
+# The first word after the reset release holds bits decided before it.
+FILL_WORDS = 1
 
 
 # ------------------------------------------------------------------------------
