@@ -79,7 +79,7 @@ Attempts not kept
 A larger step limit changes what the bench measures. On the ss_hot trip staircase the trip
 points were −3.25 and −2.25 mV at 10 ps, −4.25 and −3.75 mV at 20 ps and −4.25 and −4.75 mV at
 40 ps, for 74.0, 43.7 and 38.8 CPU seconds. The back end deck at ss_hot with the same stimulus
-moved its setups and holds by up to 3.4 ps at 20 ps (16,981 iterations) and 6.3 ps at 40 ps
+moved its setups and holds by up to 3.8 ps at 20 ps (16,981 iterations) and 6.3 ps at 40 ps
 (14,594 iterations). Both were dropped. These hand runs lacked signoff's start-up file, which
 cost them more time to expand the deck, but the trip staircase at 10 ps gave the bench's own
 decisions.
