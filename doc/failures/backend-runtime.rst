@@ -65,13 +65,14 @@ vectors it reads. The back end deck then takes 5,554 points and 21,320 iteration
        word_lag 24 to 8
    * - ff_cold
      - 793.2
-     -
-     -
+     - 647.7
+     - setup_odd_ps and setup_min_ps 342.1 to 342.4, setup_large_min_ps 376.1 to 376.4,
+       word_lag 24 to 8
 
 The runs before and after were made at different times, the ones before on the busier machine,
 so part of the saving is the load. The setup and hold figures are set by edges in the first 34
 ns, where the new deck repeats the old one exactly. Only the odd stream's worst setup sat later
-(47.5 ns at ss_hot), 0.1 to 0.2 ps below its next edge. Every other figure is unchanged.
+(47.5 ns at ss_hot), 0.1 to 0.3 ps below its next edge. Every other figure is unchanged.
 
 Attempts not kept
 -----------------
