@@ -84,11 +84,17 @@ unit:
 # planted fault, and one run's copy must not take in the other's live folders.
 SIGNOFF_OUT ?= $(or $(TMPDIR),/tmp)/signoff-$(notdir $(CURDIR))
 
+# signoff runs the five planted faults side by side and divides its jobs
+# among them, so with one job a core each fault would rerun its bench's three
+# corners one after another. Two jobs a core give each fault three on eight
+# cores.
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+
 signoff:
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    signoff run $$config --out $(SIGNOFF_OUT)/$$name > build/signoff-$$name.log 2>&1 & \
+	    signoff run $$config -j $(SIGNOFF_JOBS) --out $(SIGNOFF_OUT)/$$name > build/signoff-$$name.log 2>&1 & \
 	done; \
 	wait; \
 	status=0; \
