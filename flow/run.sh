@@ -27,5 +27,5 @@ exec make -f "$FLOW_HOME/Makefile" \
     LOG_DIR="$work/logs" \
     REPORTS_DIR="$work/reports" \
     OBJECTS_DIR="$work/objects" \
-    NUM_CORES="${NUM_CORES:-2}" \
+    NUM_CORES="${NUM_CORES:-$(nproc)}" \
     "$@"
