@@ -85,9 +85,11 @@ proc bench::write_file {name text} {
 proc bench::ngspice {deck} {
     variable dir
     set log [file rootname $deck].log
+    set before [bench::cpu_seconds]
     if {[catch {exec ngspice -b $deck -o $log 2>@1} output]} {
         error "ngspice failed on $deck: $output"
     }
+    bench::log_cpu $deck [expr {[bench::cpu_seconds] - $before}]
     set text [bench::read_file $log]
     foreach line [split $text \n] {
         if {[regexp -nocase {failed!|^\s*error|simulation interrupted|timestep too small|singular matrix} $line]} {
@@ -181,14 +183,24 @@ proc bench::cpu_seconds {} {
     return [expr {double($ticks) / $hertz}]
 }
 
+# One line a child run in cpu.txt of the run folder: CPU seconds, then what ran.
+proc bench::log_cpu {what seconds} {
+    variable dir
+    set out [open [file join $dir cpu.txt] a]
+    puts $out [format "%8.1f  %s" $seconds $what]
+    close $out
+}
+
 # Runs Python with the model on its path, in the run folder. Standard error
 # goes to python.log, so only "name = number" lines come back.
 proc bench::python {args} {
     variable root
     set ::env(PYTHONPATH) [file join $root model]
+    set before [bench::cpu_seconds]
     if {[catch {exec python3 {*}$args 2>>python.log} output]} {
         error "python3 $args failed: $output (see python.log)"
     }
+    bench::log_cpu "python3 [lrange $args 0 2]" [expr {[bench::cpu_seconds] - $before}]
     return $output
 }
 
