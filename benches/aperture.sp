@@ -64,23 +64,11 @@ cqh  qh      vss 10f
 .control
 set num_threads=1
 
-* pad on the +h1 slicer's threshold, two operating points for the divider
-op
-let thr = v(xeven.thr_p)
-let pad = v(pad)
-set thr_v = "$&thr"
-set pad0_v = "$&pad"
-alter vpad_dc dc=0.1
-op
-let pad_dc = 0.1 * ($thr_v - $pad0_v) / (v(pad) - $pad0_v)
-set pad_dc_v = "$&pad_dc"
-alter vpad_dc dc=$pad_dc_v
-op
-let pad_error = (v(pad) - v(xeven.thr_p)) * 1e3
-echo "pad_dc_v = $pad_dc_v"
-echo "pad_error_mv = $&pad_error"
+@PAD@
 
 tran 2p @TSTOP@ 0 @TMAX@
+let pad_error = (v(pad)[0] - v(xeven.thr_p)[0]) * 1e3
+echo "pad_error_mv = $&pad_error"
 wrdata @DATA@ @SIGNALS@
 rusage totiter traniter tranpoints
 .endc

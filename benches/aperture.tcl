@@ -15,6 +15,8 @@ namespace eval aperture {
     variable period 1e-9
     variable start 0.5e-9
     variable edge 60e-12
+    # pad source level on the +h1 slicer's threshold, from the paths run
+    variable pad ""
     # slicer, input node, threshold node behind its cal mux, latch output, clock
     variable slicers {
         ep xeven.in_p xeven.ref_p qp_even even
@@ -63,14 +65,29 @@ proc aperture::clock_source {edges} {
     return "vclk clk_src 0 pwl([join $points])\n"
 }
 
-proc aperture::simulate {name crossings edges tstop signals} {
+# Control lines that set the pad on the +h1 slicer's threshold. The pad's
+# share of vpad_dc comes from a two-point DC sweep, whose second point starts
+# from the first, so only one operating point is solved from scratch.
+proc aperture::centre {} {
+    set text "dc vpad_dc 0 0.1 0.1\n"
+    append text "let divider = (v(pad)\[1\] - v(pad)\[0\]) / 0.1\n"
+    append text "let pad_dc = (v(xeven.thr_p)\[0\] - v(pad)\[0\]) / divider\n"
+    append text "set pad_dc_v = \"\$&pad_dc\"\n"
+    append text "echo \"pad_dc_v = \$pad_dc_v\"\n"
+    append text "echo \"divider = \$&divider\"\n"
+    append text "alter vpad_dc dc=\$pad_dc_v\n"
+    return $text
+}
+
+# pad: control lines that set vpad_dc before the transient.
+proc aperture::simulate {name crossings edges tstop signals pad} {
     variable code
     set nodes [join [bench::code_nodes $code 8]]
     bench::write_params {}
     bench::write_file aperture_stim.spice \
         "[aperture::ramp_source $crossings][aperture::clock_source $edges]"
     set deck [bench::stage_map aperture [dict create CODE $nodes TSTOP [format %.4e $tstop] \
-        TMAX 10p DATA $name.dat SIGNALS [join $signals]]]
+        TMAX 10p DATA $name.dat SIGNALS [join $signals] PAD $pad]]
     file rename -force $deck $name.sp
     set values [bench::values [bench::ngspice $name.sp]]
     if {abs([bench::value $values pad_error_mv]) > 1.0} {
@@ -98,7 +115,10 @@ proc aperture::paths {} {
     foreach {name input threshold output clock} $slicers {
         lappend signals v($input) v($threshold)
     }
-    aperture::simulate aperture_paths $crossings $edges 6.4e-9 $signals
+    set values [aperture::simulate aperture_paths $crossings $edges 6.4e-9 $signals \
+        [aperture::centre]]
+    variable pad [dict create pad_dc_v [bench::value $values pad_dc_v] \
+        divider [bench::value $values divider]]
 
     set lines {}
     foreach crossing $crossings {
@@ -179,7 +199,10 @@ proc aperture::sweep {delays} {
     }
     lappend signals v(xeven.in_p) v(xeven.ref_p) v(xeven.in_n) v(xeven.ref_n) \
         v(xerr.in_c) v(xerr.ref_c)
-    aperture::simulate aperture_sweep $crossings $edges [expr {$start + $cycles * $period}] $signals
+    # the paths run's pad level, which is the same circuit at the same instant
+    variable pad
+    aperture::simulate aperture_sweep $crossings $edges [expr {$start + $cycles * $period}] \
+        $signals "alter vpad_dc dc=[dict get $pad pad_dc_v]"
     return [bench::values [bench::python -m coeffshift.aperture sweep --data aperture_sweep.dat \
         --plan aperture_plan.txt --paths aperture_paths.txt --slicers {*}[aperture::names] \
         --vdd [bench::vdd] --kick aperture_kick.txt --out aperture.json]]

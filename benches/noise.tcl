@@ -110,25 +110,29 @@ proc noise::lines {path} {
 # ------------------------------------------------------------------------------
 
 # Clocked run with the pad on the threshold: the integration window and the
-# node voltages at the frozen instants (noise_points.txt).
+# node voltages at the frozen instants (noise_points.txt). The pad level and
+# the pad's share of its source come from the aperture run at this corner.
 proc noise::window {} {
     variable window_clock
     variable window_after
     variable window_stop
     variable instants
+    if {$aperture::pad eq ""} {
+        error "no pad level from an aperture run at this corner"
+    }
+    set pad_dc [dict get $aperture::pad pad_dc_v]
     noise::circuit all {odd err} 0
     noise::stimulus $window_clock
     set values [bench::values [bench::ngspice [bench::stage_map noise_window \
-        [dict create TSTOP [format %.4e $window_stop]]]]]
+        [dict create TSTOP [format %.4e $window_stop] PAD_DC $pad_dc]]]]
     if {abs([bench::value $values pad_error_mv]) > 1.0} {
         error "noise_window.sp: pad [bench::value $values pad_error_mv] mV off the threshold"
     }
     set window [bench::values [bench::python -m coeffshift.noise window --data noise_window.dat \
         --nodes dn dp outn outp tail in ref --vdd [bench::vdd] --after $window_after \
         --points $instants --out noise_points.txt]]
-    return [dict create pad_dc_v [bench::value $values pad_dc_v] \
-                pad_v [bench::value $values pad_v] divider [bench::value $values divider] \
-                window_ps [bench::value $window window_ps]]
+    return [dict create pad_dc_v $pad_dc pad_v [bench::value $values pad_v] \
+                divider [dict get $aperture::pad divider] window_ps [bench::value $window window_ps]]
 }
 
 # Control lines that size the cal muxes' resistance with a probe current,

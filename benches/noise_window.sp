@@ -17,28 +17,15 @@ coeffshift slicer noise, integration window at a balanced input
 .control
 set num_threads=1
 
-* pad on the +h1 slicer's threshold, and the pad's share of the source
-op
-let thr = v(xeven.thr_p)
-let pad = v(pad)
-set thr_v = "$&thr"
-set pad0_v = "$&pad"
-alter vpad_dc dc=0.1
-op
-let divider = (v(pad) - $pad0_v) / 0.1
-set divider_v = "$&divider"
-let pad_dc = 0.1 * ($thr_v - $pad0_v) / (v(pad) - $pad0_v)
-set pad_dc_v = "$&pad_dc"
-alter vpad_dc dc=$pad_dc_v
-op
-let pad_error = (v(pad) - v(xeven.thr_p)) * 1e3
-let pad = v(pad)
-echo "pad_dc_v = $pad_dc_v"
-echo "pad_v = $&pad"
-echo "pad_error_mv = $&pad_error"
-echo "divider = $divider_v"
+* pad on the +h1 slicer's threshold at the aperture run's source level,
+* which that run found on this same circuit
+alter vpad_dc dc=@PAD_DC@
 
 tran 1p @TSTOP@ 0 2p
+let pad_error = (v(pad)[0] - v(xeven.thr_p)[0]) * 1e3
+let pad = v(pad)[0]
+echo "pad_v = $&pad"
+echo "pad_error_mv = $&pad_error"
 wrdata noise_window.dat v(clk_even) v(xeven.dn_p) v(xeven.dp_p) v(xeven.outn_p) v(xeven.outp_p) v(xeven.tail_p) v(xeven.in_p) v(xeven.ref_p)
 .endc
 .end
