@@ -47,7 +47,7 @@ op
 let v_ones = v(@PROBE@)
 echo "v_ones_dc = $&v_ones"
 alter vones dc=0
-tran 5p @TSTOP@ 0 5p
+tran 5p @TSTOP@ 0 10p
 wrdata pulse.dat v(@PROBE@)
 rusage all
 .endc
