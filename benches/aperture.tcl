@@ -65,17 +65,17 @@ proc aperture::clock_source {edges} {
     return "vclk clk_src 0 pwl([join $points])\n"
 }
 
-# Control lines that set the pad on the +h1 slicer's threshold. The pad's
-# share of vpad_dc comes from a two-point DC sweep, whose second point starts
-# from the first, so only one operating point is solved from scratch.
+# Control lines that set the pad on the +h1 slicer's threshold from two
+# operating points, and the pad's share of its source.
 proc aperture::centre {} {
-    set text "dc vpad_dc 0 0.1 0.1\n"
-    append text "let divider = (v(pad)\[1\] - v(pad)\[0\]) / 0.1\n"
-    append text "let pad_dc = (v(xeven.thr_p)\[0\] - v(pad)\[0\]) / divider\n"
+    set text "op\nlet thr = v(xeven.thr_p)\nlet pad = v(pad)\n"
+    append text "set thr_v = \"\$&thr\"\nset pad0_v = \"\$&pad\"\n"
+    append text "alter vpad_dc dc=0.1\nop\n"
+    append text "let divider = (v(pad) - \$pad0_v) / 0.1\nset divider_v = \"\$&divider\"\n"
+    append text "let pad_dc = 0.1 * (\$thr_v - \$pad0_v) / (v(pad) - \$pad0_v)\n"
     append text "set pad_dc_v = \"\$&pad_dc\"\n"
-    append text "echo \"pad_dc_v = \$pad_dc_v\"\n"
-    append text "echo \"divider = \$&divider\"\n"
     append text "alter vpad_dc dc=\$pad_dc_v\n"
+    append text "echo \"pad_dc_v = \$pad_dc_v\"\necho \"divider = \$divider_v\"\n"
     return $text
 }
 

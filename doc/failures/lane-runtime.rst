@@ -108,3 +108,15 @@ machine gave the same figures in 558, 569 and 654 CPU seconds (2.91 to 3.41 s a 
 671 and 811 for the whole bench, so CPU seconds grow by a third with the load and the bench's
 720 is not held under it. The transient stays above the 1.5 s a bit that the architecture aims
 at, and both stand in signoff/pending.
+
+The block runs that the lane bench makes before its transient (aperture, pulse, DAC table,
+strobe instants and training) were cut from 499 to 424 CPU seconds at tt
+(doc/failures/blocks-runtime.rst), with the same codes, so the transient deck is unchanged. The
+transient itself was not changed again. On a machine loaded to 11 to 18 on 8 cores, the tt lane
+before this change did not finish within signoff's 30 minutes. The same deck with the new
+block runs, run by hand on the same machine, took 868 CPU seconds and 987 s of wall time for its
+11,502 points (4.5 s a bit), and gave the figures of the first runs (no bit errors in 144,
+75.17 mV, 6.234 pJ/bit, 34.47 mW from vtt, clk_even 0.95 ps from the model's instant). The lane
+figures read from that run with the old and the new block runs' files are identical. Under such
+a load the bench takes about 1,300 CPU seconds, so neither its 720 nor the transient's 1.5 s a
+bit is held, and its 30 minutes are not twice what it takes.

@@ -1,0 +1,220 @@
+Block runs: CPU seconds of the blocks and lane benches
+======================================================
+
+The block runs that feed the model (aperture, pulse, DAC table, strobe
+instants) run again in every bench that needs them, because benches share no
+results. The blocks bench adds the slicer noise, the clock jitter and the
+training of the logic, and the fault on the DAC bits reruns it at three
+corners. Every bench now writes cpu.txt in its run folder, one line an
+ngspice or Python run with its CPU seconds.
+
+Profile
+-------
+
+The blocks bench at tt took 801 CPU seconds on a loaded machine. The table
+below gives its runs, with the run after the changes below beside it, both
+made with `signoff sim` at tt on the same machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Run
+     - Before, CPU s
+     - After, CPU s
+     - Cause
+   * - aperture_paths.sp
+     - 35.8
+     - 28.2
+     - one operating point less
+   * - aperture_sweep.sp (60.5 ns, 7,465 points)
+     - 215.6
+     - 185.6
+     - three operating points less
+   * - noise_window.sp
+     - 41.5
+     - 30.8
+     - three operating points less
+   * - noise_frozen.sp
+     - 30.7
+     - 27.2
+     -
+   * - noise_ramp.sp
+     - 46.3
+     - 45.2
+     -
+   * - noise_check.sp (83.5 ns)
+     - 170.1
+     - 179.4
+     -
+   * - jitter_edge.sp and jitter_frozen.sp
+     - 15.8
+     - 15.8
+     -
+   * - pulse.sp (24.5 ns)
+     - 93.5
+     - 51.3
+     - 10 ps step limit
+   * - dac.sp (256 operating points)
+     - 27.8
+     - 29.6
+     -
+   * - dac_step.sp
+     - 29.6
+     - 31.3
+     -
+   * - strobe.sp
+     - 28.2
+     - 30.9
+     -
+   * - training of the logic in Icarus
+     - 49.7
+     - 62.5
+     -
+   * - other Python runs
+     - 16.4
+     - 16.1
+     -
+   * - whole bench (cpu_s)
+     - 801.0
+     - 733.9
+     -
+
+Runs left unchanged moved by up to 25 % between the two runs with the load
+of the machine. The after column was measured with the first form of the
+pad level below, which solves as many operating points as the final one.
+The whole bench at the other corners, run the same way:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Before, CPU s
+     - After, CPU s
+   * - tt
+     - 801.0
+     - 733.9
+   * - ss_hot
+     - 742.0
+     - 685.1
+   * - ff_cold
+     - 855.8
+     - 789.7
+
+Operating points
+----------------
+
+Every operating point of these decks starts with dynamic gmin stepping,
+about 630 Newton iterations with the whole receiver input, as many as 210
+transient points. The aperture runs solved four each: two to find the pad's
+share of vpad_dc, one to check the pad on the threshold and the one that
+starts the transient. The window run of the noise bench solved the same four
+on the same circuit.
+
+The paths run keeps its two operating points for the pad's share and reads
+the check from the first transient point. The sweep and the window run set
+vpad_dc to the paths run's level, which they computed before in the same
+way on the same circuit, and solve only the transient's operating point.
+
+A first form found the share from a two-point DC sweep and used the level
+unrounded. It put the pad 0.45 µV from the threshold at tt instead of 5.5 µV,
+and 2.3 µV at ff_cold instead of 29.7 µV. At ff_cold that turned one
+decision of the three error slicers, which sat within 0.07 ps of its flip,
+so their aperture moved by one step (14.48 to 16.44 ps) and their offset by
+0.72 mV. The noise check, which takes the pad level as its reference, moved
+within its own error (ratio 0.833 to 0.858, error 0.115). The DC sweep
+solved its second point from scratch as well and saved nothing, so the
+level is found as before. The aperture bench in that final form printed
+all 36 of its figures exactly as the blocks bench had before, at tt and at
+ff_cold, in 209.5 and 217.3 CPU seconds against 252.6 and 264.7 for the
+same two runs before (paths run 25.6 against 35.8 at tt, sweep 182.8
+against 215.6).
+
+Pulse step limit
+----------------
+
+The pulse run took a 5 ps step limit, so 4,920 points for 49 bits, with two
+Newton iterations a point. With the 10 ps limit of the lane it takes 2,475
+points. The lone-one response moves by at most 0.12 mV (of a 286 mV peak).
+The model's figures moved as follows, old against new.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - model_cursor_mv
+     - 137.180, 137.148
+     - 151.127, 151.082
+     - 127.104, 127.069
+   * - model_vmargin_mv
+     - 76.896, 76.896
+     - 87.720, 87.644
+     - 72.523, 72.486
+   * - model_vmargin_pd_mv
+     - 77.361, 77.302
+     - 86.152, 86.066
+     - 72.294, 72.225
+   * - model_h1_settle_words
+     - 926, 926
+     - 8,189, 8,288
+     - 8,302, 8,302
+   * - model_h1_error_lsb
+     - 0.915, 0.915
+     - 1.007, 1.007
+     - 1.046, 1.046
+
+The margins move by less than 0.1 mV. The settling count moves by 99 words
+at ss_hot because the logic's sign-sign updates take another path from word
+463 on, once one predicted decision near its threshold turns. The count is
+the last word outside 2 LSB of a trace that dithers about 1 LSB from its
+target, so any change of the pulse response moves it by whole excursions.
+
+Attempts that gave nothing
+--------------------------
+
+KLU in strobe.sp and dac_step.sp gave the same edges and settling figures
+(within 1e-5 of the time constant) and no saving: 30.9 against 28.2 and 31.3
+against 29.6 CPU seconds, within the machine's load. Both decks keep the
+sparse solver.
+
+Sweep offsets
+-------------
+
+The aperture sweep steps its ramps by 4 ps over 28 offsets from -36 to 72 ps,
+and the flips at every corner lie between about 10 and 40 ps. The figures of
+the tt sweep were read again from subsets of its own cycles. Keeping 4 ps
+from 0 to 48 ps and 8 ps outside (20 offsets) or only -12 to 60 ps (19
+offsets) leaves every aperture and offset as it was, but the comparator
+gains move by up to 0.002 and 0.010 and the kicked offsets by up to 0.016
+and 0.031 mV, because the gain is a line fitted through every offset. An
+8 ps step moves the apertures by up to 2 ps and the offsets by up to 0.8 mV.
+The sweep keeps all 28 offsets.
+
+Sweep step limit
+----------------
+
+The tt sweep deck alone with a 20 ps step limit took 144 CPU seconds and
+4,627 points against 7,465, but the even apertures moved from 23.42 to
+25.36 ps, the kicked offsets by 0.35 to 0.70 mV and the kick at the
+aperture by 10 mV. The sweep keeps its 10 ps limit.
+
+Lane bench
+----------
+
+The lane bench makes the same aperture, pulse, DAC and strobe runs and the
+training before its transient. At tt they took 498.8 CPU seconds before and
+423.7 after, with the same codes in codes.json. The lane's transient deck
+is therefore unchanged (doc/failures/lane-runtime.rst).
+
+Not tried
+---------
+
+The DAC table's 256 operating points (28 CPU seconds, each with gmin
+stepping) and the noise check's 83.5 ns transient were left as they are.
+The training in Icarus (50 to 63 CPU seconds) runs the logic testbench,
+which was not changed.
