@@ -132,10 +132,9 @@ aperture: build
 pattern: build
 	signoff sim signoff/coeffshift.toml pattern --corner tt
 
-# Two trim samples at ss_hot against the bench's budget of 20 CPU-minutes a
-# corner for 20 samples.
+# Two trim samples at ss_hot against the bench's budget of 40 CPU-s a sample.
 TRIM_SAMPLES  := 2
-TRIM_BUDGET_S := 60
+TRIM_BUDGET_S := 40
 
 trim-timing:
 	mkdir -p build
