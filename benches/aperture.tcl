@@ -10,7 +10,12 @@ namespace eval aperture {
     # ramp crossings at the slicer input, from its clock crossing
     variable first -36e-12
     variable last 72e-12
+    # 4 ps steps across the window where every corner's flips lie (10 to
+    # 40 ps), 8 ps outside it
+    variable dense_first 0
+    variable dense_last 48e-12
     variable step 4e-12
+    variable coarse_step 8e-12
     # clock input, 1 GHz from the first rising edge
     variable period 1e-9
     variable start 0.5e-9
@@ -151,13 +156,24 @@ proc aperture::names {} {
 proc aperture::sweep {delays} {
     variable first
     variable last
+    variable dense_first
+    variable dense_last
     variable step
+    variable coarse_step
     variable period
     variable start
     variable slicers
 
     set offsets {}
-    for {set offset $first} {$offset <= $last + 1e-15} {set offset [expr {$offset + $step}]} {
+    for {set offset [expr {$dense_first - $coarse_step}]} {$offset >= $first - 1e-15} \
+        {set offset [expr {$offset - $coarse_step}]} {
+        set offsets [linsert $offsets 0 $offset]
+    }
+    for {set offset $dense_first} {$offset <= $dense_last + 1e-15} {set offset [expr {$offset + $step}]} {
+        lappend offsets $offset
+    }
+    for {set offset [expr {$dense_last + $coarse_step}]} {$offset <= $last + 1e-15} \
+        {set offset [expr {$offset + $coarse_step}]} {
         lappend offsets $offset
     }
     set count [llength $offsets]

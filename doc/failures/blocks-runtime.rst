@@ -193,7 +193,20 @@ offsets) leaves every aperture and offset as it was, but the comparator
 gains move by up to 0.002 and 0.010 and the kicked offsets by up to 0.016
 and 0.031 mV, because the gain is a line fitted through every offset. An
 8 ps step moves the apertures by up to 2 ps and the offsets by up to 0.8 mV.
-The sweep keeps all 28 offsets.
+
+The sweep now keeps 4 ps from 0 to 48 ps and 8 ps from -32 to 72 ps outside
+it (20 offsets, 44 cycles against 60). The aperture bench, run again with
+`signoff sim` at tt and ff_cold, took 162.0 and 171.8 CPU seconds against
+209.5 and 217.3. At tt every aperture, offset and kick is unchanged, the
+gains move by 0.0003 (ep) and 0.0018 (ec) and the kicked offsets by 0.04 mV.
+At ff_cold the even data slicers' figures move by 0.001 mV (offset), 0.0007
+(gain) and 0.056 mV (kicked offset), and the error slicers' flip moves by
+one step of the sweep: their aperture reads 14.40 ps against 14.48 and their
+offset 2.948 mV against 1.485, with the centre comparator's gain and kicked
+offset moving by 0.004 and 0.08 mV. One step of 4 ps on a ramp of 0.8 V/ns
+is 1.6 mV of offset, which is the sweep's own resolution, and the error
+slicers' decisions at ff_cold sit on that edge (the same flip turned with
+the unrounded pad level above).
 
 Sweep step limit
 ----------------
