@@ -52,6 +52,13 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # ------------------------------------------------------------------------------
+# Routing
+# ------------------------------------------------------------------------------
+
+# The floorplan step sources this in place of the platform's own file.
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# ------------------------------------------------------------------------------
 # Timing repair and reports
 # ------------------------------------------------------------------------------
 
