@@ -71,7 +71,7 @@ net within 20 % of its limit in a hook (repair_antennas -diode_only
 -ratio_margin 20). It placed 67 diodes but left one net over the met1 side
 ratio, which only a jumper could fix, and the detailed route still broke
 the rule on 6 nets, so the second route ran as before. The four-thread run
-above carried that hook. It is not kept, so the committed settings give the
+above carried that hook. It is not kept, so the settings of that time gave the
 layout of the earlier runs (0.084, 0.270, 1.055 and 0.088 ns). The
 router's convergence was the same with and without it.
 
