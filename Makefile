@@ -82,6 +82,8 @@ unit:
 # the receiver's last benches leave idle. Their reports go outside the
 # project, because signoff copies the whole tree, build/ included, for every
 # planted fault, and one run's copy must not take in the other's live folders.
+# The make that the benches and fault builds call (the flow, make layout) must
+# not inherit this make's job server.
 SIGNOFF_OUT ?= $(or $(TMPDIR),/tmp)/signoff-$(notdir $(CURDIR))
 
 # signoff runs the five planted faults side by side and divides its jobs
@@ -94,7 +96,9 @@ signoff:
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    signoff run $$config -j $(SIGNOFF_JOBS) --out $(SIGNOFF_OUT)/$$name > build/signoff-$$name.log 2>&1 & \
+	    env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+	        signoff run $$config -j $(SIGNOFF_JOBS) --out $(SIGNOFF_OUT)/$$name \
+	        > build/signoff-$$name.log 2>&1 & \
 	done; \
 	wait; \
 	status=0; \

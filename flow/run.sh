@@ -19,6 +19,10 @@ if [ $# -eq 0 ]; then
 fi
 mkdir -p "$work"
 
+# The flow's own Makefile runs one step at a time and threads each step
+# itself, so a job server inherited from an outer make -j must not reach it.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 export TMPDIR=/tmp
 exec make -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$(pwd)/flow/config.mk" \
