@@ -76,7 +76,7 @@ layout-png: layout
 
 # One worker a core, since every test is independent.
 unit:
-	$(PYTHON) -m pytest -q -n $(shell nproc) tests
+	$(PYTHON) -m pytest -q -n $(shell getconf _NPROCESSORS_ONLN) tests
 
 # Both configurations run at once, so the drawn pair's checks fill cores that
 # the receiver's last benches leave idle. Their reports go outside the
@@ -90,7 +90,7 @@ SIGNOFF_OUT ?= $(or $(TMPDIR),/tmp)/signoff-$(notdir $(CURDIR))
 # among them, so with one job a core each fault would rerun its bench's three
 # corners one after another. Two jobs a core give each fault three on eight
 # cores.
-SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(getconf _NPROCESSORS_ONLN) )))
 
 signoff:
 	@mkdir -p build

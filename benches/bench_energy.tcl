@@ -59,11 +59,14 @@ proc energy::run {} {
     lappend signals v(xlane.clk_even) {*}$currents
     set write "wrdata energy.dat [join $signals]"
     set deck [energy::deck [expr {$count * $lane::ui}] [join $signals] $write]
+    # CPU seconds from the process, since ngspice's analysis times follow
+    # the wall clock
+    set before [bench::cpu_seconds]
     set log [bench::ngspice $deck]
-    if {![regexp {Transient analysis time\s*=\s*([0-9.eE+-]+)} $log -> seconds]} {
+    if {![regexp {Transient analysis time\s*=\s*([0-9.eE+-]+)} $log]} {
         error "energy.sp: no transient analysis time in its log"
     }
-    bench::figure split_transient_cpu_s [format %.1f $seconds]
+    bench::figure split_transient_cpu_s [format %.1f [expr {[bench::cpu_seconds] - $before}]]
 }
 
 proc bench_energy {} {

@@ -73,12 +73,17 @@ proc lane::run {} {
     set tstop [expr {$count * $ui}]
     set deck [bench::stage_map lane [dict create TSTOP $tstop \
         SAVES "[join $signals] v(vddq) $extracted_node" WRITE $write]]
+    # ngspice's own analysis times follow the wall clock, which a loaded
+    # machine stretches, so the deck's CPU seconds are taken from the process.
+    set before [bench::cpu_seconds]
     set log [bench::ngspice $deck]
+    set seconds [expr {[bench::cpu_seconds] - $before}]
     bench::figure extracted_msb_drain_v [format %.4f [bench::value [bench::values $log] msb_drain_v]]
-    if {![regexp {Transient analysis time\s*=\s*([0-9.eE+-]+)} $log -> seconds]} {
+    if {![regexp {Transient analysis time\s*=\s*([0-9.eE+-]+)} $log -> elapsed]} {
         error "lane.sp: no transient analysis time in its log"
     }
     bench::figure transient_cpu_s [format %.1f $seconds]
+    bench::figure transient_wall_s [format %.1f $elapsed]
     bench::figure cpu_s_per_bit [format %.3f [expr {$seconds / $count}]]
 
     return [bench::values [bench::python [file join $bench::root benches lane_figures.py] \

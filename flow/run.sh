@@ -21,6 +21,8 @@ mkdir -p "$work"
 
 # The flow's own Makefile runs one step at a time and threads each step
 # itself, so a job server inherited from an outer make -j must not reach it.
+# Its threads follow the machine's processors, not nproc, which signoff's
+# OMP_NUM_THREADS=1 for the benches brings down to one.
 unset MAKEFLAGS MFLAGS MAKELEVEL
 
 export TMPDIR=/tmp
@@ -31,5 +33,5 @@ exec make -f "$FLOW_HOME/Makefile" \
     LOG_DIR="$work/logs" \
     REPORTS_DIR="$work/reports" \
     OBJECTS_DIR="$work/objects" \
-    NUM_CORES="${NUM_CORES:-$(nproc)}" \
+    NUM_CORES="${NUM_CORES:-$(getconf _NPROCESSORS_ONLN)}" \
     "$@"
