@@ -498,23 +498,24 @@ view. The slacks are in the results table of section 9.
 ==========
 
 The figures of the following table come from one run of ``.ci/run`` (that is ``make test``) on a
-clean clone of commit fd83af3 with an empty HOME on 2026-12-20, which took 57 minutes on 8 cores and
-ended SIGNOFF PASS on both configurations (build folders build/signoff/coeffshift and
-build/signoff/slicer_pair). Both slicer pairs of the lane are the drawn pair
-(layout/slicer_pair.tcl), simulated from Magic's extracted netlist with capacitance only and its
-parallel fingers merged (doc/extraction.rst). Every other block is a schematic in ngspice with
-junction areas and estimated wire loads, and the estimates of the undrawn slicers and DACs follow
-the drawn pair's extraction. The pair's own bench runs on Magic's netlist as it stands. The lane ran
-192 PRBS7 bits at each corner (32 of warm-up) with the codes that coeffshift_ctrl found in Icarus on
-the model of that corner, and compared the 144 that the deserialisers delivered after the pipeline
-filled. That proves no low error rate, and ngspice's devices are silent in transient. Rates from the
-model are estimates with the slicer noise and the clock jitter that the blocks bench measures at
-each corner (rows below). The lane's margin is read on the comparator's differential input at the
-slicer's aperture, which the aperture bench measures at each corner. The flow rows come from the
-stock OpenROAD flow at its own slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5
-% derate, and are given in the tt column. Limits marked (project) are the project's own rows from
-the design review, limits marked (budget) are CPU budgets of the design review, and the others are
-the specification's.
+clean clone of commit 93704c7 with an empty HOME on 2026-12-21, which took 59.9 minutes of wall time
+and 390.3 CPU-minutes on 8 cores and ended SIGNOFF OPEN on coeffshift.toml (38 of 39 rows met, the
+open one tail_vmargin, whose tail equaliser is not built yet, and 5 of 5 faults caught) and SIGNOFF
+PASS on slicer_pair.toml. Both slicer pairs of the lane are the drawn pair (layout/slicer_pair.tcl),
+simulated from Magic's extracted netlist with capacitance only and its parallel fingers merged
+(doc/extraction.rst). Every other block is a schematic in ngspice with junction areas and estimated
+wire loads, and the estimates of the undrawn slicers and DACs follow the drawn pair's extraction.
+The pair's own bench runs on signoff's extraction of the pair with its parallel fingers merged in
+the same way. The lane ran 192 PRBS7 bits at each corner (32 of warm-up) with the codes that
+coeffshift_ctrl found in Icarus on the model of that corner, and compared the 144 that the
+deserialisers delivered after the pipeline filled. That proves no low error rate, and ngspice's
+devices are silent in transient. Rates from the model are estimates with the slicer noise and the
+clock jitter that the blocks bench measures at each corner (rows below). The lane's margin is read
+on the comparator's differential input at the slicer's aperture, which the aperture bench measures
+at each corner. The flow rows come from the stock OpenROAD flow at its own slow (ss_100C_1v60) and
+fast (ff_n40C_1v95) Liberty corners with a 5 % derate, and are given in the tt column. Limits marked
+(project) are the project's own rows from the design review, limits marked (budget) are CPU budgets
+of the design review, and the others are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -541,13 +542,13 @@ the specification's.
    * - Inner vertical margin, model, mV
      -
      - 76.9
-     - 87.7
+     - 87.4
      - 72.5
      - model on the lane bench's block runs
    * - Model against lane on the margin, %
      - ≤ 20
      - 2.3
-     - 2.3
+     - 1.9
      - 2.0
      - lane and model
    * - Error bits off their even bit (DR-1)
@@ -600,15 +601,15 @@ the specification's.
      - lane, extracted pair
    * - Lane transient, CPU-s a bit
      - ≤ 1.5 (budget, DR-16)
-     - 2.22
-     - 2.17
-     - 2.44
+     - 4.22
+     - 4.11
+     - 4.84
      - lane
    * - Lane bench, CPU-s
      - ≤ 720 (budget)
-     - 643
-     - 614
-     - 718
+     - 1,206
+     - 1,153
+     - 1,343
      - lane
    * - Energy, all ones against all zeros, pJ/bit
      - ≤ 0.5 apart (project)
@@ -733,7 +734,7 @@ the specification's.
    * - h1 settling, words
      - ≤ 20,000
      - 926
-     - 8,189
+     - 8,288
      - 8,302
      - logic trained on the model of the block runs
    * - h1 error after settling, LSB
@@ -786,39 +787,38 @@ the specification's.
      - flow, OpenROAD, 5 % derate
    * - Setup slack, slow, ns (flow)
      - ≥ 0
-     - 0.084
+     - 0.235
      -
      -
      - flow, OpenROAD, 5 % derate
    * - Hold slack, slow, ns (flow)
      - ≥ 0
-     - 0.27
+     - 0.298
      -
      -
      - flow, OpenROAD, 5 % derate
    * - Setup slack, fast, ns (flow)
      - ≥ 0
-     - 1.055
+     - 1.046
      -
      -
      - flow, OpenROAD, 5 % derate
    * - Hold slack, fast, ns (flow)
      - ≥ 0
-     - 0.088
+     - 0.100
      -
      -
      - flow, OpenROAD, 5 % derate
 
-The lane's transient misses the 1.5 CPU-s a bit of DR-16 at every corner (2.17 to 2.45 in that run),
-the lane bench took 614 to 718 CPU-s a corner against its 720 (up to 811 in earlier runs), and the
-back-end bench took 269 to 364 CPU-s a corner against its 120. These stand in signoff/pending with
-the records of what was tried. signoff/pending also lists the clk_even duty error at two crossed
-corners outside CI (doc/crossed_corners.rst) and one 'tool:' item, the netlist label of the sign-off
-report. Faults planted in CI, in signoff/coeffshift.toml: a swapped DAC MSB (h1_monotonic), DAC bits
-2 and 3 swapped (h1_settle, a model row) and a missing dump switch (dac_step_cross), each made in
-the schematic and the drawn DAC alike, a wrong zero-level LMS sign and a short first calibration
-settle (both rtl_bench). In signoff/slicer_pair.toml: a missing clock via in the layout and a bit-2
-slip in the DAC's schematic alone (both caught by LVS). All seven were caught in that run.
+The whole run misses the 30 minutes and 240 CPU-minutes that CI aims at, and the CPU budgets of the
+benches that section 12 lists stand in signoff/pending. signoff/pending also lists the inner margin
+with the tail equaliser (not built yet), the clk_even duty error at two crossed corners outside CI
+(doc/crossed_corners.rst) and one 'tool:' item, the netlist label of the sign-off report. Faults
+planted in CI, in signoff/coeffshift.toml: a swapped DAC MSB (h1_monotonic), DAC bits 2 and 3
+swapped (h1_settle, a model row) and a missing dump switch (dac_step_cross), each made in the
+schematic and the drawn DAC alike, a wrong zero-level LMS sign and a short first calibration settle
+(both rtl_bench). In signoff/slicer_pair.toml: a missing clock via in the layout and a bit-2 slip in
+the DAC's schematic alone (both caught by LVS). All seven were caught in that run.
 
 10. Training and eye
 ====================
@@ -922,9 +922,14 @@ full-scale current at every code, because its units are steered rather than swit
 signoff/pending lists every item that is not met, with its best figure, and CI prints it. At this
 release it holds the following.
 
-- The lane's transient costs 2.17 to 2.45 CPU-s a bit against the 1.5 of DR-16, and the back-end
-  bench 269 to 364 CPU-s a corner against its 120 (whole CI run of fd83af3). The lane bench took
-  614 to 718 CPU-s a corner in that run against its 720, and up to 811 in earlier runs.
+- The whole CI run misses the 30 minutes and 240 CPU-minutes that it aims at (DR-37): 59.9 minutes
+  of wall time and 390.3 CPU-minutes on 8 cores. With every core busy, the large decks cost up to
+  twice the CPU seconds that they take alone. The lane's transient took 4.11 to 4.84 CPU-s a bit
+  against the 1.5 of DR-16, the lane bench 1,153 to 1,343 CPU-s a corner against its 720, the
+  back-end bench 524 to 684 against its 120, a trim sample 41 to 96 (54 on average) against its 40,
+  and the flow 33.4 minutes of wall time against its 15 (doc/failures/ci-runtime.rst).
+- The inner margin with the tail equaliser (tail_vmargin, at least 90 mV at every corner) waits
+  for the tail equaliser, which is not built yet.
 - The clk_even duty error exceeds its 10 ps budget at two crossed corners outside CI (−14.8 ps at
   ss, −40 °C, 1.71 V and −11.8 ps at sf, −40 °C, doc/crossed_corners.rst). The crossed corners
   were not rerun with the drawn pair.
@@ -933,6 +938,4 @@ release it holds the following.
   the extracted netlist has, stands in.
 
 The pair's clock to output at ss_hot is 241.6 ps against 250 (pair bench) and the slicer bench's
-245.7 ps against its 250, so little margin is left at the slow corner. The whole CI run takes
-about 57 minutes on 8 cores, against the 30 minutes that CI aims at, because the lane, the flow
-and the faults that rebuild the drawn pair take most of it.
+245.7 ps against its 250, so little margin is left at the slow corner.

@@ -299,3 +299,162 @@ Two more findings came from building and measuring the blocks, not from a review
        error at the cold crossings has no fix yet.
      - make crossed (signoff/crossed/crossed.toml), doc/crossed_corners.rst
      - range built; duty error open, listed in signoff/pending
+
+5. Review of the signed-off lane
+================================
+
+The signed-off lane (its netlists, logic, benches, pending list and one whole CI run on a clean
+clone) was read again by a reviewer who had no part in it. Its findings are DR-25 to DR-37. The
+table keeps each one with the test or run that covers it, and the status says which are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 28 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-25
+     - dqs_delay's loads are NMOS switches into NMOS gate capacitors, which charge only to
+       VDD − Vt. From a parked start at ss_hot and code 63 the first pulse is lost and the delay
+       drifts 80 ps over ten edges.
+     - high
+     - Full-swing loads that keep no memory, wire estimates by the cells on each node.
+     - delay bench from a parked strobe, drift of the first ten edges at most 2 ps
+     - open
+   * - DR-26
+     - With the strobe parked, dqs_rx sits near mid-rail with crowbar current and can make runt
+       clocks that upset clk_div and the word alignment.
+     - high
+     - A defined dqs_rx output at zero differential input, with no crowbar current.
+     - strobe bench with a parked interval, then toggling
+     - open
+   * - DR-27
+     - The odd sampling instant is never trained or observed, and the clock route estimates
+       are a third of what the drawn pair's width gives.
+     - medium
+     - Route estimates from the drawn pair's width, a balance dummy like the loads it stands for.
+     - aperture of the odd slicers and the odd margin in the lane, three corners
+     - open
+   * - DR-28
+     - The lane's supplies are ideal and the IP has no decap.
+     - medium
+     - Package R and L per supply, on-die decap from kit capacitors.
+     - lane with the supply network, ripple and the clk_even jitter it causes
+     - open
+   * - DR-29
+     - The logic has a self-synchronising checker but no PRBS7 generator.
+     - high
+     - A seeded generator; the checker locks, then compares with its own generator.
+     - loop-back in the rtl bench, error injection counted exactly
+     - open
+   * - DR-30
+     - train_done rises after a failed alignment or calibration.
+     - high
+     - train_done only when every phase passed, a sticky flag per failure on train_fail.
+     - rtl bench cases for each failure
+     - open
+   * - DR-31
+     - BLOCK or DROP written during adaptation breaks the case sequence.
+     - medium
+     - Training registers sampled when a training starts.
+     - rtl bench: writes in mid-block
+     - open
+   * - DR-32
+     - A failed second scan leaves dly_code at 63 and clears the first scan's window.
+     - medium
+     - Return to the first scan's centre and keep both windows readable.
+     - rtl bench: second scan with no window
+     - open
+   * - DR-33
+     - prbs_errors counts alignment words still in the pipeline and counts one wrong bit up to
+       three times.
+     - medium
+     - Count from the checker's lock, once a wrong bit, clearable by register.
+     - rtl bench: one flipped bit gives one error
+     - open
+   * - DR-34
+     - The pending row on the sign-off report's netlist label is not true, because the report
+       labels a row "schematic" whenever its bench simulates any cell from its schematic.
+     - medium
+     - Remove the row and say which cells are extracted.
+     - the pending list
+     - open
+   * - DR-35
+     - The DR-1 check leaves out the centre comparator's own offset, and the lane's margin uses
+       another decision point.
+     - medium
+     - One decision point for both: the kicked shift less the gain times the comparator's offset.
+     - unit tests in which the comparator's offset decides the outcome
+     - open
+   * - DR-36
+     - Unit tests assert the specification's own bounds on h1 settling, which a factor of 2
+       would pass.
+     - low
+     - Known answers of the synthetic cases.
+     - the tests themselves
+     - open
+   * - DR-37
+     - A clean-clone CI run took about two hours and failed, because the lane and 60 trim samples
+       filled the cores before the flow started and the flow ran into its limit.
+     - high
+     - Benches cut to what their figures need (trim, pair, cal, rtl, backend, aperture and pulse
+       runs), the flow on every core with global routing kept off met1 and met2, unit tests beside
+       the sign-off, both configurations at once with two jobs a core, a time limit for every
+       bench. doc/failures/ci-runtime.rst gives each change and its saving.
+     - .ci/run on a clean clone of 93704c7: 59.9 minutes of wall time and 390.3 CPU-minutes on 8 cores.
+     - open, listed in signoff/pending (ci-time and the bench budgets)
+
+6. Review of the tail equaliser and energy plan
+===============================================
+
+The plan of the tail equaliser and of the energy cuts was reviewed by a reviewer who had no part
+in it and read only the requirements and the plan. Its findings are DR-38 to DR-42.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 28 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-38
+     - clk_gen's energy budget was below the energy of its own load, and a third-size clk_gen left
+       130 ps edges and 4.3 ps of clock-to-output margin at ss_hot.
+     - high
+     - clk_gen budget 0.95 pJ/bit, the table closes at 4.0 pJ/bit with today's clock load.
+     - make energy by block, slicer and pair clock to output at ss_hot on every clk_gen change
+     - open
+   * - DR-39
+     - The error slicers' DACs draw their full-scale current at every code, and a smaller unit
+       current settles too slowly.
+     - high
+     - Unused DAC units switched off with a replica load on nbias.
+     - dac bench at three corners on every DAC change
+     - open
+   * - DR-40
+     - Every place first planned for summing the tail fails: a kicked RC, a pair the lane's probe
+       does not see, or a full scale that loads the comparator.
+     - high
+     - One buffered tail node per half behind the thresholds' cal mux.
+     - tail bench at three corners, lane margin with the tail and margin_agreement
+     - open
+   * - DR-41
+     - Gating the error path moves the pad kick that the data slicers see by 3 to 4 mV.
+     - medium
+     - err_en and err_ratio ports, kicked offsets measured in both states, margin read in run
+       state.
+     - aperture bench in both states, lane margin in run state
+     - open
+   * - DR-42
+     - The pole search ends on a count of kept samples and has no time-out of its own.
+     - low
+     - A word-count time-out on the search with its own sticky flag.
+     - rtl bench: a pole search with the error slicers stuck
+     - open

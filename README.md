@@ -20,29 +20,31 @@ update adds a word with a single set bit and needs no multiplier or shifter.
 ## 1. Results
 
 The figures below come from one run of `.ci/run` (that is `make test`) on a clean clone of commit
-fd83af3 with an empty HOME on 2026-12-20, which took 57 minutes on 8 cores and ended SIGNOFF PASS on
-both configurations (build folders build/signoff/coeffshift and build/signoff/slicer_pair). Both
-slicer pairs of the lane are the drawn pair (layout/slicer_pair.tcl), simulated from Magic's
-extracted netlist with capacitance only and its parallel fingers merged (doc/extraction.rst). Every
-other block is a schematic in ngspice with junction areas and estimated wire loads, and the
-estimates of the undrawn slicers and DACs follow the drawn pair's extraction. The pair's own bench
-runs on Magic's netlist as it stands. The lane ran 192 PRBS7 bits at each corner (32 of warm-up)
-with the codes that coeffshift_ctrl found in Icarus on the model of that corner, and compared the
-144 that the deserialisers delivered after the pipeline filled. That proves no low error rate, and
-ngspice's devices are silent in transient. Rates from the model are estimates with the slicer noise
-and the clock jitter that the blocks bench measures at each corner (rows below). The lane's margin
-is read on the comparator's differential input at the slicer's aperture, which the aperture bench
-measures at each corner. The flow rows come from the stock OpenROAD flow at its own slow
-(ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 % derate, and are given in the tt
-column. Limits marked (project) are the project's own rows from the design review, limits marked
-(budget) are CPU budgets of the design review, and the others are the specification's.
+93704c7 with an empty HOME on 2026-12-21, which took 59.9 minutes of wall time and 390.3 CPU-minutes
+on 8 cores and ended SIGNOFF OPEN on coeffshift.toml (38 of 39 rows met, the open one tail_vmargin,
+whose tail equaliser is not built yet, and 5 of 5 faults caught) and SIGNOFF PASS on
+slicer_pair.toml. Both slicer pairs of the lane are the drawn pair (layout/slicer_pair.tcl),
+simulated from Magic's extracted netlist with capacitance only and its parallel fingers merged
+(doc/extraction.rst). Every other block is a schematic in ngspice with junction areas and estimated
+wire loads, and the estimates of the undrawn slicers and DACs follow the drawn pair's extraction.
+The pair's own bench runs on signoff's extraction of the pair with its parallel fingers merged in
+the same way. The lane ran 192 PRBS7 bits at each corner (32 of warm-up) with the codes that
+coeffshift_ctrl found in Icarus on the model of that corner, and compared the 144 that the
+deserialisers delivered after the pipeline filled. That proves no low error rate, and ngspice's
+devices are silent in transient. Rates from the model are estimates with the slicer noise and the
+clock jitter that the blocks bench measures at each corner (rows below). The lane's margin is read
+on the comparator's differential input at the slicer's aperture, which the aperture bench measures
+at each corner. The flow rows come from the stock OpenROAD flow at its own slow (ss_100C_1v60) and
+fast (ff_n40C_1v95) Liberty corners with a 5 % derate, and are given in the tt column. Limits marked
+(project) are the project's own rows from the design review, limits marked (budget) are CPU budgets
+of the design review, and the others are the specification's.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors (compared bits) | 0 | 0 (144) | 0 (144) | 0 (144) | lane, extracted pair |
 | Inner vertical margin, lane, mV | ≥ 30 at ss_hot | 75.2 | 85.8 | 71.1 | lane, extracted pair |
-| Inner vertical margin, model, mV |  | 76.9 | 87.7 | 72.5 | model on the lane bench's block runs |
-| Model against lane on the margin, % | ≤ 20 | 2.3 | 2.3 | 2.0 | lane and model |
+| Inner vertical margin, model, mV |  | 76.9 | 87.4 | 72.5 | model on the lane bench's block runs |
+| Model against lane on the margin, % | ≤ 20 | 2.3 | 1.9 | 2.0 | lane and model |
 | Error bits off their even bit (DR-1) | 0 (project) | 0 | 0 | 0 | lane, extracted pair |
 | Receive energy, pJ/bit (vtt excluded) | ≤ 10 at tt | 6.23 | 5.48 | 7.08 | lane, extracted pair |
 | Termination power from vtt, mW |  | 34.5 | 30.0 | 39.2 | lane, extracted pair |
@@ -51,8 +53,8 @@ column. Limits marked (project) are the project's own rows from the design revie
 | Slicer aperture after clk_even, ps | −50 to 50 (project) | 23.4 | 33.3 | 17.7 | aperture, extracted pair |
 | Offset of the +h1 data slicer at its aperture, mV | ±8 (project) | −0.79 | 0.01 | −1.44 | aperture, extracted pair |
 | clk_even edge against the model's instant, ps |  | 0.9 | 0.1 | 1.2 | lane, extracted pair |
-| Lane transient, CPU-s a bit | ≤ 1.5 (budget, DR-16) | 2.22 | 2.17 | 2.44 | lane |
-| Lane bench, CPU-s | ≤ 720 (budget) | 643 | 614 | 718 | lane |
+| Lane transient, CPU-s a bit | ≤ 1.5 (budget, DR-16) | 4.22 | 4.11 | 4.84 | lane |
+| Lane bench, CPU-s | ≤ 720 (budget) | 1,206 | 1,153 | 1,343 | lane |
 | Energy, all ones against all zeros, pJ/bit | ≤ 0.5 apart (project) | 5.989 against 5.904 | | | pattern, extracted pair |
 | Channel loss at 1 GHz, dB | 10 to 10.5 | 10.24 |  |  | channel model |
 | h1 range, mV | ≥ 120 | 189.7 | 179.7 | 199.4 | dac, schematic |
@@ -73,7 +75,7 @@ column. Limits marked (project) are the project's own rows from the design revie
 | Slicer input-referred noise, mV rms |  | 0.73 | 0.81 | 0.68 | blocks, .noise frozen in integration, extracted pair |
 | Noise check, fitted against applied |  | 1.02 | 0.86 | 0.83 | blocks, seeded transient, extracted pair |
 | clk_even random jitter, ps rms |  | 1.03 | 1.24 | 0.97 | blocks, .noise at the switching points, schematic |
-| h1 settling, words | ≤ 20,000 | 926 | 8,189 | 8,302 | logic trained on the model of the block runs |
+| h1 settling, words | ≤ 20,000 | 926 | 8,288 | 8,302 | logic trained on the model of the block runs |
 | h1 error after settling, LSB | ≤ 2 | 0.92 | 1.01 | 1.05 | logic trained on the model of the block runs |
 | Trained dly_code |  | 37 | 43 | 21 | logic trained on the model of the block runs |
 | Timing margin at 1e-12 (estimate), UI | ≥ 0.3 (stretch) | 0.785 | 0.772 | 0.790 | model, with the measured noise and jitter above |
@@ -82,21 +84,25 @@ column. Limits marked (project) are the project's own rows from the design revie
 | Outputs unknown after reset | 0 | 0 |  |  | reset, Icarus |
 | Routing violations (flow) | 0 | 0 |  |  | flow, OpenROAD, 5 % derate |
 | Antenna violations (flow) | 0 | 0 |  |  | flow, OpenROAD, 5 % derate |
-| Setup slack, slow, ns (flow) | ≥ 0 | 0.084 |  |  | flow, OpenROAD, 5 % derate |
-| Hold slack, slow, ns (flow) | ≥ 0 | 0.27 |  |  | flow, OpenROAD, 5 % derate |
-| Setup slack, fast, ns (flow) | ≥ 0 | 1.055 |  |  | flow, OpenROAD, 5 % derate |
-| Hold slack, fast, ns (flow) | ≥ 0 | 0.088 |  |  | flow, OpenROAD, 5 % derate |
+| Setup slack, slow, ns (flow) | ≥ 0 | 0.235 |  |  | flow, OpenROAD, 5 % derate |
+| Hold slack, slow, ns (flow) | ≥ 0 | 0.298 |  |  | flow, OpenROAD, 5 % derate |
+| Setup slack, fast, ns (flow) | ≥ 0 | 1.046 |  |  | flow, OpenROAD, 5 % derate |
+| Hold slack, fast, ns (flow) | ≥ 0 | 0.100 |  |  | flow, OpenROAD, 5 % derate |
 
-The lane's transient misses the 1.5 CPU-s a bit of DR-16 at every corner (2.17 to 2.45 in that run),
-the lane bench took 614 to 718 CPU-s a corner against its 720 (up to 811 in earlier runs), and the
-back-end bench took 269 to 364 CPU-s a corner against its 120. These stand in signoff/pending with
-the records of what was tried. signoff/pending also lists the clk_even duty error at two crossed
-corners outside CI (doc/crossed_corners.rst) and one 'tool:' item, the netlist label of the sign-off
-report. Faults planted in CI, in signoff/coeffshift.toml: a swapped DAC MSB (h1_monotonic), DAC bits
-2 and 3 swapped (h1_settle, a model row) and a missing dump switch (dac_step_cross), each made in
-the schematic and the drawn DAC alike, a wrong zero-level LMS sign and a short first calibration
-settle (both rtl_bench). In signoff/slicer_pair.toml: a missing clock via in the layout and a bit-2
-slip in the DAC's schematic alone (both caught by LVS). All seven were caught in that run.
+The whole run misses the 30 minutes and 240 CPU-minutes that CI aims at (DR-37). With every core
+busy, the large decks cost up to twice the CPU seconds that they take alone. In this run the lane's
+transient took 4.11 to 4.84 CPU-s a bit against the 1.5 of DR-16, the lane bench 1,153 to 1,343
+CPU-s a corner against its 720, the back-end bench 524 to 684 against its 120, a trim sample 41 to
+96 (54 on average) against its 40, and the flow 33.4 minutes of wall time against its 15. These
+stand in signoff/pending, and doc/failures/ci-runtime.rst gives what each change saved with the
+notes that record the attempts. signoff/pending also lists the inner margin with the tail equaliser
+(tail_vmargin, 90 mV, not built yet), the clk_even duty error at two crossed corners outside CI
+(doc/crossed_corners.rst) and one 'tool:' item, the netlist label of the sign-off report. Faults
+planted in CI, in signoff/coeffshift.toml: a swapped DAC MSB (h1_monotonic), DAC bits 2 and 3
+swapped (h1_settle, a model row) and a missing dump switch (dac_step_cross), each made in the
+schematic and the drawn DAC alike, a wrong zero-level LMS sign and a short first calibration settle
+(both rtl_bench). In signoff/slicer_pair.toml: a missing clock via in the layout and a bit-2 slip in
+the DAC's schematic alone (both caught by LVS). All seven were caught in that run.
 
 ## 2. Use
 
@@ -104,7 +110,7 @@ Two commands serve the project:
 
 | Command | What it does |
 |---|---|
-| `make test` | Builds everything from source (the channel netlist, a Yosys synthesis of the logic that fails on any latch, and the drawn slicer pair with its extracted netlist), runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. CI runs it through `.ci/run`. |
+| `make test` | Builds everything from source (the channel netlist, a Yosys synthesis of the logic that fails on any latch, and the drawn slicer pair with its extracted netlist), then runs the unit tests on every core beside `signoff run` on every configuration in signoff/, and prints signoff/pending. CI runs it through `.ci/run`, which ends by printing the run's wall time and CPU-minutes. |
 | `make lane` | Runs the lane bench at the typical corner: block runs, the aperture bench, the logic trained in Icarus on the model, then the transistor lane with the drawn pair's extracted netlist, PRBS7 through the channel and the logic's codes, and prints its figures. |
 
 Other targets run one part: `make synth`, `make gds` (the pair's GDS from layout/slicer_pair.tcl),
@@ -117,10 +123,16 @@ scan of doc/plots from named runs), `make energy` (the receive energy by block a
 signoff/energy/energy.toml) and `make layout-png` (doc/plots/slicer_pair.png). None of these is
 part of CI.
 
+`make test` runs both configurations at once with two jobs a core (`SIGNOFF_JOBS`), because signoff
+runs the planted faults side by side and divides its jobs among them. Their reports go to
+`$SIGNOFF_OUT` (by default `$TMPDIR/signoff-` and the name of the project's folder), outside the
+project, because signoff copies the whole project with build/ for every planted fault. The logs
+of both runs stay in build/signoff-coeffshift.log and build/signoff-slicer_pair.log.
+
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45,
 Icarus Verilog 13, Yosys with read_slang, Magic with the SKY130 tech files, OpenROAD with the
-OpenROAD flow scripts under `$FLOW_HOME`, tclsh, Python 3 with numpy, scipy, matplotlib, pytest
-and cocotb 2.1, and the SKY130 PDK under `$PDK_ROOT`.
+OpenROAD flow scripts under `$FLOW_HOME`, tclsh, Python 3 with numpy, scipy, matplotlib, pytest,
+pytest-xdist and cocotb 2.1, and the SKY130 PDK under `$PDK_ROOT`.
 `make layout-png` also needs the Python at `$PYTHON_EXE`, which has the klayout module. `.ci/run`
 installs the distribution and Python packages and stops if a tool is missing. `signoff` judges
 every figure against the specification's limits, and its last line is the verdict: only SIGNOFF
