@@ -813,12 +813,14 @@ of the design review, and the others are the specification's.
 The whole run misses the 30 minutes and 240 CPU-minutes that CI aims at, and the CPU budgets of the
 benches that section 12 lists stand in signoff/pending. signoff/pending also lists the inner margin
 with the tail equaliser (not built yet), the clk_even duty error at two crossed corners outside CI
-(doc/crossed_corners.rst) and one 'tool:' item, the netlist label of the sign-off report. Faults
-planted in CI, in signoff/coeffshift.toml: a swapped DAC MSB (h1_monotonic), DAC bits 2 and 3
-swapped (h1_settle, a model row) and a missing dump switch (dac_step_cross), each made in the
-schematic and the drawn DAC alike, a wrong zero-level LMS sign and a short first calibration settle
-(both rtl_bench). In signoff/slicer_pair.toml: a missing clock via in the layout and a bit-2 slip in
-the DAC's schematic alone (both caught by LVS). All seven were caught in that run.
+(doc/crossed_corners.rst). signoff's report labels a row "schematic" whenever its bench simulates
+any cell from its schematic, so the lane's rows read "schematic" although both slicer pairs are
+extracted; report.json names the extracted cell. Faults planted in CI, in signoff/coeffshift.toml: a
+swapped DAC MSB (h1_monotonic), DAC bits 2 and 3 swapped (h1_settle, a model row) and a missing dump
+switch (dac_step_cross), each made in the schematic and the drawn DAC alike, a wrong zero-level LMS
+sign and a short first calibration settle (both rtl_bench). In signoff/slicer_pair.toml: a missing
+clock via in the layout and a bit-2 slip in the DAC's schematic alone (both caught by LVS). All
+seven were caught in that run.
 
 10. Training and eye
 ====================
@@ -933,9 +935,6 @@ release it holds the following.
 - The clk_even duty error exceeds its 10 ps budget at two crossed corners outside CI (−14.8 ps at
   ss, −40 °C, 1.71 V and −11.8 ps at sf, −40 °C, doc/crossed_corners.rst). The crossed corners
   were not rerun with the drawn pair.
-- signoff's report gives every row of signoff/coeffshift.toml the netlist "schematic", although
-  the pair is extracted. The lane's own figure extracted_msb_drain_v, read from a node that only
-  the extracted netlist has, stands in.
 
 The pair's clock to output at ss_hot is 241.6 ps against 250 (pair bench) and the slicer bench's
 245.7 ps against its 250, so little margin is left at the slow corner.

@@ -381,8 +381,8 @@ table keeps each one with the test or run that covers it, and the status says wh
        labels a row "schematic" whenever its bench simulates any cell from its schematic.
      - medium
      - Remove the row and say which cells are extracted.
-     - the pending list
-     - open
+     - the pending list, README section 1 and datasheet section 9
+     - built
    * - DR-35
      - The DR-1 check leaves out the centre comparator's own offset, and the lane's margin uses
        another decision point.
