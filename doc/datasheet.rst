@@ -812,10 +812,10 @@ of the design review, and the others are the specification's.
 
 The whole run misses the 30 minutes and 240 CPU-minutes that CI aims at, and the CPU budgets of the
 benches that section 12 lists stand in signoff/pending. signoff/pending also lists the inner margin
-with the tail equaliser (not built yet), the clk_even duty error at two crossed corners outside CI
-(doc/crossed_corners.rst). signoff's report labels a row "schematic" whenever its bench simulates
+with the tail equaliser (not built yet) and the clk_even duty error at two crossed corners outside
+CI (doc/crossed_corners.rst). signoff's report labels a row "schematic" whenever its bench simulates
 any cell from its schematic, so the lane's rows read "schematic" although both slicer pairs are
-extracted; report.json names the extracted cell. Faults planted in CI, in signoff/coeffshift.toml: a
+extracted. report.json names the extracted cell. Faults planted in CI, in signoff/coeffshift.toml: a
 swapped DAC MSB (h1_monotonic), DAC bits 2 and 3 swapped (h1_settle, a model row) and a missing dump
 switch (dac_step_cross), each made in the schematic and the drawn DAC alike, a wrong zero-level LMS
 sign and a short first calibration settle (both rtl_bench). In signoff/slicer_pair.toml: a missing

@@ -96,10 +96,10 @@ CPU-s a corner against its 720, the back-end bench 524 to 684 against its 120, a
 96 (54 on average) against its 40, and the flow 33.4 minutes of wall time against its 15. These
 stand in signoff/pending, and doc/failures/ci-runtime.rst gives what each change saved with the
 notes that record the attempts. signoff/pending also lists the inner margin with the tail equaliser
-(tail_vmargin, 90 mV, not built yet), the clk_even duty error at two crossed corners outside CI
+(tail_vmargin, 90 mV, not built yet) and the clk_even duty error at two crossed corners outside CI
 (doc/crossed_corners.rst). signoff's report labels a row "schematic" whenever its bench simulates
 any cell from its schematic, so the lane's rows read "schematic" although both slicer pairs are
-extracted; report.json names the extracted cell. Faults planted in CI, in signoff/coeffshift.toml: a
+extracted. report.json names the extracted cell. Faults planted in CI, in signoff/coeffshift.toml: a
 swapped DAC MSB (h1_monotonic), DAC bits 2 and 3 swapped (h1_settle, a model row) and a missing dump
 switch (dac_step_cross), each made in the schematic and the drawn DAC alike, a wrong zero-level LMS
 sign and a short first calibration settle (both rtl_bench). In signoff/slicer_pair.toml: a missing
