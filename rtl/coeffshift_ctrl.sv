@@ -30,7 +30,11 @@ module coeffshift_ctrl (
     output logic        word_valid,
     output logic        train_done,
     output logic        cal_fail,
-    output logic [15:0] prbs_errors
+    output logic [3:0]  train_fail,
+    output logic [15:0] prbs_errors,
+
+    output logic [15:0] pattern,
+    output logic        pattern_valid
 );
 
     logic        rst_clk_n, rst_rx_n;
@@ -44,7 +48,7 @@ module coeffshift_ctrl (
     logic [23:0] errors;
     logic        valid;
 
-    logic        start, clear_errors, slip_write;
+    logic        start, clear_errors, clear_flags, clear_overflow, slip_write;
     logic [2:0]  unit_shift;
     logic [7:0]  error_offset, vref_preset, scan_words, settle_words;
     logic [11:0] h1_presets;
@@ -62,14 +66,19 @@ module coeffshift_ctrl (
     logic        preset_index, lms_preset, lms_restart, lms_enable;
     logic        align_start, align_search, prbs_count;
     logic        scan_failed, align_flag, timed_out;
-    logic [5:0]  window_start;
-    logic [6:0]  window_codes;
+    logic [5:0]  window_start, first_window_start;
+    logic [6:0]  window_codes, first_window_codes;
     logic [15:0] phase_words;
 
     logic [3:0]  slip;
     logic        align_locked, align_failed, align_done;
     logic        checked_valid;
     logic [4:0]  word_errors;
+    logic        prbs_locked, prbs_saturated;
+
+    logic        seed_write, pattern_enable;
+    logic [6:0]  seed_load;
+    logic [15:0] generated;
 
     logic [1:0]         case_index, code_case;
     logic [9:0]         word_in_block;
@@ -98,7 +107,8 @@ module coeffshift_ctrl (
     coeffshift_fifo #(.WIDTH(40), .DEPTH_LOG2(3)) fifo (
         .write_clk(rx_clk), .write_rst_n(rst_rx_n), .write_en(packed_valid),
         .write_data({packed_errors, packed_data}), .overflow(overflow),
-        .read_clk(clk), .read_rst_n(rst_clk_n), .read_data({errors, data}), .read_valid(valid)
+        .read_clk(clk), .read_rst_n(rst_clk_n), .overflow_clear(clear_overflow),
+        .read_data({errors, data}), .read_valid(valid)
     );
 
     coeffshift_sync overflow_sync (
@@ -121,12 +131,14 @@ module coeffshift_ctrl (
     coeffshift_prbs prbs (
         .clk(clk), .rst_n(rst_clk_n), .word_valid(valid), .data(data),
         .count_enable(prbs_count), .clear(clear_errors || start),
-        .checked_valid(checked_valid), .word_errors(word_errors), .total(prbs_errors)
+        .checked_valid(checked_valid), .word_errors(word_errors), .locked(prbs_locked),
+        .total(prbs_errors), .saturated(prbs_saturated)
     );
 
     coeffshift_train train (
         .clk(clk), .rst_n(rst_clk_n), .word_valid(valid), .data(data), .errors(errors),
         .checked_valid(checked_valid), .word_errors(word_errors), .start(start),
+        .clear_flags(clear_flags),
         .h1_presets(h1_presets),
         .dly_preset(dly_preset), .first_words(first_words), .second_words(second_words),
         .scan_words(scan_words), .settle_words(settle_words),
@@ -138,6 +150,7 @@ module coeffshift_ctrl (
         .align_start(align_start), .align_search(align_search), .prbs_count(prbs_count),
         .train_done(train_done), .scan_failed(scan_failed), .align_flag(align_flag),
         .timed_out(timed_out), .window_start(window_start), .window_codes(window_codes),
+        .first_window_start(first_window_start), .first_window_codes(first_window_codes),
         .phase_words(phase_words)
     );
 
@@ -177,7 +190,29 @@ module coeffshift_ctrl (
         end
     end
 
-    assign cal_fail = |cal_failed;
+    assign cal_fail   = |cal_failed;
+    assign train_fail = {timed_out, cal_fail, scan_failed, align_flag};
+
+    // ------------------------------------------------------------------------
+    // PRBS7 generator for a write path or a loop-back
+    // ------------------------------------------------------------------------
+
+    coeffshift_prbs_gen generator (
+        .clk(clk), .rst_n(rst_clk_n), .load(seed_write),
+        .load_bits({seed_load[0], seed_load[1], seed_load[2], seed_load[3], seed_load[4],
+                    seed_load[5], seed_load[6]}),
+        .advance(pattern_enable), .next_word(generated)
+    );
+
+    always_ff @(posedge clk or negedge rst_clk_n) begin
+        if (!rst_clk_n) begin
+            pattern       <= '0;
+            pattern_valid <= 1'b0;
+        end else begin
+            pattern_valid <= pattern_enable;
+            if (pattern_enable) pattern <= generated;
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Registers
@@ -186,20 +221,24 @@ module coeffshift_ctrl (
     coeffshift_regs regs (
         .clk(clk), .rst_n(rst_clk_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_we(reg_we), .reg_rdata(reg_rdata), .start(start), .clear_errors(clear_errors),
+        .clear_flags(clear_flags), .clear_overflow(clear_overflow),
         .unit_shift(unit_shift), .error_offset(error_offset), .h1_presets(h1_presets),
         .vref_preset(vref_preset), .level_preset(level_preset), .dly_preset(dly_preset),
         .slip_write(slip_write), .align_pattern(align_pattern), .first_words(first_words),
         .second_words(second_words), .scan_words(scan_words), .settle_words(settle_words),
         .timeout_cycles(timeout_cycles), .align_timeout(align_timeout),
         .drop_words(drop_words), .block_words(block_words),
-        .cal_settle_words(cal_settle_words),
-        .status({3'd0, out_of_range, overflow_synced, preset_index, align_locked, timed_out, align_flag,
+        .cal_settle_words(cal_settle_words), .seed_write(seed_write), .seed_load(seed_load),
+        .pattern_enable(pattern_enable),
+        .status({1'b0, prbs_locked, prbs_saturated, out_of_range, overflow_synced, preset_index, align_locked, timed_out, align_flag,
                  scan_failed, cal_fail, train_done, phase}),
         .slip(slip), .trims(trims), .cal_failed(cal_failed),
         .codes({vcal_code, thr_code_eh, thr_code_ec, thr_code_el, thr_code_on, thr_code_op,
                 thr_code_en, thr_code_ep}),
         .dly_code(dly_code), .h1(h1), .one(one), .zero(zero), .vref(vref),
-        .window_start(window_start), .window_codes(window_codes), .phase_words(phase_words),
+        .window_start(window_start), .window_codes(window_codes),
+        .first_window_start(first_window_start), .first_window_codes(first_window_codes),
+        .phase_words(phase_words),
         .prbs_errors(prbs_errors)
     );
 

@@ -14,6 +14,7 @@ module coeffshift_fifo #(
 
     input  logic             read_clk,
     input  logic             read_rst_n,
+    input  logic             overflow_clear,
     output logic [WIDTH-1:0] read_data,
     output logic             read_valid
 );
@@ -26,6 +27,7 @@ module coeffshift_fifo #(
     logic [DEPTH_LOG2:0] write_binary_next, read_binary_next;
     logic                full, empty;
     logic [DEPTH-1:0]    write_slot;
+    logic                clear_toggle, clear_synced, clear_seen;
 
     function automatic logic [DEPTH_LOG2:0] gray(input logic [DEPTH_LOG2:0] binary);
         return binary ^ (binary >> 1);
@@ -57,13 +59,28 @@ module coeffshift_fifo #(
         if (!write_rst_n) begin
             write_binary <= '0;
             write_gray   <= '0;
-            overflow     <= 1'b0;
         end else if (write_en) begin
-            if (full) overflow <= 1'b1;
             write_binary <= write_binary_next;
             write_gray   <= gray(write_binary_next);
         end
     end
+
+    // Overflow flag, cleared by a toggle from the read side. The clear takes
+    // effect only while write_clk runs.
+    always_ff @(posedge write_clk or negedge write_rst_n) begin
+        if (!write_rst_n) begin
+            overflow   <= 1'b0;
+            clear_seen <= 1'b0;
+        end else begin
+            clear_seen <= clear_synced;
+            if (write_en && full)                overflow <= 1'b1;
+            else if (clear_synced != clear_seen) overflow <= 1'b0;
+        end
+    end
+
+    coeffshift_sync clear_sync (
+        .clk(write_clk), .rst_n(write_rst_n), .in(clear_toggle), .out(clear_synced)
+    );
 
     coeffshift_sync #(.WIDTH(DEPTH_LOG2 + 1)) read_pointer_sync (
         .clk(write_clk), .rst_n(write_rst_n), .in(read_gray), .out(read_gray_synced)
@@ -79,6 +96,11 @@ module coeffshift_fifo #(
     coeffshift_sync #(.WIDTH(DEPTH_LOG2 + 1)) write_pointer_sync (
         .clk(read_clk), .rst_n(read_rst_n), .in(write_gray), .out(write_gray_synced)
     );
+
+    always_ff @(posedge read_clk or negedge read_rst_n) begin
+        if (!read_rst_n)         clear_toggle <= 1'b0;
+        else if (overflow_clear) clear_toggle <= !clear_toggle;
+    end
 
     always_ff @(posedge read_clk or negedge read_rst_n) begin
         if (!read_rst_n) begin

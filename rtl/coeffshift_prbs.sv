@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// coeffshift_prbs.sv : self-synchronising PRBS7 checker
+// coeffshift_prbs.sv : PRBS7 checker with lock and error count
 // ------------------------------------------------------------------------------
 
 module coeffshift_prbs (
@@ -11,15 +11,36 @@ module coeffshift_prbs (
     input  logic        clear,
     output logic        checked_valid,
     output logic [4:0]  word_errors,
-    output logic [15:0] total
+    output logic        locked,
+    output logic [15:0] total,
+    output logic        saturated
 );
 
-    // x^7 + x^6 + 1: each bit is predicted from the bits 7 and 6 before it.
+    localparam logic [1:0] LOCK_WORDS = 2'd3;   // consistent words before lock, less one
+    localparam logic [4:0] LOSS_BITS  = 5'd4;   // wrong bits that make a word bad
+    localparam logic [1:0] LOSS_WORDS = 2'd3;   // bad words in a row before loss, less one
+
     logic [6:0]  history;
     logic [22:0] stream;
     logic [15:0] mismatch;
     logic [4:0]  count;
+    logic [15:0] expected;
+    logic [15:0] wrong;
+    logic [4:0]  wrong_count;
+    logic [1:0]  consistent;
+    logic [1:0]  bad_words;
+    logic        acquire;
+    logic        compared_valid;
+    logic [4:0]  bit_errors;
+    logic [16:0] sum;
 
+    // ------------------------------------------------------------------------
+    // Self-synchronising check
+    // ------------------------------------------------------------------------
+
+    // Each bit is predicted from the received bits 7 and 6 before it, so a
+    // wrong bit shows up to three times. The scans need only whether a word
+    // holds an error, which this gives without a lock.
     assign stream = {data, history};
 
     always_comb begin
@@ -30,28 +51,98 @@ module coeffshift_prbs (
         end
     end
 
-    // The count of a word is registered and comes with its own valid.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            history       <= '0;
             checked_valid <= 1'b0;
             word_errors   <= '0;
         end else begin
             checked_valid <= word_valid;
-            if (word_valid) word_errors <= count;
+            if (word_valid) begin
+                history     <= data[15:9];
+                word_errors <= count;
+            end
         end
+    end
+
+    // ------------------------------------------------------------------------
+    // Lock and comparison with the checker's own generator
+    // ------------------------------------------------------------------------
+
+    // An all-zero stream is consistent too, so the lock also needs a nonzero
+    // state, which a PRBS7 stream always has.
+    assign acquire = word_valid && count_enable && !locked && count == 0
+                     && consistent == LOCK_WORDS && data[15:9] != 0;
+
+    coeffshift_prbs_gen #(.RESET_BITS(7'h7f)) reference (
+        .clk(clk), .rst_n(rst_n), .load(acquire), .load_bits(data[15:9]),
+        .advance(word_valid && locked), .next_word(expected)
+    );
+
+    always_comb begin
+        wrong       = data ^ expected;
+        wrong_count = '0;
+        for (int i = 0; i < 16; i++) wrong_count = wrong_count + 5'(wrong[i]);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            history <= '0;
-            total   <= '0;
+            locked     <= 1'b0;
+            consistent <= '0;
+            bad_words  <= '0;
+        end else if (!count_enable) begin
+            locked     <= 1'b0;
+            consistent <= '0;
+            bad_words  <= '0;
+        end else if (word_valid) begin
+            if (!locked) begin
+                bad_words <= '0;
+                if (count != 0)                    consistent <= '0;
+                else if (consistent != LOCK_WORDS) consistent <= consistent + 1'b1;
+                if (acquire)                       locked     <= 1'b1;
+            end else if (wrong_count >= LOSS_BITS) begin
+                bad_words <= bad_words + 1'b1;
+                if (bad_words == LOSS_WORDS) begin
+                    locked     <= 1'b0;
+                    consistent <= '0;
+                end
+            end else begin
+                bad_words <= '0;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Error count
+    // ------------------------------------------------------------------------
+
+    // Wrong bits of a compared word are added a cycle later.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            compared_valid <= 1'b0;
+            bit_errors     <= '0;
         end else begin
-            if (word_valid) history <= data[15:9];
-            if (clear)
-                total <= '0;
-            else if (checked_valid && count_enable)
-                total <= (17'(total) + 17'(word_errors) > 17'hffff) ? 16'hffff
-                                                                    : total + 16'(word_errors);
+            compared_valid <= word_valid && locked && count_enable;
+            if (word_valid) bit_errors <= wrong_count;
+        end
+    end
+
+    assign sum = 17'(total) + 17'(bit_errors);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            total     <= '0;
+            saturated <= 1'b0;
+        end else if (clear) begin
+            total     <= '0;
+            saturated <= 1'b0;
+        end else if (compared_valid) begin
+            if (sum[16]) begin
+                total     <= 16'hffff;
+                saturated <= 1'b1;
+            end else begin
+                total <= sum[15:0];
+            end
         end
     end
 

@@ -14,6 +14,8 @@ module coeffshift_regs (
     // Settings
     output logic        start,
     output logic        clear_errors,
+    output logic        clear_flags,
+    output logic        clear_overflow,
     output logic [2:0]  unit_shift,
     output logic [7:0]  error_offset,
     output logic [11:0] h1_presets,
@@ -31,6 +33,9 @@ module coeffshift_regs (
     output logic [7:0]  drop_words,
     output logic [9:0]  block_words,
     output logic [9:0]  cal_settle_words,
+    output logic        seed_write,
+    output logic [6:0]  seed_load,
+    output logic        pattern_enable,
 
     // Read back
     input  logic [15:0] status,
@@ -45,6 +50,8 @@ module coeffshift_regs (
     input  logic [12:0] vref,
     input  logic [5:0]  window_start,
     input  logic [6:0]  window_codes,
+    input  logic [5:0]  first_window_start,
+    input  logic [6:0]  first_window_codes,
     input  logic [15:0] phase_words,
     input  logic [15:0] prbs_errors
 );
@@ -82,18 +89,76 @@ module coeffshift_regs (
     localparam logic [5:0] PRBS_ERRORS   = 6'h27;
     localparam logic [5:0] BLOCK         = 6'h28;
     localparam logic [5:0] CAL_SETTLE    = 6'h29;
+    localparam logic [5:0] PRBS          = 6'h2a;
+    localparam logic [5:0] FIRST_WINDOW  = 6'h2b;
 
-    // k is held as 5 + k, so 0 is the smallest step (k = -5). A case block
-    // is taken as at least DROP + 16 words, so that its kept words see every
-    // PRBS7 phase, and it is registered again after either write.
-    logic [2:0] step_field;
-    logic [9:0] block_field;
+    // ------------------------------------------------------------------------
+    // Settings as written
+    // ------------------------------------------------------------------------
 
-    assign unit_shift = step_field;
+    // k is held as 5 + k, so 0 is the smallest step (k = -5).
+    logic [2:0]  step_field;
+    logic [7:0]  offset_field, vref_field, scan_field, settle_field, drop_field;
+    logic [11:0] h1_field;
+    logic [6:0]  level_field;
+    logic [5:0]  dly_field;
+    logic [15:0] pattern_field, first_field, second_field, timeout_field, align_field;
+    logic [9:0]  block_field, cal_settle_field, block_taken;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step_field       <= 3'd0;
+            offset_field     <= 8'd8;
+            h1_field         <= {6'd24, 6'd12};
+            vref_field       <= 8'd83;
+            level_field      <= 7'd40;
+            dly_field        <= 6'd32;
+            pattern_field    <= 16'h00ff;
+            first_field      <= 16'd8192;
+            second_field     <= 16'd16384;
+            scan_field       <= 8'd16;
+            settle_field     <= 8'd64;
+            timeout_field    <= 16'd256;
+            align_field      <= 16'd1024;
+            drop_field       <= 8'd96;
+            block_field      <= 10'd256;
+            cal_settle_field <= 10'd256;
+        end else if (reg_we) begin
+            case (reg_addr)
+                STEP:          step_field       <= (reg_wdata[2:0] > 3'd5) ? 3'd5 : reg_wdata[2:0];
+                OFFSET:        offset_field     <= reg_wdata[7:0];
+                H1_PRESETS:    h1_field         <= {reg_wdata[13:8], reg_wdata[5:0]};
+                VREF_PRESET:   vref_field       <= reg_wdata[7:0];
+                LEVEL_PRESET:  level_field      <= reg_wdata[6:0];
+                DLY_PRESET:    dly_field        <= reg_wdata[5:0];
+                PATTERN:       pattern_field    <= reg_wdata;
+                FIRST_WORDS:   first_field      <= reg_wdata;
+                SECOND_WORDS:  second_field     <= reg_wdata;
+                SCAN:          {settle_field, scan_field} <= reg_wdata;
+                WORD_TIMEOUT:  timeout_field    <= reg_wdata;
+                ALIGN_TIMEOUT: align_field      <= reg_wdata;
+                DROP:          drop_field       <= reg_wdata[7:0];
+                BLOCK:         block_field      <= reg_wdata[9:0];
+                CAL_SETTLE:    cal_settle_field <= reg_wdata[9:0];
+                default: ;
+            endcase
+        end
+    end
+
+    // A case block is taken as at least DROP + 16 words, so that its kept
+    // words see every PRBS7 phase.
+    assign block_taken = (block_field < 10'(drop_field) + 10'd16) ? 10'(drop_field) + 10'd16
+                                                                   : block_field;
+
+    // ------------------------------------------------------------------------
+    // Settings of the training under way
+    // ------------------------------------------------------------------------
+
+    // Taken when a training starts, so a write during training takes effect
+    // at the next one. Reset starts a training with the reset values.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            unit_shift       <= 3'd0;
             error_offset     <= 8'd8;
             h1_presets       <= {6'd24, 6'd12};
             vref_preset      <= 8'd83;
@@ -107,43 +172,55 @@ module coeffshift_regs (
             timeout_cycles   <= 16'd256;
             align_timeout    <= 16'd1024;
             drop_words       <= 8'd96;
-            block_field      <= 10'd256;
+            block_words      <= 10'd256;
             cal_settle_words <= 10'd256;
-        end else if (reg_we) begin
-            case (reg_addr)
-                STEP:          step_field       <= (reg_wdata[2:0] > 3'd5) ? 3'd5 : reg_wdata[2:0];
-                OFFSET:        error_offset     <= reg_wdata[7:0];
-                H1_PRESETS:    h1_presets       <= {reg_wdata[13:8], reg_wdata[5:0]};
-                VREF_PRESET:   vref_preset      <= reg_wdata[7:0];
-                LEVEL_PRESET:  level_preset     <= reg_wdata[6:0];
-                DLY_PRESET:    dly_preset       <= reg_wdata[5:0];
-                PATTERN:       align_pattern    <= reg_wdata;
-                FIRST_WORDS:   first_words      <= reg_wdata;
-                SECOND_WORDS:  second_words     <= reg_wdata;
-                SCAN:          {settle_words, scan_words} <= reg_wdata;
-                WORD_TIMEOUT:  timeout_cycles   <= reg_wdata;
-                ALIGN_TIMEOUT: align_timeout    <= reg_wdata;
-                DROP:          drop_words       <= reg_wdata[7:0];
-                BLOCK:         block_field      <= reg_wdata[9:0];
-                CAL_SETTLE:    cal_settle_words <= reg_wdata[9:0];
-                default: ;
-            endcase
+        end else if (start) begin
+            unit_shift       <= step_field;
+            error_offset     <= offset_field;
+            h1_presets       <= h1_field;
+            vref_preset      <= vref_field;
+            level_preset     <= level_field;
+            dly_preset       <= dly_field;
+            align_pattern    <= pattern_field;
+            first_words      <= first_field;
+            second_words     <= second_field;
+            scan_words       <= scan_field;
+            settle_words     <= settle_field;
+            timeout_cycles   <= timeout_field;
+            align_timeout    <= align_field;
+            drop_words       <= drop_field;
+            block_words      <= block_taken;
+            cal_settle_words <= cal_settle_field;
         end
     end
 
+    // ------------------------------------------------------------------------
+    // PRBS7 generator
+    // ------------------------------------------------------------------------
+
+    // A write restarts the generator from its seed. A zero seed would hold
+    // the generator at zero, so it is taken as 0x7f.
+    logic [6:0] seed;
+
+    assign seed_load = (reg_wdata[6:0] == 7'd0) ? 7'h7f : reg_wdata[6:0];
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            block_words <= 10'd256;
-        else if (block_field < 10'(drop_words) + 10'd16)
-            block_words <= 10'(drop_words) + 10'd16;
-        else
-            block_words <= block_field;
+        if (!rst_n) begin
+            seed           <= 7'h7f;
+            pattern_enable <= 1'b0;
+        end else if (seed_write) begin
+            seed           <= seed_load;
+            pattern_enable <= reg_wdata[15];
+        end
     end
 
     // Command strobes
-    assign start        = reg_we && reg_addr == CONTROL && reg_wdata[0];
-    assign clear_errors = reg_we && reg_addr == CONTROL && reg_wdata[1];
-    assign slip_write   = reg_we && reg_addr == SLIP;
+    assign start          = reg_we && reg_addr == CONTROL && reg_wdata[0];
+    assign clear_errors   = reg_we && reg_addr == CONTROL && reg_wdata[1];
+    assign clear_flags    = reg_we && reg_addr == CONTROL && reg_wdata[2];
+    assign clear_overflow = reg_we && reg_addr == CONTROL && reg_wdata[3];
+    assign slip_write     = reg_we && reg_addr == SLIP;
+    assign seed_write     = reg_we && reg_addr == PRBS;
 
     // ------------------------------------------------------------------------
     // Read back
@@ -154,21 +231,23 @@ module coeffshift_regs (
         case (reg_addr)
             STATUS:        reg_rdata = status;
             STEP:          reg_rdata = {13'd0, step_field};
-            OFFSET:        reg_rdata = {8'd0, error_offset};
-            H1_PRESETS:    reg_rdata = {2'd0, h1_presets[11:6], 2'd0, h1_presets[5:0]};
-            VREF_PRESET:   reg_rdata = {8'd0, vref_preset};
-            LEVEL_PRESET:  reg_rdata = {9'd0, level_preset};
-            DLY_PRESET:    reg_rdata = {10'd0, dly_preset};
+            OFFSET:        reg_rdata = {8'd0, offset_field};
+            H1_PRESETS:    reg_rdata = {2'd0, h1_field[11:6], 2'd0, h1_field[5:0]};
+            VREF_PRESET:   reg_rdata = {8'd0, vref_field};
+            LEVEL_PRESET:  reg_rdata = {9'd0, level_field};
+            DLY_PRESET:    reg_rdata = {10'd0, dly_field};
             SLIP:          reg_rdata = {12'd0, slip};
-            PATTERN:       reg_rdata = align_pattern;
-            FIRST_WORDS:   reg_rdata = first_words;
-            SECOND_WORDS:  reg_rdata = second_words;
-            SCAN:          reg_rdata = {settle_words, scan_words};
-            WORD_TIMEOUT:  reg_rdata = timeout_cycles;
-            ALIGN_TIMEOUT: reg_rdata = align_timeout;
-            DROP:          reg_rdata = {8'd0, drop_words};
-            BLOCK:         reg_rdata = {6'd0, block_words};
-            CAL_SETTLE:    reg_rdata = {6'd0, cal_settle_words};
+            PATTERN:       reg_rdata = pattern_field;
+            FIRST_WORDS:   reg_rdata = first_field;
+            SECOND_WORDS:  reg_rdata = second_field;
+            SCAN:          reg_rdata = {settle_field, scan_field};
+            WORD_TIMEOUT:  reg_rdata = timeout_field;
+            ALIGN_TIMEOUT: reg_rdata = align_field;
+            DROP:          reg_rdata = {8'd0, drop_field};
+            BLOCK:         reg_rdata = {6'd0, block_taken};
+            CAL_SETTLE:    reg_rdata = {6'd0, cal_settle_field};
+            PRBS:          reg_rdata = {pattern_enable, 8'd0, seed};
+            FIRST_WINDOW:  reg_rdata = {1'b0, first_window_codes, 2'd0, first_window_start};
             CAL_FAILED:    reg_rdata = {9'd0, cal_failed};
             DLY_CODE:      reg_rdata = {10'd0, dly_code};
             H1:            reg_rdata = {5'd0, h1};

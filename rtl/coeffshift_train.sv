@@ -13,6 +13,7 @@ module coeffshift_train (
     input  logic [4:0]  word_errors,
 
     input  logic        start,
+    input  logic        clear_flags,
     input  logic [11:0] h1_presets,
     input  logic [5:0]  dly_preset,
     input  logic [15:0] first_words,
@@ -43,6 +44,8 @@ module coeffshift_train (
     output logic        timed_out,
     output logic [5:0]  window_start,
     output logic [6:0]  window_codes,
+    output logic [5:0]  first_window_start,
+    output logic [6:0]  first_window_codes,
     output logic [15:0] phase_words
 );
 
@@ -87,6 +90,9 @@ module coeffshift_train (
     logic [5:0]         first;
     logic [6:0]         length;
     logic               finishing;
+    logic               slicer_failing;
+    logic [5:0]         centre;
+    logic [5:0]         first_centre;
 
     assign phase = state;
 
@@ -144,6 +150,10 @@ module coeffshift_train (
         else
             finished = !high || trim[cal_slicer] == -5'sd15;
         crossed = !confirming && direction != DIRECTION_NONE && (high == (way == DIRECTION_UP));
+        if (way == DIRECTION_UP)
+            slicer_failing = !confirming && !high && trim[cal_slicer] == 5'(TRIM_LIMIT);
+        else
+            slicer_failing = !confirming && high && trim[cal_slicer] == -5'sd15;
     end
 
     // Error-free run and the longest window so far, with the code being scanned
@@ -151,6 +161,7 @@ module coeffshift_train (
         bad        = code_bad || word_errors != 0;
         first      = (run_codes == 0) ? dly_code : run_start;
         length     = bad ? 7'd0 : run_codes + 1'b1;
+        centre     = 6'((2 * 7'(window_start) + window_codes - 1) >> 1);
     end
 
     // ------------------------------------------------------------------------
@@ -203,165 +214,199 @@ module coeffshift_train (
             phase_words  <= '0;
             idle_cycles  <= '0;
             finishing    <= 1'b0;
+            first_window_start <= '0;
+            first_window_codes <= '0;
+            first_centre       <= '0;
             for (int i = 0; i < 7; i++) trim[i] <= '0;
-        end else if (start) begin
-            state        <= CALIBRATE;
-            entering     <= 1'b1;
-            dly_code     <= dly_preset;
-            cal_failed   <= '0;
-            preset_index <= 1'b0;
-            scan_failed  <= 1'b0;
-            align_flag   <= 1'b0;
-            timed_out    <= 1'b0;
-            idle_cycles  <= '0;
-        end else if (entering) begin
-            // Every phase starts with a settle of settle_words words.
-            entering    <= 1'b0;
-            settling    <= 1'b1;
-            finishing   <= 1'b0;
-            count       <= '0;
-            ones        <= '0;
-            code_bad    <= 1'b0;
-            phase_words <= '0;
-            case (state)
-                CALIBRATE: begin
-                    dly_code   <= dly_preset;
-                    cal_slicer <= '0;
-                    direction  <= DIRECTION_NONE;
-                    confirming <= 1'b0;
-                    for (int i = 0; i < 7; i++) trim[i] <= '0;
-                end
-                SCAN_PRESET, SCAN_ADAPTED: begin
-                    dly_code     <= '0;
-                    run_start    <= '0;
-                    run_codes    <= '0;
-                    window_start <= '0;
-                    window_codes <= '0;
-                end
-                default: ;
-            endcase
         end else begin
-            // Word time-out
-            if (word_valid || !active) begin
-                idle_cycles <= '0;
-            end else if (idle_cycles >= timeout_cycles) begin
-                timed_out <= 1'b1;
-                if (state != RUN) state <= FAILED;
+            if (start) begin
+                state        <= CALIBRATE;
+                entering     <= 1'b1;
+                dly_code     <= dly_preset;
+                cal_failed   <= '0;
+                preset_index <= 1'b0;
+                scan_failed  <= 1'b0;
+                align_flag   <= 1'b0;
+                timed_out    <= 1'b0;
+                idle_cycles  <= '0;
+                first_window_start <= '0;
+                first_window_codes <= '0;
+            end else if (entering) begin
+                // Every phase starts with a settle of settle_words words.
+                entering    <= 1'b0;
+                settling    <= 1'b1;
+                finishing   <= 1'b0;
+                count       <= '0;
+                ones        <= '0;
+                code_bad    <= 1'b0;
+                phase_words <= '0;
+                case (state)
+                    CALIBRATE: begin
+                        dly_code   <= dly_preset;
+                        cal_slicer <= '0;
+                        direction  <= DIRECTION_NONE;
+                        confirming <= 1'b0;
+                        for (int i = 0; i < 7; i++) trim[i] <= '0;
+                    end
+                    SCAN_PRESET, SCAN_ADAPTED: begin
+                        dly_code     <= '0;
+                        run_start    <= '0;
+                        run_codes    <= '0;
+                        window_start <= '0;
+                        window_codes <= '0;
+                    end
+                    default: ;
+                endcase
             end else begin
-                idle_cycles <= idle_cycles + 1'b1;
-            end
+                // Word time-out. Reads in run may pause, so run has none.
+                if (word_valid || !active || state == RUN) begin
+                    idle_cycles <= '0;
+                end else if (idle_cycles >= timeout_cycles) begin
+                    timed_out <= 1'b1;
+                    state     <= FAILED;
+                end else begin
+                    idle_cycles <= idle_cycles + 1'b1;
+                end
 
-            if (word_valid && active) phase_words <= phase_words + 1'b1;
+                if (word_valid && active) phase_words <= phase_words + 1'b1;
 
-            case (state)
-                ALIGN_SCANNED, ALIGN_TRAINED: begin
-                    if (align_done) begin
+                case (state)
+                    // Adaptation does not use the word boundary, so training goes
+                    // on after a failed first alignment, but it ends in FAILED.
+                    ALIGN_SCANNED: if (align_done) begin
                         if (align_failed) align_flag <= 1'b1;
-                        state    <= phase_t'((state == ALIGN_SCANNED) ? ADAPT_FIRST : RUN);
+                        state    <= ADAPT_FIRST;
                         entering <= 1'b1;
                     end
-                end
 
-                CALIBRATE: if (ones_valid) begin
-                    if (settling) begin
-                        count <= count + 1'b1;
-                        if (count + 1'b1 >= settle_target) begin
-                            settling <= 1'b0;
-                            count    <= '0;
-                            ones     <= '0;
-                        end
-                    end else if (count != 10'(CAL_WORDS - 1)) begin
-                        count <= count + 1'b1;
-                        ones  <= ones + 6'(word_ones);
-                    end else begin
-                        // One density measured: step, recount, stop or fail.
-                        // A count after a short settle still sees the threshold
-                        // short of its code, so the code before the crossing
-                        // was found can read on the wrong side of it. The search
-                        // steps back to it and counts it again after a long settle.
-                        if (confirming) begin
-                            if (!high) trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
-                        end else if (way == DIRECTION_UP) begin
-                            if (high)
-                                trim[cal_slicer] <= trim[cal_slicer] - 1'b1;
-                            else if (trim[cal_slicer] == 5'(TRIM_LIMIT))
-                                cal_failed[cal_slicer] <= 1'b1;
-                            else
-                                trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
+                    ALIGN_TRAINED: if (align_done) begin
+                        if (align_failed) align_flag <= 1'b1;
+                        if (align_failed || align_flag) begin
+                            state <= FAILED;
                         end else begin
-                            if (!high)
-                                trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
-                            else if (trim[cal_slicer] == -5'sd15)
-                                cal_failed[cal_slicer] <= 1'b1;
-                            else
-                                trim[cal_slicer] <= trim[cal_slicer] - 1'b1;
+                            state    <= RUN;
+                            entering <= 1'b1;
                         end
-                        confirming <= !confirming && crossed;
-                        direction  <= (confirming || finished || crossed) ? DIRECTION_NONE : way;
-                        settling   <= 1'b1;
-                        count      <= '0;
-                        if (confirming || (finished && !crossed)) begin
-                            if (cal_slicer == 3'd6) begin
-                                state    <= SCAN_PRESET;
-                                entering <= 1'b1;
+                    end
+
+                    CALIBRATE: if (ones_valid) begin
+                        if (settling) begin
+                            count <= count + 1'b1;
+                            if (count + 1'b1 >= settle_target) begin
+                                settling <= 1'b0;
+                                count    <= '0;
+                                ones     <= '0;
+                            end
+                        end else if (count != 10'(CAL_WORDS - 1)) begin
+                            count <= count + 1'b1;
+                            ones  <= ones + 6'(word_ones);
+                        end else begin
+                            // One density measured: step, recount, stop or fail.
+                            // A count after a short settle still sees the threshold
+                            // short of its code, so the code before the crossing
+                            // was found can read on the wrong side of it. The search
+                            // steps back to it and counts it again after a long settle.
+                            if (confirming) begin
+                                if (!high) trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
+                            end else if (way == DIRECTION_UP) begin
+                                if (high)
+                                    trim[cal_slicer] <= trim[cal_slicer] - 1'b1;
+                                else if (trim[cal_slicer] == 5'(TRIM_LIMIT))
+                                    cal_failed[cal_slicer] <= 1'b1;
+                                else
+                                    trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
                             end else begin
-                                cal_slicer <= cal_slicer + 1'b1;
+                                if (!high)
+                                    trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
+                                else if (trim[cal_slicer] == -5'sd15)
+                                    cal_failed[cal_slicer] <= 1'b1;
+                                else
+                                    trim[cal_slicer] <= trim[cal_slicer] - 1'b1;
+                            end
+                            confirming <= !confirming && crossed;
+                            direction  <= (confirming || finished || crossed) ? DIRECTION_NONE : way;
+                            settling   <= 1'b1;
+                            count      <= '0;
+                            if (confirming || (finished && !crossed)) begin
+                                if (cal_slicer != 3'd6) begin
+                                    cal_slicer <= cal_slicer + 1'b1;
+                                end else if (cal_failed != 0 || slicer_failing) begin
+                                    state <= FAILED;
+                                end else begin
+                                    state    <= SCAN_PRESET;
+                                    entering <= 1'b1;
+                                end
                             end
                         end
                     end
-                end
 
-                // Checker counts come one cycle after their word, and the
-                // window is judged a cycle after the last code.
-                SCAN_PRESET, SCAN_ADAPTED: if (finishing) begin
-                    finishing <= 1'b0;
-                    if (window_codes != 0) begin
-                        dly_code <= 6'((2 * 7'(window_start) + window_codes - 1) >> 1);
-                        state    <= phase_t'((state == SCAN_PRESET) ? ALIGN_SCANNED : ADAPT_SECOND);
-                        entering <= 1'b1;
-                    end else if (state == SCAN_PRESET && !preset_index) begin
-                        preset_index <= 1'b1;
-                        entering     <= 1'b1;
-                    end else begin
-                        scan_failed <= 1'b1;
-                        state       <= FAILED;
-                    end
-                end else if (checked_valid) begin
-                    if (settling) begin
-                        count <= count + 1'b1;
-                        if (count + 1'b1 >= 10'(settle_words)) begin
-                            settling <= 1'b0;
+                    // Checker counts come one cycle after their word, and the
+                    // window is judged a cycle after the last code.
+                    SCAN_PRESET, SCAN_ADAPTED: if (finishing) begin
+                        finishing <= 1'b0;
+                        if (window_codes != 0) begin
+                            dly_code <= centre;
+                            state    <= phase_t'((state == SCAN_PRESET) ? ALIGN_SCANNED : ADAPT_SECOND);
+                            entering <= 1'b1;
+                            if (state == SCAN_PRESET) begin
+                                first_window_start <= window_start;
+                                first_window_codes <= window_codes;
+                                first_centre       <= centre;
+                            end
+                        end else if (state == SCAN_PRESET && !preset_index) begin
+                            preset_index <= 1'b1;
+                            entering     <= 1'b1;
+                        end else begin
+                            // A failed second scan parks the strobe at the first centre.
+                            if (state == SCAN_ADAPTED) dly_code <= first_centre;
+                            scan_failed <= 1'b1;
+                            state       <= FAILED;
+                        end
+                    end else if (checked_valid) begin
+                        if (settling) begin
+                            count <= count + 1'b1;
+                            if (count + 1'b1 >= 10'(settle_words)) begin
+                                settling <= 1'b0;
+                                count    <= '0;
+                                code_bad <= 1'b0;
+                            end
+                        end else if (count + 1'b1 < 10'(scan_words)) begin
+                            count    <= count + 1'b1;
+                            code_bad <= code_bad || word_errors != 0;
+                        end else begin
+                            // One code scanned: extend or end the error-free run
+                            run_start <= first;
+                            run_codes <= length;
+                            if (!bad && length > window_codes) begin
+                                window_start <= first;
+                                window_codes <= length;
+                            end
+                            settling <= 1'b1;
                             count    <= '0;
-                            code_bad <= 1'b0;
+                            if (dly_code != 6'd63) dly_code <= dly_code + 1'b1;
+                            else                   finishing <= 1'b1;
                         end
-                    end else if (count + 1'b1 < 10'(scan_words)) begin
-                        count    <= count + 1'b1;
-                        code_bad <= code_bad || word_errors != 0;
-                    end else begin
-                        // One code scanned: extend or end the error-free run
-                        run_start <= first;
-                        run_codes <= length;
-                        if (!bad && length > window_codes) begin
-                            window_start <= first;
-                            window_codes <= length;
+                    end
+
+                    ADAPT_FIRST, ADAPT_SECOND: if (word_valid) begin
+                        if (phase_words + 1'b1 >= ((state == ADAPT_FIRST) ? first_words
+                                                                          : second_words)) begin
+                            state    <= phase_t'((state == ADAPT_FIRST) ? SCAN_ADAPTED : ALIGN_TRAINED);
+                            entering <= 1'b1;
                         end
-                        settling <= 1'b1;
-                        count    <= '0;
-                        if (dly_code != 6'd63) dly_code <= dly_code + 1'b1;
-                        else                   finishing <= 1'b1;
                     end
-                end
 
-                ADAPT_FIRST, ADAPT_SECOND: if (word_valid) begin
-                    if (phase_words + 1'b1 >= ((state == ADAPT_FIRST) ? first_words
-                                                                      : second_words)) begin
-                        state    <= phase_t'((state == ADAPT_FIRST) ? SCAN_ADAPTED : ALIGN_TRAINED);
-                        entering <= 1'b1;
-                    end
-                end
+                    default: ;
+                endcase
+            end
 
-                default: ;
-            endcase
+            // Flags cleared by register, over any flag raised in the same cycle
+            if (clear_flags) begin
+                cal_failed  <= '0;
+                scan_failed <= 1'b0;
+                align_flag  <= 1'b0;
+                timed_out   <= 1'b0;
+            end
         end
     end
 

@@ -66,11 +66,12 @@ module coeffshift_ctrl_bench;
     // Controller
     // ------------------------------------------------------------------------
 
-    logic [15:0] reg_rdata, word, prbs_errors;
+    logic [15:0] reg_rdata, word, prbs_errors, pattern;
     logic [7:0]  thr_code_ep, thr_code_en, thr_code_op, thr_code_on;
     logic [7:0]  thr_code_el, thr_code_ec, thr_code_eh, vcal_code;
     logic [5:0]  dly_code;
-    logic        cal_en, word_valid, train_done, cal_fail;
+    logic        cal_en, word_valid, train_done, cal_fail, pattern_valid;
+    logic [3:0]  train_fail;
 
     coeffshift_ctrl ctrl (.*);
 
@@ -95,5 +96,8 @@ module coeffshift_ctrl_bench;
         train_done, cal_fail,                           // 2
         prbs_errors                                     // 16
     };
+
+    // Ports added with the generator, read only by the cases that use them
+    wire [20:0] probe_pattern = {train_fail, pattern_valid, pattern};
 
 endmodule

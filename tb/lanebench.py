@@ -50,7 +50,10 @@ STATUS = 0x01
 STATUS_FIELDS = (("phase", 0, 4), ("train_done", 4, 1), ("cal_fail", 5, 1),
                  ("scan_failed", 6, 1), ("align_flag", 7, 1), ("timed_out", 8, 1),
                  ("align_locked", 9, 1), ("preset_index", 10, 1), ("overflow", 11, 1),
-                 ("out_of_range", 12, 1))
+                 ("out_of_range", 12, 1), ("saturated", 13, 1), ("prbs_locked", 14, 1))
+
+# Second monitor word, fields from the top bit down
+PATTERN_FIELDS = (("train_fail", 4), ("pattern_valid", 1), ("pattern", 16))
 
 
 # Monitor word of coeffshift_ctrl_bench.sv, fields from the top bit down
@@ -71,6 +74,10 @@ def probe_slices(fields):
 
 
 PROBE, PROBE_BITS = probe_slices(PROBE_FIELDS)
+PATTERN_PROBE, _ = probe_slices(PATTERN_FIELDS)
+
+# Sent bits a loop-back keeps ahead of the lane's decisions
+LOOP_AHEAD_BITS = 96
 
 
 def case_inputs(folder):
@@ -116,6 +123,10 @@ class Lane:
         self.previous = 0
         self.slot = 0
         self.ties = {name: False for name in SLICERS}
+        self.loop_bits = []
+        self.loop_origin = None
+        self.taps = {}
+        self.flips = set()
 
     def levels(self, codes):
         """Threshold of every slicer at each bit of the next word, as lists.
@@ -167,7 +178,9 @@ class Lane:
             return self.random_word(first)
         if self.pattern == "ideal":
             return self.ideal_word(first)
-        if self.pattern == "align":
+        if self.pattern == "loopback":
+            inputs = self.loop_samples(dly_code, first)
+        elif self.pattern == "align":
             inputs = [align[(first + j) % 16] for j in range(8)]
         elif self.pattern == "random":
             inputs = [random[(first + j) % RANDOM_BITS.size] for j in range(8)]
@@ -192,7 +205,45 @@ class Lane:
             data |= previous << j
         self.previous = previous
         self.slot += 8
+        for j in range(8):
+            if first + j in self.flips:
+                data ^= 1 << j
         return data, errors, first
+
+    # --------------------------------------------------------------------------
+    # Loop-back of the logic's generator
+    # --------------------------------------------------------------------------
+
+    def feed(self, word):
+        """Appends a 16-bit word of the generator, bit 0 first, to the sent bits.
+
+        The first word fed is sent from LOOP_AHEAD_BITS past the next
+        decided bit, so the decisions never run past the sent bits.
+        """
+        if self.loop_origin is None:
+            self.loop_origin = self.slot + LAG_BITS + LOOP_AHEAD_BITS
+        self.loop_bits.extend((word >> i) & 1 for i in range(16))
+
+    def loop_bit(self, index):
+        """Sent bit at DQ index `index`: PRBS7 before the loop-back starts."""
+        if self.loop_origin is None or index < self.loop_origin:
+            return int(PATTERN[index % PERIOD])
+        position = index - self.loop_origin
+        if position >= len(self.loop_bits):
+            raise RuntimeError(f"loop-back bit {position} decided before the logic sent it")
+        return self.loop_bits[position]
+
+    def loop_samples(self, dly_code, first):
+        """y at the eight bits from DQ index `first`, over every cursor of the pulse."""
+        if dly_code not in self.taps:
+            _, tau = self.pulse.cursor(instant(self.strobe, dly_code, self.aperture))
+            self.taps[dly_code] = self.pulse.taps(tau)
+        cursors, taps = self.taps[dly_code]
+        inputs = []
+        for j in range(8):
+            symbols = np.array([2 * self.loop_bit(first + j - k) - 1 for k in cursors.tolist()])
+            inputs.append(float(self.pulse.mid + np.dot(taps, symbols)))
+        return inputs
 
     def random_word(self, first):
         """Random decisions, each error triplet ordered as the three slicers are.
@@ -249,6 +300,8 @@ class Lane:
         return data, errors, first
 
     def sent_bit(self, index):
+        if self.pattern == "loopback":
+            return self.loop_bit(index)
         if self.pattern == "random":
             return int(RANDOM_BITS[index % RANDOM_BITS.size])
         if self.pattern == "align":
@@ -303,6 +356,11 @@ class Bench:
         self.random_decisions = False
         self.first_update = True
         self.falling = FallingEdge(top.clk)
+        self.align_missing = set()
+        self.phase_noise = {}
+        self.noise_v = lane.noise_v
+        self.loopback = False
+        self.pattern_words = []
 
     # --------------------------------------------------------------------------
     # Start-up
@@ -354,6 +412,8 @@ class Bench:
             await falling
             text = self.probe = str(probe.value)
             self.monitor(text)
+            if self.loopback:
+                self.take_pattern()
 
             # Lane: the codes of this cycle decide the two rx words that the
             # packer takes on the third and fourth rx_clk edges from now
@@ -375,6 +435,19 @@ class Bench:
     def field(self, name):
         """Unsigned value of a field of the monitor word."""
         return int(self.probe[PROBE[name]], 2)
+
+    def pattern_field(self, name):
+        """Unsigned value of a field of the second monitor word."""
+        return int(str(self.top.probe_pattern.value)[PATTERN_PROBE[name]], 2)
+
+    def take_pattern(self):
+        """The generator's word of this cycle, to the lane and the record."""
+        text = str(self.top.probe_pattern.value)
+        if text[PATTERN_PROBE["pattern_valid"]] != "1":
+            return
+        word = int(text[PATTERN_PROBE["pattern"]], 2)
+        self.pattern_words.append(word)
+        self.lane.feed(word)
 
     def monitor(self, text):
         top = self.top
@@ -408,12 +481,14 @@ class Bench:
             if phase in (ADAPT_FIRST, ADAPT_SECOND):
                 self.last_case = 0
                 self.first_update = True
+            self.lane.noise_v = self.phase_noise.get(phase, self.noise_v)
         if phase in (ADAPT_FIRST, ADAPT_SECOND) and self.random_decisions:
             self.lane.pattern = "decisions"
         elif phase in (SCAN_PRESET, SCAN_ADAPTED) and self.random_decisions:
             self.lane.pattern = "ideal"
         elif phase in (ALIGN_SCANNED, ALIGN_TRAINED):
-            self.lane.pattern = "align" if self.align_sent else "prbs"
+            sent = self.align_sent and phase not in self.align_missing
+            self.lane.pattern = "align" if sent else "prbs"
         elif phase == RUN:
             self.lane.pattern = self.run_pattern
         else:
@@ -487,6 +562,10 @@ class Bench:
         fields["cal_fail_port"] = self.field("cal_fail")
         fields["prbs_errors"] = self.field("prbs_errors")
         return fields
+
+    def train_fail(self):
+        """The train_fail port: alignment, scan, calibration, word time-out from bit 0."""
+        return self.pattern_field("train_fail")
 
 
 # ------------------------------------------------------------------------------

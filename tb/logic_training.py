@@ -13,6 +13,7 @@ from lanebench import (ADAPT_FIRST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_SCANNED, 
 
 # Register addresses
 CONTROL = 0x00
+START = 0x1
 CLEAR_ERRORS = 0x2
 
 TRAINING_CYCLES = 80000         # far beyond a whole training at the default registers
@@ -31,24 +32,31 @@ class Training:
 
 
 async def train(dut, lane, align_sent=True, cycles=TRAINING_CYCLES, until=None, writes=(),
-                random_decisions=False):
+                random_decisions=False, setup=None, in_run=True):
     """Reset, then the whole training from calibration to run.
 
-    writes are register writes made just after reset. random_decisions
+    writes are register writes made just after reset, followed by a start,
+    because the settings take effect at the next training. random_decisions
     replaces the lane's decisions by random ones during adaptation, and by
-    the sent bits during the scans.
+    the sent bits during the scans. setup(bench) may set the bench's lane
+    options before reset. in_run adds the PRBS7 count and the random read
+    data in run.
     """
     bench = Bench(dut, lane, align_sent)
     bench.random_decisions = random_decisions
+    if setup is not None:
+        setup(bench)
     await bench.start()
     await bench.run(RESET_RELEASE_CYCLES)
     for address, value in writes:
         bench.write(address, value)
+    if writes:
+        bench.write(CONTROL, START)
     stop = until or (lambda b: b.phase in (RUN, FAILED))
     ended = await bench.run(cycles, until=stop)
     prbs_errors = None
     run_words = []
-    if ended and bench.phase == RUN:
+    if ended and bench.phase == RUN and in_run:
         # PRBS7 after the pattern has left the checker's history
         await bench.run(FLUSH_CYCLES)
         bench.write(CONTROL, CLEAR_ERRORS)

@@ -12,6 +12,7 @@ import numpy as np
 
 from coeffshift import logic
 from coeffshift.lms import Registers, State
+from coeffshift.prbs import prbs7
 from coeffshift.thresholds import calibrate
 from coeffshift.training import (Settings, TrainingError, final_error, h1_error_lsb,
                                  settle_words, train as model_train)
@@ -544,3 +545,310 @@ async def timeout_scan_finds_no_eye(dut):
     bound = 2 * 64 * (SETTLE_WORDS + SCAN_WORDS) + 8
     check(case, "both scans end within their bound", words <= bound,
           f"{words} words, bound {bound}")
+
+
+# ------------------------------------------------------------------------------
+# PRBS7 generator, checker and error count (DR-29, DR-33)
+# ------------------------------------------------------------------------------
+
+STATUS = 0x01
+VREF_PRESET = 0x05
+SECOND_WORDS = 0x0b
+SCAN = 0x0c
+ALIGN_TIMEOUT = 0x0e
+DLY_CODE = 0x20
+WINDOW = 0x25
+CAL_SETTLE = 0x29
+PRBS = 0x2a
+FIRST_WINDOW = 0x2b
+START = 0x1
+CLEAR_ERRORS = 0x2
+CLEAR_FLAGS = 0x4
+CLEAR_OVERFLOW = 0x8
+GENERATOR_ON = 0x8000
+
+# train_fail bits
+FAIL_ALIGN, FAIL_SCAN, FAIL_CAL, FAIL_TIMEOUT = 1, 2, 4, 8
+
+# A short training: 8 words at each dly_code after 16 of settle, and 512
+# words in each adaptation
+QUICK_WRITES = ((SCAN, (16 << 8) | 8), (CAL_SETTLE, 128), (FIRST_WORDS, 512),
+                (SECOND_WORDS, 512))
+QUICK_CYCLES = 30000
+
+LOOP_SEED = 0x35
+LOOP_WORDS = 256
+FLIP_AHEAD_BITS = 400           # flips land about 25 cycles after they are set
+FLIP_CYCLES = 64
+RELOCK_CYCLES = 128
+
+
+def ended_in(*phases):
+    return lambda bench: bench.phase in phases
+
+
+def phases_seen(records):
+    return {phase for _, phase in records.phase_log}
+
+
+async def read_register(bench, address):
+    bench.read(address)
+    await bench.run(4)
+    return [value for read, value in bench.read_values if read == address][-1]
+
+
+def window_fields(value):
+    return value & 0x3F, (value >> 8) & 0x7F
+
+
+async def flip_and_count(bench, offsets):
+    """Flips the decisions of DQ bits a little ahead and waits for the count."""
+    base = bench.lane.slot + FLIP_AHEAD_BITS
+    bench.lane.flips = {base + offset for offset in offsets}
+    await bench.run(FLIP_CYCLES)
+    bench.lane.flips = set()
+    return bench.prbs_errors()
+
+
+@cocotb.test()
+async def prbs_loopback(dut):
+    case = "prbs_loopback"
+    pulse, strobe, dac = case_inputs(CASES / "synthetic")
+    lane = Lane(pulse, strobe, dac)
+    training = await train(dut, lane, writes=QUICK_WRITES, cycles=QUICK_CYCLES,
+                           until=ended_in(RUN, FAILED), in_run=False)
+    bench = training.bench
+    if bench.phase != RUN:
+        check(case, "short training reaches run", False, training.status)
+        return
+
+    # From run entry, with the alignment pattern still in the pipeline
+    await bench.run(RELOCK_CYCLES)
+    status = bench.status()
+    check(case, "no count on the alignment pattern or the words before run",
+          status["prbs_locked"] and status["prbs_errors"] == 0, status)
+
+    # The generator's words through the lane; its phase jump loses the lock
+    bench.write(PRBS, GENERATOR_ON | LOOP_SEED)
+    bench.loopback = True
+    bench.run_pattern = "loopback"
+    await bench.run(2)
+    locks = []
+    for _ in range(RELOCK_CYCLES):
+        await bench.run(1)
+        locks.append(bench.status()["prbs_locked"])
+    lost = locks.index(0) if 0 in locks else None
+    relocked = lost is not None and 1 in locks[lost:]
+    check(case, "the checker loses lock at the jump to the generator's words and locks again",
+          relocked and locks[-1] == 1, f"lost after {lost} cycles, locked at the end {locks[-1:]}")
+
+    bench.write(CONTROL, CLEAR_ERRORS)
+    await bench.run(LOOP_WORDS)
+    words = bench.pattern_words
+    sent = np.array([(word >> i) & 1 for word in words for i in range(16)], dtype=np.uint8)
+    expected = prbs7(sent.size, LOOP_SEED)
+    check(case, "generator words equal prbs.py's PRBS7 from the seed",
+          sent.size >= 16 * LOOP_WORDS and np.array_equal(sent, expected),
+          f"{len(words)} words, first {[hex(word) for word in words[:4]]}")
+    status = bench.status()
+    check(case, "loop-back error-free", status["prbs_errors"] == 0 and status["prbs_locked"],
+          status)
+
+    # One flipped bit, then five in one rx word
+    one = await flip_and_count(bench, (0,))
+    check(case, "one flipped bit counts one error", one == 1, f"{one} errors")
+    six = await flip_and_count(bench, (0, 1, 3, 5, 6))
+    check(case, "five more flipped bits count five more", six == 6, f"{six} errors")
+
+    # Saturation from a count set near the top, then the clear
+    dut.ctrl.prbs.total.value = 0xFFFD
+    await bench.run(2)
+    top = await flip_and_count(bench, (0, 2, 4, 6, 7))
+    status = bench.status()
+    check(case, "count saturates at 0xffff with its flag",
+          top == 0xFFFF and status["saturated"], status)
+    bench.write(CONTROL, CLEAR_ERRORS)
+    await bench.run(8)
+    status = bench.status()
+    check(case, "CONTROL bit 1 clears the count and its saturation flag",
+          status["prbs_errors"] == 0 and not status["saturated"], status)
+    figure(f"{case}.pattern_words", len(words))
+
+
+# ------------------------------------------------------------------------------
+# Failures that end training (DR-30, DR-32)
+# ------------------------------------------------------------------------------
+
+def failed_checks(case, training, flag_name, fail_bit):
+    bench = training.bench
+    status = training.status
+    train_fail = bench.train_fail()
+    check(case, f"{flag_name} flagged in STATUS and on train_fail",
+          status[flag_name] and train_fail == fail_bit, f"train_fail {train_fail:04b}, {status}")
+    check(case, "training ends failed, never in run, with no train_done",
+          status["phase"] == FAILED and not status["train_done"]
+          and not status["train_done_port"] and RUN not in phases_seen(bench.records), status)
+
+
+@cocotb.test()
+async def fail_align_missing_trained(dut):
+    case = "fail_align_missing_trained"
+    pulse, strobe, dac = case_inputs(CASES / "synthetic")
+    lane = Lane(pulse, strobe, dac)
+
+    def setup(bench):
+        bench.align_missing = {ALIGN_TRAINED}
+
+    training = await train(dut, lane, writes=QUICK_WRITES + ((ALIGN_TIMEOUT, 256),),
+                           cycles=QUICK_CYCLES, until=ended_in(RUN, FAILED), in_run=False,
+                           setup=setup)
+    check(case, "training passes phase 7 only after phase 3",
+          ADAPT_SECOND in phases_seen(training.bench.records), phases_seen(training.bench.records))
+    failed_checks(case, training, "align_flag", FAIL_ALIGN)
+
+
+@cocotb.test()
+async def fail_scan_no_window(dut):
+    case = "fail_scan_no_window"
+    pulse, strobe, dac = case_inputs(CASES / "synthetic")
+    lane = Lane(pulse, strobe, dac, noise_v=CLOSED_EYE_NOISE_V, seed=5)
+    training = await train(dut, lane, writes=QUICK_WRITES, cycles=QUICK_CYCLES,
+                           until=ended_in(RUN, FAILED), in_run=False)
+    failed_checks(case, training, "scan_failed", FAIL_SCAN)
+
+    # Flags cleared by register, and the phase stays failed
+    bench = training.bench
+    bench.write(CONTROL, CLEAR_FLAGS)
+    await bench.run(4)
+    status = bench.status()
+    check(case, "CONTROL bit 2 clears the failure flags",
+          not status["scan_failed"] and bench.train_fail() == 0 and status["phase"] == FAILED
+          and not status["train_done"], f"train_fail {bench.train_fail():04b}, {status}")
+
+
+@cocotb.test()
+async def fail_calibration(dut):
+    case = "fail_calibration"
+    pulse, strobe, dac = case_inputs(CASES / OFFSET_CASE)
+    lane = Lane(pulse, strobe, dac, CAL_FAIL_OFFSETS)
+    training = await train(dut, lane, writes=QUICK_WRITES, cycles=QUICK_CYCLES,
+                           until=ended_in(RUN, FAILED), in_run=False)
+    failed_checks(case, training, "cal_fail", FAIL_CAL)
+    check(case, "cal_fail port raised", training.status["cal_fail_port"], training.status)
+
+
+@cocotb.test()
+async def scan_second_no_window(dut):
+    case = "scan_second_no_window"
+    pulse, strobe, dac = case_inputs(CASES / "synthetic")
+    lane = Lane(pulse, strobe, dac, seed=9)
+
+    def setup(bench):
+        bench.phase_noise = {SCAN_ADAPTED: CLOSED_EYE_NOISE_V}
+
+    training = await train(dut, lane, writes=QUICK_WRITES, cycles=QUICK_CYCLES,
+                           until=ended_in(RUN, FAILED), in_run=False, setup=setup)
+    failed_checks(case, training, "scan_failed", FAIL_SCAN)
+    bench = training.bench
+    scanned = bench.records.phase_exit.get(SCAN_PRESET)
+    if scanned is None:
+        check(case, "first scan ends", False, training.status)
+        return
+    first_start, first_codes = scanned["window"]
+    centre = (2 * first_start + first_codes - 1) // 2
+    dly_code = await read_register(bench, DLY_CODE)
+    first_window = window_fields(await read_register(bench, FIRST_WINDOW))
+    window = window_fields(await read_register(bench, WINDOW))
+    check(case, "dly_code back at the first scan's centre", first_codes > 0 and dly_code == centre,
+          f"dly_code {dly_code}, first window {first_start} + {first_codes}, centre {centre}")
+    check(case, "both scans' windows readable",
+          first_window == (first_start, first_codes) and window[1] == 0,
+          f"FIRST_WINDOW {first_window}, WINDOW {window}")
+
+
+# ------------------------------------------------------------------------------
+# Flags cleared by register, and the word time-out on train_fail
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def flags_cleared_by_register(dut):
+    case = "flags_cleared_by_register"
+    pulse, strobe, dac = case_inputs(CASES / "synthetic")
+    lane = Lane(pulse, strobe, dac)
+    training = await train(dut, lane, until=lambda bench: bench.phase == CALIBRATE)
+    bench = training.bench
+    await bench.run(16)
+
+    # FIFO overflow, set in the rx_clk domain for the test
+    dut.ctrl.fifo.overflow.value = 1
+    await bench.run(8)
+    raised = bench.status()["overflow"]
+    bench.write(CONTROL, CLEAR_OVERFLOW)
+    await bench.run(8)
+    status = bench.status()
+    check(case, "CONTROL bit 3 clears the FIFO overflow flag", raised and not status["overflow"],
+          f"set {raised}, after the clear {status}")
+
+    # Word time-out
+    bench.stop_rx_clock()
+    await bench.run(WORD_TIMEOUT_CYCLES + 32, until=lambda b: b.phase == FAILED)
+    status = bench.status()
+    train_fail = bench.train_fail()
+    check(case, "word time-out flagged in STATUS and on train_fail",
+          status["timed_out"] and train_fail == FAIL_TIMEOUT and status["phase"] == FAILED,
+          f"train_fail {train_fail:04b}, {status}")
+    bench.write(CONTROL, CLEAR_FLAGS)
+    await bench.run(4)
+    status = bench.status()
+    check(case, "CONTROL bit 2 clears the time-out flag",
+          not status["timed_out"] and bench.train_fail() == 0, status)
+
+
+# ------------------------------------------------------------------------------
+# Settings sampled at training start (DR-31)
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def sampled_block_drop(dut):
+    case = "sampled_block_drop"
+    words = 1024
+    later = {"block": 64, "drop": 20, "words": 600}
+    pulse, strobe, dac = case_inputs(CASES / "synthetic")
+    lane = Lane(pulse, strobe, dac, seed=19)
+    writes = ((FIRST_WORDS, words), (SCAN, (16 << 8) | 8), (CAL_SETTLE, 128))
+    training = await train(dut, lane, writes=writes, random_decisions=True,
+                           until=lambda bench: bench.phase == ADAPT_FIRST)
+    bench = training.bench
+
+    # Writes at word 110 of the first case block
+    await bench.run(words, until=lambda b: len(b.records.lms_words) >= 110)
+    for address, value in ((BLOCK, later["block"]), (DROP, later["drop"]),
+                           (FIRST_WORDS, later["words"])):
+        bench.write(address, value)
+    await bench.run(3 * words, until=lambda b: b.phase == SCAN_ADAPTED)
+    await bench.run(PIPELINE_CYCLES)
+    block = await read_register(bench, BLOCK)
+    records = bench.records
+    compared, mismatches, first = replay(records, REGISTERS)
+    check(case, "case sequence and adaptation length unchanged until the next training",
+          compared == words and mismatches == 0,
+          f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
+                                                                  if first else ""))
+    check(case, "BLOCK reads the value written", block == later["block"], f"BLOCK {block}")
+
+    # The next training takes them
+    done = len(records.lms_words)
+    bench.write(CONTROL, START)
+    await bench.run(80000, until=lambda b: b.phase == ADAPT_FIRST)
+    await bench.run(3 * words, until=lambda b: b.phase == SCAN_ADAPTED)
+    await bench.run(PIPELINE_CYCLES)
+    records = bench.records
+    second = dataclasses.replace(records, lms_words=records.lms_words[done:],
+                                 lms_before_list=records.lms_before_list[done:],
+                                 lms_after_list=records.lms_after_list[done:])
+    compared, mismatches, first = replay(second, Registers(drop_words=later["drop"],
+                                                           block_words=later["block"]))
+    check(case, "the next training takes the written BLOCK, DROP and FIRST_WORDS",
+          compared == later["words"] and mismatches == 0,
+          f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
+                                                                  if first else ""))
