@@ -13,7 +13,7 @@ import sys
 
 from simulate import SimulationError, simulate
 
-EXPECTED_CASES = 31
+EXPECTED_CASES = 39
 
 
 def main(argv):

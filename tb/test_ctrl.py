@@ -61,6 +61,8 @@ PARKED_OFFSETS_LSB = {f"cal_{name}_plus{lsb}_ss_hot": (name, lsb)
 # lags about 1.3 to 1.6 LSB above its code, enough to turn the first count.
 PARKED_OFFSETS_LSB["cal_op_minus1p2_ss_hot"] = ("op", -1.2)
 
+HIGH_VREF_OFFSETS_LSB = {"cal_op_minus2p3_vref200_ss_hot": ("op", -2.3, 200)}
+
 # Beyond the trim range of +-15 codes at either end
 CAL_FAIL_OFFSETS = {"ep": 60e-3, "eh": -60e-3}
 
@@ -298,6 +300,7 @@ for _case, (_step, _preset, _words, _drop, _block) in RANDOM_CASES.items():
 # ------------------------------------------------------------------------------
 
 CONTROL = 0x00
+VREF_PRESET = 0x05
 STATUS_OUT_OF_RANGE = 1 << 12
 LEVEL_TOP = 4095
 VREF_TOP = 8191
@@ -410,27 +413,28 @@ def calibrated(bench):
     return bench.phase != CALIBRATE
 
 
-async def calibration_case(dut, case, offsets, corner=OFFSET_CASE):
+async def calibration_case(dut, case, offsets, corner=OFFSET_CASE, vref=None):
     pulse, strobe, dac = case_inputs(CASES / corner)
     if callable(offsets):
         offsets = offsets(dac)
     lane = Lane(pulse, strobe, dac, offsets)
-    training = await train(dut, lane, until=calibrated)
+    writes = () if vref is None else ((VREF_PRESET, vref),)
+    vref = SETTINGS.vref_preset if vref is None else vref
+    training = await train(dut, lane, until=calibrated, writes=writes)
     snapshot = training.bench.records.phase_exit.get(CALIBRATE)
     if snapshot is None:
         check(case, "calibration ends", False, training.status)
         return None, lane, training
     trims = snapshot["trims"]
     failed = snapshot["cal_failed"]
-    residual = trim_residual_lsb(dac, SETTINGS.vref_preset, trims, lane.model.offsets)
-    model_trims, _ = calibrate(dac, SETTINGS.vref_preset, lane.model.offsets,
-                               SETTINGS.trim_limit)
+    residual = trim_residual_lsb(dac, vref, trims, lane.model.offsets)
+    model_trims, _ = calibrate(dac, vref, lane.model.offsets, SETTINGS.trim_limit)
     return (trims, failed, residual, model_trims), lane, training
 
 
-def make_offsets(case, offsets, corner=OFFSET_CASE):
+def make_offsets(case, offsets, corner=OFFSET_CASE, vref=None):
     async def run_case(dut):
-        outcome, _, _ = await calibration_case(dut, case, offsets, corner)
+        outcome, _, _ = await calibration_case(dut, case, offsets, corner, vref)
         if outcome is None:
             return
         trims, failed, residual, model_trims = outcome
@@ -442,6 +446,8 @@ def make_offsets(case, offsets, corner=OFFSET_CASE):
               max(abs(value) for value in apart.values()) <= 1,
               f"trims {trims}, calibrate() {model_trims}")
         check(case, "no false cal_fail", failed == 0, f"mask {failed:07b}")
+        for name, value in residual.items():
+            figure(f"{case}.residual_{name}_lsb", round(value, 3))
     run_case.__name__ = run_case.__qualname__ = case
     return cocotb.test()(run_case)
 
@@ -458,6 +464,11 @@ for _case, _offsets in OFFSET_SETS.items():
 
 for _case, (_slicer, _lsb) in PARKED_OFFSETS_LSB.items():
     globals()[_case] = make_offsets(_case, parked_offsets(_slicer, _lsb), PARKED_CASE)
+
+# op below its crossing with a high Vref preset, so its first step from 0 is
+# the largest and lags furthest above its code after the ordinary settle
+for _case, (_slicer, _lsb, _vref) in HIGH_VREF_OFFSETS_LSB.items():
+    globals()[_case] = make_offsets(_case, parked_offsets(_slicer, _lsb), PARKED_CASE, _vref)
 
 
 @cocotb.test()
@@ -552,7 +563,6 @@ async def timeout_scan_finds_no_eye(dut):
 # ------------------------------------------------------------------------------
 
 STATUS = 0x01
-VREF_PRESET = 0x05
 SECOND_WORDS = 0x0b
 SCAN = 0x0c
 ALIGN_TIMEOUT = 0x0e
