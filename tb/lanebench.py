@@ -437,8 +437,9 @@ class Bench:
         return int(self.probe[PROBE[name]], 2)
 
     def pattern_field(self, name):
-        """Unsigned value of a field of the second monitor word."""
-        return int(str(self.top.probe_pattern.value)[PATTERN_PROBE[name]], 2)
+        """Unsigned value of a field of the second monitor word, None if undriven."""
+        text = str(self.top.probe_pattern.value)[PATTERN_PROBE[name]]
+        return int(text, 2) if set(text) <= {"0", "1"} else None
 
     def take_pattern(self):
         """The generator's word of this cycle, to the lane and the record."""

@@ -694,7 +694,7 @@ def failed_checks(case, training, flag_name, fail_bit):
     status = training.status
     train_fail = bench.train_fail()
     check(case, f"{flag_name} flagged in STATUS and on train_fail",
-          status[flag_name] and train_fail == fail_bit, f"train_fail {train_fail:04b}, {status}")
+          status[flag_name] and train_fail == fail_bit, f"train_fail {train_fail}, {status}")
     check(case, "training ends failed, never in run, with no train_done",
           status["phase"] == FAILED and not status["train_done"]
           and not status["train_done_port"] and RUN not in phases_seen(bench.records), status)
@@ -733,7 +733,7 @@ async def fail_scan_no_window(dut):
     status = bench.status()
     check(case, "CONTROL bit 2 clears the failure flags",
           not status["scan_failed"] and bench.train_fail() == 0 and status["phase"] == FAILED
-          and not status["train_done"], f"train_fail {bench.train_fail():04b}, {status}")
+          and not status["train_done"], f"train_fail {bench.train_fail()}, {status}")
 
 
 @cocotb.test()
@@ -806,7 +806,7 @@ async def flags_cleared_by_register(dut):
     train_fail = bench.train_fail()
     check(case, "word time-out flagged in STATUS and on train_fail",
           status["timed_out"] and train_fail == FAIL_TIMEOUT and status["phase"] == FAILED,
-          f"train_fail {train_fail:04b}, {status}")
+          f"train_fail {train_fail}, {status}")
     bench.write(CONTROL, CLEAR_FLAGS)
     await bench.run(4)
     status = bench.status()
