@@ -232,7 +232,7 @@ proc bench_backend {} {
     set delay [expr {[bench::value $resolution resolution_delay_ps] * 1e-12}]
 
     # Error slicers take the offset interpolated at their own threshold.
-    set sent [bench::prbs7 $backend::bits]
+    set sent [bench::logic_prbs7 $backend::bits]
     lassign [backend::stimulus $sent] stim expected
     dict with trips {
         append stim ".param trip_p=$trip_p trip_n=$trip_n\n"

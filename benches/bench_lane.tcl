@@ -32,7 +32,7 @@ proc lane::sent {} {
     variable warmup
     variable compared
     variable drain
-    set bits [bench::prbs7 [expr {$warmup + $compared + $drain}]]
+    set bits [bench::logic_prbs7 [expr {$warmup + $compared + $drain}]]
     bench::write_file sent.txt "[join $bits {}]\n"
     return $bits
 }

@@ -165,6 +165,17 @@ proc bench::prbs7 {count {seed 0x7f}} {
     return $bits
 }
 
+# The first bits of the logic's PRBS7 generator, run in Icarus from its
+# pattern port, so that the benches send what the logic writes.
+proc bench::logic_prbs7 {count {seed 0x7f}} {
+    set text [string trim [bench::python [file join $bench::root tb pattern_words.py] \
+                               pattern_build $count $seed]]
+    if {![regexp {^[01]+$} $text] || [string length $text] != $count} {
+        error "the logic's PRBS7 generator gave [string length $text] bits of $count"
+    }
+    return [split $text {}]
+}
+
 # ------------------------------------------------------------------------------
 # Figures and CPU time
 # ------------------------------------------------------------------------------

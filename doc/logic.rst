@@ -12,7 +12,9 @@ slicers, a strobe-delay scan with h1 at its preset, the word boundary from a kno
 centre of that scan, log-log LMS adaptation of h1, the one and zero levels and Vref, a second scan
 and a second adaptation. It then sets the word boundary again and delivers aligned words with a
 running PRBS7 error count. Every figure that the
-adaptation produces equals ``model/coeffshift/lms.py`` bit for bit on the same decisions.
+adaptation produces equals ``model/coeffshift/lms.py`` bit for bit on the same decisions. A PRBS7
+generator gives the words that the checker expects on its own port, for the memory controller's
+write path or a loop-back (section 6).
 
 clk is the memory controller's clock and rx_clk is divided from the strobe. The two come from
 different sources with no fixed phase, so the FIFO treats them as asynchronous. Only its Gray
@@ -69,19 +71,28 @@ The ports are those of the analog top's controller side.
      - aligned word, bit 0 earliest, one a clk cycle
    * - train_done
      - out
-     - high in run, after a training that found both windows
+     - high in run, which only a training whose every phase passed reaches
    * - cal_fail
      - out
      - a slicer's trim reached ±15 without a crossing
+   * - train_fail[3:0]
+     - out
+     - sticky failure flags: bit 0 alignment, 1 scan with no window, 2 calibration, 3 word
+       time-out
    * - prbs_errors[15:0]
      - out
-     - saturating count of checker errors in run
+     - saturating count of wrong bits in run, from the checker's lock
+   * - pattern[15:0], pattern_valid
+     - out
+     - PRBS7 generator word, bit 0 earliest, one a clk cycle while PRBS bit 15 is set
 
 3. Registers
 ============
 
 The register file holds the settings of training and reads back every result. Reset values are the
-defaults of the model's ``Settings`` and ``Registers``.
+defaults of the model's ``Settings`` and ``Registers``. The settings of addresses 0x02 to 0x0f
+(except SLIP), BLOCK and CAL_SETTLE are taken when a training starts, so a write during training
+takes effect at the next one, and each reads back the value written.
 
 .. list-table::
    :header-rows: 1
@@ -94,13 +105,15 @@ defaults of the model's ``Settings`` and ``Registers``.
    * - 0x00
      - CONTROL
      - 
-     - write 1 to bit 0 to start a training, 1 to bit 1 to clear prbs_errors
+     - write 1 to bit 0 to start a training, to bit 1 to clear prbs_errors and its saturation
+       flag, to bit 2 to clear the failure flags (bits 5 to 8 of STATUS, train_fail, cal_fail and
+       CAL_FAILED), to bit 3 to clear the FIFO overflow flag
    * - 0x01
      - STATUS
      - 
      - bits 3:0 phase (table of section 4), 4 train_done, 5 cal_fail, 6 scan failed, 7 alignment
        failed, 8 word time-out, 9 aligned, 10 second h1 preset in use, 11 FIFO overflow, 12 levels
-       or Vref out of range (section 6)
+       or Vref out of range (section 7), 13 prbs_errors saturated, 14 checker locked
    * - 0x02
      - STEP
      - 0
@@ -182,7 +195,7 @@ defaults of the model's ``Settings`` and ``Registers``.
    * - 0x25
      - WINDOW
      - 
-     - last scan's error-free window, bits 5:0 first code, bits 14:8 length
+     - the window of the scan under way or last ended, bits 5:0 first code, bits 14:8 length
    * - 0x26
      - PHASE_WORDS
      - 
@@ -200,6 +213,15 @@ defaults of the model's ``Settings`` and ``Registers``.
      - CAL_SETTLE
      - 256
      - bits 9:0 settle words before the first count of each slicer in calibration
+   * - 0x2a
+     - PRBS
+     - 0x007f
+     - bits 6:0 generator seed, bit 15 generator on; a write restarts the generator from the seed,
+       and a seed of 0 is taken as 0x7f
+   * - 0x2b
+     - FIRST_WINDOW
+     - 
+     - window of the first scan that found one, as WINDOW
 
 4. Training sequence
 ====================
@@ -243,7 +265,7 @@ waits CAL_SETTLE words instead (section 4.1). The phases and their STATUS codes 
      - codes of the first case held, train_done high, prbs_errors counting
    * - 9
      - failed
-     - a scan found no window, or no word came within WORD_TIMEOUT
+     - a phase failed (section 4.2), training stopped
 
 The memory controller must send the pattern of register PATTERN while STATUS reads phase 3 or 7, and
 PRBS7 (x^7 + x^6 + 1) in every other phase of training. No alignment runs before the first scan,
@@ -304,8 +326,47 @@ the ordinary settle, which is enough to step but not to place a crossing that li
 µV of a code. The recount places it. A DAC that settles faster can take a smaller CAL_SETTLE.
 
 A scan counts checker errors over SCAN bits 7:0 words at every dly_code and takes the centre of the
-longest error-free run, the first of equal runs, as the model's ``training.scan`` does. The checker
-predicts every bit from the 7th and 6th bits before it, so it needs no alignment.
+longest error-free run, the first of equal runs, as the model's ``training.scan`` does. It needs to
+know only whether a word holds an error, so it takes the checker's self-synchronising test, which
+predicts every bit from the 7th and 6th bits received before it and needs no lock.
+
+4.2 Failed phases
+-----------------
+
+train_done is high only in run, and training reaches run only if every phase has passed. Each
+failure sets its own flag in STATUS and on train_fail, and the flags hold until CONTROL bit 2 is
+written or a training starts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 52
+
+   * - Failure
+     - Flag
+     - Then
+   * - a trim reaches ±15 without a crossing
+     - STATUS bit 5, train_fail bit 2, cal_fail, CAL_FAILED
+     - the other slicers are trimmed, then phase 9
+   * - no window at either h1 preset (phase 2)
+     - STATUS bit 6, train_fail bit 1
+     - phase 9
+   * - no window in the second scan (phase 5)
+     - STATUS bit 6, train_fail bit 1
+     - dly_code returns to the first scan's centre, phase 9
+   * - no alignment in phase 3
+     - STATUS bit 7, train_fail bit 0
+     - training goes on, because adaptation does not use the boundary, and ends in phase 9 after
+       phase 7
+   * - no alignment in phase 7
+     - STATUS bit 7, train_fail bit 0
+     - phase 9
+   * - no word within WORD_TIMEOUT clk cycles, phases 1 to 7
+     - STATUS bit 8, train_fail bit 3
+     - phase 9
+
+The windows of both scans stay readable after a failure, the first in FIRST_WINDOW and the second
+in WINDOW. In phase 9 the codes hold and words are still delivered. Reads in run may pause, so no
+word time-out applies in run.
 
 5. Word path and alignment
 ==========================
@@ -317,10 +378,37 @@ applies to the word output alone: word holds bits SLIP to SLIP + 15 of the last 
 
 The slip is set from the pattern. After the settle words the logic compares word with PATTERN, and
 on a mismatch it moves the slip by one and waits one word. Four equal words in a row end the
-search. ALIGN_TIMEOUT words without them set the alignment failure bit. Training goes on after an
-alignment failure, because it does not use the boundary.
+search. ALIGN_TIMEOUT words without them set the alignment failure bit (section 4.2).
 
-6. Adaptation
+6. PRBS7 generator and checker
+==============================
+
+The generator and the checker use x^7 + x^6 + 1, so each bit is the exclusive or of the bits 7
+and 6 before it, and the bit order of the model's ``prbs.prbs7`` and of the benches' bench::prbs7.
+A write to PRBS loads the generator with its seed, which holds the last seven bits with the latest
+in bit 0 as those generators' state does, and sets or clears bit 15. While bit 15 is set, pattern
+carries the next 16 bits every clk cycle, bit 0 first, with pattern_valid high. After a write of
+0x807f the first words are 0x3040, 0x4f14 and 0x5734. A seed
+of 0 would hold the generator at zero, so it is taken as 0x7f.
+
+The checker runs on the words out of the FIFO, whatever the word boundary. It counts only in run,
+and it is unlocked in every other phase. In run it locks after four words in a row that satisfy
+the recursion against the bits before them, provided the last seven bits are not all zero
+(an all-zero stream satisfies it too), and loads its own generator with those seven bits. It then
+compares every later bit with its generator and adds the wrong bits of a word to prbs_errors, so
+each wrong bit counts once. Four words in a row with four or more wrong bits each lose the lock,
+and the checker looks for a new one as after run entry. The bits of the words up to that loss
+are counted. The alignment pattern and any words from before run fail the recursion, so they are
+never counted. prbs_errors stops at 0xffff and sets STATUS bit 13.
+
+The memory controller reads PRBS_ERRORS (or the port) and STATUS. To measure, it sends PRBS7 in
+run, waits for STATUS bit 14, writes CONTROL bit 1 to clear the count and its saturation flag,
+and reads PRBS_ERRORS at the end. A count taken while bit 14 was low covers only the words
+compared while locked. The failure flags are cleared by CONTROL bit 2 and the FIFO overflow flag
+(STATUS bit 11) by CONTROL bit 3. The overflow flag is held in the rx_clk domain, so its clear
+takes effect once rx_clk runs and reads back a few clk cycles later.
+
+7. Adaptation
 =============
 
 Each case of lms.py (one level after a one, one level after a zero, zero level after a one, zero
@@ -336,7 +424,7 @@ the error slicers and the 14th for the data slicers.
 The drop must also cover the settling of the error thresholds. At a case switch the centre code
 moves by up to one + zero + 2·h1, about 130 codes, and each thr_dac settles with a time constant
 of 61 to 114 ns into its decap, with an overshoot after a step up in code that recovers in 136 to
-311 ns (section 8). 96 words leave 89 words (712 ns) between the new codes and the first kept
+311 ns (section 9). 96 words leave 89 words (712 ns) between the new codes and the first kept
 sample. Any 16 consecutive kept words see all 127 PRBS7 phases at their even positions, so a drop
 of up to 240 words keeps that property.
 
@@ -365,7 +453,7 @@ The threshold codes are saturating sums, and a sum that saturates at 0 or 255 ra
 case 0 at ff_cold the eh sum falls below 0 for trims of about −9 or below (an offset near
 −28 mV), and the logic does not report it.
 
-7. Time-outs
+8. Time-outs
 ============
 
 Every state that waits on the analog side ends within a bound and flags its failure.
@@ -377,21 +465,21 @@ Every state that waits on the analog side ends within a bound and flags its fail
    * - Wait
      - Bound
      - Flag
-   * - a word from the FIFO
+   * - a word from the FIFO, phases 1 to 7
      - WORD_TIMEOUT clk cycles
-     - STATUS bit 8, phase 9
+     - STATUS bit 8, train_fail bit 3
    * - the alignment pattern
      - ALIGN_TIMEOUT words
-     - STATUS bit 7
+     - STATUS bit 7, train_fail bit 0
    * - a trim crossing
      - CAL_SETTLE words, then 16 steps of settle plus 4 words and a recount of CAL_SETTLE plus
        4 words, a slicer
-     - CAL_FAILED, cal_fail
+     - CAL_FAILED, cal_fail, STATUS bit 5, train_fail bit 2
    * - an error-free window
-     - two scans of 64 codes
-     - STATUS bit 6, phase 9
+     - two scans of 64 codes at the presets, one after adaptation
+     - STATUS bit 6, train_fail bit 1
 
-8. Verification
+9. Verification
 ===============
 
 The logic bench (``tclsh benches/run.tcl rtl``, signoff bench rtl) runs the RTL in Icarus under
@@ -415,9 +503,23 @@ rx_clk domain, packer and FIFO. Its checks are these:
 - each time-out flagged within its bound;
 - STATUS bit 12 set when a level reaches the margin of exact updates, held to the end of the
   adaptation and cleared by the next training, and BLOCK read back as DROP + 16 after a smaller
-  write.
+  write;
+- in a loop-back, where the lane sends the generator's words from the pattern port, the words
+  equal ``prbs.prbs7`` from the seed, nothing is counted from run entry with the alignment
+  pattern still in the pipeline, the checker loses its lock at the jump to the generator's phase
+  and locks again, no error is counted over 256 words, one flipped decision counts one error and
+  five more in one rx word count five more, and the count stops at 0xffff with STATUS bit 13;
+- each failure of section 4.2 (alignment pattern missing in phase 7, no window at either preset,
+  no window in the second scan, a trim beyond its range, a word time-out) sets its STATUS bit and
+  train_fail bit alone and ends training in phase 9 without train_done, the second scan's failure
+  with dly_code at the first scan's centre and both windows readable;
+- CONTROL bits 1, 2 and 3 clear the count, the failure flags and the FIFO overflow flag;
+- BLOCK, DROP and FIRST_WORDS written at word 110 of the first case block leave the adaptation's
+  case sequence and length unchanged, and the next training takes them.
 
-The bench reads the flags of STATUS on reg_rdata.
+The bench reads the flags of STATUS on reg_rdata and train_fail and pattern on a second monitor
+word. The loop-back case sets prbs_errors near its top and the FIFO overflow flag by a deposit
+into the simulation, so that both can be reached in a few words.
 
 The cases are the block runs of tt, ss_hot and ff_cold (tests/cases/corner_*, written by
 tests/cases/make_corner_cases.tcl), the synthetic cases term32, term48, mid40 and synthetic, the
@@ -510,8 +612,8 @@ which prints the same figures from the logic's codes, trims, dly_code and per-wo
 ``trained_by_logic = 1``. It builds the RTL in ``logic_build/`` of the working folder and takes
 about 41 CPU seconds a corner.
 
-9. Synthesis
-============
+10. Synthesis
+=============
 
 ``make synth``, part of ``make build``, maps coeffshift_ctrl to sky130_fd_sc_hd with Yosys
 (read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. It

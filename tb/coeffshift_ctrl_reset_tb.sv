@@ -6,7 +6,7 @@
 
 module coeffshift_ctrl_reset_tb;
 
-    localparam int OUTPUTS = 16;
+    localparam int OUTPUTS = 19;
     localparam int RESET_CYCLES = 10;
     localparam int RUN_CYCLES = 256;
 
@@ -19,11 +19,12 @@ module coeffshift_ctrl_reset_tb;
     logic [15:0] reg_wdata = '0;
     logic        reg_we = 1'b0;
 
-    logic [15:0] reg_rdata, word, prbs_errors;
+    logic [15:0] reg_rdata, word, prbs_errors, pattern;
     logic [7:0]  thr_code_ep, thr_code_en, thr_code_op, thr_code_on;
     logic [7:0]  thr_code_el, thr_code_ec, thr_code_eh, vcal_code;
     logic [5:0]  dly_code;
-    logic        cal_en, word_valid, train_done, cal_fail;
+    logic        cal_en, word_valid, train_done, cal_fail, pattern_valid;
+    logic [3:0]  train_fail;
 
     logic [OUTPUTS-1:0] unknown = '0;
     int                 count;
@@ -54,6 +55,9 @@ module coeffshift_ctrl_reset_tb;
         unknown[13] |= (^train_done)  === 1'bx;
         unknown[14] |= (^cal_fail)    === 1'bx;
         unknown[15] |= (^prbs_errors) === 1'bx;
+        unknown[16] |= (^train_fail)  === 1'bx;
+        unknown[17] |= (^pattern)     === 1'bx;
+        unknown[18] |= (^pattern_valid) === 1'bx;
     endtask
 
     initial begin

@@ -249,3 +249,55 @@ def test_lane_levels_equal_the_model_thresholds_word_by_word():
         assert lane.model.nodes == model.nodes
     assert 0 < sum(passed) < 3000 * len(SLICERS)
     assert max(passed) > 1
+
+
+# ------------------------------------------------------------------------------
+# Loop-back of the generator's words through the lane
+# ------------------------------------------------------------------------------
+
+def loop_lane():
+    from lanebench import LAG_BITS, LOOP_AHEAD_BITS, Lane, case_inputs
+    from coeffshift.lane import PATTERN
+    from coeffshift.prbs import PERIOD
+
+    lane = Lane(*case_inputs(ROOT / "tests" / "cases" / "synthetic"))
+    origin = LAG_BITS + LOOP_AHEAD_BITS
+    for start in range(origin, origin + 64 * 16, 16):
+        lane.feed(sum(int(PATTERN[(start + i) % PERIOD]) << i for i in range(16)))
+    return lane
+
+
+def test_loop_back_of_the_sent_prbs7_equals_the_periodic_samples():
+    import numpy as np
+
+    from coeffshift.prbs import PERIOD
+
+    lane = loop_lane()
+    for code in (0, 30, 63):
+        _, prbs, _, _ = lane.samples(code)
+        for first in (3, 200, 517):
+            expected = [prbs[(first + j) % PERIOD] for j in range(8)]
+            assert np.allclose(lane.loop_samples(code, first), expected, atol=1e-12)
+
+
+def test_loop_back_decisions_and_one_flip():
+    from lanebench import LAG_BITS
+
+    lane = loop_lane()
+    lane.pattern = "loopback"
+    codes = {name: 128 for name in ("ep", "en", "op", "on", "el", "ec", "eh")}
+    clean = [lane.word(codes, 30, 0)[0] for _ in range(40)]
+
+    lane = loop_lane()
+    lane.pattern = "loopback"
+    shift = lane.samples(30)[0]
+    lane.flips = {8 * 21 + LAG_BITS + shift + 5}
+    flipped = [lane.word(codes, 30, 0)[0] for _ in range(40)]
+    differences = [bin(a ^ b).count("1") for a, b in zip(clean, flipped)]
+    assert sum(differences) == 1 and differences[21] == 1
+
+
+def test_loop_back_past_the_sent_bits_fails():
+    lane = loop_lane()
+    with pytest.raises(RuntimeError):
+        lane.loop_samples(30, lane.loop_origin + len(lane.loop_bits))
