@@ -27,10 +27,12 @@ drives every code of the analog top.
 ============
 
 Training starts by itself when rst_n is released and again at every write of CONTROL bit 0. The
-controller first calibrates the seven slicers. cal_en switches every slicer input from the pad to
+settings that shape a training (presets, steps, word counts, scan and settle lengths, time-outs,
+BLOCK and DROP) are taken at that start, so a write during training takes effect at the next
+one. The controller first calibrates the seven slicers. cal_en switches every slicer input from the pad to
 VCAL, which follows the Vref code, and each slicer's trim is searched until its decisions are ones
 half the time. A slicer whose trim reaches ±15 codes without a crossing sets its CAL_FAILED bit
-and cal_fail.
+and cal_fail, and the training fails after calibration.
 
 The controller then scans dly_code from 0 to 63 with h1 at its first preset and takes the centre
 of the error-free window. If no window is found, the scan is repeated at the second preset. The
@@ -41,10 +43,26 @@ because no single dly_code lies inside the eye with margin at every corner.
 Adaptation runs log-log LMS on h1, the one and zero levels and Vref for FIRST_WORDS words, scans
 the strobe delay again with the adapted codes, adapts for SECOND_WORDS more words at the new
 centre and aligns the words once more. In run (phase 8), the codes of the first case are held,
-train_done is high and the PRBS7 checker counts errors in prbs_errors. After every reset or
+train_done is high, and the PRBS7 checker locks to the incoming words and then counts every
+wrong bit once in prbs_errors. After every reset or
 training, the word boundary is found again, because the divide-by-4 phase of the word clock
 follows the release of rst_n. The sequence, its settle times and time-outs are given in
 doc/logic.rst.
+
+Training reaches run only if every phase has passed. A calibration failure, a scan with no
+window, a missing alignment pattern or a word time-out each set their own flag in STATUS and on
+train_fail, and training stops in phase 9 with train_done low. A failed second scan first returns
+dly_code to the first scan's centre, and the windows of both scans stay readable (FIRST_WINDOW,
+WINDOW). A training whose first alignment failed goes on, because adaptation does not use the
+word boundary, but it too ends in phase 9.
+
+The controller holds a PRBS7 generator whose words the memory controller can write to the DRAM
+or loop back. A write to register PRBS with bit 15 set seeds it and puts one 16-bit word a clk
+cycle on pattern, bit 0 first, with pattern_valid high. To measure the bit error ratio in run,
+the memory controller sends PRBS7, waits for STATUS bit 14 (checker locked), writes CONTROL bit 1
+to clear prbs_errors and its saturation flag, and reads PRBS_ERRORS at the end. A count that
+reaches 0xffff stops there and sets STATUS bit 13. CONTROL bit 2 clears the failure flags and
+CONTROL bit 3 the FIFO overflow flag.
 
 3. Channel
 ==========
@@ -232,26 +250,40 @@ reset values are those held while rst_n is low (Icarus, rtl/ at this release).
      - 1
      - clk
      - 0
-     - high in run, after a training that found both windows
+     - high in run, which only a training whose every phase passed reaches
    * - cal_fail
      - out
      - 1
      - clk
      - 0
      - a slicer's trim reached ±15 without a crossing
+   * - train_fail[3:0]
+     - out
+     - 4
+     - clk
+     - 0
+     - sticky failure flags: bit 0 alignment, 1 scan with no window, 2 calibration, 3 word
+       time-out
    * - prbs_errors[15:0]
      - out
      - 16
      - clk
      - 0
-     - saturating count of checker errors in run
+     - saturating count of wrong bits in run from the checker's lock, each bit once
+   * - pattern[15:0], pattern_valid
+     - out
+     - 16, 1
+     - clk
+     - 0, 0
+     - PRBS7 generator word, bit 0 earliest, one a clk cycle while PRBS bit 15 is set
 
 5. Registers
 ============
 
 The register file holds the settings of training and reads back every result. Access is RW for a
 setting, RO for a result and WO for a command (which reads 0). A write to an RO address is ignored.
-Reset values were read in Icarus while rst_n was low. Fields not listed read 0.
+Reset values were read in Icarus while rst_n was low. Fields not listed read 0. The RW settings
+except SLIP and PRBS are taken when a training starts, and each reads back the value written.
 
 .. list-table::
    :header-rows: 1
@@ -266,14 +298,17 @@ Reset values were read in Icarus while rst_n was low. Fields not listed read 0.
      - CONTROL
      - WO
      - 0x0000
-     - bit 0 start a training, bit 1 clear prbs_errors
+     - bit 0 start a training, bit 1 clear prbs_errors and STATUS bit 13, bit 2 clear the failure
+       flags (STATUS bits 5 to 8, train_fail, cal_fail, CAL_FAILED), bit 3 clear the FIFO overflow
+       flag
    * - 0x01
      - STATUS
      - RO
      - 0x0001
      - bits 3:0 phase (section 2 and doc/logic.rst), 4 train_done, 5 cal_fail, 6 scan failed,
        7 alignment failed, 8 word time-out, 9 aligned, 10 second h1 preset in use, 11 FIFO
-       overflow, 12 levels or Vref out of range
+       overflow, 12 levels or Vref out of range, 13 prbs_errors saturated, 14 PRBS7 checker
+       locked
    * - 0x02
      - STEP
      - RW
@@ -385,7 +420,8 @@ Reset values were read in Icarus while rst_n was low. Fields not listed read 0.
      - WINDOW
      - RO
      - 0x0000
-     - last scan's error-free window, bits 5:0 first code, bits 14:8 length
+     - error-free window of the scan under way or last ended, bits 5:0 first code, bits 14:8
+       length
    * - 0x26
      - PHASE_WORDS
      - RO
@@ -407,7 +443,18 @@ Reset values were read in Icarus while rst_n was low. Fields not listed read 0.
      - RW
      - 0x0100
      - bits 9:0 settle words before the first count of each slicer in calibration (256)
-   * - 0x2a to 0x3f
+   * - 0x2a
+     - PRBS
+     - RW
+     - 0x007f
+     - bits 6:0 generator seed, latest bit in bit 0 (0x7f; 0 is taken as 0x7f), bit 15 generator
+       on; a write restarts the generator from the seed
+   * - 0x2b
+     - FIRST_WINDOW
+     - RO
+     - 0x0000
+     - error-free window of the first scan, as WINDOW
+   * - 0x2c to 0x3f
      -
      - RO
      - 0x0000
@@ -483,17 +530,19 @@ delay, adapts h1, the one and zero levels and Vref by log-log LMS, and sets the 
 a known pattern. Its training sequence, adaptation table and time-outs are given in
 doc/logic.rst. The logic bench (rtl) runs it in Icarus around the model of each corner, and the
 blocks and lane benches train it in Icarus on the model of their own corner before the lane runs
-with its codes. Yosys maps it to 8,703 sky130_fd_sc_hd cells and 83,793 µm² of cell area
+with its codes. Yosys maps it to 9,727 sky130_fd_sc_hd cells and 93,995 µm² of cell area
 (``make synth``).
 
 The stock OpenROAD flow scripts place and route it for sky130hd from flow/config.mk and
 flow/coeffshift_ctrl.sdc (``make flow``, bench flow) on a die of 490 × 490 µm at 40 %
 utilisation, with 10,262 cells besides fill and taps. clk (125 MHz) and rx_clk (250 MHz) come
 from different sources with no fixed phase, so they are asynchronous. The FIFO's Gray pointers, its
-memory read and its overflow flag are the only paths between them, each bounded by a maximum delay
+memory read, its overflow flag and that flag's clear are the only paths between them, each bounded by a maximum delay
 on the datapath. Timing is checked at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty views with a
 5 % derate. The kit has no Liberty view at 1.71 V and 125 °C, and ss_100C_1v60 is its nearest slow
-view. The slacks are in the results table of section 9.
+view. The slacks are in the results table of section 9. They and the flow's cell count come from a
+run before the PRBS7 generator, the checker's lock and the settings taken at training start
+were added, which Yosys maps to about 1,000 more cells.
 
 9. Results
 ==========

@@ -349,34 +349,40 @@ table keeps each one with the test or run that covers it, and the status says wh
    * - DR-29
      - The logic has a self-synchronising checker but no PRBS7 generator.
      - high
-     - A seeded generator; the checker locks, then compares with its own generator.
-     - loop-back in the rtl bench, error injection counted exactly
-     - open
+     - A seeded generator on the pattern port; the checker locks, then compares with its own
+       generator.
+     - rtl bench prbs_loopback: the generator's words through the model lane, 0 errors, then 1
+       and 5 flipped decisions counted exactly; unit test of the lane bench's bits from the RTL
+       generator against bench::prbs7
+     - built
    * - DR-30
      - train_done rises after a failed alignment or calibration.
      - high
-     - train_done only when every phase passed, a sticky flag per failure on train_fail.
-     - rtl bench cases for each failure
-     - open
+     - train_done only when every phase passed, a sticky flag per failure on train_fail,
+       cleared by CONTROL bit 2.
+     - rtl bench fail_align_missing_trained, fail_scan_no_window, fail_calibration,
+       flags_cleared_by_register
+     - built
    * - DR-31
      - BLOCK or DROP written during adaptation breaks the case sequence.
      - medium
-     - Training registers sampled when a training starts.
-     - rtl bench: writes in mid-block
-     - open
+     - Training registers sampled when a training starts, BLOCK at least DROP + 16 there.
+     - rtl bench sampled_block_drop: BLOCK, DROP and FIRST_WORDS written at word 110
+     - built
    * - DR-32
      - A failed second scan leaves dly_code at 63 and clears the first scan's window.
      - medium
-     - Return to the first scan's centre and keep both windows readable.
-     - rtl bench: second scan with no window
-     - open
+     - Return to the first scan's centre and keep both windows readable (FIRST_WINDOW).
+     - rtl bench scan_second_no_window
+     - built
    * - DR-33
      - prbs_errors counts alignment words still in the pipeline and counts one wrong bit up to
        three times.
      - medium
-     - Count from the checker's lock, once a wrong bit, clearable by register.
-     - rtl bench: one flipped bit gives one error
-     - open
+     - Count from the checker's lock, once a wrong bit, clearable by register with its
+       saturation flag; FIFO overflow flag cleared by CONTROL bit 3.
+     - rtl bench prbs_loopback and flags_cleared_by_register
+     - built
    * - DR-34
      - The pending row on the sign-off report's netlist label is not true, because the report
        labels a row "schematic" whenever its bench simulates any cell from its schematic.

@@ -617,11 +617,14 @@ about 41 CPU seconds a corner.
 
 ``make synth``, part of ``make build``, maps coeffshift_ctrl to sky130_fd_sc_hd with Yosys
 (read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. It
-gives 8,703 cells and 83,793 µm² of cell area.
+gives 9,727 cells and 93,995 µm² of cell area, against 8,703 cells and 83,793 µm² before the
+generator, the checker's lock and the settings taken at training start. Most of the difference
+is the second copy of the training settings.
 
 The stock OpenROAD flow (``flow/run.sh``, signoff bench flow) places and routes the block with the
 constraints of ``flow/coeffshift_ctrl.sdc`` and times it at ss_100C_1v60 and ff_n40C_1v95 with a
-5 % derate. Bench flow in the whole CI run of fd83af3 gave the figures of the following table,
+5 % derate. Bench flow in the whole CI run of fd83af3, before the generator and the settings
+taken at training start, gave the figures of the following table,
 on a die of 490 × 490 µm with 10,262 cells besides fill and taps, in 1,228 s of wall time and
 2,088 s of CPU time.
 

@@ -69,12 +69,18 @@ set read_words   [get_cells {fifo.read_data*}]
 set_max_delay 8.0 -ignore_clock_latency -from $memory_words -to $read_words
 set_false_path -hold -from $memory_words -to $read_words
 
-# Exception: the overflow flag is one bit that only a reset clears, taken
-# into clk by a two-flop synchroniser. A capture one cycle late changes
-# nothing, and the bound keeps its route as short as the pointers'.
+# Exception: the overflow flag is one sticky bit, taken into clk by a
+# two-flop synchroniser. A capture one cycle late changes nothing, and the
+# bound keeps its route as short as the pointers'.
 set overflow_first [get_cells {overflow_sync.first*}]
 set_max_delay 4.0 -ignore_clock_latency -from [get_clocks rx_clk] -to $overflow_first
 set_false_path -hold -from [get_clocks rx_clk] -to $overflow_first
+
+# Exception: the flag's clear is a toggle on clk, taken into rx_clk by a
+# two-flop synchroniser, with the same bound.
+set clear_first [get_cells {fifo.clear_sync.first*}]
+set_max_delay 4.0 -ignore_clock_latency -from [get_clocks clk] -to $clear_first
+set_false_path -hold -from [get_clocks clk] -to $clear_first
 
 # rst_n, clocked on clk, also releases the rx_clk reset synchroniser, which
 # takes the release into rx_clk. It is timed against the nearest edges of
@@ -88,7 +94,7 @@ set_false_path -hold -from [get_clocks rx_clk] -to $overflow_first
 set register_inputs    [get_ports {reg_addr* reg_wdata* reg_we}]
 set register_outputs   [get_ports {reg_rdata*}]
 set controller_inputs  [get_ports {rst_n}]
-set controller_outputs [get_ports {word* train_done cal_fail prbs_errors*}]
+set controller_outputs [get_ports {word* train_done cal_fail train_fail* prbs_errors* pattern*}]
 set analog_inputs      [get_ports {rx_data* rx_err*}]
 set analog_outputs     [get_ports {thr_code_* vcal_code* cal_en dly_code*}]
 
