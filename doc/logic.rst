@@ -319,7 +319,9 @@ settle.
 
 The largest such step is op's, from 0 to the Vref preset. At ss_hot its threshold still lies 1.6
 to 1.2 LSB above its code over the words that the ordinary settle would count, so an op offset of
-−1.2 LSB would read as positive and trim to 0 instead of −1.
+−1.2 LSB would read as positive and trim to 0 instead of −1. The lag grows with the step, so
+with VREF_PRESET at 200 an op offset of −2.3 LSB trims to 0 after a 64-word first settle and to
+−2 after CAL_SETTLE in the logic bench.
 
 A trim step of one code settles to 0.019 LSB of its code at ss_hot by the first counted word of
 the ordinary settle, which is enough to step but not to place a crossing that lies within a few
@@ -527,9 +529,15 @@ offset sets of DR-2 on the block runs of all three corners, op and on alone at +
 on the ss_hot block run, op alone at −1.2 LSB there (section 4.1), a case with ep at +60 mV and eh at −60 mV, two cases of random decisions
 that drive h1 into both ends of its field (one with k = −3, one with 64-word blocks and 20
 dropped), a case of random decisions on an eye wider than the levels' range, which drives both
-levels into the margin at the top of their field, a case that writes BLOCK to 64 with DROP at 96, and the three
-time-outs. One run at tt (``signoff sim`` of bench rtl) gave 0 failed checks of 184 in 31 cases
-over 278,318 words, with 309 CPU seconds. The table gives the trained cases of that run next to
+levels into the margin at the top of their field, a case that writes BLOCK to 64 with DROP at 96, the three
+time-outs, op alone at −2.3 LSB with VREF_PRESET at 200 on the ss_hot block run (section 4.1), and
+the cases of the generator, the checker, the failed phases, the clears and the sampled settings
+listed above. The cases that write settings after reset start a training after their writes, and
+those of the failed phases and the loop-back shorten the scans (8 words after 16 of settle),
+CAL_SETTLE (128) and both adaptations (512 words). One run at tt (``signoff sim`` of bench rtl on
+f8d20af) gave 0 failed checks of 214 in 39 cases, with 424 CPU seconds, and the same figures for
+the trained cases as the run before the generator was added, which gave 0 failed checks of 184
+in 31 cases over 278,318 words. The table gives the trained cases of that run next to
 training.py on the same inputs.
 
 .. list-table::
