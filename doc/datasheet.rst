@@ -530,7 +530,9 @@ delay, adapts h1, the one and zero levels and Vref by log-log LMS, and sets the 
 a known pattern. Its training sequence, adaptation table and time-outs are given in
 doc/logic.rst. The logic bench (rtl) runs it in Icarus around the model of each corner, and the
 blocks and lane benches train it in Icarus on the model of their own corner before the lane runs
-with its codes. Yosys maps it to 9,727 sky130_fd_sc_hd cells and 93,995 µm² of cell area
+with its codes. The lane and back-end benches send the bits of its PRBS7 generator, which
+tb/pattern_words.py reads from the pattern port in Icarus, and these equal bench::prbs7 from seed
+0x7f (tests/test_pattern_words.py). Yosys maps it to 9,727 sky130_fd_sc_hd cells and 93,995 µm² of cell area
 (``make synth``).
 
 The stock OpenROAD flow scripts place and route it for sky130hd from flow/config.mk and

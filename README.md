@@ -166,7 +166,7 @@ The following table gives the folders.
 | flow/ | config.mk, the SDC and run.sh of coeffshift_ctrl's OpenROAD flow |
 | channel/ | channel.tcl and the channel netlist it generates |
 | rtl/ | coeffshift_ctrl, the logic, in SystemVerilog, one module a file |
-| tb/ | the logic's cocotb bench around the model, its reset test and the Icarus training |
+| tb/ | the logic's cocotb bench around the model, its reset test, the Icarus training and the generator's bits for the lane |
 | benches/ | ngspice decks, the Tcl bench runner run.tcl and the figure scripts |
 | model/ | the Python budget model, training and measurement extractors |
 | signoff/ | sign-off configurations, the locked limits copies, the pending list, crossed/ and energy/ |
