@@ -61,7 +61,7 @@ or loop back. A write to register PRBS with bit 15 set seeds it and puts one 16-
 cycle on pattern, bit 0 first, with pattern_valid high. To measure the bit error ratio in run,
 the memory controller sends PRBS7, waits for STATUS bit 14 (checker locked), writes CONTROL bit 1
 to clear prbs_errors and its saturation flag, and reads PRBS_ERRORS at the end. A count that
-reaches 0xffff stops there and sets STATUS bit 13. CONTROL bit 2 clears the failure flags and
+would pass 0xffff stops there and sets STATUS bit 13. CONTROL bit 2 clears the failure flags and
 CONTROL bit 3 the FIFO overflow flag.
 
 3. Channel

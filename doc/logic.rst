@@ -402,7 +402,8 @@ compares every later bit with its generator and adds the wrong bits of a word to
 each wrong bit counts once. Four words in a row with four or more wrong bits each lose the lock,
 and the checker looks for a new one as after run entry. The bits of the words up to that loss
 are counted. The alignment pattern and any words from before run fail the recursion, so they are
-never counted. prbs_errors stops at 0xffff and sets STATUS bit 13.
+never counted. A count that would pass 0xffff stops there and sets STATUS bit 13, so the flag
+marks lost errors.
 
 The memory controller reads PRBS_ERRORS (or the port) and STATUS. To measure, it sends PRBS7 in
 run, waits for STATUS bit 14, writes CONTROL bit 1 to clear the count and its saturation flag,
