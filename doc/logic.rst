@@ -386,13 +386,13 @@ search. ALIGN_TIMEOUT words without them set the alignment failure bit (section 
 ==============================
 
 The generator and the checker use x^7 + x^6 + 1, so each bit is the exclusive or of the bits 7
-and 6 before it, and the bit order of the model's ``prbs.prbs7`` and of the benches' bench::prbs7.
-A write to PRBS loads the generator with its seed, which holds the last seven bits with the latest
-in bit 0 as those generators' state does, and sets or clears bit 15. While bit 15 is set, pattern
-carries the next 16 bits every clk cycle, bit 0 first, with pattern_valid high. After a write of
-0x807f the first words are 0x3040, 0x4f14 and 0x5734. A seed
-of 0 would hold the generator at zero, so it is taken as 0x7f. The lane and back-end benches send
-the generator's bits, which ``tb/pattern_words.py`` reads from the pattern port in Icarus.
+and 6 before it. Their bit order is that of the model's ``prbs.prbs7`` and of the benches'
+bench::prbs7. A write to PRBS loads the generator with its seed, which holds the last seven bits
+with the latest in bit 0 as those generators' state does, and sets or clears bit 15. While bit 15
+is set, pattern carries the next 16 bits every clk cycle, bit 0 first, with pattern_valid high.
+After a write of 0x807f the first words are 0x3040, 0x4f14 and 0x5734. A seed of 0 would hold
+the generator at zero, so it is taken as 0x7f. The lane and back-end benches send the generator's
+bits, which ``tb/pattern_words.py`` reads from the pattern port in Icarus.
 
 The checker runs on the words out of the FIFO, whatever the word boundary. It counts only in run,
 and it is unlocked in every other phase. In run it locks after four words in a row that satisfy
