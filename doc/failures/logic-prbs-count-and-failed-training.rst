@@ -39,7 +39,8 @@ calibration fault cal_first_settle gets a second case, op at −2.3 LSB with
 VREF_PRESET at 200 at ss_hot, whose op code steps from 0 to 200 and lags
 further behind its code. With the fault, op trims to 0 and leaves 2.3 LSB
 against the 1 LSB limit, 1.3 LSB to spare where the case at −1.2 LSB leaves
-0.2 LSB; without it op trims to −2 (0.30 LSB).
+0.2 LSB; without it op trims to −2 (0.30 LSB). With the fault the whole rtl
+bench fails three checks, two of them in the new case.
 
 The rtl bench (signoff sim, no corners) took 346 CPU-s before the change and
 418 CPU-s after it with 8 more cases, on a machine under changing load. The
