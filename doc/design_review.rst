@@ -325,27 +325,27 @@ table keeps each one with the test or run that covers it, and the status says wh
      - high
      - Full-swing loads that keep no memory, wire estimates by the cells on each node.
      - delay bench from a parked strobe, drift of the first ten edges at most 2 ps
-     - open
+     - open, next in the energy and strobe-path work
    * - DR-26
      - With the strobe parked, dqs_rx sits near mid-rail with crowbar current and can make runt
        clocks that upset clk_div and the word alignment.
      - high
      - A defined dqs_rx output at zero differential input, with no crowbar current.
      - strobe bench with a parked interval, then toggling
-     - open
+     - open, next in the energy and strobe-path work
    * - DR-27
      - The odd sampling instant is never trained or observed, and the clock route estimates
        are a third of what the drawn pair's width gives.
      - medium
      - Route estimates from the drawn pair's width, a balance dummy like the loads it stands for.
      - aperture of the odd slicers and the odd margin in the lane, three corners
-     - open
+     - open, next in the energy and strobe-path work
    * - DR-28
      - The lane's supplies are ideal and the IP has no decap.
      - medium
      - Package R and L per supply, on-die decap from kit capacitors.
      - lane with the supply network, ripple and the clk_even jitter it causes
-     - open
+     - open, next in the energy and strobe-path work
    * - DR-29
      - The logic has a self-synchronising checker but no PRBS7 generator.
      - high
