@@ -13,10 +13,10 @@ import sys
 
 import numpy as np
 
-from coeffshift.aperture import load_aperture, load_centre
-from coeffshift.measure import (MeasurementError, comparator_margin, compare_bits,
-                                energy_per_bit, inner_vertical_margin, kick, read_bits,
-                                read_wrdata, rising_edges, sample_at)
+from coeffshift.aperture import Comparator, decision_margin, load_aperture, load_comparators
+from coeffshift.measure import (MeasurementError, compare_bits, energy_per_bit,
+                                inner_vertical_margin, kick, read_bits, read_wrdata,
+                                rising_edges, sample_at)
 
 # wrdata vector order written by bench_lane.tcl
 DATA_BITS = 8
@@ -29,7 +29,8 @@ NAMES = (["rx_clk"] + [f"rx_data{i}" for i in range(DATA_BITS)]
 # Words this soon after the reset release still hold the pipeline's fill.
 FILL_WORDS = 3
 
-# Samples this close to the centre threshold are left out of the DR-1 check.
+# Samples this close to the centre comparator's decision point, on the
+# undisturbed input, are left out of the DR-1 check.
 AMBIGUOUS_V = 2e-3
 
 
@@ -157,6 +158,7 @@ def figures(args):
     aperture_s, apertures = load_aperture(args.aperture)
     if "ec" not in apertures:
         raise MeasurementError(f"{args.aperture}: no aperture for the centre error slicer")
+    comparators = load_comparators(args.aperture, ("ep", "en", "ec"))
     ui = args.ui
     out = {}
 
@@ -168,13 +170,14 @@ def figures(args):
     out["alignment_lag"] = result.lag
     out["even_odd_swapped"] = int(result.swapped)
 
-    # margin on what each comparator sees
+    # margin on what each comparator sees, from its decision point
     def at(name):
         return sample_at(t, waves[name], instants)
 
     after_one, after_zero = comparator_inputs(t, waves, instants)
     bits, previous = sent[index], sent[index - 1]
-    out["vmargin_mv"] = round(comparator_margin(after_one, after_zero, bits, previous) * 1e3, 2)
+    out["vmargin_mv"] = round(
+        decision_margin(after_one, after_zero, bits, previous, comparators) * 1e3, 2)
     out["vmargin_single_ended_mv"] = round(
         inner_vertical_margin(at("in_p"), bits, previous, at("thr_p"), at("thr_n")) * 1e3, 2)
     out["even_samples"] = int(index.size)
@@ -188,8 +191,7 @@ def figures(args):
     # error bits beside their even bits (DR-1), at the centre slicer's aperture
     centre = instants + (apertures["ec"] - aperture_s)
     out["err_alignment_errors"] = error_alignment(t, waves, centre, index, data, errors,
-                                                  result, args.warmup,
-                                                  load_centre(args.aperture))
+                                                  result, args.warmup, comparators["ec"])
 
     # energy over the compared bits, vtt left out
     start, stop = float(instants[0]), float(instants[-1])
@@ -206,12 +208,10 @@ def figures(args):
 
 
 def error_alignment(t, waves, instants, index, data, errors, result, warmup,
-                    comparator=(1.0, 0.0)):
+                    comparator=Comparator(1.0, 0.0, 0.0)):
     """Centre error bits that differ from the decision predicted at their
-    even bit's instant, on the centre comparator's differential input. The
-    kicked input is taken back to the undisturbed one by the comparator's
-    (gain, offset) from the aperture bench."""
-    gain, offset = comparator
+    even bit's instant, from the centre comparator's kicked differential
+    input and its decision point."""
     by_index = dict(zip(index.tolist(), instants.tolist()))
     mismatches = 0
     checked = 0
@@ -226,11 +226,11 @@ def error_alignment(t, waves, instants, index, data, errors, result, warmup,
             instant = [by_index[bit_index]]
             kicked = float(sample_at(t, waves["in_c"], instant)[0]
                            - sample_at(t, waves["ref_c"], instant)[0])
-            level = (kicked - offset) / gain
-            if abs(level) < AMBIGUOUS_V:
+            distance = float(comparator.distance(kicked))
+            if abs(distance) < AMBIGUOUS_V * comparator.gain:
                 continue
             checked += 1
-            mismatches += int(errors[word, 3 * position + 1] != (level > 0))
+            mismatches += int(errors[word, 3 * position + 1] != (distance > 0))
     if checked < 16:
         raise MeasurementError(f"only {checked} error bits could be checked")
     return mismatches

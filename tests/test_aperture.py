@@ -158,9 +158,10 @@ def write_wrdata(path, t, vectors):
 
 
 def sweep_case(tmp_path, instant_ps, period=1e-9, clock_delay=150 * PS, path=15 * PS,
-               gain=0.8, shift=-3e-3, slope=0.4e9):
-    """Even slicers ep, en and ec sampling at instant_ps after clk_even, one
-    ramp a cycle, the comparators' inputs kicked to gain and shift."""
+               gain=0.8, shift=-3e-3, slope=0.4e9, offset_v=0.0):
+    """Even slicers ep, en and ec sampling at instant_ps after clk_even with
+    an input offset, one ramp a cycle, the comparators' inputs kicked to gain
+    and shift."""
     vdd = 1.8
     offsets = np.arange(-60, 37, 4) * PS
     cycles = 2 * offsets.size + 2
@@ -176,7 +177,7 @@ def sweep_case(tmp_path, instant_ps, period=1e-9, clock_delay=150 * PS, path=15 
         sense = 1 if index < offsets.size else -1
         edge = 0.5e-9 + (index + 1) * period + clock_delay
         plan.append(f"even {sense} {edge + offset - path:.6e}")
-        decision = ideal_decisions([offset], sense, instant_ps * PS)[0]
+        decision = ideal_decisions([offset], sense, instant_ps * PS, offset_v, slope)[0]
         q[(t > edge + 100 * PS) & (t < edge + period)] = decision * vdd
         near = (t > edge - 200 * PS) & (t < edge + 200 * PS)
         signal[near] = 1.5 + gain * sense * slope * (t[near] - edge - offset) + shift
@@ -201,26 +202,115 @@ def test_sweep_command_finds_the_instant(tmp_path, capsys, instant_ps):
 
 
 @pytest.mark.parametrize("gain, shift", [(0.8, -3e-3), (1.0, 2e-3)])
-def test_sweep_command_finds_the_comparator_gain_and_offset(tmp_path, gain, shift):
+def test_sweep_command_finds_each_comparator_s_gain_and_shift(tmp_path, gain, shift):
     assert aperture.main(sweep_case(tmp_path, -5.0, gain=gain, shift=shift)) == 0
-    comparator = aperture.load_comparator(tmp_path / "aperture.json")
-    assert comparator["ep"][0] == pytest.approx(gain, rel=0.03)
-    assert comparator["en"][1] == pytest.approx(shift, abs=0.3e-3)
+    comparators = aperture.load_comparators(tmp_path / "aperture.json", ("ep", "en", "ec"))
+    for comparator in comparators.values():
+        assert comparator.gain == pytest.approx(gain, rel=0.03)
+        assert comparator.shift_v == pytest.approx(shift, abs=0.3e-3)
+        assert comparator.offset_v == pytest.approx(0.0, abs=0.1e-3)
 
 
-@pytest.mark.parametrize("gain, shift", [(0.8, -3e-3), (1.0, 2e-3)])
-def test_sweep_command_finds_the_centre_gain_and_offset(tmp_path, gain, shift):
-    assert aperture.main(sweep_case(tmp_path, -5.0, gain=gain, shift=shift)) == 0
-    centre_gain, centre_offset = aperture.load_centre(tmp_path / "aperture.json")
-    assert centre_gain == pytest.approx(gain, rel=0.03)
-    assert centre_offset == pytest.approx(shift, abs=0.3e-3)
+# ------------------------------------------------------------------------------
+# Decision point
+# ------------------------------------------------------------------------------
+
+def test_decision_point_is_the_shift_less_gain_times_the_offset():
+    # the centre comparator at tt: gain 0.8795, shift -2.511 mV, offset 1.587 mV
+    comparator = aperture.Comparator(0.8795, -2.511e-3, 1.587e-3)
+    assert comparator.point_v == pytest.approx(-3.9067e-3, abs=1e-7)
+    assert comparator.distance(0.0) == pytest.approx(3.9067e-3, abs=1e-7)
+    assert comparator.kicked(-1.587e-3) == pytest.approx(comparator.point_v, abs=1e-12)
 
 
-def test_a_record_without_the_centre_comparator_fails(tmp_path):
-    record = {"gain": {"ep": 0.9, "en": 0.9}, "kicked_offset_v": {"ep": 0.0, "en": 0.0}}
-    (tmp_path / "aperture.json").write_text(json.dumps(record))
+@pytest.mark.parametrize("offset_v, kicked_v, decides", [
+    (2e-3, -3.8e-3, True),      # 1 mV above the point at -4.8 mV, below the shift
+    (-2e-3, -2.2e-3, False),    # 1 mV below the point at -1.2 mV, above the shift
+])
+def test_the_comparator_s_own_offset_decides_a_sample_1_mv_from_the_point(offset_v, kicked_v,
+                                                                          decides):
+    comparator = aperture.Comparator(0.9, -3e-3, offset_v)
+    distance = float(comparator.distance(kicked_v))
+    assert abs(distance) == pytest.approx(1e-3, abs=1e-9)
+    assert (distance > 0) == decides
+    # taken against the shift alone the sample lands on the other side
+    assert (kicked_v > comparator.shift_v) != decides
+
+
+@pytest.mark.parametrize("offset_mv", [2.4, -2.4])
+def test_measured_point_decides_as_the_swept_comparator(tmp_path, offset_mv):
+    assert aperture.main(sweep_case(tmp_path, -5.0, gain=0.85, shift=-4e-3,
+                                    offset_v=offset_mv * 1e-3)) == 0
+    comparator = aperture.load_comparators(tmp_path / "aperture.json", ("ec",))["ec"]
+    assert comparator.offset_v == pytest.approx(offset_mv * 1e-3, abs=0.5e-3)
+    # the swept comparator decides one where the undisturbed input is above -offset
+    for undisturbed_mv, decides in ((-offset_mv + 1.5, True), (-offset_mv - 1.5, False)):
+        kicked = comparator.kicked(undisturbed_mv * 1e-3)
+        assert (comparator.distance(kicked) > 0) == decides
+
+
+def test_decision_margin_measures_each_slicer_from_its_own_point():
+    comparators = {"ep": aperture.Comparator(1.0, 0.0, 3e-3),
+                   "en": aperture.Comparator(1.0, 0.0, -2e-3)}
+    # a one after a one 10 mV above ep's point at -3 mV, a zero after a zero
+    # 20 mV below en's point at +2 mV
+    margin = aperture.decision_margin([7e-3, 0.5], [0.5, -18e-3], [1, 0], [1, 0], comparators)
+    assert margin == pytest.approx(10e-3, abs=1e-9)
+    # ep 1 mV under its point decides a zero, a wrong decision
+    margin = aperture.decision_margin([-4e-3, 0.5], [0.5, -18e-3], [1, 0], [1, 0], comparators)
+    assert margin == pytest.approx(-1e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_decision_margin_picks_the_worse_slicer_in_either_order(order):
+    comparators = {"ep": aperture.Comparator(0.9, -3e-3, -1e-3),
+                   "en": aperture.Comparator(0.8, -4e-3, 2e-3)}
+    # points: ep -2.1 mV, en -5.6 mV; the one clears ep by 30 mV, the zero en by 12 mV
+    after_one = np.array([27.9e-3, 0.0])[order]
+    after_zero = np.array([0.0, -17.6e-3])[order]
+    bits, previous = np.array([1, 0])[order], np.array([1, 0])[order]
+    margin = aperture.decision_margin(after_one, after_zero, bits, previous, comparators)
+    assert margin == pytest.approx(12e-3, abs=1e-9)
+
+
+def comparator_record(**changes):
+    record = {"gain": {"ep": 0.87, "en": 0.87, "ec": 0.88},
+              "kicked_offset_v": {"ep": -3.6e-3, "en": -3.6e-3, "ec": -2.5e-3},
+              "offset_v": {"ep": -0.8e-3, "en": -0.8e-3, "ec": 1.6e-3}}
+    for key, value in changes.items():
+        record[key] = value
+    return record
+
+
+def test_comparators_load_with_their_points(tmp_path):
+    path = tmp_path / "aperture.json"
+    path.write_text(json.dumps(comparator_record()))
+    comparators = aperture.load_comparators(path, ("ep", "en", "ec"))
+    assert comparators["ep"].point_v == pytest.approx(-3.6e-3 + 0.87 * 0.8e-3)
+    assert comparators["ec"].point_v == pytest.approx(-2.5e-3 - 0.88 * 1.6e-3)
+
+
+@pytest.mark.parametrize("changes", [
+    {"offset_v": {"ep": -0.8e-3, "en": -0.8e-3}},                   # no offset for ec
+    {"offset_v": {"ep": -0.8e-3, "en": -0.8e-3, "ec": "small"}},    # not a number
+    {"offset_v": {"ep": -0.8e-3, "en": -0.8e-3, "ec": float("nan")}},
+    {"gain": {"ep": 0.87, "en": 0.87, "ec": 0.0}},                  # not a comparator
+    {"kicked_offset_v": None},
+])
+def test_a_missing_or_garbled_comparator_figure_fails(tmp_path, changes):
+    path = tmp_path / "aperture.json"
+    path.write_text(json.dumps(comparator_record(**changes)))
     with pytest.raises(ApertureError):
-        aperture.load_centre(tmp_path / "aperture.json")
+        aperture.load_comparators(path, ("ep", "en", "ec"))
+
+
+def test_a_missing_or_unreadable_comparator_file_fails(tmp_path):
+    with pytest.raises(ApertureError):
+        aperture.load_comparators(tmp_path / "absent.json")
+    path = tmp_path / "aperture.json"
+    path.write_text('{"gain": {"ep": 0.87')
+    with pytest.raises(ApertureError):
+        aperture.load_comparators(path)
 
 
 def test_input_gain_of_a_line():

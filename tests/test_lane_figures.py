@@ -2,6 +2,7 @@
 # test_lane_figures.py : lane figure extraction on known signals
 # ------------------------------------------------------------------------------
 
+import json
 import pathlib
 import sys
 
@@ -13,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import lane_figures  # noqa: E402
+from coeffshift.aperture import Comparator  # noqa: E402
 from coeffshift.measure import BitCompare, MeasurementError  # noqa: E402
 
 UI = 500e-12
@@ -202,14 +204,38 @@ def test_error_bits_are_judged_at_the_comparator_s_kicked_offset():
     # with a -4 mV kicked offset still reads as a one
     waves = {"in_c": np.full_like(t, 1.298), "ref_c": waves["ref_c"]}
     errors[:] = 0
-    for word in range(errors.shape[0]):
-        for position in range(4):
-            errors[word, 3 * position + 1] = 1
+    errors[:, 1::3] = 1
     assert lane_figures.error_alignment(t, waves, instants, index, data, errors, result,
-                                        warmup=0, comparator=(0.9, -4e-3)) == 0
+                                        warmup=0, comparator=Comparator(0.9, -4e-3, 0.0)) == 0
     mismatches = lane_figures.error_alignment(t, waves, instants, index, data, errors, result,
-                                              warmup=0, comparator=(0.9, 4e-3))
+                                              warmup=0, comparator=Comparator(0.9, 4e-3, 0.0))
     assert mismatches == index.size
+
+
+@pytest.mark.parametrize("offset_v, decides", [(-6e-3, 0), (6e-3, 1)])
+def test_error_bits_are_judged_with_the_comparator_s_own_offset(offset_v, decides):
+    t, waves, instants, index, data, errors, result = alignment_case()
+    # every sample 3 mV above the kicked shift on the undisturbed input: the
+    # comparator's own offset puts its decision point 3 mV above or 9 mV below
+    comparator = Comparator(0.9, -4e-3, offset_v)
+    waves = {"in_c": np.full_like(t, 1.30 - 4e-3 + 0.9 * 3e-3), "ref_c": waves["ref_c"]}
+    errors[:] = 0
+    errors[:, 1::3] = decides
+    assert lane_figures.error_alignment(t, waves, instants, index, data, errors, result,
+                                        warmup=0, comparator=comparator) == 0
+    errors[:, 1::3] = 1 - decides
+    assert lane_figures.error_alignment(t, waves, instants, index, data, errors, result,
+                                        warmup=0, comparator=comparator) == index.size
+
+
+def test_samples_within_the_band_of_the_decision_point_are_not_checked():
+    t, waves, instants, index, data, errors, result = alignment_case()
+    # 1 mV above the point of a comparator with a 6 mV offset
+    comparator = Comparator(0.9, -4e-3, -6e-3)
+    waves = {"in_c": np.full_like(t, 1.30 + comparator.point_v + 0.9e-3), "ref_c": waves["ref_c"]}
+    with pytest.raises(MeasurementError):
+        lane_figures.error_alignment(t, waves, instants, index, data, errors, result, warmup=0,
+                                     comparator=comparator)
 
 
 def test_error_bits_one_word_late_are_mostly_wrong():
@@ -232,6 +258,29 @@ def test_missing_data_file_fails(tmp_path):
                               "--strobe", "s.json", "--codes", "c.json",
                               "--aperture", "a.json"])
     assert code == 2
+
+
+def test_an_aperture_record_without_the_comparators_offsets_fails(tmp_path, capsys):
+    names = len(lane_figures.NAMES)
+    (tmp_path / "lane.dat").write_text("".join(
+        " ".join(f"{row * 1e-12:.3e} 0.5" for _ in range(names)) + "\n" for row in range(2)))
+    (tmp_path / "sent.txt").write_text("0101\n")
+    for name in ("p.json", "s.json", "c.json"):
+        (tmp_path / name).write_text("{}")
+    (tmp_path / "a.json").write_text(json.dumps({
+        "even_data_s": 2e-11, "aperture_s": {"ep": 2e-11, "en": 2e-11, "ec": 2e-11},
+        "gain": {"ep": 0.87, "en": 0.87, "ec": 0.88},
+        "kicked_offset_v": {"ep": -3.6e-3, "en": -3.6e-3, "ec": -2.5e-3}}))
+    code = lane_figures.main(["--data", str(tmp_path / "lane.dat"),
+                              "--sent", str(tmp_path / "sent.txt"),
+                              "--warmup", "32", "--ui", "5e-10", "--vdd", "1.8",
+                              "--vddq", "1.8", "--reset", "8e-9",
+                              "--pulse", str(tmp_path / "p.json"),
+                              "--strobe", str(tmp_path / "s.json"),
+                              "--codes", str(tmp_path / "c.json"),
+                              "--aperture", str(tmp_path / "a.json")])
+    assert code == 2
+    assert "offset" in capsys.readouterr().err
 
 
 def test_garbled_data_file_fails(tmp_path):

@@ -11,6 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
+from coeffshift.aperture import Comparator  # noqa: E402
 from coeffshift.budget import sequence_margin  # noqa: E402
 from coeffshift.prbs import prbs7  # noqa: E402
 from coeffshift.synthetic import pulse_from_taps  # noqa: E402
@@ -32,23 +33,38 @@ def margin(comparator=None, thr_one=None, thr_zero=None):
     return sequence_margin(PULSE, BITS, PHASE, thr_one, thr_zero, 32, 136, comparator)
 
 
+def comparators(ep=(1.0, 0.0, 0.0), en=(1.0, 0.0, 0.0)):
+    return {"ep": Comparator(*ep), "en": Comparator(*en)}
+
+
 def test_unit_comparator_gives_the_input_margin():
-    unit = {"ep": (1.0, 0.0), "en": (1.0, 0.0)}
-    assert margin(unit) == pytest.approx(margin())
+    assert margin(comparators()) == pytest.approx(margin())
     assert margin() == pytest.approx(0.140, abs=1e-6)
 
 
 def test_gain_scales_the_margin():
-    half = {"ep": (0.8, 0.0), "en": (0.8, 0.0)}
-    assert margin(half) == pytest.approx(0.8 * 0.140, abs=1e-6)
+    assert margin(comparators((0.8, 0.0, 0.0), (0.8, 0.0, 0.0))) == pytest.approx(
+        0.8 * 0.140, abs=1e-6)
 
 
 @pytest.mark.parametrize("shift", [0.005, -0.005])
-def test_an_offset_takes_its_size_from_the_worse_side(shift):
-    shifted = {"ep": (1.0, shift), "en": (1.0, shift)}
-    assert margin(shifted) == pytest.approx(0.140 - 0.005, abs=1e-6)
+def test_a_kicked_shift_moves_the_input_and_the_decision_point_alike(shift):
+    assert margin(comparators((1.0, shift, 0.0), (1.0, shift, 0.0))) == pytest.approx(
+        0.140, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset", [0.005, -0.005])
+def test_an_offset_takes_its_size_from_the_worse_side(offset):
+    shifted = comparators((0.8, -0.004, offset), (0.8, -0.004, offset))
+    assert margin(shifted) == pytest.approx(0.8 * (0.140 - 0.005), abs=1e-6)
 
 
 def test_each_slicer_keeps_its_own_gain():
-    mixed = {"ep": (1.0, 0.0), "en": (0.5, 0.0)}
-    assert margin(mixed) == pytest.approx(0.5 * 0.140, abs=1e-6)
+    assert margin(comparators((1.0, 0.0, 0.0), (0.5, 0.0, 0.0))) == pytest.approx(
+        0.5 * 0.140, abs=1e-6)
+
+
+@pytest.mark.parametrize("ep, en", [(0.002, -0.007), (-0.007, 0.002)])
+def test_the_slicer_with_the_larger_offset_sets_the_margin_in_either_order(ep, en):
+    assert margin(comparators((1.0, 0.0, ep), (1.0, 0.0, en))) == pytest.approx(
+        0.140 - 0.007, abs=1e-6)

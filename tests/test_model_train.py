@@ -201,21 +201,25 @@ def figures_of(result):
             for line in result.stdout.splitlines()}
 
 
-@pytest.mark.parametrize("gain, shift_mv", [(0.5, 0.0), (0.8, -3.0)])
-def test_comparator_file_scales_only_the_margin(tmp_path, gain, shift_mv):
+@pytest.mark.parametrize("gain, shift_mv, offset_mv", [(0.5, 0.0, 0.0), (0.8, -3.0, 0.0),
+                                                      (0.8, -3.0, 1.5), (0.8, 3.0, -1.5)])
+def test_comparator_file_scales_only_the_margin(tmp_path, gain, shift_mv, offset_mv):
     comparator = tmp_path / "aperture.json"
     comparator.write_text(json.dumps({
         "even_data_s": 0.0, "aperture_s": {"ep": 0.0, "en": 0.0},
         "gain": {"ep": gain, "en": gain},
-        "kicked_offset_v": {"ep": shift_mv * 1e-3, "en": shift_mv * 1e-3}}))
+        "kicked_offset_v": {"ep": shift_mv * 1e-3, "en": shift_mv * 1e-3},
+        "offset_v": {"ep": offset_mv * 1e-3, "en": offset_mv * 1e-3}}))
     plain = run_files(tmp_path)
     seen = run_files(tmp_path, SYNTHETIC / "pulse.json", SYNTHETIC / "strobe.json",
                      SYNTHETIC / "dac.json", "--comparator", comparator)
     assert plain.returncode == 0 and seen.returncode == 0
     before, after = figures_of(plain), figures_of(seen)
     assert after["model_vmargin_input_mv"] == pytest.approx(before["model_vmargin_mv"])
+    # the synthetic eye's worst bit is a one, which an offset of either sign
+    # moves by its own size and a kicked shift does not move at all
     assert after["model_vmargin_mv"] == pytest.approx(
-        gain * before["model_vmargin_mv"] - abs(shift_mv), abs=0.05)
+        gain * (before["model_vmargin_mv"] + offset_mv), abs=0.05)
     assert after["model_h1_code"] == before["model_h1_code"]
 
 

@@ -7,8 +7,8 @@ and margin scan from a blocks run at the same corner.
 
 --lane is the --out folder of `signoff sim ... lane --corner C` and --blocks
 that of `signoff sim ... blocks --corner C`. The lane eye is the comparator's
-differential input as benches/lane_figures.py reads it at the slicers'
-aperture. The model eye is taken on the same bits with the same codes. Both
+differential input from its decision point, as benches/lane_figures.py reads
+it at the slicers' aperture. The model eye is taken on the same bits with the same codes. Both
 margins must equal the lane bench's own figures.
 """
 
@@ -28,10 +28,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import lane_figures  # noqa: E402
 from coeffshift import eye  # noqa: E402
-from coeffshift.aperture import load_aperture, load_comparator  # noqa: E402
+from coeffshift.aperture import decision_margin, load_aperture, load_comparators  # noqa: E402
 from coeffshift.inputs import InputError, load_pulse, load_strobe  # noqa: E402
-from coeffshift.measure import (MeasurementError, comparator_margin,  # noqa: E402
-                                inner_vertical_margin, read_bits, read_wrdata)
+from coeffshift.measure import (MeasurementError, inner_vertical_margin, read_bits,  # noqa: E402
+                                read_wrdata)
 from coeffshift.pulse import Pulse  # noqa: E402
 from coeffshift.runs import (bench_folder, figure, noise_and_jitter, read_codes,  # noqa: E402
                              read_figures, read_supplies)
@@ -80,8 +80,11 @@ def lane_eye(folder, figures):
         t, waves, sent, WARMUP_BITS, vdd, RESET_RELEASE_S, aperture_s, pulse, ui)
     bits, previous = sent[index], sent[index - 1]
     offsets = np.linspace(-ui, ui, TRACE_POINTS)
-    traces = lane_figures.eye_traces(t, waves, instants, previous, offsets)
-    at_instant = lane_figures.eye_traces(t, waves, instants, previous, [0.0])[:, 0]
+    # each trace from the decision point of the comparator that its previous bit selects
+    comparators = load_comparators(folder / "aperture.json")
+    points = np.where(previous == 1, comparators["ep"].point_v, comparators["en"].point_v)
+    traces = lane_figures.eye_traces(t, waves, instants, previous, offsets) - points[:, None]
+    at_instant = lane_figures.eye_traces(t, waves, instants, previous, [0.0])[:, 0] - points
     margin = inner_vertical_margin(at_instant, bits, previous, 0.0, 0.0)
     agree("lane inner margin, mV", margin * 1e3, figure(figures, "vmargin_mv", "lane run"),
           MARGIN_AGREEMENT_MV)
@@ -100,7 +103,7 @@ def lane_eye(folder, figures):
 def model_eye(folder, figures):
     pulse = Pulse.from_record(load_pulse(folder / "pulse.json"))
     codes = read_codes(folder / "codes.json")
-    comparator = load_comparator(folder / "aperture.json")
+    comparators = load_comparators(folder / "aperture.json")
     bits = read_bits(folder / "sent.txt")
     ui = pulse.ui
 
@@ -114,12 +117,12 @@ def model_eye(folder, figures):
     y0 = pulse.waveform(bits, sampled * ui + tau)
     threshold = np.where(previous == 1, codes.after_one_v, codes.after_zero_v)
 
-    # kicked comparator input at the aperture, as the aperture bench fits it
-    (gain_p, offset_p), (gain_n, offset_n) = comparator["ep"], comparator["en"]
-    after_one = gain_p * (y0 - codes.after_one_v) + offset_p
-    after_zero = gain_n * (y0 - codes.after_zero_v) + offset_n
-    kicked = np.where(previous == 1, after_one, after_zero)
-    margin = comparator_margin(after_one, after_zero, bits[sampled], previous)
+    # kicked comparator input at the aperture, from its decision point
+    after_one = comparators["ep"].kicked(y0 - codes.after_one_v)
+    after_zero = comparators["en"].kicked(y0 - codes.after_zero_v)
+    kicked = np.where(previous == 1, comparators["ep"].distance(after_one),
+                      comparators["en"].distance(after_zero))
+    margin = decision_margin(after_one, after_zero, bits[sampled], previous, comparators)
     margin_input = inner_vertical_margin(y0, bits[sampled], previous, codes.after_one_v,
                                          codes.after_zero_v)
     agree("model inner margin, mV", margin * 1e3,
@@ -187,11 +190,11 @@ def plot(lane, model, blocks, corner, lane_out, blocks_out, path):
                         f"{lane['samples']} even samples,\n{lane['bits']} bits compared of "
                         f"{lane['simulated']} simulated, {lane['errors']} errors", fontsize=9)
     lane_axis.set_xlabel("time from the sampling instant (ps)")
-    lane_axis.set_ylabel("comparator input, signal less threshold side (mV)")
+    lane_axis.set_ylabel("comparator input from its decision point (mV)")
 
     draw_traces(model_axis, model["offsets"], model["traces"], model["previous"])
     model_axis.plot(np.zeros(model["kicked"].size), model["kicked"] * 1e3, "k.", ms=3,
-                    label="comparator input at the aperture (kick fit)")
+                    label="comparator input from its decision point (kick fit)")
     draw_margin(model_axis, model["margin"], f"inner margin {model['margin'] * 1e3:.1f} mV "
                 f"({model['margin_input'] * 1e3:.1f} mV undisturbed)")
     model_axis.set_title(f"model, {corner}, on the lane run's block runs: same bits and codes,\n"

@@ -20,11 +20,12 @@ sweep   run with the ramps moved across the clock edges: aperture and offset
 import argparse
 import json
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
 from .delay import crossings
-from .measure import MeasurementError, read_wrdata
+from .measure import MeasurementError, comparator_margin, read_wrdata
 
 # Latch outputs are read this long after their clock's crossing, before the
 # next edge of the other clock can disturb the pad.
@@ -342,34 +343,59 @@ def load_aperture(path):
     return even, slicers
 
 
-def load_comparator(path):
-    """{"ep": (gain, offset_v), "en": (...)}: the data comparators' kicked input."""
+# ------------------------------------------------------------------------------
+# Decision point
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Comparator:
+    """Kicked input of one comparator and its own input offset, from the sweep.
+
+    The kicked differential is gain times the undisturbed one plus shift_v,
+    and the comparator decides one where the undisturbed input plus offset_v
+    is above zero. On the kicked input that is above shift_v less gain times
+    offset_v, the one decision point that the lane's margin, the DR-1 check
+    and the model's margin all measure from.
+    """
+
+    gain: float
+    shift_v: float
+    offset_v: float
+
+    @property
+    def point_v(self):
+        return self.shift_v - self.gain * self.offset_v
+
+    def kicked(self, undisturbed_v):
+        """Kicked differential input for an undisturbed one."""
+        return self.gain * np.asarray(undisturbed_v, dtype=float) + self.shift_v
+
+    def distance(self, kicked_v):
+        """Signed distance of a kicked input above the decision point."""
+        return np.asarray(kicked_v, dtype=float) - self.point_v
+
+
+def decision_margin(after_one_v, after_zero_v, bits, previous_bits, comparators):
+    """Inner margin on the kicked inputs of ep (after a one) and en (after a
+    zero), each measured from its own decision point. Volts in, volts out."""
+    return comparator_margin(comparators["ep"].distance(after_one_v),
+                             comparators["en"].distance(after_zero_v), bits, previous_bits)
+
+
+def load_comparators(path, names=("ep", "en")):
+    """{name: Comparator} for every name, from aperture.json."""
     record = read_record(path)
-    comparator = {}
-    for name in ("ep", "en"):
+    comparators = {}
+    for name in names:
         try:
-            gain = float(record["gain"][name])
-            offset = float(record["kicked_offset_v"][name])
+            values = [float(record[key][name]) for key in ("gain", "kicked_offset_v", "offset_v")]
         except (KeyError, TypeError, ValueError):
-            raise ApertureError(f"{path}: no gain and kicked offset for {name}") from None
-        if not (np.isfinite(gain) and np.isfinite(offset) and gain > 0):
-            raise ApertureError(f"{path}: gain {gain} or offset {offset} of {name} is not usable")
-        comparator[name] = (gain, offset)
-    return comparator
-
-
-def load_centre(path):
-    """(gain, offset_v) of the centre error comparator's kicked input, so that
-    its decision point on the kicked differential is offset_v."""
-    record = read_record(path)
-    try:
-        gain = float(record["gain"]["ec"])
-        offset = float(record["kicked_offset_v"]["ec"])
-    except (KeyError, TypeError, ValueError):
-        raise ApertureError(f"{path}: no gain and kicked offset for ec") from None
-    if not (np.isfinite(gain) and np.isfinite(offset) and gain > 0):
-        raise ApertureError(f"{path}: gain {gain} or offset {offset} of ec is not usable")
-    return gain, offset
+            raise ApertureError(f"{path}: no gain, kicked offset and offset for {name}") from None
+        if not (np.all(np.isfinite(values)) and values[0] > 0):
+            raise ApertureError(f"{path}: gain {values[0]}, kicked offset {values[1]} or "
+                                f"offset {values[2]} of {name} is not usable")
+        comparators[name] = Comparator(*values)
+    return comparators
 
 
 def main(argv=None):

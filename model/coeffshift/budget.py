@@ -13,8 +13,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import eye
+from .aperture import decision_margin
 from .lane import LaneModel
-from .measure import comparator_margin, inner_vertical_margin
+from .measure import inner_vertical_margin
 from .prbs import prbs7
 from .training import final_error, h1_error_lsb, settle_words
 
@@ -34,9 +35,9 @@ def sequence_margin(pulse, bits, instant, thr_after_one, thr_after_zero,
 
     clk_even rises at `instant` after the start of every even bit n at the
     driver and there samples bit n + shift, the bit whose pulse dominates.
-    With `comparator` ({"ep": (gain, offset_v), "en": ...}) the margin is
-    taken on the comparators' kicked differential inputs, gain times the
-    input less the threshold plus offset, as the lane reads them.
+    With `comparator` ({"ep": Comparator, "en": ...}) the margin is taken
+    on the comparators' kicked differential inputs, measured from each
+    comparator's decision point, as the lane reads them.
     """
     bits = np.asarray(bits, dtype=np.uint8)
     shift, tau = pulse.cursor(instant)
@@ -48,10 +49,9 @@ def sequence_margin(pulse, bits, instant, thr_after_one, thr_after_zero,
     if comparator is None:
         return inner_vertical_margin(y[sampled], bits[sampled], bits[sampled - 1],
                                      thr_after_one, thr_after_zero)
-    (gain_p, offset_p), (gain_n, offset_n) = comparator["ep"], comparator["en"]
-    after_one = gain_p * (y[sampled] - thr_after_one) + offset_p
-    after_zero = gain_n * (y[sampled] - thr_after_zero) + offset_n
-    return comparator_margin(after_one, after_zero, bits[sampled], bits[sampled - 1])
+    after_one = comparator["ep"].kicked(y[sampled] - thr_after_one)
+    after_zero = comparator["en"].kicked(y[sampled] - thr_after_zero)
+    return decision_margin(after_one, after_zero, bits[sampled], bits[sampled - 1], comparator)
 
 
 def margin_scan(pulse, strobe, thr_after_one, thr_after_zero):

@@ -378,8 +378,8 @@ def comparator_margin(after_one_v, after_zero_v, bits, previous_bits):
 
     after_one_v and after_zero_v hold, for every bit, the differential input
     (signal side less threshold side) of the slicer that a previous one and a
-    previous zero select. Each bit is judged on the one that its previous bit
-    selects, against zero.
+    previous zero select, measured from that slicer's decision point. Each
+    bit is judged on the one that its previous bit selects, against zero.
     """
     previous = check_bits(previous_bits, "previous")
     after_one = np.asarray(after_one_v, dtype=float)

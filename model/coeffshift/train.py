@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 from . import eye, logic
-from .aperture import load_comparator
+from .aperture import load_comparators
 from .budget import COMPARED_BITS, WARMUP_BITS, evaluate
 from .inputs import InputError, load_dac, load_pulse, load_slicers, load_strobe
 from .measure import MeasurementError, read_bits
@@ -34,7 +34,8 @@ def parse(argv):
     parser.add_argument("--out", required=True, help="codes.json to write")
     parser.add_argument("--slicers", help="slicers.json: offset_mv per slicer, noise_mv")
     parser.add_argument("--aperture-ps", type=float, help="aperture offset, overrides strobe.json")
-    parser.add_argument("--comparator", help="aperture.json: kicked comparator input gain and offset")
+    parser.add_argument("--comparator",
+                        help="aperture.json: kicked comparator input gain, shift and offset")
     parser.add_argument("--bits", help="sent bits (0/1 text) for the predicted margin")
     parser.add_argument("--warmup", type=int, default=WARMUP_BITS)
     parser.add_argument("--compared", type=int, default=COMPARED_BITS)
@@ -120,7 +121,7 @@ def main(argv=None):
         else:
             result = train(pulse, strobe, dac, offsets, settings)
         noise = float(np.hypot(args.noise_mv * 1e-3, slicer_noise))
-        comparator = load_comparator(args.comparator) if args.comparator else None
+        comparator = load_comparators(args.comparator) if args.comparator else None
         figures = evaluate(result, pulse, strobe, dac, offsets, bits, args.warmup, args.compared,
                            noise, args.jitter_ps * 1e-12, settings.settle_lsb, comparator)
     except (InputError, MeasurementError, ValueError) as error:
