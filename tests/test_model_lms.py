@@ -14,8 +14,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 from coeffshift.inputs import SLICERS, load_dac, load_pulse, load_strobe  # noqa: E402
-from coeffshift.lane import LaneModel  # noqa: E402
-from coeffshift.lms import Registers, State, adapt_word  # noqa: E402
+from coeffshift.lane import PATTERN, LaneModel  # noqa: E402
+from coeffshift.lms import CASES as CASE_BITS, Registers, State, adapt_word  # noqa: E402
+from coeffshift.prbs import PERIOD  # noqa: E402
 from coeffshift.pulse import Pulse  # noqa: E402
 from coeffshift.synthetic import pulse_from_taps  # noqa: E402
 from coeffshift.thresholds import Dac  # noqa: E402
@@ -52,32 +53,68 @@ def h1_error(pulse, trace, target=None):
 # Convergence to a known post-cursor
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("taps_mv", [
-    [6.0, 140.0, 40.0, 28.0, 18.0, 10.0, 6.0, 2.0],
-    [4.0, 150.0, 25.0, 35.0, 20.0, 10.0, 6.0],
-    [8.0, 120.0, 60.0, 30.0, 20.0, 8.0, 4.0],
+# The model draws no random number, so its learning curves are exact: the
+# word after which h1 stays within 2 LSB of the post-cursor, the h1
+# accumulator at the end and the h1 codes of the last cycle of the four cases.
+@pytest.mark.parametrize("taps_mv, settle, accumulator, codes", [
+    ([6.0, 140.0, 40.0, 28.0, 18.0, 10.0, 6.0, 2.0], 905, 449, {13, 14}),
+    ([4.0, 150.0, 25.0, 35.0, 20.0, 10.0, 6.0], 929, 277, {8, 9}),
+    ([8.0, 120.0, 60.0, 30.0, 20.0, 8.0, 4.0], 399, 638, {19, 20}),
 ])
-def test_h1_converges_to_the_first_post_cursor(taps_mv):
+def test_h1_converges_to_the_first_post_cursor(taps_mv, settle, accumulator, codes):
     pulse, _, state, trace = adapt_on(1e-3 * np.array(taps_mv))
     error = h1_error(pulse, trace)
-    assert settle_words(error, 2.0) <= 20000
-    assert final_error(error, Registers()) <= 2.0
-    assert abs(state.h1 / 32 - taps_mv[2] / 3.0) <= 1.5
+    assert pulse.tap(PHASE, 1) / LSB == pytest.approx(taps_mv[2] / 3.0, abs=1e-9)
+    assert settle_words(error, 2.0) == settle
+    assert state.h1 == accumulator
+    last = set((np.array(trace.h1[-4 * 256:]) // 32).tolist())
+    assert last == codes
+    assert all(abs(code - taps_mv[2] / 3.0) <= 1.0 for code in last)
 
 
 def test_h1_preset_far_off_still_converges():
     taps = 1e-3 * np.array([6.0, 140.0, 40.0, 28.0, 18.0, 10.0, 6.0, 2.0])
-    pulse, _, _, trace = adapt_on(taps, preset=(0, 20, 60, 70))
+    pulse, _, state, trace = adapt_on(taps, preset=(0, 20, 60, 70))
     error = h1_error(pulse, trace)
-    assert np.abs(error[0]) > 10
-    assert settle_words(error, 2.0) < 6000
+    assert error[0] == pytest.approx(-40.0 / 3.0, abs=1e-9)
+    assert settle_words(error, 2.0) == 429
+    assert state.h1 == 441
+
+
+def kept_samples(words, level_one, previous_one):
+    """Even bits of the PRBS7 words that are level_one after previous_one."""
+    stream = np.concatenate(([PATTERN[-1]], PATTERN[np.arange(16 * words) % PERIOD]))
+    even, previous = stream[1::2], stream[:-1:2]
+    kept = (even == level_one) & (previous == previous_one)
+    return kept.reshape(words, 8).sum(axis=1)
+
+
+def test_first_kept_word_steps_h1_by_two_to_the_k_plus_one_a_sample():
+    # cursor 141 mV and h1 39 mV alone, 47 and 13 LSB, levels on the cursor
+    # and Vref on the midpoint: every sample of the first kept word sees
+    # e = 13 LSB above off = 8, so sign +1, exp 1 and a step of 2^(k+1) LSB,
+    # two accumulator units
+    pulse = Pulse.from_record(pulse_from_taps(1e-3 * np.array([141.0, 39.0]), 0, UI, PHASE))
+    dac = linear_dac()
+    assert dac.code_of(pulse.mid) == 60
+    state = State.preset(0, 47, 47, 60)
+    trace = Trace()
+    adapt(LaneModel(pulse, dac), PHASE, state, ZERO_TRIMS, 97, SETTINGS, trace)
+    kept = int(kept_samples(97, 1, 1)[96])
+    assert trace.kept[:96] == [0] * 96
+    assert trace.kept[96] == kept >= 1
+    assert state.h1 == 2 * kept
+    # each sample's level step is shared with Vref, one unit each
+    assert state.vref == 60 * 32 - kept
+    assert state.one == state.zero == 47 * 32 + kept
 
 
 def test_levels_converge_to_the_cursor():
     taps = 1e-3 * np.array([6.0, 140.0, 40.0, 28.0, 18.0, 10.0, 6.0, 2.0])
     _, _, state, _ = adapt_on(taps)
+    assert (state.one, state.zero) == (1506, 1507)
     dlev = (state.one + state.zero) / 64 * LSB
-    assert dlev == pytest.approx(0.140, abs=2 * LSB)
+    assert dlev == pytest.approx(0.140, abs=0.5 * LSB)
 
 
 def test_first_words_of_each_case_are_dropped():
@@ -85,7 +122,11 @@ def test_first_words_of_each_case_are_dropped():
     _, _, _, trace = adapt_on(taps, words=2048)
     kept = np.array(trace.kept).reshape(-1, 256)
     assert np.all(kept[:, :96] == 0)
-    assert np.all(kept[:, 96:].sum(axis=1) > 120)
+    # every kept word keeps the even bits of its case, counted on PRBS7
+    for block in range(8):
+        level_one, previous_one = CASE_BITS[block % 4]
+        expected = kept_samples(2048, level_one, previous_one).reshape(-1, 256)[block]
+        assert kept[block, 96:].tolist() == expected[96:].tolist()
 
 
 def test_every_sixteen_kept_words_see_every_prbs7_phase():
@@ -126,6 +167,14 @@ def test_vref_settles_on_the_midpoint_of_a_545_mv_swing():
     assert np.all(np.abs(vref_v - pulse.mid) <= 1.5 * LSB)
 
 
+# Words to settle within 2 LSB and the h1 codes of the last cycle
+TERMINATION_ANSWERS = {
+    "term48": (961, {14, 15}),
+    "term32": (894, {11, 12}),
+    "mid40": (938, {13, 14}),
+}
+
+
 @pytest.mark.parametrize("case", ["term48", "term32", "mid40"])
 def test_training_with_the_termination_off_nominal(case):
     folder = CASES / case
@@ -143,9 +192,13 @@ def test_training_with_the_termination_off_nominal(case):
 
     fraction = 32
     h1 = np.array(result.trace.h1) // fraction
-    error = h1 - pulse.tap(result.tau, 1) / dac.lsb
-    assert settle_words(error, 2.0) <= 20000
-    assert final_error(error, Registers()) <= 2.0
+    target = pulse.tap(result.tau, 1) / dac.lsb
+    error = h1 - target
+    settle, codes = TERMINATION_ANSWERS[case]
+    assert settle_words(error, 2.0) == settle
+    assert set(h1[-4 * 256:].tolist()) == codes
+    assert final_error(error, Registers()) == pytest.approx(
+        max(abs(code - target) for code in codes), abs=1e-12)
 
 
 # ------------------------------------------------------------------------------

@@ -118,13 +118,34 @@ def test_command_prints_only_figures(synthetic_run):
     assert "estimate" in process.stderr
 
 
-def test_command_meets_the_model_rows_on_the_synthetic_case(synthetic_run):
+def test_command_gives_the_known_answers_of_the_synthetic_case(synthetic_run):
+    # The model is deterministic, so these are its exact figures on the
+    # synthetic case: 140 mV cursor and 40 mV h1 at the 1.6 ns design phase,
+    # sampled by the trained code 31 at 1625.8 ps, where h1 is 12.80 LSB.
     process, _ = synthetic_run
-    figures = dict(line.split(" = ") for line in process.stdout.splitlines())
-    assert int(figures["model_h1_settle_words"]) <= 20000
-    assert float(figures["model_h1_error_lsb"]) <= 2.0
-    assert float(figures["model_timing_margin_ui"]) >= 0.3
-    assert 40.0 < float(figures["model_vmargin_mv"]) < 100.0
+    figures = figures_of(process)
+    assert figures["model_dly_code"] == 31
+    assert figures["model_sample_phase_ps"] == pytest.approx(1625.8030, abs=1e-3)
+    assert figures["model_h1_target_lsb"] == pytest.approx(12.8041, abs=1e-4)
+    assert figures["model_h1_code"] == 13
+    assert figures["model_h1_settle_words"] == 882
+    assert figures["model_h1_error_lsb"] == pytest.approx(0.7604, abs=1e-4)
+    assert figures["model_vref_code"] == 82
+    assert figures["model_dlev_mv"] == pytest.approx(141.0, abs=1e-4)
+    assert figures["model_cursor_mv"] == pytest.approx(141.5748, abs=1e-4)
+    assert figures["model_vmargin_mv"] == pytest.approx(73.9518, abs=1e-3)
+    assert figures["model_timing_margin_ui"] == pytest.approx(0.6530, abs=1e-4)
+
+
+def test_synthetic_case_settles_on_its_post_cursor_and_levels(synthetic_run):
+    # h1 on one of the two codes either side of the post-cursor, both levels
+    # within a code of the cursor and Vref within a code of the midpoint
+    process, codes = synthetic_run
+    figures = figures_of(process)
+    target = figures["model_h1_target_lsb"]
+    assert int(np.floor(target)) <= codes["h1_code"] <= int(np.ceil(target))
+    assert abs(figures["model_dlev_mv"] - figures["model_cursor_mv"]) <= figures["model_lsb_mv"]
+    assert abs(figures["model_vref_error_mv"]) <= figures["model_lsb_mv"]
 
 
 def test_codes_file_is_consistent(synthetic_run):
@@ -193,7 +214,7 @@ def test_settings_are_the_register_defaults():
     assert settings.registers.error_offset == 8
     assert settings.registers.step_exponent == -5
     assert (settings.registers.block_words, settings.registers.drop_words) == (256, 96)
-    assert settings.first_words + settings.second_words > 20000
+    assert (settings.first_words, settings.second_words) == (8192, 16384)
 
 
 def figures_of(result):
