@@ -155,9 +155,9 @@ three corners of one whole sign-off run. The findings continue the numbering.
      - high
      - An aperture bench finds each slicer's sampling instant and its kicked gain and shift at
        each corner. The lane reads the comparator's differential input (in_p − ref_p after a one,
-       in_n − ref_n after a zero, in_c − ref_c for DR-1, taken back by the centre comparator's
-       own gain and shift) at that instant, and the model samples its pulse response there and
-       applies the same gain and shift.
+       in_n − ref_n after a zero, in_c − ref_c for DR-1, each from its comparator's decision
+       point of DR-35) at that instant, and the model samples its pulse response there and
+       applies the same gain, shift and decision point.
      - aperture bench (rows slicer_aperture, slicer_kick_offset) and the lane at three corners
        (rows margin_agreement and err_alignment, figure lane.kick_mv)
      - built
@@ -282,10 +282,12 @@ Two more findings came from building and measuring the blocks, not from a review
      - Test or run
      - Status
    * - DR-23
-     - The comparator's kick is not wholly common mode. At the aperture its differential input is
-       0.86 of the undisturbed one, shifted by about −2.8 mV, and the pad kick gives the data
-       slicers an input offset of −4.3 to −5.6 mV in operation that calibration on VCAL does not
-       see. Without the gain the model and lane differed by about 28 % at ff_cold.
+     - The comparator's kick is not wholly common mode. At the aperture the data slicers'
+       differential input is 0.85 to 0.88 of the undisturbed one, shifted by −3.6 to −4.3 mV, and
+       the pad kick gives the +h1 slicer an input offset of −1.44 mV at ff_cold, −0.79 mV at tt
+       and +0.01 mV at ss_hot in operation that calibration on VCAL does not see (aperture bench
+       of the sign-off run of 56225c0, drawn slicer pair extracted). Without the gain the model
+       and lane differed by about 28 % at ff_cold.
      - medium
      - The model applies the kicked gain and shift from the aperture bench of its own corner.
        The offset in operation is held by a project row.
@@ -388,16 +390,22 @@ table keeps each one with the test or run that covers it, and the status says wh
      - The DR-1 check leaves out the centre comparator's own offset, and the lane's margin uses
        another decision point.
      - medium
-     - One decision point for both: the kicked shift less the gain times the comparator's offset.
-     - unit tests in which the comparator's offset decides the outcome
-     - open
+     - One decision point for both: the kicked shift less the gain times the comparator's offset,
+       also used by the model's margin. The lane's margin rose by 2.95 to 3.80 mV, and the margin
+       agreement and the DR-1 check stayed met (doc/failures/lane-decision-point.rst).
+     - tests/test_aperture.py (decision point), tests/test_lane_figures.py (error bits judged
+       with the comparator's own offset), tests/test_model_budget.py
+     - built
    * - DR-36
      - Unit tests assert the specification's own bounds on h1 settling, which a factor of 2
        would pass.
      - low
-     - Known answers of the synthetic cases.
-     - the tests themselves
-     - open
+     - Known answers of the synthetic cases: exact settling words, accumulators and settled
+       codes of the deterministic model, and the exact first step of a case with cursor and h1
+       alone. A doubled step, a swapped h1 sign and an h1 settling point one code low each fail
+       them.
+     - tests/test_model_lms.py, tests/test_model_train.py
+     - built
    * - DR-37
      - A clean-clone CI run took about two hours and failed, because the lane and 60 trim samples
        filled the cores before the flow started and the flow ran into its limit.

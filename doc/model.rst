@@ -256,9 +256,13 @@ When the clock rises, the input pair draws channel charge through the cal muxes,
 side draws more. At the aperture both inputs have fallen by about 100 mV, and the differential
 is compressed to a gain g of the undisturbed one and shifted by the kick that the other slicers
 put on the pad. The aperture bench fits D = g·x + d over its ramps, x being the undisturbed
-differential and D the kicked one at the aperture. With that file, model_vmargin_mv is taken on
-g·(y − threshold) + d for the slicer that the previous bit selects, which is what the lane reads.
-model_vmargin_input_mv keeps the margin on the undisturbed input. Both use
+differential and D the kicked one at the aperture. Its ramps also give the comparator's own input
+offset o, so that it decides a one where x + o > 0, which on the kicked input is D > d − g·o. That
+decision point, from the aperture run of the same corner, is where the lane's margin, the DR-1
+check on the centre error bits and the model's margin are measured from
+(``coeffshift.aperture.Comparator``). With that file, model_vmargin_mv is taken on
+g·(y − threshold) + d less the decision point of the slicer that the previous bit selects, which
+is what the lane reads. model_vmargin_input_mv keeps the margin on the undisturbed input. Both use
 ``coeffshift.measure`` on the same PRBS7 bits as the lane.
 
 The peak-distortion margin at phase τ is ``p0 - abs(p1 - h1) - abs(mid - Vref) - sum(abs(others))``,
