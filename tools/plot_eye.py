@@ -8,8 +8,8 @@ and margin scan from a blocks run at the same corner.
 --lane is the --out folder of `signoff sim ... lane --corner C` and --blocks
 that of `signoff sim ... blocks --corner C`. The lane eye is the comparator's
 differential input from its decision point, as benches/lane_figures.py reads
-it at the slicers' aperture. The model eye is taken on the same bits with the same codes. Both
-margins must equal the lane bench's own figures.
+it at the slicers' aperture. The model eye is taken on the same bits with the
+same codes. Both margins must equal the lane bench's own figures.
 """
 
 import argparse
