@@ -89,20 +89,22 @@ def kept_samples(words, level_one, previous_one):
     return kept.reshape(words, 8).sum(axis=1)
 
 
-def test_first_kept_word_steps_h1_by_two_to_the_k_plus_one_a_sample():
+def test_first_kept_words_step_h1_by_two_to_the_k_plus_one_a_sample():
     # cursor 141 mV and h1 39 mV alone, 47 and 13 LSB, levels on the cursor
-    # and Vref on the midpoint: every sample of the first kept word sees
-    # e = 13 LSB above off = 8, so sign +1, exp 1 and a step of 2^(k+1) LSB,
-    # two accumulator units
+    # and Vref on the midpoint. Until the first update reaches the codes, 16
+    # words later, every sample sees e = 13 LSB above off = 8, so sign +1,
+    # exp 1 and a step of 2^(k+1) LSB, two accumulator units.
     pulse = Pulse.from_record(pulse_from_taps(1e-3 * np.array([141.0, 39.0]), 0, UI, PHASE))
     dac = linear_dac()
     assert dac.code_of(pulse.mid) == 60
     state = State.preset(0, 47, 47, 60)
     trace = Trace()
-    adapt(LaneModel(pulse, dac), PHASE, state, ZERO_TRIMS, 97, SETTINGS, trace)
-    kept = int(kept_samples(97, 1, 1)[96])
-    assert trace.kept[:96] == [0] * 96
-    assert trace.kept[96] == kept >= 1
+    adapt(LaneModel(pulse, dac), PHASE, state, ZERO_TRIMS, 112, SETTINGS, trace)
+    expected = kept_samples(112, 1, 1)
+    expected[:96] = 0
+    assert trace.kept == expected.tolist()
+    kept = int(expected.sum())
+    assert kept >= 16
     assert state.h1 == 2 * kept
     # each sample's level step is shared with Vref, one unit each
     assert state.vref == 60 * 32 - kept
