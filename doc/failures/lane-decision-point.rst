@@ -90,7 +90,13 @@ The lane's figures before and after follow.
      - 0
      - 0
 
+The lane bench with this change at tt and ss_hot (``signoff sim`` of lane) trained the same codes,
+wrote a lane.dat identical to that of the sign-off run and printed the figures after the change
+above, in 1229.7 and 1159.5 CPU-s against 1286.7 and 1221.3 in the sign-off run.
+
 The worst bit is a one at every corner, so the margin rose by the data slicers' decision point.
+The open row tail_vmargin reads the same figure, which therefore rises by the definition alone
+(89.55 mV at ss_hot against its 90 mV).
 At ss_hot one centre sample lies between the old and the new point, within the 2 mV band of
 both, so it is left out before and after. No checked error bit changed its verdict. Reading a lane folder takes 3.0 CPU-s before and
 after, and the transient is not touched.
