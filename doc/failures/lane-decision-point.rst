@@ -90,9 +90,10 @@ The lane's figures before and after follow.
      - 0
      - 0
 
-The lane bench with this change at tt and ss_hot (``signoff sim`` of lane) trained the same codes,
+The lane bench with this change at each corner (``signoff sim`` of lane) trained the same codes,
 wrote a lane.dat identical to that of the sign-off run and printed the figures after the change
-above, in 1229.7 and 1159.5 CPU-s against 1286.7 and 1221.3 in the sign-off run.
+above, in 1229.7, 1159.5 and 1191.1 CPU-s at tt, ss_hot and ff_cold against 1286.7, 1221.3 and
+1422.0 in the sign-off run, on a machine shared with other work.
 
 The worst bit is a one at every corner, so the margin rose by the data slicers' decision point.
 The open row tail_vmargin reads the same figure, which therefore rises by the definition alone
