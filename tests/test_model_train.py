@@ -118,13 +118,34 @@ def test_command_prints_only_figures(synthetic_run):
     assert "estimate" in process.stderr
 
 
-def test_command_meets_the_model_rows_on_the_synthetic_case(synthetic_run):
+def test_command_gives_the_known_answers_of_the_synthetic_case(synthetic_run):
+    # The model is deterministic, so these are its exact figures on the
+    # synthetic case: 140 mV cursor and 40 mV h1 at the 1.6 ns design phase,
+    # sampled by the trained code 31 at 1625.8 ps, where h1 is 12.80 LSB.
     process, _ = synthetic_run
-    figures = dict(line.split(" = ") for line in process.stdout.splitlines())
-    assert int(figures["model_h1_settle_words"]) <= 20000
-    assert float(figures["model_h1_error_lsb"]) <= 2.0
-    assert float(figures["model_timing_margin_ui"]) >= 0.3
-    assert 40.0 < float(figures["model_vmargin_mv"]) < 100.0
+    figures = figures_of(process)
+    assert figures["model_dly_code"] == 31
+    assert figures["model_sample_phase_ps"] == pytest.approx(1625.8030, abs=1e-3)
+    assert figures["model_h1_target_lsb"] == pytest.approx(12.8041, abs=1e-4)
+    assert figures["model_h1_code"] == 13
+    assert figures["model_h1_settle_words"] == 882
+    assert figures["model_h1_error_lsb"] == pytest.approx(0.7604, abs=1e-4)
+    assert figures["model_vref_code"] == 82
+    assert figures["model_dlev_mv"] == pytest.approx(141.0, abs=1e-4)
+    assert figures["model_cursor_mv"] == pytest.approx(141.5748, abs=1e-4)
+    assert figures["model_vmargin_mv"] == pytest.approx(73.9518, abs=1e-3)
+    assert figures["model_timing_margin_ui"] == pytest.approx(0.6530, abs=1e-4)
+
+
+def test_synthetic_case_settles_on_its_post_cursor_and_levels(synthetic_run):
+    # h1 on one of the two codes either side of the post-cursor, both levels
+    # within a code of the cursor and Vref within a code of the midpoint
+    process, codes = synthetic_run
+    figures = figures_of(process)
+    target = figures["model_h1_target_lsb"]
+    assert int(np.floor(target)) <= codes["h1_code"] <= int(np.ceil(target))
+    assert abs(figures["model_dlev_mv"] - figures["model_cursor_mv"]) <= figures["model_lsb_mv"]
+    assert abs(figures["model_vref_error_mv"]) <= figures["model_lsb_mv"]
 
 
 def test_codes_file_is_consistent(synthetic_run):
@@ -193,7 +214,7 @@ def test_settings_are_the_register_defaults():
     assert settings.registers.error_offset == 8
     assert settings.registers.step_exponent == -5
     assert (settings.registers.block_words, settings.registers.drop_words) == (256, 96)
-    assert settings.first_words + settings.second_words > 20000
+    assert (settings.first_words, settings.second_words) == (8192, 16384)
 
 
 def figures_of(result):
@@ -201,21 +222,25 @@ def figures_of(result):
             for line in result.stdout.splitlines()}
 
 
-@pytest.mark.parametrize("gain, shift_mv", [(0.5, 0.0), (0.8, -3.0)])
-def test_comparator_file_scales_only_the_margin(tmp_path, gain, shift_mv):
+@pytest.mark.parametrize("gain, shift_mv, offset_mv", [(0.5, 0.0, 0.0), (0.8, -3.0, 0.0),
+                                                      (0.8, -3.0, 1.5), (0.8, 3.0, -1.5)])
+def test_comparator_file_scales_only_the_margin(tmp_path, gain, shift_mv, offset_mv):
     comparator = tmp_path / "aperture.json"
     comparator.write_text(json.dumps({
         "even_data_s": 0.0, "aperture_s": {"ep": 0.0, "en": 0.0},
         "gain": {"ep": gain, "en": gain},
-        "kicked_offset_v": {"ep": shift_mv * 1e-3, "en": shift_mv * 1e-3}}))
+        "kicked_offset_v": {"ep": shift_mv * 1e-3, "en": shift_mv * 1e-3},
+        "offset_v": {"ep": offset_mv * 1e-3, "en": offset_mv * 1e-3}}))
     plain = run_files(tmp_path)
     seen = run_files(tmp_path, SYNTHETIC / "pulse.json", SYNTHETIC / "strobe.json",
                      SYNTHETIC / "dac.json", "--comparator", comparator)
     assert plain.returncode == 0 and seen.returncode == 0
     before, after = figures_of(plain), figures_of(seen)
     assert after["model_vmargin_input_mv"] == pytest.approx(before["model_vmargin_mv"])
+    # the synthetic eye's worst bit is a one, which an offset of either sign
+    # moves by its own size and a kicked shift does not move at all
     assert after["model_vmargin_mv"] == pytest.approx(
-        gain * before["model_vmargin_mv"] - abs(shift_mv), abs=0.05)
+        gain * (before["model_vmargin_mv"] + offset_mv), abs=0.05)
     assert after["model_h1_code"] == before["model_h1_code"]
 
 
