@@ -342,8 +342,8 @@ of up to 240 words keeps that property.
 
 A word can keep up to eight samples, and each sample's Vref rebalance depends on the ones before
 it, so a direct chain of eight updates is far too slow for one clk cycle. The update is therefore
-taken in closed form. Five pipeline stages prepare it and a sixth applies it, so a word's update
-lands six cycles after the word:
+taken in closed form. Six pipeline stages prepare it and a seventh applies it, so a word's update
+lands seven cycles after the word:
 
 - h1 saturates at 0 and at the top of its field. Within one word it can reach only one of them, so
   the saturating sum is max(h1 + S, M) below mid-range and min(h1 + S, top + M') above it, with S,

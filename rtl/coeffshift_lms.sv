@@ -34,7 +34,7 @@ module coeffshift_lms (
 
     // The eight samples of a word update the accumulators in order, and the
     // Vref rebalance after each one makes the result depend on that order.
-    // The word's effect is therefore computed in closed form over five
+    // The word's effect is therefore computed in closed form over six
     // pipeline stages, and one short step a cycle applies it:
     //   h1    saturating sum, max(h1 + S, M) near 0 or min(h1 + S, top + M')
     //         near the top, S and M from the word's prefix sums
@@ -226,15 +226,72 @@ module coeffshift_lms (
     end
 
     // ------------------------------------------------------------------------
-    // Stage 4: h1 bounds and rebalances for each starting D
+    // Stage 4: h1 extremes of each half word
     // ------------------------------------------------------------------------
 
     logic                     upper [2];
     logic                     lower [2];
-    logic signed [5:0]        quad_margin_max [2];
-    logic signed [5:0]        quad_margin_min [2];
-    logic signed [5:0]        quad_bound_max [2];
-    logic signed [5:0]        quad_bound_min [2];
+    logic signed [5:0]        half_margin_max [2];
+    logic signed [5:0]        half_margin_min [2];
+    logic signed [5:0]        half_bound_max [2];
+    logic signed [5:0]        half_bound_min [2];
+
+    always_comb begin
+        for (int k = 0; k < 2; k++) begin
+            upper[k] = middle_margin_max[2 * k] > middle_margin_max[2 * k + 1];
+            lower[k] = middle_margin_min[2 * k] < middle_margin_min[2 * k + 1];
+            half_margin_max[k] = upper[k] ? middle_margin_max[2 * k] : middle_margin_max[2 * k + 1];
+            half_bound_max[k]  = upper[k] ? middle_bound_max[2 * k] : middle_bound_max[2 * k + 1];
+            half_margin_min[k] = lower[k] ? middle_margin_min[2 * k] : middle_margin_min[2 * k + 1];
+            half_bound_min[k]  = lower[k] ? middle_bound_min[2 * k] : middle_bound_min[2 * k + 1];
+        end
+    end
+
+    logic                     extreme_valid;
+    logic                     extreme_level_one, extreme_previous_wanted;
+    logic                     extreme_last_up, extreme_last_down;
+    logic signed [5:0]        extreme_total;
+    logic signed [5:0]        extreme_margin_max [2];
+    logic signed [5:0]        extreme_margin_min [2];
+    logic signed [5:0]        extreme_bound_max [2];
+    logic signed [5:0]        extreme_bound_min [2];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            extreme_valid           <= 1'b0;
+            extreme_level_one       <= 1'b0;
+            extreme_previous_wanted <= 1'b0;
+            extreme_last_up         <= 1'b0;
+            extreme_last_down       <= 1'b0;
+            extreme_total           <= '0;
+            for (int k = 0; k < 2; k++) begin
+                extreme_margin_max[k] <= '0;
+                extreme_margin_min[k] <= '0;
+                extreme_bound_max[k]  <= '0;
+                extreme_bound_min[k]  <= '0;
+            end
+        end else begin
+            extreme_valid <= middle_valid && !preset && !restart;
+            if (middle_valid) begin
+                extreme_level_one       <= middle_level_one;
+                extreme_previous_wanted <= middle_previous_wanted;
+                extreme_last_up         <= middle_last_up;
+                extreme_last_down       <= middle_last_down;
+                extreme_total           <= middle_total;
+                for (int k = 0; k < 2; k++) begin
+                    extreme_margin_max[k] <= half_margin_max[k];
+                    extreme_margin_min[k] <= half_margin_min[k];
+                    extreme_bound_max[k]  <= half_bound_max[k];
+                    extreme_bound_min[k]  <= half_bound_min[k];
+                end
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Stage 5: h1 bounds and rebalances for each starting D
+    // ------------------------------------------------------------------------
+
     logic                     word_upper, word_lower;
     logic signed [5:0]        h1_sum, h1_low, h1_high;
     logic signed [6:0]        h1_low_margin, h1_high_margin;
@@ -242,33 +299,25 @@ module coeffshift_lms (
     logic signed [4:0]        rebalances [3];
 
     always_comb begin
-        for (int k = 0; k < 2; k++) begin
-            upper[k] = middle_margin_max[2 * k] > middle_margin_max[2 * k + 1];
-            lower[k] = middle_margin_min[2 * k] < middle_margin_min[2 * k + 1];
-            quad_margin_max[k] = upper[k] ? middle_margin_max[2 * k] : middle_margin_max[2 * k + 1];
-            quad_bound_max[k]  = upper[k] ? middle_bound_max[2 * k] : middle_bound_max[2 * k + 1];
-            quad_margin_min[k] = lower[k] ? middle_margin_min[2 * k] : middle_margin_min[2 * k + 1];
-            quad_bound_min[k]  = lower[k] ? middle_bound_min[2 * k] : middle_bound_min[2 * k + 1];
-        end
-        word_upper = quad_margin_max[0] > quad_margin_max[1];
-        word_lower = quad_margin_min[0] < quad_margin_min[1];
+        word_upper = extreme_margin_max[0] > extreme_margin_max[1];
+        word_lower = extreme_margin_min[0] < extreme_margin_min[1];
 
         // Saturation points less the move, for the compare on h1 alone
-        h1_low_margin  = 7'(word_upper ? quad_margin_max[0] : quad_margin_max[1]);
-        h1_high_margin = 7'(word_lower ? quad_margin_min[0] : quad_margin_min[1]);
-        h1_low         = word_upper ? quad_bound_max[0] : quad_bound_max[1];
-        h1_high        = word_lower ? quad_bound_min[0] : quad_bound_min[1];
-        h1_sum         = middle_previous_wanted ? middle_total : -middle_total;
+        h1_low_margin  = 7'(word_upper ? extreme_margin_max[0] : extreme_margin_max[1]);
+        h1_high_margin = 7'(word_lower ? extreme_margin_min[0] : extreme_margin_min[1]);
+        h1_low         = word_upper ? extreme_bound_max[0] : extreme_bound_max[1];
+        h1_high        = word_lower ? extreme_bound_min[0] : extreme_bound_min[1];
+        h1_sum         = extreme_previous_wanted ? extreme_total : -extreme_total;
 
         // R = (D/u + total - D after the word) / 2 for D/u = -1, 0, +1
-        half = 5'(middle_total >>> 1);
-        if (!middle_total[0]) begin
-            rebalances[0] = middle_last_up ? half - 5'sd1 : half;
+        half = 5'(extreme_total >>> 1);
+        if (!extreme_total[0]) begin
+            rebalances[0] = extreme_last_up ? half - 5'sd1 : half;
             rebalances[1] = half;
-            rebalances[2] = middle_last_down ? half + 5'sd1 : half;
+            rebalances[2] = extreme_last_down ? half + 5'sd1 : half;
         end else begin
             rebalances[0] = half;
-            rebalances[1] = middle_last_down ? half + 5'sd1 : half;
+            rebalances[1] = extreme_last_down ? half + 5'sd1 : half;
             rebalances[2] = half + 5'sd1;
         end
     end
@@ -292,10 +341,10 @@ module coeffshift_lms (
             second_h1_high_margin <= '0;
             for (int q = 0; q < 3; q++) second_rebalances[q] <= '0;
         end else begin
-            second_valid <= middle_valid && !preset && !restart;
-            if (middle_valid) begin
-                second_level_one <= middle_level_one;
-                second_total     <= middle_total;
+            second_valid <= extreme_valid && !preset && !restart;
+            if (extreme_valid) begin
+                second_level_one <= extreme_level_one;
+                second_total     <= extreme_total;
                 second_h1_sum    <= h1_sum;
                 second_h1_low    <= h1_low;
                 second_h1_high   <= h1_high;
@@ -307,7 +356,7 @@ module coeffshift_lms (
     end
 
     // ------------------------------------------------------------------------
-    // Stage 5: steps scaled by u, and the h1 saturation points
+    // Stage 6: steps scaled by u, and the h1 saturation points
     // ------------------------------------------------------------------------
 
     // h1 + move saturates where h1 itself passes floor - move or ceiling -
@@ -356,7 +405,9 @@ module coeffshift_lms (
                 third_vref_moves[q] <= '0;
             end
         end else begin
-            third_valid <= second_valid && !preset && !restart;
+            // A restart drops the five newest words, and the word here
+            // still applies.
+            third_valid <= second_valid && !preset;
             if (second_valid) begin
                 third_level_one     <= second_level_one;
                 third_total         <= second_total;
@@ -379,7 +430,7 @@ module coeffshift_lms (
     assign apply = third_valid;
 
     // ------------------------------------------------------------------------
-    // Stage 6: one step a word on the accumulators
+    // Stage 7: one step a word on the accumulators
     // ------------------------------------------------------------------------
 
     logic signed [1:0]        difference;
