@@ -37,9 +37,12 @@ module coeffshift_codes (
 
     logic signed [11:0] trim [7];
     logic signed [11:0] vref_term, h1_term, one_term, zero_term;
-    logic signed [11:0] centre [4];
+    logic signed [11:0] vref_held, h1_held, one_held, zero_held;
+    logic signed [11:0] level_term, tap_term;
     logic signed [11:0] low_term, centre_term, high_term;
     logic signed [11:0] selected;
+    logic signed [11:0] h1_step, error_base;
+    logic signed [11:0] low_step, centre_step, high_step;
     logic [7:0]         next [7];
 
     always_comb begin
@@ -50,37 +53,60 @@ module coeffshift_codes (
         zero_term = 12'(zero);
     end
 
-    // Error slicer centre of every case, and the offsets and trims that
-    // follow it, registered ahead, and the case's centre registered again,
-    // so that the codes meet one adder.
+    // Error slicer centre of the case, from the accumulators of a cycle
+    // before, and the offsets and trims that follow it, registered ahead so
+    // that the codes meet one adder.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            for (int c = 0; c < 4; c++) centre[c] <= '0;
+            vref_held   <= '0;
+            h1_held     <= '0;
+            one_held    <= '0;
+            zero_held   <= '0;
             low_term    <= '0;
             centre_term <= '0;
             high_term   <= '0;
         end else begin
-            centre[0]   <= vref_term - one_term - h1_term;
-            centre[1]   <= vref_term - one_term + h1_term;
-            centre[2]   <= vref_term + zero_term - h1_term;
-            centre[3]   <= vref_term + zero_term + h1_term;
+            vref_held   <= vref_term;
+            h1_held     <= h1_term;
+            one_held    <= one_term;
+            zero_held   <= zero_term;
             low_term    <= {4'd0, offset} + trim[EL];
             centre_term <= trim[EC];
             high_term   <= trim[EH] - {4'd0, offset};
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) selected <= '0;
-        else        selected <= centre[case_index];
+    // Cases 0 and 1 sit about the one level, 2 and 3 about the zero level,
+    // odd cases above it by h1 and even cases below.
+    always_comb begin
+        level_term = case_index[1] ? zero_held : -one_held;
+        tap_term   = case_index[0] ? h1_held : -h1_held;
     end
 
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) selected <= '0;
+        else        selected <= vref_held + level_term + tap_term;
+    end
+
+    // Calibration takes h1 and the error offsets out, so that every slicer
+    // shares one adder between both modes.
     always_comb begin
+        h1_step     = calibrate ? 12'sd0 : h1_term;
+        error_base  = calibrate ? vref_term : selected;
+        low_step    = calibrate ? trim[EL] : low_term;
+        centre_step = calibrate ? trim[EC] : centre_term;
+        high_step   = calibrate ? trim[EH] : high_term;
 
+        next[EP] = saturate(vref_term - h1_step + trim[EP]);
+        next[EN] = saturate(vref_term + h1_step + trim[EN]);
+        next[OP] = saturate(vref_term - h1_step + trim[OP]);
+        next[ON] = saturate(vref_term + h1_step + trim[ON]);
+        next[EL] = saturate(error_base + low_step);
+        next[EC] = saturate(error_base + centre_step);
+        next[EH] = saturate(error_base + high_step);
+
+        // The other half's decisions select the data slicer under trim.
         if (calibrate) begin
-            for (int i = 0; i < 7; i++) next[i] = saturate(vref_term + trim[i]);
-
-            // The other half's decisions select the data slicer under trim.
             case (cal_slicer)
                 EP: begin next[OP] = 8'd255; next[ON] = 8'd255; end
                 EN: begin next[OP] = 8'd0;   next[ON] = 8'd0;   end
@@ -88,14 +114,6 @@ module coeffshift_codes (
                 ON: begin next[EP] = 8'd0;   next[EN] = 8'd0;   end
                 default: ;
             endcase
-        end else begin
-            next[EP] = saturate(vref_term - h1_term + trim[EP]);
-            next[EN] = saturate(vref_term + h1_term + trim[EN]);
-            next[OP] = saturate(vref_term - h1_term + trim[OP]);
-            next[ON] = saturate(vref_term + h1_term + trim[ON]);
-            next[EL] = saturate(selected + low_term);
-            next[EC] = saturate(selected + centre_term);
-            next[EH] = saturate(selected + high_term);
         end
     end
 
