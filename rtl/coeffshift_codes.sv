@@ -29,28 +29,34 @@ module coeffshift_codes (
     // Slicer order of trims and cal_slicer
     localparam int EP = 0, EN = 1, OP = 2, ON = 3, EL = 4, EC = 5, EH = 6;
 
-    function automatic logic [7:0] saturate(input logic signed [11:0] value);
+    // The sums are only as wide as their ranges need, which keeps the carry
+    // chains short: vref - h1 + trim spans -79 to 333, and an error centre
+    // with its offset -590 to 844.
+    function automatic logic [7:0] saturate(input logic signed [10:0] value);
         if (value < 0)   return 8'd0;
         if (value > 255) return 8'd255;
         return value[7:0];
     endfunction
 
-    logic signed [11:0] trim [7];
-    logic signed [11:0] vref_term, h1_term, one_term, zero_term;
-    logic signed [11:0] vref_held, h1_held, one_held, zero_held;
-    logic signed [11:0] level_term, tap_term;
-    logic signed [11:0] low_term, centre_term, high_term;
-    logic signed [11:0] selected;
-    logic signed [11:0] h1_step, error_base;
-    logic signed [11:0] low_step, centre_step, high_step;
+    logic signed [9:0]  trim [7];
+    logic signed [9:0]  vref_term, h1_term;
+    logic signed [10:0] one_term, zero_term;
+    logic signed [10:0] vref_above, vref_below, one_negated, zero_held;
+    logic signed [10:0] tap_term, level_term;
+    logic signed [10:0] low_term, centre_term, high_term;
+    logic signed [10:0] selected;
+    logic signed [9:0]  h1_step;
+    logic signed [9:0]  data_sum [4];
+    logic signed [10:0] error_base;
+    logic signed [10:0] low_step, centre_step, high_step;
     logic [7:0]         next [7];
 
     always_comb begin
-        for (int i = 0; i < 7; i++) trim[i] = 12'(signed'(trims[5 * i +: 5]));
-        vref_term = {4'd0, vref};
-        h1_term   = {6'd0, h1};
-        one_term  = 12'(one);
-        zero_term = 12'(zero);
+        for (int i = 0; i < 7; i++) trim[i] = 10'(signed'(trims[5 * i +: 5]));
+        vref_term = {2'd0, vref};
+        h1_term   = {4'd0, h1};
+        one_term  = 11'(one);
+        zero_term = 11'(zero);
     end
 
     // Error slicer centre of the case, from the accumulators of a cycle
@@ -58,49 +64,50 @@ module coeffshift_codes (
     // that the codes meet one adder.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            vref_held   <= '0;
-            h1_held     <= '0;
-            one_held    <= '0;
+            vref_above  <= '0;
+            vref_below  <= '0;
+            one_negated <= '0;
             zero_held   <= '0;
             low_term    <= '0;
             centre_term <= '0;
             high_term   <= '0;
         end else begin
-            vref_held   <= vref_term;
-            h1_held     <= h1_term;
-            one_held    <= one_term;
+            vref_above  <= 11'(vref_term) + 11'(h1_term);
+            vref_below  <= 11'(vref_term) - 11'(h1_term);
+            one_negated <= -one_term;
             zero_held   <= zero_term;
-            low_term    <= {4'd0, offset} + trim[EL];
-            centre_term <= trim[EC];
-            high_term   <= trim[EH] - {4'd0, offset};
+            low_term    <= 11'({2'd0, offset}) + 11'(trim[EL]);
+            centre_term <= 11'(trim[EC]);
+            high_term   <= 11'(trim[EH]) - 11'({2'd0, offset});
         end
     end
 
     // Cases 0 and 1 sit about the one level, 2 and 3 about the zero level,
     // odd cases above it by h1 and even cases below.
     always_comb begin
-        level_term = case_index[1] ? zero_held : -one_held;
-        tap_term   = case_index[0] ? h1_held : -h1_held;
+        tap_term   = case_index[0] ? vref_above : vref_below;
+        level_term = case_index[1] ? zero_held : one_negated;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) selected <= '0;
-        else        selected <= vref_held + level_term + tap_term;
+        else        selected <= tap_term + level_term;
     end
 
     // Calibration takes h1 and the error offsets out, so that every slicer
     // shares one adder between both modes.
     always_comb begin
-        h1_step     = calibrate ? 12'sd0 : h1_term;
-        error_base  = calibrate ? vref_term : selected;
-        low_step    = calibrate ? trim[EL] : low_term;
-        centre_step = calibrate ? trim[EC] : centre_term;
-        high_step   = calibrate ? trim[EH] : high_term;
+        h1_step     = calibrate ? 10'sd0 : h1_term;
+        error_base  = calibrate ? 11'(vref_term) : selected;
+        low_step    = calibrate ? 11'(trim[EL]) : low_term;
+        centre_step = calibrate ? 11'(trim[EC]) : centre_term;
+        high_step   = calibrate ? 11'(trim[EH]) : high_term;
 
-        next[EP] = saturate(vref_term - h1_step + trim[EP]);
-        next[EN] = saturate(vref_term + h1_step + trim[EN]);
-        next[OP] = saturate(vref_term - h1_step + trim[OP]);
-        next[ON] = saturate(vref_term + h1_step + trim[ON]);
+        data_sum[EP] = vref_term - h1_step + trim[EP];
+        data_sum[EN] = vref_term + h1_step + trim[EN];
+        data_sum[OP] = vref_term - h1_step + trim[OP];
+        data_sum[ON] = vref_term + h1_step + trim[ON];
+        for (int i = EP; i <= ON; i++) next[i] = saturate(11'(data_sum[i]));
         next[EL] = saturate(error_base + low_step);
         next[EC] = saturate(error_base + centre_step);
         next[EH] = saturate(error_base + high_step);
