@@ -51,6 +51,11 @@ export PLACE_DENSITY    = 0.60
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# Left to itself, buffer_ports takes the kit's delay cell (clkdlybuf4s15_1,
+# 0.4 to 0.5 ns at the slow corner) for every port, and the register read
+# crosses two of them.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
+
 # ------------------------------------------------------------------------------
 # Routing
 # ------------------------------------------------------------------------------
