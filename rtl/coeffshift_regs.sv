@@ -226,6 +226,9 @@ module coeffshift_regs (
     // Read back
     // ------------------------------------------------------------------------
 
+    logic [4:0] trim_read;
+    logic [7:0] code_read;
+
     always_comb begin
         reg_rdata = '0;
         case (reg_addr)
@@ -258,12 +261,21 @@ module coeffshift_regs (
             PHASE_WORDS:   reg_rdata = phase_words;
             PRBS_ERRORS:   reg_rdata = prbs_errors;
             default: begin
-                if (reg_addr >= TRIM_FIRST && reg_addr < TRIM_FIRST + 6'd7)
-                    reg_rdata = 16'(signed'(trims[5 * (reg_addr - TRIM_FIRST) +: 5]));
-                else if (reg_addr >= CODE_FIRST && reg_addr < CODE_FIRST + 6'd8)
-                    reg_rdata = {8'd0, codes[8 * (reg_addr - CODE_FIRST) +: 8]};
+                if (reg_addr[5:3] == TRIM_FIRST[5:3])
+                    reg_rdata = 16'(signed'(trim_read));
+                else if (reg_addr[5:3] == CODE_FIRST[5:3])
+                    reg_rdata = {8'd0, code_read};
             end
         endcase
+    end
+
+    // Trims and codes each sit on an eight-aligned block, so the low address
+    // bits pick one directly and the read path holds no subtractor.
+    always_comb begin
+        trim_read = '0;
+        for (int i = 0; i < 7; i++)
+            if (reg_addr[2:0] == 3'(i)) trim_read = trims[5 * i +: 5];
+        code_read = codes[8 * reg_addr[2:0] +: 8];
     end
 
 endmodule
