@@ -73,9 +73,10 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.05
 
-# Repair after the tree and after global routing stops at 0.1 ns of setup
-# slack, which leaves room for the detailed route's parasitics.
-export SETUP_SLACK_MARGIN     = 0.1
+# Repair after the tree and after global routing aims at 0.3 ns of setup
+# slack. At 0.1 ns it stopped short of the register read, which then ended
+# under 0.3 ns after the detailed route.
+export SETUP_SLACK_MARGIN     = 0.3
 
 export POST_FINAL_REPORT_TCL  = $(FLOW_DIR)/corner_reports.tcl
 
