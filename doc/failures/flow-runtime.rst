@@ -565,3 +565,243 @@ route 9 minutes 32 s and 31 minutes 17 s of CPU time against 5 minutes
 (3,288, 1,072, 939, 51, 2 and 0). A sleeping thread waits for a core that
 the sign-off jobs hold, so every parallel region ends late. The setting
 was taken out again, and the flow runs as in the run of 1dc817d.
+
+Register read, code sums and the repair margin
+----------------------------------------------
+
+The bench on main as it stood (56225c0), run with ``taskset -c 4-7
+signoff sim signoff/coeffshift.toml flow`` on four threads (flow-1),
+repeated run 6 above: 25 routability iterations, 0.064 ns at the end of
+the repair after global routing, 3,288, 1,072, 939, 51, 2 and 0
+violations in the first route and 423, 129, 108, 14 and 0 in the route
+after the antenna repair. Its five worst setup paths on clk at the slow
+corner were four register reads, reg_addr to reg_rdata (0.235 to 0.268
+ns), and Vref into the error centres of coeffshift_codes (0.249 ns).
+During the repair after global routing the worst endpoints were the
+checker's count, the register read, LMS stages 3, 4 and 6 and the code
+sums.
+
+Five changes were made, all of them kept:
+
+- LMS stage 4 is split. The half-word extremes of h1 are registered
+  before the word's extremes, the h1 sum and the rebalance counts, so a
+  word's update lands seven cycles after the word instead of six. A
+  restart drops the same five words as before. The module was
+  simulated beside the one of main on 60,000 clk cycles of random words,
+  presets and restarts, with h1 driven near both ends. Every output
+  matched the old module's output one cycle earlier, except in the one or
+  two cycles before each preset, which overwrites the accumulators. The
+  same simulation with the restart dropping six words found 33,099
+  mismatches, so it sees that difference. ``make synth`` rose from 8,703
+  to 8,911 cells.
+- The shared code adders of run 4 and 5 above (8,597 cells with the
+  register).
+- Every code sum is only as wide as its range, 10 bits for vref ± h1 +
+  trim (−79 to 333) and 11 bits for an error centre with its offset (−590
+  to 844), in place of 12. The error centre is formed by one two-input
+  adder from vref + h1, vref − h1 and −one held a cycle before, in place
+  of a three-input sum with two negations. ``make synth`` gives 8,518
+  cells. Both code changes were proved equal to the module of main from
+  reset by k-induction in Yosys (sat -tempinduct on a miter of both, all
+  registers reset to zero). The proof fails when the data sums are cut to
+  9 bits.
+- buffer_ports took the kit's delay cell, sky130_fd_sc_hd__clkdlybuf4s15_1,
+  for all 44 input and 122 output buffers, and repair kept most of them.
+  The register read crossed two (0.44 ns at reg_addr and 0.53 ns at
+  reg_rdata in flow-1). BUFFER_PORTS_ARGS now names buf_4.
+- The repair after the clock tree and after global routing aims at 0.3 ns
+  of setup slack (SETUP_SLACK_MARGIN) in place of 0.1 ns.
+
+The logic bench on the new logic (rtl-1) gave 0 failures in 184 checks of
+31 cases, with 278,318 words and a code latency of 7 words as before, in
+375.7 CPU-s.
+
+The runs below each ran from synthesis. flow-1, flow-2 and flow-3 are
+``signoff sim`` runs on four threads, pinned to the same four cores with
+nothing else on them. A2 and B1 called flow/run.sh with NUM_CORES=2, side
+by side on those four cores, and were timed with /usr/bin/time, so their
+CPU and wall times are not comparable with the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Run
+     - Logic and flow
+     - Threads
+   * - flow-1
+     - main (56225c0)
+     - 4, signoff sim
+   * - A2
+     - stage 4 register, shared and narrow code sums
+     - 2, flow/run.sh
+   * - B1
+     - as A2, and port buffers of buf_4
+     - 2, flow/run.sh
+   * - flow-2
+     - as B1, and repair to 0.3 ns (7ab7bd4)
+     - 4, signoff sim
+   * - flow-3
+     - as flow-2, and GPL_ROUTABILITY_DRIVEN 0
+     - 4, signoff sim
+
+The flow's own figures follow (logs and reports of each run, seconds are
+user and system CPU of each step).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - flow-1
+     - A2
+     - B1
+     - flow-2
+     - flow-3
+   * - cells after synthesis
+     - 9,407
+     - 9,254
+     - 9,254
+     - 9,254
+     - 9,254
+   * - routability iterations
+     - 25
+     - 17
+     - 21
+     - 20
+     - 0
+   * - global placement, CPU-s
+     - 327
+     - 166
+     - 181
+     - 146
+     - 96
+   * - slack after repair at the tree, ns
+     - 0.060
+     - −0.011
+     - 0.089
+     - 0.135
+     - 0.180
+   * - slack after repair at global routing, ns
+     - 0.064
+     - −0.090
+     - 0.063
+     - 0.256
+     - 0.147
+   * - global route, mm
+     - 563
+     - 535
+     - 535
+     - 536
+     - 527
+   * - first route, violations after each pass
+     - 3,288, 1,072, 939, 51, 2, 0
+     - 3,712, 929, 779, 41, 0
+     - 3,393, 976, 657, 21, 0
+     - 3,173, 895, 651, 51, 0
+     - 3,530, 944, 806, 68, 1, 1, 0
+   * - routes after antenna repair
+     - 423, 129, 108, 14, 0
+     - 299, 135, 118, 0, then 18, 7, 5, 0
+     - 480, 162, 125, 0
+     - 355, 140, 149, 0
+     - 261, 86, 56, 1, 1, 0
+   * - detailed route, CPU-s
+     - 3,016
+     - 3,354
+     - 2,639
+     - 2,310
+     - 2,583
+   * - whole run, CPU-s
+     - 4,196.7
+     - 4,368.9
+     - 3,590.2
+     - 3,140.6
+     - 3,399.1
+   * - whole run, wall, s
+     - 1,655.8
+     - 2,686
+     - 2,212
+     - 1,093.4
+     - 1,194.1
+
+The bench's rows came out as below. Every run met every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - flow-1
+     - A2
+     - B1
+     - flow-2
+     - flow-3
+   * - route_violations
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - antenna_violations
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - setup_slack_slow_ns
+     - 0.235
+     - 0.089
+     - 0.195
+     - 0.407
+     - 0.163
+   * - hold_slack_slow_ns
+     - 0.298
+     - 0.301
+     - 0.171
+     - 0.208
+     - 0.218
+   * - setup_slack_fast_ns
+     - 1.046
+     - 1.060
+     - 1.179
+     - 1.163
+     - 1.126
+   * - hold_slack_fast_ns
+     - 0.100
+     - 0.103
+     - 0.045
+     - 0.044
+     - 0.032
+
+The new logic alone (A2) moved the placement, and its five worst paths
+were all register reads from reg_addr[0], 0.089 to 0.265 ns. The port
+buffers (B1) brought the worst read to 0.195 ns. Its fifth worst path was
+LMS stage 4 into the new register (0.329 ns). The repair margin let the
+repair after global routing end at 0.256 ns, with lms.vref[12] its worst
+endpoint, in place of 0.063 ns, and flow-2 ends at 0.407 ns, again on the
+register read (reg_addr[4] to reg_rdata[2]), with its five worst paths
+all register reads. Hold at the fast corner fell from 0.100 to 0.044 ns
+once the input ports no longer passed a delay cell. Its worst paths
+there start at the clk reset synchroniser. The first route of every new
+run ended after five passes against six, and flow-2 spent 2,310 CPU-s in
+the detailed router against 3,016. A2 needed a third route, because one
+net still broke an antenna rule after the second.
+
+flow-3 took back the placement without the routability loop on top of
+flow-2. Global placement fell from 146 to 96 CPU-s, but the router needed
+seven passes in the first route and six after the antenna repair, so the
+whole run cost 3,399 CPU-s and 1,194 s against 3,141 CPU-s and 1,093 s.
+The repair after global routing ended at 0.147 ns on reg_rdata[1], and
+the run at 0.163 ns, with all five worst paths register reads from
+reg_addr[0]. It is not kept, and the routability loop stays.
+
+flow-2's settings are committed, and a project row now asks the bench for
+at least 0.3 ns of setup slack at the slow corner (flow_setup_slow_room in
+signoff/coeffshift.toml). The register read holds the worst slow paths in
+every run of this section. It lies in coeffshift_regs, whose read mux of
+the whole block's state runs from the reg_addr pins to the reg_rdata pins
+within 5.4 ns, so a placement that spreads that mux takes the slack below
+0.3 ns again. Against flow-1 the bench spends 1,056 CPU-s and 562 s less,
+mostly in the detailed router (2,310 against 3,016 CPU-s) and in global
+placement (146 against 327 CPU-s).
