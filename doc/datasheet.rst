@@ -483,17 +483,21 @@ delay, adapts h1, the one and zero levels and Vref by log-log LMS, and sets the 
 a known pattern. Its training sequence, adaptation table and time-outs are given in
 doc/logic.rst. The logic bench (rtl) runs it in Icarus around the model of each corner, and the
 blocks and lane benches train it in Icarus on the model of their own corner before the lane runs
-with its codes. Yosys maps it to 8,703 sky130_fd_sc_hd cells and 83,793 µm² of cell area
+with its codes. Yosys maps it to 8,518 sky130_fd_sc_hd cells and 83,270 µm² of cell area
 (``make synth``).
 
 The stock OpenROAD flow scripts place and route it for sky130hd from flow/config.mk and
-flow/coeffshift_ctrl.sdc (``make flow``, bench flow) on a die of 490 × 490 µm at 40 %
-utilisation, with 10,262 cells besides fill and taps. clk (125 MHz) and rx_clk (250 MHz) come
-from different sources with no fixed phase, so they are asynchronous. The FIFO's Gray pointers, its
-memory read and its overflow flag are the only paths between them, each bounded by a maximum delay
-on the datapath. Timing is checked at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty views with a
-5 % derate. The kit has no Liberty view at 1.71 V and 125 °C, and ss_100C_1v60 is its nearest slow
-view. The slacks are in the results table of section 9.
+flow/coeffshift_ctrl.sdc (``make flow``, bench flow) on a die of 490 × 490 µm at 40 % utilisation,
+with 9,928 cells besides fill and taps in run flow-2 of doc/failures/flow-runtime.rst. clk (125
+MHz) and rx_clk (250 MHz) come from different sources with no fixed phase, so they are
+asynchronous. The FIFO's Gray pointers, its memory read and its overflow flag are the only paths
+between them, each bounded by a maximum delay on the datapath. Timing is checked at the kit's
+ss_100C_1v60 and ff_n40C_1v95 Liberty views with a 5 % derate. The kit has no Liberty view at 1.71
+V and 125 °C, and ss_100C_1v60 is its nearest slow view. The slacks in the results table of section
+9 come from the netlist before the LMS register and the code sums of doc/failures/flow-runtime.rst.
+The bench on the present netlist and settings (flow-2) gave 0.407 ns of setup and 0.208 ns of hold
+slack at the slow corner, 1.163 ns and 0.044 ns at the fast one, with no routing or antenna
+violation. The project's own row asks for at least 0.3 ns of setup slack at the slow corner.
 
 9. Results
 ==========

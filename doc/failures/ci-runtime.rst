@@ -261,14 +261,15 @@ The run of 1dc817d is 100 CPU-minutes over the budget, and the other run
 150. The levers left, with what their own runs measured or what an
 estimate from them gives:
 
-- The flow's placement, once the slow setup slack has room. Placement
-  without the routability loop took 86 to 162 CPU-s against 300, and the
-  shared code adders cut the global route from 563 to 530 mm, but both
-  moved the slow setup slack after global routing below zero. The
-  register after LMS stage 4's min/max that the logic work adds is meant
-  to give that room. The detailed router, two thirds of the flow, follows
-  the amount of wiring, so a smaller LMS (46 % of the cells) is the larger
-  lever there.
+- The flow's placement. The register after LMS stage 4's min/max, the
+  shared and narrowed code sums, port buffers without the delay cell and
+  a repair margin of 0.3 ns took the flow bench on four threads from
+  4,197 to 3,141 CPU-s and its slow setup slack from 0.235 to 0.407 ns
+  (flow-runtime.rst). Placement without the routability loop then cost
+  more in the detailed router than it saved (3,399 CPU-s) and left 0.163
+  ns, so the loop stays. The detailed router, two thirds of the flow,
+  follows the amount of wiring, so a smaller LMS (46 % of the cells) is
+  the larger lever there.
 - The lane's step limit, once the delay line has full-swing loads
   (DR-25, DR-45): a 20 ps limit would cut the lane's time points by about
   a fifth, some 700 CPU-s over three corners.
