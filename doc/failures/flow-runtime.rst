@@ -588,9 +588,11 @@ Five changes were made, all of them kept:
   word's update lands seven cycles after the word instead of six. A
   restart drops the same five words as before. The module was
   simulated beside the one of main on 60,000 clk cycles of random words,
-  presets and restarts, with h1 driven near both ends. Every output
-  matched the old module's output one cycle earlier, except in the one or
-  two cycles before each preset, which overwrites the accumulators. The
+  presets and restarts, with h1 driven near both ends. h1, one, zero,
+  Vref, apply and out_of_range matched the old module's one cycle
+  earlier, except in the one or two cycles before each preset, which
+  overwrites the accumulators, and the case outputs matched cycle by
+  cycle. The
   same simulation with the restart dropping six words found 33,099
   mismatches, so it sees that difference. ``make synth`` rose from 8,703
   to 8,911 cells.
@@ -617,8 +619,11 @@ The logic bench on the new logic (rtl-1) gave 0 failures in 184 checks of
 375.7 CPU-s.
 
 The runs below each ran from synthesis. flow-1, flow-2 and flow-3 are
-``signoff sim`` runs on four threads, pinned to the same four cores with
-nothing else on them. A2 and B1 called flow/run.sh with NUM_CORES=2, side
+``signoff sim`` runs on four threads, pinned to the same four cores.
+During flow-1's global routing and first detailed route a one-thread
+Icarus simulation ran unpinned for ten minutes, so part of flow-1's CPU
+and wall time may be that load. The router's pass and violation counts
+do not depend on it. A2 and B1 called flow/run.sh with NUM_CORES=2, side
 by side on those four cores, and were timed with /usr/bin/time, so their
 CPU and wall times are not comparable with the others.
 
@@ -803,5 +808,5 @@ every run of this section. It lies in coeffshift_regs, whose read mux of
 the whole block's state runs from the reg_addr pins to the reg_rdata pins
 within 5.4 ns, so a placement that spreads that mux takes the slack below
 0.3 ns again. Against flow-1 the bench spends 1,056 CPU-s and 562 s less,
-mostly in the detailed router (2,310 against 3,016 CPU-s) and in global
-placement (146 against 327 CPU-s).
+mostly in the detailed router (2,310 against 3,016 CPU-s, with one pass
+fewer in each route) and in global placement (146 against 327 CPU-s).
