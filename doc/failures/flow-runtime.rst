@@ -621,7 +621,7 @@ The logic bench on the new logic (rtl-1) gave 0 failures in 184 checks of
 The runs below each ran from synthesis. flow-1, flow-2 and flow-3 are
 ``signoff sim`` runs on four threads, pinned to the same four cores.
 During flow-1's global routing and first detailed route a one-thread
-Icarus simulation ran unpinned for ten minutes, so part of flow-1's CPU
+Icarus simulation ran unpinned for about twelve minutes, so part of flow-1's CPU
 and wall time may be that load. The router's pass and violation counts
 do not depend on it. A2 and B1 called flow/run.sh with NUM_CORES=2, side
 by side on those four cores, and were timed with /usr/bin/time, so their
