@@ -532,19 +532,18 @@ doc/logic.rst. The logic bench (rtl) runs it in Icarus around the model of each 
 blocks and lane benches train it in Icarus on the model of their own corner before the lane runs
 with its codes. The lane and back-end benches send the bits of its PRBS7 generator, which
 tb/pattern_words.py reads from the pattern port in Icarus, and these equal bench::prbs7 from seed
-0x7f (tests/test_pattern_words.py). Yosys maps it to 9,727 sky130_fd_sc_hd cells and 93,995 µm² of cell area
-(``make synth``).
+0x7f (tests/test_pattern_words.py). Yosys maps it to 9,370 sky130_fd_sc_hd cells and 92,770 µm² of
+cell area (``make synth``).
 
 The stock OpenROAD flow scripts place and route it for sky130hd from flow/config.mk and
-flow/coeffshift_ctrl.sdc (``make flow``, bench flow) on a die of 490 × 490 µm at 40 %
-utilisation, with 10,262 cells besides fill and taps. clk (125 MHz) and rx_clk (250 MHz) come
-from different sources with no fixed phase, so they are asynchronous. The FIFO's Gray pointers, its
-memory read, its overflow flag and that flag's clear are the only paths between them, each bounded by a maximum delay
-on the datapath. Timing is checked at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty views with a
-5 % derate. The kit has no Liberty view at 1.71 V and 125 °C, and ss_100C_1v60 is its nearest slow
-view. The slacks are in the results table of section 9. They and the flow's cell count come from a
-run before the PRBS7 generator, the checker's lock and the settings taken at training start
-were added, which Yosys maps to about 1,000 more cells.
+flow/coeffshift_ctrl.sdc (``make flow``, bench flow) on a die of 490 × 490 µm at 40 % utilisation.
+clk (125 MHz) and rx_clk (250 MHz) come from different sources with no fixed phase, so they are
+asynchronous. The FIFO's Gray pointers, its memory read, its overflow flag and that flag's clear
+are the only paths between them, each bounded by a maximum delay on the datapath. Timing is checked
+at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty views with a 5 % derate. The kit has no Liberty
+view at 1.71 V and 125 °C, and ss_100C_1v60 is its nearest slow view. The slacks are in the results
+table of section 9, and the project's own row asks for at least 0.3 ns of setup slack at the slow
+corner. FLOWFIGURES
 
 9. Results
 ==========
