@@ -440,6 +440,7 @@ module coeffshift_lms (
     logic signed [13:0]       zero_sums [3];
     logic [12:0]              vref_sums [3];
     logic signed [12:0]       h1_value, h1_next;
+    logic                     below_low, above_high;
     logic signed [14:0]       active;
     logic                     in_range;
 
@@ -454,13 +455,20 @@ module coeffshift_lms (
             vref_sums[q] = 13'($signed({2'b00, vref}) + third_vref_moves[q]);
         end
 
-        h1_value = $signed({2'b00, h1});
+        // Each limit test is split at bit 6, so that it is two short
+        // comparisons and a select rather than one 13-bit carry chain in the
+        // loop from h1 back to h1.
+        h1_value  = $signed({2'b00, h1});
+        below_low = $signed(h1_value[12:6]) < $signed(third_h1_low_limit[12:6])
+                 || (h1_value[12:6] == third_h1_low_limit[12:6]
+                     && h1_value[5:0] < third_h1_low_limit[5:0]);
+        above_high = $signed(h1_value[12:6]) > $signed(third_h1_high_limit[12:6])
+                  || (h1_value[12:6] == third_h1_high_limit[12:6]
+                      && h1_value[5:0] > third_h1_high_limit[5:0]);
         if (h1[10])
-            h1_next = (h1_value > third_h1_high_limit) ? third_h1_ceiling
-                                                       : h1_value + third_h1_move;
+            h1_next = above_high ? third_h1_ceiling : h1_value + third_h1_move;
         else
-            h1_next = (h1_value < third_h1_low_limit) ? third_h1_floor
-                                                      : h1_value + third_h1_move;
+            h1_next = below_low ? third_h1_floor : h1_value + third_h1_move;
 
         // No saturation of a level or of Vref can occur within the word.
         active   = third_level_one ? 15'(one) : 15'(zero);
