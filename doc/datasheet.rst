@@ -532,7 +532,7 @@ doc/logic.rst. The logic bench (rtl) runs it in Icarus around the model of each 
 blocks and lane benches train it in Icarus on the model of their own corner before the lane runs
 with its codes. The lane and back-end benches send the bits of its PRBS7 generator, which
 tb/pattern_words.py reads from the pattern port in Icarus, and these equal bench::prbs7 from seed
-0x7f (tests/test_pattern_words.py). Yosys maps it to 9,370 sky130_fd_sc_hd cells and 92,770 µm² of
+0x7f (tests/test_pattern_words.py). Yosys maps it to 9,342 sky130_fd_sc_hd cells and 92,442 µm² of
 cell area (``make synth``).
 
 The stock OpenROAD flow scripts place and route it for sky130hd from flow/config.mk and
@@ -543,7 +543,9 @@ are the only paths between them, each bounded by a maximum delay on the datapath
 at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty views with a 5 % derate. The kit has no Liberty
 view at 1.71 V and 125 °C, and ss_100C_1v60 is its nearest slow view. The slacks are in the results
 table of section 9, and the project's own row asks for at least 0.3 ns of setup slack at the slow
-corner. FLOWFIGURES
+corner. The run with the present logic gave 0.198 ns of setup and 0.282 ns of hold slack at the slow
+corner and 1.132 ns and 0.044 ns at the fast one, with no routing or antenna violation (run merged-3
+of doc/failures/flow-runtime.rst), so that row stands in signoff/pending.
 
 9. Results
 ==========

@@ -810,3 +810,49 @@ within 5.4 ns, so a placement that spreads that mux takes the slack below
 0.3 ns again. Against flow-1 the bench spends 1,056 CPU-s and 562 s less,
 mostly in the detailed router (2,310 against 3,016 CPU-s, with one pass
 fewer in each route) and in global placement (146 against 327 CPU-s).
+
+With the PRBS7 generator, the failure flags and the settings taken at training start
+--------------------------------------------------------------------------------------
+
+The logic of the generator, the checker's lock, the failure flags and the
+training settings sampled at the start of a training added about 1,000
+cells to the netlist of flow-2 above, and the flow settings of flow-2 no
+longer held 0.3 ns. Three ``signoff sim`` runs of the merged logic
+followed, the first two on four threads and the third on eight, as CI
+runs it. Every run had 0 routing and antenna violations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 14 30
+
+   * - Run
+     - Logic
+     - Setup, slow, ns
+     - Worst paths
+   * - merged-1
+     - flow-2's logic with the generator, checker, flags and sampled
+       settings, 9,584 cells after synthesis
+     - −0.490
+     - register read, reg_addr[3] to reg_rdata[1], through the subtractors
+       that turned the address into a trim or code index
+   * - merged-2
+     - trims and codes picked by the low address bits, 9,370 cells
+     - −1.050
+     - h1's limit test in the LMS update, mapped to a ripple of eight maj3
+       cells (0.66 ns each) in the loop from h1 back to h1
+   * - merged-3
+     - h1's limit tests split at bit 6 into two short comparisons and a
+       select, 9,342 cells
+     - 0.198
+     - LMS stage 1, word_in_block against DROP into the kept steps (0.198
+       to 0.236 ns); the rx_clk reset recovery into the packer next (0.282)
+
+merged-3 meets every locked flow row (hold 0.282 ns slow and 0.044 ns
+fast, setup 1.132 ns fast) but not the project's own 0.3 ns, which stands
+in signoff/pending with this figure. Its worst paths are spread over
+stage 1 of the LMS update and the rx_clk reset's release, so no single
+change was found to close the rest here. A registered "past DROP" flag
+beside the block counter would take the comparison off the stage 1 path,
+and the reset release into the packer is next. On eight threads the run
+took 5,260 CPU-s and 1,215 s, against 3,141 CPU-s and 1,093 s for flow-2
+on four threads.
