@@ -627,9 +627,10 @@ about 41 CPU seconds a corner.
 
 ``make synth``, part of ``make build``, maps coeffshift_ctrl to sky130_fd_sc_hd with Yosys
 (read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. It
-gives 9,727 cells and 93,995 µm² of cell area, against 8,703 cells and 83,793 µm² before the
-generator, the checker's lock and the settings taken at training start. Most of the difference
-is the second copy of the training settings.
+gives 9,342 cells and 92,442 µm² of cell area with the narrower code sums, the LMS register
+after stage 4, the register read without subtractors and h1's split limit tests. The generator,
+the checker's lock and the settings taken at training start added about 1,000 cells, most of
+them the second copy of the training settings.
 
 The stock OpenROAD flow (``flow/run.sh``, signoff bench flow) places and routes the block with the
 constraints of ``flow/coeffshift_ctrl.sdc`` and times it at ss_100C_1v60 and ff_n40C_1v95 with a
