@@ -551,12 +551,13 @@ of doc/failures/flow-runtime.rst), so that row stands in signoff/pending.
 ==========
 
 The figures of the following table come from one run of ``.ci/run`` (that is ``make test``) on a
-clean clone of commit b889d51 with an empty HOME on 2026-12-21, which took 55.6 minutes of wall time
-and 358.9 CPU-minutes on 8 cores and ended SIGNOFF OPEN on coeffshift.toml (38 of 39 rows met, the
-open one tail_vmargin, whose tail equaliser is not built yet, and 5 of 5 faults caught) and SIGNOFF
-PASS on slicer_pair.toml. The commits after it only take out the flow's passive OpenMP wait, which
-the clean-clone run of 1dc817d did not have either, with the same flow figures, raise the cal
-bench's time limit and change documents. Both slicer pairs
+clean clone of commit 16e63b5 with an empty HOME on 2026-12-21, which took 50.3 minutes of wall time
+and 332.2 CPU-minutes on 8 cores and ended SIGNOFF OPEN on coeffshift.toml (38 of 40 rows met, 5 of
+5 faults caught) and SIGNOFF PASS on slicer_pair.toml. The two open rows are tail_vmargin, whose
+tail equaliser is not built yet, and the project's own 0.3 ns of setup slack at the flow's slow
+corner (0.198 ns, with the locked row at 0 met). The lane's margin and the model's are read at each
+comparator's own decision point (DR-35), 3 to 4 mV above the figures of the run of b889d51, which
+read them from zero. The commits after 16e63b5 change documents only. Both slicer pairs
 of the lane are the drawn pair (layout/slicer_pair.tcl),
 simulated from Magic's extracted netlist with capacitance only and its parallel fingers merged
 (doc/extraction.rst). Every other block is a schematic in ngspice with junction areas and estimated
@@ -591,21 +592,21 @@ of the design review, and the others are the specification's.
      - lane, extracted pair
    * - Inner vertical margin, lane, mV
      - ≥ 30 at ss_hot
-     - 75.2
-     - 85.8
-     - 71.1
+     - 78.1
+     - 89.6
+     - 74.2
      - lane, extracted pair
    * - Inner vertical margin, model, mV
      -
-     - 76.9
-     - 87.4
-     - 72.5
+     - 79.9
+     - 91.2
+     - 75.6
      - model on the lane bench's block runs
    * - Model against lane on the margin, %
      - ≤ 20
-     - 2.3
+     - 2.2
      - 1.9
-     - 2.0
+     - 1.9
      - lane and model
    * - Error bits off their even bit (DR-1)
      - 0 (project)
@@ -616,7 +617,7 @@ of the design review, and the others are the specification's.
    * - Receive energy, pJ/bit (vtt excluded)
      - ≤ 10 at tt
      - 6.00
-     - 5.26
+     - 5.27
      - 6.82
      - lane, extracted pair
    * - Termination power from vtt, mW
@@ -657,15 +658,15 @@ of the design review, and the others are the specification's.
      - lane, extracted pair
    * - Lane transient, CPU-s a bit
      - ≤ 1.5 (budget, DR-16)
-     - 4.29
-     - 4.15
-     - 4.79
+     - 3.82
+     - 3.68
+     - 4.20
      - lane
    * - Lane bench, CPU-s
      - ≤ 720 (budget)
-     - 1,245
-     - 1,179
-     - 1,371
+     - 1,075
+     - 1,012
+     - 1,178
      - lane
    * - Energy, all ones against all zeros, pJ/bit
      - ≤ 0.5 apart (project)
@@ -789,14 +790,14 @@ of the design review, and the others are the specification's.
      - blocks, .noise at the switching points, schematic
    * - h1 settling, words
      - ≤ 20,000
-     - 926
-     - 8,288
-     - 8,302
+     - 5,226
+     - 8,189
+     - 8,445
      - logic trained on the model of the block runs
    * - h1 error after settling, LSB
      - ≤ 2
-     - 0.92
-     - 1.01
+     - 0.91
+     - 0.99
      - 1.05
      - logic trained on the model of the block runs
    * - Trained dly_code
@@ -813,7 +814,7 @@ of the design review, and the others are the specification's.
      - model, with the measured noise and jitter above
    * - Logic bench failed checks (checks)
      - 0
-     - 0 (184)
+     - 0 (214)
      -
      -
      - rtl, Icarus
@@ -842,26 +843,26 @@ of the design review, and the others are the specification's.
      -
      - flow, OpenROAD, 5 % derate
    * - Setup slack, slow, ns (flow)
-     - ≥ 0
-     - 0.235
+     - ≥ 0 (≥ 0.3, project)
+     - 0.198
      -
      -
      - flow, OpenROAD, 5 % derate
    * - Hold slack, slow, ns (flow)
      - ≥ 0
-     - 0.298
+     - 0.282
      -
      -
      - flow, OpenROAD, 5 % derate
    * - Setup slack, fast, ns (flow)
      - ≥ 0
-     - 1.046
+     - 1.132
      -
      -
      - flow, OpenROAD, 5 % derate
    * - Hold slack, fast, ns (flow)
      - ≥ 0
-     - 0.100
+     - 0.044
      -
      -
      - flow, OpenROAD, 5 % derate
@@ -980,13 +981,15 @@ full-scale current at every code, because its units are steered rather than swit
 signoff/pending lists every item that is not met, with its best figure, and CI prints it. At this
 release it holds the following.
 
-- The whole CI run misses the 30 minutes and 200 CPU-minutes that it aims at (DR-48): 55.6
-  minutes of wall time and 358.9 CPU-minutes on 8 cores in the run above, 44.6 minutes and 300.1
-  CPU-minutes in the run of 1dc817d, whose benches cost about a sixth less CPU time on the same
-  netlists. The lane's transient took 4.15 to 4.79 CPU-s a bit against the 1.5 of DR-16, the lane
-  bench 1,179 to 1,371 CPU-s a corner against its 720, the back-end bench 496 to 735 against its
-  120, a trim sample 37 to 71 (51 on average) against its 40, and the flow 31.6 minutes of wall
-  time against its 15 (doc/failures/ci-runtime.rst).
+- The whole CI run misses the 30 minutes and 200 CPU-minutes that it aims at (DR-48): 50.3
+  minutes of wall time and 332.2 CPU-minutes on 8 cores in the run above, 44.6 minutes and 300.1
+  CPU-minutes in the run of 1dc817d, before the logic's generator, flags and sampled settings. In
+  the run above the lane's transient took 3.68 to 4.20 CPU-s a bit against the 1.5 of DR-16, the
+  lane bench 1,012 to 1,178 CPU-s a corner against its 720, the back-end bench 445 to 624 against
+  its 120, a trim sample 33 to 53 (40.5 on average) against its 40, and the flow 32.2 minutes of
+  wall time against its 15 (doc/failures/ci-runtime.rst).
+- The flow's setup slack at the slow corner is 0.198 ns against the project's own 0.3 ns, with the
+  locked row at 0 met (doc/failures/flow-runtime.rst).
 - The inner margin with the tail equaliser (tail_vmargin, at least 90 mV at every corner) waits
   for the tail equaliser, which is not built yet.
 - The clk_even duty error exceeds its 10 ps budget at two crossed corners outside CI (−14.8 ps at

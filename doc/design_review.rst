@@ -420,7 +420,9 @@ table keeps each one with the test or run that covers it, and the status says wh
        runs), the flow on every core with global routing kept off met1 and met2, unit tests beside
        the sign-off, both configurations at once with two jobs a core, a time limit for every
        bench. doc/failures/ci-runtime.rst gives each change and its saving.
-     - .ci/run on a clean clone of 93704c7: 59.9 minutes of wall time and 390.3 CPU-minutes on 8 cores.
+     - .ci/run on a clean clone, exit 0 each time: 59.9 minutes of wall time and 390.3 CPU-minutes
+       on 8 cores for 93704c7, 44.6 and 300.1 for 1dc817d, 50.3 and 332.2 for 16e63b5 (with the
+       logic's generator, flags and sampled settings); the budget is now 200 CPU-minutes (DR-48).
      - open, listed in signoff/pending (ci-time and the bench budgets)
 
 6. Review of the tail equaliser and energy plan

@@ -254,18 +254,79 @@ more than most single changes of this round save. The cal bench grew from
 reruns in its faults. The flow's passive wait is taken out again
 (flow-runtime.rst), so the flow runs as in the run of 1dc817d.
 
+With the PRBS7 generator, the failure flags and the decision point
+------------------------------------------------------------------
+
+The clean-clone run of 16e63b5 carried the logic's PRBS7 generator and
+locking checker, the failure flags, the settings taken at training start,
+the LMS register after stage 4, the narrower code sums, the flow's port
+buffers and 0.3 ns repair target (flow-runtime.rst), and the lane's
+margin read at each comparator's own decision point. It took 50.3
+minutes of wall time and 332.2 CPU-minutes, exit 0, the main sign-off
+2,403 s and the five faults 553 s. Its benches took 17,124 CPU-s in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Bench
+     - CPU-s, 1dc817d
+     - CPU-s, 16e63b5
+   * - flow (8 threads)
+     - 3,920
+     - 4,853
+   * - lane
+     - 3,203
+     - 3,264
+   * - trim
+     - 2,446
+     - 2,427
+   * - backend
+     - 1,640
+     - 1,653
+   * - blocks (with the flip check)
+     - 1,550
+     - 1,575
+   * - aperture (with the noise check)
+     - 1,305
+     - 1,355
+   * - cal
+     - 323
+     - 720
+   * - pattern
+     - 484
+     - 500
+   * - rtl
+     - 308
+     - 402
+   * - dac, delay, slicer, channel, reset
+     - 363
+     - 375
+
+The flow grew by 933 CPU-s and its wall time from 27.7 to 32.2 minutes.
+About 1,000 more cells of logic took its first route from five passes
+back to six, and on eight threads the same layout cost 5,260 CPU-s alone
+against 3,141 on four threads for the smaller logic, so the flow's
+threads are a lever of their own. The cal bench carries the slicer trip
+points (as in the run of b889d51), and the rtl bench its eight new cases.
+
 What would close the rest
 -------------------------
 
-The run of 1dc817d is 100 CPU-minutes over the budget, and the other run
-150. The levers left, with what their own runs measured or what an
+The run of 1dc817d is 100 CPU-minutes over the budget, that of 16e63b5
+132. The levers left, with what their own runs measured or what an
 estimate from them gives:
 
+- The flow's threads. The merged logic's flow took 5,260 CPU-s on eight
+  threads and the smaller logic 3,141 on four, each alone on the
+  machine. Fewer threads than cores lengthen the whole run's critical
+  path unless the flow starts first.
 - The flow's placement. The register after LMS stage 4's min/max, the
   shared and narrowed code sums, port buffers without the delay cell and
   a repair margin of 0.3 ns took the flow bench on four threads from
   4,197 to 3,141 CPU-s and its slow setup slack from 0.235 to 0.407 ns
-  (flow-runtime.rst). Placement without the routability loop then cost
+  (flow-runtime.rst), before the generator, flags and sampled settings
+  brought it back to 0.198 ns. Placement without the routability loop then cost
   more in the detailed router than it saved (3,399 CPU-s) and left 0.163
   ns, so the loop stays. The detailed router, two thirds of the flow,
   follows the amount of wiring, so a smaller LMS (46 % of the cells) is

@@ -20,13 +20,18 @@ update adds a word with a single set bit and needs no multiplier or shifter.
 ## 1. Results
 
 The figures below come from one run of `.ci/run` (that is `make test`) on a clean clone of commit
-b889d51 with an empty HOME on 2026-12-21, which took 55.6 minutes of wall time and 358.9 CPU-minutes
-on 8 cores and ended SIGNOFF OPEN on coeffshift.toml (38 of 39 rows met, the open one tail_vmargin,
-whose tail equaliser is not built yet, and 5 of 5 faults caught) and SIGNOFF PASS on
-slicer_pair.toml. The commits after it only take out the flow's passive OpenMP wait, which the
-clean-clone run of 1dc817d did not have either (same flow figures, 44.6 minutes and 300.1
-CPU-minutes), raise the cal bench's time limit and change documents. Both slicer pairs of the lane are the drawn pair (layout/slicer_pair.tcl),
-simulated from Magic's extracted netlist with capacitance only and its parallel fingers merged
+16e63b5 with an empty HOME on 2026-12-21, which took 50.3 minutes of wall time and 332.2 CPU-minutes
+on 8 cores and ended SIGNOFF OPEN on coeffshift.toml (38 of 40 rows met, 5 of 5 faults caught) and
+SIGNOFF PASS on slicer_pair.toml. The two open rows are tail_vmargin, whose tail equaliser is not
+built yet, and the project's own 0.3 ns of setup slack at the flow's slow corner (0.198 ns, with the
+locked row at 0 met). Against the run before (b889d51) the logic gained its PRBS7 generator, the
+checker's lock, the failure flags and the settings taken at training start, and the lane's margin
+and the model's are now read at each comparator's own decision point (DR-35), which raises both by 3
+to 4 mV. The training's figures moved with the logic (h1 settles at 5,226 words at tt against 926,
+and the trained codes at ss_hot moved the lane's energy there from 5.26 to 5.27 pJ/bit), the flow's
+with its netlist, and every other design figure is as before. The commits after 16e63b5 change
+documents only. Both slicer pairs of the lane are the drawn pair (layout/slicer_pair.tcl), simulated
+from Magic's extracted netlist with capacitance only and its parallel fingers merged
 (doc/extraction.rst). Every other block is a schematic in ngspice with junction areas and estimated
 wire loads, and the estimates of the undrawn slicers and DACs follow the drawn pair's extraction.
 The pair's own bench runs on signoff's extraction of the pair with its parallel fingers merged in
@@ -44,19 +49,19 @@ of the design review, and the others are the specification's.
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors (compared bits) | 0 | 0 (144) | 0 (144) | 0 (144) | lane, extracted pair |
-| Inner vertical margin, lane, mV | ≥ 30 at ss_hot | 75.2 | 85.8 | 71.1 | lane, extracted pair |
-| Inner vertical margin, model, mV |  | 76.9 | 87.4 | 72.5 | model on the lane bench's block runs |
-| Model against lane on the margin, % | ≤ 20 | 2.3 | 1.9 | 2.0 | lane and model |
+| Inner vertical margin, lane, mV | ≥ 30 at ss_hot | 78.1 | 89.6 | 74.2 | lane, extracted pair |
+| Inner vertical margin, model, mV | | 79.9 | 91.2 | 75.6 | model on the lane bench's block runs |
+| Model against lane on the margin, % | ≤ 20 | 2.2 | 1.9 | 1.9 | lane and model |
 | Error bits off their even bit (DR-1) | 0 (project) | 0 | 0 | 0 | lane, extracted pair |
-| Receive energy, pJ/bit (vtt excluded) | ≤ 10 at tt | 6.00 | 5.26 | 6.82 | lane, extracted pair |
+| Receive energy, pJ/bit (vtt excluded) | ≤ 10 at tt | 6.00 | 5.27 | 6.82 | lane, extracted pair |
 | Termination power from vtt, mW |  | 34.5 | 30.0 | 39.2 | lane, extracted pair |
 | Comparator kick at the aperture, median, mV |  | −108.4 | −102.6 | −128.2 | lane, extracted pair |
 | Pad kick at the aperture, mV |  | −9.2 | −8.8 | −12.1 | aperture, extracted pair |
 | Slicer aperture after clk_even, ps | −50 to 50 (project) | 23.4 | 33.3 | 17.7 | aperture, extracted pair |
 | Offset of the +h1 data slicer at its aperture, mV | ±8 (project) | −0.79 | 0.01 | −1.44 | aperture, extracted pair |
 | clk_even edge against the model's instant, ps |  | 0.9 | 0.1 | 1.2 | lane, extracted pair |
-| Lane transient, CPU-s a bit | ≤ 1.5 (budget, DR-16) | 4.29 | 4.15 | 4.79 | lane |
-| Lane bench, CPU-s | ≤ 720 (budget) | 1,245 | 1,179 | 1,371 | lane |
+| Lane transient, CPU-s a bit | ≤ 1.5 (budget, DR-16) | 3.82 | 3.68 | 4.20 | lane |
+| Lane bench, CPU-s | ≤ 720 (budget) | 1,075 | 1,012 | 1,178 | lane |
 | Energy, all ones against all zeros, pJ/bit | ≤ 0.5 apart (project) | 5.786 against 5.702 | |  | pattern, extracted pair |
 | Channel loss at 1 GHz, dB | 10 to 10.5 | 10.24 |  |  | channel model |
 | h1 range, mV | ≥ 120 | 189.7 | 179.7 | 199.4 | dac, schematic |
@@ -77,38 +82,39 @@ of the design review, and the others are the specification's.
 | Slicer input-referred noise, mV rms |  | 0.73 | 0.81 | 0.68 | blocks, .noise frozen in integration, extracted pair |
 | Noise check, fitted against applied | | 1.02 | 0.86 | 0.83 | aperture, seeded transient, extracted pair |
 | clk_even random jitter, ps rms |  | 1.03 | 1.24 | 0.97 | blocks, .noise at the switching points, schematic |
-| h1 settling, words | ≤ 20,000 | 926 | 8,288 | 8,302 | logic trained on the model of the block runs |
-| h1 error after settling, LSB | ≤ 2 | 0.92 | 1.01 | 1.05 | logic trained on the model of the block runs |
+| h1 settling, words | ≤ 20,000 | 5,226 | 8,189 | 8,445 | logic trained on the model of the block runs |
+| h1 error after settling, LSB | ≤ 2 | 0.91 | 0.99 | 1.05 | logic trained on the model of the block runs |
 | Trained dly_code |  | 37 | 43 | 21 | logic trained on the model of the block runs |
 | Timing margin at 1e-12 (estimate), UI | ≥ 0.3 (stretch) | 0.785 | 0.772 | 0.790 | model, with the measured noise and jitter above |
-| Logic bench failed checks (checks) | 0 | 0 (184) | | | rtl, Icarus |
+| Logic bench failed checks (checks) | 0 | 0 (214) | |  | rtl, Icarus |
 | Offset beyond the trim range flagged | 1 | 1 |  |  | rtl, Icarus |
 | Outputs unknown after reset | 0 | 0 |  |  | reset, Icarus |
 | Routing violations (flow) | 0 | 0 |  |  | flow, OpenROAD, 5 % derate |
 | Antenna violations (flow) | 0 | 0 |  |  | flow, OpenROAD, 5 % derate |
-| Setup slack, slow, ns (flow) | ≥ 0 | 0.235 |  |  | flow, OpenROAD, 5 % derate |
-| Hold slack, slow, ns (flow) | ≥ 0 | 0.298 |  |  | flow, OpenROAD, 5 % derate |
-| Setup slack, fast, ns (flow) | ≥ 0 | 1.046 |  |  | flow, OpenROAD, 5 % derate |
-| Hold slack, fast, ns (flow) | ≥ 0 | 0.100 |  |  | flow, OpenROAD, 5 % derate |
+| Setup slack, slow, ns (flow) | ≥ 0 (≥ 0.3, project) | 0.198 | |  | flow, OpenROAD, 5 % derate |
+| Hold slack, slow, ns (flow) | ≥ 0 | 0.282 | |  | flow, OpenROAD, 5 % derate |
+| Setup slack, fast, ns (flow) | ≥ 0 | 1.132 | |  | flow, OpenROAD, 5 % derate |
+| Hold slack, fast, ns (flow) | ≥ 0 | 0.044 | |  | flow, OpenROAD, 5 % derate |
 
 The whole run misses the 30 minutes and 200 CPU-minutes that CI aims at (DR-48), so that a 2-core
-machine would finish it in about 100 minutes. The same benches on the same netlists cost about a
-sixth more CPU time in the run above than in the run of 1dc817d, so the machine's own state moves
-these figures more than most single changes do. In the run above the lane's transient took 4.15 to
-4.79 CPU-s a bit against the 1.5 of DR-16, the lane bench 1,179 to 1,371 CPU-s a corner against its
-720, the back-end bench 496 to 735 against its 120, a trim sample 37 to 71 (51 on average) against
-its 40, and the flow 31.6 minutes of wall time against its 15. These stand in signoff/pending, and
+machine would finish it in about 100 minutes. Its best run, of 1dc817d, took 44.6 minutes and 300.1
+CPU-minutes, and the same benches on the same netlists cost up to a sixth more from one run to the
+next, so the machine's own state moves these figures more than most single changes do. In the run
+above the lane's transient took 3.68 to 4.20 CPU-s a bit against the 1.5 of DR-16, the lane bench
+1,012 to 1,178 CPU-s a corner against its 720, the back-end bench 445 to 624 against its 120, a trim
+sample 33 to 53 (40.5 on average) against its 40, and the flow 32.2 minutes of wall time and 4,853
+CPU-s on 8 threads against its 15 minutes. These stand in signoff/pending, and
 doc/failures/ci-runtime.rst gives what each change saved and what would close the rest.
-signoff/pending also lists the inner margin with the tail equaliser (tail_vmargin, 90 mV, not
-built yet) and the clk_even duty error at two crossed corners outside CI
-(doc/crossed_corners.rst). signoff's report labels a row "schematic" whenever its bench simulates
-any cell from its schematic, so the lane's rows read "schematic" although both slicer pairs are
-extracted. report.json names the extracted cell. Faults planted in CI, in signoff/coeffshift.toml: a
-swapped DAC MSB (h1_monotonic), DAC bits 2 and 3 swapped (h1_settle, a model row) and a missing dump
-switch (dac_step_cross), each made in the schematic and the drawn DAC alike, a wrong zero-level LMS
-sign and a short first calibration settle (both rtl_bench). In signoff/slicer_pair.toml: a missing
-clock via in the layout and a bit-2 slip in the DAC's schematic alone (both caught by LVS). All
-seven were caught in that run.
+signoff/pending also lists the inner margin with the tail equaliser (tail_vmargin, 90 mV, not built
+yet), the flow's slow setup slack against the project's 0.3 ns, and the clk_even duty error at two
+crossed corners outside CI (doc/crossed_corners.rst). signoff's report labels a row "schematic"
+whenever its bench simulates any cell from its schematic, so the lane's rows read "schematic"
+although both slicer pairs are extracted. report.json names the extracted cell. Faults planted in
+CI, in signoff/coeffshift.toml: a swapped DAC MSB (h1_monotonic), DAC bits 2 and 3 swapped
+(h1_settle, a model row) and a missing dump switch (dac_step_cross), each made in the schematic and
+the drawn DAC alike, a wrong zero-level LMS sign and a short first calibration settle (both
+rtl_bench). In signoff/slicer_pair.toml: a missing clock via in the layout and a bit-2 slip in the
+DAC's schematic alone (both caught by LVS). All seven were caught in that run.
 
 ## 2. Use
 
