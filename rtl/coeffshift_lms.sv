@@ -55,6 +55,10 @@ module coeffshift_lms (
     // ------------------------------------------------------------------------
 
     logic                     level_one, previous_wanted;
+
+    // The word's steps count from DROP on. past_drop follows the block
+    // counter a word ahead, so the comparison stays off the step path.
+    logic                     past_drop;
     logic signed [2:0]        step [8];
     logic                     previous, positive, exponent;
 
@@ -67,7 +71,7 @@ module coeffshift_lms (
             positive = errors[3 * i + 1];
             exponent = positive ? errors[3 * i + 2] : !errors[3 * i];
             step[i]  = '0;
-            if (word_in_block >= 10'(drop_words) && data[2 * i] == level_one
+            if (past_drop && data[2 * i] == level_one
                     && previous == previous_wanted)
                 step[i] = positive ? (exponent ? 3'sd2 : 3'sd1) : (exponent ? -3'sd2 : -3'sd1);
         end
@@ -526,18 +530,22 @@ module coeffshift_lms (
             case_index    <= '0;
             code_case     <= '0;
             word_in_block <= '0;
+            past_drop     <= 1'b0;
             previous_odd  <= 1'b0;
         end else if (restart || !enable) begin
             case_index    <= restart ? 2'd0 : case_index;
             code_case     <= '0;
             word_in_block <= restart ? 10'd0 : word_in_block;
+            past_drop     <= restart ? drop_words == 8'd0 : past_drop;
             previous_odd  <= restart ? 1'b0 : previous_odd;
         end else if (word_valid) begin
             if (word_in_block == block_last) begin
                 word_in_block <= '0;
+                past_drop     <= drop_words == 8'd0;
                 case_index    <= case_index + 1'b1;
             end else begin
                 word_in_block <= word_in_block + 1'b1;
+                past_drop     <= past_drop || word_in_block + 10'd1 == 10'(drop_words);
             end
             if (word_in_block == code_switch) code_case <= case_index + 1'b1;
             previous_odd <= data[15];

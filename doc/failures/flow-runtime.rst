@@ -856,3 +856,14 @@ beside the block counter would take the comparison off the stage 1 path,
 and the reset release into the packer is next. On eight threads the run
 took 5,260 CPU-s and 1,215 s, against 3,141 CPU-s and 1,093 s for flow-2
 on four threads.
+
+A registered "past DROP" flag beside the LMS block counter (set when the
+counter reaches DROP, cleared at each block's start and at a restart)
+takes the comparison of word_in_block with DROP off stage 1. The logic
+bench gave 0 failures in 214 checks with it. Its flow run on eight
+threads (room-1) ended at 0.172 ns of setup slack at the slow corner, hold
+0.231 ns slow and 0.039 ns fast, setup 1.152 ns fast, with no routing or
+antenna violation, in 5,076 CPU-s and 1,120 s. Its five worst paths are
+now register reads of BLOCK, whose read value is the larger of BLOCK and
+DROP + 16 formed between the registers and reg_rdata, so that value
+would have to be held in a register of its own next.
