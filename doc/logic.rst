@@ -374,8 +374,9 @@ word time-out applies in run.
 ==========================
 
 The packer takes two rx words into one 16-bit word with its eight error triplets, the earlier rx
-word in the low half. The checker, calibration and the adaptation use these words as they arrive,
-so even bits and their error triplets stay together whatever the word boundary. The bit slip
+word in the low half. Its data flops carry no reset, so the first word after the rx_clk reset's
+release, which would hold an rx word from before it, is not passed on. The checker, calibration and the adaptation use these words as they
+arrive, so even bits and their error triplets stay together whatever the word boundary. The bit slip
 applies to the word output alone: word holds bits SLIP to SLIP + 15 of the last two words.
 
 The slip is set from the pattern. After the settle words the logic compares word with PATTERN, and

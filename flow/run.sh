@@ -23,7 +23,11 @@ mkdir -p "$work"
 # itself, so a job server inherited from an outer make -j must not reach it.
 # Its threads follow the cores that this process may run on (nproc follows
 # the CPU affinity), less signoff's OMP_NUM_THREADS=1 for the benches,
-# which would bring nproc down to one.
+# which would bring nproc down to one, and stop at four. Eight threads
+# cost half as much CPU again for the same wall time (runs room-1 and
+# room-2 in doc/failures/flow-runtime.rst).
+cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+[ "$cores" -le 4 ] || cores=4
 unset MAKEFLAGS MFLAGS MAKELEVEL
 
 export TMPDIR=/tmp
@@ -34,5 +38,5 @@ exec make -f "$FLOW_HOME/Makefile" \
     LOG_DIR="$work/logs" \
     REPORTS_DIR="$work/reports" \
     OBJECTS_DIR="$work/objects" \
-    NUM_CORES="${NUM_CORES:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}" \
+    NUM_CORES="${NUM_CORES:-$cores}" \
     "$@"

@@ -16,37 +16,35 @@ module coeffshift_packer (
     logic [11:0] errors_in;
     logic [7:0]  data_first;
     logic [11:0] errors_first;
-    logic        second;
+    logic        second, primed;
 
-    // Input capture
-    always_ff @(posedge rx_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            data_in   <= '0;
-            errors_in <= '0;
-        end else begin
-            data_in   <= rx_data;
-            errors_in <= rx_err;
+    // Input capture. The data flops carry no reset: the reset release would
+    // otherwise reach 40 of them within one rx_clk period, and no word that
+    // holds a value from before the release is passed on (primed below).
+    always_ff @(posedge rx_clk) begin
+        data_in   <= rx_data;
+        errors_in <= rx_err;
+        if (!second) begin
+            data_first   <= data_in;
+            errors_first <= errors_in;
         end
     end
 
-    // The earlier rx word fills the low half, so bit 0 stays the earliest
-    // bit. The pair goes to the FIFO straight from the capture flops.
+    // second marks the edge that completes a word. The first word after the
+    // release would hold data_in from before it, so valid waits for the
+    // second completed word, on the same phase as every word after it.
     always_ff @(posedge rx_clk or negedge rst_n) begin
         if (!rst_n) begin
-            second       <= 1'b0;
-            data_first   <= '0;
-            errors_first <= '0;
+            second <= 1'b0;
+            primed <= 1'b0;
         end else begin
             second <= !second;
-            if (!second) begin
-                data_first   <= data_in;
-                errors_first <= errors_in;
-            end
+            if (second) primed <= 1'b1;
         end
     end
 
     assign data   = {data_in, data_first};
     assign errors = {errors_in, errors_first};
-    assign valid  = second;
+    assign valid  = second && primed;
 
 endmodule

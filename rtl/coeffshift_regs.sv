@@ -104,6 +104,7 @@ module coeffshift_regs (
     logic [5:0]  dly_field;
     logic [15:0] pattern_field, first_field, second_field, timeout_field, align_field;
     logic [9:0]  block_field, cal_settle_field, block_taken;
+    logic [9:0]  drop_least, block_least;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -122,6 +123,7 @@ module coeffshift_regs (
             align_field      <= 16'd1024;
             drop_field       <= 8'd96;
             block_field      <= 10'd256;
+            block_taken      <= 10'd256;
             cal_settle_field <= 10'd256;
         end else if (reg_we) begin
             case (reg_addr)
@@ -137,8 +139,14 @@ module coeffshift_regs (
                 SCAN:          {settle_field, scan_field} <= reg_wdata;
                 WORD_TIMEOUT:  timeout_field    <= reg_wdata;
                 ALIGN_TIMEOUT: align_field      <= reg_wdata;
-                DROP:          drop_field       <= reg_wdata[7:0];
-                BLOCK:         block_field      <= reg_wdata[9:0];
+                DROP: begin
+                    drop_field  <= reg_wdata[7:0];
+                    block_taken <= (block_field < drop_least) ? drop_least : block_field;
+                end
+                BLOCK: begin
+                    block_field <= reg_wdata[9:0];
+                    block_taken <= (reg_wdata[9:0] < block_least) ? block_least : reg_wdata[9:0];
+                end
                 CAL_SETTLE:    cal_settle_field <= reg_wdata[9:0];
                 default: ;
             endcase
@@ -146,9 +154,11 @@ module coeffshift_regs (
     end
 
     // A case block is taken as at least DROP + 16 words, so that its kept
-    // words see every PRBS7 phase.
-    assign block_taken = (block_field < 10'(drop_field) + 10'd16) ? 10'(drop_field) + 10'd16
-                                                                   : block_field;
+    // words see every PRBS7 phase. The larger of the two is formed when
+    // either is written and held in block_taken, so that neither the
+    // register read nor the start of a training compares them.
+    assign drop_least  = 10'(reg_wdata[7:0]) + 10'd16;
+    assign block_least = 10'(drop_field) + 10'd16;
 
     // ------------------------------------------------------------------------
     // Settings of the training under way

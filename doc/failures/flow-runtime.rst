@@ -867,3 +867,23 @@ antenna violation, in 5,076 CPU-s and 1,120 s. Its five worst paths are
 now register reads of BLOCK, whose read value is the larger of BLOCK and
 DROP + 16 formed between the registers and reg_rdata, so that value
 would have to be held in a register of its own next.
+
+Run room-2 holds that value in a register: a write of BLOCK or DROP also
+writes the larger of BLOCK and DROP + 16, so neither the register read
+nor the start of a training compares them. The packer's data flops lost
+their reset, which had reached 40 flops from the rx_clk reset's release
+within one rx_clk period, and the packer passes no word on until its
+second completed word, so that no word holds an rx word from before the
+release. The logic bench gave 0 failures in 214 checks (rtl 347.7 CPU-s)
+and the reset test 0 unknown outputs in 19. On four threads room-2
+ended at 0.305 ns of setup slack at the slow corner, hold 0.226 ns slow
+and 0.048 ns fast, setup 1.160 ns fast, with no routing or antenna
+violation, in 3,372 CPU-s and 1,193 s; 10,632 cells after synthesis and
+11,485 after repair. Its worst paths are the LMS update's h1 sum (0.305
+ns), the checker's consistency count (0.364 ns) and the register read
+(0.432 ns); the rx_clk reset release now has 1.973 ns to spare.
+
+Room-1 on eight threads took 5,076 CPU-s and 1,120 s, and room-2 on four
+3,372 CPU-s and 1,193 s, so the flow's threads stop at four (flow/run.sh),
+on a machine of eight cores or more.
+
