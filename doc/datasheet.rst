@@ -532,7 +532,7 @@ doc/logic.rst. The logic bench (rtl) runs it in Icarus around the model of each 
 blocks and lane benches train it in Icarus on the model of their own corner before the lane runs
 with its codes. The lane and back-end benches send the bits of its PRBS7 generator, which
 tb/pattern_words.py reads from the pattern port in Icarus, and these equal bench::prbs7 from seed
-0x7f (tests/test_pattern_words.py). Yosys maps it to 9,342 sky130_fd_sc_hd cells and 92,442 µm² of
+0x7f (tests/test_pattern_words.py). Yosys maps it to 9,487 sky130_fd_sc_hd cells and 92,900 µm² of
 cell area (``make synth``).
 
 The stock OpenROAD flow scripts place and route it for sky130hd from flow/config.mk and

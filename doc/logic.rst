@@ -628,8 +628,9 @@ about 41 CPU seconds a corner.
 
 ``make synth``, part of ``make build``, maps coeffshift_ctrl to sky130_fd_sc_hd with Yosys
 (read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. It
-gives 9,342 cells and 92,442 µm² of cell area with the narrower code sums, the LMS register
-after stage 4, the register read without subtractors and h1's split limit tests. The generator,
+gives 9,487 cells and 92,900 µm² of cell area with the narrower code sums, the LMS register
+after stage 4, the register read without subtractors, h1's split limit tests, the registered
+"past DROP" flag and BLOCK's taken value held in a register. The generator,
 the checker's lock and the settings taken at training start added about 1,000 cells, most of
 them the second copy of the training settings.
 

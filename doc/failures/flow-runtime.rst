@@ -878,8 +878,8 @@ release. The logic bench gave 0 failures in 214 checks (rtl 347.7 CPU-s)
 and the reset test 0 unknown outputs in 19. On four threads room-2
 ended at 0.305 ns of setup slack at the slow corner, hold 0.226 ns slow
 and 0.048 ns fast, setup 1.160 ns fast, with no routing or antenna
-violation, in 3,372 CPU-s and 1,193 s; 10,632 cells after synthesis and
-11,485 after repair. Its worst paths are the LMS update's h1 sum (0.305
+violation, in 3,372 CPU-s and 1,193 s. ``make synth`` gives 9,487 cells
+(the flow's own synthesis 10,632, and 11,485 after repair). Its worst paths are the LMS update's h1 sum (0.305
 ns), the checker's consistency count (0.364 ns) and the register read
 (0.432 ns); the rx_clk reset release now has 1.973 ns to spare.
 
