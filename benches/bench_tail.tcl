@@ -84,12 +84,13 @@ proc tail::response {pole bits} {
 # Settled levels over tail codes
 # ------------------------------------------------------------------------------
 
-# Operating points with clk_even held high and the odd decision at one and at
-# zero, every tail code at each swept pole code.
+# Operating points with clk_even held high and the odd decision at one,
+# every tail code at each swept pole code. At code 0 no current flows, so the
+# level there is the offset about which a decision of zero would mirror it.
 proc tail::levels {} {
     variable swept_poles
     set vdd [bench::vdd]
-    set loop ""
+    set loop "alter vdo dc=$vdd\n"
     foreach pole $swept_poles {
         foreach bit {0 1 2} {
             append loop "alter vp$bit dc=[expr {($pole >> $bit) & 1 ? $vdd : 0}]\n"
@@ -98,19 +99,18 @@ proc tail::levels {} {
             foreach bit {0 1 2 3 4 5} {
                 append loop "alter vt$bit dc=[expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
             }
-            foreach {sign level} [list high $vdd low 0] {
-                append loop "alter vdo dc=$level\nop\n"
-                append loop "let level = v(te_p) - v(te_n)\n"
-                append loop "echo \"level_${pole}_${code}_$sign = \$&level\"\n"
-            }
+            append loop "op\nlet level = v(te_p) - v(te_n)\n"
+            append loop "echo \"level_${pole}_$code = \$&level\"\n"
         }
     }
     bench::write_params {}
     set values [bench::values [bench::ngspice [bench::stage_map tail_dc [dict create LOOP $loop]]]]
     set lines {}
     foreach pole $swept_poles {
+        set offset [bench::value $values level_${pole}_0]
         for {set code 0} {$code < 64} {incr code} {
-            lappend lines "$pole $code [bench::value $values level_${pole}_${code}_high] [bench::value $values level_${pole}_${code}_low]"
+            set high [bench::value $values level_${pole}_$code]
+            lappend lines "$pole $code $high [expr {2.0 * $offset - $high}]"
         }
     }
     bench::write_file tail_levels.txt "[join $lines \n]\n"

@@ -505,6 +505,11 @@ pair's extraction.
      - inverter chain with 6-bit binary-weighted switched MOS capacitor loads
    * - clk_gen
      - pass-gate phase splitter and tapered buffers, cross-coupled between the halves
+   * - tail_eq
+     - 6-bit unit-current DAC steered into one differential RC by the latched decisions, each
+       half's decision through branch switches clocked by skewed copies of the other half's
+       clock; pole_code picks a tap of a poly chain through a PMOS tree; an NMOS source-follower
+       pair a half. Its summing into the thresholds is not built (doc/failures/tail-threshold-summing.rst)
 
 7. Drawn slicer pair
 ====================
@@ -991,7 +996,10 @@ release it holds the following.
 - The flow's setup slack at the slow corner is 0.198 ns against the project's own 0.3 ns, with the
   locked row at 0 met (doc/failures/flow-runtime.rst).
 - The inner margin with the tail equaliser (tail_vmargin, at least 90 mV at every corner) waits
-  for the tail equaliser, which is not built yet.
+  for the tail equaliser's summing into the thresholds, which is not built. The tail network
+  (tail_eq) is built and its own bench misses the kernel error at every corner (3.9 to 5.3 mV
+  against 2), the amplitude at tail code 63 and the pole at code 0 at ss_hot, and the LSB and its
+  step at ff_cold (signoff/pending, doc/failures/tail-drive-timing.rst and tail-lsb-corners.rst).
 - The clk_even duty error exceeds its 10 ps budget at two crossed corners outside CI (−14.8 ps at
   ss, −40 °C, 1.71 V and −11.8 ps at sf, −40 °C, doc/crossed_corners.rst). The crossed corners
   were not rerun with the drawn pair.
