@@ -133,22 +133,34 @@ cwton to_n vss 15f
 * three-level PMOS tree that ties the selected tap to vdd.
 .subckt tail_rc t vdd pc0 pc1 pc2 pb0 pb1 pb2 vss
 
-* 165 fF, with about 60 fF of wiring, resistor and tap junctions
-xc t vdd sky130_fd_pr__cap_mim_m3_1 w=9 l=9 mult=1 m=1
+* 55 fF, with about 60 fF of wiring, resistor and tap junctions, at pole
+* code 0, and 110 fF more to vss at every other code
+* Code 0 has half the capacitance and a longer resistor, because its LSB of
+* R (1 - r) times the unit current was the least of all codes with one C.
+xc  t  vdd sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 mult=1 m=1
+xcx t  cx  sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4 mult=1 m=1
+xx0 cx pc0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xx1 cx pc1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xx2 cx pc2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* 40 fF more at codes 3 and 7, whose LSB was the largest at ff_cold
+xcy t  cy  sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 mult=1 m=1
+xy0 cy pc0 my  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xy1 my pc1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * chain, about 376 ohm/um and 280 ohm of heads a segment at tt
 * Codes 1 to 7 follow the logic's nominal table at tt, code 7 set to 0.90 so
-* that it stays above 0.85 at ff_cold (tau 20 % shorter). Code 0 is as short
-* as the heads and the tree allow, because the followers' lag raises the pole
-* read at the buffered node above that of the RC, most at ss_hot.
-xr0 t  k0 vss sky130_fd_pr__res_high_po w=1 l=0.40
+* that it stays above 0.85 at ff_cold (tau 20 % shorter). Code 0 is short,
+* because the followers' lag raises the pole read at the buffered node above
+* that of the RC, most at ss_hot.
+xr0 t  k0 vss sky130_fd_pr__res_high_po w=1 l=1.04
 xr1 k0 k1 vss sky130_fd_pr__res_high_po w=1 l=2.24
 xr2 k1 k2 vss sky130_fd_pr__res_high_po w=1 l=0.72
-xr3 k2 k3 vss sky130_fd_pr__res_high_po w=1 l=2.20
-xr4 k3 k4 vss sky130_fd_pr__res_high_po w=1 l=0.50
+xr3 k2 k3 vss sky130_fd_pr__res_high_po w=1 l=0.64
+xr4 k3 k4 vss sky130_fd_pr__res_high_po w=1 l=2.06
 xr5 k4 k5 vss sky130_fd_pr__res_high_po w=1 l=4.76
 xr6 k5 k6 vss sky130_fd_pr__res_high_po w=1 l=4.35
-xr7 k6 k7 vss sky130_fd_pr__res_high_po w=1 l=20.76
+xr7 k6 k7 vss sky130_fd_pr__res_high_po w=1 l=14.19
 
 * tree, pc2 then pc1 then pc0, on while the gate is low
 * The first two levels are wide for a low on-resistance, which does not track
@@ -169,6 +181,9 @@ xt6 k6 pc0 b3 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps
 xt7 k7 pb0 b3 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * wire estimates
+cwcx cx vss 2f
+cwcy cy vss 1f
+cwmy my vss 1f
 cwa0 a0 vss 2f
 cwa1 a1 vss 2f
 cwb0 b0 vss 2f

@@ -20,4 +20,6 @@ Three cuts were tried at tt on the schematic.
   1.56 mV against 0.17 and the error as 5.15 mV against 3.94. 64 bits were
   kept.
 
-The bench's time limit is 15 minutes, more than twice its wall time.
+The bench now takes 108 / 79 / 112 CPU-s at tt / ss_hot / ff_cold, still above
+the 60 it aims at, and its time limit is 15 minutes, more than twice its wall
+time.
