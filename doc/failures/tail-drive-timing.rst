@@ -52,8 +52,31 @@ alone then gives 2.7 mV at pole code 3 against 7.9. A select that crossed
 near mid-rail turned both sides off and stalled the common source, so the
 branch clocks rise fast and fall slowly and overlap high at every bit edge.
 
-The followers lag the RC by about 50 ps, and the change starts at the
-sampling instant, so the error stays near 4.7 mV at tt against 2 mV. The
-last row's error was read by a least-squares fit of a and r. The bench now
-fits the a and r with the least sum of absolute distances, the sum that the
-error figure reports, which gave 4.65 mV on the same run.
+What is left
+------------
+
+The network now gives 3.57 / 4.05 / 3.69 mV at tt / ss_hot / ff_cold, with
+the capacitance split of doc/failures/tail-lsb-corners.rst. The kernel's
+early taps are short against its late decay. Fitted on both halves' samples
+together at pole code 3 (tt), the taps run 18.6, 13.1, 9.2, 5.8, 3.5, 1.9
+mV, ratios of 0.70 falling to 0.58, the RC's own pole: h2 is a third short
+of the decay that the later taps extrapolate to, as a delay of about 140 ps
+would make it. The change of side is centred 14 ps after the sampling
+instant and the followers lag about 50 ps. Doubling the followers' current
+took the error at tt from 3.57 to 3.22 mV for 0.07 pJ/bit more, so it was
+not kept. The rest is most likely the branch that turns off: its decision
+pair still conducts, so its node falls from about 1.05 V to the common
+source and gives the current source about 0.9 fC, which the branch that
+turns on then does not draw from the RC, some 55 ps at tail code 32 and
+more at lower codes. A decision pair that turns off with its branch would
+remove it, at the cost of a gate in the path that sets the entry.
+
+The per-half fit has 30 samples for 11 unknowns, and on the same run it
+reads 1.6 to 3.6 mV where one fit of both halves together reads 1.1 to 2.9
+mV. The bench keeps the per-half fit, since each half has its own buffer
+and sampling instant.
+
+The fit of a and r was first by least squares over the taps k = 2 to 8. The
+bench now takes the a and r with the least sum of absolute distances, the
+sum that the error figure reports, which read 4.65 mV against 4.86 for the
+same circuit as the fifth row above.
