@@ -131,8 +131,8 @@ proc bench_tail {} {
     set poles {}
     set error 0.0
     set leak 0.0
-    set entry_min 1.0
-    set entry_max -1.0
+    set entry_min 1e9
+    set entry_max -1e9
     set current 0.0
     for {set pole 0} {$pole < 8} {incr pole} {
         set figures [tail::response $pole $bits]

@@ -64,12 +64,15 @@ of the decay that the later taps extrapolate to, as a delay of about 140 ps
 would make it. The change of side is centred 14 ps after the sampling
 instant and the followers lag about 50 ps. Doubling the followers' current
 took the error at tt from 3.57 to 3.22 mV for 0.07 pJ/bit more, so it was
-not kept. The rest is most likely the branch that turns off: its decision
+not kept. One suspect for the rest is the branch that turns off: its decision
 pair still conducts, so its node falls from about 1.05 V to the common
 source and gives the current source about 0.9 fC, which the branch that
 turns on then does not draw from the RC, some 55 ps at tail code 32 and
-more at lower codes. A decision pair that turns off with its branch would
-remove it, at the cost of a gate in the path that sets the entry.
+more at lower codes. A second branch switch under each decision pair, so
+that both of a branch's nodes float at their working levels while it is off,
+was tried and gave 4.34 mV at tt against 3.57, with the amplitude at tail
+code 63 down from 39.0 to 31.2 mV, so it was not kept and the cause stays
+unconfirmed.
 
 The per-half fit has 30 samples for 11 unknowns, and on the same run it
 reads 1.6 to 3.6 mV where one fit of both halves together reads 1.1 to 2.9
