@@ -72,7 +72,7 @@ def test_kernel_refuses_decisions_without_variety():
 # Whole run from waveforms
 # ------------------------------------------------------------------------------
 
-def waveforms(bits, a, r, entry, settle):
+def waveforms(bits, a, r, entry, settle, odd_gain=1.0):
     """Clocks from 1 ns with 20 ps edges crossing mid-rail exactly at each
     instant, bit 2k at clk_even's k-th rise and 2k+1 at clk_odd's. The tail
     of bit n holds from `settle` after its instant to the next, equal on both
@@ -99,7 +99,8 @@ def waveforms(bits, a, r, entry, settle):
     gate_n = ((current > 0) | (previous > 0)) * VDD
     gate_p = ((current < 0) | (previous < 0)) * VDD
     half = level / 2
-    return t, clocks + [1.0 + half, 1.0 - half, 1.0 + half, 1.0 - half, gate_n, gate_p]
+    odd = odd_gain * half
+    return t, clocks + [1.0 + half, 1.0 - half, 1.0 + odd, 1.0 - odd, gate_n, gate_p]
 
 
 def test_response_reads_both_halves_and_the_entry():
@@ -114,6 +115,16 @@ def test_response_reads_both_halves_and_the_entry():
     # the other falls 30 ps later
     assert figures["entry_min_ps"] == pytest.approx(30.0, abs=1.0)
     assert figures["entry_max_ps"] == pytest.approx(60.0, abs=1.0)
+
+
+def test_response_shares_the_pole_and_keeps_each_halfs_amplitude():
+    bits = prbs(48)
+    t, waves = waveforms(bits, 0.010, 0.85, entry=55 * PS, settle=10 * PS, odd_gain=1.2)
+    figures = tail.response(t, waves, bits, aperture=25 * PS, vdd=VDD)
+    assert figures["r_even"] == pytest.approx(0.85, abs=2e-3)
+    assert figures["r_odd"] == figures["r_even"]
+    assert figures["a_even_mv"] == pytest.approx(10.0, rel=5e-3)
+    assert figures["a_odd_mv"] == pytest.approx(12.0, rel=5e-3)
 
 
 def test_response_refuses_a_short_record():

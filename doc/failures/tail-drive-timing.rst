@@ -74,10 +74,19 @@ was tried and gave 4.34 mV at tt against 3.57, with the amplitude at tail
 code 63 down from 39.0 to 31.2 mV, so it was not kept and the cause stays
 unconfirmed.
 
-The per-half fit has 30 samples for 11 unknowns, and on the same run it
-reads 1.6 to 3.6 mV where one fit of both halves together reads 1.1 to 2.9
-mV. The bench keeps the per-half fit, since each half has its own buffer
-and sampling instant.
+Two more changes were tried at the three corners. A slower fall of the
+branch clocks (NMOS of 0.5 um length) kept the common source from dipping
+at each change, but moved the end of the entry to 98.9 ps at ss_hot against
+70. An equaliser across each idle decision pair, on while its branch is off,
+removed the 2.6 mV that a decision's change put on the RC before its entry
+and left a kernel whose taps from k = 3 on follow the RC's pole. It gave 2.40
+/ 11.7 / 3.45 mV at tt / ss_hot / ff_cold: at pole code 7 and ss_hot a tap
+of about 1 mV appeared at k = 1, which no run explained, so it was not kept.
+
+A half alone has 30 samples for 11 unknowns, which at pole code 7 and ss_hot
+let its fit run off to r = 0.995. Both halves follow the one RC, so the
+bench now fits one pole to both kernels, each half keeping its own a, tap
+at k = 1 and error.
 
 The fit of a and r was first by least squares over the taps k = 2 to 8. The
 bench now takes the a and r with the least sum of absolute distances, the

@@ -97,8 +97,8 @@ def geometric(kernel):
 
 
 def kernel_response(levels, indices, signs):
-    """(a, r, error, kernel) of one half. The pole of the remainder column and
-    the pole fitted to the kernel are iterated to agree."""
+    """(a, r, error, kernel) of one set of samples. The pole of the remainder
+    column and the pole fitted to the kernel are iterated to agree."""
     r = 0.5
     for _ in range(50):
         kernel, _, _ = fit_kernel(levels, indices, signs, r)
@@ -106,9 +106,47 @@ def kernel_response(levels, indices, signs):
         if abs(fitted - r) < 1e-4:
             break
         r = fitted
+    return a, r, kernel_error(kernel, a, r), kernel
+
+
+def kernel_error(kernel, a, r):
     ideal = np.concatenate(([0.0], a * r ** np.arange(TAPS - 1)))
-    error = float(np.sum(np.abs(kernel - ideal)))
-    return a, r, error, kernel
+    return float(np.sum(np.abs(np.asarray(kernel) - ideal)))
+
+
+def amplitude_at(kernel, r):
+    """a of a r^(k-2) at a given pole with the least sum of absolute distances."""
+    taps = np.asarray(kernel[1:], dtype=float)
+    powers = r ** np.arange(taps.size)
+    keep = powers > 0
+    return weighted_median(taps[keep] / powers[keep], powers[keep])
+
+
+def shared_pole(halves, signs):
+    """The pole r with the least sum, over the halves, of each kernel's
+    distance from a r^(k-2) at its own best a; each kernel is fitted at the
+    pole of the step before until the pole stays put."""
+    r = 0.5
+    for _ in range(50):
+        kernels = [fit_kernel(levels, indices, signs, r)[0] for levels, indices in halves]
+
+        def cost(trial):
+            return sum(kernel_error(kernel, amplitude_at(kernel, trial), trial) for kernel in kernels)
+
+        best = min(np.linspace(0.0, 0.995, 996), key=cost)
+        fine = np.linspace(max(best - 0.001, 0.0), min(best + 0.001, 0.995), 201)
+        fitted = float(min(fine, key=cost))
+        if abs(fitted - r) < 1e-4:
+            return fitted
+        r = fitted
+    return r
+
+
+def half_response(levels, indices, signs, r):
+    """(a, error, kernel) of one half at the pole that both halves share."""
+    kernel, _, _ = fit_kernel(levels, indices, signs, r)
+    a = amplitude_at(kernel, r)
+    return a, kernel_error(kernel, a, r), kernel
 
 
 # ------------------------------------------------------------------------------
@@ -136,12 +174,19 @@ def response(t, waves, bits, aperture, vdd):
     if count - SKIP < TAPS + 4:
         raise MeasurementError(f"{signs.size} bits leave too few samples for {TAPS} taps")
 
-    figures = {}
+    # Both halves follow the one RC, so they share the pole: a half alone has
+    # 30 samples for 11 unknowns, too few to hold a pole near 1 apart from
+    # the RC's starting state.
+    halves = []
     for name, edges, p, n, first in (("even", even_edges, te_p, te_n, 0),
                                      ("odd", odd_edges, to_p, to_n, 1)):
         samples = half_samples(t, p - n, edges, aperture, count)
-        indices = [2 * k + first for k in range(SKIP, count)]
-        a, r, error, kernel = kernel_response(samples[SKIP:], indices, signs)
+        halves.append((name, samples[SKIP:], [2 * k + first for k in range(SKIP, count)]))
+    r = shared_pole([(samples, indices) for _, samples, indices in halves], signs)
+
+    figures = {}
+    for name, samples, indices in halves:
+        a, error, kernel = half_response(samples, indices, signs, r)
         figures[f"a_{name}_mv"] = 1e3 * a
         figures[f"r_{name}"] = r
         figures[f"error_{name}_mv"] = 1e3 * error
