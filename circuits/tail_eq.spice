@@ -143,8 +143,8 @@ xx0 cx pc0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 xx1 cx pc1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xx2 cx pc2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 40 fF more at codes 3 and 7, whose LSB was the largest at ff_cold
-xcy t  cy  sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 mult=1 m=1
+* 32 fF more at codes 3 and 7, whose LSB was the largest at ff_cold
+xcy t  cy  sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=1 m=1
 xy0 cy pc0 my  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xy1 my pc1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

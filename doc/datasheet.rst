@@ -997,7 +997,7 @@ release it holds the following.
   locked row at 0 met (doc/failures/flow-runtime.rst).
 - The inner margin with the tail equaliser (tail_vmargin, at least 90 mV at every corner) waits
   for the tail equaliser's summing into the thresholds, which is not built. The tail network
-  (tail_eq) is built, and its own bench misses only the kernel error, at every corner (3.6 to 4.1
+  (tail_eq) is built, and its own bench misses only the kernel error, at every corner (3.9 to 4.2
   mV against 2, doc/failures/tail-drive-timing.rst).
 - The clk_even duty error exceeds its 10 ps budget at two crossed corners outside CI (−14.8 ps at
   ss, −40 °C, 1.71 V and −11.8 ps at sf, −40 °C, doc/crossed_corners.rst). The crossed corners

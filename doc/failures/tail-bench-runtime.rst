@@ -20,7 +20,7 @@ Three cuts were tried at tt on the schematic.
   1.56 mV against 0.17 and the error as 5.15 mV against 3.94. 64 bits were
   kept.
 
-On the final network the bench took 82.6 / 64.7 / 92.8 CPU-s at tt /
-ss_hot / ff_cold in one set of runs and 115.5 / 90.9 / 128.3 in another on
-a busier machine, still above the 60 it aims at. Its time limit is 15
-minutes, more than twice its wall time.
+The bench took 82.6 / 64.7 / 92.8 CPU-s at tt / ss_hot / ff_cold on the
+network before its last capacitor change, and 112.7 / 90.0 / 129.6 on the
+final network on a busier machine, still above the 60 it aims at. Its time
+limit is 15 minutes, more than twice its wall time.

@@ -55,8 +55,10 @@ branch clocks rise fast and fall slowly and overlap high at every bit edge.
 What is left
 ------------
 
-The network now gives 3.57 / 4.05 / 3.69 mV at tt / ss_hot / ff_cold, with
-the capacitance split of doc/failures/tail-lsb-corners.rst. The kernel's
+With the capacitance split of doc/failures/tail-lsb-corners.rst the network
+gave 3.57 / 4.05 / 3.69 mV at tt / ss_hot / ff_cold, and 3.88 / 4.21 / 3.92
+mV in its final form, with 32 fF on codes 3 and 7 and the shared pole fit
+below. The kernel's
 early taps are short against its late decay. Fitted on both halves' samples
 together at pole code 3 (tt), the taps run 18.6, 13.1, 9.2, 5.8, 3.5, 1.9
 mV, ratios of 0.70 falling to 0.58, the RC's own pole: h2 is a third short
