@@ -47,9 +47,7 @@ xc5 units tc5 d5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * ------------------------------------------------------------------------------
 
 * decision pairs, a one sinks the current from tn
-* A decision changes only while its branch is off, and then its pair's
-* drains sit on the common source, below the branch switches, so no edge of a
-* decision reaches the RC.
+* A decision changes only while its branch is off, below the branch switches.
 xen xen dec_even sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xep xep deb      sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xon xon dec_odd  sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,7 +72,7 @@ xdc1 vcas vcas dc1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xdc2 dc1  dc1  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
-* RC, pole_code selects the resistor
+* RC, pole_code selects the resistor and part of the capacitance
 * ------------------------------------------------------------------------------
 
 * pole code complements
