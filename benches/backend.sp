@@ -77,7 +77,7 @@ xback qp_even qn_even qp_odd qn_odd err_low err_centre err_high clk_even clk_odd
 + rx_clk
 + rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7
 + rx_err0 rx_err1 rx_err2 rx_err3 rx_err4 rx_err5 rx_err6 rx_err7 rx_err8 rx_err9 rx_err10 rx_err11
-+ vdd vss rx_backend
++ dec_even dec_odd vdd vss rx_backend
 
 * logic inputs: a flop on each output and a clock tree on rx_clk
 crx   rx_clk vss 20f

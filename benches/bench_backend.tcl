@@ -35,8 +35,8 @@ namespace eval backend {
     # first capture of each stream: data node and clock pin
     variable streams {even odd low centre high}
     variable probes [dict create \
-        even   {xback.dec_even   xback.xdes_even.sclk} \
-        odd    {xback.dec_odd    xback.xdes_odd.sclk} \
+        even   {dec_even         xback.xdes_even.sclk} \
+        odd    {dec_odd          xback.xdes_odd.sclk} \
         low    {xback.lat_low    xback.xdes_low.sclk} \
         centre {xback.lat_centre xback.xdes_centre.sclk} \
         high   {xback.lat_high   xback.xdes_high.sclk}]

@@ -61,7 +61,7 @@ xback qp_even qn_even qp_odd qn_odd err_low err_centre err_high clk_even clk_odd
 + rx_clk
 + rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7
 + rx_err0 rx_err1 rx_err2 rx_err3 rx_err4 rx_err5 rx_err6 rx_err7 rx_err8 rx_err9 rx_err10 rx_err11
-+ vdd vss rx_backend
++ dec_even dec_odd vdd vss rx_backend
 
 * wire estimates between blocks
 cw0  dq         vss 20f
@@ -87,7 +87,7 @@ xdummy_odd vss clk_odd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 p
 + rx_clk
 + rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7
 + rx_err0 rx_err1 rx_err2 rx_err3 rx_err4 rx_err5 rx_err6 rx_err7 rx_err8 rx_err9 rx_err10 rx_err11
-+ vdd vss
++ dec_even dec_odd vdd vss
 
 xclkdiv clk_even clk_odd rst_n load_even load_odd rx_clk vdd vss clk_div
 
