@@ -145,14 +145,14 @@ proc bench_tail {} {
         foreach half {even odd} {
             set error [expr {max($error, [dict get $figures error_${half}_mv])}]
             set leak [expr {max($leak, abs([dict get $figures h1_${half}_mv]))}]
-            dict set low $pole $half [dict get $figures r_$half]
+            dict set pole_of $pole $half [dict get $figures r_$half]
         }
         set entry_min [expr {min($entry_min, [dict get $figures entry_min_ps])}]
         set entry_max [expr {max($entry_max, [dict get $figures entry_max_ps])}]
         set current [expr {$current + [dict get $figures current_a] / 8.0}]
     }
-    bench::figure pole_low [format %.4f [expr {max([dict get $low 0 even], [dict get $low 0 odd])}]]
-    bench::figure pole_high [format %.4f [expr {min([dict get $low 7 even], [dict get $low 7 odd])}]]
+    bench::figure pole_low [format %.4f [expr {max([dict get $pole_of 0 even], [dict get $pole_of 0 odd])}]]
+    bench::figure pole_high [format %.4f [expr {min([dict get $pole_of 7 even], [dict get $pole_of 7 odd])}]]
     bench::figure lsb_max_mv [format %.4f [expr {1000.0 * [tcl::mathfunc::max {*}$lsb]}]]
     bench::figure lsb_min_mv [format %.4f [expr {1000.0 * [tcl::mathfunc::min {*}$lsb]}]]
     bench::figure error_mv [format %.3f $error]
