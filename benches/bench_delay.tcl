@@ -58,7 +58,8 @@ proc bench_delay {} {
     set tsweep [format %.4e [expr {$start + $last * $delay::period + 3e-9}]]
     bench::write_file codes.spice [delay::code_sources $codes]
     bench::write_params $delay::pad_params
-    bench::ngspice [bench::stage_map delay [dict create TSWEEP $tsweep THOLD 8.3e-9 VDD $vdd]]
+    bench::ngspice [bench::stage_map delay [dict create TSWEEP $tsweep THOLD 8.3e-9 \
+        THOLD63 16.3e-9 VDD $vdd]]
 
     set sweep [bench::values [bench::python -m coeffshift.delay sweep --data sweep.dat \
         --codes $codes --vdd $vdd --first $delay::first --every $delay::every]]
@@ -88,5 +89,14 @@ proc bench_delay {} {
     }
     dict for {name value} $worst {
         bench::figure $name $value
+    }
+
+    # start from a parked strobe at code 63: first ten edges against the later
+    # ones, each edge found near the delay that the sweep measured at code 63
+    set anchor [expr {[bench::value $sweep delay_code63_ps] * 1e-12}]
+    set start [bench::values [bench::python -m coeffshift.delay start --data clocks_63.dat \
+        --vdd $vdd --anchor $anchor --count 10 --prefix start_]]
+    foreach name {drift_ps lost_edges settled_rise_ps settled_fall_ps} {
+        bench::figure start_$name [bench::value $start start_$name]
     }
 }

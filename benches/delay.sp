@@ -52,13 +52,16 @@ wrdata sweep.dat v(dly_in) v(clk_even)
 destroy all
 
 * clock quality and power with the code held, at code 63 and code 0
+* Both start from the operating point with DQS_T low, as from a parked strobe.
+* The code 63 run is longer, since its first ten edges are judged against the
+* later ones.
 alter @vcode0[pwl] = [ 0 @VDD@ 1 @VDD@ ]
 alter @vcode1[pwl] = [ 0 @VDD@ 1 @VDD@ ]
 alter @vcode2[pwl] = [ 0 @VDD@ 1 @VDD@ ]
 alter @vcode3[pwl] = [ 0 @VDD@ 1 @VDD@ ]
 alter @vcode4[pwl] = [ 0 @VDD@ 1 @VDD@ ]
 alter @vcode5[pwl] = [ 0 @VDD@ 1 @VDD@ ]
-tran 10p @THOLD@ 0 10p
+tran 10p @THOLD63@ 0 10p
 wrdata clocks_63.dat v(padt) v(padc) v(dly_in) v(clk_even) v(clk_odd) i(vrx) i(vdl) i(vcg)
 destroy all
 alter @vcode0[pwl] = [ 0 0 1 0 ]

@@ -132,6 +132,55 @@ def test_sweep_delays_count_a_glitch_and_refuse_one_at_a_measured_edge():
 
 
 # ------------------------------------------------------------------------------
+# Start from a parked strobe
+# ------------------------------------------------------------------------------
+
+def start_edges(first_delays, settled=1300 * PS, edges=16):
+    reference = (np.arange(edges) + 0.5) * NS
+    delays = np.full(edges, settled)
+    delays[:len(first_delays)] = first_delays
+    return reference, reference + delays
+
+
+def test_start_drift_known_answer():
+    reference, clock = start_edges(np.array([1280, 1290, 1296, 1299]) * PS)
+    result = delay.start_drift(reference, clock, 1300 * PS, NS, end=clock[-1] + NS)
+    assert result.drift == pytest.approx(-20 * PS, abs=1e-15)
+    assert result.settled == pytest.approx(1300 * PS, abs=1e-15)
+    assert result.lost == 0
+
+
+def test_start_drift_picks_the_worst_in_either_order():
+    reference, clock = start_edges(np.array([1304, 1297, 1300]) * PS)
+    assert delay.start_drift(reference, clock, 1300 * PS, NS).drift == pytest.approx(4 * PS)
+    reference, clock = start_edges(np.array([1303, 1296, 1300]) * PS)
+    assert delay.start_drift(reference, clock, 1300 * PS, NS).drift == pytest.approx(-4 * PS)
+
+
+def test_start_drift_counts_a_lost_edge():
+    reference, clock = start_edges(np.array([1300, 1306, 1302]) * PS)
+    result = delay.start_drift(reference, clock[1:], 1300 * PS, NS, end=clock[-1] + NS)
+    assert result.lost == 1
+    assert result.drift == pytest.approx(6 * PS)
+
+
+def test_start_drift_refuses_bad_input():
+    reference, clock = start_edges([])
+    end = clock[-1] + NS
+    with pytest.raises(DelayError):
+        delay.start_drift(reference, clock, 1800 * PS, NS, end=end)
+    with pytest.raises(DelayError):
+        delay.start_drift(reference, clock, -1300 * PS, NS, end=end)
+    with pytest.raises(DelayError):
+        delay.start_drift(reference[:12], clock[:12], 1300 * PS, NS)
+    with pytest.raises(DelayError):
+        delay.start_drift(reference, np.sort(np.append(clock, clock[3] + 50 * PS)),
+                          1300 * PS, NS, end=end)
+    with pytest.raises(DelayError):
+        delay.start_drift(reference, clock[10:], 1300 * PS, NS, end=end)
+
+
+# ------------------------------------------------------------------------------
 # Clock quality and power
 # ------------------------------------------------------------------------------
 
@@ -190,3 +239,25 @@ def test_commands_fail_on_missing_or_garbled_files(tmp_path):
     garbled.write_text("0 0.1 0 0.2\n1e-9 x 1e-9 0.3\n")
     assert delay.main(["sweep", "--data", str(garbled), "--vdd", "1.8",
                        "--first", "2", "--every", "4"]) == 2
+
+
+def test_start_command_reads_the_clocks_file(tmp_path, capsys):
+    reference, clock = start_edges(np.array([1303, 1301]) * PS)
+    stop = clock[-1] + NS
+    t = np.linspace(0, stop, 40001)
+    t_ref, v_ref = clock_wave(reference, reference + 500 * PS, stop=stop)
+    fall = clock + 500 * PS
+    fall[0] -= 9 * PS
+    t_clk, v_clk = clock_wave(clock, fall, stop=stop)
+    ref, clk = np.interp(t, t_ref, v_ref), np.interp(t, t_clk, v_clk)
+    zero = np.zeros_like(t)
+    path = tmp_path / "clocks_63.dat"
+    write_wrdata(path, t, zero, zero, ref, clk, zero, zero, zero, zero)
+    code = delay.main(["start", "--data", str(path), "--vdd", "1.8", "--anchor", "1.3e-9"])
+    output = capsys.readouterr().out
+    assert code == 0
+    assert "drift_ps = -6.00" in output
+    assert "lost_edges = 0" in output
+    assert "settled_rise_ps = 1300.00" in output
+    assert delay.main(["start", "--data", str(tmp_path / "none.dat"), "--vdd", "1.8",
+                       "--anchor", "1.3e-9"]) == 2

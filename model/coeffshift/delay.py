@@ -10,6 +10,8 @@ clocks  one wrdata file (padt, padc, dly_in, clk_even, clk_odd, supply
 strobe  one wrdata file (DQS_T source, clk_even) of a run that steps the code:
         clk_even rising edge after the DQS_T edge, every code 0..63, as lines
         "code seconds" for coeffshift.blockrun strobe
+start   the clocks file of a run that starts from a parked strobe: drift of
+        the first edges' delay against the delay of the later ones
 
 Code 0 is paired by count, the n-th rising crossing of the clock with the
 n-th of its reference, so a deck starts from a DC state whose first
@@ -165,6 +167,52 @@ def sweep_delays(reference, clock, codes, first, every, period):
     return np.array(delays), int(np.count_nonzero(window)) - expected.size
 
 
+@dataclass(frozen=True)
+class StartDrift:
+    drift: float
+    lost: int
+    settled: float
+
+
+def start_drift(reference, clock, anchor, period, count=10, end=None):
+    """Delay of the first `count` edges from a parked start against the settled delay.
+
+    Each reference edge takes the one clock edge within 0.4 period of the
+    reference plus `anchor`, a delay taken from a running strobe. The settled
+    delay is the median over the reference edges after the first `count`
+    whose window ends before `end` (three at least). drift is the first
+    edges' delay less the settled one, the worst with its sign; an edge with
+    no clock edge in its window is lost and left out of the drift.
+    """
+    reference = np.asarray(reference, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if not (np.isfinite(anchor) and anchor > 0 and period > 0 and count >= 1):
+        raise DelayError("the start drift needs a positive anchor, period and count")
+    if end is None:
+        end = clock[-1] if clock.size else 0.0
+    window = 0.4 * period
+    delays = []
+    for edge in reference:
+        if edge + anchor + window > end:
+            break
+        near = clock[np.abs(clock - (edge + anchor)) < window]
+        if near.size > 1:
+            raise DelayError(f"{near.size} clock edges in the window of the edge at {edge:.4e} s")
+        delays.append(near[0] - edge if near.size else np.nan)
+    delays = np.array(delays)
+    if delays.size < count + 3:
+        raise DelayError(f"{delays.size} edges fit the record, {count + 3} needed")
+    later = delays[count:]
+    if np.any(np.isnan(later)):
+        raise DelayError("a later edge has no clock edge, the anchor does not fit")
+    settled = float(np.median(later))
+    first = delays[:count]
+    found = first[~np.isnan(first)]
+    if found.size == 0:
+        raise DelayError(f"none of the first {count} edges reached the clock")
+    return StartDrift(worst(found - settled), int(count - found.size), settled)
+
+
 # ------------------------------------------------------------------------------
 # Clock quality
 # ------------------------------------------------------------------------------
@@ -292,6 +340,20 @@ def clocks(args):
     print(f"{args.prefix}power_mw = {total * 1e3:.3f}")
 
 
+def start(args):
+    t, values = read_wrdata(args.data, args.columns)
+    reference, clock = values[2], values[3]
+    half = args.vdd / 2
+    results = [start_drift(crossings(t, reference, half, direction),
+                           crossings(t, clock, half, direction),
+                           args.anchor, args.period, args.count, end=t[-1])
+               for direction in ("rise", "fall")]
+    print(f"{args.prefix}drift_ps = {worst([r.drift for r in results]) * 1e12:.2f}")
+    print(f"{args.prefix}lost_edges = {sum(r.lost for r in results)}")
+    print(f"{args.prefix}settled_rise_ps = {results[0].settled * 1e12:.2f}")
+    print(f"{args.prefix}settled_fall_ps = {results[1].settled * 1e12:.2f}")
+
+
 def strobe(args):
     """clk_even rising edge after the DQS_T driver edge, every code.
 
@@ -350,9 +412,18 @@ def main(argv=None):
     three.add_argument("--period", type=float, default=1e-9)
     three.add_argument("--out", required=True, help="lines 'code seconds'")
 
+    four = commands.add_parser("start")
+    four.add_argument("--data", required=True, help="clocks file, dly_in and clk_even third and fourth")
+    four.add_argument("--columns", type=int, default=8, help="signals in the file")
+    four.add_argument("--vdd", type=float, required=True)
+    four.add_argument("--anchor", type=float, required=True, help="delay of a running strobe, s")
+    four.add_argument("--period", type=float, default=1e-9)
+    four.add_argument("--count", type=int, default=10, help="first edges judged")
+    four.add_argument("--prefix", default="", help="put before every figure name")
+
     args = parser.parse_args(argv)
     try:
-        {"sweep": sweep, "clocks": clocks, "strobe": strobe}[args.command](args)
+        {"sweep": sweep, "clocks": clocks, "strobe": strobe, "start": start}[args.command](args)
     except (MeasurementError, OSError) as error:
         print(f"coeffshift.delay: {error}", file=sys.stderr)
         return 2
