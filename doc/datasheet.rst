@@ -502,9 +502,54 @@ pair's extraction.
    * - dqs_rx
      - NMOS pair with poly loads and CMOS stages
    * - dqs_delay
-     - inverter chain with 6-bit binary-weighted switched MOS capacitor loads
+     - 16-stage inverter chain with 6-bit binary-weighted loads, each a transmission gate into an
+       NMOS gate capacitor that swings rail to rail
    * - clk_gen
      - pass-gate phase splitter and tapered buffers, cross-coupled between the halves
+
+The delay line's loads carry no charge from one edge to the next, so its delay does not depend
+on the strobe's history. Its delay bench runs on commit cb184e3 (schematic) gave the following,
+with the first ten edges after a parked strobe at code 63 compared with the settled delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Delay at code 0, dly_in to clk_even, ps
+     - 973.2
+     - 1,272.8
+     - 759.6
+   * - Range, code 0 to 63, ps
+     - 696.6
+     - 934.4
+     - 549.9
+   * - Step, smallest to largest, ps
+     - 7.08 to 14.71
+     - 5.55 to 19.85
+     - 5.23 to 12.50
+   * - clk_even duty error, worse of codes 0 and 63, ps
+     - 5.21
+     - 7.51
+     - −7.39
+   * - First ten edges from a parked strobe against the settled delay, ps
+     - 5.25
+     - 6.88
+     - −1.66
+   * - Edges lost from a parked strobe
+     - 0
+     - 0
+     - 0
+   * - dqs_delay power at code 0 and 63, mW
+     - 0.695, 1.488
+     - 0.652, 1.385
+     - 0.741, 1.607
+
+Only the first edge after a parked strobe is late, because every loaded node then starts exactly
+at its rail, where later edges find it a few mV short (doc/failures/delay-parked-start.rst).
 
 7. Drawn slicer pair
 ====================
@@ -992,6 +1037,10 @@ release it holds the following.
   locked row at 0 met (doc/failures/flow-runtime.rst).
 - The inner margin with the tail equaliser (tail_vmargin, at least 90 mV at every corner) waits
   for the tail equaliser, which is not built yet.
+- From a parked strobe the first edge through dqs_delay at code 63 is 5.25 ps late at tt and
+  6.88 ps at ss_hot against the project's 2 ps (strobe_start_drift, delay bench on cb184e3,
+  schematic); ff_cold meets it, and no edge is lost at any corner
+  (doc/failures/delay-parked-start.rst).
 - The clk_even duty error exceeds its 10 ps budget at two crossed corners outside CI (−14.8 ps at
   ss, −40 °C, 1.71 V and −11.8 ps at sf, −40 °C, doc/crossed_corners.rst). The crossed corners
   were not rerun with the drawn pair.

@@ -126,3 +126,9 @@ The deserialisers now take one pair of clock phases for each register bank
 instances. Run side by side at tt on the same machine, the transient took 870.8 CPU seconds before
 the change and 791.4 after (4.54 and 4.12 s a bit) over the same 11,502 time points, and the whole
 bench 1,258 and 1,154. The 1.5 s a bit and the bench's 720 are still not met.
+
+The strobe study was repeated on the full-swing delay line (doc/failures/delay-parked-start.rst),
+on the strobe deck with the code held at 63 for 30 ns, against a 5 ps limit at each corner
+(doc/failures/lane-step-full-swing-line.rst). A 20 ps limit moved clk_even by 8.25, 5.34 and 8.41
+ps at tt, ss_hot and ff_cold, and 10 ps by 1.93, 1.41 and 2.45 ps, so the new loads leave the
+integration error where the first line had it, and the lane keeps its 10 ps limit.

@@ -1,0 +1,181 @@
+dqs_delay: loads with memory, and the first edge from a parked strobe
+=====================================================================
+
+The delay bench now starts its code 63 clock run from the operating point with DQS_T low, as
+after a parked strobe, and compares the delay of each of the first ten rising and falling edges
+(dly_in to clk_even) with the median of the edges after them (start_drift_ps, worst with its
+sign, and start_lost_edges). The rows strobe_start_drift (within ±2 ps) and strobe_start_lost
+(no edge lost) hold it at every corner.
+
+Cause
+-----
+
+The load cells of the first line were NMOS switches into NMOS gate capacitors. A switch charges
+its capacitor only to VDD − Vt within an edge and then further, by subthreshold current, over
+many edges, so the weight of a cell depended on the strobe's history. From a parked start the
+delay bench gave the figures below (schematic, ``signoff sim`` delay on eab864e, the old line with
+the new bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - start_drift_ps
+     - 191.79
+     - 70.75
+     - 120.98
+   * - start_lost_edges
+     - 0
+     - 2
+     - 0
+
+At ss_hot the first rising and falling edges never reached clk_even.
+
+Fix
+---
+
+Each cell is now a transmission gate (NMOS 0.42 um, PMOS 0.84 um) into an NMOS gate capacitor, so
+an enabled capacitor swings rail to rail with its node on every edge. Six static inverters in the
+cell make the PMOS gates' code complements. Bits 1 to 5 use double cells (one gate, a 1.4 x 0.2
+um capacitor), which halves the gates' junction load on the stage nodes; bit 0 keeps two unit
+cells with a 0.42 um PMOS, because with 0.84 um a unit cell weighed 1.7 units and the step into
+code 32 fell to 0.3 ps. Each node now holds four cells, and its wire estimate is 0.5 fF for the
+hop plus 0.3 fF a double cell and 0.2 fF a unit cell (1.6 to 1.7 fF, where every node had 2 fF).
+
+The memory is gone, but a smaller drift of another kind remained. Each node of a loaded stage is
+still a few mV short of its rail when the next edge arrives, while from a parked start the first
+edge finds every node exactly at its rail. Only the first edge is late; the second is within
+0.1 ps of the settled delay at tt. The lateness grows with the load a node carries and falls with
+the stage's drive, above all the PMOS's. The attempts below were hand runs of the delay deck's
+clock run with the code held at 0 and at 63 for 14 ns (schematic), with wire estimates within
+0.1 fF a cell of the kept ones, and give the first rising
+edge's lateness at ss_hot and code 63, the range (code 63 less code 0) at ss_hot and ff_cold, and
+the power of dqs_delay at ss_hot and codes 0 and 63. The old line drew 0.617 and 1.239 mW there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Attempt
+     - First edge late, ps
+     - Range ss_hot / ff_cold, ps
+     - Power, mW
+     - Result
+   * - unit cells 0.7 x 0.55 um, stages 2/1 um
+     -
+     -
+     -
+     - pulses lost from code 40 in the sweep
+   * - unit cells 0.7 x 0.18 um, stages 2/1 um
+     - 35.8
+     - 1,253 /
+     - 0.725, 1.509
+     - rejected
+   * - the same, stages 3/1 um
+     - 8.9
+     - 1,048 / 630
+     - 0.823, 1.634
+     - rejected
+   * - unit cells 0.7 x 0.15 um, stages 4/1 um
+     - 2.2
+     - 875 / 510
+     - 0.920, 1.687
+     - range margin 2 %, power +49 %
+   * - unit cells 0.7 x 0.19 um, stages 4/1 um
+     - 3.0
+     - 937 / 551
+     - 0.853, 1.677
+     - power +38 %
+   * - double cells, stages 2.5/0.8 um
+     - 13.9
+     - 894 / 555
+     - 0.566, 1.192
+     - rejected
+   * - double cells, stages 3/0.8 um
+     - 3.4
+     - 983 / 558
+     - 0.671, 1.325
+     - clk_even duty error +31.9 ps at ss_hot
+   * - double cells, stages 2/1 um
+     - 9.8
+     - 1,056 / 620
+     - 0.594, 1.274
+     - duty error −19.6 ps at code 63
+   * - double cells, stages 2.4/1.2 um
+     - 6.2
+     - 811 /
+     - 0.667, 1.321
+     - range 13 % below the kept one at ss_hot, not run at ff_cold
+   * - double cells, stages 2.5/1.1 um (kept)
+     - 6.9
+     - 934 / 550
+     - 0.656, 1.394
+     -
+
+A stronger PMOS shortens the late first edge most, but the stage's rise and fall then part, and
+the nodes at the two ends of the line, which pair with no other, carry that into the duty cycle
+of clk_even. A stronger stage also needs larger capacitors for the same range, so the power grows
+with it. No attempt met 2 ps with 500 ps of range at ff_cold and the duty error inside its 10 ps.
+
+Result
+------
+
+The delay bench on cb184e3 (schematic) gave the following, against the old line's runs above and
+the clean-clone figures of the results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - start_drift_ps (before)
+     - 5.25 (191.79)
+     - 6.88 (70.75)
+     - −1.66 (120.98)
+   * - start_lost_edges (before)
+     - 0 (0)
+     - 0 (2)
+     - 0 (0)
+   * - range_ps (before)
+     - 696.6 (789.7)
+     - 934.4 (883.4)
+     - 549.9 (719.2)
+   * - step_max_ps (before)
+     - 14.71 (14.25)
+     - 19.85 (17.18)
+     - 12.50 (13.03)
+   * - step_min_ps (before)
+     - 7.08 (7.34)
+     - 5.55 (1.44)
+     - 5.23 (8.87)
+   * - clk_duty_error_ps (before)
+     - 5.21 (−3.98)
+     - 7.51 (−0.81)
+     - −7.39 (−7.82)
+   * - dqs_delay power at code 0 / 63, mW (before)
+     - 0.695 / 1.488 (0.654 / 1.391)
+     - 0.652 / 1.385 (0.617 / 1.239)
+     - 0.741 / 1.607 (0.693 / 1.570)
+   * - cpu_s (before)
+     - 76.3 (61.5)
+     - 70.4 (50.9)
+     - 88.9 (70.6)
+
+No edge is lost at any corner, and ff_cold meets the drift row, but tt and ss_hot do not, so
+strobe_start_drift stands in signoff/pending. The range at ff_cold keeps 10 % above the
+specification's 500 ps, where the old line kept 44 %. The power of dqs_delay rises by 2 to 12 %,
+because a full-swing capacitor draws C·VDD² where the old one drew C·(VDD − Vt)·VDD, and the
+stages are stronger. The line has 44 % more device instances (144 against 100), so the delay
+bench's CPU seconds rose by about a third; the runs before and after were made side by side, two
+at a time, on the same machine.
+
+Meeting 2 ps needs each loaded node to settle well inside the half period at ss_hot, so fewer
+cells a node (more stages, with their own delay and power) or stronger stages with a duty
+correction at the line's ends.

@@ -106,7 +106,8 @@ sample 33 to 53 (40.5 on average) against its 40, and the flow 32.2 minutes of w
 CPU-s on 8 threads against its 15 minutes. These stand in signoff/pending, and
 doc/failures/ci-runtime.rst gives what each change saved and what would close the rest.
 signoff/pending also lists the inner margin with the tail equaliser (tail_vmargin, 90 mV, not built
-yet), the flow's slow setup slack against the project's 0.3 ns, and the clk_even duty error at two
+yet), the first strobe edge through dqs_delay after a parked strobe (strobe_start_drift, 5.25 and
+6.88 ps at tt and ss_hot against 2), the flow's slow setup slack against the project's 0.3 ns, and the clk_even duty error at two
 crossed corners outside CI (doc/crossed_corners.rst). signoff's report labels a row "schematic"
 whenever its bench simulates any cell from its schematic, so the lane's rows read "schematic"
 although both slicer pairs are extracted. report.json names the extracted cell. Faults planted in
