@@ -16,9 +16,9 @@
 * The line must settle between strobe edges. From a parked strobe the first
 * edge enters a line whose nodes sit exactly at the rails, where the later
 * ones find each node a few mV short of its rail, so the first edge is late
-* by the sum. Stage inverters 2.5/1.1 um: a 2/1 um stage made it 9.8 ps late
-* at ss_hot and code 63, and a stronger PMOS, which helps, moved the duty
-* cycle of clk_even by 8 to 30 ps at ss_hot.
+* by the sum. Stage inverters 2.5/1.1 um: 2/1 um stages made it 9.8 ps late
+* at ss_hot and code 63 (with 0.17 um capacitors), and a stronger PMOS, which
+* helps, put the duty error of clk_even at 14 to 32 ps at ss_hot.
 
 * code complements for the gates' PMOS, static
 xcp0     cb0    c0    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

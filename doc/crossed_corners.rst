@@ -336,10 +336,70 @@ which gives the ranges above and 719.2 ps at ff_cold (delay bench, schematic). T
 from 4.5 ns, because at code 63 and ss_hot the longer line left the first strobe period inside the
 old record. doc/failures/delay-range-fs-cold.rst holds both attempts.
 
+The delay bench was run again at every crossing on cb184e3, with the full-swing loads of
+doc/failures/delay-parked-start.rst in dqs_delay (``signoff sim signoff/crossed/crossed.toml delay
+--corner NAME``, schematic). The delay rows of the table above are those of the first line. The
+new line gave the following, with the first ten edges after a parked strobe at code 63 compared
+with the settled delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 22 20 24
+
+   * - Corner
+     - Range, ps
+     - Steps, ps
+     - clk_even duty error, ps
+     - First edges from a parked strobe, ps
+   * - ss_cold
+     - 803.4
+     - 7.90 to 17.20
+     - −9.44
+     - 12.45
+   * - ff_hot_low
+     - 718.3
+     - 6.42 to 14.76
+     - 4.81
+     - 4.97
+   * - sf
+     - 704.7
+     - 7.12 to 14.79
+     - −4.36
+     - 5.49
+   * - fs
+     - 701.8
+     - 6.16 to 14.79
+     - 4.89
+     - 5.33
+   * - sf_cold
+     - 626.4
+     - 6.59 to 13.75
+     - −5.57
+     - 1.01
+   * - fs_cold
+     - 606.7
+     - 5.20 to 13.43
+     - 3.49
+     - 0.52
+   * - ss_rc_low
+     - 934.7
+     - 5.65 to 19.80
+     - −6.31
+     - 6.79
+   * - ff_rc_high
+     - 550.0
+     - 5.14 to 12.42
+     - −5.58
+     - −1.66
+
+The shortest range at a crossing is now 550.0 ps at ff_rc_high, and fs_cold rose from 541.3 to
+606.7 ps. No edge is lost at any crossing.
+
 4. Open points
 ==============
 
-The clk_even duty error that the delay bench prints is −14.8 ps at ss_cold and −11.8 ps at
-sf_cold, against the 10 ps that the timing budget allows at ss_hot. The first run, before the
-mend and with the record judged from 3.5 ns, gave −13.2 ps and −9.5 ps. No row holds it, and it
-is left as found.
+With the first delay line the clk_even duty error that the delay bench prints was −14.8 ps at
+ss_cold and −11.8 ps at sf_cold, against the 10 ps that the timing budget allows at ss_hot. With
+the full-swing loads it is −9.44 and −5.57 ps there and within 10 ps at every crossing, with
+−9.44 ps at ss_cold left as the smallest room. The first edge after a parked strobe at code 63 is
+12.45 ps late at ss_cold, where the project's row at the locked corners allows 2 ps.

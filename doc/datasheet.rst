@@ -914,8 +914,8 @@ of the design review, and the others are the specification's.
 
 The whole run misses the 30 minutes and 240 CPU-minutes that CI aims at, and the CPU budgets of the
 benches that section 12 lists stand in signoff/pending. signoff/pending also lists the inner margin
-with the tail equaliser (not built yet) and the clk_even duty error at two crossed corners outside
-CI (doc/crossed_corners.rst). signoff's report labels a row "schematic" whenever its bench simulates
+with the tail equaliser (not built yet) and the first strobe edge through dqs_delay after a parked
+strobe (strobe_start_drift). signoff's report labels a row "schematic" whenever its bench simulates
 any cell from its schematic, so the lane's rows read "schematic" although both slicer pairs are
 extracted. report.json names the extracted cell. Faults planted in CI, in signoff/coeffshift.toml: a
 swapped DAC MSB (h1_monotonic), DAC bits 2 and 3 swapped (h1_settle, a model row) and a missing dump
@@ -1041,9 +1041,9 @@ release it holds the following.
   6.88 ps at ss_hot against the project's 2 ps (strobe_start_drift, delay bench on cb184e3,
   schematic); ff_cold meets it, and no edge is lost at any corner
   (doc/failures/delay-parked-start.rst).
-- The clk_even duty error exceeds its 10 ps budget at two crossed corners outside CI (−14.8 ps at
-  ss, −40 °C, 1.71 V and −11.8 ps at sf, −40 °C, doc/crossed_corners.rst). The crossed corners
-  were not rerun with the drawn pair.
+- The crossed corners outside CI were not rerun with the drawn pair. Their delay bench was rerun
+  with the full-swing delay line, and the clk_even duty error is now within its 10 ps at every
+  crossing (−9.44 ps at ss, −40 °C, 1.71 V, doc/crossed_corners.rst).
 
 The pair's clock to output at ss_hot is 241.6 ps against 250 (pair bench) and the slicer bench's
 245.7 ps against its 250, so little margin is left at the slow corner.

@@ -179,3 +179,97 @@ at a time, on the same machine.
 Meeting 2 ps needs each loaded node to settle well inside the half period at ss_hot, so fewer
 cells a node (more stages, with their own delay and power) or stronger stages with a duty
 correction at the line's ends.
+
+Lane and block runs on the new line
+-----------------------------------
+
+The training picks other strobe codes on the new delay curve. The lane, blocks and pattern
+benches were run on cb184e3 at the three corners, two runs at a time (lane with the extracted
+pair, blocks and pattern as in CI), and are compared below with the clean-clone run of 16e63b5
+in the results table, in brackets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - PRBS7 bit errors (compared bits)
+     - 0 (0), 144
+     - 0 (0), 144
+     - 0 (0), 144
+   * - Inner vertical margin, lane, mV
+     - 75.27 (78.1)
+     - 90.33 (89.6)
+     - 72.51 (74.2)
+   * - Inner vertical margin, model, mV
+     - 76.77 (79.9)
+     - 89.47 (91.2)
+     - 75.70 (75.6)
+   * - Model against lane, %
+     - 2.00 (2.2)
+     - 0.96 (1.9)
+     - 4.40 (1.9)
+   * - Error bits off their even bit
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+   * - Receive energy, pJ/bit
+     - 6.092 (6.00)
+     - 5.170 (5.27)
+     - 6.938 (6.82)
+   * - clk_even edge against the model's instant, ps
+     - 2.80 (0.9)
+     - −0.42 (0.1)
+     - 2.72 (1.2)
+   * - Trained dly_code
+     - 47 (37)
+     - 14 (43)
+     - 35 (21)
+   * - Lane transient, CPU-s a bit
+     - 3.17 (3.82)
+     - 3.18 (3.68)
+     - 3.93 (4.20)
+   * - Lane bench, CPU-s
+     - 958 (1,075)
+     - 917 (1,012)
+     - 1,032 (1,178)
+   * - Flip code against the model's, codes
+     - −1 (−1)
+     - −1 (−1)
+     - −1 (0)
+   * - h1 settling, words
+     - 902 (5,226)
+     - 981 (8,189)
+     - 886 (8,445)
+   * - h1 error after settling, LSB
+     - 0.63 (0.91)
+     - 1.01 (0.99)
+     - 0.98 (1.05)
+   * - Timing margin at 1e-12 (estimate), UI
+     - 0.787 (0.785)
+     - 0.773 (0.772)
+     - 0.790 (0.790)
+   * - clk_even random jitter, ps rms
+     - 1.01 (1.03)
+     - 1.23 (1.24)
+     - 0.93 (0.97)
+   * - Blocks bench, CPU-s
+     - 401 (about 590)
+     - 388 (about 590)
+     - 495 (about 590)
+   * - Energy with DQ all ones and all zeros, pJ/bit (pattern)
+     - 5.829, 5.746 (5.786, 5.702)
+     - 5.129, 5.048
+     - 6.729, 6.640
+   * - Pattern bench, CPU-s
+     - 401 (467)
+     - 399
+     - 502
+
+Every row met in the clean-clone run is met again. The lane's margin moved by −2.8, +0.7 and
+−1.7 mV and the model followed it within 4.4 %. The h1 settling figures are not the line's doing
+alone, since the LMS logic changed after 16e63b5, and the CPU seconds were taken on a machine
+less loaded than CI's.

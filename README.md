@@ -107,8 +107,9 @@ CPU-s on 8 threads against its 15 minutes. These stand in signoff/pending, and
 doc/failures/ci-runtime.rst gives what each change saved and what would close the rest.
 signoff/pending also lists the inner margin with the tail equaliser (tail_vmargin, 90 mV, not built
 yet), the first strobe edge through dqs_delay after a parked strobe (strobe_start_drift, 5.25 and
-6.88 ps at tt and ss_hot against 2), the flow's slow setup slack against the project's 0.3 ns, and the clk_even duty error at two
-crossed corners outside CI (doc/crossed_corners.rst). signoff's report labels a row "schematic"
+6.88 ps at tt and ss_hot against 2) and the flow's slow setup slack against the project's 0.3 ns.
+The clk_even duty error is within its 10 ps at every crossed corner outside CI since the delay
+line's full-swing loads (doc/crossed_corners.rst). signoff's report labels a row "schematic"
 whenever its bench simulates any cell from its schematic, so the lane's rows read "schematic"
 although both slicer pairs are extracted. report.json names the extracted cell. Faults planted in
 CI, in signoff/coeffshift.toml: a swapped DAC MSB (h1_monotonic), DAC bits 2 and 3 swapped
