@@ -26,7 +26,7 @@ xch_dqsc dqs_c_near dqs_c vss channel
 .option klu
 
 * The step limit stays at 10 ps, because at 20 ps the strobe path moved
-* clk_even by 5 to 8 ps, with the full-swing delay line as with the first
+* clk_even by 5 to 9 ps, with the full-swing delay line as with the first
 * one. Device bypass is left off: it left both even slicers
 * stuck at one at ff_cold.
 

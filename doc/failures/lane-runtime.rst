@@ -130,5 +130,6 @@ bench 1,258 and 1,154. The 1.5 s a bit and the bench's 720 are still not met.
 The strobe study was repeated on the full-swing delay line (doc/failures/delay-parked-start.rst),
 on the strobe deck with the code held at 63 for 30 ns, against a 5 ps limit at each corner
 (doc/failures/lane-step-full-swing-line.rst). A 20 ps limit moved clk_even by 8.25, 5.34 and 8.41
-ps at tt, ss_hot and ff_cold, and 10 ps by 1.93, 1.41 and 2.45 ps, so the new loads leave the
-integration error where the first line had it, and the lane keeps its 10 ps limit.
+ps at tt, ss_hot and ff_cold, and 10 ps by 1.93, 1.41 and 2.45 ps (7.48, 7.87 and 9.07 ps at
+20 ps with the lane's trained codes), so the new loads leave the integration error where the first
+line had it, and the lane keeps its 10 ps limit.

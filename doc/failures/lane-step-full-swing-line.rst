@@ -30,7 +30,11 @@ limit, at the three corners (schematic, hand runs on cb184e3).
      - 8.41 / 7.64
      - 21.3, 19.1, 15.7
 
-A 20 ps limit moves clk_even by 5 to 8 ps at every corner, against the 1 ps that would let the
+The same comparison at the codes that the lane trained on the new line (47, 14 and 35 at tt,
+ss_hot and ff_cold, doc/failures/delay-parked-start.rst) gave 7.48, 7.87 and 9.07 ps worst at
+20 ps and 2.00, 1.84 and 2.79 ps at 10 ps.
+
+A 20 ps limit moves clk_even by 5 to 9 ps at every corner, against the 1 ps that would let the
 lane take it, so the lane keeps 10 ps. The first line's output moved by 6.8 ps on average at tt
 in the same comparison, so the new loads leave the integration error where it was. A loaded
 stage still takes about 130 ps at ss_hot and code 63 (2,207 ps over 17 stages), and those slow
