@@ -176,6 +176,13 @@ stages are stronger. The line has 44 % more device instances (144 against 100), 
 bench's CPU seconds rose by about a third; the runs before and after were made side by side, two
 at a time, on the same machine.
 
+``make energy`` on cb184e3 (signoff/energy/energy.toml at tt, drawn pair extracted) gave 0.645
+pJ/bit for dqs_delay at the trained code 47 and 6.092 pJ/bit for the lane, with the block feeds
+summing to the lane's figure within 0.008 %. The datasheet's run before gave 0.543 pJ/bit at code
+37. Interpolated between codes 0 and 63 of the delay bench at tt, the new line draws 1.161 mW at
+code 37 against the old line's 1.087 mW (7 % more), and the rest of the rise is the higher code
+that the training picks on the new curve. The energy of dqs_delay therefore rose.
+
 Meeting 2 ps needs each loaded node to settle well inside the half period at ss_hot, so fewer
 cells a node (more stages, with their own delay and power) or stronger stages with a duty
 correction at the line's ends.
