@@ -1017,7 +1017,7 @@ figure within 0.01 %. The termination draws 34.5 mW from vtt, which is counted a
      - 5.996
      - 100 %
 
-With the full-swing delay line, the same run on cb184e3 gave 0.645 pJ/bit for dqs_delay at the
+With the full-swing delay line, a run of ``make energy`` on cb184e3 gave 0.645 pJ/bit for dqs_delay at the
 code it trained (47), where the table's run had 0.543 at code 37, and 6.092 pJ/bit for the lane;
 at code 37 the delay bench puts the new line 7 % above the old (doc/failures/delay-parked-start.rst).
 The strobe path (dqs_rx, dqs_delay and clk_gen) takes 45 % of the energy. Every DAC draws its

@@ -110,6 +110,11 @@ the power of dqs_delay at ss_hot and codes 0 and 63. The old line drew 0.617 and
      - 811 /
      - 0.667, 1.321
      - range 13 % below the kept one at ss_hot, not run at ff_cold
+   * - double cells over 24 stages, stages 2.5/1.1 um
+     - 5.7
+     - 894 / 520
+     - 0.851, 1.603
+     - power +30 %
    * - double cells, stages 2.5/1.1 um (kept)
      - 6.9
      - 934 / 550
@@ -183,9 +188,10 @@ summing to the lane's figure within 0.008 %. The datasheet's run before gave 0.5
 code 37 against the old line's 1.087 mW (7 % more), and the rest of the rise is the higher code
 that the training picks on the new curve. The energy of dqs_delay therefore rose.
 
-Meeting 2 ps needs each loaded node to settle well inside the half period at ss_hot, so fewer
-cells a node (more stages, with their own delay and power) or stronger stages with a duty
-correction at the line's ends.
+Spreading the same cells over 24 stages cut the late first edge only from 6.9 to 5.7 ps, so the
+load a node carries is not the whole cause. Stronger stages did most. The attempts nearest 2 ps (2.2 and
+3.0 ps) used 4/1 um stages and drew 38 to 49 % more power, and a PMOS that strong would also need
+the duty cycle corrected at the line's ends.
 
 Lane and block runs on the new line
 -----------------------------------
