@@ -52,9 +52,9 @@ edge finds every node exactly at its rail. Only the first edge is late; the seco
 0.1 ps of the settled delay at tt. The lateness grows with the load a node carries and falls with
 the stage's drive, above all the PMOS's. The attempts below were hand runs of the delay deck's
 clock run with the code held at 0 and at 63 for 14 ns (schematic), with wire estimates within
-0.1 fF a cell of the kept ones, and give the first rising
-edge's lateness at ss_hot and code 63, the range (code 63 less code 0) at ss_hot and ff_cold, and
-the power of dqs_delay at ss_hot and codes 0 and 63. The old line drew 0.617 and 1.239 mW there.
+0.1 fF a cell of the kept ones. They give the first rising edge's lateness at ss_hot and code 63,
+the range (code 63 less code 0) at ss_hot and ff_cold, and the power of dqs_delay at ss_hot and
+codes 0 and 63. The old line drew 0.617 and 1.239 mW there.
 
 .. list-table::
    :header-rows: 1
@@ -189,9 +189,9 @@ code 37 against the old line's 1.087 mW (7 % more), and the rest of the rise is 
 that the training picks on the new curve. The energy of dqs_delay therefore rose.
 
 Spreading the same cells over 24 stages cut the late first edge only from 6.9 to 5.7 ps, so the
-load a node carries is not the whole cause. Stronger stages did most. The attempts nearest 2 ps (2.2 and
-3.0 ps) used 4/1 um stages and drew 38 to 49 % more power, and a PMOS that strong would also need
-the duty cycle corrected at the line's ends.
+load a node carries is not the whole cause. Stronger stages did most. The attempts nearest 2 ps
+(2.2 and 3.0 ps) used 4/1 um stages and drew 38 to 49 % more power, and a PMOS that strong would
+also need the duty cycle corrected at the line's ends.
 
 Lane and block runs on the new line
 -----------------------------------
