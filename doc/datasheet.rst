@@ -502,7 +502,8 @@ pair's extraction.
    * - dqs_rx
      - NMOS pair with poly loads and CMOS stages
    * - dqs_delay
-     - inverter chain with 6-bit binary-weighted switched MOS capacitor loads
+     - 16-stage inverter chain with 6-bit binary-weighted loads, each a transmission gate into an
+       NMOS gate capacitor that swings rail to rail
    * - clk_gen
      - pass-gate phase splitter and tapered buffers, cross-coupled between the halves
    * - tail_eq
@@ -510,6 +511,50 @@ pair's extraction.
        half's decision through branch switches clocked by skewed copies of the other half's
        clock; pole_code picks a tap of a poly chain through a PMOS tree; an NMOS source-follower
        pair a half. Its summing into the thresholds is not built (doc/failures/tail-threshold-summing.rst)
+
+The delay line's loads carry no charge from one edge to the next, so its delay does not depend
+on the strobe's history. Its delay bench runs on commit cb184e3 (schematic) gave the following,
+with the first ten edges after a parked strobe at code 63 compared with the settled delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Delay at code 0, dly_in to clk_even, ps
+     - 973.2
+     - 1,272.8
+     - 759.6
+   * - Range, code 0 to 63, ps
+     - 696.6
+     - 934.4
+     - 549.9
+   * - Step, smallest to largest, ps
+     - 7.08 to 14.71
+     - 5.55 to 19.85
+     - 5.23 to 12.50
+   * - clk_even duty error, worse of codes 0 and 63, ps
+     - 5.21
+     - 7.51
+     - −7.39
+   * - First ten edges from a parked strobe against the settled delay, ps
+     - 5.25
+     - 6.88
+     - −1.66
+   * - Edges lost from a parked strobe
+     - 0
+     - 0
+     - 0
+   * - dqs_delay power at code 0 and 63, mW
+     - 0.695, 1.488
+     - 0.652, 1.385
+     - 0.741, 1.607
+
+Only the first edge after a parked strobe is late, because every loaded node then starts exactly
+at its rail, where later edges find it a few mV short (doc/failures/delay-parked-start.rst).
 
 7. Drawn slicer pair
 ====================
@@ -874,8 +919,8 @@ of the design review, and the others are the specification's.
 
 The whole run misses the 30 minutes and 240 CPU-minutes that CI aims at, and the CPU budgets of the
 benches that section 12 lists stand in signoff/pending. signoff/pending also lists the inner margin
-with the tail equaliser (not built yet) and the clk_even duty error at two crossed corners outside
-CI (doc/crossed_corners.rst). signoff's report labels a row "schematic" whenever its bench simulates
+with the tail equaliser (not built yet) and the first strobe edge through dqs_delay after a parked
+strobe (strobe_start_drift). signoff's report labels a row "schematic" whenever its bench simulates
 any cell from its schematic, so the lane's rows read "schematic" although both slicer pairs are
 extracted. report.json names the extracted cell. Faults planted in CI, in signoff/coeffshift.toml: a
 swapped DAC MSB (h1_monotonic), DAC bits 2 and 3 swapped (h1_settle, a model row) and a missing dump
@@ -977,6 +1022,9 @@ figure within 0.01 %. The termination draws 34.5 mW from vtt, which is counted a
      - 5.996
      - 100 %
 
+With the full-swing delay line, a run of ``make energy`` on cb184e3 gave 0.645 pJ/bit for dqs_delay at the
+code it trained (47), where the table's run had 0.543 at code 37, and 6.092 pJ/bit for the lane;
+at code 37 the delay bench puts the new line 7 % above the old (doc/failures/delay-parked-start.rst).
 The strobe path (dqs_rx, dqs_delay and clk_gen) takes 45 % of the energy. Every DAC draws its
 full-scale current at every code, because its units are steered rather than switched off.
 
@@ -999,9 +1047,13 @@ release it holds the following.
   for the tail equaliser's summing into the thresholds, which is not built. The tail network
   (tail_eq) is built, and its own bench misses only the kernel error, at every corner (3.9 to 4.2
   mV against 2, doc/failures/tail-drive-timing.rst).
-- The clk_even duty error exceeds its 10 ps budget at two crossed corners outside CI (−14.8 ps at
-  ss, −40 °C, 1.71 V and −11.8 ps at sf, −40 °C, doc/crossed_corners.rst). The crossed corners
-  were not rerun with the drawn pair.
+- From a parked strobe the first edge through dqs_delay at code 63 is 5.25 ps late at tt and
+  6.88 ps at ss_hot against the project's 2 ps (strobe_start_drift, delay bench on cb184e3,
+  schematic); ff_cold meets it, and no edge is lost at any corner
+  (doc/failures/delay-parked-start.rst).
+- The crossed corners outside CI were not rerun with the drawn pair. Their delay bench was rerun
+  with the full-swing delay line, and the clk_even duty error is now within its 10 ps at every
+  crossing (−9.44 ps at ss, −40 °C, 1.71 V, doc/crossed_corners.rst).
 
 The pair's clock to output at ss_hot is 241.6 ps against 250 (pair bench) and the slicer bench's
 245.7 ps against its 250, so little margin is left at the slow corner.
