@@ -327,7 +327,10 @@ table keeps each one with the test or run that covers it, and the status says wh
      - high
      - Full-swing loads that keep no memory, wire estimates by the cells on each node.
      - delay bench from a parked strobe, drift of the first ten edges at most 2 ps
-     - open, next in the energy and strobe-path work
+       (strobe_start_drift) and no edge lost (strobe_start_lost), three corners;
+       doc/failures/delay-parked-start.rst
+     - built: transmission-gate loads that swing rail to rail. The drift row stays open at tt
+       and ss_hot (5.25 and 6.88 ps, signoff/pending)
    * - DR-26
      - With the strobe parked, dqs_rx sits near mid-rail with crowbar current and can make runt
        clocks that upset clk_div and the word alignment.
@@ -461,7 +464,8 @@ in it and read only the requirements and the plan. Its findings are DR-38 to DR-
      - high
      - One buffered tail node per half behind the thresholds' cal mux.
      - tail bench at three corners, lane margin with the tail and margin_agreement
-     - open
+     - open: tail_eq and its bench are built; the first summing placement behind the cal mux
+       failed on kick, headroom and energy (doc/failures/tail-threshold-summing.rst)
    * - DR-41
      - Gating the error path moves the pad kick that the data slicers see by 3 to 4 mV.
      - medium
@@ -519,8 +523,10 @@ each one with the run or test that covers it.
      - The lane's 10 ps step limit is set by the delay line's slow switched-load stages.
      - medium
      - Repeat the step study on the full-swing delay line of DR-25.
-     - the step study in doc/failures/lane-runtime.rst, three corners
-     - open, next in the energy work with DR-25
+     - the step study in doc/failures/lane-runtime.rst, three corners;
+       doc/failures/lane-step-full-swing-line.rst
+     - done: on the new line a 20 ps limit moved clk_even by 5.3 to 9.1 ps, so the lane
+       keeps 10 ps
    * - DR-46
      - One planted fault reran the whole blocks bench (about 590 CPU-s a corner) to move h1_settle.
      - medium

@@ -14,6 +14,8 @@ update adds a word with a single set bit and needs no multiplier or shifter.
  DQS_T/C ──pads── rx_term ×2 ── dqs_rx ── dqs_delay ── clk_gen ── clk_even, clk_odd      │ rx_clk 250 MHz
                                              dly_code     └── clk_div (÷4) ───────────────┘
  bias_gen ── unit current to every thr_dac      vcal_gen ── VCAL (calibration reference)
+ tail_eq ── dec_even, dec_odd into one RC (tail_code, pole_code) ── te, to (one buffered node a
+            half; its summing into the thresholds is not built yet)
  coeffshift_ctrl (SystemVerilog, 125 MHz) ── codes, cal_en, dly_code; 16-bit words out
 ```
 
@@ -147,7 +149,8 @@ alone, both commands install the rest and reach their benches.
 `make test` runs both configurations at once with two jobs a core (`SIGNOFF_JOBS`), because signoff
 runs the planted faults side by side and divides its jobs among them. The cores are those that the
 process may run on (`nproc` without signoff's `OMP_NUM_THREADS`), so a run pinned with `taskset`
-sets its jobs and the flow's threads as a machine of that size would. The reports go to
+sets its jobs and the flow's threads as a machine of that size would. The flow takes at most four
+threads, because eight cost half as much CPU again for the same wall time. The reports go to
 `$SIGNOFF_OUT`, outside the project, because signoff copies the whole project with build/ for
 every planted fault. By default that is `$TMPDIR/signoff-`, the name of the project's folder and a
 checksum of its whole path, so two checkouts never share a folder, and the log names it. The logs
