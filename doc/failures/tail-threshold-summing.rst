@@ -120,7 +120,8 @@ followed by tail_eq's own source followers. Three readings are taken.
   not clk_gen's, so only the change between placements counts.
 
 Each trip-point run costs about 20 CPU-s and each operating-point run
-about 2 CPU-s.
+about 2 CPU-s. The trim residual needs the trim bench on a built circuit
+and was not run for any placement.
 
 Held by capacitance
 ~~~~~~~~~~~~~~~~~~~
@@ -269,17 +270,19 @@ decks above. Energies are at tt and the trained taps. tail_eq itself takes
      - 0.96 with an ideal driver (76.3 and 30.5 pF, 10 mV a UI). A class-A
        driver of 1.3 ohm, for a settling of 100 ps, takes about 12 (est.)
      - energy and headroom fail
-   * - 2. an active driver a comparator, tail at its input
-     - met with a cascoded input (as 3)
-     - as 3 for an output of 2 kohm (sim. by 3)
-     - fails: an NMOS follower needs its gate above VDDQ and a
-       current-source load has no room. With a resistor load the gain is
-       V/(V + n kT/q), 0.51 to 0.58 at 46 mV, so LSB and tail halve there
+   * - 2. a PMOS follower a comparator with a resistor load to VDDQ, tail
+       at its gate
+     - -16.9 mV on the gate at the aperture, 46 mV peak to peak, at tt
+       (sim.)
+     - trip point -18.8 mV at tt and beyond -20 mV at ss_hot (sim.)
+     - fails: gain 0.39 / 0.34 at 46 mV below VDDQ (sim.). An NMOS follower
+       needs its gate above VDDQ and a current-source load has no room
        (est.)
-     - halved at the high error slicer
-     - 0.27 to 0.52 with 4 kohm loads, about 0.15 to 0.2 with a load
-       switched with the threshold's range, tail summing included (est.)
-     - headroom fails (not simulated)
+     - gain 0.72 / 0.70 at 250 mV below VDDQ (sim.)
+     - 0.27 to 0.52 with fixed loads, about 0.15 to 0.2 with a load
+       switched with the threshold's range (est.). 10 to 17 uA a
+       comparator (sim.)
+     - kick, offset and headroom fail
    * - 3a. R_s of 2 kohm and a pair a comparator
      - 0.02 mV with cascode (sim.)
      - trip point 6.9 to 12.8 mV off, clock to output +4 to +5 ps at
@@ -299,13 +302,21 @@ decks above. Energies are at tt and the trained taps. tail_eq itself takes
      - energy fails
    * - 4. charge-mode summing a comparator
      - -1.58 / -0.89 mV across the aperture (sim.)
-     - trip point +1.2 / +1.3 mV, as today (sim.); switch charge holds the
-       node 15 to 16 mV above thr (sim.)
+     - trip point +1.2 / +1.3 mV and clock to output 171 / 153 ps (rise /
+       fall) at ss_hot, as today (sim.). Switch charge holds the node 15 to
+       16 mV above thr (sim.)
      - met: the node is passive and moves both ways (est.)
      - 9.2 mV a unit decision, decay 0.54 a sample at tt (sim.)
      - about 1.5: 0.36 pJ a sample for the switch gates and 0.06 for the
        plates, a comparator (sim.)
      - energy fails
+
+Placement 2 was simulated with a 20 um PMOS follower in its own well,
+its load a res_high_po from VDDQ sized for 250 mV (about 15 kohm) or for 46
+mV (about 4.4 kohm) below VDDQ, and its gate fed from a stand-in source
+behind 5 kohm and 50 fF. Its gate-source capacitance carries the
+comparator's kick to the gate, where the tail is summed, and its output
+of about 4 kohm moves the trip point by about 21 mV.
 
 Placement 4 keeps a node of 1.83 pF behind each threshold's cal mux. Once
 a sample of its half, a capacitor of 1.25 pF is reset to thr_dac's node
@@ -316,43 +327,52 @@ squared (r = 0.77). It replaces the RC and its followers and draws no bias.
 It was simulated in the same deck, with the decisions and the switch phases
 as stand-in sources, at tt and ss_hot. Because the node is restored from
 thr at every share, the kick leaves no residue and the trip point is
-today's. The switches set the energy: with 1 um PMOS switches the share
-reached only 0.92 a sample instead of 0.59, and the 60 um switches that
+today's. The switches set the energy. With 1 um PMOS switches the tail
+decayed by only 0.92 a sample instead of 0.59, and the 60 um switches that
 settle within the phases take about 0.36 pJ of gate charge a sample, so
 about 1.5 pJ/bit for seven comparators. Their charge also holds the node
-15 to 16 mV above thr. The injected charge alone (about 54 fC a sample at a = 10
-mV, returned to zero every sample) would cost about 0.34 pJ/bit.
+15 to 16 mV above thr. The injected charge alone (about 54 fC a sample at
+a = 10 mV, returned to zero every sample) would cost about 0.34 pJ/bit.
 
 Outcome
 ~~~~~~~
 
-No placement meets every constraint, and the constraint that cannot be
-met together with the others is the energy. Where the kick is held by
+No placement meets every constraint. With the kick held, the energy
+cannot be met together with the others. Where the kick is held by
 capacitance, that capacitance has to move with the tail. A driver that
 settles within a UI costs several times 0.3 pJ/bit, and the charge-mode
 placement, which needs no bias, took about 1.5 pJ/bit in its switches.
 Where the kick is held by resistance, the headroom near VDDQ cannot be met
 together with the full scale, because the standing current that gives a
 class-A swing of 60 mV flows through a resistor from VDDQ. The slicer's
-trip point then also moves by 7 to 13 mV.
+trip point then also moves by 7 to 21 mV, and a follower carries the kick
+to the tail's own node.
 
-Placement 2 is recommended for the next study, with a PMOS follower a
-comparator whose resistor load to VDDQ is switched with the threshold's
-range and whose gate carries the tail. It is the only placement whose
-energy estimate (0.15 to 0.2 pJ/bit) lies within the budget, and it needs
-no current source near VDDQ. It was not simulated, and its open risks are
-these.
+Placement 4 is recommended for the next study. It is the only placement
+that met the kick, the trip point, clock to output, the headroom and a
+working tail kernel in the deck, and energy is the one constraint that it
+was seen to miss. Its full scale, amplitude steps and pole range were not
+run. Its open risks are these.
 
-- Within 46 mV of VDDQ its gain is 0.51 to 0.58, so the high error
-  slicer's LSB and tail are about halved there. That slicer's range needs a
-  decision of its own (a larger LSB there, or the tail clipped at VDDQ).
-- The output of about 2 kohm holds the kick by resistance, which moved the
-  trip point by 7 to 13 mV in placement 3a's deck, and clock to output
-  must be rerun at ss_hot against the 4.3 ps left.
-- thr_dac needs a reference about one PMOS gate-source voltage below VDDQ
-  that tracks the followers, and the follower's gain varies along the
-  range (0.82 to 0.90 at the data thresholds), which the dac bench must
-  show.
+- Its energy was 1.5 pJ/bit in the deck against 0.3, nearly all of it the
+  switches' gate charge. The 60 um switches that settle 1.25 pF within
+  the phases have about 55 fF of gate, a twentieth of what they settle, so
+  each switch costs about C VDD squared over 20 a toggle. A held node of 1
+  pF with 0.7 pF shared, windows of about 400 ps and switches sized for
+  that settling are estimated at about 0.6 pJ/bit, still over the budget, and
+  1 pF puts about 2.8 mV of kick across the aperture at tt. A small bucket
+  capacitor for the injection, with the decay made by a timed switch to
+  thr, is estimated at 0.4 to 0.9 pJ/bit.
+- The decay by sharing needs a shared capacitance of C_h (1/r squared - 1),
+  which is 7 times the held node at r = 0.35, so the low pole codes need a
+  timed switch or several shares instead.
+- The switch charge holds the node 15 to 16 mV above thr. Calibration sees
+  it through the same cal mux, so trim should take it, but the trim bench
+  must show the residual.
+- The share phase must stay after the comparator's return of its kick at
+  precharge, or the kick enters the stored tail value.
+- tail_code and pole_code become capacitor arrays on every comparator, and
+  the RC and followers of tail_eq go.
 - The kick row must state whether it is read across the aperture (about
   1.4 pF for 2 mV) or as the whole charge (about 10 pF).
 
