@@ -177,8 +177,8 @@ Held by resistance
 The series-resistor placement was rebuilt in the deck with R_s of 2 kohm
 between thr and the summing node m ahead of the threshold's cal mux, and an
 NMOS pair of 10 um devices (or 4 um with a cascode on the drain at m) on the
-followers' outputs te_p and te_n. Its tail of about 40 uA comes from a
-mirror of nbias, one drain sinks from m and the other from vddq. The
+followers' outputs te_p and te_n. Its tail current of about 40 uA is
+mirrored from nbias. One drain sinks from m and the other from vddq. The
 following table gives the figures.
 
 .. list-table::
@@ -226,21 +226,21 @@ Holding the kick by a resistance moves the trip point from today's by 6.9
 to 8.0 mV without the cascode and by 11.3 to 12.8 mV with it. The deck's
 reading is not the aperture bench's, but added to the +h1 slicer's offset
 at its aperture (-0.79 / 0.01 mV) such a shift would leave the +-8 mV
-budget at tt, and at both corners with the cascode. Clock to output gains
-4 to 5 ps, where the drawn slicer has 4.3 ps left. The
-cascode keeps the kick off the tail node. The gain at DC is 3.3 to 3.9
-times the gain over a few UI, because the current that m sinks also flows
-through R_T and moves thr with thr_dac's time constant of 87 ns. At the
-trained taps that slow part wanders by 6.5 / 7.8 / 5.1 mV rms (a first-order
-estimate over random data at tt / ss_hot / ff_cold). Taking the other drain
-from thr instead of vddq keeps the current through R_T constant, but the
-whole pair current then flows through R_T, and with 60 uA the highest
-threshold falls to about 400 mV below VDDQ. With one drain at vddq, the pair's standing
-current already puts m 151 / 156 mV below VDDQ at code 0 with 40 uA, and
-about 230 mV with the 60 uA that a full scale of 60 mV across 2 kohm needs.
-At 40 uA the full scale stops at about 40 mV, and the amplitude at tail
-code 63 would be about 19 mV against the 39.6 mV differential that the tail
-bench reads on te_p and te_n at tt.
+budget at tt, and at both corners with the cascode. Clock to output gains 4
+to 5 ps, where the drawn slicer has 4.3 ps left. The cascode keeps the kick
+off the tail node. The gain at DC is 3.3 to 3.9 times the gain over a few
+UI, because the current that m sinks also flows through R_T and moves thr
+with thr_dac's time constant of 87 ns. At the trained taps that slow part
+wanders by 6.5 / 7.8 / 5.1 mV rms (a first-order estimate over random data
+at tt / ss_hot / ff_cold). Taking the other drain from thr instead of vddq
+keeps the current through R_T constant, but the whole pair current then
+flows through R_T, and with 60 uA the highest threshold falls to about 400
+mV below VDDQ. With one drain at vddq, the pair's standing current already
+puts m 151 / 156 mV below VDDQ at code 0 with 40 uA, and about 230 mV with
+the 60 uA that a full scale of 60 mV across 2 kohm needs. At 40 uA the full
+scale stops at about 40 mV, and the amplitude at tail code 63 would be
+about 19 mV against the 39.6 mV differential that the tail bench reads on
+te_p and te_n at tt.
 
 Placements
 ~~~~~~~~~~
