@@ -464,8 +464,10 @@ in it and read only the requirements and the plan. Its findings are DR-38 to DR-
      - high
      - One buffered tail node per half behind the thresholds' cal mux.
      - tail bench at three corners, lane margin with the tail and margin_agreement
-     - open: tail_eq and its bench are built; the first summing placement behind the cal mux
-       failed on kick, headroom and energy (doc/failures/tail-threshold-summing.rst)
+     - open: tail_eq and its bench are built. Of five summing placements estimated or
+       simulated on one-slicer decks, none met the kick, headroom near VDDQ and 0.3 pJ/bit
+       together; charge-mode summing met all but energy (about 1.5 pJ/bit) and is the next
+       candidate (doc/failures/tail-threshold-summing.rst)
    * - DR-41
      - Gating the error path moves the pad kick that the data slicers see by 3 to 4 mV.
      - medium
