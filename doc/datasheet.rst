@@ -593,9 +593,10 @@ are the only paths between them, each bounded by a maximum delay on the datapath
 at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty views with a 5 % derate. The kit has no Liberty
 view at 1.71 V and 125 °C, and ss_100C_1v60 is its nearest slow view. The slacks are in the results
 table of section 9, and the project's own row asks for at least 0.3 ns of setup slack at the slow
-corner. The run with the present logic gave 0.198 ns of setup and 0.282 ns of hold slack at the slow
-corner and 1.132 ns and 0.044 ns at the fast one, with no routing or antenna violation (run merged-3
-of doc/failures/flow-runtime.rst), so that row stands in signoff/pending.
+corner. The present logic gave 0.305 ns of setup and 0.226 ns of hold slack at the slow corner and
+1.160 ns and 0.048 ns at the fast one, with no routing or antenna violation, in run room-2 of
+doc/failures/flow-runtime.rst and again in the clean-clone run of section 9, so that row is met. The
+flow takes at most four threads (flow/run.sh).
 
 9. Results
 ==========
@@ -642,21 +643,21 @@ of the design review, and the others are the specification's.
      - lane, extracted pair
    * - Inner vertical margin, lane, mV
      - ≥ 30 at ss_hot
-     - 78.1
-     - 89.6
-     - 74.2
+     - 75.3
+     - 90.3
+     - 72.5
      - lane, extracted pair
    * - Inner vertical margin, model, mV
      -
-     - 79.9
-     - 91.2
-     - 75.6
+     - 76.8
+     - 89.5
+     - 75.7
      - model on the lane bench's block runs
    * - Model against lane on the margin, %
      - ≤ 20
-     - 2.2
-     - 1.9
-     - 1.9
+     - 2.0
+     - 0.96
+     - 4.4
      - lane and model
    * - Error bits off their even bit (DR-1)
      - 0 (project)
@@ -666,9 +667,9 @@ of the design review, and the others are the specification's.
      - lane, extracted pair
    * - Receive energy, pJ/bit (vtt excluded)
      - ≤ 10 at tt
-     - 6.00
-     - 5.27
-     - 6.82
+     - 6.09
+     - 5.17
+     - 6.94
      - lane, extracted pair
    * - Termination power from vtt, mW
      -
@@ -678,9 +679,9 @@ of the design review, and the others are the specification's.
      - lane, extracted pair
    * - Comparator kick at the aperture, median, mV
      -
-     - −108.4
-     - −102.6
-     - −128.2
+     - −112.2
+     - −99.8
+     - −129.4
      - lane, extracted pair
    * - Pad kick at the aperture, mV
      -
@@ -702,25 +703,25 @@ of the design review, and the others are the specification's.
      - aperture, extracted pair
    * - clk_even edge against the model's instant, ps
      -
-     - 0.9
-     - 0.1
-     - 1.2
+     - 2.8
+     - −0.4
+     - 2.7
      - lane, extracted pair
    * - Lane transient, CPU-s a bit
      - ≤ 1.5 (budget, DR-16)
-     - 3.82
-     - 3.68
-     - 4.20
+     - 3.39
+     - 3.33
+     - 3.71
      - lane
    * - Lane bench, CPU-s
      - ≤ 720 (budget)
-     - 1,075
-     - 1,012
-     - 1,178
+     - 993
+     - 950
+     - 1,070
      - lane
    * - Energy, all ones against all zeros, pJ/bit
      - ≤ 0.5 apart (project)
-     - 5.786 against 5.702
+     - 5.829 against 5.746
      -
      -
      - pattern, extracted pair
@@ -757,20 +758,92 @@ of the design review, and the others are the specification's.
    * - Strobe delay range, ps
      - ≥ 500 at ff_cold
      -
-     - 883
-     - 719
+     - 934
+     - 550
      - delay, schematic
    * - Largest strobe delay step, ps
      - ≤ 25 at ss_hot
      -
-     - 17.2
-     - 13.0
+     - 19.9
+     - 12.5
      - delay, schematic
+   * - Strobe delay drift from a parked strobe, code 63, ps
+     - ±2 (project)
+     - 5.25
+     - 6.88
+     - −1.66
+     - delay, schematic
+   * - Strobe edges lost from a parked strobe
+     - 0 (project)
+     - 0
+     - 0
+     - 0
+     - delay, schematic
+   * - Tail amplitude at tail code 63, mV
+     - ≥ 25 (project)
+     - 39.6
+     - 25.6
+     - 46.2
+     - tail, schematic
+   * - Largest tail amplitude step, mV
+     - ≤ 1 (project)
+     - 0.65
+     - 0.55
+     - 0.97
+     - tail, schematic
+   * - Smallest tail amplitude step, mV
+     - ≥ 0 (project)
+     - 0.63
+     - 0.40
+     - 0.73
+     - tail, schematic
+   * - Largest tail LSB over the pole codes, mV
+     - ≤ 1 (project)
+     - 0.64
+     - 0.48
+     - 0.93
+     - tail, schematic
+   * - Tail full scale a/(1−r), mV
+     - ≥ 60 (project)
+     - 391
+     - 357
+     - 428
+     - tail, schematic
+   * - Tail pole, code 0 and code 7, per UI
+     - ≤ 0.35 and ≥ 0.85 (project)
+     - 0.11 and 0.90
+     - 0.18 and 0.93
+     - 0.07 and 0.86
+     - tail, schematic
+   * - Tail kernel against a·r^(k−2), summed error, mV
+     - ≤ 2 (project)
+     - 3.88
+     - 4.21
+     - 3.92
+     - tail, schematic
+   * - Tail tap at k = 1, mV
+     - ≤ 0.5 (project)
+     - 0.28
+     - 0.25
+     - 0.35
+     - tail, schematic
+   * - Tail decision entry after the sampling instant, ps
+     - 0 to 70 (project)
+     - 3.8 to 27.6
+     - 2.7 to 39.8
+     - 2.8 to 18.9
+     - tail, schematic
+   * - Tail energy, buffers included, pJ/bit
+     - ≤ 0.3 at tt (plan, no row)
+     - 0.099
+     - 0.082
+     - 0.118
+     - tail, schematic
    * - Flip code against the model's, codes
      - −1 to 1 (project)
      - −1
      - −1
-     - 0
+     - −1
      - blocks, extracted pair
    * - Pair clock to output at 10 mV, ps
      - ≤ 250
@@ -834,32 +907,32 @@ of the design review, and the others are the specification's.
      - aperture, seeded transient, extracted pair
    * - clk_even random jitter, ps rms
      -
-     - 1.03
-     - 1.24
-     - 0.97
+     - 1.01
+     - 1.23
+     - 0.93
      - blocks, .noise at the switching points, schematic
    * - h1 settling, words
      - ≤ 20,000
-     - 5,226
-     - 8,189
-     - 8,445
+     - 902
+     - 981
+     - 886
      - logic trained on the model of the block runs
    * - h1 error after settling, LSB
      - ≤ 2
-     - 0.91
-     - 0.99
-     - 1.05
+     - 0.63
+     - 1.01
+     - 0.98
      - logic trained on the model of the block runs
    * - Trained dly_code
      -
-     - 37
-     - 43
-     - 21
+     - 47
+     - 14
+     - 35
      - logic trained on the model of the block runs
    * - Timing margin at 1e-12 (estimate), UI
      - ≥ 0.3 (stretch)
-     - 0.785
-     - 0.772
+     - 0.787
+     - 0.773
      - 0.790
      - model, with the measured noise and jitter above
    * - Logic bench failed checks (checks)
@@ -894,25 +967,25 @@ of the design review, and the others are the specification's.
      - flow, OpenROAD, 5 % derate
    * - Setup slack, slow, ns (flow)
      - ≥ 0 (≥ 0.3, project)
-     - 0.198
+     - 0.305
      -
      -
      - flow, OpenROAD, 5 % derate
    * - Hold slack, slow, ns (flow)
      - ≥ 0
-     - 0.282
+     - 0.226
      -
      -
      - flow, OpenROAD, 5 % derate
    * - Setup slack, fast, ns (flow)
      - ≥ 0
-     - 1.132
+     - 1.160
      -
      -
      - flow, OpenROAD, 5 % derate
    * - Hold slack, fast, ns (flow)
      - ≥ 0
-     - 0.044
+     - 0.048
      -
      -
      - flow, OpenROAD, 5 % derate
@@ -1041,8 +1114,6 @@ release it holds the following.
   lane bench 1,012 to 1,178 CPU-s a corner against its 720, the back-end bench 445 to 624 against
   its 120, a trim sample 33 to 53 (40.5 on average) against its 40, and the flow 32.2 minutes of
   wall time against its 15 (doc/failures/ci-runtime.rst).
-- The flow's setup slack at the slow corner is 0.198 ns against the project's own 0.3 ns, with the
-  locked row at 0 met (doc/failures/flow-runtime.rst).
 - The inner margin with the tail equaliser (tail_vmargin, at least 90 mV at every corner) waits
   for the tail equaliser's summing into the thresholds, which is not built. The tail network
   (tail_eq) is built, and its own bench misses only the kernel error, at every corner (3.9 to 4.2

@@ -480,7 +480,8 @@ in it and read only the requirements and the plan. Its findings are DR-38 to DR-
      - low
      - A word-count time-out on the search with its own sticky flag.
      - rtl bench: a pole search with the error slicers stuck
-     - open
+     - open: a first cut of the tail training had the time-out, its flag and the stuck case, and
+       is kept out of rtl/ for its slow-corner setup slack (doc/failures/logic-tail-first-cut.rst)
 
 7. Review of the faster CI
 ==========================

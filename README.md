@@ -51,28 +51,40 @@ of the design review, and the others are the specification's.
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors (compared bits) | 0 | 0 (144) | 0 (144) | 0 (144) | lane, extracted pair |
-| Inner vertical margin, lane, mV | ≥ 30 at ss_hot | 78.1 | 89.6 | 74.2 | lane, extracted pair |
-| Inner vertical margin, model, mV | | 79.9 | 91.2 | 75.6 | model on the lane bench's block runs |
-| Model against lane on the margin, % | ≤ 20 | 2.2 | 1.9 | 1.9 | lane and model |
+| Inner vertical margin, lane, mV | ≥ 30 at ss_hot | 75.3 | 90.3 | 72.5 | lane, extracted pair |
+| Inner vertical margin, model, mV | | 76.8 | 89.5 | 75.7 | model on the lane bench's block runs |
+| Model against lane on the margin, % | ≤ 20 | 2.0 | 0.96 | 4.4 | lane and model |
 | Error bits off their even bit (DR-1) | 0 (project) | 0 | 0 | 0 | lane, extracted pair |
-| Receive energy, pJ/bit (vtt excluded) | ≤ 10 at tt | 6.00 | 5.27 | 6.82 | lane, extracted pair |
-| Termination power from vtt, mW |  | 34.5 | 30.0 | 39.2 | lane, extracted pair |
-| Comparator kick at the aperture, median, mV |  | −108.4 | −102.6 | −128.2 | lane, extracted pair |
+| Receive energy, pJ/bit (vtt excluded) | ≤ 10 at tt | 6.09 | 5.17 | 6.94 | lane, extracted pair |
+| Termination power from vtt, mW | | 34.5 | 30.0 | 39.2 | lane, extracted pair |
+| Comparator kick at the aperture, median, mV | | −112.2 | −99.8 | −129.4 | lane, extracted pair |
 | Pad kick at the aperture, mV |  | −9.2 | −8.8 | −12.1 | aperture, extracted pair |
 | Slicer aperture after clk_even, ps | −50 to 50 (project) | 23.4 | 33.3 | 17.7 | aperture, extracted pair |
 | Offset of the +h1 data slicer at its aperture, mV | ±8 (project) | −0.79 | 0.01 | −1.44 | aperture, extracted pair |
-| clk_even edge against the model's instant, ps |  | 0.9 | 0.1 | 1.2 | lane, extracted pair |
-| Lane transient, CPU-s a bit | ≤ 1.5 (budget, DR-16) | 3.82 | 3.68 | 4.20 | lane |
-| Lane bench, CPU-s | ≤ 720 (budget) | 1,075 | 1,012 | 1,178 | lane |
-| Energy, all ones against all zeros, pJ/bit | ≤ 0.5 apart (project) | 5.786 against 5.702 | |  | pattern, extracted pair |
+| clk_even edge against the model's instant, ps | | 2.8 | −0.4 | 2.7 | lane, extracted pair |
+| Lane transient, CPU-s a bit | ≤ 1.5 (budget, DR-16) | 3.39 | 3.33 | 3.71 | lane |
+| Lane bench, CPU-s | ≤ 720 (budget) | 993 | 950 | 1,070 | lane |
+| Energy, all ones against all zeros, pJ/bit | ≤ 0.5 apart (project) | 5.829 against 5.746 | |  | pattern, extracted pair |
 | Channel loss at 1 GHz, dB | 10 to 10.5 | 10.24 |  |  | channel model |
 | h1 range, mV | ≥ 120 | 189.7 | 179.7 | 199.4 | dac, schematic |
 | h1 step, smallest to largest, mV | 0 to 4 | 3.01 to 3.01 | 2.85 to 2.85 | 3.16 to 3.17 | dac, schematic |
 | DAC settling time constant, ns |  | 88.2 | 117.4 | 65.9 | dac step run, extracted pair |
 | Idle DAC and VCAL moves after a 130-code step, LSB | ≤ 0.5 (project) | 0.025 | 0.021 | 0.030 | dac step run, extracted pair |
-| Strobe delay range, ps | ≥ 500 at ff_cold |  | 883 | 719 | delay, schematic |
-| Largest strobe delay step, ps | ≤ 25 at ss_hot |  | 17.2 | 13.0 | delay, schematic |
-| Flip code against the model's, codes | −1 to 1 (project) | −1 | −1 | 0 | blocks, extracted pair |
+| Strobe delay range, ps | ≥ 500 at ff_cold | | 934 | 550 | delay, schematic |
+| Largest strobe delay step, ps | ≤ 25 at ss_hot | | 19.9 | 12.5 | delay, schematic |
+| Strobe delay drift from a parked strobe, code 63, ps | ±2 (project) | 5.25 | 6.88 | −1.66 | delay, schematic |
+| Strobe edges lost from a parked strobe | 0 (project) | 0 | 0 | 0 | delay, schematic |
+| Tail amplitude at tail code 63, mV | ≥ 25 (project) | 39.6 | 25.6 | 46.2 | tail, schematic |
+| Largest tail amplitude step, mV | ≤ 1 (project) | 0.65 | 0.55 | 0.97 | tail, schematic |
+| Smallest tail amplitude step, mV | ≥ 0 (project) | 0.63 | 0.40 | 0.73 | tail, schematic |
+| Largest tail LSB over the pole codes, mV | ≤ 1 (project) | 0.64 | 0.48 | 0.93 | tail, schematic |
+| Tail full scale a/(1−r), mV | ≥ 60 (project) | 391 | 357 | 428 | tail, schematic |
+| Tail pole, code 0 and code 7, per UI | ≤ 0.35 and ≥ 0.85 (project) | 0.11 and 0.90 | 0.18 and 0.93 | 0.07 and 0.86 | tail, schematic |
+| Tail kernel against a·r^(k−2), summed error, mV | ≤ 2 (project) | 3.88 | 4.21 | 3.92 | tail, schematic |
+| Tail tap at k = 1, mV | ≤ 0.5 (project) | 0.28 | 0.25 | 0.35 | tail, schematic |
+| Tail decision entry after the sampling instant, ps | 0 to 70 (project) | 3.8 to 27.6 | 2.7 to 39.8 | 2.8 to 18.9 | tail, schematic |
+| Tail energy, buffers included, pJ/bit | ≤ 0.3 at tt (plan, no row) | 0.099 | 0.082 | 0.118 | tail, schematic |
+| Flip code against the model's, codes | −1 to 1 (project) | −1 | −1 | −1 | blocks, extracted pair |
 | Pair clock to output at 10 mV, ps | ≤ 250 | 185.2 | 241.6 | 144.9 | pair, Magic's extracted netlist |
 | Slicer clock to output at 10 mV, ps | ≤ 250 (project) | 189.4 | 245.7 | 149.4 | slicer, extracted pair |
 | Slicer input against VCAL in calibration, mV | ≤ 1 (project) | 0.30 | 0.63 | 0.18 | cal, extracted pair |
@@ -83,20 +95,20 @@ of the design review, and the others are the specification's.
 | Back-end bit errors (compared bits) | 0 (project) | 0 (180) | 0 (180) | 0 (180) | backend, extracted pair |
 | Slicer input-referred noise, mV rms |  | 0.73 | 0.81 | 0.68 | blocks, .noise frozen in integration, extracted pair |
 | Noise check, fitted against applied | | 1.02 | 0.86 | 0.83 | aperture, seeded transient, extracted pair |
-| clk_even random jitter, ps rms |  | 1.03 | 1.24 | 0.97 | blocks, .noise at the switching points, schematic |
-| h1 settling, words | ≤ 20,000 | 5,226 | 8,189 | 8,445 | logic trained on the model of the block runs |
-| h1 error after settling, LSB | ≤ 2 | 0.91 | 0.99 | 1.05 | logic trained on the model of the block runs |
-| Trained dly_code |  | 37 | 43 | 21 | logic trained on the model of the block runs |
-| Timing margin at 1e-12 (estimate), UI | ≥ 0.3 (stretch) | 0.785 | 0.772 | 0.790 | model, with the measured noise and jitter above |
+| clk_even random jitter, ps rms | | 1.01 | 1.23 | 0.93 | blocks, .noise at the switching points, schematic |
+| h1 settling, words | ≤ 20,000 | 902 | 981 | 886 | logic trained on the model of the block runs |
+| h1 error after settling, LSB | ≤ 2 | 0.63 | 1.01 | 0.98 | logic trained on the model of the block runs |
+| Trained dly_code | | 47 | 14 | 35 | logic trained on the model of the block runs |
+| Timing margin at 1e-12 (estimate), UI | ≥ 0.3 (stretch) | 0.787 | 0.773 | 0.790 | model, with the measured noise and jitter above |
 | Logic bench failed checks (checks) | 0 | 0 (214) | |  | rtl, Icarus |
 | Offset beyond the trim range flagged | 1 | 1 |  |  | rtl, Icarus |
 | Outputs unknown after reset | 0 | 0 |  |  | reset, Icarus |
 | Routing violations (flow) | 0 | 0 |  |  | flow, OpenROAD, 5 % derate |
 | Antenna violations (flow) | 0 | 0 |  |  | flow, OpenROAD, 5 % derate |
-| Setup slack, slow, ns (flow) | ≥ 0 (≥ 0.3, project) | 0.198 | |  | flow, OpenROAD, 5 % derate |
-| Hold slack, slow, ns (flow) | ≥ 0 | 0.282 | |  | flow, OpenROAD, 5 % derate |
-| Setup slack, fast, ns (flow) | ≥ 0 | 1.132 | |  | flow, OpenROAD, 5 % derate |
-| Hold slack, fast, ns (flow) | ≥ 0 | 0.044 | |  | flow, OpenROAD, 5 % derate |
+| Setup slack, slow, ns (flow) | ≥ 0 (≥ 0.3, project) | 0.305 | |  | flow, OpenROAD, 5 % derate |
+| Hold slack, slow, ns (flow) | ≥ 0 | 0.226 | |  | flow, OpenROAD, 5 % derate |
+| Setup slack, fast, ns (flow) | ≥ 0 | 1.160 | |  | flow, OpenROAD, 5 % derate |
+| Hold slack, fast, ns (flow) | ≥ 0 | 0.048 | |  | flow, OpenROAD, 5 % derate |
 
 The whole run misses the 30 minutes and 200 CPU-minutes that CI aims at (DR-48), so that a 2-core
 machine would finish it in about 100 minutes. Its best run, of 1dc817d, took 44.6 minutes and 300.1
