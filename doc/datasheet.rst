@@ -602,13 +602,13 @@ flow takes at most four threads (flow/run.sh).
 ==========
 
 The figures of the following table come from one run of ``.ci/run`` (that is ``make test``) on a
-clean clone of commit 16e63b5 with an empty HOME on 2026-12-21, which took 50.3 minutes of wall time
-and 332.2 CPU-minutes on 8 cores and ended SIGNOFF OPEN on coeffshift.toml (38 of 40 rows met, 5 of
-5 faults caught) and SIGNOFF PASS on slicer_pair.toml. The two open rows are tail_vmargin, whose
-tail equaliser is not built yet, and the project's own 0.3 ns of setup slack at the flow's slow
-corner (0.198 ns, with the locked row at 0 met). The lane's margin and the model's are read at each
-comparator's own decision point (DR-35), 3 to 4 mV above the figures of the run of b889d51, which
-read them from zero. The commits after 16e63b5 change documents only. Both slicer pairs
+clean clone of commit b2d4da5 with an empty HOME on 2026-12-22, which took 52.8 minutes of wall time
+and 308.5 CPU-minutes on 8 cores and ended SIGNOFF OPEN on coeffshift.toml (50 of 53 rows met, 6 of
+6 faults caught) and SIGNOFF PASS on slicer_pair.toml. The three open rows are tail_vmargin, whose
+tail equaliser does not reach the comparators yet, the tail network's kernel error and the first
+strobe edge after a parked strobe. The delay line's full-swing loads moved the trained strobe codes
+and with them the lane's margin and energy. A run of 57a4f7a gave every design figure equal. The
+commits after b2d4da5 change documents only. Both slicer pairs
 of the lane are the drawn pair (layout/slicer_pair.tcl),
 simulated from Magic's extracted netlist with capacitance only and its parallel fingers merged
 (doc/extraction.rst). Every other block is a schematic in ngspice with junction areas and estimated
@@ -1107,17 +1107,26 @@ full-scale current at every code, because its units are steered rather than swit
 signoff/pending lists every item that is not met, with its best figure, and CI prints it. At this
 release it holds the following.
 
-- The whole CI run misses the 30 minutes and 200 CPU-minutes that it aims at (DR-48): 50.3
-  minutes of wall time and 332.2 CPU-minutes on 8 cores in the run above, 44.6 minutes and 300.1
-  CPU-minutes in the run of 1dc817d, before the logic's generator, flags and sampled settings. In
-  the run above the lane's transient took 3.68 to 4.20 CPU-s a bit against the 1.5 of DR-16, the
-  lane bench 1,012 to 1,178 CPU-s a corner against its 720, the back-end bench 445 to 624 against
-  its 120, a trim sample 33 to 53 (40.5 on average) against its 40, and the flow 32.2 minutes of
-  wall time against its 15 (doc/failures/ci-runtime.rst).
+- The whole CI run misses the 30 minutes and 200 CPU-minutes that it aims at (DR-48): 52.8
+  minutes of wall time and 308.5 CPU-minutes on 8 cores in the run above, 44.6 minutes and 300.1
+  CPU-minutes in the run of 1dc817d, before the logic's generator, flags and sampled settings, the
+  tail bench and the parked-strobe run. In the run above the lane's transient took 3.66 to 4.24
+  CPU-s a bit against the 1.5 of DR-16, the lane bench 1,014 to 1,174 CPU-s a corner against its
+  720, the back-end bench 453 to 643 against its 120, a trim sample 32 to 50 (39.0 on average)
+  against its 40, and the flow 30.0 minutes of wall time against its 15
+  (doc/failures/ci-runtime.rst).
 - The inner margin with the tail equaliser (tail_vmargin, at least 90 mV at every corner) waits
   for the tail equaliser's summing into the thresholds, which is not built. The tail network
   (tail_eq) is built, and its own bench misses only the kernel error, at every corner (3.9 to 4.2
-  mV against 2, doc/failures/tail-drive-timing.rst).
+  mV against 2, doc/failures/tail-drive-timing.rst). Five summing placements were estimated or
+  simulated on one-slicer decks, and none met the kick, the headroom near VDDQ and the tail's
+  0.3 pJ/bit together (doc/failures/tail-threshold-summing.rst).
+- The logic's tail training (the amplitude's log-log LMS, the pole search and its time-out flag) is
+  not in rtl/: a first cut left −0.409 ns of setup slack at the flow's slow corner
+  (doc/failures/logic-tail-first-cut.rst).
+- The strobe path and energy items of architecture section 12 that are not built yet stand in
+  signoff/pending: the receive energy of 4.0 pJ/bit aimed at (6.09 at tt now), the parked strobe
+  at dqs_rx, the odd half's aperture and margin, the supply network and the strobe path's fault.
 - From a parked strobe the first edge through dqs_delay at code 63 is 5.25 ps late at tt and
   6.88 ps at ss_hot against the project's 2 ps (strobe_start_drift, delay bench on cb184e3,
   schematic); ff_cold meets it, and no edge is lost at any corner

@@ -510,7 +510,8 @@ each one with the run or test that covers it.
        loop off, less met1 and met2 capacity and shared code adders each moved the slow setup
        slack to or below zero and were not kept.
      - flow bench, cpu_s and the six flow rows (3,920 CPU-s in the run of 1dc817d, every row as
-       before); doc/failures/flow-runtime.rst gives the placer's iterations and the router's
+       before; 3,431 CPU-s on four threads in the run of b2d4da5, with 0.305 ns of slow setup
+       slack); doc/failures/flow-runtime.rst gives the placer's iterations and the router's
        passes of every run
      - open, listed in signoff/pending (flow-wall-budget, ci-time)
    * - DR-44
@@ -554,7 +555,8 @@ each one with the run or test that covers it.
        a run pinned with taskset sets its jobs and the flow's threads as a machine of that size.
      - .ci/run on a clean clone, the CPU-minutes it prints, each bench's CPU-s in
        doc/failures/ci-runtime.rst: 44.6 minutes and 300.1 CPU-minutes for 1dc817d, 55.6 and
-       358.9 for b889d51 on the same netlists
+       358.9 for b889d51 on the same netlists, 52.8 and 308.5 for b2d4da5 with the tail bench
+       added and the flow on four threads
      - open, listed in signoff/pending (ci-time)
    * - DR-49
      - On a fresh machine neither make lane nor make test worked, because only .ci/run installed

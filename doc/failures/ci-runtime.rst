@@ -310,6 +310,70 @@ against 3,141 on four threads for the smaller logic, so the flow's
 threads are a lever of their own. The cal bench carries the slicer trip
 points (as in the run of b889d51), and the rtl bench its eight new cases.
 
+With the tail bench, the parked strobe and the flow on four threads
+--------------------------------------------------------------------
+
+The clean-clone run of b2d4da5 added the tail bench (three corners) and
+its fault, ran the delay bench from a parked strobe, and ran the flow on
+four threads instead of eight (flow/run.sh). It took 52.8 minutes of
+wall time and 308.5 CPU-minutes, exit 0, the main sign-off 2,275 s and
+the six faults 830 s. Its benches took 15,672 CPU-s in all. A run of
+57a4f7a, with other work on the machine for its first hour, took 60.5
+minutes and 302.7 CPU-minutes with every design figure equal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Bench
+     - CPU-s, 16e63b5
+     - CPU-s, b2d4da5
+   * - flow
+     - 4,853 (8 threads)
+     - 3,431 (4 threads)
+   * - lane
+     - 3,264
+     - 3,250
+   * - trim
+     - 2,427
+     - 2,340
+   * - backend
+     - 1,653
+     - 1,640
+   * - blocks (with the flip check)
+     - 1,575
+     - 1,504
+   * - aperture (with the noise check)
+     - 1,355
+     - 1,181
+   * - cal
+     - 720
+     - 658
+   * - pattern
+     - 500
+     - 451
+   * - tail (new)
+     - none
+     - 379
+   * - delay (with the parked start)
+     - in the last row
+     - 325
+   * - rtl
+     - 402
+     - 283
+   * - dac, slicer, channel, reset
+     - 375, delay included
+     - 230
+
+The flow on four threads took 1,422 CPU-s less, and its wall time fell
+from 32.2 to 30.0 minutes, so it did not lengthen the run. The tail bench and
+the longer delay bench added 540 CPU-s, and the faults' phase grew from
+553 to 830 s; at its end the flip checks of dac_bits23_swap's blocks
+bench ran alone. The lane's step study on the full-swing delay line
+(DR-45) did not give the 20 ps limit: it moved clk_even by 5.3 to 9.1 ps
+against the 1 ps needed (lane-step-full-swing-line.rst), so that lever
+is gone.
+
 What would close the rest
 -------------------------
 

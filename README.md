@@ -22,16 +22,18 @@ update adds a word with a single set bit and needs no multiplier or shifter.
 ## 1. Results
 
 The figures below come from one run of `.ci/run` (that is `make test`) on a clean clone of commit
-16e63b5 with an empty HOME on 2026-12-21, which took 50.3 minutes of wall time and 332.2 CPU-minutes
-on 8 cores and ended SIGNOFF OPEN on coeffshift.toml (38 of 40 rows met, 5 of 5 faults caught) and
-SIGNOFF PASS on slicer_pair.toml. The two open rows are tail_vmargin, whose tail equaliser is not
-built yet, and the project's own 0.3 ns of setup slack at the flow's slow corner (0.198 ns, with the
-locked row at 0 met). Against the run before (b889d51) the logic gained its PRBS7 generator, the
-checker's lock, the failure flags and the settings taken at training start, and the lane's margin
-and the model's are now read at each comparator's own decision point (DR-35), which raises both by 3
-to 4 mV. The training's figures moved with the logic (h1 settles at 5,226 words at tt against 926,
-and the trained codes at ss_hot moved the lane's energy there from 5.26 to 5.27 pJ/bit), the flow's
-with its netlist, and every other design figure is as before. The commits after 16e63b5 change
+b2d4da5 with an empty HOME on 2026-12-22, which took 52.8 minutes of wall time and 308.5 CPU-minutes
+on 8 cores and ended SIGNOFF OPEN on coeffshift.toml (50 of 53 rows met, 6 of 6 faults caught) and
+SIGNOFF PASS on slicer_pair.toml. The three open rows are tail_vmargin, whose tail equaliser does not
+reach the comparators yet, the tail network's kernel error and the first strobe edge after a parked
+strobe. Against the run before (16e63b5) the delay line's loads swing rail to rail (DR-25), the tail
+network and its bench are in, the logic holds BLOCK's taken value in a register and its packer's data
+flops carry no reset, which brought the flow's slow setup slack to 0.305 ns, and the flow runs on
+four threads. The trained strobe codes moved with the new delay line (47, 14 and 35 against 37, 43
+and 21), and with them the lane's margin (75.3, 90.3 and 72.5 mV against 78.1, 89.6 and 74.2) and
+energy (6.09 pJ/bit at tt against 6.00). h1 now settles in 902, 981 and 886 words against 5,226,
+8,189 and 8,445; the logic and the delay line both changed, and their shares were not separated. A
+run of 57a4f7a on the same day gave every design figure equal. The commits after b2d4da5 change
 documents only. Both slicer pairs of the lane are the drawn pair (layout/slicer_pair.tcl), simulated
 from Magic's extracted netlist with capacitance only and its parallel fingers merged
 (doc/extraction.rst). Every other block is a schematic in ngspice with junction areas and estimated
@@ -114,23 +116,26 @@ The whole run misses the 30 minutes and 200 CPU-minutes that CI aims at (DR-48),
 machine would finish it in about 100 minutes. Its best run, of 1dc817d, took 44.6 minutes and 300.1
 CPU-minutes, and the same benches on the same netlists cost up to a sixth more from one run to the
 next, so the machine's own state moves these figures more than most single changes do. In the run
-above the lane's transient took 3.68 to 4.20 CPU-s a bit against the 1.5 of DR-16, the lane bench
-1,012 to 1,178 CPU-s a corner against its 720, the back-end bench 445 to 624 against its 120, a trim
-sample 33 to 53 (40.5 on average) against its 40, and the flow 32.2 minutes of wall time and 4,853
-CPU-s on 8 threads against its 15 minutes. These stand in signoff/pending, and
-doc/failures/ci-runtime.rst gives what each change saved and what would close the rest.
-signoff/pending also lists the inner margin with the tail equaliser (tail_vmargin, 90 mV, not built
-yet), the first strobe edge through dqs_delay after a parked strobe (strobe_start_drift, 5.25 and
-6.88 ps at tt and ss_hot against 2) and the flow's slow setup slack against the project's 0.3 ns.
-The clk_even duty error is within its 10 ps at every crossed corner outside CI since the delay
-line's full-swing loads (doc/crossed_corners.rst). signoff's report labels a row "schematic"
+above the main sign-off took 2,275 s and the six faults 830 s. The lane's transient took 3.66 to
+4.24 CPU-s a bit against the 1.5 of DR-16, the lane bench 1,014 to 1,174 CPU-s a corner against its
+720, the back-end bench 453 to 643 against its 120, a trim sample 32 to 50 (39.0 on average)
+against its 40, and the flow 30.0 minutes of wall time and 3,431 CPU-s on 4 threads against its 15
+minutes. These stand in signoff/pending, and doc/failures/ci-runtime.rst gives what each change
+saved and what would close the rest. signoff/pending also lists the inner margin with the tail
+equaliser (tail_vmargin, 90 mV), whose summing into the thresholds is not built, the tail
+network's kernel error, the logic's tail training, the first strobe edge through dqs_delay after a
+parked strobe (strobe_start_drift, 5.25 and 6.88 ps at tt and ss_hot against 2), and the strobe
+path and energy items of architecture section 12 that are not built yet. The clk_even duty error is
+within its 10 ps at every crossed corner outside CI since the delay line's full-swing loads
+(doc/crossed_corners.rst). signoff's report labels a row "schematic"
 whenever its bench simulates any cell from its schematic, so the lane's rows read "schematic"
 although both slicer pairs are extracted. report.json names the extracted cell. Faults planted in
 CI, in signoff/coeffshift.toml: a swapped DAC MSB (h1_monotonic), DAC bits 2 and 3 swapped
 (h1_settle, a model row) and a missing dump switch (dac_step_cross), each made in the schematic and
 the drawn DAC alike, a wrong zero-level LMS sign and a short first calibration settle (both
-rtl_bench). In signoff/slicer_pair.toml: a missing clock via in the layout and a bit-2 slip in the
-DAC's schematic alone (both caught by LVS). All seven were caught in that run.
+rtl_bench), and a tail decision that enters one UI early (tail_starts_at_h2). In
+signoff/slicer_pair.toml: a missing clock via in the layout and a bit-2 slip in the DAC's schematic
+alone (both caught by LVS). All eight were caught in that run.
 
 ## 2. Use
 
