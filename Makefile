@@ -16,7 +16,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 # follows OMP_NUM_THREADS, which signoff sets to 1 for its benches.
 CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-.PHONY: all setup flow-home test build channel synth flow gds layout layout-png unit signoff lane aperture pattern pending trim-timing crossed energy plots plot-runs clean
+.PHONY: all setup flow-home test build channel synth flow gds layout layout-png unit signoff lane aperture pattern pending reference trim-timing crossed energy plots plot-runs clean
 
 all: build
 
@@ -146,6 +146,12 @@ signoff: setup
 pending:
 	@echo "== signoff/pending (what is not met yet)"
 	@cat signoff/pending
+
+# CPU seconds of the fixed reference deck, which measure the host. .ci/run
+# runs it on an idle machine before the tests and gives the whole run's CPU
+# as a multiple of it.
+reference:
+	$(PYTHON) tools/reference_cpu.py benches/reference.sp build/reference
 
 # The unit tests run beside the sign-off, because one logic training among
 # them sets their wall time while the other cores would wait.
