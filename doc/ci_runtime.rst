@@ -30,15 +30,16 @@ section 8). Every bench's time limit in signoff/coeffshift.toml is at least twic
      - 15 minutes of wall time
 
 CPU seconds depend on the host as much as on the design. Two hosts of this kind ran the same
-clean clone of b2d4da5 in 308.5 and 121.4 CPU-minutes (DR-53), and on one host the runs of 1dc817d
-and b889d51, with every design figure equal, differed by a sixth. A figure is therefore compared
+clean clone of b2d4da5 in 308.5 and 121.4 CPU-minutes (DR-53), and the runs of 1dc817d and
+b889d51, with every design figure equal and the same benches on the same netlists, differed by a
+sixth. A figure is therefore compared
 only with one from the same host, and best with one run side by side.
 
 2. Runs by bench
 ================
 
 The table gives the CPU seconds of every bench of the main sign-off in each whole run that the
-runtime records name, on 8 cores. The host column reads "first" for the project's own runs and
+runtime records name, on 8 cores. The host row reads "first" for the project's own runs and
 "second" for the run of DR-53. The runs of 1dc817d, b889d51 and 16e63b5 do not record their host.
 93704c7 ran two sign-off jobs a core and eight flow threads. A blank cell was not recorded.
 
@@ -654,23 +655,25 @@ setup slack below 0.3 ns or below zero, which the project's row flow_setup_slow_
 4. What would close the rest
 ============================
 
-On the first host the run of 1dc817d is 100 CPU-minutes over the budget, that of 16e63b5 132 and
-that of b2d4da5 108.5. On the second host b2d4da5 took 121.4 CPU-minutes and 20.9 minutes, within
-both, and its flow 1,530 CPU-s, its lane transient 1.55 CPU-s a bit and its trim sample 13.9
+The run of 1dc817d is 100 CPU-minutes over the budget, that of 16e63b5 132 and that of b2d4da5 on
+the first host 108.5. On the second host b2d4da5 took 121.4 CPU-minutes and 20.9 minutes, within
+both budgets, and its flow 1,530 CPU-s, its lane transient 1.55 CPU-s a bit and its trim sample 13.9
 CPU-s. The levers left are these.
 
 - A smaller LMS (DR-51). The detailed router follows the logic's wiring, and coeffshift_lms holds
   4,210 of the logic's 9,487 cells.
 - The lane's transistor count times its time points. The 10 ps step stays, because the delay
   line's slow loaded stages set the integration error. A 20 ps limit would have cut the lane's
-  time points by about a fifth, some 700 CPU-s over three corners.
+  time points by about a fifth, some 700 CPU-s over three corners, but it moved clk_even by 5.3 to
+  9.1 ps.
 - One sign-off job a core, not measured again since the blocks bench became cheaper.
 - Icarus in the rtl bench and the trainings (308 CPU-s for the bench, twice that in its faults, 34
   CPU-s a training in six bench runs), a third of whose time is spent loading vectors in the
   always_comb blocks of coeffshift_lms, _train, _codes and _regs.
 - The back end bench's compared words and trip staircase levels, which change what it checks.
 
-These add up to about 40 to 60 CPU-minutes on the run of 1dc817d, so the budget on the first host
-also needs the lane and the logic to shrink. The noise check in the aperture bench (about 180
+The levers left at the run of 1dc817d, the flow's four threads and the 20 ps step among them, were
+estimated at 40 to 60 CPU-minutes in all. The flow's threads have been taken and the step ruled
+out since, so the budget on the first host needs the lane and the logic to shrink. The noise check in the aperture bench (about 180
 CPU-s a corner) stays at every corner. A fixed reference deck timed in the same run would give
 each run's CPU as a multiple of it, so that hosts compare (DR-53).
