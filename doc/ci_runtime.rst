@@ -308,11 +308,11 @@ host. Other pairs ran at different times, where load moved unchanged runs by up 
      - yes
    * - lane
      - 20 ps or 40 ps largest step (10 ps initial)
-     - 104.4 and 107.5 CPU-s, clk_even moved 6.9 and 10.9 ps
+     - 126.3 against 104.4 and 107.5 CPU-s for 30 ns, but clk_even moved 6.9 and 10.9 ps
      - no
    * - lane
      - Gear integration, truncation tolerance 1, 3 or 4
-     - 147, over 220, 131 and 113 CPU-s, clk_even moved up to 1.8 ps
+     - 147, over 220, 131 and 113 CPU-s, slower or clk_even moved up to 1.8 ps
      - no
    * - lane
      - device bypass with abstol 1e-10 A and vntol 10 µV
@@ -438,7 +438,7 @@ host. Other pairs ran at different times, where load moved unchanged runs by up 
      - no
    * - blocks
      - KLU in strobe.sp, dac_step.sp and dac_trip.sp
-     - 30.9 against 28.2, 31.3 against 29.6, 77.9 against 67.2 CPU-s
+     - 28.2 against 30.9, 29.6 against 31.3, 67.2 against 77.9 CPU-s, no saving
      - no
    * - backend
      - 80 bits fed in place of 96, saved vectors only

@@ -9,8 +9,8 @@ word calling ``LaneModel.thresholds`` on all seven slicers. Icarus alone ran 40,
 same RTL from a Verilog stimulus in 14.5 CPU-s.
 
 The bench now runs on tb/coeffshift_ctrl_bench.sv, which holds both clocks (rx_clk 1.5 ns after
-clk) and puts out the rx words. Python acts once a clk cycle, at clk's falling edge: it reads one
-240-bit monitor word, drives the register port and writes the next two rx words. A threshold node
+clk) and puts out the rx words. Python acts once a clk cycle, at clk's falling edge, where it
+reads one 240-bit monitor word, drives the register port and writes the next two rx words. A threshold node
 that has settled and keeps its code is taken as its DAC level plus offset without calling the
 model, which returns exactly that value (a unit test compares both over 3,000 words with code
 steps).
