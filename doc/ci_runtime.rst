@@ -342,6 +342,23 @@ host. Other pairs ran at different times, where load moved unchanged runs by up 
      - 13.2 against 10.0 CPU-s at tt, but clk_even moved 8.25 / 5.34 / 8.41 ps at tt / ss_hot /
        ff_cold (1.93 / 1.41 / 2.45 at 10 ps), 7.48 / 7.87 / 9.07 ps at the trained codes
      - no
+   * - lane
+     - the extracted pair's parallel fingers merged (doc/failures/lane-drawn-fingers.rst)
+     - 440 CPU-s for the tt transient in ``m`` form, one device a unit past 30 minutes and 4 GB
+     - yes
+   * - pulse
+     - only the blocks on the pad, clocks tied low (doc/failures/lane-pulse-strobe-park.rst)
+     - past 8 minutes against about 80 CPU-s at tt
+     - yes
+   * - dac
+     - one operating point a code in a loop in place of 256 DACs on one nbias
+       (doc/failures/dac-bench-parallel-op.rst)
+     - stopped after ten CPU-minutes and 7 GB against about 20 CPU-s at tt
+     - yes
+   * - dac
+     - trip-point transient at a 20 ps step limit in place of 5 ps
+     - 192 against 87 CPU-s for the bench at tt
+     - yes
    * - trim
      - 33 to 35 decisions a sample instead of 69, transients to 1.65 ns, KLU, near windows on the
        whole window's grid
