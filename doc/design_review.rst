@@ -178,7 +178,7 @@ three corners of one whole sign-off run. The findings continue the numbering.
      - Only the vectors that the figures read are saved. Every cheaper setting tried (a longer
        step limit, Gear integration, looser tolerances, drivers without breakpoints, device
        bypass) moved the clock edge or the comparator inputs by more than the eye allows, or
-       stuck the ff_cold slicers. doc/failures/lane-runtime.rst records each attempt.
+       stuck the ff_cold slicers. doc/failures/doc/ci_runtime.rst records each attempt.
      - lane.cpu_s_per_bit at every corner
      - open, listed in signoff/pending
 
@@ -422,7 +422,7 @@ table keeps each one with the test or run that covers it, and the status says wh
      - Benches cut to what their figures need (trim, pair, cal, rtl, backend, aperture and pulse
        runs), the flow on every core with global routing kept off met1 and met2, unit tests beside
        the sign-off, both configurations at once with two jobs a core, a time limit for every
-       bench. doc/failures/ci-runtime.rst gives each change and its saving.
+       bench. doc/ci_runtime.rst gives each change and its saving.
      - .ci/run on a clean clone, exit 0 each time: 59.9 minutes of wall time and 390.3 CPU-minutes
        on 8 cores for 93704c7, 44.6 and 300.1 for 1dc817d, 50.3 and 332.2 for 16e63b5 (with the
        logic's generator, flags and sampled settings); the budget is now 200 CPU-minutes (DR-48).
@@ -511,7 +511,7 @@ each one with the run or test that covers it.
        slack to or below zero and were not kept.
      - flow bench, cpu_s and the six flow rows (3,920 CPU-s in the run of 1dc817d, every row as
        before; 3,431 CPU-s on four threads in the run of b2d4da5, with 0.305 ns of slow setup
-       slack); doc/failures/flow-runtime.rst gives the placer's iterations and the router's
+       slack); doc/ci_runtime.rst gives the placer's iterations and the router's
        passes of every run
      - open, listed in signoff/pending (flow-wall-budget, ci-time)
    * - DR-44
@@ -527,8 +527,7 @@ each one with the run or test that covers it.
      - The lane's 10 ps step limit is set by the delay line's slow switched-load stages.
      - medium
      - Repeat the step study on the full-swing delay line of DR-25.
-     - the step study in doc/failures/lane-runtime.rst, three corners;
-       doc/failures/lane-step-full-swing-line.rst
+     - the step study in doc/ci_runtime.rst, three corners
      - done: on the new line a 20 ps limit moved clk_even by 5.3 to 9.1 ps, so the lane
        keeps 10 ps
    * - DR-46
@@ -538,8 +537,8 @@ each one with the run or test that covers it.
        the cal bench, the frozen noise runs start from the window run's solution, and
        the flip check runs in the blocks bench on its block runs. Every figure that the locked
        rows read from the blocks bench stays there.
-     - the faults' time in the CI run and the CPU-s of each bench in doc/failures/ci-runtime.rst;
-       doc/failures/blocks-runtime.rst
+     - the faults' time in the CI run and the CPU-s of each bench in doc/ci_runtime.rst;
+       doc/ci_runtime.rst
      - built
    * - DR-47
      - Two checkouts with one folder name wrote their sign-off reports into one folder.
@@ -554,7 +553,7 @@ each one with the run or test that covers it.
      - The whole .ci/run within 200 CPU-minutes, with the core count from the CPU affinity, so that
        a run pinned with taskset sets its jobs and the flow's threads as a machine of that size.
      - .ci/run on a clean clone, the CPU-minutes it prints, each bench's CPU-s in
-       doc/failures/ci-runtime.rst: 44.6 minutes and 300.1 CPU-minutes for 1dc817d, 55.6 and
+       doc/ci_runtime.rst: 44.6 minutes and 300.1 CPU-minutes for 1dc817d, 55.6 and
        358.9 for b889d51 on the same netlists, 52.8 and 308.5 for b2d4da5 with the tail bench
        added and the flow on four threads
      - open, listed in signoff/pending (ci-time)
