@@ -178,7 +178,7 @@ three corners of one whole sign-off run. The findings continue the numbering.
      - Only the vectors that the figures read are saved. Every cheaper setting tried (a longer
        step limit, Gear integration, looser tolerances, drivers without breakpoints, device
        bypass) moved the clock edge or the comparator inputs by more than the eye allows, or
-       stuck the ff_cold slicers. doc/failures/doc/ci_runtime.rst records each attempt.
+       stuck the ff_cold slicers. doc/ci_runtime.rst records each attempt.
      - lane.cpu_s_per_bit at every corner
      - open, listed in signoff/pending
 
@@ -537,8 +537,7 @@ each one with the run or test that covers it.
        the cal bench, the frozen noise runs start from the window run's solution, and
        the flip check runs in the blocks bench on its block runs. Every figure that the locked
        rows read from the blocks bench stays there.
-     - the faults' time in the CI run and the CPU-s of each bench in doc/ci_runtime.rst;
-       doc/ci_runtime.rst
+     - the faults' time in the CI run and the CPU-s of each bench in doc/ci_runtime.rst
      - built
    * - DR-47
      - Two checkouts with one folder name wrote their sign-off reports into one folder.
