@@ -11,6 +11,13 @@ L + off give the error's sign and one exponent bit: Q(e) = sign * 2^(k+exp).
 Each product therefore has one set bit already, and the modified form of
 section 2.1 needs no extra rounding.
 
+At most one sample a word updates the accumulators: the last even bit of
+the word that its case keeps. The first kept sample would pull the levels
+inside, because it is chosen only where no earlier position was kept, which
+skews the bits before it. The last skews the bits after it, and on PRBS7
+(x^7 + x^6 + 1) also the bit two before it in the cases after a zero, which
+holds h1 about 1 LSB low on the channel's pulse.
+
 Every accumulator holds its code in the top bits above FRACTION_BITS
 fractional bits. Nothing here draws a random number, so the logic can match
 these equations bit for bit on the same decisions.
@@ -105,7 +112,7 @@ def clamp(value, top_code, registers):
 
 
 def update(state, case, previous_one, sign, exponent):
-    """One kept sample: the rows of the adaptation table, then Vref.
+    """The word's kept sample: the rows of the adaptation table, then Vref.
 
     h1    += sign * s * 2^(k+exp), s = +1 after a one and -1 after a zero
     one   += sign * 2^(k+exp)      in the one-level cases
@@ -139,27 +146,37 @@ def update(state, case, previous_one, sign, exponent):
         state.zero -= unit
 
 
-def adapt_word(state, case, word_in_block, data, errors, previous_odd):
-    """Updates from one 16-bit word.
+def kept_sample(case, word_in_block, data, errors, previous_odd, registers):
+    """(position, sign, exp) of the word's last kept sample, or None.
 
     data holds the word's decisions e0 o0 e1 o1 ... e7 o7, errors the
     (low, centre, high) triplet of each even bit, previous_odd the last odd
-    decision of the word before. Returns the count of kept samples.
+    decision of the word before.
     """
-    registers = state.registers
     if word_in_block < registers.drop_words:
-        return 0
+        return None
     level_one, previous_wanted = CASES[case]
-    kept = 0
-    for index in range(8):
+    for index in reversed(range(8)):
         bit = bool(data[2 * index])
         previous = bool(data[2 * index - 1] if index else previous_odd)
-        if bit != level_one or previous != previous_wanted:
-            continue
-        sign, exponent = quantised_error(*errors[index])
-        update(state, case, previous_wanted, sign, exponent)
-        kept += 1
-    return kept
+        if bit == level_one and previous == previous_wanted:
+            return (index,) + quantised_error(*errors[index])
+    return None
+
+
+def adapt_word(state, case, word_in_block, data, errors, previous_odd, hold=False):
+    """One word's update, from its last kept sample unless held.
+
+    Returns the count of samples used, 1 or 0. A held word counts its kept
+    sample but changes no accumulator.
+    """
+    sample = kept_sample(case, word_in_block, data, errors, previous_odd, state.registers)
+    if sample is None:
+        return 0
+    _, sign, exponent = sample
+    if not hold:
+        update(state, case, CASES[case][1], sign, exponent)
+    return 1
 
 
 def case_of(word, registers):
