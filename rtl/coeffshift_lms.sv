@@ -42,12 +42,13 @@ module coeffshift_lms (
     output logic [15:0]        s_data
 );
 
-    // One sample a word, the last one its case keeps, updates the
-    // accumulators. Stage 1 finds it, stage 2 forms every move as zero or a
-    // signed power of two, and stage 3 adds one move to each accumulator, so a
-    // word's update lands three cycles after the word. one - zero is always
-    // -u, 0 or +u, so stage 2 forms the level and Vref moves for all three
-    // starting values and stage 3 selects one with the difference register.
+    // A word updates the accumulators once, by the sum S of its kept
+    // samples' steps in units u. Stage 1 sums the steps, stage 2 scales S by
+    // u and forms every move, and stage 3 adds one move to each accumulator,
+    // so a word's update lands three cycles after the word. one - zero is
+    // always -u, 0 or +u, so stage 2 forms the level and Vref moves for all
+    // three starting values and stage 3 selects one with the difference
+    // register. The s_ outputs describe the word's last kept sample.
 
     localparam int H1_TOP     = 2047;
     localparam int LEVEL_TOP  = 4095;
@@ -56,7 +57,7 @@ module coeffshift_lms (
     logic [2:0] shift;
 
     // ------------------------------------------------------------------------
-    // Stage 1: the word's last kept sample
+    // Stage 1: the word's kept samples
     // ------------------------------------------------------------------------
 
     logic                     level_one, previous_wanted;
@@ -64,9 +65,14 @@ module coeffshift_lms (
     // The word's samples count from DROP on. past_drop follows the block
     // counter a word ahead, so the comparison stays off the sample path.
     logic                     past_drop;
+    logic [7:0]               kept_at;
     logic                     kept;
     logic [2:0]               position;
     logic                     previous;
+    logic signed [2:0]        steps [8];
+    logic signed [3:0]        pair_sums [4];
+    logic signed [4:0]        quad_sums [2];
+    logic signed [5:0]        word_sum;
 
     assign level_one       = !case_index[1];
     assign previous_wanted = !case_index[0];
@@ -75,15 +81,32 @@ module coeffshift_lms (
         kept     = 1'b0;
         position = '0;
         for (int i = 0; i < 8; i++) begin
-            previous = (i == 0) ? previous_odd : data[2 * i - 1];
-            if (past_drop && data[2 * i] == level_one && previous == previous_wanted) begin
+            previous   = (i == 0) ? previous_odd : data[2 * i - 1];
+            kept_at[i] = past_drop && data[2 * i] == level_one && previous == previous_wanted;
+            if (kept_at[i]) begin
                 kept     = 1'b1;
                 position = 3'(i);
             end
         end
+
+        // Each step is sign * 2^exp, from -2 to +2
+        for (int i = 0; i < 8; i++) begin
+            if (!kept_at[i])
+                steps[i] = 3'sd0;
+            else if (errors[3 * i + 1])
+                steps[i] = errors[3 * i + 2] ? 3'sd2 : 3'sd1;
+            else
+                steps[i] = errors[3 * i] ? -3'sd1 : -3'sd2;
+        end
+
+        // Adder tree
+        for (int i = 0; i < 4; i++) pair_sums[i] = 4'(steps[2 * i]) + 4'(steps[2 * i + 1]);
+        for (int i = 0; i < 2; i++) quad_sums[i] = 5'(pair_sums[2 * i]) + 5'(pair_sums[2 * i + 1]);
+        word_sum = 6'(quad_sums[0]) + 6'(quad_sums[1]);
     end
 
     logic                     s_level_one, s_previous_wanted;
+    logic signed [5:0]        s_sum;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -94,6 +117,7 @@ module coeffshift_lms (
             s_exp             <= 1'b0;
             s_level_one       <= 1'b0;
             s_previous_wanted <= 1'b0;
+            s_sum             <= '0;
             s_tag             <= '0;
             s_data            <= '0;
         end else begin
@@ -106,6 +130,7 @@ module coeffshift_lms (
                                                               : !errors[3 * position];
                 s_level_one       <= level_one;
                 s_previous_wanted <= previous_wanted;
+                s_sum             <= word_sum;
                 s_tag             <= tag;
                 s_data            <= data;
             end
@@ -116,29 +141,31 @@ module coeffshift_lms (
     // Stage 2: moves for each starting value of one - zero
     // ------------------------------------------------------------------------
 
-    // The level step t is sign * 2^exp in u, and one - zero moves by t in
-    // both level cases. From a start of -u, 0 or +u it reaches -3u to +3u,
-    // and one rebalance r brings it back to -u, 0 or +u.
+    // one - zero moves by S in both level cases. From a start D of -u, 0 or
+    // +u it reaches D' = D + S, and a rebalance R of D' / 2, truncated
+    // toward zero, brings it back to -u, 0 or +u. Vref moves by -R, the
+    // active level by S - R (one) or R - S (zero) and the other by -R or R,
+    // so no move exceeds 9u.
     logic                     adapt;
     logic                     h1_up;
+    logic [4:0]               magnitude;
     logic [10:0]              h1_step;
-    logic signed [2:0]        level_step;
-    logic signed [3:0]        reached;
-    logic signed [1:0]        rebalance [3];
-    logic signed [2:0]        one_units [3];
-    logic signed [2:0]        zero_units [3];
+    logic signed [6:0]        reached;
+    logic signed [4:0]        rebalance [3];
+    logic signed [4:0]        one_units [3];
+    logic signed [4:0]        zero_units [3];
 
     // A held word moves nothing but still applies and counts in its block.
     always_comb begin
-        adapt      = s_kept && !hold;
-        h1_up      = s_sign == s_previous_wanted;
-        h1_step    = 11'd1 << (4'(shift) + 4'(s_exp));
-        level_step = s_sign ? (s_exp ? 3'sd2 : 3'sd1) : (s_exp ? -3'sd2 : -3'sd1);
+        adapt     = s_kept && !hold;
+        h1_up     = !s_sum[5] == s_previous_wanted;
+        magnitude = 5'(s_sum[5] ? -s_sum : s_sum);
+        h1_step   = 11'(magnitude) << shift;
         for (int q = 0; q < 3; q++) begin
-            reached      = 4'(q - 1) + 4'(level_step);
-            rebalance[q] = (reached >= 4'sd2) ? 2'sd1 : (reached <= -4'sd2) ? -2'sd1 : 2'sd0;
-            one_units[q]  = (s_level_one ? level_step : 3'sd0) - 3'(rebalance[q]);
-            zero_units[q] = 3'(rebalance[q]) - (s_level_one ? 3'sd0 : level_step);
+            reached       = 7'(q - 1) + 7'(s_sum);
+            rebalance[q]  = 5'((reached + (reached < 0 ? 7'sd1 : 7'sd0)) >>> 1);
+            one_units[q]  = 5'((s_level_one ? 7'(s_sum) : 7'sd0) - 7'(rebalance[q]));
+            zero_units[q] = 5'(7'(rebalance[q]) - (s_level_one ? 7'sd0 : 7'(s_sum)));
         end
     end
 
@@ -177,7 +204,7 @@ module coeffshift_lms (
                     m_one_move[q]   <= 14'(one_units[q]) <<< shift;
                     m_zero_move[q]  <= 14'(zero_units[q]) <<< shift;
                     m_vref_move[q]  <= -(14'(rebalance[q]) <<< shift);
-                    m_difference[q] <= 2'(4'(q - 1) + 4'(level_step) - 4'(2 * rebalance[q]));
+                    m_difference[q] <= 2'(7'(q - 1) + 7'(s_sum) - 7'(2 * rebalance[q]));
                 end
             end
         end
@@ -212,12 +239,14 @@ module coeffshift_lms (
         zero_sum = zero + m_zero_move[start];
         vref_sum = 13'($signed({2'b00, vref}) + 15'(m_vref_move[start]));
 
-        // One level step and one rebalance cannot leave these bounds.
+        // A word moves a level by at most 9u and Vref by at most 8u, and the
+        // other level sits within u of the active one, so no word can leave
+        // these bounds.
         active   = m_level_one ? 15'(one) : 15'(zero);
         in_range = active >= (15'sd24 <<< shift)
                 && active <= 15'(LEVEL_TOP) - (15'sd24 <<< shift)
-                && $signed({2'b00, vref}) >= (15'sd8 <<< shift)
-                && $signed({2'b00, vref}) <= 15'(VREF_TOP) - (15'sd8 <<< shift);
+                && $signed({2'b00, vref}) >= (15'sd9 <<< shift)
+                && $signed({2'b00, vref}) <= 15'(VREF_TOP) - (15'sd9 <<< shift);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
