@@ -239,6 +239,18 @@ reset values are those held while rst_n is low (Icarus, rtl/ at this release).
      - clk
      - 0
      - strobe delay code
+   * - tail_code[6:0]
+     - out
+     - 7
+     - clk
+     - 0
+     - tail amplitude code, 0 while cal_en is high, before the pole search and in phase 9
+   * - pole_code[2:0]
+     - out
+     - 3
+     - clk
+     - 0
+     - tail pole code
    * - word[15:0], word_valid
      - out
      - 16, 1
@@ -257,13 +269,13 @@ reset values are those held while rst_n is low (Icarus, rtl/ at this release).
      - clk
      - 0
      - a slicer's trim reached ±15 without a crossing
-   * - train_fail[3:0]
+   * - train_fail[4:0]
      - out
-     - 4
+     - 5
      - clk
      - 0
      - sticky failure flags: bit 0 alignment, 1 scan with no window, 2 calibration, 3 word
-       time-out
+       time-out, 4 pole search time-out
    * - prbs_errors[15:0]
      - out
      - 16
@@ -299,8 +311,8 @@ except SLIP and PRBS are taken when a training starts, and each reads back the v
      - WO
      - 0x0000
      - bit 0 start a training, bit 1 clear prbs_errors and STATUS bit 13, bit 2 clear the failure
-       flags (STATUS bits 5 to 8, train_fail, cal_fail, CAL_FAILED), bit 3 clear the FIFO overflow
-       flag
+       flags (STATUS bits 5 to 8 and 15, train_fail, cal_fail, CAL_FAILED), bit 3 clear the FIFO
+       overflow flag
    * - 0x01
      - STATUS
      - RO
@@ -308,7 +320,7 @@ except SLIP and PRBS are taken when a training starts, and each reads back the v
      - bits 3:0 phase (section 2 and doc/logic.rst), 4 train_done, 5 cal_fail, 6 scan failed,
        7 alignment failed, 8 word time-out, 9 aligned, 10 second h1 preset in use, 11 FIFO
        overflow, 12 levels or Vref out of range, 13 prbs_errors saturated, 14 PRBS7 checker
-       locked
+       locked, 15 pole search time-out
    * - 0x02
      - STEP
      - RW
@@ -454,7 +466,34 @@ except SLIP and PRBS are taken when a training starts, and each reads back the v
      - RO
      - 0x0000
      - error-free window of the first scan, as WINDOW
-   * - 0x2c to 0x3f
+   * - 0x2c
+     - TAIL
+     - RW
+     - 0x9018
+     - bits 6:0 amplitude preset of every pole code (24), bits 9:8 TAIL_STEP (0), bits 14:10 the
+       error slicers' offset during the pole search, LSB (4), bit 15 tail training on
+   * - 0x2d
+     - TAIL_SEARCH
+     - RW
+     - 0x2040
+     - bits 7:0 kept samples of adaptation a pole code, in fours (64, that is 256), bits 15:8 kept
+       samples counted a pole code, in fours (32, that is 128); 0 is taken as 1
+   * - 0x2e
+     - TAIL_WORDS
+     - RW
+     - 0x1000
+     - words of the last adaptation (4,096)
+   * - 0x2f
+     - TAIL_TIMEOUT
+     - RW
+     - 0x0040
+     - bits 7:0 pole search time-out in units of 256 words (64, that is 16,384 words)
+   * - 0x30
+     - TAIL_STATE
+     - RO
+     - 0x0000
+     - bits 6:0 trained amplitude code, bits 10:8 pole code
+   * - 0x31 to 0x3f
      -
      - RO
      - 0x0000

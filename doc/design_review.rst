@@ -565,3 +565,124 @@ each one with the run or test that covers it.
      - a clean clone in a virtual environment with numpy alone: make lane reached the lane's
        transient and make test its unit tests and sign-off runs
      - built
+
+8. Review of the tail's summing study and the logic's first tail cut
+====================================================================
+
+The placement study of the tail's summing, the first cut of the logic's tail training and the
+clean-clone run of b2d4da5 were read by a reviewer who had no part in them, and the changed plan
+(the LMS once a word, the tail inside each comparator) by a second one. Their findings are DR-50
+to DR-61.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 28 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-50
+     - The comparator draws about 20 fC from its threshold side at every edge, so none of five
+       threshold-side placements of the tail's summing meets the kick, the headroom near VDDQ
+       and the tail's 0.3 pJ/bit together (doc/tail.rst section 3).
+     - high
+     - An auxiliary differential pair inside each comparator, its gates on the half's buffered
+       tail nodes, with its weight g_t measured at every corner. Charge-mode summing stays the
+       fallback.
+     - tail bench: g_t, amplitude, step, full scale and kick at the comparator at three
+       corners; pair_ctoq and the aperture and trim rows on the redrawn pair; tail_vmargin
+     - open: the comparator's tail pair is not built, listed in signoff/pending (tail-summing,
+       tail_vmargin)
+   * - DR-51
+     - coeffshift_lms computed a word's eight samples in closed form over six stages, 4,210 of
+       the logic's 9,487 cells, and the tail's first cut left −0.409 ns of slow setup slack in
+       its last stage.
+     - high
+     - One update a word, one add and one limit test an accumulator a clock. The one-sample
+       rule of the plan biased h1 on PRBS7 (DR-56 below,
+       doc/failures/lms-one-sample-skew.rst), so the word's kept samples are summed and the sum
+       quantised to a power of two (DR-66).
+     - rtl bench replay after every word; h1_settle and h1_settled_error at three corners; the
+       flow's rows and cpu_s; the cell count of coeffshift_lms in doc/logic.rst
+     - @DR51@
+   * - DR-52
+     - With the pole search in the training, h1 settled in 25,447 words at ff_cold, because h1
+       and the levels kept adapting while the amplitude restarted at every pole code.
+     - medium
+     - The search runs after the second adaptation with h1, the levels and Vref held, then a
+       last adaptation of every tap; h1_settle counts from the training's start.
+     - blocks bench with the tail trained at three corners: h1_settle and h1_settled_error
+     - @DR52@
+   * - DR-53
+     - Hosts of this kind differ by 2.5 times in CPU-s for the same commit (308.5 against 121.4
+       CPU-minutes for b2d4da5), so budget rows met on one host are missed on another.
+     - high
+     - .ci/run times a fixed reference deck (benches/reference.sp) on the idle machine first and
+       prints the whole run's CPU as a multiple of it; the flow's saving from DR-51.
+     - .ci/run's printed CPU-minutes and reference multiple; doc/ci_runtime.rst
+     - @DR53@
+   * - DR-54
+     - Failure notes had grown into studies and logs (flow-runtime 889 lines, 60 notes).
+     - low
+     - One short note a failure; the summing study in doc/tail.rst; one CI runtime note,
+       doc/ci_runtime.rst, with one table by bench and run.
+     - reading at the next review
+     - built: 67 notes of at most 38 lines
+   * - DR-55
+     - With the tail summed inside the comparator, the lane's probe no longer sees it, and the
+       margin with the tail would read as without it.
+     - medium
+     - The probe adds g_t times the tail-node differential at the aperture.
+     - unit test of the probe's sum; margin_agreement with the tail at three corners
+     - open, with the comparator's tail pair
+   * - DR-56
+     - Keeping the first kept sample of a word skews the bits before it and settles h1 about
+       1 LSB low.
+     - high
+     - The plan took the last kept sample instead. On PRBS7 that skews the bits two before it
+       as well and left h1 2.33 to 2.93 LSB off in every trained case of the rtl bench, so
+       neither is used: the word's kept samples are summed (doc/failures/lms-one-sample-skew.rst).
+     - tests/test_model_lms.py (first, last and summed samples on the same taps); rtl bench
+       trained cases
+     - built
+   * - DR-57
+     - One trained amplitude drives seven comparators whose g_t follows their operating point;
+       a spread above 14 % costs tail_vmargin, and a 6-bit code cannot give 25 mV at ss_hot with
+       1 mV steps at ff_cold.
+     - high
+     - A project row on the data slicers' g_t against the error slicers' mean at both levels;
+       tail_code of seven bits.
+     - tail bench: g_t by comparator and level, amplitude range and step at the comparator
+     - seven-bit tail_code built in the logic; the rows open with the comparator's tail pair
+   * - DR-58
+     - Nothing turned the tail off during calibration, so a retraining could trim the tail into
+       the offsets.
+     - high
+     - tail_code is 0 while cal_en is high.
+     - rtl bench: a calibration after a trained tail
+     - @DR58@
+   * - DR-59
+     - The pair's charge at precharge pushes the tail node's follower off, and the node misses
+       the h2 step; a kernel read on the RC would not see it.
+     - high
+     - The tail's rows are read at the comparator with all seven comparators clocked, the buffer
+       budgeted inside 0.3 pJ/bit.
+     - tail bench with the comparators clocked at three corners
+     - open, with the comparator's tail pair
+   * - DR-60
+     - g_t read as a trip-point shift on the pad weighs the tail 1.16 times what the comparator
+       gives it, and the agreement row cannot see it.
+     - medium
+     - g_t defined in the probe's own kicked reference.
+     - unit test of the probe's sum at a known kicked gain; margin_agreement with the tail
+     - open, with the comparator's tail pair
+   * - DR-61
+     - 25 mV of amplitude serves the project's channel but not one with impedance steps of the
+       same loss (a = 25.2 mV at tt).
+     - medium
+     - Amplitude at the comparator from 0 to at least 30 mV, steps of at most 1 mV.
+     - tail bench: amplitude range and step at the comparator
+     - open, with the comparator's tail pair
