@@ -12,7 +12,10 @@ half-rate loop-unrolled one-tap DFE resolves each bit with two StrongARM slicers
 Vref − h1, and the other half's latched decision selects between them. Three error slicers on the
 even half sit at the expected level L and at L ± off, so the error of a kept sample is known as a
 sign and a one-bit exponent. The tap h1, the one and zero levels and Vref are adapted by log-log
-LMS, so every update adds a word with one set bit.
+LMS, so every update adds a word with one set bit. The samples a word keeps are summed and the sum
+is quantised to a power of two before it is added, once a word. A two-tap IIR tail equaliser,
+whose amplitude and pole the controller trains after h1, cancels the post-cursors from h2 on; its
+network is built and trained, and its summing into the comparators is not built yet (section 12).
 
 Every threshold is VDDQ − R_T·I_LSB·code. The unit current is VDDQ·k/R_B from the same poly as
 R_T, so the LSB is VDDQ/600 (3.0 mV at 1.8 V) at every process corner.
@@ -42,7 +45,12 @@ because no single dly_code lies inside the eye with margin at every corner.
 
 Adaptation runs log-log LMS on h1, the one and zero levels and Vref for FIRST_WORDS words, scans
 the strobe delay again with the adapted codes, adapts for SECOND_WORDS more words at the new
-centre and aligns the words once more. In run (phase 8), the codes of the first case are held,
+centre and, with TAIL bit 15 set, trains the tail: the pole search (phase 10) adapts the tail's
+amplitude from its preset at each of the eight pole codes with h1, the levels and Vref held, and
+keeps the code with the fewest large errors, the error slicers then sitting at L ± 4 LSB (TAIL
+bits 14:10). A last adaptation of every tap (phase 11, TAIL_WORDS words) follows, and the words
+are aligned once more. tail_code is 0 while cal_en is high, before the search and in phase 9, so
+calibration never trims the tail into the offsets. In run (phase 8), the codes of the first case are held,
 train_done is high, and the PRBS7 checker locks to the incoming words and then counts every
 wrong bit once in prbs_errors. After every reset or
 training, the word boundary is found again, because the divide-by-4 phase of the word clock
@@ -50,7 +58,8 @@ follows the release of rst_n. The sequence, its settle times and time-outs are g
 doc/logic.rst.
 
 Training reaches run only if every phase has passed. A calibration failure, a scan with no
-window, a missing alignment pattern or a word time-out each set their own flag in STATUS and on
+window, a missing alignment pattern, a word time-out or a pole search that outlasts TAIL_TIMEOUT
+each set their own flag in STATUS and on
 train_fail, and training stops in phase 9 with train_done low. A failed second scan first returns
 dly_code to the first scan's centre, and the windows of both scans stay readable (FIRST_WINDOW,
 WINDOW). A training whose first alignment failed goes on, because adaptation does not use the
