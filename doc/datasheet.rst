@@ -12,10 +12,7 @@ half-rate loop-unrolled one-tap DFE resolves each bit with two StrongARM slicers
 Vref − h1, and the other half's latched decision selects between them. Three error slicers on the
 even half sit at the expected level L and at L ± off, so the error of a kept sample is known as a
 sign and a one-bit exponent. The tap h1, the one and zero levels and Vref are adapted by log-log
-LMS, so every update adds a word with one set bit. The samples a word keeps are summed and the sum
-is quantised to a power of two before it is added, once a word. A two-tap IIR tail equaliser,
-whose amplitude and pole the controller trains after h1, cancels the post-cursors from h2 on; its
-network is built and trained, and its summing into the comparators is not built yet (section 12).
+LMS, so every update adds a word with one set bit.
 
 Every threshold is VDDQ − R_T·I_LSB·code. The unit current is VDDQ·k/R_B from the same poly as
 R_T, so the LSB is VDDQ/600 (3.0 mV at 1.8 V) at every process corner.
@@ -45,12 +42,7 @@ because no single dly_code lies inside the eye with margin at every corner.
 
 Adaptation runs log-log LMS on h1, the one and zero levels and Vref for FIRST_WORDS words, scans
 the strobe delay again with the adapted codes, adapts for SECOND_WORDS more words at the new
-centre and, with TAIL bit 15 set, trains the tail: the pole search (phase 10) adapts the tail's
-amplitude from its preset at each of the eight pole codes with h1, the levels and Vref held, and
-keeps the code with the fewest large errors, the error slicers then sitting at L ± 4 LSB (TAIL
-bits 14:10). A last adaptation of every tap (phase 11, TAIL_WORDS words) follows, and the words
-are aligned once more. tail_code is 0 while cal_en is high, before the search and in phase 9, so
-calibration never trims the tail into the offsets. In run (phase 8), the codes of the first case are held,
+centre and aligns the words once more. In run (phase 8), the codes of the first case are held,
 train_done is high, and the PRBS7 checker locks to the incoming words and then counts every
 wrong bit once in prbs_errors. After every reset or
 training, the word boundary is found again, because the divide-by-4 phase of the word clock
@@ -58,8 +50,7 @@ follows the release of rst_n. The sequence, its settle times and time-outs are g
 doc/logic.rst.
 
 Training reaches run only if every phase has passed. A calibration failure, a scan with no
-window, a missing alignment pattern, a word time-out or a pole search that outlasts TAIL_TIMEOUT
-each set their own flag in STATUS and on
+window, a missing alignment pattern or a word time-out each set their own flag in STATUS and on
 train_fail, and training stops in phase 9 with train_done low. A failed second scan first returns
 dly_code to the first scan's centre, and the windows of both scans stay readable (FIRST_WINDOW,
 WINDOW). A training whose first alignment failed goes on, because adaptation does not use the
@@ -248,18 +239,6 @@ reset values are those held while rst_n is low (Icarus, rtl/ at this release).
      - clk
      - 0
      - strobe delay code
-   * - tail_code[6:0]
-     - out
-     - 7
-     - clk
-     - 0
-     - tail amplitude code, 0 while cal_en is high, before the pole search and in phase 9
-   * - pole_code[2:0]
-     - out
-     - 3
-     - clk
-     - 0
-     - tail pole code
    * - word[15:0], word_valid
      - out
      - 16, 1
@@ -278,13 +257,13 @@ reset values are those held while rst_n is low (Icarus, rtl/ at this release).
      - clk
      - 0
      - a slicer's trim reached ±15 without a crossing
-   * - train_fail[4:0]
+   * - train_fail[3:0]
      - out
-     - 5
+     - 4
      - clk
      - 0
      - sticky failure flags: bit 0 alignment, 1 scan with no window, 2 calibration, 3 word
-       time-out, 4 pole search time-out
+       time-out
    * - prbs_errors[15:0]
      - out
      - 16
@@ -320,8 +299,8 @@ except SLIP and PRBS are taken when a training starts, and each reads back the v
      - WO
      - 0x0000
      - bit 0 start a training, bit 1 clear prbs_errors and STATUS bit 13, bit 2 clear the failure
-       flags (STATUS bits 5 to 8 and 15, train_fail, cal_fail, CAL_FAILED), bit 3 clear the FIFO
-       overflow flag
+       flags (STATUS bits 5 to 8, train_fail, cal_fail, CAL_FAILED), bit 3 clear the FIFO overflow
+       flag
    * - 0x01
      - STATUS
      - RO
@@ -329,7 +308,7 @@ except SLIP and PRBS are taken when a training starts, and each reads back the v
      - bits 3:0 phase (section 2 and doc/logic.rst), 4 train_done, 5 cal_fail, 6 scan failed,
        7 alignment failed, 8 word time-out, 9 aligned, 10 second h1 preset in use, 11 FIFO
        overflow, 12 levels or Vref out of range, 13 prbs_errors saturated, 14 PRBS7 checker
-       locked, 15 pole search time-out
+       locked
    * - 0x02
      - STEP
      - RW
@@ -475,34 +454,7 @@ except SLIP and PRBS are taken when a training starts, and each reads back the v
      - RO
      - 0x0000
      - error-free window of the first scan, as WINDOW
-   * - 0x2c
-     - TAIL
-     - RW
-     - 0x9018
-     - bits 6:0 amplitude preset of every pole code (24), bits 9:8 TAIL_STEP (0), bits 14:10 the
-       error slicers' offset during the pole search, LSB (4), bit 15 tail training on
-   * - 0x2d
-     - TAIL_SEARCH
-     - RW
-     - 0x2040
-     - bits 7:0 kept samples of adaptation a pole code, in fours (64, that is 256), bits 15:8 kept
-       samples counted a pole code, in fours (32, that is 128); 0 is taken as 1
-   * - 0x2e
-     - TAIL_WORDS
-     - RW
-     - 0x1000
-     - words of the last adaptation (4,096)
-   * - 0x2f
-     - TAIL_TIMEOUT
-     - RW
-     - 0x0040
-     - bits 7:0 pole search time-out in units of 256 words (64, that is 16,384 words)
-   * - 0x30
-     - TAIL_STATE
-     - RO
-     - 0x0000
-     - bits 6:0 trained amplitude code, bits 10:8 pole code
-   * - 0x31 to 0x3f
+   * - 0x2c to 0x3f
      -
      - RO
      - 0x0000

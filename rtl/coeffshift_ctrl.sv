@@ -164,11 +164,10 @@ module coeffshift_ctrl (
         .level_preset(level_preset), .vref_preset(vref_preset), .restart(lms_restart),
         .enable(lms_enable), .unit_shift(unit_shift), .drop_words(drop_words),
         .block_words(block_words), .word_valid(valid), .data(data),
-        .errors(errors), .tag(2'd0), .hold(1'b0), .case_index(case_index), .code_case(code_case),
+        .errors(errors), .case_index(case_index), .code_case(code_case),
         .word_in_block(word_in_block),
         .previous_odd(previous_odd), .apply(), .out_of_range(out_of_range),
-        .h1(h1), .one(one), .zero(zero), .vref(vref), .s_valid(), .s_kept(), .s_position(),
-        .s_sign(), .s_exp(), .s_tag(), .s_data()
+        .h1(h1), .one(one), .zero(zero), .vref(vref)
     );
 
     coeffshift_codes codes (

@@ -19,8 +19,6 @@ module coeffshift_lms (
     input  logic               word_valid,
     input  logic [15:0]        data,
     input  logic [23:0]        errors,
-    input  logic [1:0]         tag,
-    input  logic               hold,
 
     output logic [1:0]         case_index,
     output logic [1:0]         code_case,
@@ -31,24 +29,20 @@ module coeffshift_lms (
     output logic [10:0]        h1,
     output logic signed [13:0] one,
     output logic signed [13:0] zero,
-    output logic [12:0]        vref,
-
-    output logic               s_valid,
-    output logic               s_kept,
-    output logic [2:0]         s_position,
-    output logic               s_sign,
-    output logic               s_exp,
-    output logic [1:0]         s_tag,
-    output logic [15:0]        s_data
+    output logic [12:0]        vref
 );
 
-    // A word updates the accumulators once, by the sum S of its kept
-    // samples' steps in units u. Stage 1 sums the steps, stage 2 scales S by
-    // u and forms every move, and stage 3 adds one move to each accumulator,
-    // so a word's update lands three cycles after the word. one - zero is
-    // always -u, 0 or +u, so stage 2 forms the level and Vref moves for all
-    // three starting values and stage 3 selects one with the difference
-    // register. The s_ outputs describe the word's last kept sample.
+    // The eight samples of a word update the accumulators in order, and the
+    // Vref rebalance after each one makes the result depend on that order.
+    // The word's effect is therefore computed in closed form over six
+    // pipeline stages, and one short step a cycle applies it:
+    //   h1    saturating sum, max(h1 + S, M) near 0 or min(h1 + S, top + M')
+    //         near the top, S and M from the word's prefix sums
+    //   D     one - zero, always -u, 0 or +u. After the word it is 0 when
+    //         D/u plus the word's level steps is even, and otherwise u with
+    //         the sign of the last kept step (D itself if none was kept).
+    //         The count of rebalances R follows for each starting D.
+    //   one, zero, Vref move by the word's level steps and by R.
 
     localparam int H1_TOP     = 2047;
     localparam int LEVEL_TOP  = 4095;
@@ -57,196 +51,435 @@ module coeffshift_lms (
     logic [2:0] shift;
 
     // ------------------------------------------------------------------------
-    // Stage 1: the word's kept samples
+    // Stage 1: level step of each kept sample, in u
     // ------------------------------------------------------------------------
 
     logic                     level_one, previous_wanted;
 
-    // The word's samples count from DROP on. past_drop follows the block
-    // counter a word ahead, so the comparison stays off the sample path.
+    // The word's steps count from DROP on. past_drop follows the block
+    // counter a word ahead, so the comparison stays off the step path.
     logic                     past_drop;
-    logic [7:0]               kept_at;
-    logic                     kept;
-    logic [2:0]               position;
-    logic                     previous;
-    logic signed [2:0]        steps [8];
-    logic signed [3:0]        pair_sums [4];
-    logic signed [4:0]        quad_sums [2];
-    logic signed [5:0]        word_sum;
+    logic signed [2:0]        step [8];
+    logic                     previous, positive, exponent;
 
     assign level_one       = !case_index[1];
     assign previous_wanted = !case_index[0];
 
     always_comb begin
-        kept     = 1'b0;
-        position = '0;
         for (int i = 0; i < 8; i++) begin
-            previous   = (i == 0) ? previous_odd : data[2 * i - 1];
-            kept_at[i] = past_drop && data[2 * i] == level_one && previous == previous_wanted;
-            if (kept_at[i]) begin
-                kept     = 1'b1;
-                position = 3'(i);
-            end
+            previous = (i == 0) ? previous_odd : data[2 * i - 1];
+            positive = errors[3 * i + 1];
+            exponent = positive ? errors[3 * i + 2] : !errors[3 * i];
+            step[i]  = '0;
+            if (past_drop && data[2 * i] == level_one
+                    && previous == previous_wanted)
+                step[i] = positive ? (exponent ? 3'sd2 : 3'sd1) : (exponent ? -3'sd2 : -3'sd1);
         end
-
-        // Each step is sign * 2^exp, from -2 to +2
-        for (int i = 0; i < 8; i++) begin
-            if (!kept_at[i])
-                steps[i] = 3'sd0;
-            else if (errors[3 * i + 1])
-                steps[i] = errors[3 * i + 2] ? 3'sd2 : 3'sd1;
-            else
-                steps[i] = errors[3 * i] ? -3'sd1 : -3'sd2;
-        end
-
-        // Adder tree
-        for (int i = 0; i < 4; i++) pair_sums[i] = 4'(steps[2 * i]) + 4'(steps[2 * i + 1]);
-        for (int i = 0; i < 2; i++) quad_sums[i] = 5'(pair_sums[2 * i]) + 5'(pair_sums[2 * i + 1]);
-        word_sum = 6'(quad_sums[0]) + 6'(quad_sums[1]);
     end
 
-    logic                     s_level_one, s_previous_wanted;
-    logic signed [5:0]        s_sum;
+    logic                     step_valid;
+    logic                     step_level_one, step_previous_wanted;
+    logic signed [2:0]        step_value [8];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            s_valid           <= 1'b0;
-            s_kept            <= 1'b0;
-            s_position        <= '0;
-            s_sign            <= 1'b0;
-            s_exp             <= 1'b0;
-            s_level_one       <= 1'b0;
-            s_previous_wanted <= 1'b0;
-            s_sum             <= '0;
-            s_tag             <= '0;
-            s_data            <= '0;
+            step_valid           <= 1'b0;
+            step_level_one       <= 1'b0;
+            step_previous_wanted <= 1'b0;
+            for (int i = 0; i < 8; i++) step_value[i] <= '0;
         end else begin
-            s_valid <= enable && word_valid && !preset && !restart;
+            step_valid <= enable && word_valid && !preset && !restart;
             if (enable && word_valid) begin
-                s_kept            <= kept;
-                s_position        <= position;
-                s_sign            <= errors[3 * position + 1];
-                s_exp             <= errors[3 * position + 1] ? errors[3 * position + 2]
-                                                              : !errors[3 * position];
-                s_level_one       <= level_one;
-                s_previous_wanted <= previous_wanted;
-                s_sum             <= word_sum;
-                s_tag             <= tag;
-                s_data            <= data;
+                step_level_one       <= level_one;
+                step_previous_wanted <= previous_wanted;
+                for (int i = 0; i < 8; i++) step_value[i] <= step[i];
             end
         end
     end
 
     // ------------------------------------------------------------------------
-    // Stage 2: moves for each starting value of one - zero
+    // Stage 2: prefix sums of the steps, as a tree
     // ------------------------------------------------------------------------
 
-    // one - zero moves by S in both level cases. From a start D of -u, 0 or
-    // +u it reaches D' = D + S, and a rebalance R of D' / 2, truncated
-    // toward zero, brings it back to -u, 0 or +u. Vref moves by -R, the
-    // active level by S - R (one) or R - S (zero) and the other by -R or R,
-    // so no move exceeds 9u.
-    logic                     adapt;
-    logic                     h1_up;
-    logic [4:0]               magnitude;
-    logic [10:0]              h1_step;
-    logic signed [6:0]        reached;
-    logic signed [4:0]        rebalance [3];
-    logic signed [4:0]        one_units [3];
-    logic signed [4:0]        zero_units [3];
+    logic signed [5:0]        pair_sum [4];
+    logic signed [5:0]        quad_sum [2];
+    logic signed [5:0]        prefix [8];
+    logic                     last_up, last_down;
 
-    // A held word moves nothing but still applies and counts in its block.
     always_comb begin
-        adapt     = s_kept && !hold;
-        h1_up     = !s_sum[5] == s_previous_wanted;
-        magnitude = 5'(s_sum[5] ? -s_sum : s_sum);
-        h1_step   = 11'(magnitude) << shift;
-        for (int q = 0; q < 3; q++) begin
-            reached       = 7'(q - 1) + 7'(s_sum);
-            rebalance[q]  = 5'((reached + (reached < 0 ? 7'sd1 : 7'sd0)) >>> 1);
-            one_units[q]  = 5'((s_level_one ? 7'(s_sum) : 7'sd0) - 7'(rebalance[q]));
-            zero_units[q] = 5'(7'(rebalance[q]) - (s_level_one ? 7'sd0 : 7'(s_sum)));
+        for (int k = 0; k < 4; k++)
+            pair_sum[k] = 6'(step_value[2 * k]) + 6'(step_value[2 * k + 1]);
+        for (int k = 0; k < 2; k++)
+            quad_sum[k] = pair_sum[2 * k] + pair_sum[2 * k + 1];
+        prefix[0] = 6'(step_value[0]);
+        prefix[1] = pair_sum[0];
+        prefix[2] = pair_sum[0] + 6'(step_value[2]);
+        prefix[3] = quad_sum[0];
+        prefix[4] = quad_sum[0] + 6'(step_value[4]);
+        prefix[5] = quad_sum[0] + pair_sum[2];
+        prefix[6] = quad_sum[0] + pair_sum[2] + 6'(step_value[6]);
+        prefix[7] = quad_sum[0] + quad_sum[1];
+
+        // Sign of the last kept sample's step
+        last_up   = 1'b0;
+        last_down = 1'b0;
+        for (int i = 0; i < 8; i++) begin
+            if (step_value[i] != 3'sd0) begin
+                last_up   = !step_value[i][2];
+                last_down = step_value[i][2];
+            end
         end
     end
 
-    logic                     m_valid, m_adapt, m_level_one, m_h1_up;
-    logic [10:0]              m_h1_step, m_h1_limit;
-    logic signed [13:0]       m_one_move [3];
-    logic signed [13:0]       m_zero_move [3];
-    logic signed [13:0]       m_vref_move [3];
-    logic signed [1:0]        m_difference [3];
+    logic                     first_valid;
+    logic                     first_level_one, first_previous_wanted;
+    logic                     first_last_up, first_last_down;
+    logic signed [5:0]        first_prefix [8];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            m_valid     <= 1'b0;
-            m_adapt     <= 1'b0;
-            m_level_one <= 1'b0;
-            m_h1_up     <= 1'b0;
-            m_h1_step   <= '0;
-            m_h1_limit  <= '0;
-            for (int q = 0; q < 3; q++) begin
-                m_one_move[q]   <= '0;
-                m_zero_move[q]  <= '0;
-                m_vref_move[q]  <= '0;
-                m_difference[q] <= '0;
+            first_valid           <= 1'b0;
+            first_level_one       <= 1'b0;
+            first_previous_wanted <= 1'b0;
+            first_last_up         <= 1'b0;
+            first_last_down       <= 1'b0;
+            for (int i = 0; i < 8; i++) first_prefix[i] <= '0;
+        end else begin
+            first_valid <= step_valid && !preset && !restart;
+            if (step_valid) begin
+                first_level_one       <= step_level_one;
+                first_previous_wanted <= step_previous_wanted;
+                first_last_up         <= last_up;
+                first_last_down       <= last_down;
+                for (int i = 0; i < 8; i++) first_prefix[i] <= prefix[i];
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Stage 3: h1 saturation points of each sample, extremes in pairs
+    // ------------------------------------------------------------------------
+
+    // h1 steps with s = +1 after a one and -1 after a zero. Sample j's margin
+    // -s * prefix and its bound s * suffix differ by the word's h1 sum alone,
+    // so one compare on the margins picks both, and no subtraction follows
+    // the extremes.
+    logic signed [5:0]        margin [8];
+    logic signed [5:0]        bound [8];
+    logic                     first_above [4];
+    logic signed [5:0]        pair_margin_max [4];
+    logic signed [5:0]        pair_margin_min [4];
+    logic signed [5:0]        pair_bound_max [4];
+    logic signed [5:0]        pair_bound_min [4];
+
+    always_comb begin
+        for (int j = 0; j < 8; j++) begin
+            margin[j] = first_previous_wanted ? -first_prefix[j] : first_prefix[j];
+            bound[j]  = first_previous_wanted ? first_prefix[7] - first_prefix[j]
+                                              : first_prefix[j] - first_prefix[7];
+        end
+        for (int k = 0; k < 4; k++) begin
+            first_above[k] = first_previous_wanted ? first_prefix[2 * k] < first_prefix[2 * k + 1]
+                                                   : first_prefix[2 * k] > first_prefix[2 * k + 1];
+            pair_margin_max[k] = first_above[k] ? margin[2 * k] : margin[2 * k + 1];
+            pair_margin_min[k] = first_above[k] ? margin[2 * k + 1] : margin[2 * k];
+            pair_bound_max[k]  = first_above[k] ? bound[2 * k] : bound[2 * k + 1];
+            pair_bound_min[k]  = first_above[k] ? bound[2 * k + 1] : bound[2 * k];
+        end
+    end
+
+    logic                     middle_valid;
+    logic                     middle_level_one, middle_previous_wanted;
+    logic                     middle_last_up, middle_last_down;
+    logic signed [5:0]        middle_total;
+    logic signed [5:0]        middle_margin_max [4];
+    logic signed [5:0]        middle_margin_min [4];
+    logic signed [5:0]        middle_bound_max [4];
+    logic signed [5:0]        middle_bound_min [4];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            middle_valid           <= 1'b0;
+            middle_level_one       <= 1'b0;
+            middle_previous_wanted <= 1'b0;
+            middle_last_up         <= 1'b0;
+            middle_last_down       <= 1'b0;
+            middle_total           <= '0;
+            for (int k = 0; k < 4; k++) begin
+                middle_margin_max[k] <= '0;
+                middle_margin_min[k] <= '0;
+                middle_bound_max[k]  <= '0;
+                middle_bound_min[k]  <= '0;
             end
         end else begin
-            // A restart drops the words of stages 1 and 2, and the word at
-            // stage 3 still applies.
-            m_valid <= s_valid && !preset && !restart;
-            if (s_valid) begin
-                m_adapt     <= adapt;
-                m_level_one <= s_level_one;
-                m_h1_up     <= h1_up;
-                m_h1_step   <= h1_step;
-                m_h1_limit  <= 11'(H1_TOP) - h1_step;
-                for (int q = 0; q < 3; q++) begin
-                    m_one_move[q]   <= 14'(one_units[q]) <<< shift;
-                    m_zero_move[q]  <= 14'(zero_units[q]) <<< shift;
-                    m_vref_move[q]  <= -(14'(rebalance[q]) <<< shift);
-                    m_difference[q] <= 2'(7'(q - 1) + 7'(s_sum) - 7'(2 * rebalance[q]));
+            middle_valid <= first_valid && !preset && !restart;
+            if (first_valid) begin
+                middle_level_one       <= first_level_one;
+                middle_previous_wanted <= first_previous_wanted;
+                middle_last_up         <= first_last_up;
+                middle_last_down       <= first_last_down;
+                middle_total           <= first_prefix[7];
+                for (int k = 0; k < 4; k++) begin
+                    middle_margin_max[k] <= pair_margin_max[k];
+                    middle_margin_min[k] <= pair_margin_min[k];
+                    middle_bound_max[k]  <= pair_bound_max[k];
+                    middle_bound_min[k]  <= pair_bound_min[k];
                 end
             end
         end
     end
 
-    assign apply = m_valid;
+    // ------------------------------------------------------------------------
+    // Stage 4: h1 extremes of each half word
+    // ------------------------------------------------------------------------
+
+    logic                     upper [2];
+    logic                     lower [2];
+    logic signed [5:0]        half_margin_max [2];
+    logic signed [5:0]        half_margin_min [2];
+    logic signed [5:0]        half_bound_max [2];
+    logic signed [5:0]        half_bound_min [2];
+
+    always_comb begin
+        for (int k = 0; k < 2; k++) begin
+            upper[k] = middle_margin_max[2 * k] > middle_margin_max[2 * k + 1];
+            lower[k] = middle_margin_min[2 * k] < middle_margin_min[2 * k + 1];
+            half_margin_max[k] = upper[k] ? middle_margin_max[2 * k] : middle_margin_max[2 * k + 1];
+            half_bound_max[k]  = upper[k] ? middle_bound_max[2 * k] : middle_bound_max[2 * k + 1];
+            half_margin_min[k] = lower[k] ? middle_margin_min[2 * k] : middle_margin_min[2 * k + 1];
+            half_bound_min[k]  = lower[k] ? middle_bound_min[2 * k] : middle_bound_min[2 * k + 1];
+        end
+    end
+
+    logic                     extreme_valid;
+    logic                     extreme_level_one, extreme_previous_wanted;
+    logic                     extreme_last_up, extreme_last_down;
+    logic signed [5:0]        extreme_total;
+    logic signed [5:0]        extreme_margin_max [2];
+    logic signed [5:0]        extreme_margin_min [2];
+    logic signed [5:0]        extreme_bound_max [2];
+    logic signed [5:0]        extreme_bound_min [2];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            extreme_valid           <= 1'b0;
+            extreme_level_one       <= 1'b0;
+            extreme_previous_wanted <= 1'b0;
+            extreme_last_up         <= 1'b0;
+            extreme_last_down       <= 1'b0;
+            extreme_total           <= '0;
+            for (int k = 0; k < 2; k++) begin
+                extreme_margin_max[k] <= '0;
+                extreme_margin_min[k] <= '0;
+                extreme_bound_max[k]  <= '0;
+                extreme_bound_min[k]  <= '0;
+            end
+        end else begin
+            extreme_valid <= middle_valid && !preset && !restart;
+            if (middle_valid) begin
+                extreme_level_one       <= middle_level_one;
+                extreme_previous_wanted <= middle_previous_wanted;
+                extreme_last_up         <= middle_last_up;
+                extreme_last_down       <= middle_last_down;
+                extreme_total           <= middle_total;
+                for (int k = 0; k < 2; k++) begin
+                    extreme_margin_max[k] <= half_margin_max[k];
+                    extreme_margin_min[k] <= half_margin_min[k];
+                    extreme_bound_max[k]  <= half_bound_max[k];
+                    extreme_bound_min[k]  <= half_bound_min[k];
+                end
+            end
+        end
+    end
 
     // ------------------------------------------------------------------------
-    // Stage 3: one move on each accumulator
+    // Stage 5: h1 bounds and rebalances for each starting D
+    // ------------------------------------------------------------------------
+
+    logic                     word_upper, word_lower;
+    logic signed [5:0]        h1_sum, h1_low, h1_high;
+    logic signed [6:0]        h1_low_margin, h1_high_margin;
+    logic signed [4:0]        half;
+    logic signed [4:0]        rebalances [3];
+
+    always_comb begin
+        word_upper = extreme_margin_max[0] > extreme_margin_max[1];
+        word_lower = extreme_margin_min[0] < extreme_margin_min[1];
+
+        // Saturation points less the move, for the compare on h1 alone
+        h1_low_margin  = 7'(word_upper ? extreme_margin_max[0] : extreme_margin_max[1]);
+        h1_high_margin = 7'(word_lower ? extreme_margin_min[0] : extreme_margin_min[1]);
+        h1_low         = word_upper ? extreme_bound_max[0] : extreme_bound_max[1];
+        h1_high        = word_lower ? extreme_bound_min[0] : extreme_bound_min[1];
+        h1_sum         = extreme_previous_wanted ? extreme_total : -extreme_total;
+
+        // R = (D/u + total - D after the word) / 2 for D/u = -1, 0, +1
+        half = 5'(extreme_total >>> 1);
+        if (!extreme_total[0]) begin
+            rebalances[0] = extreme_last_up ? half - 5'sd1 : half;
+            rebalances[1] = half;
+            rebalances[2] = extreme_last_down ? half + 5'sd1 : half;
+        end else begin
+            rebalances[0] = half;
+            rebalances[1] = extreme_last_down ? half + 5'sd1 : half;
+            rebalances[2] = half + 5'sd1;
+        end
+    end
+
+    logic                     second_valid;
+    logic                     second_level_one;
+    logic signed [5:0]        second_total, second_h1_sum, second_h1_low, second_h1_high;
+    logic signed [6:0]        second_h1_low_margin, second_h1_high_margin;
+
+    logic signed [4:0]        second_rebalances [3];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            second_valid     <= 1'b0;
+            second_level_one <= 1'b0;
+            second_total     <= '0;
+            second_h1_sum    <= '0;
+            second_h1_low    <= '0;
+            second_h1_high   <= '0;
+            second_h1_low_margin  <= '0;
+            second_h1_high_margin <= '0;
+            for (int q = 0; q < 3; q++) second_rebalances[q] <= '0;
+        end else begin
+            second_valid <= extreme_valid && !preset && !restart;
+            if (extreme_valid) begin
+                second_level_one <= extreme_level_one;
+                second_total     <= extreme_total;
+                second_h1_sum    <= h1_sum;
+                second_h1_low    <= h1_low;
+                second_h1_high   <= h1_high;
+                second_h1_low_margin  <= h1_low_margin;
+                second_h1_high_margin <= h1_high_margin;
+                for (int q = 0; q < 3; q++) second_rebalances[q] <= rebalances[q];
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Stage 6: steps scaled by u, and the h1 saturation points
+    // ------------------------------------------------------------------------
+
+    // h1 + move saturates where h1 itself passes floor - move or ceiling -
+    // move, so the last stage compares h1 alone, beside its adder.
+    logic signed [12:0]       h1_move, h1_floor, h1_ceiling;
+    logic signed [6:0]        one_units [3];
+    logic signed [6:0]        zero_units [3];
+
+    always_comb begin
+        // Whole moves of the word in u for each starting D
+        for (int q = 0; q < 3; q++) begin
+            one_units[q]  = (second_level_one ? 7'(second_total) : 7'sd0)
+                          - 7'(second_rebalances[q]);
+            zero_units[q] = 7'(second_rebalances[q])
+                          - (second_level_one ? 7'sd0 : 7'(second_total));
+        end
+        h1_move    = 13'(second_h1_sum) <<< shift;
+        h1_floor   = 13'(second_h1_low) <<< shift;
+        h1_ceiling = 13'(H1_TOP) + (13'(second_h1_high) <<< shift);
+    end
+
+    logic                     third_valid;
+    logic                     third_level_one;
+    logic signed [5:0]        third_total;
+    logic signed [4:0]        third_rebalances [3];
+    logic signed [14:0]       third_one_moves [3];
+    logic signed [14:0]       third_zero_moves [3];
+    logic signed [14:0]       third_vref_moves [3];
+    logic signed [12:0]       third_h1_move, third_h1_floor, third_h1_ceiling;
+    logic signed [12:0]       third_h1_low_limit, third_h1_high_limit;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            third_valid         <= 1'b0;
+            third_level_one     <= 1'b0;
+            third_total         <= '0;
+            third_h1_move       <= '0;
+            third_h1_floor      <= '0;
+            third_h1_ceiling    <= '0;
+            third_h1_low_limit  <= '0;
+            third_h1_high_limit <= '0;
+            for (int q = 0; q < 3; q++) begin
+                third_rebalances[q] <= '0;
+                third_one_moves[q]  <= '0;
+                third_zero_moves[q] <= '0;
+                third_vref_moves[q] <= '0;
+            end
+        end else begin
+            // A restart drops the five newest words, and the word here
+            // still applies.
+            third_valid <= second_valid && !preset;
+            if (second_valid) begin
+                third_level_one     <= second_level_one;
+                third_total         <= second_total;
+                third_h1_move       <= h1_move;
+                third_h1_floor      <= h1_floor;
+                third_h1_ceiling    <= h1_ceiling;
+                third_h1_low_limit  <= 13'(second_h1_low_margin) <<< shift;
+                third_h1_high_limit <= 13'(H1_TOP) + (13'(second_h1_high_margin) <<< shift);
+                // Whole moves of the word for each starting D
+                for (int q = 0; q < 3; q++) begin
+                    third_rebalances[q] <= second_rebalances[q];
+                    third_one_moves[q]  <= 15'(one_units[q]) <<< shift;
+                    third_zero_moves[q] <= 15'(zero_units[q]) <<< shift;
+                    third_vref_moves[q] <= 15'(-7'(second_rebalances[q])) <<< shift;
+                end
+            end
+        end
+    end
+
+    assign apply = third_valid;
+
+    // ------------------------------------------------------------------------
+    // Stage 7: one step a word on the accumulators
     // ------------------------------------------------------------------------
 
     logic signed [1:0]        difference;
+    logic signed [4:0]        rebalance;
     logic [1:0]               start;
-    logic [10:0]              h1_sum, h1_faced;
-    logic                     h1_beyond;
-    logic signed [13:0]       one_sum, zero_sum;
-    logic [12:0]              vref_sum;
+    logic signed [13:0]       one_sums [3];
+    logic signed [13:0]       zero_sums [3];
+    logic [12:0]              vref_sums [3];
+    logic signed [12:0]       h1_value, h1_next;
+    logic                     below_low, above_high;
     logic signed [14:0]       active;
     logic                     in_range;
 
     always_comb begin
-        start = $unsigned(difference) + 2'd1;
+        start     = $unsigned(difference) + 2'd1;
+        rebalance = third_rebalances[start];
 
-        // h1 + step passes the top where h1 exceeds top - step, and h1 - step
-        // passes 0 where top - h1 exceeds the same limit, so one compare on
-        // h1 or its complement sits beside the adder.
-        h1_sum    = m_h1_up ? h1 + m_h1_step : h1 - m_h1_step;
-        h1_faced  = m_h1_up ? h1 : ~h1;
-        h1_beyond = h1_faced > m_h1_limit;
+        // All three outcomes are added at once, and D selects one after.
+        for (int q = 0; q < 3; q++) begin
+            one_sums[q]  = 14'(15'(one) + third_one_moves[q]);
+            zero_sums[q] = 14'(15'(zero) + third_zero_moves[q]);
+            vref_sums[q] = 13'($signed({2'b00, vref}) + third_vref_moves[q]);
+        end
 
-        one_sum  = one + m_one_move[start];
-        zero_sum = zero + m_zero_move[start];
-        vref_sum = 13'($signed({2'b00, vref}) + 15'(m_vref_move[start]));
+        // Each limit test is split at bit 6, so that it is two short
+        // comparisons and a select rather than one 13-bit carry chain in the
+        // loop from h1 back to h1.
+        h1_value  = $signed({2'b00, h1});
+        below_low = $signed(h1_value[12:6]) < $signed(third_h1_low_limit[12:6])
+                 || (h1_value[12:6] == third_h1_low_limit[12:6]
+                     && h1_value[5:0] < third_h1_low_limit[5:0]);
+        above_high = $signed(h1_value[12:6]) > $signed(third_h1_high_limit[12:6])
+                  || (h1_value[12:6] == third_h1_high_limit[12:6]
+                      && h1_value[5:0] > third_h1_high_limit[5:0]);
+        if (h1[10])
+            h1_next = above_high ? third_h1_ceiling : h1_value + third_h1_move;
+        else
+            h1_next = below_low ? third_h1_floor : h1_value + third_h1_move;
 
-        // A word moves a level by at most 9u and Vref by at most 8u, and the
-        // other level sits within u of the active one, so no word can leave
-        // these bounds.
-        active   = m_level_one ? 15'(one) : 15'(zero);
+        // No saturation of a level or of Vref can occur within the word.
+        active   = third_level_one ? 15'(one) : 15'(zero);
         in_range = active >= (15'sd24 <<< shift)
                 && active <= 15'(LEVEL_TOP) - (15'sd24 <<< shift)
-                && $signed({2'b00, vref}) >= (15'sd9 <<< shift)
-                && $signed({2'b00, vref}) <= 15'(VREF_TOP) - (15'sd9 <<< shift);
+                && $signed({2'b00, vref}) >= (15'sd8 <<< shift)
+                && $signed({2'b00, vref}) <= 15'(VREF_TOP) - (15'sd8 <<< shift);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -266,16 +499,16 @@ module coeffshift_lms (
             difference   <= '0;
             shift        <= unit_shift;
             out_of_range <= 1'b0;
-        end else if (m_valid) begin
-            if (m_adapt) h1 <= h1_beyond ? {11{m_h1_up}} : h1_sum;
-            if (!in_range) begin
+        end else if (third_valid) begin
+            h1 <= h1_next[10:0];
+            if (in_range) begin
+                one        <= one_sums[start];
+                zero       <= zero_sums[start];
+                vref       <= vref_sums[start];
+                difference <= 2'(7'(difference) + 7'(third_total) - 7'(2 * rebalance));
+            end else begin
                 // Adaptation stops rather than leave the equations of lms.py.
                 out_of_range <= 1'b1;
-            end else if (m_adapt) begin
-                one        <= one_sum;
-                zero       <= zero_sum;
-                vref       <= vref_sum;
-                difference <= m_difference[start];
             end
         end
     end

@@ -519,7 +519,7 @@ class Bench:
 
     def watch_updates(self, text):
         """Accumulators before and after each word's update, which lands
-        at the end of the second cycle after the word, while apply is high."""
+        six cycles after the word."""
         records = self.records
         if self.update_pending:
             records.lms_after_list.append(self.accumulators())

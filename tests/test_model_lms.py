@@ -3,11 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
-import functools
 import json
 import pathlib
 import sys
-from unittest import mock
 
 import numpy as np
 import pytest
@@ -18,8 +16,6 @@ sys.path.insert(0, str(ROOT / "model"))
 from coeffshift.inputs import SLICERS, load_dac, load_pulse, load_strobe  # noqa: E402
 from coeffshift.lane import PATTERN, LaneModel  # noqa: E402
 from coeffshift.lms import CASES as CASE_BITS, Registers, State, adapt_word  # noqa: E402
-from coeffshift.lms import kept_sample, kept_samples, quantised_error  # noqa: E402
-from coeffshift import lms, training  # noqa: E402
 from coeffshift.prbs import PERIOD  # noqa: E402
 from coeffshift.pulse import Pulse  # noqa: E402
 from coeffshift.synthetic import pulse_from_taps  # noqa: E402
@@ -58,49 +54,34 @@ def h1_error(pulse, trace, target=None):
 # ------------------------------------------------------------------------------
 
 # The model draws no random number, so its learning curves are exact: the
-# word after which h1 stays within 2 LSB of the post-cursor (6145 when it
-# never does), the h1 accumulator at the end and the h1 codes of the last
-# cycle of the four cases.
-LEARNING_CURVES = [
-    ([6.0, 140.0, 40.0, 28.0, 18.0, 10.0, 6.0, 2.0], 913, 435, {13, 14}),
-    ([4.0, 150.0, 25.0, 35.0, 20.0, 10.0, 6.0], 929, 284, {8, 9}),
-    ([8.0, 120.0, 60.0, 30.0, 20.0, 8.0, 4.0], 414, 640, {19, 20}),
-]
-
-
-@pytest.mark.parametrize("taps_mv, settle, accumulator, codes", LEARNING_CURVES)
-def test_h1_learning_curve(taps_mv, settle, accumulator, codes):
+# word after which h1 stays within 2 LSB of the post-cursor, the h1
+# accumulator at the end and the h1 codes of the last cycle of the four cases.
+@pytest.mark.parametrize("taps_mv, settle, accumulator, codes", [
+    ([6.0, 140.0, 40.0, 28.0, 18.0, 10.0, 6.0, 2.0], 905, 449, {13, 14}),
+    ([4.0, 150.0, 25.0, 35.0, 20.0, 10.0, 6.0], 929, 277, {8, 9}),
+    ([8.0, 120.0, 60.0, 30.0, 20.0, 8.0, 4.0], 399, 638, {19, 20}),
+])
+def test_h1_converges_to_the_first_post_cursor(taps_mv, settle, accumulator, codes):
     pulse, _, state, trace = adapt_on(1e-3 * np.array(taps_mv))
     error = h1_error(pulse, trace)
     assert pulse.tap(PHASE, 1) / LSB == pytest.approx(taps_mv[2] / 3.0, abs=1e-9)
     assert settle_words(error, 2.0) == settle
     assert state.h1 == accumulator
-    assert set((np.array(trace.h1[-4 * 256:]) // 32).tolist()) == codes
-
-
-@pytest.mark.parametrize("taps_mv, settle, accumulator, codes", LEARNING_CURVES)
-def test_h1_converges_to_the_first_post_cursor(taps_mv, settle, accumulator, codes):
-    _, _, _, trace = adapt_on(1e-3 * np.array(taps_mv))
     last = set((np.array(trace.h1[-4 * 256:]) // 32).tolist())
+    assert last == codes
     assert all(abs(code - taps_mv[2] / 3.0) <= 1.0 for code in last)
-
-
-def test_h1_preset_far_off_learning_curve():
-    taps = 1e-3 * np.array([6.0, 140.0, 40.0, 28.0, 18.0, 10.0, 6.0, 2.0])
-    pulse, _, state, trace = adapt_on(taps, preset=(0, 20, 60, 70))
-    error = h1_error(pulse, trace)
-    assert error[0] == pytest.approx(-40.0 / 3.0, abs=1e-9)
-    assert settle_words(error, 2.0) == 619
-    assert state.h1 == 440
 
 
 def test_h1_preset_far_off_still_converges():
     taps = 1e-3 * np.array([6.0, 140.0, 40.0, 28.0, 18.0, 10.0, 6.0, 2.0])
-    pulse, _, _, trace = adapt_on(taps, preset=(0, 20, 60, 70))
-    assert settle_words(h1_error(pulse, trace), 2.0) < len(trace.h1)
+    pulse, _, state, trace = adapt_on(taps, preset=(0, 20, 60, 70))
+    error = h1_error(pulse, trace)
+    assert error[0] == pytest.approx(-40.0 / 3.0, abs=1e-9)
+    assert settle_words(error, 2.0) == 429
+    assert state.h1 == 441
 
 
-def kept_samples_of(words, level_one, previous_one):
+def kept_samples(words, level_one, previous_one):
     """Even bits of the PRBS7 words that are level_one after previous_one."""
     stream = np.concatenate(([PATTERN[-1]], PATTERN[np.arange(16 * words) % PERIOD]))
     even, previous = stream[1::2], stream[:-1:2]
@@ -108,39 +89,32 @@ def kept_samples_of(words, level_one, previous_one):
     return kept.reshape(words, 8).sum(axis=1)
 
 
-def test_first_kept_samples_step_h1_by_two_to_the_k_plus_one_each():
+def test_first_kept_words_step_h1_by_two_to_the_k_plus_one_a_sample():
     # cursor 141 mV and h1 39 mV alone, 47 and 13 LSB, levels on the cursor
-    # and Vref on the midpoint. Words after the drop keep one to three
-    # samples of case 0, and each sees e = 13 LSB above off = 8, so sign +1,
-    # exp 1 and a step of 2^(k+1) LSB, two accumulator units. The updates
-    # reach the codes 11 words later and move the Vref code by one, which
-    # leaves e above off.
+    # and Vref on the midpoint. Until the first update reaches the codes, 16
+    # words later, every sample sees e = 13 LSB above off = 8, so sign +1,
+    # exp 1 and a step of 2^(k+1) LSB, two accumulator units.
     pulse = Pulse.from_record(pulse_from_taps(1e-3 * np.array([141.0, 39.0]), 0, UI, PHASE))
     dac = linear_dac()
     assert dac.code_of(pulse.mid) == 60
     state = State.preset(0, 47, 47, 60)
     trace = Trace()
     adapt(LaneModel(pulse, dac), PHASE, state, ZERO_TRIMS, 112, SETTINGS, trace)
-    expected = kept_samples_of(112, 1, 1)
+    expected = kept_samples(112, 1, 1)
     expected[:96] = 0
     assert trace.kept == expected.tolist()
     kept = int(expected.sum())
-    assert kept == 32
+    assert kept >= 16
     assert state.h1 == 2 * kept
-    # every word's level steps are shared with Vref, half each
+    # each sample's level step is shared with Vref, one unit each
     assert state.vref == 60 * 32 - kept
     assert state.one == state.zero == 47 * 32 + kept
-
-
-def test_levels_after_6144_words():
-    taps = 1e-3 * np.array([6.0, 140.0, 40.0, 28.0, 18.0, 10.0, 6.0, 2.0])
-    _, _, state, _ = adapt_on(taps)
-    assert (state.one, state.zero) == (1503, 1504)
 
 
 def test_levels_converge_to_the_cursor():
     taps = 1e-3 * np.array([6.0, 140.0, 40.0, 28.0, 18.0, 10.0, 6.0, 2.0])
     _, _, state, _ = adapt_on(taps)
+    assert (state.one, state.zero) == (1506, 1507)
     dlev = (state.one + state.zero) / 64 * LSB
     assert dlev == pytest.approx(0.140, abs=0.5 * LSB)
 
@@ -150,10 +124,10 @@ def test_first_words_of_each_case_are_dropped():
     _, _, _, trace = adapt_on(taps, words=2048)
     kept = np.array(trace.kept).reshape(-1, 256)
     assert np.all(kept[:, :96] == 0)
-    # after the drop a word keeps every even bit of its case, counted on PRBS7
+    # every kept word keeps the even bits of its case, counted on PRBS7
     for block in range(8):
         level_one, previous_one = CASE_BITS[block % 4]
-        expected = kept_samples_of(2048, level_one, previous_one).reshape(-1, 256)[block]
+        expected = kept_samples(2048, level_one, previous_one).reshape(-1, 256)[block]
         assert kept[block, 96:].tolist() == expected[96:].tolist()
 
 
@@ -181,291 +155,6 @@ def test_a_block_outside_its_field_fails():
 
 
 # ------------------------------------------------------------------------------
-# One update a word by the sum of its kept samples
-# ------------------------------------------------------------------------------
-
-# Error triplets (low, centre, high) and the step each gives, sign * 2^exp
-UP_TWO, UP_ONE, DOWN_ONE, DOWN_TWO = (1, 1, 1), (1, 1, 0), (1, 0, 0), (0, 0, 0)
-
-
-def word_of(case, steps):
-    """Data, errors and previous odd bit of a word keeping {position: triplet}.
-
-    Every other even bit is the case's other level, with an error triplet
-    of +2 that would show if it were summed.
-    """
-    level_one, previous_wanted = CASE_BITS[case]
-    data = []
-    errors = []
-    for position in range(8):
-        data += [int(level_one if position in steps else not level_one), int(previous_wanted)]
-        errors.append(steps.get(position, UP_TWO))
-    return data, errors, int(previous_wanted)
-
-
-def test_kept_samples_of_a_word():
-    registers = Registers()
-    # case 0 keeps a one after a one: positions 0, 2, 3, 6 and 7 here
-    data = [1, 0, 0, 1, 1, 1, 1, 0, 0, 0, 1, 1, 1, 1, 1, 0]
-    errors = [UP_TWO] * 8
-    errors[2], errors[3], errors[7] = DOWN_ONE, UP_ONE, DOWN_TWO
-    assert kept_samples(0, 96, data, errors, 1, registers) == [
-        (0, 1, 1), (2, -1, 0), (3, 1, 0), (6, 1, 1), (7, -1, 1)]
-    assert kept_sample(0, 96, data, errors, 1, registers) == (7, -1, 1)
-    # position 0 takes its previous bit from the word before
-    assert kept_sample(0, 96, data, errors, 0, registers) == (7, -1, 1)
-    assert [sample[0] for sample in kept_samples(0, 96, data, errors, 0, registers)] == [
-        2, 3, 6, 7]
-    assert kept_samples(0, 95, data, errors, 1, registers) == []
-    assert kept_sample(0, 95, data, errors, 1, registers) is None
-    assert kept_samples(1, 96, data, errors, 1, registers) == [(5, 1, 1)]
-
-    # S = 2 - 1 + 1 + 2 - 2 = 2 with u = 1: h1 and one up by 2, then Vref
-    # and the levels rebalance by 1
-    state = State.preset(20, 40, 40, 83)
-    assert adapt_word(state, 0, 96, data, errors, 1) == 5
-    assert (state.h1, state.one, state.zero, state.vref) == (642, 1281, 1281, 2655)
-
-    # u = 4 units (k = -3) scales every move
-    state = State.preset(20, 40, 40, 83, Registers(step_exponent=-3))
-    assert adapt_word(state, 0, 96, data, errors, 1) == 5
-    assert (state.h1, state.one, state.zero, state.vref) == (648, 1284, 1284, 2652)
-
-
-def test_a_word_whose_steps_cancel_changes_nothing():
-    data, errors, previous = word_of(2, {0: UP_TWO, 1: DOWN_ONE, 4: DOWN_ONE, 6: UP_ONE,
-                                         7: DOWN_ONE})
-    state = State(640, 1281, 1280, 2656)
-    before = state.copy()
-    assert adapt_word(state, 2, 96, data, errors, previous) == 5
-    assert state == before
-
-
-# (case, one - zero before in u, kept steps, h1, one, zero, vref after) from
-# h1 640, one 1280 + D, zero 1280 and vref 2656, u = 1. D' = D + S and
-# R = D' / 2 truncated toward zero.
-REBALANCES = [
-    # zero level after a zero, S = -4: D' = -3, R = -1, D ends -1
-    (3, 1, {1: DOWN_TWO, 5: DOWN_TWO}, 644, 1282, 1283, 2657),
-    # S = -2: D' = -1, no rebalance
-    (3, 1, {2: DOWN_ONE, 3: DOWN_ONE}, 642, 1281, 1282, 2656),
-    # S = +5: D' = 6, R = 3, D ends 0
-    (3, 1, {0: UP_TWO, 4: UP_TWO, 7: UP_ONE}, 635, 1278, 1278, 2653),
-    # one level after a zero, S = +6 from D = 0: D' = 6, R = 3, h1 down as s = -1
-    (1, 0, {0: UP_TWO, 2: UP_TWO, 6: UP_TWO}, 634, 1283, 1283, 2653),
-    # S = +7 from D = -1: D' = 6, R = 3
-    (1, -1, {0: UP_TWO, 2: UP_TWO, 4: UP_TWO, 6: UP_ONE}, 633, 1283, 1283, 2653),
-    # one level after a one, S = -7 from D = -1: D' = -8, R = -4, D ends 0
-    (0, -1, {1: DOWN_TWO, 3: DOWN_TWO, 5: DOWN_TWO, 7: DOWN_ONE}, 633, 1276, 1276, 2660),
-    # zero level after a one, S = +16 from D = +1: D' = 17, R = 8, D ends +1
-    (2, 1, dict.fromkeys(range(8), UP_TWO), 656, 1273, 1272, 2648),
-    # S = -16 from D = -1: D' = -17, R = -8, D ends -1
-    (2, -1, dict.fromkeys(range(8), DOWN_TWO), 624, 1287, 1288, 2664),
-]
-
-
-@pytest.mark.parametrize("case, difference, steps, h1, one, zero, vref", REBALANCES)
-def test_one_rebalance_a_word(case, difference, steps, h1, one, zero, vref):
-    data, errors, previous = word_of(case, steps)
-    state = State(640, 1280 + difference, 1280, 2656)
-    assert adapt_word(state, case, 96, data, errors, previous) == len(steps)
-    assert (state.h1, state.one, state.zero, state.vref) == (h1, one, zero, vref)
-    assert state.one - state.zero in (-1, 0, 1)
-
-
-def test_h1_saturates_within_one_word():
-    registers = Registers(step_exponent=-3)
-    # S = 16 at u = 4 moves h1 by 64 units, two codes
-    data, errors, previous = word_of(0, dict.fromkeys(range(8), UP_TWO))
-    state = State.preset(63, 40, 40, 83, registers)
-    assert state.h1 == 2016
-    assert adapt_word(state, 0, 96, data, errors, previous) == 8
-    assert state.h1 == 2047
-    assert (state.one, state.zero, state.vref) == (1312, 1312, 2624)
-
-    data, errors, previous = word_of(1, dict.fromkeys(range(8), UP_TWO))
-    state = State.preset(1, 40, 40, 83, registers)
-    assert adapt_word(state, 1, 96, data, errors, previous) == 8
-    assert state.h1 == 0
-    assert (state.one, state.zero, state.vref) == (1312, 1312, 2624)
-
-
-def test_a_held_word_counts_its_samples_and_changes_nothing():
-    data, errors, previous = word_of(3, {0: DOWN_TWO, 3: UP_ONE, 6: DOWN_TWO})
-    state = State.preset(20, 40, 40, 83)
-    before = state.copy()
-    assert adapt_word(state, 3, 96, data, errors, previous, hold=True) == 3
-    assert state == before
-    assert adapt_word(state, 3, 95, data, errors, previous) == 0
-    assert state == before
-    assert adapt_word(state, 3, 96, data, errors, previous) == 3
-    assert state != before
-
-
-def test_a_sample_after_the_wrong_previous_bit_fails():
-    with pytest.raises(ValueError):
-        lms.update(State.preset(20, 40, 40, 83), 0, False, 1, 0)
-
-
-# ------------------------------------------------------------------------------
-# The word's kept samples on the channel's pulse (DR-51, DR-56)
-# ------------------------------------------------------------------------------
-
-# Taps of the tt pulse at its trained instant from one bit before the cursor, mV
-CHANNEL_TAPS_MV = [0.3, 138.1, 55.7, 21.6, 7.7, 5.2, 3.9, 3.0, 2.4, 2.0]
-
-
-def first_kept_sample(case, word_in_block, data, errors, previous_odd, registers):
-    """The word's first kept sample."""
-    samples = kept_samples(case, word_in_block, data, errors, previous_odd, registers)
-    return samples[0] if samples else None
-
-
-def one_sample_a_word(choose):
-    """adapt_word with the word's update taken from one chosen sample alone."""
-    def adapt_one(state, case, word_in_block, data, errors, previous_odd, hold=False):
-        sample = choose(case, word_in_block, data, errors, previous_odd, state.registers)
-        if sample is None:
-            return 0
-        _, sign, exponent = sample
-        if not hold:
-            lms.update_word(state, case, sign << exponent)
-        return 1
-    return adapt_one
-
-
-RULES = {
-    "first": one_sample_a_word(first_kept_sample),
-    "last": one_sample_a_word(kept_sample),
-    "sum": adapt_word,
-}
-
-
-@functools.lru_cache(maxsize=None)
-def channel_run(rule):
-    """Pulse, final state and trace of 6144 words with one update rule."""
-    taps = 1e-3 * np.array(CHANNEL_TAPS_MV)
-    with mock.patch.object(training, "adapt_word", RULES[rule]):
-        pulse, _, state, trace = adapt_on(taps)
-    return pulse, state, trace
-
-
-def h1_bias(rule):
-    """Mean of the h1 accumulator less the post-cursor over four cases, LSB."""
-    pulse, _, trace = channel_run(rule)
-    return np.mean(trace.h1[-4 * 256:]) / 32 - pulse.tap(PHASE, 1) / LSB
-
-
-def level_errors(rule):
-    pulse, state, _ = channel_run(rule)
-    cursor = pulse.tap(PHASE, 0) / LSB
-    return state.one / 32 - cursor, state.zero / 32 - cursor
-
-
-def test_h1_learning_curve_on_the_channel_taps():
-    pulse, state, trace = channel_run("sum")
-    assert pulse.tap(PHASE, 1) / LSB == pytest.approx(55.7 / 3.0, abs=1e-9)
-    assert settle_words(h1_error(pulse, trace), 2.0) == 764
-    assert set((np.array(trace.h1[-4 * 256:]) // 32).tolist()) == {18, 19}
-    assert (state.h1, state.one, state.zero) == (598, 1472, 1472)
-
-
-def test_h1_settles_within_2_lsb_on_the_channel_taps():
-    pulse, _, trace = channel_run("sum")
-    error = h1_error(pulse, trace)
-    assert np.all(np.abs(error[-4 * 256:]) <= 2.0)
-
-
-def test_levels_settle_within_1_lsb_on_the_channel_taps():
-    one, zero = level_errors("sum")
-    assert abs(one) <= 1.0 and abs(zero) <= 1.0
-
-
-def test_last_kept_sample_alone_on_the_channel_taps():
-    # one sample a word, the last kept one, as DR-56 measured it
-    _, state, trace = channel_run("last")
-    assert (state.h1, state.one, state.zero) == (557, 1478, 1479)
-    assert set((np.array(trace.h1[-4 * 256:]) // 32).tolist()) == {16, 17}
-
-
-def test_a_chosen_sample_biases_the_levels_and_h1_but_the_word_sum_does_not():
-    # DR-56: the first sample pulls the levels about 2 LSB inside and h1
-    # 0.5 LSB low, the last holds h1 1.1 LSB low
-    one, zero = level_errors("first")
-    assert -2.5 <= one <= -1.5 and -2.5 <= zero <= -1.5
-    assert -1.0 <= h1_bias("first") <= -0.25
-    one, zero = level_errors("last")
-    assert 0.05 <= one <= 0.5 and 0.05 <= zero <= 0.5
-    assert -1.4 <= h1_bias("last") <= -0.9
-
-    # The word sum leaves h1 0.35 LSB high, from the slicers' quantised
-    # error rather than from any skewed bit, and the levels within 0.05 LSB
-    one, zero = level_errors("sum")
-    assert abs(one) <= 0.05 and abs(zero) <= 0.05
-    assert 0.25 <= h1_bias("sum") <= 0.45
-    assert abs(h1_bias("last")) >= 3 * abs(h1_bias("sum"))
-
-
-def decision_skew(choose, case, lags):
-    """Mean of d(n - lag), +1 or -1, over the samples each PRBS7 word uses."""
-    stream = np.concatenate(([PATTERN[-1]], PATTERN[np.arange(16 * PERIOD) % PERIOD]))
-    registers = Registers()
-    totals = np.zeros(len(lags))
-    count = 0
-    for word in range(PERIOD):
-        data = stream[1 + 16 * word:17 + 16 * word]
-        for position, _, _ in choose(case, registers.drop_words, data, [(0, 0, 0)] * 8,
-                                     stream[16 * word], registers):
-            bit = 16 * word + 2 * position
-            totals += [2 * int(PATTERN[(bit - lag) % PERIOD]) - 1 for lag in lags]
-            count += 1
-    return totals / count
-
-
-def alone(choose):
-    """A one-sample choice as a list of the samples used."""
-    def used(*word):
-        sample = choose(*word)
-        return [] if sample is None else [sample]
-    return used
-
-
-SKEW_LAGS = (-3, -2, -1, 2, 3, 4, 5)
-
-
-def test_a_chosen_sample_skews_the_bits_around_it_on_prbs7():
-    # DR-56: the first sample of case (1, 1) sees the bits two and three
-    # before it lean to zero
-    first = alone(first_kept_sample)
-    assert np.mean(decision_skew(first, 0, (2, 3))) == pytest.approx(-0.22, abs=0.01)
-
-    # The last sees the bit after it lean too, and on PRBS7 (x^7 + x^6 + 1)
-    # the bit two before it in the cases after a zero
-    last = alone(kept_sample)
-    assert decision_skew(last, 0, (-1,))[0] == pytest.approx(-0.14, abs=0.01)
-    assert decision_skew(last, 1, (2,))[0] == pytest.approx(0.27, abs=0.01)
-    assert decision_skew(last, 3, (2,))[0] == pytest.approx(0.36, abs=0.01)
-    assert abs(decision_skew(last, 0, (2,))[0]) <= 0.03
-
-
-def test_the_word_sum_skews_no_bit_on_prbs7():
-    # Every kept sample is used, so each bit around them is as balanced as
-    # PRBS7 itself. It holds every 3-bit pattern 16 times except 000, which
-    # it holds 15 times, so the skew is 0 in three cases and 1/31 in case
-    # (0, 0).
-    skews = {case: decision_skew(kept_samples, case, SKEW_LAGS) for case in range(4)}
-    for case in range(3):
-        assert np.all(np.abs(skews[case]) <= 1e-12)
-    assert skews[3] == pytest.approx(np.full(len(SKEW_LAGS), 1 / 31), abs=1e-12)
-
-    # Each chosen sample skews some bit at least ten times as far
-    for choose in (first_kept_sample, kept_sample):
-        largest = max(np.max(np.abs(decision_skew(alone(choose), case, SKEW_LAGS)))
-                      for case in range(4))
-        assert largest >= 10 * max(np.max(np.abs(skew)) for skew in skews.values())
-
-
-# ------------------------------------------------------------------------------
 # Design-review case DR-6: Vref on the midpoint
 # ------------------------------------------------------------------------------
 
@@ -480,30 +169,28 @@ def test_vref_settles_on_the_midpoint_of_a_545_mv_swing():
     assert np.all(np.abs(vref_v - pulse.mid) <= 1.5 * LSB)
 
 
-# Words to settle within 2 LSB (12289 when h1 never stays there) and the h1
-# codes of the last cycle
+# Words to settle within 2 LSB and the h1 codes of the last cycle
 TERMINATION_ANSWERS = {
-    "term48": (968, {14, 15}),
+    "term48": (961, {14, 15}),
     "term32": (894, {11, 12}),
-    "mid40": (942, {13, 14}),
+    "mid40": (938, {13, 14}),
 }
 
 
-@functools.lru_cache(maxsize=None)
-def termination_training(case):
+@pytest.mark.parametrize("case", ["term48", "term32", "mid40"])
+def test_training_with_the_termination_off_nominal(case):
     folder = CASES / case
     pulse = Pulse.from_record(load_pulse(folder / "pulse.json"))
     dac = Dac.from_record(load_dac(folder / "dac.json"))
     strobe = load_strobe(folder / "strobe.json")
     settings = dataclasses.replace(SETTINGS, first_words=4096, second_words=8192)
-    return pulse, dac, settings, train(pulse, strobe, dac, settings=settings)
+    result = train(pulse, strobe, dac, settings=settings)
 
-
-@pytest.mark.parametrize("case", ["term48", "term32", "mid40"])
-def test_training_with_the_termination_off_nominal(case):
-    pulse, dac, settings, result = termination_training(case)
     default_error = abs(dac.volts(settings.vref_preset) - pulse.mid)
+    codes = result.codes
+    vref_v = 0.5 * (dac.volts(codes["ep"]) + dac.volts(codes["en"]))
     assert default_error > 0.020
+    assert abs(vref_v - pulse.mid) <= 1.5 * dac.lsb
 
     fraction = 32
     h1 = np.array(result.trace.h1) // fraction
@@ -514,21 +201,6 @@ def test_training_with_the_termination_off_nominal(case):
     assert set(h1[-4 * 256:].tolist()) == codes
     assert final_error(error, Registers()) == pytest.approx(
         max(abs(code - target) for code in codes), abs=1e-12)
-
-
-# Listed miss: on term32 Vref ends 1.62 LSB above the midpoint. Its
-# accumulator runs from 72.8 to 73.2 codes over the last cycle, and the
-# midpoint lies near 73.6, so the code reads 72 for 76 % of the words and
-# 73 (0.61 LSB) for the rest.
-VREF_MISS = pytest.mark.xfail(strict=True, reason="the Vref code ends at 72, a code below")
-
-
-@pytest.mark.parametrize("case", ["term48", pytest.param("term32", marks=VREF_MISS), "mid40"])
-def test_vref_with_the_termination_off_nominal(case):
-    pulse, dac, _, result = termination_training(case)
-    codes = result.codes
-    vref_v = 0.5 * (dac.volts(codes["ep"]) + dac.volts(codes["en"]))
-    assert abs(vref_v - pulse.mid) <= 1.5 * dac.lsb
 
 
 # ------------------------------------------------------------------------------

@@ -19,9 +19,12 @@ slot fixed in advance keeps only about 0.25 samples a word.
 
 Fix. The word's kept samples are summed and the sum is added once a word: h1 moves by
 s·S·2^k, the case's level by S·2^k, and Vref rebalances once by D′/2 truncated toward zero, so
-one − zero stays within ±2^k (doc/logic.rst section 7, lms.py). No sample is chosen, so no bit
+one − zero stays within ±2^k. No sample is chosen, so no bit
 is skewed, and each accumulator still takes one add and one limit test a clock. The tail's
 amplitude, which needs one regressor a word, keeps the last kept sample. The logic bench on
 the summed rule (``signoff sim`` of bench rtl at ff07cdc) gave 0 failed checks of 214, with h1
 1.57 / 0.93 / 0.71 LSB from the post-cursor in the three corner cases, and the model's mean h1
-code error fell to −0.50 / +0.09 / −0.05 LSB.
+code error fell to −0.50 / +0.09 / −0.05 LSB. The sum is then quantised to the nearest power of
+two (The Log-Log LMS Algorithm, section 2.1, equation (5)), so each update again adds a word with
+one set bit (DR-66). That logic is not in rtl/ yet: its stage 1 misses the flow's slow setup room
+(doc/failures/flow-tail-setup.rst), and rtl/ keeps the closed-form LMS of 0108111.

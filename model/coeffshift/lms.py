@@ -5,19 +5,11 @@
 
 The update follows The Log-Log LMS Algorithm (Mahant-Shetti, Hosur and
 Gatherer), section 2, equations (3) to (6): data and error are quantised to
-powers of two. Here a datum is one bit, so Q(x) is its sign, and three
-error slicers at L - off, L and L + off give the error's sign and one
-exponent bit: Q(e) = sign * 2^(k+exp). Each sample's product therefore has
-one set bit already, and the modified form of section 2.1 needs no extra
-rounding.
-
-A word updates the accumulators once, by the sum of its kept samples'
-steps, S = sum of sign * 2^exp in units u = 2^k. No sample is chosen, so no
-bit around a chosen one is skewed. On PRBS7 (x^7 + x^6 + 1) the bits after
-a word's last kept sample, and the bit two before it after a zero, lean to
-one value and would hold h1 about 1 LSB low on the channel's pulse, and
-the first kept sample skews the bits before it. The tail's regressor still
-reads the word's last kept sample.
+powers of two, so every correction is a word with one set bit. Here a datum
+is one bit, so Q(x) is its sign, and three error slicers at L - off, L and
+L + off give the error's sign and one exponent bit: Q(e) = sign * 2^(k+exp).
+Each product therefore has one set bit already, and the modified form of
+section 2.1 needs no extra rounding.
 
 Every accumulator holds its code in the top bits above FRACTION_BITS
 fractional bits. Nothing here draws a random number, so the logic can match
@@ -112,81 +104,62 @@ def clamp(value, top_code, registers):
     return min(max(value, 0), ((top_code + 1) << registers.fraction_bits) - 1)
 
 
-def update_word(state, case, total):
-    """A word's update by S = total, the sum of its kept steps in units u.
+def update(state, case, previous_one, sign, exponent):
+    """One kept sample: the rows of the adaptation table, then Vref.
 
-    h1    += s * S * u, saturated, s = +1 after a one and -1 after a zero
-    one   += S * u      in the one-level cases
-    zero  -= S * u      in the zero-level cases
+    h1    += sign * s * 2^(k+exp), s = +1 after a one and -1 after a zero
+    one   += sign * 2^(k+exp)      in the one-level cases
+    zero  -= sign * 2^(k+exp)      in the zero-level cases
 
-    The levels are measured from Vref, so their midpoint is Vref - (one -
-    zero) / 2 in code. With D' = (one - zero) / u after the move, Vref then
-    steps by R = D' / 2, truncated toward zero, towards the midpoint, and
-    both levels step with it so that neither absolute level moves. one -
-    zero ends at -u, 0 or +u. The levels are not clamped, because the logic
-    stops adapting them well before either end (STATUS bit 12).
+    Vref then steps by 2^k towards the midpoint of the two levels whenever
+    they differ by two steps or more, and both levels step with it so that
+    neither absolute level moves: the levels are measured from Vref, so the
+    midpoint is Vref - (one - zero) / 2 in code.
     """
     registers = state.registers
-    unit = registers.unit
-    level_one, previous_one = CASES[case]
+    level_one, _ = CASES[case]
+    step = registers.unit << exponent
     s = 1 if previous_one else -1
 
-    state.h1 = clamp(state.h1 + s * total * unit, registers.h1_max, registers)
+    state.h1 = clamp(state.h1 + sign * s * step, registers.h1_max, registers)
     if level_one:
-        state.one += total * unit
+        state.one = clamp(state.one + sign * step, registers.level_max, registers)
     else:
-        state.zero -= total * unit
+        state.zero = clamp(state.zero - sign * step, registers.level_max, registers)
 
-    difference = state.one - state.zero
-    rebalance = abs(difference) // (2 * unit) * (1 if difference > 0 else -1)
-    state.vref = clamp(state.vref - rebalance * unit, registers.vref_max, registers)
-    state.one -= rebalance * unit
-    state.zero += rebalance * unit
-
-
-def update(state, case, previous_one, sign, exponent):
-    """A word whose one kept sample has this error sign and exponent."""
-    if previous_one != CASES[case][1]:
-        raise ValueError(f"case {case} does not follow previous bit {int(previous_one)}")
-    update_word(state, case, sign << exponent)
+    unit = registers.unit
+    imbalance = state.one - state.zero
+    if imbalance >= 2 * unit:
+        state.vref = clamp(state.vref - unit, registers.vref_max, registers)
+        state.one -= unit
+        state.zero += unit
+    elif imbalance <= -2 * unit:
+        state.vref = clamp(state.vref + unit, registers.vref_max, registers)
+        state.one += unit
+        state.zero -= unit
 
 
-def kept_samples(case, word_in_block, data, errors, previous_odd, registers):
-    """(position, sign, exp) of every kept sample of the word, in bit order.
+def adapt_word(state, case, word_in_block, data, errors, previous_odd):
+    """Updates from one 16-bit word.
 
     data holds the word's decisions e0 o0 e1 o1 ... e7 o7, errors the
     (low, centre, high) triplet of each even bit, previous_odd the last odd
-    decision of the word before.
+    decision of the word before. Returns the count of kept samples.
     """
+    registers = state.registers
     if word_in_block < registers.drop_words:
-        return []
+        return 0
     level_one, previous_wanted = CASES[case]
-    samples = []
+    kept = 0
     for index in range(8):
         bit = bool(data[2 * index])
         previous = bool(data[2 * index - 1] if index else previous_odd)
-        if bit == level_one and previous == previous_wanted:
-            samples.append((index,) + quantised_error(*errors[index]))
-    return samples
-
-
-def kept_sample(case, word_in_block, data, errors, previous_odd, registers):
-    """(position, sign, exp) of the word's last kept sample, or None."""
-    samples = kept_samples(case, word_in_block, data, errors, previous_odd, registers)
-    return samples[-1] if samples else None
-
-
-def adapt_word(state, case, word_in_block, data, errors, previous_odd, hold=False):
-    """One word's update by the sum of its kept steps, unless held.
-
-    Returns the count of kept samples, 0 to 8. A held word, or one whose
-    steps cancel, changes no accumulator.
-    """
-    samples = kept_samples(case, word_in_block, data, errors, previous_odd, state.registers)
-    total = sum(sign << exponent for _, sign, exponent in samples)
-    if total and not hold:
-        update_word(state, case, total)
-    return len(samples)
+        if bit != level_one or previous != previous_wanted:
+            continue
+        sign, exponent = quantised_error(*errors[index])
+        update(state, case, previous_wanted, sign, exponent)
+        kept += 1
+    return kept
 
 
 def case_of(word, registers):
