@@ -25,12 +25,14 @@ module coeffshift_ctrl (
     output logic [7:0]  vcal_code,
     output logic        cal_en,
     output logic [5:0]  dly_code,
+    output logic [6:0]  tail_code,
+    output logic [2:0]  pole_code,
 
     output logic [15:0] word,
     output logic        word_valid,
     output logic        train_done,
     output logic        cal_fail,
-    output logic [3:0]  train_fail,
+    output logic [4:0]  train_fail,
     output logic [15:0] prbs_errors,
 
     output logic [15:0] pattern,
@@ -57,6 +59,11 @@ module coeffshift_ctrl (
     logic [15:0] align_pattern, first_words, second_words, timeout_cycles, align_timeout;
     logic [7:0]  drop_words;
     logic [9:0]  block_words, cal_settle_words;
+    logic [6:0]  tail_preset;
+    logic [1:0]  tail_step;
+    logic        tail_enable;
+    logic [7:0]  tail_adapt, tail_count, tail_timeout;
+    logic [15:0] tail_words;
 
     logic [3:0]  phase;
     logic        calibrate, calibrate_code;
@@ -65,7 +72,8 @@ module coeffshift_ctrl (
     logic [6:0]  cal_failed;
     logic        preset_index, lms_preset, lms_restart, lms_enable;
     logic        align_start, align_search, prbs_count;
-    logic        scan_failed, align_flag, timed_out;
+    logic        scan_failed, align_flag, timed_out, search_timed_out;
+    logic [1:0]  lms_tag;
     logic [5:0]  window_start, first_window_start;
     logic [6:0]  window_codes, first_window_codes;
     logic [15:0] phase_words;
@@ -87,6 +95,14 @@ module coeffshift_ctrl (
     logic signed [13:0] one, zero;
     logic [12:0]        vref;
     logic               out_of_range;
+
+    logic               s_valid, s_kept, s_sign, s_exp;
+    logic [2:0]         s_position;
+    logic [1:0]         s_tag;
+    logic [15:0]        s_data;
+    logic               hold, search_done, tail_active;
+    logic [2:0]         pole;
+    logic [13:0]        amp;
 
     // ------------------------------------------------------------------------
     // Resets
@@ -144,12 +160,14 @@ module coeffshift_ctrl (
         .scan_words(scan_words), .settle_words(settle_words),
         .cal_settle_words(cal_settle_words), .timeout_cycles(timeout_cycles),
         .align_done(align_done), .align_failed(align_failed),
+        .tail_enable(tail_enable), .tail_words(tail_words), .tail_timeout(tail_timeout),
+        .search_done(search_done),
         .phase(phase), .calibrate(calibrate), .cal_slicer(cal_slicer), .trims(trims),
         .cal_failed(cal_failed), .dly_code(dly_code), .preset_index(preset_index),
         .lms_preset(lms_preset), .lms_restart(lms_restart), .lms_enable(lms_enable),
-        .align_start(align_start), .align_search(align_search), .prbs_count(prbs_count),
+        .lms_tag(lms_tag), .align_start(align_start), .align_search(align_search), .prbs_count(prbs_count),
         .train_done(train_done), .scan_failed(scan_failed), .align_flag(align_flag),
-        .timed_out(timed_out), .window_start(window_start), .window_codes(window_codes),
+        .timed_out(timed_out), .search_timed_out(search_timed_out), .window_start(window_start), .window_codes(window_codes),
         .first_window_start(first_window_start), .first_window_codes(first_window_codes),
         .phase_words(phase_words)
     );
@@ -164,10 +182,21 @@ module coeffshift_ctrl (
         .level_preset(level_preset), .vref_preset(vref_preset), .restart(lms_restart),
         .enable(lms_enable), .unit_shift(unit_shift), .drop_words(drop_words),
         .block_words(block_words), .word_valid(valid), .data(data),
-        .errors(errors), .case_index(case_index), .code_case(code_case),
-        .word_in_block(word_in_block),
+        .errors(errors), .tag(lms_tag), .hold(hold), .case_index(case_index),
+        .code_case(code_case), .word_in_block(word_in_block),
         .previous_odd(previous_odd), .apply(), .out_of_range(out_of_range),
-        .h1(h1), .one(one), .zero(zero), .vref(vref)
+        .h1(h1), .one(one), .zero(zero), .vref(vref),
+        .s_valid(s_valid), .s_kept(s_kept), .s_position(s_position), .s_sign(s_sign),
+        .s_exp(s_exp), .s_tag(s_tag), .s_data(s_data)
+    );
+
+    coeffshift_tail tail (
+        .clk(clk), .rst_n(rst_clk_n), .start(start), .drop(lms_preset || lms_restart),
+        .preset(tail_preset), .step(tail_step), .adapt_units(tail_adapt),
+        .count_units(tail_count), .s_valid(s_valid), .s_kept(s_kept),
+        .s_position(s_position), .s_sign(s_sign), .s_exp(s_exp), .s_tag(s_tag),
+        .s_data(s_data), .hold(hold), .done(search_done), .active(tail_active),
+        .applied(), .pole(pole), .amp(amp)
     );
 
     coeffshift_codes codes (
@@ -180,18 +209,24 @@ module coeffshift_ctrl (
     );
 
     // The codes follow the phase a cycle late, and cal_en moves with them.
+    // The tail code is 0 whenever cal_en is high, so that calibration never
+    // trims the tail into the offsets.
     always_ff @(posedge clk or negedge rst_clk_n) begin
         if (!rst_clk_n) begin
             calibrate_code <= 1'b0;
             cal_en         <= 1'b0;
+            tail_code      <= '0;
+            pole_code      <= '0;
         end else begin
             calibrate_code <= calibrate;
             cal_en         <= calibrate_code;
+            tail_code      <= (tail_active && !calibrate_code) ? amp[13:7] : 7'd0;
+            pole_code      <= pole;
         end
     end
 
     assign cal_fail   = |cal_failed;
-    assign train_fail = {timed_out, cal_fail, scan_failed, align_flag};
+    assign train_fail = {search_timed_out, timed_out, cal_fail, scan_failed, align_flag};
 
     // ------------------------------------------------------------------------
     // PRBS7 generator for a write path or a loop-back
@@ -228,9 +263,12 @@ module coeffshift_ctrl (
         .second_words(second_words), .scan_words(scan_words), .settle_words(settle_words),
         .timeout_cycles(timeout_cycles), .align_timeout(align_timeout),
         .drop_words(drop_words), .block_words(block_words),
-        .cal_settle_words(cal_settle_words), .seed_write(seed_write), .seed_load(seed_load),
+        .cal_settle_words(cal_settle_words), .tail_preset(tail_preset),
+        .tail_step(tail_step), .tail_enable(tail_enable), .tail_adapt(tail_adapt),
+        .tail_count(tail_count), .tail_words(tail_words), .tail_timeout(tail_timeout),
+        .seed_write(seed_write), .seed_load(seed_load),
         .pattern_enable(pattern_enable),
-        .status({1'b0, prbs_locked, prbs_saturated, out_of_range, overflow_synced, preset_index, align_locked, timed_out, align_flag,
+        .status({search_timed_out, prbs_locked, prbs_saturated, out_of_range, overflow_synced, preset_index, align_locked, timed_out, align_flag,
                  scan_failed, cal_fail, train_done, phase}),
         .slip(slip), .trims(trims), .cal_failed(cal_failed),
         .codes({vcal_code, thr_code_eh, thr_code_ec, thr_code_el, thr_code_on, thr_code_op,
@@ -239,7 +277,7 @@ module coeffshift_ctrl (
         .window_start(window_start), .window_codes(window_codes),
         .first_window_start(first_window_start), .first_window_codes(first_window_codes),
         .phase_words(phase_words),
-        .prbs_errors(prbs_errors)
+        .prbs_errors(prbs_errors), .tail_code(amp[13:7]), .pole(pole)
     );
 
 endmodule

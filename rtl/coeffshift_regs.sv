@@ -33,6 +33,13 @@ module coeffshift_regs (
     output logic [7:0]  drop_words,
     output logic [9:0]  block_words,
     output logic [9:0]  cal_settle_words,
+    output logic [6:0]  tail_preset,
+    output logic [1:0]  tail_step,
+    output logic        tail_enable,
+    output logic [7:0]  tail_adapt,
+    output logic [7:0]  tail_count,
+    output logic [15:0] tail_words,
+    output logic [7:0]  tail_timeout,
     output logic        seed_write,
     output logic [6:0]  seed_load,
     output logic        pattern_enable,
@@ -53,7 +60,9 @@ module coeffshift_regs (
     input  logic [5:0]  first_window_start,
     input  logic [6:0]  first_window_codes,
     input  logic [15:0] phase_words,
-    input  logic [15:0] prbs_errors
+    input  logic [15:0] prbs_errors,
+    input  logic [6:0]  tail_code,
+    input  logic [2:0]  pole
 );
 
     // ------------------------------------------------------------------------
@@ -91,6 +100,11 @@ module coeffshift_regs (
     localparam logic [5:0] CAL_SETTLE    = 6'h29;
     localparam logic [5:0] PRBS          = 6'h2a;
     localparam logic [5:0] FIRST_WINDOW  = 6'h2b;
+    localparam logic [5:0] TAIL          = 6'h2c;
+    localparam logic [5:0] TAIL_SEARCH   = 6'h2d;
+    localparam logic [5:0] TAIL_WORDS    = 6'h2e;
+    localparam logic [5:0] TAIL_TIMEOUT  = 6'h2f;
+    localparam logic [5:0] TAIL_STATE    = 6'h30;
 
     // ------------------------------------------------------------------------
     // Settings as written
@@ -105,6 +119,11 @@ module coeffshift_regs (
     logic [15:0] pattern_field, first_field, second_field, timeout_field, align_field;
     logic [9:0]  block_field, cal_settle_field, block_taken;
     logic [9:0]  drop_least, block_least;
+    logic [6:0]  tail_preset_field;
+    logic [1:0]  tail_step_field;
+    logic        tail_enable_field;
+    logic [15:0] tail_search_field, tail_words_field;
+    logic [7:0]  tail_timeout_field;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -125,6 +144,12 @@ module coeffshift_regs (
             block_field      <= 10'd256;
             block_taken      <= 10'd256;
             cal_settle_field <= 10'd256;
+            tail_preset_field  <= 7'd24;
+            tail_step_field    <= 2'd0;
+            tail_enable_field  <= 1'b1;
+            tail_search_field  <= 16'h2040;
+            tail_words_field   <= 16'd4096;
+            tail_timeout_field <= 8'd64;
         end else if (reg_we) begin
             case (reg_addr)
                 STEP:          step_field       <= (reg_wdata[2:0] > 3'd5) ? 3'd5 : reg_wdata[2:0];
@@ -148,6 +173,14 @@ module coeffshift_regs (
                     block_taken <= (reg_wdata[9:0] < block_least) ? block_least : reg_wdata[9:0];
                 end
                 CAL_SETTLE:    cal_settle_field <= reg_wdata[9:0];
+                TAIL: begin
+                    tail_preset_field <= reg_wdata[6:0];
+                    tail_step_field   <= reg_wdata[9:8];
+                    tail_enable_field <= reg_wdata[15];
+                end
+                TAIL_SEARCH:   tail_search_field  <= reg_wdata;
+                TAIL_WORDS:    tail_words_field   <= reg_wdata;
+                TAIL_TIMEOUT:  tail_timeout_field <= reg_wdata[7:0];
                 default: ;
             endcase
         end
@@ -184,6 +217,12 @@ module coeffshift_regs (
             drop_words       <= 8'd96;
             block_words      <= 10'd256;
             cal_settle_words <= 10'd256;
+            tail_preset      <= 7'd24;
+            tail_step        <= 2'd0;
+            tail_enable      <= 1'b1;
+            {tail_count, tail_adapt} <= 16'h2040;
+            tail_words       <= 16'd4096;
+            tail_timeout     <= 8'd64;
         end else if (start) begin
             unit_shift       <= step_field;
             error_offset     <= offset_field;
@@ -201,6 +240,12 @@ module coeffshift_regs (
             drop_words       <= drop_field;
             block_words      <= block_taken;
             cal_settle_words <= cal_settle_field;
+            tail_preset      <= tail_preset_field;
+            tail_step        <= tail_step_field;
+            tail_enable      <= tail_enable_field;
+            {tail_count, tail_adapt} <= tail_search_field;
+            tail_words       <= tail_words_field;
+            tail_timeout     <= tail_timeout_field;
         end
     end
 
@@ -261,6 +306,12 @@ module coeffshift_regs (
             CAL_SETTLE:    reg_rdata = {6'd0, cal_settle_field};
             PRBS:          reg_rdata = {pattern_enable, 8'd0, seed};
             FIRST_WINDOW:  reg_rdata = {1'b0, first_window_codes, 2'd0, first_window_start};
+            TAIL:          reg_rdata = {tail_enable_field, 5'd0, tail_step_field, 1'b0,
+                                        tail_preset_field};
+            TAIL_SEARCH:   reg_rdata = tail_search_field;
+            TAIL_WORDS:    reg_rdata = tail_words_field;
+            TAIL_TIMEOUT:  reg_rdata = {8'd0, tail_timeout_field};
+            TAIL_STATE:    reg_rdata = {5'd0, pole, 1'b0, tail_code};
             CAL_FAILED:    reg_rdata = {9'd0, cal_failed};
             DLY_CODE:      reg_rdata = {10'd0, dly_code};
             H1:            reg_rdata = {5'd0, h1};

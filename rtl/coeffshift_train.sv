@@ -24,6 +24,10 @@ module coeffshift_train (
     input  logic [15:0] timeout_cycles,
     input  logic        align_done,
     input  logic        align_failed,
+    input  logic        tail_enable,
+    input  logic [15:0] tail_words,
+    input  logic [7:0]  tail_timeout,
+    input  logic        search_done,
 
     output logic [3:0]  phase,
     output logic        calibrate,
@@ -35,6 +39,7 @@ module coeffshift_train (
     output logic        lms_preset,
     output logic        lms_restart,
     output logic        lms_enable,
+    output logic [1:0]  lms_tag,
     output logic        align_start,
     output logic        align_search,
     output logic        prbs_count,
@@ -42,6 +47,7 @@ module coeffshift_train (
     output logic        scan_failed,
     output logic        align_flag,
     output logic        timed_out,
+    output logic        search_timed_out,
     output logic [5:0]  window_start,
     output logic [6:0]  window_codes,
     output logic [5:0]  first_window_start,
@@ -59,7 +65,9 @@ module coeffshift_train (
         ADAPT_SECOND  = 4'd6,
         ALIGN_TRAINED = 4'd7,
         RUN           = 4'd8,
-        FAILED        = 4'd9
+        FAILED        = 4'd9,
+        SEARCH        = 4'd10,
+        ADAPT_LAST    = 4'd11
     } phase_t;
 
     localparam int           CAL_WORDS = 4;
@@ -169,7 +177,9 @@ module coeffshift_train (
     // ------------------------------------------------------------------------
 
     assign calibrate    = state == CALIBRATE;
-    assign lms_enable   = (state == ADAPT_FIRST || state == ADAPT_SECOND) && !entering;
+    assign lms_enable   = (state == ADAPT_FIRST || state == ADAPT_SECOND || state == SEARCH
+                           || state == ADAPT_LAST) && !entering;
+    assign lms_tag      = (state == SEARCH) ? 2'd1 : (state == ADAPT_LAST) ? 2'd2 : 2'd0;
     assign align_search = (state == ALIGN_SCANNED || state == ALIGN_TRAINED) && !entering;
     assign prbs_count   = state == RUN;
     assign train_done   = state == RUN;
@@ -209,6 +219,7 @@ module coeffshift_train (
             scan_failed  <= 1'b0;
             align_flag   <= 1'b0;
             timed_out    <= 1'b0;
+            search_timed_out <= 1'b0;
             window_start <= '0;
             window_codes <= '0;
             phase_words  <= '0;
@@ -228,6 +239,7 @@ module coeffshift_train (
                 scan_failed  <= 1'b0;
                 align_flag   <= 1'b0;
                 timed_out    <= 1'b0;
+                search_timed_out <= 1'b0;
                 idle_cycles  <= '0;
                 first_window_start <= '0;
                 first_window_codes <= '0;
@@ -388,12 +400,36 @@ module coeffshift_train (
                         end
                     end
 
-                    ADAPT_FIRST, ADAPT_SECOND: if (word_valid) begin
-                        if (phase_words + 1'b1 >= ((state == ADAPT_FIRST) ? first_words
-                                                                          : second_words)) begin
-                            state    <= phase_t'((state == ADAPT_FIRST) ? SCAN_ADAPTED : ALIGN_TRAINED);
+                    ADAPT_FIRST: if (word_valid && phase_words + 1'b1 >= first_words) begin
+                        state    <= SCAN_ADAPTED;
+                        entering <= 1'b1;
+                    end
+
+                    // The search and the last adaptation follow the second
+                    // adaptation with no restart and no entering cycle, so
+                    // lms_enable stays high, no word in the LMS pipeline is
+                    // dropped and the case blocks run on.
+                    ADAPT_SECOND: if (word_valid && phase_words + 1'b1 >= second_words) begin
+                        if (tail_enable) begin
+                            state       <= SEARCH;
+                            phase_words <= '0;
+                        end else begin
+                            state    <= ALIGN_TRAINED;
                             entering <= 1'b1;
                         end
+                    end
+
+                    SEARCH: if (search_done) begin
+                        state       <= ADAPT_LAST;
+                        phase_words <= '0;
+                    end else if (word_valid && phase_words + 1'b1 >= {tail_timeout, 8'd0}) begin
+                        search_timed_out <= 1'b1;
+                        state            <= FAILED;
+                    end
+
+                    ADAPT_LAST: if (word_valid && phase_words + 1'b1 >= tail_words) begin
+                        state    <= ALIGN_TRAINED;
+                        entering <= 1'b1;
                     end
 
                     default: ;
@@ -406,6 +442,7 @@ module coeffshift_train (
                 scan_failed <= 1'b0;
                 align_flag  <= 1'b0;
                 timed_out   <= 1'b0;
+                search_timed_out <= 1'b0;
             end
         end
     end

@@ -70,8 +70,10 @@ module coeffshift_ctrl_bench;
     logic [7:0]  thr_code_ep, thr_code_en, thr_code_op, thr_code_on;
     logic [7:0]  thr_code_el, thr_code_ec, thr_code_eh, vcal_code;
     logic [5:0]  dly_code;
+    logic [6:0]  tail_code;
+    logic [2:0]  pole_code;
     logic        cal_en, word_valid, train_done, cal_fail, pattern_valid;
-    logic [3:0]  train_fail;
+    logic [4:0]  train_fail;
 
     coeffshift_ctrl ctrl (.*);
 
@@ -80,7 +82,7 @@ module coeffshift_ctrl_bench;
     // ------------------------------------------------------------------------
 
     // Fields from the top bit down
-    wire [239:0] probe = {
+    wire [270:0] probe = {
         ctrl.phase,                                     // 4
         ctrl.valid, ctrl.word_valid,                    // 2
         ctrl.lms_enable, ctrl.lms.apply,                // 2
@@ -94,10 +96,13 @@ module coeffshift_ctrl_bench;
         thr_code_on, thr_code_op, thr_code_en, thr_code_ep,     // 64
         reg_addr, reg_rdata,                            // 22
         train_done, cal_fail,                           // 2
-        prbs_errors                                     // 16
+        prbs_errors,                                    // 16
+        tail_code, pole_code,                           // 10
+        ctrl.lms_tag, ctrl.tail.valid,                  // 3
+        ctrl.tail.applied, ctrl.pole, ctrl.amp          // 18
     };
 
     // Ports added with the generator, read only by the cases that use them
-    wire [20:0] probe_pattern = {train_fail, pattern_valid, pattern};
+    wire [21:0] probe_pattern = {train_fail, pattern_valid, pattern};
 
 endmodule

@@ -6,7 +6,7 @@
 
 module coeffshift_ctrl_reset_tb;
 
-    localparam int OUTPUTS = 19;
+    localparam int OUTPUTS = 21;
     localparam int RESET_CYCLES = 10;
     localparam int RUN_CYCLES = 256;
 
@@ -23,8 +23,10 @@ module coeffshift_ctrl_reset_tb;
     logic [7:0]  thr_code_ep, thr_code_en, thr_code_op, thr_code_on;
     logic [7:0]  thr_code_el, thr_code_ec, thr_code_eh, vcal_code;
     logic [5:0]  dly_code;
+    logic [6:0]  tail_code;
+    logic [2:0]  pole_code;
     logic        cal_en, word_valid, train_done, cal_fail, pattern_valid;
-    logic [3:0]  train_fail;
+    logic [4:0]  train_fail;
 
     logic [OUTPUTS-1:0] unknown = '0;
     int                 count;
@@ -58,6 +60,8 @@ module coeffshift_ctrl_reset_tb;
         unknown[16] |= (^train_fail)  === 1'bx;
         unknown[17] |= (^pattern)     === 1'bx;
         unknown[18] |= (^pattern_valid) === 1'bx;
+        unknown[19] |= (^tail_code)   === 1'bx;
+        unknown[20] |= (^pole_code)   === 1'bx;
     endtask
 
     initial begin

@@ -25,6 +25,8 @@ from coeffshift.lane import PATTERN, LaneModel
 from coeffshift.lms import Registers, State, adapt_word, case_of
 from coeffshift.prbs import PERIOD
 from coeffshift.pulse import Pulse
+from coeffshift.tail import load_table
+from coeffshift.tail_lms import TailRegisters, TailState, adapt_word_tail
 from coeffshift.thresholds import Dac
 from coeffshift.training import instant
 
@@ -36,9 +38,20 @@ LAG_BITS = 3                    # receiver slot 0 samples DQ bit 3 at shift 0
 
 IDLE, CALIBRATE, SCAN_PRESET, ALIGN_SCANNED, ADAPT_FIRST = 0, 1, 2, 3, 4
 SCAN_ADAPTED, ADAPT_SECOND, ALIGN_TRAINED, RUN, FAILED = 5, 6, 7, 8, 9
+SEARCH, ADAPT_LAST = 10, 11
 PHASE_NAMES = ("idle", "calibrate", "scan at preset", "align after scan", "first adaptation",
                "scan after adaptation", "second adaptation", "align after training", "run",
-               "failed")
+               "failed", "pole search", "last adaptation")
+ADAPTING = (ADAPT_FIRST, ADAPT_SECOND, SEARCH, ADAPT_LAST)
+
+# The second adaptation, the search and the last adaptation are one run of
+# the LMS, with no restart between them.
+LMS_RUN = {ADAPT_FIRST: ADAPT_FIRST, ADAPT_SECOND: ADAPT_SECOND, SEARCH: ADAPT_SECOND,
+           ADAPT_LAST: ADAPT_SECOND}
+
+# TAIL register with the tail training off and the preset kept
+TAIL = 0x2C
+TAIL_OFF = 24
 
 ALIGN_PATTERN = 0x00FF
 ALIGN_BITS = np.array([(ALIGN_PATTERN >> i) & 1 for i in range(16)], dtype=np.uint8)
@@ -50,10 +63,11 @@ STATUS = 0x01
 STATUS_FIELDS = (("phase", 0, 4), ("train_done", 4, 1), ("cal_fail", 5, 1),
                  ("scan_failed", 6, 1), ("align_flag", 7, 1), ("timed_out", 8, 1),
                  ("align_locked", 9, 1), ("preset_index", 10, 1), ("overflow", 11, 1),
-                 ("out_of_range", 12, 1), ("saturated", 13, 1), ("prbs_locked", 14, 1))
+                 ("out_of_range", 12, 1), ("saturated", 13, 1), ("prbs_locked", 14, 1),
+                 ("search_timed_out", 15, 1))
 
 # Second monitor word, fields from the top bit down
-PATTERN_FIELDS = (("train_fail", 4), ("pattern_valid", 1), ("pattern", 16))
+PATTERN_FIELDS = (("train_fail", 5), ("pattern_valid", 1), ("pattern", 16))
 
 
 # Monitor word of coeffshift_ctrl_bench.sv, fields from the top bit down
@@ -61,7 +75,9 @@ PROBE_FIELDS = (("phase", 4), ("valid", 1), ("word_valid", 1), ("lms_enable", 1)
                 ("case_index", 2), ("word_in_block", 10), ("previous_odd", 1), ("h1", 11),
                 ("one", 14), ("zero", 14), ("vref", 13), ("errors", 24), ("data", 16),
                 ("word", 16), ("cal_en", 1), ("dly_code", 6), ("codes", 64), ("reg_addr", 6),
-                ("reg_rdata", 16), ("train_done", 1), ("cal_fail", 1), ("prbs_errors", 16))
+                ("reg_rdata", 16), ("train_done", 1), ("cal_fail", 1), ("prbs_errors", 16),
+                ("tail_code", 7), ("pole_code", 3), ("tag", 2), ("front_valid", 1),
+                ("tail_applied", 1), ("pole", 3), ("amp", 14))
 
 
 def probe_slices(fields):
@@ -106,9 +122,18 @@ def unpack_codes(value):
 # ------------------------------------------------------------------------------
 
 class Lane:
-    """Decisions of the seven slicers for consecutive rx words."""
+    """Decisions of the seven slicers for consecutive rx words.
 
-    def __init__(self, pulse, strobe, dac, offsets_v=None, aperture=None, noise_v=0.0, seed=1):
+    With a tail table (tail.json of the tail bench) every comparator sees
+    y(n) - A x_t(n), x_t(n) = d(n-2) + r x_t(n-1) over the lane's own data
+    decisions, A = tail_code LSB_t[pole] g_t and r = r[pole]. g_t is 1 until
+    the comparators' tail pair is measured.
+    """
+
+    TAIL_WEIGHT = 1.0
+
+    def __init__(self, pulse, strobe, dac, offsets_v=None, aperture=None, noise_v=0.0, seed=1,
+                 tail=None):
         self.pulse = pulse
         self.strobe = strobe
         self.dac = dac
@@ -127,6 +152,33 @@ class Lane:
         self.loop_origin = None
         self.taps = {}
         self.flips = set()
+        self.tail = tail
+        self.tail_x = 0.0
+        self.tail_decisions = [0, 0]        # d(n-2), d(n-1)
+
+    @classmethod
+    def from_case(cls, folder, *args, **options):
+        """A lane on a case folder's inputs, with its tail.json if it holds one."""
+        folder = pathlib.Path(folder)
+        pulse, strobe, dac = case_inputs(folder)
+        table = folder / "tail.json"
+        tail = load_table(table) if table.exists() else None
+        return cls(pulse, strobe, dac, *args, tail=tail, **options)
+
+    def tail_weights(self, tail_code, pole_code):
+        """(A in volts, r) of the tail at the comparators."""
+        if self.tail is None:
+            return 0.0, 0.0
+        return (tail_code * self.tail["lsb_v"][pole_code] * self.TAIL_WEIGHT,
+                self.tail["r"][pole_code])
+
+    def tail_step(self, r):
+        """x_t of the next bit, from the decisions before it."""
+        self.tail_x = self.tail_decisions[0] + r * self.tail_x
+        return self.tail_x
+
+    def decided(self, bit):
+        self.tail_decisions = [self.tail_decisions[1], 1 if bit else -1]
 
     def levels(self, codes):
         """Threshold of every slicer at each bit of the next word, as lists.
@@ -167,17 +219,20 @@ class Lane:
             )
         return self.timing[code]
 
-    def word(self, codes, dly_code, cal_en):
+    def word(self, codes, dly_code, cal_en, tail_code=0, pole_code=0):
         """(rx_data, rx_err, DQ index of bit 0) of the next rx word."""
         shift, prbs, align, random = self.samples(dly_code)
         first = self.slot + LAG_BITS + shift
         levels = self.levels(codes)
+        amplitude, r = self.tail_weights(tail_code, pole_code)
         if cal_en:
-            return self.calibration_word(codes, levels, first)
+            return self.calibration_word(codes, levels, first, amplitude, r)
         if self.pattern == "decisions":
             return self.random_word(first)
         if self.pattern == "ideal":
             return self.ideal_word(first)
+        if self.pattern == "stuck":
+            return self.stuck_word(first)
         if self.pattern == "loopback":
             inputs = self.loop_samples(dly_code, first)
         elif self.pattern == "align":
@@ -195,6 +250,8 @@ class Lane:
         errors = 0
         previous = self.previous
         for j, y in enumerate(inputs):
+            if self.tail is not None:
+                y -= amplitude * self.tail_step(r)
             if j % 2 == 0:
                 bit = y > (ep[j] if previous else en[j])
                 triplet = (y > low[j]) | (y > centre[j]) << 1 | (y > high[j]) << 2
@@ -202,6 +259,7 @@ class Lane:
             else:
                 bit = y > (op[j] if previous else on[j])
             previous = int(bit)
+            self.decided(previous)
             data |= previous << j
         self.previous = previous
         self.slot += 8
@@ -258,6 +316,15 @@ class Lane:
         errors = 0
         for i, level in enumerate(triplets.tolist()):
             errors |= (0b111, 0b011, 0b001, 0b000)[level] << (3 * i)
+        return self.given_word(data, errors, first)
+
+    def stuck_word(self, first):
+        """Every decision of every slicer at one, as from a stuck path."""
+        return self.given_word(0xFF, 0xFFF, first)
+
+    def given_word(self, data, errors, first):
+        for j in range(8):
+            self.decided(data >> j & 1)
         self.previous = data >> 7
         self.slot += 8
         return data, errors, first
@@ -267,33 +334,36 @@ class Lane:
         data = 0
         for j in range(8):
             data |= int(PATTERN[(first + j) % PERIOD]) << j
-        self.previous = data >> 7
-        self.slot += 8
-        return data, 0, first
+        return self.given_word(data, 0, first)
 
-    def calibration_word(self, codes, levels, first):
+    def calibration_word(self, codes, levels, first, amplitude=0.0, r=0.0):
         """Every slicer on VCAL, which holds its code through calibration. A
         slicer exactly at its threshold alternates its decisions, as a real
-        one at that tie reads ones half the time."""
+        one at that tie reads ones half the time. A tail code left on would
+        move every comparator's input by A x_t."""
         vcal = self.vcal[codes["vcal"]]
+        seen = vcal
 
         def decide(name, j):
             level = levels[name][j]
-            if vcal == level:
+            if seen == level:
                 self.ties[name] = not self.ties[name]
                 return int(self.ties[name])
-            return int(vcal > level)
+            return int(seen > level)
 
         data = 0
         errors = 0
         previous = self.previous
         for j in range(8):
+            if self.tail is not None:
+                seen = vcal - amplitude * self.tail_step(r)
             if j % 2 == 0:
                 previous = decide("ep" if previous else "en", j)
                 errors |= (decide("el", j) | decide("ec", j) << 1
                            | decide("eh", j) << 2) << (3 * (j // 2))
             else:
                 previous = decide("op" if previous else "on", j)
+            self.decided(previous)
             data |= previous << j
         self.previous = previous
         self.slot += 8
@@ -315,12 +385,17 @@ class Lane:
 
 @dataclass
 class Records:
-    rx_words: list = field(default_factory=list)        # (data, errors, first, cycle)
+    rx_words: list = field(default_factory=list)        # (data, errors, first, cycle,
+                                                        #  tail_code, pole_code)
     physical: list = field(default_factory=list)        # (data, errors, cycle)
     lms_words: list = field(default_factory=list)       # (phase, case, word, previous, data,
-                                                        #  errors, before, cycle, physical index)
+                                                        #  errors, tag, cycle, physical index)
     lms_before_list: list = field(default_factory=list) # accumulators before each update
     lms_after_list: list = field(default_factory=list)  # and after it
+    tail_before_list: list = field(default_factory=list)  # (amp, pole) at each LMS start
+    pole_after_list: list = field(default_factory=list)   # pole after each word's front end
+    amp_after_list: list = field(default_factory=list)    # amplitude after each word
+    tail_in_calibration: int = 0                        # cycles with cal_en and a tail code
     case_switch: list = field(default_factory=list)     # cycles of case changes
     output_words: list = field(default_factory=list)    # (phase, word, cycle)
     phase_log: list = field(default_factory=list)       # (cycle, phase)
@@ -353,6 +428,8 @@ class Bench:
         self.read_values = []
         self.last_case = 0
         self.update_pending = False
+        self.pole_pending = False
+        self.amp_pending = False
         self.random_decisions = False
         self.first_update = True
         self.falling = FallingEdge(top.clk)
@@ -361,6 +438,7 @@ class Bench:
         self.noise_v = lane.noise_v
         self.loopback = False
         self.pattern_words = []
+        self.phase_pattern = {}
 
     # --------------------------------------------------------------------------
     # Start-up
@@ -407,6 +485,7 @@ class Bench:
         rx_words = self.records.rx_words
         falling = self.falling
         codes_field, cal_field, dly_field = PROBE["codes"], PROBE["cal_en"], PROBE["dly_code"]
+        tail_field, pole_field = PROBE["tail_code"], PROBE["pole_code"]
         end = self.cycle + cycles
         while self.cycle < end:
             await falling
@@ -421,11 +500,13 @@ class Bench:
                 codes = unpack_codes(int(text[codes_field], 2))
                 cal_en = int(text[cal_field])
                 dly_code = int(text[dly_field], 2)
+                tail_code = int(text[tail_field], 2)
+                pole_code = int(text[pole_field], 2)
                 tag = self.cycle - 1
-                first = lane.word(codes, dly_code, cal_en)
-                second = lane.word(codes, dly_code, cal_en)
-                rx_words.append(first + (tag,))
-                rx_words.append(second + (tag,))
+                first = lane.word(codes, dly_code, cal_en, tail_code, pole_code)
+                second = lane.word(codes, dly_code, cal_en, tail_code, pole_code)
+                rx_words.append(first + (tag, tail_code, pole_code))
+                rx_words.append(second + (tag, tail_code, pole_code))
                 rx_next.value = Immediate(first[0] | first[1] << 8
                                           | second[0] << 20 | second[1] << 28)
             if until is not None and until(self):
@@ -483,7 +564,9 @@ class Bench:
                 self.last_case = 0
                 self.first_update = True
             self.lane.noise_v = self.phase_noise.get(phase, self.noise_v)
-        if phase in (ADAPT_FIRST, ADAPT_SECOND) and self.random_decisions:
+        if phase in self.phase_pattern:
+            self.lane.pattern = self.phase_pattern[phase]
+        elif phase in ADAPTING and self.random_decisions:
             self.lane.pattern = "decisions"
         elif phase in (SCAN_PRESET, SCAN_ADAPTED) and self.random_decisions:
             self.lane.pattern = "ideal"
@@ -498,6 +581,9 @@ class Bench:
         if text[PROBE["word_valid"]] == "1":
             records.output_words.append((phase, self.field("word"), self.cycle))
 
+        if text[PROBE["cal_en"]] == "1" and self.field("tail_code") != 0:
+            records.tail_in_calibration += 1
+
         self.watch_updates(text)
         if text[PROBE["valid"]] != "1":
             return
@@ -510,29 +596,39 @@ class Bench:
                 records.case_switch.append(self.cycle)
                 self.last_case = case
             records.lms_words.append((phase, case, self.field("word_in_block"),
-                                      int(text[PROBE["previous_odd"]]), data, errors, None,
-                                      self.cycle, len(records.physical) - 1))
+                                      int(text[PROBE["previous_odd"]]), data, errors,
+                                      self.field("tag"), self.cycle,
+                                      len(records.physical) - 1))
 
     def accumulators(self):
         return (self.field("h1"), signed(self.field("one"), 14), signed(self.field("zero"), 14),
                 self.field("vref"))
 
     def watch_updates(self, text):
-        """Accumulators before and after each word's update, which lands
-        six cycles after the word."""
+        """Accumulators before and after each word's update, the pole after
+        the tail's front end and the amplitude after its last stage."""
         records = self.records
         if self.update_pending:
             records.lms_after_list.append(self.accumulators())
             self.update_pending = False
+        if self.pole_pending:
+            records.pole_after_list.append(self.field("pole"))
+            self.pole_pending = False
+        if self.amp_pending:
+            records.amp_after_list.append(self.field("amp"))
+            self.amp_pending = False
         if text[PROBE["apply"]] == "1":
             # A word starts from the state the word before left, so the state
             # is read before an update only at the start of an adaptation.
             if self.first_update:
                 records.lms_before_list.append(self.accumulators())
+                records.tail_before_list.append((self.field("amp"), self.field("pole")))
                 self.first_update = False
             else:
                 records.lms_before_list.append(None)
             self.update_pending = True
+        self.pole_pending = text[PROBE["front_valid"]] == "1"
+        self.amp_pending = text[PROBE["tail_applied"]] == "1"
 
     def snapshot(self):
         train = self.dut.train
@@ -546,6 +642,9 @@ class Bench:
                        train.window_codes.value.to_unsigned()),
             "preset_index": int(train.preset_index.value),
             "codes": unpack_codes(self.field("codes")),
+            "tail_code": self.field("tail_code"),
+            "pole_code": self.field("pole_code"),
+            "amp": self.field("amp"),
         }
 
     def prbs_errors(self):
@@ -611,12 +710,14 @@ def match_physical(records):
     return index, None
 
 
-def replay(records, registers=None):
-    """Accumulators of lms.py after each word that the logic adapted on.
+def replay(records, registers=None, tail_registers=None):
+    """Accumulators of lms.py and tail_lms.py after each word that the logic adapted on.
 
     Returns (words compared, mismatches, first mismatch text). The Python
-    state starts from the logic's own state at each adaptation and takes
-    the logic's state again after a mismatch.
+    state starts from the logic's own state at each start of the LMS and
+    takes the logic's state again after a mismatch. With tail_registers the
+    tail's amplitude and pole are compared too, each word with the data of
+    the adapted word before it.
     """
     registers = registers or Registers()
     words = records.lms_words
@@ -625,19 +726,32 @@ def replay(records, registers=None):
     if not (len(words) == len(before) == len(after)):
         return 0, 1, (f"{len(words)} adapted words, {len(before)} updates started and "
                       f"{len(after)} ended")
+    tail_before = records.tail_before_list
+    poles = records.pole_after_list
+    amps = records.amp_after_list
+    if tail_registers is not None and not (len(words) == len(poles) == len(amps)):
+        return 0, 1, (f"{len(words)} adapted words, {len(poles)} tail front-end words and "
+                      f"{len(amps)} amplitude updates")
     compared = 0
     mismatches = 0
     first = None
     state = None
+    tail = None
     current = None
     count = 0
+    starts = 0
+    previous_data = 0
     for number, entry in enumerate(words):
-        phase, case, word_in_block, previous, data, errors = entry[:6]
-        if phase != current:
-            current = phase
+        phase, case, word_in_block, previous, data, errors, tag = entry[:7]
+        if LMS_RUN[phase] != current:
+            current = LMS_RUN[phase]
             if before[number] is None:
                 return compared, mismatches + 1, f"no state read before {PHASE_NAMES[phase]}"
             state = State(*before[number], registers)
+            if tail_registers is not None:
+                amp, pole = tail_before[starts]
+                tail = TailState(amp=amp, pole=pole, registers=tail_registers)
+            starts += 1
             count = 0
         expected = case_of(count, registers)
         if (case, word_in_block) != expected:
@@ -648,15 +762,25 @@ def replay(records, registers=None):
         bits = [(data >> i) & 1 for i in range(16)]
         triplets = [((errors >> 3 * i) & 1, (errors >> (3 * i + 1)) & 1,
                      (errors >> (3 * i + 2)) & 1) for i in range(8)]
-        adapt_word(state, case, word_in_block, bits, triplets, previous)
-        model = (state.h1, state.one, state.zero, state.vref)
+        if tail_registers is None:
+            adapt_word(state, case, word_in_block, bits, triplets, previous)
+            model = (state.h1, state.one, state.zero, state.vref)
+            logic = tuple(after[number])
+        else:
+            adapt_word_tail(state, tail, tag, case, word_in_block, bits, triplets, previous,
+                            previous_data)
+            model = (state.h1, state.one, state.zero, state.vref, tail.amp, tail.pole)
+            logic = tuple(after[number]) + (amps[number], poles[number])
+        previous_data = data
         compared += 1
-        if tuple(after[number]) != model:
+        if logic != model:
             mismatches += 1
             if first is None:
-                first = (f"word {count} of {PHASE_NAMES[phase]}: logic {tuple(after[number])}"
-                         f", lms.py {model}")
-            state = State(*after[number], registers)
+                first = (f"word {count} of {PHASE_NAMES[phase]}: logic {logic}, "
+                         f"model {model}")
+            state = State(*logic[:4], registers)
+            if tail is not None:
+                tail.amp, tail.pole = logic[4:]
         count += 1
     return compared, mismatches, first
 
@@ -668,8 +792,9 @@ def block_phases(records, index, registers=None):
     blocks = collections.defaultdict(set)
     counts = collections.Counter()
     for phase, _, word_in_block, _, _, _, _, _, physical in records.lms_words:
-        block = counts[phase] // registers.block_words
-        counts[phase] += 1
+        run = LMS_RUN[phase]
+        block = counts[run] // registers.block_words
+        counts[run] += 1
         if (word_in_block < registers.drop_words or physical >= len(index)
                 or index[physical] is None):
             continue
@@ -677,7 +802,7 @@ def block_phases(records, index, registers=None):
         for half in (0, 1):
             first = rx[position + half][2]
             for j in range(0, 8, 2):
-                blocks[(phase, block)].add((first + j) % PERIOD)
+                blocks[(run, block)].add((first + j) % PERIOD)
     full = {key: value for key, value in blocks.items()
             if counts[key[0]] >= (key[1] + 1) * registers.block_words}
     return full

@@ -7,16 +7,17 @@ from dataclasses import dataclass
 from coeffshift.inputs import SLICERS
 from coeffshift.lms import Registers
 
-from lanebench import (ADAPT_FIRST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_SCANNED, ALIGN_TRAINED,
-                       CALIBRATE, FAILED, RANDOM_BITS, RUN, SCAN_ADAPTED, SCAN_PRESET, Bench,
-                       logic_trace)
+from lanebench import (ADAPT_FIRST, ADAPT_LAST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_SCANNED,
+                       ALIGN_TRAINED, CALIBRATE, FAILED, RANDOM_BITS, RUN, SCAN_ADAPTED,
+                       SCAN_PRESET, SEARCH, TAIL, TAIL_OFF, Bench, logic_trace)
 
 # Register addresses
 CONTROL = 0x00
 START = 0x1
 CLEAR_ERRORS = 0x2
 
-TRAINING_CYCLES = 80000         # far beyond a whole training at the default registers
+TRAINING_CYCLES = 120000        # far beyond a whole training at the default registers,
+                                # the search at its time-out
 RESET_RELEASE_CYCLES = 4        # the reset synchroniser's release and a margin
 FLUSH_CYCLES = 48
 RUN_CYCLES = 256
@@ -40,7 +41,7 @@ async def train(dut, lane, align_sent=True, cycles=TRAINING_CYCLES, until=None, 
     replaces the lane's decisions by random ones during adaptation, and by
     the sent bits during the scans. setup(bench) may set the bench's lane
     options before reset. in_run adds the PRBS7 count and the random read
-    data in run.
+    data in run. A lane with no tail table trains with the tail off.
     """
     bench = Bench(dut, lane, align_sent)
     bench.random_decisions = random_decisions
@@ -48,6 +49,8 @@ async def train(dut, lane, align_sent=True, cycles=TRAINING_CYCLES, until=None, 
         setup(bench)
     await bench.start()
     await bench.run(RESET_RELEASE_CYCLES)
+    if lane.tail is None:
+        writes = ((TAIL, TAIL_OFF),) + tuple(writes)
     for address, value in writes:
         bench.write(address, value)
     if writes:
@@ -125,7 +128,7 @@ def result_record(training):
     calibration = exits.get(CALIBRATE)
     second_scan = exits.get(SCAN_ADAPTED)
     first_scans = exits.get(SCAN_PRESET)
-    adapted = exits.get(ADAPT_SECOND)
+    adapted = exits.get(ADAPT_LAST) or exits.get(ADAPT_SECOND)
     final = exits.get(RUN) or exits.get(ALIGN_TRAINED)
     if None in (calibration, first_scans, second_scan, adapted, final):
         missing = [name for name, value in (("calibration", calibration),
@@ -153,4 +156,8 @@ def result_record(training):
         "status": training.status,
         "prbs_errors_run": training.prbs_errors_run,
         "registers": {"fraction_bits": Registers().fraction_bits},
+        "tail_code": final["tail_code"],
+        "pole_code": final["pole_code"],
+        "tail_amp": final["amp"],
+        "search_words": sum(1 for entry in records.lms_words if entry[0] == SEARCH),
     }

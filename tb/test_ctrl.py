@@ -11,21 +11,24 @@ import cocotb
 import numpy as np
 
 from coeffshift import logic
-from coeffshift.lms import Registers, State
+from coeffshift.lms import Registers, State, kept_sample
 from coeffshift.prbs import prbs7
+from coeffshift.tail_lms import SEARCH_TAG, TailRegisters, TailState, adapt_word_tail
 from coeffshift.thresholds import calibrate
 from coeffshift.training import (Settings, TrainingError, final_error, h1_error_lsb,
                                  settle_words, train as model_train)
 
-from lanebench import (ADAPT_FIRST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_SCANNED, ALIGN_TRAINED,
-                       CALIBRATE, FAILED, FRACTION, RUN, SCAN_ADAPTED, SCAN_PRESET, Lane,
-                       block_phases, case_inputs, match_physical, replay)
+from lanebench import (ADAPT_FIRST, ADAPT_LAST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_SCANNED,
+                       ALIGN_TRAINED, CALIBRATE, FAILED, FRACTION, LMS_RUN, RUN, SCAN_ADAPTED,
+                       SCAN_PRESET, SEARCH, TAIL, Lane, block_phases, case_inputs,
+                       match_physical, replay)
 from logic_training import aligned_run, align_words, result_record, train
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SETTINGS = Settings()
 REGISTERS = Registers()
+TAIL_REGISTERS = TailRegisters()
 
 # Register defaults that the time-out checks rely on
 WORD_TIMEOUT_CYCLES = 256
@@ -99,14 +102,14 @@ def trim_residual_lsb(dac, vref, trims, offsets):
 # Checks shared by the cases
 # ------------------------------------------------------------------------------
 
-def stream_checks(case, training):
-    """Words through packer and FIFO, LMS against lms.py, latency and phases."""
+def stream_checks(case, training, tail_registers=TAIL_REGISTERS):
+    """Words through packer and FIFO, LMS and tail against the model, latency and phases."""
     records = training.bench.records
     index, reason = match_physical(records)
     check(case, "every word out of the FIFO is the next pair of rx words", index is not None,
           reason or f"{len(index)} words")
-    compared, mismatches, first = replay(records, REGISTERS)
-    check(case, "accumulators equal lms.py on every adapted word",
+    compared, mismatches, first = replay(records, REGISTERS, tail_registers)
+    check(case, "accumulators and tail equal lms.py and tail_lms.py on every adapted word",
           compared > 0 and mismatches == 0,
           f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
                                                                   if first else ""))
@@ -117,6 +120,7 @@ def stream_checks(case, training):
     # Kept samples carry codes of their own case (DR-1)
     switches = sorted([cycle for cycle, phase in records.phase_log
                        if phase in (ADAPT_FIRST, ADAPT_SECOND)] + records.case_switch)
+    figure(f"{case}.search_words", sum(1 for entry in records.lms_words if entry[0] == SEARCH))
     stale = 0
     latency = 0
     pointer = 0
@@ -152,12 +156,87 @@ def stream_checks(case, training):
 
 
 # ------------------------------------------------------------------------------
+# The tail's search
+# ------------------------------------------------------------------------------
+
+def search_samples(records, tail_registers):
+    """(word number, pole used, counted) of every kept sample of the search's
+    role, from tail_lms.py run on the logic's words."""
+    samples = []
+    state = tail = None
+    current = None
+    starts = 0
+    previous_data = 0
+    for number, entry in enumerate(records.lms_words):
+        phase, case, word_in_block, previous, data, errors, tag = entry[:7]
+        if LMS_RUN[phase] != current:
+            current = LMS_RUN[phase]
+            state = State(*records.lms_before_list[number], REGISTERS)
+            amp, pole = records.tail_before_list[starts]
+            tail = TailState(amp=amp, pole=pole, registers=tail_registers)
+            starts += 1
+        bits = [(data >> i) & 1 for i in range(16)]
+        triplets = [((errors >> 3 * i) & 1, (errors >> (3 * i + 1)) & 1,
+                     (errors >> (3 * i + 2)) & 1) for i in range(8)]
+        searching = tag == SEARCH_TAG and not tail.done
+        first = searching and not tail.searching
+        if searching and kept_sample(case, word_in_block, bits, triplets, previous,
+                                     REGISTERS) is not None:
+            count = 0 if first else tail.kept_count
+            samples.append((number, 0 if first else tail.pole, count >= tail_registers.adapt))
+        adapt_word_tail(state, tail, tag, case, word_in_block, bits, triplets, previous,
+                        previous_data)
+        previous_data = data
+    return samples
+
+
+def search_checks(case, training, tail_registers=TAIL_REGISTERS):
+    """Pole changes, the codes under which counted samples were decided, and the flags."""
+    records = training.bench.records
+    index, reason = match_physical(records)
+    if index is None:
+        check(case, "search samples traced to their decisions", False, reason)
+        return
+    rx = records.rx_words
+    samples = search_samples(records, tail_registers)
+    stale = []
+    for number, pole, counted in samples:
+        physical = records.lms_words[number][8]
+        if not counted or physical >= len(index) or index[physical] is None:
+            continue
+        codes = {rx[index[physical] + half][5] for half in (0, 1)}
+        if codes != {pole}:
+            stale.append((number, pole, sorted(codes)))
+    counted = sum(1 for sample in samples if sample[2])
+    check(case, "no counted sample of the search decided under another pole code",
+          counted > 0 and not stale,
+          f"{counted} counted samples, {len(stale)} under another code"
+          + (f", first {stale[0]}" if stale else ""))
+
+    # Every step to the next pole code restarts the amplitude from its preset
+    preset = tail_registers.preset << tail_registers.fraction_bits
+    poles = records.pole_after_list
+    amps = records.amp_after_list
+    steps = [number for number in range(1, min(len(poles), len(amps)))
+             if records.lms_words[number][6] == SEARCH_TAG and poles[number] == poles[number - 1] + 1]
+    restarted = [number for number in steps if amps[number] == preset]
+    check(case, "every pole step of the search restarts the amplitude from its preset",
+          len(steps) == 7 and restarted == steps,
+          f"{len(steps)} pole steps, {len(restarted)} at the preset amplitude")
+    status = training.status
+    check(case, "no search time-out", not status["search_timed_out"], status)
+    figure(f"{case}.search_counted_samples", counted)
+
+
+# ------------------------------------------------------------------------------
 # Whole trainings
 # ------------------------------------------------------------------------------
 
 async def trained_case(dut, case):
-    pulse, strobe, dac = case_inputs(CASES / case)
-    lane = Lane(pulse, strobe, dac)
+    lane = Lane.from_case(CASES / case)
+    pulse, strobe, dac = lane.pulse, lane.strobe, lane.dac
+    if lane.tail is not None:
+        cocotb.log.info("%s: tail weight g_t = %g (stand-in)", case, Lane.TAIL_WEIGHT)
     training = await train(dut, lane)
     status = training.status
     check(case, "training ends in run with train_done", training.ended and status["train_done"],
@@ -166,6 +245,8 @@ async def trained_case(dut, case):
     check(case, "levels and Vref stay inside the range of exact updates",
           not status["out_of_range"], status)
     stream_checks(case, training)
+    if lane.tail is not None:
+        search_checks(case, training)
     figure(f"{case}.words_simulated", len(training.bench.records.physical))
 
     try:
@@ -216,6 +297,11 @@ async def trained_case(dut, case):
           total > 0 and good == total, f"{good} of {total} words")
     check(case, "PRBS7 error-free in run", training.prbs_errors_run == 0,
           f"{training.prbs_errors_run} errors")
+
+    if lane.tail is not None:
+        figure(f"{case}.tail_code", record["tail_code"])
+        figure(f"{case}.pole_code", record["pole_code"])
+        figure(f"{case}.tail_amp", record["tail_amp"])
 
     # Windows of both scans, first and last code
     first, length = record["first_window"]
@@ -274,7 +360,8 @@ def make_random(case, step, preset, words, drop, block):
         records = training.bench.records
         compared, mismatches, first = replay(records, Registers(step_exponent=step - 5,
                                                                 drop_words=drop,
-                                                                block_words=block))
+                                                                block_words=block),
+                                             TAIL_REGISTERS)
         check(case, "accumulators equal lms.py on every adapted word",
               compared == words and mismatches == 0,
               f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
@@ -383,7 +470,7 @@ async def block_below_drop(dut):
     check(case, "BLOCK reads DROP + 16 after a write of 64",
           value == REGISTERS.drop_words + 16 == registers.block_words,
           f"BLOCK {value}, lms.py block_words {registers.block_words}")
-    compared, mismatches, first = replay(records, registers)
+    compared, mismatches, first = replay(records, registers, TAIL_REGISTERS)
     check(case, "accumulators equal lms.py on every adapted word",
           compared == words and mismatches == 0,
           f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"

@@ -9,6 +9,7 @@ import cocotb
 
 from coeffshift.inputs import load_dac, load_pulse, load_strobe
 from coeffshift.pulse import Pulse
+from coeffshift.tail import load_table
 from coeffshift.thresholds import Dac
 
 from lanebench import Lane
@@ -21,7 +22,8 @@ async def train_on_model(dut):
     pulse = Pulse.from_record(load_pulse(request["pulse"]))
     strobe = load_strobe(request["strobe"])
     dac = Dac.from_record(load_dac(request["dac"]))
-    lane = Lane(pulse, strobe, dac, request["offsets_v"], request["aperture_s"])
+    tail = load_table(request["tail"]) if request.get("tail") else None
+    lane = Lane(pulse, strobe, dac, request["offsets_v"], request["aperture_s"], tail=tail)
     training = await train(dut, lane)
     with open(request["result"], "w", encoding="utf-8") as handle:
         json.dump(result_record(training), handle)
