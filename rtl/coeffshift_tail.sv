@@ -51,34 +51,55 @@ module coeffshift_tail (
     // ------------------------------------------------------------------------
 
     logic        searching;
+    logic        counting;
     logic [10:0] kept_count;
     logic [9:0]  large_errors;
     logic [9:0]  best_errors;
+    logic [9:0]  gap;
     logic [2:0]  best_pole;
     logic [15:0] previous;
 
+    // Last sample of adaptation and of each pole code, from the settings,
+    // so that the front end compares registers alone.
+    logic [10:0] adapt_last, search_last;
+    logic        adapt_none;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            adapt_last  <= '0;
+            search_last <= '0;
+            adapt_none  <= 1'b1;
+        end else begin
+            adapt_last  <= {1'b0, adapt_units, 2'd0} - 11'd1;
+            search_last <= {1'b0, adapt_units, 2'd0} + {1'b0, count_units, 2'd0} - 11'd1;
+            adapt_none  <= adapt_units == 8'd0;
+        end
+    end
+
+    // The large errors of a pole code are compared with the best code's as
+    // they are counted: gap holds best less large, stopped at 0, so the
+    // test at a pole's last sample needs no adder.
     logic        valid, role_search, role_last, first;
     logic [2:0]  pole_used;
-    logic [10:0] count_before, count_after, adapt_samples, search_samples;
+    logic [10:0] count_before;
     logic [9:0]  errors_before, errors_after;
-    logic        pole_end, better;
+    logic        counted, large_error, pole_end, better;
 
-    assign valid          = s_valid && !drop;
-    assign role_search    = s_tag == 2'd1 && !done;
-    assign role_last      = s_tag == 2'd2 || (s_tag == 2'd1 && done);
-    assign hold           = s_valid && role_search;
-    assign first          = role_search && !searching;
-    assign adapt_samples  = {1'b0, adapt_units, 2'd0};
-    assign search_samples = adapt_samples + {1'b0, count_units, 2'd0};
+    assign valid       = s_valid && !drop;
+    assign role_search = s_tag == 2'd1 && !done;
+    assign role_last   = s_tag == 2'd2 || (s_tag == 2'd1 && done);
+    assign hold        = s_valid && role_search;
+    assign first       = role_search && !searching;
 
     always_comb begin
-        pole_used    = first ? 3'd0 : pole;
-        count_before = first ? 11'd0 : kept_count;
+        pole_used     = first ? 3'd0 : pole;
+        count_before  = first ? 11'd0 : kept_count;
         errors_before = first ? 10'd0 : large_errors;
-        errors_after  = errors_before + 10'(s_exp && count_before >= adapt_samples);
-        count_after  = count_before + 11'd1;
-        pole_end     = role_search && s_kept && count_after == search_samples;
-        better       = pole_used == 3'd0 || errors_after < best_errors;
+        counted       = first ? adapt_none : counting;
+        large_error   = s_exp && counted;
+        errors_after  = errors_before + 10'(large_error);
+        pole_end      = role_search && s_kept && count_before == search_last;
+        better        = pole_used == 3'd0 || (large_error ? |gap[9:1] : |gap);
     end
 
     logic        f_valid, f_update, f_sign, f_exp;
@@ -91,41 +112,47 @@ module coeffshift_tail (
             searching    <= 1'b0;
             done         <= 1'b0;
             pole         <= '0;
+            counting     <= 1'b0;
             kept_count   <= '0;
             large_errors <= '0;
             best_errors  <= '0;
+            gap          <= '0;
             best_pole    <= '0;
             previous     <= '0;
         end else if (start) begin
             searching    <= 1'b0;
             done         <= 1'b0;
             pole         <= '0;
-            kept_count   <= '0;
-            large_errors <= '0;
         end else if (valid) begin
             previous <= s_data;
             if (role_search) begin
                 searching    <= 1'b1;
                 pole         <= pole_used;
+                counting     <= counted;
                 kept_count   <= count_before;
                 large_errors <= errors_before;
+                if (first) gap <= '0;
                 if (s_kept) begin
-                    kept_count   <= count_after;
+                    kept_count   <= count_before + 11'd1;
                     large_errors <= errors_after;
+                    if (count_before == adapt_last) counting <= 1'b1;
+                    if (large_error && gap != 10'd0) gap <= gap - 10'd1;
                 end
                 if (pole_end) begin
                     if (better) begin
-                        best_errors  <= errors_after;
-                        best_pole    <= pole_used;
+                        best_errors <= errors_after;
+                        best_pole   <= pole_used;
                     end
+                    counting     <= adapt_none;
                     kept_count   <= '0;
                     large_errors <= '0;
+                    gap          <= better ? errors_after : best_errors;
                     if (pole_used == 3'd7) begin
-                        done         <= 1'b1;
-                        searching    <= 1'b0;
-                        pole         <= better ? pole_used : best_pole;
+                        done      <= 1'b1;
+                        searching <= 1'b0;
+                        pole      <= better ? pole_used : best_pole;
                     end else begin
-                        pole         <= pole_used + 3'd1;
+                        pole <= pole_used + 3'd1;
                     end
                 end
             end

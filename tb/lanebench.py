@@ -396,6 +396,7 @@ class Records:
     pole_after_list: list = field(default_factory=list)   # pole after each word's front end
     amp_after_list: list = field(default_factory=list)    # amplitude after each word
     tail_in_calibration: int = 0                        # cycles with cal_en and a tail code
+    cal_en_cycles: int = 0                              # cycles with cal_en
     case_switch: list = field(default_factory=list)     # cycles of case changes
     output_words: list = field(default_factory=list)    # (phase, word, cycle)
     phase_log: list = field(default_factory=list)       # (cycle, phase)
@@ -581,8 +582,10 @@ class Bench:
         if text[PROBE["word_valid"]] == "1":
             records.output_words.append((phase, self.field("word"), self.cycle))
 
-        if text[PROBE["cal_en"]] == "1" and self.field("tail_code") != 0:
-            records.tail_in_calibration += 1
+        if text[PROBE["cal_en"]] == "1":
+            records.cal_en_cycles += 1
+            if self.field("tail_code") != 0:
+                records.tail_in_calibration += 1
 
         self.watch_updates(text)
         if text[PROBE["valid"]] != "1":

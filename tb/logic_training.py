@@ -55,6 +55,7 @@ async def train(dut, lane, align_sent=True, cycles=TRAINING_CYCLES, until=None, 
         bench.write(address, value)
     if writes:
         bench.write(CONTROL, START)
+        await bench.run(2 * len(writes) + 4, until=lambda b: not (b.writes or b.writing))
     stop = until or (lambda b: b.phase in (RUN, FAILED))
     ended = await bench.run(cycles, until=stop)
     prbs_errors = None

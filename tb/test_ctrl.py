@@ -12,6 +12,7 @@ import numpy as np
 
 from coeffshift import logic
 from coeffshift.lms import Registers, State, kept_sample
+from coeffshift.lane import PATTERN
 from coeffshift.prbs import prbs7
 from coeffshift.tail_lms import SEARCH_TAG, TailRegisters, TailState, adapt_word_tail
 from coeffshift.thresholds import calibrate
@@ -508,7 +509,7 @@ async def calibration_case(dut, case, offsets, corner=OFFSET_CASE, vref=None):
     writes = () if vref is None else ((VREF_PRESET, vref),)
     vref = SETTINGS.vref_preset if vref is None else vref
     training = await train(dut, lane, until=calibrated, writes=writes)
-    snapshot = training.bench.records.phase_exit.get(CALIBRATE)
+    snapshot = training.bench.records.phase_final.get(CALIBRATE)
     if snapshot is None:
         check(case, "calibration ends", False, training.status)
         return None, lane, training
@@ -617,7 +618,7 @@ async def timeout_alignment_pattern_missing(dut):
     records = training.bench.records
     status = training.status
     start = next((cycle for cycle, phase in records.phase_log if phase == ALIGN_SCANNED), None)
-    end = records.phase_exit.get(ALIGN_SCANNED, {"cycle": -1})["cycle"]
+    end = records.phase_final.get(ALIGN_SCANNED, {"cycle": -1})["cycle"]
     words = sum(1 for word in records.physical
                 if start is not None and start <= word[2] <= end)
     check(case, "alignment failure flagged and training goes on",
@@ -847,7 +848,7 @@ async def scan_second_no_window(dut):
                            until=ended_in(RUN, FAILED), in_run=False, setup=setup)
     failed_checks(case, training, "scan_failed", FAIL_SCAN)
     bench = training.bench
-    scanned = bench.records.phase_exit.get(SCAN_PRESET)
+    scanned = bench.records.phase_final.get(SCAN_PRESET)
     if scanned is None:
         check(case, "first scan ends", False, training.status)
         return
@@ -949,3 +950,225 @@ async def sampled_block_drop(dut):
           compared == later["words"] and mismatches == 0,
           f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
                                                                   if first else ""))
+
+
+# ------------------------------------------------------------------------------
+# Tail equaliser (DR-42, DR-52, DR-58)
+# ------------------------------------------------------------------------------
+
+TAIL_NONE_CASE = "tail_none"
+TAIL_FULL_CASE = "tail_full_scale"
+TAIL_POLE_CASE = "corner_ss_hot"
+
+TAIL_SEARCH = 0x2D
+TAIL_WORDS = 0x2E
+TAIL_TIMEOUT = 0x2F
+TAIL_STATE = 0x30
+TAIL_ON = 0x8000
+FAIL_SEARCH = 16
+AMP_TOP_CODE = 127
+
+# A short training with the tail: 2048 words in each adaptation, 64 kept
+# samples of adaptation and 64 counted at each pole code
+TAIL_ADAPT_UNITS = 16
+TAIL_COUNT_UNITS = 16
+TAIL_QUICK_WRITES = ((SCAN, (16 << 8) | 8), (CAL_SETTLE, 128), (FIRST_WORDS, 2048),
+                     (SECOND_WORDS, 2048), (TAIL_SEARCH, TAIL_COUNT_UNITS << 8 | TAIL_ADAPT_UNITS),
+                     (TAIL_WORDS, 2048))
+TAIL_QUICK_CYCLES = 60000
+
+
+def tail_registers(preset=24):
+    return TailRegisters(preset=preset, adapt=4 * TAIL_ADAPT_UNITS, count=4 * TAIL_COUNT_UNITS,
+                         words=2048)
+
+
+def tail_x(r, bits):
+    """x_t of every bit of the periodic pattern, settled over three periods."""
+    signs = 2 * np.asarray(bits, dtype=float) - 1
+    values = np.zeros(signs.size)
+    x = 0.0
+    for _ in range(3):
+        for n in range(signs.size):
+            x = signs[n - 2] + r * x
+            values[n] = x
+    return values
+
+
+def inner_margin_v(lane, dly_code, codes, amplitude, r):
+    """Least distance of the even data slicers' input, y - A x_t, from the
+    threshold that the bit before selects, over PRBS7 at dly_code."""
+    _, prbs, _, _ = lane.samples(dly_code)
+    y = np.asarray(prbs)
+    bits = PATTERN.astype(int)
+    x = tail_x(r, bits)
+    one = lane.model.threshold("ep", codes["ep"])
+    zero = lane.model.threshold("en", codes["en"])
+    seen = y - amplitude * x
+    threshold = np.where(np.roll(bits, 1) == 1, one, zero)
+    return float(np.min((seen - threshold) * (2 * bits - 1)))
+
+
+async def tail_training(dut, case, folder, writes=TAIL_QUICK_WRITES, registers=None,
+                        setup=None):
+    """A short training with the tail and the checks that every one shares."""
+    lane = Lane.from_case(CASES / folder)
+    if lane.tail is None:
+        check(case, "case folder holds tail.json", False, folder)
+        return None
+    cocotb.log.info("%s: tail weight g_t = %g (stand-in)", case, Lane.TAIL_WEIGHT)
+    registers = registers or tail_registers()
+    writes = tuple(writes) + ((TAIL, TAIL_ON | registers.preset),)
+    training = await train(dut, lane, writes=writes, cycles=TAIL_QUICK_CYCLES,
+                           until=ended_in(RUN, FAILED), setup=setup)
+    stream_checks(case, training, registers)
+    return training
+
+
+def tail_end_checks(case, training, registers):
+    status = training.status
+    check(case, "training ends in run with train_done and no flag",
+          training.ended and status["phase"] == RUN and status["train_done"]
+          and not any(status[name] for name in ("cal_fail", "scan_failed", "align_flag",
+                                                "timed_out", "out_of_range",
+                                                "search_timed_out"))
+          and training.bench.train_fail() == 0, status)
+    search_checks(case, training, registers)
+    final = training.bench.records.phase_final.get(RUN, {})
+    figure(f"{case}.tail_code", final.get("tail_code", -1))
+    figure(f"{case}.pole_code", final.get("pole_code", -1))
+    return final
+
+
+@cocotb.test()
+async def tail_no_tail(dut):
+    case = "tail_no_tail"
+    registers = tail_registers(preset=8)
+    training = await tail_training(dut, case, TAIL_NONE_CASE, registers=registers)
+    if training is None:
+        return
+    final = tail_end_checks(case, training, registers)
+    tail_code = final.get("tail_code", -1)
+    check(case, "amplitude settles near 0", 0 <= tail_code <= 2, f"tail_code {tail_code}")
+    lane = training.bench.lane
+    amplitude, r = lane.tail_weights(tail_code, final.get("pole_code", 0))
+    codes = final.get("codes", {})
+    dly_code = final.get("dly_code", 0)
+    with_tail = inner_margin_v(lane, dly_code, codes, amplitude, r)
+    without = inner_margin_v(lane, dly_code, codes, 0.0, 0.0)
+    check(case, "margin with the trained tail not below the margin without it",
+          with_tail >= without - 0.5 * lane.dac.lsb,
+          f"{with_tail * 1e3:.2f} mV with the tail, {without * 1e3:.2f} mV without")
+    figure(f"{case}.margin_tail_mv", round(with_tail * 1e3, 2))
+    figure(f"{case}.margin_none_mv", round(without * 1e3, 2))
+
+
+@cocotb.test()
+async def tail_beyond_full_scale(dut):
+    case = "tail_beyond_full_scale"
+    registers = tail_registers(preset=48)
+    training = await tail_training(dut, case, TAIL_FULL_CASE, registers=registers)
+    if training is None:
+        return
+    final = tail_end_checks(case, training, registers)
+    check(case, "tail_code saturates at its top", final.get("tail_code") == AMP_TOP_CODE,
+          f"tail_code {final.get('tail_code')}, amplitude {final.get('amp')}")
+
+
+@cocotb.test()
+async def tail_pole_change(dut):
+    case = "tail_pole_change"
+    registers = tail_registers()
+    training = await tail_training(dut, case, TAIL_POLE_CASE, registers=registers)
+    if training is None:
+        return
+    tail_end_checks(case, training, registers)
+    records = training.bench.records
+    changes = sum(1 for number in range(1, len(records.pole_after_list))
+                  if records.pole_after_list[number] != records.pole_after_list[number - 1])
+    decided = {entry[5] for entry in records.rx_words}
+    check(case, "the lane decided under every pole code", decided == set(range(8)),
+          sorted(decided))
+    figure(f"{case}.pole_changes", changes)
+
+
+@cocotb.test()
+async def tail_search_timeout(dut):
+    case = "tail_search_timeout"
+    registers = tail_registers()
+    timeout_units = 16
+    writes = TAIL_QUICK_WRITES + ((TAIL_TIMEOUT, timeout_units),)
+
+    # Every decision stuck at one from the search on: only the case of a one
+    # after a one keeps samples, about a quarter of the healthy rate.
+    def setup(bench):
+        bench.phase_pattern = {SEARCH: "stuck"}
+
+    training = await tail_training(dut, case, TAIL_POLE_CASE, writes, registers, setup)
+    if training is None:
+        return
+    bench = training.bench
+    status = training.status
+    records = bench.records
+    stuck_words = sum(1 for entry in records.lms_words if entry[0] == SEARCH)
+    bound = 256 * timeout_units
+    check(case, "search time-out flagged in STATUS and on train_fail alone",
+          status["search_timed_out"] and bench.train_fail() == FAIL_SEARCH,
+          f"train_fail {bench.train_fail()}, {status}")
+    check(case, "training ends failed, never in run, with no train_done",
+          status["phase"] == FAILED and not status["train_done"]
+          and not status["train_done_port"] and RUN not in phases_seen(records), status)
+    check(case, "the stuck search ends at its time-out", stuck_words == bound,
+          f"{stuck_words} words, time-out {bound}")
+
+    bench.write(CONTROL, CLEAR_FLAGS)
+    await bench.run(4)
+    status = bench.status()
+    check(case, "CONTROL bit 2 clears the search time-out",
+          not status["search_timed_out"] and bench.train_fail() == 0, status)
+
+    # The same registers with the path healthy
+    bench.phase_pattern = {}
+    done = len(records.lms_words)
+    bench.write(CONTROL, START)
+    ended = await bench.run(TAIL_QUICK_CYCLES, until=lambda b: b.phase in (RUN, FAILED)
+                            and len(b.records.lms_words) > done)
+    status = bench.status()
+    healthy_words = sum(1 for entry in records.lms_words[done:] if entry[0] == SEARCH)
+    check(case, "a healthy search of the same registers ends within the time-out",
+          ended and status["phase"] == RUN and status["train_done"]
+          and 0 < healthy_words < bound, f"{healthy_words} words, time-out {bound}, {status}")
+    figure(f"{case}.stuck_search_words", stuck_words)
+    figure(f"{case}.healthy_search_words", healthy_words)
+
+
+@cocotb.test()
+async def tail_calibration_after_training(dut):
+    case = "tail_calibration_after_training"
+    registers = tail_registers()
+    training = await tail_training(dut, case, TAIL_POLE_CASE, registers=registers)
+    if training is None:
+        return
+    bench = training.bench
+    records = bench.records
+    trained = bench.field("tail_code")
+    first_trims = records.phase_final.get(CALIBRATE, {}).get("trims")
+    check(case, "a trained tail code drives the comparators in run",
+          bench.phase == RUN and trained > 0, f"tail_code {trained}")
+    before = records.tail_in_calibration
+    cal_before = records.cal_en_cycles
+
+    # Calibration again from run, with the tail trained
+    bench.write(CONTROL, START)
+    await bench.run(64, until=lambda b: b.phase == CALIBRATE)
+    await bench.run(TAIL_QUICK_CYCLES, until=lambda b: b.phase not in (CALIBRATE, RUN))
+    leaked = records.tail_in_calibration - before
+    cal_cycles = records.cal_en_cycles - cal_before
+    trims = records.phase_final.get(CALIBRATE, {}).get("trims")
+    check(case, "tail_code 0 on every cycle with cal_en high",
+          before == 0 and leaked == 0 and cal_cycles > 0 and bench.phase == SCAN_PRESET,
+          f"{leaked} of {cal_cycles} cycles with cal_en high carry a tail code, {before} in "
+          f"the first calibration")
+    check(case, "trims equal those of the first calibration", trims == first_trims,
+          f"first {first_trims}, again {trims}")
+    figure(f"{case}.trained_tail_code", trained)
