@@ -509,7 +509,7 @@ async def calibration_case(dut, case, offsets, corner=OFFSET_CASE, vref=None):
     writes = () if vref is None else ((VREF_PRESET, vref),)
     vref = SETTINGS.vref_preset if vref is None else vref
     training = await train(dut, lane, until=calibrated, writes=writes)
-    snapshot = training.bench.records.phase_final.get(CALIBRATE)
+    snapshot = training.bench.records.phase_exit.get(CALIBRATE)
     if snapshot is None:
         check(case, "calibration ends", False, training.status)
         return None, lane, training
@@ -618,7 +618,7 @@ async def timeout_alignment_pattern_missing(dut):
     records = training.bench.records
     status = training.status
     start = next((cycle for cycle, phase in records.phase_log if phase == ALIGN_SCANNED), None)
-    end = records.phase_final.get(ALIGN_SCANNED, {"cycle": -1})["cycle"]
+    end = records.phase_exit.get(ALIGN_SCANNED, {"cycle": -1})["cycle"]
     words = sum(1 for word in records.physical
                 if start is not None and start <= word[2] <= end)
     check(case, "alignment failure flagged and training goes on",
@@ -848,7 +848,7 @@ async def scan_second_no_window(dut):
                            until=ended_in(RUN, FAILED), in_run=False, setup=setup)
     failed_checks(case, training, "scan_failed", FAIL_SCAN)
     bench = training.bench
-    scanned = bench.records.phase_final.get(SCAN_PRESET)
+    scanned = bench.records.phase_exit.get(SCAN_PRESET)
     if scanned is None:
         check(case, "first scan ends", False, training.status)
         return
@@ -1021,6 +1021,8 @@ async def tail_training(dut, case, folder, writes=TAIL_QUICK_WRITES, registers=N
     writes = tuple(writes) + ((TAIL, TAIL_ON | registers.preset),)
     training = await train(dut, lane, writes=writes, cycles=TAIL_QUICK_CYCLES,
                            until=ended_in(RUN, FAILED), setup=setup)
+    if training.bench.phase == FAILED:
+        await training.bench.run(PIPELINE_CYCLES)
     stream_checks(case, training, registers)
     return training
 
@@ -1034,7 +1036,7 @@ def tail_end_checks(case, training, registers):
                                                 "search_timed_out"))
           and training.bench.train_fail() == 0, status)
     search_checks(case, training, registers)
-    final = training.bench.records.phase_final.get(RUN, {})
+    final = training.bench.records.phase_exit.get(RUN, {})
     figure(f"{case}.tail_code", final.get("tail_code", -1))
     figure(f"{case}.pole_code", final.get("pole_code", -1))
     return final
@@ -1152,7 +1154,7 @@ async def tail_calibration_after_training(dut):
     bench = training.bench
     records = bench.records
     trained = bench.field("tail_code")
-    first_trims = records.phase_final.get(CALIBRATE, {}).get("trims")
+    first_trims = records.phase_exit.get(CALIBRATE, {}).get("trims")
     check(case, "a trained tail code drives the comparators in run",
           bench.phase == RUN and trained > 0, f"tail_code {trained}")
     before = records.tail_in_calibration
@@ -1164,7 +1166,7 @@ async def tail_calibration_after_training(dut):
     await bench.run(TAIL_QUICK_CYCLES, until=lambda b: b.phase not in (CALIBRATE, RUN))
     leaked = records.tail_in_calibration - before
     cal_cycles = records.cal_en_cycles - cal_before
-    trims = records.phase_final.get(CALIBRATE, {}).get("trims")
+    trims = records.phase_exit.get(CALIBRATE, {}).get("trims")
     check(case, "tail_code 0 on every cycle with cal_en high",
           before == 0 and leaked == 0 and cal_cycles > 0 and bench.phase == SCAN_PRESET,
           f"{leaked} of {cal_cycles} cycles with cal_en high carry a tail code, {before} in "
