@@ -10,9 +10,10 @@ file). It packs the deserialised decisions into 16-bit words, carries them from 
 through a Gray-pointer FIFO, and trains the lane after every reset: offset calibration of the seven
 slicers, a strobe-delay scan with h1 at its preset, the word boundary from a known pattern at the
 centre of that scan, log-log LMS adaptation of h1, the one and zero levels and Vref, a second scan
-and a second adaptation. It then sets the word boundary again and delivers aligned words with a
-running PRBS7 error count. Every figure that the
-adaptation produces equals ``model/coeffshift/lms.py`` bit for bit on the same decisions. A PRBS7
+and a second adaptation, then the pole search of the tail equaliser with h1, the levels and Vref
+held, and a last adaptation of every tap. It then sets the word boundary again and delivers aligned
+words with a running PRBS7 error count. Every figure that the adaptation produces equals
+``model/coeffshift/lms.py`` and ``model/coeffshift/tail_lms.py`` bit for bit on the same decisions. A PRBS7
 generator gives the words that the checker expects on its own port, for the memory controller's
 write path or a loop-back (section 6).
 
@@ -66,6 +67,13 @@ The ports are those of the analog top's controller side.
    * - dly_code[5:0]
      - out
      - strobe delay code
+   * - tail_code[6:0]
+     - out
+     - tail amplitude code, registered with the codes; 0 while cal_en is high and until the pole
+       search starts
+   * - pole_code[2:0]
+     - out
+     - tail pole code, registered with the codes
    * - word[15:0], word_valid
      - out
      - aligned word, bit 0 earliest, one a clk cycle
@@ -75,10 +83,10 @@ The ports are those of the analog top's controller side.
    * - cal_fail
      - out
      - a slicer's trim reached ±15 without a crossing
-   * - train_fail[3:0]
+   * - train_fail[4:0]
      - out
      - sticky failure flags: bit 0 alignment, 1 scan with no window, 2 calibration, 3 word
-       time-out
+       time-out, 4 search time-out
    * - prbs_errors[15:0]
      - out
      - saturating count of wrong bits in run, from the checker's lock
@@ -91,7 +99,7 @@ The ports are those of the analog top's controller side.
 
 The register file holds the settings of training and reads back every result. Reset values are the
 defaults of the model's ``Settings`` and ``Registers``. The settings of addresses 0x02 to 0x0f
-(except SLIP), BLOCK and CAL_SETTLE are taken when a training starts, so a write during training
+(except SLIP), BLOCK, CAL_SETTLE and 0x2c to 0x2f are taken when a training starts, so a write during training
 takes effect at the next one, and each reads back the value written.
 
 .. list-table::
@@ -106,14 +114,15 @@ takes effect at the next one, and each reads back the value written.
      - CONTROL
      - 
      - write 1 to bit 0 to start a training, to bit 1 to clear prbs_errors and its saturation
-       flag, to bit 2 to clear the failure flags (bits 5 to 8 of STATUS, train_fail, cal_fail and
-       CAL_FAILED), to bit 3 to clear the FIFO overflow flag
+       flag, to bit 2 to clear the failure flags (bits 5 to 8 and 15 of STATUS, train_fail, cal_fail
+       and CAL_FAILED), to bit 3 to clear the FIFO overflow flag
    * - 0x01
      - STATUS
      - 
      - bits 3:0 phase (table of section 4), 4 train_done, 5 cal_fail, 6 scan failed, 7 alignment
        failed, 8 word time-out, 9 aligned, 10 second h1 preset in use, 11 FIFO overflow, 12 levels
-       or Vref out of range (section 7), 13 prbs_errors saturated, 14 checker locked
+       or Vref out of range (section 7), 13 prbs_errors saturated, 14 checker locked, 15 search
+       time-out
    * - 0x02
      - STEP
      - 0
@@ -222,6 +231,26 @@ takes effect at the next one, and each reads back the value written.
      - FIRST_WINDOW
      - 
      - window of the first scan that found one, as WINDOW
+   * - 0x2c
+     - TAIL
+     - 0x8018
+     - bits 6:0 amplitude preset (24), bits 9:8 TAIL_STEP (0), bit 15 tail training on
+   * - 0x2d
+     - TAIL_SEARCH
+     - 0x2040
+     - bits 7:0 ADAPT, bits 15:8 COUNT, both in units of 4 kept samples (256 and 128)
+   * - 0x2e
+     - TAIL_WORDS
+     - 4096
+     - words of the last adaptation
+   * - 0x2f
+     - TAIL_TIMEOUT
+     - 64
+     - bits 7:0 search time-out in units of 256 words
+   * - 0x30
+     - TAIL_STATE
+     - 
+     - bits 6:0 amplitude code (not forced to 0), bits 10:8 pole code
 
 4. Training sequence
 ====================
@@ -256,7 +285,8 @@ waits CAL_SETTLE words instead (section 4.1). The phases and their STATUS codes 
      - dly_code 0 to 63 with the adapted codes
    * - 6
      - second adaptation
-     - SECOND_WORDS words of LMS at the new centre
+     - SECOND_WORDS words of LMS at the new centre, then phase 10 if TAIL bit 15 is set and phase
+       7 if not
    * - 7
      - align after training
      - word boundary from the pattern at the trained codes
@@ -266,6 +296,13 @@ waits CAL_SETTLE words instead (section 4.1). The phases and their STATUS codes 
    * - 9
      - failed
      - a phase failed (section 4.2), training stopped
+   * - 10
+     - pole search
+     - the tail's amplitude adapted at each pole code in turn, h1, the levels and Vref held
+       (section 7.1)
+   * - 11
+     - last adaptation
+     - TAIL_WORDS words of LMS of every tap at the chosen pole code, then phase 7
 
 The memory controller must send the pattern of register PATTERN while STATUS reads phase 3 or 7, and
 PRBS7 (x^7 + x^6 + 1) in every other phase of training. No alignment runs before the first scan,
@@ -362,8 +399,11 @@ written or a training starts.
    * - no alignment in phase 7
      - STATUS bit 7, train_fail bit 0
      - phase 9
-   * - no word within WORD_TIMEOUT clk cycles, phases 1 to 7
+   * - no word within WORD_TIMEOUT clk cycles, phases 1 to 7, 10 and 11
      - STATUS bit 8, train_fail bit 3
+     - phase 9
+   * - the pole search not done within TAIL_TIMEOUT × 256 words
+     - STATUS bit 15, train_fail bit 4
      - phase 9
 
 The windows of both scans stay readable after a failure, the first in FIRST_WINDOW and the second
@@ -433,30 +473,87 @@ of 61 to 114 ns into its decap, with an overshoot after a step up in code that r
 sample. Any 16 consecutive kept words see all 127 PRBS7 phases at their even positions, so a drop
 of up to 240 words keeps that property.
 
-A word can keep up to eight samples, and each sample's Vref rebalance depends on the ones before
-it, so a direct chain of eight updates is far too slow for one clk cycle. The update is therefore
-taken in closed form. Six pipeline stages prepare it and a seventh applies it, so a word's update
-lands seven cycles after the word:
+Only the last sample of a word that its case keeps updates the accumulators, once, with the
+update of lms.py (DR-51, DR-56). A word with no kept sample changes nothing. The LMS is a pipeline
+of three stages, so a word's update lands three cycles after the word:
 
-- h1 saturates at 0 and at the top of its field. Within one word it can reach only one of them, so
-  the saturating sum is max(h1 + S, M) below mid-range and min(h1 + S, top + M') above it, with S,
-  M and M' from the word's prefix sums (Lindley's recursion).
-- one − zero is always −u, 0 or +u, with u = 2^k LSB. After a word it is 0 if its value before
-  the word plus the word's level steps is an even multiple of u. Otherwise it is u with the sign
-  of the last kept sample's step, or its value before the word if no sample was kept. The count
-  of rebalances follows for all three starting values, and the last stage picks one.
-- one, zero and Vref then move once by the word's level steps and rebalances. The step register is
-  taken at each preset, so one − zero keeps to multiples of u.
+- stage 1 finds the word's last kept sample and registers its position, error sign and exponent,
+  the case, the word's tag (section 7.1) and its 16 decisions;
+- stage 2 forms every move as a signed power of two: h1 ± 2^(k+exp) with its limit test, and the
+  level and Vref moves for each of the three values that one − zero can hold (−u, 0 or +u, with
+  u = 2^k LSB), since one level step and at most one Vref rebalance bring it back to one of them;
+- stage 3 adds one move to each accumulator, and the difference register selects the level and
+  Vref moves.
 
-The last stage adds the three possible outcomes at once and lets the starting value of one − zero
-pick one, so it holds one 15-bit adder and a select. The result equals lms.py as long as
-neither adapted level comes within 24 steps of 0 or of 127 codes and Vref within 8 steps of its
-ends, which no lane reaches. If one does, the levels and Vref stop rather than leave the equations
-of lms.py, and STATUS bit 12 is set. The bit holds until the next training starts.
+Each accumulator's loop thus holds one add of a one-hot word and one limit test. The step
+register is taken at each preset, so one − zero keeps to multiples of u. The result equals lms.py
+as long as neither adapted level comes within 24 steps of 0 or of 127 codes and Vref within 8
+steps of its ends, which no lane reaches. If one does, the levels and Vref stop rather than leave
+the equations of lms.py, and STATUS bit 12 is set. The bit holds until the next training starts.
+apply is high once for every adapted word, whether or not it kept a sample, and a word held by
+the pole search (section 7.1) changes none of h1, the levels, Vref and the difference register
+but still counts in the case blocks.
 
 The threshold codes are saturating sums, and a sum that saturates at 0 or 255 raises no flag. In
 case 0 at ff_cold the eh sum falls below 0 for trims of about −9 or below (an offset near
 −28 mV), and the logic does not report it.
+
+7.1 Tail equaliser
+------------------
+
+The tail cancels a·x(n) at every comparator, with x(n) = d(n−2) + r·x(n−1) over the data
+decisions. Its amplitude is a 14-bit accumulator with 7 bits below tail_code, adapted by log-log
+LMS on the same kept sample as the other taps. For the sample at position p of a word, the logic
+forms x from the 15 decisions before it, d(n−2) to d(n−16), taken from this word and the adapted
+word before it, and from a table of 15 taps a pole code, c_j = round(16·r^j) at the tail
+network's poles at tt::
+
+    x = Σ c_j·(2·d_j − 1),   |x| ≤ 126
+
+Each tap is at most 16, so the sum is formed from the ones of four bit planes of the table and
+d(n−2) alone: x = 2·Σ 2^k·ones_k − Σ c_j. x is rounded to the nearest power of two, 2^q with
+q = 0 to 7 (x = 0 gives no update), and the amplitude moves by 2^(TAIL_STEP + exp + q) up when
+the error's sign agrees with x's and down when not, saturated at 0 and at 2^14 − 1.
+
+The amplitude pipeline follows the LMS's stage 1 in five stages, with a register between each
+step: the front end and the window of decisions, the four plane counts, x, Q(x), and the add.
+
+The front end runs at the LMS's stage 2, one word a cycle in word order. Every word carries the
+tag of the phase in which it entered the LMS: 0 in the first and second adaptation, 1 in the
+search and 2 in the last adaptation. Its role follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Role
+     - Words
+     - Effect
+   * - none
+     - tag 0
+     - no tail update
+   * - search
+     - tag 1 before the search is done
+     - LMS held, amplitude adapted, search counts
+   * - last
+     - tag 2, and tag 1 once the search is done
+     - LMS and amplitude adapted
+
+The search gives each pole code, from 0 to 7, ADAPT kept samples to settle the amplitude from its
+preset and COUNT more in which it counts the large errors (exponent bit set). The first search
+word sets the amplitude to its preset before its own update, and each step to the next pole code
+sets it to the preset again after the word's update. After code 7 the code with the fewest large
+errors is chosen, ties to the lower code, and the amplitude that code reached is restored. The
+count of each code is compared with the best so far as it grows, so the choice is made in the
+front end and the word after the last count already takes the chosen code. The sequence then
+enters the last adaptation, which runs TAIL_WORDS words and goes on to phase 7. The second
+adaptation, the search and the last adaptation follow each other with no restart of the LMS, so
+no word is dropped and the case blocks run on. The search has a time-out of TAIL_TIMEOUT × 256
+words, counted by the sequence, so that an error path that never fires cannot hold it.
+
+tail_code is the amplitude's top 7 bits from the first search word until the next training
+starts, and 0 before. It is 0 on every cycle with cal_en high, so that calibration never trims the
+tail into the offsets (DR-58). TAIL_STATE reads the amplitude code and pole code at any time.
 
 8. Time-outs
 ============
@@ -483,6 +580,9 @@ Every state that waits on the analog side ends within a bound and flags its fail
    * - an error-free window
      - two scans of 64 codes at the presets, one after adaptation
      - STATUS bit 6, train_fail bit 1
+   * - the end of the pole search
+     - TAIL_TIMEOUT × 256 words
+     - STATUS bit 15, train_fail bit 4
 
 9. Verification
 ===============
