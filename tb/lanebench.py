@@ -608,8 +608,9 @@ class Bench:
                 self.field("vref"))
 
     def watch_updates(self, text):
-        """Accumulators before and after each word's update, the pole after
-        the tail's front end and the amplitude after its last stage."""
+        """Accumulators before and after each word's update, which lands
+        at the end of the cycle in which apply is high, the pole after the
+        tail's front end and the amplitude after its last stage."""
         records = self.records
         if self.update_pending:
             records.lms_after_list.append(self.accumulators())
