@@ -10,7 +10,10 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
+from coeffshift.inputs import load_pulse  # noqa: E402
 from coeffshift.lms import State  # noqa: E402
+from coeffshift.pulse import Pulse  # noqa: E402
+from coeffshift.tail import load_table  # noqa: E402
 from coeffshift.tail_lms import (TAPS, TailRegisters, TailState,  # noqa: E402
                                  adapt_word_tail, quantise, update, x_value)
 
@@ -218,6 +221,41 @@ def test_dropped_words_keep_nothing():
 
 
 # ------------------------------------------------------------------------------
+# Tail cases of the logic bench
+# ------------------------------------------------------------------------------
+
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.mark.parametrize("folder, corner", [
+    ("corner_tt", "tt"), ("corner_ss_hot", "ss_hot"), ("corner_ff_cold", "ff_cold"),
+    ("tail_none", "tt"), ("tail_full", "tt"),
+])
+def test_case_tables_are_of_their_corner(folder, corner):
+    table = load_table(CASES / folder / "tail.json")
+    assert table["corner"] == corner
+    assert all(0 < a < b < 1 for a, b in zip(table["r"], table["r"][1:]))
+
+
+def test_tt_table_holds_the_poles_of_the_taps():
+    table = load_table(CASES / "corner_tt" / "tail.json")
+    assert [round(r, 4) for r in table["r"]] == [0.1096, 0.5040, 0.5771, 0.6512, 0.7417, 0.7954,
+                                                 0.8381, 0.8988]
+
+
+def test_tail_cases_at_their_design_phase():
+    none = Pulse.from_record(load_pulse(CASES / "tail_none" / "pulse.json"))
+    full = Pulse.from_record(load_pulse(CASES / "tail_full" / "pulse.json"))
+    assert none.tap(1.6e-9, 1) == pytest.approx(40e-3, abs=1e-6)
+    assert all(abs(none.tap(1.6e-9, k)) < 1e-6 for k in range(2, 12))
+    assert full.tap(1.6e-9, 2) == pytest.approx(90e-3, abs=1e-6)
+    assert full.tap(1.6e-9, 3) == pytest.approx(90e-3 * 0.1096, abs=1e-6)
+    table = load_table(CASES / "tail_full" / "tail.json")
+    assert min(90e-3 / lsb for lsb in table["lsb_v"]) > 127
+    assert none.mid == pytest.approx(full.mid, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
 # Garbled input
 # ------------------------------------------------------------------------------
 
@@ -233,6 +271,13 @@ def test_dropped_words_keep_nothing():
 def test_garbled_regressor_input_fails(pole, position, data, previous):
     with pytest.raises(ValueError):
         x_value(pole, position, data, previous)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "tail.json"
+    path.write_text('{"corner": "tt", "lsb_v": [1e-3], "r": [0.5], "pole_codes": [0]}\n')
+    with pytest.raises(Exception, match="8 entries"):
+        load_table(path)
 
 
 def test_garbled_quantiser_and_registers_fail():

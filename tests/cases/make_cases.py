@@ -5,7 +5,10 @@
 """Writes synthetic pulse, strobe and DAC files into one folder a case.
 
 At the design phase the taps are 140 mV (cursor), 40 mV (h1) and 70 mV in
-all the others, scaled with the swing.
+all the others, scaled with the swing. The tail cases add the tail bench's
+table at tt (corner_tt/tail.json): tail_none has no post-cursor from h2 on,
+and tail_full a tail a r^(k-2) whose a is beyond 127 codes of the table's
+LSB at every pole code.
 """
 
 import dataclasses
@@ -74,6 +77,28 @@ CASES = {
 }
 
 
+# Tail cases: taps from k = -2 in V, and the mid level of the synthetic case
+TAIL_POLE = 0.1096
+TAIL_AMPLITUDE = 90e-3
+TAIL_CASES = {
+    "tail_none": 1e-3 * np.array([1.0, 7.0, 202.0, 40.0]),
+    "tail_full": np.concatenate((1e-3 * np.array([1.0, 7.0, 180.0, 40.0]),
+                                 TAIL_AMPLITUDE * TAIL_POLE ** np.arange(4))),
+}
+MID = VDDQ - 0.250
+
+
+def tail_pulse_record(taps):
+    half = float(np.sum(taps))
+    return record_json(pulse_from_taps(taps, FIRST_TAP, UI, PEAK, MID + half, VDDQ, stop=14e-9))
+
+
+def tail_table(name):
+    record = json.loads((HERE / "corner_tt" / "tail.json").read_text(encoding="utf-8"))
+    record["about"] = f"tail bench at tt, from corner_tt/tail.json, for {name} by tests/cases/make_cases.py"
+    return record
+
+
 # Word-by-word vectors of the update from the presets, for the logic's bench
 VECTOR_WORDS = 1088
 PRESET = {"h1": 12, "one": 40, "zero": 40, "vref": 83}
@@ -112,6 +137,13 @@ def main():
         write(folder / "pulse.json", pulse_record(swing, v_ones))
         write(folder / "strobe.json", strobe_record())
         write(folder / "dac.json", dac_record())
+    for name, taps in TAIL_CASES.items():
+        folder = HERE / name
+        folder.mkdir(exist_ok=True)
+        write(folder / "pulse.json", tail_pulse_record(taps))
+        write(folder / "strobe.json", strobe_record())
+        write(folder / "dac.json", dac_record())
+        write(folder / "tail.json", tail_table(name))
     write(HERE / "lms_vectors.json", vectors_record(HERE / "synthetic"))
 
 
