@@ -79,3 +79,60 @@ def test_word_decisions_use_the_settling_thresholds():
     for _ in range(200):
         _, errors = model.word_decisions(y, codes, 0)
     assert [centre for _, centre, _ in errors] == [1] * 8
+
+
+# ------------------------------------------------------------------------------
+# Tail at the comparators
+# ------------------------------------------------------------------------------
+
+TABLE = {"lsb_v": [1e-3] * 8, "r": [0.5] * 7 + [0.25], "pole_codes": list(range(8))}
+DATA_LOW = {name: 200 for name in ("ep", "en", "op", "on")}
+
+
+def tail_lane(table=TABLE):
+    pulse = Pulse.from_record(pulse_from_taps(TAPS, -1, UI, 1.6e-9))
+    return LaneModel(pulse, Dac(1.8, LSB * np.arange(256)), tail=table)
+
+
+def centres(model, tail_codes, sign=1.0, words=1):
+    # every data decision is `sign` and the centre slicer sits 10 mV below y
+    # (above it for zeros), so it reads A x_t < 10 mV
+    codes = dict(DATA_LOW if sign > 0 else {name: 0 for name in DATA_LOW})
+    codes.update({"el": 0, "ec": 83, "eh": 255})
+    y = np.full(16, model.dac.volts(83) + sign * 10e-3)
+    result = []
+    for _ in range(words):
+        data, errors = model.word_decisions(y, codes, int(sign > 0), tail_codes)
+        assert data == [int(sign > 0)] * 16
+        result += [centre for _, centre, _ in errors]
+    return result
+
+
+def test_tail_cancels_a_x_t_of_the_lanes_own_decisions():
+    # x_t from two zeros before: -1, -1.5, 0.25, 1.125, 1.5625, ... towards 2,
+    # so with A = 10 mV the centre slicer reads one at bits 0 and 2 only
+    assert centres(tail_lane(), (10, 0)) == [1, 1, 0, 0, 0, 0, 0, 0]
+    # with zeros x_t runs -1, -1.75, ... towards -2 and A x_t lifts y
+    assert centres(tail_lane(), (10, 0), sign=-1.0) == [0, 1, 1, 1, 1, 1, 1, 1]
+
+
+def test_tail_amplitude_and_pole_come_from_the_table():
+    # A = 4 mV leaves every centre at one, 6 mV flips it once x_t passes 5/3
+    assert centres(tail_lane(), (4, 0), words=2) == [1] * 16
+    assert centres(tail_lane(), (6, 0), words=2) == [1] * 3 + [0] * 13
+    # A = 7 mV flips it once x_t passes 10/7: at r = 0.5 from bit 4 on, at
+    # pole code 7 (r = 0.25) never, because x_t stays below 4/3
+    table = dict(TABLE, lsb_v=[1.4e-3] * 8)
+    assert centres(tail_lane(table), (5, 0), words=2) == [1] * 2 + [0] * 14
+    assert centres(tail_lane(table), (5, 7), words=2) == [1] * 16
+
+
+def test_no_table_or_code_zero_leaves_the_decisions_alone():
+    plain = LaneModel(tail_lane().pulse, Dac(1.8, LSB * np.arange(256)))
+    assert centres(plain, (10, 0)) == [1] * 8
+    assert centres(tail_lane(), (0, 3)) == [1] * 8
+
+
+def test_tail_pole_code_outside_the_table_fails():
+    with pytest.raises(ValueError):
+        centres(tail_lane(), (10, 8))

@@ -18,11 +18,13 @@ sys.path.insert(0, str(ROOT / "model"))
 from coeffshift.inputs import StrobeRecord, load_dac, load_pulse, load_strobe  # noqa: E402
 from coeffshift.pulse import Pulse  # noqa: E402
 from coeffshift.synthetic import pulse_from_taps, record_json  # noqa: E402
+from coeffshift.tail import load_table  # noqa: E402
 from coeffshift.thresholds import Dac  # noqa: E402
 from coeffshift.training import (Settings, TrainingError, error_free_window,  # noqa: E402
                                  train)
 
 SYNTHETIC = ROOT / "tests" / "cases" / "synthetic"
+CORNER_TT = ROOT / "tests" / "cases" / "corner_tt"
 SHORT = Settings(first_words=2048, second_words=2048)
 LINE = re.compile(r"^[a-z0-9_]+ = -?[0-9]+(\.[0-9]+)?$")
 
@@ -250,3 +252,82 @@ def test_garbled_comparator_file_exits_non_zero(tmp_path):
     result = run_files(tmp_path, SYNTHETIC / "pulse.json", SYNTHETIC / "strobe.json",
                        SYNTHETIC / "dac.json", "--comparator", comparator)
     assert result.returncode == 2
+
+
+# ------------------------------------------------------------------------------
+# Training with the tail
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def tail_training():
+    pulse, strobe, dac = inputs(CORNER_TT)
+    table = load_table(CORNER_TT / "tail.json")
+    return pulse, table, train(pulse, strobe, dac, tail=table)
+
+
+def test_tail_sequence_runs_on_from_the_second_adaptation(tail_training):
+    _, _, result = tail_training
+    trace = result.trace
+    settings = Settings()
+    assert len(trace.amp) == len(trace.pole) == len(trace.h1)
+    assert trace.search == settings.first_words + settings.second_words
+    assert 8 * 384 <= trace.last - trace.search < settings.tail.timeout_words
+    assert len(trace.h1) - trace.last == settings.tail.words
+
+    # the tail waits at its preset, and the LMS is held through the search
+    assert set(trace.amp[:trace.search]) == {24 << 7}
+    for name in ("h1", "one", "zero", "vref"):
+        values = getattr(trace, name)
+        assert set(values[trace.search - 1:trace.last]) == {values[trace.search - 1]}
+        assert len(set(values[trace.last:])) > 1 or name == "vref"
+
+    # every pole code in turn, each from the preset, then the chosen one
+    poles = trace.pole[trace.search:trace.last]
+    assert [p for i, p in enumerate(poles) if i == 0 or p != poles[i - 1]][:8] == list(range(8))
+    assert set(trace.pole[trace.last:]) == {result.pole_code}
+
+
+def test_tail_amplitude_follows_the_post_cursors(tail_training):
+    # at tt the pulse's taps from h2 on fit 21.7 mV at the chosen pole; a
+    # wrong sign would drive the code to 0 and a factor of 2 miss by half
+    pulse, table, result = tail_training
+    amplitude = result.tail_code * table["lsb_v"][result.pole_code]
+    fit = [pulse.tap(result.tau, k) for k in range(2, 5)]
+    assert fit[0] > 0.015
+    assert 0.7 * fit[0] < amplitude < 1.3 * fit[0]
+
+
+def test_tail_none_trains_the_tail_to_nothing():
+    folder = ROOT / "tests" / "cases" / "tail_none"
+    pulse, strobe, dac = inputs(folder)
+    result = train(pulse, strobe, dac, tail=load_table(folder / "tail.json"))
+    assert result.tail_code <= 2
+
+
+def test_command_trains_and_prints_the_tail(tmp_path):
+    process = run_files(tmp_path, CORNER_TT / "pulse.json", CORNER_TT / "strobe.json",
+                        CORNER_TT / "dac.json", "--tail", CORNER_TT / "tail.json",
+                        "--trace", tmp_path / "trace.json")
+    assert process.returncode == 0, process.stderr
+    assert "tail weight g_t = 1 (stand-in)" in process.stderr
+    figures = figures_of(process)
+    for name in ("model_tail_code", "model_pole_code", "model_tail_mv", "model_vmargin_tail_mv",
+                 "model_vmargin_mv", "model_h1_settle_words", "model_h1_error_lsb"):
+        assert name in figures
+    assert figures["model_vmargin_tail_mv"] > figures["model_vmargin_mv"] + 10.0
+    trace = json.loads((tmp_path / "trace.json").read_text())
+    assert len(trace["tail_code"]) == len(trace["h1_lsb"]) == len(trace["pole_code"])
+    assert trace["tail_code"][-1] == pytest.approx(figures["model_tail_code"], abs=1.0)
+
+
+def test_garbled_tail_table_exits_non_zero(tmp_path):
+    record = json.loads((CORNER_TT / "tail.json").read_text())
+    record["r"][3] = 1.5
+    garbled = tmp_path / "tail.json"
+    garbled.write_text(json.dumps(record))
+    process = run_files(tmp_path, CORNER_TT / "pulse.json", CORNER_TT / "strobe.json",
+                        CORNER_TT / "dac.json", "--tail", garbled)
+    assert process.returncode == 2 and "tail.json" in process.stderr
+    process = run_files(tmp_path, CORNER_TT / "pulse.json", CORNER_TT / "strobe.json",
+                        CORNER_TT / "dac.json", "--tail", tmp_path / "absent.json")
+    assert process.returncode == 2

@@ -14,9 +14,11 @@ import numpy as np
 
 from . import eye
 from .aperture import decision_margin
-from .lane import LaneModel
+from .lane import TAIL_WEIGHT, LaneModel
 from .measure import inner_vertical_margin
 from .prbs import prbs7
+from .pulse import TailedPulse
+from .tail import TAPS as KERNEL_TAPS, amplitude_at
 from .training import final_error, h1_error_lsb, settle_words
 
 # The lane bench's sequence: warm-up, compared bits, drain
@@ -76,6 +78,7 @@ def evaluate(result, pulse, strobe, dac, offsets_v=None, bits=None, warmup=WARMU
 
     model_vmargin_mv is taken on the comparators' inputs when `comparator`
     is given, and model_vmargin_input_mv always on the undisturbed input.
+    A result with a trained tail adds the same margins with the tail applied.
     """
     lane = LaneModel(pulse, dac, offsets_v)
     codes = result.codes
@@ -138,7 +141,43 @@ def evaluate(result, pulse, strobe, dac, offsets_v=None, bits=None, warmup=WARMU
         "model_sum_rule_error_mv": pulse.sum_rule_error() * 1e3,
         "model_cal_failures": len(result.failed),
     }
+    if result.tail_code is not None:
+        values.update(tail_figures(result, pulse, bits, warmup, compared, comparator,
+                                   thr_one, thr_zero))
     pattern, peak_scan = margin_scan(pulse, strobe, thr_one, thr_zero)
     scan = {"pattern": pattern, "peak_distortion": peak_scan}
     return Figures(values, budget, {"after_one_v": thr_one, "after_zero_v": thr_zero}, scan)
+
+
+def tail_amplitude(result):
+    """(A in V, r) of the trained codes from the tail table."""
+    table = result.tail_table
+    if table is None:
+        raise ValueError("a trained tail code without a tail table")
+    pole = result.pole_code
+    if not 0 <= pole < len(table["r"]):
+        raise ValueError(f"trained pole code {pole} is not in the tail table")
+    return result.tail_code * table["lsb_v"][pole] * TAIL_WEIGHT, table["r"][pole]
+
+
+def tail_figures(result, pulse, bits, warmup, compared, comparator, thr_one, thr_zero):
+    """Tail codes, amplitude and the margins with the trained tail applied:
+    every tap from h2 on less A r^(k-2)."""
+    amplitude, r = tail_amplitude(result)
+    tailed = TailedPulse.of(pulse, result.tau, amplitude, r)
+    vmargin = sequence_margin(tailed, bits, result.instant, thr_one, thr_zero, warmup, compared)
+    seen = vmargin if comparator is None else sequence_margin(
+        tailed, bits, result.instant, thr_one, thr_zero, warmup, compared, comparator)
+    peak = float(eye.peak_distortion_margin(tailed, result.tau, thr_one, thr_zero)[0])
+    kernel = [pulse.tap(result.tau, k) for k in range(1, KERNEL_TAPS + 1)]
+    return {
+        "model_tail_code": result.tail_code,
+        "model_pole_code": result.pole_code,
+        "model_tail_pole": r,
+        "model_tail_mv": amplitude * 1e3,
+        "model_tail_fit_mv": amplitude_at(kernel, r) * 1e3,
+        "model_vmargin_tail_mv": seen * 1e3,
+        "model_vmargin_input_tail_mv": vmargin * 1e3,
+        "model_vmargin_pd_tail_mv": peak * 1e3,
+    }
 

@@ -13,6 +13,12 @@ code step: a main time constant, and an overshoot that recovers with a
 slower time constant of its own, different for steps up and down in code.
 They are tracked bit by bit, so that a code change reaches the decisions
 as it reaches the comparators.
+
+With a tail table (the tail bench's tail.json), every comparator compares
+y(n) - A x_t(n) with its threshold, where x_t(n) = d(n-2) + r x_t(n-1) runs
+on the lane's own data decisions as +1 and -1, r is the table's pole of the
+pole code in force and A = tail_code LSB_t g_t. The comparators have no
+tail input yet, so g_t, the tail's weight at the comparator, is 1.
 """
 
 import numpy as np
@@ -22,9 +28,13 @@ from .prbs import PERIOD, prbs7
 
 PATTERN = prbs7(PERIOD)
 
+# Tail weight at the comparators: a stand-in until they have a tail input
+TAIL_WEIGHT = 1.0
+TAIL_WEIGHT_NOTE = "tail weight g_t = 1 (stand-in)"
+
 
 class LaneModel:
-    def __init__(self, pulse, dac, offsets_v=None, noise_v=0.0, seed=1):
+    def __init__(self, pulse, dac, offsets_v=None, noise_v=0.0, seed=1, tail=None):
         self.pulse = pulse
         self.dac = dac
         self.offsets = {name: 0.0 for name in SLICERS}
@@ -33,6 +43,38 @@ class LaneModel:
         self.random = np.random.default_rng(seed)
         self.nodes = {}
         self.decay = {}
+        self.tail = tail
+        self.restart_tail()
+
+    # --------------------------------------------------------------------------
+    # Tail
+    # --------------------------------------------------------------------------
+
+    def restart_tail(self):
+        """x_t at rest, with the two decisions before it taken as zeros."""
+        self.tail_x = 0.0
+        self.tail_decisions = [-1.0, -1.0]
+
+    def tail_weight(self, tail_codes):
+        """(A in V, r) of (tail_code, pole_code), or None with no table."""
+        if self.tail is None:
+            return None
+        code, pole = tail_codes if tail_codes is not None else (0, 0)
+        if not 0 <= pole < len(self.tail["r"]):
+            raise ValueError(f"pole code {pole} is not in the tail table")
+        return code * self.tail["lsb_v"][pole] * TAIL_WEIGHT, self.tail["r"][pole]
+
+    def tail_level(self, weight):
+        """A x_t(n) of the next bit, which d(n-2) and x_t(n-1) give."""
+        if weight is None:
+            return 0.0
+        amplitude, r = weight
+        self.tail_x = self.tail_decisions[0] + r * self.tail_x
+        return amplitude * self.tail_x
+
+    def tail_decided(self, weight, bit):
+        if weight is not None:
+            self.tail_decisions = [self.tail_decisions[1], 1.0 if bit else -1.0]
 
     def threshold(self, name, code):
         """Input level at which slicer `name` flips once `code` has settled."""
@@ -108,17 +150,21 @@ class LaneModel:
             levels[name] = np.array([value + offset for value in level])
         return levels
 
-    def word_decisions(self, y, codes, previous):
+    def word_decisions(self, y, codes, previous, tail_codes=None):
         """DFE and error decisions of one word whose codes settle as it runs.
 
-        y holds the word's bits, even first. Returns (data, errors), the
-        errors a (low, centre, high) triplet for each even bit.
+        y holds the word's bits, even first, and tail_codes the (tail_code,
+        pole_code) in force. Returns (data, errors), the errors a (low,
+        centre, high) triplet for each even bit.
         """
         y = self.noisy(np.asarray(y))
         levels = self.thresholds(codes, y.size)
+        weight = self.tail_weight(tail_codes)
         data = []
         errors = []
         for index, sample in enumerate(y.tolist()):
+            if weight is not None:
+                sample -= self.tail_level(weight)
             if index % 2 == 0:
                 level = levels["ep" if previous else "en"][index]
                 errors.append((int(sample > levels["el"][index]),
@@ -127,6 +173,7 @@ class LaneModel:
             else:
                 level = levels["op" if previous else "on"][index]
             previous = int(sample > level)
+            self.tail_decided(weight, previous)
             data.append(previous)
         return data, errors
 
@@ -139,7 +186,7 @@ class LaneModel:
             return y
         return y + self.random.normal(0.0, self.noise_v, np.shape(y))
 
-    def data_decisions(self, y, codes, previous, first_even=True):
+    def data_decisions(self, y, codes, previous, first_even=True, tail_codes=None):
         """DFE decisions for consecutive bits, alternating even and odd halves."""
         levels = {
             (True, True): self.threshold("ep", codes["ep"]),
@@ -147,18 +194,28 @@ class LaneModel:
             (False, True): self.threshold("op", codes["op"]),
             (False, False): self.threshold("on", codes["on"]),
         }
+        weight = self.tail_weight(tail_codes)
         decisions = []
         even = first_even
         for sample in self.noisy(np.asarray(y)).tolist():
+            if weight is not None:
+                sample -= self.tail_level(weight)
             previous = int(sample > levels[(even, bool(previous))])
+            self.tail_decided(weight, previous)
             decisions.append(previous)
             even = not even
         return decisions
 
-    def error_decisions(self, y, codes):
-        """(low, centre, high) of the three error slicers for each sample."""
+    def error_decisions(self, y, codes, tail_v=None):
+        """(low, centre, high) of the three error slicers for each sample.
+
+        tail_v, A x_t of each sample from the data decisions, is taken off y.
+        """
         low = self.threshold("el", codes["el"])
         centre = self.threshold("ec", codes["ec"])
         high = self.threshold("eh", codes["eh"])
+        y = self.noisy(np.asarray(y))
+        if tail_v is not None:
+            y = y - np.asarray(tail_v)
         return [(int(sample > low), int(sample > centre), int(sample > high))
-                for sample in self.noisy(np.asarray(y)).tolist()]
+                for sample in y.tolist()]

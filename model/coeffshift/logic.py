@@ -22,8 +22,12 @@ from .training import Result, Scan, Trace, TrainingError, instant
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 
 
-def run(pulse_path, strobe_path, dac_path, strobe, offsets_v, build_dir):
-    """Runs the RTL training and returns its result record."""
+def run(pulse_path, strobe_path, dac_path, strobe, offsets_v, build_dir, tail_path=None):
+    """Runs the RTL training and returns its result record.
+
+    With tail_path, the tail bench's tail.json, the bench trains the tail
+    too and predicts every decision with it.
+    """
     sys.path.insert(0, str(ROOT / "tb"))
     from simulate import simulate
 
@@ -40,6 +44,8 @@ def run(pulse_path, strobe_path, dac_path, strobe, offsets_v, build_dir):
         "offsets_v": offsets_v or {},
         "result": str(result_path),
     }
+    if tail_path is not None:
+        request["tail"] = str(pathlib.Path(tail_path).resolve())
     try:
         tests, failed = simulate("test_train", build_dir, {"COEFFSHIFT_TRAIN": json.dumps(request)})
     except Exception as error:
@@ -50,8 +56,13 @@ def run(pulse_path, strobe_path, dac_path, strobe, offsets_v, build_dir):
         return json.load(handle)
 
 
-def result(record, pulse, strobe, settings):
-    """training.Result from the logic's record."""
+def result(record, pulse, strobe, settings, tail=None):
+    """training.Result from the logic's record.
+
+    With `tail`, the table the logic trained on, the record must hold the
+    trained tail_code and pole_code, and each trace entry may carry the
+    tail's accumulator and pole code after h1, one, zero and vref.
+    """
     status = record["status"]
     if not status["train_done"]:
         raise TrainingError(f"the logic ended training without train_done: {status}")
@@ -59,12 +70,20 @@ def result(record, pulse, strobe, settings):
     state = State(h1, one, zero, vref, settings.registers)
 
     trace = Trace()
-    for h1_value, one_value, zero_value, vref_value in record["trace"]:
+    for entry in record["trace"]:
+        if len(entry) not in (4, 6):
+            raise TrainingError(f"a trace entry of the logic holds {len(entry)} values")
+        h1_value, one_value, zero_value, vref_value = entry[:4]
         trace.h1.append(h1_value)
         trace.one.append(one_value)
         trace.zero.append(zero_value)
         trace.vref.append(vref_value)
         trace.kept.append(0)
+        if len(entry) == 6:
+            trace.amp.append(entry[4])
+            trace.pole.append(entry[5])
+    trace.search = record.get("search_start")
+    trace.last = record.get("last_start")
 
     code = record["dly_code"]
     when = instant(strobe, code)
@@ -75,5 +94,12 @@ def result(record, pulse, strobe, settings):
                   (2 * first[0] + first[1] - 1) // 2),
              Scan(np.zeros(0, dtype=int), window, code)]
     codes = {name: record["codes"][name] for name in SLICERS}
-    return Result(state, record["trims"], record["cal_failed"], code, when, shift, tau, scans,
-                  trace, record["first_words"], record["h1_preset"], codes)
+    trained = Result(state, record["trims"], record["cal_failed"], code, when, shift, tau, scans,
+                     trace, record["first_words"], record["h1_preset"], codes)
+    if tail is not None:
+        if "tail_code" not in record or "pole_code" not in record:
+            raise TrainingError("the logic's record holds no tail_code and pole_code")
+        trained.tail_code = int(record["tail_code"])
+        trained.pole_code = int(record["pole_code"])
+        trained.tail_table = tail
+    return trained

@@ -7,7 +7,7 @@ A bit sequence b_k in {-1, +1} gives y(t) = mid + sum_k b_k p(t - k UI), with
 p(t) = (v_lone_one(t) - v_zeros) / 2 and mid = (v_ones + v_zeros) / 2.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 
 import numpy as np
 
@@ -161,3 +161,27 @@ class Pulse:
                 symbol = symbols[min(max(index, 0), count - 1)]
             y += symbol * self.at(times - index * self.ui)
         return y
+
+
+@dataclass(frozen=True)
+class TailedPulse(Pulse):
+    """A pulse whose taps from h2 on lose a r^(k-2), as the tail cancels them.
+
+    The tail's level is held over each bit, so the cancellation is a
+    staircase: bit k after the cursor, counted from the sampling phase
+    `tail_phase`, loses a r^(k-2) at every phase within half a UI of it.
+    """
+
+    tail_phase: float = 0.0
+    tail_amplitude: float = 0.0
+    tail_pole: float = 0.0
+
+    @classmethod
+    def of(cls, pulse, phase, amplitude, r):
+        values = {item.name: getattr(pulse, item.name) for item in fields(Pulse)}
+        return cls(**values, tail_phase=phase, tail_amplitude=amplitude, tail_pole=r)
+
+    def at(self, t):
+        k = np.rint((np.asarray(t, dtype=float) - self.tail_phase) / self.ui)
+        tail = np.where(k >= 2, self.tail_amplitude * self.tail_pole ** np.maximum(k - 2, 0), 0.0)
+        return super().at(t) - tail

@@ -283,9 +283,18 @@ def load_table(path):
             record = json.load(handle)
     except (OSError, json.JSONDecodeError, UnicodeDecodeError) as error:
         raise MeasurementError(f"{path}: {error}") from error
+    if not isinstance(record, dict):
+        raise MeasurementError(f"{path}: not a JSON object")
     for key in ("lsb_v", "r", "pole_codes"):
-        if key not in record or len(record[key]) != POLE_CODES:
+        if not isinstance(record.get(key), list) or len(record[key]) != POLE_CODES:
             raise MeasurementError(f"{path}: no {key} of {POLE_CODES} entries")
+    if record["pole_codes"] != list(range(POLE_CODES)):
+        raise MeasurementError(f"{path}: pole_codes must be 0..{POLE_CODES - 1} in order")
+    for key, low, high in (("lsb_v", 0.0, 0.01), ("r", 0.0, 1.0)):
+        for value in record[key]:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not low < value < high:
+                raise MeasurementError(f"{path}: {key} holds {value!r}, outside {low} to {high}")
     return record
 
 

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # train.py : training on the model, codes and figures out
 # ------------------------------------------------------------------------------
-"""python3 -m coeffshift.train --pulse P --strobe S --dac D --out codes.json [--logic]
+"""python3 -m coeffshift.train --pulse P --strobe S --dac D --out codes.json [--tail T] [--logic]
 
 Prints "name = number" figures on stdout and everything else on stderr.
 Exits 2 on a missing or garbled input and 3 when training fails.
@@ -18,12 +18,15 @@ from .aperture import load_comparators
 from .budget import COMPARED_BITS, WARMUP_BITS, evaluate
 from .inputs import InputError, load_dac, load_pulse, load_slicers, load_strobe
 from .measure import MeasurementError, read_bits
+from .lane import TAIL_WEIGHT_NOTE
 from .pulse import Pulse
+from .tail import load_table
 from .thresholds import Dac
 from .training import Settings, TrainingError, train
 
 INTEGER_FIGURES = ("model_dly_code", "model_window_codes", "model_h1_code",
-                   "model_h1_settle_words", "model_vref_code", "model_cal_failures")
+                   "model_h1_settle_words", "model_vref_code", "model_cal_failures",
+                   "model_tail_code", "model_pole_code")
 
 
 def parse(argv):
@@ -32,6 +35,7 @@ def parse(argv):
     parser.add_argument("--strobe", required=True, help="strobe.json of the strobe-path run")
     parser.add_argument("--dac", required=True, help="dac.json of the DAC run")
     parser.add_argument("--out", required=True, help="codes.json to write")
+    parser.add_argument("--tail", help="tail.json of the tail table: train the tail too")
     parser.add_argument("--slicers", help="slicers.json: offset_mv per slicer, noise_mv")
     parser.add_argument("--aperture-ps", type=float, help="aperture offset, overrides strobe.json")
     parser.add_argument("--comparator",
@@ -66,7 +70,8 @@ def load(args):
         offsets = {name: value * 1e-3 for name, value in slicers.offset_mv.items()}
         slicer_noise = slicers.noise_mv * 1e-3
     bits = read_bits(args.bits) if args.bits else None
-    return pulse, strobe, dac, offsets, slicer_noise, bits
+    tail = load_table(args.tail) if args.tail else None
+    return pulse, strobe, dac, offsets, slicer_noise, bits, tail
 
 
 def codes_record(result, figures):
@@ -96,10 +101,10 @@ def codes_record(result, figures):
     return record
 
 
-def trace_record(result, pulse, dac):
+def trace_record(result, pulse, dac, settings):
     fraction = 1 << result.state.registers.fraction_bits
     trace = result.trace
-    return {
+    record = {
         "first_words": result.first_words,
         "h1_lsb": (np.array(trace.h1) / fraction).tolist(),
         "dlev_mv": ((np.array(trace.one) + np.array(trace.zero)) / (2 * fraction)
@@ -107,19 +112,33 @@ def trace_record(result, pulse, dac):
         "vref_code": (np.array(trace.vref) / fraction).tolist(),
         "h1_target_lsb": pulse.tap(result.tau, 1) / dac.lsb,
     }
+    if result.tail_table is not None and trace.amp:
+        if len(trace.amp) != len(trace.h1):
+            raise ValueError(f"{len(trace.amp)} tail entries in a trace of {len(trace.h1)} words")
+        lsb = np.array(result.tail_table["lsb_v"])
+        code = np.array(trace.amp) / (1 << settings.tail.fraction_bits)
+        record.update({
+            "tail_code": code.tolist(),
+            "pole_code": list(trace.pole),
+            "tail_mv": (code * lsb[np.array(trace.pole)] * 1e3).tolist(),
+            "tail_weight": TAIL_WEIGHT_NOTE,
+            "search_start": trace.search,
+            "last_start": trace.last,
+        })
+    return record
 
 
 def main(argv=None):
     args = parse(argv)
     try:
-        pulse, strobe, dac, offsets, slicer_noise, bits = load(args)
+        pulse, strobe, dac, offsets, slicer_noise, bits, tail = load(args)
         settings = Settings()
         if args.logic:
             record = logic.run(args.pulse, args.strobe, args.dac, strobe, offsets,
-                               args.logic_build)
-            result = logic.result(record, pulse, strobe, settings)
+                               args.logic_build, args.tail)
+            result = logic.result(record, pulse, strobe, settings, tail)
         else:
-            result = train(pulse, strobe, dac, offsets, settings)
+            result = train(pulse, strobe, dac, offsets, settings, tail=tail)
         noise = float(np.hypot(args.noise_mv * 1e-3, slicer_noise))
         comparator = load_comparators(args.comparator) if args.comparator else None
         figures = evaluate(result, pulse, strobe, dac, offsets, bits, args.warmup, args.compared,
@@ -137,8 +156,8 @@ def main(argv=None):
             handle.write("\n")
         if args.trace:
             with open(args.trace, "w", encoding="utf-8") as handle:
-                json.dump(trace_record(result, pulse, dac), handle)
-    except OSError as error:
+                json.dump(trace_record(result, pulse, dac, settings), handle)
+    except (OSError, ValueError) as error:
         print(f"coeffshift.train: {error}", file=sys.stderr)
         return 2
 
@@ -149,6 +168,10 @@ def main(argv=None):
           f"{figures.values['model_jitter_ps']:.1f} ps rms jitter", file=sys.stderr)
     if result.failed:
         print(f"calibration failed on {', '.join(result.failed)}", file=sys.stderr)
+    if result.tail_code is not None:
+        print(f"{TAIL_WEIGHT_NOTE}: model_tail_mv is tail_code x LSB_t of the pole code, and "
+              "the margins with the tail take every tap from h2 on less A r^(k-2)",
+              file=sys.stderr)
 
     if args.logic:
         print("trained_by_logic = 1")

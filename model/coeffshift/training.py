@@ -4,8 +4,10 @@
 """The logic's training sequence run on predicted decisions.
 
 Calibration, a strobe scan with h1 at its preset, adaptation, a second scan
-and adaptation again. Word counts of the learning curve run on across both
-adaptations.
+and adaptation again. With a tail table the second adaptation runs on into
+the pole search, in which h1, the levels and Vref are held, and the last
+adaptation of every tap, with no restart between them. Word counts of the
+learning curve run on across every adaptation.
 """
 
 from collections import deque
@@ -16,6 +18,7 @@ import numpy as np
 from .lane import PATTERN, LaneModel
 from .lms import Registers, State, adapt_word, case_of
 from .prbs import PERIOD, self_check_errors
+from .tail_lms import ADAPT_TAG, LAST_TAG, SEARCH_TAG, TailRegisters, TailState, adapt_word_tail
 from .thresholds import calibrate
 
 WORD_BITS = 16
@@ -38,6 +41,7 @@ class Settings:
     case_latency_words: int = 7
     settle_lsb: float = 2.0
     registers: Registers = field(default_factory=Registers)
+    tail: TailRegisters = field(default_factory=TailRegisters)
 
 
 @dataclass
@@ -49,20 +53,32 @@ class Scan:
 
 @dataclass
 class Trace:
-    """Accumulators after each word, in accumulator units, and the samples it kept."""
+    """Accumulators after each word, in accumulator units, and the samples it kept.
+
+    With the tail, amp and pole hold the tail's accumulator and pole code
+    after each word, and search and last the first word of the pole search
+    and of the last adaptation.
+    """
 
     h1: list = field(default_factory=list)
     one: list = field(default_factory=list)
     zero: list = field(default_factory=list)
     vref: list = field(default_factory=list)
     kept: list = field(default_factory=list)
+    amp: list = field(default_factory=list)
+    pole: list = field(default_factory=list)
+    search: int = None
+    last: int = None
 
-    def record(self, state, kept):
+    def record(self, state, kept, tail=None):
         self.h1.append(state.h1)
         self.one.append(state.one)
         self.zero.append(state.zero)
         self.vref.append(state.vref)
         self.kept.append(kept)
+        if tail is not None:
+            self.amp.append(tail.amp)
+            self.pole.append(tail.pole)
 
 
 # ------------------------------------------------------------------------------
@@ -109,7 +125,8 @@ def scan(lane, strobe, codes, settings):
 # Adaptation
 # ------------------------------------------------------------------------------
 
-def adapt(lane, tau, state, trims, words, settings, trace, position=0, log=None):
+def adapt(lane, tau, state, trims, words, settings, trace, position=0, log=None, tail=None,
+          search=False):
     """Runs `words` words of PRBS7 through the lane and the update.
 
     As in the logic, a word's update reaches the codes of the word
@@ -118,28 +135,65 @@ def adapt(lane, tau, state, trims, words, settings, trace, position=0, log=None)
     the first codes, as after a scan. Returns the PRBS7 position after the
     last word. `log`, a list, gets every word's decisions and the
     accumulators after it.
+
+    With `tail` (a TailState) every word goes through the tail's front and
+    back end, and the tail code and pole code in force reach the lane with
+    the threshold codes. With `search` the words run on into the pole
+    search, until it is done or times out, and then the last adaptation.
     """
     registers = state.registers
     y = lane.pattern_samples(tau)
-    history = deque([state.copy()] * (settings.latency_words + 1))
+
+    def in_force():
+        return state.copy(), (tail.tail_code, tail.pole) if tail is not None else None
+
+    history = deque([in_force()] * (settings.latency_words + 1))
     lane.nodes = {}
+    lane.restart_tail()
     previous = 0
-    for word in range(words):
-        code_case = case_of(max(word - settings.case_latency_words, 0), registers)[0]
-        codes = history.popleft().codes(code_case, trims)
-        index = (position + np.arange(WORD_BITS)) % PERIOD
-        position = (position + WORD_BITS) % PERIOD
-        data, errors = lane.word_decisions(y[index], codes, previous)
-        case, word_in_block = case_of(word, registers)
-        kept = adapt_word(state, case, word_in_block, data, errors, previous)
-        if log is not None:
-            log.append({"case": case, "word_in_block": word_in_block,
-                        "previous_odd": previous, "data": "".join(map(str, data)),
-                        "errors": ["".join(map(str, triplet)) for triplet in errors],
-                        "after": [state.h1, state.one, state.zero, state.vref]})
-        previous = int(data[-1])
-        trace.record(state, kept)
-        history.append(state.copy())
+    previous_data = [0] * WORD_BITS
+    phases = [(ADAPT_TAG, words)]
+    if search:
+        phases += [(SEARCH_TAG, None), (LAST_TAG, tail.registers.words)]
+
+    word = 0
+    for tag, count in phases:
+        if tag == SEARCH_TAG:
+            trace.search = len(trace.h1)
+        elif tag == LAST_TAG:
+            trace.last = len(trace.h1)
+        limit = count if count is not None else tail.registers.timeout_words
+        for _ in range(limit):
+            code_case = case_of(max(word - settings.case_latency_words, 0), registers)[0]
+            code_state, tail_codes = history.popleft()
+            codes = code_state.codes(code_case, trims)
+            index = (position + np.arange(WORD_BITS)) % PERIOD
+            position = (position + WORD_BITS) % PERIOD
+            data, errors = lane.word_decisions(y[index], codes, previous, tail_codes)
+            case, word_in_block = case_of(word, registers)
+            if tail is None:
+                kept = adapt_word(state, case, word_in_block, data, errors, previous)
+            else:
+                kept = adapt_word_tail(state, tail, tag, case, word_in_block, data, errors,
+                                       previous, previous_data)
+            if log is not None:
+                entry = {"case": case, "word_in_block": word_in_block,
+                         "previous_odd": previous, "data": "".join(map(str, data)),
+                         "errors": ["".join(map(str, triplet)) for triplet in errors],
+                         "after": [state.h1, state.one, state.zero, state.vref]}
+                if tail is not None:
+                    entry.update({"tag": tag, "amp": tail.amp, "pole": tail.pole})
+                log.append(entry)
+            previous = int(data[-1])
+            previous_data = data
+            trace.record(state, kept, tail)
+            history.append(in_force())
+            word += 1
+            if tag == SEARCH_TAG and tail.done:
+                break
+        else:
+            if tag == SEARCH_TAG:
+                raise TrainingError(f"the pole search timed out after {limit} words")
     return position
 
 
@@ -161,12 +215,21 @@ class Result:
     first_words: int
     h1_preset: int
     codes: dict
+    tail_code: int = None
+    pole_code: int = None
+    tail_table: dict = None
 
 
-def train(pulse, strobe, dac, offsets_v=None, settings=None, noise_v=0.0, seed=1):
-    """Calibration, scan, adaptation, scan, adaptation, as the logic runs them."""
+def train(pulse, strobe, dac, offsets_v=None, settings=None, noise_v=0.0, seed=1, tail=None):
+    """Calibration, scan, adaptation, scan, adaptation, as the logic runs them.
+
+    With `tail`, the tail bench's table, the second adaptation runs on into
+    the pole search and the last adaptation. The tail code is 0 through
+    calibration and both scans.
+    """
     settings = settings or Settings()
-    lane = LaneModel(pulse, dac, offsets_v, noise_v, seed)
+    lane = LaneModel(pulse, dac, offsets_v, noise_v, seed, tail)
+    tail_state = TailState.preset(settings.tail) if tail is not None else None
     trims, failed = calibrate(dac, settings.vref_preset, lane.offsets, settings.trim_limit)
 
     scans = []
@@ -182,7 +245,8 @@ def train(pulse, strobe, dac, offsets_v=None, settings=None, noise_v=0.0, seed=1
 
     trace = Trace()
     _, tau = pulse.cursor(instant(strobe, first.centre))
-    position = adapt(lane, tau, state, trims, settings.first_words, settings, trace)
+    position = adapt(lane, tau, state, trims, settings.first_words, settings, trace,
+                     tail=tail_state)
 
     second = scan(lane, strobe, state.codes(0, trims), settings)
     scans.append(second)
@@ -190,10 +254,15 @@ def train(pulse, strobe, dac, offsets_v=None, settings=None, noise_v=0.0, seed=1
         raise TrainingError("no error-free window after the first adaptation")
     code = second.centre
     shift, tau = pulse.cursor(instant(strobe, code))
-    adapt(lane, tau, state, trims, settings.second_words, settings, trace, position)
+    adapt(lane, tau, state, trims, settings.second_words, settings, trace, position,
+          tail=tail_state, search=tail is not None)
 
-    return Result(state, trims, failed, code, instant(strobe, code), shift, tau, scans, trace,
-                  settings.first_words, preset, state.codes(0, trims))
+    result = Result(state, trims, failed, code, instant(strobe, code), shift, tau, scans, trace,
+                    settings.first_words, preset, state.codes(0, trims))
+    if tail is not None:
+        result.tail_code, result.pole_code = tail_state.tail_code, tail_state.pole
+        result.tail_table = tail
+    return result
 
 
 # ------------------------------------------------------------------------------
