@@ -29,6 +29,31 @@ proc blocks::pulse {} {
 }
 
 # ------------------------------------------------------------------------------
+# Tail table at this corner
+# ------------------------------------------------------------------------------
+
+# The tail network's response at every pole code, as the tail bench measures
+# it (bench_tail.tcl), and the table of LSB_t and r that the model reads.
+# The levels' operating-point sweep is the tail bench's alone.
+proc blocks::tail_table {} {
+    bench::write_params {}
+    set bits [tail::bits]
+    bench::write_file tail_bits.txt "[join $bits {}]\n"
+    tail::stimulus $bits
+
+    set lsb {}
+    set poles {}
+    for {set pole 0} {$pole < 8} {incr pole} {
+        set figures [tail::response $pole $bits]
+        lappend poles [expr {([dict get $figures r_even] + [dict get $figures r_odd]) / 2.0}]
+        set a [expr {([dict get $figures a_even_mv] + [dict get $figures a_odd_mv]) / 2.0}]
+        lappend lsb [expr {$a / $tail::tail_code / 1000.0}]
+    }
+    bench::python -m coeffshift.tail table --corner [bench::env SIGNOFF_CORNER] \
+        --vddq [bench::vddq] --lsb {*}$lsb --r {*}$poles --out tail.json
+}
+
+# ------------------------------------------------------------------------------
 # Model training at this corner
 # ------------------------------------------------------------------------------
 
@@ -45,12 +70,21 @@ proc blocks::train {args} {
     return [bench::values $output]
 }
 
-# With -noise first, the slicer noise and the clock jitter are measured at
-# this corner (noise.tcl) and the model's estimates use them. Otherwise the
-# model keeps its default noise and jitter.
+# With -noise, the slicer noise and the clock jitter are measured at this
+# corner (noise.tcl) and the model's estimates use them. Otherwise the model
+# keeps its default noise and jitter. With -tail, the tail table is made at
+# this corner and the training trains the tail too; without it the tail
+# stays off, as the transistor lane has no tail at its comparators yet.
+# Both options come before the training's own arguments.
 proc blocks::run {args} {
-    set measure [expr {[lindex $args 0] eq "-noise"}]
-    if {$measure} {
+    set measure 0
+    set with_tail 0
+    while {[lindex $args 0] in {-noise -tail}} {
+        if {[lindex $args 0] eq "-noise"} {
+            set measure 1
+        } else {
+            set with_tail 1
+        }
         set args [lrange $args 1 end]
     }
     set figures [aperture::measure]
@@ -64,6 +98,10 @@ proc blocks::run {args} {
     blocks::pulse
     dac::table
     strobe::instants
+    if {$with_tail} {
+        blocks::tail_table
+        lappend args --tail tail.json
+    }
     return [dict merge [blocks::train {*}$args] $noise [blocks::prefixed aperture_ $figures]]
 }
 
