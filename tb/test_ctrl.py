@@ -11,21 +11,25 @@ import cocotb
 import numpy as np
 
 from coeffshift import logic
-from coeffshift.lms import Registers, State
+from coeffshift.lms import Registers, State, kept_sample
+from coeffshift.lane import PATTERN
 from coeffshift.prbs import prbs7
+from coeffshift.tail_lms import SEARCH_TAG, TailRegisters, TailState, adapt_word_tail
 from coeffshift.thresholds import calibrate
 from coeffshift.training import (Settings, TrainingError, final_error, h1_error_lsb,
                                  settle_words, train as model_train)
 
-from lanebench import (ADAPT_FIRST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_SCANNED, ALIGN_TRAINED,
-                       CALIBRATE, FAILED, FRACTION, RUN, SCAN_ADAPTED, SCAN_PRESET, Lane,
-                       block_phases, case_inputs, match_physical, replay)
+from lanebench import (ADAPT_FIRST, ADAPT_LAST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_SCANNED,
+                       ALIGN_TRAINED, CALIBRATE, FAILED, FRACTION, LMS_RUN, RUN, SCAN_ADAPTED,
+                       SCAN_PRESET, SEARCH, TAIL, Lane, block_phases, case_inputs,
+                       match_physical, replay)
 from logic_training import aligned_run, align_words, result_record, train
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SETTINGS = Settings()
 REGISTERS = Registers()
+TAIL_REGISTERS = TailRegisters()
 
 # Register defaults that the time-out checks rely on
 WORD_TIMEOUT_CYCLES = 256
@@ -99,14 +103,14 @@ def trim_residual_lsb(dac, vref, trims, offsets):
 # Checks shared by the cases
 # ------------------------------------------------------------------------------
 
-def stream_checks(case, training):
-    """Words through packer and FIFO, LMS against lms.py, latency and phases."""
+def stream_checks(case, training, tail_registers=TAIL_REGISTERS):
+    """Words through packer and FIFO, LMS and tail against the model, latency and phases."""
     records = training.bench.records
     index, reason = match_physical(records)
     check(case, "every word out of the FIFO is the next pair of rx words", index is not None,
           reason or f"{len(index)} words")
-    compared, mismatches, first = replay(records, REGISTERS)
-    check(case, "accumulators equal lms.py on every adapted word",
+    compared, mismatches, first = replay(records, REGISTERS, tail_registers)
+    check(case, "accumulators and tail equal lms.py and tail_lms.py on every adapted word",
           compared > 0 and mismatches == 0,
           f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
                                                                   if first else ""))
@@ -117,6 +121,7 @@ def stream_checks(case, training):
     # Kept samples carry codes of their own case (DR-1)
     switches = sorted([cycle for cycle, phase in records.phase_log
                        if phase in (ADAPT_FIRST, ADAPT_SECOND)] + records.case_switch)
+    figure(f"{case}.search_words", sum(1 for entry in records.lms_words if entry[0] == SEARCH))
     stale = 0
     latency = 0
     pointer = 0
@@ -152,12 +157,87 @@ def stream_checks(case, training):
 
 
 # ------------------------------------------------------------------------------
+# The tail's search
+# ------------------------------------------------------------------------------
+
+def search_samples(records, tail_registers):
+    """(word number, pole used, counted) of every kept sample of the search's
+    role, from tail_lms.py run on the logic's words."""
+    samples = []
+    state = tail = None
+    current = None
+    starts = 0
+    previous_data = 0
+    for number, entry in enumerate(records.lms_words):
+        phase, case, word_in_block, previous, data, errors, tag = entry[:7]
+        if LMS_RUN[phase] != current:
+            current = LMS_RUN[phase]
+            state = State(*records.lms_before_list[number], REGISTERS)
+            amp, pole = records.tail_before_list[starts]
+            tail = TailState(amp=amp, pole=pole, registers=tail_registers)
+            starts += 1
+        bits = [(data >> i) & 1 for i in range(16)]
+        triplets = [((errors >> 3 * i) & 1, (errors >> (3 * i + 1)) & 1,
+                     (errors >> (3 * i + 2)) & 1) for i in range(8)]
+        searching = tag == SEARCH_TAG and not tail.done
+        first = searching and not tail.searching
+        if searching and kept_sample(case, word_in_block, bits, triplets, previous,
+                                     REGISTERS) is not None:
+            count = 0 if first else tail.kept_count
+            samples.append((number, 0 if first else tail.pole, count >= tail_registers.adapt))
+        adapt_word_tail(state, tail, tag, case, word_in_block, bits, triplets, previous,
+                        previous_data)
+        previous_data = data
+    return samples
+
+
+def search_checks(case, training, tail_registers=TAIL_REGISTERS):
+    """Pole changes, the codes under which counted samples were decided, and the flags."""
+    records = training.bench.records
+    index, reason = match_physical(records)
+    if index is None:
+        check(case, "search samples traced to their decisions", False, reason)
+        return
+    rx = records.rx_words
+    samples = search_samples(records, tail_registers)
+    stale = []
+    for number, pole, counted in samples:
+        physical = records.lms_words[number][8]
+        if not counted or physical >= len(index) or index[physical] is None:
+            continue
+        codes = {rx[index[physical] + half][5] for half in (0, 1)}
+        if codes != {pole}:
+            stale.append((number, pole, sorted(codes)))
+    counted = sum(1 for sample in samples if sample[2])
+    check(case, "no counted sample of the search decided under another pole code",
+          counted > 0 and not stale,
+          f"{counted} counted samples, {len(stale)} under another code"
+          + (f", first {stale[0]}" if stale else ""))
+
+    # Every step to the next pole code restarts the amplitude from its preset
+    preset = tail_registers.preset << tail_registers.fraction_bits
+    poles = records.pole_after_list
+    amps = records.amp_after_list
+    steps = [number for number in range(1, min(len(poles), len(amps)))
+             if records.lms_words[number][6] == SEARCH_TAG and poles[number] == poles[number - 1] + 1]
+    restarted = [number for number in steps if amps[number] == preset]
+    check(case, "every pole step of the search restarts the amplitude from its preset",
+          len(steps) == 7 and restarted == steps,
+          f"{len(steps)} pole steps, {len(restarted)} at the preset amplitude")
+    status = training.status
+    check(case, "no search time-out", not status["search_timed_out"], status)
+    figure(f"{case}.search_counted_samples", counted)
+
+
+# ------------------------------------------------------------------------------
 # Whole trainings
 # ------------------------------------------------------------------------------
 
 async def trained_case(dut, case):
-    pulse, strobe, dac = case_inputs(CASES / case)
-    lane = Lane(pulse, strobe, dac)
+    lane = Lane.from_case(CASES / case)
+    pulse, strobe, dac = lane.pulse, lane.strobe, lane.dac
+    if lane.tail is not None:
+        cocotb.log.info("%s: tail weight g_t = %g (stand-in)", case, Lane.TAIL_WEIGHT)
     training = await train(dut, lane)
     status = training.status
     check(case, "training ends in run with train_done", training.ended and status["train_done"],
@@ -166,6 +246,8 @@ async def trained_case(dut, case):
     check(case, "levels and Vref stay inside the range of exact updates",
           not status["out_of_range"], status)
     stream_checks(case, training)
+    if lane.tail is not None:
+        search_checks(case, training)
     figure(f"{case}.words_simulated", len(training.bench.records.physical))
 
     try:
@@ -216,6 +298,11 @@ async def trained_case(dut, case):
           total > 0 and good == total, f"{good} of {total} words")
     check(case, "PRBS7 error-free in run", training.prbs_errors_run == 0,
           f"{training.prbs_errors_run} errors")
+
+    if lane.tail is not None:
+        figure(f"{case}.tail_code", record["tail_code"])
+        figure(f"{case}.pole_code", record["pole_code"])
+        figure(f"{case}.tail_amp", record["tail_amp"])
 
     # Windows of both scans, first and last code
     first, length = record["first_window"]
@@ -274,7 +361,8 @@ def make_random(case, step, preset, words, drop, block):
         records = training.bench.records
         compared, mismatches, first = replay(records, Registers(step_exponent=step - 5,
                                                                 drop_words=drop,
-                                                                block_words=block))
+                                                                block_words=block),
+                                             TAIL_REGISTERS)
         check(case, "accumulators equal lms.py on every adapted word",
               compared == words and mismatches == 0,
               f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
@@ -383,7 +471,7 @@ async def block_below_drop(dut):
     check(case, "BLOCK reads DROP + 16 after a write of 64",
           value == REGISTERS.drop_words + 16 == registers.block_words,
           f"BLOCK {value}, lms.py block_words {registers.block_words}")
-    compared, mismatches, first = replay(records, registers)
+    compared, mismatches, first = replay(records, registers, TAIL_REGISTERS)
     check(case, "accumulators equal lms.py on every adapted word",
           compared == words and mismatches == 0,
           f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
@@ -862,3 +950,227 @@ async def sampled_block_drop(dut):
           compared == later["words"] and mismatches == 0,
           f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
                                                                   if first else ""))
+
+
+# ------------------------------------------------------------------------------
+# Tail equaliser (DR-42, DR-52, DR-58)
+# ------------------------------------------------------------------------------
+
+TAIL_NONE_CASE = "tail_none"
+TAIL_FULL_CASE = "tail_full_scale"
+TAIL_POLE_CASE = "corner_ss_hot"
+
+TAIL_SEARCH = 0x2D
+TAIL_WORDS = 0x2E
+TAIL_TIMEOUT = 0x2F
+TAIL_STATE = 0x30
+TAIL_ON = 0x8000
+FAIL_SEARCH = 16
+AMP_TOP_CODE = 127
+
+# A short training with the tail: 2048 words in each adaptation, 64 kept
+# samples of adaptation and 64 counted at each pole code
+TAIL_ADAPT_UNITS = 16
+TAIL_COUNT_UNITS = 16
+TAIL_QUICK_WRITES = ((SCAN, (16 << 8) | 8), (CAL_SETTLE, 128), (FIRST_WORDS, 2048),
+                     (SECOND_WORDS, 2048), (TAIL_SEARCH, TAIL_COUNT_UNITS << 8 | TAIL_ADAPT_UNITS),
+                     (TAIL_WORDS, 2048))
+TAIL_QUICK_CYCLES = 60000
+
+
+def tail_registers(preset=24):
+    return TailRegisters(preset=preset, adapt=4 * TAIL_ADAPT_UNITS, count=4 * TAIL_COUNT_UNITS,
+                         words=2048)
+
+
+def tail_x(r, bits):
+    """x_t of every bit of the periodic pattern, settled over three periods."""
+    signs = 2 * np.asarray(bits, dtype=float) - 1
+    values = np.zeros(signs.size)
+    x = 0.0
+    for _ in range(3):
+        for n in range(signs.size):
+            x = signs[n - 2] + r * x
+            values[n] = x
+    return values
+
+
+def inner_margin_v(lane, dly_code, codes, amplitude, r):
+    """Least distance of the even data slicers' input, y - A x_t, from the
+    threshold that the bit before selects, over PRBS7 at dly_code."""
+    _, prbs, _, _ = lane.samples(dly_code)
+    y = np.asarray(prbs)
+    bits = PATTERN.astype(int)
+    x = tail_x(r, bits)
+    one = lane.model.threshold("ep", codes["ep"])
+    zero = lane.model.threshold("en", codes["en"])
+    seen = y - amplitude * x
+    threshold = np.where(np.roll(bits, 1) == 1, one, zero)
+    return float(np.min((seen - threshold) * (2 * bits - 1)))
+
+
+async def tail_training(dut, case, folder, writes=TAIL_QUICK_WRITES, registers=None,
+                        setup=None):
+    """A short training with the tail and the checks that every one shares."""
+    lane = Lane.from_case(CASES / folder)
+    if lane.tail is None:
+        check(case, "case folder holds tail.json", False, folder)
+        return None
+    cocotb.log.info("%s: tail weight g_t = %g (stand-in)", case, Lane.TAIL_WEIGHT)
+    registers = registers or tail_registers()
+    writes = tuple(writes) + ((TAIL, TAIL_ON | registers.preset),)
+    training = await train(dut, lane, writes=writes, cycles=TAIL_QUICK_CYCLES,
+                           until=ended_in(RUN, FAILED), setup=setup)
+    if training.bench.phase == FAILED:
+        await training.bench.run(PIPELINE_CYCLES)
+    stream_checks(case, training, registers)
+    return training
+
+
+def tail_end_checks(case, training, registers):
+    status = training.status
+    check(case, "training ends in run with train_done and no flag",
+          training.ended and status["phase"] == RUN and status["train_done"]
+          and not any(status[name] for name in ("cal_fail", "scan_failed", "align_flag",
+                                                "timed_out", "out_of_range",
+                                                "search_timed_out"))
+          and training.bench.train_fail() == 0, status)
+    search_checks(case, training, registers)
+    final = training.bench.records.phase_exit.get(RUN, {})
+    figure(f"{case}.tail_code", final.get("tail_code", -1))
+    figure(f"{case}.pole_code", final.get("pole_code", -1))
+    return final
+
+
+@cocotb.test()
+async def tail_no_tail(dut):
+    case = "tail_no_tail"
+    registers = tail_registers(preset=8)
+    training = await tail_training(dut, case, TAIL_NONE_CASE, registers=registers)
+    if training is None:
+        return
+    final = tail_end_checks(case, training, registers)
+    tail_code = final.get("tail_code", -1)
+    check(case, "amplitude settles near 0", 0 <= tail_code <= 2, f"tail_code {tail_code}")
+    lane = training.bench.lane
+    amplitude, r = lane.tail_weights(tail_code, final.get("pole_code", 0))
+    codes = final.get("codes", {})
+    dly_code = final.get("dly_code", 0)
+    with_tail = inner_margin_v(lane, dly_code, codes, amplitude, r)
+    without = inner_margin_v(lane, dly_code, codes, 0.0, 0.0)
+    check(case, "margin with the trained tail not below the margin without it",
+          with_tail >= without - 0.5 * lane.dac.lsb,
+          f"{with_tail * 1e3:.2f} mV with the tail, {without * 1e3:.2f} mV without")
+    figure(f"{case}.margin_tail_mv", round(with_tail * 1e3, 2))
+    figure(f"{case}.margin_none_mv", round(without * 1e3, 2))
+
+
+@cocotb.test()
+async def tail_beyond_full_scale(dut):
+    case = "tail_beyond_full_scale"
+    registers = tail_registers(preset=48)
+    training = await tail_training(dut, case, TAIL_FULL_CASE, registers=registers)
+    if training is None:
+        return
+    final = tail_end_checks(case, training, registers)
+    check(case, "tail_code saturates at its top", final.get("tail_code") == AMP_TOP_CODE,
+          f"tail_code {final.get('tail_code')}, amplitude {final.get('amp')}")
+
+
+@cocotb.test()
+async def tail_pole_change(dut):
+    case = "tail_pole_change"
+    registers = tail_registers()
+    training = await tail_training(dut, case, TAIL_POLE_CASE, registers=registers)
+    if training is None:
+        return
+    tail_end_checks(case, training, registers)
+    records = training.bench.records
+    changes = sum(1 for number in range(1, len(records.pole_after_list))
+                  if records.pole_after_list[number] != records.pole_after_list[number - 1])
+    decided = {entry[5] for entry in records.rx_words}
+    check(case, "the lane decided under every pole code", decided == set(range(8)),
+          sorted(decided))
+    figure(f"{case}.pole_changes", changes)
+
+
+@cocotb.test()
+async def tail_search_timeout(dut):
+    case = "tail_search_timeout"
+    registers = tail_registers()
+    timeout_units = 16
+    writes = TAIL_QUICK_WRITES + ((TAIL_TIMEOUT, timeout_units),)
+
+    # Every decision stuck at one from the search on: only the case of a one
+    # after a one keeps samples, about a quarter of the healthy rate.
+    def setup(bench):
+        bench.phase_pattern = {SEARCH: "stuck"}
+
+    training = await tail_training(dut, case, TAIL_POLE_CASE, writes, registers, setup)
+    if training is None:
+        return
+    bench = training.bench
+    status = training.status
+    records = bench.records
+    stuck_words = sum(1 for entry in records.lms_words if entry[0] == SEARCH)
+    bound = 256 * timeout_units
+    check(case, "search time-out flagged in STATUS and on train_fail alone",
+          status["search_timed_out"] and bench.train_fail() == FAIL_SEARCH,
+          f"train_fail {bench.train_fail()}, {status}")
+    check(case, "training ends failed, never in run, with no train_done",
+          status["phase"] == FAILED and not status["train_done"]
+          and not status["train_done_port"] and RUN not in phases_seen(records), status)
+    check(case, "the stuck search ends at its time-out", stuck_words == bound,
+          f"{stuck_words} words, time-out {bound}")
+
+    bench.write(CONTROL, CLEAR_FLAGS)
+    await bench.run(4)
+    status = bench.status()
+    check(case, "CONTROL bit 2 clears the search time-out",
+          not status["search_timed_out"] and bench.train_fail() == 0, status)
+
+    # The same registers with the path healthy
+    bench.phase_pattern = {}
+    done = len(records.lms_words)
+    bench.write(CONTROL, START)
+    ended = await bench.run(TAIL_QUICK_CYCLES, until=lambda b: b.phase in (RUN, FAILED)
+                            and len(b.records.lms_words) > done)
+    status = bench.status()
+    healthy_words = sum(1 for entry in records.lms_words[done:] if entry[0] == SEARCH)
+    check(case, "a healthy search of the same registers ends within the time-out",
+          ended and status["phase"] == RUN and status["train_done"]
+          and 0 < healthy_words < bound, f"{healthy_words} words, time-out {bound}, {status}")
+    figure(f"{case}.stuck_search_words", stuck_words)
+    figure(f"{case}.healthy_search_words", healthy_words)
+
+
+@cocotb.test()
+async def tail_calibration_after_training(dut):
+    case = "tail_calibration_after_training"
+    registers = tail_registers()
+    training = await tail_training(dut, case, TAIL_POLE_CASE, registers=registers)
+    if training is None:
+        return
+    bench = training.bench
+    records = bench.records
+    trained = bench.field("tail_code")
+    first_trims = records.phase_exit.get(CALIBRATE, {}).get("trims")
+    check(case, "a trained tail code drives the comparators in run",
+          bench.phase == RUN and trained > 0, f"tail_code {trained}")
+    before = records.tail_in_calibration
+    cal_before = records.cal_en_cycles
+
+    # Calibration again from run, with the tail trained
+    bench.write(CONTROL, START)
+    await bench.run(64, until=lambda b: b.phase == CALIBRATE)
+    await bench.run(TAIL_QUICK_CYCLES, until=lambda b: b.phase not in (CALIBRATE, RUN))
+    leaked = records.tail_in_calibration - before
+    cal_cycles = records.cal_en_cycles - cal_before
+    trims = records.phase_exit.get(CALIBRATE, {}).get("trims")
+    check(case, "tail_code 0 on every cycle with cal_en high",
+          before == 0 and leaked == 0 and cal_cycles > 0 and bench.phase == SCAN_PRESET,
+          f"{leaked} of {cal_cycles} cycles with cal_en high carry a tail code, {before} in "
+          f"the first calibration")
+    check(case, "trims equal those of the first calibration", trims == first_trims,
+          f"first {first_trims}, again {trims}")
+    figure(f"{case}.trained_tail_code", trained)
