@@ -957,7 +957,7 @@ async def sampled_block_drop(dut):
 # ------------------------------------------------------------------------------
 
 TAIL_NONE_CASE = "tail_none"
-TAIL_FULL_CASE = "tail_full_scale"
+TAIL_FULL_CASE = "tail_full"
 TAIL_POLE_CASE = "corner_ss_hot"
 
 TAIL_SEARCH = 0x2D
@@ -1024,6 +1024,7 @@ async def tail_training(dut, case, folder, writes=TAIL_QUICK_WRITES, registers=N
     if training.bench.phase == FAILED:
         await training.bench.run(PIPELINE_CYCLES)
     stream_checks(case, training, registers)
+    figure(f"{case}.words_simulated", len(training.bench.records.physical))
     return training
 
 
