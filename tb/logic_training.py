@@ -139,6 +139,10 @@ def result_record(training):
                                             ("run", final)) if value is None]
         raise RuntimeError(f"training did not pass {', '.join(missing)}")
     trace = logic_trace(records)
+    tags = [entry[6] for entry in records.lms_words]
+    if len(records.amp_after_list) == len(records.pole_after_list) == len(trace):
+        trace = [tuple(entry) + (amp, pole) for entry, amp, pole
+                 in zip(trace, records.amp_after_list, records.pole_after_list)]
     first_words = sum(1 for entry in records.lms_words if entry[0] == ADAPT_FIRST)
     presets = (12, 24)
     window = second_scan["window"]
@@ -150,7 +154,7 @@ def result_record(training):
         "first_window": list(first_scans["window"]),
         "window": [window[0], window[0] + window[1] - 1],
         "dly_code": second_scan["dly_code"],
-        "accumulators": list(trace[-1]) if trace else list(adapted["accumulators"]),
+        "accumulators": list(trace[-1][:4]) if trace else list(adapted["accumulators"]),
         "codes": final["codes"],
         "first_words": first_words,
         "trace": [list(entry) for entry in trace],
@@ -161,4 +165,6 @@ def result_record(training):
         "pole_code": final["pole_code"],
         "tail_amp": final["amp"],
         "search_words": sum(1 for entry in records.lms_words if entry[0] == SEARCH),
+        "search_start": tags.index(1) if 1 in tags else None,
+        "last_start": tags.index(2) if 2 in tags else None,
     }
