@@ -301,18 +301,51 @@ module coeffshift_tail (
     end
 
     // ------------------------------------------------------------------------
-    // Stage 4: Q(x), the nearest power of two, and the step's exponent
+    // Stage 4: |x|, and the step's exponent before Q(x)
     // ------------------------------------------------------------------------
 
-    logic [6:0] magnitude;
+    logic       m_valid, m_update, m_up;
+    logic       m_reset_before, m_save_after, m_reset_after, m_restore_after;
+    logic [2:0] m_base;
+    logic [6:0] m_magnitude;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            m_valid         <= 1'b0;
+            m_update        <= 1'b0;
+            m_up            <= 1'b0;
+            m_base          <= '0;
+            m_magnitude     <= '0;
+            m_reset_before  <= 1'b0;
+            m_save_after    <= 1'b0;
+            m_reset_after   <= 1'b0;
+            m_restore_after <= 1'b0;
+        end else begin
+            m_valid <= x_valid && !start;
+            if (x_valid) begin
+                m_update        <= x_update && x_value != 8'sd0;
+                m_up            <= x_sign == !x_value[7];
+                m_base          <= 3'(step) + 3'(x_exp);
+                m_magnitude     <= x_value[7] ? 7'(-x_value) : x_value[6:0];
+                m_reset_before  <= x_reset_before;
+                m_save_after    <= x_save_after;
+                m_reset_after   <= x_reset_after;
+                m_restore_after <= x_restore_after;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Stage 5: Q(x), the nearest power of two
+    // ------------------------------------------------------------------------
+
     logic [2:0] top_bit, q;
 
     always_comb begin
-        magnitude = x_value[7] ? 7'(-x_value) : x_value[6:0];
-        top_bit   = '0;
+        top_bit = '0;
         for (int m = 1; m < 7; m++)
-            if (magnitude[m]) top_bit = 3'(m);
-        q = (top_bit != 3'd0 && magnitude[top_bit - 3'd1]) ? top_bit + 3'd1 : top_bit;
+            if (m_magnitude[m]) top_bit = 3'(m);
+        q = (top_bit != 3'd0 && m_magnitude[top_bit - 3'd1]) ? top_bit + 3'd1 : top_bit;
     end
 
     logic       q_valid, q_update, q_up;
@@ -330,21 +363,21 @@ module coeffshift_tail (
             q_reset_after   <= 1'b0;
             q_restore_after <= 1'b0;
         end else begin
-            q_valid <= x_valid && !start;
-            if (x_valid) begin
-                q_update        <= x_update && x_value != 8'sd0;
-                q_up            <= x_sign == !x_value[7];
-                q_shift         <= 4'(step) + 4'(x_exp) + 4'(q);
-                q_reset_before  <= x_reset_before;
-                q_save_after    <= x_save_after;
-                q_reset_after   <= x_reset_after;
-                q_restore_after <= x_restore_after;
+            q_valid <= m_valid && !start;
+            if (m_valid) begin
+                q_update        <= m_update;
+                q_up            <= m_up;
+                q_shift         <= 4'(m_base) + 4'(q);
+                q_reset_before  <= m_reset_before;
+                q_save_after    <= m_save_after;
+                q_reset_after   <= m_reset_after;
+                q_restore_after <= m_restore_after;
             end
         end
     end
 
     // ------------------------------------------------------------------------
-    // Stage 5: one saturating add of a one-hot step on the amplitude
+    // Stage 6: one saturating add of a one-hot step on the amplitude
     // ------------------------------------------------------------------------
 
     logic [13:0] base, delta, updated, best_amp;
