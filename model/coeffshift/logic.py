@@ -60,8 +60,9 @@ def result(record, pulse, strobe, settings, tail=None):
     """training.Result from the logic's record.
 
     With `tail`, the table the logic trained on, the record must hold the
-    trained tail_code and pole_code, and each trace entry may carry the
-    tail's accumulator and pole code after h1, one, zero and vref.
+    trained tail_code and pole_code. The tail's accumulator and pole code
+    after each adapted word may follow h1, one, zero and vref in each trace
+    entry, or come as tail_trace, one [amp, pole] a word.
     """
     status = record["status"]
     if not status["train_done"]:
@@ -82,6 +83,12 @@ def result(record, pulse, strobe, settings, tail=None):
         if len(entry) == 6:
             trace.amp.append(entry[4])
             trace.pole.append(entry[5])
+    for amp, pole in record.get("tail_trace", []):
+        trace.amp.append(amp)
+        trace.pole.append(pole)
+    if trace.amp and len(trace.amp) != len(trace.h1):
+        raise TrainingError(f"the logic's record holds {len(trace.amp)} tail entries for "
+                            f"{len(trace.h1)} adapted words")
     trace.search = record.get("search_start")
     trace.last = record.get("last_start")
 

@@ -122,6 +122,11 @@ class Curves:
     vref: np.ndarray            # accumulator over its fraction, code
     h1_target_lsb: float
     first_words: int
+    tail_code: np.ndarray = None    # tail accumulator over its fraction, code
+    pole_code: np.ndarray = None
+    tail_mv: np.ndarray = None      # tail_code x LSB_t of the pole code, g_t = 1
+    search_start: int = None
+    last_start: int = None
 
     @property
     def words(self):
@@ -153,7 +158,34 @@ def read_trace(path):
         raise MeasurementError(f"{path}: a value is not finite")
     if not (isinstance(first, int) and 0 < first < h1.size):
         raise MeasurementError(f"{path}: first_words {first!r} is not inside {h1.size} words")
-    return Curves(h1, dlev, vref, target, first)
+    curves = Curves(h1, dlev, vref, target, first)
+    if "tail_code" in record:
+        read_tail(record, curves, path)
+    return curves
+
+
+def read_tail(record, curves, path):
+    """The tail's curves of a trace.json, each as long as h1's."""
+    try:
+        curves.tail_code = np.asarray(record["tail_code"], dtype=float)
+        curves.pole_code = np.asarray(record["pole_code"], dtype=float)
+        curves.tail_mv = np.asarray(record["tail_mv"], dtype=float)
+        starts = [record.get("search_start"), record.get("last_start")]
+    except (KeyError, TypeError, ValueError):
+        raise MeasurementError(f"{path}: needs tail_code, pole_code and tail_mv") from None
+    size = curves.h1.size
+    for name in ("tail_code", "pole_code", "tail_mv"):
+        values = getattr(curves, name)
+        if values.shape != (size,) or not np.isfinite(values).all():
+            raise MeasurementError(f"{path}: {name} is not {size} finite values")
+    if not np.all((curves.pole_code >= 0) & (curves.pole_code <= 7)
+                  & (curves.pole_code == np.round(curves.pole_code))):
+        raise MeasurementError(f"{path}: pole_code holds a value that is no pole code")
+    for start in starts:
+        if start is not None and not (isinstance(start, int) and 0 < start < size):
+            raise MeasurementError(f"{path}: search or last start {start!r} is not inside "
+                                   f"{size} words")
+    curves.search_start, curves.last_start = starts
 
 
 def applied_h1_lsb(curves, dac):
