@@ -2,13 +2,15 @@
 # ------------------------------------------------------------------------------
 # plot_training.py : learning curves of the logic's training
 # ------------------------------------------------------------------------------
-"""Plots h1 and dLev against words for blocks runs at several corners.
+"""Plots h1, dLev and the tail against words for blocks runs at several corners.
 
 Each argument is the --out folder of one `signoff sim ... blocks --corner C`
 run. The curves are coeffshift_ctrl's accumulators in Icarus on the model of
 that corner's block runs (trace.json), the h1 band is the first post-cursor
 -+2 LSB and the settling word is the bench's model_h1_settle_words, which is
-checked against the curve.
+checked against the curve. A trace with the tail adds its amplitude at the
+comparators (tail_code x LSB_t, tail weight g_t = 1 as a stand-in) and its
+pole code, and the trained tail_code is checked against the curve's end.
 """
 
 import argparse
@@ -64,15 +66,22 @@ def load(out):
     if abs(target - curves.h1_target_lsb) > 1e-3:
         raise MeasurementError(f"{where}: trace target {curves.h1_target_lsb:.4f} LSB, "
                                f"model_h1_target_lsb {target}")
+    if curves.tail_code is not None:
+        code = int(figure(figures, "model_tail_code", where))
+        if int(curves.tail_code[-1]) != code:
+            raise MeasurementError(f"{where}: trace ends at tail code {curves.tail_code[-1]:.2f}, "
+                                   f"model_tail_code is {code}")
     return {"corner": corner, "out": str(out), "figures": figures, "curves": curves,
             "applied": applied, "settle": settle, "lsb_mv": dac.lsb * 1e3}
 
 
 def plot(runs, path):
-    fig, axes = plt.subplots(2, len(runs), figsize=(4.2 * len(runs), 5.6), sharex=True,
+    tail = any(run["curves"].tail_code is not None for run in runs)
+    rows = 3 if tail else 2
+    fig, axes = plt.subplots(rows, len(runs), figsize=(4.2 * len(runs), 2.8 * rows), sharex=True,
                              squeeze=False)
     for column, run in enumerate(runs):
-        top, bottom = axes[0, column], axes[1, column]
+        top, middle = axes[0, column], axes[1, column]
         curves, figures = run["curves"], run["figures"]
         words = curves.words
         colour = COLOURS.get(run["corner"], "k")
@@ -94,20 +103,44 @@ def plot(runs, path):
         top.set_ylabel("h1 (LSB)")
         top.set_ylim(0, max(target + 8, float(run["applied"].max()) + 2))
 
-        bottom.axhline(figure(figures, "model_cursor_mv"), color="0.55", lw=0.8,
+        middle.axhline(figure(figures, "model_cursor_mv"), color="0.55", lw=0.8,
                        label="cursor at the trained instant")
-        bottom.plot(words, curves.dlev_mv, color="tab:purple", lw=0.9, label="dLev")
-        bottom.set_ylabel(f"dLev (mV, code x {run['lsb_mv']:.2f} mV)")
-        bottom.set_xlabel("words (16 bits) from the first adaptation")
+        middle.plot(words, curves.dlev_mv, color="tab:purple", lw=0.9, label="dLev")
+        middle.set_ylabel(f"dLev (mV, code x {run['lsb_mv']:.2f} mV)")
 
-        for axis in (top, bottom):
+        used = [top, middle]
+        if tail:
+            bottom = axes[2, column]
+            used.append(bottom)
+            if curves.tail_code is not None:
+                bottom.plot(words, curves.tail_mv, color=colour, lw=0.9,
+                            label="tail amplitude A (g_t = 1, stand-in)")
+                bottom.axhline(figure(figures, "model_tail_fit_mv"), color="0.55", lw=0.8,
+                               label="a r^(k-2) fitted to the taps at the trained pole")
+                poles = bottom.twinx()
+                poles.step(words, curves.pole_code, color="0.5", lw=0.6, where="post")
+                poles.set_ylim(-0.5, 15)
+                poles.set_yticks(range(8))
+                poles.set_ylabel("pole code", fontsize=8)
+                for start, name in ((curves.search_start, "pole search"),
+                                    (curves.last_start, "last adaptation")):
+                    if start is not None:
+                        bottom.axvline(start, color="0.3", ls="-.", lw=0.7,
+                                       label=f"{name} from word {start}")
+                bottom.set_title(f"tail_code {int(figure(figures, 'model_tail_code'))}, "
+                                 f"pole_code {int(figure(figures, 'model_pole_code'))}", fontsize=8)
+            bottom.set_ylabel("tail at the comparators (mV)")
+            bottom.legend(loc="upper left", fontsize=6)
+        used[-1].set_xlabel("words (16 bits) from the first adaptation")
+
+        for axis in used:
             axis.set_xscale("log")
             axis.axvline(curves.first_words, color="0.6", ls="--", lw=0.8,
                          label=f"second strobe scan, word {curves.first_words}"
-                         if axis is bottom else None)
+                         if axis is middle else None)
             axis.grid(alpha=0.3, which="both", lw=0.4)
         top.legend(loc="lower right", fontsize=7)
-        bottom.legend(loc="upper left", fontsize=7)
+        middle.legend(loc="upper left", fontsize=7)
 
     fig.suptitle("Learning curves of coeffshift_ctrl (Icarus) trained on the model of each "
                  "corner's block runs (bench blocks, model)", fontsize=10)
@@ -137,7 +170,11 @@ def main(argv=None):
         print(f"{run['corner']}: h1_settle_words = {run['settle']}, "
               f"h1_error_lsb = {figures['model_h1_error_lsb']:.4f}, "
               f"h1_target_lsb = {run['curves'].h1_target_lsb:.3f}, "
-              f"dly_code = {int(figures['model_dly_code'])}  ({run['out']})")
+              f"dly_code = {int(figures['model_dly_code'])}"
+              + (f", tail_code = {int(figures['model_tail_code'])}, "
+                 f"pole_code = {int(figures['model_pole_code'])}"
+                 if "model_tail_code" in figures else "")
+              + f"  ({run['out']})")
     return 0
 
 
