@@ -6,16 +6,18 @@ import json
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tb"))
 
-from lanebench import (ADAPT_FIRST, RANDOM_BITS, Records, block_phases,  # noqa: E402
-                       match_physical, replay)
+from lanebench import (ADAPT_FIRST, ADAPT_LAST, ADAPT_SECOND, RANDOM_BITS, SEARCH,  # noqa: E402
+                       Lane, Records, block_phases, match_physical, replay)
 from logic_training import aligned_run  # noqa: E402
-from coeffshift.lms import Registers  # noqa: E402
+from coeffshift.lms import Registers, State, case_of  # noqa: E402
+from coeffshift.tail_lms import TailRegisters, TailState, adapt_word_tail  # noqa: E402
 
 VECTORS = ROOT / "tests" / "cases" / "lms_vectors.json"
 
@@ -32,7 +34,7 @@ def vector_records(corrupt=None):
         errors = sum(int(bit) << (3 * i + j) for i, triplet in enumerate(word["errors"])
                      for j, bit in enumerate(triplet))
         records.lms_words.append((ADAPT_FIRST, word["case"], word["word_in_block"],
-                                  word["previous_odd"], data, errors, None, number, number))
+                                  word["previous_odd"], data, errors, 0, number, number))
         records.lms_before_list.append(previous if number == 0 else None)
         after = tuple(word["after"])
         if number == corrupt:
@@ -78,6 +80,120 @@ def test_replay_fails_on_a_wrong_case_order():
 
 
 # ------------------------------------------------------------------------------
+# Replay of the tail through tail_lms.py
+# ------------------------------------------------------------------------------
+
+TAIL_REGISTERS = TailRegisters(adapt=4, count=4)
+PHASE_OF_TAG = {0: ADAPT_SECOND, 1: SEARCH, 2: ADAPT_LAST}
+
+
+def tail_records(words=1200, search_from=300, corrupt=None):
+    """Random words through lms.py and tail_lms.py, recorded as the logic's bench
+    records them, the search from word search_from and the last adaptation
+    once the search is done."""
+    random = np.random.default_rng(5)
+    registers = Registers()
+    state = State.preset(12, 40, 40, 83, registers)
+    tail = TailState(amp=3000, pole=5, registers=TAIL_REGISTERS)
+    records = Records()
+    records.lms_before_list.append((state.h1, state.one, state.zero, state.vref))
+    records.tail_before_list.append((tail.amp, tail.pole))
+    previous_odd = 0
+    previous_data = 0
+    for number in range(words):
+        tag = 0 if number < search_from else (2 if tail.done else 1)
+        case, word_in_block = case_of(number, registers)
+        data = int(random.integers(0, 1 << 16))
+        errors = int(random.integers(0, 1 << 24))
+        bits = [(data >> i) & 1 for i in range(16)]
+        triplets = [((errors >> 3 * i) & 1, (errors >> (3 * i + 1)) & 1,
+                     (errors >> (3 * i + 2)) & 1) for i in range(8)]
+        adapt_word_tail(state, tail, tag, case, word_in_block, bits, triplets, previous_odd,
+                        previous_data)
+        records.lms_words.append((PHASE_OF_TAG[tag], case, word_in_block, previous_odd, data,
+                                  errors, tag, number, number))
+        if number:
+            records.lms_before_list.append(None)
+        records.lms_after_list.append((state.h1, state.one, state.zero, state.vref))
+        records.pole_after_list.append(tail.pole)
+        records.amp_after_list.append(tail.amp + (1 if number == corrupt else 0))
+        previous_odd = data >> 15
+        previous_data = data
+    return records, tail
+
+
+def test_replay_of_the_tail_finds_no_mismatch_through_the_search():
+    records, tail = tail_records()
+    assert tail.done and len({entry[0] for entry in records.lms_words}) == 3
+    compared, mismatches, first = replay(records, Registers(), TAIL_REGISTERS)
+    assert compared == 1200 and mismatches == 0 and first is None
+
+
+def test_replay_finds_one_wrong_amplitude():
+    records, _ = tail_records(corrupt=380)
+    compared, mismatches, first = replay(records, Registers(), TAIL_REGISTERS)
+    assert compared == 1200 and mismatches >= 1
+    assert first.startswith("word 380 of pole search")
+
+
+def test_replay_fails_when_the_tail_misses_a_word():
+    records, _ = tail_records()
+    records.amp_after_list.pop()
+    compared, mismatches, first = replay(records, Registers(), TAIL_REGISTERS)
+    assert compared == 0 and mismatches == 1 and "1199 amplitude updates" in first
+
+
+def test_replay_finds_a_wrong_pole():
+    records, _ = tail_records()
+    records.pole_after_list[700] ^= 1
+    _, mismatches, first = replay(records, Registers(), TAIL_REGISTERS)
+    assert mismatches >= 1 and first.startswith("word 700 ")
+
+
+# ------------------------------------------------------------------------------
+# The tail in the bench's lane
+# ------------------------------------------------------------------------------
+
+TAIL_NONE = ROOT / "tests" / "cases" / "tail_none"
+
+
+def test_tail_recursion_of_the_lane():
+    lane = Lane.from_case(TAIL_NONE)
+    values = []
+    for bit in (1, 0, 1, 1, 0):
+        values.append(lane.tail_step(0.5))
+        lane.decided(bit)
+    # x(n) = d(n-2) + r x(n-1), no decision before the first
+    assert values == [0.0, 0.0, 1.0, -0.5, 0.75]
+
+
+def test_tail_weights_follow_the_table():
+    lane = Lane.from_case(TAIL_NONE)
+    amplitude, r = lane.tail_weights(40, 3)
+    assert amplitude == pytest.approx(40 * lane.tail["lsb_v"][3])
+    assert r == lane.tail["r"][3]
+    assert Lane.from_case(ROOT / "tests" / "cases" / "synthetic").tail_weights(40, 3) == (0.0, 0.0)
+
+
+def decided_words(lane, tail_code, pole_code, count=40):
+    codes = {"ep": 120, "en": 60, "op": 120, "on": 60, "el": 70, "ec": 90, "eh": 110,
+             "vcal": 90}
+    return [lane.word(codes, 30, 0, tail_code, pole_code)[:2] for _ in range(count)]
+
+
+def test_a_zero_tail_code_leaves_the_decisions_as_without_a_table():
+    with_table = decided_words(Lane.from_case(TAIL_NONE), 0, 7)
+    without = Lane.from_case(TAIL_NONE)
+    without.tail = None
+    assert with_table == decided_words(without, 0, 7)
+
+
+def test_a_full_tail_code_moves_decisions():
+    assert decided_words(Lane.from_case(TAIL_NONE), 127, 7) != \
+        decided_words(Lane.from_case(TAIL_NONE), 0, 7)
+
+
+# ------------------------------------------------------------------------------
 # Words through the FIFO
 # ------------------------------------------------------------------------------
 
@@ -119,7 +235,7 @@ def test_too_few_fifo_words_fail():
 def block_records(words, rx_words):
     records = Records()
     records.rx_words = [(0, 0, 8 * index + 3, index) for index in range(rx_words)]
-    records.lms_words = [(ADAPT_FIRST, 0, word, 0, 0, 0, None, word, word)
+    records.lms_words = [(ADAPT_FIRST, 0, word, 0, 0, 0, 0, word, word)
                          for word in range(words)]
     return records, [2 * word for word in range(words)]
 
@@ -145,7 +261,7 @@ def test_sixteen_kept_words_see_every_phase_and_fifteen_do_not():
 def test_a_partial_block_is_left_out():
     records = Records()
     records.rx_words = [(0, 0, 8 * index, index) for index in range(200)]
-    records.lms_words = [(ADAPT_FIRST, 0, word, 0, 0, 0, None, word, word)
+    records.lms_words = [(ADAPT_FIRST, 0, word, 0, 0, 0, 0, word, word)
                          for word in range(40)]
     assert block_phases(records, [2 * word for word in range(40)]) == {}
 
