@@ -591,18 +591,28 @@ The logic bench (``tclsh benches/run.tcl rtl``, signoff bench rtl) runs the RTL 
 cocotb and predicts every slicer decision in Python from the codes that the logic drives, with
 ``coeffshift.lane.LaneModel`` and two rx words of deserialiser pipeline between a code and its
 decisions. Every threshold in that lane settles after a code change with the response that the
-dac bench measured at the case's corner. rx_clk runs at 250 MHz, 1.5 ns after clk. Every loop therefore closes through the real
-rx_clk domain, packer and FIFO. Its checks are these:
+dac bench measured at the case's corner. A case whose folder holds the tail bench's table
+(tail.json) has the tail at every comparator: each one compares y(n) − A·x_t(n) with its
+threshold, x_t(n) = d(n−2) + r·x_t(n−1) over the lane's own data decisions, with r of the pole code
+that the logic drives and A = tail_code × LSB_t of that code × g_t. g_t is 1 until the comparators'
+tail pair is measured, and the bench says so in its log. A case with no table has no tail and
+trains with TAIL bit 15 cleared. rx_clk runs at 250 MHz, 1.5 ns after clk. Every loop therefore
+closes through the real rx_clk domain, packer and FIFO. Its checks are these:
 
 - every word out of the FIFO is the next pair of rx words;
-- the accumulators after every adapted word equal lms.py run on the decisions that the logic saw,
-  in the case order and block count of lms.py;
+- the accumulators, the tail's amplitude and its pole code after every adapted word equal lms.py
+  and tail_lms.py run on the decisions that the logic saw, each word with the data of the adapted
+  word before it, in the case order and block count of lms.py, through the search and the last
+  adaptation;
+- no counted sample of the pole search was decided under another pole code, every step to the
+  next pole code restarts the amplitude from its preset, and no search times out;
 - no kept sample was decided under the codes of the case before;
 - every full case block sees all 127 PRBS7 phases on its kept even bits;
 - trims within 1 LSB of each slicer's offset and within 1 LSB of ``thresholds.calibrate``, and
   cal_fail exactly where an offset is beyond the trim range;
 - h1 within 2 LSB of the first post-cursor at the trained instant over the last four case blocks,
-  settled within 20,000 words, and Vref within 2 LSB of the eye midpoint;
+  settled within 20,000 words counted from the first adapted word through the search, and Vref
+  within 2 LSB of the eye midpoint;
 - the pattern on word at the end of both alignments, and random read data in run on the sent word
   boundary, with no checker error on PRBS7;
 - each time-out flagged within its bound;
@@ -615,12 +625,20 @@ rx_clk domain, packer and FIFO. Its checks are these:
   and locks again, no error is counted over 256 words, one flipped decision counts one error and
   five more in one rx word count five more, and the count stops at 0xffff with STATUS bit 13;
 - each failure of section 4.2 (alignment pattern missing in phase 7, no window at either preset,
-  no window in the second scan, a trim beyond its range, a word time-out) sets its STATUS bit and
+  no window in the second scan, a trim beyond its range, a word time-out, a search time-out) sets
+  its STATUS bit and
   train_fail bit alone and ends training in phase 9 without train_done, the second scan's failure
   with dly_code at the first scan's centre and both windows readable;
 - CONTROL bits 1, 2 and 3 clear the count, the failure flags and the FIFO overflow flag;
 - BLOCK, DROP and FIRST_WORDS written at word 110 of the first case block leave the adaptation's
-  case sequence and length unchanged, and the next training takes them.
+  case sequence and length unchanged, and the next training takes them;
+- on a channel with no tail the amplitude ends within 2 codes of 0 and the model's inner margin
+  with the trained tail is not 0.5 LSB below the margin without it; a tail beyond full scale ends
+  at tail_code 127 with no flag and train_done; with the decisions stuck at one from the search on,
+  only one case in four keeps samples and the search ends at its time-out with STATUS bit 15 and
+  train_fail bit 4 alone, while the same registers on a healthy lane end the search within it; a
+  calibration started from run with a trained tail sees tail_code 0 on every cycle with cal_en high
+  and trims as the first one did.
 
 The bench reads the flags of STATUS on reg_rdata and train_fail and pattern on a second monitor
 word. The loop-back case sets prbs_errors near its top and the FIFO overflow flag by a deposit
@@ -635,7 +653,14 @@ dropped), a case of random decisions on an eye wider than the levels' range, whi
 levels into the margin at the top of their field, a case that writes BLOCK to 64 with DROP at 96, the three
 time-outs, op alone at −2.3 LSB with VREF_PRESET at 200 on the ss_hot block run (section 4.1), and
 the cases of the generator, the checker, the failed phases, the clears and the sampled settings
-listed above. The cases that write settings after reset start a training after their writes, and
+listed above. The three block runs carry their corner's tail table and train the tail at the
+default registers. The other tail cases are tail_none and tail_full (synthetic channels with no
+post-cursor from h2 on and with a tail of 90 mV at pole 0.11, beyond 127 codes, both with the
+table of tt), and on the ss_hot block run with its table the pole changes of the search, a search
+with every decision stuck at one and TAIL_TIMEOUT at 16, and a calibration after a trained tail.
+They take 2,048 words in each adaptation and in the last one, and 64 kept samples of adaptation and
+64 counted at each pole code, and the amplitude of tail_none starts at 8 and that of tail_full at
+48. The cases that write settings after reset start a training after their writes, and
 those of the failed phases and the loop-back shorten the scans (8 words after 16 of settle),
 CAL_SETTLE (128) and both adaptations (512 words). One run at tt (``signoff sim`` of bench rtl on
 f8d20af) gave 0 failed checks of 214 in 39 cases, with 424 CPU seconds, and the same figures for
@@ -713,14 +738,15 @@ training.py on the same inputs.
      - 3.64
 
 The reset test (``tclsh benches/run.tcl reset``) holds rst_n low for ten clk cycles and runs 256
-more, reading every register address, and counts the outputs that were ever x or z: 0 of 16.
+more, reading every register address, and counts the outputs that were ever x or z: 0 of 21
+(signoff bench reset on the logic with the tail).
 The blocks bench can train the lane with the logic instead of training.py::
 
     python3 -m coeffshift.train --pulse pulse.json --strobe strobe.json --dac dac.json \
         --out codes.json --aperture-ps X --logic
 
 which prints the same figures from the logic's codes, trims, dly_code and per-word trace, and
-``trained_by_logic = 1``. It builds the RTL in ``logic_build/`` of the working folder and takes
+``trained_by_logic = 1``. With ``--tail tail.json`` the logic trains the tail too. It builds the RTL in ``logic_build/`` of the working folder and takes
 about 41 CPU seconds a corner.
 
 10. Synthesis
@@ -728,11 +754,29 @@ about 41 CPU seconds a corner.
 
 ``make synth``, part of ``make build``, maps coeffshift_ctrl to sky130_fd_sc_hd with Yosys
 (read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. It
-gives 9,487 cells and 92,900 µm² of cell area with the narrower code sums, the LMS register
-after stage 4, the register read without subtractors, h1's split limit tests, the registered
-"past DROP" flag and BLOCK's taken value held in a register. The generator,
-the checker's lock and the settings taken at training start added about 1,000 cells, most of
-them the second copy of the training settings.
+gives 9,436 cells and 92,183 µm² of cell area with the three-stage LMS and the tail. The same
+commands with each module as the top give the figures of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Module
+     - Cells
+     - Flip-flops
+     - Area, µm²
+   * - coeffshift_ctrl
+     - 9,436
+     - 1,809
+     - 92,183
+   * - coeffshift_lms
+     - 2,067
+     - 249
+     - 17,758
+   * - coeffshift_tail
+     - 1,408
+     - 212
+     - 12,642
 
 The stock OpenROAD flow (``flow/run.sh``, signoff bench flow) places and routes the block with the
 constraints of ``flow/coeffshift_ctrl.sdc`` and times it at ss_100C_1v60 and ff_n40C_1v95 with a
