@@ -463,8 +463,10 @@ the logic and in lms.py alike, so that every block keeps at least 16 words. The 
 next case after word BLOCK − 3 of a block and reach the slicers two register stages later, so the
 first word decided with them reaches the logic as word 7 of the new block in the logic bench. An accumulator update reaches the
 error codes three register stages after it lands (centre, case select, code) and the data codes
-one stage after it, so the first word decided with a word's update is the 16th word after it for
-the error slicers and the 14th for the data slicers.
+one stage after it, so the first word decided with a word's update is the 12th word after it for
+the error slicers and the 10th for the data slicers. The tail's amplitude lands seven cycles after
+the word and tail_code follows a cycle later, and the pole code reaches pole_code three cycles
+after the word.
 
 The drop must also cover the settling of the error thresholds. At a case switch the centre code
 moves by up to one + zero + 2·h1, about 130 codes, and each thr_dac settles with a time constant
@@ -780,10 +782,10 @@ commands with each module as the top give the figures of the following table.
 
 The stock OpenROAD flow (``flow/run.sh``, signoff bench flow) places and routes the block with the
 constraints of ``flow/coeffshift_ctrl.sdc`` and times it at ss_100C_1v60 and ff_n40C_1v95 with a
-5 % derate. Bench flow in the whole CI run of fd83af3, before the generator and the settings
-taken at training start, gave the figures of the following table,
-on a die of 490 × 490 µm with 10,262 cells besides fill and taps, in 1,228 s of wall time and
-2,088 s of CPU time.
+5 % derate. Bench flow on the logic of 342f76d (the three-stage LMS that adds a word's kept steps
+once, and the tail), run alone on four threads, gave the figures of the following table, on a die
+of 512 × 512 µm with 12,004 cells besides fill, taps and decaps, in 878 s of wall time and 2,490 s
+of CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -792,16 +794,19 @@ on a die of 490 × 490 µm with 10,262 cells besides fill and taps, in 1,228 s o
    * - Figure
      - Value
    * - worst setup slack, ss_100C_1v60
-     - 0.084 ns
+     - −0.572 ns
    * - worst hold slack, ss_100C_1v60
-     - 0.270 ns
+     - 0.263 ns
    * - worst setup slack, ff_n40C_1v95
-     - 1.055 ns
+     - 1.120 ns
    * - worst hold slack, ff_n40C_1v95
-     - 0.088 ns
+     - 0.043 ns
    * - routing violations
      - 0
    * - antenna violations
      - 0
 
-The worst setup path at the slow corner ends in stage 4 of the LMS update.
+Setup at the slow corner misses the project's 0.3 ns of room. Every endpoint below it lies in the
+LMS: its last stage from the difference register to vref (−0.572 ns), zero, one and h1 (−0.323 to
+−0.164 ns), and the sum of the kept steps in its stage 1 (−0.220 ns). The tail's worst endpoint,
+the amplitude, keeps 0.644 ns, and its plane counts 0.654 ns.
