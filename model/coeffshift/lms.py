@@ -8,16 +8,18 @@ Gatherer), section 2, equations (3) to (6): data and error are quantised to
 powers of two. Here a datum is one bit, so Q(x) is its sign, and three
 error slicers at L - off, L and L + off give the error's sign and one
 exponent bit: Q(e) = sign * 2^(k+exp). Each sample's product therefore has
-one set bit already, and the modified form of section 2.1 needs no extra
-rounding.
+one set bit already.
 
 A word updates the accumulators once, by the sum of its kept samples'
-steps, S = sum of sign * 2^exp in units u = 2^k. No sample is chosen, so no
-bit around a chosen one is skewed. On PRBS7 (x^7 + x^6 + 1) the bits after
-a word's last kept sample, and the bit two before it after a zero, lean to
-one value and would hold h1 about 1 LSB low on the channel's pulse, and
-the first kept sample skews the bits before it. The tail's regressor still
-reads the word's last kept sample.
+steps, S = sum of sign * 2^exp in units u = 2^k. The modified form of
+section 2.1, equation (5), rounds such a sum of correction terms to a
+power of two, so the word adds Q(S) with Q as in section 2.
+
+No sample is chosen, so no bit around a chosen one is skewed. On PRBS7
+(x^7 + x^6 + 1) the bits after a word's last kept sample, and the bit two
+before it after a zero, lean to one value and would hold h1 about 1 LSB
+low on the channel's pulse, and the first kept sample skews the bits
+before it. The tail's regressor still reads the word's last kept sample.
 
 Every accumulator holds its code in the top bits above FRACTION_BITS
 fractional bits. Nothing here draws a random number, so the logic can match
@@ -108,16 +110,32 @@ def quantised_error(low, centre, high):
     return -1, int(not low)
 
 
+def quantised_sum(total):
+    """Q(S): S rounded to the nearest signed power of two, 0 for 0.
+
+    With m = floor(log2 |S|), the power is 2^(m+1) when m >= 1 and bit m-1
+    of |S| is set, else 2^m (section 2 of the paper), so 3 gives 4, 5 gives
+    4 and 6 gives 8.
+    """
+    if not total:
+        return 0
+    magnitude = abs(total)
+    power = magnitude.bit_length() - 1
+    if power >= 1 and magnitude >> (power - 1) & 1:
+        power += 1
+    return (1 if total > 0 else -1) << power
+
+
 def clamp(value, top_code, registers):
     return min(max(value, 0), ((top_code + 1) << registers.fraction_bits) - 1)
 
 
 def update_word(state, case, total):
-    """A word's update by S = total, the sum of its kept steps in units u.
+    """A word's update by total steps in units u (Q(S) from adapt_word).
 
-    h1    += s * S * u, saturated, s = +1 after a one and -1 after a zero
-    one   += S * u      in the one-level cases
-    zero  -= S * u      in the zero-level cases
+    h1    += s * total * u, saturated, s = +1 after a one and -1 after a zero
+    one   += total * u      in the one-level cases
+    zero  -= total * u      in the zero-level cases
 
     The levels are measured from Vref, so their midpoint is Vref - (one -
     zero) / 2 in code. With D' = (one - zero) / u after the move, Vref then
@@ -177,15 +195,17 @@ def kept_sample(case, word_in_block, data, errors, previous_odd, registers):
 
 
 def adapt_word(state, case, word_in_block, data, errors, previous_odd, hold=False):
-    """One word's update by the sum of its kept steps, unless held.
+    """One word's update by Q(S) of its kept steps, unless held.
 
-    Returns the count of kept samples, 0 to 8. A held word, or one whose
-    steps cancel, changes no accumulator.
+    S is rounded to a power of two so that every update again adds a word
+    with one set bit to h1 and the active level. Returns the count of kept
+    samples, 0 to 8. A held word, or one whose steps cancel, changes no
+    accumulator.
     """
     samples = kept_samples(case, word_in_block, data, errors, previous_odd, state.registers)
-    total = sum(sign << exponent for _, sign, exponent in samples)
-    if total and not hold:
-        update_word(state, case, total)
+    step = quantised_sum(sum(sign << exponent for _, sign, exponent in samples))
+    if step and not hold:
+        update_word(state, case, step)
     return len(samples)
 
 
