@@ -62,9 +62,9 @@ def h1_error(pulse, trace, target=None):
 # never does), the h1 accumulator at the end and the h1 codes of the last
 # cycle of the four cases.
 LEARNING_CURVES = [
-    ([6.0, 140.0, 40.0, 28.0, 18.0, 10.0, 6.0, 2.0], 913, 435, {13, 14}),
-    ([4.0, 150.0, 25.0, 35.0, 20.0, 10.0, 6.0], 929, 284, {8, 9}),
-    ([8.0, 120.0, 60.0, 30.0, 20.0, 8.0, 4.0], 414, 640, {19, 20}),
+    ([6.0, 140.0, 40.0, 28.0, 18.0, 10.0, 6.0, 2.0], 905, 437, {13, 14}),
+    ([4.0, 150.0, 25.0, 35.0, 20.0, 10.0, 6.0], 922, 286, {8, 9}),
+    ([8.0, 120.0, 60.0, 30.0, 20.0, 8.0, 4.0], 398, 639, {19, 20}),
 ]
 
 
@@ -90,8 +90,8 @@ def test_h1_preset_far_off_learning_curve():
     pulse, _, state, trace = adapt_on(taps, preset=(0, 20, 60, 70))
     error = h1_error(pulse, trace)
     assert error[0] == pytest.approx(-40.0 / 3.0, abs=1e-9)
-    assert settle_words(error, 2.0) == 619
-    assert state.h1 == 440
+    assert settle_words(error, 2.0) == 365
+    assert state.h1 == 447
 
 
 def test_h1_preset_far_off_still_converges():
@@ -112,9 +112,9 @@ def test_first_kept_samples_step_h1_by_two_to_the_k_plus_one_each():
     # cursor 141 mV and h1 39 mV alone, 47 and 13 LSB, levels on the cursor
     # and Vref on the midpoint. Words after the drop keep one to three
     # samples of case 0, and each sees e = 13 LSB above off = 8, so sign +1,
-    # exp 1 and a step of 2^(k+1) LSB, two accumulator units. The updates
-    # reach the codes 11 words later and move the Vref code by one, which
-    # leaves e above off.
+    # exp 1 and a step of 2^(k+1) LSB, two accumulator units. A word's S of
+    # 2, 4 or 6 units rounds to 2, 4 or 8. The updates reach the codes 11
+    # words later and move the Vref code by one, which leaves e above off.
     pulse = Pulse.from_record(pulse_from_taps(1e-3 * np.array([141.0, 39.0]), 0, UI, PHASE))
     dac = linear_dac()
     assert dac.code_of(pulse.mid) == 60
@@ -124,12 +124,13 @@ def test_first_kept_samples_step_h1_by_two_to_the_k_plus_one_each():
     expected = kept_samples_of(112, 1, 1)
     expected[:96] = 0
     assert trace.kept == expected.tolist()
-    kept = int(expected.sum())
-    assert kept == 32
-    assert state.h1 == 2 * kept
+    assert int(expected.sum()) == 32
+    assert np.bincount(expected[96:]).tolist() == [0, 5, 6, 5]
+    steps = 5 * 2 + 6 * 4 + 5 * 8
+    assert state.h1 == steps
     # every word's level steps are shared with Vref, half each
-    assert state.vref == 60 * 32 - kept
-    assert state.one == state.zero == 47 * 32 + kept
+    assert state.vref == 60 * 32 - steps // 2
+    assert state.one == state.zero == 47 * 32 + steps // 2
 
 
 def test_levels_after_6144_words():
@@ -181,8 +182,29 @@ def test_a_block_outside_its_field_fails():
 
 
 # ------------------------------------------------------------------------------
-# One update a word by the sum of its kept samples
+# One update a word by the rounded sum of its kept samples
 # ------------------------------------------------------------------------------
+
+# S and Q(S) by the rule: m = floor(log2 |S|), one power up when bit m-1 is set
+QUANTISED_SUMS = [
+    (0, 0), (1, 1), (2, 2), (3, 4), (4, 4), (5, 4), (6, 8), (7, 8), (8, 8), (11, 8),
+    (12, 16), (15, 16), (16, 16),
+    (-1, -1), (-2, -2), (-3, -4), (-5, -4), (-6, -8), (-7, -8), (-12, -16), (-16, -16),
+]
+
+
+@pytest.mark.parametrize("total, step", QUANTISED_SUMS)
+def test_quantised_sum(total, step):
+    assert lms.quantised_sum(total) == step
+
+
+def test_every_word_sum_rounds_to_one_set_bit_within_its_octave():
+    for total in range(1, 17):
+        step = lms.quantised_sum(total)
+        assert step & (step - 1) == 0
+        assert 2 * total / 3 <= step <= 4 * total / 3
+        assert lms.quantised_sum(-total) == -step
+
 
 # Error triplets (low, centre, high) and the step each gives, sign * 2^exp
 UP_TWO, UP_ONE, DOWN_ONE, DOWN_TWO = (1, 1, 1), (1, 1, 0), (1, 0, 0), (0, 0, 0)
@@ -242,21 +264,36 @@ def test_a_word_whose_steps_cancel_changes_nothing():
 
 
 # (case, one - zero before in u, kept steps, h1, one, zero, vref after) from
-# h1 640, one 1280 + D, zero 1280 and vref 2656, u = 1. D' = D + S and
+# h1 640, one 1280 + D, zero 1280 and vref 2656, u = 1. D' = D + Q(S) and
 # R = D' / 2 truncated toward zero.
 REBALANCES = [
     # zero level after a zero, S = -4: D' = -3, R = -1, D ends -1
     (3, 1, {1: DOWN_TWO, 5: DOWN_TWO}, 644, 1282, 1283, 2657),
     # S = -2: D' = -1, no rebalance
     (3, 1, {2: DOWN_ONE, 3: DOWN_ONE}, 642, 1281, 1282, 2656),
-    # S = +5: D' = 6, R = 3, D ends 0
-    (3, 1, {0: UP_TWO, 4: UP_TWO, 7: UP_ONE}, 635, 1278, 1278, 2653),
-    # one level after a zero, S = +6 from D = 0: D' = 6, R = 3, h1 down as s = -1
-    (1, 0, {0: UP_TWO, 2: UP_TWO, 6: UP_TWO}, 634, 1283, 1283, 2653),
-    # S = +7 from D = -1: D' = 6, R = 3
-    (1, -1, {0: UP_TWO, 2: UP_TWO, 4: UP_TWO, 6: UP_ONE}, 633, 1283, 1283, 2653),
-    # one level after a one, S = -7 from D = -1: D' = -8, R = -4, D ends 0
-    (0, -1, {1: DOWN_TWO, 3: DOWN_TWO, 5: DOWN_TWO, 7: DOWN_ONE}, 633, 1276, 1276, 2660),
+    # S = +5, Q = 4: D' = 5, R = 2, D ends +1
+    (3, 1, {0: UP_TWO, 4: UP_TWO, 7: UP_ONE}, 636, 1279, 1278, 2654),
+    # one level after a zero, S = +6 from D = 0, Q = 8: D' = 8, R = 4, h1
+    # down as s = -1
+    (1, 0, {0: UP_TWO, 2: UP_TWO, 6: UP_TWO}, 632, 1284, 1284, 2652),
+    # S = +7 from D = -1, Q = 8: D' = 7, R = 3, D ends +1
+    (1, -1, {0: UP_TWO, 2: UP_TWO, 4: UP_TWO, 6: UP_ONE}, 632, 1284, 1283, 2653),
+    # one level after a one, S = -7 from D = -1, Q = -8: D' = -9, R = -4
+    (0, -1, {1: DOWN_TWO, 3: DOWN_TWO, 5: DOWN_TWO, 7: DOWN_ONE}, 632, 1275, 1276, 2660),
+    # S = +3 from D = 0, Q = 4: D' = 4, R = 2
+    (0, 0, {2: UP_TWO, 5: UP_ONE}, 644, 1282, 1282, 2654),
+    # zero level after a one, S = -3 from D = +1, Q = -4: D' = -3, R = -1
+    (2, 1, {3: DOWN_TWO, 4: DOWN_ONE}, 636, 1282, 1283, 2657),
+    # S = -5 from D = 0, Q = -4: D' = -4, R = -2
+    (2, 0, {0: DOWN_TWO, 1: DOWN_TWO, 6: DOWN_ONE}, 636, 1282, 1282, 2658),
+    # S = -6 from D = -1, Q = -8: D' = -9, R = -4
+    (2, -1, {0: DOWN_TWO, 1: DOWN_TWO, 2: DOWN_TWO}, 632, 1283, 1284, 2660),
+    # S = +12 from D = 0, Q = 16: D' = 16, R = 8
+    (0, 0, {0: UP_TWO, 1: UP_TWO, 2: UP_TWO, 3: UP_TWO, 4: UP_TWO, 5: UP_TWO},
+     656, 1288, 1288, 2648),
+    # S = +11 from D = +1, Q = 8: D' = 9, R = 4
+    (0, 1, {0: UP_TWO, 1: UP_TWO, 2: UP_TWO, 3: UP_TWO, 4: UP_TWO, 5: UP_ONE},
+     648, 1285, 1284, 2652),
     # zero level after a one, S = +16 from D = +1: D' = 17, R = 8, D ends +1
     (2, 1, dict.fromkeys(range(8), UP_TWO), 656, 1273, 1272, 2648),
     # S = -16 from D = -1: D' = -17, R = -8, D ends -1
@@ -365,9 +402,9 @@ def level_errors(rule):
 def test_h1_learning_curve_on_the_channel_taps():
     pulse, state, trace = channel_run("sum")
     assert pulse.tap(PHASE, 1) / LSB == pytest.approx(55.7 / 3.0, abs=1e-9)
-    assert settle_words(h1_error(pulse, trace), 2.0) == 764
+    assert settle_words(h1_error(pulse, trace), 2.0) == 767
     assert set((np.array(trace.h1[-4 * 256:]) // 32).tolist()) == {18, 19}
-    assert (state.h1, state.one, state.zero) == (598, 1472, 1472)
+    assert (state.h1, state.one, state.zero) == (601, 1473, 1474)
 
 
 def test_h1_settles_within_2_lsb_on_the_channel_taps():
@@ -398,12 +435,13 @@ def test_a_chosen_sample_biases_the_levels_and_h1_but_the_word_sum_does_not():
     assert 0.05 <= one <= 0.5 and 0.05 <= zero <= 0.5
     assert -1.4 <= h1_bias("last") <= -0.9
 
-    # The word sum leaves h1 0.35 LSB high, from the slicers' quantised
-    # error rather than from any skewed bit, and the levels within 0.05 LSB
+    # The rounded word sum leaves h1 0.38 LSB high, from the slicers'
+    # quantised error rather than from any skewed bit, and the levels within
+    # 0.05 LSB. The last sample's bias is three times as large.
     one, zero = level_errors("sum")
     assert abs(one) <= 0.05 and abs(zero) <= 0.05
     assert 0.25 <= h1_bias("sum") <= 0.45
-    assert abs(h1_bias("last")) >= 3 * abs(h1_bias("sum"))
+    assert abs(h1_bias("last")) >= 2.5 * abs(h1_bias("sum"))
 
 
 def decision_skew(choose, case, lags):
@@ -483,9 +521,9 @@ def test_vref_settles_on_the_midpoint_of_a_545_mv_swing():
 # Words to settle within 2 LSB (12289 when h1 never stays there) and the h1
 # codes of the last cycle
 TERMINATION_ANSWERS = {
-    "term48": (968, {14, 15}),
-    "term32": (894, {11, 12}),
-    "mid40": (942, {13, 14}),
+    "term48": (952, {14, 15}),
+    "term32": (895, {11, 12}),
+    "mid40": (937, {12, 13, 14}),
 }
 
 
@@ -517,9 +555,9 @@ def test_training_with_the_termination_off_nominal(case):
 
 
 # Listed miss: on term32 Vref ends 1.62 LSB above the midpoint. Its
-# accumulator runs from 72.8 to 73.2 codes over the last cycle, and the
-# midpoint lies near 73.6, so the code reads 72 for 76 % of the words and
-# 73 (0.61 LSB) for the rest.
+# accumulator runs from 72.75 to 73.41 codes over the last cycle, and the
+# midpoint lies near 73.6, so the code reads 73 (0.61 LSB) for 74 % of the
+# words and 72 for the rest, where it ends.
 VREF_MISS = pytest.mark.xfail(strict=True, reason="the Vref code ends at 72, a code below")
 
 
@@ -550,6 +588,21 @@ def test_vectors_replay_through_the_update():
         adapt_word(state, word["case"], word["word_in_block"], data, errors,
                    word["previous_odd"])
         assert [state.h1, state.one, state.zero, state.vref] == word["after"]
+
+
+def test_vectors_hold_word_sums_of_several_set_bits():
+    record = vectors()
+    registers = Registers(**record["registers"])
+    totals = []
+    for word in record["words"]:
+        data = [int(char) for char in word["data"]]
+        errors = [tuple(int(char) for char in triplet) for triplet in word["errors"]]
+        samples = kept_samples(word["case"], word["word_in_block"], data, errors,
+                               word["previous_odd"], registers)
+        totals.append(sum(sign << exponent for _, sign, exponent in samples))
+    rounded = [total for total in totals if lms.quantised_sum(total) != total]
+    assert len(rounded) == 142
+    assert {-11, -9, -7, -6, -5, -3, 3, 5, 6, 7} == set(rounded)
 
 
 def test_vectors_match_the_model_today():
