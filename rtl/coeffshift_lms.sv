@@ -43,9 +43,10 @@ module coeffshift_lms (
 );
 
     // A word updates the accumulators once, by the sum S of its kept
-    // samples' steps in units u. Stage 1 sums the steps, stage 2 scales S by
-    // u and forms every move, and stage 3 adds one move to each accumulator,
-    // so a word's update lands three cycles after the word. one - zero is
+    // samples' steps in units u, rounded to a signed power of two Q(S).
+    // Stage 1 sums and rounds the steps, stage 2 scales Q(S) by u and forms
+    // every move, and stage 3 adds one move to each accumulator, so a word's
+    // update lands three cycles after the word. one - zero is
     // always -u, 0 or +u, so stage 2 forms the level and Vref moves for all
     // three starting values and stage 3 selects one with the difference
     // register. The s_ outputs describe the word's last kept sample.
@@ -73,6 +74,9 @@ module coeffshift_lms (
     logic signed [3:0]        pair_sums [4];
     logic signed [4:0]        quad_sums [2];
     logic signed [5:0]        word_sum;
+    logic [4:0]               sum_magnitude;
+    logic [4:0]               step_magnitude;
+    logic signed [5:0]        word_step;
 
     assign level_one       = !case_index[1];
     assign previous_wanted = !case_index[0];
@@ -103,10 +107,19 @@ module coeffshift_lms (
         for (int i = 0; i < 4; i++) pair_sums[i] = 4'(steps[2 * i]) + 4'(steps[2 * i + 1]);
         for (int i = 0; i < 2; i++) quad_sums[i] = 5'(pair_sums[2 * i]) + 5'(pair_sums[2 * i + 1]);
         word_sum = 6'(quad_sums[0]) + 6'(quad_sums[1]);
+
+        // Nearest power of two: the top set bit, one place up when the bit
+        // below it is set too (3 gives 4, 5 gives 4, 6 gives 8)
+        sum_magnitude  = 5'(word_sum[5] ? -word_sum : word_sum);
+        step_magnitude = 5'(sum_magnitude[0]);
+        for (int i = 1; i < 5; i++)
+            if (sum_magnitude[i]) step_magnitude = sum_magnitude[i - 1] ? 5'(1 << (i + 1))
+                                                                       : 5'(1 << i);
+        word_step = word_sum[5] ? -6'(step_magnitude) : 6'(step_magnitude);
     end
 
     logic                     s_level_one, s_previous_wanted;
-    logic signed [5:0]        s_sum;
+    logic signed [5:0]        s_step;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -117,7 +130,7 @@ module coeffshift_lms (
             s_exp             <= 1'b0;
             s_level_one       <= 1'b0;
             s_previous_wanted <= 1'b0;
-            s_sum             <= '0;
+            s_step            <= '0;
             s_tag             <= '0;
             s_data            <= '0;
         end else begin
@@ -130,7 +143,7 @@ module coeffshift_lms (
                                                               : !errors[3 * position];
                 s_level_one       <= level_one;
                 s_previous_wanted <= previous_wanted;
-                s_sum             <= word_sum;
+                s_step            <= word_step;
                 s_tag             <= tag;
                 s_data            <= data;
             end
@@ -141,10 +154,10 @@ module coeffshift_lms (
     // Stage 2: moves for each starting value of one - zero
     // ------------------------------------------------------------------------
 
-    // one - zero moves by S in both level cases. From a start D of -u, 0 or
-    // +u it reaches D' = D + S, and a rebalance R of D' / 2, truncated
+    // one - zero moves by Q in both level cases. From a start D of -u, 0 or
+    // +u it reaches D' = D + Q, and a rebalance R of D' / 2, truncated
     // toward zero, brings it back to -u, 0 or +u. Vref moves by -R, the
-    // active level by S - R (one) or R - S (zero) and the other by -R or R,
+    // active level by Q - R (one) or R - Q (zero) and the other by -R or R,
     // so no move exceeds 9u.
     logic                     adapt;
     logic                     h1_up;
@@ -158,14 +171,14 @@ module coeffshift_lms (
     // A held word moves nothing but still applies and counts in its block.
     always_comb begin
         adapt     = s_kept && !hold;
-        h1_up     = !s_sum[5] == s_previous_wanted;
-        magnitude = 5'(s_sum[5] ? -s_sum : s_sum);
+        h1_up     = !s_step[5] == s_previous_wanted;
+        magnitude = 5'(s_step[5] ? -s_step : s_step);
         h1_step   = 11'(magnitude) << shift;
         for (int q = 0; q < 3; q++) begin
-            reached       = 7'(q - 1) + 7'(s_sum);
+            reached       = 7'(q - 1) + 7'(s_step);
             rebalance[q]  = 5'((reached + (reached < 0 ? 7'sd1 : 7'sd0)) >>> 1);
-            one_units[q]  = 5'((s_level_one ? 7'(s_sum) : 7'sd0) - 7'(rebalance[q]));
-            zero_units[q] = 5'(7'(rebalance[q]) - (s_level_one ? 7'sd0 : 7'(s_sum)));
+            one_units[q]  = 5'((s_level_one ? 7'(s_step) : 7'sd0) - 7'(rebalance[q]));
+            zero_units[q] = 5'(7'(rebalance[q]) - (s_level_one ? 7'sd0 : 7'(s_step)));
         end
     end
 
@@ -204,7 +217,7 @@ module coeffshift_lms (
                     m_one_move[q]   <= 14'(one_units[q]) <<< shift;
                     m_zero_move[q]  <= 14'(zero_units[q]) <<< shift;
                     m_vref_move[q]  <= -(14'(rebalance[q]) <<< shift);
-                    m_difference[q] <= 2'(7'(q - 1) + 7'(s_sum) - 7'(2 * rebalance[q]));
+                    m_difference[q] <= 2'(7'(q - 1) + 7'(s_step) - 7'(2 * rebalance[q]));
                 end
             end
         end
