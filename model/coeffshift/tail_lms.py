@@ -175,7 +175,11 @@ def role_of(tag, tail):
 
 def adapt_word_tail(state, tail, tag, case, word_in_block, data, errors, previous_odd,
                     previous_data):
-    """The LMS and the tail on one adapted word. Returns the samples used, 0 or 1."""
+    """The LMS and the tail on one adapted word. Returns the LMS's count of kept samples.
+
+    The tail's update reads the word's last kept sample, and the LMS is held
+    in the search role.
+    """
     registers = tail.registers
     role = role_of(tag, tail)
     sample = lms.kept_sample(case, word_in_block, data, errors, previous_odd, state.registers)
