@@ -117,10 +117,13 @@ def trace_record(result, pulse, dac, settings):
             raise ValueError(f"{len(trace.amp)} tail entries in a trace of {len(trace.h1)} words")
         lsb = np.array(result.tail_table["lsb_v"])
         code = np.array(trace.amp) / (1 << settings.tail.fraction_bits)
+        # the comparators see no tail before the search starts
+        active = np.arange(code.size) >= (trace.search if trace.search is not None else 0)
+        in_force = np.floor(code) * active
         record.update({
             "tail_code": code.tolist(),
             "pole_code": list(trace.pole),
-            "tail_mv": (code * lsb[np.array(trace.pole)] * 1e3).tolist(),
+            "tail_mv": (in_force * lsb[np.array(trace.pole)] * 1e3).tolist(),
             "tail_weight": TAIL_WEIGHT_NOTE,
             "search_start": trace.search,
             "last_start": trace.last,
