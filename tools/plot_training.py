@@ -78,7 +78,7 @@ def load(out):
 def plot(runs, path):
     tail = any(run["curves"].tail_code is not None for run in runs)
     rows = 3 if tail else 2
-    fig, axes = plt.subplots(rows, len(runs), figsize=(4.2 * len(runs), 2.8 * rows), sharex=True,
+    fig, axes = plt.subplots(rows, len(runs), figsize=(4.2 * len(runs), 2.8 * rows),
                              squeeze=False)
     for column, run in enumerate(runs):
         top, middle = axes[0, column], axes[1, column]
@@ -108,11 +108,24 @@ def plot(runs, path):
         middle.plot(words, curves.dlev_mv, color="tab:purple", lw=0.9, label="dLev")
         middle.set_ylabel(f"dLev (mV, code x {run['lsb_mv']:.2f} mV)")
 
-        used = [top, middle]
+        for axis in (top, middle):
+            axis.set_xscale("log")
+            axis.set_xlim(1, words[-1])
+            axis.axvline(curves.first_words, color="0.6", ls="--", lw=0.8,
+                         label=f"second strobe scan, word {curves.first_words}"
+                         if axis is middle else None)
+            axis.grid(alpha=0.3, which="both", lw=0.4)
+        top.legend(loc="lower right", fontsize=7)
+        middle.legend(loc="upper left", fontsize=7)
+        last_axis = middle
+
+        # the search and the last adaptation on a linear scale from just before the search
         if tail:
             bottom = axes[2, column]
-            used.append(bottom)
+            last_axis = bottom
             if curves.tail_code is not None:
+                start = curves.search_start if curves.search_start is not None else 1
+                bottom.set_xlim(max(start - 1000, 1), words[-1])
                 bottom.plot(words, curves.tail_mv, color=colour, lw=0.9,
                             label="tail amplitude A (g_t = 1, stand-in)")
                 bottom.axhline(figure(figures, "model_tail_fit_mv"), color="0.55", lw=0.8,
@@ -130,17 +143,9 @@ def plot(runs, path):
                 bottom.set_title(f"tail_code {int(figure(figures, 'model_tail_code'))}, "
                                  f"pole_code {int(figure(figures, 'model_pole_code'))}", fontsize=8)
             bottom.set_ylabel("tail at the comparators (mV)")
-            bottom.legend(loc="upper left", fontsize=6)
-        used[-1].set_xlabel("words (16 bits) from the first adaptation")
-
-        for axis in used:
-            axis.set_xscale("log")
-            axis.axvline(curves.first_words, color="0.6", ls="--", lw=0.8,
-                         label=f"second strobe scan, word {curves.first_words}"
-                         if axis is middle else None)
-            axis.grid(alpha=0.3, which="both", lw=0.4)
-        top.legend(loc="lower right", fontsize=7)
-        middle.legend(loc="upper left", fontsize=7)
+            bottom.grid(alpha=0.3, lw=0.4)
+            bottom.legend(loc="lower left", fontsize=6)
+        last_axis.set_xlabel("words (16 bits) from the first adaptation")
 
     fig.suptitle("Learning curves of coeffshift_ctrl (Icarus) trained on the model of each "
                  "corner's block runs (bench blocks, model)", fontsize=10)
