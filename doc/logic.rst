@@ -475,26 +475,31 @@ of 61 to 114 ns into its decap, with an overshoot after a step up in code that r
 sample. Any 16 consecutive kept words see all 127 PRBS7 phases at their even positions, so a drop
 of up to 240 words keeps that property.
 
-Only the last sample of a word that its case keeps updates the accumulators, once, with the
-update of lms.py (DR-51, DR-56). A word with no kept sample changes nothing. The LMS is a pipeline
-of three stages, so a word's update lands three cycles after the word:
+A word updates the accumulators once (DR-51). Its kept samples' steps, sign · 2^exp in units of
+u = 2^k LSB, are summed, and the sum S is rounded to the nearest signed power of two, Q(S), as the
+modified form of the log-log LMS (section 2.1 of the paper) rounds a sum of correction terms. No
+sample is chosen, so no bit around a chosen one is skewed (DR-56). A word with no kept sample, or
+whose steps cancel, changes nothing. The LMS is a pipeline of three stages, so a word's update
+lands three cycles after the word:
 
-- stage 1 finds the word's last kept sample and registers its position, error sign and exponent,
-  the case, the word's tag (section 7.1) and its 16 decisions;
-- stage 2 forms every move as a signed power of two: h1 ± 2^(k+exp) with its limit test, and the
-  level and Vref moves for each of the three values that one − zero can hold (−u, 0 or +u, with
-  u = 2^k LSB), since one level step and at most one Vref rebalance bring it back to one of them;
+- stage 1 sums the kept steps in a tree and rounds the sum, and registers that step with the
+  case, the word's tag (section 7.1), its 16 decisions and the position, error sign and exponent
+  of its last kept sample for the tail;
+- stage 2 scales the step by the step register and forms every move: h1 ± Q(S)·u with its limit
+  test, and the level and Vref moves for each of the three values that one − zero can hold (−u, 0
+  or +u), since Vref rebalances by half the new difference and brings it back to one of them;
 - stage 3 adds one move to each accumulator, and the difference register selects the level and
   Vref moves.
 
 Each accumulator's loop thus holds one add of a one-hot word and one limit test. The step
-register is taken at each preset, so one − zero keeps to multiples of u. The result equals lms.py
-as long as neither adapted level comes within 24 steps of 0 or of 127 codes and Vref within 8
-steps of its ends, which no lane reaches. If one does, the levels and Vref stop rather than leave
-the equations of lms.py, and STATUS bit 12 is set. The bit holds until the next training starts.
-apply is high once for every adapted word, whether or not it kept a sample, and a word held by
-the pole search (section 7.1) changes none of h1, the levels, Vref and the difference register
-but still counts in the case blocks.
+register is taken at each preset, so one − zero keeps to multiples of u. A word moves a level by
+at most 9u and Vref by at most 8u, so the result equals lms.py as long as neither adapted level
+comes within 24 steps of 0 or of 127 codes and Vref within 9 steps of its ends, which no lane
+reaches. If one does, the levels and Vref stop rather than leave the equations of lms.py, and
+STATUS bit 12 is set. The bit holds until the next training starts. apply is high once for every
+adapted word, whether or not it kept a sample, and a word held by the pole search (section 7.1)
+changes none of h1, the levels, Vref and the difference register but still counts in the case
+blocks.
 
 The threshold codes are saturating sums, and a sum that saturates at 0 or 255 raises no flag. In
 case 0 at ff_cold the eh sum falls below 0 for trims of about −9 or below (an offset near
@@ -505,7 +510,7 @@ case 0 at ff_cold the eh sum falls below 0 for trims of about −9 or below (an 
 
 The tail cancels a·x(n) at every comparator, with x(n) = d(n−2) + r·x(n−1) over the data
 decisions. Its amplitude is a 14-bit accumulator with 7 bits below tail_code, adapted by log-log
-LMS on the same kept sample as the other taps. For the sample at position p of a word, the logic
+LMS on the last kept sample of each word. For the sample at position p of a word, the logic
 forms x from the 15 decisions before it, d(n−2) to d(n−16), taken from this word and the adapted
 word before it, and from a table of 15 taps a pole code, c_j = round(16·r^j) at the tail
 network's poles at tt::
@@ -618,7 +623,7 @@ closes through the real rx_clk domain, packer and FIFO. Its checks are these:
 - the pattern on word at the end of both alignments, and random read data in run on the sent word
   boundary, with no checker error on PRBS7;
 - each time-out flagged within its bound;
-- STATUS bit 12 set when a level reaches the margin of exact updates, held to the end of the
+- STATUS bit 12 set when a level or Vref reaches the margin of exact updates, held to the end of the
   adaptation and cleared by the next training, and BLOCK read back as DROP + 16 after a smaller
   write;
 - in a loop-back, where the lane sends the generator's words from the pattern port, the words
@@ -652,7 +657,7 @@ offset sets of DR-2 on the block runs of all three corners, op and on alone at +
 on the ss_hot block run, op alone at −1.2 LSB there (section 4.1), a case with ep at +60 mV and eh at −60 mV, two cases of random decisions
 that drive h1 into both ends of its field (one with k = −3, one with 64-word blocks and 20
 dropped), a case of random decisions on an eye wider than the levels' range, which drives both
-levels into the margin at the top of their field, a case that writes BLOCK to 64 with DROP at 96, the three
+levels up and Vref to the margin at the bottom of its range, a case that writes BLOCK to 64 with DROP at 96, the three
 time-outs, op alone at −2.3 LSB with VREF_PRESET at 200 on the ss_hot block run (section 4.1), and
 the cases of the generator, the checker, the failed phases, the clears and the sampled settings
 listed above. The three block runs carry their corner's tail table and train the tail at the

@@ -393,7 +393,7 @@ STATUS_OUT_OF_RANGE = 1 << 12
 LEVEL_TOP = 4095
 VREF_TOP = 8191
 LEVEL_MARGIN_STEPS = 24
-VREF_MARGIN_STEPS = 8
+VREF_MARGIN_STEPS = 9            # a word moves Vref by up to 8 steps
 
 
 def exact(state, case, unit):
@@ -424,12 +424,13 @@ async def lms_level_out_of_range(dut):
     flagged = next((number for number, (entry, state) in enumerate(zip(records.lms_words, states))
                     if not exact(state, entry[1], registers.unit)), None)
     if flagged is None:
-        check(case, "a level reaches the margin of exact updates", False,
+        check(case, "a level or Vref reaches the margin of exact updates", False,
               f"{len(records.lms_words)} adapted words")
         return
     _, one, zero, vref = states[flagged]
-    check(case, "a level reaches the margin of exact updates",
-          max(one, zero) > LEVEL_TOP - LEVEL_MARGIN_STEPS * registers.unit,
+    check(case, "a level or Vref reaches the margin of exact updates",
+          max(one, zero) > LEVEL_TOP - LEVEL_MARGIN_STEPS * registers.unit
+          or vref < VREF_MARGIN_STEPS * registers.unit,
           f"word {flagged}: one {one}, zero {zero}, vref {vref}")
     before = dataclasses.replace(records, lms_words=records.lms_words[:flagged],
                                  lms_before_list=records.lms_before_list[:flagged],
@@ -1069,8 +1070,11 @@ async def tail_no_tail(dut):
 @cocotb.test()
 async def tail_beyond_full_scale(dut):
     case = "tail_beyond_full_scale"
-    registers = tail_registers(preset=48)
-    training = await tail_training(dut, case, TAIL_FULL_CASE, registers=registers)
+    # The default ADAPT and COUNT, so that at pole code 0 the amplitude climbs
+    # far enough from its preset for the search to choose that code
+    registers = TailRegisters(preset=48, words=2048)
+    writes = TAIL_QUICK_WRITES + ((TAIL_SEARCH, 0x2040),)
+    training = await tail_training(dut, case, TAIL_FULL_CASE, writes, registers)
     if training is None:
         return
     final = tail_end_checks(case, training, registers)
