@@ -42,13 +42,10 @@ module coeffshift_codes (
     logic signed [9:0]  vref_term, h1_term;
     logic signed [10:0] one_term, zero_term;
     logic signed [10:0] vref_above, vref_below, one_negated, zero_held;
-    logic signed [10:0] tap_term, level_term;
+    logic signed [10:0] centres [4];
     logic signed [10:0] low_term, centre_term, high_term;
     logic signed [10:0] selected;
-    logic signed [9:0]  h1_step;
     logic signed [9:0]  data_sum [4];
-    logic signed [10:0] error_base;
-    logic signed [10:0] low_step, centre_step, high_step;
     logic [7:0]         next [7];
 
     always_comb begin
@@ -83,34 +80,34 @@ module coeffshift_codes (
     end
 
     // Cases 0 and 1 sit about the one level, 2 and 3 about the zero level,
-    // odd cases above it by h1 and even cases below.
+    // odd cases above it by h1 and even cases below. All four sums are
+    // formed and the case picks one, so the case register stays off the
+    // adders.
     always_comb begin
-        tap_term   = case_index[0] ? vref_above : vref_below;
-        level_term = case_index[1] ? zero_held : one_negated;
+        centres[0] = vref_below + one_negated;
+        centres[1] = vref_above + one_negated;
+        centres[2] = vref_below + zero_held;
+        centres[3] = vref_above + zero_held;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) selected <= '0;
-        else        selected <= tap_term + level_term;
+        else        selected <= centres[case_index];
     end
 
-    // Calibration takes h1 and the error offsets out, so that every slicer
-    // shares one adder between both modes.
+    // Calibration takes h1 and the error offsets out. Both sums of every
+    // slicer are formed and calibrate picks one after them, so that its
+    // wide fan-out stays off the adders.
     always_comb begin
-        h1_step     = calibrate ? 10'sd0 : h1_term;
-        error_base  = calibrate ? 11'(vref_term) : selected;
-        low_step    = calibrate ? 11'(trim[EL]) : low_term;
-        centre_step = calibrate ? 11'(trim[EC]) : centre_term;
-        high_step   = calibrate ? 11'(trim[EH]) : high_term;
-
-        data_sum[EP] = vref_term - h1_step + trim[EP];
-        data_sum[EN] = vref_term + h1_step + trim[EN];
-        data_sum[OP] = vref_term - h1_step + trim[OP];
-        data_sum[ON] = vref_term + h1_step + trim[ON];
-        for (int i = EP; i <= ON; i++) next[i] = saturate(11'(data_sum[i]));
-        next[EL] = saturate(error_base + low_step);
-        next[EC] = saturate(error_base + centre_step);
-        next[EH] = saturate(error_base + high_step);
+        data_sum[EP] = vref_term - h1_term + trim[EP];
+        data_sum[EN] = vref_term + h1_term + trim[EN];
+        data_sum[OP] = vref_term - h1_term + trim[OP];
+        data_sum[ON] = vref_term + h1_term + trim[ON];
+        for (int i = EP; i <= ON; i++)
+            next[i] = calibrate ? saturate(11'(vref_term + trim[i])) : saturate(11'(data_sum[i]));
+        next[EL] = calibrate ? saturate(11'(vref_term + trim[EL])) : saturate(selected + low_term);
+        next[EC] = calibrate ? saturate(11'(vref_term + trim[EC])) : saturate(selected + centre_term);
+        next[EH] = calibrate ? saturate(11'(vref_term + trim[EH])) : saturate(selected + high_term);
 
         // The other half's decisions select the data slicer under trim.
         if (calibrate) begin

@@ -150,18 +150,36 @@ module coeffshift_train (
     assign settle_target = (direction == DIRECTION_NONE || confirming) ? cal_settle_words
                                                                        : {2'd0, settle_words};
 
+    // The trim under search and its limits, a cycle old. A trim and
+    // cal_slicer change only at the end of a count, and the next count ends
+    // at least one word later, so the copy is current wherever it is read.
+    logic signed [4:0] current_trim;
+    logic              at_top, at_bottom;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            current_trim <= '0;
+            at_top       <= 1'b0;
+            at_bottom    <= 1'b0;
+        end else begin
+            current_trim <= trim[cal_slicer];
+            at_top       <= trim[cal_slicer] == 5'(TRIM_LIMIT);
+            at_bottom    <= trim[cal_slicer] == -5'sd15;
+        end
+    end
+
     // Step direction, fixed by the first density of each slicer
     always_comb begin
         way = (direction == DIRECTION_NONE) ? (high ? DIRECTION_DOWN : DIRECTION_UP) : direction;
         if (way == DIRECTION_UP)
-            finished = high || trim[cal_slicer] == 5'(TRIM_LIMIT);
+            finished = high || at_top;
         else
-            finished = !high || trim[cal_slicer] == -5'sd15;
+            finished = !high || at_bottom;
         crossed = !confirming && direction != DIRECTION_NONE && (high == (way == DIRECTION_UP));
         if (way == DIRECTION_UP)
-            slicer_failing = !confirming && !high && trim[cal_slicer] == 5'(TRIM_LIMIT);
+            slicer_failing = !confirming && !high && at_top;
         else
-            slicer_failing = !confirming && high && trim[cal_slicer] == -5'sd15;
+            slicer_failing = !confirming && high && at_bottom;
     end
 
     // Error-free run and the longest window so far, with the code being scanned
@@ -319,21 +337,21 @@ module coeffshift_train (
                             // was found can read on the wrong side of it. The search
                             // steps back to it and counts it again after a long settle.
                             if (confirming) begin
-                                if (!high) trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
+                                if (!high) trim[cal_slicer] <= current_trim + 1'b1;
                             end else if (way == DIRECTION_UP) begin
                                 if (high)
-                                    trim[cal_slicer] <= trim[cal_slicer] - 1'b1;
-                                else if (trim[cal_slicer] == 5'(TRIM_LIMIT))
+                                    trim[cal_slicer] <= current_trim - 1'b1;
+                                else if (at_top)
                                     cal_failed[cal_slicer] <= 1'b1;
                                 else
-                                    trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
+                                    trim[cal_slicer] <= current_trim + 1'b1;
                             end else begin
                                 if (!high)
-                                    trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
-                                else if (trim[cal_slicer] == -5'sd15)
+                                    trim[cal_slicer] <= current_trim + 1'b1;
+                                else if (at_bottom)
                                     cal_failed[cal_slicer] <= 1'b1;
                                 else
-                                    trim[cal_slicer] <= trim[cal_slicer] - 1'b1;
+                                    trim[cal_slicer] <= current_trim - 1'b1;
                             end
                             confirming <= !confirming && crossed;
                             direction  <= (confirming || finished || crossed) ? DIRECTION_NONE : way;
