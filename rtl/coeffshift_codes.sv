@@ -38,6 +38,24 @@ module coeffshift_codes (
         return value[7:0];
     endfunction
 
+    // An error centre plus its step, saturated. The carry is selected at
+    // bits 4 and 8, so that the sum does not ripple through eleven bits
+    // between the centre register and the code register, which sits by its
+    // output pin.
+    function automatic logic [7:0] saturated_sum(input logic signed [10:0] a,
+                                                 input logic signed [10:0] b);
+        logic [4:0]        low, middle_zero, middle_one, middle;
+        logic signed [2:0] high;
+        low         = {1'b0, a[3:0]} + {1'b0, b[3:0]};
+        middle_zero = {1'b0, a[7:4]} + {1'b0, b[7:4]};
+        middle_one  = {1'b0, a[7:4]} + {1'b0, b[7:4]} + 5'd1;
+        middle      = low[4] ? middle_one : middle_zero;
+        high        = middle[4] ? a[10:8] + b[10:8] + 3'sd1 : a[10:8] + b[10:8];
+        if (high < 0)      return 8'd0;
+        if (high != 3'sd0) return 8'd255;
+        return {middle[3:0], low[3:0]};
+    endfunction
+
     logic signed [9:0]  trim [7];
     logic signed [9:0]  vref_term, h1_term;
     logic signed [10:0] one_term, zero_term;
@@ -105,9 +123,9 @@ module coeffshift_codes (
         data_sum[ON] = vref_term + h1_term + trim[ON];
         for (int i = EP; i <= ON; i++)
             next[i] = calibrate ? saturate(11'(vref_term + trim[i])) : saturate(11'(data_sum[i]));
-        next[EL] = calibrate ? saturate(11'(vref_term + trim[EL])) : saturate(selected + low_term);
-        next[EC] = calibrate ? saturate(11'(vref_term + trim[EC])) : saturate(selected + centre_term);
-        next[EH] = calibrate ? saturate(11'(vref_term + trim[EH])) : saturate(selected + high_term);
+        next[EL] = calibrate ? saturate(11'(vref_term + trim[EL])) : saturated_sum(selected, low_term);
+        next[EC] = calibrate ? saturate(11'(vref_term + trim[EC])) : saturated_sum(selected, centre_term);
+        next[EH] = calibrate ? saturate(11'(vref_term + trim[EH])) : saturated_sum(selected, high_term);
 
         // The other half's decisions select the data slicer under trim.
         if (calibrate) begin
