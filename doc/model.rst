@@ -10,7 +10,8 @@ decision of one lane from block runs made at the same corner, runs the logic's t
 on those decisions and reports the lane's codes, margins and error-rate estimates. It carries the
 voltage and timing budget of the receiver. The benches call it as::
 
-    python3 -m coeffshift.train --pulse pulse.json --strobe strobe.json --dac dac.json --out codes.json
+    python3 -m coeffshift.train --pulse pulse.json --strobe strobe.json --dac dac.json --out codes.json \
+        [--tail tail.json] [--logic]
 
 Only ``name = number`` lines go to standard output. The exit status is 2 for a missing or garbled
 input (including a pulse response that breaks the sum rule) and 3 when training fails.
@@ -47,6 +48,11 @@ number stops it.
      - ``even_data_s``, ``aperture_s``, ``offset_v``, ``gain`` and ``kicked_offset_v`` per slicer
      - written by the aperture bench; the benches pass ``even_data_s`` as ``--aperture-ps`` and
        the file as ``--comparator``
+   * - tail.json (optional)
+     - ``corner``, ``vddq``, ``pole_codes`` 0..7, ``lsb_v`` and ``r`` per pole code
+     - the tail network's amplitude step LSB_t and pole r at each pole code, from the tail bench
+       (``python3 -m coeffshift.tail table``); given as ``--tail``, it turns on the tail's
+       training and its cancellation at the comparators
 
 ``python3 -m coeffshift.blockrun`` turns the benches' raw results (an ngspice ``wrdata`` file of the
 lone one, ``code volts`` lines of the DAC run, ``code seconds`` lines of the strobe-path run) into
@@ -117,8 +123,9 @@ A crossing beyond ±15 codes is a calibration failure.
 
 The update follows The Log-Log LMS Algorithm (S. S. Mahant-Shetti, S. Hosur, A. Gatherer),
 section 2, equations (3) to (6), in which datum and error are quantised to powers of two so that
-every correction is a word with a single set bit. For a kept sample with error sign σ, exponent
-bit x and previous bit s = ±1, with Δ = 2^(k+x) LSB:
+every correction is a word with a single set bit. Each kept sample, with error sign σ, exponent
+bit x and previous bit s = ±1, contributes the step below with Δ = 2^(k+x) LSB, and a word updates
+every accumulator once, by the sum of its kept samples' steps.
 
 .. list-table::
    :header-rows: 1
@@ -137,8 +144,9 @@ bit x and previous bit s = ±1, with Δ = 2^(k+x) LSB:
      - − σ·Δ, zero-level cases
      - cursor below the midpoint
    * - vref
-     - after each kept sample, one step of 2^k towards vref − (one − zero) / 2 in code, with one
-       and zero stepped alongside so that neither absolute level moves
+     - after each word's update, half of (one − zero) in steps of 2^k, truncated toward zero,
+       towards vref − (one − zero) / 2 in code, with one and zero stepped alongside so that
+       neither absolute level moves
      - eye midpoint
 
 σ is +1 when the centre error slicer reads one. x is the high slicer's decision when σ = +1 and
@@ -181,9 +189,10 @@ changed.
      - the lane has no training sequence
    * - every tap updated every sample
      - one case at a time, samples kept only when bit and previous bit match, 96 words dropped at
-       each switch
-     - one set of error slicers serves four levels, and the drop covers the code latency and the
-       error DACs' settling
+       each switch, and one update a word by the sum of its kept samples' steps
+     - one set of error slicers serves four levels, the drop covers the code latency and the
+       error DACs' settling, and one add a word per accumulator leaves the logic's last LMS stage
+       room in its setup timing
    * - step 2^−11, 32-bit words
      - k = −5, accumulators with 5 fractional bits above the code
      - settles within 20,000 words while the dither stays below one LSB
@@ -229,6 +238,81 @@ The model's register defaults are as follows.
      - ±15
      -
 
+5.4 Tail equaliser
+------------------
+
+The tail network adds a decaying sum of past decisions to every comparator. In the model every
+comparator (data and error slicers, both halves) compares y(n) − A·x_t(n) with its threshold,
+where x_t(n) = d(n−2) + r·x_t(n−1) runs on the lane's own data decisions d = ±1 in bit order, r is
+the table's pole of the pole code in force and A = tail_code·LSB_t·g_t. The comparators have no
+tail input yet, so the tail's weight at the comparator, g_t, is a stand-in of 1. The output says
+so with the line "tail weight g_t = 1 (stand-in)". A lane without a table has no tail.
+
+The amplitude A follows the log-log LMS of the other taps, here with a multi-bit datum as in the
+published algorithm. The logic's regressor is a 15-tap sum over the decisions from d(n−2) on,
+x = Σ c_j·d(n−2−j), with integer taps c_j = round(16·r^j) at the tt poles (0.1096, 0.5040,
+0.5771, 0.6512, 0.7417, 0.7954, 0.8381, 0.8988), so |x| ≤ 126. x is rounded to the nearest power
+of two, 2^q, with q = m + 1 when bit m − 1 of |x| is set and q = m otherwise, m = ⌊log2 |x|⌋, and
+x = 0 gives no update. The amplitude accumulator has 7 code bits above 7 fractional bits (tail_code
+is its top 7 bits) and moves by 2^(TAIL_STEP + x_e + q), x_e being the error's exponent bit, up
+when the error's sign equals the sign of x and down otherwise, saturated to 0 and 2^14 − 1. The
+tail cancels A·x_t, so the error carries (a − A)·x_t and A follows sign(e)·sign(x). The kept sample
+is the one that updates h1 and the levels, the last kept sample of its word, and its word and the
+word before it supply the decisions of x.
+
+The pole is found by a search. Each pole code from 0 to 7 in turn starts the amplitude at its
+preset (24), lets it adapt on ADAPT kept samples (256) and then sums the error exponents of COUNT
+more (128). The pole code with the least sum wins, a tie going to the lower code, and the
+amplitude it had at the end of its count is restored. h1, the levels and Vref are held through the
+search, so that their settling does not move with the pole. The last adaptation then runs every
+tap, the tail's amplitude at the chosen pole included, for TAIL_WORDS words (4096). A search that
+lasts TAIL_TIMEOUT·256 words (16,384) fails training. Every word carries the tag of the phase in
+which it entered the LMS, which sets its role as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Tag
+     - Role
+     - Effect
+   * - 0, first and second adaptation
+     - none
+     - the LMS updates, the tail is left alone
+   * - 1, search, before the search is done
+     - search
+     - the LMS is held, the tail adapts and counts at the pole under test
+   * - 1 after the search is done, or 2, last adaptation
+     - last
+     - the LMS and the tail both update, at the chosen pole
+
+``model/coeffshift/tail_lms.py`` holds the taps, the quantiser, the registers and the search
+(``adapt_word_tail``), and the logic bench replays every adapted word through it. Its defaults
+are the logic's register resets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Register field
+     - Default
+     - Note
+   * - amplitude preset
+     - 24
+     - code at the start of each pole code
+   * - TAIL_STEP
+     - 0
+     - 0..3, scales every amplitude step
+   * - ADAPT, COUNT
+     - 256, 128
+     - kept samples a pole code adapts and counts, in units of 4
+   * - TAIL_WORDS
+     - 4096
+     - words of the last adaptation
+   * - TAIL_TIMEOUT
+     - 64
+     - search time-out in units of 256 words
+
 6. Training sequence
 ====================
 
@@ -239,10 +323,18 @@ predicted decisions. The trained code is the centre, rounded down, of the longes
 of codes. A scan with no such run moves to the next h1 preset, and a second scan without one
 fails training.
 
+With a tail table the second adaptation runs on into the pole search and the last adaptation, with
+no restart between them, so no word is dropped and the case blocks run on. The tail code is 0
+through calibration, both scans and the first two adaptations, and from the search's first word on
+it is the amplitude's code. The tail code and the pole code reach the comparators with the
+threshold codes, at the same latency after the word that moved them.
+
 h1 has settled when the threshold offset it gives, read from the DAC table, stays within 2 LSB of
 the first post-cursor p(τ + UI) at the trained phase τ until the end of the run. The settling
-figure counts words from the start of the first adaptation, and the error figure is the largest
-deviation over the last 1,024 words (one cycle of the four cases).
+figure counts words from the start of the first adaptation through the search and the last
+adaptation, and the error figure is the largest deviation over the last 1,024 words (one cycle of
+the four cases). The specification allows 20,000 words, and the project aims at 5,000 at every
+corner.
 
 7. Margins and estimates
 ========================
@@ -264,6 +356,11 @@ check on the centre error bits and the model's margin are measured from
 g·(y − threshold) + d less the decision point of the slicer that the previous bit selects, which
 is what the lane reads. model_vmargin_input_mv keeps the margin on the undisturbed input. Both use
 ``coeffshift.measure`` on the same PRBS7 bits as the lane.
+
+With a trained tail the same margins are also taken with the tail applied, on a pulse whose taps
+from h2 on lose A·r^(k−2), A and r being the table's at the trained codes and g_t = 1. The tail's
+level is held over each bit, so the loss is a staircase in the sampling phase, constant within
+half a UI of each bit's trained phase. The margins without the tail keep the same codes and pulse.
 
 The peak-distortion margin at phase τ is ``p0 - abs(p1 - h1) - abs(mid - Vref) - sum(abs(others))``,
 with h1 and Vref read from the applied thresholds. The margin scan evaluates it, and the PRBS7
@@ -482,11 +579,23 @@ after a one. The main figures on standard output are these.
      - estimated eye width at 1e−12 with the stated noise and jitter
    * - model_dly_code, model_sample_instant_ps
      - trained code and its sampling instant after the even bit's start
+   * - model_tail_code, model_pole_code
+     - trained tail code and pole code (with ``--tail``)
+   * - model_tail_mv, model_tail_pole
+     - A = tail_code·LSB_t·g_t at the trained pole code with g_t = 1, and that code's r
+   * - model_tail_fit_mv
+     - a of a·r^(k−2) fitted to the taps h2 to h8 at the trained phase and pole
+       (``coeffshift.tail.amplitude_at``)
+   * - model_vmargin_tail_mv, model_vmargin_input_tail_mv, model_vmargin_pd_tail_mv
+     - the three vertical margins with the trained tail applied
 
 With ``--trace FILE`` the learning curves go to a JSON file: ``h1_lsb`` and ``vref_code`` (the
 accumulators over their fraction after every adapted word), ``dlev_mv``, ``h1_target_lsb`` (the
-first post-cursor at the trained phase) and ``first_words``. The blocks bench writes it as
-trace.json beside codes.json, from the logic's accumulators when it trains coeffshift_ctrl.
+first post-cursor at the trained phase) and ``first_words``. With the tail it adds
+``tail_code`` (the amplitude accumulator over its fraction), ``pole_code``, ``tail_mv`` (the
+amplitude the comparators see, 0 before the search, with g_t = 1), ``search_start`` and
+``last_start`` (the first word of the search and of the last adaptation). The blocks bench writes it as trace.json beside codes.json, from the
+logic's accumulators when it trains coeffshift_ctrl.
 
 10. Results on synthetic inputs
 ===============================
@@ -508,53 +617,143 @@ bench measured at tt.
      - term32
      - mid40
    * - dly_code
-     - 31
+     - 30
      - 30
      - 30
      - 30
    * - h1 settling, words
-     - 882
-     - 961
+     - 881
+     - 968
      - 894
-     - 938
+     - 942
    * - h1 error, LSB
-     - 0.76
+     - 1.05
      - 0.88
-     - 1.51
+     - 0.51
      - 1.04
    * - Vref error, mV
      - 2.7
-     - 4.2
-     - 1.8
-     - 3.6
+     - 1.2
+     - 4.8
+     - 0.6
    * - inner margin, PRBS7, mV
-     - 74.0
-     - 80.4
-     - 68.3
-     - 73.6
+     - 74.4
+     - 83.5
+     - 62.3
+     - 76.6
    * - inner margin, peak distortion, mV
-     - 68.1
-     - 73.2
-     - 60.1
-     - 67.6
+     - 68.5
+     - 76.2
+     - 57.0
+     - 70.7
    * - timing margin at 1e−12 (estimate), UI
      - 0.65
-     - 0.65
-     - 0.66
-     - 0.65
+     - 0.67
+     - 0.63
+     - 0.67
 
 In the synthetic cases h1 settles within about 1,000 words and then wanders by about one LSB with
-the slow beat between the 127-bit pattern and the 1,024-word case cycle.
+the slow beat between the 127-bit pattern and the 1,024-word case cycle. A word's update is the sum
+of all its kept samples, so that no sample is chosen. Taking only the word's last kept sample skews
+the bits after it (the 7 mV pre-cursor) and, on PRBS7, the bit two before it in the cases after a
+zero, and it held h1 about 2 LSB low in these cases, so that h1 did not settle.
 
 The plots of block runs are made by ``make plots``, which runs the blocks bench at tt, ss_hot and
-ff_cold and the lane bench at ss_hot into ``build/plots``. ``doc/plots/training.png`` shows h1 and
-dLev of coeffshift_ctrl trained in Icarus on the model of each corner (``tools/plot_training.py``),
-with the first post-cursor ±2 LSB and the word at which h1_settle counts h1 settled.
+ff_cold and the lane bench at ss_hot into ``build/plots``. ``doc/plots/training.png`` shows h1,
+dLev and the tail of coeffshift_ctrl trained in Icarus on the model of each corner
+(``tools/plot_training.py``), with the first post-cursor ±2 LSB and the word at which h1_settle
+counts h1 settled. Section 11 names the runs of the present plot.
 ``doc/plots/eye.png`` shows the ss_hot lane's eye on the comparator inputs beside the model's on
 the same bits and codes, and the model's bathtub and margin scan (``tools/plot_eye.py``). Both
 scripts stop when a margin or settling word they compute differs from the run's own figure.
 
-11. Limits
+11. Results with the tail
+=========================
+
+The blocks bench makes the tail table at its own corner from the tail network's response at the
+eight pole codes (``tail::response`` of the tail bench, without its sweep of levels), and
+coeffshift_ctrl trains in Icarus with the tail on (``--tail tail.json --logic``). The lane bench
+calls the same block runs without ``-tail``, because the transistor lane has no tail at its
+comparators yet. The figures below come from ``signoff sim signoff/coeffshift.toml blocks
+--corner C`` at each corner, one run a corner, on the model and logic of commit 8d66c1b, with the
+slicer pair's extracted netlist and the schematics of the other cells. The logic trained every
+run. The tail amplitude and the margins with the tail take g_t = 1, a stand-in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - model_dly_code
+     - 47
+     - 14
+     - 35
+   * - model_h1_settle_words (specification 20,000, aim 5,000)
+     - 902
+     - 981
+     - 886
+   * - model_h1_error_lsb
+     - 0.63
+     - 0.01
+     - 1.03
+   * - model_tail_code, model_pole_code
+     - 37, 0
+     - 45, 0
+     - 29, 0
+   * - model_tail_pole
+     - 0.110
+     - 0.181
+     - 0.070
+   * - model_tail_mv (g_t = 1)
+     - 21.9
+     - 21.6
+     - 19.8
+   * - model_tail_fit_mv
+     - 22.7
+     - 22.8
+     - 20.4
+   * - search words, from word
+     - 5,529, 24,576
+     - 5,529, 24,576
+     - 5,528, 24,576
+   * - model_vmargin_mv, without the tail
+     - 79.4
+     - 92.0
+     - 73.0
+   * - model_vmargin_tail_mv, with the tail
+     - 96.9
+     - 113.4
+     - 91.2
+   * - model_vmargin_pd_mv, without, with the tail
+     - 74.8, 99.4
+     - 88.9, 115.2
+     - 75.8, 97.2
+
+h1 settles within 1,000 words at every corner, in the first adaptation. The search holds h1 and
+the levels, so the tail's search and last adaptation leave h1 where it settled. Every corner
+chose pole code 0, the fastest pole, and the amplitude at it lies within 1.3 mV of a·r^(k−2)
+fitted to the taps from h2 to h8. The tail adds 17 to 21 mV of vertical margin at the comparators.
+
+The model's own training on the same files (``python3 -m coeffshift.train`` with the bench's
+arguments, without ``--logic``) gives the same dly_code and settles h1 at 897, 976 and 887 words.
+It chooses pole code 0 at tt and ff_cold with tail codes 39 and 30, and pole code 1 at ss_hot with
+tail code 45, where the logic chose pole code 0. The search compares sums of error exponents over
+128 samples, and at ss_hot those of pole codes 0 and 1 lie close, so the words in flight between
+the logic's phases, which the model does not have, tip the choice.
+
+On the tail cases of the logic bench (model, ``--tail`` on each folder) tail_none trains the tail
+code to 0 and keeps h1 at 964 words. tail_full (a = 90 mV at r = 0.11, 140 codes of the largest
+LSB) chooses pole code 2 with tail code 96 (59 mV), not pole code 0 at the top of its range. At
+pole code 0 the regressor is about ±16, so each step is 1/8 to 1/4 of a code and 256 samples move
+the amplitude by at most 64 codes from its preset of 24. Pole code 0 ends its count at code 91
+and still rising, so the search cannot see that it is the better pole. The tail at pole code 2
+leaves 28 mV at h2 and takes 25 mV too much at h3, and h1 then leaves its band again in the last
+adaptation, so that it settles only at word 31,112.
+
+12. Limits
 ==========
 
 The model superposes a pulse response, so it is exact only for a linear path. The slicers decide
@@ -562,3 +761,7 @@ at an instant with an input-referred offset and no regeneration of their own. Th
 the comparator's kicked gain and offset are inputs, measured at the Vref code, and the same gain
 and offset are applied at every threshold. The error-rate estimate assumes Gaussian noise and jitter and right
 previous decisions. These figures come from the model and are no measurement of a low error rate.
+
+The tail is modelled as A·x_t taken off every comparator's input at the instant it decides, with
+the table's pole and LSB_t and a weight g_t = 1 at the comparator, which stands in until the
+comparators' tail input is measured. The margins with the tail take it as constant over each bit.
