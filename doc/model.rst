@@ -735,14 +735,14 @@ run. The tail amplitude and the margins with the tail take g_t = 1, a stand-in.
 h1 settles within 1,000 words at every corner, in the first adaptation. The search holds h1 and
 the levels, so the tail's search and last adaptation leave h1 where it settled. Every corner
 chose pole code 0, the fastest pole, and the amplitude at it lies within 1.3 mV of a·r^(k−2)
-fitted to the taps from h2 to h8. The tail adds 17 to 21 mV of vertical margin at the comparators.
+fitted to the taps from h2 to h8. The tail adds 17 to 22 mV of vertical margin at the comparators.
 
 The model's own training on the same files (``python3 -m coeffshift.train`` with the bench's
 arguments, without ``--logic``) gives the same dly_code and settles h1 at 897, 976 and 887 words.
 It chooses pole code 0 at tt and ff_cold with tail codes 39 and 30, and pole code 1 at ss_hot with
 tail code 45, where the logic chose pole code 0. The search compares sums of error exponents over
-128 samples, and at ss_hot those of pole codes 0 and 1 lie close, so the words in flight between
-the logic's phases, which the model does not have, tip the choice.
+128 samples, and at ss_hot those of pole codes 0 and 1 lie close, so small differences between
+the two word streams, such as the words in flight at the logic's phase changes, can tip it.
 
 On the tail cases of the logic bench (model, ``--tail`` on each folder) tail_none trains the tail
 code to 0 and keeps h1 at 964 words. tail_full (a = 90 mV at r = 0.11, 140 codes of the largest
