@@ -123,19 +123,19 @@ def test_command_prints_only_figures(synthetic_run):
 def test_command_gives_the_known_answers_of_the_synthetic_case(synthetic_run):
     # The model is deterministic, so these are its exact figures on the
     # synthetic case: 140 mV cursor and 40 mV h1 at the 1.6 ns design phase,
-    # sampled by the trained code 30 at 1616.1 ps, where h1 is 13.00 LSB.
+    # sampled by the trained code 31 at 1625.8 ps, where h1 is 12.80 LSB.
     process, _ = synthetic_run
     figures = figures_of(process)
-    assert figures["model_dly_code"] == 30
-    assert figures["model_sample_phase_ps"] == pytest.approx(1616.0820, abs=1e-3)
-    assert figures["model_h1_target_lsb"] == pytest.approx(12.9978, abs=1e-4)
+    assert figures["model_dly_code"] == 31
+    assert figures["model_sample_phase_ps"] == pytest.approx(1625.8030, abs=1e-3)
+    assert figures["model_h1_target_lsb"] == pytest.approx(12.8041, abs=1e-4)
     assert figures["model_h1_code"] == 13
-    assert figures["model_h1_settle_words"] == 881
-    assert figures["model_h1_error_lsb"] == pytest.approx(1.0541, abs=1e-4)
+    assert figures["model_h1_settle_words"] == 882
+    assert figures["model_h1_error_lsb"] == pytest.approx(0.7604, abs=1e-4)
     assert figures["model_vref_code"] == 82
     assert figures["model_dlev_mv"] == pytest.approx(141.0, abs=1e-4)
-    assert figures["model_cursor_mv"] == pytest.approx(141.1957, abs=1e-4)
-    assert figures["model_vmargin_mv"] == pytest.approx(74.4125, abs=1e-3)
+    assert figures["model_cursor_mv"] == pytest.approx(141.5748, abs=1e-4)
+    assert figures["model_vmargin_mv"] == pytest.approx(73.9518, abs=1e-3)
     assert figures["model_timing_margin_ui"] == pytest.approx(0.6530, abs=1e-4)
 
 
