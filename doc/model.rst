@@ -124,8 +124,10 @@ A crossing beyond ±15 codes is a calibration failure.
 The update follows The Log-Log LMS Algorithm (S. S. Mahant-Shetti, S. Hosur, A. Gatherer),
 section 2, equations (3) to (6), in which datum and error are quantised to powers of two so that
 every correction is a word with a single set bit. Each kept sample, with error sign σ, exponent
-bit x and previous bit s = ±1, contributes the step below with Δ = 2^(k+x) LSB, and a word updates
-every accumulator once, by the sum of its kept samples' steps.
+bit x and previous bit s = ±1, contributes the step below with Δ = 2^(k+x) LSB. A word updates
+every accumulator once, by the sum of its kept samples' steps rounded to the nearest signed power
+of two as the paper's modified form (equation (5)) rounds a sum of terms, so that the update is
+again a word with one set bit.
 
 .. list-table::
    :header-rows: 1
@@ -189,16 +191,16 @@ changed.
      - the lane has no training sequence
    * - every tap updated every sample
      - one case at a time, samples kept only when bit and previous bit match, 96 words dropped at
-       each switch, and one update a word by the sum of its kept samples' steps
+       each switch, and one update a word by the rounded sum of its kept samples' steps
      - one set of error slicers serves four levels, the drop covers the code latency and the
-       error DACs' settling, and one add a word per accumulator leaves the logic's last LMS stage
-       room in its setup timing
+       error DACs' settling, and one one-hot add a word per accumulator leaves the logic's last
+       LMS stage room in its setup timing
    * - step 2^−11, 32-bit words
      - k = −5, accumulators with 5 fractional bits above the code
      - settles within 20,000 words while the dither stays below one LSB
    * - modified form (equations (5), (6)) rounds a sum of terms
-     - not needed
-     - each update is a single real product, already one set bit
+     - the sum of a word's kept steps is rounded to a power of two
+     - each sample's product is already one set bit, and the word's sum is rounded once
    * - no reference adaptation
      - Vref steps to the midpoint of the two levels
      - the untrimmed termination moves the midpoint by up to 40 mV
@@ -617,46 +619,47 @@ bench measured at tt.
      - term32
      - mid40
    * - dly_code
-     - 30
+     - 31
      - 30
      - 30
      - 30
    * - h1 settling, words
-     - 881
-     - 968
-     - 894
-     - 942
+     - 882
+     - 952
+     - 895
+     - 937
    * - h1 error, LSB
-     - 1.05
-     - 0.88
+     - 0.76
+     - 1.13
      - 0.51
      - 1.04
    * - Vref error, mV
      - 2.7
      - 1.2
-     - 4.8
-     - 0.6
+     - 1.8
+     - 3.6
    * - inner margin, PRBS7, mV
-     - 74.4
+     - 74.0
      - 83.5
-     - 62.3
-     - 76.6
+     - 68.3
+     - 73.6
    * - inner margin, peak distortion, mV
-     - 68.5
+     - 68.1
      - 76.2
-     - 57.0
-     - 70.7
+     - 60.1
+     - 67.6
    * - timing margin at 1e−12 (estimate), UI
      - 0.65
      - 0.67
-     - 0.63
-     - 0.67
+     - 0.66
+     - 0.65
 
 In the synthetic cases h1 settles within about 1,000 words and then wanders by about one LSB with
 the slow beat between the 127-bit pattern and the 1,024-word case cycle. A word's update is the sum
-of all its kept samples, so that no sample is chosen. Taking only the word's last kept sample skews
-the bits after it (the 7 mV pre-cursor) and, on PRBS7, the bit two before it in the cases after a
-zero, and it held h1 about 2 LSB low in these cases, so that h1 did not settle.
+of all its kept samples rounded to a power of two, so that no sample is chosen. Taking only the
+word's last kept sample skews the bits after it (the 7 mV pre-cursor) and, on PRBS7, the bit two
+before it in the cases after a zero, and it held h1 about 2 LSB low in these cases, so that h1 did
+not settle.
 
 The plots of block runs are made by ``make plots``, which runs the blocks bench at tt, ss_hot and
 ff_cold and the lane bench at ss_hot into ``build/plots``. ``doc/plots/training.png`` shows h1,
@@ -675,7 +678,7 @@ eight pole codes (``tail::response`` of the tail bench, without its sweep of lev
 coeffshift_ctrl trains in Icarus with the tail on (``--tail tail.json --logic``). The lane bench
 calls the same block runs without ``-tail``, because the transistor lane has no tail at its
 comparators yet. The figures below come from ``signoff sim signoff/coeffshift.toml blocks
---corner C`` at each corner, one run a corner, on the model and logic of commit 8d66c1b, with the
+--corner C`` at each corner, one run a corner, on the model and logic of commit 6a4a05e, with the
 slicer pair's extracted netlist and the schematics of the other cells. The logic trained every
 run. The tail amplitude and the margins with the tail take g_t = 1, a stand-in.
 
@@ -692,24 +695,24 @@ run. The tail amplitude and the margins with the tail take g_t = 1, a stand-in.
      - 14
      - 35
    * - model_h1_settle_words (specification 20,000, aim 5,000)
-     - 902
+     - 901
      - 981
-     - 886
+     - 891
    * - model_h1_error_lsb
      - 0.63
-     - 0.01
+     - 1.01
      - 1.03
    * - model_tail_code, model_pole_code
      - 37, 0
-     - 45, 0
+     - 47, 1
      - 29, 0
    * - model_tail_pole
      - 0.110
-     - 0.181
+     - 0.619
      - 0.070
    * - model_tail_mv (g_t = 1)
      - 21.9
-     - 21.6
+     - 19.6
      - 19.8
    * - model_tail_fit_mv
      - 22.7
@@ -720,38 +723,40 @@ run. The tail amplitude and the margins with the tail take g_t = 1, a stand-in.
      - 5,529, 24,576
      - 5,528, 24,576
    * - model_vmargin_mv, without the tail
-     - 79.4
+     - 76.8
      - 92.0
      - 73.0
    * - model_vmargin_tail_mv, with the tail
-     - 96.9
-     - 113.4
+     - 97.3
+     - 120.1
      - 91.2
    * - model_vmargin_pd_mv, without, with the tail
-     - 74.8, 99.4
-     - 88.9, 115.2
+     - 71.8, 96.4
+     - 88.9, 128.8
      - 75.8, 97.2
+   * - model_timing_margin_ui
+     - 0.776
+     - 0.774
+     - 0.792
 
 h1 settles within 1,000 words at every corner, in the first adaptation. The search holds h1 and
-the levels, so the tail's search and last adaptation leave h1 where it settled. Every corner
-chose pole code 0, the fastest pole, and the amplitude at it lies within 1.3 mV of a·r^(k−2)
-fitted to the taps from h2 to h8. The tail adds 17 to 22 mV of vertical margin at the comparators.
+the levels, so the tail's search and last adaptation leave h1 where it settled. The search chose
+pole code 0 at tt and ff_cold and pole code 1 at ss_hot, and the trained amplitude lies 0.5 to
+3.3 mV below a·r^(k−2) fitted to the taps from h2 to h8 at that pole. The tail adds 18 to 28 mV
+of vertical margin at the comparators.
 
 The model's own training on the same files (``python3 -m coeffshift.train`` with the bench's
-arguments, without ``--logic``) gives the same dly_code and settles h1 at 897, 976 and 887 words.
-It chooses pole code 0 at tt and ff_cold with tail codes 39 and 30, and pole code 1 at ss_hot with
-tail code 45, where the logic chose pole code 0. The search compares sums of error exponents over
-128 samples, and at ss_hot those of pole codes 0 and 1 lie close, so small differences between
-the two word streams, such as the words in flight at the logic's phase changes, can tip it.
+arguments, without ``--logic``) gives the same dly_code and pole codes, settles h1 at 885, 984 and
+887 words, and ends at tail codes 39, 45 and 30 against the logic's 37, 47 and 29.
 
 On the tail cases of the logic bench (model, ``--tail`` on each folder) tail_none trains the tail
-code to 0 and keeps h1 at 964 words. tail_full (a = 90 mV at r = 0.11, 140 codes of the largest
+code to 1 (0.6 mV) and settles h1 at 956 words. tail_full (a = 90 mV at r = 0.11, 140 codes of the largest
 LSB) chooses pole code 2 with tail code 96 (59 mV), not pole code 0 at the top of its range. At
 pole code 0 the regressor is about ±16, so each step is 1/8 to 1/4 of a code and 256 samples move
-the amplitude by at most 64 codes from its preset of 24. Pole code 0 ends its count at code 91
+the amplitude by at most 64 codes from its preset of 24. Pole code 0 ends its count at code 111
 and still rising, so the search cannot see that it is the better pole. The tail at pole code 2
 leaves 28 mV at h2 and takes 25 mV too much at h3, and h1 then leaves its band again in the last
-adaptation, so that it settles only at word 31,112.
+adaptation, so that it settles only at word 31,083.
 
 12. Limits
 ==========
