@@ -251,16 +251,16 @@ tail input yet, so the tail's weight at the comparator, g_t, is a stand-in of 1.
 so with the line "tail weight g_t = 1 (stand-in)". A lane without a table has no tail.
 
 The amplitude A follows the log-log LMS of the other taps, here with a multi-bit datum as in the
-published algorithm. The logic's regressor is a 15-tap sum over the decisions from d(n−2) on,
-x = Σ c_j·d(n−2−j), with integer taps c_j = round(16·r^j) at the tt poles (0.1096, 0.5040,
-0.5771, 0.6512, 0.7417, 0.7954, 0.8381, 0.8988), so |x| ≤ 126. x is rounded to the nearest power
-of two, 2^q, with q = m + 1 when bit m − 1 of |x| is set and q = m otherwise, m = ⌊log2 |x|⌋, and
-x = 0 gives no update. The amplitude accumulator has 7 code bits above 7 fractional bits (tail_code
-is its top 7 bits) and moves by 2^(TAIL_STEP + x_e + q), x_e being the error's exponent bit, up
-when the error's sign equals the sign of x and down otherwise, saturated to 0 and 2^14 − 1. The
-tail cancels A·x_t, so the error carries (a − A)·x_t and A follows sign(e)·sign(x). The kept sample
-is the one that updates h1 and the levels, the last kept sample of its word, and its word and the
-word before it supply the decisions of x.
+published algorithm. The logic's regressor is a 15-tap sum over the decisions from d(n−2) on, x = Σ
+c_j·d(n−2−j), with integer taps c_j = round(16·r^j) at the tt poles (0.1096, 0.5040, 0.5771,
+0.6512, 0.7417, 0.7954, 0.8381, 0.8988), so abs(x) ≤ 126. x is rounded to the nearest power of two,
+2^q, with q = m + 1 when bit m − 1 of abs(x) is set and q = m otherwise, m = ⌊log2 abs(x)⌋, and x =
+0 gives no update. The amplitude accumulator has 7 code bits above 7 fractional bits (tail_code is
+its top 7 bits) and moves by 2^(TAIL_STEP + x_e + q), x_e being the error's exponent bit, up when
+the error's sign equals the sign of x and down otherwise, saturated to 0 and 2^14 − 1. The tail
+cancels A·x_t, so the error carries (a − A)·x_t and A follows sign(e)·sign(x). Each word's update
+reads the word's last kept sample, its error's sign and exponent, and the decisions of x come from
+that word and the word before it.
 
 The pole is found by a search. Each pole code from 0 to 7 in turn starts the amplitude at its
 preset (24), lets it adapt on ADAPT kept samples (256) and then sums the error exponents of COUNT
