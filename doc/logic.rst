@@ -670,10 +670,9 @@ They take 2,048 words in each adaptation and in the last one, and 64 kept sample
 48. The cases that write settings after reset start a training after their writes, and
 those of the failed phases and the loop-back shorten the scans (8 words after 16 of settle),
 CAL_SETTLE (128) and both adaptations (512 words). One run at tt (``signoff sim`` of bench rtl on
-f8d20af) gave 0 failed checks of 214 in 39 cases, with 424 CPU seconds, and the same figures for
-the trained cases as the run before the generator was added, which gave 0 failed checks of 184
-in 31 cases over 278,318 words. The table gives the trained cases of that run next to
-training.py on the same inputs.
+f8fc60e) gave 0 failed checks of 267 in 44 cases over 379,567 words, with 244 CPU seconds on the
+logic of c9ddc19, which differs in timing alone. The table gives the trained cases of that run next
+to training.py on the same inputs, the block runs with their tail tables.
 
 .. list-table::
    :header-rows: 1
@@ -690,42 +689,42 @@ training.py on the same inputs.
    * - corner_tt
      - 39
      - 39
-     - 17
+     - 19
      - 18
-     - 1.57
-     - 7,274
-     - 0.08
+     - 0.56
+     - 7,156
+     - 3.09
    * - corner_ss_hot
      - 12
      - 12
      - 19
-     - 19
-     - 0.93
+     - 18
+     - 1.07
      - 958
      - 0.37
    * - corner_ff_cold
+     - 22
      - 23
-     - 23
+     - 16
      - 15
-     - 15
-     - 0.71
-     - 884
-     - 3.61
+     - 0.91
+     - 8,411
+     - 0.45
    * - synthetic
-     - 30
      - 31
-     - 12
+     - 31
      - 13
-     - 0.95
-     - 880
-     - 2.74
+     - 13
+     - 0.76
+     - 894
+     - 2.75
    * - term32
      - 30
      - 30
      - 11
      - 11
      - 0.51
-     - 899
+     - 891
      - 1.84
    * - term48
      - 30
@@ -733,16 +732,49 @@ training.py on the same inputs.
      - 14
      - 14
      - 0.88
-     - 964
-     - 4.19
+     - 965
+     - 1.18
    * - mid40
      - 30
      - 30
      - 13
      - 13
      - 1.04
-     - 944
+     - 942
      - 3.64
+
+The model column of h1 is training.py without the tail. The tail of the block runs, trained by the
+logic and by training.py with the same table, is given in the next table. Each search took 5,529
+words at tt and ss_hot and 5,528 at ff_cold, and h1 settling counts through it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Case
+     - tail_code, logic
+     - tail_code, model
+     - pole_code, logic
+     - pole_code, model
+   * - corner_tt
+     - 35
+     - 37
+     - 0
+     - 0
+   * - corner_ss_hot
+     - 44
+     - 43
+     - 1
+     - 1
+   * - corner_ff_cold
+     - 26
+     - 29
+     - 1
+     - 0
+
+On tail_none the amplitude ended at code 1 and the model's inner margin read 190.4 mV with it
+against 191.6 mV without. tail_full ended at code 127 at pole code 0. The stuck search ended at
+its time-out of 4,096 words, and the healthy one of the same registers took 1,910.
 
 The reset test (``tclsh benches/run.tcl reset``) holds rst_n low for ten clk cycles and runs 256
 more, reading every register address, and counts the outputs that were ever x or z: 0 of 21
@@ -761,8 +793,11 @@ about 41 CPU seconds a corner.
 
 ``make synth``, part of ``make build``, maps coeffshift_ctrl to sky130_fd_sc_hd with Yosys
 (read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. It
-gives 9,436 cells and 92,183 µm² of cell area with the three-stage LMS and the tail. The same
-commands with each module as the top give the figures of the following table.
+gives 9,789 cells and 95,490 µm² of cell area with the three-stage LMS and the tail. The same
+commands with each module as the top give the figures of the following table. The threshold codes
+form the calibration and adaptation sums of every slicer side by side and the four error centres
+before the case picks one, so that neither calibrate nor the case register sits in front of an
+adder, which took coeffshift_codes from 791 cells to 1,133.
 
 .. list-table::
    :header-rows: 1
@@ -773,13 +808,13 @@ commands with each module as the top give the figures of the following table.
      - Flip-flops
      - Area, µm²
    * - coeffshift_ctrl
-     - 9,436
-     - 1,809
-     - 92,183
+     - 9,789
+     - 1,833
+     - 95,490
    * - coeffshift_lms
-     - 2,067
+     - 2,094
      - 249
-     - 17,758
+     - 17,659
    * - coeffshift_tail
      - 1,408
      - 212
