@@ -150,25 +150,6 @@ module coeffshift_train (
     assign settle_target = (direction == DIRECTION_NONE || confirming) ? cal_settle_words
                                                                        : {2'd0, settle_words};
 
-    // Last count of a settle and of a scanned code, from the settings, so
-    // that the scan compares count with a register and not with count + 1.
-    // A setting of 0 ends the settle at its first word and never ends the
-    // count, as the comparisons with count + 1 do.
-    logic [9:0] settle_last, scan_last;
-    logic       scan_none;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            settle_last <= '0;
-            scan_last   <= '0;
-            scan_none   <= 1'b0;
-        end else begin
-            settle_last <= (settle_words == 8'd0) ? 10'd0 : 10'(settle_words) - 10'd1;
-            scan_last   <= 10'(scan_words) - 10'd1;
-            scan_none   <= scan_words == 8'd0;
-        end
-    end
-
     // The trim under search and its limits, a cycle old. A trim and
     // cal_slicer change only at the end of a count, and the next count ends
     // at least one word later, so the copy is current wherever it is read.
@@ -414,12 +395,12 @@ module coeffshift_train (
                     end else if (checked_valid) begin
                         if (settling) begin
                             count <= count + 1'b1;
-                            if (count >= settle_last) begin
+                            if (count + 1'b1 >= 10'(settle_words)) begin
                                 settling <= 1'b0;
                                 count    <= '0;
                                 code_bad <= 1'b0;
                             end
-                        end else if (!scan_none && count < scan_last) begin
+                        end else if (count + 1'b1 < 10'(scan_words)) begin
                             count    <= count + 1'b1;
                             code_bad <= code_bad || word_errors != 0;
                         end else begin
