@@ -670,8 +670,9 @@ They take 2,048 words in each adaptation and in the last one, and 64 kept sample
 48. The cases that write settings after reset start a training after their writes, and
 those of the failed phases and the loop-back shorten the scans (8 words after 16 of settle),
 CAL_SETTLE (128) and both adaptations (512 words). One run at tt (``signoff sim`` of bench rtl on
-f8fc60e) gave 0 failed checks of 267 in 44 cases over 379,567 words, with 244 CPU seconds on the
-logic of c9ddc19, which differs in timing alone. The table gives the trained cases of that run next
+4bed780, whose logic differs from c0b905a only in the scan's comparisons) gave 0 failed checks of
+267 in 44 cases over 379,567 words, with 233 CPU seconds, and the logic of c0b905a gave the same
+figures. The table gives the trained cases of that run next
 to training.py on the same inputs, the block runs with their tail tables.
 
 .. list-table::
@@ -793,7 +794,7 @@ about 41 CPU seconds a corner.
 
 ``make synth``, part of ``make build``, maps coeffshift_ctrl to sky130_fd_sc_hd with Yosys
 (read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. It
-gives 9,789 cells and 95,490 µm² of cell area with the three-stage LMS and the tail. The same
+gives 9,890 cells and 94,914 µm² of cell area with the three-stage LMS and the tail. The same
 commands with each module as the top give the figures of the following table. The threshold codes
 form the calibration and adaptation sums of every slicer side by side and the four error centres
 before the case picks one, so that neither calibrate nor the case register sits in front of an
@@ -808,9 +809,9 @@ adder, which took coeffshift_codes from 791 cells to 1,133.
      - Flip-flops
      - Area, µm²
    * - coeffshift_ctrl
-     - 9,789
-     - 1,833
-     - 95,490
+     - 9,890
+     - 1,816
+     - 94,914
    * - coeffshift_lms
      - 2,094
      - 249
@@ -822,9 +823,9 @@ adder, which took coeffshift_codes from 791 cells to 1,133.
 
 The stock OpenROAD flow (``flow/run.sh``, signoff bench flow) places and routes the block with the
 constraints of ``flow/coeffshift_ctrl.sdc`` and times it at ss_100C_1v60 and ff_n40C_1v95 with a
-5 % derate. Bench flow on the logic of 342f76d (the three-stage LMS that adds a word's kept steps
-once, and the tail), run alone on four threads, gave the figures of the following table, on a die
-of 512 × 512 µm with 12,004 cells besides fill, taps and decaps, in 878 s of wall time and 2,490 s
+5 % derate. Bench flow on the logic of c0b905a (the three-stage LMS that rounds a word's summed
+steps, and the tail), run alone on four threads, gave the figures of the following table, on a die
+of 519 × 519 µm with 12,219 cells besides fill, taps and decaps, in 770 s of wall time and 2,241 s
 of CPU time.
 
 .. list-table::
@@ -834,19 +835,23 @@ of CPU time.
    * - Figure
      - Value
    * - worst setup slack, ss_100C_1v60
-     - −0.572 ns
+     - −0.273 ns
    * - worst hold slack, ss_100C_1v60
-     - 0.263 ns
+     - 0.308 ns
    * - worst setup slack, ff_n40C_1v95
-     - 1.120 ns
+     - 1.102 ns
    * - worst hold slack, ff_n40C_1v95
-     - 0.043 ns
+     - 0.046 ns
    * - routing violations
      - 0
    * - antenna violations
      - 0
 
-Setup at the slow corner misses the project's 0.3 ns of room. Every endpoint below it lies in the
-LMS: its last stage from the difference register to vref (−0.572 ns), zero, one and h1 (−0.323 to
-−0.164 ns), and the sum of the kept steps in its stage 1 (−0.220 ns). The tail's worst endpoint,
-the amplitude, keeps 0.644 ns, and its plane counts 0.654 ns.
+Setup at the slow corner misses the project's 0.3 ns of room. The worst endpoints are the scan's
+window registers from the count (−0.273 ns), the LMS's stage-1 step (−0.185 ns), the error codes
+(−0.177 ns, an 11-bit sum that abc maps as a ripple of maj3 cells whatever carry structure the
+RTL gives it) and the register fields from their write port (−0.001 ns), and Vref and the zero
+level of the LMS keep 0.191 and 0.079 ns. The tail's worst endpoint, the amplitude, keeps
+0.522 ns. These paths move by up to 0.4 ns from one run to the next with the placement: the same
+flow on logic that differed only in the scan's comparisons gave −0.686 ns, on the scan's path to
+dly_code, with the error codes at −0.405 ns and the one level at −0.390 ns.
