@@ -26,7 +26,7 @@ module coeffshift_pattern_tb;
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(),
         .thr_code_ep(), .thr_code_en(), .thr_code_op(), .thr_code_on(), .thr_code_el(),
         .thr_code_ec(), .thr_code_eh(), .vcal_code(), .cal_en(), .dly_code(),
-        .word(), .word_valid(), .train_done(), .cal_fail(), .train_fail(), .prbs_errors(),
+        .tail_code(), .pole_code(), .word(), .word_valid(), .train_done(), .cal_fail(), .train_fail(), .prbs_errors(),
         .pattern(pattern), .pattern_valid(pattern_valid)
     );
 
