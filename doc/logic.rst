@@ -670,10 +670,9 @@ They take 2,048 words in each adaptation and in the last one, and 64 kept sample
 48. The cases that write settings after reset start a training after their writes, and
 those of the failed phases and the loop-back shorten the scans (8 words after 16 of settle),
 CAL_SETTLE (128) and both adaptations (512 words). One run at tt (``signoff sim`` of bench rtl on
-4bed780, whose logic differs from c0b905a only in the scan's comparisons) gave 0 failed checks of
-267 in 44 cases over 379,567 words, with 233 CPU seconds, and the logic of c0b905a gave the same
-figures. The table gives the trained cases of that run next
-to training.py on the same inputs, the block runs with their tail tables.
+62edfb5, with the logic of c0b905a) gave 0 failed checks of 267 in 44 cases over 379,567 words,
+with 230 CPU seconds. The table gives the trained cases of that run next to training.py on the
+same inputs, the block runs with their tail tables.
 
 .. list-table::
    :header-rows: 1
