@@ -678,8 +678,9 @@ eight pole codes (``tail::response`` of the tail bench, without its sweep of lev
 coeffshift_ctrl trains in Icarus with the tail on (``--tail tail.json --logic``). The lane bench
 calls the same block runs without ``-tail``, because the transistor lane has no tail at its
 comparators yet. The figures below come from ``signoff sim signoff/coeffshift.toml blocks
---corner C`` at each corner, one run a corner, on the model and logic of commit 6a4a05e, with the
-slicer pair's extracted netlist and the schematics of the other cells. The logic trained every
+--corner C`` at each corner, one run a corner, on the model and logic of commit 6a4a05e (the runs
+of a35f434 gave the same figures and traces), with the slicer pair's extracted netlist and the
+schematics of the other cells. The logic trained every
 run. The tail amplitude and the margins with the tail take g_t = 1, a stand-in.
 
 .. list-table::
