@@ -512,7 +512,7 @@ The tail cancels a·x(n) at every comparator, with x(n) = d(n−2) + r·x(n−1)
 decisions. Its amplitude is a 14-bit accumulator with 7 bits below tail_code, adapted by log-log
 LMS on the last kept sample of each word. For the sample at position p of a word, the logic
 forms x from the 15 decisions before it, d(n−2) to d(n−16), taken from this word and the adapted
-word before it, and from a table of 15 taps a pole code, c_j = round(16·r^j) at the tail
+word before it, and from a table of 15 taps for each pole code, c_j = round(16·r^j) at the tail
 network's poles at tt::
 
     x = Σ c_j·(2·d_j − 1),   |x| ≤ 126
@@ -522,8 +522,9 @@ d(n−2) alone: x = 2·Σ 2^k·ones_k − Σ c_j. x is rounded to the nearest po
 q = 0 to 7 (x = 0 gives no update), and the amplitude moves by 2^(TAIL_STEP + exp + q) up when
 the error's sign agrees with x's and down when not, saturated at 0 and at 2^14 − 1.
 
-The amplitude pipeline follows the LMS's stage 1 in five stages, with a register between each
-step: the front end and the window of decisions, the four plane counts, x, Q(x), and the add.
+The amplitude pipeline follows the LMS's stage 1 in six stages, with a register between each
+step: the front end and the window of decisions, the four plane counts, x, |x| with the update's
+direction, Q(x) with the step's exponent, and the add.
 
 The front end runs at the LMS's stage 2, one word a cycle in word order. Every word carries the
 tag of the phase in which it entered the LMS: 0 in the first and second adaptation, 1 in the
@@ -574,7 +575,7 @@ Every state that waits on the analog side ends within a bound and flags its fail
    * - Wait
      - Bound
      - Flag
-   * - a word from the FIFO, phases 1 to 7
+   * - a word from the FIFO, phases 1 to 7, 10 and 11
      - WORD_TIMEOUT clk cycles
      - STATUS bit 8, train_fail bit 3
    * - the alignment pattern
