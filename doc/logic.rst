@@ -523,7 +523,7 @@ q = 0 to 7 (x = 0 gives no update), and the amplitude moves by 2^(TAIL_STEP + ex
 the error's sign agrees with x's and down when not, saturated at 0 and at 2^14 − 1.
 
 The amplitude pipeline follows the LMS's stage 1 in six stages, with a register between each
-step: the front end and the window of decisions, the four plane counts, x, |x| with the update's
+step: the front end and the window of decisions, the four plane counts, x, the magnitude of x with the update's
 direction, Q(x) with the step's exponent, and the add.
 
 The front end runs at the LMS's stage 2, one word a cycle in word order. Every word carries the
