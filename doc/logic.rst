@@ -667,8 +667,9 @@ post-cursor from h2 on and with a tail of 90 mV at pole 0.11, beyond 127 codes, 
 table of tt), and on the ss_hot block run with its table the pole changes of the search, a search
 with every decision stuck at one and TAIL_TIMEOUT at 16, and a calibration after a trained tail.
 They take 2,048 words in each adaptation and in the last one, and 64 kept samples of adaptation and
-64 counted at each pole code, and the amplitude of tail_none starts at 8 and that of tail_full at
-48. The cases that write settings after reset start a training after their writes, and
+64 counted at each pole code, except tail_full, which keeps the default 256 and 128 so that its
+amplitude at pole code 0 climbs far enough from its preset of 48 for the search to choose that
+code. The amplitude of tail_none starts at 8. The cases that write settings after reset start a training after their writes, and
 those of the failed phases and the loop-back shorten the scans (8 words after 16 of settle),
 CAL_SETTLE (128) and both adaptations (512 words). One run at tt (``signoff sim`` of bench rtl on
 62edfb5, with the logic of c0b905a) gave 0 failed checks of 267 in 44 cases over 379,567 words,
