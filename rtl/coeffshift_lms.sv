@@ -44,12 +44,12 @@ module coeffshift_lms (
 
     // A word updates the accumulators once, by the sum S of its kept
     // samples' steps in units u, rounded to a signed power of two Q(S).
-    // Stage 1 sums and rounds the steps, stage 2 scales Q(S) by u and forms
-    // every move, and stage 3 adds one move to each accumulator, so a word's
-    // update lands three cycles after the word. one - zero is
-    // always -u, 0 or +u, so stage 2 forms the level and Vref moves for all
-    // three starting values and stage 3 selects one with the difference
-    // register. The s_ outputs describe the word's last kept sample.
+    // Stage 1 sums the steps, stage 2 rounds the sum, scales Q(S) by u and
+    // forms every move, and stage 3 adds the moves, so a word's update lands
+    // three cycles after the word. one - zero is always -u, 0 or +u, so
+    // stage 2 forms the level and Vref moves for all three starting values,
+    // stage 3 adds all three and the difference register picks one sum. The
+    // s_ outputs describe the word's last kept sample.
 
     localparam int H1_TOP     = 2047;
     localparam int LEVEL_TOP  = 4095;
@@ -74,9 +74,6 @@ module coeffshift_lms (
     logic signed [3:0]        pair_sums [4];
     logic signed [4:0]        quad_sums [2];
     logic signed [5:0]        word_sum;
-    logic [4:0]               sum_magnitude;
-    logic [4:0]               step_magnitude;
-    logic signed [5:0]        word_step;
 
     assign level_one       = !case_index[1];
     assign previous_wanted = !case_index[0];
@@ -107,19 +104,10 @@ module coeffshift_lms (
         for (int i = 0; i < 4; i++) pair_sums[i] = 4'(steps[2 * i]) + 4'(steps[2 * i + 1]);
         for (int i = 0; i < 2; i++) quad_sums[i] = 5'(pair_sums[2 * i]) + 5'(pair_sums[2 * i + 1]);
         word_sum = 6'(quad_sums[0]) + 6'(quad_sums[1]);
-
-        // Nearest power of two: the top set bit, one place up when the bit
-        // below it is set too (3 gives 4, 5 gives 4, 6 gives 8)
-        sum_magnitude  = 5'(word_sum[5] ? -word_sum : word_sum);
-        step_magnitude = 5'(sum_magnitude[0]);
-        for (int i = 1; i < 5; i++)
-            if (sum_magnitude[i]) step_magnitude = sum_magnitude[i - 1] ? 5'(1 << (i + 1))
-                                                                       : 5'(1 << i);
-        word_step = word_sum[5] ? -6'(step_magnitude) : 6'(step_magnitude);
     end
 
     logic                     s_level_one, s_previous_wanted;
-    logic signed [5:0]        s_step;
+    logic signed [5:0]        s_sum;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -130,7 +118,7 @@ module coeffshift_lms (
             s_exp             <= 1'b0;
             s_level_one       <= 1'b0;
             s_previous_wanted <= 1'b0;
-            s_step            <= '0;
+            s_sum             <= '0;
             s_tag             <= '0;
             s_data            <= '0;
         end else begin
@@ -143,7 +131,7 @@ module coeffshift_lms (
                                                               : !errors[3 * position];
                 s_level_one       <= level_one;
                 s_previous_wanted <= previous_wanted;
-                s_step            <= word_step;
+                s_sum             <= word_sum;
                 s_tag             <= tag;
                 s_data            <= data;
             end
@@ -161,7 +149,9 @@ module coeffshift_lms (
     // so no move exceeds 9u.
     logic                     adapt;
     logic                     h1_up;
+    logic [4:0]               sum_magnitude;
     logic [4:0]               magnitude;
+    logic signed [5:0]        step;
     logic [10:0]              h1_step;
     logic signed [6:0]        reached;
     logic signed [4:0]        rebalance [3];
@@ -170,15 +160,23 @@ module coeffshift_lms (
 
     // A held word moves nothing but still applies and counts in its block.
     always_comb begin
-        adapt     = s_kept && !hold;
-        h1_up     = !s_step[5] == s_previous_wanted;
-        magnitude = 5'(s_step[5] ? -s_step : s_step);
-        h1_step   = 11'(magnitude) << shift;
+        // Nearest power of two: the top set bit, one place up when the bit
+        // below it is set too (3 gives 4, 5 gives 4, 6 gives 8)
+        sum_magnitude = 5'(s_sum[5] ? -s_sum : s_sum);
+        magnitude     = 5'(sum_magnitude[0]);
+        for (int i = 1; i < 5; i++)
+            if (sum_magnitude[i]) magnitude = sum_magnitude[i - 1] ? 5'(1 << (i + 1))
+                                                                  : 5'(1 << i);
+        step = s_sum[5] ? -6'(magnitude) : 6'(magnitude);
+
+        adapt   = s_kept && !hold;
+        h1_up   = !s_sum[5] == s_previous_wanted;
+        h1_step = 11'(magnitude) << shift;
         for (int q = 0; q < 3; q++) begin
-            reached       = 7'(q - 1) + 7'(s_step);
+            reached       = 7'(q - 1) + 7'(step);
             rebalance[q]  = 5'((reached + (reached < 0 ? 7'sd1 : 7'sd0)) >>> 1);
-            one_units[q]  = 5'((s_level_one ? 7'(s_step) : 7'sd0) - 7'(rebalance[q]));
-            zero_units[q] = 5'(7'(rebalance[q]) - (s_level_one ? 7'sd0 : 7'(s_step)));
+            one_units[q]  = 5'((s_level_one ? 7'(step) : 7'sd0) - 7'(rebalance[q]));
+            zero_units[q] = 5'(7'(rebalance[q]) - (s_level_one ? 7'sd0 : 7'(step)));
         end
     end
 
@@ -212,12 +210,12 @@ module coeffshift_lms (
                 m_level_one <= s_level_one;
                 m_h1_up     <= h1_up;
                 m_h1_step   <= h1_step;
-                m_h1_limit  <= 11'(H1_TOP) - h1_step;
+                m_h1_limit  <= ~h1_step;
                 for (int q = 0; q < 3; q++) begin
                     m_one_move[q]   <= 14'(one_units[q]) <<< shift;
                     m_zero_move[q]  <= 14'(zero_units[q]) <<< shift;
                     m_vref_move[q]  <= -(14'(rebalance[q]) <<< shift);
-                    m_difference[q] <= 2'(7'(q - 1) + 7'(s_step) - 7'(2 * rebalance[q]));
+                    m_difference[q] <= 2'(7'(q - 1) + 7'(step) - 7'(2 * rebalance[q]));
                 end
             end
         end
@@ -233,8 +231,9 @@ module coeffshift_lms (
     logic [1:0]               start;
     logic [10:0]              h1_sum, h1_faced;
     logic                     h1_beyond;
-    logic signed [13:0]       one_sum, zero_sum;
-    logic [12:0]              vref_sum;
+    logic signed [13:0]       one_sums [3];
+    logic signed [13:0]       zero_sums [3];
+    logic [12:0]              vref_sums [3];
     logic signed [14:0]       active;
     logic                     in_range;
 
@@ -248,9 +247,14 @@ module coeffshift_lms (
         h1_faced  = m_h1_up ? h1 : ~h1;
         h1_beyond = h1_faced > m_h1_limit;
 
-        one_sum  = one + m_one_move[start];
-        zero_sum = zero + m_zero_move[start];
-        vref_sum = 13'($signed({2'b00, vref}) + 15'(m_vref_move[start]));
+        // Each start's sum is formed and the difference picks one after the
+        // adders, so that the difference register does not sit in front of
+        // them.
+        for (int q = 0; q < 3; q++) begin
+            one_sums[q]  = one + m_one_move[q];
+            zero_sums[q] = zero + m_zero_move[q];
+            vref_sums[q] = 13'($signed({2'b00, vref}) + 15'(m_vref_move[q]));
+        end
 
         // A word moves a level by at most 9u and Vref by at most 8u, and the
         // other level sits within u of the active one, so no word can leave
@@ -285,9 +289,9 @@ module coeffshift_lms (
                 // Adaptation stops rather than leave the equations of lms.py.
                 out_of_range <= 1'b1;
             end else if (m_adapt) begin
-                one        <= one_sum;
-                zero       <= zero_sum;
-                vref       <= vref_sum;
+                one        <= one_sums[start];
+                zero       <= zero_sums[start];
+                vref       <= vref_sums[start];
                 difference <= m_difference[start];
             end
         end
