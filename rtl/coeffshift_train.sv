@@ -101,6 +101,8 @@ module coeffshift_train (
     logic               slicer_failing;
     logic [5:0]         centre;
     logic [5:0]         first_centre;
+    logic               count_ends;
+    logic               run_longer;
 
     assign phase = state;
 
@@ -190,6 +192,14 @@ module coeffshift_train (
         centre     = 6'((2 * 7'(window_start) + window_codes - 1) >> 1);
     end
 
+    // Whether the run, one code longer, beats the window, a cycle old. Both
+    // change only at the end of a scanned code, and the next code ends at
+    // least two words later, so the copy is current wherever it is read.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) run_longer <= 1'b0;
+        else        run_longer <= run_codes + 1'b1 > window_codes;
+    end
+
     // ------------------------------------------------------------------------
     // Controls that follow the phase
     // ------------------------------------------------------------------------
@@ -243,6 +253,7 @@ module coeffshift_train (
             phase_words  <= '0;
             idle_cycles  <= '0;
             finishing    <= 1'b0;
+            count_ends   <= 1'b0;
             first_window_start <= '0;
             first_window_codes <= '0;
             first_centre       <= '0;
@@ -267,6 +278,7 @@ module coeffshift_train (
                 settling    <= 1'b1;
                 finishing   <= 1'b0;
                 count       <= '0;
+                count_ends  <= settle_words <= 8'd1;
                 ones        <= '0;
                 code_bad    <= 1'b0;
                 phase_words <= '0;
@@ -393,26 +405,33 @@ module coeffshift_train (
                             state       <= FAILED;
                         end
                     end else if (checked_valid) begin
+                        // count_ends holds count + 1 >= the settle or scan
+                        // length, formed a word ahead so that the count's
+                        // compare stays off the window registers.
                         if (settling) begin
-                            count <= count + 1'b1;
-                            if (count + 1'b1 >= 10'(settle_words)) begin
-                                settling <= 1'b0;
-                                count    <= '0;
-                                code_bad <= 1'b0;
+                            count      <= count + 1'b1;
+                            count_ends <= count + 10'd2 >= 10'(settle_words);
+                            if (count_ends) begin
+                                settling   <= 1'b0;
+                                count      <= '0;
+                                count_ends <= scan_words <= 8'd1;
+                                code_bad   <= 1'b0;
                             end
-                        end else if (count + 1'b1 < 10'(scan_words)) begin
-                            count    <= count + 1'b1;
-                            code_bad <= code_bad || word_errors != 0;
+                        end else if (!count_ends) begin
+                            count      <= count + 1'b1;
+                            count_ends <= count + 10'd2 >= 10'(scan_words);
+                            code_bad   <= code_bad || word_errors != 0;
                         end else begin
                             // One code scanned: extend or end the error-free run
                             run_start <= first;
                             run_codes <= length;
-                            if (!bad && length > window_codes) begin
+                            if (!bad && run_longer) begin
                                 window_start <= first;
                                 window_codes <= length;
                             end
-                            settling <= 1'b1;
-                            count    <= '0;
+                            settling   <= 1'b1;
+                            count      <= '0;
+                            count_ends <= settle_words <= 8'd1;
                             if (dly_code != 6'd63) dly_code <= dly_code + 1'b1;
                             else                   finishing <= 1'b1;
                         end
