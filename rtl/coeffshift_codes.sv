@@ -38,31 +38,15 @@ module coeffshift_codes (
         return value[7:0];
     endfunction
 
-    // An error centre plus its step, saturated. The carry is selected at
-    // bits 4 and 8, so that the sum does not ripple through eleven bits
-    // between the centre register and the code register, which sits by its
-    // output pin.
-    function automatic logic [7:0] saturated_sum(input logic signed [10:0] a,
-                                                 input logic signed [10:0] b);
-        logic [4:0]        low, middle_zero, middle_one, middle;
-        logic signed [2:0] high;
-        low         = {1'b0, a[3:0]} + {1'b0, b[3:0]};
-        middle_zero = {1'b0, a[7:4]} + {1'b0, b[7:4]};
-        middle_one  = {1'b0, a[7:4]} + {1'b0, b[7:4]} + 5'd1;
-        middle      = low[4] ? middle_one : middle_zero;
-        high        = middle[4] ? a[10:8] + b[10:8] + 3'sd1 : a[10:8] + b[10:8];
-        if (high < 0)      return 8'd0;
-        if (high != 3'sd0) return 8'd255;
-        return {middle[3:0], low[3:0]};
-    endfunction
-
     logic signed [9:0]  trim [7];
     logic signed [9:0]  vref_term, h1_term;
     logic signed [10:0] one_term, zero_term;
-    logic signed [10:0] vref_above, vref_below, one_negated, zero_held;
-    logic signed [10:0] centres [4];
-    logic signed [10:0] low_term, centre_term, high_term;
-    logic signed [10:0] selected;
+    logic signed [10:0] one_negated, zero_held;
+    logic signed [10:0] terms [3];
+    logic signed [10:0] vref_above [3];
+    logic signed [10:0] vref_below [3];
+    logic signed [10:0] centres [3][4];
+    logic signed [10:0] selected [3];
     logic signed [9:0]  data_sum [4];
     logic [7:0]         next [7];
 
@@ -74,26 +58,30 @@ module coeffshift_codes (
         zero_term = 11'(zero);
     end
 
-    // Error slicer centre of the case, from the accumulators of a cycle
-    // before, and the offsets and trims that follow it, registered ahead so
-    // that the codes meet one adder.
+    // Each error slicer sits at its case's centre plus its offset and trim.
+    // The offset and trim terms are registered first and then added to Vref
+    // and h1, so that the case and the level meet one adder and the codes
+    // none. The terms take four cycles to the codes, one more than the
+    // accumulators.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            vref_above  <= '0;
-            vref_below  <= '0;
             one_negated <= '0;
             zero_held   <= '0;
-            low_term    <= '0;
-            centre_term <= '0;
-            high_term   <= '0;
+            for (int s = 0; s < 3; s++) begin
+                terms[s]      <= '0;
+                vref_above[s] <= '0;
+                vref_below[s] <= '0;
+            end
         end else begin
-            vref_above  <= 11'(vref_term) + 11'(h1_term);
-            vref_below  <= 11'(vref_term) - 11'(h1_term);
             one_negated <= -one_term;
             zero_held   <= zero_term;
-            low_term    <= 11'({2'd0, offset}) + 11'(trim[EL]);
-            centre_term <= 11'(trim[EC]);
-            high_term   <= 11'(trim[EH]) - 11'({2'd0, offset});
+            terms[0]    <= 11'({2'd0, offset}) + 11'(trim[EL]);
+            terms[1]    <= 11'(trim[EC]);
+            terms[2]    <= 11'(trim[EH]) - 11'({2'd0, offset});
+            for (int s = 0; s < 3; s++) begin
+                vref_above[s] <= 11'(vref_term) + 11'(h1_term) + terms[s];
+                vref_below[s] <= 11'(vref_term) - 11'(h1_term) + terms[s];
+            end
         end
     end
 
@@ -102,15 +90,20 @@ module coeffshift_codes (
     // formed and the case picks one, so the case register stays off the
     // adders.
     always_comb begin
-        centres[0] = vref_below + one_negated;
-        centres[1] = vref_above + one_negated;
-        centres[2] = vref_below + zero_held;
-        centres[3] = vref_above + zero_held;
+        for (int s = 0; s < 3; s++) begin
+            centres[s][0] = vref_below[s] + one_negated;
+            centres[s][1] = vref_above[s] + one_negated;
+            centres[s][2] = vref_below[s] + zero_held;
+            centres[s][3] = vref_above[s] + zero_held;
+        end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) selected <= '0;
-        else        selected <= centres[case_index];
+        if (!rst_n) begin
+            for (int s = 0; s < 3; s++) selected[s] <= '0;
+        end else begin
+            for (int s = 0; s < 3; s++) selected[s] <= centres[s][case_index];
+        end
     end
 
     // Calibration takes h1 and the error offsets out. Both sums of every
@@ -123,9 +116,8 @@ module coeffshift_codes (
         data_sum[ON] = vref_term + h1_term + trim[ON];
         for (int i = EP; i <= ON; i++)
             next[i] = calibrate ? saturate(11'(vref_term + trim[i])) : saturate(11'(data_sum[i]));
-        next[EL] = calibrate ? saturate(11'(vref_term + trim[EL])) : saturated_sum(selected, low_term);
-        next[EC] = calibrate ? saturate(11'(vref_term + trim[EC])) : saturated_sum(selected, centre_term);
-        next[EH] = calibrate ? saturate(11'(vref_term + trim[EH])) : saturated_sum(selected, high_term);
+        for (int s = 0; s < 3; s++)
+            next[EL + s] = calibrate ? saturate(11'(vref_term + trim[EL + s])) : saturate(selected[s]);
 
         // The other half's decisions select the data slicer under trim.
         if (calibrate) begin
