@@ -23,6 +23,17 @@ export COEFFSHIFT_SDC     = $(SDC_FILE)
 # put the LMS stages 4.5 ns over clk. abc maps the sums faster on its own.
 export ADDER_MAP_FILE :=
 
+# abc recovers area on every path up to the longest one it maps, so in one
+# flat netlist every adder ripples to the depth of the PRBS checker. These
+# blocks are mapped each on its own, against its own longest path. Their
+# names are as the slang front end elaborates them.
+export SYNTH_KEEP_MODULES = coeffshift_codes$$coeffshift_ctrl.codes \
+                           coeffshift_lms$$coeffshift_ctrl.lms \
+                           coeffshift_train$$coeffshift_ctrl.train \
+                           coeffshift_tail$$coeffshift_ctrl.tail \
+                           coeffshift_regs$$coeffshift_ctrl.regs \
+                           coeffshift_prbs$$coeffshift_ctrl.prbs
+
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
