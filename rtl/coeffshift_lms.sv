@@ -44,9 +44,9 @@ module coeffshift_lms (
 
     // A word updates the accumulators once, by the sum S of its kept
     // samples' steps in units u, rounded to a signed power of two Q(S).
-    // Stage 1 sums the steps, stage 2 rounds the sum, scales Q(S) by u and
-    // forms every move, and stage 3 adds the moves, so a word's update lands
-    // three cycles after the word. one - zero is always -u, 0 or +u, so
+    // Stage 1 sums the rising and the falling steps, stage 2 rounds their
+    // difference, scales Q(S) by u and forms every move, and stage 3 adds
+    // the moves, so a word's update lands three cycles after the word. one - zero is always -u, 0 or +u, so
     // stage 2 forms the level and Vref moves for all three starting values,
     // stage 3 adds all three and the difference register picks one sum. The
     // s_ outputs describe the word's last kept sample.
@@ -70,10 +70,13 @@ module coeffshift_lms (
     logic                     kept;
     logic [2:0]               position;
     logic                     previous;
-    logic signed [2:0]        steps [8];
-    logic signed [3:0]        pair_sums [4];
-    logic signed [4:0]        quad_sums [2];
-    logic signed [5:0]        word_sum;
+    logic [1:0]               rises [8];
+    logic [1:0]               falls [8];
+    logic [2:0]               rise_pairs [4];
+    logic [2:0]               fall_pairs [4];
+    logic [3:0]               rise_quads [2];
+    logic [3:0]               fall_quads [2];
+    logic [4:0]               word_rise, word_fall;
 
     assign level_one       = !case_index[1];
     assign previous_wanted = !case_index[0];
@@ -90,24 +93,27 @@ module coeffshift_lms (
             end
         end
 
-        // Each step is sign * 2^exp, from -2 to +2
+        // Each step is sign * 2^exp, from -2 to +2. The rising and falling
+        // steps are summed apart, in unsigned trees, and stage 2 takes the
+        // difference.
         for (int i = 0; i < 8; i++) begin
-            if (!kept_at[i])
-                steps[i] = 3'sd0;
-            else if (errors[3 * i + 1])
-                steps[i] = errors[3 * i + 2] ? 3'sd2 : 3'sd1;
-            else
-                steps[i] = errors[3 * i] ? -3'sd1 : -3'sd2;
+            rises[i] = (kept_at[i] && errors[3 * i + 1]) ? (errors[3 * i + 2] ? 2'd2 : 2'd1) : 2'd0;
+            falls[i] = (kept_at[i] && !errors[3 * i + 1]) ? (errors[3 * i] ? 2'd1 : 2'd2) : 2'd0;
         end
-
-        // Adder tree
-        for (int i = 0; i < 4; i++) pair_sums[i] = 4'(steps[2 * i]) + 4'(steps[2 * i + 1]);
-        for (int i = 0; i < 2; i++) quad_sums[i] = 5'(pair_sums[2 * i]) + 5'(pair_sums[2 * i + 1]);
-        word_sum = 6'(quad_sums[0]) + 6'(quad_sums[1]);
+        for (int i = 0; i < 4; i++) begin
+            rise_pairs[i] = 3'(rises[2 * i]) + 3'(rises[2 * i + 1]);
+            fall_pairs[i] = 3'(falls[2 * i]) + 3'(falls[2 * i + 1]);
+        end
+        for (int i = 0; i < 2; i++) begin
+            rise_quads[i] = 4'(rise_pairs[2 * i]) + 4'(rise_pairs[2 * i + 1]);
+            fall_quads[i] = 4'(fall_pairs[2 * i]) + 4'(fall_pairs[2 * i + 1]);
+        end
+        word_rise = 5'(rise_quads[0]) + 5'(rise_quads[1]);
+        word_fall = 5'(fall_quads[0]) + 5'(fall_quads[1]);
     end
 
     logic                     s_level_one, s_previous_wanted;
-    logic signed [5:0]        s_sum;
+    logic [4:0]               s_rise, s_fall;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -118,7 +124,8 @@ module coeffshift_lms (
             s_exp             <= 1'b0;
             s_level_one       <= 1'b0;
             s_previous_wanted <= 1'b0;
-            s_sum             <= '0;
+            s_rise            <= '0;
+            s_fall            <= '0;
             s_tag             <= '0;
             s_data            <= '0;
         end else begin
@@ -131,7 +138,8 @@ module coeffshift_lms (
                                                               : !errors[3 * position];
                 s_level_one       <= level_one;
                 s_previous_wanted <= previous_wanted;
-                s_sum             <= word_sum;
+                s_rise            <= word_rise;
+                s_fall            <= word_fall;
                 s_tag             <= tag;
                 s_data            <= data;
             end
@@ -149,34 +157,64 @@ module coeffshift_lms (
     // so no move exceeds 9u.
     logic                     adapt;
     logic                     h1_up;
+    logic                     falling;
     logic [4:0]               sum_magnitude;
     logic [4:0]               magnitude;
-    logic signed [5:0]        step;
     logic [10:0]              h1_step;
-    logic signed [6:0]        reached;
     logic signed [4:0]        rebalance [3];
     logic signed [4:0]        one_units [3];
     logic signed [4:0]        zero_units [3];
+    logic signed [4:0]        vref_units [3];
+    logic signed [1:0]        difference_after [3];
+
+    // The signed power of two 2^power and one - zero reached from q - 1
+    function automatic int step_of(input int power, input int negative);
+        return negative != 0 ? -(1 << power) : 1 << power;
+    endfunction
+
+    function automatic int reached_of(input int q, input int power, input int negative);
+        return q - 1 + step_of(power, negative);
+    endfunction
 
     // A held word moves nothing but still applies and counts in its block.
     always_comb begin
         // Nearest power of two: the top set bit, one place up when the bit
         // below it is set too (3 gives 4, 5 gives 4, 6 gives 8)
-        sum_magnitude = 5'(s_sum[5] ? -s_sum : s_sum);
+        falling       = s_fall > s_rise;
+        sum_magnitude = falling ? s_fall - s_rise : s_rise - s_fall;
         magnitude     = 5'(sum_magnitude[0]);
         for (int i = 1; i < 5; i++)
             if (sum_magnitude[i]) magnitude = sum_magnitude[i - 1] ? 5'(1 << (i + 1))
                                                                   : 5'(1 << i);
-        step = s_sum[5] ? -6'(magnitude) : 6'(magnitude);
 
         adapt   = s_kept && !hold;
-        h1_up   = !s_sum[5] == s_previous_wanted;
+        h1_up   = !falling == s_previous_wanted;
         h1_step = 11'(magnitude) << shift;
+
+        // The moves of each signed power of two are constants, so the
+        // rounded step selects them rather than feeding adders. A step of 0
+        // moves nothing.
         for (int q = 0; q < 3; q++) begin
-            reached       = 7'(q - 1) + 7'(step);
-            rebalance[q]  = 5'((reached + (reached < 0 ? 7'sd1 : 7'sd0)) >>> 1);
-            one_units[q]  = 5'((s_level_one ? 7'(step) : 7'sd0) - 7'(rebalance[q]));
-            zero_units[q] = 5'(7'(rebalance[q]) - (s_level_one ? 7'sd0 : 7'(step)));
+            rebalance[q]        = '0;
+            one_units[q]        = '0;
+            zero_units[q]       = '0;
+            vref_units[q]       = '0;
+            difference_after[q] = 2'(q - 1);
+        end
+        for (int i = 0; i < 5; i++) begin
+            for (int negative = 0; negative < 2; negative++) begin
+                if (magnitude[i] && falling == negative[0]) begin
+                    for (int q = 0; q < 3; q++) begin
+                        rebalance[q]        = 5'(reached_of(q, i, negative) / 2);
+                        one_units[q]        = 5'((s_level_one ? step_of(i, negative) : 0)
+                                                 - reached_of(q, i, negative) / 2);
+                        zero_units[q]       = 5'(reached_of(q, i, negative) / 2
+                                                 - (s_level_one ? 0 : step_of(i, negative)));
+                        vref_units[q]       = 5'(-(reached_of(q, i, negative) / 2));
+                        difference_after[q] = 2'(reached_of(q, i, negative) % 2);
+                    end
+                end
+            end
         end
     end
 
@@ -214,8 +252,8 @@ module coeffshift_lms (
                 for (int q = 0; q < 3; q++) begin
                     m_one_move[q]   <= 14'(one_units[q]) <<< shift;
                     m_zero_move[q]  <= 14'(zero_units[q]) <<< shift;
-                    m_vref_move[q]  <= -(14'(rebalance[q]) <<< shift);
-                    m_difference[q] <= 2'(7'(q - 1) + 7'(step) - 7'(2 * rebalance[q]));
+                    m_vref_move[q]  <= 14'(vref_units[q]) <<< shift;
+                    m_difference[q] <= difference_after[q];
                 end
             end
         end
@@ -234,7 +272,7 @@ module coeffshift_lms (
     logic signed [13:0]       one_sums [3];
     logic signed [13:0]       zero_sums [3];
     logic [12:0]              vref_sums [3];
-    logic signed [14:0]       active;
+    logic                     one_inside, zero_inside;
     logic                     in_range;
 
     always_comb begin
@@ -259,11 +297,14 @@ module coeffshift_lms (
         // A word moves a level by at most 9u and Vref by at most 8u, and the
         // other level sits within u of the active one, so no word can leave
         // these bounds.
-        active   = m_level_one ? 15'(one) : 15'(zero);
-        in_range = active >= (15'sd24 <<< shift)
-                && active <= 15'(LEVEL_TOP) - (15'sd24 <<< shift)
-                && $signed({2'b00, vref}) >= (15'sd9 <<< shift)
-                && $signed({2'b00, vref}) <= 15'(VREF_TOP) - (15'sd9 <<< shift);
+        // Both levels are tested and the case picks one test after them.
+        one_inside  = 15'(one) >= (15'sd24 <<< shift)
+                   && 15'(one) <= 15'(LEVEL_TOP) - (15'sd24 <<< shift);
+        zero_inside = 15'(zero) >= (15'sd24 <<< shift)
+                   && 15'(zero) <= 15'(LEVEL_TOP) - (15'sd24 <<< shift);
+        in_range    = (m_level_one ? one_inside : zero_inside)
+                   && $signed({2'b00, vref}) >= (15'sd9 <<< shift)
+                   && $signed({2'b00, vref}) <= 15'(VREF_TOP) - (15'sd9 <<< shift);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
