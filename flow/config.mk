@@ -32,7 +32,8 @@ export SYNTH_KEEP_MODULES = coeffshift_codes$$coeffshift_ctrl.codes \
                            coeffshift_train$$coeffshift_ctrl.train \
                            coeffshift_tail$$coeffshift_ctrl.tail \
                            coeffshift_regs$$coeffshift_ctrl.regs \
-                           coeffshift_prbs$$coeffshift_ctrl.prbs
+                           coeffshift_prbs$$coeffshift_ctrl.prbs \
+                           coeffshift_align$$coeffshift_ctrl.word_align
 
 # ------------------------------------------------------------------------------
 # Corners
