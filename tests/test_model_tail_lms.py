@@ -9,13 +9,19 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+CASES = ROOT / "tests" / "cases"
 
-from coeffshift.inputs import load_pulse  # noqa: E402
+from coeffshift.budget import evaluate  # noqa: E402
+from coeffshift.inputs import load_dac, load_pulse, load_strobe  # noqa: E402
+from coeffshift.lane import LaneModel  # noqa: E402
 from coeffshift.lms import State  # noqa: E402
 from coeffshift.pulse import Pulse  # noqa: E402
 from coeffshift.tail import load_table  # noqa: E402
-from coeffshift.tail_lms import (TAPS, TailRegisters, TailState,  # noqa: E402
-                                 adapt_word_tail, quantise, update, x_value)
+from coeffshift.tail_lms import (LAST, NONE, SEARCH, TAPS, TailRegisters,  # noqa: E402
+                                 TailState, adapt_word_tail, quantise, update, x_value)
+from coeffshift.thresholds import Dac  # noqa: E402
+from coeffshift.training import (Settings, Trace, TrainingError, adapt, instant,  # noqa: E402
+                                 slicer_codes, train)
 
 TABLE = (
     (16, 2, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0),
@@ -84,43 +90,115 @@ def test_quantise_to_the_nearest_power_of_two(x, q):
 
 def test_quantise_zero_gives_no_update():
     assert quantise(0) is None
-    tail = TailState.preset()
-    update(tail, 0, 1, 1)
-    assert tail.amp == 24 << 7
+    tail = TailState(amp=PRESET)
+    update(tail, LAST, 0, 1, 1)
+    assert tail.amp == PRESET
 
 
 # ------------------------------------------------------------------------------
 # Amplitude update
 # ------------------------------------------------------------------------------
 
+# preset 24 over 9 fraction bits; x = 6 rounds to 2^3, so with exp 1 a last
+# step is 2^4 and a search step four times that
+PRESET = 24 << 9
+
+
 @pytest.mark.parametrize("x, sign, change", [(6, 1, 16), (-6, 1, -16), (6, -1, -16), (-6, -1, 16)])
-def test_amplitude_follows_sign_e_times_sign_x(x, sign, change):
-    tail = TailState.preset()
-    update(tail, x, sign, 1)
-    assert tail.amp == 3072 + change
+@pytest.mark.parametrize("role, scale", [(LAST, 1), (SEARCH, 4)])
+def test_amplitude_follows_sign_e_times_sign_x(x, sign, change, role, scale):
+    tail = TailState(amp=PRESET)
+    update(tail, role, x, sign, 1)
+    assert tail.amp == PRESET + scale * change
+
+
+def test_search_steps_are_four_last_steps():
+    for exponent in (0, 1):
+        for x in (1, 3, 18, -66, 126):
+            search, last = TailState(amp=PRESET), TailState(amp=PRESET)
+            update(search, SEARCH, x, 1, exponent)
+            update(last, LAST, x, 1, exponent)
+            assert search.amp - PRESET == 4 * (last.amp - PRESET) != 0
 
 
 def test_step_register_scales_the_update():
-    tail = TailState.preset(TailRegisters(step=2))
-    update(tail, 6, 1, 1)
-    assert tail.amp == 3072 + 64
+    tail = TailState(amp=PRESET, registers=TailRegisters(step=2))
+    update(tail, LAST, 6, 1, 1)
+    assert tail.amp == PRESET + 64
+    update(tail, SEARCH, 6, 1, 1)
+    assert tail.amp == PRESET + 64 + 256
 
 
-def test_amplitude_saturates_at_both_ends():
+def test_no_update_outside_the_search_and_last_roles():
+    with pytest.raises(ValueError):
+        update(TailState(amp=PRESET), NONE, 6, 1, 1)
+
+
+def test_amplitude_saturates_at_both_ends_of_16_bits():
     tail = TailState(amp=5)
-    update(tail, 6, -1, 1)
+    update(tail, LAST, 6, -1, 1)
     assert tail.amp == 0
-    tail = TailState(amp=(1 << 14) - 3)
-    update(tail, 126, 1, 1)
-    assert tail.amp == (1 << 14) - 1
+    tail = TailState(amp=(1 << 16) - 3)
+    update(tail, LAST, 126, 1, 1)
+    assert tail.amp == (1 << 16) - 1
     assert tail.code == 127
+    # the former 14-bit top is no limit
+    tail = TailState(amp=(1 << 14) - 3)
+    update(tail, SEARCH, 126, 1, 1)
+    assert tail.amp == (1 << 14) - 3 + 1024
+    assert tail.code == 33
 
 
-def test_tail_code_is_zero_until_active():
-    tail = TailState.preset()
+def test_tail_code_is_zero_until_active_in_failed_and_under_cal_en():
+    tail = TailState(amp=PRESET)
     assert (tail.code, tail.tail_code) == (24, 0)
     tail.active = True
     assert tail.tail_code == 24
+    assert (tail.applied_code(cal_en=False), tail.applied_code(cal_en=True)) == (24, 0)
+    tail.failed = True
+    assert (tail.code, tail.tail_code, tail.applied_code(cal_en=False)) == (24, 0, 0)
+
+
+# ------------------------------------------------------------------------------
+# Registers
+# ------------------------------------------------------------------------------
+
+def test_register_resets():
+    registers = TailRegisters()
+    assert registers.register_words == (0x9018, 0x2040, 4096, 64)
+    assert TailRegisters.from_words(0x9018, 0x2040, 4096, 64) == registers
+    assert (registers.preset, registers.search_offset, registers.enabled) == (24, 4, True)
+    assert (registers.adapt, registers.count, registers.fraction_bits) == (256, 128, 9)
+    assert registers.amp_max == 0xFFFF
+
+
+def test_register_fields():
+    # preset 48, TAIL_STEP 1, SEARCH_OFFSET 11, training off; bit 7 is no field
+    registers = TailRegisters.from_words(0x2DB0, 0x0305, 0x1_0800, 0x1FF)
+    assert (registers.preset, registers.step, registers.search_offset) == (48, 1, 11)
+    assert not registers.enabled
+    assert (registers.adapt, registers.count) == (20, 12)
+    # TAIL_WORDS holds 16 bits and TAIL_TIMEOUT 8
+    assert (registers.words, registers.timeout_units) == (0x0800, 255)
+    assert registers.timeout_words == 255 * 256
+
+
+def test_adapt_and_count_fields_of_zero_are_four_samples():
+    assert TailRegisters.from_words(0x9018, 0, 4096, 64).adapt == 4
+    assert TailRegisters.from_words(0x9018, 0, 4096, 64).count == 4
+    assert (TailRegisters(adapt=0, count=8).adapt, TailRegisters(adapt=8, count=0).count) == (4, 4)
+
+
+def test_zero_fields_search_four_and_four_samples():
+    tail = TailState(registers=TailRegisters(adapt=0, count=0))
+    state = State.preset(12, 40, 40, 83)
+    for number in range(8):
+        assert tail.pole == 0
+        adapt_word_tail(state, tail, 1, CASE, IN_BLOCK, STREAM_WORD, errors_for(1), 0,
+                        STREAM_WORD)
+        # the first four only settle, the next four are counted
+        assert tail.large == (0 if number < 4 or number == 7 else number - 3)
+    assert (tail.pole, tail.best_large, tail.kept_count) == (1, 4, 0)
 
 
 # ------------------------------------------------------------------------------
@@ -150,19 +228,11 @@ def counted_exponents(large):
     return [1] * large + [0] * (4 - large)
 
 
-def test_search_bookkeeping_and_last_adaptation():
-    registers = TailRegisters(adapt=4, count=4)
-    tail = TailState(amp=0, registers=registers)
-    state = State.preset(12, 40, 40, 83)
-
+def search_to_the_end(tail, state):
+    """The synthetic search through every pole code; the amplitude at each count's end."""
     def step(tag, exponent, data=STREAM_WORD, previous=STREAM_WORD):
         return adapt_word_tail(state, tail, tag, CASE, IN_BLOCK, data, errors_for(exponent),
                                0, previous)
-
-    # first adaptation: the LMS moves, the tail neither moves nor shows
-    assert step(0, 1) == 1
-    assert state.h1 == (12 << 5) - 2
-    assert (tail.amp, tail.active, tail.tail_code) == (0, False, 0)
 
     held = (state.h1, state.one, state.zero, state.vref)
     amps = []
@@ -174,25 +244,41 @@ def test_search_bookkeeping_and_last_adaptation():
             if index < 7:
                 assert tail.pole == pole
             if pole == 0 and index == 0:
-                # reset to the preset before this word's update
+                # reset to the preset before this word's update, a search step
                 assert tail.searching and tail.active
-                assert tail.amp == 3072 + (1 << Q[0])
+                assert tail.amp == PRESET + (1 << (2 + Q[0]))
             if pole == 2 and index == 3:
                 # a word with no kept sample changes nothing
                 before = tail.copy()
                 assert step(1, 1, data=word(), previous=word()) == 0
                 assert tail == before
-        expected = 3072 + (1 << Q[pole]) * (4 + sum(1 << e for e in counted_exponents(LARGE[pole])))
+        expected = PRESET + 4 * (1 << Q[pole]) * (4 + sum(1 << e for e in
+                                                        counted_exponents(LARGE[pole])))
         amps.append(expected)
         if pole < 7:
-            assert (tail.pole, tail.kept_count, tail.large, tail.amp) == (pole + 1, 0, 0, 3072)
+            assert (tail.pole, tail.kept_count, tail.large, tail.amp) == (pole + 1, 0, 0, PRESET)
+    return step, amps
 
-    assert amps[4] == 3648
+
+def test_search_bookkeeping_and_last_adaptation():
+    registers = TailRegisters(adapt=4, count=4)
+    tail = TailState(registers=registers)
+    state = State.preset(12, 40, 40, 83)
+
+    # first adaptation: the LMS moves, the tail neither moves nor shows
+    assert adapt_word_tail(state, tail, 0, CASE, IN_BLOCK, STREAM_WORD, errors_for(1), 0,
+                           STREAM_WORD) == 1
+    assert state.h1 == (12 << 5) - 2
+    assert (tail.amp, tail.active, tail.tail_code) == (0, False, 0)
+
+    step, amps = search_to_the_end(tail, state)
+    assert amps[4] == 14592
     assert (tail.done, tail.searching, tail.pole) == (True, False, 4)
-    assert (tail.best_pole, tail.best_large, tail.best_amp, tail.amp) == (4, 1, 3648, 3648)
+    assert (tail.best_pole, tail.best_large, tail.best_amp, tail.amp) == (4, 1, 14592, 14592)
     assert tail.tail_code == 28
 
-    # search words after the search, then the last adaptation: no hold, pole 4
+    # search words after the search, then the last adaptation: no hold, pole 4,
+    # steps a quarter of the search's
     for tag in (1, 2):
         before = state.h1
         amp = tail.amp
@@ -202,29 +288,154 @@ def test_search_bookkeeping_and_last_adaptation():
         assert tail.pole == 4
 
 
+def test_training_start_clears_the_search():
+    registers = TailRegisters(adapt=4, count=4)
+    tail = TailState(registers=registers)
+    state = State.preset(12, 40, 40, 83)
+    search_to_the_end(tail, state)
+    assert tail.done and tail.tail_code == 28
+    tail.failed = True
+    tail.restart()
+    assert tail == TailState(registers=registers)
+    assert (tail.amp, tail.pole, tail.done, tail.active, tail.best_amp, tail.best_pole) == \
+        (0, 0, False, False, 0, 0)
+    assert (tail.searching, tail.kept_count, tail.large, tail.best_large, tail.failed) == \
+        (False, 0, 0, 0, False)
+    # and the next search runs from the start again
+    search_to_the_end(tail, state)
+    assert (tail.pole, tail.amp) == (4, 14592)
+
+
 def test_first_pole_always_saves():
-    registers = TailRegisters(adapt=0, count=4)
+    registers = TailRegisters(adapt=4, count=4)
     tail = TailState(best_large=0, best_pole=6, registers=registers)
     state = State.preset(12, 40, 40, 83)
-    for _ in range(4):
+    for _ in range(8):
         adapt_word_tail(state, tail, 1, CASE, IN_BLOCK, STREAM_WORD, errors_for(1), 0, STREAM_WORD)
     assert (tail.best_pole, tail.best_large, tail.pole) == (0, 4, 1)
-    assert tail.best_amp == 3072 + 4 * (1 << (1 + Q[0]))
+    assert tail.best_amp == PRESET + 8 * (1 << (3 + Q[0]))
+
+
+def test_search_over_chosen_poles():
+    # the model's search of one pole code: it counts and keeps that code
+    registers = TailRegisters(adapt=4, count=4, poles=(5,))
+    tail = TailState(registers=registers)
+    state = State.preset(12, 40, 40, 83)
+    for _ in range(8):
+        assert tail.pole in (0, 5)
+        adapt_word_tail(state, tail, 1, CASE, IN_BLOCK, STREAM_WORD, errors_for(1), 0, STREAM_WORD)
+    assert (tail.done, tail.pole, tail.best_pole) == (True, 5, 5)
+    assert tail.amp == PRESET + 8 * (1 << (3 + Q[5]))
 
 
 def test_dropped_words_keep_nothing():
-    tail = TailState.preset()
+    tail = TailState(amp=PRESET)
     state = State.preset(12, 40, 40, 83)
     assert adapt_word_tail(state, tail, 2, CASE, 10, STREAM_WORD, errors_for(1), 0,
                            STREAM_WORD) == 0
-    assert tail.amp == 3072
+    assert tail.amp == PRESET
+
+
+# ------------------------------------------------------------------------------
+# Error slicers through the search
+# ------------------------------------------------------------------------------
+
+TRIMS = {"ep": 1, "en": -2, "op": 0, "on": 3, "el": -1, "ec": 2, "eh": -3}
+
+
+def test_error_slicers_sit_at_the_search_offset():
+    # one level after a one: c = vref - one - h1 = 83 - 45 - 19 = 19
+    state = State.preset(19, 45, 44, 83)
+    searching = slicer_codes(state, 0, TRIMS, 4)
+    adapting = slicer_codes(state, 0, TRIMS, 8)
+    assert (searching["el"], searching["ec"], searching["eh"]) == (19 + 4 - 1, 19 + 2, 19 - 4 - 3)
+    assert (adapting["el"], adapting["ec"], adapting["eh"]) == (19 + 8 - 1, 19 + 2, 19 - 8 - 3)
+    assert adapting == state.codes(0, TRIMS)
+    assert {name: searching[name] for name in ("ep", "en", "op", "on")} == \
+        {name: adapting[name] for name in ("ep", "en", "op", "on")}
+    # zero level after a zero: c = vref + zero + h1 = 83 + 44 + 19 = 146
+    searching = slicer_codes(state, 3, TRIMS, 4)
+    assert (searching["el"], searching["ec"], searching["eh"]) == \
+        (146 + 4 - 1, 146 + 2, 146 - 4 - 3)
+
+
+def corner_inputs(folder):
+    return (Pulse.from_record(load_pulse(folder / "pulse.json")),
+            load_strobe(folder / "strobe.json"), Dac.from_record(load_dac(folder / "dac.json")),
+            load_table(folder / "tail.json"))
+
+
+def test_search_offset_reaches_the_codes_with_the_phase():
+    pulse, strobe, dac, table = corner_inputs(CASES / "corner_tt")
+    lane = LaneModel(pulse, dac, tail=table)
+    _, tau = pulse.cursor(instant(strobe, 39))
+    state = State.preset(19, 45, 45, 83)
+    tail = TailState(registers=TailRegisters(adapt=4, count=4, words=64))
+    log = []
+    adapt(lane, tau, state, {name: 0 for name in TRIMS}, 300, Settings(), Trace(), log=log,
+          tail=tail, search=True)
+    tags = [entry["tag"] for entry in log]
+    search, last = tags.index(1), tags.index(2)
+    assert (search, len(tags) - last) == (300, 64)
+    assert last - search > 8 * 8
+    # seven words after each phase change, as after a case switch
+    offsets = [entry["error_offset"] for entry in log]
+    assert offsets == [8] * (search + 7) + [4] * (last - search) + [8] * (len(tags) - last - 7)
+
+
+# ------------------------------------------------------------------------------
+# Tail on and off, time-out
+# ------------------------------------------------------------------------------
+
+def test_training_with_the_tail_on_and_no_table_is_refused():
+    pulse, strobe, dac, _ = corner_inputs(CASES / "corner_tt")
+    with pytest.raises(ValueError, match="no tail table"):
+        train(pulse, strobe, dac, settings=Settings(tail=TailRegisters()))
+
+
+def test_no_table_or_tail_off_trains_without_the_tail():
+    pulse, strobe, dac, table = corner_inputs(CASES / "corner_tt")
+    short = dict(first_words=1024, second_words=1024)
+    plain = train(pulse, strobe, dac, settings=Settings(**short))
+    off = train(pulse, strobe, dac, settings=Settings(tail=TailRegisters(enabled=False), **short),
+                tail=table)
+    for result in (plain, off):
+        assert (result.tail_code, result.pole_code, result.trace.search) == (None, None, None)
+        assert result.trace.amp == [] and len(result.trace.h1) == 2048
+    assert off.trace.h1 == plain.trace.h1
+
+
+def test_search_time_out_fails_training():
+    pulse, strobe, dac, table = corner_inputs(CASES / "corner_tt")
+    settings = Settings(first_words=1024, second_words=1024, tail=TailRegisters(timeout_units=1))
+    with pytest.raises(TrainingError, match="timed out after 256 words"):
+        train(pulse, strobe, dac, settings=settings, tail=table)
+
+
+# ------------------------------------------------------------------------------
+# Pole the search keeps at each corner
+# ------------------------------------------------------------------------------
+
+def margin_with_tail(pulse, strobe, dac, table, registers):
+    result = train(pulse, strobe, dac, settings=Settings(tail=registers), tail=table)
+    return result, evaluate(result, pulse, strobe, dac).values["model_vmargin_tail_mv"]
+
+
+# With the error slicers at L -+ 8 through the search, its counts tied at 0
+# for pole codes 0 to 4, and it kept pole code 0 at tt and ff_cold.
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_searched_pole_is_within_3_mv_of_the_best_fixed_pole(corner):
+    pulse, strobe, dac, table = corner_inputs(CASES / f"corner_{corner}")
+    searched, margin = margin_with_tail(pulse, strobe, dac, table, TailRegisters())
+    fixed = [margin_with_tail(pulse, strobe, dac, table, TailRegisters(poles=(pole,)))[1]
+             for pole in range(8)]
+    assert searched.pole_code != 0
+    assert margin >= max(fixed) - 3.0, (searched.pole_code, margin, fixed)
 
 
 # ------------------------------------------------------------------------------
 # Tail cases of the logic bench
 # ------------------------------------------------------------------------------
-
-CASES = ROOT / "tests" / "cases"
 
 
 @pytest.mark.parametrize("folder, corner", [
@@ -290,5 +501,13 @@ def test_garbled_quantiser_and_registers_fail():
     with pytest.raises(ValueError):
         TailRegisters(adapt=6)
     with pytest.raises(ValueError):
-        adapt_word_tail(State.preset(12, 40, 40, 83), TailState.preset(), 3, CASE, IN_BLOCK,
+        TailRegisters(search_offset=32)
+    with pytest.raises(ValueError):
+        TailRegisters(timeout_units=256)
+    with pytest.raises(ValueError):
+        TailRegisters(poles=(8,))
+    with pytest.raises(ValueError):
+        TailRegisters(poles=(2, 2))
+    with pytest.raises(ValueError):
+        adapt_word_tail(State.preset(12, 40, 40, 83), TailState(amp=PRESET), 3, CASE, IN_BLOCK,
                         STREAM_WORD, errors_for(1), 0, STREAM_WORD)

@@ -19,6 +19,7 @@ from coeffshift.inputs import StrobeRecord, load_dac, load_pulse, load_strobe  #
 from coeffshift.pulse import Pulse  # noqa: E402
 from coeffshift.synthetic import pulse_from_taps, record_json  # noqa: E402
 from coeffshift.tail import load_table  # noqa: E402
+from coeffshift.tail_lms import TailRegisters  # noqa: E402
 from coeffshift.thresholds import Dac  # noqa: E402
 from coeffshift.training import (Settings, TrainingError, error_free_window,  # noqa: E402
                                  train)
@@ -268,14 +269,16 @@ def tail_training():
 def test_tail_sequence_runs_on_from_the_second_adaptation(tail_training):
     _, _, result = tail_training
     trace = result.trace
-    settings = Settings()
+    settings, registers = Settings(), TailRegisters()
     assert len(trace.amp) == len(trace.pole) == len(trace.h1)
     assert trace.search == settings.first_words + settings.second_words
-    assert 8 * 384 <= trace.last - trace.search < settings.tail.timeout_words
-    assert len(trace.h1) - trace.last == settings.tail.words
+    assert 8 * 384 <= trace.last - trace.search < registers.timeout_words
+    assert len(trace.h1) - trace.last == registers.words
 
-    # the tail waits at its preset, and the LMS is held through the search
-    assert set(trace.amp[:trace.search]) == {24 << 7}
+    # the training start clears the tail, the search starts it at its preset,
+    # and the LMS is held through the search
+    assert set(trace.amp[:trace.search]) == {0}
+    assert trace.amp[trace.search] >> 9 in (23, 24, 25)
     for name in ("h1", "one", "zero", "vref"):
         values = getattr(trace, name)
         assert set(values[trace.search - 1:trace.last]) == {values[trace.search - 1]}

@@ -17,6 +17,7 @@ import numpy as np
 
 from .inputs import SLICERS
 from .lms import State
+from .tail_lms import TailRegisters
 from .training import Result, Scan, Trace, TrainingError, instant
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
@@ -109,4 +110,5 @@ def result(record, pulse, strobe, settings, tail=None):
         trained.tail_code = int(record["tail_code"])
         trained.pole_code = int(record["pole_code"])
         trained.tail_table = tail
+        trained.tail_registers = settings.tail or TailRegisters()
     return trained

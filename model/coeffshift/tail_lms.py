@@ -7,12 +7,16 @@ The tail cancels a * x(n) at the comparators, with x(n) the decisions from
 d(n-2) on weighted by r^(k-2). The logic forms x from a table of 15 integer
 taps, c[pole][j] = round(16 r^j), and quantises it to the nearest power of
 two (The Log-Log LMS Algorithm, section 2), so that every amplitude update is
-a word with one set bit: 2^(step + exp + q), signed by sign(e) sign(x).
+a word with one set bit: 2^(step + 2 + exp + q) in the search and
+2^(step + exp + q), four times finer, in the last adaptation, signed by
+sign(e) sign(x).
 
 The pole search holds h1, the levels and Vref, and gives every pole code
 ADAPT kept samples to settle the amplitude and COUNT more in which the error
-exponents are summed. The pole with the least sum wins, ties to the lower
-code, and its amplitude is restored for the last adaptation.
+exponents are summed. The error slicers sit at L -+ SEARCH_OFFSET through
+the search, closer than in the adaptations, so that the sums of poles that
+nearly cancel the tail still differ. The pole with the least sum wins, ties
+to the lower code, and its amplitude is restored for the last adaptation.
 """
 
 from dataclasses import dataclass, field, replace
@@ -36,23 +40,60 @@ WORD_BITS = 16
 
 @dataclass(frozen=True)
 class TailRegisters:
+    """TAIL, TAIL_SEARCH, TAIL_WORDS and TAIL_TIMEOUT, and the accumulator's width.
+
+    ADAPT and COUNT are in kept samples, multiples of 4, and a field of 0 is
+    taken as 4, as the logic takes it. `poles`, the pole codes the search
+    tries in order, is the model's own: the logic tries all eight.
+    """
+
     preset: int = 24                # amplitude code at the start of every pole
-    step: int = 0                   # TAIL_STEP: an update is 2^(step + exp + q)
+    step: int = 0                   # TAIL_STEP
+    search_offset: int = 4          # error slicers at L -+ this through the search, LSB
+    enabled: bool = True            # TAIL bit 15
     adapt: int = 256                # kept samples that settle each pole
     count: int = 128                # kept samples whose exponents are summed
     words: int = 4096               # words of the last adaptation
     timeout_units: int = 64         # search time-out in units of 256 words
-    fraction_bits: int = 7
+    fraction_bits: int = 9
     code_bits: int = 7
+    poles: tuple = tuple(range(POLE_CODES))
 
     def __post_init__(self):
         if not 0 <= self.preset < 1 << self.code_bits:
             raise ValueError(f"tail preset {self.preset} is outside its {self.code_bits}-bit field")
         if not 0 <= self.step <= 3:
             raise ValueError(f"TAIL_STEP {self.step} is outside 0 to 3")
+        if not 0 <= self.search_offset <= 31:
+            raise ValueError(f"SEARCH_OFFSET {self.search_offset} is outside its 5-bit field")
         if any(value % 4 or not 0 <= value <= 1020 for value in (self.adapt, self.count)):
             raise ValueError(f"ADAPT {self.adapt} and COUNT {self.count} must be multiples of 4 "
                              "within their 8-bit fields")
+        if not 0 <= self.words < 1 << 16:
+            raise ValueError(f"TAIL_WORDS {self.words} is outside its 16 bits")
+        if not 0 <= self.timeout_units <= 255:
+            raise ValueError(f"TAIL_TIMEOUT {self.timeout_units} is outside its 8 bits")
+        poles = tuple(self.poles)
+        if not poles or len(set(poles)) < len(poles) or \
+                any(not 0 <= pole < POLE_CODES for pole in poles):
+            raise ValueError(f"search poles {poles} are not pole codes 0 to {POLE_CODES - 1}")
+        object.__setattr__(self, "poles", poles)
+        object.__setattr__(self, "adapt", max(self.adapt, 4))
+        object.__setattr__(self, "count", max(self.count, 4))
+
+    @classmethod
+    def from_words(cls, tail, search, words, timeout):
+        """Fields of the four register words as the logic samples them."""
+        return cls(preset=tail & 0x7F, step=tail >> 8 & 3, search_offset=tail >> 10 & 0x1F,
+                   enabled=bool(tail >> 15 & 1), adapt=4 * (search & 0xFF),
+                   count=4 * (search >> 8 & 0xFF), words=words & 0xFFFF,
+                   timeout_units=timeout & 0xFF)
+
+    @property
+    def register_words(self):
+        """(TAIL, TAIL_SEARCH, TAIL_WORDS, TAIL_TIMEOUT) that hold these fields."""
+        tail = self.preset | self.step << 8 | self.search_offset << 10 | int(self.enabled) << 15
+        return tail, self.adapt // 4 | (self.count // 4) << 8, self.words, self.timeout_units
 
     @property
     def amp_max(self):
@@ -62,10 +103,18 @@ class TailRegisters:
     def timeout_words(self):
         return self.timeout_units * 256
 
+    def step_shift(self, role):
+        """Power of two of an update's step before exp + q, by role."""
+        return self.step + (2 if role == SEARCH else 0)
+
 
 @dataclass
 class TailState:
-    """Amplitude accumulator, pole and the search's bookkeeping."""
+    """Amplitude accumulator, pole and the search's bookkeeping.
+
+    The defaults are the state after a training start, which clears all of
+    it. `failed` marks a search that timed out (FAILED).
+    """
 
     amp: int = 0
     pole: int = 0
@@ -77,15 +126,16 @@ class TailState:
     best_pole: int = 0
     best_amp: int = 0
     active: bool = False
+    failed: bool = False
     registers: TailRegisters = field(default_factory=TailRegisters)
-
-    @classmethod
-    def preset(cls, registers=None):
-        registers = registers or TailRegisters()
-        return cls(amp=registers.preset << registers.fraction_bits, registers=registers)
 
     def copy(self):
         return replace(self)
+
+    def restart(self):
+        """A training start: the whole search state and the amplitude cleared."""
+        for name, value in vars(TailState(registers=self.registers)).items():
+            setattr(self, name, value)
 
     @property
     def code(self):
@@ -94,8 +144,12 @@ class TailState:
 
     @property
     def tail_code(self):
-        """The code the comparators' tail sees: 0 until the search starts."""
-        return self.code if self.active else 0
+        """The code the comparators' tail sees: 0 before the search and in FAILED."""
+        return self.code if self.active and not self.failed else 0
+
+    def applied_code(self, cal_en):
+        """tail_code, held at 0 while cal_en is high."""
+        return 0 if cal_en else self.tail_code
 
 
 # ------------------------------------------------------------------------------
@@ -148,13 +202,15 @@ def quantise(x):
     return m
 
 
-def update(tail, x, sign, exponent):
-    """One kept sample's amplitude step, saturated to the accumulator."""
+def update(tail, role, x, sign, exponent):
+    """One kept sample's amplitude step in the search or last role, saturated."""
+    if role not in (SEARCH, LAST):
+        raise ValueError(f"the tail does not adapt in role {role!r}")
     q = quantise(x)
     if q is None:
         return
     registers = tail.registers
-    delta = 1 << (registers.step + exponent + q)
+    delta = 1 << (registers.step_shift(role) + exponent + q)
     tail.amp += delta if (sign > 0) == (x > 0) else -delta
     tail.amp = min(max(tail.amp, 0), registers.amp_max)
 
@@ -188,10 +244,11 @@ def adapt_word_tail(state, tail, tag, case, word_in_block, data, errors, previou
 
     # Front end
     reset_before = save_after = reset_after = restore_after = False
+    poles = registers.poles
     if role == SEARCH and not tail.searching:
         tail.searching = True
         tail.active = True
-        tail.pole = 0
+        tail.pole = poles[0]
         tail.kept_count = 0
         tail.large = 0
         reset_before = True
@@ -202,17 +259,17 @@ def adapt_word_tail(state, tail, tag, case, word_in_block, data, errors, previou
             tail.large += exponent
         tail.kept_count += 1
         if tail.kept_count == registers.adapt + registers.count:
-            if tail.pole == 0 or tail.large < tail.best_large:
+            if tail.pole == poles[0] or tail.large < tail.best_large:
                 tail.best_large = tail.large
                 tail.best_pole = tail.pole
                 save_after = True
-            if tail.pole == POLE_CODES - 1:
+            if tail.pole == poles[-1]:
                 tail.done = True
                 tail.searching = False
                 tail.pole = tail.best_pole
                 restore_after = True
             else:
-                tail.pole += 1
+                tail.pole = poles[poles.index(tail.pole) + 1]
                 tail.kept_count = 0
                 tail.large = 0
                 reset_after = True
@@ -223,7 +280,7 @@ def adapt_word_tail(state, tail, tag, case, word_in_block, data, errors, previou
         tail.amp = preset
     if sample is not None and role in (SEARCH, LAST):
         position, sign, exponent = sample
-        update(tail, x_value(pole, position, data, previous_data), sign, exponent)
+        update(tail, role, x_value(pole, position, data, previous_data), sign, exponent)
     if save_after:
         tail.best_amp = tail.amp
     if reset_after:

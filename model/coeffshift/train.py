@@ -101,7 +101,7 @@ def codes_record(result, figures):
     return record
 
 
-def trace_record(result, pulse, dac, settings):
+def trace_record(result, pulse, dac):
     fraction = 1 << result.state.registers.fraction_bits
     trace = result.trace
     record = {
@@ -116,7 +116,7 @@ def trace_record(result, pulse, dac, settings):
         if len(trace.amp) != len(trace.h1):
             raise ValueError(f"{len(trace.amp)} tail entries in a trace of {len(trace.h1)} words")
         lsb = np.array(result.tail_table["lsb_v"])
-        code = np.array(trace.amp) / (1 << settings.tail.fraction_bits)
+        code = np.array(trace.amp) / (1 << result.tail_registers.fraction_bits)
         # the comparators see no tail before the search starts
         active = np.arange(code.size) >= (trace.search if trace.search is not None else 0)
         in_force = np.floor(code) * active
@@ -159,7 +159,7 @@ def main(argv=None):
             handle.write("\n")
         if args.trace:
             with open(args.trace, "w", encoding="utf-8") as handle:
-                json.dump(trace_record(result, pulse, dac, settings), handle)
+                json.dump(trace_record(result, pulse, dac), handle)
     except (OSError, ValueError) as error:
         print(f"coeffshift.train: {error}", file=sys.stderr)
         return 2

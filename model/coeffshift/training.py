@@ -5,13 +5,14 @@
 
 Calibration, a strobe scan with h1 at its preset, adaptation, a second scan
 and adaptation again. With a tail table the second adaptation runs on into
-the pole search, in which h1, the levels and Vref are held, and the last
-adaptation of every tap, with no restart between them. Word counts of the
-learning curve run on across every adaptation.
+the pole search, in which h1, the levels and Vref are held and the error
+slicers sit at L -+ SEARCH_OFFSET, and the last adaptation of every tap,
+with no restart between them. Word counts of the learning curve run on
+across every adaptation.
 """
 
 from collections import deque
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -30,6 +31,12 @@ class TrainingError(Exception):
 
 @dataclass(frozen=True)
 class Settings:
+    """Training's word counts and registers.
+
+    tail None takes the tail registers at reset when a tail table is given
+    and leaves the tail off without one.
+    """
+
     h1_presets: tuple = (12, 24)
     vref_preset: int = 83
     level_preset: int = 40
@@ -41,7 +48,7 @@ class Settings:
     case_latency_words: int = 7
     settle_lsb: float = 2.0
     registers: Registers = field(default_factory=Registers)
-    tail: TailRegisters = field(default_factory=TailRegisters)
+    tail: TailRegisters = None
 
 
 @dataclass
@@ -125,13 +132,22 @@ def scan(lane, strobe, codes, settings):
 # Adaptation
 # ------------------------------------------------------------------------------
 
+def slicer_codes(state, case, trims, error_offset):
+    """Every slicer code of a case, the error slicers at L -+ error_offset."""
+    registers = replace(state.registers, error_offset=error_offset)
+    return replace(state, registers=registers).codes(case, trims)
+
+
 def adapt(lane, tau, state, trims, words, settings, trace, position=0, log=None, tail=None,
           search=False):
     """Runs `words` words of PRBS7 through the lane and the update.
 
     As in the logic, a word's update reaches the codes of the word
     `latency_words` + 1 after it, and a new case reaches the codes of word
-    `case_latency_words` of its block. The threshold nodes start settled on
+    `case_latency_words` of its block. A new phase reaches the codes with
+    the latency of a new case, so the error slicers move to L -+
+    SEARCH_OFFSET on word `case_latency_words` of the search and back on the
+    same word of the last adaptation. The threshold nodes start settled on
     the first codes, as after a scan. Returns the PRBS7 position after the
     last word. `log`, a list, gets every word's decisions and the
     accumulators after it.
@@ -156,6 +172,7 @@ def adapt(lane, tau, state, trims, words, settings, trace, position=0, log=None,
     if search:
         phases += [(SEARCH_TAG, None), (LAST_TAG, tail.registers.words)]
 
+    tags = []
     word = 0
     for tag, count in phases:
         if tag == SEARCH_TAG:
@@ -164,9 +181,13 @@ def adapt(lane, tau, state, trims, words, settings, trace, position=0, log=None,
             trace.last = len(trace.h1)
         limit = count if count is not None else tail.registers.timeout_words
         for _ in range(limit):
-            code_case = case_of(max(word - settings.case_latency_words, 0), registers)[0]
+            code_word = word - settings.case_latency_words
+            code_case = case_of(max(code_word, 0), registers)[0]
+            offset = registers.error_offset
+            if code_word >= 0 and tags[code_word] == SEARCH_TAG:
+                offset = tail.registers.search_offset
             code_state, tail_codes = history.popleft()
-            codes = code_state.codes(code_case, trims)
+            codes = slicer_codes(code_state, code_case, trims, offset)
             index = (position + np.arange(WORD_BITS)) % PERIOD
             position = (position + WORD_BITS) % PERIOD
             data, errors = lane.word_decisions(y[index], codes, previous, tail_codes)
@@ -182,8 +203,10 @@ def adapt(lane, tau, state, trims, words, settings, trace, position=0, log=None,
                          "errors": ["".join(map(str, triplet)) for triplet in errors],
                          "after": [state.h1, state.one, state.zero, state.vref]}
                 if tail is not None:
-                    entry.update({"tag": tag, "amp": tail.amp, "pole": tail.pole})
+                    entry.update({"tag": tag, "amp": tail.amp, "pole": tail.pole,
+                                  "error_offset": offset})
                 log.append(entry)
+            tags.append(tag)
             previous = int(data[-1])
             previous_data = data
             trace.record(state, kept, tail)
@@ -193,6 +216,7 @@ def adapt(lane, tau, state, trims, words, settings, trace, position=0, log=None,
                 break
         else:
             if tag == SEARCH_TAG:
+                tail.failed = True
                 raise TrainingError(f"the pole search timed out after {limit} words")
     return position
 
@@ -218,18 +242,27 @@ class Result:
     tail_code: int = None
     pole_code: int = None
     tail_table: dict = None
+    tail_registers: TailRegisters = None
 
 
 def train(pulse, strobe, dac, offsets_v=None, settings=None, noise_v=0.0, seed=1, tail=None):
     """Calibration, scan, adaptation, scan, adaptation, as the logic runs them.
 
     With `tail`, the tail bench's table, the second adaptation runs on into
-    the pole search and the last adaptation. The tail code is 0 through
-    calibration and both scans.
+    the pole search and the last adaptation, unless settings.tail turns the
+    tail off. A training start clears the tail, so its code is 0 through
+    calibration, both scans and the first two adaptations. Tail registers
+    that turn the tail on with no table are refused.
     """
     settings = settings or Settings()
+    tail_registers = settings.tail
+    if tail is None and tail_registers is not None and tail_registers.enabled:
+        raise ValueError("the tail's training is on (TAIL bit 15) but no tail table was given")
+    if tail is not None and tail_registers is None:
+        tail_registers = TailRegisters()
     lane = LaneModel(pulse, dac, offsets_v, noise_v, seed, tail)
-    tail_state = TailState.preset(settings.tail) if tail is not None else None
+    tail_on = tail is not None and tail_registers.enabled
+    tail_state = TailState(registers=tail_registers) if tail_on else None
     trims, failed = calibrate(dac, settings.vref_preset, lane.offsets, settings.trim_limit)
 
     scans = []
@@ -255,13 +288,14 @@ def train(pulse, strobe, dac, offsets_v=None, settings=None, noise_v=0.0, seed=1
     code = second.centre
     shift, tau = pulse.cursor(instant(strobe, code))
     adapt(lane, tau, state, trims, settings.second_words, settings, trace, position,
-          tail=tail_state, search=tail is not None)
+          tail=tail_state, search=tail_on)
 
     result = Result(state, trims, failed, code, instant(strobe, code), shift, tau, scans, trace,
                     settings.first_words, preset, state.codes(0, trims))
-    if tail is not None:
+    if tail_on:
         result.tail_code, result.pole_code = tail_state.tail_code, tail_state.pole
         result.tail_table = tail
+        result.tail_registers = tail_registers
     return result
 
 
