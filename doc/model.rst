@@ -84,7 +84,7 @@ Undisturbed means with the slicer clocks held low, as in the pulse run.
 
 Code 0 is VDDQ and a larger code is a lower threshold, so raising a threshold by h1 subtracts h1
 from its code. Every code is the full-width integer sum below, clamped once to 0..255. The error
-slicers' expected level L depends on the case (section 5), and off is 8 LSB by default.
+slicers' expected level L depends on the case (section 5), and off is 8 LSB by default (SEARCH_OFFSET, 4 LSB, through the pole search).
 
 .. list-table::
    :header-rows: 1
@@ -255,9 +255,10 @@ published algorithm. The logic's regressor is a 15-tap sum over the decisions fr
 c_j·d(n−2−j), with integer taps c_j = round(16·r^j) at the tt poles (0.1096, 0.5040, 0.5771,
 0.6512, 0.7417, 0.7954, 0.8381, 0.8988), so abs(x) ≤ 126. x is rounded to the nearest power of two,
 2^q, with q = m + 1 when bit m − 1 of abs(x) is set and q = m otherwise, m = ⌊log2 abs(x)⌋, and x =
-0 gives no update. The amplitude accumulator has 7 code bits above 7 fractional bits (tail_code is
-its top 7 bits) and moves by 2^(TAIL_STEP + x_e + q), x_e being the error's exponent bit, up when
-the error's sign equals the sign of x and down otherwise, saturated to 0 and 2^14 − 1. The tail
+0 gives no update. The amplitude accumulator has 7 code bits above 9 fractional bits (tail_code is
+its top 7 bits). It moves by 2^(TAIL_STEP + 2 + x_e + q) in the search and by 2^(TAIL_STEP + x_e +
+q), four times finer, in the last adaptation, x_e being the error's exponent bit, up when the
+error's sign equals the sign of x and down otherwise, saturated to 0 and 2^16 − 1. The tail
 cancels A·x_t, so the error carries (a − A)·x_t and A follows sign(e)·sign(x). Each word's update
 reads the word's last kept sample, its error's sign and exponent, and the decisions of x come from
 that word and the word before it.
@@ -265,7 +266,11 @@ that word and the word before it.
 The pole is found by a search. Each pole code from 0 to 7 in turn starts the amplitude at its
 preset (24), lets it adapt on ADAPT kept samples (256) and then sums the error exponents of COUNT
 more (128). The pole code with the least sum wins, a tie going to the lower code, and the
-amplitude it had at the end of its count is restored. h1, the levels and Vref are held through the
+amplitude it had at the end of its count is restored. Through the search the low and high error
+slicers sit at L ∓ SEARCH_OFFSET (4 LSB) instead of L ∓ off. The offset reaches the codes with the
+phase, at the latency of a case switch (word 7 of the search on, and back on word 7 of the last
+adaptation). At ±8 LSB the sums tie at 0 for pole codes 0 to 4 and the search keeps pole code 0
+(section 11). h1, the levels and Vref are held through the
 search, so that their settling does not move with the pole. The last adaptation then runs every
 tap, the tail's amplitude at the chosen pole included, for TAIL_WORDS words (4096). A search that
 lasts TAIL_TIMEOUT·256 words (16,384) fails training. Every word carries the tag of the phase in
@@ -308,12 +313,20 @@ are the logic's register resets.
    * - ADAPT, COUNT
      - 256, 128
      - kept samples a pole code adapts and counts, in units of 4
+   * - SEARCH_OFFSET
+     - 4
+     - error slicers at L ∓ SEARCH_OFFSET through the search, LSB (TAIL bits 14:10)
    * - TAIL_WORDS
      - 4096
      - words of the last adaptation
    * - TAIL_TIMEOUT
      - 64
-     - search time-out in units of 256 words
+     - search time-out in units of 256 words, 8 bits
+
+TAIL resets to 0x9018, so the tail's training is on. ADAPT or COUNT fields of 0 are taken as 1
+(4 kept samples). A training start clears the whole search and the amplitude, and the tail code is
+0 in FAILED (a search time-out) and while cal_en is high. The model refuses tail registers that
+turn the tail on with no tail table, and a case with no table trains with the tail off.
 
 6. Training sequence
 ====================
@@ -663,9 +676,10 @@ not settle.
 
 The plots of block runs are made by ``make plots``, which runs the blocks bench at tt, ss_hot and
 ff_cold and the lane bench at ss_hot into ``build/plots``. ``doc/plots/training.png`` shows h1,
-dLev and the tail of coeffshift_ctrl trained in Icarus on the model of each corner
+dLev and the tail as trained on the model of each corner
 (``tools/plot_training.py``), with the first post-cursor ±2 LSB and the word at which h1_settle
-counts h1 settled. Section 11 names the runs of the present plot.
+counts h1 settled. The present plot shows the model's own training on the blocks runs of section
+11 (``--trained-by model``), because the logic in those runs predates the search offset.
 ``doc/plots/eye.png`` shows the ss_hot lane's eye on the comparator inputs beside the model's on
 the same bits and codes, and the model's bathtub and margin scan (``tools/plot_eye.py``). Both
 scripts stop when a margin or settling word they compute differs from the run's own figure.
@@ -677,17 +691,21 @@ The blocks bench makes the tail table at its own corner from the tail network's 
 eight pole codes (``tail::response`` of the tail bench, without its sweep of levels), and
 coeffshift_ctrl trains in Icarus with the tail on (``--tail tail.json --logic``). The lane bench
 calls the same block runs without ``-tail``, because the transistor lane has no tail at its
-comparators yet. The figures below come from ``signoff sim signoff/coeffshift.toml blocks
---corner C`` at each corner, one run a corner, on the model and logic of commit 6a4a05e (the runs
-of a35f434 gave the same figures and traces), with the slicer pair's extracted netlist and the
-schematics of the other cells. The logic trained every
-run. The tail amplitude and the margins with the tail take g_t = 1, a stand-in.
+comparators yet. The tail amplitude and the margins with the tail take g_t = 1, a stand-in.
+
+The runs below are ``signoff sim signoff/coeffshift.toml blocks --corner C`` at each corner on
+commit 32bd14a, one run a corner, with the slicer pair's extracted netlist and the schematics of
+the other cells. The logic in those runs does not have the search offset, the finer last
+adaptation or the cleared search yet, so the figures with them come from the model's own training
+(``python3 -m coeffshift.train`` without ``--logic``, with the bench's arguments, on the run's
+pulse.json, strobe.json, dac.json, tail.json and aperture.json, and its measured noise and
+jitter). The logic's figures of the same runs are given beside them.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure
+   * - Figure (model's training)
      - tt
      - ss_hot
      - ff_cold
@@ -696,68 +714,88 @@ run. The tail amplitude and the margins with the tail take g_t = 1, a stand-in.
      - 14
      - 35
    * - model_h1_settle_words (specification 20,000, aim 5,000)
-     - 901
-     - 981
-     - 891
+     - 885
+     - 984
+     - 887
    * - model_h1_error_lsb
      - 0.63
      - 1.01
-     - 1.03
+     - 0.98
    * - model_tail_code, model_pole_code
-     - 37, 0
-     - 47, 1
-     - 29, 0
-   * - model_tail_pole
-     - 0.110
-     - 0.619
-     - 0.070
-   * - model_tail_mv (g_t = 1)
-     - 21.9
-     - 19.6
-     - 19.8
-   * - model_tail_fit_mv
-     - 22.7
-     - 22.8
-     - 20.4
-   * - search words, from word
-     - 5,529, 24,576
-     - 5,529, 24,576
-     - 5,528, 24,576
+     - 30, 3
+     - 46, 1
+     - 23, 2
+   * - model_tail_mv (g_t = 1), model_tail_fit_mv
+     - 18.0, 17.3
+     - 19.1, 22.8
+     - 19.9, 20.4
    * - model_vmargin_mv, without the tail
-     - 76.8
+     - 79.4
      - 92.0
      - 73.0
    * - model_vmargin_tail_mv, with the tail
-     - 97.3
+     - 103.1
      - 120.1
-     - 91.2
+     - 100.6
    * - model_vmargin_pd_mv, without, with the tail
-     - 71.8, 96.4
-     - 88.9, 128.8
-     - 75.8, 97.2
+     - 74.8, 112.3
+     - 88.9, 128.5
+     - 75.8, 108.7
    * - model_timing_margin_ui
-     - 0.776
+     - 0.788
      - 0.774
      - 0.792
 
-h1 settles within 1,000 words at every corner, in the first adaptation. The search holds h1 and
-the levels, so the tail's search and last adaptation leave h1 where it settled. The search chose
-pole code 0 at tt and ff_cold and pole code 1 at ss_hot, and the trained amplitude lies 0.5 to
-3.3 mV below a·r^(k−2) fitted to the taps from h2 to h8 at that pole. The tail adds 18 to 28 mV
-of vertical margin at the comparators.
+The logic's training in the same runs, without these changes, gave h1_settle 901, 981 and 891
+words, h1_settled_error 0.63, 1.01 and 1.03 LSB, tail codes 37, 47 and 29 at pole codes 0, 1 and
+0, and margins of 76.8, 92.0 and 73.0 mV without the tail and 97.3, 120.1 and 91.2 mV with it.
 
-The model's own training on the same files (``python3 -m coeffshift.train`` with the bench's
-arguments, without ``--logic``) gives the same dly_code and pole codes, settles h1 at 885, 984 and
-887 words, and ends at tail codes 39, 45 and 30 against the logic's 37, 47 and 29.
+The search is judged against the tail trained at each pole code alone (the model's search over
+that one code, ``TailRegisters(poles=(p,))``), with the margin model_vmargin_tail_mv on the same
+files. The table gives the search's sums of large errors over COUNT at each pole code.
 
-On the tail cases of the logic bench (model, ``--tail`` on each folder) tail_none trains the tail
-code to 1 (0.6 mV) and settles h1 at 956 words. tail_full (a = 90 mV at r = 0.11, 140 codes of the largest
-LSB) chooses pole code 2 with tail code 96 (59 mV), not pole code 0 at the top of its range. At
-pole code 0 the regressor is about ±16, so each step is 1/8 to 1/4 of a code and 256 samples move
-the amplitude by at most 64 codes from its preset of 24. Pole code 0 ends its count at code 111
-and still rising, so the search cannot see that it is the better pole. The tail at pole code 2
-leaves 28 mV at h2 and takes 25 mV too much at h3, and h1 then leaves its band again in the last
-adaptation, so that it settles only at word 31,083.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Search (model's training)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - sums, pole codes 0 to 7, at L ∓ 4 LSB
+     - 29 3 12 1 26 40 52 61
+     - 38 11 22 37 40 63 60 60
+     - 29 2 0 8 11 8 34 45
+   * - sums at L ∓ 8 LSB
+     - 0 0 0 0 0 5 8 10
+     - 5 0 0 0 6 14 27 25
+     - 0 0 0 0 0 0 6 10
+   * - pole code kept and margin, ∓ 4 LSB
+     - 3, 103.1
+     - 1, 120.1
+     - 2, 100.6
+   * - pole code kept and margin, ∓ 8 LSB
+     - 0, 97.0
+     - 1, 117.6
+     - 0, 91.2
+   * - best single pole code and its margin
+     - 1, 107.2
+     - 2, 118.0
+     - 1, 99.6
+
+With the search offset the search keeps a pole code within 3 mV of the best at ss_hot and ff_cold,
+and 4.1 mV short of it at tt, where pole codes 1 and 3 differ by 2 in their sums of 128 samples.
+At ∓8 LSB it kept pole code 0 at tt and ff_cold, 10.2 and 8.5 mV short. On the corner cases of
+``tests/cases`` the search keeps pole codes 1, 2 and 1 at tt, ss_hot and ff_cold, at most 2.8 mV
+short of the best (``tests/test_model_tail_lms.py``).
+
+On the tail cases (model, ``--tail`` on each folder) tail_none trains the tail code to 0 at pole
+code 7 and settles h1 at 956 words. tail_full (a = 90 mV at r = 0.11, 140 codes of the largest
+LSB) keeps pole code 3 with tail code 91 (54.5 mV) and a margin of 89.3 mV, where pole code 0
+alone reaches its top code 127 and 155.9 mV. At pole code 0 the regressor is about ±16, so each
+search step is 1/8 to 1/4 of a code and 256 samples move the amplitude by at most 64 codes from its
+preset of 24, and pole code 0 ends its count still rising. h1 leaves its band again in the last
+adaptation and settles only at word 31,086.
 
 12. Limits
 ==========

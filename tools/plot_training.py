@@ -11,6 +11,11 @@ that corner's block runs (trace.json), the h1 band is the first post-cursor
 checked against the curve. A trace with the tail adds its amplitude at the
 comparators (tail_code x LSB_t, tail weight g_t = 1 as a stand-in) and its
 pole code, and the trained tail_code is checked against the curve's end.
+
+With --trained-by model the curves and figures are those of the model's own
+training on the same files, which `python3 -m coeffshift.train` without
+--logic wrote into the corner's folder: its standard output as
+model_train.log and its --trace as model_trace.json.
 """
 
 import argparse
@@ -45,14 +50,26 @@ def corner_of(out):
     return corners[0]
 
 
-def load(out):
+# Files of the model's own training in a corner's folder
+MODEL_FIGURES = "model_train.log"
+MODEL_TRACE = "model_trace.json"
+
+
+def load(out, trained_by="logic"):
     corner = corner_of(out)
     folder = bench_folder(out, "blocks", corner)
-    figures = read_figures(folder / "command.log")
     where = f"blocks run {out}"
-    if figure(figures, "trained_by_logic", where) != 1:
-        raise MeasurementError(f"{where}: the codes were not trained by the logic")
-    curves = read_trace(folder / "trace.json")
+    if trained_by == "logic":
+        figures = read_figures(folder / "command.log")
+        if figure(figures, "trained_by_logic", where) != 1:
+            raise MeasurementError(f"{where}: the codes were not trained by the logic")
+        curves = read_trace(folder / "trace.json")
+    else:
+        where = f"model's training in {folder}"
+        figures = read_figures(folder / MODEL_FIGURES)
+        if "trained_by_logic" in figures:
+            raise MeasurementError(f"{where}: {MODEL_FIGURES} holds the logic's training")
+        curves = read_trace(folder / MODEL_TRACE)
     dac = Dac.from_record(load_dac(folder / "dac.json"))
     applied = applied_h1_lsb(curves, dac)
     settle = settle_words(applied - curves.h1_target_lsb, SETTLE_LSB)
@@ -75,7 +92,15 @@ def load(out):
             "applied": applied, "settle": settle, "lsb_mv": dac.lsb * 1e3}
 
 
-def plot(runs, path):
+TITLES = {
+    "logic": "Learning curves of coeffshift_ctrl (Icarus) trained on the model of each "
+             "corner's block runs (bench blocks, model)",
+    "model": "Learning curves of the model's own training on each corner's block runs "
+             "(bench blocks, python3 -m coeffshift.train without --logic)",
+}
+
+
+def plot(runs, path, trained_by="logic"):
     tail = any(run["curves"].tail_code is not None for run in runs)
     rows = 3 if tail else 2
     fig, axes = plt.subplots(rows, len(runs), figsize=(4.2 * len(runs), 2.8 * rows),
@@ -147,8 +172,7 @@ def plot(runs, path):
             bottom.legend(loc="lower left", fontsize=6)
         last_axis.set_xlabel("words (16 bits) from the first adaptation")
 
-    fig.suptitle("Learning curves of coeffshift_ctrl (Icarus) trained on the model of each "
-                 "corner's block runs (bench blocks, model)", fontsize=10)
+    fig.suptitle(TITLES[trained_by], fontsize=10)
     fig.text(0.995, 0.005, "made by tools/plot_training.py from "
              + ", ".join(run["out"] for run in runs), ha="right", va="bottom", fontsize=6,
              color="0.4")
@@ -162,14 +186,17 @@ def main(argv=None):
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("runs", nargs="+", help="--out folders of blocks runs")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "training.png"))
+    parser.add_argument("--trained-by", choices=("logic", "model"), default="logic",
+                        help="curves of the logic's training (trace.json) or of the model's "
+                             f"own ({MODEL_FIGURES}, {MODEL_TRACE})")
     args = parser.parse_args(argv)
     try:
-        runs = [load(out) for out in args.runs]
+        runs = [load(out, args.trained_by) for out in args.runs]
     except (MeasurementError, InputError) as error:
         print(f"plot_training.py: {error}", file=sys.stderr)
         return 2
 
-    plot(runs, args.out)
+    plot(runs, args.out, args.trained_by)
     for run in runs:
         figures = run["figures"]
         print(f"{run['corner']}: h1_settle_words = {run['settle']}, "
