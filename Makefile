@@ -104,6 +104,8 @@ layout-png: layout
 unit: setup
 	$(PYTHON) -m pytest -q -n $(CORES) tests
 
+# A failed run's failing checks are printed again last, so that the end of
+# the output, which is all that some CI views keep, names them.
 # Both configurations run at once, so the drawn pair's checks fill cores that
 # the receiver's last benches leave idle. Their reports go outside the
 # project, because signoff copies the whole tree, build/ included, for every
@@ -139,6 +141,15 @@ signoff: setup
 	    case "$$last" in \
 	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	        *) echo "signoff on $$config ended: $$last"; status=1 ;; \
+	    esac; \
+	done; \
+	for config in $(CONFIGS); do \
+	    log=build/signoff-$$(basename $$config .toml).log; \
+	    case "$$(tail -n 1 $$log)" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	        *) echo "== failed checks of $$config"; \
+	           awk '/^(FAIL|ERROR) /{ keep = 1; print; next } /^[A-Z]/{ keep = 0 } \
+	                keep && !/^ *note:/' $$log ;; \
 	    esac; \
 	done; \
 	exit $$status
