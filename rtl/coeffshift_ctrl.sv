@@ -102,7 +102,7 @@ module coeffshift_ctrl (
     logic [15:0]        s_data;
     logic               hold, search_done, tail_active;
     logic [2:0]         pole;
-    logic [13:0]        amp;
+    logic [15:0]        amp;
 
     // ------------------------------------------------------------------------
     // Resets
@@ -220,7 +220,7 @@ module coeffshift_ctrl (
         end else begin
             calibrate_code <= calibrate;
             cal_en         <= calibrate_code;
-            tail_code      <= (tail_active && !calibrate_code) ? amp[13:7] : 7'd0;
+            tail_code      <= (tail_active && !calibrate_code) ? amp[15:9] : 7'd0;
             pole_code      <= pole;
         end
     end
@@ -277,7 +277,7 @@ module coeffshift_ctrl (
         .window_start(window_start), .window_codes(window_codes),
         .first_window_start(first_window_start), .first_window_codes(first_window_codes),
         .phase_words(phase_words),
-        .prbs_errors(prbs_errors), .tail_code(amp[13:7]), .pole(pole)
+        .prbs_errors(prbs_errors), .tail_code(amp[15:9]), .pole(pole)
     );
 
 endmodule

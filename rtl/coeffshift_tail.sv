@@ -27,7 +27,7 @@ module coeffshift_tail (
     output logic        active,
     output logic        applied,
     output logic [2:0]  pole,
-    output logic [13:0] amp
+    output logic [15:0] amp
 );
 
     // Taps c[pole][j] = round(16 r^j) at the tail network's poles, 5 bits
@@ -44,7 +44,7 @@ module coeffshift_tail (
     };
     localparam logic [55:0] TAP_SUMS = {7'd126, 7'd92, 7'd76, 7'd62, 7'd45, 7'd37, 7'd32, 7'd18};
 
-    localparam int AMP_TOP = 16383;
+    localparam int AMP_TOP = 65535;
 
     // ------------------------------------------------------------------------
     // Front end: role, hold and the search, one word a cycle in word order
@@ -102,7 +102,7 @@ module coeffshift_tail (
         better        = pole_used == 3'd0 || (large_error ? |gap[9:1] : |gap);
     end
 
-    logic        f_valid, f_update, f_sign, f_exp;
+    logic        f_valid, f_update, f_search, f_sign, f_exp;
     logic        f_reset_before, f_save_after, f_reset_after, f_restore_after;
     logic [2:0]  f_pole;
     logic [14:0] f_window;
@@ -174,6 +174,7 @@ module coeffshift_tail (
         if (!rst_n) begin
             f_valid         <= 1'b0;
             f_update        <= 1'b0;
+            f_search        <= 1'b0;
             f_sign          <= 1'b0;
             f_exp           <= 1'b0;
             f_pole          <= '0;
@@ -186,6 +187,7 @@ module coeffshift_tail (
             f_valid <= valid && !start;
             if (valid) begin
                 f_update        <= s_kept && (role_search || role_last);
+                f_search        <= role_search;
                 f_sign          <= s_sign;
                 f_exp           <= s_exp;
                 f_pole          <= pole_used;
@@ -222,7 +224,7 @@ module coeffshift_tail (
         end
     end
 
-    logic       c_valid, c_update, c_sign, c_exp, c_first;
+    logic       c_valid, c_update, c_search, c_sign, c_exp, c_first;
     logic       c_reset_before, c_save_after, c_reset_after, c_restore_after;
     logic [2:0] c_pole;
     logic [3:0] c_ones [4];
@@ -231,6 +233,7 @@ module coeffshift_tail (
         if (!rst_n) begin
             c_valid         <= 1'b0;
             c_update        <= 1'b0;
+            c_search        <= 1'b0;
             c_sign          <= 1'b0;
             c_exp           <= 1'b0;
             c_first         <= 1'b0;
@@ -244,6 +247,7 @@ module coeffshift_tail (
             c_valid <= f_valid && !start;
             if (f_valid) begin
                 c_update        <= f_update;
+                c_search        <= f_search;
                 c_sign          <= f_sign;
                 c_exp           <= f_exp;
                 c_first         <= f_window[0];
@@ -270,7 +274,7 @@ module coeffshift_tail (
         x = $signed({ones_sum, 1'b0}) - $signed({2'b00, TAP_SUMS[7 * c_pole +: 7]});
     end
 
-    logic              x_valid, x_update, x_sign, x_exp;
+    logic              x_valid, x_update, x_search, x_sign, x_exp;
     logic              x_reset_before, x_save_after, x_reset_after, x_restore_after;
     logic signed [7:0] x_value;
 
@@ -278,6 +282,7 @@ module coeffshift_tail (
         if (!rst_n) begin
             x_valid         <= 1'b0;
             x_update        <= 1'b0;
+            x_search        <= 1'b0;
             x_sign          <= 1'b0;
             x_exp           <= 1'b0;
             x_value         <= '0;
@@ -289,6 +294,7 @@ module coeffshift_tail (
             x_valid <= c_valid && !start;
             if (c_valid) begin
                 x_update        <= c_update;
+                x_search        <= c_search;
                 x_sign          <= c_sign;
                 x_exp           <= c_exp;
                 x_value         <= 8'(x);
@@ -301,7 +307,8 @@ module coeffshift_tail (
     end
 
     // ------------------------------------------------------------------------
-    // Stage 4: |x|, and the step's exponent before Q(x)
+    // Stage 4: |x|, and the step's exponent before Q(x), two more in the
+    // search than in the last adaptation
     // ------------------------------------------------------------------------
 
     logic       m_valid, m_update, m_up;
@@ -325,7 +332,7 @@ module coeffshift_tail (
             if (x_valid) begin
                 m_update        <= x_update && x_value != 8'sd0;
                 m_up            <= x_sign == !x_value[7];
-                m_base          <= 3'(step) + 3'(x_exp);
+                m_base          <= 3'(step) + 3'(x_exp) + {x_search, 1'b0};
                 m_magnitude     <= x_value[7] ? 7'(-x_value) : x_value[6:0];
                 m_reset_before  <= x_reset_before;
                 m_save_after    <= x_save_after;
@@ -380,19 +387,19 @@ module coeffshift_tail (
     // Stage 6: one saturating add of a one-hot step on the amplitude
     // ------------------------------------------------------------------------
 
-    logic [13:0] base, delta, updated, best_amp;
-    logic [14:0] sum;
+    logic [15:0] base, delta, updated, best_amp;
+    logic [16:0] sum;
 
     always_comb begin
-        base  = q_reset_before ? {preset, 7'd0} : amp;
-        delta = 14'd1 << q_shift;
+        base  = q_reset_before ? {preset, 9'd0} : amp;
+        delta = 16'd1 << q_shift;
         sum   = q_up ? {1'b0, base} + {1'b0, delta} : {1'b0, base} - {1'b0, delta};
         if (!q_update)
             updated = base;
-        else if (sum[14])
-            updated = q_up ? 14'(AMP_TOP) : 14'd0;
+        else if (sum[16])
+            updated = q_up ? 16'(AMP_TOP) : 16'd0;
         else
-            updated = sum[13:0];
+            updated = sum[15:0];
     end
 
     assign applied = q_valid;
@@ -409,7 +416,7 @@ module coeffshift_tail (
             if (q_reset_before) active <= 1'b1;
             if (q_save_after) best_amp <= updated;
             if (q_reset_after)
-                amp <= {preset, 7'd0};
+                amp <= {preset, 9'd0};
             else if (q_restore_after)
                 amp <= q_save_after ? updated : best_amp;
         end

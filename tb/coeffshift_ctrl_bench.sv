@@ -82,7 +82,7 @@ module coeffshift_ctrl_bench;
     // ------------------------------------------------------------------------
 
     // Fields from the top bit down
-    wire [270:0] probe = {
+    wire [272:0] probe = {
         ctrl.phase,                                     // 4
         ctrl.valid, ctrl.word_valid,                    // 2
         ctrl.lms_enable, ctrl.lms.apply,                // 2
@@ -99,7 +99,7 @@ module coeffshift_ctrl_bench;
         prbs_errors,                                    // 16
         tail_code, pole_code,                           // 10
         ctrl.lms_tag, ctrl.tail.valid,                  // 3
-        ctrl.tail.applied, ctrl.pole, ctrl.amp          // 18
+        ctrl.tail.applied, ctrl.pole, ctrl.amp          // 20
     };
 
     // Ports added with the generator, read only by the cases that use them

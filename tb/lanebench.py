@@ -77,7 +77,7 @@ PROBE_FIELDS = (("phase", 4), ("valid", 1), ("word_valid", 1), ("lms_enable", 1)
                 ("word", 16), ("cal_en", 1), ("dly_code", 6), ("codes", 64), ("reg_addr", 6),
                 ("reg_rdata", 16), ("train_done", 1), ("cal_fail", 1), ("prbs_errors", 16),
                 ("tail_code", 7), ("pole_code", 3), ("tag", 2), ("front_valid", 1),
-                ("tail_applied", 1), ("pole", 3), ("amp", 14))
+                ("tail_applied", 1), ("pole", 3), ("amp", 16))
 
 
 def probe_slices(fields):
