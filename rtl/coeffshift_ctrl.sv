@@ -100,7 +100,7 @@ module coeffshift_ctrl (
     logic [2:0]         s_position;
     logic [1:0]         s_tag;
     logic [15:0]        s_data;
-    logic               hold, search_done, tail_active;
+    logic               hold, search_done, tail_active, tail_failed;
     logic [2:0]         pole;
     logic [15:0]        amp;
 
@@ -193,10 +193,10 @@ module coeffshift_ctrl (
     coeffshift_tail tail (
         .clk(clk), .rst_n(rst_clk_n), .start(start), .drop(lms_preset || lms_restart),
         .preset(tail_preset), .step(tail_step), .adapt_units(tail_adapt),
-        .count_units(tail_count), .s_valid(s_valid), .s_kept(s_kept),
-        .s_position(s_position), .s_sign(s_sign), .s_exp(s_exp), .s_tag(s_tag),
-        .s_data(s_data), .hold(hold), .done(search_done), .active(tail_active),
-        .applied(), .pole(pole), .amp(amp)
+        .count_units(tail_count), .timed_out(search_timed_out), .s_valid(s_valid),
+        .s_kept(s_kept), .s_position(s_position), .s_sign(s_sign), .s_exp(s_exp),
+        .s_tag(s_tag), .s_data(s_data), .hold(hold), .done(search_done),
+        .active(tail_active), .failed(tail_failed), .applied(), .pole(pole), .amp(amp)
     );
 
     coeffshift_codes codes (
@@ -210,7 +210,7 @@ module coeffshift_ctrl (
 
     // The codes follow the phase a cycle late, and cal_en moves with them.
     // The tail code is 0 whenever cal_en is high, so that calibration never
-    // trims the tail into the offsets.
+    // trims the tail into the offsets, and after a search that timed out.
     always_ff @(posedge clk or negedge rst_clk_n) begin
         if (!rst_clk_n) begin
             calibrate_code <= 1'b0;
@@ -220,7 +220,7 @@ module coeffshift_ctrl (
         end else begin
             calibrate_code <= calibrate;
             cal_en         <= calibrate_code;
-            tail_code      <= (tail_active && !calibrate_code) ? amp[15:9] : 7'd0;
+            tail_code      <= (tail_active && !tail_failed && !calibrate_code) ? amp[15:9] : 7'd0;
             pole_code      <= pole;
         end
     end

@@ -12,6 +12,7 @@ module coeffshift_tail (
     input  logic [1:0]  step,
     input  logic [7:0]  adapt_units,
     input  logic [7:0]  count_units,
+    input  logic        timed_out,
 
     // Stage 1 of coeffshift_lms
     input  logic        s_valid,
@@ -25,6 +26,7 @@ module coeffshift_tail (
     output logic        hold,
     output logic        done,
     output logic        active,
+    output logic        failed,
     output logic        applied,
     output logic [2:0]  pole,
     output logic [15:0] amp
@@ -60,19 +62,21 @@ module coeffshift_tail (
     logic [15:0] previous;
 
     // Last sample of adaptation and of each pole code, from the settings,
-    // so that the front end compares registers alone.
+    // so that the front end compares registers alone. A field of 0 is taken
+    // as 1, four samples.
+    logic [7:0]  adapt_taken, count_taken;
     logic [10:0] adapt_last, search_last;
-    logic        adapt_none;
+
+    assign adapt_taken = (adapt_units == 8'd0) ? 8'd1 : adapt_units;
+    assign count_taken = (count_units == 8'd0) ? 8'd1 : count_units;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             adapt_last  <= '0;
             search_last <= '0;
-            adapt_none  <= 1'b1;
         end else begin
-            adapt_last  <= {1'b0, adapt_units, 2'd0} - 11'd1;
-            search_last <= {1'b0, adapt_units, 2'd0} + {1'b0, count_units, 2'd0} - 11'd1;
-            adapt_none  <= adapt_units == 8'd0;
+            adapt_last  <= {1'b0, adapt_taken, 2'd0} - 11'd1;
+            search_last <= {1'b0, adapt_taken, 2'd0} + {1'b0, count_taken, 2'd0} - 11'd1;
         end
     end
 
@@ -95,7 +99,7 @@ module coeffshift_tail (
         pole_used     = first ? 3'd0 : pole;
         count_before  = first ? 11'd0 : kept_count;
         errors_before = first ? 10'd0 : large_errors;
-        counted       = first ? adapt_none : counting;
+        counted       = !first && counting;
         large_error   = s_exp && counted;
         errors_after  = errors_before + 10'(large_error);
         pole_end      = role_search && s_kept && count_before == search_last;
@@ -120,9 +124,17 @@ module coeffshift_tail (
             best_pole    <= '0;
             previous     <= '0;
         end else if (start) begin
+            // A training start clears the whole search.
             searching    <= 1'b0;
             done         <= 1'b0;
             pole         <= '0;
+            counting     <= 1'b0;
+            kept_count   <= '0;
+            large_errors <= '0;
+            best_errors  <= '0;
+            gap          <= '0;
+            best_pole    <= '0;
+            previous     <= '0;
         end else if (valid) begin
             previous <= s_data;
             if (role_search) begin
@@ -143,7 +155,7 @@ module coeffshift_tail (
                         best_errors <= errors_after;
                         best_pole   <= pole_used;
                     end
-                    counting     <= adapt_none;
+                    counting     <= 1'b0;
                     kept_count   <= '0;
                     large_errors <= '0;
                     gap          <= better ? errors_after : best_errors;
@@ -409,16 +421,23 @@ module coeffshift_tail (
             amp      <= '0;
             best_amp <= '0;
             active   <= 1'b0;
+            failed   <= 1'b0;
         end else if (start) begin
-            active <= 1'b0;
-        end else if (q_valid) begin
-            amp <= updated;
-            if (q_reset_before) active <= 1'b1;
-            if (q_save_after) best_amp <= updated;
-            if (q_reset_after)
-                amp <= {preset, 9'd0};
-            else if (q_restore_after)
-                amp <= q_save_after ? updated : best_amp;
+            amp      <= '0;
+            best_amp <= '0;
+            active   <= 1'b0;
+            failed   <= 1'b0;
+        end else begin
+            if (timed_out) failed <= 1'b1;
+            if (q_valid) begin
+                amp <= updated;
+                if (q_reset_before) active <= 1'b1;
+                if (q_save_after) best_amp <= updated;
+                if (q_reset_after)
+                    amp <= {preset, 9'd0};
+                else if (q_restore_after)
+                    amp <= q_save_after ? updated : best_amp;
+            end
         end
     end
 
