@@ -61,6 +61,7 @@ module coeffshift_ctrl (
     logic [9:0]  block_words, cal_settle_words;
     logic [6:0]  tail_preset;
     logic [1:0]  tail_step;
+    logic [4:0]  tail_search_offset;
     logic        tail_enable;
     logic [7:0]  tail_adapt, tail_count, tail_timeout;
     logic [15:0] tail_words;
@@ -74,6 +75,8 @@ module coeffshift_ctrl (
     logic        align_start, align_search, prbs_count;
     logic        scan_failed, align_flag, timed_out, search_timed_out;
     logic [1:0]  lms_tag;
+    logic        search_codes;
+    logic [7:0]  code_offset;
     logic [5:0]  window_start, first_window_start;
     logic [6:0]  window_codes, first_window_codes;
     logic [15:0] phase_words;
@@ -165,7 +168,7 @@ module coeffshift_ctrl (
         .phase(phase), .calibrate(calibrate), .cal_slicer(cal_slicer), .trims(trims),
         .cal_failed(cal_failed), .dly_code(dly_code), .preset_index(preset_index),
         .lms_preset(lms_preset), .lms_restart(lms_restart), .lms_enable(lms_enable),
-        .lms_tag(lms_tag), .align_start(align_start), .align_search(align_search), .prbs_count(prbs_count),
+        .lms_tag(lms_tag), .search_codes(search_codes), .align_start(align_start), .align_search(align_search), .prbs_count(prbs_count),
         .train_done(train_done), .scan_failed(scan_failed), .align_flag(align_flag),
         .timed_out(timed_out), .search_timed_out(search_timed_out), .window_start(window_start), .window_codes(window_codes),
         .first_window_start(first_window_start), .first_window_codes(first_window_codes),
@@ -199,10 +202,13 @@ module coeffshift_ctrl (
         .active(tail_active), .failed(tail_failed), .applied(), .pole(pole), .amp(amp)
     );
 
+    // Error slicers at L -+ SEARCH_OFFSET through the pole search
+    assign code_offset = search_codes ? 8'(tail_search_offset) : error_offset;
+
     coeffshift_codes codes (
         .clk(clk), .rst_n(rst_clk_n), .calibrate(calibrate_code), .cal_slicer(cal_slicer),
         .trims(trims), .vref(vref[12:5]), .h1(h1[10:5]), .one(one[13:5]), .zero(zero[13:5]),
-        .case_index(code_case), .offset(error_offset),
+        .case_index(code_case), .offset(code_offset),
         .code_ep(thr_code_ep), .code_en(thr_code_en), .code_op(thr_code_op),
         .code_on(thr_code_on), .code_el(thr_code_el), .code_ec(thr_code_ec),
         .code_eh(thr_code_eh), .code_vcal(vcal_code)
@@ -264,7 +270,8 @@ module coeffshift_ctrl (
         .timeout_cycles(timeout_cycles), .align_timeout(align_timeout),
         .drop_words(drop_words), .block_words(block_words),
         .cal_settle_words(cal_settle_words), .tail_preset(tail_preset),
-        .tail_step(tail_step), .tail_enable(tail_enable), .tail_adapt(tail_adapt),
+        .tail_step(tail_step), .tail_search_offset(tail_search_offset),
+        .tail_enable(tail_enable), .tail_adapt(tail_adapt),
         .tail_count(tail_count), .tail_words(tail_words), .tail_timeout(tail_timeout),
         .seed_write(seed_write), .seed_load(seed_load),
         .pattern_enable(pattern_enable),

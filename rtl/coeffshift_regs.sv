@@ -35,6 +35,7 @@ module coeffshift_regs (
     output logic [9:0]  cal_settle_words,
     output logic [6:0]  tail_preset,
     output logic [1:0]  tail_step,
+    output logic [4:0]  tail_search_offset,
     output logic        tail_enable,
     output logic [7:0]  tail_adapt,
     output logic [7:0]  tail_count,
@@ -121,6 +122,7 @@ module coeffshift_regs (
     logic [9:0]  drop_least, block_least;
     logic [6:0]  tail_preset_field;
     logic [1:0]  tail_step_field;
+    logic [4:0]  tail_offset_field;
     logic        tail_enable_field;
     logic [15:0] tail_search_field, tail_words_field;
     logic [7:0]  tail_timeout_field;
@@ -146,6 +148,7 @@ module coeffshift_regs (
             cal_settle_field <= 10'd256;
             tail_preset_field  <= 7'd24;
             tail_step_field    <= 2'd0;
+            tail_offset_field  <= 5'd4;
             tail_enable_field  <= 1'b1;
             tail_search_field  <= 16'h2040;
             tail_words_field   <= 16'd4096;
@@ -176,6 +179,7 @@ module coeffshift_regs (
                 TAIL: begin
                     tail_preset_field <= reg_wdata[6:0];
                     tail_step_field   <= reg_wdata[9:8];
+                    tail_offset_field <= reg_wdata[14:10];
                     tail_enable_field <= reg_wdata[15];
                 end
                 TAIL_SEARCH:   tail_search_field  <= reg_wdata;
@@ -219,6 +223,7 @@ module coeffshift_regs (
             cal_settle_words <= 10'd256;
             tail_preset      <= 7'd24;
             tail_step        <= 2'd0;
+            tail_search_offset <= 5'd4;
             tail_enable      <= 1'b1;
             {tail_count, tail_adapt} <= 16'h2040;
             tail_words       <= 16'd4096;
@@ -242,6 +247,7 @@ module coeffshift_regs (
             cal_settle_words <= cal_settle_field;
             tail_preset      <= tail_preset_field;
             tail_step        <= tail_step_field;
+            tail_search_offset <= tail_offset_field;
             tail_enable      <= tail_enable_field;
             {tail_count, tail_adapt} <= tail_search_field;
             tail_words       <= tail_words_field;
@@ -306,7 +312,7 @@ module coeffshift_regs (
             CAL_SETTLE:    reg_rdata = {6'd0, cal_settle_field};
             PRBS:          reg_rdata = {pattern_enable, 8'd0, seed};
             FIRST_WINDOW:  reg_rdata = {1'b0, first_window_codes, 2'd0, first_window_start};
-            TAIL:          reg_rdata = {tail_enable_field, 5'd0, tail_step_field, 1'b0,
+            TAIL:          reg_rdata = {tail_enable_field, tail_offset_field, tail_step_field, 1'b0,
                                         tail_preset_field};
             TAIL_SEARCH:   reg_rdata = tail_search_field;
             TAIL_WORDS:    reg_rdata = tail_words_field;

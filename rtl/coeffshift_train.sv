@@ -40,6 +40,7 @@ module coeffshift_train (
     output logic        lms_restart,
     output logic        lms_enable,
     output logic [1:0]  lms_tag,
+    output logic        search_codes,
     output logic        align_start,
     output logic        align_search,
     output logic        prbs_count,
@@ -103,6 +104,7 @@ module coeffshift_train (
     logic [5:0]         first_centre;
     logic               count_ends;
     logic               run_longer;
+    logic [1:0]         chosen_words;
 
     assign phase = state;
 
@@ -213,6 +215,20 @@ module coeffshift_train (
     assign train_done   = state == RUN;
     assign active       = state != IDLE && state != FAILED;
 
+    // The error slicers sit at the search offset on the words whose seventh
+    // word before carries the search's tag, as training.py places them. The
+    // register rises three words before the search. The search's end is not
+    // known ahead, so the register falls once the search is done and the
+    // sequence keeps the search's tag on three more words.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            search_codes <= 1'b0;
+        else
+            search_codes <= !start && ((state == SEARCH && !search_done)
+                                       || (state == ADAPT_SECOND && !entering && tail_enable
+                                           && 17'(phase_words) + 17'd3 >= 17'(second_words)));
+    end
+
     always_comb begin
         lms_preset  = 1'b0;
         lms_restart = 1'b0;
@@ -257,6 +273,7 @@ module coeffshift_train (
             first_window_start <= '0;
             first_window_codes <= '0;
             first_centre       <= '0;
+            chosen_words       <= '0;
             for (int i = 0; i < 7; i++) trim[i] <= '0;
         end else begin
             if (start) begin
@@ -448,8 +465,9 @@ module coeffshift_train (
                     // dropped and the case blocks run on.
                     ADAPT_SECOND: if (word_valid && phase_words + 1'b1 >= second_words) begin
                         if (tail_enable) begin
-                            state       <= SEARCH;
-                            phase_words <= '0;
+                            state        <= SEARCH;
+                            phase_words  <= '0;
+                            chosen_words <= '0;
                         end else begin
                             state    <= ALIGN_TRAINED;
                             entering <= 1'b1;
@@ -457,8 +475,11 @@ module coeffshift_train (
                     end
 
                     SEARCH: if (search_done) begin
-                        state       <= ADAPT_LAST;
-                        phase_words <= '0;
+                        if (word_valid) chosen_words <= chosen_words + 1'b1;
+                        if (word_valid && chosen_words == 2'd2) begin
+                            state       <= ADAPT_LAST;
+                            phase_words <= '0;
+                        end
                     end else if (word_valid && phase_words + 1'b1 >= {tail_timeout, 8'd0}) begin
                         search_timed_out <= 1'b1;
                         state            <= FAILED;

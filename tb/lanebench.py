@@ -49,9 +49,9 @@ ADAPTING = (ADAPT_FIRST, ADAPT_SECOND, SEARCH, ADAPT_LAST)
 LMS_RUN = {ADAPT_FIRST: ADAPT_FIRST, ADAPT_SECOND: ADAPT_SECOND, SEARCH: ADAPT_SECOND,
            ADAPT_LAST: ADAPT_SECOND}
 
-# TAIL register with the tail training off and the preset kept
+# TAIL register with the tail training off and its other fields at reset
 TAIL = 0x2C
-TAIL_OFF = 24
+TAIL_OFF = TailRegisters(enabled=False).register_words[0]
 
 ALIGN_PATTERN = 0x00FF
 ALIGN_BITS = np.array([(ALIGN_PATTERN >> i) & 1 for i in range(16)], dtype=np.uint8)

@@ -965,7 +965,6 @@ TAIL_SEARCH = 0x2D
 TAIL_WORDS = 0x2E
 TAIL_TIMEOUT = 0x2F
 TAIL_STATE = 0x30
-TAIL_ON = 0x8000
 FAIL_SEARCH = 16
 AMP_TOP_CODE = 127
 
@@ -1019,7 +1018,7 @@ async def tail_training(dut, case, folder, writes=TAIL_QUICK_WRITES, registers=N
         return None
     cocotb.log.info("%s: tail weight g_t = %g (stand-in)", case, Lane.TAIL_WEIGHT)
     registers = registers or tail_registers()
-    writes = tuple(writes) + ((TAIL, TAIL_ON | registers.preset),)
+    writes = tuple(writes) + ((TAIL, registers.register_words[0]),)
     training = await train(dut, lane, writes=writes, cycles=TAIL_QUICK_CYCLES,
                            until=ended_in(RUN, FAILED), setup=setup)
     if training.bench.phase == FAILED:
