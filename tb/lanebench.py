@@ -386,7 +386,7 @@ class Lane:
 @dataclass
 class Records:
     rx_words: list = field(default_factory=list)        # (data, errors, first, cycle,
-                                                        #  tail_code, pole_code)
+                                                        #  tail_code, pole_code, (el, eh))
     physical: list = field(default_factory=list)        # (data, errors, cycle)
     lms_words: list = field(default_factory=list)       # (phase, case, word, previous, data,
                                                         #  errors, tag, cycle, physical index)
@@ -395,6 +395,7 @@ class Records:
     tail_before_list: list = field(default_factory=list)  # (amp, pole) at each LMS start
     pole_after_list: list = field(default_factory=list)   # pole after each word's front end
     amp_after_list: list = field(default_factory=list)    # amplitude after each word
+    run_trims: list = field(default_factory=list)       # (cycle, trims) at each adaptation
     tail_in_calibration: int = 0                        # cycles with cal_en and a tail code
     cal_en_cycles: int = 0                              # cycles with cal_en
     case_switch: list = field(default_factory=list)     # cycles of case changes
@@ -506,8 +507,9 @@ class Bench:
                 tag = self.cycle - 1
                 first = lane.word(codes, dly_code, cal_en, tail_code, pole_code)
                 second = lane.word(codes, dly_code, cal_en, tail_code, pole_code)
-                rx_words.append(first + (tag, tail_code, pole_code))
-                rx_words.append(second + (tag, tail_code, pole_code))
+                error_codes = (codes["el"], codes["eh"])
+                rx_words.append(first + (tag, tail_code, pole_code, error_codes))
+                rx_words.append(second + (tag, tail_code, pole_code, error_codes))
                 rx_next.value = Immediate(first[0] | first[1] << 8
                                           | second[0] << 20 | second[1] << 28)
             if until is not None and until(self):
@@ -564,6 +566,8 @@ class Bench:
             if phase in (ADAPT_FIRST, ADAPT_SECOND):
                 self.last_case = 0
                 self.first_update = True
+                records.run_trims.append((self.cycle,
+                                          unpack_trims(self.dut.train.trims.value.to_unsigned())))
             self.lane.noise_v = self.phase_noise.get(phase, self.noise_v)
         if phase in self.phase_pattern:
             self.lane.pattern = self.phase_pattern[phase]
@@ -810,6 +814,59 @@ def block_phases(records, index, registers=None):
     full = {key: value for key, value in blocks.items()
             if counts[key[0]] >= (key[1] + 1) * registers.block_words}
     return full
+
+
+def error_offsets(records, index):
+    """(run, word of the run, tag, offset) of every adapted word, the offset
+    in force read from its el and eh codes less their trims, None where a
+    code saturates or the word is not traced, and "mixed" where its two rx
+    words saw different offsets."""
+    rx = records.rx_words
+    words = []
+    current = None
+    run = -1
+    count = 0
+    for phase, _, _, _, _, _, tag, cycle, physical in records.lms_words:
+        if LMS_RUN[phase] != current:
+            current = LMS_RUN[phase]
+            run += 1
+            count = 0
+            trims = [entry for entry in records.run_trims if entry[0] <= cycle][-1][1]
+        offset = None
+        if physical < len(index) and index[physical] is not None:
+            halves = [rx[index[physical] + half][6] for half in (0, 1)]
+            if all(0 < code < 255 for codes in halves for code in codes):
+                seen = {(el - eh - trims["el"] + trims["eh"]) / 2 for el, eh in halves}
+                offset = seen.pop() if len(seen) == 1 else "mixed"
+        words.append((run, count, tag, offset))
+        count += 1
+    return words
+
+
+def case_code_words(records, index, registers=None, step=16):
+    """Word of each case block from which both rx words see the block's own el
+    code, found as the first that moved more than `step` codes from the last
+    word of the block before. One value a block after the first of each
+    adaptation."""
+    registers = registers or Registers()
+    rx = records.rx_words
+    words = records.lms_words
+    found = []
+    for number, entry in enumerate(words):
+        if entry[2] != 0 or number == 0 or LMS_RUN[words[number - 1][0]] != LMS_RUN[entry[0]]:
+            continue
+        before = words[number - 1][8]
+        if before >= len(index) or index[before] is None:
+            continue
+        old = rx[index[before] + 1][6][0]
+        for offset in range(min(registers.drop_words, len(words) - number)):
+            physical = words[number + offset][8]
+            if physical >= len(index) or index[physical] is None:
+                break
+            if all(abs(rx[index[physical] + half][6][0] - old) > step for half in (0, 1)):
+                found.append(offset)
+                break
+    return found
 
 
 def logic_trace(records):

@@ -13,7 +13,7 @@ import sys
 
 from simulate import SimulationError, simulate
 
-EXPECTED_CASES = 44
+EXPECTED_CASES = 47
 
 
 def main(argv):

@@ -14,15 +14,15 @@ from coeffshift import logic
 from coeffshift.lms import Registers, State, kept_sample
 from coeffshift.lane import PATTERN
 from coeffshift.prbs import prbs7
-from coeffshift.tail_lms import SEARCH_TAG, TailRegisters, TailState, adapt_word_tail
+from coeffshift.tail_lms import LAST_TAG, SEARCH_TAG, TailRegisters, TailState, adapt_word_tail
 from coeffshift.thresholds import calibrate
 from coeffshift.training import (Settings, TrainingError, final_error, h1_error_lsb,
                                  settle_words, train as model_train)
 
 from lanebench import (ADAPT_FIRST, ADAPT_LAST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_SCANNED,
                        ALIGN_TRAINED, CALIBRATE, FAILED, FRACTION, LMS_RUN, RUN, SCAN_ADAPTED,
-                       SCAN_PRESET, SEARCH, TAIL, Lane, block_phases, case_inputs,
-                       match_physical, replay)
+                       SCAN_PRESET, SEARCH, TAIL, Lane, block_phases, case_code_words,
+                       case_inputs, error_offsets, match_physical, replay)
 from logic_training import aligned_run, align_words, result_record, train
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -104,7 +104,8 @@ def trim_residual_lsb(dac, vref, trims, offsets):
 # ------------------------------------------------------------------------------
 
 def stream_checks(case, training, tail_registers=TAIL_REGISTERS):
-    """Words through packer and FIFO, LMS and tail against the model, latency and phases."""
+    """Words through packer and FIFO, LMS and tail against the model, latency, phases and
+    the error slicers' offset."""
     records = training.bench.records
     index, reason = match_physical(records)
     check(case, "every word out of the FIFO is the next pair of rx words", index is not None,
@@ -148,12 +149,50 @@ def stream_checks(case, training, tail_registers=TAIL_REGISTERS):
           f"{stale} stale kept words, code-to-word latency {latency} words")
     figure(f"{case}.code_latency_words", latency)
     figure(f"{case}.first_fresh_word_in_block", max(first_word.values(), default=-1))
+    case_words = case_code_words(records, index)
+    figure(f"{case}.case_code_word", max(case_words, default=-1))
+    figure(f"{case}.case_code_word_least", min(case_words, default=-1))
 
     # Every PRBS7 phase in every case block (DR-9)
     blocks = block_phases(records, index)
     short = [key for key, phases in blocks.items() if len(phases) != 127]
     check(case, "every case block sees all 127 PRBS7 phases", blocks and not short,
           f"{len(blocks)} blocks, {len(short)} short")
+
+    offset_checks(case, records, index, tail_registers or TAIL_REGISTERS)
+
+
+# ------------------------------------------------------------------------------
+# Error slicers through the search
+# ------------------------------------------------------------------------------
+
+def offset_checks(case, records, index, tail_registers, error_offset=REGISTERS.error_offset):
+    """Error slicers at L -+ SEARCH_OFFSET exactly on the words that
+    training.py gives them, the case latency after a word of the search."""
+    latency = SETTINGS.case_latency_words
+    words = error_offsets(records, index)
+    tags = {}
+    for run, count, tag, _ in words:
+        tags[(run, count)] = tag
+    wrong = []
+    unread = 0
+    searched = 0
+    for run, count, _, offset in words:
+        search = tags.get((run, count - latency)) == SEARCH_TAG
+        expected = tail_registers.search_offset if search else error_offset
+        searched += search
+        if offset is None:
+            unread += 1
+        elif offset != expected:
+            wrong.append((run, count, offset, expected))
+    tagged = sum(1 for entry in words if entry[2] == SEARCH_TAG)
+    check(case, "error slicers at L -+ SEARCH_OFFSET on the words 7 after a search word, "
+          "at L -+ OFFSET on every other adapted word",
+          words and not wrong and (tagged == 0 or searched > 0),
+          f"{len(words)} words, {searched} at the search offset, {len(wrong)} wrong, "
+          f"{unread} unread" + (f", first (run, word, offset, expected) {wrong[0]}"
+                                if wrong else ""))
+    figure(f"{case}.search_offset_words", searched)
 
 
 # ------------------------------------------------------------------------------
@@ -191,8 +230,12 @@ def search_samples(records, tail_registers):
     return samples
 
 
-def search_checks(case, training, tail_registers=TAIL_REGISTERS):
-    """Pole changes, the codes under which counted samples were decided, and the flags."""
+def search_checks(case, training, tail_registers=TAIL_REGISTERS, settled=True):
+    """Pole changes, the codes under which counted samples were decided, and the flags.
+
+    settled=False leaves out the codes of the counted samples, for an ADAPT
+    shorter than the pole code's latency.
+    """
     records = training.bench.records
     index, reason = match_physical(records)
     if index is None:
@@ -209,10 +252,11 @@ def search_checks(case, training, tail_registers=TAIL_REGISTERS):
         if codes != {pole}:
             stale.append((number, pole, sorted(codes)))
     counted = sum(1 for sample in samples if sample[2])
-    check(case, "no counted sample of the search decided under another pole code",
-          counted > 0 and not stale,
-          f"{counted} counted samples, {len(stale)} under another code"
-          + (f", first {stale[0]}" if stale else ""))
+    if settled:
+        check(case, "no counted sample of the search decided under another pole code",
+              counted > 0 and not stale,
+              f"{counted} counted samples, {len(stale)} under another code"
+              + (f", first {stale[0]}" if stale else ""))
 
     # Every step to the next pole code restarts the amplitude from its preset
     preset = tail_registers.preset << tail_registers.fraction_bits
@@ -967,6 +1011,7 @@ TAIL_TIMEOUT = 0x2F
 TAIL_STATE = 0x30
 FAIL_SEARCH = 16
 AMP_TOP_CODE = 127
+TAIL_CODE_CYCLES = 4            # a phase change to tail_code and the lane
 
 # A short training with the tail: 2048 words in each adaptation, 64 kept
 # samples of adaptation and 64 counted at each pole code
@@ -978,9 +1023,9 @@ TAIL_QUICK_WRITES = ((SCAN, (16 << 8) | 8), (CAL_SETTLE, 128), (FIRST_WORDS, 204
 TAIL_QUICK_CYCLES = 60000
 
 
-def tail_registers(preset=24):
-    return TailRegisters(preset=preset, adapt=4 * TAIL_ADAPT_UNITS, count=4 * TAIL_COUNT_UNITS,
-                         words=2048)
+def tail_registers(preset=24, **fields):
+    quick = {"adapt": 4 * TAIL_ADAPT_UNITS, "count": 4 * TAIL_COUNT_UNITS, "words": 2048}
+    return TailRegisters(preset=preset, **{**quick, **fields})
 
 
 def tail_x(r, bits):
@@ -1028,7 +1073,7 @@ async def tail_training(dut, case, folder, writes=TAIL_QUICK_WRITES, registers=N
     return training
 
 
-def tail_end_checks(case, training, registers):
+def tail_end_checks(case, training, registers, settled=True):
     status = training.status
     check(case, "training ends in run with train_done and no flag",
           training.ended and status["phase"] == RUN and status["train_done"]
@@ -1036,7 +1081,16 @@ def tail_end_checks(case, training, registers):
                                                 "timed_out", "out_of_range",
                                                 "search_timed_out"))
           and training.bench.train_fail() == 0, status)
-    search_checks(case, training, registers)
+    search_checks(case, training, registers, settled)
+    records = training.bench.records
+    check(case, "tail_code 0 on every cycle with cal_en high (DR-58)",
+          records.cal_en_cycles > 0 and records.tail_in_calibration == 0,
+          f"{records.tail_in_calibration} of {records.cal_en_cycles} cycles")
+    search = next((cycle for cycle, phase in records.phase_log if phase == SEARCH), None)
+    early = [entry[4] for entry in records.rx_words if search is not None and entry[3] < search]
+    check(case, "tail_code 0 before the search", early and not any(early),
+          f"{sum(1 for code in early if code)} of {len(early)} rx words before the search "
+          "under a tail code")
     final = training.bench.records.phase_exit.get(RUN, {})
     figure(f"{case}.tail_code", final.get("tail_code", -1))
     figure(f"{case}.pole_code", final.get("pole_code", -1))
@@ -1133,6 +1187,18 @@ async def tail_search_timeout(dut):
     check(case, "CONTROL bit 2 clears the search time-out",
           not status["search_timed_out"] and bench.train_fail() == 0, status)
 
+    # The comparators see no tail after the time-out, the clear included
+    failed = next((cycle for cycle, phase in records.phase_log if phase == FAILED), None)
+    searched = [entry[4] for entry in records.rx_words
+                if failed is not None and entry[3] < failed]
+    after = [entry[4] for entry in records.rx_words
+             if failed is not None and entry[3] >= failed + TAIL_CODE_CYCLES]
+    amp = bench.field("amp")
+    check(case, "tail_code 0 after the search's time-out", after and not any(after),
+          f"{sum(1 for code in after if code)} of {len(after)} rx words after it under a tail "
+          f"code, tail_code up to {max(searched, default=0)} in the search, amplitude code "
+          f"{amp >> registers.fraction_bits} at the end")
+
     # The same registers with the path healthy
     bench.phase_pattern = {}
     done = len(records.lms_words)
@@ -1178,3 +1244,137 @@ async def tail_calibration_after_training(dut):
     check(case, "trims equal those of the first calibration", trims == first_trims,
           f"first {first_trims}, again {trims}")
     figure(f"{case}.trained_tail_code", trained)
+
+
+# ------------------------------------------------------------------------------
+# Search offset, fields of 0 and a second training start
+# ------------------------------------------------------------------------------
+
+TAIL_SEARCH_OFFSET = 13
+TAIL_NAMES = ("amp", "best_amp", "pole", "best_pole", "searching", "done", "counting",
+              "kept_count", "large_errors", "best_errors", "gap", "active", "failed", "previous")
+
+
+def tail_state(dut):
+    """The tail's amplitude and search registers."""
+    return {name: int(getattr(dut.ctrl.tail, name).value) for name in TAIL_NAMES}
+
+
+async def read_tail_registers(bench):
+    values = [await read_register(bench, address)
+              for address in (TAIL, TAIL_SEARCH, TAIL_WORDS, TAIL_TIMEOUT)]
+    return values, TailRegisters.from_words(*values)
+
+
+@cocotb.test()
+async def tail_search_offset(dut):
+    case = "tail_search_offset"
+    registers = tail_registers(search_offset=TAIL_SEARCH_OFFSET)
+    training = await tail_training(dut, case, TAIL_POLE_CASE, registers=registers)
+    if training is None:
+        return
+    tail_end_checks(case, training, registers)
+    bench = training.bench
+    values, read = await read_tail_registers(bench)
+    check(case, "TAIL, TAIL_SEARCH, TAIL_WORDS and TAIL_TIMEOUT read the fields written",
+          read == registers, f"{[hex(value) for value in values]}: {read}")
+
+    # The first and last word at the search offset, against the tags
+    records = bench.records
+    index, _ = match_physical(records)
+    if index is None:
+        return
+    words = [entry for entry in error_offsets(records, index) if entry[0] == 1]
+    tags = [entry[2] for entry in words]
+    moved = [count for _, count, _, offset in words if offset == TAIL_SEARCH_OFFSET]
+    search = tags.index(SEARCH_TAG) if SEARCH_TAG in tags else None
+    last = tags.index(LAST_TAG) if LAST_TAG in tags else None
+    latency = SETTINGS.case_latency_words
+    check(case, "error slicers at the search offset from word 7 of the search to word 6 of the "
+          "last adaptation",
+          search is not None and last is not None and moved
+          and (moved[0], moved[-1], len(moved)) == (search + latency, last + latency - 1,
+                                                    last - search),
+          f"search from word {search}, last adaptation from word {last}, offset "
+          f"{TAIL_SEARCH_OFFSET} on words {moved[:1]} to {moved[-1:]}, {len(moved)} words")
+
+
+@cocotb.test()
+async def tail_zero_fields(dut):
+    case = "tail_zero_fields"
+    # ADAPT and COUNT of 0 are taken as 1, four kept samples each, which
+    # leaves the pole code's latency uncovered
+    registers = tail_registers(adapt=0, count=0)
+    writes = TAIL_QUICK_WRITES + ((TAIL_SEARCH, 0),)
+    training = await tail_training(dut, case, TAIL_POLE_CASE, writes, registers)
+    if training is None:
+        return
+    tail_end_checks(case, training, registers, settled=False)
+    bench = training.bench
+    values, read = await read_tail_registers(bench)
+    check(case, "TAIL_SEARCH reads 0 as written", values[1] == 0 and read == registers,
+          f"{[hex(value) for value in values]}: {read}")
+    samples = search_samples(bench.records, registers)
+    counts = {pole: [sum(1 for sample in samples if sample[1] == pole and sample[2] == counted)
+                     for counted in (False, True)] for pole in range(8)}
+    check(case, "every pole code settles on 4 kept samples and counts 4 more",
+          all(count == [4, 4] for count in counts.values()) and len(samples) == 64,
+          f"{len(samples)} samples, [settling, counted] by pole code {counts}")
+
+
+@cocotb.test()
+async def tail_second_start(dut):
+    case = "tail_second_start"
+    registers = tail_registers()
+    training = await tail_training(dut, case, TAIL_POLE_CASE, registers=registers)
+    if training is None:
+        return
+    bench = training.bench
+    records = bench.records
+    trained = tail_state(dut)
+    check(case, "the first training leaves a trained tail in run",
+          bench.phase == RUN and trained["done"] and trained["active"] and trained["amp"] > 0,
+          trained)
+
+    # A training start from run
+    words = len(records.lms_words)
+    starts = len(records.tail_before_list)
+    bench.write(CONTROL, START)
+    await bench.run(8, until=lambda b: b.phase == CALIBRATE)
+    start = bench.cycle
+    await bench.run(2)
+    cleared = tail_state(dut)
+    check(case, "a training start clears the amplitude and the whole search",
+          not any(cleared.values()), cleared)
+    ended = await bench.run(TAIL_QUICK_CYCLES, until=ended_in(RUN, FAILED))
+    await bench.run(PIPELINE_CYCLES)
+    status = bench.status()
+    check(case, "the second training ends in run with train_done and no flag",
+          ended and status["phase"] == RUN and status["train_done"]
+          and bench.train_fail() == 0, status)
+
+    search = next((cycle for cycle, phase in records.phase_log
+                   if phase == SEARCH and cycle > start), None)
+    early = [entry[4] for entry in records.rx_words
+             if search is not None and start + TAIL_CODE_CYCLES <= entry[3] < search]
+    check(case, "tail_code 0 from the start to the second search", early and not any(early),
+          f"{sum(1 for code in early if code)} of {len(early)} rx words under a tail code")
+
+    second = dataclasses.replace(records, lms_words=records.lms_words[words:],
+                                 lms_before_list=records.lms_before_list[words:],
+                                 lms_after_list=records.lms_after_list[words:],
+                                 tail_before_list=records.tail_before_list[starts:],
+                                 pole_after_list=records.pole_after_list[words:],
+                                 amp_after_list=records.amp_after_list[words:])
+    check(case, "the second training's adaptations start from a cleared tail",
+          second.tail_before_list and set(second.tail_before_list) == {(0, 0)},
+          second.tail_before_list)
+    compared, mismatches, first = replay(second, REGISTERS, registers)
+    check(case, "accumulators and tail of the second training equal lms.py and tail_lms.py",
+          compared > 0 and mismatches == 0,
+          f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
+                                                                  if first else ""))
+    final = tail_state(dut)
+    figure(f"{case}.first_tail_code", trained["amp"] >> registers.fraction_bits)
+    figure(f"{case}.second_tail_code", final["amp"] >> registers.fraction_bits)
+

@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tb"))
 
 from lanebench import (ADAPT_FIRST, ADAPT_LAST, ADAPT_SECOND, RANDOM_BITS, SEARCH,  # noqa: E402
-                       Lane, Records, block_phases, match_physical, replay)
+                       TAIL_OFF, Lane, Records, block_phases, case_code_words, error_offsets,
+                       match_physical, replay)
 from logic_training import aligned_run  # noqa: E402
 from coeffshift.lms import Registers, State, case_of  # noqa: E402
 from coeffshift.tail_lms import TailRegisters, TailState, adapt_word_tail  # noqa: E402
@@ -226,6 +227,58 @@ def test_too_few_fifo_words_fail():
     records = fifo_records(count=10, skip=0)
     index, reason = match_physical(records)
     assert index is None and "only 10 words" in reason
+
+
+# ------------------------------------------------------------------------------
+# Error codes of the adapted words
+# ------------------------------------------------------------------------------
+
+TRIMS = {"ep": 0, "en": 0, "op": 0, "on": 0, "el": -2, "ec": 1, "eh": 3}
+
+
+def offset_records(offsets, centres=None, tags=None):
+    """One adaptation whose word n was decided under el and eh at centres[n] -+
+    offsets[n], both rx words of a word under the same codes."""
+    count = len(offsets)
+    centres = centres or [100] * count
+    tags = tags or [0] * count
+    records = Records()
+    records.run_trims = [(0, TRIMS)]
+    for word, (centre, offset) in enumerate(zip(centres, offsets)):
+        codes = (centre + offset + TRIMS["el"], centre - offset + TRIMS["eh"])
+        for half in (0, 1):
+            records.rx_words.append((0, 0, 16 * word + 8 * half, word, 0, 0, codes))
+    records.lms_words = [(ADAPT_SECOND, 0, word, 0, 0, 0, tag, word + 1, word)
+                         for word, tag in enumerate(tags)]
+    return records, [2 * word for word in range(count)]
+
+
+def test_error_offsets_take_the_trims_out():
+    records, index = offset_records([8] * 10 + [4] * 10, tags=[0] * 3 + [1] * 10 + [2] * 7)
+    words = error_offsets(records, index)
+    assert [entry[3] for entry in words] == [8] * 10 + [4] * 10
+    assert [entry[:3] for entry in words[2:4]] == [(0, 2, 0), (0, 3, 1)]
+
+
+def test_error_offsets_leave_out_saturated_codes_and_mark_mixed_words():
+    records, index = offset_records([8] * 6, centres=[100, 100, 250, 100, 100, 100])
+    data, errors, first, cycle, tail_code, pole_code, _ = records.rx_words[9]
+    records.rx_words[9] = (data, errors, first, cycle, tail_code, pole_code, (104, 95))
+    offsets = [entry[3] for entry in error_offsets(records, index)]
+    assert offsets == [8, 8, None, 8, "mixed", 8]
+
+
+def test_case_code_words_find_the_first_word_of_the_new_case():
+    centres = [100 if (word - 7) // 256 % 2 == 0 else 140 for word in range(1024)]
+    records, index = offset_records([8] * 1024, centres=centres)
+    records.lms_words = [(ADAPT_SECOND, 0, word % 256, 0, 0, 0, 0, word + 1, word)
+                         for word in range(1024)]
+    assert case_code_words(records, index) == [7, 7, 7]
+
+
+def test_tail_off_keeps_the_other_fields_at_reset():
+    assert TailRegisters.from_words(TAIL_OFF, 0x2040, 4096, 64) == \
+        TailRegisters(enabled=False)
 
 
 # ------------------------------------------------------------------------------
