@@ -233,12 +233,14 @@ takes effect at the next one, and each reads back the value written.
      - window of the first scan that found one, as WINDOW
    * - 0x2c
      - TAIL
-     - 0x8018
-     - bits 6:0 amplitude preset (24), bits 9:8 TAIL_STEP (0), bit 15 tail training on
+     - 0x9018
+     - bits 6:0 amplitude preset (24), bits 9:8 TAIL_STEP (0), bits 14:10 SEARCH_OFFSET, the
+       error slicers' offset through the pole search in LSB (4), bit 15 tail training on
    * - 0x2d
      - TAIL_SEARCH
      - 0x2040
-     - bits 7:0 ADAPT, bits 15:8 COUNT, both in units of 4 kept samples (256 and 128)
+     - bits 7:0 ADAPT, bits 15:8 COUNT, both in units of 4 kept samples (256 and 128); a field
+       of 0 is taken as 1
    * - 0x2e
      - TAIL_WORDS
      - 4096
@@ -461,7 +463,8 @@ level after a zero) holds for BLOCK words (256 by default), and the first DROP w
 switch (96 by default, as lms.py) are dropped. A BLOCK below DROP + 16 is taken as DROP + 16, in
 the logic and in lms.py alike, so that every block keeps at least 16 words. The codes take the
 next case after word BLOCK − 3 of a block and reach the slicers two register stages later, so the
-first word decided with them reaches the logic as word 7 of the new block in the logic bench. An accumulator update reaches the
+first word decided with them reaches the logic as word 5 of the new block in the logic bench
+(bench rtl on 081c59f), two words before training.py's case_latency_words of 7. An accumulator update reaches the
 error codes three register stages after it lands (centre, case select, code) and the data codes
 one stage after it, so the first word decided with a word's update is the 12th word after it for
 the error slicers and the 10th for the data slicers. The tail's amplitude lands seven cycles after
@@ -509,7 +512,7 @@ case 0 at ff_cold the eh sum falls below 0 for trims of about −9 or below (an 
 ------------------
 
 The tail cancels a·x(n) at every comparator, with x(n) = d(n−2) + r·x(n−1) over the data
-decisions. Its amplitude is a 14-bit accumulator with 7 bits below tail_code, adapted by log-log
+decisions. Its amplitude is a 16-bit accumulator with 9 bits below tail_code, adapted by log-log
 LMS on the last kept sample of each word. For the sample at position p of a word, the logic
 forms x from the 15 decisions before it, d(n−2) to d(n−16), taken from this word and the adapted
 word before it, and from a table of 15 taps for each pole code, c_j = round(16·r^j) at the tail
@@ -519,8 +522,9 @@ network's poles at tt::
 
 Each tap is at most 16, so the sum is formed from the ones of four bit planes of the table and
 d(n−2) alone: x = 2·Σ 2^k·ones_k − Σ c_j. x is rounded to the nearest power of two, 2^q with
-q = 0 to 7 (x = 0 gives no update), and the amplitude moves by 2^(TAIL_STEP + exp + q) up when
-the error's sign agrees with x's and down when not, saturated at 0 and at 2^14 − 1.
+q = 0 to 7 (x = 0 gives no update), and the amplitude moves by 2^(TAIL_STEP + 2 + exp + q) in
+the search and by 2^(TAIL_STEP + exp + q), four times finer, in the last adaptation, up when the
+error's sign agrees with x's and down when not, saturated at 0 and at 2^16 − 1.
 
 The amplitude pipeline follows the LMS's stage 1 in six stages, with a register between each
 step: the front end and the window of decisions, the four plane counts, x, the magnitude of x with the update's
@@ -548,20 +552,36 @@ search and 2 in the last adaptation. Its role follows.
      - LMS and amplitude adapted
 
 The search gives each pole code, from 0 to 7, ADAPT kept samples to settle the amplitude from its
-preset and COUNT more in which it counts the large errors (exponent bit set). The first search
+preset and COUNT more in which it counts the large errors (exponent bit set). A field of 0 in
+TAIL_SEARCH is taken as 1, four samples, as training.py takes it. The first search
 word sets the amplitude to its preset before its own update, and each step to the next pole code
 sets it to the preset again after the word's update. After code 7 the code with the fewest large
 errors is chosen, ties to the lower code, and the amplitude that code reached is restored. The
 count of each code is compared with the best so far as it grows, so the choice is made in the
 front end and the word after the last count already takes the chosen code. The sequence then
-enters the last adaptation, which runs TAIL_WORDS words and goes on to phase 7. The second
+enters the last adaptation on the fifth word after the last count's word (see below), runs
+TAIL_WORDS words and goes on to phase 7. The second
 adaptation, the search and the last adaptation follow each other with no restart of the LMS, so
 no word is dropped and the case blocks run on. The search has a time-out of TAIL_TIMEOUT × 256
 words, counted by the sequence, so that an error path that never fires cannot hold it.
 
-tail_code is the amplitude's top 7 bits from the first search word until the next training
-starts, and 0 before. It is 0 on every cycle with cal_en high, so that calibration never trims the
-tail into the offsets (DR-58). TAIL_STATE reads the amplitude code and pole code at any time.
+Through the search the low and high error slicers sit at L ∓ SEARCH_OFFSET instead of L ∓ OFFSET.
+As in training.py, the search offset is in force on the words whose seventh word before carries
+the search's tag, so the slicers move on word 7 of the search and back on word 7 of the last
+adaptation. The offset enters coeffshift_codes four register stages ahead of the codes, with
+the trims, and the sequence's register that selects it adds one more. That register therefore
+rises three words before the search, from the word count of the second adaptation, which must
+be at least 3 words long for this. The search's end is not known ahead, so the register falls
+once the search is done, and the sequence enters the last adaptation on the fifth word after the
+word that completed the last count, where training.py enters it on the next word. The four words
+between them carry the search's tag and take the last role.
+
+A training start clears the amplitude, the pole code and the whole search (counts, best code and
+its amplitude and count, the failed flag) in the cycle of the start, as training.py starts every
+training from a cleared state. tail_code is the amplitude's top 7 bits from the first search
+word until the next training starts, and 0 before that word and after a search time-out. It is 0
+on every cycle with cal_en high, so that calibration never trims the tail into the offsets
+(DR-58). TAIL_STATE reads the amplitude code and pole code at any time.
 
 8. Time-outs
 ============
@@ -615,6 +635,9 @@ closes through the real rx_clk domain, packer and FIFO. Its checks are these:
 - no counted sample of the pole search was decided under another pole code, every step to the
   next pole code restarts the amplitude from its preset, and no search times out;
 - no kept sample was decided under the codes of the case before;
+- the low and high error slicers of every adapted word, read from el and eh less their trims, sit
+  at L ∓ SEARCH_OFFSET on exactly the words whose seventh word before carries the search's tag,
+  as training.py places them, and at L ∓ OFFSET on every other;
 - every full case block sees all 127 PRBS7 phases on its kept even bits;
 - trims within 1 LSB of each slicer's offset and within 1 LSB of ``thresholds.calibrate``, and
   cal_fail exactly where an offset is beyond the trim range;
@@ -644,9 +667,17 @@ closes through the real rx_clk domain, packer and FIFO. Its checks are these:
   with the trained tail is not 0.5 LSB below the margin without it; a tail beyond full scale ends
   at tail_code 127 with no flag and train_done; with the decisions stuck at one from the search on,
   only one case in four keeps samples and the search ends at its time-out with STATUS bit 15 and
-  train_fail bit 4 alone, while the same registers on a healthy lane end the search within it; a
-  calibration started from run with a trained tail sees tail_code 0 on every cycle with cal_en high
-  and trims as the first one did.
+  train_fail bit 4 alone, while the same registers on a healthy lane end the search within it, and
+  tail_code stays 0 from the time-out on, the clear of its flag included; a calibration started
+  from run with a trained tail sees tail_code 0 on every cycle with cal_en high and trims as the
+  first one did;
+- in every tail case tail_code is 0 on every cycle with cal_en high and before the search;
+- with SEARCH_OFFSET at 13 the error slicers move on word 7 of the search and back on word 7 of the
+  last adaptation, and TAIL, TAIL_SEARCH, TAIL_WORDS and TAIL_TIMEOUT read back the fields of
+  ``TailRegisters``; with TAIL_SEARCH at 0 every pole code settles on 4 kept samples and counts 4
+  more; a training started from run with a trained tail clears the amplitude and every search
+  register, keeps tail_code at 0 until its own search, and its adaptations equal lms.py and
+  tail_lms.py from a cleared tail.
 
 The bench reads the flags of STATUS on reg_rdata and train_fail and pattern on a second monitor
 word. The loop-back case sets prbs_errors near its top and the FIFO overflow flag by a deposit
@@ -665,16 +696,20 @@ listed above. The three block runs carry their corner's tail table and train the
 default registers. The other tail cases are tail_none and tail_full (synthetic channels with no
 post-cursor from h2 on and with a tail of 90 mV at pole 0.11, beyond 127 codes, both with the
 table of tt), and on the ss_hot block run with its table the pole changes of the search, a search
-with every decision stuck at one and TAIL_TIMEOUT at 16, and a calibration after a trained tail.
+with every decision stuck at one and TAIL_TIMEOUT at 16, a calibration after a trained tail,
+SEARCH_OFFSET at 13, TAIL_SEARCH at 0 and a second training start after a trained tail.
 They take 2,048 words in each adaptation and in the last one, and 64 kept samples of adaptation and
 64 counted at each pole code, except tail_full, which keeps the default 256 and 128 so that its
 amplitude at pole code 0 climbs far enough from its preset of 48 for the search to choose that
 code. The amplitude of tail_none starts at 8. The cases that write settings after reset start a training after their writes, and
 those of the failed phases and the loop-back shorten the scans (8 words after 16 of settle),
 CAL_SETTLE (128) and both adaptations (512 words). One run at tt (``signoff sim`` of bench rtl on
-62edfb5, with the logic of c0b905a) gave 0 failed checks of 267 in 44 cases over 379,567 words,
-with 230 CPU seconds. The table gives the trained cases of that run next to training.py on the
-same inputs, the block runs with their tail tables.
+081c59f) gave 1 failed check of 322 in 47 cases over 419,402 words, with 261 CPU seconds. The
+failed check is tail_full's tail_code at its top: it ended at code 94 at pole code 2, and
+training.py with the same registers and table ends there too (94 at pole code 2, and 100 after
+16,384 words of last adaptation), because its last adaptation moves four times finer and the
+search's error slicers sit at L ∓ 4. The table gives the trained cases of that run next to
+training.py on the same inputs, the block runs with their tail tables.
 
 .. list-table::
    :header-rows: 1
@@ -691,11 +726,11 @@ same inputs, the block runs with their tail tables.
    * - corner_tt
      - 39
      - 39
-     - 19
+     - 20
      - 18
-     - 0.56
+     - 1.57
      - 7,156
-     - 3.09
+     - 0.08
    * - corner_ss_hot
      - 12
      - 12
@@ -709,9 +744,9 @@ same inputs, the block runs with their tail tables.
      - 23
      - 16
      - 15
-     - 0.91
+     - 1.10
      - 8,411
-     - 0.45
+     - −2.72
    * - synthetic
      - 31
      - 31
@@ -746,8 +781,9 @@ same inputs, the block runs with their tail tables.
      - 3.64
 
 The model column of h1 is training.py without the tail. The tail of the block runs, trained by the
-logic and by training.py with the same table, is given in the next table. Each search took 5,529
-words at tt and ss_hot and 5,528 at ff_cold, and h1 settling counts through it.
+logic and by training.py with the same table, is given in the next table. Each search took 5,531
+words at tt and ss_hot and 5,530 at ff_cold in the logic, the last count's word and the four after
+it included, against 5,526 in training.py, and h1 settling counts through it.
 
 .. list-table::
    :header-rows: 1
@@ -760,23 +796,24 @@ words at tt and ss_hot and 5,528 at ff_cold, and h1 settling counts through it.
      - pole_code, model
    * - corner_tt
      - 35
-     - 37
-     - 0
-     - 0
+     - 35
+     - 1
+     - 1
    * - corner_ss_hot
-     - 44
-     - 43
-     - 1
-     - 1
+     - 41
+     - 41
+     - 2
+     - 2
    * - corner_ff_cold
      - 26
-     - 29
+     - 26
      - 1
-     - 0
+     - 1
 
-On tail_none the amplitude ended at code 1 and the model's inner margin read 190.4 mV with it
-against 191.6 mV without. tail_full ended at code 127 at pole code 0. The stuck search ended at
-its time-out of 4,096 words, and the healthy one of the same registers took 1,910.
+On tail_none the amplitude ended at code 0 and the model's inner margin read 188.55 mV with it
+and without it. The stuck search ended at its time-out of 4,096 words, and the healthy one of the
+same registers took 1,912. Both trainings of the second start ended at tail_code 44, and with
+TAIL_SEARCH at 0 the search took 167 words.
 
 The reset test (``tclsh benches/run.tcl reset``) holds rst_n low for ten clk cycles and runs 256
 more, reading every register address, and counts the outputs that were ever x or z: 0 of 21
@@ -794,9 +831,10 @@ about 41 CPU seconds a corner.
 =============
 
 ``make synth``, part of ``make build``, maps coeffshift_ctrl to sky130_fd_sc_hd with Yosys
-(read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. It
-gives 9,890 cells and 94,914 µm² of cell area with the three-stage LMS and the tail. The same
-commands with each module as the top give the figures of the following table. The threshold codes
+(read_slang, synth, dfflibmap and abc on the tt Liberty) and stops on any latch or Yosys error. On
+081c59f it gives 10,721 cells and 101,845 µm² of cell area, 176 cells more than 38e740c before the
+search offset, the 16-bit amplitude and the cleared search. The same commands with each module as
+the top give the figures of the following table on 081c59f. The threshold codes
 form the calibration and adaptation sums of every slicer side by side and the four error centres
 before the case picks one, so that neither calibrate nor the case register sits in front of an
 adder, which took coeffshift_codes from 791 cells to 1,133.
@@ -810,17 +848,21 @@ adder, which took coeffshift_codes from 791 cells to 1,133.
      - Flip-flops
      - Area, µm²
    * - coeffshift_ctrl
-     - 9,890
-     - 1,816
-     - 94,914
+     - 10,721
+     - 1,902
+     - 101,845
    * - coeffshift_lms
-     - 2,094
-     - 249
-     - 17,659
+     - 2,326
+     - 248
+     - 18,861
    * - coeffshift_tail
-     - 1,408
-     - 212
-     - 12,642
+     - 1,464
+     - 218
+     - 13,099
+   * - coeffshift_train
+     - 1,399
+     - 177
+     - 11,479
 
 The stock OpenROAD flow (``flow/run.sh``, signoff bench flow) places and routes the block with the
 constraints of ``flow/coeffshift_ctrl.sdc`` and times it at ss_100C_1v60 and ff_n40C_1v95 with a
