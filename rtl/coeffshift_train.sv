@@ -218,8 +218,8 @@ module coeffshift_train (
     // The error slicers sit at the search offset on the words whose seventh
     // word before carries the search's tag, as training.py places them. The
     // register rises three words before the search. The search's end is not
-    // known ahead, so the register falls once the search is done and the
-    // sequence keeps the search's tag on three more words.
+    // known ahead, so the register falls once the search is done and SEARCH
+    // keeps the tag on the next three words (chosen_words).
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             search_codes <= 1'b0;
