@@ -45,11 +45,12 @@ module coeffshift_lms (
     // A word updates the accumulators once, by the sum S of its kept
     // samples' steps in units u, rounded to a signed power of two Q(S).
     // Stage 1 sums the rising and the falling steps, stage 2 rounds their
-    // difference, scales Q(S) by u and forms every move, and stage 3 adds
-    // the moves, so a word's update lands three cycles after the word. one - zero is always -u, 0 or +u, so
-    // stage 2 forms the level and Vref moves for all three starting values,
-    // stage 3 adds all three and the difference register picks one sum. The
-    // s_ outputs describe the word's last kept sample.
+    // difference, stage 3 scales Q(S) by u and forms every move, and stage 4
+    // adds the moves, so a word's update lands four cycles after the word.
+    // one - zero is always -u, 0 or +u, so stage 3 forms the level and Vref
+    // moves for all three starting values, stage 4 adds all three and the
+    // difference register picks one sum. The s_ outputs describe the word's
+    // last kept sample.
 
     localparam int H1_TOP     = 2047;
     localparam int LEVEL_TOP  = 4095;
@@ -147,7 +148,50 @@ module coeffshift_lms (
     end
 
     // ------------------------------------------------------------------------
-    // Stage 2: moves for each starting value of one - zero
+    // Stage 2: Q(S), the nearest power of two
+    // ------------------------------------------------------------------------
+
+    logic                     falling;
+    logic [4:0]               sum_magnitude;
+    logic [4:0]               magnitude;
+
+    // Nearest power of two: the top set bit, one place up when the bit below
+    // it is set too (3 gives 4, 5 gives 4, 6 gives 8)
+    always_comb begin
+        falling       = s_fall > s_rise;
+        sum_magnitude = falling ? s_fall - s_rise : s_rise - s_fall;
+        magnitude     = 5'(sum_magnitude[0]);
+        for (int i = 1; i < 5; i++)
+            if (sum_magnitude[i]) magnitude = sum_magnitude[i - 1] ? 5'(1 << (i + 1))
+                                                                  : 5'(1 << i);
+    end
+
+    logic                     r_valid, r_adapt, r_level_one, r_h1_up, r_falling;
+    logic [4:0]               r_magnitude;
+
+    // A held word moves nothing but still applies and counts in its block.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            r_valid     <= 1'b0;
+            r_adapt     <= 1'b0;
+            r_level_one <= 1'b0;
+            r_h1_up     <= 1'b0;
+            r_falling   <= 1'b0;
+            r_magnitude <= '0;
+        end else begin
+            r_valid <= s_valid && !preset && !restart;
+            if (s_valid) begin
+                r_adapt     <= s_kept && !hold;
+                r_level_one <= s_level_one;
+                r_h1_up     <= !falling == s_previous_wanted;
+                r_falling   <= falling;
+                r_magnitude <= magnitude;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Stage 3: moves for each starting value of one - zero
     // ------------------------------------------------------------------------
 
     // one - zero moves by Q in both level cases. From a start D of -u, 0 or
@@ -155,11 +199,6 @@ module coeffshift_lms (
     // toward zero, brings it back to -u, 0 or +u. Vref moves by -R, the
     // active level by Q - R (one) or R - Q (zero) and the other by -R or R,
     // so no move exceeds 9u.
-    logic                     adapt;
-    logic                     h1_up;
-    logic                     falling;
-    logic [4:0]               sum_magnitude;
-    logic [4:0]               magnitude;
     logic [10:0]              h1_step;
     logic signed [4:0]        rebalance [3];
     logic signed [4:0]        one_units [3];
@@ -176,20 +215,8 @@ module coeffshift_lms (
         return q - 1 + step_of(power, negative);
     endfunction
 
-    // A held word moves nothing but still applies and counts in its block.
     always_comb begin
-        // Nearest power of two: the top set bit, one place up when the bit
-        // below it is set too (3 gives 4, 5 gives 4, 6 gives 8)
-        falling       = s_fall > s_rise;
-        sum_magnitude = falling ? s_fall - s_rise : s_rise - s_fall;
-        magnitude     = 5'(sum_magnitude[0]);
-        for (int i = 1; i < 5; i++)
-            if (sum_magnitude[i]) magnitude = sum_magnitude[i - 1] ? 5'(1 << (i + 1))
-                                                                  : 5'(1 << i);
-
-        adapt   = s_kept && !hold;
-        h1_up   = !falling == s_previous_wanted;
-        h1_step = 11'(magnitude) << shift;
+        h1_step = 11'(r_magnitude) << shift;
 
         // The moves of each signed power of two are constants, so the
         // rounded step selects them rather than feeding adders. A step of 0
@@ -203,13 +230,13 @@ module coeffshift_lms (
         end
         for (int i = 0; i < 5; i++) begin
             for (int negative = 0; negative < 2; negative++) begin
-                if (magnitude[i] && falling == negative[0]) begin
+                if (r_magnitude[i] && r_falling == negative[0]) begin
                     for (int q = 0; q < 3; q++) begin
                         rebalance[q]        = 5'(reached_of(q, i, negative) / 2);
-                        one_units[q]        = 5'((s_level_one ? step_of(i, negative) : 0)
+                        one_units[q]        = 5'((r_level_one ? step_of(i, negative) : 0)
                                                  - reached_of(q, i, negative) / 2);
                         zero_units[q]       = 5'(reached_of(q, i, negative) / 2
-                                                 - (s_level_one ? 0 : step_of(i, negative)));
+                                                 - (r_level_one ? 0 : step_of(i, negative)));
                         vref_units[q]       = 5'(-(reached_of(q, i, negative) / 2));
                         difference_after[q] = 2'(reached_of(q, i, negative) % 2);
                     end
@@ -240,13 +267,13 @@ module coeffshift_lms (
                 m_difference[q] <= '0;
             end
         end else begin
-            // A restart drops the words of stages 1 and 2, and the word at
-            // stage 3 still applies.
-            m_valid <= s_valid && !preset && !restart;
-            if (s_valid) begin
-                m_adapt     <= adapt;
-                m_level_one <= s_level_one;
-                m_h1_up     <= h1_up;
+            // A restart drops the words of stages 1 to 3, and the word at
+            // stage 4 still applies.
+            m_valid <= r_valid && !preset && !restart;
+            if (r_valid) begin
+                m_adapt     <= r_adapt;
+                m_level_one <= r_level_one;
+                m_h1_up     <= r_h1_up;
                 m_h1_step   <= h1_step;
                 m_h1_limit  <= ~h1_step;
                 for (int q = 0; q < 3; q++) begin
@@ -262,7 +289,7 @@ module coeffshift_lms (
     assign apply = m_valid;
 
     // ------------------------------------------------------------------------
-    // Stage 3: one move on each accumulator
+    // Stage 4: one move on each accumulator
     // ------------------------------------------------------------------------
 
     logic signed [1:0]        difference;

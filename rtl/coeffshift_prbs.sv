@@ -23,6 +23,7 @@ module coeffshift_prbs (
     logic [6:0]  history;
     logic [22:0] stream;
     logic [15:0] mismatch;
+    logic        mismatched;
     logic [4:0]  count;
     logic [15:0] expected;
     logic [15:0] wrong;
@@ -43,12 +44,23 @@ module coeffshift_prbs (
     // holds an error, which this gives without a lock.
     assign stream = {data, history};
 
+    // The lock asks only whether any bit is wrong, so it takes the OR of the
+    // mismatches and not the count, which would lengthen its path. Ones are
+    // added as a tree of pairs.
+    logic [1:0]  mismatch_pairs [8];
+    logic [2:0]  mismatch_quads [4];
+    logic [3:0]  mismatch_octets [2];
+
     always_comb begin
-        count = '0;
-        for (int i = 0; i < 16; i++) begin
-            mismatch[i] = stream[i + 7] ^ stream[i] ^ stream[i + 1];
-            count = count + 5'(mismatch[i]);
-        end
+        for (int i = 0; i < 16; i++) mismatch[i] = stream[i + 7] ^ stream[i] ^ stream[i + 1];
+        for (int i = 0; i < 8; i++)
+            mismatch_pairs[i] = 2'(mismatch[2 * i]) + 2'(mismatch[2 * i + 1]);
+        for (int i = 0; i < 4; i++)
+            mismatch_quads[i] = 3'(mismatch_pairs[2 * i]) + 3'(mismatch_pairs[2 * i + 1]);
+        for (int i = 0; i < 2; i++)
+            mismatch_octets[i] = 4'(mismatch_quads[2 * i]) + 4'(mismatch_quads[2 * i + 1]);
+        mismatched = |mismatch;
+        count      = 5'(mismatch_octets[0]) + 5'(mismatch_octets[1]);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -71,7 +83,7 @@ module coeffshift_prbs (
 
     // An all-zero stream is consistent too, so the lock also needs a nonzero
     // state, which a PRBS7 stream always has.
-    assign acquire = word_valid && count_enable && !locked && count == 0
+    assign acquire = word_valid && count_enable && !locked && !mismatched
                      && consistent == LOCK_WORDS && data[15:9] != 0;
 
     coeffshift_prbs_gen #(.RESET_BITS(7'h7f)) reference (
@@ -79,10 +91,19 @@ module coeffshift_prbs (
         .advance(word_valid && locked), .next_word(expected)
     );
 
+    logic [1:0]  wrong_pairs [8];
+    logic [2:0]  wrong_quads [4];
+    logic [3:0]  wrong_octets [2];
+
     always_comb begin
-        wrong       = data ^ expected;
-        wrong_count = '0;
-        for (int i = 0; i < 16; i++) wrong_count = wrong_count + 5'(wrong[i]);
+        wrong = data ^ expected;
+        for (int i = 0; i < 8; i++)
+            wrong_pairs[i] = 2'(wrong[2 * i]) + 2'(wrong[2 * i + 1]);
+        for (int i = 0; i < 4; i++)
+            wrong_quads[i] = 3'(wrong_pairs[2 * i]) + 3'(wrong_pairs[2 * i + 1]);
+        for (int i = 0; i < 2; i++)
+            wrong_octets[i] = 4'(wrong_quads[2 * i]) + 4'(wrong_quads[2 * i + 1]);
+        wrong_count = 5'(wrong_octets[0]) + 5'(wrong_octets[1]);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -97,7 +118,7 @@ module coeffshift_prbs (
         end else if (word_valid) begin
             if (!locked) begin
                 bad_words <= '0;
-                if (count != 0)                    consistent <= '0;
+                if (mismatched)                    consistent <= '0;
                 else if (consistent != LOCK_WORDS) consistent <= consistent + 1'b1;
                 if (acquire)                       locked     <= 1'b1;
             end else if (wrong_count >= LOSS_BITS) begin

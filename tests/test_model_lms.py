@@ -62,9 +62,9 @@ def h1_error(pulse, trace, target=None):
 # never does), the h1 accumulator at the end and the h1 codes of the last
 # cycle of the four cases.
 LEARNING_CURVES = [
-    ([6.0, 140.0, 40.0, 28.0, 18.0, 10.0, 6.0, 2.0], 905, 437, {13, 14}),
-    ([4.0, 150.0, 25.0, 35.0, 20.0, 10.0, 6.0], 922, 286, {8, 9}),
-    ([8.0, 120.0, 60.0, 30.0, 20.0, 8.0, 4.0], 398, 639, {19, 20}),
+    ([6.0, 140.0, 40.0, 28.0, 18.0, 10.0, 6.0, 2.0], 905, 444, {13, 14}),
+    ([4.0, 150.0, 25.0, 35.0, 20.0, 10.0, 6.0], 921, 290, {8, 9}),
+    ([8.0, 120.0, 60.0, 30.0, 20.0, 8.0, 4.0], 397, 642, {19, 20}),
 ]
 
 
@@ -90,8 +90,8 @@ def test_h1_preset_far_off_learning_curve():
     pulse, _, state, trace = adapt_on(taps, preset=(0, 20, 60, 70))
     error = h1_error(pulse, trace)
     assert error[0] == pytest.approx(-40.0 / 3.0, abs=1e-9)
-    assert settle_words(error, 2.0) == 365
-    assert state.h1 == 447
+    assert settle_words(error, 2.0) == 237
+    assert state.h1 == 439
 
 
 def test_h1_preset_far_off_still_converges():
@@ -136,7 +136,7 @@ def test_first_kept_samples_step_h1_by_two_to_the_k_plus_one_each():
 def test_levels_after_6144_words():
     taps = 1e-3 * np.array([6.0, 140.0, 40.0, 28.0, 18.0, 10.0, 6.0, 2.0])
     _, _, state, _ = adapt_on(taps)
-    assert (state.one, state.zero) == (1503, 1504)
+    assert (state.one, state.zero) == (1502, 1502)
 
 
 def test_levels_converge_to_the_cursor():
@@ -394,9 +394,11 @@ def h1_bias(rule):
 
 
 def level_errors(rule):
-    pulse, state, _ = channel_run(rule)
+    """Means of the level accumulators less the cursor over four cases, LSB."""
+    pulse, _, trace = channel_run(rule)
     cursor = pulse.tap(PHASE, 0) / LSB
-    return state.one / 32 - cursor, state.zero / 32 - cursor
+    return (np.mean(trace.one[-4 * 256:]) / 32 - cursor,
+            np.mean(trace.zero[-4 * 256:]) / 32 - cursor)
 
 
 def test_h1_learning_curve_on_the_channel_taps():
@@ -404,7 +406,7 @@ def test_h1_learning_curve_on_the_channel_taps():
     assert pulse.tap(PHASE, 1) / LSB == pytest.approx(55.7 / 3.0, abs=1e-9)
     assert settle_words(h1_error(pulse, trace), 2.0) == 767
     assert set((np.array(trace.h1[-4 * 256:]) // 32).tolist()) == {18, 19}
-    assert (state.h1, state.one, state.zero) == (601, 1473, 1474)
+    assert (state.h1, state.one, state.zero) == (601, 1476, 1477)
 
 
 def test_h1_settles_within_2_lsb_on_the_channel_taps():
@@ -421,7 +423,7 @@ def test_levels_settle_within_1_lsb_on_the_channel_taps():
 def test_last_kept_sample_alone_on_the_channel_taps():
     # one sample a word, the last kept one, as DR-56 measured it
     _, state, trace = channel_run("last")
-    assert (state.h1, state.one, state.zero) == (557, 1478, 1479)
+    assert (state.h1, state.one, state.zero) == (557, 1477, 1478)
     assert set((np.array(trace.h1[-4 * 256:]) // 32).tolist()) == {16, 17}
 
 
@@ -435,9 +437,9 @@ def test_a_chosen_sample_biases_the_levels_and_h1_but_the_word_sum_does_not():
     assert 0.05 <= one <= 0.5 and 0.05 <= zero <= 0.5
     assert -1.4 <= h1_bias("last") <= -0.9
 
-    # The rounded word sum leaves h1 0.38 LSB high, from the slicers'
+    # The rounded word sum leaves h1 0.44 LSB high, from the slicers'
     # quantised error rather than from any skewed bit, and the levels within
-    # 0.05 LSB. The last sample's bias is three times as large.
+    # 0.05 LSB. The last sample's bias is two and a half times as large.
     one, zero = level_errors("sum")
     assert abs(one) <= 0.05 and abs(zero) <= 0.05
     assert 0.25 <= h1_bias("sum") <= 0.45
@@ -521,8 +523,8 @@ def test_vref_settles_on_the_midpoint_of_a_545_mv_swing():
 # Words to settle within 2 LSB (12289 when h1 never stays there) and the h1
 # codes of the last cycle
 TERMINATION_ANSWERS = {
-    "term48": (952, {14, 15}),
-    "term32": (895, {11, 12}),
+    "term48": (953, {14, 15}),
+    "term32": (902, {11, 12}),
     "mid40": (937, {12, 13, 14}),
 }
 
@@ -554,14 +556,7 @@ def test_training_with_the_termination_off_nominal(case):
         max(abs(code - target) for code in codes), abs=1e-12)
 
 
-# Listed miss: on term32 Vref ends 1.62 LSB above the midpoint. Its
-# accumulator runs from 72.75 to 73.41 codes over the last cycle, and the
-# midpoint lies near 73.6, so the code reads 73 (0.61 LSB) for 74 % of the
-# words and 72 for the rest, where it ends.
-VREF_MISS = pytest.mark.xfail(strict=True, reason="the Vref code ends at 72, a code below")
-
-
-@pytest.mark.parametrize("case", ["term48", pytest.param("term32", marks=VREF_MISS), "mid40"])
+@pytest.mark.parametrize("case", ["term48", "term32", "mid40"])
 def test_vref_with_the_termination_off_nominal(case):
     pulse, dac, _, result = termination_training(case)
     codes = result.codes
@@ -601,7 +596,7 @@ def test_vectors_hold_word_sums_of_several_set_bits():
                                word["previous_odd"], registers)
         totals.append(sum(sign << exponent for _, sign, exponent in samples))
     rounded = [total for total in totals if lms.quantised_sum(total) != total]
-    assert len(rounded) == 142
+    assert len(rounded) == 140
     assert {-11, -9, -7, -6, -5, -3, 3, 5, 6, 7} == set(rounded)
 
 

@@ -129,13 +129,13 @@ def test_command_gives_the_known_answers_of_the_synthetic_case(synthetic_run):
     assert figures["model_dly_code"] == 31
     assert figures["model_sample_phase_ps"] == pytest.approx(1625.8030, abs=1e-3)
     assert figures["model_h1_target_lsb"] == pytest.approx(12.8041, abs=1e-4)
-    assert figures["model_h1_code"] == 13
+    assert figures["model_h1_code"] == 12
     assert figures["model_h1_settle_words"] == 882
-    assert figures["model_h1_error_lsb"] == pytest.approx(0.7604, abs=1e-4)
+    assert figures["model_h1_error_lsb"] == pytest.approx(1.2469, abs=1e-4)
     assert figures["model_vref_code"] == 82
     assert figures["model_dlev_mv"] == pytest.approx(141.0, abs=1e-4)
     assert figures["model_cursor_mv"] == pytest.approx(141.5748, abs=1e-4)
-    assert figures["model_vmargin_mv"] == pytest.approx(73.9518, abs=1e-3)
+    assert figures["model_vmargin_mv"] == pytest.approx(76.9639, abs=1e-3)
     assert figures["model_timing_margin_ui"] == pytest.approx(0.6530, abs=1e-4)
 
 

@@ -37,7 +37,7 @@ class Settings:
     scan_words: int = 16
     first_words: int = 8192
     second_words: int = 16384
-    latency_words: int = 10
+    latency_words: int = 11
     case_latency_words: int = 7
     settle_lsb: float = 2.0
     registers: Registers = field(default_factory=Registers)
