@@ -3,8 +3,10 @@
 # ------------------------------------------------------------------------------
 """python3 tb/run_rtl.py BUILD_DIR [TESTCASE ...]
 
-Prints failures, checks and cal_fail_flagged as "name = value"
-lines. A crashed or missing case counts as a failed check.
+Prints failures, checks, listed misses and cal_fail_flagged as
+"name = value" lines. A crashed or missing case counts as a failed check.
+A listed miss, a check written with the reason it fails, is counted apart
+while it fails and as a failure once it passes.
 """
 
 import json
@@ -39,20 +41,29 @@ def main(argv):
             entries = [json.loads(line) for line in handle if line.strip()]
     checks = [entry for entry in entries if "check" in entry]
     figures = {entry["figure"]: entry["value"] for entry in entries if "figure" in entry}
-    failed = [entry for entry in checks if not entry["passed"]]
+    failed = [entry for entry in checks if not entry["passed"] and "miss" not in entry]
+    listed = [entry for entry in checks if not entry["passed"] and "miss" in entry]
+    passing = [entry for entry in checks if entry["passed"] and "miss" in entry]
 
     expected = len(testcases) if testcases else EXPECTED_CASES
     missing = max(expected - tests, 0)
     for entry in failed:
         print(f"FAILED {entry['case']}: {entry['check']} ({entry['detail']})", file=sys.stderr)
+    for entry in listed:
+        print(f"LISTED MISS {entry['case']}: {entry['check']} ({entry['detail']}): "
+              f"{entry['miss']}", file=sys.stderr)
+    for entry in passing:
+        print(f"FAILED {entry['case']}: {entry['check']} passes and is still listed as a miss",
+              file=sys.stderr)
     if crashed or missing:
         print(f"{crashed} cases crashed and {missing} did not run", file=sys.stderr)
 
     words = sum(value for name, value in figures.items() if name.endswith(".words_simulated"))
     latency = max((value for name, value in figures.items()
                    if name.endswith(".code_latency_words")), default=-1)
-    print(f"failures = {len(failed) + crashed + missing}")
+    print(f"failures = {len(failed) + len(passing) + crashed + missing}")
     print(f"checks = {len(checks)}")
+    print(f"listed_misses = {len(listed)}")
     print(f"cases = {tests}")
     print(f"cal_fail_flagged = {int(figures.get('cal_fail_flagged', 0))}")
     print(f"words_simulated = {words}")

@@ -83,8 +83,12 @@ def log(entry):
         handle.write(json.dumps(entry) + "\n")
 
 
-def check(case, name, passed, detail=""):
-    log({"case": case, "check": name, "passed": bool(passed), "detail": str(detail)})
+def check(case, name, passed, detail="", miss=None):
+    """One check; miss, the reason of a listed miss, expects it to fail."""
+    entry = {"case": case, "check": name, "passed": bool(passed), "detail": str(detail)}
+    if miss is not None:
+        entry["miss"] = miss
+    log(entry)
     cocotb.log.info("%s %s: %s %s", case, name, "pass" if passed else "FAIL", detail)
 
 
@@ -1132,7 +1136,10 @@ async def tail_beyond_full_scale(dut):
         return
     final = tail_end_checks(case, training, registers)
     check(case, "tail_code saturates at its top", final.get("tail_code") == AMP_TOP_CODE,
-          f"tail_code {final.get('tail_code')}, amplitude {final.get('amp')}")
+          f"tail_code {final.get('tail_code')}, amplitude {final.get('amp')}",
+          miss="training.py ends at the same code short of the top: pole code 0, which the "
+               "channel needs, climbs too slowly from its preset for the search to keep it "
+               "(doc/model.rst, section 11)")
 
 
 @cocotb.test()

@@ -470,3 +470,52 @@ def test_loop_back_past_the_sent_bits_fails():
     lane = loop_lane()
     with pytest.raises(RuntimeError):
         lane.loop_samples(30, lane.loop_origin + len(lane.loop_bits))
+
+
+# ------------------------------------------------------------------------------
+# Counts of run_rtl.py
+# ------------------------------------------------------------------------------
+
+def run_rtl_counts(monkeypatch, tmp_path, capsys, entries, tests=47, crashed=0):
+    """run_rtl.py's figures and error lines on a checks file of known entries."""
+    import run_rtl
+
+    def simulate(_module, build_dir, environment, testcase=None):
+        with open(environment["COEFFSHIFT_CHECKS"], "w", encoding="utf-8") as handle:
+            for entry in entries:
+                handle.write(json.dumps(entry) + "\n")
+        return tests, crashed
+
+    monkeypatch.setattr(run_rtl, "simulate", simulate)
+    assert run_rtl.main([str(tmp_path)]) == 0
+    output = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in output.out.splitlines())
+    return {name: float(value) for name, value in figures.items()}, output.err
+
+
+def check_entry(passed, miss=None):
+    entry = {"case": "case", "check": "check", "passed": passed, "detail": ""}
+    if miss is not None:
+        entry["miss"] = miss
+    return entry
+
+
+def test_run_rtl_counts_a_failing_listed_miss_apart(monkeypatch, tmp_path, capsys):
+    entries = [check_entry(True), check_entry(False), check_entry(False, "known"),
+               check_entry(True)]
+    figures, errors = run_rtl_counts(monkeypatch, tmp_path, capsys, entries)
+    assert (figures["failures"], figures["listed_misses"], figures["checks"]) == (1, 1, 4)
+    assert "LISTED MISS case: check" in errors
+
+
+def test_run_rtl_fails_a_listed_miss_that_passes(monkeypatch, tmp_path, capsys):
+    entries = [check_entry(True, "known"), check_entry(True)]
+    figures, errors = run_rtl_counts(monkeypatch, tmp_path, capsys, entries)
+    assert (figures["failures"], figures["listed_misses"]) == (1, 0)
+    assert "still listed as a miss" in errors
+
+
+def test_run_rtl_counts_missing_cases_as_failures(monkeypatch, tmp_path, capsys):
+    figures, _ = run_rtl_counts(monkeypatch, tmp_path, capsys, [check_entry(True)], tests=45,
+                                crashed=1)
+    assert figures["failures"] == 3
