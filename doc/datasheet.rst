@@ -42,7 +42,13 @@ because no single dly_code lies inside the eye with margin at every corner.
 
 Adaptation runs log-log LMS on h1, the one and zero levels and Vref for FIRST_WORDS words, scans
 the strobe delay again with the adapted codes, adapts for SECOND_WORDS more words at the new
-centre and aligns the words once more. In run (phase 8), the codes of the first case are held,
+centre and aligns the words once more. With TAIL bit 15 set, the second adaptation runs on into
+the pole search (phase 10), in which h1, the levels and Vref are held and each of the eight pole
+codes adapts the tail amplitude and counts its large errors, and the code with the fewest wins.
+A last adaptation of every tap (phase 11, TAIL_WORDS words) follows before the alignment. A search
+that passes TAIL_TIMEOUT sets STATUS bit 15 and train_fail bit 4, and training stops in phase 9.
+The tail code is 0 through calibration, both scans and the first two adaptations, because a
+training start clears the tail. In run (phase 8), the codes of the first case are held,
 train_done is high, and the PRBS7 checker locks to the incoming words and then counts every
 wrong bit once in prbs_errors. After every reset or
 training, the word boundary is found again, because the divide-by-4 phase of the word clock
@@ -257,13 +263,26 @@ reset values are those held while rst_n is low (Icarus, rtl/ at this release).
      - clk
      - 0
      - a slicer's trim reached ±15 without a crossing
-   * - train_fail[3:0]
+   * - tail_code[6:0]
      - out
-     - 4
+     - 7
+     - clk
+     - 0
+     - tail amplitude code, registered with the codes; 0 while cal_en is high, before the pole
+       search and after a search time-out
+   * - pole_code[2:0]
+     - out
+     - 3
+     - clk
+     - 0
+     - tail pole code, registered with the codes
+   * - train_fail[4:0]
+     - out
+     - 5
      - clk
      - 0
      - sticky failure flags: bit 0 alignment, 1 scan with no window, 2 calibration, 3 word
-       time-out
+       time-out, 4 pole search time-out
    * - prbs_errors[15:0]
      - out
      - 16
@@ -299,8 +318,8 @@ except SLIP and PRBS are taken when a training starts, and each reads back the v
      - WO
      - 0x0000
      - bit 0 start a training, bit 1 clear prbs_errors and STATUS bit 13, bit 2 clear the failure
-       flags (STATUS bits 5 to 8, train_fail, cal_fail, CAL_FAILED), bit 3 clear the FIFO overflow
-       flag
+       flags (STATUS bits 5 to 8 and 15, train_fail, cal_fail, CAL_FAILED), bit 3 clear the FIFO
+       overflow flag
    * - 0x01
      - STATUS
      - RO
@@ -308,7 +327,7 @@ except SLIP and PRBS are taken when a training starts, and each reads back the v
      - bits 3:0 phase (section 2 and doc/logic.rst), 4 train_done, 5 cal_fail, 6 scan failed,
        7 alignment failed, 8 word time-out, 9 aligned, 10 second h1 preset in use, 11 FIFO
        overflow, 12 levels or Vref out of range, 13 prbs_errors saturated, 14 PRBS7 checker
-       locked
+       locked, 15 pole search time-out
    * - 0x02
      - STEP
      - RW
@@ -454,7 +473,34 @@ except SLIP and PRBS are taken when a training starts, and each reads back the v
      - RO
      - 0x0000
      - error-free window of the first scan, as WINDOW
-   * - 0x2c to 0x3f
+   * - 0x2c
+     - TAIL
+     - RW
+     - 0x9018
+     - bits 6:0 tail amplitude preset (24), 9:8 TAIL_STEP (0), 14:10 SEARCH_OFFSET, the error
+       slicers' offset in LSB through the pole search (4), 15 tail training on
+   * - 0x2d
+     - TAIL_SEARCH
+     - RW
+     - 0x2040
+     - bits 7:0 ADAPT and 15:8 COUNT, kept samples of each pole code that settle its amplitude
+       and that count its large errors, in units of 4 (256 and 128); 0 is taken as 1
+   * - 0x2e
+     - TAIL_WORDS
+     - RW
+     - 0x1000
+     - words of the last adaptation (4096)
+   * - 0x2f
+     - TAIL_TIMEOUT
+     - RW
+     - 0x0040
+     - bits 7:0 pole search time-out in units of 256 words (64)
+   * - 0x30
+     - TAIL_STATE
+     - RO
+     - 0x0000
+     - bits 6:0 tail amplitude code, 10:8 pole code
+   * - 0x31 to 0x3f
      -
      - RO
      - 0x0000

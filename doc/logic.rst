@@ -442,7 +442,9 @@ and it is unlocked in every other phase. In run it locks after four words in a r
 the recursion against the bits before them, provided the last seven bits are not all zero
 (an all-zero stream satisfies it too), and loads its own generator with those seven bits. It then
 compares every later bit with its generator and adds the wrong bits of a word to prbs_errors, so
-each wrong bit counts once. Four words in a row with four or more wrong bits each lose the lock,
+each wrong bit counts once. The lock tests the OR of a word's mismatches rather than their count,
+and both counts are trees of pairs, because a chain of sixteen adds behind the FIFO's read data
+left the lock 0.337 ns short of setup at the slow corner in the same flow run. Four words in a row with four or more wrong bits each lose the lock,
 and the checker looks for a new one as after run entry. The bits of the words up to that loss
 are counted. The alignment pattern and any words from before run fail the recursion, so they are
 never counted. A count that would pass 0xffff stops there and sets STATUS bit 13, so the flag
@@ -466,8 +468,8 @@ next case after word BLOCK − 3 of a block and reach the slicers two register s
 first word decided with them reaches the logic as word 5 of the new block in the logic bench
 (bench rtl on 081c59f), two words before training.py's case_latency_words of 7. An accumulator update reaches the
 error codes three register stages after it lands (centre, case select, code) and the data codes
-one stage after it, so the first word decided with a word's update is the 12th word after it for
-the error slicers and the 10th for the data slicers. The tail's amplitude lands seven cycles after
+one stage after it, so the first word decided with a word's update is the 13th word after it for
+the error slicers and the 11th for the data slicers. The tail's amplitude lands seven cycles after
 the word and tail_code follows a cycle later, and the pole code reaches pole_code three cycles
 after the word.
 
@@ -482,17 +484,21 @@ A word updates the accumulators once (DR-51). Its kept samples' steps, sign · 2
 u = 2^k LSB, are summed, and the sum S is rounded to the nearest signed power of two, Q(S), as the
 modified form of the log-log LMS (section 2.1 of the paper) rounds a sum of correction terms. No
 sample is chosen, so no bit around a chosen one is skewed (DR-56). A word with no kept sample, or
-whose steps cancel, changes nothing. The LMS is a pipeline of three stages, so a word's update
-lands three cycles after the word:
+whose steps cancel, changes nothing. The LMS is a pipeline of four stages, so a word's update
+lands four cycles after the word:
 
-- stage 1 sums the kept steps in a tree and rounds the sum, and registers that step with the
-  case, the word's tag (section 7.1), its 16 decisions and the position, error sign and exponent
-  of its last kept sample for the tail;
-- stage 2 scales the step by the step register and forms every move: h1 ± Q(S)·u with its limit
+- stage 1 sums the rising and the falling kept steps apart, in two trees, and registers both
+  sums with the case, the word's tag (section 7.1), its 16 decisions and the position, error
+  sign and exponent of its last kept sample for the tail;
+- stage 2 takes their difference and rounds it to Q(S);
+- stage 3 scales Q(S) by the step register and forms every move: h1 ± Q(S)·u with its limit
   test, and the level and Vref moves for each of the three values that one − zero can hold (−u, 0
   or +u), since Vref rebalances by half the new difference and brings it back to one of them;
-- stage 3 adds one move to each accumulator, and the difference register selects the level and
+- stage 4 adds one move to each accumulator, and the difference register selects the level and
   Vref moves.
+
+The rounding had shared stage 2 with the moves, and that stage kept only 0.223 ns of slow setup
+slack against the project's 0.3 ns in a flow run of ddd81a8, so it has a stage of its own.
 
 Each accumulator's loop thus holds one add of a one-hot word and one limit test. The step
 register is taken at each preset, so one − zero keeps to multiples of u. A word moves a level by

@@ -157,8 +157,10 @@ off. dLev is the mean of the one
 and zero levels. The four cases (one level after a one, one level after a zero, zero level after
 a one, zero level after a zero) hold 256 words each in that order. The first 96 words after a
 switch are dropped, and a sample is kept only when its decided bit and the decided bit before it
-match the case. As in the logic, a new case reaches the codes of word 7 of its block, and a word's
-update reaches the codes of the 16th word after it.
+match the case. A new case reaches the codes of word 7 of its block, and a word's update reaches
+the codes of the 12th word after it (``latency_words`` of 11). The logic's data slicers see the
+update in the 11th word and its error slicers in the 13th, and a new case reaches them at word 5
+(doc/logic.rst, section 7), so the model's single latency stands between them.
 
 Every threshold follows its code as the dac bench measured it. After a step of Δ in code the
 threshold moves as Δ·(1 − (1 + a)·exp(−t/τ) + a·exp(−t/τ_a)), where τ is the main time constant
@@ -616,7 +618,8 @@ logic's accumulators when it trains coeffshift_ctrl.
 ===============================
 
 No block run existed when this model was written, so the figures below come from the synthetic
-inputs in ``tests/cases`` (model, ``python3 -m coeffshift.train`` on each folder). The pulse has
+inputs in ``tests/cases`` (model, ``python3 -m coeffshift.train`` on each folder, with the
+four-stage LMS of 1b957bf). The pulse has
 a 140 mV cursor, 40 mV h1 and 70 mV in the other taps at a 500 mV swing, and the three other cases
 scale the swing to 545 and 444 mV (termination at 48 and 32 Ω) or move the midpoint 40 mV below
 the default Vref. The DAC has a 3.0 mV LSB with a half-LSB bow and the settling that the dac
@@ -638,12 +641,12 @@ bench measured at tt.
      - 30
    * - h1 settling, words
      - 882
-     - 952
-     - 895
+     - 953
+     - 902
      - 937
    * - h1 error, LSB
-     - 0.76
-     - 1.13
+     - 1.25
+     - 0.88
      - 0.51
      - 1.04
    * - Vref error, mV
@@ -652,12 +655,12 @@ bench measured at tt.
      - 1.8
      - 3.6
    * - inner margin, PRBS7, mV
-     - 74.0
+     - 77.0
      - 83.5
      - 68.3
      - 73.6
    * - inner margin, peak distortion, mV
-     - 68.1
+     - 66.5
      - 76.2
      - 60.1
      - 67.6
