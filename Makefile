@@ -16,7 +16,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 # follows OMP_NUM_THREADS, which signoff sets to 1 for its benches.
 CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-.PHONY: all setup flow-home test build channel synth flow gds layout layout-png unit signoff lane aperture pattern pending trim-timing crossed energy plots plot-runs clean
+.PHONY: all setup flow-home test build channel synth flow gds layout layout-png unit signoff lane aperture pattern pending reference trim-timing crossed energy plots plot-runs clean
 
 all: build
 
@@ -104,6 +104,8 @@ layout-png: layout
 unit: setup
 	$(PYTHON) -m pytest -q -n $(CORES) tests
 
+# A failed run's failing checks are printed again last, so that the end of
+# the output, which is all that some CI views keep, names them.
 # Both configurations run at once, so the drawn pair's checks fill cores that
 # the receiver's last benches leave idle. Their reports go outside the
 # project, because signoff copies the whole tree, build/ included, for every
@@ -141,11 +143,26 @@ signoff: setup
 	        *) echo "signoff on $$config ended: $$last"; status=1 ;; \
 	    esac; \
 	done; \
+	for config in $(CONFIGS); do \
+	    log=build/signoff-$$(basename $$config .toml).log; \
+	    case "$$(tail -n 1 $$log)" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	        *) echo "== failed checks of $$config"; \
+	           awk '/^(FAIL|ERROR) /{ keep = 1; print; next } /^[A-Z]/{ keep = 0 } \
+	                keep && !/^ *note:/' $$log ;; \
+	    esac; \
+	done; \
 	exit $$status
 
 pending:
 	@echo "== signoff/pending (what is not met yet)"
 	@cat signoff/pending
+
+# CPU seconds of the fixed reference deck, which measure the host. .ci/run
+# runs it on an idle machine before the tests and gives the whole run's CPU
+# as a multiple of it.
+reference:
+	$(PYTHON) tools/reference_cpu.py benches/reference.sp build/reference
 
 # The unit tests run beside the sign-off, because one logic training among
 # them sets their wall time while the other cores would wait.

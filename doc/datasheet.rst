@@ -641,7 +641,7 @@ view at 1.71 V and 125 °C, and ss_100C_1v60 is its nearest slow view. The slack
 table of section 9, and the project's own row asks for at least 0.3 ns of setup slack at the slow
 corner. The present logic gave 0.305 ns of setup and 0.226 ns of hold slack at the slow corner and
 1.160 ns and 0.048 ns at the fast one, with no routing or antenna violation, in run room-2 of
-doc/failures/flow-runtime.rst and again in the clean-clone run of section 9, so that row is met. The
+doc/failures/flow-setup-room.rst and again in the clean-clone run of section 9, so that row is met. The
 flow takes at most four threads (flow/run.sh).
 
 9. Results
@@ -1160,7 +1160,7 @@ release it holds the following.
   CPU-s a bit against the 1.5 of DR-16, the lane bench 1,014 to 1,174 CPU-s a corner against its
   720, the back-end bench 453 to 643 against its 120, a trim sample 32 to 50 (39.0 on average)
   against its 40, and the flow 30.0 minutes of wall time against its 15
-  (doc/failures/ci-runtime.rst).
+  (doc/ci_runtime.rst).
 - The inner margin with the tail equaliser (tail_vmargin, at least 90 mV at every corner) waits
   for the tail equaliser's summing into the thresholds, which is not built. The tail network
   (tail_eq) is built, and its own bench misses only the kernel error, at every corner (3.9 to 4.2

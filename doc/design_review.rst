@@ -178,7 +178,7 @@ three corners of one whole sign-off run. The findings continue the numbering.
      - Only the vectors that the figures read are saved. Every cheaper setting tried (a longer
        step limit, Gear integration, looser tolerances, drivers without breakpoints, device
        bypass) moved the clock edge or the comparator inputs by more than the eye allows, or
-       stuck the ff_cold slicers. doc/failures/lane-runtime.rst records each attempt.
+       stuck the ff_cold slicers. doc/ci_runtime.rst records each attempt.
      - lane.cpu_s_per_bit at every corner
      - open, listed in signoff/pending
 
@@ -422,7 +422,7 @@ table keeps each one with the test or run that covers it, and the status says wh
      - Benches cut to what their figures need (trim, pair, cal, rtl, backend, aperture and pulse
        runs), the flow on every core with global routing kept off met1 and met2, unit tests beside
        the sign-off, both configurations at once with two jobs a core, a time limit for every
-       bench. doc/failures/ci-runtime.rst gives each change and its saving.
+       bench. doc/ci_runtime.rst gives each change and its saving.
      - .ci/run on a clean clone, exit 0 each time: 59.9 minutes of wall time and 390.3 CPU-minutes
        on 8 cores for 93704c7, 44.6 and 300.1 for 1dc817d, 50.3 and 332.2 for 16e63b5 (with the
        logic's generator, flags and sampled settings); the budget is now 200 CPU-minutes (DR-48).
@@ -511,7 +511,7 @@ each one with the run or test that covers it.
        slack to or below zero and were not kept.
      - flow bench, cpu_s and the six flow rows (3,920 CPU-s in the run of 1dc817d, every row as
        before; 3,431 CPU-s on four threads in the run of b2d4da5, with 0.305 ns of slow setup
-       slack); doc/failures/flow-runtime.rst gives the placer's iterations and the router's
+       slack); doc/ci_runtime.rst gives the placer's iterations and the router's
        passes of every run
      - open, listed in signoff/pending (flow-wall-budget, ci-time)
    * - DR-44
@@ -527,8 +527,7 @@ each one with the run or test that covers it.
      - The lane's 10 ps step limit is set by the delay line's slow switched-load stages.
      - medium
      - Repeat the step study on the full-swing delay line of DR-25.
-     - the step study in doc/failures/lane-runtime.rst, three corners;
-       doc/failures/lane-step-full-swing-line.rst
+     - the step study in doc/ci_runtime.rst, three corners
      - done: on the new line a 20 ps limit moved clk_even by 5.3 to 9.1 ps, so the lane
        keeps 10 ps
    * - DR-46
@@ -538,8 +537,7 @@ each one with the run or test that covers it.
        the cal bench, the frozen noise runs start from the window run's solution, and
        the flip check runs in the blocks bench on its block runs. Every figure that the locked
        rows read from the blocks bench stays there.
-     - the faults' time in the CI run and the CPU-s of each bench in doc/failures/ci-runtime.rst;
-       doc/failures/blocks-runtime.rst
+     - the faults' time in the CI run and the CPU-s of each bench in doc/ci_runtime.rst
      - built
    * - DR-47
      - Two checkouts with one folder name wrote their sign-off reports into one folder.
@@ -554,7 +552,7 @@ each one with the run or test that covers it.
      - The whole .ci/run within 200 CPU-minutes, with the core count from the CPU affinity, so that
        a run pinned with taskset sets its jobs and the flow's threads as a machine of that size.
      - .ci/run on a clean clone, the CPU-minutes it prints, each bench's CPU-s in
-       doc/failures/ci-runtime.rst: 44.6 minutes and 300.1 CPU-minutes for 1dc817d, 55.6 and
+       doc/ci_runtime.rst: 44.6 minutes and 300.1 CPU-minutes for 1dc817d, 55.6 and
        358.9 for b889d51 on the same netlists, 52.8 and 308.5 for b2d4da5 with the tail bench
        added and the flow on four threads
      - open, listed in signoff/pending (ci-time)
@@ -567,3 +565,137 @@ each one with the run or test that covers it.
      - a clean clone in a virtual environment with numpy alone: make lane reached the lane's
        transient and make test its unit tests and sign-off runs
      - built
+
+8. Review of the tail's summing study and the logic's first tail cut
+====================================================================
+
+The placement study of the tail's summing, the first cut of the logic's tail training and the
+clean-clone run of b2d4da5 were read by a reviewer who had no part in them, and the changed plan
+(the LMS once a word, the tail inside each comparator) by a second one. Their findings are DR-50
+to DR-61.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 28 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-50
+     - The comparator draws about 20 fC from its threshold side at every edge, so none of five
+       threshold-side placements of the tail's summing meets the kick, the headroom near VDDQ
+       and the tail's 0.3 pJ/bit together (doc/tail.rst section 3).
+     - high
+     - An auxiliary differential pair inside each comparator, its gates on the half's buffered
+       tail nodes, with its weight g_t measured at every corner. Charge-mode summing stays the
+       fallback.
+     - tail bench: g_t, amplitude, step, full scale and kick at the comparator at three
+       corners; pair_ctoq and the aperture and trim rows on the redrawn pair; tail_vmargin
+     - open: the comparator's tail pair is not built, listed in signoff/pending (tail-summing,
+       tail_vmargin)
+   * - DR-51
+     - coeffshift_lms computed a word's eight samples in closed form over six stages, 4,210 of
+       the logic's 9,487 cells, and the tail's first cut left −0.409 ns of slow setup slack in
+       its last stage.
+     - high
+     - One update a word, one add and one limit test an accumulator a clock. The one-sample
+       rule of the plan biased h1 on PRBS7 (DR-56 below,
+       doc/failures/lms-one-sample-skew.rst), so the word's kept samples are summed and the sum
+       quantised to a power of two (DR-66).
+     - rtl bench replay after every word; h1_settle and h1_settled_error at three corners; the
+       flow's rows and cpu_s; the cell count of coeffshift_lms in doc/logic.rst
+     - open: the summed LMS is built on branch lms-word (coeffshift_lms 2,094 cells against 4,210; rtl bench 0 failed checks of 214) but its stage 1 misses the flow's slow setup room (−0.723 ns alone), so rtl/ keeps the closed-form LMS (doc/failures/flow-tail-setup.rst); listed in signoff/pending (tail-training)
+   * - DR-52
+     - With the pole search in the training, h1 settled in 25,447 words at ff_cold, because h1
+       and the levels kept adapting while the amplitude restarted at every pole code.
+     - medium
+     - The search runs after the second adaptation with h1, the levels and Vref held, then a
+       last adaptation of every tap; h1_settle counts from the training's start.
+     - blocks bench with the tail trained at three corners: h1_settle and h1_settled_error
+     - open: built on branches tail-rtl and tail-model; the blocks bench with the tail trained by that logic gave h1 settling in 901 / 981 / 891 words (a35f434); not in rtl/ for the flow's slack, listed in signoff/pending (tail-training)
+   * - DR-53
+     - Hosts of this kind differ by 2.5 times in CPU-s for the same commit (308.5 against 121.4
+       CPU-minutes for b2d4da5), so budget rows met on one host are missed on another.
+     - high
+     - .ci/run times a fixed reference deck (benches/reference.sp) on the idle machine first and
+       prints the whole run's CPU as a multiple of it; the flow's saving from DR-51.
+     - .ci/run's printed CPU-minutes and reference multiple; doc/ci_runtime.rst
+     - reference deck built (about 20 CPU-s on this host); the flow of b2d4da5 took 1,747.5 CPU-s here against 3,431 on the first host; the whole run's multiple is printed by the next clean-clone run; ci-time open in signoff/pending
+   * - DR-54
+     - Failure notes had grown into studies and logs (flow-runtime 889 lines, 60 notes).
+     - low
+     - One short note a failure; the summing study in doc/tail.rst; one CI runtime note,
+       doc/ci_runtime.rst, with one table by bench and run.
+     - reading at the next review
+     - built: 67 notes of at most 38 lines
+   * - DR-55
+     - With the tail summed inside the comparator, the lane's probe no longer sees it, and the
+       margin with the tail would read as without it.
+     - medium
+     - The probe adds g_t times the tail-node differential at the aperture.
+     - unit test of the probe's sum; margin_agreement with the tail at three corners
+     - open, with the comparator's tail pair
+   * - DR-56
+     - Keeping the first kept sample of a word skews the bits before it and settles h1 about
+       1 LSB low.
+     - high
+     - The plan took the last kept sample instead. On PRBS7 that skews the bits two before it
+       as well and left h1 2.33 to 2.93 LSB off in every trained case of the rtl bench, so
+       neither is used: the word's kept samples are summed (doc/failures/lms-one-sample-skew.rst).
+     - tests/test_model_lms.py (first, last and summed samples on the same taps); rtl bench
+       trained cases
+     - built
+   * - DR-57
+     - One trained amplitude drives seven comparators whose g_t follows their operating point;
+       a spread above 14 % costs tail_vmargin, and a 6-bit code cannot give 25 mV at ss_hot with
+       1 mV steps at ff_cold.
+     - high
+     - A project row on the data slicers' g_t against the error slicers' mean at both levels;
+       tail_code of seven bits.
+     - tail bench: g_t by comparator and level, amplitude range and step at the comparator
+     - seven-bit tail_code built in the logic; the rows open with the comparator's tail pair
+   * - DR-58
+     - Nothing turned the tail off during calibration, so a retraining could trim the tail into
+       the offsets.
+     - high
+     - tail_code is 0 while cal_en is high.
+     - rtl bench: a calibration after a trained tail
+     - open: built on branch tail-rtl with its rtl case (tail_code 0 on every cycle with cal_en high); not in rtl/
+   * - DR-59
+     - The pair's charge at precharge pushes the tail node's follower off, and the node misses
+       the h2 step; a kernel read on the RC would not see it.
+     - high
+     - The tail's rows are read at the comparator with all seven comparators clocked, the buffer
+       budgeted inside 0.3 pJ/bit.
+     - tail bench with the comparators clocked at three corners
+     - open, with the comparator's tail pair
+   * - DR-60
+     - g_t read as a trip-point shift on the pad weighs the tail 1.16 times what the comparator
+       gives it, and the agreement row cannot see it.
+     - medium
+     - g_t defined in the probe's own kicked reference.
+     - unit test of the probe's sum at a known kicked gain; margin_agreement with the tail
+     - open, with the comparator's tail pair
+   * - DR-61
+     - 25 mV of amplitude serves the project's channel but not one with impedance steps of the
+       same loss (a = 25.2 mV at tt).
+     - medium
+     - Amplitude at the comparator from 0 to at least 30 mV, steps of at most 1 mV.
+     - tail bench: amplitude range and step at the comparator
+     - open, with the comparator's tail pair
+
+A further review of the changed plan (the summed LMS and the tail's training, worked on the model)
+found these faults. They are fixed on branches tail-model (the model) and, except where said, not
+yet in the logic: DR-62, the search's large-error counts tie at 0 for poles 0 to 4 with the error
+slicers at ±8 LSB, so the error slicers sit at ±4 LSB during the search (the model's search then
+keeps a pole within 3 mV of the best at ss_hot and ff_cold, and 4.1 mV short at tt, blocks runs of
+32bd14a); DR-63, a case with no tail table must train with the tail off; DR-64, the last
+adaptation's amplitude steps are four times finer; DR-65, a training start clears the search
+state; DR-66, the word's sum is quantised to a power of two (The Log-Log LMS Algorithm, section
+2.1), so each update adds a word with one set bit (built in the logic on lms-word); DR-67, each
+pole code is counted over different cases (low, open); DR-68, the analog tail code is 6 bits
+against the logic's 7 (low, open, with the comparators' tail pair); DR-69, register edge values;
+DR-70, h1 settling counts both adaptations against the final instant (low, open).

@@ -25,7 +25,7 @@ mkdir -p "$work"
 # the CPU affinity), less signoff's OMP_NUM_THREADS=1 for the benches,
 # which would bring nproc down to one, and stop at four. Eight threads
 # cost half as much CPU again for the same wall time (runs room-1 and
-# room-2 in doc/failures/flow-runtime.rst).
+# room-2 in doc/ci_runtime.rst).
 cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 [ "$cores" -le 4 ] || cores=4
 unset MAKEFLAGS MFLAGS MAKELEVEL

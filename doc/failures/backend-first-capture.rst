@@ -17,25 +17,6 @@ input of unknown size below 2 mV.
 The shift clock buffer in deser4 now has four stages, which moves every first
 capture later into the valid window. The three error dfe_mux select dp for
 good (sel at vdd, dn at vss) in rx_backend, so dec_odd drives only the even
-mux and every error slicer drives one mux leg as a data slicer does. The same
-bench then gave, on schematics:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Setup at 1 mV, ps
-     - Hold, ps
-     - Errors / bits
-   * - ss_hot
-     - 286.0
-     - 499.7
-     - 0 / 180
-   * - tt
-     - 338.1
-     - 494.7
-     - 0 / 180
-   * - ff_cold
-     - 386.7
-     - 488.6
-     - 0 / 180
+mux and every error slicer drives one mux leg as a data slicer does. The same bench then gave, on
+schematics, a setup at 1 mV of 286.0 / 338.1 / 386.7 ps and a hold of 499.7 / 494.7 / 488.6 ps at
+ss_hot / tt / ff_cold, with 0 errors in 180 bits at each corner.

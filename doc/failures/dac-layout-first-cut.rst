@@ -1,5 +1,5 @@
 DAC layout: latch-up distance, vias under the decap and the spare unit
-=====================================================================
+======================================================================
 
 The first drawn thr_dac_core passed LVS but failed DRC in two ways. Its
 current-source array, 53 um wide, had substrate taps only in a ring around

@@ -120,7 +120,7 @@ above the main sign-off took 2,275 s and the six faults 830 s. The lane's transi
 4.24 CPU-s a bit against the 1.5 of DR-16, the lane bench 1,014 to 1,174 CPU-s a corner against its
 720, the back-end bench 453 to 643 against its 120, a trim sample 32 to 50 (39.0 on average)
 against its 40, and the flow 30.0 minutes of wall time and 3,431 CPU-s on 4 threads against its 15
-minutes. These stand in signoff/pending, and doc/failures/ci-runtime.rst gives what each change
+minutes. These stand in signoff/pending, and doc/ci_runtime.rst gives what each change
 saved and what would close the rest. signoff/pending also lists the inner margin with the tail
 equaliser (tail_vmargin, 90 mV), whose summing into the thresholds is not built, the tail
 network's kernel error, the logic's tail training, the first strobe edge through dqs_delay after a
