@@ -607,7 +607,10 @@ to DR-61.
        quantised to a power of two (DR-66).
      - rtl bench replay after every word; h1_settle and h1_settled_error at three corners; the
        flow's rows and cpu_s; the cell count of coeffshift_lms in doc/logic.rst
-     - open: the summed LMS is built on branch lms-word (coeffshift_lms 2,094 cells against 4,210; rtl bench 0 failed checks of 214) but its stage 1 misses the flow's slow setup room (−0.723 ns alone), so rtl/ keeps the closed-form LMS (doc/failures/flow-tail-setup.rst); listed in signoff/pending (tail-training)
+     - built: four stages, the rounding in a stage of its own (doc/failures/flow-tail-setup.rst);
+       coeffshift_lms 2,360 cells and the logic 10,656 (Yosys, f80e5ca); rtl bench 0 failed
+       checks of 322 in 47 cases with one listed miss (f80e5ca); flow 0.351 ns of slow setup
+       slack (f80e5ca)
    * - DR-52
      - With the pole search in the training, h1 settled in 25,447 words at ff_cold, because h1
        and the levels kept adapting while the amplitude restarted at every pole code.
@@ -615,7 +618,9 @@ to DR-61.
      - The search runs after the second adaptation with h1, the levels and Vref held, then a
        last adaptation of every tap; h1_settle counts from the training's start.
      - blocks bench with the tail trained at three corners: h1_settle and h1_settled_error
-     - open: built on branches tail-rtl and tail-model; the blocks bench with the tail trained by that logic gave h1 settling in 901 / 981 / 891 words (a35f434); not in rtl/ for the flow's slack, listed in signoff/pending (tail-training)
+     - built: the blocks bench with the tail trained by the logic gave h1 settling in 895 words
+       at tt (f80e5ca); the three corners are in the clean-clone run that the README's results
+       name
    * - DR-53
      - Hosts of this kind differ by 2.5 times in CPU-s for the same commit (308.5 against 121.4
        CPU-minutes for b2d4da5), so budget rows met on one host are missed on another.
@@ -663,7 +668,7 @@ to DR-61.
      - high
      - tail_code is 0 while cal_en is high.
      - rtl bench: a calibration after a trained tail
-     - open: built on branch tail-rtl with its rtl case (tail_code 0 on every cycle with cal_en high); not in rtl/
+     - built: rtl bench case, tail_code 0 on every cycle with cal_en high (f80e5ca)
    * - DR-59
      - The pair's charge at precharge pushes the tail node's follower off, and the node misses
        the h2 step; a kernel read on the RC would not see it.
@@ -688,14 +693,14 @@ to DR-61.
      - open, with the comparator's tail pair
 
 A further review of the changed plan (the summed LMS and the tail's training, worked on the model)
-found these faults. They are fixed on branches tail-model (the model) and, except where said, not
-yet in the logic: DR-62, the search's large-error counts tie at 0 for poles 0 to 4 with the error
+found these faults. They are fixed in the model and the logic alike, and the rtl bench checks the
+logic against the model on every adapted word (f80e5ca), except where said: DR-62, the search's large-error counts tie at 0 for poles 0 to 4 with the error
 slicers at ±8 LSB, so the error slicers sit at ±4 LSB during the search (the model's search then
 keeps a pole within 3 mV of the best at ss_hot and ff_cold, and 4.1 mV short at tt, blocks runs of
 32bd14a); DR-63, a case with no tail table must train with the tail off; DR-64, the last
 adaptation's amplitude steps are four times finer; DR-65, a training start clears the search
 state; DR-66, the word's sum is quantised to a power of two (The Log-Log LMS Algorithm, section
-2.1), so each update adds a word with one set bit (built in the logic on lms-word); DR-67, each
+2.1), so each update adds a word with one set bit; DR-67, each
 pole code is counted over different cases (low, open); DR-68, the analog tail code is 6 bits
 against the logic's 7 (low, open, with the comparators' tail pair); DR-69, register edge values;
 DR-70, h1 settling counts both adaptations against the final instant (low, open).

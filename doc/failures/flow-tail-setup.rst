@@ -32,15 +32,12 @@ locked 0 and the project's 0.3 ns:
      - −0.544
      - LMS stage 1, the word's sum (−0.810 after global routing)
 
-Cause. Stage 1 of the summed LMS forms the eight kept flags, their steps and a three-level adder
-tree behind the FIFO's read data in one clk cycle. With the rounding to a power of two in the
-same stage the LMS alone left −0.723 ns, and with the rounding moved to stage 2 the sum alone
-still ended 0.81 ns short after global routing. The threshold codes' 11-bit sums and the scan's
-window registers sit within 0.3 ns of the limit too, and the endpoints move by up to 0.4 ns from
-one placement to the next.
+Cause. Stage 1 of the summed LMS formed the kept steps and their adder tree behind the FIFO's
+read data in one clk cycle, with the rounding in the same stage or the next, and the endpoints
+move by up to 0.4 ns from one placement to the next.
 
-Fix. Not made. The steps need a register of their own ahead of the adder tree (a fourth LMS
-stage, one cycle more of update latency), and the scan and code paths their room back. Until the
-flow meets 0.3 ns, rtl/ keeps the closed-form LMS of 0108111 (0.305 ns in the clean-clone run of
-b2d4da5), and the summed LMS and the tail's training stay on branches lms-word, tail-rtl and
-tail-model.
+Fix. The rounding has a stage of its own (a fourth LMS stage, one word more of update latency),
+and the PRBS checker's lock tests the OR of a word's mismatches, its counts written as trees. A
+flow run of ddd81a8 had shown the lock at −0.337 ns and the moves' stage at 0.223 ns. With both
+changes and the tail's amendments (f80e5ca) the flow met 0.351 ns, the register read port being
+the worst path, with no routing or antenna violation.
