@@ -677,8 +677,14 @@ the first host 108.5. On the second host b2d4da5 took 121.4 CPU-minutes and 20.9
 both budgets, and its flow 1,530 CPU-s, its lane transient 1.55 CPU-s a bit and its trim sample 13.9
 CPU-s. The levers left are these.
 
-- A smaller LMS (DR-51). The detailed router follows the logic's wiring, and coeffshift_lms holds
-  4,210 of the logic's 9,487 cells.
+- A smaller LMS (DR-51), now taken. coeffshift_lms went from 4,210 cells to 2,360, but the tail's
+  training added about 2,900 (coeffshift_tail and the training's search), and the flow maps each
+  block with abc on its own to keep its adders fast, so the flow's netlist grew from 10,632 cells
+  (b2d4da5) to 12,736 (f80e5ca). Side by side on a third host, four threads each with nothing
+  else running and the reference deck at 19.6 CPU-s there, the flow of b2d4da5 took 1,436.6 CPU-s
+  and 499 s and that of f80e5ca 1,733.0 CPU-s and 586 s, a fifth more rather than a saving. The
+  same logic mapped flat in one netlist (12,303 cells) took 2,206.8 CPU-s alone and kept only
+  0.064 ns of slow setup slack, so the per-block mapping stays.
 - The lane's transistor count times its time points. The 10 ps step stays, because the delay
   line's slow loaded stages set the integration error. A 20 ps limit would have cut the lane's
   time points by about a fifth, some 700 CPU-s over three corners, but it moved clk_even by 5.3 to

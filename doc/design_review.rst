@@ -628,7 +628,10 @@ to DR-61.
      - .ci/run times a fixed reference deck (benches/reference.sp) on the idle machine first and
        prints the whole run's CPU as a multiple of it; the flow's saving from DR-51.
      - .ci/run's printed CPU-minutes and reference multiple; doc/ci_runtime.rst
-     - reference deck built (about 20 CPU-s on this host); the flow of b2d4da5 took 1,747.5 CPU-s here against 3,431 on the first host; the whole run's multiple is printed by the next clean-clone run; ci-time open in signoff/pending
+     - reference deck built and printed by every run; side by side on a third host (deck 19.6
+       CPU-s) the flow of f80e5ca, with the summed LMS and the tail's training, took 1,733.0
+       CPU-s against b2d4da5's 1,436.6, because the tail's logic outweighs the LMS's saving
+       (doc/ci_runtime.rst, section 4); ci-time open in signoff/pending
    * - DR-54
      - Failure notes had grown into studies and logs (flow-runtime 889 lines, 60 notes).
      - low
