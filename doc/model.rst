@@ -10,7 +10,8 @@ decision of one lane from block runs made at the same corner, runs the logic's t
 on those decisions and reports the lane's codes, margins and error-rate estimates. It carries the
 voltage and timing budget of the receiver. The benches call it as::
 
-    python3 -m coeffshift.train --pulse pulse.json --strobe strobe.json --dac dac.json --out codes.json
+    python3 -m coeffshift.train --pulse pulse.json --strobe strobe.json --dac dac.json --out codes.json \
+        [--tail tail.json] [--logic]
 
 Only ``name = number`` lines go to standard output. The exit status is 2 for a missing or garbled
 input (including a pulse response that breaks the sum rule) and 3 when training fails.
@@ -47,6 +48,11 @@ number stops it.
      - ``even_data_s``, ``aperture_s``, ``offset_v``, ``gain`` and ``kicked_offset_v`` per slicer
      - written by the aperture bench; the benches pass ``even_data_s`` as ``--aperture-ps`` and
        the file as ``--comparator``
+   * - tail.json (optional)
+     - ``corner``, ``vddq``, ``pole_codes`` 0..7, ``lsb_v`` and ``r`` per pole code
+     - the tail network's amplitude step LSB_t and pole r at each pole code, from the tail bench
+       (``python3 -m coeffshift.tail table``); given as ``--tail``, it turns on the tail's
+       training and its cancellation at the comparators
 
 ``python3 -m coeffshift.blockrun`` turns the benches' raw results (an ngspice ``wrdata`` file of the
 lone one, ``code volts`` lines of the DAC run, ``code seconds`` lines of the strobe-path run) into
@@ -78,7 +84,7 @@ Undisturbed means with the slicer clocks held low, as in the pulse run.
 
 Code 0 is VDDQ and a larger code is a lower threshold, so raising a threshold by h1 subtracts h1
 from its code. Every code is the full-width integer sum below, clamped once to 0..255. The error
-slicers' expected level L depends on the case (section 5), and off is 8 LSB by default.
+slicers' expected level L depends on the case (section 5), and off is 8 LSB by default (SEARCH_OFFSET, 4 LSB, through the pole search).
 
 .. list-table::
    :header-rows: 1
@@ -117,8 +123,11 @@ A crossing beyond ±15 codes is a calibration failure.
 
 The update follows The Log-Log LMS Algorithm (S. S. Mahant-Shetti, S. Hosur, A. Gatherer),
 section 2, equations (3) to (6), in which datum and error are quantised to powers of two so that
-every correction is a word with a single set bit. For a kept sample with error sign σ, exponent
-bit x and previous bit s = ±1, with Δ = 2^(k+x) LSB:
+every correction is a word with a single set bit. Each kept sample, with error sign σ, exponent
+bit x and previous bit s = ±1, contributes the step below with Δ = 2^(k+x) LSB. A word updates
+every accumulator once, by the sum of its kept samples' steps rounded to the nearest signed power
+of two as the paper's modified form (equation (5)) rounds a sum of terms, so that the update is
+again a word with one set bit.
 
 .. list-table::
    :header-rows: 1
@@ -137,8 +146,9 @@ bit x and previous bit s = ±1, with Δ = 2^(k+x) LSB:
      - − σ·Δ, zero-level cases
      - cursor below the midpoint
    * - vref
-     - after each kept sample, one step of 2^k towards vref − (one − zero) / 2 in code, with one
-       and zero stepped alongside so that neither absolute level moves
+     - after each word's update, half of (one − zero) in steps of 2^k, truncated toward zero,
+       towards vref − (one − zero) / 2 in code, with one and zero stepped alongside so that
+       neither absolute level moves
      - eye midpoint
 
 σ is +1 when the centre error slicer reads one. x is the high slicer's decision when σ = +1 and
@@ -147,8 +157,10 @@ off. dLev is the mean of the one
 and zero levels. The four cases (one level after a one, one level after a zero, zero level after
 a one, zero level after a zero) hold 256 words each in that order. The first 96 words after a
 switch are dropped, and a sample is kept only when its decided bit and the decided bit before it
-match the case. As in the logic, a new case reaches the codes of word 7 of its block, and a word's
-update reaches the codes of the 16th word after it.
+match the case. A new case reaches the codes of word 7 of its block, and a word's update reaches
+the codes of the 12th word after it (``latency_words`` of 11). The logic's data slicers see the
+update in the 11th word and its error slicers in the 13th, and a new case reaches them at word 5
+(doc/logic.rst, section 7), so the model's single latency stands between them.
 
 Every threshold follows its code as the dac bench measured it. After a step of Δ in code the
 threshold moves as Δ·(1 − (1 + a)·exp(−t/τ) + a·exp(−t/τ_a)), where τ is the main time constant
@@ -181,15 +193,16 @@ changed.
      - the lane has no training sequence
    * - every tap updated every sample
      - one case at a time, samples kept only when bit and previous bit match, 96 words dropped at
-       each switch
-     - one set of error slicers serves four levels, and the drop covers the code latency and the
-       error DACs' settling
+       each switch, and one update a word by the rounded sum of its kept samples' steps
+     - one set of error slicers serves four levels, the drop covers the code latency and the
+       error DACs' settling, and one one-hot add a word per accumulator leaves the logic's last
+       LMS stage room in its setup timing
    * - step 2^−11, 32-bit words
      - k = −5, accumulators with 5 fractional bits above the code
      - settles within 20,000 words while the dither stays below one LSB
    * - modified form (equations (5), (6)) rounds a sum of terms
-     - not needed
-     - each update is a single real product, already one set bit
+     - the sum of a word's kept steps is rounded to a power of two
+     - each sample's product is already one set bit, and the word's sum is rounded once
    * - no reference adaptation
      - Vref steps to the midpoint of the two levels
      - the untrimmed termination moves the midpoint by up to 40 mV
@@ -229,6 +242,94 @@ The model's register defaults are as follows.
      - ±15
      -
 
+5.4 Tail equaliser
+------------------
+
+The tail network adds a decaying sum of past decisions to every comparator. In the model every
+comparator (data and error slicers, both halves) compares y(n) − A·x_t(n) with its threshold,
+where x_t(n) = d(n−2) + r·x_t(n−1) runs on the lane's own data decisions d = ±1 in bit order, r is
+the table's pole of the pole code in force and A = tail_code·LSB_t·g_t. The comparators have no
+tail input yet, so the tail's weight at the comparator, g_t, is a stand-in of 1. The output says
+so with the line "tail weight g_t = 1 (stand-in)". A lane without a table has no tail.
+
+The amplitude A follows the log-log LMS of the other taps, here with a multi-bit datum as in the
+published algorithm. The logic's regressor is a 15-tap sum over the decisions from d(n−2) on, x = Σ
+c_j·d(n−2−j), with integer taps c_j = round(16·r^j) at the tt poles (0.1096, 0.5040, 0.5771,
+0.6512, 0.7417, 0.7954, 0.8381, 0.8988), so abs(x) ≤ 126. x is rounded to the nearest power of two,
+2^q, with q = m + 1 when bit m − 1 of abs(x) is set and q = m otherwise, m = ⌊log2 abs(x)⌋, and x =
+0 gives no update. The amplitude accumulator has 7 code bits above 9 fractional bits (tail_code is
+its top 7 bits). It moves by 2^(TAIL_STEP + 2 + x_e + q) in the search and by 2^(TAIL_STEP + x_e +
+q), four times finer, in the last adaptation, x_e being the error's exponent bit, up when the
+error's sign equals the sign of x and down otherwise, saturated to 0 and 2^16 − 1. The tail
+cancels A·x_t, so the error carries (a − A)·x_t and A follows sign(e)·sign(x). Each word's update
+reads the word's last kept sample, its error's sign and exponent, and the decisions of x come from
+that word and the word before it.
+
+The pole is found by a search. Each pole code from 0 to 7 in turn starts the amplitude at its
+preset (24), lets it adapt on ADAPT kept samples (256) and then sums the error exponents of COUNT
+more (128). The pole code with the least sum wins, a tie going to the lower code, and the
+amplitude it had at the end of its count is restored. Through the search the low and high error
+slicers sit at L ∓ SEARCH_OFFSET (4 LSB) instead of L ∓ off. The offset reaches the codes with the
+phase, at the latency of a case switch (word 7 of the search on, and back on word 7 of the last
+adaptation). At ±8 LSB the sums tie at 0 for pole codes 0 to 4 and the search keeps pole code 0
+(section 11). h1, the levels and Vref are held through the
+search, so that their settling does not move with the pole. The last adaptation then runs every
+tap, the tail's amplitude at the chosen pole included, for TAIL_WORDS words (4096). A search that
+lasts TAIL_TIMEOUT·256 words (16,384) fails training. Every word carries the tag of the phase in
+which it entered the LMS, which sets its role as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Tag
+     - Role
+     - Effect
+   * - 0, first and second adaptation
+     - none
+     - the LMS updates, the tail is left alone
+   * - 1, search, before the search is done
+     - search
+     - the LMS is held, the tail adapts and counts at the pole under test
+   * - 1 after the search is done, or 2, last adaptation
+     - last
+     - the LMS and the tail both update, at the chosen pole
+
+``model/coeffshift/tail_lms.py`` holds the taps, the quantiser, the registers and the search
+(``adapt_word_tail``), and the logic bench replays every adapted word through it. Its defaults
+are the logic's register resets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Register field
+     - Default
+     - Note
+   * - amplitude preset
+     - 24
+     - code at the start of each pole code
+   * - TAIL_STEP
+     - 0
+     - 0..3, scales every amplitude step
+   * - ADAPT, COUNT
+     - 256, 128
+     - kept samples a pole code adapts and counts, in units of 4
+   * - SEARCH_OFFSET
+     - 4
+     - error slicers at L ∓ SEARCH_OFFSET through the search, LSB (TAIL bits 14:10)
+   * - TAIL_WORDS
+     - 4096
+     - words of the last adaptation
+   * - TAIL_TIMEOUT
+     - 64
+     - search time-out in units of 256 words, 8 bits
+
+TAIL resets to 0x9018, so the tail's training is on. ADAPT or COUNT fields of 0 are taken as 1
+(4 kept samples). A training start clears the whole search and the amplitude, and the tail code is
+0 in FAILED (a search time-out) and while cal_en is high. The model refuses tail registers that
+turn the tail on with no tail table, and a case with no table trains with the tail off.
+
 6. Training sequence
 ====================
 
@@ -239,10 +340,18 @@ predicted decisions. The trained code is the centre, rounded down, of the longes
 of codes. A scan with no such run moves to the next h1 preset, and a second scan without one
 fails training.
 
+With a tail table the second adaptation runs on into the pole search and the last adaptation, with
+no restart between them, so no word is dropped and the case blocks run on. The tail code is 0
+through calibration, both scans and the first two adaptations, and from the search's first word on
+it is the amplitude's code. The tail code and the pole code reach the comparators with the
+threshold codes, at the same latency after the word that moved them.
+
 h1 has settled when the threshold offset it gives, read from the DAC table, stays within 2 LSB of
 the first post-cursor p(τ + UI) at the trained phase τ until the end of the run. The settling
-figure counts words from the start of the first adaptation, and the error figure is the largest
-deviation over the last 1,024 words (one cycle of the four cases).
+figure counts words from the start of the first adaptation through the search and the last
+adaptation, and the error figure is the largest deviation over the last 1,024 words (one cycle of
+the four cases). The specification allows 20,000 words, and the project aims at 5,000 at every
+corner.
 
 7. Margins and estimates
 ========================
@@ -264,6 +373,11 @@ check on the centre error bits and the model's margin are measured from
 g·(y − threshold) + d less the decision point of the slicer that the previous bit selects, which
 is what the lane reads. model_vmargin_input_mv keeps the margin on the undisturbed input. Both use
 ``coeffshift.measure`` on the same PRBS7 bits as the lane.
+
+With a trained tail the same margins are also taken with the tail applied, on a pulse whose taps
+from h2 on lose A·r^(k−2), A and r being the table's at the trained codes and g_t = 1. The tail's
+level is held over each bit, so the loss is a staircase in the sampling phase, constant within
+half a UI of each bit's trained phase. The margins without the tail keep the same codes and pulse.
 
 The peak-distortion margin at phase τ is ``p0 - abs(p1 - h1) - abs(mid - Vref) - sum(abs(others))``,
 with h1 and Vref read from the applied thresholds. The margin scan evaluates it, and the PRBS7
@@ -482,17 +596,30 @@ after a one. The main figures on standard output are these.
      - estimated eye width at 1e−12 with the stated noise and jitter
    * - model_dly_code, model_sample_instant_ps
      - trained code and its sampling instant after the even bit's start
+   * - model_tail_code, model_pole_code
+     - trained tail code and pole code (with ``--tail``)
+   * - model_tail_mv, model_tail_pole
+     - A = tail_code·LSB_t·g_t at the trained pole code with g_t = 1, and that code's r
+   * - model_tail_fit_mv
+     - a of a·r^(k−2) fitted to the taps h2 to h8 at the trained phase and pole
+       (``coeffshift.tail.amplitude_at``)
+   * - model_vmargin_tail_mv, model_vmargin_input_tail_mv, model_vmargin_pd_tail_mv
+     - the three vertical margins with the trained tail applied
 
 With ``--trace FILE`` the learning curves go to a JSON file: ``h1_lsb`` and ``vref_code`` (the
 accumulators over their fraction after every adapted word), ``dlev_mv``, ``h1_target_lsb`` (the
-first post-cursor at the trained phase) and ``first_words``. The blocks bench writes it as
-trace.json beside codes.json, from the logic's accumulators when it trains coeffshift_ctrl.
+first post-cursor at the trained phase) and ``first_words``. With the tail it adds
+``tail_code`` (the amplitude accumulator over its fraction), ``pole_code``, ``tail_mv`` (the
+amplitude the comparators see, 0 before the search, with g_t = 1), ``search_start`` and
+``last_start`` (the first word of the search and of the last adaptation). The blocks bench writes it as trace.json beside codes.json, from the
+logic's accumulators when it trains coeffshift_ctrl.
 
 10. Results on synthetic inputs
 ===============================
 
 No block run existed when this model was written, so the figures below come from the synthetic
-inputs in ``tests/cases`` (model, ``python3 -m coeffshift.train`` on each folder). The pulse has
+inputs in ``tests/cases`` (model, ``python3 -m coeffshift.train`` on each folder, with the
+four-stage LMS of 1b957bf). The pulse has
 a 140 mV cursor, 40 mV h1 and 70 mV in the other taps at a 500 mV swing, and the three other cases
 scale the swing to 545 and 444 mV (termination at 48 and 32 Ω) or move the midpoint 40 mV below
 the default Vref. The DAC has a 3.0 mV LSB with a half-LSB bow and the settling that the dac
@@ -514,47 +641,166 @@ bench measured at tt.
      - 30
    * - h1 settling, words
      - 882
-     - 961
-     - 894
-     - 938
+     - 953
+     - 902
+     - 937
    * - h1 error, LSB
-     - 0.76
+     - 1.25
      - 0.88
-     - 1.51
+     - 0.51
      - 1.04
    * - Vref error, mV
      - 2.7
-     - 4.2
+     - 1.2
      - 1.8
      - 3.6
    * - inner margin, PRBS7, mV
-     - 74.0
-     - 80.4
+     - 77.0
+     - 83.5
      - 68.3
      - 73.6
    * - inner margin, peak distortion, mV
-     - 68.1
-     - 73.2
+     - 66.5
+     - 76.2
      - 60.1
      - 67.6
    * - timing margin at 1e−12 (estimate), UI
      - 0.65
-     - 0.65
+     - 0.67
      - 0.66
      - 0.65
 
 In the synthetic cases h1 settles within about 1,000 words and then wanders by about one LSB with
-the slow beat between the 127-bit pattern and the 1,024-word case cycle.
+the slow beat between the 127-bit pattern and the 1,024-word case cycle. A word's update is the sum
+of all its kept samples rounded to a power of two, so that no sample is chosen. Taking only the
+word's last kept sample skews the bits after it (the 7 mV pre-cursor) and, on PRBS7, the bit two
+before it in the cases after a zero, and it held h1 about 2 LSB low in these cases, so that h1 did
+not settle.
 
 The plots of block runs are made by ``make plots``, which runs the blocks bench at tt, ss_hot and
-ff_cold and the lane bench at ss_hot into ``build/plots``. ``doc/plots/training.png`` shows h1 and
-dLev of coeffshift_ctrl trained in Icarus on the model of each corner (``tools/plot_training.py``),
-with the first post-cursor ±2 LSB and the word at which h1_settle counts h1 settled.
+ff_cold and the lane bench at ss_hot into ``build/plots``. ``doc/plots/training.png`` shows h1,
+dLev and the tail as trained on the model of each corner
+(``tools/plot_training.py``), with the first post-cursor ±2 LSB and the word at which h1_settle
+counts h1 settled. The present plot shows the model's own training on the blocks runs of section
+11 (``--trained-by model``), because the logic in those runs predates the search offset.
 ``doc/plots/eye.png`` shows the ss_hot lane's eye on the comparator inputs beside the model's on
 the same bits and codes, and the model's bathtub and margin scan (``tools/plot_eye.py``). Both
 scripts stop when a margin or settling word they compute differs from the run's own figure.
 
-11. Limits
+11. Results with the tail
+=========================
+
+The blocks bench makes the tail table at its own corner from the tail network's response at the
+eight pole codes (``tail::response`` of the tail bench, without its sweep of levels), and
+coeffshift_ctrl trains in Icarus with the tail on (``--tail tail.json --logic``). The lane bench
+calls the same block runs without ``-tail``, because the transistor lane has no tail at its
+comparators yet. The tail amplitude and the margins with the tail take g_t = 1, a stand-in.
+
+The runs below are ``signoff sim signoff/coeffshift.toml blocks --corner C`` at each corner on
+commit 32bd14a, one run a corner, with the slicer pair's extracted netlist and the schematics of
+the other cells. The logic in those runs does not have the search offset, the finer last
+adaptation or the cleared search yet, so the figures with them come from the model's own training
+(``python3 -m coeffshift.train`` without ``--logic``, with the bench's arguments, on the run's
+pulse.json, strobe.json, dac.json, tail.json and aperture.json, and its measured noise and
+jitter). The logic's figures of the same runs are given beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model's training)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - model_dly_code
+     - 47
+     - 14
+     - 35
+   * - model_h1_settle_words (specification 20,000, aim 5,000)
+     - 885
+     - 984
+     - 887
+   * - model_h1_error_lsb
+     - 0.63
+     - 1.01
+     - 0.98
+   * - model_tail_code, model_pole_code
+     - 30, 3
+     - 46, 1
+     - 23, 2
+   * - model_tail_mv (g_t = 1), model_tail_fit_mv
+     - 18.0, 17.3
+     - 19.1, 22.8
+     - 19.9, 20.4
+   * - model_vmargin_mv, without the tail
+     - 79.4
+     - 92.0
+     - 73.0
+   * - model_vmargin_tail_mv, with the tail
+     - 103.1
+     - 120.1
+     - 100.6
+   * - model_vmargin_pd_mv, without, with the tail
+     - 74.8, 112.3
+     - 88.9, 128.5
+     - 75.8, 108.7
+   * - model_timing_margin_ui
+     - 0.788
+     - 0.774
+     - 0.792
+
+The logic's training in the same runs, without these changes, gave h1_settle 901, 981 and 891
+words, h1_settled_error 0.63, 1.01 and 1.03 LSB, tail codes 37, 47 and 29 at pole codes 0, 1 and
+0, and margins of 76.8, 92.0 and 73.0 mV without the tail and 97.3, 120.1 and 91.2 mV with it.
+
+The search is judged against the tail trained at each pole code alone (the model's search over
+that one code, ``TailRegisters(poles=(p,))``), with the margin model_vmargin_tail_mv on the same
+files. The table gives the search's sums of large errors over COUNT at each pole code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Search (model's training)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - sums, pole codes 0 to 7, at L ∓ 4 LSB
+     - 29 3 12 1 26 40 52 61
+     - 38 11 22 37 40 63 60 60
+     - 29 2 0 8 11 8 34 45
+   * - sums at L ∓ 8 LSB
+     - 0 0 0 0 0 5 8 10
+     - 5 0 0 0 6 14 27 25
+     - 0 0 0 0 0 0 6 10
+   * - pole code kept and margin, ∓ 4 LSB
+     - 3, 103.1
+     - 1, 120.1
+     - 2, 100.6
+   * - pole code kept and margin, ∓ 8 LSB
+     - 0, 97.0
+     - 1, 117.6
+     - 0, 91.2
+   * - best single pole code and its margin
+     - 1, 107.2
+     - 2, 118.0
+     - 1, 99.6
+
+With the search offset the search keeps a pole code within 3 mV of the best at ss_hot and ff_cold,
+and 4.1 mV short of it at tt, where pole codes 1 and 3 differ by 2 in their sums of 128 samples.
+At ∓8 LSB it kept pole code 0 at tt and ff_cold, 10.2 and 8.5 mV short. On the corner cases of
+``tests/cases`` the search keeps pole codes 1, 2 and 1 at tt, ss_hot and ff_cold, at most 2.8 mV
+short of the best (``tests/test_model_tail_lms.py``).
+
+On the tail cases (model, ``--tail`` on each folder) tail_none trains the tail code to 0 at pole
+code 7 and settles h1 at 956 words. tail_full (a = 90 mV at r = 0.11, 140 codes of the largest
+LSB) keeps pole code 3 with tail code 91 (54.5 mV) and a margin of 89.3 mV, where pole code 0
+alone reaches its top code 127 and 155.9 mV. At pole code 0 the regressor is about ±16, so each
+search step is 1/8 to 1/4 of a code and 256 samples move the amplitude by at most 64 codes from its
+preset of 24, and pole code 0 ends its count still rising. h1 leaves its band again in the last
+adaptation and settles only at word 31,086.
+
+12. Limits
 ==========
 
 The model superposes a pulse response, so it is exact only for a linear path. The slicers decide
@@ -562,3 +808,7 @@ at an instant with an input-referred offset and no regeneration of their own. Th
 the comparator's kicked gain and offset are inputs, measured at the Vref code, and the same gain
 and offset are applied at every threshold. The error-rate estimate assumes Gaussian noise and jitter and right
 previous decisions. These figures come from the model and are no measurement of a low error rate.
+
+The tail is modelled as A·x_t taken off every comparator's input at the instant it decides, with
+the table's pole and LSB_t and a weight g_t = 1 at the comparator, which stands in until the
+comparators' tail input is measured. The margins with the tail take it as constant over each bit.

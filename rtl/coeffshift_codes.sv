@@ -41,14 +41,13 @@ module coeffshift_codes (
     logic signed [9:0]  trim [7];
     logic signed [9:0]  vref_term, h1_term;
     logic signed [10:0] one_term, zero_term;
-    logic signed [10:0] vref_above, vref_below, one_negated, zero_held;
-    logic signed [10:0] tap_term, level_term;
-    logic signed [10:0] low_term, centre_term, high_term;
-    logic signed [10:0] selected;
-    logic signed [9:0]  h1_step;
+    logic signed [10:0] one_negated, zero_held;
+    logic signed [10:0] terms [3];
+    logic signed [10:0] vref_above [3];
+    logic signed [10:0] vref_below [3];
+    logic signed [10:0] centres [3][4];
+    logic signed [10:0] selected [3];
     logic signed [9:0]  data_sum [4];
-    logic signed [10:0] error_base;
-    logic signed [10:0] low_step, centre_step, high_step;
     logic [7:0]         next [7];
 
     always_comb begin
@@ -59,58 +58,66 @@ module coeffshift_codes (
         zero_term = 11'(zero);
     end
 
-    // Error slicer centre of the case, from the accumulators of a cycle
-    // before, and the offsets and trims that follow it, registered ahead so
-    // that the codes meet one adder.
+    // Each error slicer sits at its case's centre plus its offset and trim.
+    // The offset and trim terms are registered first and then added to Vref
+    // and h1, so that the case and the level meet one adder and the codes
+    // none. The terms take four cycles to the codes, one more than the
+    // accumulators.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            vref_above  <= '0;
-            vref_below  <= '0;
             one_negated <= '0;
             zero_held   <= '0;
-            low_term    <= '0;
-            centre_term <= '0;
-            high_term   <= '0;
+            for (int s = 0; s < 3; s++) begin
+                terms[s]      <= '0;
+                vref_above[s] <= '0;
+                vref_below[s] <= '0;
+            end
         end else begin
-            vref_above  <= 11'(vref_term) + 11'(h1_term);
-            vref_below  <= 11'(vref_term) - 11'(h1_term);
             one_negated <= -one_term;
             zero_held   <= zero_term;
-            low_term    <= 11'({2'd0, offset}) + 11'(trim[EL]);
-            centre_term <= 11'(trim[EC]);
-            high_term   <= 11'(trim[EH]) - 11'({2'd0, offset});
+            terms[0]    <= 11'({2'd0, offset}) + 11'(trim[EL]);
+            terms[1]    <= 11'(trim[EC]);
+            terms[2]    <= 11'(trim[EH]) - 11'({2'd0, offset});
+            for (int s = 0; s < 3; s++) begin
+                vref_above[s] <= 11'(vref_term) + 11'(h1_term) + terms[s];
+                vref_below[s] <= 11'(vref_term) - 11'(h1_term) + terms[s];
+            end
         end
     end
 
     // Cases 0 and 1 sit about the one level, 2 and 3 about the zero level,
-    // odd cases above it by h1 and even cases below.
+    // odd cases above it by h1 and even cases below. All four sums are
+    // formed and the case picks one, so the case register stays off the
+    // adders.
     always_comb begin
-        tap_term   = case_index[0] ? vref_above : vref_below;
-        level_term = case_index[1] ? zero_held : one_negated;
+        for (int s = 0; s < 3; s++) begin
+            centres[s][0] = vref_below[s] + one_negated;
+            centres[s][1] = vref_above[s] + one_negated;
+            centres[s][2] = vref_below[s] + zero_held;
+            centres[s][3] = vref_above[s] + zero_held;
+        end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) selected <= '0;
-        else        selected <= tap_term + level_term;
+        if (!rst_n) begin
+            for (int s = 0; s < 3; s++) selected[s] <= '0;
+        end else begin
+            for (int s = 0; s < 3; s++) selected[s] <= centres[s][case_index];
+        end
     end
 
-    // Calibration takes h1 and the error offsets out, so that every slicer
-    // shares one adder between both modes.
+    // Calibration takes h1 and the error offsets out. Both sums of every
+    // slicer are formed and calibrate picks one after them, so that its
+    // wide fan-out stays off the adders.
     always_comb begin
-        h1_step     = calibrate ? 10'sd0 : h1_term;
-        error_base  = calibrate ? 11'(vref_term) : selected;
-        low_step    = calibrate ? 11'(trim[EL]) : low_term;
-        centre_step = calibrate ? 11'(trim[EC]) : centre_term;
-        high_step   = calibrate ? 11'(trim[EH]) : high_term;
-
-        data_sum[EP] = vref_term - h1_step + trim[EP];
-        data_sum[EN] = vref_term + h1_step + trim[EN];
-        data_sum[OP] = vref_term - h1_step + trim[OP];
-        data_sum[ON] = vref_term + h1_step + trim[ON];
-        for (int i = EP; i <= ON; i++) next[i] = saturate(11'(data_sum[i]));
-        next[EL] = saturate(error_base + low_step);
-        next[EC] = saturate(error_base + centre_step);
-        next[EH] = saturate(error_base + high_step);
+        data_sum[EP] = vref_term - h1_term + trim[EP];
+        data_sum[EN] = vref_term + h1_term + trim[EN];
+        data_sum[OP] = vref_term - h1_term + trim[OP];
+        data_sum[ON] = vref_term + h1_term + trim[ON];
+        for (int i = EP; i <= ON; i++)
+            next[i] = calibrate ? saturate(11'(vref_term + trim[i])) : saturate(11'(data_sum[i]));
+        for (int s = 0; s < 3; s++)
+            next[EL + s] = calibrate ? saturate(11'(vref_term + trim[EL + s])) : saturate(selected[s]);
 
         // The other half's decisions select the data slicer under trim.
         if (calibrate) begin

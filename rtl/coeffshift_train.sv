@@ -24,6 +24,10 @@ module coeffshift_train (
     input  logic [15:0] timeout_cycles,
     input  logic        align_done,
     input  logic        align_failed,
+    input  logic        tail_enable,
+    input  logic [15:0] tail_words,
+    input  logic [7:0]  tail_timeout,
+    input  logic        search_done,
 
     output logic [3:0]  phase,
     output logic        calibrate,
@@ -35,6 +39,8 @@ module coeffshift_train (
     output logic        lms_preset,
     output logic        lms_restart,
     output logic        lms_enable,
+    output logic [1:0]  lms_tag,
+    output logic        search_codes,
     output logic        align_start,
     output logic        align_search,
     output logic        prbs_count,
@@ -42,6 +48,7 @@ module coeffshift_train (
     output logic        scan_failed,
     output logic        align_flag,
     output logic        timed_out,
+    output logic        search_timed_out,
     output logic [5:0]  window_start,
     output logic [6:0]  window_codes,
     output logic [5:0]  first_window_start,
@@ -59,7 +66,9 @@ module coeffshift_train (
         ADAPT_SECOND  = 4'd6,
         ALIGN_TRAINED = 4'd7,
         RUN           = 4'd8,
-        FAILED        = 4'd9
+        FAILED        = 4'd9,
+        SEARCH        = 4'd10,
+        ADAPT_LAST    = 4'd11
     } phase_t;
 
     localparam int           CAL_WORDS = 4;
@@ -93,6 +102,9 @@ module coeffshift_train (
     logic               slicer_failing;
     logic [5:0]         centre;
     logic [5:0]         first_centre;
+    logic               count_ends;
+    logic               run_longer;
+    logic [1:0]         chosen_words;
 
     assign phase = state;
 
@@ -142,18 +154,36 @@ module coeffshift_train (
     assign settle_target = (direction == DIRECTION_NONE || confirming) ? cal_settle_words
                                                                        : {2'd0, settle_words};
 
+    // The trim under search and its limits, a cycle old. A trim and
+    // cal_slicer change only at the end of a count, and the next count ends
+    // at least one word later, so the copy is current wherever it is read.
+    logic signed [4:0] current_trim;
+    logic              at_top, at_bottom;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            current_trim <= '0;
+            at_top       <= 1'b0;
+            at_bottom    <= 1'b0;
+        end else begin
+            current_trim <= trim[cal_slicer];
+            at_top       <= trim[cal_slicer] == 5'(TRIM_LIMIT);
+            at_bottom    <= trim[cal_slicer] == -5'sd15;
+        end
+    end
+
     // Step direction, fixed by the first density of each slicer
     always_comb begin
         way = (direction == DIRECTION_NONE) ? (high ? DIRECTION_DOWN : DIRECTION_UP) : direction;
         if (way == DIRECTION_UP)
-            finished = high || trim[cal_slicer] == 5'(TRIM_LIMIT);
+            finished = high || at_top;
         else
-            finished = !high || trim[cal_slicer] == -5'sd15;
+            finished = !high || at_bottom;
         crossed = !confirming && direction != DIRECTION_NONE && (high == (way == DIRECTION_UP));
         if (way == DIRECTION_UP)
-            slicer_failing = !confirming && !high && trim[cal_slicer] == 5'(TRIM_LIMIT);
+            slicer_failing = !confirming && !high && at_top;
         else
-            slicer_failing = !confirming && high && trim[cal_slicer] == -5'sd15;
+            slicer_failing = !confirming && high && at_bottom;
     end
 
     // Error-free run and the longest window so far, with the code being scanned
@@ -164,16 +194,40 @@ module coeffshift_train (
         centre     = 6'((2 * 7'(window_start) + window_codes - 1) >> 1);
     end
 
+    // Whether the run, one code longer, beats the window, a cycle old. Both
+    // change only at the end of a scanned code, and the next code ends at
+    // least two words later, so the copy is current wherever it is read.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) run_longer <= 1'b0;
+        else        run_longer <= run_codes + 1'b1 > window_codes;
+    end
+
     // ------------------------------------------------------------------------
     // Controls that follow the phase
     // ------------------------------------------------------------------------
 
     assign calibrate    = state == CALIBRATE;
-    assign lms_enable   = (state == ADAPT_FIRST || state == ADAPT_SECOND) && !entering;
+    assign lms_enable   = (state == ADAPT_FIRST || state == ADAPT_SECOND || state == SEARCH
+                           || state == ADAPT_LAST) && !entering;
+    assign lms_tag      = (state == SEARCH) ? 2'd1 : (state == ADAPT_LAST) ? 2'd2 : 2'd0;
     assign align_search = (state == ALIGN_SCANNED || state == ALIGN_TRAINED) && !entering;
     assign prbs_count   = state == RUN;
     assign train_done   = state == RUN;
     assign active       = state != IDLE && state != FAILED;
+
+    // The error slicers sit at the search offset on the words whose seventh
+    // word before carries the search's tag, as training.py places them. The
+    // register rises three words before the search. The search's end is not
+    // known ahead, so the register falls once the search is done and SEARCH
+    // keeps the tag on the next three words (chosen_words).
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            search_codes <= 1'b0;
+        else
+            search_codes <= !start && ((state == SEARCH && !search_done)
+                                       || (state == ADAPT_SECOND && !entering && tail_enable
+                                           && 17'(phase_words) + 17'd3 >= 17'(second_words)));
+    end
 
     always_comb begin
         lms_preset  = 1'b0;
@@ -209,14 +263,17 @@ module coeffshift_train (
             scan_failed  <= 1'b0;
             align_flag   <= 1'b0;
             timed_out    <= 1'b0;
+            search_timed_out <= 1'b0;
             window_start <= '0;
             window_codes <= '0;
             phase_words  <= '0;
             idle_cycles  <= '0;
             finishing    <= 1'b0;
+            count_ends   <= 1'b0;
             first_window_start <= '0;
             first_window_codes <= '0;
             first_centre       <= '0;
+            chosen_words       <= '0;
             for (int i = 0; i < 7; i++) trim[i] <= '0;
         end else begin
             if (start) begin
@@ -228,6 +285,7 @@ module coeffshift_train (
                 scan_failed  <= 1'b0;
                 align_flag   <= 1'b0;
                 timed_out    <= 1'b0;
+                search_timed_out <= 1'b0;
                 idle_cycles  <= '0;
                 first_window_start <= '0;
                 first_window_codes <= '0;
@@ -237,6 +295,7 @@ module coeffshift_train (
                 settling    <= 1'b1;
                 finishing   <= 1'b0;
                 count       <= '0;
+                count_ends  <= settle_words <= 8'd1;
                 ones        <= '0;
                 code_bad    <= 1'b0;
                 phase_words <= '0;
@@ -307,21 +366,21 @@ module coeffshift_train (
                             // was found can read on the wrong side of it. The search
                             // steps back to it and counts it again after a long settle.
                             if (confirming) begin
-                                if (!high) trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
+                                if (!high) trim[cal_slicer] <= current_trim + 1'b1;
                             end else if (way == DIRECTION_UP) begin
                                 if (high)
-                                    trim[cal_slicer] <= trim[cal_slicer] - 1'b1;
-                                else if (trim[cal_slicer] == 5'(TRIM_LIMIT))
+                                    trim[cal_slicer] <= current_trim - 1'b1;
+                                else if (at_top)
                                     cal_failed[cal_slicer] <= 1'b1;
                                 else
-                                    trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
+                                    trim[cal_slicer] <= current_trim + 1'b1;
                             end else begin
                                 if (!high)
-                                    trim[cal_slicer] <= trim[cal_slicer] + 1'b1;
-                                else if (trim[cal_slicer] == -5'sd15)
+                                    trim[cal_slicer] <= current_trim + 1'b1;
+                                else if (at_bottom)
                                     cal_failed[cal_slicer] <= 1'b1;
                                 else
-                                    trim[cal_slicer] <= trim[cal_slicer] - 1'b1;
+                                    trim[cal_slicer] <= current_trim - 1'b1;
                             end
                             confirming <= !confirming && crossed;
                             direction  <= (confirming || finished || crossed) ? DIRECTION_NONE : way;
@@ -363,37 +422,72 @@ module coeffshift_train (
                             state       <= FAILED;
                         end
                     end else if (checked_valid) begin
+                        // count_ends holds count + 1 >= the settle or scan
+                        // length, formed a word ahead so that the count's
+                        // compare stays off the window registers.
                         if (settling) begin
-                            count <= count + 1'b1;
-                            if (count + 1'b1 >= 10'(settle_words)) begin
-                                settling <= 1'b0;
-                                count    <= '0;
-                                code_bad <= 1'b0;
+                            count      <= count + 1'b1;
+                            count_ends <= count + 10'd2 >= 10'(settle_words);
+                            if (count_ends) begin
+                                settling   <= 1'b0;
+                                count      <= '0;
+                                count_ends <= scan_words <= 8'd1;
+                                code_bad   <= 1'b0;
                             end
-                        end else if (count + 1'b1 < 10'(scan_words)) begin
-                            count    <= count + 1'b1;
-                            code_bad <= code_bad || word_errors != 0;
+                        end else if (!count_ends) begin
+                            count      <= count + 1'b1;
+                            count_ends <= count + 10'd2 >= 10'(scan_words);
+                            code_bad   <= code_bad || word_errors != 0;
                         end else begin
                             // One code scanned: extend or end the error-free run
                             run_start <= first;
                             run_codes <= length;
-                            if (!bad && length > window_codes) begin
+                            if (!bad && run_longer) begin
                                 window_start <= first;
                                 window_codes <= length;
                             end
-                            settling <= 1'b1;
-                            count    <= '0;
+                            settling   <= 1'b1;
+                            count      <= '0;
+                            count_ends <= settle_words <= 8'd1;
                             if (dly_code != 6'd63) dly_code <= dly_code + 1'b1;
                             else                   finishing <= 1'b1;
                         end
                     end
 
-                    ADAPT_FIRST, ADAPT_SECOND: if (word_valid) begin
-                        if (phase_words + 1'b1 >= ((state == ADAPT_FIRST) ? first_words
-                                                                          : second_words)) begin
-                            state    <= phase_t'((state == ADAPT_FIRST) ? SCAN_ADAPTED : ALIGN_TRAINED);
+                    ADAPT_FIRST: if (word_valid && phase_words + 1'b1 >= first_words) begin
+                        state    <= SCAN_ADAPTED;
+                        entering <= 1'b1;
+                    end
+
+                    // The search and the last adaptation follow the second
+                    // adaptation with no restart and no entering cycle, so
+                    // lms_enable stays high, no word in the LMS pipeline is
+                    // dropped and the case blocks run on.
+                    ADAPT_SECOND: if (word_valid && phase_words + 1'b1 >= second_words) begin
+                        if (tail_enable) begin
+                            state        <= SEARCH;
+                            phase_words  <= '0;
+                            chosen_words <= '0;
+                        end else begin
+                            state    <= ALIGN_TRAINED;
                             entering <= 1'b1;
                         end
+                    end
+
+                    SEARCH: if (search_done) begin
+                        if (word_valid) chosen_words <= chosen_words + 1'b1;
+                        if (word_valid && chosen_words == 2'd2) begin
+                            state       <= ADAPT_LAST;
+                            phase_words <= '0;
+                        end
+                    end else if (word_valid && phase_words + 1'b1 >= {tail_timeout, 8'd0}) begin
+                        search_timed_out <= 1'b1;
+                        state            <= FAILED;
+                    end
+
+                    ADAPT_LAST: if (word_valid && phase_words + 1'b1 >= tail_words) begin
+                        state    <= ALIGN_TRAINED;
+                        entering <= 1'b1;
                     end
 
                     default: ;
@@ -406,6 +500,7 @@ module coeffshift_train (
                 scan_failed <= 1'b0;
                 align_flag  <= 1'b0;
                 timed_out   <= 1'b0;
+                search_timed_out <= 1'b0;
             end
         end
     end

@@ -11,21 +11,25 @@ import cocotb
 import numpy as np
 
 from coeffshift import logic
-from coeffshift.lms import Registers, State
+from coeffshift.lms import Registers, State, kept_sample
+from coeffshift.lane import PATTERN
 from coeffshift.prbs import prbs7
+from coeffshift.tail_lms import LAST_TAG, SEARCH_TAG, TailRegisters, TailState, adapt_word_tail
 from coeffshift.thresholds import calibrate
 from coeffshift.training import (Settings, TrainingError, final_error, h1_error_lsb,
                                  settle_words, train as model_train)
 
-from lanebench import (ADAPT_FIRST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_SCANNED, ALIGN_TRAINED,
-                       CALIBRATE, FAILED, FRACTION, RUN, SCAN_ADAPTED, SCAN_PRESET, Lane,
-                       block_phases, case_inputs, match_physical, replay)
+from lanebench import (ADAPT_FIRST, ADAPT_LAST, ADAPT_SECOND, ALIGN_PATTERN, ALIGN_SCANNED,
+                       ALIGN_TRAINED, CALIBRATE, FAILED, FRACTION, LMS_RUN, RUN, SCAN_ADAPTED,
+                       SCAN_PRESET, SEARCH, TAIL, Lane, block_phases, case_code_words,
+                       case_inputs, error_offsets, match_physical, replay)
 from logic_training import aligned_run, align_words, result_record, train
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SETTINGS = Settings()
 REGISTERS = Registers()
+TAIL_REGISTERS = TailRegisters()
 
 # Register defaults that the time-out checks rely on
 WORD_TIMEOUT_CYCLES = 256
@@ -79,8 +83,12 @@ def log(entry):
         handle.write(json.dumps(entry) + "\n")
 
 
-def check(case, name, passed, detail=""):
-    log({"case": case, "check": name, "passed": bool(passed), "detail": str(detail)})
+def check(case, name, passed, detail="", miss=None):
+    """One check; miss, the reason of a listed miss, expects it to fail."""
+    entry = {"case": case, "check": name, "passed": bool(passed), "detail": str(detail)}
+    if miss is not None:
+        entry["miss"] = miss
+    log(entry)
     cocotb.log.info("%s %s: %s %s", case, name, "pass" if passed else "FAIL", detail)
 
 
@@ -99,14 +107,15 @@ def trim_residual_lsb(dac, vref, trims, offsets):
 # Checks shared by the cases
 # ------------------------------------------------------------------------------
 
-def stream_checks(case, training):
-    """Words through packer and FIFO, LMS against lms.py, latency and phases."""
+def stream_checks(case, training, tail_registers=TAIL_REGISTERS):
+    """Words through packer and FIFO, LMS and tail against the model, latency, phases and
+    the error slicers' offset."""
     records = training.bench.records
     index, reason = match_physical(records)
     check(case, "every word out of the FIFO is the next pair of rx words", index is not None,
           reason or f"{len(index)} words")
-    compared, mismatches, first = replay(records, REGISTERS)
-    check(case, "accumulators equal lms.py on every adapted word",
+    compared, mismatches, first = replay(records, REGISTERS, tail_registers)
+    check(case, "accumulators and tail equal lms.py and tail_lms.py on every adapted word",
           compared > 0 and mismatches == 0,
           f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
                                                                   if first else ""))
@@ -117,6 +126,7 @@ def stream_checks(case, training):
     # Kept samples carry codes of their own case (DR-1)
     switches = sorted([cycle for cycle, phase in records.phase_log
                        if phase in (ADAPT_FIRST, ADAPT_SECOND)] + records.case_switch)
+    figure(f"{case}.search_words", sum(1 for entry in records.lms_words if entry[0] == SEARCH))
     stale = 0
     latency = 0
     pointer = 0
@@ -143,6 +153,9 @@ def stream_checks(case, training):
           f"{stale} stale kept words, code-to-word latency {latency} words")
     figure(f"{case}.code_latency_words", latency)
     figure(f"{case}.first_fresh_word_in_block", max(first_word.values(), default=-1))
+    case_words = case_code_words(records, index)
+    figure(f"{case}.case_code_word", max(case_words, default=-1))
+    figure(f"{case}.case_code_word_least", min(case_words, default=-1))
 
     # Every PRBS7 phase in every case block (DR-9)
     blocks = block_phases(records, index)
@@ -150,14 +163,129 @@ def stream_checks(case, training):
     check(case, "every case block sees all 127 PRBS7 phases", blocks and not short,
           f"{len(blocks)} blocks, {len(short)} short")
 
+    offset_checks(case, records, index, tail_registers or TAIL_REGISTERS)
+
+
+# ------------------------------------------------------------------------------
+# Error slicers through the search
+# ------------------------------------------------------------------------------
+
+def offset_checks(case, records, index, tail_registers, error_offset=REGISTERS.error_offset):
+    """Error slicers at L -+ SEARCH_OFFSET exactly on the words that
+    training.py gives them, the case latency after a word of the search."""
+    latency = SETTINGS.case_latency_words
+    words = error_offsets(records, index)
+    tags = {}
+    for run, count, tag, _ in words:
+        tags[(run, count)] = tag
+    wrong = []
+    unread = 0
+    searched = 0
+    for run, count, _, offset in words:
+        search = tags.get((run, count - latency)) == SEARCH_TAG
+        expected = tail_registers.search_offset if search else error_offset
+        searched += search
+        if offset is None:
+            unread += 1
+        elif offset != expected:
+            wrong.append((run, count, offset, expected))
+    tagged = sum(1 for entry in words if entry[2] == SEARCH_TAG)
+    check(case, "error slicers at L -+ SEARCH_OFFSET on the words 7 after a search word, "
+          "at L -+ OFFSET on every other adapted word",
+          words and not wrong and (tagged == 0 or searched > 0),
+          f"{len(words)} words, {searched} at the search offset, {len(wrong)} wrong, "
+          f"{unread} unread" + (f", first (run, word, offset, expected) {wrong[0]}"
+                                if wrong else ""))
+    figure(f"{case}.search_offset_words", searched)
+
+
+# ------------------------------------------------------------------------------
+# The tail's search
+# ------------------------------------------------------------------------------
+
+def search_samples(records, tail_registers):
+    """(word number, pole used, counted) of every kept sample of the search's
+    role, from tail_lms.py run on the logic's words."""
+    samples = []
+    state = tail = None
+    current = None
+    starts = 0
+    previous_data = 0
+    for number, entry in enumerate(records.lms_words):
+        phase, case, word_in_block, previous, data, errors, tag = entry[:7]
+        if LMS_RUN[phase] != current:
+            current = LMS_RUN[phase]
+            state = State(*records.lms_before_list[number], REGISTERS)
+            amp, pole = records.tail_before_list[starts]
+            tail = TailState(amp=amp, pole=pole, registers=tail_registers)
+            starts += 1
+        bits = [(data >> i) & 1 for i in range(16)]
+        triplets = [((errors >> 3 * i) & 1, (errors >> (3 * i + 1)) & 1,
+                     (errors >> (3 * i + 2)) & 1) for i in range(8)]
+        searching = tag == SEARCH_TAG and not tail.done
+        first = searching and not tail.searching
+        if searching and kept_sample(case, word_in_block, bits, triplets, previous,
+                                     REGISTERS) is not None:
+            count = 0 if first else tail.kept_count
+            samples.append((number, 0 if first else tail.pole, count >= tail_registers.adapt))
+        adapt_word_tail(state, tail, tag, case, word_in_block, bits, triplets, previous,
+                        previous_data)
+        previous_data = data
+    return samples
+
+
+def search_checks(case, training, tail_registers=TAIL_REGISTERS, settled=True):
+    """Pole changes, the codes under which counted samples were decided, and the flags.
+
+    settled=False leaves out the codes of the counted samples, for an ADAPT
+    shorter than the pole code's latency.
+    """
+    records = training.bench.records
+    index, reason = match_physical(records)
+    if index is None:
+        check(case, "search samples traced to their decisions", False, reason)
+        return
+    rx = records.rx_words
+    samples = search_samples(records, tail_registers)
+    stale = []
+    for number, pole, counted in samples:
+        physical = records.lms_words[number][8]
+        if not counted or physical >= len(index) or index[physical] is None:
+            continue
+        codes = {rx[index[physical] + half][5] for half in (0, 1)}
+        if codes != {pole}:
+            stale.append((number, pole, sorted(codes)))
+    counted = sum(1 for sample in samples if sample[2])
+    if settled:
+        check(case, "no counted sample of the search decided under another pole code",
+              counted > 0 and not stale,
+              f"{counted} counted samples, {len(stale)} under another code"
+              + (f", first {stale[0]}" if stale else ""))
+
+    # Every step to the next pole code restarts the amplitude from its preset
+    preset = tail_registers.preset << tail_registers.fraction_bits
+    poles = records.pole_after_list
+    amps = records.amp_after_list
+    steps = [number for number in range(1, min(len(poles), len(amps)))
+             if records.lms_words[number][6] == SEARCH_TAG and poles[number] == poles[number - 1] + 1]
+    restarted = [number for number in steps if amps[number] == preset]
+    check(case, "every pole step of the search restarts the amplitude from its preset",
+          len(steps) == 7 and restarted == steps,
+          f"{len(steps)} pole steps, {len(restarted)} at the preset amplitude")
+    status = training.status
+    check(case, "no search time-out", not status["search_timed_out"], status)
+    figure(f"{case}.search_counted_samples", counted)
+
 
 # ------------------------------------------------------------------------------
 # Whole trainings
 # ------------------------------------------------------------------------------
 
 async def trained_case(dut, case):
-    pulse, strobe, dac = case_inputs(CASES / case)
-    lane = Lane(pulse, strobe, dac)
+    lane = Lane.from_case(CASES / case)
+    pulse, strobe, dac = lane.pulse, lane.strobe, lane.dac
+    if lane.tail is not None:
+        cocotb.log.info("%s: tail weight g_t = %g (stand-in)", case, Lane.TAIL_WEIGHT)
     training = await train(dut, lane)
     status = training.status
     check(case, "training ends in run with train_done", training.ended and status["train_done"],
@@ -166,6 +294,8 @@ async def trained_case(dut, case):
     check(case, "levels and Vref stay inside the range of exact updates",
           not status["out_of_range"], status)
     stream_checks(case, training)
+    if lane.tail is not None:
+        search_checks(case, training)
     figure(f"{case}.words_simulated", len(training.bench.records.physical))
 
     try:
@@ -216,6 +346,11 @@ async def trained_case(dut, case):
           total > 0 and good == total, f"{good} of {total} words")
     check(case, "PRBS7 error-free in run", training.prbs_errors_run == 0,
           f"{training.prbs_errors_run} errors")
+
+    if lane.tail is not None:
+        figure(f"{case}.tail_code", record["tail_code"])
+        figure(f"{case}.pole_code", record["pole_code"])
+        figure(f"{case}.tail_amp", record["tail_amp"])
 
     # Windows of both scans, first and last code
     first, length = record["first_window"]
@@ -274,7 +409,8 @@ def make_random(case, step, preset, words, drop, block):
         records = training.bench.records
         compared, mismatches, first = replay(records, Registers(step_exponent=step - 5,
                                                                 drop_words=drop,
-                                                                block_words=block))
+                                                                block_words=block),
+                                             TAIL_REGISTERS)
         check(case, "accumulators equal lms.py on every adapted word",
               compared == words and mismatches == 0,
               f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
@@ -305,7 +441,7 @@ STATUS_OUT_OF_RANGE = 1 << 12
 LEVEL_TOP = 4095
 VREF_TOP = 8191
 LEVEL_MARGIN_STEPS = 24
-VREF_MARGIN_STEPS = 8
+VREF_MARGIN_STEPS = 9            # a word moves Vref by up to 8 steps
 
 
 def exact(state, case, unit):
@@ -336,12 +472,13 @@ async def lms_level_out_of_range(dut):
     flagged = next((number for number, (entry, state) in enumerate(zip(records.lms_words, states))
                     if not exact(state, entry[1], registers.unit)), None)
     if flagged is None:
-        check(case, "a level reaches the margin of exact updates", False,
+        check(case, "a level or Vref reaches the margin of exact updates", False,
               f"{len(records.lms_words)} adapted words")
         return
     _, one, zero, vref = states[flagged]
-    check(case, "a level reaches the margin of exact updates",
-          max(one, zero) > LEVEL_TOP - LEVEL_MARGIN_STEPS * registers.unit,
+    check(case, "a level or Vref reaches the margin of exact updates",
+          max(one, zero) > LEVEL_TOP - LEVEL_MARGIN_STEPS * registers.unit
+          or vref < VREF_MARGIN_STEPS * registers.unit,
           f"word {flagged}: one {one}, zero {zero}, vref {vref}")
     before = dataclasses.replace(records, lms_words=records.lms_words[:flagged],
                                  lms_before_list=records.lms_before_list[:flagged],
@@ -383,7 +520,7 @@ async def block_below_drop(dut):
     check(case, "BLOCK reads DROP + 16 after a write of 64",
           value == REGISTERS.drop_words + 16 == registers.block_words,
           f"BLOCK {value}, lms.py block_words {registers.block_words}")
-    compared, mismatches, first = replay(records, registers)
+    compared, mismatches, first = replay(records, registers, TAIL_REGISTERS)
     check(case, "accumulators equal lms.py on every adapted word",
           compared == words and mismatches == 0,
           f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
@@ -862,3 +999,389 @@ async def sampled_block_drop(dut):
           compared == later["words"] and mismatches == 0,
           f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
                                                                   if first else ""))
+
+
+# ------------------------------------------------------------------------------
+# Tail equaliser (DR-42, DR-52, DR-58)
+# ------------------------------------------------------------------------------
+
+TAIL_NONE_CASE = "tail_none"
+TAIL_FULL_CASE = "tail_full"
+TAIL_POLE_CASE = "corner_ss_hot"
+
+TAIL_SEARCH = 0x2D
+TAIL_WORDS = 0x2E
+TAIL_TIMEOUT = 0x2F
+TAIL_STATE = 0x30
+FAIL_SEARCH = 16
+AMP_TOP_CODE = 127
+TAIL_CODE_CYCLES = 4            # a phase change to tail_code and the lane
+
+# A short training with the tail: 2048 words in each adaptation, 64 kept
+# samples of adaptation and 64 counted at each pole code
+TAIL_ADAPT_UNITS = 16
+TAIL_COUNT_UNITS = 16
+TAIL_QUICK_WRITES = ((SCAN, (16 << 8) | 8), (CAL_SETTLE, 128), (FIRST_WORDS, 2048),
+                     (SECOND_WORDS, 2048), (TAIL_SEARCH, TAIL_COUNT_UNITS << 8 | TAIL_ADAPT_UNITS),
+                     (TAIL_WORDS, 2048))
+TAIL_QUICK_CYCLES = 60000
+
+
+def tail_registers(preset=24, **fields):
+    quick = {"adapt": 4 * TAIL_ADAPT_UNITS, "count": 4 * TAIL_COUNT_UNITS, "words": 2048}
+    return TailRegisters(preset=preset, **{**quick, **fields})
+
+
+def tail_x(r, bits):
+    """x_t of every bit of the periodic pattern, settled over three periods."""
+    signs = 2 * np.asarray(bits, dtype=float) - 1
+    values = np.zeros(signs.size)
+    x = 0.0
+    for _ in range(3):
+        for n in range(signs.size):
+            x = signs[n - 2] + r * x
+            values[n] = x
+    return values
+
+
+def inner_margin_v(lane, dly_code, codes, amplitude, r):
+    """Least distance of the even data slicers' input, y - A x_t, from the
+    threshold that the bit before selects, over PRBS7 at dly_code."""
+    _, prbs, _, _ = lane.samples(dly_code)
+    y = np.asarray(prbs)
+    bits = PATTERN.astype(int)
+    x = tail_x(r, bits)
+    one = lane.model.threshold("ep", codes["ep"])
+    zero = lane.model.threshold("en", codes["en"])
+    seen = y - amplitude * x
+    threshold = np.where(np.roll(bits, 1) == 1, one, zero)
+    return float(np.min((seen - threshold) * (2 * bits - 1)))
+
+
+async def tail_training(dut, case, folder, writes=TAIL_QUICK_WRITES, registers=None,
+                        setup=None):
+    """A short training with the tail and the checks that every one shares."""
+    lane = Lane.from_case(CASES / folder)
+    if lane.tail is None:
+        check(case, "case folder holds tail.json", False, folder)
+        return None
+    cocotb.log.info("%s: tail weight g_t = %g (stand-in)", case, Lane.TAIL_WEIGHT)
+    registers = registers or tail_registers()
+    writes = tuple(writes) + ((TAIL, registers.register_words[0]),)
+    training = await train(dut, lane, writes=writes, cycles=TAIL_QUICK_CYCLES,
+                           until=ended_in(RUN, FAILED), setup=setup)
+    if training.bench.phase == FAILED:
+        await training.bench.run(PIPELINE_CYCLES)
+    stream_checks(case, training, registers)
+    figure(f"{case}.words_simulated", len(training.bench.records.physical))
+    return training
+
+
+def tail_end_checks(case, training, registers, settled=True):
+    status = training.status
+    check(case, "training ends in run with train_done and no flag",
+          training.ended and status["phase"] == RUN and status["train_done"]
+          and not any(status[name] for name in ("cal_fail", "scan_failed", "align_flag",
+                                                "timed_out", "out_of_range",
+                                                "search_timed_out"))
+          and training.bench.train_fail() == 0, status)
+    search_checks(case, training, registers, settled)
+    records = training.bench.records
+    check(case, "tail_code 0 on every cycle with cal_en high (DR-58)",
+          records.cal_en_cycles > 0 and records.tail_in_calibration == 0,
+          f"{records.tail_in_calibration} of {records.cal_en_cycles} cycles")
+    search = next((cycle for cycle, phase in records.phase_log if phase == SEARCH), None)
+    early = [entry[4] for entry in records.rx_words if search is not None and entry[3] < search]
+    check(case, "tail_code 0 before the search", early and not any(early),
+          f"{sum(1 for code in early if code)} of {len(early)} rx words before the search "
+          "under a tail code")
+    final = training.bench.records.phase_exit.get(RUN, {})
+    figure(f"{case}.tail_code", final.get("tail_code", -1))
+    figure(f"{case}.pole_code", final.get("pole_code", -1))
+    return final
+
+
+@cocotb.test()
+async def tail_no_tail(dut):
+    case = "tail_no_tail"
+    registers = tail_registers(preset=8)
+    training = await tail_training(dut, case, TAIL_NONE_CASE, registers=registers)
+    if training is None:
+        return
+    final = tail_end_checks(case, training, registers)
+    tail_code = final.get("tail_code", -1)
+    check(case, "amplitude settles near 0", 0 <= tail_code <= 2, f"tail_code {tail_code}")
+    lane = training.bench.lane
+    amplitude, r = lane.tail_weights(tail_code, final.get("pole_code", 0))
+    codes = final.get("codes", {})
+    dly_code = final.get("dly_code", 0)
+    with_tail = inner_margin_v(lane, dly_code, codes, amplitude, r)
+    without = inner_margin_v(lane, dly_code, codes, 0.0, 0.0)
+    check(case, "margin with the trained tail not below the margin without it",
+          with_tail >= without - 0.5 * lane.dac.lsb,
+          f"{with_tail * 1e3:.2f} mV with the tail, {without * 1e3:.2f} mV without")
+    figure(f"{case}.margin_tail_mv", round(with_tail * 1e3, 2))
+    figure(f"{case}.margin_none_mv", round(without * 1e3, 2))
+
+
+@cocotb.test()
+async def tail_beyond_full_scale(dut):
+    case = "tail_beyond_full_scale"
+    # The default ADAPT and COUNT, so that at pole code 0 the amplitude climbs
+    # far enough from its preset for the search to choose that code
+    registers = TailRegisters(preset=48, words=2048)
+    writes = TAIL_QUICK_WRITES + ((TAIL_SEARCH, 0x2040),)
+    training = await tail_training(dut, case, TAIL_FULL_CASE, writes, registers)
+    if training is None:
+        return
+    final = tail_end_checks(case, training, registers)
+    check(case, "tail_code saturates at its top", final.get("tail_code") == AMP_TOP_CODE,
+          f"tail_code {final.get('tail_code')}, amplitude {final.get('amp')}",
+          miss="training.py ends at the same code short of the top: pole code 0, which the "
+               "channel needs, climbs too slowly from its preset for the search to keep it "
+               "(doc/model.rst, section 11)")
+
+
+@cocotb.test()
+async def tail_pole_change(dut):
+    case = "tail_pole_change"
+    registers = tail_registers()
+    training = await tail_training(dut, case, TAIL_POLE_CASE, registers=registers)
+    if training is None:
+        return
+    tail_end_checks(case, training, registers)
+    records = training.bench.records
+    changes = sum(1 for number in range(1, len(records.pole_after_list))
+                  if records.pole_after_list[number] != records.pole_after_list[number - 1])
+    decided = {entry[5] for entry in records.rx_words}
+    check(case, "the lane decided under every pole code", decided == set(range(8)),
+          sorted(decided))
+    figure(f"{case}.pole_changes", changes)
+
+
+@cocotb.test()
+async def tail_search_timeout(dut):
+    case = "tail_search_timeout"
+    registers = tail_registers()
+    timeout_units = 16
+    writes = TAIL_QUICK_WRITES + ((TAIL_TIMEOUT, timeout_units),)
+
+    # Every decision stuck at one from the search on: only the case of a one
+    # after a one keeps samples, about a quarter of the healthy rate.
+    def setup(bench):
+        bench.phase_pattern = {SEARCH: "stuck"}
+
+    training = await tail_training(dut, case, TAIL_POLE_CASE, writes, registers, setup)
+    if training is None:
+        return
+    bench = training.bench
+    status = training.status
+    records = bench.records
+    stuck_words = sum(1 for entry in records.lms_words if entry[0] == SEARCH)
+    bound = 256 * timeout_units
+    check(case, "search time-out flagged in STATUS and on train_fail alone",
+          status["search_timed_out"] and bench.train_fail() == FAIL_SEARCH,
+          f"train_fail {bench.train_fail()}, {status}")
+    check(case, "training ends failed, never in run, with no train_done",
+          status["phase"] == FAILED and not status["train_done"]
+          and not status["train_done_port"] and RUN not in phases_seen(records), status)
+    check(case, "the stuck search ends at its time-out", stuck_words == bound,
+          f"{stuck_words} words, time-out {bound}")
+
+    bench.write(CONTROL, CLEAR_FLAGS)
+    await bench.run(4)
+    status = bench.status()
+    check(case, "CONTROL bit 2 clears the search time-out",
+          not status["search_timed_out"] and bench.train_fail() == 0, status)
+
+    # The comparators see no tail after the time-out, the clear included
+    failed = next((cycle for cycle, phase in records.phase_log if phase == FAILED), None)
+    searched = [entry[4] for entry in records.rx_words
+                if failed is not None and entry[3] < failed]
+    after = [entry[4] for entry in records.rx_words
+             if failed is not None and entry[3] >= failed + TAIL_CODE_CYCLES]
+    amp = bench.field("amp")
+    check(case, "tail_code 0 after the search's time-out", after and not any(after),
+          f"{sum(1 for code in after if code)} of {len(after)} rx words after it under a tail "
+          f"code, tail_code up to {max(searched, default=0)} in the search, amplitude code "
+          f"{amp >> registers.fraction_bits} at the end")
+
+    # The same registers with the path healthy
+    bench.phase_pattern = {}
+    done = len(records.lms_words)
+    bench.write(CONTROL, START)
+    ended = await bench.run(TAIL_QUICK_CYCLES, until=lambda b: b.phase in (RUN, FAILED)
+                            and len(b.records.lms_words) > done)
+    status = bench.status()
+    healthy_words = sum(1 for entry in records.lms_words[done:] if entry[0] == SEARCH)
+    check(case, "a healthy search of the same registers ends within the time-out",
+          ended and status["phase"] == RUN and status["train_done"]
+          and 0 < healthy_words < bound, f"{healthy_words} words, time-out {bound}, {status}")
+    figure(f"{case}.stuck_search_words", stuck_words)
+    figure(f"{case}.healthy_search_words", healthy_words)
+
+
+@cocotb.test()
+async def tail_calibration_after_training(dut):
+    case = "tail_calibration_after_training"
+    registers = tail_registers()
+    training = await tail_training(dut, case, TAIL_POLE_CASE, registers=registers)
+    if training is None:
+        return
+    bench = training.bench
+    records = bench.records
+    trained = bench.field("tail_code")
+    first_trims = records.phase_exit.get(CALIBRATE, {}).get("trims")
+    check(case, "a trained tail code drives the comparators in run",
+          bench.phase == RUN and trained > 0, f"tail_code {trained}")
+    before = records.tail_in_calibration
+    cal_before = records.cal_en_cycles
+
+    # Calibration again from run, with the tail trained
+    bench.write(CONTROL, START)
+    await bench.run(64, until=lambda b: b.phase == CALIBRATE)
+    await bench.run(TAIL_QUICK_CYCLES, until=lambda b: b.phase not in (CALIBRATE, RUN))
+    leaked = records.tail_in_calibration - before
+    cal_cycles = records.cal_en_cycles - cal_before
+    trims = records.phase_exit.get(CALIBRATE, {}).get("trims")
+    check(case, "tail_code 0 on every cycle with cal_en high",
+          before == 0 and leaked == 0 and cal_cycles > 0 and bench.phase == SCAN_PRESET,
+          f"{leaked} of {cal_cycles} cycles with cal_en high carry a tail code, {before} in "
+          f"the first calibration")
+    check(case, "trims equal those of the first calibration", trims == first_trims,
+          f"first {first_trims}, again {trims}")
+    figure(f"{case}.trained_tail_code", trained)
+
+
+# ------------------------------------------------------------------------------
+# Search offset, fields of 0 and a second training start
+# ------------------------------------------------------------------------------
+
+TAIL_SEARCH_OFFSET = 13
+TAIL_NAMES = ("amp", "best_amp", "pole", "best_pole", "searching", "done", "counting",
+              "kept_count", "large_errors", "best_errors", "gap", "active", "failed", "previous")
+
+
+def tail_state(dut):
+    """The tail's amplitude and search registers."""
+    return {name: int(getattr(dut.ctrl.tail, name).value) for name in TAIL_NAMES}
+
+
+async def read_tail_registers(bench):
+    values = [await read_register(bench, address)
+              for address in (TAIL, TAIL_SEARCH, TAIL_WORDS, TAIL_TIMEOUT)]
+    return values, TailRegisters.from_words(*values)
+
+
+@cocotb.test()
+async def tail_search_offset(dut):
+    case = "tail_search_offset"
+    registers = tail_registers(search_offset=TAIL_SEARCH_OFFSET)
+    training = await tail_training(dut, case, TAIL_POLE_CASE, registers=registers)
+    if training is None:
+        return
+    tail_end_checks(case, training, registers)
+    bench = training.bench
+    values, read = await read_tail_registers(bench)
+    check(case, "TAIL, TAIL_SEARCH, TAIL_WORDS and TAIL_TIMEOUT read the fields written",
+          read == registers, f"{[hex(value) for value in values]}: {read}")
+
+    # The first and last word at the search offset, against the tags
+    records = bench.records
+    index, _ = match_physical(records)
+    if index is None:
+        return
+    words = [entry for entry in error_offsets(records, index) if entry[0] == 1]
+    tags = [entry[2] for entry in words]
+    moved = [count for _, count, _, offset in words if offset == TAIL_SEARCH_OFFSET]
+    search = tags.index(SEARCH_TAG) if SEARCH_TAG in tags else None
+    last = tags.index(LAST_TAG) if LAST_TAG in tags else None
+    latency = SETTINGS.case_latency_words
+    check(case, "error slicers at the search offset from word 7 of the search to word 6 of the "
+          "last adaptation",
+          search is not None and last is not None and moved
+          and (moved[0], moved[-1], len(moved)) == (search + latency, last + latency - 1,
+                                                    last - search),
+          f"search from word {search}, last adaptation from word {last}, offset "
+          f"{TAIL_SEARCH_OFFSET} on words {moved[:1]} to {moved[-1:]}, {len(moved)} words")
+
+
+@cocotb.test()
+async def tail_zero_fields(dut):
+    case = "tail_zero_fields"
+    # ADAPT and COUNT of 0 are taken as 1, four kept samples each, which
+    # leaves the pole code's latency uncovered
+    registers = tail_registers(adapt=0, count=0)
+    writes = TAIL_QUICK_WRITES + ((TAIL_SEARCH, 0),)
+    training = await tail_training(dut, case, TAIL_POLE_CASE, writes, registers)
+    if training is None:
+        return
+    tail_end_checks(case, training, registers, settled=False)
+    bench = training.bench
+    values, read = await read_tail_registers(bench)
+    check(case, "TAIL_SEARCH reads 0 as written", values[1] == 0 and read == registers,
+          f"{[hex(value) for value in values]}: {read}")
+    samples = search_samples(bench.records, registers)
+    counts = {pole: [sum(1 for sample in samples if sample[1] == pole and sample[2] == counted)
+                     for counted in (False, True)] for pole in range(8)}
+    check(case, "every pole code settles on 4 kept samples and counts 4 more",
+          all(count == [4, 4] for count in counts.values()) and len(samples) == 64,
+          f"{len(samples)} samples, [settling, counted] by pole code {counts}")
+
+
+@cocotb.test()
+async def tail_second_start(dut):
+    case = "tail_second_start"
+    registers = tail_registers()
+    training = await tail_training(dut, case, TAIL_POLE_CASE, registers=registers)
+    if training is None:
+        return
+    bench = training.bench
+    records = bench.records
+    trained = tail_state(dut)
+    check(case, "the first training leaves a trained tail in run",
+          bench.phase == RUN and trained["done"] and trained["active"] and trained["amp"] > 0,
+          trained)
+
+    # A training start from run
+    words = len(records.lms_words)
+    starts = len(records.tail_before_list)
+    bench.write(CONTROL, START)
+    await bench.run(8, until=lambda b: b.phase == CALIBRATE)
+    start = bench.cycle
+    await bench.run(2)
+    cleared = tail_state(dut)
+    check(case, "a training start clears the amplitude and the whole search",
+          not any(cleared.values()), cleared)
+    ended = await bench.run(TAIL_QUICK_CYCLES, until=ended_in(RUN, FAILED))
+    await bench.run(PIPELINE_CYCLES)
+    status = bench.status()
+    check(case, "the second training ends in run with train_done and no flag",
+          ended and status["phase"] == RUN and status["train_done"]
+          and bench.train_fail() == 0, status)
+
+    search = next((cycle for cycle, phase in records.phase_log
+                   if phase == SEARCH and cycle > start), None)
+    early = [entry[4] for entry in records.rx_words
+             if search is not None and start + TAIL_CODE_CYCLES <= entry[3] < search]
+    check(case, "tail_code 0 from the start to the second search", early and not any(early),
+          f"{sum(1 for code in early if code)} of {len(early)} rx words under a tail code")
+
+    second = dataclasses.replace(records, lms_words=records.lms_words[words:],
+                                 lms_before_list=records.lms_before_list[words:],
+                                 lms_after_list=records.lms_after_list[words:],
+                                 tail_before_list=records.tail_before_list[starts:],
+                                 pole_after_list=records.pole_after_list[words:],
+                                 amp_after_list=records.amp_after_list[words:])
+    check(case, "the second training's adaptations start from a cleared tail",
+          second.tail_before_list and set(second.tail_before_list) == {(0, 0)},
+          second.tail_before_list)
+    compared, mismatches, first = replay(second, REGISTERS, registers)
+    check(case, "accumulators and tail of the second training equal lms.py and tail_lms.py",
+          compared > 0 and mismatches == 0,
+          f"{compared} words compared, {mismatches} mismatches" + (f", first: {first}"
+                                                                  if first else ""))
+    final = tail_state(dut)
+    figure(f"{case}.first_tail_code", trained["amp"] >> registers.fraction_bits)
+    figure(f"{case}.second_tail_code", final["amp"] >> registers.fraction_bits)
+
