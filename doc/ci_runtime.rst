@@ -283,6 +283,59 @@ Single-bench runs outside CI give the following, each on one host at the load st
   and 2,996 of its 4,252 CPU-s. Global placement gained no wall time from four threads there and
   spent 1.7 times the CPU of two.
 
+The clean-clone run of 1f09f37 (the summed LMS, the tail's training and the blocks bench that
+trains the tail) ran on a third host, where the reference deck took 19.8 CPU-s, and gave the
+figures of the following table. The whole run took 30.9 minutes and 173.8 CPU-minutes, 526 times
+the deck. The run of b5efa1c, before these changes, took 156.7 CPU-minutes on a second host, 402
+times its deck of 23.4 CPU-s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Bench
+     - CPU-s
+     - Runs
+   * - flow (4 threads)
+     - 2,165
+     - 1
+   * - lane
+     - 1,661
+     - 3
+   * - trim
+     - 922
+     - 60
+   * - blocks
+     - 888
+     - 3
+   * - backend
+     - 811
+     - 3
+   * - aperture
+     - 585
+     - 3
+   * - rtl
+     - 323
+     - 1
+   * - cal
+     - 291
+     - 3
+   * - pattern
+     - 259
+     - 1
+   * - tail
+     - 185
+     - 3
+   * - delay
+     - 127
+     - 3
+   * - dac, slicer, channel, reset
+     - 88
+     - 8
+   * - all benches of the main sign-off
+     - 8,304
+     - 
+
 3. Levers tried
 ===============
 

@@ -622,39 +622,45 @@ extraction moves, and the picture is doc/plots/slicer_pair.png.
 
 coeffshift_ctrl (rtl/, SystemVerilog) packs the deserialised bits, carries them to the 125 MHz
 controller clock through a Gray-pointer FIFO, calibrates the seven slicers, trains the strobe
-delay, adapts h1, the one and zero levels and Vref by log-log LMS, and sets the word boundary from
-a known pattern. Its training sequence, adaptation table and time-outs are given in
+delay, adapts h1, the one and zero levels and Vref by log-log LMS, searches the tail's pole and
+trains its amplitude, and sets the word boundary from a known pattern. Each word updates the
+accumulators once, by the sum of its kept samples' steps rounded to a power of two, in a pipeline
+of four stages. Its training sequence, adaptation table and time-outs are given in
 doc/logic.rst. The logic bench (rtl) runs it in Icarus around the model of each corner, and the
 blocks and lane benches train it in Icarus on the model of their own corner before the lane runs
 with its codes. The lane and back-end benches send the bits of its PRBS7 generator, which
 tb/pattern_words.py reads from the pattern port in Icarus, and these equal bench::prbs7 from seed
-0x7f (tests/test_pattern_words.py). Yosys maps it to 9,487 sky130_fd_sc_hd cells and 92,900 µm² of
-cell area (``make synth``).
+0x7f (tests/test_pattern_words.py). Yosys maps it to 10,656 sky130_fd_sc_hd cells and 102,373 µm²
+of cell area (``make synth`` on 1f09f37), of which coeffshift_lms takes 2,360 cells and
+coeffshift_tail 1,464.
 
 The stock OpenROAD flow scripts place and route it for sky130hd from flow/config.mk and
-flow/coeffshift_ctrl.sdc (``make flow``, bench flow) on a die of 490 × 490 µm at 40 % utilisation.
+flow/coeffshift_ctrl.sdc (``make flow``, bench flow) on a die of 554 × 554 µm at 40 % utilisation,
+each block mapped by abc on its own.
 clk (125 MHz) and rx_clk (250 MHz) come from different sources with no fixed phase, so they are
 asynchronous. The FIFO's Gray pointers, its memory read, its overflow flag and that flag's clear
 are the only paths between them, each bounded by a maximum delay on the datapath. Timing is checked
 at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty views with a 5 % derate. The kit has no Liberty
 view at 1.71 V and 125 °C, and ss_100C_1v60 is its nearest slow view. The slacks are in the results
 table of section 9, and the project's own row asks for at least 0.3 ns of setup slack at the slow
-corner. The present logic gave 0.305 ns of setup and 0.226 ns of hold slack at the slow corner and
-1.160 ns and 0.048 ns at the fast one, with no routing or antenna violation, in run room-2 of
-doc/failures/flow-setup-room.rst and again in the clean-clone run of section 9, so that row is met. The
-flow takes at most four threads (flow/run.sh).
+corner. The present logic gave 0.351 ns of setup and 0.336 ns of hold slack at the slow corner and
+0.986 ns and 0.051 ns at the fast one, with no routing or antenna violation (bench flow on
+f80e5ca, the same logic as 1f09f37), so that row is met. The worst setup paths at the slow corner
+are the register read, from reg_addr to reg_rdata within the port budgets. The flow takes at most
+four threads (flow/run.sh).
 
 9. Results
 ==========
 
 The figures of the following table come from one run of ``.ci/run`` (that is ``make test``) on a
-clean clone of commit b2d4da5 with an empty HOME on 2026-12-22, which took 52.8 minutes of wall time
-and 308.5 CPU-minutes on 8 cores and ended SIGNOFF OPEN on coeffshift.toml (50 of 53 rows met, 6 of
-6 faults caught) and SIGNOFF PASS on slicer_pair.toml. The three open rows are tail_vmargin, whose
-tail equaliser does not reach the comparators yet, the tail network's kernel error and the first
-strobe edge after a parked strobe. The delay line's full-swing loads moved the trained strobe codes
-and with them the lane's margin and energy. A run of 57a4f7a gave every design figure equal. The
-commits after b2d4da5 change documents only. Both slicer pairs
+clean clone of commit 1f09f37 with an empty HOME on 2026-12-22, which took 30.9 minutes of wall time
+and 173.8 CPU-minutes on 8 cores (526 times the reference deck's 19.8 CPU-s on that host) and ended
+SIGNOFF OPEN on coeffshift.toml (51 of 54 rows met, 6 of 6 faults caught) and SIGNOFF PASS on
+slicer_pair.toml. The three open rows are tail_vmargin, whose tail does not reach the comparators
+yet, the tail network's kernel error and the first strobe edge after a parked strobe. The logic
+trains the tail's pole and amplitude after the second adaptation, and the blocks bench trains the
+tail on the model of each corner. The analog blocks are those of b2d4da5, and every analog row read
+the same as in its run. The commits after 1f09f37 change documents only. Both slicer pairs
 of the lane are the drawn pair (layout/slicer_pair.tcl),
 simulated from Magic's extracted netlist with capacitance only and its parallel fingers merged
 (doc/extraction.rst). Every other block is a schematic in ngspice with junction areas and estimated
@@ -755,15 +761,15 @@ of the design review, and the others are the specification's.
      - lane, extracted pair
    * - Lane transient, CPU-s a bit
      - ≤ 1.5 (budget, DR-16)
-     - 3.39
-     - 3.33
-     - 3.71
+     - 1.98
+     - 2.00
+     - 2.18
      - lane
    * - Lane bench, CPU-s
      - ≤ 720 (budget)
-     - 993
-     - 950
-     - 1,070
+     - 538
+     - 531
+     - 592
      - lane
    * - Energy, all ones against all zeros, pJ/bit
      - ≤ 0.5 apart (project)
@@ -958,32 +964,44 @@ of the design review, and the others are the specification's.
      - 0.93
      - blocks, .noise at the switching points, schematic
    * - h1 settling, words
-     - ≤ 20,000
-     - 902
+     - ≤ 20,000 (≤ 5,000, project)
+     - 895
      - 981
      - 886
-     - logic trained on the model of the block runs
+     - logic trained on the model of the block runs, tail included
    * - h1 error after settling, LSB
      - ≤ 2
      - 0.63
      - 1.01
-     - 0.98
-     - logic trained on the model of the block runs
+     - 1.03
+     - logic trained on the model of the block runs, tail included
    * - Trained dly_code
      -
      - 47
      - 14
      - 35
      - logic trained on the model of the block runs
+   * - Trained tail code at pole code
+     -
+     - 31 at 3
+     - 47 at 1
+     - 26 at 1
+     - logic trained on the model of the block runs
+   * - Inner margin, model, without and with the trained tail (g_t = 1), mV
+     -
+     - 79.4, 102.8
+     - 92.0, 120.1
+     - 75.7, 101.2
+     - model on the blocks bench's runs
    * - Timing margin at 1e-12 (estimate), UI
      - ≥ 0.3 (stretch)
-     - 0.787
-     - 0.773
+     - 0.788
+     - 0.774
      - 0.790
      - model, with the measured noise and jitter above
    * - Logic bench failed checks (checks)
      - 0
-     - 0 (214)
+     - 0 (322, one listed miss)
      -
      -
      - rtl, Icarus
@@ -1013,31 +1031,33 @@ of the design review, and the others are the specification's.
      - flow, OpenROAD, 5 % derate
    * - Setup slack, slow, ns (flow)
      - ≥ 0 (≥ 0.3, project)
-     - 0.305
+     - 0.351
      -
      -
      - flow, OpenROAD, 5 % derate
    * - Hold slack, slow, ns (flow)
      - ≥ 0
-     - 0.226
+     - 0.336
      -
      -
      - flow, OpenROAD, 5 % derate
    * - Setup slack, fast, ns (flow)
      - ≥ 0
-     - 1.160
+     - 0.986
      -
      -
      - flow, OpenROAD, 5 % derate
    * - Hold slack, fast, ns (flow)
      - ≥ 0
-     - 0.048
+     - 0.051
      -
      -
      - flow, OpenROAD, 5 % derate
 
-The whole run misses the 30 minutes and 240 CPU-minutes that CI aims at, and the CPU budgets of the
-benches that section 12 lists stand in signoff/pending. signoff/pending also lists the inner margin
+The whole run aims at 30 minutes and 200 CPU-minutes. CPU figures depend on the host, and the run
+above was made on a host about three times as fast as the slowest seen, so the whole run and the
+CPU budgets of the benches that section 12 lists stand in signoff/pending with the figures of the
+slowest host. signoff/pending also lists the inner margin
 with the tail equaliser (not built yet) and the first strobe edge through dqs_delay after a parked
 strobe (strobe_start_drift). signoff's report labels a row "schematic" whenever its bench simulates
 any cell from its schematic, so the lane's rows read "schematic" although both slicer pairs are
@@ -1153,23 +1173,24 @@ full-scale current at every code, because its units are steered rather than swit
 signoff/pending lists every item that is not met, with its best figure, and CI prints it. At this
 release it holds the following.
 
-- The whole CI run misses the 30 minutes and 200 CPU-minutes that it aims at (DR-48): 52.8
-  minutes of wall time and 308.5 CPU-minutes on 8 cores in the run above, 44.6 minutes and 300.1
-  CPU-minutes in the run of 1dc817d, before the logic's generator, flags and sampled settings, the
-  tail bench and the parked-strobe run. In the run above the lane's transient took 3.66 to 4.24
-  CPU-s a bit against the 1.5 of DR-16, the lane bench 1,014 to 1,174 CPU-s a corner against its
-  720, the back-end bench 453 to 643 against its 120, a trim sample 32 to 50 (39.0 on average)
-  against its 40, and the flow 30.0 minutes of wall time against its 15
-  (doc/ci_runtime.rst).
+- The whole CI run misses the 30 minutes and 200 CPU-minutes that it aims at (DR-48) on the
+  slowest host seen: 52.8 minutes of wall time and 308.5 CPU-minutes on 8 cores for b2d4da5 there.
+  The run of section 9 took 30.9 minutes and 173.8 CPU-minutes on a host about three times as
+  fast. There the lane's transient took 1.98 to 2.18 CPU-s a bit against the 1.5 of DR-16 and the
+  back-end bench 220 to 312 CPU-s a corner against its 120, and the lane bench and the trim
+  samples kept within their budgets. On the slowest host the lane bench took 1,014 to 1,174 CPU-s
+  a corner against its 720, a trim sample 32 to 50 against its 40, and the flow 30.0 minutes of
+  wall time against its 15 (doc/ci_runtime.rst).
 - The inner margin with the tail equaliser (tail_vmargin, at least 90 mV at every corner) waits
-  for the tail equaliser's summing into the thresholds, which is not built. The tail network
+  for the tail's summing inside the comparators, which is not built. The tail network
   (tail_eq) is built, and its own bench misses only the kernel error, at every corner (3.9 to 4.2
   mV against 2, doc/failures/tail-drive-timing.rst). Five summing placements were estimated or
   simulated on one-slicer decks, and none met the kick, the headroom near VDDQ and the tail's
   0.3 pJ/bit together (doc/failures/tail-threshold-summing.rst).
-- The logic's tail training (the amplitude's log-log LMS, the pole search and its time-out flag) is
-  not in rtl/: a first cut left −0.409 ns of setup slack at the flow's slow corner
-  (doc/failures/logic-tail-first-cut.rst).
+- The logic bench's case of a tail beyond full scale (tail_full) ends at tail code 94 at pole code
+  2 rather than at its top, in the logic and in training.py alike, because at pole code 0, which
+  the case needs, the amplitude climbs too slowly from its preset within a pole's samples for the
+  search to keep that code (doc/model.rst, section 11). Its check is a listed miss of the bench.
 - The strobe path and energy items of architecture section 12 that are not built yet stand in
   signoff/pending: the receive energy of 4.0 pJ/bit aimed at (6.09 at tt now), the parked strobe
   at dqs_rx, the odd half's aperture and margin, the supply network and the strobe path's fault.

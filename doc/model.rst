@@ -798,7 +798,13 @@ LSB) keeps pole code 3 with tail code 91 (54.5 mV) and a margin of 89.3 mV, wher
 alone reaches its top code 127 and 155.9 mV. At pole code 0 the regressor is about ±16, so each
 search step is 1/8 to 1/4 of a code and 256 samples move the amplitude by at most 64 codes from its
 preset of 24, and pole code 0 ends its count still rising. h1 leaves its band again in the last
-adaptation and settles only at word 31,086.
+adaptation and settles only at word 31,086. With the logic bench's shorter adaptations (first and
+second adaptations of 2,048 to 8,192 words, preset 48, TAIL_WORDS 2,048) training.py keeps pole
+code 2 at tail code 94 to 96, and pole code 0 at 127 only after a second adaptation of 16,384
+words (model, 1f09f37). Starting every pole code on the first word of a case cycle, so that all
+see the same cases (DR-67; tried on the model only and not kept), keeps pole code 1 at 108 or 109
+for the same shorter adaptations, so the slow climb at pole code 0 loses it more than the case
+mix does.
 
 12. Limits
 ==========

@@ -4,7 +4,9 @@ coeffshift is the read-side DQ receiver of a DRAM interface on SKY130 at 1.8 V. 
 2 Gb/s single-ended POD-style data with a forwarded 1 GHz differential strobe, equalises it with a
 half-rate loop-unrolled one-tap DFE, and delivers 16-bit words at 125 MHz. The tap h1 and the data
 level are adapted by log-log LMS, in which data and error are quantised to powers of two, so every
-update adds a word with a single set bit and needs no multiplier or shifter.
+update adds a word with a single set bit and needs no multiplier or shifter. Each word updates the
+accumulators once, by the sum of its kept samples rounded to a power of two. The logic also
+searches the pole of a tail equaliser and trains its amplitude by the same kind of LMS.
 
 ```
  DQ ──pad──┬─ rx_term (40 Ω to vtt)
@@ -15,26 +17,27 @@ update adds a word with a single set bit and needs no multiplier or shifter.
                                              dly_code     └── clk_div (÷4) ───────────────┘
  bias_gen ── unit current to every thr_dac      vcal_gen ── VCAL (calibration reference)
  tail_eq ── dec_even, dec_odd into one RC (tail_code, pole_code) ── te, to (one buffered node a
-            half; its summing into the thresholds is not built yet)
- coeffshift_ctrl (SystemVerilog, 125 MHz) ── codes, cal_en, dly_code; 16-bit words out
+            half; its summing inside the comparators is not built yet)
+ coeffshift_ctrl (SystemVerilog, 125 MHz) ── codes, cal_en, dly_code, tail_code, pole_code;
+                                             16-bit words out
 ```
 
 ## 1. Results
 
 The figures below come from one run of `.ci/run` (that is `make test`) on a clean clone of commit
-b2d4da5 with an empty HOME on 2026-12-22, which took 52.8 minutes of wall time and 308.5 CPU-minutes
-on 8 cores and ended SIGNOFF OPEN on coeffshift.toml (50 of 53 rows met, 6 of 6 faults caught) and
-SIGNOFF PASS on slicer_pair.toml. The three open rows are tail_vmargin, whose tail equaliser does not
-reach the comparators yet, the tail network's kernel error and the first strobe edge after a parked
-strobe. Against the run before (16e63b5) the delay line's loads swing rail to rail (DR-25), the tail
-network and its bench are in, the logic holds BLOCK's taken value in a register and its packer's data
-flops carry no reset, which brought the flow's slow setup slack to 0.305 ns, and the flow runs on
-four threads. The trained strobe codes moved with the new delay line (47, 14 and 35 against 37, 43
-and 21), and with them the lane's margin (75.3, 90.3 and 72.5 mV against 78.1, 89.6 and 74.2) and
-energy (6.09 pJ/bit at tt against 6.00). h1 now settles in 902, 981 and 886 words against 5,226,
-8,189 and 8,445; the logic and the delay line both changed, and their shares were not separated. A
-run of 57a4f7a on the same day gave every design figure equal. The commits after b2d4da5 change
-documents only. Both slicer pairs of the lane are the drawn pair (layout/slicer_pair.tcl), simulated
+1f09f37 with an empty HOME on 2026-12-22, which took 30.9 minutes of wall time and 173.8 CPU-minutes
+on 8 cores, 526 times the reference deck's 19.8 CPU-s on that host, and ended SIGNOFF OPEN on
+coeffshift.toml (51 of 54 rows met, 6 of 6 faults caught) and SIGNOFF PASS on slicer_pair.toml. The
+three open rows are tail_vmargin, whose tail does not reach the comparators yet, the tail network's
+kernel error and the first strobe edge after a parked strobe. Against the run of b2d4da5 the logic
+updates each accumulator once a word, by the rounded sum of the word's kept steps in four pipeline
+stages, and trains the tail's pole and amplitude after the second adaptation, and the blocks bench
+trains the tail on the model of each corner. The analog blocks are those of b2d4da5, and every
+analog row of the table below read the same in this run. h1 now settles in 895, 981 and 886 words
+counted through the tail's search (902, 981 and 886 before), and the model's margin with the tail
+that the logic trained is 102.8, 120.1 and 101.2 mV with the tail weighted 1 at the comparator, a
+stand-in until the comparators' tail pair is built. The commits after 1f09f37 change documents
+only. Both slicer pairs of the lane are the drawn pair (layout/slicer_pair.tcl), simulated
 from Magic's extracted netlist with capacitance only and its parallel fingers merged
 (doc/extraction.rst). Every other block is a schematic in ngspice with junction areas and estimated
 wire loads, and the estimates of the undrawn slicers and DACs follow the drawn pair's extraction.
@@ -64,8 +67,8 @@ of the design review, and the others are the specification's.
 | Slicer aperture after clk_even, ps | −50 to 50 (project) | 23.4 | 33.3 | 17.7 | aperture, extracted pair |
 | Offset of the +h1 data slicer at its aperture, mV | ±8 (project) | −0.79 | 0.01 | −1.44 | aperture, extracted pair |
 | clk_even edge against the model's instant, ps | | 2.8 | −0.4 | 2.7 | lane, extracted pair |
-| Lane transient, CPU-s a bit | ≤ 1.5 (budget, DR-16) | 3.39 | 3.33 | 3.71 | lane |
-| Lane bench, CPU-s | ≤ 720 (budget) | 993 | 950 | 1,070 | lane |
+| Lane transient, CPU-s a bit | ≤ 1.5 (budget, DR-16) | 1.98 | 2.00 | 2.18 | lane, host of the run above |
+| Lane bench, CPU-s | ≤ 720 (budget) | 538 | 531 | 592 | lane, host of the run above |
 | Energy, all ones against all zeros, pJ/bit | ≤ 0.5 apart (project) | 5.829 against 5.746 | |  | pattern, extracted pair |
 | Channel loss at 1 GHz, dB | 10 to 10.5 | 10.24 |  |  | channel model |
 | h1 range, mV | ≥ 120 | 189.7 | 179.7 | 199.4 | dac, schematic |
@@ -98,32 +101,36 @@ of the design review, and the others are the specification's.
 | Slicer input-referred noise, mV rms |  | 0.73 | 0.81 | 0.68 | blocks, .noise frozen in integration, extracted pair |
 | Noise check, fitted against applied | | 1.02 | 0.86 | 0.83 | aperture, seeded transient, extracted pair |
 | clk_even random jitter, ps rms | | 1.01 | 1.23 | 0.93 | blocks, .noise at the switching points, schematic |
-| h1 settling, words | ≤ 20,000 | 902 | 981 | 886 | logic trained on the model of the block runs |
-| h1 error after settling, LSB | ≤ 2 | 0.63 | 1.01 | 0.98 | logic trained on the model of the block runs |
+| h1 settling, words | ≤ 20,000 (≤ 5,000, project) | 895 | 981 | 886 | logic trained on the model of the block runs, tail included |
+| h1 error after settling, LSB | ≤ 2 | 0.63 | 1.01 | 1.03 | logic trained on the model of the block runs, tail included |
+| Trained tail code at pole code | | 31 at 3 | 47 at 1 | 26 at 1 | logic trained on the model of the block runs |
+| Inner margin, model, without and with the trained tail (g_t = 1), mV | | 79.4, 102.8 | 92.0, 120.1 | 75.7, 101.2 | model on the blocks bench's runs |
 | Trained dly_code | | 47 | 14 | 35 | logic trained on the model of the block runs |
-| Timing margin at 1e-12 (estimate), UI | ≥ 0.3 (stretch) | 0.787 | 0.773 | 0.790 | model, with the measured noise and jitter above |
-| Logic bench failed checks (checks) | 0 | 0 (214) | |  | rtl, Icarus |
+| Timing margin at 1e-12 (estimate), UI | ≥ 0.3 (stretch) | 0.788 | 0.774 | 0.790 | model, with the measured noise and jitter above |
+| Logic bench failed checks (checks, listed misses) | 0 | 0 (322, 1) | |  | rtl, Icarus |
 | Offset beyond the trim range flagged | 1 | 1 |  |  | rtl, Icarus |
 | Outputs unknown after reset | 0 | 0 |  |  | reset, Icarus |
 | Routing violations (flow) | 0 | 0 |  |  | flow, OpenROAD, 5 % derate |
 | Antenna violations (flow) | 0 | 0 |  |  | flow, OpenROAD, 5 % derate |
-| Setup slack, slow, ns (flow) | ≥ 0 (≥ 0.3, project) | 0.305 | |  | flow, OpenROAD, 5 % derate |
-| Hold slack, slow, ns (flow) | ≥ 0 | 0.226 | |  | flow, OpenROAD, 5 % derate |
-| Setup slack, fast, ns (flow) | ≥ 0 | 1.160 | |  | flow, OpenROAD, 5 % derate |
-| Hold slack, fast, ns (flow) | ≥ 0 | 0.048 | |  | flow, OpenROAD, 5 % derate |
+| Setup slack, slow, ns (flow) | ≥ 0 (≥ 0.3, project) | 0.351 | |  | flow, OpenROAD, 5 % derate |
+| Hold slack, slow, ns (flow) | ≥ 0 | 0.336 | |  | flow, OpenROAD, 5 % derate |
+| Setup slack, fast, ns (flow) | ≥ 0 | 0.986 | |  | flow, OpenROAD, 5 % derate |
+| Hold slack, fast, ns (flow) | ≥ 0 | 0.051 | |  | flow, OpenROAD, 5 % derate |
 
-The whole run misses the 30 minutes and 200 CPU-minutes that CI aims at (DR-48), so that a 2-core
-machine would finish it in about 100 minutes. Its best run, of 1dc817d, took 44.6 minutes and 300.1
-CPU-minutes, and the same benches on the same netlists cost up to a sixth more from one run to the
-next, so the machine's own state moves these figures more than most single changes do. In the run
-above the main sign-off took 2,275 s and the six faults 830 s. The lane's transient took 3.66 to
-4.24 CPU-s a bit against the 1.5 of DR-16, the lane bench 1,014 to 1,174 CPU-s a corner against its
-720, the back-end bench 453 to 643 against its 120, a trim sample 32 to 50 (39.0 on average)
-against its 40, and the flow 30.0 minutes of wall time and 3,431 CPU-s on 4 threads against its 15
-minutes. These stand in signoff/pending, and doc/ci_runtime.rst gives what each change
-saved and what would close the rest. signoff/pending also lists the inner margin with the tail
-equaliser (tail_vmargin, 90 mV), whose summing into the thresholds is not built, the tail
-network's kernel error, the logic's tail training, the first strobe edge through dqs_delay after a
+The whole run aims at 30 minutes and 200 CPU-minutes (DR-48), so that a 2-core machine would finish
+it in about 100 minutes. CPU seconds depend on the host: the same commit, b2d4da5, took 308.5
+CPU-minutes on the first host and 121.4 on another, and the run above took 173.8 on a third, where
+the reference deck takes 19.8 CPU-s, so every run now prints its CPU as a multiple of that deck (526
+here). On the first host, the slowest seen, this run would take about three times as much,
+because b2d4da5 took 2.5 times the CPU there that it took on the second host, which runs the
+reference deck in 23.4 CPU-s. In the run
+above the main sign-off took 1,270 s and the six faults 534 s. The lane's transient took 1.98 to
+2.18 CPU-s a bit against the 1.5 of DR-16, the back-end bench 220 to 312 CPU-s a corner against its
+120, a trim sample 15 on average against its 40, and the flow 2,165 CPU-s on 4 threads. The
+budgets missed on the first host stand in signoff/pending, and doc/ci_runtime.rst gives what each
+change saved and what would close the rest. signoff/pending also lists the inner margin with the tail
+equaliser (tail_vmargin, 90 mV), whose summing inside the comparators is not built, the tail
+network's kernel error, the first strobe edge through dqs_delay after a
 parked strobe (strobe_start_drift, 5.25 and 6.88 ps at tt and ss_hot against 2), and the strobe
 path and energy items of architecture section 12 that are not built yet. The clk_even duty error is
 within its 10 ps at every crossed corner outside CI since the delay line's full-swing loads
