@@ -1187,10 +1187,12 @@ release it holds the following.
   mV against 2, doc/failures/tail-drive-timing.rst). Five summing placements were estimated or
   simulated on one-slicer decks, and none met the kick, the headroom near VDDQ and the tail's
   0.3 pJ/bit together (doc/failures/tail-threshold-summing.rst).
-- The logic bench's case of a tail beyond full scale (tail_full) ends at tail code 94 at pole code
-  2 rather than at its top, in the logic and in training.py alike, because at pole code 0, which
-  the case needs, the amplitude climbs too slowly from its preset within a pole's samples for the
-  search to keep that code (doc/model.rst, section 11). Its check is a listed miss of the bench.
+- With a tail beyond full scale (tail_full) the pole search keeps pole code 2 rather than the
+  channel's pole code 0, and the amplitude ends at tail code 94 or 97 rather than at its top,
+  with the bench's short adaptations and with the adaptations at their reset lengths alike: a
+  pole whose kernel reaches further cancels part of what the amplitude cannot, so the counts of
+  large errors do not single out the channel's pole (doc/model.rst, section 11). Both checks are
+  listed misses of the logic bench.
 - The strobe path and energy items of architecture section 12 that are not built yet stand in
   signoff/pending: the receive energy of 4.0 pJ/bit aimed at (6.09 at tt now), the parked strobe
   at dqs_rx, the odd half's aperture and margin, the supply network and the strobe path's fault.

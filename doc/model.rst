@@ -803,8 +803,11 @@ second adaptations of 2,048 to 8,192 words, preset 48, TAIL_WORDS 2,048) trainin
 code 2 at tail code 94 to 96, and pole code 0 at 127 only after a second adaptation of 16,384
 words (model, 1f09f37). Starting every pole code on the first word of a case cycle, so that all
 see the same cases (DR-67; tried on the model only and not kept), keeps pole code 1 at 108 or 109
-for the same shorter adaptations, so the slow climb at pole code 0 loses it more than the case
-mix does.
+for the same shorter adaptations. Steps scaled up at the pole codes with short kernels (one to
+three powers of two more at pole codes 0 to 3; model only, not kept) still keep pole code 2 at 99.
+With a tail beyond full scale a pole whose kernel reaches further cancels part of what the
+amplitude cannot, so the counts of large errors do not single out pole code 0. The logic bench
+holds both cases as listed misses.
 
 12. Limits
 ==========

@@ -15,7 +15,7 @@ import sys
 
 from simulate import SimulationError, simulate
 
-EXPECTED_CASES = 47
+EXPECTED_CASES = 48
 
 
 def main(argv):

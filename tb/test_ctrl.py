@@ -23,7 +23,7 @@ from lanebench import (ADAPT_FIRST, ADAPT_LAST, ADAPT_SECOND, ALIGN_PATTERN, ALI
                        ALIGN_TRAINED, CALIBRATE, FAILED, FRACTION, LMS_RUN, RUN, SCAN_ADAPTED,
                        SCAN_PRESET, SEARCH, TAIL, Lane, block_phases, case_code_words,
                        case_inputs, error_offsets, match_physical, replay)
-from logic_training import aligned_run, align_words, result_record, train
+from logic_training import TRAINING_CYCLES, aligned_run, align_words, result_record, train
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -1059,8 +1059,8 @@ def inner_margin_v(lane, dly_code, codes, amplitude, r):
 
 
 async def tail_training(dut, case, folder, writes=TAIL_QUICK_WRITES, registers=None,
-                        setup=None):
-    """A short training with the tail and the checks that every one shares."""
+                        setup=None, cycles=TAIL_QUICK_CYCLES):
+    """A training with the tail, short unless told, and the checks that every one shares."""
     lane = Lane.from_case(CASES / folder)
     if lane.tail is None:
         check(case, "case folder holds tail.json", False, folder)
@@ -1068,7 +1068,7 @@ async def tail_training(dut, case, folder, writes=TAIL_QUICK_WRITES, registers=N
     cocotb.log.info("%s: tail weight g_t = %g (stand-in)", case, Lane.TAIL_WEIGHT)
     registers = registers or tail_registers()
     writes = tuple(writes) + ((TAIL, registers.register_words[0]),)
-    training = await train(dut, lane, writes=writes, cycles=TAIL_QUICK_CYCLES,
+    training = await train(dut, lane, writes=writes, cycles=cycles,
                            until=ended_in(RUN, FAILED), setup=setup)
     if training.bench.phase == FAILED:
         await training.bench.run(PIPELINE_CYCLES)
@@ -1137,9 +1137,29 @@ async def tail_beyond_full_scale(dut):
     final = tail_end_checks(case, training, registers)
     check(case, "tail_code saturates at its top", final.get("tail_code") == AMP_TOP_CODE,
           f"tail_code {final.get('tail_code')}, amplitude {final.get('amp')}",
-          miss="training.py ends at the same code short of the top: pole code 0, which the "
-               "channel needs, climbs too slowly from its preset for the search to keep it "
-               "(doc/model.rst, section 11)")
+          miss="the search keeps pole code 2, as training.py does on the same decisions: with "
+               "a tail beyond full scale the pole codes' large-error counts do not single out "
+               "pole code 0 (doc/model.rst, section 11)")
+
+
+@cocotb.test()
+async def tail_beyond_full_scale_default_adaptation(dut):
+    case = "tail_beyond_full_scale_default_adaptation"
+    # The same channel with both adaptations at their reset lengths, where
+    # training.py on its own lane keeps pole code 0 and reaches the top code
+    registers = TailRegisters(preset=48, words=2048)
+    writes = ((SCAN, (16 << 8) | 8), (CAL_SETTLE, 128), (TAIL_WORDS, 2048))
+    training = await tail_training(dut, case, TAIL_FULL_CASE, writes, registers,
+                                   cycles=TRAINING_CYCLES)
+    if training is None:
+        return
+    final = tail_end_checks(case, training, registers)
+    check(case, "tail_code saturates at its top", final.get("tail_code") == AMP_TOP_CODE,
+          f"tail_code {final.get('tail_code')}, amplitude {final.get('amp')}, "
+          f"pole code {final.get('pole_code')}",
+          miss="the search keeps pole code 2 here too: with a tail beyond full scale the pole "
+               "codes' large-error counts do not single out pole code 0 (doc/model.rst, "
+               "section 11)")
 
 
 @cocotb.test()
