@@ -660,22 +660,23 @@ slicer_pair.toml. The three open rows are tail_vmargin, whose tail does not reac
 yet, the tail network's kernel error and the first strobe edge after a parked strobe. The logic
 trains the tail's pole and amplitude after the second adaptation, and the blocks bench trains the
 tail on the model of each corner. The analog blocks are those of b2d4da5, and every analog row read
-the same as in its run. The commits after 1f09f37 change documents only. Both slicer pairs
-of the lane are the drawn pair (layout/slicer_pair.tcl),
-simulated from Magic's extracted netlist with capacitance only and its parallel fingers merged
-(doc/extraction.rst). Every other block is a schematic in ngspice with junction areas and estimated
-wire loads, and the estimates of the undrawn slicers and DACs follow the drawn pair's extraction.
-The pair's own bench runs on signoff's extraction of the pair with its parallel fingers merged in
-the same way. The lane ran 192 PRBS7 bits at each corner (32 of warm-up) with the codes that
-coeffshift_ctrl found in Icarus on the model of that corner, and compared the 144 that the
-deserialisers delivered after the pipeline filled. That proves no low error rate, and ngspice's
-devices are silent in transient. Rates from the model are estimates with the slicer noise and the
-clock jitter that the blocks bench measures at each corner (rows below). The lane's margin is read
-on the comparator's differential input at the slicer's aperture, which the aperture bench measures
-at each corner. The flow rows come from the stock OpenROAD flow at its own slow (ss_100C_1v60) and
-fast (ff_n40C_1v95) Liberty corners with a 5 % derate, and are given in the tt column. Limits marked
-(project) are the project's own rows from the design review, limits marked (budget) are CPU budgets
-of the design review, and the others are the specification's.
+the same as in its run. The commits after 1f09f37 add a case to the logic bench (tail_full with both
+adaptations at their reset lengths; bench rtl on b16cb6b gave 0 failed checks of 334 in 48 cases,
+with 2 listed misses) and change documents. Both slicer pairs of the lane are the drawn pair
+(layout/slicer_pair.tcl), simulated from Magic's extracted netlist with capacitance only and its
+parallel fingers merged (doc/extraction.rst). Every other block is a schematic in ngspice with
+junction areas and estimated wire loads, and the estimates of the undrawn slicers and DACs follow
+the drawn pair's extraction. The pair's own bench runs on signoff's extraction of the pair with its
+parallel fingers merged in the same way. The lane ran 192 PRBS7 bits at each corner (32 of warm-up)
+with the codes that coeffshift_ctrl found in Icarus on the model of that corner, and compared the
+144 that the deserialisers delivered after the pipeline filled. That proves no low error rate, and
+ngspice's devices are silent in transient. Rates from the model are estimates with the slicer noise
+and the clock jitter that the blocks bench measures at each corner (rows below). The lane's margin
+is read on the comparator's differential input at the slicer's aperture, which the aperture bench
+measures at each corner. The flow rows come from the stock OpenROAD flow at its own slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 % derate, and are given in the tt
+column. Limits marked (project) are the project's own rows from the design review, limits marked
+(budget) are CPU budgets of the design review, and the others are the specification's.
 
 .. list-table::
    :header-rows: 1

@@ -36,22 +36,24 @@ trains the tail on the model of each corner. The analog blocks are those of b2d4
 analog row of the table below read the same in this run. h1 now settles in 895, 981 and 886 words
 counted through the tail's search (902, 981 and 886 before), and the model's margin with the tail
 that the logic trained is 102.8, 120.1 and 101.2 mV with the tail weighted 1 at the comparator, a
-stand-in until the comparators' tail pair is built. The commits after 1f09f37 change documents
-only. Both slicer pairs of the lane are the drawn pair (layout/slicer_pair.tcl), simulated
-from Magic's extracted netlist with capacitance only and its parallel fingers merged
-(doc/extraction.rst). Every other block is a schematic in ngspice with junction areas and estimated
-wire loads, and the estimates of the undrawn slicers and DACs follow the drawn pair's extraction.
-The pair's own bench runs on signoff's extraction of the pair with its parallel fingers merged in
-the same way. The lane ran 192 PRBS7 bits at each corner (32 of warm-up) with the codes that
-coeffshift_ctrl found in Icarus on the model of that corner, and compared the 144 that the
-deserialisers delivered after the pipeline filled. That proves no low error rate, and ngspice's
-devices are silent in transient. Rates from the model are estimates with the slicer noise and the
-clock jitter that the blocks bench measures at each corner (rows below). The lane's margin is read
-on the comparator's differential input at the slicer's aperture, which the aperture bench measures
-at each corner. The flow rows come from the stock OpenROAD flow at its own slow (ss_100C_1v60) and
-fast (ff_n40C_1v95) Liberty corners with a 5 % derate, and are given in the tt column. Limits marked
-(project) are the project's own rows from the design review, limits marked (budget) are CPU budgets
-of the design review, and the others are the specification's.
+stand-in until the comparators' tail pair is built. The commits after 1f09f37 add a case to the
+logic bench (tail_full with both adaptations at their reset lengths; bench rtl on b16cb6b gave 0
+failed checks of 334 in 48 cases, with 2 listed misses) and change documents. Both slicer pairs of
+the lane are the drawn pair (layout/slicer_pair.tcl), simulated from Magic's extracted netlist with
+capacitance only and its parallel fingers merged (doc/extraction.rst). Every other block is a
+schematic in ngspice with junction areas and estimated wire loads, and the estimates of the undrawn
+slicers and DACs follow the drawn pair's extraction. The pair's own bench runs on signoff's
+extraction of the pair with its parallel fingers merged in the same way. The lane ran 192 PRBS7 bits
+at each corner (32 of warm-up) with the codes that coeffshift_ctrl found in Icarus on the model of
+that corner, and compared the 144 that the deserialisers delivered after the pipeline filled. That
+proves no low error rate, and ngspice's devices are silent in transient. Rates from the model are
+estimates with the slicer noise and the clock jitter that the blocks bench measures at each corner
+(rows below). The lane's margin is read on the comparator's differential input at the slicer's
+aperture, which the aperture bench measures at each corner. The flow rows come from the stock
+OpenROAD flow at its own slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 %
+derate, and are given in the tt column. Limits marked (project) are the project's own rows from the
+design review, limits marked (budget) are CPU budgets of the design review, and the others are the
+specification's.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
