@@ -476,9 +476,14 @@ def test_loop_back_past_the_sent_bits_fails():
 # Counts of run_rtl.py
 # ------------------------------------------------------------------------------
 
-def run_rtl_counts(monkeypatch, tmp_path, capsys, entries, tests=47, crashed=0):
-    """run_rtl.py's figures and error lines on a checks file of known entries."""
+def run_rtl_counts(monkeypatch, tmp_path, capsys, entries, tests=None, crashed=0):
+    """run_rtl.py's figures and error lines on a checks file of known entries.
+
+    tests counts the cases that ran, every expected one unless told.
+    """
     import run_rtl
+
+    tests = run_rtl.EXPECTED_CASES if tests is None else tests
 
     def simulate(_module, build_dir, environment, testcase=None):
         with open(environment["COEFFSHIFT_CHECKS"], "w", encoding="utf-8") as handle:
@@ -516,6 +521,8 @@ def test_run_rtl_fails_a_listed_miss_that_passes(monkeypatch, tmp_path, capsys):
 
 
 def test_run_rtl_counts_missing_cases_as_failures(monkeypatch, tmp_path, capsys):
-    figures, _ = run_rtl_counts(monkeypatch, tmp_path, capsys, [check_entry(True)], tests=45,
-                                crashed=1)
+    import run_rtl
+
+    figures, _ = run_rtl_counts(monkeypatch, tmp_path, capsys, [check_entry(True)],
+                                tests=run_rtl.EXPECTED_CASES - 2, crashed=1)
     assert figures["failures"] == 3
