@@ -29,13 +29,18 @@ cwire_dq pad      vss    20f
 xbias nbias vddq vss bias_gen
 xvcal vcal @CODE@ nbias vdd vddq vss vcal_gen
 
+* tail network at rest (codes, clocks and decisions low), so the tail nodes
+* sit at the level a comparator sees with no tail
+xtail vss vss vss vss vss vss vss vss vss vss vss vss vss nbias
++ te_p te_n to_p to_n vdd vss tail_eq
+
 * every slicer of the lane at the same code, calibration off
 xeven pad vcal vss vdd clk_even nbias @CODE@ @CODE@
-+ qp_even qn_even vdd vddq vss slicer_pair
++ te_p te_n qp_even qn_even vdd vddq vss slicer_pair
 xodd  pad vcal vss vdd clk_odd nbias @CODE@ @CODE@
-+ qp_odd qn_odd vdd vddq vss slicer_pair
++ to_p to_n qp_odd qn_odd vdd vddq vss slicer_pair
 xerr  pad vcal vss vdd clk_even nbias @CODE@ @CODE@ @CODE@
-+ ql qc qh vdd vddq vss err_slicers
++ te_p te_n ql qc qh vdd vddq vss err_slicers
 
 * clocks from clk_gen, its input edge as from dqs_delay
 rclk  clk_src clk_in 500

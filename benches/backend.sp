@@ -20,6 +20,11 @@ vvss  vss  0 0
 xbias nbias vddq vss bias_gen
 xvcal vcal vdd vdd vss vss vdd vss vdd vss nbias vdd vddq vss vcal_gen
 
+* tail network at rest (codes, clocks and decisions low), so the tail nodes
+* sit at the level a comparator sees with no tail
+xtail vss vss vss vss vss vss vss vss vss vss vss vss vss nbias
++ te_p te_n to_p to_n vdd vss tail_eq
+
 * slicer clocks from clk_gen, with the lane's clock wires and odd dummy
 xclk  clk_in clk_even clk_odd vdd vss clk_gen
 cwce  clk_even vss 15f
@@ -67,10 +72,10 @@ cpo   pad_odd  vss 220f
 cpr   pad_err  vss 220f
 
 * slicers with the codes of backend_stim.spice
-xeven pad_even vcal vss vdd clk_even nbias @EVEN_CODES@ qp_even qn_even vdd vddq vss slicer_pair
-xodd  pad_odd  vcal vss vdd clk_odd  nbias @ODD_CODES@  qp_odd  qn_odd  vdd vddq vss slicer_pair
+xeven pad_even vcal vss vdd clk_even nbias @EVEN_CODES@ te_p te_n qp_even qn_even vdd vddq vss slicer_pair
+xodd  pad_odd  vcal vss vdd clk_odd  nbias @ODD_CODES@  to_p to_n qp_odd  qn_odd  vdd vddq vss slicer_pair
 xerr  pad_err  vcal vss vdd clk_even nbias @ERR_CODES@
-+ err_low err_centre err_high vdd vddq vss err_slicers
++ te_p te_n err_low err_centre err_high vdd vddq vss err_slicers
 
 * back end
 xback qp_even qn_even qp_odd qn_odd err_low err_centre err_high clk_even clk_odd rst_n

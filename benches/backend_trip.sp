@@ -18,6 +18,11 @@ vvss  vss  0 0
 xbias nbias vddq vss bias_gen
 xvcal vcal vdd vdd vss vss vdd vss vdd vss nbias vdd vddq vss vcal_gen
 
+* tail network at rest (codes, clocks and decisions low), so the tail nodes
+* sit at the level a comparator sees with no tail
+xtail vss vss vss vss vss vss vss vss vss vss vss vss vss nbias
++ te_p te_n to_p to_n vdd vss tail_eq
+
 * clocks, each loaded as in the lane (about 180 fF)
 xclk  clk_in clk_even clk_odd vdd vss clk_gen
 cle   clk_even vss 150f
@@ -32,7 +37,7 @@ bpe   pe_src 0 v = v(fep)*v(sel_even) + v(fen)*(1-v(sel_even)) + v(step)
 rpe   pe_src pad_even 20
 cpe   pad_even vss 220f
 
-xeven pad_even vcal vss vdd clk_even nbias @EVEN_CODES@ qp_even qn_even vdd vddq vss slicer_pair
+xeven pad_even vcal vss vdd clk_even nbias @EVEN_CODES@ te_p te_n qp_even qn_even vdd vddq vss slicer_pair
 
 * dfe_mux leg and wire
 cqp   qp_even vss 10f

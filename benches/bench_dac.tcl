@@ -223,7 +223,7 @@ proc dac::trip_error {below} {
         append stim "rpad$code pad${code}_src pad$code 40\n"
         set bits [bench::code_nodes $code 8]
         append stim "xpair$code pad$code vcal vss vdd clk nbias $bits $bits"
-        append stim " qp$code qn$code vdd vddq vss slicer_pair\n"
+        append stim " te_p te_n qp$code qn$code vdd vddq vss slicer_pair\n"
         foreach side {p n} {
             append measures "meas tran flip_${side}_$code when v(q$side$code)=0.9 rise=1 td=$trip_lead\n"
         }

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 proc bench_pair {} {
-    foreach source {circuits/dfe_mux.spice circuits/latch.spice} {
+    foreach source {circuits/dfe_mux.spice circuits/latch.spice circuits/tail_eq.spice} {
         file copy -force [file join $bench::root $source] [file join $bench::dir [file tail $source]]
     }
 

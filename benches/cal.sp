@@ -22,6 +22,11 @@ xterm pad vtt vss rx_term
 xbias nbias vddq vss bias_gen
 xvcal vcal vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 nbias vdd vddq vss vcal_gen
 
+* tail network at rest (codes, clocks and decisions low), so the tail nodes
+* sit at the level a comparator sees with no tail
+xtail vss vss vss vss vss vss vss vss vss vss vss vss vss nbias
++ te_p te_n to_p to_n vdd vss tail_eq
+
 * calibration asserted, static
 vcal_en   cal_en   0 {vdd}
 vcal_en_b cal_en_b 0 0
@@ -29,14 +34,14 @@ vcal_en_b cal_en_b 0 0
 * every slicer code at the Vref code as well
 xeven pad vcal cal_en cal_en_b clk_even nbias
 + vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7
-+ qp_even qn_even vdd vddq vss slicer_pair
++ te_p te_n qp_even qn_even vdd vddq vss slicer_pair
 xodd pad vcal cal_en cal_en_b clk_odd nbias
 + vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7
-+ qp_odd qn_odd vdd vddq vss slicer_pair
++ to_p to_n qp_odd qn_odd vdd vddq vss slicer_pair
 xerr pad vcal cal_en cal_en_b clk_even nbias
 + vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7
 + vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7
-+ err_low err_centre err_high vdd vddq vss err_slicers
++ te_p te_n err_low err_centre err_high vdd vddq vss err_slicers
 
 * Vref code 83 = 0101 0011
 vvc0 vc0 0 {vdd}

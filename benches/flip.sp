@@ -39,11 +39,16 @@ clo  clk_odd  vss 180f
 xbias nbias vddq vss bias_gen
 xvcal vcal vdd vdd vss vss vdd vss vdd vss nbias vdd vddq vss vcal_gen
 
+* tail network at rest (codes, clocks and decisions low), so the tail nodes
+* sit at the level a comparator sees with no tail
+xtail vss vss vss vss vss vss vss vss vss vss vss vss vss nbias
++ te_p te_n to_p to_n vdd vss tail_eq
+
 * even pair, both slicers at code 83, on the pad with the lane's wire and the
 * pad junctions of the five other cal_mux inputs
 xeven dq vcal vss vdd clk_even nbias
 + vdd vdd vss vss vdd vss vdd vss vdd vdd vss vss vdd vss vdd vss
-+ qp qn vdd vddq vss slicer_pair
++ te_p te_n qp qn vdd vddq vss slicer_pair
 cwdq dq vss 20f
 cdq  dq vss 25f
 cqp  qp vss 10f

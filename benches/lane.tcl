@@ -23,8 +23,9 @@ namespace eval lane {
 # Lane instance with static codes
 # ------------------------------------------------------------------------------
 
-# codes: dict with ep en op on el ec eh vc (8 bits) and dly (6 bits);
-# cal_en and rst_n are node names.
+# codes: dict with ep en op on el ec eh vc (8 bits) and dly (6 bits), and
+# optionally tail (6 bits) and pole (3 bits), 0 when absent, which is the lane
+# without its tail; cal_en and rst_n are node names.
 proc lane::instance {codes cal_en rst_n} {
     set nodes [list dq dqs_t dqs_c vtt vddq vdd vss]
     foreach name {ep en op on el ec eh vc} {
@@ -32,6 +33,10 @@ proc lane::instance {codes cal_en rst_n} {
     }
     lappend nodes $cal_en
     lappend nodes {*}[bench::code_nodes [dict get $codes dly] 6]
+    foreach {name bits} {tail 6 pole 3} {
+        set code [expr {[dict exists $codes $name] ? [dict get $codes $name] : 0}]
+        lappend nodes {*}[bench::code_nodes $code $bits]
+    }
     lappend nodes $rst_n rx_clk
     for {set i 0} {$i < 8} {incr i} { lappend nodes rx_data$i }
     for {set i 0} {$i < 12} {incr i} { lappend nodes rx_err$i }

@@ -78,13 +78,13 @@ proc noise::circuit {name others pad_dc} {
     if {"odd" in $others} {
         append text "* the drawn pair again as the odd pair\n"
         append text "xodd  pad vcal vss vdd clk_odd nbias $nodes $nodes\n"
-        append text "+ qp_odd qn_odd vdd vddq vss slicer_pair\n"
+        append text "+ to_p to_n qp_odd qn_odd vdd vddq vss slicer_pair\n"
         append text "cqpo qp_odd vss 10f\ncqno qn_odd vss 10f\n"
     }
     if {"err" in $others} {
         append text "* error slicers\n"
         append text "xerr  pad vcal vss vdd clk_even nbias $nodes $nodes $nodes\n"
-        append text "+ ql qc qh vdd vddq vss err_slicers\n"
+        append text "+ te_p te_n ql qc qh vdd vddq vss err_slicers\n"
         append text "cql ql vss 10f\ncqc qc vss 10f\ncqh qh vss 10f\n"
     }
     set deck [bench::stage_map noise_slicer [dict create CODE $nodes OTHERS $text PAD_DC $pad_dc]]

@@ -23,9 +23,14 @@ cwire_dq pad      vss    20f
 xbias nbias vddq vss bias_gen
 xvcal vcal @CODE@ nbias vdd vddq vss vcal_gen
 
+* tail network at rest (codes, clocks and decisions low), so the tail nodes
+* sit at the level a comparator sees with no tail
+xtail vss vss vss vss vss vss vss vss vss vss vss vss vss nbias
++ te_p te_n to_p to_n vdd vss tail_eq
+
 * the drawn even pair, its latch outputs as the dfe_mux loads them
 xeven pad vcal vss vdd clk_even nbias @CODE@ @CODE@
-+ qp_even qn_even vdd vddq vss slicer_pair
++ te_p te_n qp_even qn_even vdd vddq vss slicer_pair
 cqpe qp_even vss 10f
 cqne qn_even vss 10f
 

@@ -5,6 +5,7 @@
 .include header.spice
 .include cells_merged.spice
 .include dfe_mux.spice
+.include tail_eq.spice
 
 * supplies
 vvdd  vdd  0 {vdd}
@@ -17,11 +18,17 @@ iref  vddq nbias 10.5u
 xmref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=20 m=20
 cref  nbias vss 10f
 
+* tail network at rest (codes, clocks and decisions low), so the tail nodes
+* sit at the level a comparator sees with no tail; like dfe_mux, it is not
+* part of the pair and comes from its schematic
+xtail vss vss vss vss vss vss vss vss vss vss vss vss vss nbias
++ te_p te_n to_p to_n vdd vss tail_eq
+
 * both thresholds at code 83
 xpair pad vddq vss vdd clk nbias
 + vdd vdd vss vss vdd vss vdd vss
 + vdd vdd vss vss vdd vss vdd vss
-+ qp qn vdd vddq vss slicer_pair
++ te_p te_n qp qn vdd vddq vss slicer_pair
 
 * clock, 1 GHz with 50 ps edges through 50 ohm
 vclk clk_src 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)

@@ -27,12 +27,17 @@ xch_dq dq_near dq vss channel
 xterm dq vtt vss rx_term
 xbias nbias vddq vss bias_gen
 xvcal vcal vss vss vss vss vss vss vss vss nbias vdd vddq vss vcal_gen
+
+* tail network at rest (codes, clocks and decisions low), so the tail nodes
+* sit at the level a comparator sees with no tail
+xtail vss vss vss vss vss vss vss vss vss vss vss vss vss nbias
++ te_p te_n to_p to_n vdd vss tail_eq
 xeven dq vcal vss vdd vss nbias vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ qp_even qn_even vdd vddq vss slicer_pair
++ te_p te_n qp_even qn_even vdd vddq vss slicer_pair
 xodd  dq vcal vss vdd vss nbias vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ qp_odd qn_odd vdd vddq vss slicer_pair
++ to_p to_n qp_odd qn_odd vdd vddq vss slicer_pair
 xerr  dq vcal vss vdd vss nbias vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss ql qc qh vdd vddq vss err_slicers
++ vss vss vss vss vss vss vss vss te_p te_n ql qc qh vdd vddq vss err_slicers
 cwire_dq dq vss 20f
 
 .option klu

@@ -12,10 +12,15 @@ vvss  vss  0 0
 
 * bias and both thresholds at code 83
 xbias nbias vddq vss bias_gen
+
+* tail network at rest (codes, clocks and decisions low), so the tail nodes
+* sit at the level a comparator sees with no tail
+xtail vss vss vss vss vss vss vss vss vss vss vss vss vss nbias
++ te_p te_n to_p to_n vdd vss tail_eq
 xpair pad vddq vss vdd clk nbias
 + vdd vdd vss vss vdd vss vdd vss
 + vdd vdd vss vss vdd vss vdd vss
-+ qp qn vdd vddq vss slicer_pair
++ te_p te_n qp qn vdd vddq vss slicer_pair
 
 * clock, 1 GHz with 50 ps edges through 50 ohm
 vclk clk_src 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)

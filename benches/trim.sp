@@ -14,12 +14,17 @@ vvss  vss  0 0
 * bias and calibration reference at the Vref code
 xbias nbias vddq vss bias_gen
 xvcal vcal vcb0 vcb1 vcb2 vcb3 vcb4 vcb5 vcb6 vcb7 nbias vdd vddq vss vcal_gen
+
+* tail network at rest (codes, clocks and decisions low), so the tail nodes
+* sit at the level a comparator sees with no tail
+xtail vss vss vss vss vss vss vss vss vss vss vss vss vss nbias
++ te_p te_n to_p to_n vdd vss tail_eq
 @VCAL_CODE@
 
 * pair under test, codes and cal_en set by the search
 xpair pad vcal cal_en cal_en_b clk nbias
 + pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7
-+ qp qn vdd vddq vss slicer_pair
++ te_p te_n qp qn vdd vddq vss slicer_pair
 @CODE_SOURCES@
 vcal_en   cal_en   0 0
 vcal_en_b cal_en_b 0 {vdd}

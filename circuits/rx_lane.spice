@@ -16,6 +16,7 @@
 + vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7
 + cal_en
 + dly0 dly1 dly2 dly3 dly4 dly5
++ tc0 tc1 tc2 tc3 tc4 tc5 pc0 pc1 pc2
 + rst_n
 + rx_clk
 + rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7
@@ -43,18 +44,22 @@ xclkgen dqs_dly clk_even clk_odd vdd vss clk_gen
 xeven dq vcal cal_en cal_en_b clk_even nbias
 + ep0 ep1 ep2 ep3 ep4 ep5 ep6 ep7
 + en0 en1 en2 en3 en4 en5 en6 en7
-+ qp_even qn_even vdd vddq vss slicer_pair
++ te_p te_n qp_even qn_even vdd vddq vss slicer_pair
 xodd dq vcal cal_en cal_en_b clk_odd nbias
 + op0 op1 op2 op3 op4 op5 op6 op7
 + on0 on1 on2 on3 on4 on5 on6 on7
-+ qp_odd qn_odd vdd vddq vss slicer_pair
++ to_p to_n qp_odd qn_odd vdd vddq vss slicer_pair
 
 * even error slicers
 xerr dq vcal cal_en cal_en_b clk_even nbias
 + el0 el1 el2 el3 el4 el5 el6 el7
 + ec0 ec1 ec2 ec3 ec4 ec5 ec6 ec7
 + eh0 eh1 eh2 eh3 eh4 eh5 eh6 eh7
-+ err_low err_centre err_high vdd vddq vss err_slicers
++ te_p te_n err_low err_centre err_high vdd vddq vss err_slicers
+
+* tail equaliser, even tail nodes on five comparators and odd ones on two
+xtail dec_even dec_odd clk_even clk_odd tc0 tc1 tc2 tc3 tc4 tc5 pc0 pc1 pc2 nbias
++ te_p te_n to_p to_n vdd vss tail_eq
 
 * back end
 xback qp_even qn_even qp_odd qn_odd err_low err_centre err_high clk_even clk_odd rst_n
