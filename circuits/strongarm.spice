@@ -24,8 +24,8 @@ xap xp auxp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 xan xn auxn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * The switches set the weight: xp and xn stay low, so the pair works near
 * triode and its gain follows the switch. Low-Vt 6 um gives g_t near 0.8 at
-* tt with five comparators on the node, 4 um about 0.45 and 8 um about 1.2;
-* regular-Vt switches need 8 um and more clock load for 0.6.
+* tt with five comparators on the node and 4 um about 0.47; regular-Vt
+* switches gave 0.58 at 8 um, with more clock load.
 xcp dp clk xp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcn dn clk xn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

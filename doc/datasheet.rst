@@ -148,6 +148,11 @@ clock divider, which rst_n clears.
      - 6
      - clk (static)
      - strobe delay code
+   * - tc[5:0], pc[2:0]
+     - in
+     - 6, 3
+     - clk (static)
+     - tail_eq's amplitude and pole codes; tc at 0 leaves the comparators without tail
    * - rst_n
      - in
      - 1
@@ -535,7 +540,8 @@ pair's extraction.
        threshold side gives both comparator inputs the same source impedance
    * - slicer_pair (drawn), err_slicers
      - NMOS-input StrongARM with an SR latch behind two inverters, one thr_dac and two cal_mux
-       a slicer
+       a slicer; a tail pair in each comparator takes its half's buffered tail nodes (schematic
+       only, the drawn pair is not redrawn yet, doc/tail.rst section 4)
    * - dfe_mux
      - static 2:1 mux into a latch transparent while its clock is high; the three error muxes
        have their select tied to dp, so each error bit takes the same latch as the even data
@@ -556,7 +562,7 @@ pair's extraction.
      - 6-bit unit-current DAC steered into one differential RC by the latched decisions, each
        half's decision through branch switches clocked by skewed copies of the other half's
        clock; pole_code picks a tap of a poly chain through a PMOS tree; an NMOS source-follower
-       pair a half. Its summing into the thresholds is not built (doc/failures/tail-threshold-summing.rst)
+       pair a half, whose outputs drive the tail pairs of that half's comparators (doc/tail.rst)
 
 The delay line's loads carry no charge from one edge to the next, so its delay does not depend
 on the strobe's history. Its delay bench runs on commit cb184e3 (schematic) gave the following,

@@ -95,7 +95,7 @@ table (schematic, mV, fitted at tail code 32).
      - 0.933
      - 0.902
 
-tail_eq stops at its buffered nodes. No comparator takes the tail yet (section 3).
+tail_eq's buffered nodes drive a tail pair inside each comparator (section 4).
 
 2. Tail bench
 =============
@@ -475,5 +475,153 @@ Charge-mode summing (placement 4) stays the fallback. Its open points are these.
 - tail_code and pole_code become capacitor arrays on every comparator, and the RC and followers
   of tail_eq go.
 
-Until the summing is built, slicer_pair, err_slicers and rx_lane are unchanged, the kick row has
-no figure, and tail_vmargin stands in signoff/pending.
+Section 4 describes the pair as built on the schematic. tail_vmargin stands in signoff/pending
+until the lane runs with the tail.
+
+4. Tail pair in the comparators
+===============================
+
+4.1 Circuit
+-----------
+
+Each strongarm_core holds a tail pair beside its input pair. Its gates (ports auxp and auxn) take
+the half's buffered tail nodes, te_p and te_n for the five even comparators and to_p and to_n for
+the odd pair, and rx_lane now holds tail_eq with tail_code and pole_code as the ports tc and pc.
+tail_eq drives te_p above te_n after ones, and the post-cursors of ones raise the pad, so the
+comparator must subtract the tail. The device on auxp therefore pulls dp, beside inn, and the one
+on auxn pulls dn, so a positive tail-node differential acts as a negative input differential.
+With g_t defined as −d(flip input)/d(tail-node differential), the measured g_t is negative. The
+model's y − A·x(n) takes A = tail_code·LSB_t·|g_t|, and the probe's sum of DR-55 adds g_t times
+the tail-node differential with its sign.
+
+Each side of the pair is a device from vss under a switch clocked with the comparator, rather
+than a differential pair on a shared tail. In precharge the switch is off and the device's drain
+rests at vss, so neither the rise of dn and dp nor a swinging source node reaches the gates. With
+the pair's sources on the comparator's own tail instead, the weight deck of section 4.2 read 14
+to 17 mV of precharge residue on te at tt, against the 2 mV allowed. The sizes are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - Device
+     - Size
+     - Reason
+   * - xap, xan (tail pair)
+     - NMOS 8 / 0.15 um
+     - g_t of 0.6 to 1.2 with the switches below; the weight follows the switch more than the pair
+   * - xcp, xcn (switches)
+     - low-Vt NMOS 6 / 0.15 um, gate clk
+     - the pair's drains stay low, so it works near triode and the switch sets the weight: 4 um
+       gave about 0.47 at tt, and regular-Vt switches of 8 um about 0.58
+   * - xtail
+     - NMOS 12 / 0.15 um (was 10)
+     - recovers clock to output with the pair's load on dn and dp
+   * - xln, xlp
+     - low-Vt NMOS 7 / 0.15 um (was 5)
+     - as xtail
+
+The switch widths, the shared-tail residue and the extraction figures of section 4.3 come from
+design runs on copies of the tail and slicer benches' decks with devices changed, which are not
+kept in the project.
+
+4.2 Weight
+----------
+
+The tail bench measures g_t with benches/tail_weight.sp. The deck holds the five even comparators
+on one tail_eq: the even pair at code 83 and the error slicers about the one level (code 23, the
+low and high slicers 8 codes either side) or about the zero level (code 143), with the pad behind
+the driver's 40 ohm and rx_term and clk_gen's clocks. tail_eq's decisions and clocks are held, and
+tail code 3 at pole code 7 (either decision) or code 0 sets the tail-node differential at 16 to
+19 mV either way or within 0.8 mV of zero. Clocked, the network's branch switches put 4 to 5 mV of their own on the node
+around each edge, whose sign follows the held decision, and the comparator did not weigh that part
+as the aperture reading did. For each slicer and setting the pad is bisected in nine steps over
+±40 mV about the slicer's threshold, each step a transient whose decision at the second clk_even
+edge halves the interval. The kicked input (input less threshold behind the cal muxes) and the
+tail-node differential are read at the slicer's aperture after the clock crossing (23.4 / 33.3 /
+17.7 ps, the drawn pair's), and coeffshift.tail_weight fits the flip input against the tail. The
+data slicer's spread is its g_t over the mean of the error slicer's at the one and zero levels,
+less one. The tail bench on commit 8a437a4 (schematic) gave the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - g_t, data slicer, code 83
+     - −0.820
+     - −0.737
+     - −0.609
+   * - g_t, error slicer at the one level
+     - −0.926
+     - −1.152
+     - −0.612
+   * - g_t, error slicer at the zero level
+     - −0.862
+     - −0.974
+     - −0.676
+   * - spread of the data slicer against the error mean, % (within ±10)
+     - −8.3
+     - −30.7
+     - −5.4
+   * - largest distance of a flip point from the fitted line, mV
+     - 0.64
+     - 0.41
+     - 0.26
+   * - kick on te at the aperture, differential, mV (at most 2)
+     - 1.93
+     - 1.84
+     - 1.33
+
+The kick is read on a tail network at rest (code 0, clocks held) with all five even comparators
+clocked and deciding alike, the pad switching between VDDQ and a zero level over ten clock
+cycles. The amplitude that a comparator sees is |g_t| times the tail node's. With the tail
+bench's node figures of the same runs, the least top amplitude is 32.5 / 18.9 / 28.1 mV at tt /
+ss_hot / ff_cold (the data slicer each time) and the largest step 0.60 / 0.63 / 0.66 mV.
+
+4.3 Clock to output and energy
+------------------------------
+
+The slicer bench on commit 8a437a4 (schematic) gives a clock to output of 181.6 ps at ss_hot
+against 190.3 ps for main's schematic. The schematic slicer_pair carries no wiring, and the bench
+refuses the drawn pair's netlist, which lacks auxp and auxn. A design run that added the pair, its
+estimated wiring and the new widths to the drawn pair's extraction gave 253.9 ps at ss_hot: the
+pair moves the pad-referred flip point from −2.8 to −7.6 mV through the drawing's unequal
+couplings from dn and dp to the two inputs (0.56 and 0.12 fF against 0.17 and 0.72 fF), which
+eats the 10 mV overdrive. With those four couplings made equal the same run gave 235.0 ps. Without
+the wider tail and cross-coupled devices it gave 282.1 ps, and 249.6 ps with equal couplings.
+
+The pair's share of the comparators' energy is the tail bench's kick run less the same run with
+the pair's devices removed, scaled to seven comparators: 0.346 pJ/bit at tt on commit 8a437a4
+(schematic). It includes the switches' gate charge through clk_gen. With tail_eq's 0.099 pJ/bit
+the tail takes 0.44 pJ/bit. The aperture bench at tt on commit cd66fb9 (schematic) gave an even
+aperture of 7.8 ps and a kick offset of −4.0 mV, and two trim samples at tt a residual of at most
+2.5 mV.
+
+4.4 Open points
+---------------
+
+- The data slicer's g_t is 31 % below the error slicers' mean at ss_hot. Part of it is the
+  schematic: with the drawn pair's extraction and the pair added, the data slicer's g_t became
+  −0.83 at ss_hot and −0.86 at tt, which leaves about −22 % at ss_hot.
+- The amplitude at the comparator stops at 18.9 mV at ss_hot and 28.1 mV at ff_cold with the
+  6-bit tail_eq, against 30. The logic's tail_code already has seven bits; a seventh bit in
+  tail_eq doubles the top and keeps the step.
+- The pair's 0.346 pJ/bit alone exceeds the tail's 0.3 pJ/bit. A larger swing on the tail node
+  with a smaller pair would cut it, and the kick and the switches' clock load with it.
+- g_t falls as comparators are added to a node: with 8 um regular-Vt switches the data slicer gave
+  −0.79 with the pair alone on te and −0.58 with all five. The odd comparators, two on to_p and
+  to_n, are not measured.
+- The pair adds 14 um of gate to each comparator's clock (the switches and the wider tail),
+  98 um over seven comparators. clk_gen's edge and energy rows are not rerun.
+- The drawn pair is not redrawn. Until it is, every bench that simulates slicer_pair runs only
+  with --schematic, and slicer_pair.toml's LVS and pair bench fail. The redraw must keep the
+  couplings from dn and dp to the two inputs equal.
+- g_t is measured over ±18 mV of tail-node differential; the full scale of 261 to 321 mV at the
+  comparator is not checked for compression.
+- Clocked at tail code 0, tail_eq's branch switches leave 4 to 5 mV on the tail node at the
+  aperture with the sign of the decision, about 3 to 4 mV at the comparator.
