@@ -533,16 +533,18 @@ The tail bench measures g_t with benches/tail_weight.sp. The deck holds the five
 on one tail_eq: the even pair at code 83 and the error slicers about the one level (code 23, the
 low and high slicers 8 codes either side) or about the zero level (code 143), with the pad behind
 the driver's 40 ohm and rx_term and clk_gen's clocks. tail_eq's decisions and clocks are held, and
-tail code 3 at pole code 7 (either decision) or code 0 sets the tail-node differential at 16 to
-19 mV either way or within 0.8 mV of zero. Clocked, the network's branch switches put 4 to 5 mV of their own on the node
-around each edge, whose sign follows the held decision, and the comparator did not weigh that part
-as the aperture reading did. For each slicer and setting the pad is bisected in nine steps over
-±40 mV about the slicer's threshold, each step a transient whose decision at the second clk_even
-edge halves the interval. The kicked input (input less threshold behind the cal muxes) and the
-tail-node differential are read at the slicer's aperture after the clock crossing (23.4 / 33.3 /
-17.7 ps, the drawn pair's), and coeffshift.tail_weight fits the flip input against the tail. The
-data slicer's spread is its g_t over the mean of the error slicer's at the one and zero levels,
-less one. The tail bench on commit 8a437a4 (schematic) gave the following.
+tail code 3 at pole code 7 (either decision) or code 0 sets the tail-node differential at 16 to 19
+mV either way or within 0.8 mV of zero. Clocked, the network's branch switches put 4 to 5 mV of
+their own on the node around each edge, with the sign of the held decision, and the flip points
+then left one line (slopes of 0.61 and 0.95 below and above code 0 for the error slicer at the one
+level at tt, in a design run), so the comparator does not weigh that part as the aperture reading
+does. For each slicer and setting the pad is bisected in nine steps over ±40 mV about the slicer's
+threshold, each step a transient whose decision at the second clk_even edge halves the interval.
+The kicked input (input less threshold behind the cal muxes) and the tail-node differential are
+read at the slicer's aperture after the clock crossing (23.4 / 33.3 / 17.7 ps, the drawn pair's),
+and coeffshift.tail_weight fits the flip input against the tail. The data slicer's spread is its
+g_t over the mean of the error slicer's at the one and zero levels, less one. The tail bench on
+commit 8a437a4 (schematic) gave the following.
 
 .. list-table::
    :header-rows: 1
@@ -623,5 +625,7 @@ aperture of 7.8 ps and a kick offset of −4.0 mV, and two trim samples at tt a 
   couplings from dn and dp to the two inputs equal.
 - g_t is measured over ±18 mV of tail-node differential; the full scale of 261 to 321 mV at the
   comparator is not checked for compression.
+- g_t is read at the drawn pair's apertures, while the aperture bench gives 7.8 ps at tt for the
+  schematic with the pair.
 - Clocked at tail code 0, tail_eq's branch switches leave 4 to 5 mV on the tail node at the
   aperture with the sign of the decision, about 3 to 4 mV at the comparator.
