@@ -24,6 +24,9 @@ xvcal vcal vdd vdd vss vss vdd vss vdd vss nbias vdd vddq vss vcal_gen
 * sit at the level a comparator sees with no tail
 xtail vss vss vss vss vss vss vss vss vss vss vss vss vss nbias
 + te_p te_n to_p to_n vdd vss tail_eq
+* At code 0 the network's steering nodes carry no current, and without a
+* guess this deck's operating point fell back to a transient one.
+.nodeset v(xtail.sum)=0 v(xtail.units)=0 v(xtail.xen)=0 v(xtail.xep)=0 v(xtail.xon)=0 v(xtail.xop)=0
 
 * slicer clocks from clk_gen, with the lane's clock wires and odd dummy
 xclk  clk_in clk_even clk_odd vdd vss clk_gen
