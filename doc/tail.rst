@@ -627,5 +627,13 @@ aperture of 7.8 ps and a kick offset of −4.0 mV, and two trim samples at tt a 
   comparator is not checked for compression.
 - g_t is read at the drawn pair's apertures, while the aperture bench gives 7.8 ps at tt for the
   schematic with the pair.
+- The pair moves a comparator's pad-referred flip point by about −7 mV in a one-slicer design run,
+  and differently for the error slicers, which carry wire estimates, than for the schematic pair,
+  which carries none. The backend bench applies the even pair's trip point to the error slicers
+  with 10 mV of overdrive, so at tt on commit f4d534f (schematic) one stream never changes and the
+  bench stops, where main passes it. Calibration trims such offsets; the bench must find each
+  slicer's own trip point, or the pair's pull on dn and dp at the clock edge must be made smaller.
+- The lane bench stops on the drawn pair's node name it reads, so the lane has no figure with the
+  pair. Its transient at tt, tail code 0, ran on the schematic in 353 CPU-s for 192 bits.
 - Clocked at tail code 0, tail_eq's branch switches leave 4 to 5 mV on the tail node at the
   aperture with the sign of the decision, about 3 to 4 mV at the comparator.
