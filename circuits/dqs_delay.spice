@@ -9,8 +9,9 @@
 * one edge to the next. Bit 0 has two unit cells (0.7 x 0.2 um capacitor),
 * bits 1 to 5 have 2^k double cells (1.4 x 0.2 um), which share one gate
 * between two units and so halve the gates' junction load. Every bit sits on
-* stage pairs of both polarities, so a code moves rising and falling edges
-* alike and the duty cycle holds at any code. Bit 5 loads stages 1-2, 5-6, 9-10
+* stage pairs of both polarities, so a code loads rising and falling edges
+* alike. Codes 0 and 63 keep the duty cycle, but mid-range codes shorten
+* clk_even's high time, most near code 32. Bit 5 loads stages 1-2, 5-6, 9-10
 * and 13-14, the lower bits the pairs in between, four cells a node.
 *
 * The line must settle between strobe edges. From a parked strobe the first
@@ -225,8 +226,8 @@ xc16_0   vss    k16_0 vss    vss  sky130_fd_pr__nfet_01v8 w=0.7  l=0.2  ad=0.203
 cw16     n16    vss   1.6f
 
 * output buffer, sized as a stage
-* Its sensitivity to the n16 edge then matches that of the stages, so the line
-* keeps the duty cycle at any code.
+* Its sensitivity to the n16 edge then matches that of the stages, so codes 0
+* and 63 keep the duty cycle.
 xop      out    n16   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58 ps=5.58
 xon      out    n16   vss    vss  sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319  as=0.319  pd=2.78 ps=2.78
 cwo      out    vss   3f

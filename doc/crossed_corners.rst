@@ -349,7 +349,7 @@ with the settled delay.
    * - Corner
      - Range, ps
      - Steps, ps
-     - clk_even duty error, ps
+     - clk_even duty error, worse of codes 0 and 63, ps
      - First edges from a parked strobe, ps
    * - ss_cold
      - 803.4
@@ -400,6 +400,7 @@ The shortest range at a crossing is now 550.0 ps at ff_rc_high, and fs_cold rose
 
 With the first delay line the clk_even duty error that the delay bench prints was −14.8 ps at
 ss_cold and −11.8 ps at sf_cold, against the 10 ps that the timing budget allows at ss_hot. With
-the full-swing loads it is −9.44 and −5.57 ps there and within 10 ps at every crossing, with
-−9.44 ps at ss_cold left as the smallest room. The first edge after a parked strobe at code 63 is
+the full-swing loads it is −9.44 and −5.57 ps there and within 10 ps at codes 0 and 63 at every
+crossing, with −9.44 ps at ss_cold left as the smallest room. The bench reads codes 0 and 63
+only. Mid-range codes shorten clk_even's high time beyond 10 ps, most near code 32. The first edge after a parked strobe at code 63 is
 12.45 ps late at ss_cold, where the project's row at the locked corners allows 2 ps.

@@ -599,6 +599,9 @@ with the first ten edges after a parked strobe at code 63 compared with the sett
      - 0.652, 1.385
      - 0.741, 1.607
 
+Between the end codes the duty error grows past the timing budget's 10 ps at every corner, most
+near code 32.
+
 Only the first edge after a parked strobe is late, because every loaded node then starts exactly
 at its rail, where later edges find it a few mV short (doc/failures/delay-parked-start.rst).
 
@@ -1202,8 +1205,9 @@ release it holds the following.
   schematic); ff_cold meets it, and no edge is lost at any corner
   (doc/failures/delay-parked-start.rst).
 - The crossed corners outside CI were not rerun with the drawn pair. Their delay bench was rerun
-  with the full-swing delay line, and the clk_even duty error is now within its 10 ps at every
-  crossing (−9.44 ps at ss, −40 °C, 1.71 V, doc/crossed_corners.rst).
+  with the full-swing delay line, and the clk_even duty error is now within its 10 ps at codes 0
+  and 63 at every crossing (−9.44 ps at ss, −40 °C, 1.71 V, doc/crossed_corners.rst), and beyond
+  it at mid-range codes, which no bench reads.
 
 The pair's clock to output at ss_hot is 241.6 ps against 250 (pair bench) and the slicer bench's
 245.7 ps against its 250, so little margin is left at the slow corner.

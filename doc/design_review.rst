@@ -301,7 +301,7 @@ Two more findings came from building and measuring the blocks, not from a review
      - Longer load capacitors in dqs_delay (541.3 ps at fs_cold, 719.2 ps at ff_cold). The duty
        error at the cold crossings has no fix yet.
      - make crossed (signoff/crossed/crossed.toml), doc/crossed_corners.rst
-     - range built; duty error open, listed in signoff/pending
+     - range built; duty error open at mid-range codes, listed in signoff/pending
 
 5. Review of the signed-off lane
 ================================

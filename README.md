@@ -135,8 +135,8 @@ equaliser (tail_vmargin, 90 mV), whose summing inside the comparators is not bui
 network's kernel error, the first strobe edge through dqs_delay after a
 parked strobe (strobe_start_drift, 5.25 and 6.88 ps at tt and ss_hot against 2), and the strobe
 path and energy items of architecture section 12 that are not built yet. The clk_even duty error is
-within its 10 ps at every crossed corner outside CI since the delay line's full-swing loads
-(doc/crossed_corners.rst). signoff's report labels a row "schematic"
+within its 10 ps at codes 0 and 63 at every crossed corner outside CI, and beyond it at mid-range
+codes (doc/crossed_corners.rst). signoff's report labels a row "schematic"
 whenever its bench simulates any cell from its schematic, so the lane's rows read "schematic"
 although both slicer pairs are extracted. report.json names the extracted cell. Faults planted in
 CI, in signoff/coeffshift.toml: a swapped DAC MSB (h1_monotonic), DAC bits 2 and 3 swapped
