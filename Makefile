@@ -16,7 +16,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 # follows OMP_NUM_THREADS, which signoff sets to 1 for its benches.
 CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-.PHONY: all setup flow-home test build channel synth flow gds layout layout-png unit signoff lane aperture pattern pending reference trim-timing crossed energy plots plot-runs clean
+.PHONY: all setup flow-home test build channel synth flow gds layout layout-png unit signoff lane aperture pattern pending reference trim-timing crossed powerup energy plots plot-runs clean
 
 all: build
 
@@ -197,6 +197,12 @@ CROSSED_BENCHES := channel dac delay slicer cal trim backend
 
 crossed: build
 	signoff sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) -j 2 --out build/crossed
+
+# DAC thresholds after the supplies ramp from 0 V in 10 ns and in 100 us, at
+# the locked corners and two crossings (signoff/powerup/powerup.toml, not run
+# in CI). The datasheet's wait before rst_n is released rests on it.
+powerup: build
+	signoff sim signoff/powerup/powerup.toml powerup -j 2 --out build/powerup
 
 # Receive energy of every block at the typical corner, from one lane run with
 # a supply feed for each block (signoff/energy/energy.toml, not run in CI).

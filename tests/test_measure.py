@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from coeffshift.measure import (MeasurementError, comparator_margin,  # noqa: E402
                                 compare_bits, cross_move, energy_per_bit,
-                                inner_vertical_margin, kick,
+                                inner_vertical_margin, kick, power_up,
                                 read_bits, read_wrdata, rising_edges, sample_at, settling,
                                 swap_pairs)
 from coeffshift.prbs import prbs7  # noqa: E402
@@ -501,3 +501,81 @@ def test_cross_command(tmp_path):
     assert run("cross", "--data", tmp_path / "cross.dat", *one).returncode == 1
     steps = [*arguments[:2], "--steps", "20e-9,later", *arguments[4:]]
     assert run("cross", "--data", tmp_path / "cross.dat", *steps).returncode == 1
+
+
+# ------------------------------------------------------------------------------
+# Settling after power-up
+# ------------------------------------------------------------------------------
+
+UP_LSB = 3e-3
+UP_READY = 10e-9
+UP_LEVEL = 0.25
+
+
+def power_up_wave(start, tau, delay=0.0, stop=40e-6):
+    """Level that holds at start until delay after the supplies arrive, then decays to UP_LEVEL."""
+    t = np.arange(0.0, stop, 10e-9)
+    after = np.clip(t - UP_READY - delay, 0.0, None)
+    return t, UP_LEVEL + (start - UP_LEVEL) * np.exp(-after / tau)
+
+
+@pytest.mark.parametrize("start", [0.0, 0.5])
+def test_power_up_of_a_known_exponential_from_either_side(start):
+    t, v = power_up_wave(start, 1e-6, delay=4e-6)
+    result = power_up(t, v, UP_READY, 2e-6, UP_LSB)
+    assert result.settle == pytest.approx(4e-6 + 1e-6 * np.log(0.25 / UP_LSB), rel=0.01)
+    assert result.error_at == pytest.approx((start - UP_LEVEL) / UP_LSB, rel=0.01)
+
+
+def test_power_up_tells_a_time_constant_twice_as_long():
+    t, v = power_up_wave(0.0, 2e-6)
+    result = power_up(t, v, UP_READY, 2e-6, UP_LSB)
+    assert result.settle == pytest.approx(2e-6 * np.log(0.25 / UP_LSB), rel=0.01)
+    assert result.error_at == pytest.approx(-0.25 / UP_LSB * np.exp(-1.0), rel=0.01)
+
+
+def test_power_up_is_negative_for_a_level_in_the_band_before_the_supplies_arrive():
+    t, v = power_up_wave(0.0, 1e-6, stop=120e-6)
+    late = 100e-6
+    result = power_up(t, v, late, 2e-6, UP_LSB)
+    assert result.settle == pytest.approx(1e-6 * np.log(0.25 / UP_LSB) + UP_READY - late, rel=0.01)
+    assert abs(result.error_at) < 1e-6
+
+
+@pytest.mark.parametrize("order", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_power_up_command_takes_the_slowest_level_in_either_order(tmp_path, order):
+    t, first = power_up_wave(0.0, order[0])
+    _, second = power_up_wave(0.5, order[1])
+    write_wrdata(tmp_path / "up.dat", t, first, second)
+    process = run("powerup", "--data", tmp_path / "up.dat", "--names", "first,second",
+                  "--ready", UP_READY, "--at", 2e-6, "--lsb", UP_LSB)
+    assert process.returncode == 0, process.stderr
+    values = dict(line.split(" = ") for line in process.stdout.splitlines())
+    slowest = 3e-6 * np.log(0.25 / UP_LSB)
+    assert float(values["powerup_settle_s"]) == pytest.approx(slowest, rel=0.01)
+    assert float(values["powerup_error_lsb"]) == pytest.approx(
+        0.25 / UP_LSB * np.exp(-2.0 / 3.0), rel=0.01)
+    assert float(values["powerup_first_settle_s"]) == pytest.approx(
+        order[0] * np.log(0.25 / UP_LSB), rel=0.01)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t, v: (t, v[:-1]), "one length"),
+    (lambda t, v: (t, np.where(t > 1e-6, np.nan, v)), "finite"),
+    (lambda t, v: (t[t < 1e-6], v[t < 1e-6]), "cover"),
+    (lambda t, v: (t, v + UP_LSB * (t > 39e-6)), "end of the record"),
+])
+def test_power_up_refuses_a_garbled_or_unsettled_wave(change, message):
+    t, v = change(*power_up_wave(0.0, 1e-6))
+    with pytest.raises(MeasurementError, match=message):
+        power_up(t, v, UP_READY, 2e-6, UP_LSB)
+
+
+def test_power_up_command_fails_on_a_missing_or_garbled_file(tmp_path):
+    arguments = ["--names", "first", "--ready", UP_READY, "--at", 2e-6, "--lsb", UP_LSB]
+    assert run("powerup", "--data", tmp_path / "absent.dat", *arguments).returncode == 1
+    (tmp_path / "garbled.dat").write_text("0 0.25\n1e-8 oops\n")
+    assert run("powerup", "--data", tmp_path / "garbled.dat", *arguments).returncode == 1
+    t, v = power_up_wave(0.0, 1e-6)
+    write_wrdata(tmp_path / "two.dat", t, v, v)
+    assert run("powerup", "--data", tmp_path / "two.dat", *arguments).returncode == 1

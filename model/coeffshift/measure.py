@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------------------
 # measure.py : extractors shared by the model and the benches
 # ------------------------------------------------------------------------------
-"""Bit comparison, inner vertical margin, kick, energy per bit, settling, DAC coupling and
-wrdata reading.
+"""Bit comparison, inner vertical margin, kick, energy per bit, settling, settling from
+power-up, DAC coupling and wrdata reading.
 
 Every extractor fails with MeasurementError rather than return a figure it
 cannot stand behind: too few bits, no clear alignment, a sign that makes the
@@ -251,6 +251,58 @@ def largest(values):
 
 
 # ------------------------------------------------------------------------------
+# Settling after power-up
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class PowerUp:
+    """Settle time into 1 LSB, from the supplies' arrival, and the error at an instant."""
+
+    settle: float
+    error_at: float
+
+
+def power_up(t, v, ready, instant, lsb):
+    """Settling of a level that starts from unpowered supplies.
+
+    `ready` is the instant the supplies reach their range. The final level
+    is the mean of the record's last SETTLED_SHARE after `ready`, which must
+    hold within SETTLED_LSB. The settle time is the last exit from one LSB of
+    the final level, interpolated and counted from `ready`, so it is negative
+    for a level already in the band when the supplies arrive. The error is
+    the distance from the final level `instant` after `ready`, in LSB.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("power_up needs finite t and v of one length")
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time is not increasing")
+    if not lsb > 0:
+        raise MeasurementError("the LSB must be positive")
+    if not (t[0] <= ready < t[-1]) or not (0 <= instant and ready + instant <= t[-1]):
+        raise MeasurementError("the waveform does not cover the supplies' arrival and the instant")
+    last = t >= t[-1] - SETTLED_SHARE * (t[-1] - ready)
+    if np.count_nonzero(last) < 4:
+        raise MeasurementError("too few samples at the end of the record")
+    if np.ptp(v[last]) > SETTLED_LSB * lsb:
+        raise MeasurementError(f"{np.ptp(v[last]) / lsb:.2f} LSB of movement at the end "
+                               "of the record")
+    final = float(np.mean(v[last]))
+
+    error = np.abs(v - final) / lsb
+    outside = np.nonzero(error > 1.0)[0]
+    if not outside.size:
+        settle = t[0]
+    else:
+        index = outside[-1]
+        high, low = error[index], error[index + 1]
+        settle = t[index] + (high - 1.0) / (high - low) * (t[index + 1] - t[index])
+    at = float(np.interp(ready + instant, t, v) - final) / lsb
+    return PowerUp(float(settle - ready), at)
+
+
+# ------------------------------------------------------------------------------
 # Bit comparison against PRBS7
 # ------------------------------------------------------------------------------
 
@@ -494,6 +546,15 @@ def main(argv=None):
     cross.add_argument("--delay", type=float, required=True, help="time after a step, s")
     cross.add_argument("--lsb", type=float, required=True, help="DAC LSB, V")
 
+    powerup = commands.add_parser("powerup", help="levels settling after the supplies ramp up")
+    powerup.add_argument("--data", required=True, help="wrdata of the levels")
+    powerup.add_argument("--names", required=True, help="comma-separated name of each vector")
+    powerup.add_argument("--ready", type=float, required=True,
+                         help="instant the supplies reach their range, s")
+    powerup.add_argument("--at", type=float, required=True,
+                         help="time after --ready at which the error is read, s")
+    powerup.add_argument("--lsb", type=float, required=True, help="DAC LSB, V")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "settle":
@@ -520,6 +581,17 @@ def main(argv=None):
                 print(f"cross_{name}_lsb = {abs(moves[name][0]):.4f}")
                 print(f"cross_{name}_peak_lsb = {abs(moves[name][1]):.4f}")
             print(f"cross_lsb = {max(abs(move[0]) for move in moves.values()):.4f}")
+        elif args.command == "powerup":
+            names = [name for name in args.names.split(",") if name]
+            t, values = read_wrdata(args.data, vectors=len(names))
+            levels = {name: power_up(t, v, args.ready, args.at, args.lsb)
+                      for name, v in zip(names, values)}
+            for name, level in levels.items():
+                print(f"powerup_{name}_settle_s = {level.settle:.6e}")
+                print(f"powerup_{name}_error_lsb = {level.error_at:.4f}")
+            print(f"powerup_settle_s = {max(level.settle for level in levels.values()):.6e}")
+            worst = max(abs(level.error_at) for level in levels.values())
+            print(f"powerup_error_lsb = {worst:.4f}")
         elif args.command == "bits":
             result = compare_bits(read_bits(args.received), read_bits(args.sent), args.min_bits)
             print(f"bit_errors = {result.errors}")
