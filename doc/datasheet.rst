@@ -26,6 +26,14 @@ drives every code of the analog top.
 2. Operation
 ============
 
+After power-up, rst_n must stay low until 20 µs after vdd and vddq are within their range. The
+bias amplifier slews the DAC units' nbias load from 0 V, and a trim searched before the
+thresholds have settled is searched against a DAC whose LSB is still short. After a 10 ns supply
+ramp the thresholds come within 1 LSB of their final values at most 17.5 µs after the ramp, and
+after a 100 µs ramp at most 1.3 µs after it (power-up bench on 1651027 at tt, ss_hot, ff_cold,
+ss at 1.71 V and −40 °C, and ff at 1.89 V and 125 °C, slowest at ss and −40 °C, slicer pair
+extracted and the rest schematic).
+
 Training starts by itself when rst_n is released and again at every write of CONTROL bit 0. The
 settings that shape a training (presets, steps, word counts, scan and settle lengths, time-outs,
 BLOCK and DROP) are taken at that start, so a write during training takes effect at the next
@@ -196,7 +204,8 @@ reset values are those held while rst_n is low (Icarus, rtl/ at this release).
      - 1
      - async
      -
-     - reset, asserted asynchronously, released through a two-flop synchroniser in each domain
+     - reset, asserted asynchronously, released through a two-flop synchroniser in each domain,
+       and held low until 20 µs after the supplies are in range (section 2)
    * - rx_clk
      - in
      - 1

@@ -269,7 +269,7 @@ That change has not been reviewed again. Every offset case of the rtl bench runs
 4. Findings of the block work
 =============================
 
-Two more findings came from building and measuring the blocks, not from a review.
+Three more findings came from building and measuring the blocks, not from a review.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +302,13 @@ Two more findings came from building and measuring the blocks, not from a review
        error at the cold crossings has no fix yet.
      - make crossed (signoff/crossed/crossed.toml), doc/crossed_corners.rst
      - range built; duty error open at mid-range codes, listed in signoff/pending
+   * - DR-71
+     - A 10 ns supply ramp leaves the DAC thresholds outside 1 LSB for 17.5 µs (ss, 1.71 V,
+       −40 °C), and no wait before the release of rst_n was stated.
+     - medium
+     - rst_n held low 20 µs after the supplies.
+     - make powerup
+     - documented
 
 5. Review of the signed-off lane
 ================================
