@@ -100,6 +100,19 @@ def sample_at(t, v, instants):
 # Settling after a step
 # ------------------------------------------------------------------------------
 
+def level_wave(t, v, lsb, what):
+    """t and v as float arrays, refused unless finite, of one length, in time order, with an LSB."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError(f"{what} needs finite t and v of one length")
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time is not increasing")
+    if not lsb > 0:
+        raise MeasurementError("the LSB must be positive")
+    return t, v
+
+
 # Part of the step over which the time constant is fitted
 FIT_FROM = 0.5
 FIT_TO = 0.05
@@ -128,14 +141,7 @@ def settling(t, v, start, stop, initial, final, lsb):
     time is the last exit from half an LSB of `final`, and the waveform must
     be within a quarter LSB of `final` by `stop`.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasurementError("settling needs finite t and v of one length")
-    if np.any(np.diff(t) < 0):
-        raise MeasurementError("time is not increasing")
-    if not lsb > 0:
-        raise MeasurementError("the LSB must be positive")
+    t, v = level_wave(t, v, lsb, "settling")
     size = initial - final
     if abs(size) < 10 * lsb:
         raise MeasurementError(f"a step of {abs(size) / lsb:.1f} LSB is too small to fit")
@@ -210,14 +216,7 @@ def cross_move(t, v, steps, stop, delay, lsb):
     level, from `delay` after the step to the window's end. Returns
     (worst, peak) in LSB with their signs, peak counting from the step itself.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasurementError("cross_move needs finite t and v of one length")
-    if np.any(np.diff(t) < 0):
-        raise MeasurementError("time is not increasing")
-    if not lsb > 0:
-        raise MeasurementError("the LSB must be positive")
+    t, v = level_wave(t, v, lsb, "cross_move")
     if not delay >= 0:
         raise MeasurementError("the delay must not be negative")
     steps = sorted(float(step) for step in steps)
@@ -272,14 +271,7 @@ def power_up(t, v, ready, instant, lsb):
     for a level already in the band when the supplies arrive. The error is
     the distance from the final level `instant` after `ready`, in LSB.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasurementError("power_up needs finite t and v of one length")
-    if np.any(np.diff(t) < 0):
-        raise MeasurementError("time is not increasing")
-    if not lsb > 0:
-        raise MeasurementError("the LSB must be positive")
+    t, v = level_wave(t, v, lsb, "power_up")
     if not (t[0] <= ready < t[-1]) or not (0 <= instant and ready + instant <= t[-1]):
         raise MeasurementError("the waveform does not cover the supplies' arrival and the instant")
     last = t >= t[-1] - SETTLED_SHARE * (t[-1] - ready)
