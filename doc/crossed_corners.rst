@@ -402,5 +402,6 @@ With the first delay line the clk_even duty error that the delay bench prints wa
 ss_cold and −11.8 ps at sf_cold, against the 10 ps that the timing budget allows at ss_hot. With
 the full-swing loads it is −9.44 and −5.57 ps there and within 10 ps at codes 0 and 63 at every
 crossing, with −9.44 ps at ss_cold left as the smallest room. The bench reads codes 0 and 63
-only. Mid-range codes shorten clk_even's high time beyond 10 ps, most near code 32. The first edge after a parked strobe at code 63 is
-12.45 ps late at ss_cold, where the project's row at the locked corners allows 2 ps.
+only. Mid-range codes shorten clk_even's high time beyond 10 ps, most near code 32. The first
+edge after a parked strobe at code 63 is 12.45 ps late at ss_cold, where the project's row at the
+locked corners allows 2 ps.

@@ -162,9 +162,9 @@ Other targets run one part: `make synth`, `make gds` (the pair's GDS from layout
 against the trim bench's CPU budget), `make crossed` (block benches at the crossed corners of
 signoff/crossed/crossed.toml), `make plots` (the learning curves and the eye, bathtub and margin
 scan of doc/plots from named runs), `make energy` (the receive energy by block at tt, from
-signoff/energy/energy.toml), `make powerup` (the DAC thresholds after the supplies ramp from 0 V,
-from signoff/powerup/powerup.toml) and `make layout-png` (doc/plots/slicer_pair.png). None of these is
-part of CI.
+signoff/energy/energy.toml), `make powerup` (the DAC thresholds after the supplies ramp from
+0 V, from signoff/powerup/powerup.toml) and `make layout-png` (doc/plots/slicer_pair.png). None
+of these is part of CI.
 
 Both commands first run `make setup`, which stops at once with a message if `$PDK_ROOT` does not
 hold the SKY130 kit or a tool is missing, and installs the Python packages of requirements.txt
