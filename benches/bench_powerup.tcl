@@ -42,16 +42,9 @@ proc powerup::run {label} {
 proc bench_powerup {} {
     foreach label {fast slow} {
         set values [powerup::run $label]
-        set slicers {}
-        foreach name [lrange $powerup::names 0 end-1] {
-            lappend slicers [bench::value $values powerup_${name}_settle_s]
+        foreach {figure name} {settle_us powerup_settle_s vcal_settle_us powerup_vcal_settle_s} {
+            bench::figure ${label}_$figure [format %.2f [expr {1e6 * [bench::value $values $name]}]]
         }
-        set vcal [bench::value $values powerup_vcal_settle_s]
-        bench::figure ${label}_settle_us \
-            [format %.2f [expr {1e6 * [bench::value $values powerup_settle_s]}]]
-        bench::figure ${label}_slicer_settle_us \
-            [format %.2f [expr {1e6 * [tcl::mathfunc::max {*}$slicers]}]]
-        bench::figure ${label}_vcal_settle_us [format %.2f [expr {1e6 * $vcal}]]
         bench::figure ${label}_error_at_cal_settle_lsb \
             [format %.2f [bench::value $values powerup_error_lsb]]
     }
